@@ -1,0 +1,55 @@
+#!/usr/bin/env tclsh
+# Runs one ngspice bench for one kit and corner.
+# Usage: tclsh bench/run.tcl <kit> <corner> <bench> [-mode short|full] [-netlist F] [-out DIR] [-mm 1]
+# The bench deck bench/<bench>.spice includes corner.inc (models, temperature, supply and the
+# kit's bench parameters) and cells.spice (the kit netlist), and writes 'name value' lines
+# to out.meas. The result lands in <out>/<kit>/<corner>/<bench>.meas (default out: build/).
+set here [file dirname [file normalize [info script]]]
+set top [file normalize [file join $here ..]]
+source [file join $top kits kit.tcl]
+
+lassign $argv kitname corner bench
+array set opt [list -mode short -netlist "" -out [file join $top build] -mm 0]
+foreach {k v} [lrange $argv 3 end] {
+    if {![info exists opt($k)]} { puts stderr "run.tcl: unknown option $k"; exit 2 }
+    set opt($k) $v
+}
+load_kit $kitname
+set c [kit_corner $corner]
+set deck [file join $here $bench.spice]
+if {![file exists $deck]} { puts stderr "run.tcl: no bench $deck"; exit 2 }
+if {$opt(-netlist) eq ""} { set opt(-netlist) [file join $top build $kitname netlist cells.spice] }
+if {![file exists $opt(-netlist)]} { puts stderr "run.tcl: no netlist $opt(-netlist)"; exit 2 }
+
+set outdir [file join $opt(-out) $kitname $corner]
+set rundir [file join $outdir $bench.run]
+file delete -force $rundir [file join $outdir $bench.meas]
+file mkdir $rundir
+
+file copy [kit_path $kit(spiceinit)] [file join $rundir .spiceinit]
+set libs [expr {$opt(-mm) ? $kit(mm,$corner) : [dict get $c libs]}]
+set fh [open [file join $rundir corner.inc] w]
+puts $fh "* $kitname $corner[expr {$opt(-mm) ? { with mismatch} : {}}], written by bench/run.tcl"
+foreach l $libs { puts $fh [format {.lib "%s" %s} [kit_path [lindex $l 0]] [lindex $l 1]] }
+puts $fh ".temp [dict get $c temp]"
+set params [list vdd [dict get $c vdd] short [expr {$opt(-mode) eq "short"}] mm $opt(-mm)]
+foreach k [lsort [array names kit bp,*]] { lappend params [string range $k 3 end] $kit($k) }
+foreach {k v} $params {
+    puts $fh ".param $k=$v"
+    puts $fh ".csparam p_$k=$v"
+}
+puts $fh ".include \"[file normalize $opt(-netlist)]\""
+close $fh
+file copy $deck [file join $rundir $bench.spice]
+
+foreach {k v} $kit(env) { set env($k) $v }
+cd $rundir
+set t0 [clock milliseconds]
+set rc [catch {exec ngspice -b $bench.spice > ngspice.log 2>@1} err]
+set dt [expr {([clock milliseconds] - $t0) / 1000.0}]
+if {![file exists out.meas] || [file size out.meas] == 0} {
+    puts stderr "run.tcl: $kitname $corner $bench wrote no measurements (see [file join $rundir ngspice.log])"
+    exit 1
+}
+file copy -force out.meas [file join $outdir $bench.meas]
+puts "bench $kitname $corner $bench ($opt(-mode)) done in ${dt}s -> [file join $outdir $bench.meas]"

@@ -1,0 +1,121 @@
+#!/usr/bin/env tclsh
+# Holds measured figures against spec/spec.tcl.
+# Usage: tclsh check/check.tcl [-build DIR] [-kits "sky130 sg13g2"] [-corners "tt ss ff"]
+#                              [-rows "row ..."] [-spec FILE]
+# Reads build/<kit>/<corner>/<bench>.meas (one 'name value' per line). Prints
+#   CHECK <kit> <corner> <row> measured=<v> limit=<v> brief=<v> PASS|FAIL
+# then 'N passed, N failed'; exits 1 on any FAIL. A missing, empty, garbled or duplicated
+# measurement is a FAIL that names the file.
+set here [file dirname [file normalize [info script]]]
+array set opt [list -build [file join $here .. build] -kits {sky130 sg13g2} \
+                   -corners {tt ss ff} -rows {} -spec [file join $here .. spec spec.tcl]]
+foreach {k v} $argv {
+    if {![info exists opt($k)]} { puts stderr "check.tcl: unknown option $k"; exit 2 }
+    set opt($k) $v
+}
+source $opt(-spec)
+if {$opt(-rows) eq ""} { set opt(-rows) $spec(rows) }
+
+# Reads one .meas file into a dict; returns {ok dict} or {err message}.
+proc read_meas {file} {
+    if {![file exists $file]} { return [list err "missing $file"] }
+    set fh [open $file]; set text [read $fh]; close $fh
+    set d [dict create]
+    set n 0
+    foreach line [split $text \n] {
+        set line [string trim $line]
+        if {$line eq "" || [string index $line 0] eq "#"} continue
+        if {[llength $line] != 2} { return [list err "garbled line '$line' in $file"] }
+        lassign $line k v
+        if {![string is double -strict $v] || [string match -nocase *nan* $v] || [string match -nocase *inf* $v]} {
+            return [list err "non-numeric value '$v' for $k in $file"]
+        }
+        if {[dict exists $d $k]} { return [list err "duplicate $k in $file"] }
+        dict set d $k $v
+        incr n
+    }
+    if {$n == 0} { return [list err "empty $file"] }
+    return [list ok $d]
+}
+
+# Engineering notation: 1.2e-12 -> 1.2p.
+proc fmt {v} {
+    if {$v == 0} { return 0 }
+    foreach {e p} {12 T 9 G 6 M 3 k 0 {} -3 m -6 u -9 n -12 p -15 f} {
+        if {abs($v) >= 10.0**$e * 0.9999999} { return "[format %.4g [expr {$v / 10.0**$e}]]$p" }
+    }
+    return [format %.4g $v]
+}
+
+set cache [dict create]
+proc meas_value {kit corner ref} {
+    global opt cache
+    if {![regexp {^([A-Za-z0-9_]+)\.([A-Za-z0-9_]+)$} $ref -> bench name]} { error "bad meas ref $ref" }
+    set f [file join $opt(-build) $kit $corner $bench.meas]
+    if {![dict exists $cache $f]} { dict set cache $f [read_meas $f] }
+    lassign [dict get $cache $f] status d
+    if {$status ne "ok"} { return [list err $d] }
+    if {![dict exists $d $name]} { return [list err "no '$name' in $f"] }
+    return [list ok [dict get $d $name]]
+}
+
+# Judges one row; returns {PASS|FAIL measured-text message}.
+proc judge {kind vals lim} {
+    set pass 1
+    switch $kind {
+        max    { foreach v $vals { if {!($v <= $lim)} { set pass 0 } } }
+        min    { foreach v $vals { if {!($v >= $lim)} { set pass 0 } } }
+        within { lassign $lim lo hi
+                 foreach v $vals { if {!($v >= $lo && $v <= $hi)} { set pass 0 } } }
+        spans  { lassign $lim lo hi
+                 if {[llength $vals] != 2} { error "spans needs two values" }
+                 lassign $vals a b
+                 if {!($a <= $lo && $b >= $hi)} { set pass 0 } }
+        default { error "unknown kind $kind" }
+    }
+    return [expr {$pass ? "PASS" : "FAIL"}]
+}
+
+proc limit_text {kind lim} {
+    switch $kind {
+        max    { return "<=[fmt $lim]" }
+        min    { return ">=[fmt $lim]" }
+        within { lassign $lim lo hi
+                 if {$lo == $hi} { return "=[fmt $lo]" }
+                 return "[fmt $lo]..[fmt $hi]" }
+        spans  { return "covers:[fmt [lindex $lim 0]]..[fmt [lindex $lim 1]]" }
+    }
+}
+
+set npass 0; set nfail 0
+foreach kit $opt(-kits) {
+    foreach corner $opt(-corners) {
+        foreach row $opt(-rows) {
+            if {![info exists spec($row)]} { puts stderr "check.tcl: no row '$row' in spec"; exit 2 }
+            set r $spec($row)
+            set kind [dict get $r kind]
+            set unit [dict get $r unit]
+            set lim [dict get $r limit,$kit]
+            set brief [dict get $r brief,$kit]
+            set vals {}; set errs {}
+            foreach ref [dict get $r meas] {
+                lassign [meas_value $kit $corner $ref] st v
+                if {$st eq "ok"} { lappend vals $v } else { lappend errs $v }
+            }
+            if {[llength $errs]} {
+                set verdict FAIL
+                set mtext "none"; set mu ""
+            } else {
+                set verdict [judge $kind $vals $lim]
+                set mtext [join [lmap v $vals {fmt $v}] ,]; set mu $unit
+            }
+            set line "CHECK $kit $corner $row measured=$mtext$mu limit=[limit_text $kind $lim]$unit brief=[limit_text $kind $brief]$unit $verdict"
+            if {[dict get $r reason] ne ""} { append line "  (revised: [dict get $r reason])" }
+            puts $line
+            foreach e $errs { puts "  -> $e" }
+            if {$verdict eq "PASS"} { incr npass } else { incr nfail }
+        }
+    }
+}
+puts "$npass passed, $nfail failed"
+exit [expr {$nfail ? 1 : 0}]

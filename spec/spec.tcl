@@ -1,0 +1,67 @@
+# Laptick specification table. Fixed at the first milestone (docs/milestone1.md); do not edit
+# a limit after that milestone. Each row:
+#   kind   max | min | within | spans    (how measured values are held against the limit)
+#   meas   list of <bench>.<name>        (values read from build/<kit>/<corner>/<bench>.meas)
+#   unit   SI unit of the values
+#   brief,<kit>  the brief's figure, in the same form as the limit, printed beside it
+#   limit,<kit>  the limit in force for that kit
+#   reason why the limit in force differs from the brief ("" where it does not)
+# within/spans take {lo hi}; within: every value in [lo,hi]; spans: first value <= lo and second >= hi.
+# Rows tagged 'extra' are design figures added by later issues beside the brief's nine rows.
+
+set spec(rows) {supply vco_range reference power lock spo mismatch duty trim_cover}
+
+set spec(supply) {
+    kind within meas {pll_power.vdd} unit V
+    brief,sky130 {1.62 1.98} brief,sg13g2 {1.08 1.32}
+    limit,sky130 {1.62 1.98} limit,sg13g2 {1.08 1.32}
+    reason ""
+}
+set spec(vco_range) {
+    kind spans meas {vco_tuning.fmin vco_tuning.fmax} unit Hz
+    brief,sky130 {100e6 1e9} brief,sg13g2 {100e6 1e9}
+    limit,sky130 {100e6 1e9} limit,sg13g2 {100e6 1e9}
+    reason ""
+}
+set spec(reference) {
+    kind within meas {pll_lock.fref} unit Hz
+    brief,sky130 {50e6 50e6} brief,sg13g2 {50e6 50e6}
+    limit,sky130 {49.95e6 50.05e6} limit,sg13g2 {49.95e6 50.05e6}
+    reason "measured as the mean feedback-divider frequency in lock over a finite window: +/-0.1 % resolution"
+}
+set spec(power) {
+    kind max meas {pll_power.p_total} unit W
+    brief,sky130 {4e-3} brief,sg13g2 {4e-3}
+    limit,sky130 4e-3 limit,sg13g2 4e-3
+    reason ""
+}
+set spec(lock) {
+    kind max meas {pll_lock.t_lock_max} unit s
+    brief,sky130 {5e-6} brief,sg13g2 {5e-6}
+    limit,sky130 5e-6 limit,sg13g2 5e-6
+    reason ""
+}
+set spec(spo) {
+    kind max meas {pll_spo.spo_abs_trim} unit s
+    brief,sky130 {20e-12} brief,sg13g2 {20e-12}
+    limit,sky130 20e-12 limit,sg13g2 20e-12
+    reason ""
+}
+set spec(mismatch) {
+    kind max meas {cp_mc.mm_after_abs_max} unit %
+    brief,sky130 {2} brief,sg13g2 {2}
+    limit,sky130 2 limit,sg13g2 2
+    reason ""
+}
+set spec(duty) {
+    kind within meas {duty.duty_min duty.duty_max} unit %
+    brief,sky130 {48 52} brief,sg13g2 {48 52}
+    limit,sky130 {48 52} limit,sg13g2 {48 52}
+    reason ""
+}
+set spec(trim_cover) {
+    kind min meas {cp_mc.cover_ratio} unit {}
+    brief,sky130 {1} brief,sg13g2 {1}
+    limit,sky130 1 limit,sg13g2 1
+    reason ""
+}
