@@ -40,7 +40,11 @@ foreach {k v} $params {
 }
 puts $fh ".include \"[file normalize $opt(-netlist)]\""
 close $fh
-file copy $deck [file join $rundir $bench.spice]
+# Benches may use generic devices too; they are translated like the topology.
+source [file join $top netlist gen.tcl]
+set fh [open [file join $rundir $bench.spice] w]
+puts $fh [translate_file $deck]
+close $fh
 
 foreach {k v} $kit(env) { set env($k) $v }
 cd $rundir

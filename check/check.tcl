@@ -107,7 +107,7 @@ foreach kit $opt(-kits) {
                 set mtext "none"; set mu ""
             } else {
                 set verdict [judge $kind $vals $lim]
-                set mtext [join [lmap v $vals {fmt $v}] ,]; set mu $unit
+                set mtext [join [lmap v $vals {string cat [fmt $v] $unit}] ,]; set mu ""
             }
             set line "CHECK $kit $corner $row measured=$mtext$mu limit=[limit_text $kind $lim]$unit brief=[limit_text $kind $brief]$unit $verdict"
             if {[dict get $r reason] ne ""} { append line "  (revised: [dict get $r reason])" }

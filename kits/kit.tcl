@@ -1,10 +1,11 @@
-# Loads one kit table into the global arrays kit() and sz().
+# Loads one kit table into the global arrays kit(), sz() and dsn().
 # Usage: source kits/kit.tcl; load_kit sky130
+# kit(): kit facts; sz(): device sizes (um) used by netlist/cells; dsn(): hand-analysis inputs.
 set ::kitdir [file dirname [file normalize [info script]]]
 
 proc load_kit {name} {
-    global kit sz env
-    array unset kit; array unset sz
+    global kit sz dsn env
+    array unset kit; array unset sz; array unset dsn
     set f [file join $::kitdir $name.tcl]
     if {![file exists $f]} { error "unknown kit '$name' (no $f)" }
     if {![info exists env(PDK_ROOT)]} { error "PDK_ROOT is not set" }

@@ -47,7 +47,72 @@ set kit(netgen_setup) {$PDK_ROOT/ihp-sg13g2/libs.tech/netgen/ihp-sg13g2_setup.tc
 set kit(drc_dir)   {$PDK_ROOT/ihp-sg13g2/libs.tech/klayout/tech/drc}
 set kit(lvs_dir)   {$PDK_ROOT/ihp-sg13g2/libs.tech/klayout/tech/lvs}
 
+# ---- Magic layout (layout/common.tcl): generator names, extra generator options, layers.
+set kit(mag,nmos)     sg13g2::sg13_lv_nmos
+set kit(mag,pmos)     sg13g2::sg13_lv_pmos
+set kit(mag,res)      sg13g2::rppd
+set kit(mag,cap)      sg13g2::cap_cmim
+# No metal2 stubs on source/drain/gate (they trip M2 minimum area, toolchain notes).
+set kit(mag,mosargs)  {viasrc 0 viadrn 0 viagate 0}
+set kit(mag,m1)       metal1
+# Magic layers that carry metal1: here diffusion and poly contacts land directly on metal1.
+set kit(mag,m1layers) {metal1 ndiffc pdiffc polycont psubdiffcont nsubdiffcont via1}
+# Layout rules used by the drawing scripts (um): metal1 width/spacing, nmos-ring to pmos-ring gap.
+set kit(lay,m1w)      0.16
+set kit(lay,m1s)      0.18
+set kit(lay,m1area)   0.09
+set kit(lay,np_gap)   0.0
+
+# ---- Sign-off (signoff/*.tcl). %GDS% %CELL% %RUN% are filled in by the scripts.
+set kit(drc,dir)      {$PDK_ROOT/ihp-sg13g2/libs.tech/klayout/tech/drc}
+set kit(drc,cmd)      {$PYTHON_EXE run_drc.py --path=%GDS% --topcell=%CELL% --run_dir=%RUN% --no_density --mp=1}
+# LVS tool: the kit's KLayout LVS (netgen with kit(netgen_setup) runs beside it as second opinion).
+# Reference netlist: the kit's X device lines become M lines (KLayout reads X as a subcircuit).
+set kit(lvs,tool)     klayout
+set kit(lvs,dir)      {$PDK_ROOT/ihp-sg13g2/libs.tech/klayout/tech/lvs}
+set kit(lvs,cmd)      {$PYTHON_EXE run_lvs.py --layout=%GDS% --netlist=%REF% --topcell=%CELL% --run_dir=%RUN% --run_mode=deep}
+
 # ---- Sizes (um) used by netlist/cells through @name. One row per design decision.
 set sz(l)          0.13
 set sz(inv_wn)     0.6
 set sz(inv_wp)     1.2
+
+# ---- Design inputs of the hand analysis (analysis/pll.tcl).
+# Device figures from bench/device_char.spice at tt (W/L=2/0.5, |Vds|=vdd/2).
+set dsn(vtn)        0.23
+set dsn(vtp)        0.37
+set dsn(vgs_n_10u)  0.39
+set dsn(vsg_p_10u)  0.60
+# Overdrive the CP output mirrors are sized for, and the margin kept from triode.
+set dsn(vov_cp)     0.12
+set dsn(vmargin)    0.05
+# Source-follower overdrive in the VIC (sets the second breakpoint).
+set dsn(vov_sf)     0.10
+# VCO intent: frequency at the first VIC breakpoint and at the top of the tt control range.
+set dsn(f_lo)       60e6
+set dsn(f_hi)       1.4e9
+# Corner/nonlinearity spread of Kvco assumed by the loop design (min, max relative to nominal).
+set dsn(kv_spread)  {0.6 1.6}
+# CP-current DAC unit (A); standby current as a fraction of the switched current (kept small:
+# its mismatch is not trimmed and sets part of the static phase offset, see analysis).
+set dsn(i0)         2e-6
+set dsn(istb_frac)  0.015625
+# Standby sources are the base source's W/L scaled by istb_frac, drawn this many times longer.
+set dsn(stb_lmul)   8
+# PFD reset pulse (both UP and DN on in lock), estimate for 1.2 V.
+set dsn(t_rst)      150e-12
+# MIM unit cell side (um) and loop-filter resistor width (um).
+set dsn(mim_side)   20.0
+set dsn(res_w)      1.0
+# Switched-capacitance budget per VCO-rate node (F) for the power estimate.
+set dsn(c_node)     6e-15
+
+# ---- CP output mirrors and base sources (whole CP, all unit cells in parallel).
+set sz(cp_n_w)  24.0
+set sz(cp_n_l)  2.0
+set sz(cp_p_w)  48.0
+set sz(cp_p_l)  2.0
+set sz(cp_sn_w) 12.0
+set sz(cp_sn_l) 2.0
+set sz(cp_sp_w) 24.0
+set sz(cp_sp_l) 2.0

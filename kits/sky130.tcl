@@ -50,7 +50,70 @@ set kit(magicrc)   {$PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc}
 set kit(netgen_setup) {$PDK_ROOT/sky130A/libs.tech/netgen/sky130A_setup.tcl}
 set kit(drc_deck)  {$PDK_ROOT/sky130A/libs.tech/klayout/drc/sky130A_mr.drc}
 
+# ---- Magic layout (layout/common.tcl): generator names, extra generator options, layers.
+set kit(mag,nmos)     sky130::sky130_fd_pr__nfet_01v8
+set kit(mag,pmos)     sky130::sky130_fd_pr__pfet_01v8
+set kit(mag,res)      sky130::sky130_fd_pr__res_xhigh_po_0p35
+set kit(mag,cap)      sky130::sky130_fd_pr__cap_mim_m3_1
+# Guard-ring contacts land on local interconnect: a li-m1 via on the left side gives metal1.
+set kit(mag,mosargs)  {viagl 100}
+set kit(mag,m1)       metal1
+# Magic layers that carry metal1 (metal1 and the contacts with a metal1 residue).
+set kit(mag,m1layers) {metal1 viali mcon via1 m2contact}
+# Layout rules used by the drawing scripts (um): metal1 width/spacing, nmos-ring to pmos-ring gap.
+set kit(lay,m1w)      0.14
+set kit(lay,m1s)      0.14
+set kit(lay,m1area)   0.083
+set kit(lay,np_gap)   0.0
+
+# ---- Sign-off (signoff/*.tcl). %GDS% %CELL% %RUN% are filled in by the scripts.
+# KLayout DRC: without feol/beol the deck checks nothing (toolchain notes).
+set kit(drc,dir)      {}
+set kit(drc,cmd)      {klayout -b -r $PDK_ROOT/sky130A/libs.tech/klayout/drc/sky130A_mr.drc -rd input=%GDS% -rd top_cell=%CELL% -rd report=%RUN%/%CELL%.lyrdb -rd feol=1 -rd beol=1 -rd offgrid=1 -rd floating_met=1 -rd thr=4}
+# LVS tool: netgen with the kit setup (kit(netgen_setup)).
+set kit(lvs,tool)     netgen
+
 # ---- Sizes (um) used by netlist/cells through @name. One row per design decision.
 set sz(l)          0.15
 set sz(inv_wn)     0.84
 set sz(inv_wp)     1.68
+
+# ---- Design inputs of the hand analysis (analysis/pll.tcl).
+# Device figures from bench/device_char.spice at tt (W/L=2/0.5, |Vds|=vdd/2).
+set dsn(vtn)        0.58
+set dsn(vtp)        0.93
+set dsn(vgs_n_10u)  0.76
+set dsn(vsg_p_10u)  1.21
+# Overdrive the CP output mirrors are sized for, and the margin kept from triode.
+set dsn(vov_cp)     0.15
+set dsn(vmargin)    0.05
+# Source-follower overdrive in the VIC (sets the second breakpoint).
+set dsn(vov_sf)     0.10
+# VCO intent: frequency at the first VIC breakpoint and at the top of the tt control range.
+set dsn(f_lo)       60e6
+set dsn(f_hi)       1.4e9
+# Corner/nonlinearity spread of Kvco assumed by the loop design (min, max relative to nominal).
+set dsn(kv_spread)  {0.6 1.6}
+# CP-current DAC unit (A); standby current as a fraction of the switched current (kept small:
+# its mismatch is not trimmed and sets part of the static phase offset, see analysis).
+set dsn(i0)         2e-6
+set dsn(istb_frac)  0.015625
+# Standby sources are the base source's W/L scaled by istb_frac, drawn this many times longer.
+set dsn(stb_lmul)   8
+# PFD reset pulse (both UP and DN on in lock), estimate for 1.8 V.
+set dsn(t_rst)      150e-12
+# MIM unit cell side (um) and loop-filter resistor width (um).
+set dsn(mim_side)   20.0
+set dsn(res_w)      1.0
+# Switched-capacitance budget per VCO-rate node (F) for the power estimate.
+set dsn(c_node)     8e-15
+
+# ---- CP output mirrors and base sources (whole CP, all unit cells in parallel).
+set sz(cp_n_w)  32.0
+set sz(cp_n_l)  2.0
+set sz(cp_p_w)  64.0
+set sz(cp_p_l)  2.0
+set sz(cp_sn_w) 16.0
+set sz(cp_sn_l) 2.0
+set sz(cp_sp_w) 32.0
+set sz(cp_sp_l) 2.0

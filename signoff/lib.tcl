@@ -1,0 +1,125 @@
+# Shared helpers of the sign-off scripts (drc.tcl, lvs.tcl, pex.tcl, faults/make.tcl).
+# Everything kit-specific comes from the kit table (kits/<kit>.tcl); outputs go to build/<kit>/.
+set ::so_top [file normalize [file join [file dirname [file normalize [info script]]] ..]]
+source [file join $::so_top kits kit.tcl]
+
+# Loads the kit and sets the standard paths for a cell.
+proc so_init {kitname cell} {
+    global kit
+    load_kit $kitname
+    set ::so_kit $kitname
+    set ::so_cell $cell
+    set ::so_build [file join $::so_top build $kitname]
+    set ::so_laydir [file join $::so_build layout]
+    foreach ext {mag gds} {
+        set f [file join $::so_laydir $cell.$ext]
+        if {![file exists $f]} { so_die "no $f (draw the cell first: layout/$kitname/<cell>.tcl)" }
+    }
+}
+
+proc so_die {msg} { puts stderr "[file tail $::argv0]: $msg"; exit 2 }
+
+# Expands $PDK_ROOT and any other $NAME from the environment in a kit string.
+proc so_path {s} {
+    global env
+    while {[regexp {\$([A-Za-z_][A-Za-z0-9_]*)} $s -> v]} {
+        if {![info exists env($v)]} { so_die "environment variable $v is not set" }
+        set s [string map [list \$$v $env($v)] $s]
+    }
+    return $s
+}
+
+# Runs a command list in a directory, output to a log file; returns {rc output}.
+proc so_exec {dir log cmd} {
+    set here [pwd]
+    cd $dir
+    set rc [catch {exec {*}$cmd >& $log} err]
+    cd $here
+    set fh [open $log]; set out [read $fh]; close $fh
+    if {$rc && ![string match "*CHILDSTATUS*" $::errorCode] && ![string match "*child process exited*" $err]} {
+        # Could not start at all.
+        so_die "cannot run [lindex $cmd 0]: $err"
+    }
+    return [list $rc $out]
+}
+
+# Runs a batch Magic script (text) for the current kit in dir. The script sees the Tcl
+# variables ::so_top, ::so_kit, ::so_cell and ::so_laydir and has layout/common.tcl
+# loaded with the kit table. Returns the output.
+proc so_magic {dir name body} {
+    global kit
+    file mkdir $dir
+    set f [file join $dir $name.tcl]
+    set fh [open $f w]
+    puts $fh "set ::so_top [list $::so_top]; set ::so_kit [list $::so_kit]; set ::so_cell [list $::so_cell]"
+    puts $fh "set ::so_laydir [list $::so_laydir]"
+    puts $fh "source [list [file join $::so_top layout common.tcl]]"
+    puts $fh "load_kit [list $::so_kit]"
+    puts $fh "set ::lay_dir [list $::so_laydir]; set ::lay_cell [list $::so_cell]"
+    puts $fh "addpath [list $::so_laydir]"
+    puts $fh "if {\[catch {"
+    puts $fh $body
+    puts $fh "} err\]} { puts \"SO_MAGIC_ERROR: \$err\" }"
+    puts $fh "quit -noprompt"
+    close $fh
+    lassign [so_exec $dir [file join $dir $name.log] \
+        [list magic -dnull -noconsole -rcfile [so_path $kit(magicrc)] $f]] rc out
+    if {[regexp -line {SO_MAGIC_ERROR: (.*)$} $out -> e]} { so_die "magic script $f failed: $e" }
+    return $out
+}
+
+# Magic DRC count of the cell, checked flat (layout/common.tcl lay_drc_count).
+proc so_magic_drc {dir} {
+    set out [so_magic $dir magic_drc {
+        load $::so_cell
+        puts "SO_MAGIC_DRC [lay_drc_count $::so_cell]"
+    }]
+    if {![regexp -line {^SO_MAGIC_DRC (\d+)} $out -> n]} { so_die "no Magic DRC count (see $dir)" }
+    set rules [regexp -all -inline -line {^  magic DRC: .*$} $out]
+    return [list $n $rules]
+}
+
+# Counts the items of a KLayout report database per category: returns a dict cat -> n.
+# (Tcl reads the XML directly: <item> ... <category>'name'</category> ... </item>.)
+proc so_lyrdb_count {f} {
+    set fh [open $f]; set x [read $fh]; close $fh
+    set res [dict create]
+    set i [string first "<items>" $x]
+    if {$i < 0} { return $res }
+    foreach {- body} [regexp -all -inline {<item>(.*?)</item>} [string range $x $i end]] {
+        set cat "?"
+        regexp {<category>'?([^<']*)'?</category>} $body -> cat
+        dict incr res $cat
+    }
+    return $res
+}
+
+# The cell's subcircuit text from the kit netlist build/<kit>/netlist/cells.spice
+# (written by netlist/gen.tcl; regenerated here when missing).
+proc so_ref_subckt {cell} {
+    set f [file join $::so_build netlist cells.spice]
+    if {![file exists $f]} {
+        exec tclsh [file join $::so_top netlist gen.tcl] $::so_kit $f
+    }
+    set fh [open $f]; set text [read $fh]; close $fh
+    set text [regsub -all {\n\+} $text { }]
+    set out {}
+    set on 0
+    foreach line [split $text \n] {
+        if {[regexp -nocase "^\\.subckt\\s+$cell\\s" $line]} { set on 1 }
+        if {$on} { lappend out $line }
+        if {$on && [regexp -nocase {^\.ends} $line]} { break }
+    }
+    if {![llength $out]} { so_die "no subckt '$cell' in $f" }
+    return [join $out \n]\n
+}
+
+# Optional arguments after the two positional ones: -name value pairs.
+proc so_opts {defaults} {
+    array set o $defaults
+    foreach {k v} [lrange $::argv 2 end] {
+        if {![info exists o($k)]} { so_die "unknown option $k" }
+        set o($k) $v
+    }
+    return [array get o]
+}

@@ -1,0 +1,95 @@
+#!/usr/bin/env tclsh
+# LVS of one cell against its subcircuit in build/<kit>/netlist/cells.spice.
+# Layout netlist: flat Magic extraction (ext2spice hierarchy off, subcircuit top on): a
+# hierarchical netlist can hide a short made in the parent cell (toolchain notes).
+#   kit(lvs,tool) netgen : netgen with kit(netgen_setup). PASS = "Circuits match uniquely"
+#                          and no property errors (netgen exits 0 either way).
+#   kit(lvs,tool) klayout: the kit's KLayout LVS on the GDS (reference as CDL), PASS =
+#                          "Comparison mode: PASS"; netgen runs beside it as second opinion.
+# Usage: tclsh signoff/lvs.tcl <kit> <cell> [-ref <subckt>]   (-ref: compare against another
+#        subcircuit, e.g. a fault variant inv_short against inv)
+# Output: build/<kit>/lvs/<cell>/, and the line  LVS <kit> <cell> PASS|FAIL <detail>
+source [file join [file dirname [file normalize [info script]]] lib.tcl]
+if {[llength $argv] < 2} { puts stderr "usage: lvs.tcl <kit> <cell> \[-ref subckt\]"; exit 2 }
+lassign $argv kitname cell
+so_init $kitname $cell
+array set opt [so_opts [list -ref $cell]]
+set ref $opt(-ref)
+
+set run [file join $::so_build lvs $cell]
+file delete -force $run
+file mkdir $run
+
+# Reference: the subcircuit, renamed to the layout cell name so that a fault variant
+# compares against the original topology.
+set sub [so_ref_subckt $ref]
+if {$ref ne $cell} {
+    set sub [regsub -nocase -line "^(\\.subckt\\s+)$ref(\\s)" $sub "\\1$cell\\2"]
+    set sub [regsub -nocase -line "^(\\.ends)\\s+$ref\\s*$" $sub "\\1 $cell"]
+}
+set reff [file join $run $cell.ref.spice]
+set fh [open $reff w]; puts $fh "* reference: subckt $ref of build/$kitname/netlist/cells.spice\n$sub"; close $fh
+
+# Flat extraction of the layout.
+set lay [file join $run $cell.spice]
+so_magic $run extract [string map [list %RUN% $run %OUT% $lay] {
+    load $::so_cell
+    select top cell
+    extract path %RUN%
+    extract all
+    ext2spice lvs
+    ext2spice hierarchy off
+    ext2spice subcircuit top on
+    ext2spice -p %RUN% -o %OUT% $::so_cell
+}]
+if {![file exists $lay]} { so_die "Magic wrote no netlist (see $run/extract.log)" }
+
+# netgen (primary on netgen kits, second opinion elsewhere).
+proc run_netgen {run lay reff cell} {
+    global kit
+    set rep [file join $run netgen.out]
+    lassign [so_exec $run [file join $run netgen.log] [list netgen -batch lvs \
+        "$lay $cell" "$reff $cell" [so_path $kit(netgen_setup)] $rep -json]] rc out
+    set fh [open $rep]; set txt [read $fh]; close $fh
+    set match [expr {[string first "Circuits match uniquely" $txt] >= 0}]
+    set prop [expr {[regexp {Property errors were found} $txt] || [regexp -line {^.*property.*mismatch} $txt]}]
+    set det {}
+    if {!$match} {
+        foreach pat {{Netlists do not match} {Top level cell failed pin matching} {Cell pin lists .* altered} {Number of devices: .*} {Number of nets: .*}} {
+            foreach m [regexp -all -inline -line "\[^\n\]*$pat" $txt] { lappend det [string trim $m] }
+        }
+    }
+    if {$prop} { lappend det "property errors" }
+    return [list [expr {$match && !$prop}] [join [lsort -unique $det] "; "]]
+}
+
+if {$kit(lvs,tool) eq "netgen"} {
+    lassign [run_netgen $run $lay $reff $cell] ok det
+    set detail "netgen: [expr {$ok ? {circuits match uniquely, no property errors} : $det}]"
+} else {
+    # KLayout LVS: the reference as CDL (device lines X.. -> M..).
+    set cdl [file join $run $cell.cdl]
+    set lines {}
+    foreach l [split $sub \n] {
+        if {[regexp {^[Xx](\S+)\s+(.*)$} $l -> n rest]} {
+            set model [lindex [regexp -inline -all {\S+} $rest] 4]
+            if {$model in [list $kit(nmos) $kit(pmos)]} { set l "M$n $rest" }
+        }
+        lappend lines $l
+    }
+    set fh [open $cdl w]; puts $fh [join $lines \n]; close $fh
+    set cmd [string map [list %GDS% [file join $::so_laydir $cell.gds] %REF% $cdl %CELL% $cell %RUN% $run] \
+        [so_path $kit(lvs,cmd)]]
+    lassign [so_exec [so_path $kit(lvs,dir)] [file join $run klayout.log] $cmd] rc out
+    if {[regexp {Comparison mode: (PASS|FAIL)([^|\n]*)} $out -> res why]} {
+        set ok [expr {$res eq "PASS"}]
+        set detail "klayout: $res[string trimright $why]"
+    } else {
+        set ok 0
+        set detail "klayout: no comparison result (see $run/klayout.log)"
+    }
+    lassign [run_netgen $run $lay $reff $cell] nok ndet
+    append detail "; netgen (2nd opinion): [expr {$nok ? {match} : "FAIL $ndet"}]"
+}
+puts "LVS $kitname $cell [expr {$ok ? {PASS} : {FAIL}}] $detail"
+exit [expr {!$ok}]

@@ -1,0 +1,45 @@
+#!/usr/bin/env tclsh
+# CI short form: runs every test of tests/tests.tcl, JOBS at a time (default 2), each logging
+# to build/tests/<name>.log, and ends with 'N passed, N failed' (exit 1 on any failure).
+# Usage: tclsh tests/run.tcl [name-glob ...]
+set top [file normalize [file join [file dirname [info script]] ..]]
+cd $top
+set tests {}
+proc test {name cmd} { lappend ::tests $name $cmd }
+source [file join $top tests tests.tcl]
+
+set pats $argv
+if {![llength $pats]} { set pats * }
+set queue {}
+foreach {n c} $tests { foreach p $pats { if {[string match $p $n]} { lappend queue $n $c; break } } }
+set jobs [expr {[info exists env(JOBS)] ? $env(JOBS) : 2}]
+file mkdir build/tests
+set running 0; set npass 0; set nfail 0; set failed {}
+set t_start [clock seconds]
+
+proc finish {chan name t0} {
+    global running npass nfail failed done
+    if {![eof $chan]} { read $chan; return }
+    fconfigure $chan -blocking 1
+    set ok [expr {![catch {close $chan}]}]
+    set dt [expr {[clock seconds] - $t0}]
+    if {$ok} { incr npass; puts "PASS $name (${dt}s)" } else { incr nfail; lappend failed $name; puts "FAIL $name (${dt}s, log build/tests/$name.log)" }
+    incr running -1
+    set done 1
+}
+proc launch {} {
+    global queue running jobs
+    while {$running < $jobs && [llength $queue]} {
+        set queue [lassign $queue name cmd]
+        set chan [open "|sh -c [list "$cmd"] >& build/tests/$name.log" r]
+        fconfigure $chan -blocking 0
+        fileevent $chan readable [list finish $chan $name [clock seconds]]
+        incr running
+    }
+}
+launch
+while {$running > 0} { vwait done; launch }
+puts "total [expr {[clock seconds] - $t_start}]s with $jobs jobs"
+if {[llength $failed]} { puts "failed: $failed" }
+puts "$npass passed, $nfail failed"
+exit [expr {$nfail ? 1 : 0}]
