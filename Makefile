@@ -9,14 +9,19 @@ OUT     := $(if $(filter full,$(MODE)),build/full,build)
 TCLSH   := tclsh
 
 # Benches per issue; each runs at every corner and writes $(OUT)/<kit>/<corner>/<bench>.meas.
-BENCHES_M1 := device_char inv_delay
-BENCHES    := $(BENCHES_M1)
-# Spec rows each group is held against (spec/spec.tcl).
+BENCHES_M1  := device_char inv_delay
+BENCHES_FE  :=
+BENCHES_VCO :=
+BENCHES_PLL :=
+BENCHES     := $(BENCHES_M1) $(BENCHES_FE) $(BENCHES_VCO) $(BENCHES_PLL)
+# Spec rows each group is held against (spec/spec.tcl; extra rows are listed there too).
 ROWS_ALL   := supply vco_range reference power lock spo mismatch duty trim_cover
+ROWS_FE    := mismatch trim_cover
+ROWS_VCO   := vco_range duty
 
 .DEFAULT_GOAL := report
 .PHONY: help report tools refs netlist analysis benches check test full clean \
-        toolchain signoff-inv faults-inv
+        toolchain signoff-inv faults-inv frontend vco faults
 
 help:
 	@echo "Laptick PLL: make [target] [KIT=sky130|sg13g2] [MODE=short|full]"
@@ -29,6 +34,8 @@ help:
 	@echo "  analysis    hand analysis (loop filter, trim, headroom, power) for KIT"
 	@echo "  benches     run every bench at tt/ss/ff for KIT"
 	@echo "  check       hold the measured figures against spec/spec.tcl for KIT"
+	@echo "  frontend    PFD, charge pump and bias benches at tt/ss/ff for KIT, then their rows"
+	@echo "  vco         VIC, VCO, duty corrector and divider benches at tt/ss/ff for KIT, then their rows"
 	@echo "  toolchain   inverter through Magic, KLayout DRC, LVS, RC extraction and simulation for KIT"
 	@echo "  faults-inv  planted faults on the inverter must be caught by DRC and LVS for KIT"
 	@echo "  clean       remove build/"
@@ -69,6 +76,13 @@ benches: $(call meas_of,$(KIT),$(BENCHES))
 
 check:
 	$(TCLSH) check/check.tcl -build $(OUT) -kits $(KIT) -rows "$(ROWS_ALL)"
+
+# Issue groups: their benches at three corners, then their rows.
+frontend: $(call meas_of,$(KIT),$(BENCHES_FE))
+	$(TCLSH) check/check.tcl -build $(OUT) -kits $(KIT) -rows "$(ROWS_FE)"
+
+vco: $(call meas_of,$(KIT),$(BENCHES_VCO))
+	$(TCLSH) check/check.tcl -build $(OUT) -kits $(KIT) -rows "$(ROWS_VCO)"
 
 report: tools benches toolchain
 	@$(MAKE) --no-print-directory check

@@ -184,9 +184,9 @@ proc design {kitname} {
     set s_up [expr {hypot([pair_sigma n $sz(cp_sn_w) $sz(cp_sn_l) $ib], [pair_sigma p $sz(cp_p_w) $sz(cp_p_l) $ib])}]
     set s_dn [expr {hypot([pair_sigma p $sz(cp_sp_w) $sz(cp_sp_l) $ib], [pair_sigma n $sz(cp_n_w) $sz(cp_n_l) $ib])}]
     set sig [expr {100.0*hypot($s_up,$s_dn)}]
-    # Codes 0..7, nominal 4: DN current scaled by 1+(code-4)*step. Cover -4..+3 steps >= 3 sigma
-    # with 25 % margin on the short (+) side; the residual is step/2.
-    set step [expr {ceil(1.25*3*$sig/3.0*10.0)/10.0}]
+    # Codes 0..7, nominal 4: DN current scaled by 1+(code-4)*step. The short (+) side, 3 steps,
+    # covers 3 sigma plus the systematic offset allowance with 25 % margin; residual step/2.
+    set step [expr {ceil(1.25*(3*$sig + $dsn(mm_sys))/3.0*10.0)/10.0}]
     dict set d trim [dict create sigma $sig sigma3 [expr {3*$sig}] step $step lo [expr {-4*$step}] hi [expr {3*$step}] \
                         residual [expr {$step/2.0}]]
     # 5. Static phase offset: trim residual while both pulses are on, plus untrimmed standby
@@ -198,7 +198,10 @@ proc design {kitname} {
                              [pair_sigma p [expr {$sz(cp_sp_w)*$dsn(istb_frac)*$m}] [expr {$sz(cp_sp_l)*$m}] [expr {$ib*$dsn(istb_frac)}]])}]
     set spo_stb [expr {$tref*$dsn(istb_frac)*$s_stb}]
     dict set d spo [dict create trim $spo_trim stb $spo_stb total [expr {$spo_trim+$spo_stb}] s_stb $s_stb]
-    # 6. Power at 1 GHz: switched capacitance of VCO-rate nodes plus static currents.
+    # 6. Bias: beta multiplier with K=4: I = 1/(2 kp (W/L) R^2); DAC unit Iref/5.
+    set rs [expr {sqrt(1.0/(2*[kp n]*$sz(bn_w)/$sz(bn_l)*$dsn(iref)))}]
+    dict set d bias [dict create rs $rs iref $dsn(iref) i0 [expr {$dsn(iref)/5.0}]]
+    # 7. Power at 1 GHz: switched capacitance of VCO-rate nodes plus static currents.
     set v $kit(vdd)
     set f $sys(fvco_max)
     # 8 ring nodes + 4 amp/corrector + 6 buffer/divider-input nodes at f; /2../32 chain ~ 1 node at f;
@@ -227,6 +230,7 @@ proc analysis_sizes {kitname} {
     set sz(lf_c1_n) [dict get $lf n1]
     set sz(lf_c2_n) [dict get $lf n2]
     set sz(trim_step) [expr {[dict get $d trim step]/100.0}]
+    set sz(bias_rs_l) [expr {[dict get $d bias rs]/$::kit(res_rsh)*$sz(bias_rs_w)}]
     return $d
 }
 
@@ -262,7 +266,8 @@ proc report {d} {
     set t [dict get $d trim]
     puts [format "-- DN-leg trim (3 bit): UP/DN mismatch sigma %.2f %%, 3 sigma %.2f %%; step %.1f %%, range %.1f .. +%.1f %%, residual <= %.2f %% (limit %.1f %%)" \
         [dict get $t sigma] [dict get $t sigma3] [dict get $t step] [dict get $t lo] [dict get $t hi] [dict get $t residual] $sys(mm_limit)]
-    puts "   trim covers 3 sigma: [expr {[dict get $t hi] >= [dict get $t sigma3] ? "yes" : "NO"}] (ratio [format %.2f [expr {[dict get $t hi]/[dict get $t sigma3]}]])"
+    set need [expr {[dict get $t sigma3] + $dsn(mm_sys)}]
+    puts "   trim covers 3 sigma + [format %.1f $dsn(mm_sys)] % systematic: [expr {[dict get $t hi] >= $need ? "yes" : "NO"}] (ratio [format %.2f [expr {[dict get $t hi]/$need}]])"
     set lf [dict get $d lf]
     puts "-- Loop filter (vcp: R2+C1 to ground, R1 to vctl, C2 at vctl):"
     puts "   R1 = [eng [dict get $lf r1] Ohm] (w=$dsn(res_w) um, l=[format %.2f [dict get $lf r1_l]] um of $kit(res))"
@@ -277,6 +282,8 @@ proc report {d} {
     puts [format "   worst phase margin %.1f deg (limit %.0f); highest fc %s (limit fref/10 = %s)" [dict get $d pm_worst] $sys(pm_min) [eng [dict get $d fc_max] Hz] [eng [expr {$sys(fref)*$sys(bw_frac)}] Hz]]
     set s [dict get $d spo]
     puts "-- Static phase offset estimate: trim residual x t_rst = [eng [dict get $s trim] s], untrimmed standby (3 sigma [format %.2f [expr {100*[dict get $s s_stb]}]] % of Istb) = [eng [dict get $s stb] s], total [eng [dict get $s total] s] (limit [eng $sys(spo_limit) s])"
+    set b [dict get $d bias]
+    puts "-- Bias: constant-gm core K=4, Iref [eng [dict get $b iref] A] -> Rs = [eng [dict get $b rs] Ohm] ($kit(res)); DAC unit Iref/5 = [eng [dict get $b i0] A]"
     set p [dict get $d power]
     puts "-- Power at 1 GHz: switching [eng [dict get $p dyn] W], VCO crowbar [eng [dict get $p vco_crowbar] W], CP [eng [dict get $p cp] W], VIC [eng [dict get $p vic] W], bias [eng [dict get $p bias] W]; total [eng [dict get $p total] W] (limit [eng $sys(p_limit) W])"
 }

@@ -21,7 +21,8 @@ if {![file exists $deck]} { puts stderr "run.tcl: no bench $deck"; exit 2 }
 if {$opt(-netlist) eq ""} { set opt(-netlist) [file join $top build $kitname netlist cells.spice] }
 if {![file exists $opt(-netlist)]} { puts stderr "run.tcl: no netlist $opt(-netlist)"; exit 2 }
 
-set outdir [file join $opt(-out) $kitname $corner]
+# -out may be relative (the Makefile passes build/): made absolute before the cd below.
+set outdir [file join [file normalize $opt(-out)] $kitname $corner]
 set rundir [file join $outdir $bench.run]
 file delete -force $rundir [file join $outdir $bench.meas]
 file mkdir $rundir
@@ -32,7 +33,12 @@ set fh [open [file join $rundir corner.inc] w]
 puts $fh "* $kitname $corner[expr {$opt(-mm) ? { with mismatch} : {}}], written by bench/run.tcl"
 foreach l $libs { puts $fh [format {.lib "%s" %s} [kit_path [lindex $l 0]] [lindex $l 1]] }
 puts $fh ".temp [dict get $c temp]"
-set params [list vdd [dict get $c vdd] short [expr {$opt(-mode) eq "short"}] mm $opt(-mm)]
+# Control-voltage range the CP headroom allows at this corner (hand analysis) as vc_lo/vc_hi.
+source [file join $top analysis pll.tcl]
+load_kit $kitname
+lassign [control_range [dict get $c vdd]] vc_lo vc_hi
+set params [list vdd [dict get $c vdd] short [expr {$opt(-mode) eq "short"}] mm $opt(-mm) \
+                vc_lo $vc_lo vc_hi $vc_hi vc_mid [expr {($vc_lo + $vc_hi)/2.0}]]
 foreach k [lsort [array names kit bp,*]] { lappend params [string range $k 3 end] $kit($k) }
 foreach {k v} $params {
     puts $fh ".param $k=$v"

@@ -7,11 +7,12 @@ set kit(vdd)       1.8
 set kit(nmos)      sky130_fd_pr__nfet_01v8
 set kit(pmos)      sky130_fd_pr__pfet_01v8
 set kit(cap)       sky130_fd_pr__cap_mim_m3_1
-set kit(res)       sky130_fd_pr__res_xhigh_po
+# The 0.35 um-wide variant: what Magic extracts (the model fixes w; netlists give l only).
+set kit(res)       sky130_fd_pr__res_xhigh_po_0p35
 # SPICE device-line formats: %1$s name, %2$s pins, %3$s model, %4$s w, %5$s l, %6$s fingers, %7$s mult.
 # Models use scale=1u: sizes are written in um without a suffix.
 set kit(fmt,mos)   {X%1$s %2$s %3$s w=%4$s l=%5$s nf=%6$s m=%7$s}
-set kit(fmt,res)   {X%1$s %2$s %3$s w=%4$s l=%5$s m=%7$s}
+set kit(fmt,res)   {X%1$s %2$s %3$s l=%5$s m=%7$s}
 set kit(fmt,cap)   {X%1$s %2$s %3$s w=%4$s l=%5$s m=%7$s}
 set kit(unit)      ""
 # The generic topology's w of a MOS is the total width; a finger must not exceed this.
@@ -21,9 +22,10 @@ set kit(lmin)      0.15
 set kit(wmin)      0.42
 set kit(res_w)     0.35
 set kit(cap_min)   2.0
-# Sheet/area figures (hand analysis): res_xhigh_po rs=2000 ohm/sq (parameters_res_nom.spice),
-# cap_mim_m3_1 ca=2 fF/um^2 (parameters_cap_nom.spice).
-set kit(res_rsh)   2000.0
+# Sheet/area figures (hand analysis): res_xhigh_po rs=2000 ohm/sq (parameters_res_nom.spice) on an
+# effective width of ~0.27 um at w=0.35: 2582 ohm per drawn square, measured on an extracted
+# probe (signoff/rc_probe.tcl); cap_mim_m3_1 ca=2 fF/um^2 (parameters_cap_nom.spice).
+set kit(res_rsh)   2582.0
 set kit(cap_ca)    2.0e-15
 # Pelgrom coefficients per device (models_global.spice): sigma(dVt)=avt/sqrt(W*L), W,L in um.
 # The sky130 models carry no mobility mismatch term.
@@ -100,20 +102,125 @@ set dsn(i0)         2e-6
 set dsn(istb_frac)  0.015625
 # Standby sources are the base source's W/L scaled by istb_frac, drawn this many times longer.
 set dsn(stb_lmul)   8
+# Allowance for the systematic UP/DN offset the trim must also absorb (cp_iv at tt: ~2 %).
+set dsn(mm_sys)     2.0
 # PFD reset pulse (both UP and DN on in lock), estimate for 1.8 V.
 set dsn(t_rst)      150e-12
 # MIM unit cell side (um) and loop-filter resistor width (um).
 set dsn(mim_side)   20.0
-set dsn(res_w)      1.0
+set dsn(res_w)      0.35
 # Switched-capacitance budget per VCO-rate node (F) for the power estimate.
 set dsn(c_node)     8e-15
 
 # ---- CP output mirrors and base sources (whole CP, all unit cells in parallel).
-set sz(cp_n_w)  32.0
-set sz(cp_n_l)  2.0
-set sz(cp_p_w)  64.0
-set sz(cp_p_l)  2.0
-set sz(cp_sn_w) 16.0
-set sz(cp_sn_l) 2.0
-set sz(cp_sp_w) 32.0
-set sz(cp_sp_l) 2.0
+set sz(cp_n_w)      48
+set sz(cp_n_l)      4
+set sz(cp_p_w)      96
+set sz(cp_p_l)      4
+set sz(cp_sn_w)     32
+set sz(cp_sn_l)     4
+set sz(cp_sp_w)     64
+set sz(cp_sp_l)     4
+
+# ---- Front end (issue 3): PFD, CP slices (whole-CP sizes above; each cp_unit is 1/4), bias.
+set sz(nor_wp)      1.68
+set sz(nor_wn)      0.84
+set sz(dff_wp)      1.0
+set sz(dff_wn)      0.84
+set sz(dff_wset)    1.68
+set sz(dff_wkeep)   0.42
+set sz(dff_wq_p)    1.68
+set sz(dff_wq_n)    0.84
+set sz(buf_wp)      2.0
+set sz(buf_wn)      1.0
+set sz(tg_wn)       1.0
+set sz(tg_wp)       2.0
+set sz(cp_c_l)      0.5
+# cascodes: narrower than the mirrors (less gate charge switched per cycle)
+set sz(cp_pc_w)     24
+set sz(cp_nc_w)     12
+# MOS decoupling of vbpc/vbnc
+set sz(cp_dec_w)    20
+set sz(cp_dec_l)    5
+set sz(cp_dec_nf)   4
+set sz(cp_p_nf)     4
+set sz(cp_n_nf)     2
+set sz(cp_sp_nf)    2
+set sz(cp_sn_nf)    1
+set sz(trim_sw_w)   1.0
+set sz(trim_leg_w)  2.0
+set sz(bn_w)        8.0
+set sz(bn_l)        2.0
+set sz(bn_nf)       1
+set sz(bp_w)        8.0
+set sz(bp_l)        2.0
+set sz(bp_nf)       1
+set sz(bias_rs_w)   0.35
+set sz(st_wp)       0.42
+set sz(st_lp)       10.0
+set sz(st_wn)       0.84
+set sz(dac_sw_w)    1.0
+set sz(casc_ratio)  16
+set dsn(iref)       10e-6
+
+# ---- VCO side (issue 4): VIC, ring, cross-coupled amplifier, duty corrector, dividers.
+# Sizes (um) of netlist/cells/{vic,vco_delay_stage,vco_xamp,vco,rsff_duty,tff,div_out,div_fb}.sp.
+# VIC: ib diode and standby copy (1:1 of the 10 uA bias), output diode, VCR, follower.
+set sz(vic_ib_w)   1.0
+set sz(vic_ib_l)   1.0
+set sz(vic_stb_w)  0.5
+set sz(vic_stb_nf) 1
+set sz(vic_pd_w)   8.0
+set sz(vic_pd_l)   0.3
+set sz(vic_pd_nf)  1
+set sz(vic_vcr_w)  8.0
+set sz(vic_rv_w)   1.0
+set sz(vic_vcr_l)  0.26
+set sz(vic_rv_l)   13.0
+set sz(vic_k_w)    3.0
+set sz(vic_k_nf)   1
+set sz(vic_kp_w)   2.0
+set sz(vic_kp_l)   1.0
+set sz(vic_kp_nf)  1
+set sz(vic_vcr_nf) 2
+set sz(vic_f1_w)   2.0
+set sz(vic_f1_l)   0.3
+set sz(vic_f1_nf)  1
+set sz(vic_fb_w)   1.0
+set sz(vic_fb_nf)  1
+set sz(vic_f2_w)   4.0
+set sz(vic_f2_l)   0.3
+set sz(vic_f2_nf)  1
+set sz(vic_nr_w)   4.0
+set sz(vic_nr_l)   0.3
+set sz(vic_nr_nf)  1
+# Bench parameters: control-range headroom per side (= 2*vov_cp + vmargin of the hand analysis).
+set kit(bp,vctl_hdr) [expr {2*$dsn(vov_cp) + $dsn(vmargin)}]
+# Ring stage: switches (l = lmin) and starved sources (mirror of the VIC output, l = vic_pd_l).
+set sz(dly_p_w)    1.0
+set sz(dly_p_nf)   1
+set sz(dly_n_w)    0.5
+set sz(dly_n_nf)   1
+set sz(dly_s_l)    0.3
+set sz(dly_ps_w)   8.0
+set sz(dly_ps_nf)  1
+set sz(dly_ns_w)   4.0
+set sz(dly_ns_nf)  1
+# Cross-coupled amplifier (one per stage output pair), starved like the stages.
+set sz(xa_p_w)     1.0
+set sz(xa_p_nf)    1
+set sz(xa_n_w)     0.42
+set sz(xa_n_nf)    1
+set sz(xa_ps_w)    12.0
+set sz(xa_ps_nf)   1
+set sz(xa_ns_w)    2.0
+set sz(xa_ns_nf)   1
+# Output buffer: two static inverters per side.
+set sz(ob1_p_w)    1.68
+set sz(ob1_p_nf)   1
+set sz(ob1_n_w)    0.84
+set sz(ob1_n_nf)   1
+set sz(ob2_p_w)    3.36
+set sz(ob2_p_nf)   1
+set sz(ob2_n_w)    1.68
+set sz(ob2_n_nf)   1

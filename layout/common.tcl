@@ -21,7 +21,6 @@ proc lay_begin {kitname cell} {
     drc off
     foreach f [glob -nocomplain -directory $::lay_dir $cell.mag] { file delete $f }
     load $cell -silent
-    cellname rename $cell $cell
     set ::lay_cell $cell
     set ::lay_inst {}
 }
@@ -276,4 +275,21 @@ proc lay_inv {} {
     lay_port y $m1 $ystrip
     lay_port vdd $m1 [dict get $p tap] power
     lay_port vss $m1 [dict get $n tap] ground
+}
+
+# Extraction probe (not a circuit): one resistor and one capacitor from the kit generators,
+# side by side, for checking that Magic extracts their model names and sizes (and, through
+# signoff/rc_probe.tcl, that the extracted devices give the model's R and C).
+#   resistor: width kit(res_w), length rl um;  capacitor: cw x cl um.
+proc lay_rc_probe {{rl 2.0} {cw 5.0} {cl 5.0}} {
+    global kit
+    box 0 0 0 0
+    magic::gencell $kit(mag,res) XR w $kit(res_w) l $rl
+    writeall force
+    set bb [lindex [dict get [lay_instances $::lay_cell] XR] 3]
+    set x [expr {[lindex $bb 2] + [lay_u 2.0]}]
+    box $x 0 $x 0
+    magic::gencell $kit(mag,cap) XC w $cw l $cl
+    writeall force
+    puts "RC_PROBE res w=$kit(res_w) l=$rl cap w=$cw l=$cl"
 }

@@ -24,8 +24,8 @@ file mkdir $run
 # compares against the original topology.
 set sub [so_ref_subckt $ref]
 if {$ref ne $cell} {
-    set sub [regsub -nocase -line "^(\\.subckt\\s+)$ref(\\s)" $sub "\\1$cell\\2"]
-    set sub [regsub -nocase -line "^(\\.ends)\\s+$ref\\s*$" $sub "\\1 $cell"]
+    set sub [regsub -nocase -line "^(\\.subckt\\s+)${ref}(\\s)" $sub "\\1$cell\\2"]
+    set sub [regsub -nocase -line "^(\\.ends)\\s+${ref}\\s*$" $sub "\\1 $cell"]
 }
 set reff [file join $run $cell.ref.spice]
 set fh [open $reff w]; puts $fh "* reference: subckt $ref of build/$kitname/netlist/cells.spice\n$sub"; close $fh
@@ -56,10 +56,13 @@ proc run_netgen {run lay reff cell} {
     set det {}
     if {!$match} {
         foreach pat {{Netlists do not match} {Top level cell failed pin matching} {Cell pin lists .* altered} {Number of devices: .*} {Number of nets: .*}} {
-            foreach m [regexp -all -inline -line "\[^\n\]*$pat" $txt] { lappend det [string trim $m] }
+            foreach m [regexp -all -inline -line "\[^\n\]*$pat" $txt] { lappend det [regsub -all {\s+} [string trim $m] { }] }
         }
     }
-    if {$prop} { lappend det "property errors" }
+    if {$prop} {
+        set pl [regexp -all -inline -line {^\s*\S+ circuit1: .*circuit2: .*$} $txt]
+        lappend det "property errors: [join [lmap x $pl {regsub -all {\s+} [string trim $x] { }}] {, }]"
+    }
     return [list [expr {$match && !$prop}] [join [lsort -unique $det] "; "]]
 }
 

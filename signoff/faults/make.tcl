@@ -19,19 +19,24 @@ if {$fault ni {short space size}} { so_die "unknown fault '$fault'" }
 
 set out [so_magic [file join $::so_build faults] $new [string map [list %F% $fault %A% [list $args] %NEW% $new] {
     # Box of the metal1 rectangle under a port label (Magic's largest-rectangle "chunk").
+    # (Label positions are read from the .mag: findlabel proved unreliable in batch mode.)
     proc chunk {port} {
         load $::so_cell
-        findlabel $port
-        set p [box values]
+        set p {}
+        foreach l [dict get [lay_readmag $::so_cell] labels] {
+            if {[lindex $l 0] eq $port} { set p [lrange $l 2 3] }
+        }
+        if {$p eq {}} { error "no label $port in $::so_cell" }
         box [lindex $p 0] [lindex $p 1] [lindex $p 0] [lindex $p 1]
         select clear
         select chunk $::kit(mag,m1)
         set b [select bbox]
         select clear
-        if {[lindex $b 2] - [lindex $b 0] <= 0} { error "no metal1 under port $port" }
+        if {[lindex $b 2] - [lindex $b 0] <= 2} { error "no metal1 under port $port" }
         return $b
     }
     units internal
+    cd $::so_laydir
     load $::so_cell
     set a %A%
     switch %F% {
@@ -72,16 +77,19 @@ set out [so_magic [file join $::so_build faults] $new [string map [list %F% $fau
             set lib [cellname list property $def library]
             set type [cellname list property $def gencell]
             set pars [cellname list property $def parameters]
-            set v [expr {[dict get $pars $param] * $factor}]
+            set v [expr {round([dict get $pars $param] * $factor * 200.0) / 200.0}]
             magic::gencell ${lib}::$type $inst $param $v
+            set ::newsub [instance list celldef $inst]
             puts "FAULT size: $inst $param [dict get $pars $param] -> $v"
         }
     }
     select clear
+    # Write only the new cells: rewriting the loaded generated cells in this session wrote
+    # them at lambda scale and corrupted them.
+    load $::so_cell
     save %NEW%
-    writeall force
+    if {[info exists ::newsub]} { writeall force $::newsub }
     gds write [file join $::so_laydir %NEW%.gds]
-    file rename -force %NEW%.mag [file join $::so_laydir %NEW%.mag]
     puts "FAULT done"
 }]]
 if {![regexp {FAULT done} $out]} { so_die "fault script failed (see $::so_build/faults/$new.log)" }

@@ -1,0 +1,116 @@
+* cp_mc: Monte Carlo of the CP UP/DN mismatch with the kit's local-mismatch models (run with
+* -mm 1), fixed seed (repeatable bit for bit). Per run, at CP code 8 and the middle of the
+* control range: mismatch 100*(Iup-Idn)/((Iup+Idn)/2) before trim (DN trim code 4) and after
+* the trim procedure: measure the mismatch at every DN trim code 0..7 and keep the code with the
+* smallest |mismatch| (the production trim). Short form 10 runs, full form 30.
+.include corner.inc
+Vdd vdd 0 {vdd}
+Vout out 0 {vc_mid}
+Vc0 c0 0 0
+Vc1 c1 0 0
+Vc2 c2 0 0
+Vc3 c3 0 {vdd}
+Vt0 t0 0 0
+Vt1 t1 0 0
+Vt2 t2 0 {vdd}
+Vup up 0 {vdd}
+Vupb upb 0 0
+Vdn dn 0 0
+Vdnb dnb 0 {vdd}
+XB c0 c1 c2 c3 vbn vbp vbnc vbpc ivco vdd 0 bias
+MLV ivco ivco 0 0 nmos w=2 l=1
+XCP up upb dn dnb t0 t1 t2 vbn vbp vbnc vbpc out vdd 0 cp
+.control
+if p_short = 1
+  let nruns = 10
+else
+  let nruns = 30
+end
+setseed 20261216
+set s1 = 0
+set s2 = 0
+set amax = 0
+set c0min = 1e9
+set c7min = 1e9
+let run = 0
+echo "# run mm_before mm_after code_after" > cp_mc_runs.txt
+while run < nruns
+  reset
+  alter vup dc = p_vdd
+  alter vupb dc = 0
+  alter vdn dc = 0
+  alter vdnb dc = p_vdd
+  op
+  let iu = i(vout)
+  set iuv = "$&iu"
+  alter vup dc = 0
+  alter vupb dc = p_vdd
+  alter vdn dc = p_vdd
+  alter vdnb dc = 0
+  set best = 1e9
+  set bestc = -1
+  foreach t 0 1 2 3 4 5 6 7
+    let b2 = floor($t/4)
+    let b1 = floor(($t - 4*b2)/2)
+    let b0 = $t - 4*b2 - 2*b1
+    let v2 = b2*p_vdd
+    let v1 = b1*p_vdd
+    let v0 = b0*p_vdd
+    alter vt2 dc = v2
+    alter vt1 dc = v1
+    alter vt0 dc = v0
+    op
+    let idn = -i(vout)
+    let mm = 100*($iuv - idn)/(($iuv + idn)/2)
+    set mm$t = "$&mm"
+    let am = abs(mm)
+    if am < $best
+      set best = "$&am"
+      set bestc = $t
+      set after = "$&mm"
+    end
+  end
+  alter vt2 dc = p_vdd
+  alter vt1 dc = 0
+  alter vt0 dc = 0
+  echo "$&run $mm4 $after $bestc" >> cp_mc_runs.txt
+  let x1 = $s1 + $mm4
+  let x2 = $s2 + $mm4*$mm4
+  set s1 = "$&x1"
+  set s2 = "$&x2"
+  let a = abs($after)
+  if a > $amax
+    set amax = "$&a"
+  end
+  * corrections available from trim code 4 to codes 0 and 7 in this run
+  let c0 = $mm0 - $mm4
+  let c7 = $mm4 - $mm7
+  if c0 < $c0min
+    set c0min = "$&c0"
+  end
+  if c7 < $c7min
+    set c7min = "$&c7"
+  end
+  let run = run + 1
+end
+let mean = $s1/nruns
+let sd = sqrt(($s2 - nruns*mean*mean)/(nruns - 1))
+let hi = mean + 3*sd
+let lo = mean - 3*sd
+* trim moves the mismatch down by up to c7min (DN stronger) and up by up to c0min
+let need_hi = max(hi, 1e-9)
+let need_lo = max(-lo, 1e-9)
+let r_hi = $c7min/need_hi
+let r_lo = $c0min/need_lo
+let cover = min(r_hi, r_lo)
+echo "runs $&nruns" > out.meas
+echo "mm_before_mean $&mean" >> out.meas
+echo "mm_before_sigma $&sd" >> out.meas
+echo "mm_before_3s_lo $&lo" >> out.meas
+echo "mm_before_3s_hi $&hi" >> out.meas
+echo "trim_corr_up $c0min" >> out.meas
+echo "trim_corr_dn $c7min" >> out.meas
+echo "cover_ratio $&cover" >> out.meas
+echo "mm_after_abs_max $amax" >> out.meas
+.endc
+.end

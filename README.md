@@ -1,0 +1,50 @@
+# Laptick — wide-range charge-pump PLL clock multiplier
+
+A 50 MHz-reference charge-pump PLL for microcontroller dies, ported from the 0.65 um, 5 V design
+in `docs/references/000_*.txt` to two open kits: **SKY130** (1.8 V) and **IHP SG13G2** (1.2 V).
+One generic topology (`netlist/cells/*.sp`) is turned into each kit's SPICE by the per-kit tables
+in `kits/`; the hand analysis (`analysis/pll.tcl`) sizes the loop filter and trims; benches write
+measured figures that `check/check.tcl` holds against the fixed specification `spec/spec.tcl`.
+
+## Set-up: the two commands
+
+```
+make          # main job: tools check, every bench at tt/ss/ff for KIT=sky130, the checker's table
+make test     # CI short form for both kits; ends with "N passed, N failed"
+```
+
+`.ci/run` calls `make test`. `make help` lists every step (`KIT=sg13g2` for the other kit,
+`MODE=full` or `make full` for the full forms of the benches).
+
+`make` fails with an honest checker table until every row has a measurement: at the first
+milestone the closed-loop rows have no bench yet and are reported `FAIL` with the missing file.
+
+## Fresh machine
+
+The tools and kits come with the machine image (`chip` kind): ngspice, magic, netgen, klayout,
+xschem, tclsh and `$PDK_ROOT` holding `sky130A` and `ihp-sg13g2`; `make tools` (run first by
+`make` and `make test`) names whatever is missing. SG13G2 sign-off runs the kit's own
+`run_drc.py`/`run_lvs.py` with `$PYTHON_EXE` (the image's Python with the klayout module).
+Plots need gnuplot, which the image does not carry: `apt-get install -y gnuplot-nox`
+(without it the plot step says so and is skipped).
+Nothing else is downloaded; the kits are referenced in place through `$PDK_ROOT`.
+
+## Layout of the repository
+
+| folder | what |
+|---|---|
+| `kits/` | per-kit tables: supply, device names and formats, units, corners, mismatch, sizes, design inputs |
+| `netlist/` | the one topology (`cells/*.sp`, one cell a file) and its generator `gen.tcl` |
+| `analysis/` | hand analysis in Tcl (`tclsh analysis/pll.tcl [kit]`) |
+| `bench/` | ngspice benches, one a file, and the runner `run.tcl` |
+| `spec/` | the specification table |
+| `check/` | the checker |
+| `layout/<kit>/` | Magic Tcl cell scripts |
+| `signoff/` | DRC, LVS, extraction and planted-fault scripts |
+| `docs/` | references, porting record, milestone notes, generated datasheets |
+| `tests/` | the CI runner, test list and `cases/` (inputs the project wrote) |
+| `build/` | everything generated (git-ignored) |
+
+## Measured run time of `make test`
+
+Stated at each landing in `docs/milestone1.md` (and later issue notes), measured on 2 jobs.
