@@ -10,18 +10,18 @@ TCLSH   := tclsh
 
 # Benches per issue; each runs at every corner and writes $(OUT)/<kit>/<corner>/<bench>.meas.
 BENCHES_M1  := device_char inv_delay
-BENCHES_FE  :=
+BENCHES_FE  := cp_iv cp_mc pfd bias
 BENCHES_VCO :=
 BENCHES_PLL :=
 BENCHES     := $(BENCHES_M1) $(BENCHES_FE) $(BENCHES_VCO) $(BENCHES_PLL)
 # Spec rows each group is held against (spec/spec.tcl; extra rows are listed there too).
 ROWS_ALL   := supply vco_range reference power lock spo mismatch duty trim_cover
-ROWS_FE    := mismatch trim_cover
+ROWS_FE    := mismatch trim_cover cp_current cp_dac_monotonic pfd_transfer pfd_dead_zone bias_startup
 ROWS_VCO   := vco_range duty
 
 .DEFAULT_GOAL := report
 .PHONY: help report tools refs netlist analysis benches check test full clean \
-        toolchain signoff-inv faults-inv frontend vco faults
+        toolchain signoff-inv faults-inv frontend vco faults faults-fe
 
 help:
 	@echo "Laptick PLL: make [target] [KIT=sky130|sg13g2] [MODE=short|full]"
@@ -90,16 +90,25 @@ report: tools benches toolchain
 full:
 	$(MAKE) MODE=full report
 
-# ---- layout sign-off of the toolchain-confirmation cell
-toolchain: build/$(KIT)/netlist/cells.spice
+# ---- layout: batch Magic draws a cell into build/<kit>/layout/<cell>.{mag,gds}
+build/$(KIT)/layout/%.gds: layout/$(KIT)/%.tcl layout/common.tcl kits/$(KIT).tcl
+	magic -dnull -noconsole -rcfile $$($(TCLSH) kits/path.tcl $(KIT) magicrc) $< > build/$(KIT)/layout/$*.magic.log 2>&1 || (tail -20 build/$(KIT)/layout/$*.magic.log; exit 1)
+
+# ---- sign-off of the toolchain-confirmation cell
+toolchain: build/$(KIT)/netlist/cells.spice build/$(KIT)/layout/inv.gds
 	$(TCLSH) signoff/drc.tcl $(KIT) inv
 	$(TCLSH) signoff/lvs.tcl $(KIT) inv
 	$(TCLSH) signoff/pex.tcl $(KIT) inv
+	$(TCLSH) bench/run.tcl $(KIT) tt inv_delay -out build
 	$(TCLSH) bench/run.tcl $(KIT) tt inv_delay -netlist build/$(KIT)/pex/inv.spice -out build/pex
 	$(TCLSH) signoff/compare.tcl $(KIT) inv_delay build/$(KIT)/tt/inv_delay.meas build/pex/$(KIT)/tt/inv_delay.meas
 
-faults-inv: build/$(KIT)/netlist/cells.spice
-	$(TCLSH) signoff/faults/run.tcl $(KIT) inv
+# Planted netlist faults of the front end: the checker must fail their rows.
+faults-fe: build/$(KIT)/netlist/cells.spice
+	$(TCLSH) bench/faults/run.tcl $(KIT) dn_half
+
+faults-inv: build/$(KIT)/netlist/cells.spice build/$(KIT)/layout/inv.gds
+	$(TCLSH) signoff/faults/run.tcl $(KIT) inv a y XN
 
 # ---- CI short form, both kits
 test: tools

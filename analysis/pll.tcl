@@ -184,10 +184,11 @@ proc design {kitname} {
     set s_up [expr {hypot([pair_sigma n $sz(cp_sn_w) $sz(cp_sn_l) $ib], [pair_sigma p $sz(cp_p_w) $sz(cp_p_l) $ib])}]
     set s_dn [expr {hypot([pair_sigma p $sz(cp_sp_w) $sz(cp_sp_l) $ib], [pair_sigma n $sz(cp_n_w) $sz(cp_n_l) $ib])}]
     set sig [expr {100.0*hypot($s_up,$s_dn)}]
-    # Codes 0..7, nominal 4: DN current scaled by 1+(code-4)*step. The short (+) side, 3 steps,
-    # covers 3 sigma plus the systematic offset allowance with 25 % margin; residual step/2.
-    set step [expr {ceil(1.25*(3*$sig + $dsn(mm_sys))/3.0*10.0)/10.0}]
-    dict set d trim [dict create sigma $sig sigma3 [expr {3*$sig}] step $step lo [expr {-4*$step}] hi [expr {3*$step}] \
+    # Codes 0..7, nominal trim_nom: DN current scaled by 1+(code-trim_nom)*step. The shorter
+    # side covers 3 sigma plus the systematic offset allowance with 25 % margin; residual step/2.
+    set nom $sz(trim_nom)
+    set step [expr {ceil(1.25*(3*$sig + $dsn(mm_sys))/min($nom, 7-$nom)*10.0)/10.0}]
+    dict set d trim [dict create sigma $sig sigma3 [expr {3*$sig}] step $step lo [expr {-$nom*$step}] hi [expr {(7-$nom)*$step}] \
                         residual [expr {$step/2.0}]]
     # 5. Static phase offset: trim residual while both pulses are on, plus untrimmed standby
     #    imbalance over the reference period (standby source: base W/L x istb_frac, L x stb_lmul).
@@ -243,7 +244,7 @@ proc eng {v u} {
 }
 
 proc report {d} {
-    global kit sys dsn
+    global kit sys dsn sz
     set k [dict get $d kit]
     puts "=== Hand analysis: $k (vdd $kit(vdd) V) ==="
     puts "-- Control range (cascode CP output: 2*Vov=[expr {2*$dsn(vov_cp)}] V + [expr {$dsn(vmargin)}] V margin each side)"
@@ -267,7 +268,8 @@ proc report {d} {
     puts [format "-- DN-leg trim (3 bit): UP/DN mismatch sigma %.2f %%, 3 sigma %.2f %%; step %.1f %%, range %.1f .. +%.1f %%, residual <= %.2f %% (limit %.1f %%)" \
         [dict get $t sigma] [dict get $t sigma3] [dict get $t step] [dict get $t lo] [dict get $t hi] [dict get $t residual] $sys(mm_limit)]
     set need [expr {[dict get $t sigma3] + $dsn(mm_sys)}]
-    puts "   trim covers 3 sigma + [format %.1f $dsn(mm_sys)] % systematic: [expr {[dict get $t hi] >= $need ? "yes" : "NO"}] (ratio [format %.2f [expr {[dict get $t hi]/$need}]])"
+    set have [expr {min([dict get $t hi], -[dict get $t lo])}]
+    puts "   nominal code $sz(trim_nom); trim covers 3 sigma + [format %.1f $dsn(mm_sys)] % systematic either way: [expr {$have >= $need ? "yes" : "NO"}] (ratio [format %.2f [expr {$have/$need}]])"
     set lf [dict get $d lf]
     puts "-- Loop filter (vcp: R2+C1 to ground, R1 to vctl, C2 at vctl):"
     puts "   R1 = [eng [dict get $lf r1] Ohm] (w=$dsn(res_w) um, l=[format %.2f [dict get $lf r1_l]] um of $kit(res))"

@@ -1,6 +1,6 @@
 * cp_iv: charge-pump output current against the output (control) voltage over the usable
 * range vc_lo..vc_hi: UP current (UP on, DN off), DN current (DN on, UP off) and their mismatch
-* 100*(Iup-Idn)/((Iup+Idn)/2), for the CP-current codes (DN trim 4) and every DN trim code
+* 100*(Iup-Idn)/((Iup+Idn)/2), for the CP-current codes (nominal DN trim code) and every DN trim code
 * (CP code 8). Short form: CP codes 1 2 4 8 15; full: 1..15.
 .include corner.inc
 Vdd vdd 0 {vdd}
@@ -9,9 +9,10 @@ Vc0 c0 0 0
 Vc1 c1 0 0
 Vc2 c2 0 0
 Vc3 c3 0 0
-Vt0 t0 0 0
-Vt1 t1 0 0
-Vt2 t2 0 {vdd}
+* nominal DN trim code trim_nom (kit table)
+Vt0 t0 0 {vdd*(trim_nom-2*floor(trim_nom/2))}
+Vt1 t1 0 {vdd*(floor(trim_nom/2)-2*floor(trim_nom/4))}
+Vt2 t2 0 {vdd*floor(trim_nom/4)}
 Vup up 0 0
 Vupb upb 0 {vdd}
 Vdn dn 0 0
@@ -31,7 +32,7 @@ end
 let vstep = (p_vc_hi - p_vc_lo)/20
 set prevv = 0
 set mono = 1
-* ---- CP-current codes, DN trim 4
+* ---- CP-current codes, nominal DN trim
 foreach c $codes
   let b3 = floor($c/8)
   let b2 = floor(($c - 8*b3)/4)
@@ -60,6 +61,7 @@ foreach c $codes
   let up_flat = 100*(iupmax - iupmin)/iupm
   echo "up_flat_pct_c$c $&up_flat" >> out.meas
   wrdata cp_iv_up_c$c iup
+  set upplot = $curplot
   * DN on
   alter vup dc = 0
   alter vupb dc = p_vdd
@@ -71,6 +73,9 @@ foreach c $codes
   echo "i_dn_c$c $&idnm" >> out.meas
   let mmm = 100*($iupv - idnm)/(($iupv + idnm)/2)
   echo "mm_mid_c$c $&mmm" >> out.meas
+  let mmv = 100*({$upplot}.iup - idn)/(({$upplot}.iup + idn)/2)
+  let mmr = maximum(abs(mmv - mmm))
+  echo "mm_range_dev_c$c $&mmr" >> out.meas
   if $iupv <= $prevv
     set mono = 0
   end

@@ -1,8 +1,9 @@
 * cp_mc: Monte Carlo of the CP UP/DN mismatch with the kit's local-mismatch models (run with
 * -mm 1), fixed seed (repeatable bit for bit). Per run, at CP code 8 and the middle of the
-* control range: mismatch 100*(Iup-Idn)/((Iup+Idn)/2) before trim (DN trim code 4) and after
+* control range: mismatch 100*(Iup-Idn)/((Iup+Idn)/2) before trim (nominal DN trim code trim_nom) and after
 * the trim procedure: measure the mismatch at every DN trim code 0..7 and keep the code with the
 * smallest |mismatch| (the production trim). Short form 10 runs, full form 30.
+*@ -mm 1
 .include corner.inc
 Vdd vdd 0 {vdd}
 Vout out 0 {vc_mid}
@@ -10,9 +11,10 @@ Vc0 c0 0 0
 Vc1 c1 0 0
 Vc2 c2 0 0
 Vc3 c3 0 {vdd}
-Vt0 t0 0 0
-Vt1 t1 0 0
-Vt2 t2 0 {vdd}
+* nominal DN trim code trim_nom (kit table)
+Vt0 t0 0 {vdd*(trim_nom-2*floor(trim_nom/2))}
+Vt1 t1 0 {vdd*(floor(trim_nom/2)-2*floor(trim_nom/4))}
+Vt2 t2 0 {vdd*floor(trim_nom/4)}
 Vup up 0 {vdd}
 Vupb upb 0 0
 Vdn dn 0 0
@@ -63,6 +65,9 @@ while run < nruns
     let idn = -i(vout)
     let mm = 100*($iuv - idn)/(($iuv + idn)/2)
     set mm$t = "$&mm"
+    if $t = p_trim_nom
+      set mmn = "$&mm"
+    end
     let am = abs(mm)
     if am < $best
       set best = "$&am"
@@ -70,21 +75,28 @@ while run < nruns
       set after = "$&mm"
     end
   end
-  alter vt2 dc = p_vdd
-  alter vt1 dc = 0
-  alter vt0 dc = 0
-  echo "$&run $mm4 $after $bestc" >> cp_mc_runs.txt
-  let x1 = $s1 + $mm4
-  let x2 = $s2 + $mm4*$mm4
+  let tn = p_trim_nom
+  let b2 = floor(tn/4)
+  let b1 = floor((tn - 4*b2)/2)
+  let b0 = tn - 4*b2 - 2*b1
+  let v2 = b2*p_vdd
+  let v1 = b1*p_vdd
+  let v0 = b0*p_vdd
+  alter vt2 dc = v2
+  alter vt1 dc = v1
+  alter vt0 dc = v0
+  echo "$&run $mmn $after $bestc" >> cp_mc_runs.txt
+  let x1 = $s1 + $mmn
+  let x2 = $s2 + $mmn*$mmn
   set s1 = "$&x1"
   set s2 = "$&x2"
   let a = abs($after)
   if a > $amax
     set amax = "$&a"
   end
-  * corrections available from trim code 4 to codes 0 and 7 in this run
-  let c0 = $mm0 - $mm4
-  let c7 = $mm4 - $mm7
+  * corrections available from the nominal trim code to codes 0 and 7 in this run
+  let c0 = $mm0 - $mmn
+  let c7 = $mmn - $mm7
   if c0 < $c0min
     set c0min = "$&c0"
   end

@@ -18,6 +18,12 @@ load_kit $kitname
 set c [kit_corner $corner]
 set deck [file join $here $bench.spice]
 if {![file exists $deck]} { puts stderr "run.tcl: no bench $deck"; exit 2 }
+# A bench states the options it always needs on a line '*@ -opt value' (e.g. '*@ -mm 1').
+set fh [open $deck]
+foreach line [split [read $fh] \n] {
+    if {[regexp {^\*@\s+(-\S+)\s+(\S+)} $line -> k v]} { set opt($k) $v }
+}
+close $fh
 if {$opt(-netlist) eq ""} { set opt(-netlist) [file join $top build $kitname netlist cells.spice] }
 if {![file exists $opt(-netlist)]} { puts stderr "run.tcl: no netlist $opt(-netlist)"; exit 2 }
 
@@ -33,12 +39,14 @@ set fh [open [file join $rundir corner.inc] w]
 puts $fh "* $kitname $corner[expr {$opt(-mm) ? { with mismatch} : {}}], written by bench/run.tcl"
 foreach l $libs { puts $fh [format {.lib "%s" %s} [kit_path [lindex $l 0]] [lindex $l 1]] }
 puts $fh ".temp [dict get $c temp]"
+# Gear integration: trapezoidal rings on the ideal sources that hold the CP output.
+puts $fh ".option method=gear"
 # Control-voltage range the CP headroom allows at this corner (hand analysis) as vc_lo/vc_hi.
 source [file join $top analysis pll.tcl]
 load_kit $kitname
 lassign [control_range [dict get $c vdd]] vc_lo vc_hi
 set params [list vdd [dict get $c vdd] short [expr {$opt(-mode) eq "short"}] mm $opt(-mm) \
-                vc_lo $vc_lo vc_hi $vc_hi vc_mid [expr {($vc_lo + $vc_hi)/2.0}]]
+                vc_lo $vc_lo vc_hi $vc_hi vc_mid [expr {($vc_lo + $vc_hi)/2.0}] trim_nom $sz(trim_nom)]
 foreach k [lsort [array names kit bp,*]] { lappend params [string range $k 3 end] $kit($k) }
 foreach {k v} $params {
     puts $fh ".param $k=$v"

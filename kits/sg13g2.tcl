@@ -99,8 +99,8 @@ set dsn(i0)         2e-6
 set dsn(istb_frac)  0.015625
 # Standby sources are the base source's W/L scaled by istb_frac, drawn this many times longer.
 set dsn(stb_lmul)   8
-# Allowance for the systematic UP/DN offset the trim must also absorb (cp_iv at tt: ~2 %).
-set dsn(mm_sys)     2.0
+# Allowance for the systematic UP/DN offset the trim must also absorb (cp_mc means: up to 2.7 % seen).
+set dsn(mm_sys)     3.0
 # PFD reset pulse (both UP and DN on in lock), estimate for 1.2 V.
 set dsn(t_rst)      150e-12
 # MIM unit cell side (um) and loop-filter resistor width (um).
@@ -111,13 +111,13 @@ set dsn(c_node)     6e-15
 
 # ---- CP output mirrors and base sources (whole CP, all unit cells in parallel).
 set sz(cp_n_w)      40
-set sz(cp_n_l)      4
+set sz(cp_n_l)      8
 set sz(cp_p_w)      80
-set sz(cp_p_l)      4
+set sz(cp_p_l)      8
 set sz(cp_sn_w)     20
-set sz(cp_sn_l)     4
+set sz(cp_sn_l)     8
 set sz(cp_sp_w)     40
-set sz(cp_sp_l)     4
+set sz(cp_sp_l)     8
 
 # ---- Front end (issue 3): PFD, CP slices (whole-CP sizes above; each cp_unit is 1/4), bias.
 set sz(nor_wp)      1.0
@@ -132,10 +132,10 @@ set sz(buf_wp)      1.2
 set sz(buf_wn)      0.6
 set sz(tg_wn)       0.6
 set sz(tg_wp)       1.2
-set sz(cp_c_l)      0.5
-# cascodes: narrower than the mirrors (less gate charge switched per cycle)
-set sz(cp_pc_w)     20
-set sz(cp_nc_w)     10
+set sz(cp_c_l)      0.13
+# cascodes: small, minimum length: their gates switch every cycle onto vbpc/vbnc
+set sz(cp_pc_w)     6
+set sz(cp_nc_w)     3
 # MOS decoupling of vbpc/vbnc
 set sz(cp_dec_w)    20
 set sz(cp_dec_l)    5
@@ -145,7 +145,8 @@ set sz(cp_n_nf)     2
 set sz(cp_sp_nf)    2
 set sz(cp_sn_nf)    1
 set sz(trim_sw_w)   0.6
-set sz(trim_leg_w)  2.0
+# nominal DN trim code (1:1): the systematic offset here is UP > DN (cp_mc means +2.6..+3.1 %)
+set sz(trim_nom)    3
 set sz(bn_w)        2.0
 set sz(bn_l)        4.0
 set sz(bn_nf)       1
@@ -154,8 +155,9 @@ set sz(bp_l)        2.0
 set sz(bp_nf)       2
 set sz(bias_rs_w)   1.0
 set sz(st_wp)       0.3
-set sz(st_lp)       10.0
-set sz(st_wn)       0.5
+set sz(st_lp)       20.0
+set sz(st_wn)       2.0
+set sz(st_w3)       0.5
 set sz(dac_sw_w)    0.6
 set sz(casc_ratio)  16
 set dsn(iref)       10e-6
@@ -165,53 +167,56 @@ set dsn(iref)       10e-6
 # VIC: ib diode and standby copy (1:1 of the 10 uA bias), output diode, VCR, follower.
 set sz(vic_ib_w)   1.0
 set sz(vic_ib_l)   1.0
-set sz(vic_stb_w)  0.5
+set sz(vic_stb_w)  0.15
 set sz(vic_stb_nf) 1
-set sz(vic_pd_w)   8.0
+set sz(vic_stb_l)  3
+set sz(vic_pd_w)   16
 set sz(vic_pd_l)   0.26
-set sz(vic_pd_nf)  2
-set sz(vic_vcr_w)  8.0
-set sz(vic_rv_w)   1.0
+set sz(vic_pd_nf)  8
+set sz(vic_vcr_w)  40
+set sz(vic_rv_w)   0.5
 set sz(vic_vcr_l)  0.26
-set sz(vic_rv_l)   13.0
-set sz(vic_k_w)    3.0
+set sz(vic_rv_l)   14
+set sz(vic_k_w)    2.0
 set sz(vic_k_nf)   1
 set sz(vic_kp_w)   2.0
 set sz(vic_kp_l)   1.0
 set sz(vic_kp_nf)  1
-set sz(vic_vcr_nf) 2
-set sz(vic_f1_w)   2.0
+set sz(vic_vcr_nf) 8
+set sz(vic_f1_w)   4
 set sz(vic_f1_l)   0.26
 set sz(vic_f1_nf)  1
-set sz(vic_fb_w)   1.0
+set sz(vic_fb_w)   0.5
 set sz(vic_fb_nf)  1
-set sz(vic_f2_w)   4.0
+set sz(vic_f2_w)   1.0
 set sz(vic_f2_l)   0.26
 set sz(vic_f2_nf)  1
-set sz(vic_nr_w)   4.0
+set sz(vic_nr_w)   16
 set sz(vic_nr_l)   0.26
-set sz(vic_nr_nf)  1
+set sz(vic_nr_nf)  8
+set sz(vic_pl_w)   2.0
+set sz(vic_pl_nf)  2
 # Bench parameters: control-range headroom per side (= 2*vov_cp + vmargin of the hand analysis).
 set kit(bp,vctl_hdr) [expr {2*$dsn(vov_cp) + $dsn(vmargin)}]
 # Ring stage: switches (l = lmin) and starved sources (mirror of the VIC output, l = vic_pd_l).
 set sz(dly_p_w)    1.0
 set sz(dly_p_nf)   1
-set sz(dly_n_w)    0.5
+set sz(dly_n_w)    1
 set sz(dly_n_nf)   1
-set sz(dly_s_l)    0.26
-set sz(dly_ps_w)   8.0
+set sz(dly_s_l)    0.13
+set sz(dly_ps_w)   2
 set sz(dly_ps_nf)  2
-set sz(dly_ns_w)   4.0
-set sz(dly_ns_nf)  1
+set sz(dly_ns_w)   14
+set sz(dly_ns_nf)  7
 # Cross-coupled amplifier (one per stage output pair), starved like the stages.
-set sz(xa_p_w)     1.0
+set sz(xa_p_w)     0.5
 set sz(xa_p_nf)    1
-set sz(xa_n_w)     0.25
+set sz(xa_n_w)     1.4
 set sz(xa_n_nf)    1
-set sz(xa_ps_w)    12.0
-set sz(xa_ps_nf)   3
-set sz(xa_ns_w)    2.0
-set sz(xa_ns_nf)   1
+set sz(xa_ps_w)    10
+set sz(xa_ps_nf)   5
+set sz(xa_ns_w)    32
+set sz(xa_ns_nf)   16
 # Output buffer: two static inverters per side.
 set sz(ob1_p_w)    1.0
 set sz(ob1_p_nf)   1

@@ -102,8 +102,8 @@ set dsn(i0)         2e-6
 set dsn(istb_frac)  0.015625
 # Standby sources are the base source's W/L scaled by istb_frac, drawn this many times longer.
 set dsn(stb_lmul)   8
-# Allowance for the systematic UP/DN offset the trim must also absorb (cp_iv at tt: ~2 %).
-set dsn(mm_sys)     2.0
+# Allowance for the systematic UP/DN offset the trim must also absorb (cp_mc means: up to 2.7 % seen).
+set dsn(mm_sys)     3.0
 # PFD reset pulse (both UP and DN on in lock), estimate for 1.8 V.
 set dsn(t_rst)      150e-12
 # MIM unit cell side (um) and loop-filter resistor width (um).
@@ -114,13 +114,13 @@ set dsn(c_node)     8e-15
 
 # ---- CP output mirrors and base sources (whole CP, all unit cells in parallel).
 set sz(cp_n_w)      48
-set sz(cp_n_l)      4
+set sz(cp_n_l)      8
 set sz(cp_p_w)      96
-set sz(cp_p_l)      4
+set sz(cp_p_l)      8
 set sz(cp_sn_w)     32
-set sz(cp_sn_l)     4
+set sz(cp_sn_l)     8
 set sz(cp_sp_w)     64
-set sz(cp_sp_l)     4
+set sz(cp_sp_l)     8
 
 # ---- Front end (issue 3): PFD, CP slices (whole-CP sizes above; each cp_unit is 1/4), bias.
 set sz(nor_wp)      1.68
@@ -135,10 +135,10 @@ set sz(buf_wp)      2.0
 set sz(buf_wn)      1.0
 set sz(tg_wn)       1.0
 set sz(tg_wp)       2.0
-set sz(cp_c_l)      0.5
-# cascodes: narrower than the mirrors (less gate charge switched per cycle)
-set sz(cp_pc_w)     24
-set sz(cp_nc_w)     12
+set sz(cp_c_l)      0.15
+# cascodes: small, minimum length: their gates switch every cycle onto vbpc/vbnc
+set sz(cp_pc_w)     16
+set sz(cp_nc_w)     8
 # MOS decoupling of vbpc/vbnc
 set sz(cp_dec_w)    20
 set sz(cp_dec_l)    5
@@ -148,7 +148,8 @@ set sz(cp_n_nf)     2
 set sz(cp_sp_nf)    2
 set sz(cp_sn_nf)    1
 set sz(trim_sw_w)   1.0
-set sz(trim_leg_w)  2.0
+# nominal DN trim code (1:1); the systematic UP/DN offset of this kit is centred (cp_mc)
+set sz(trim_nom)    4
 set sz(bn_w)        8.0
 set sz(bn_l)        2.0
 set sz(bn_nf)       1
@@ -157,8 +158,9 @@ set sz(bp_l)        2.0
 set sz(bp_nf)       1
 set sz(bias_rs_w)   0.35
 set sz(st_wp)       0.42
-set sz(st_lp)       10.0
-set sz(st_wn)       0.84
+set sz(st_lp)       20.0
+set sz(st_wn)       4.0
+set sz(st_w3)       0.84
 set sz(dac_sw_w)    1.0
 set sz(casc_ratio)  16
 set dsn(iref)       10e-6
@@ -170,6 +172,7 @@ set sz(vic_ib_w)   1.0
 set sz(vic_ib_l)   1.0
 set sz(vic_stb_w)  0.5
 set sz(vic_stb_nf) 1
+set sz(vic_stb_l)  1.5
 set sz(vic_pd_w)   8.0
 set sz(vic_pd_l)   0.3
 set sz(vic_pd_nf)  1
@@ -194,6 +197,8 @@ set sz(vic_f2_nf)  1
 set sz(vic_nr_w)   4.0
 set sz(vic_nr_l)   0.3
 set sz(vic_nr_nf)  1
+set sz(vic_pl_w)   2.0
+set sz(vic_pl_nf)  2
 # Bench parameters: control-range headroom per side (= 2*vov_cp + vmargin of the hand analysis).
 set kit(bp,vctl_hdr) [expr {2*$dsn(vov_cp) + $dsn(vmargin)}]
 # Ring stage: switches (l = lmin) and starved sources (mirror of the VIC output, l = vic_pd_l).

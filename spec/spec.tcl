@@ -65,3 +65,36 @@ set spec(trim_cover) {
     limit,sky130 1 limit,sg13g2 1
     reason ""
 }
+
+# ---- extra rows: front end (issue 3). Design figures, not the brief's; brief = limit.
+# Icp at code 8 within +/-40 % of 16 uA: the loop design (analysis/pll.tcl) keeps the phase
+# margin >= 55 deg over a 2.7x spread of Icp*Kvco; the constant-gm reference and DAC use 1.4x.
+set spec(cp_current) {
+    kind within meas {cp_iv.i_up_c8 cp_iv.i_dn_c8} unit A
+    brief,sky130 {9.6e-6 22.4e-6} brief,sg13g2 {9.6e-6 22.4e-6}
+    limit,sky130 {9.6e-6 22.4e-6} limit,sg13g2 {9.6e-6 22.4e-6}
+    reason ""
+}
+set spec(cp_dac_monotonic) {
+    kind min meas {cp_iv.dac_monotonic} unit {}
+    brief,sky130 1 brief,sg13g2 1 limit,sky130 1 limit,sg13g2 1
+    reason ""
+}
+# Average (UP-DN)/vdd against phase over -0.9..0.9 of the period: worst error as a fraction of T.
+set spec(pfd_transfer) {
+    kind max meas {pfd.pfd_transfer_err} unit {}
+    brief,sky130 0.02 brief,sg13g2 0.02 limit,sky130 0.02 limit,sg13g2 0.02
+    reason ""
+}
+# No dead zone: the CP charge gained for a 10 ps phase error is at least half the gain per ps
+# seen at 50 ps.
+set spec(pfd_dead_zone) {
+    kind min meas {pfd.dz_ratio} unit {}
+    brief,sky130 0.5 brief,sg13g2 0.5 limit,sky130 0.5 limit,sg13g2 0.5
+    reason ""
+}
+set spec(bias_startup) {
+    kind min meas {bias.startup_ok} unit {}
+    brief,sky130 1 brief,sg13g2 1 limit,sky130 1 limit,sg13g2 1
+    reason ""
+}

@@ -1,6 +1,6 @@
 * bias: constant-gm (beta-multiplier) reference with start-up, a 4-bit CP-current DAC
 * (Icp = code * Iref/5) and the CP bias voltages: vbn/vbp for the base sources, vbnc/vbpc for
-* the low-voltage cascodes (diodes of 1/5 the mirror W/L carrying the same code current), and a
+* the low-voltage cascodes (diodes of 1/casc_ratio the cascode W/L carrying the same code current), and a
 * fixed reference current sourced into the VCO (ivco).
 .subckt bias c0 c1 c2 c3 vbn vbp vbnc vbpc ivco vdd vss
 * core: MNA diode, MNB K=4x with source resistor, PMOS mirror MPA/MPB (diode)
@@ -12,7 +12,7 @@ RS rs vss vss res w=@bias_rs_w l=@bias_rs_l
 * start-up: st is pulled up weakly while the core is off and injects current pgc -> n1
 MST1 st vss vdd vdd pmos w=@st_wp l=@st_lp
 MST2 st n1 vss vss nmos w=@st_wn l=@l
-MST3 pgc st n1 vss nmos w=@st_wn l=@l
+MST3 pgc st n1 vss nmos w=@st_w3 l=@l
 * code complements for the PMOS DAC switches
 XI0 c0 cb0 vdd vss inv
 XI1 c1 cb1 vdd vss inv

@@ -5,7 +5,7 @@
 * cascode bias and the rail, so the mirror never switches off and pu never moves; out sees only
 * the output cascode's drain. The DN path mirrors it with an NMOS mirror and the node nd.
 * pg/ng are the shared mirror gates, nd the shared DN steering node (the cp_trim legs join it).
-* The DN output is (1-4*step) wide: the trim legs add the rest (trim code 4 = 1:1).
+* The DN output is (1-trim_nom*step) wide: the trim legs add the rest (code trim_nom = 1:1).
 .subckt cp_unit up upb dn dnb vbn vbp vbnc vbpc pg ng nd out vdd vss
 * UP side
 MSN pg vbn vss vss nmos w=@cp_sn_w/4 l=@cp_sn_l nf=@cp_sn_nf
@@ -22,7 +22,7 @@ MPUS gsu upb vdd vdd pmos w=@tg_wp l=@l
 MSP ng vbp vdd vdd pmos w=@cp_sp_w/4 l=@cp_sp_l nf=@cp_sp_nf
 MN1 nc1 ng vss vss nmos w=@cp_n_w/4 l=@cp_n_l nf=@cp_n_nf
 MN1C ng vbnc nc1 vss nmos w=@cp_nc_w/4 l=@cp_c_l
-MN2 nd ng vss vss nmos w=@cp_n_w/4*(1-4*@trim_step) l=@cp_n_l nf=@cp_n_nf
+MN2 nd ng vss vss nmos w=@cp_n_w/4*(1-@trim_nom*@trim_step) l=@cp_n_l nf=@cp_n_nf
 MN2C out gcd nd vss nmos w=@cp_nc_w/4 l=@cp_c_l
 MN2S vdd gsd nd vss nmos w=@cp_nc_w/4 l=@cp_c_l
 XTD vbnc gcd dn dnb vdd vss tgate

@@ -7,7 +7,11 @@ XFD fb  rst rstb qd qbd vdd vss dff_latch
 XNR qbu qbd rst0 vdd vss nor2
 * reset delay stretches the reset pulse past the CP switch turn-on time (dead zone)
 XRD1 rst0 rst1 vdd vss inv
-XRD2 rst1 rst vdd vss inv
+XRD2 rst1 rst2 vdd vss inv
+XRD3 rst2 rst3 vdd vss inv
+XRD4 rst3 rst4 vdd vss inv
+XRD5 rst4 rst5 vdd vss inv
+XRD6 rst5 rst vdd vss inv
 XRB rst rstb vdd vss inv
 * output buffers: up = buf(q), upb = inv(q); the same for dn
 XBU1 qu u1 vdd vss inv_buf

@@ -1,0 +1,48 @@
+#!/usr/bin/env tclsh
+# Makes a netlist variant with one planted fault from a generated kit netlist (never a
+# hand-edited copy). Usage: tclsh bench/faults/netlist_fault.tcl <fault> <in.spice> <out.spice>
+#   dn_half : one CP slice (cp instance XU3) gets a copy of cp_unit whose DN-path devices
+#             (base source and NMOS mirror) are half as wide
+#   r1_open : the loop filter's R1 is left unconnected at its vctl end
+#   dly_short: two adjacent VCO delay-stage outputs are shorted (see the VCO fault script)
+lassign $argv fault inf outf
+set fh [open $inf]; set text [read $fh]; close $fh
+
+# Returns {start end} line indexes of subckt $name in the list of lines.
+proc subckt_span {lines name} {
+    set s -1
+    for {set i 0} {$i < [llength $lines]} {incr i} {
+        set l [lindex $lines $i]
+        if {[regexp -nocase "^\\.subckt\\s+$name\\s" $l]} { set s $i }
+        if {$s >= 0 && [regexp -nocase {^\.ends} $l]} { return [list $s $i] }
+    }
+    error "no subckt $name"
+}
+proc scale_w {line k} {
+    if {![regexp {\sw=([0-9.eE+-]+)(u?)} $line -> w u]} { error "no w= in: $line" }
+    regsub {\sw=[0-9.eE+-]+u?} $line " w=[format %.4g [expr {$w*$k}]]$u"
+}
+
+set lines [split $text \n]
+switch $fault {
+    dn_half {
+        lassign [subckt_span $lines cp_unit] s e
+        set copy {}
+        foreach l [lrange $lines $s $e] {
+            set n [lindex $l 0]
+            if {$n in {XSP XN1 XN1C XN2 XN2C XN2S}} { set l [scale_w $l 0.5] }
+            lappend copy [regsub -nocase {(\.subckt\s+|\.ends\s+)cp_unit\M} $l {\1cp_unit_dnhalf}]
+        }
+        set n 0
+        set out {}
+        foreach l $lines {
+            if {[regexp {^XU3\s} $l] && [regexp {\scp_unit$} $l]} { set l "[string range $l 0 end-7]cp_unit_dnhalf"; incr n }
+            lappend out $l
+        }
+        if {$n != 1} { error "dn_half: expected one XU3 cp_unit instance, found $n" }
+        set lines [concat $out [list "* fault dn_half: one CP slice with half-width DN devices"] $copy]
+    }
+    default { error "unknown fault $fault" }
+}
+set fh [open $outf w]; puts $fh [join $lines \n]; close $fh
+puts "fault $fault -> $outf"

@@ -1,0 +1,24 @@
+#!/usr/bin/env tclsh
+# Runs one planted netlist fault and fails unless the checker catches it: makes the variant
+# from build/<kit>/netlist/cells.spice, runs the fault's benches at tt into build/faults/<f>/,
+# and holds them against the fault's rows; the checker must exit non-zero.
+# Usage: tclsh bench/faults/run.tcl <kit> <fault>
+set top [file normalize [file join [file dirname [info script]] .. ..]]
+lassign $argv kit fault
+# fault -> benches and rows it must fail
+array set table {
+    dn_half {benches {cp_mc} rows {mismatch trim_cover}}
+}
+if {![info exists table($fault)]} { puts stderr "unknown fault $fault"; exit 2 }
+set out [file join $top build faults $fault]
+set net [file join $out $kit.spice]
+file mkdir $out
+exec tclsh [file join $top bench faults netlist_fault.tcl] $fault [file join $top build $kit netlist cells.spice] $net >@ stdout
+foreach b [dict get $table($fault) benches] {
+    exec tclsh [file join $top bench run.tcl] $kit tt $b -netlist $net -out $out >@ stdout
+}
+set rc [catch {exec tclsh [file join $top check check.tcl] -build $out -kits $kit -corners tt \
+                   -rows [dict get $table($fault) rows]} res]
+puts $res
+if {$rc} { puts "FAULT $kit $fault caught"; puts "1 passed, 0 failed"; exit 0 }
+puts "FAULT $kit $fault MISSED"; puts "0 passed, 1 failed"; exit 1

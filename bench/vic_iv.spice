@@ -1,0 +1,85 @@
+* vic_iv: VIC output current (mirrored by a copy of the ring's PMOS source device) against the
+* control voltage over the corner's usable control range (vctl_hdr .. vdd-vctl_hdr, from the
+* hand analysis). Writes the end currents, the monotonicity flag and the linearity error (worst
+* deviation from the least-squares line, % of the full-scale current change) over the range.
+.include corner.inc
+Vdd vdd 0 {vdd}
+Vctl vctl 0 0
+Iib vdd ib 10u
+Xvic vctl ib vbp vbn vdd 0 vic
+* A copy of one ring load (gate vbp) into a source held at mid-supply.
+Mout vm vbp vdd vdd pmos w=@dly_ps_w l=@dly_s_l nf=@dly_ps_nf
+Vm vm 0 {vdd/2}
+.control
+let vlo = p_vctl_hdr
+let vhi = p_vdd - p_vctl_hdr
+let step = 5m
+if p_short = 0
+  let step = 1m
+end
+dc vctl 0 $&p_vdd $&step
+let iout = i(vm)
+wrdata vic_iv_curve.txt iout
+* window = usable control range
+let n = length(iout)
+let vv = v(vctl)
+let sx = 0
+let sy = 0
+let sxx = 0
+let sxy = 0
+let k = 0
+let m = 0
+let mono = 1
+let imin = 1
+let imax = 0
+while k < n
+  if vv[k] >= vlo - 1e-9
+    if vv[k] <= vhi + 1e-9
+      let x = vv[k]
+      let y = iout[k]
+      let sx = sx + x
+      let sy = sy + y
+      let sxx = sxx + x*x
+      let sxy = sxy + x*y
+      let m = m + 1
+      if k > 0
+        if iout[k] < iout[k-1]
+          let mono = 0
+        end
+      end
+    end
+  end
+  let k = k + 1
+end
+let slope = (m*sxy - sx*sy)/(m*sxx - sx*sx)
+let icpt = (sy - slope*sx)/m
+let k = 0
+let emax = 0
+let ilo = 0
+let ihi = 0
+while k < n
+  if vv[k] >= vlo - 1e-9
+    if vv[k] <= vhi + 1e-9
+      let e = abs(iout[k] - (slope*vv[k] + icpt))
+      if e > emax
+        let emax = e
+      end
+      if ilo = 0
+        let ilo = iout[k]
+      end
+      let ihi = iout[k]
+    end
+  end
+  let k = k + 1
+end
+let lin = 100*emax/(ihi - ilo)
+let gm = slope
+echo "i_min $&ilo" > out.meas
+echo "i_max $&ihi" >> out.meas
+echo "lin_err_pct $&lin" >> out.meas
+echo "monotonic $&mono" >> out.meas
+echo "gm_fit $&gm" >> out.meas
+echo "vctl_lo $&vlo" >> out.meas
+echo "vctl_hi $&vhi" >> out.meas
+.endc
+.end

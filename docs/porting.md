@@ -1,0 +1,99 @@
+# Porting record: from the 0.65 um, 5 V paper to SKY130 (1.8 V) and SG13G2 (1.2 V)
+
+Every change from the published design (`docs/references/000_*.txt`) with its reason. Numbers
+quoted here come from `tclsh analysis/pll.tcl` (hand analysis) or from the named bench; the
+generated datasheets hold the measured figures.
+
+## Supply, control range and headroom
+- The paper runs at 5 V with a 1..5 V control range. At 1.8 V and 1.2 V the control range is
+  what the cascode CP output leaves: two overdrives (output device and cascode, `dsn(vov_cp)`)
+  plus a 50 mV margin from each rail. Hand analysis: SKY130 0.35..1.45 V at tt (0.35..1.27 V at
+  ss, 1.62 V), SG13G2 0.29..0.91 V at tt (0.29..0.79 V at ss, 1.08 V). The SG13G2 SS corner is
+  the tight case: a 0.50 V span must tune the VCO over 100 MHz..1 GHz.
+- Benches receive that range as `vc_lo`/`vc_hi`/`vc_mid` (`bench/run.tcl` evaluates the hand
+  analysis for the corner's supply), so the range is written once.
+- Measured (`bench/cp_iv.spice`): on SKY130 the PMOS output leaves saturation before the top of
+  the range (UP current 8 % low at 1.45 V, tt; 22 % low at 1.63 V, ff), the NMOS side holds.
+  The lock points therefore belong in the lower 80 % of the SKY130 range; SG13G2 stays within
+  1.5 % over its whole range.
+
+## Stacking
+- No more than two devices are stacked between a rail and a CP output (output mirror device and
+  cascode); the switches are on the cascode gates, not in the current path.
+- The PFD flip-flop keeps at most two series devices per branch (clk/arm set stack, clk/rst
+  precharge), as in the paper.
+
+## PFD and reset path
+- Flip-flop (`netlist/cells/dff_latch.sp`): our own dynamic differential latch after the
+  paper's figure 2: the node `arm` is precharged while clk is low and reset is off, the clk rising
+  edge discharges `qb` through the clk/arm stack and the latch sets `q`; the direct reset device
+  on `q` (the paper's M11) pulls Out+ low at once, `rst` discharges `arm`, `rstb` pulls `qb` high.
+  The `qb` keeper is gated by clk so the set stack never fights it (at 1.2 V a ratioed fight
+  would cost most of the set speed).
+- Precharge timing at low voltage: with D tied high the flip-flop re-arms only after clk falls
+  *and* reset is released (series PMOS clk/rst), so an edge that arrives during reset is not
+  lost as a false set; the price is a blind window equal to the reset pulse near +/-2 pi.
+- Reset path: NOR of the two `qb` nodes, then a chain of six inverters, then `rstb`. The paper's
+  NOR alone gave 0.127 ns at 5 V; at 1.8/1.2 V the CP needs the reset pulse to outlast the
+  cascode-gate switching, otherwise the charge for small phase errors is compressed (dead zone):
+  with two inverters the SG13G2 ff corner delivered 9 % of the ideal charge at 10 ps; the chain
+  stretches the pulse to about 0.25..0.4 ns.
+
+## Charge pump (changed structure, same elements)
+- The paper switches the *input* of the cascode mirrors with transmission gates and keeps the
+  mirrors alive with small standby sources. At a 50 MHz reference this fails twice:
+  1. With the standby current small, the mirror gate (pF for matched devices) is far too slow
+     for 0.2..0.5 ns pulses: measured 0.4 fC of an ideal 8 fC delivered within 38 ns for a
+     0.5 ns UP pulse (SKY130, tt, first cut).
+  2. With the standby current large enough to keep the mirror fast, its UP/DN imbalance is an
+     untrimmable DC error: static phase offset = T_ref x dI_stb / Icp, 200 ps for a 1 %
+     imbalance at I_stb = Icp over the 20 ns period (the paper's 787 MHz reference hid it).
+- The port keeps the mirrors at full current all the time (base sources -> low-voltage
+  cascode mirrors) and steers each mirror's output between two cascodes sharing its drain: the
+  output cascode to the loop filter, and a standby cascode to the opposite rail (the paper's
+  standby path: the mirror never turns off and the output is never driven by a switch).
+  Transmission gates switch the cascode gates between the cascode bias and the rail. UP and DN
+  paths are mirror images; the output node sees only the two cascode drains.
+- The cascodes are small and minimum length so the gate charge switched per cycle (~5 fF)
+  barely kicks `vbpc`/`vbnc` (a 24 um cascode moved `vbpc` by 120 mV); MOS capacitors decouple
+  both biases.
+- CP current: 4-bit DAC in the bias cell, Icp = code x Iref/5 (2 uA design step). The code is
+  chosen per feedback ratio N (code = round(0.75 N)) so Icp/N, hence the loop bandwidth, stays
+  within 4/3 over N = 2..20 (analysis/pll.tcl).
+- DN-leg trim (3 bit): binary legs of the NMOS output mirror (1, 2, 4 steps) into the DN
+  steering node. Nominal code 3 (main DN width 1-3 steps): the systematic offset of both kits is
+  UP > DN (cp_mc means +0.7..+3.1 %), so the range leans to a stronger DN: -3..+4 steps. The
+  step comes from Pelgrom coefficients of the kit (analysis/pll.tcl); legs have the mirror's
+  length (a longer leg of equal W/L gave 17 % less current than drawn).
+- Matching: mirror and source devices of L = 8 um; at L = 4 um the cold (ff, -40 C) corner
+  showed 2.5..2.9 % sigma (weak inversion), at L = 8 um 0.4..1.0 % at every corner.
+
+## Bias
+- Constant-gm (beta-multiplier, K = 4) reference with its own start-up, instead of the paper's
+  bias devices Mb1..Mb8 fed from outside: Rs from the square law (`analysis/pll.tcl`), W/L chosen
+  so the core is in strong inversion (SG13G2 W/L = 0.5; a W/L of 4 put it in moderate inversion
+  and gave twice the design current).
+- Start-up: a long weak PMOS pulls `st` up while the core is off, `st` injects current from the
+  PMOS gate into the NMOS diode; the core's own gate voltage pulls `st` down once it runs. The
+  pull-down had to be 5x wider than first drawn: at 1.8 V `st` stayed at 0.8..1.2 V and the
+  start-up device kept injecting, giving a 55 % supply sensitivity (4.7 % after the fix).
+
+## Loop filter
+- The paper's figure 7 (R1 series, R2 + C1 shunt, C2 shunt) is for a voltage-output detector.
+  For a current-output CP the port uses: CP output node `vcp` with R2 + C1 to ground (the zero),
+  R1 from `vcp` to `vctl`, C2 at `vctl` (the added pole the paper introduces C2 for). Poles at 0
+  and about 1/(R1 C2), zero at 1/(R2 C1): the paper's 2-pole 1-zero filter with its four
+  elements. Opening R1 disconnects the VCO from the CP (the planted lock fault).
+- Values from the hand analysis: phase margin >= 60 deg (design; 55 deg limit) at both ends of
+  the crossover spread (Kvco 0.6..1.6 x nominal, Icp/N 0.75..1.0) with the highest crossover
+  under fref/10 = 5 MHz; smallest C1 + C2. C1 is built from 20 um MIM unit cells.
+
+## Feedback divider
+- The paper divides the VCO for outputs only (its reference equals the output clock). With a
+  fixed 50 MHz reference the VCO needs N = 2..20: a T-FF /2 followed by a programmable /M
+  (M = 1..10), so every 100 MHz step of the VCO from 100 MHz to 1 GHz can be locked.
+
+## Resistors
+- SKY130 `res_xhigh_po` is used as the 0.35 um-wide variant (`sky130_fd_pr__res_xhigh_po_0p35`),
+  the device Magic extracts; its effective width of ~0.27 um gives 2582 ohm per drawn square
+  (measured on an extracted probe, `signoff/rc_probe.tcl`), not the model's 2000 ohm/sq.
