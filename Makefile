@@ -10,7 +10,7 @@ TCLSH   := tclsh
 
 # Benches per issue; each runs at every corner and writes $(OUT)/<kit>/<corner>/<bench>.meas.
 BENCHES_M1  := device_char inv_delay
-BENCHES_FE  := cp_iv cp_mc pfd bias
+BENCHES_FE  := cp_iv cp_mc pfd cp_deadzone bias
 BENCHES_VCO :=
 BENCHES_PLL :=
 BENCHES     := $(BENCHES_M1) $(BENCHES_FE) $(BENCHES_VCO) $(BENCHES_PLL)

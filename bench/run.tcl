@@ -70,4 +70,5 @@ if {![file exists out.meas] || [file size out.meas] == 0} {
     exit 1
 }
 file copy -force out.meas [file join $outdir $bench.meas]
+set fh [open [file join $outdir $bench.time] w]; puts $fh $dt; close $fh
 puts "bench $kitname $corner $bench ($opt(-mode)) done in ${dt}s -> [file join $outdir $bench.meas]"

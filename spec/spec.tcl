@@ -89,7 +89,7 @@ set spec(pfd_transfer) {
 # No dead zone: the CP charge gained for a 10 ps phase error is at least half the gain per ps
 # seen at 50 ps.
 set spec(pfd_dead_zone) {
-    kind min meas {pfd.dz_ratio} unit {}
+    kind min meas {cp_deadzone.dz_ratio} unit {}
     brief,sky130 0.5 brief,sg13g2 0.5 limit,sky130 0.5 limit,sg13g2 0.5
     reason ""
 }

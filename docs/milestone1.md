@@ -1,0 +1,68 @@
+# First milestone: measuring chain, kit tables, hand analysis, fixed specification
+
+This note fixes the specification table (`spec/spec.tcl`) and records the toolchain
+confirmation. Figures are from `tclsh analysis/pll.tcl` (hand analysis) and from the commands
+named beside them; they were measured on 2026-12-16.
+
+## The specification table: confirmations and revisions
+
+Each row of the brief's table for both kits, with the limit in force. A limit is revised only
+here and only from hand analysis; after this milestone the table is fixed.
+
+| row | brief | limit in force (both kits) | decision and reason |
+|---|---|---|---|
+| supply | 1.8 V (SKY130), 1.2 V (SG13G2) | nominal +/-10 % (1.62..1.98 V, 1.08..1.32 V) | confirmed; the three corners run at -10 %/nominal/+10 % |
+| VCO range | 100 MHz..1 GHz | fmin <= 100 MHz and fmax >= 1 GHz inside the usable control range, every corner | confirmed: the control range left by the cascode CP (SKY130 0.35..1.27 V at ss, SG13G2 0.29..0.79 V at ss) spans a VIC/CCO whose Kvco estimate is 1.5 GHz/V (SKY130) and 2.0 GHz/V (SG13G2); the range needs 0.6 V and 0.45 V of it |
+| reference | 50 MHz | 49.95..50.05 MHz | revised in form only: the row holds the mean feedback-divider frequency in lock over a finite window, so it needs a resolution; 0.1 % is 20 ps of drift over the 20 ns period, below the phase-error lock criterion. The brief's 50 MHz is printed beside it |
+| power | <= 4 mW at 1 GHz | <= 4 mW | confirmed: estimate 1.39 mW (SKY130) and 0.69 mW (SG13G2) at 1 GHz (switching of ~19 VCO-rate nodes, ring crowbar, CP, VIC, bias) |
+| lock time | <= 5 us | <= 5 us | confirmed: the linear-loop model of the hand analysis settles a 2 % pre-bias error to < 100 ps phase error for 10 cycles in 0.49..0.69 us over N = 2..20 and Kvco 0.6..1.6 x |
+| static phase offset after trim | <= 20 ps | <= 20 ps | confirmed: trim residual x reset pulse gives ~1 ps; the design removed the paper's untrimmable standby-current term (docs/porting.md, charge pump) |
+| UP/DN mismatch after trim | <= 2 % | <= 2 % | confirmed: Pelgrom sigma 0.55 % (SKY130), 0.52 % (SG13G2); 3-bit trim step 2.0 %/1.9 %, residual <= 1.0 % |
+| duty cycle | 50 +/-2 % | 48..52 % | confirmed: the RS flip-flop corrector sets duty from the 180 degree outputs; divided outputs are 50 % by construction |
+| trim covers 3 sigma | covers | measured trim correction / needed correction >= 1 | confirmed; the ratio (measured per corner by the Monte Carlo bench, both directions) must be >= 1. Hand analysis: 1.29 (SKY130), 1.25 (SG13G2) including a 3 % systematic-offset allowance |
+
+No limit was revised to make a result pass.
+
+## Hand analysis (summary; run `tclsh analysis/pll.tcl` for all numbers)
+- Control range per corner from the cascode CP headroom, VIC breakpoints (VCR at Vtn, source
+  follower at 2Vtn + Vov), Kvco estimate.
+- Feedback divider N = 2M (T-FF /2 then programmable /M, M = 1..10): VCO locks at 100 MHz..1 GHz
+  in 100 MHz steps from the 50 MHz reference.
+- CP current DAC: Icp = code x 2 uA, code = round(0.75 N) keeps Icp/N within 0.75..1.0.
+- DN-leg trim step and range from the kits' Pelgrom coefficients (SKY130 models_global.spice:
+  3.356/5.856 mV um; SG13G2 sg13g2_moslv_mismatch.lib: 3.9/2.2 mV um and 0.5/0.33 % um).
+- Loop filter for >= 60 deg design phase margin at both ends of the crossover spread and the
+  highest crossover under fref/10: SKY130 R1 9.7 k, R2 5.7 k, C1 44 pF (55 MIM units of 20 um),
+  C2 0.8 pF; SG13G2 R1 7.6 k, R2 4.5 k, C1 56 pF (94 units), C2 0.6 pF; worst phase margin 59.3
+  and 61.9 deg; highest crossover 4.3 and 4.4 MHz.
+- Bias Rs, lock time, static phase offset and power estimates.
+
+## Toolchain confirmation (inverter `inv`, both kits)
+
+Commands: `make KIT=sky130 toolchain`, `make KIT=sg13g2 toolchain`, `make KIT=<kit> faults-inv`.
+
+| step | SKY130 | SG13G2 |
+|---|---|---|
+| layout | `layout/sky130/inv.tcl` (batch Magic, sizes from the kit table) | `layout/sg13g2/inv.tcl` |
+| DRC (KLayout, counted from the .lyrdb) | `sky130A_mr.drc` with feol/beol/offgrid/floating_met: 0; Magic 0 | `run_drc.py --no_density`: 0; Magic 0 |
+| LVS | netgen: circuits match uniquely, no property errors | KLayout `run_lvs.py --run_mode=deep`: PASS; netgen beside it: match |
+| planted faults | metal1 short: LVS FAIL; device w x1.5: LVS property error; half metal1 spacing: DRC FAIL | same three caught |
+| RC extraction (Magic) | tphl 43.2 -> 71.7 ps, tplh 53.0 -> 85.2 ps (FO4, tt) | tphl 49.5 -> 70.0 ps, tplh 46.2 -> 64.5 ps |
+
+### Is Magic's extraction of SG13G2 correct? Yes.
+Evidence (`signoff/rc_probe.tcl`, `signoff/lvs.tcl`):
+- devices: the inverter extracts as `sg13_lv_nmos w=0.6u l=0.13u` and `sg13_lv_pmos w=1.2u
+  l=0.13u`, the same as KLayout's own extraction; both LVS tools pass.
+- resistor: a drawn `rppd` extracts with its name and W/L; two lengths give 253.9 ohm/sq and
+  ~70 ohm per end against the model's 260 ohm/sq (-2.3 %).
+- capacitor: `cap_cmim` extracts with its name and W/L; two sizes give 1.500 fF/um^2 (model
+  1.5 fF/um^2) and 0.04 fF/um perimeter; the plate-to-substrate parasitics are 0.66/0.97 fF, so
+  the double-counted top plate of IHP issue #802 does not appear with Magic 8.3.629.
+klayout-pex is therefore not used.
+
+### Traps recorded
+- Magic's R+C recipe (extresist) counts coupling capacitance twice (Magic issue #550);
+  `signoff/pex.tcl` scales the grounded part back to the net's own substrate capacitance.
+- SKY130 `res_xhigh_po` extracts as `sky130_fd_pr__res_xhigh_po_0p35` (w fixed); the kit table
+  now writes that name, and the hand analysis uses the measured 2582 ohm per drawn square.
+- Magic DRC counts are taken on a flat copy; generated device cells must not be re-saved.
