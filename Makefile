@@ -20,8 +20,10 @@ ROWS_FE    := mismatch trim_cover cp_current cp_dac_monotonic pfd_transfer pfd_d
 ROWS_VCO   := vco_range duty
 
 .DEFAULT_GOAL := report
+
+.PHONY: datasheet
 .PHONY: help report tools refs netlist analysis benches check test full clean \
-        toolchain signoff-inv faults-inv frontend vco faults faults-fe
+        toolchain signoff-inv faults-inv frontend vco faults faults-fe m1-benches
 
 help:
 	@echo "Laptick PLL: make [target] [KIT=sky130|sg13g2] [MODE=short|full]"
@@ -38,6 +40,7 @@ help:
 	@echo "  vco         VIC, VCO, duty corrector and divider benches at tt/ss/ff for KIT, then their rows"
 	@echo "  toolchain   inverter through Magic, KLayout DRC, LVS, RC extraction and simulation for KIT"
 	@echo "  faults-inv  planted faults on the inverter must be caught by DRC and LVS for KIT"
+	@echo "  datasheet   docs/datasheet-<kit>.md for both kits from the measured results"
 	@echo "  clean       remove build/"
 
 # ---- environment
@@ -74,6 +77,8 @@ meas_of = $(foreach c,$(CORNERS),$(foreach b,$(2),$(OUT)/$(1)/$(c)/$(b).meas))
 
 benches: $(call meas_of,$(KIT),$(BENCHES))
 
+m1-benches: $(call meas_of,$(KIT),$(BENCHES_M1))
+
 check:
 	$(TCLSH) check/check.tcl -build $(OUT) -kits $(KIT) -rows "$(ROWS_ALL)"
 
@@ -85,7 +90,13 @@ vco: $(call meas_of,$(KIT),$(BENCHES_VCO))
 	$(TCLSH) check/check.tcl -build $(OUT) -kits $(KIT) -rows "$(ROWS_VCO)"
 
 report: tools benches toolchain
+	$(TCLSH) check/datasheet.tcl $(KIT)
 	@$(MAKE) --no-print-directory check
+
+# Datasheets of both kits from whatever has been measured (run the benches first).
+datasheet:
+	$(TCLSH) check/datasheet.tcl sky130
+	$(TCLSH) check/datasheet.tcl sg13g2
 
 full:
 	$(MAKE) MODE=full report

@@ -30,7 +30,7 @@ XZ1 ref g1 vbn vbp vbnc vbpc q1 vdd 0 t0 t1 t2 pfdcp
 XZ2 ref g2 vbn vbp vbnc vbpc q2 vdd 0 t0 t1 t2 pfdcp
 XZ3 ref g3 vbn vbp vbnc vbpc q3 vdd 0 t0 t1 t2 pfdcp
 .control
-tran 100p 80n
+tran 50p 80n
 let t1 = 40n
 let t2 = 80n
 foreach k 1 2 3

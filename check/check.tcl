@@ -6,12 +6,16 @@
 #   CHECK <kit> <corner> <row> measured=<v> limit=<v> brief=<v> PASS|FAIL
 # then 'N passed, N failed'; exits 1 on any FAIL. A missing, empty, garbled or duplicated
 # measurement is a FAIL that names the file.
-set here [file dirname [file normalize [info script]]]
-array set opt [list -build [file join $here .. build] -kits {sky130 sg13g2} \
-                   -corners {tt ss ff} -rows {} -spec [file join $here .. spec spec.tcl]]
-foreach {k v} $argv {
-    if {![info exists opt($k)]} { puts stderr "check.tcl: unknown option $k"; exit 2 }
-    set opt($k) $v
+# Sourced by check/datasheet.tcl for check_row and fmt (the main part runs only as a script).
+set check_dir [file dirname [file normalize [info script]]]
+array set opt [list -build [file join $check_dir .. build] -kits {sky130 sg13g2} \
+                   -corners {tt ss ff} -rows {} -spec [file join $check_dir .. spec spec.tcl]]
+set check_main [expr {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]}]
+if {$check_main} {
+    foreach {k v} $argv {
+        if {![info exists opt($k)]} { puts stderr "check.tcl: unknown option $k"; exit 2 }
+        set opt($k) $v
+    }
 }
 source $opt(-spec)
 if {$opt(-rows) eq ""} { set opt(-rows) $spec(rows) }
@@ -87,33 +91,37 @@ proc limit_text {kind lim} {
     }
 }
 
+# Holds one row at one kit and corner; returns a dict: verdict vals errs kind unit lim brief.
+proc check_row {kit corner row} {
+    global spec
+    if {![info exists spec($row)]} { error "no row '$row' in spec" }
+    set r $spec($row)
+    set kind [dict get $r kind]
+    set lim [dict get $r limit,$kit]
+    set vals {}; set errs {}
+    foreach ref [dict get $r meas] {
+        lassign [meas_value $kit $corner $ref] st v
+        if {$st eq "ok"} { lappend vals $v } else { lappend errs $v }
+    }
+    set verdict [expr {[llength $errs] ? "FAIL" : [judge $kind $vals $lim]}]
+    dict create verdict $verdict vals $vals errs $errs kind $kind unit [dict get $r unit] \
+        lim $lim brief [dict get $r brief,$kit] reason [dict get $r reason]
+}
+
+if {!$check_main} return
 set npass 0; set nfail 0
 foreach kit $opt(-kits) {
     foreach corner $opt(-corners) {
         foreach row $opt(-rows) {
-            if {![info exists spec($row)]} { puts stderr "check.tcl: no row '$row' in spec"; exit 2 }
-            set r $spec($row)
-            set kind [dict get $r kind]
-            set unit [dict get $r unit]
-            set lim [dict get $r limit,$kit]
-            set brief [dict get $r brief,$kit]
-            set vals {}; set errs {}
-            foreach ref [dict get $r meas] {
-                lassign [meas_value $kit $corner $ref] st v
-                if {$st eq "ok"} { lappend vals $v } else { lappend errs $v }
-            }
-            if {[llength $errs]} {
-                set verdict FAIL
-                set mtext "none"; set mu ""
-            } else {
-                set verdict [judge $kind $vals $lim]
-                set mtext [join [lmap v $vals {string cat [fmt $v] $unit}] ,]; set mu ""
-            }
-            set line "CHECK $kit $corner $row measured=$mtext$mu limit=[limit_text $kind $lim]$unit brief=[limit_text $kind $brief]$unit $verdict"
-            if {[dict get $r reason] ne ""} { append line "  (revised: [dict get $r reason])" }
+            if {[catch {check_row $kit $corner $row} c]} { puts stderr "check.tcl: $c"; exit 2 }
+            set unit [dict get $c unit]
+            set kind [dict get $c kind]
+            set mtext [expr {[llength [dict get $c errs]] ? "none" : [join [lmap v [dict get $c vals] {string cat [fmt $v] $unit}] ,]}]
+            set line "CHECK $kit $corner $row measured=$mtext limit=[limit_text $kind [dict get $c lim]]$unit brief=[limit_text $kind [dict get $c brief]]$unit [dict get $c verdict]"
+            if {[dict get $c reason] ne ""} { append line "  (revised: [dict get $c reason])" }
             puts $line
-            foreach e $errs { puts "  -> $e" }
-            if {$verdict eq "PASS"} { incr npass } else { incr nfail }
+            foreach e [dict get $c errs] { puts "  -> $e" }
+            if {[dict get $c verdict] eq "PASS"} { incr npass } else { incr nfail }
         }
     }
 }

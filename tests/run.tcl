@@ -14,14 +14,23 @@ set queue {}
 foreach {n c} $tests { foreach p $pats { if {[string match $p $n]} { lappend queue $n $c; break } } }
 set jobs [expr {[info exists env(JOBS)] ? $env(JOBS) : 2}]
 file mkdir build/tests
+# Shared inputs first, once, so parallel tests never build the same file at the same time.
+foreach k {sky130 sg13g2} {
+    if {[catch {exec make --no-print-directory KIT=$k netlist >@ stdout 2>@ stderr}]} {
+        puts "FAIL netlist-$k"; puts "0 passed, 1 failed"; exit 1
+    }
+}
 set running 0; set npass 0; set nfail 0; set failed {}
 set t_start [clock seconds]
 
 proc finish {chan name t0} {
-    global running npass nfail failed done
-    if {![eof $chan]} { read $chan; return }
+    global running npass nfail failed done status
+    append status($name) [read $chan]
+    if {![eof $chan]} { return }
     fconfigure $chan -blocking 1
-    set ok [expr {![catch {close $chan}]}]
+    catch {close $chan}
+    # The shell prints the test's exit status last.
+    set ok [expr {[string trim $status($name)] eq "0"}]
     set dt [expr {[clock seconds] - $t0}]
     if {$ok} { incr npass; puts "PASS $name (${dt}s)" } else { incr nfail; lappend failed $name; puts "FAIL $name (${dt}s, log build/tests/$name.log)" }
     incr running -1
@@ -31,7 +40,7 @@ proc launch {} {
     global queue running jobs
     while {$running < $jobs && [llength $queue]} {
         set queue [lassign $queue name cmd]
-        set chan [open "|sh -c [list "$cmd"] >& build/tests/$name.log" r]
+        set chan [open [list | sh -c "$cmd > build/tests/$name.log 2>&1; echo \$?"] r]
         fconfigure $chan -blocking 0
         fileevent $chan readable [list finish $chan $name [clock seconds]]
         incr running

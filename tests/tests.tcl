@@ -1,10 +1,15 @@
 # The CI short form: one line per test, each a shell command that exits 0 on success.
-# Order matters a little: long tests first so two jobs stay busy.
+# Long tests first so two jobs stay busy. tests/run.tcl generates both kits' netlists first.
+foreach kit {sky130 sg13g2} {
+    test frontend-$kit      "make --no-print-directory KIT=$kit frontend"
+}
 foreach kit {sky130 sg13g2} {
     test toolchain-$kit     "make --no-print-directory KIT=$kit toolchain"
     test faults-inv-$kit    "make --no-print-directory KIT=$kit faults-inv"
-    test benches-m1-$kit    "make --no-print-directory KIT=$kit benches"
+    test faults-fe-$kit     "make --no-print-directory KIT=$kit faults-fe"
+    test m1-benches-$kit    "make --no-print-directory KIT=$kit m1-benches"
     test analysis-$kit      "tclsh analysis/pll.tcl $kit"
 }
 test checker-cases          "tclsh tests/check_cases.tcl"
 test netlist-rejects        "tclsh tests/netlist_cases.tcl"
+test mc-repeat-sg13g2        "tclsh tests/mc_repeat.tcl sg13g2"

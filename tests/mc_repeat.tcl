@@ -1,0 +1,20 @@
+#!/usr/bin/env tclsh
+# The Monte Carlo bench must repeat bit for bit: two runs of cp_mc (fixed seed) on the same
+# kit and corner must write identical measurement and per-run files.
+# Usage: tclsh tests/mc_repeat.tcl <kit>
+set top [file normalize [file join [file dirname [info script]] ..]]
+set kit [lindex $argv 0]
+set files {}
+foreach n {1 2} {
+    set out [file join $top build tests mc_repeat $n]
+    exec tclsh [file join $top bench run.tcl] $kit tt cp_mc -out $out >@ stdout
+    set d {}
+    foreach f [list [file join $out $kit tt cp_mc.meas] [file join $out $kit tt cp_mc.run cp_mc_runs.txt]] {
+        set fh [open $f]; append d [read $fh]; close $fh
+    }
+    lappend files $d
+}
+if {[lindex $files 0] eq [lindex $files 1]} {
+    puts "PASS cp_mc repeats bit for bit on $kit"; puts "1 passed, 0 failed"; exit 0
+}
+puts "FAIL cp_mc differs between two runs on $kit"; puts "0 passed, 1 failed"; exit 1
