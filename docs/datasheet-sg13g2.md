@@ -28,7 +28,7 @@ the bench that measures the row has not run or does not exist yet.
 | bias_startup | >=1 | >=1 | 1 (+0 %, PASS) | 1 (+0 %, PASS) | 1 (+0 %, PASS) |
 | cp_current | 9.6u..22.4uA | 9.6u..22.4uA | 10.72uA, 10.45uA (+13 %, PASS) | 12.49uA, 12.2uA (+41 %, PASS) | 10.55uA, 10.34uA (+12 %, PASS) |
 | cp_dac_monotonic | >=1 | >=1 | 1 (+0 %, PASS) | 1 (+0 %, PASS) | 1 (+0 %, PASS) |
-| pfd_dead_zone | >=500m | >=500m | 865.4m (+73 %, PASS) | 827.6m (+66 %, PASS) | 2.758 (+452 %, PASS) |
+| pfd_dead_zone | >=500m | >=500m | 864.4m (+73 %, PASS) | 827.6m (+66 %, PASS) | 2.759 (+452 %, PASS) |
 | pfd_transfer | <=20m | <=20m | 484u (+98 %, PASS) | 2.335m (+88 %, PASS) | 428.8u (+98 %, PASS) |
 
 ## Every measured figure
@@ -49,9 +49,9 @@ the bench that measures the row has not run or does not exist yet.
 | figure | tt | ss | ff |
 |---|---|---|---|
 | cp_charge_dz1 | 1.305f | 1.334f | 7.498e-16 |
-| cp_charge_dz2 | 1.236f | 1.242f | 5.609e-16 |
-| cp_charge_dz3 | 9.093e-16 | 7.756e-16 | 4.074e-16 |
-| dz_ratio | 865.4m | 827.6m | 2.758 |
+| cp_charge_dz2 | 1.237f | 1.242f | 5.609e-16 |
+| cp_charge_dz3 | 9.098e-16 | 7.756e-16 | 4.075e-16 |
+| dz_ratio | 864.4m | 827.6m | 2.759 |
 
 ### cp_iv
 
