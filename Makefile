@@ -21,7 +21,7 @@ ROWS_VCO   := vco_range duty
 
 .DEFAULT_GOAL := report
 
-.PHONY: datasheet
+.PHONY: datasheet layouts
 .PHONY: help report tools refs netlist analysis benches check test full clean \
         toolchain signoff-inv faults-inv frontend vco faults faults-fe m1-benches
 
@@ -38,6 +38,7 @@ help:
 	@echo "  check       hold the measured figures against spec/spec.tcl for KIT"
 	@echo "  frontend    PFD, charge pump and bias benches at tt/ss/ff for KIT, then their rows"
 	@echo "  vco         VIC, VCO, duty corrector and divider benches at tt/ss/ff for KIT, then their rows"
+	@echo "  layouts     draw the layout cells of KIT with batch Magic into build/KIT/layout"
 	@echo "  toolchain   inverter through Magic, KLayout DRC, LVS, RC extraction and simulation for KIT"
 	@echo "  faults-inv  planted faults on the inverter must be caught by DRC and LVS for KIT"
 	@echo "  datasheet   docs/datasheet-<kit>.md for both kits from the measured results"
@@ -102,7 +103,11 @@ full:
 	$(MAKE) MODE=full report
 
 # ---- layout: batch Magic draws a cell into build/<kit>/layout/<cell>.{mag,gds}
+LAYOUT_CELLS := inv
+layouts: $(foreach c,$(LAYOUT_CELLS),build/$(KIT)/layout/$(c).gds)
+
 build/$(KIT)/layout/%.gds: layout/$(KIT)/%.tcl layout/common.tcl kits/$(KIT).tcl
+	@mkdir -p build/$(KIT)/layout
 	magic -dnull -noconsole -rcfile $$($(TCLSH) kits/path.tcl $(KIT) magicrc) $< > build/$(KIT)/layout/$*.magic.log 2>&1 || (tail -20 build/$(KIT)/layout/$*.magic.log; exit 1)
 
 # ---- sign-off of the toolchain-confirmation cell

@@ -16,7 +16,7 @@ set jobs [expr {[info exists env(JOBS)] ? $env(JOBS) : 2}]
 file mkdir build/tests
 # Shared inputs first, once, so parallel tests never build the same file at the same time.
 foreach k {sky130 sg13g2} {
-    if {[catch {exec make --no-print-directory KIT=$k netlist >@ stdout 2>@ stderr}]} {
+    if {[catch {exec make --no-print-directory KIT=$k netlist layouts >@ stdout 2>@ stderr}]} {
         puts "FAIL netlist-$k"; puts "0 passed, 1 failed"; exit 1
     }
 }
