@@ -103,7 +103,10 @@ full:
 	$(MAKE) MODE=full report
 
 # ---- layout: batch Magic draws a cell into build/<kit>/layout/<cell>.{mag,gds}
-LAYOUT_CELLS := inv
+# Leaf cells drawn per kit (layout/<kit>/<cell>.tcl); logic/ring cells and analog cells.
+LAYOUT_LOGIC  :=
+LAYOUT_ANALOG :=
+LAYOUT_CELLS  := inv $(LAYOUT_LOGIC) $(LAYOUT_ANALOG)
 layouts: $(foreach c,$(LAYOUT_CELLS),build/$(KIT)/layout/$(c).gds)
 
 build/$(KIT)/layout/%.gds: layout/$(KIT)/%.tcl layout/common.tcl kits/$(KIT).tcl

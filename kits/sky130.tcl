@@ -135,6 +135,13 @@ set sz(buf_wp)      2.0
 set sz(buf_wn)      1.0
 set sz(tg_wn)       1.0
 set sz(tg_wp)       2.0
+# CP cascode-gate switches (transmission gate to the bias, pull-off to the rail), per path
+set sz(sw_up_n)     1.0
+set sz(sw_up_p)     2.0
+set sz(sw_up_off)   2.0
+set sz(sw_dn_n)     1.0
+set sz(sw_dn_p)     2.0
+set sz(sw_dn_off)   1.0
 set sz(cp_c_l)      0.15
 # cascodes: small, minimum length: their gates switch every cycle onto vbpc/vbnc
 set sz(cp_pc_w)     16
@@ -199,6 +206,9 @@ set sz(vic_nr_l)   0.3
 set sz(vic_nr_nf)  1
 set sz(vic_pl_w)   2.0
 set sz(vic_pl_nf)  2
+set sz(vic_nc_w)   8.0
+set sz(vic_nc_l)   0.5
+set sz(vic_nc_nf)  4
 # Bench parameters: control-range headroom per side (= 2*vov_cp + vmargin of the hand analysis).
 set kit(bp,vctl_hdr) [expr {2*$dsn(vov_cp) + $dsn(vmargin)}]
 # Ring stage: switches (l = lmin) and starved sources (mirror of the VIC output, l = vic_pd_l).
@@ -229,3 +239,35 @@ set sz(ob2_p_w)    3.36
 set sz(ob2_p_nf)   1
 set sz(ob2_n_w)    1.68
 set sz(ob2_n_nf)   1
+# Duty corrector (rsff_duty): edge-detector delay inverters, pull-downs, latch, outputs, keeper.
+set sz(rs_dp_w)    0.84
+set sz(rs_dn_w)    0.42
+set sz(rs_d_l)     0.15
+set sz(rs_pd_w)    [expr {4*0.42}]
+set sz(rs_pd_nf)   1
+set sz(rs_lp_w)    0.84
+set sz(rs_ln_w)    0.42
+set sz(rs_op_w)    [expr {2*0.84}]
+set sz(rs_op_nf)   1
+set sz(rs_on_w)    [expr {2*0.42}]
+set sz(rs_on_nf)   1
+set sz(rs_kp_w)    0.84
+set sz(rs_kn_w)    0.42
+# Divider logic (tff, dff_tspc, lg_*): static gates, transmission gates, TSPC stages.
+set sz(lg_n_w)     0.42
+set sz(lg_p_w)     0.84
+set sz(lg_n2_w)    0.84
+set sz(lg_p2_w)    1.68
+set sz(lg_tgn_w)   0.42
+set sz(lg_tgp_w)   0.84
+set sz(tf_p1_w)    1.68
+set sz(tf_n1_w)    0.84
+set sz(tf_p2_w)    1.68
+set sz(tf_n2_w)    1.26
+set sz(tf_p3_w)    1.68
+set sz(tf_n3_w)    1.26
+set sz(do_p_w)     [expr {2*0.84}]
+set sz(do_p_nf)    1
+set sz(do_n_w)     [expr {2*0.42}]
+set sz(do_n_nf)    1
+set kit(bp,div_fin)  1.2e9
