@@ -132,6 +132,13 @@ set sz(buf_wp)      1.2
 set sz(buf_wn)      0.6
 set sz(tg_wn)       0.6
 set sz(tg_wp)       1.2
+# CP cascode-gate switches (transmission gate to the bias, pull-off to the rail), per path
+set sz(sw_up_n)     0.6
+set sz(sw_up_p)     1.2
+set sz(sw_up_off)   1.2
+set sz(sw_dn_n)     0.6
+set sz(sw_dn_p)     1.2
+set sz(sw_dn_off)   0.6
 set sz(cp_c_l)      0.13
 # cascodes: small, minimum length: their gates switch every cycle onto vbpc/vbnc
 set sz(cp_pc_w)     6
@@ -169,43 +176,46 @@ set sz(vic_ib_w)   1.0
 set sz(vic_ib_l)   1.0
 set sz(vic_stb_w)  0.15
 set sz(vic_stb_nf) 1
-set sz(vic_stb_l)  3
-set sz(vic_pd_w)   16
-set sz(vic_pd_l)   0.26
-set sz(vic_pd_nf)  8
+set sz(vic_stb_l)  8
+set sz(vic_pd_w)   64
+set sz(vic_pd_l)   1.0
+set sz(vic_pd_nf)  32
 set sz(vic_vcr_w)  40
 set sz(vic_rv_w)   0.5
 set sz(vic_vcr_l)  0.26
-set sz(vic_rv_l)   14
-set sz(vic_k_w)    2.0
+set sz(vic_rv_l)   8
+set sz(vic_k_w)    3
 set sz(vic_k_nf)   1
-set sz(vic_kp_w)   2.0
+set sz(vic_kp_w)   16
 set sz(vic_kp_l)   1.0
-set sz(vic_kp_nf)  1
+set sz(vic_kp_nf)  8
 set sz(vic_vcr_nf) 8
 set sz(vic_f1_w)   4
-set sz(vic_f1_l)   0.26
+set sz(vic_f1_l)   0.13
 set sz(vic_f1_nf)  1
 set sz(vic_fb_w)   0.5
 set sz(vic_fb_nf)  1
-set sz(vic_f2_w)   1.0
+set sz(vic_f2_w)   2
 set sz(vic_f2_l)   0.26
 set sz(vic_f2_nf)  1
-set sz(vic_nr_w)   16
-set sz(vic_nr_l)   0.26
-set sz(vic_nr_nf)  8
-set sz(vic_pl_w)   2.0
-set sz(vic_pl_nf)  2
+set sz(vic_nr_w)   64
+set sz(vic_nr_l)   1.0
+set sz(vic_nr_nf)  32
+set sz(vic_pl_w)   4
+set sz(vic_pl_nf)  4
+set sz(vic_nc_w)   8.0
+set sz(vic_nc_l)   0.5
+set sz(vic_nc_nf)  4
 # Bench parameters: control-range headroom per side (= 2*vov_cp + vmargin of the hand analysis).
 set kit(bp,vctl_hdr) [expr {2*$dsn(vov_cp) + $dsn(vmargin)}]
 # Ring stage: switches (l = lmin) and starved sources (mirror of the VIC output, l = vic_pd_l).
 set sz(dly_p_w)    1.0
 set sz(dly_p_nf)   1
-set sz(dly_n_w)    1
+set sz(dly_n_w)    2.0
 set sz(dly_n_nf)   1
-set sz(dly_s_l)    0.13
-set sz(dly_ps_w)   2
-set sz(dly_ps_nf)  2
+set sz(dly_s_l)    0.3
+set sz(dly_ps_w)   10
+set sz(dly_ps_nf)  10
 set sz(dly_ns_w)   14
 set sz(dly_ns_nf)  7
 # Cross-coupled amplifier (one per stage output pair), starved like the stages.
@@ -226,3 +236,35 @@ set sz(ob2_p_w)    2.0
 set sz(ob2_p_nf)   1
 set sz(ob2_n_w)    1.0
 set sz(ob2_n_nf)   1
+# Duty corrector (rsff_duty): edge-detector delay inverters, pull-downs, latch, outputs, keeper.
+set sz(rs_dp_w)    1.0
+set sz(rs_dn_w)    0.5
+set sz(rs_d_l)     0.13
+set sz(rs_pd_w)    [expr {4*0.5}]
+set sz(rs_pd_nf)   1
+set sz(rs_lp_w)    1.0
+set sz(rs_ln_w)    0.5
+set sz(rs_op_w)    [expr {2*1.0}]
+set sz(rs_op_nf)   1
+set sz(rs_on_w)    [expr {2*0.5}]
+set sz(rs_on_nf)   1
+set sz(rs_kp_w)    1.0
+set sz(rs_kn_w)    0.5
+# Divider logic (tff, dff_tspc, lg_*): static gates, transmission gates, TSPC stages.
+set sz(lg_n_w)     0.5
+set sz(lg_p_w)     1.0
+set sz(lg_n2_w)    1.0
+set sz(lg_p2_w)    2.0
+set sz(lg_tgn_w)   0.5
+set sz(lg_tgp_w)   1.0
+set sz(tf_p1_w)    1.0
+set sz(tf_n1_w)    0.5
+set sz(tf_p2_w)    1.0
+set sz(tf_n2_w)    1.0
+set sz(tf_p3_w)    1.0
+set sz(tf_n3_w)    1.0
+set sz(do_p_w)     [expr {2*1.0}]
+set sz(do_p_nf)    1
+set sz(do_n_w)     [expr {2*0.5}]
+set sz(do_n_nf)    1
+set kit(bp,div_fin)  1.2e9
