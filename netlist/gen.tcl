@@ -5,6 +5,7 @@
 #                        C<n> a b cap w=<v> l=<v> [m=<n>]
 # <v> is a number in um, or an expression over @size names from the kit table (sz array).
 # Everything else (X instances, .subckt/.ends, comments, ideal R/C of benches) passes through.
+# A device M1/R1/C1 becomes the kit subcircuit instance XM1/XR1/XC1 (names stay unique).
 # Usage: tclsh netlist/gen.tcl <kit> <out.spice> [cell.sp ...]   (default: all cells)
 set gen_dir [file dirname [file normalize [info script]]]
 source [file join $gen_dir .. kits kit.tcl]
@@ -55,11 +56,11 @@ proc translate_line {line} {
             if {$l < $kit(lmin) - 1e-9 || $w / $nf < $kit(wmin) - 1e-9} {
                 error "MOS '$name': w/nf=[expr {$w/$nf}] l=$l below kit minimum"
             }
-            return [format $kit(fmt,mos) [string range $name 1 end] $pins $kit($model) [um $w] [um $l] $nf $m]
+            return [format $kit(fmt,mos) $name $pins $kit($model) [um $w] [um $l] $nf $m]
         }
         res - cap {
             if {[llength $pins] != ($model eq "res" ? 3 : 2)} { error "'$name' pin count: $line" }
-            return [format $kit(fmt,$model) [string range $name 1 end] $pins $kit($model) [um $w] [um $l] $nf $m]
+            return [format $kit(fmt,$model) $name $pins $kit($model) [um $w] [um $l] $nf $m]
         }
     }
 }

@@ -30,7 +30,7 @@ switch $fault {
         set copy {}
         foreach l [lrange $lines $s $e] {
             set n [lindex $l 0]
-            if {$n in {XSP XN1 XN1C XN2 XN2C XN2S}} { set l [scale_w $l 0.5] }
+            if {$n in {XMSP XMN1 XMN1C XMN2 XMN2C XMN2S}} { set l [scale_w $l 0.5] }
             lappend copy [regsub -nocase {(\.subckt\s+|\.ends\s+)cp_unit\M} $l {\1cp_unit_dnhalf}]
         }
         set n 0
