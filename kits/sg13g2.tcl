@@ -268,3 +268,92 @@ set sz(do_p_nf)    1
 set sz(do_n_w)     [expr {2*0.5}]
 set sz(do_n_nf)    1
 set kit(bp,div_fin)  1.2e9
+
+# ---- Layout: logic cells (layout/common.tcl lay_rowcell; layout/cells/*.tcl)
+# Two device rows (nmos over the vss rail, pmos under the vdd rail), a routing channel between
+# them: horizontal metal1 tracks, vertical metal2 columns, via1 where they meet.
+set kit(mag,m2)       metal2
+set kit(mag,via1)     via1
+set kit(mag,nwell)    nwell
+# Extra generator options of the row cells (none: ring contacts land on metal1).
+set kit(mag,mosargs_row) {}
+set kit(lay,m2w)      0.2
+set kit(lay,m2s)      0.21
+set kit(lay,m2area)   0.144
+# Metal1 space between a rail and the gate contacts along it (wide-metal rule M1.e: 0.22 next
+# to a line wider than 0.3 um over more than 1 um).
+set kit(lay,m1s_rail) 0.22
+# via1 contact box (um) and the metal1 / metal2 pad beyond it: {each side, extra at the wire ends}
+set kit(lay,v1)       0.2
+set kit(lay,v1m1)     {0.005 0.045}
+set kit(lay,v1m2)     {0.0 0.045}
+# Rail width, space from the cell edge to the first device's fixed bbox, minimum gap between
+# two device bboxes that do not share a guard-ring side.
+set kit(lay,rail_w)   0.48
+set kit(lay,edge)     0.3
+set kit(lay,ringgap)  0.6
+# Row heights (um, rail centre to rail centre) of the tiled rows: logic cells, ring cells.
+set kit(lay,row,logic) 11.5
+set kit(lay,row,ring)  9.0
+
+# ---- Layout: analog cells (layout/analog.tcl): via and track geometry (um) from the Magic
+# rules (ihp-sg13g2-drc.tech: via1/via2 0.2 with metal 0.045 in one direction, metal1 0.005
+# around via1; metal2/metal3 0.2/0.21, 0.24 beside lines wider than 0.39).
+set kit(ana,v1)          0.2
+set kit(ana,v1m1)        {0.005 0.045}
+set kit(ana,v1m2)        {0.045 0.0}
+set kit(ana,v2)          0.2
+set kit(ana,v2m2)        {0.045 0.0}
+set kit(ana,v2m3)        {0.05 0.045}
+set kit(ana,trk_w)       0.30
+set kit(ana,trk_s)       0.22
+set kit(ana,trk_minlen)  1.0
+set kit(ana,m3w)         0.30
+set kit(ana,m3s)         0.22
+set kit(ana,devgap)      0.6
+set kit(ana,ch_margin)   0.35
+set kit(ana,stub_ovl)    0.1
+set kit(ana,tie_col)     1.0
+# Tap rings: {Magic layer, width, full ring | sides only}; ring_w the tap width.
+set kit(ana,ring_w)      0.3
+set kit(ana,ring_clear)  0.5
+set kit(ana,ring_cgap)   0.3
+set kit(ana,ring,ptap)   {{psubdiff 0.3 full} {metal1 0.26 full} {psubdiffcont 0.16 sides}}
+set kit(ana,ring,ntap)   {{nsubdiff 0.3 full} {metal1 0.26 full} {nsubdiffcont 0.16 sides}}
+set kit(ana,nwell_enc)   0.31
+set kit(ana,np_gap)      1.0
+set kit(ana,pwell)       pwell
+# Resistors in MOS cells: series segments of at most res_lmax um; extra generator options
+# (vias 0: terminals on metal1, no metal2 stubs).
+set kit(ana,res_lmax)    10.0
+set kit(ana,resargs)     {vias 0}
+# Resistor body to other devices in a row.
+set kit(ana,resgap)      1.2
+# MIM unit: bottom plate layer, label layers of the ports, abutment spacing between units
+# (MIM.b 0.6 um plus margin), resistor unit ring clearance.
+set kit(ana,mim,botplate) metal5
+set kit(ana,mim,top)     metal6
+set kit(ana,mim,bot)     metal5
+set kit(ana,mim_pitchgap) 1.2
+set kit(ana,res_ring_clear) 1.0
+set kit(ana,res_term_enc) 0.05
+# Resistor marker Magic does not write (EXTBlock, GDS 111, needed by the KLayout LVS rppd
+# extractor): a mask hint over the resistor poly grown by 0.18 um.
+set kit(ana,res_hints)   {{EXTBLOCK 0.18 {poly polycont ppolyres}}}
+# Grid (um) the Magic device generators snap W/L to: finger widths and resistor lengths are
+# split on it so that they add up exactly to the netlist value.
+set kit(ana,gen_grid)    0.01
+# Guard-ring check (signoff/guard_ring_check.tcl): Magic layers of the gates and of the taps
+# after reading the GDS back.
+set kit(gr,ndev)         {nmos}
+set kit(gr,pdev)         {pmos}
+set kit(gr,ptap)         {psubdiff psubdiffcont}
+set kit(gr,ntap)         {nsubdiff nsubdiffcont}
+# MIM-to-MIM minimum spacing (MIM.b) and the KLayout report category of that rule (the
+# MIM spacing fault must be reported under it).
+set kit(ana,mim_space)      0.6
+set kit(ana,mim_space_rule) MIM.b
+# Trimmed diffusion contacts (off-grid widths) keep these layers over the cut strip; mask
+# hints closer than hint_merge um are merged (EXTB.b spacing).
+set kit(ana,trim_cpaint) {metal1}
+set kit(ana,hint_merge)  0.5

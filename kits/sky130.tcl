@@ -135,16 +135,18 @@ set sz(buf_wp)      2.0
 set sz(buf_wn)      1.0
 set sz(tg_wn)       1.0
 set sz(tg_wp)       2.0
-# CP cascode-gate switches (transmission gate to the bias, pull-off to the rail), per path
-set sz(sw_up_n)     1.0
-set sz(sw_up_p)     2.0
-set sz(sw_up_off)   2.0
+# CP cascode-gate switches (transmission gate to the bias, pull-off to the rail), per path;
+# sized apart so the UP and DN paths lose the same on-time (cp_deadzone charge at zero phase)
+set sz(sw_up_n)     0.6
+set sz(sw_up_p)     1.2
+set sz(sw_up_off)   4
 set sz(sw_dn_n)     1.0
 set sz(sw_dn_p)     2.0
-set sz(sw_dn_off)   1.0
-set sz(cp_c_l)      0.15
-# cascodes: small, minimum length: their gates switch every cycle onto vbpc/vbnc
-set sz(cp_pc_w)     16
+set sz(sw_dn_off)   0.5
+set sz(cp_c_l)      0.5
+# cascodes: small (their gates switch every cycle onto vbpc/vbnc), L = 0.5 for output
+# resistance: the UP/DN currents stay within 1.3 % over the whole control range (cp_iv)
+set sz(cp_pc_w)     8
 set sz(cp_nc_w)     8
 # MOS decoupling of vbpc/vbnc
 set sz(cp_dec_w)    20
@@ -155,8 +157,8 @@ set sz(cp_n_nf)     2
 set sz(cp_sp_nf)    2
 set sz(cp_sn_nf)    1
 set sz(trim_sw_w)   1.0
-# nominal DN trim code (1:1); the systematic UP/DN offset of this kit is centred (cp_mc)
-set sz(trim_nom)    4
+# nominal DN trim code (1:1): the systematic offset here is UP > DN (cp_iv: +3.7 %)
+set sz(trim_nom)    3
 set sz(bn_w)        8.0
 set sz(bn_l)        2.0
 set sz(bn_nf)       1
@@ -271,3 +273,89 @@ set sz(do_p_nf)    1
 set sz(do_n_w)     [expr {2*0.42}]
 set sz(do_n_nf)    1
 set kit(bp,div_fin)  1.2e9
+
+# ---- Layout: logic cells (layout/common.tcl lay_rowcell; layout/cells/*.tcl)
+# Two device rows (nmos over the vss rail, pmos under the vdd rail), a routing channel between
+# them: horizontal metal1 tracks, vertical metal2 columns, via1 where they meet.
+set kit(mag,m2)       metal2
+set kit(mag,via1)     via1
+set kit(mag,nwell)    nwell
+# Extra generator options of the row cells: the right ring side contacted as well (li-m1 vias).
+set kit(mag,mosargs_row) {viagr 100}
+set kit(lay,m2w)      0.14
+set kit(lay,m2s)      0.14
+set kit(lay,m2area)   0.0676
+# Metal1 space between a rail and the gate contacts along it (sg13g2: wide-metal rule M1.e).
+set kit(lay,m1s_rail) 0.14
+# via1 contact box (um) and the metal1 / metal2 pad beyond it: {each side, extra at the wire ends}
+set kit(lay,v1)       0.26
+set kit(lay,v1m1)     {0.0 0.03}
+set kit(lay,v1m2)     {0.0 0.03}
+# Rail width, space from the cell edge to the first device's fixed bbox, minimum gap between
+# two device bboxes that do not share a guard-ring side.
+set kit(lay,rail_w)   0.48
+set kit(lay,edge)     0.3
+set kit(lay,ringgap)  0.6
+# Row heights (um, rail centre to rail centre) of the tiled rows: logic cells, ring cells.
+set kit(lay,row,logic) 11.5
+set kit(lay,row,ring)  15.18
+
+# ---- Layout: analog cells (layout/analog.tcl): via and track geometry (um) from the Magic
+# rules (sky130A.tech: via1 0.26 with metal1/metal2 0.03 in one direction; via2 0.28 with
+# metal2 0.045 in one direction and metal3 0.025 around; metal3 0.3/0.3).
+set kit(ana,v1)          0.26
+set kit(ana,v1m1)        {0.0 0.03}
+set kit(ana,v1m2)        {0.03 0.0}
+set kit(ana,v2)          0.28
+set kit(ana,v2m2)        {0.045 0.0}
+set kit(ana,v2m3)        {0.025 0.025}
+set kit(ana,trk_w)       0.30
+set kit(ana,trk_s)       0.16
+set kit(ana,trk_minlen)  1.0
+set kit(ana,m3w)         0.34
+set kit(ana,m3s)         0.30
+set kit(ana,devgap)      0.6
+set kit(ana,ch_margin)   0.3
+set kit(ana,stub_ovl)    0.1
+set kit(ana,tie_col)     1.0
+# Tap rings: {Magic layer, width, full ring | sides only}; ring_w the tap width.
+set kit(ana,ring_w)      0.29
+set kit(ana,ring_clear)  0.4
+set kit(ana,ring_cgap)   0.3
+set kit(ana,ring,ptap)   {{psubdiff 0.29 full} {locali 0.17 full} {metal1 0.23 full} {psubdiffcont 0.17 sides} {viali 0.17 sides}}
+set kit(ana,ring,ntap)   {{nsubdiff 0.29 full} {locali 0.17 full} {metal1 0.23 full} {nsubdiffcont 0.17 sides} {viali 0.17 sides}}
+set kit(ana,nwell_enc)   0.2
+set kit(ana,np_gap)      0.8
+set kit(ana,pwell)       pwell
+# Resistors in MOS cells: series segments of at most res_lmax um; extra generator options.
+set kit(ana,res_lmax)    10.0
+set kit(ana,resargs)     {}
+# Resistor body to other devices in a row (xhigh_po implant to diffusion, rpm.3+nsd.5a).
+set kit(ana,resgap)      1.2
+# MIM unit: bottom plate layer, label layers of the ports, abutment spacing between units
+# (capm.2a 0.84 um plus margin), resistor unit ring clearance.
+set kit(ana,mim,botplate) metal3
+set kit(ana,mim,top)     metal4
+set kit(ana,mim,bot)     metal3
+set kit(ana,mim_pitchgap) 1.2
+set kit(ana,res_ring_clear) 1.0
+set kit(ana,res_term_enc) 0.0
+# Resistor markers Magic does not write (none on this kit).
+set kit(ana,res_hints)   {}
+# Grid (um) the Magic device generators snap W/L to: finger widths and resistor lengths are
+# split on it so that they add up exactly to the netlist value.
+set kit(ana,gen_grid)    0.01
+# Guard-ring check (signoff/guard_ring_check.tcl): Magic layers of the gates and of the taps
+# after reading the GDS back.
+set kit(gr,ndev)         {nmos}
+set kit(gr,pdev)         {pmos}
+set kit(gr,ptap)         {psubdiff psubdiffcont}
+set kit(gr,ntap)         {nsubdiff nsubdiffcont}
+# MIM-to-MIM minimum spacing and the KLayout report category of that rule (the MIM spacing
+# fault must be reported under it).
+set kit(ana,mim_space)      0.84
+set kit(ana,mim_space_rule) capm.2a
+# Trimmed diffusion contacts (off-grid widths) keep these layers over the cut strip; mask
+# hints closer than hint_merge um are merged.
+set kit(ana,trim_cpaint) {locali}
+set kit(ana,hint_merge)  0.5

@@ -28,7 +28,17 @@ proc translate_line {line} {
     set t [regexp -inline -all {\S+} $line]
     set name [lindex $t 0]
     set kind [string toupper [string index $name 0]]
-    if {$kind ni {M R C} || [string match {*[*.]*} [string index $line 0]]} { return $line }
+    if {[string match {*[*.]*} [string index $line 0]]} { return $line }
+    if {$kind eq "X"} {
+        # Subcircuit instance: parameters given as size expressions (m=@lf_c1_n) are evaluated.
+        set out {}
+        foreach tok $t {
+            if {[regexp {^([a-z]+)=(.*@.*)$} $tok -> k e]} { set tok "$k=[expr {int(round([size_value $e]))}]" }
+            lappend out $tok
+        }
+        return [join $out]
+    }
+    if {$kind ni {M R C}} { return $line }
     array set p {nf 1 m 1}
     set pins {}
     set model ""

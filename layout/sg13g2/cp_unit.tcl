@@ -1,0 +1,9 @@
+# CP unit slice for sg13g2 (batch Magic), drawn by layout/analog.tcl from netlist/cells/cp_unit.sp
+# with the sizes of kits/sg13g2.tcl. Run from the repository top:
+#   magic -dnull -noconsole -rcfile <magicrc of the kit> layout/sg13g2/cp_unit.tcl
+# Output: build/sg13g2/layout/cp_unit.{mag,gds}.
+source [file join [file dirname [file normalize [info script]]] .. analog.tcl]
+ana_begin sg13g2 cp_unit
+ana_cp_unit
+lay_finish
+quit -noprompt
