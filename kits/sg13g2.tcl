@@ -139,10 +139,11 @@ set sz(sw_up_off)   1.2
 set sz(sw_dn_n)     0.6
 set sz(sw_dn_p)     1.2
 set sz(sw_dn_off)   0.6
-set sz(cp_c_l)      0.13
-# cascodes: small, minimum length: their gates switch every cycle onto vbpc/vbnc
+set sz(cp_c_l)      0.5
+# cascodes: small (their gates switch every cycle onto vbpc/vbnc), L = 0.5 for output
+# resistance; zero-phase CP charge -0.37/0.00/+0.29 fC at ss/tt/ff (cp_deadzone)
 set sz(cp_pc_w)     6
-set sz(cp_nc_w)     3
+set sz(cp_nc_w)     4
 # MOS decoupling of vbpc/vbnc
 set sz(cp_dec_w)    20
 set sz(cp_dec_l)    5
