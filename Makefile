@@ -23,7 +23,7 @@ ROWS_VCO   := vco_range duty
 
 .PHONY: datasheet layouts
 .PHONY: help report tools refs netlist analysis benches check test full clean \
-        toolchain signoff-inv faults-inv frontend vco faults faults-fe m1-benches
+        toolchain signoff-inv faults-inv signoff-cells faults-layout frontend vco faults faults-fe m1-benches
 
 help:
 	@echo "Laptick PLL: make [target] [KIT=sky130|sg13g2] [MODE=short|full]"
@@ -41,6 +41,8 @@ help:
 	@echo "  layouts     draw the layout cells of KIT with batch Magic into build/KIT/layout"
 	@echo "  toolchain   inverter through Magic, KLayout DRC, LVS, RC extraction and simulation for KIT"
 	@echo "  faults-inv  planted faults on the inverter must be caught by DRC and LVS for KIT"
+	@echo "  signoff-cells  DRC, LVS, RC extraction of every layout cell, extracted-cell benches, docs/signoff-KIT.md"
+	@echo "  faults-layout  planted layout faults (signoff/faults/table.tcl) must be caught for KIT"
 	@echo "  datasheet   docs/datasheet-<kit>.md for both kits from the measured results"
 	@echo "  clean       remove build/"
 
@@ -104,8 +106,8 @@ full:
 
 # ---- layout: batch Magic draws a cell into build/<kit>/layout/<cell>.{mag,gds}
 # Leaf cells drawn per kit (layout/<kit>/<cell>.tcl); logic/ring cells and analog cells.
-LAYOUT_LOGIC  :=
-LAYOUT_ANALOG :=
+LAYOUT_LOGIC  := dff_latch nor2 inv_buf tgate vco_delay_stage vco_xamp rsff_duty tff
+LAYOUT_ANALOG := cp_unit bias mim_unit res_r1 res_r2
 LAYOUT_CELLS  := inv $(LAYOUT_LOGIC) $(LAYOUT_ANALOG)
 layouts: $(foreach c,$(LAYOUT_CELLS),build/$(KIT)/layout/$(c).gds)
 
@@ -128,6 +130,54 @@ faults-fe: build/$(KIT)/netlist/cells.spice
 
 faults-inv: build/$(KIT)/netlist/cells.spice build/$(KIT)/layout/inv.gds
 	$(TCLSH) signoff/faults/run.tcl $(KIT) inv a y XN
+
+# ---- cell-level sign-off (issues 6, 7)
+# Logic and ring cells: one shared drawing each (layout/cells/<cell>.tcl, the row-cell engine of
+# layout/common.tcl), sizes from the cell's subcircuit in netlist/cells.
+$(foreach c,$(LAYOUT_LOGIC),$(eval build/$(KIT)/layout/$(c).gds: layout/cells/$(c).tcl netlist/cells/$(c).sp))
+# Layouts are drawn one after another even under -j: they share the generated device cells of
+# build/<kit>/layout.
+LAYOUT_GDS := $(foreach c,$(LAYOUT_CELLS),build/$(KIT)/layout/$(c).gds)
+$(foreach i,$(wordlist 2,$(words $(LAYOUT_GDS)),$(shell seq 1 $(words $(LAYOUT_GDS)))),$(eval $(word $(i),$(LAYOUT_GDS)): | $(word $(shell expr $(i) - 1),$(LAYOUT_GDS))))
+# Per cell: DRC, LVS and RC extraction results in build/<kit>/signoff/<cell>.res.
+SIGNOFF_SCRIPTS := signoff/cell.tcl signoff/drc.tcl signoff/lvs.tcl signoff/pex.tcl signoff/lib.tcl
+build/$(KIT)/signoff/%.res: build/$(KIT)/layout/%.gds build/$(KIT)/netlist/cells.spice $(SIGNOFF_SCRIPTS) | $(LAYOUT_GDS)
+	$(TCLSH) signoff/cell.tcl $(KIT) $*
+# Extracted cells simulated beside the schematic ones: <bench>:<cell> (the bench instantiates the
+# cell by name and nothing else of the cell netlist; build/<kit>/pex/<bench>.compare).
+PEX_BENCHES := cell_delay_stage:vco_delay_stage cell_dff:dff_latch cell_cp_unit:cp_unit
+define pex_bench
+build/$(KIT)/pex/$(1).compare: bench/$(1).spice bench/run.tcl build/$(KIT)/signoff/$(2).res build/$(KIT)/netlist/cells.spice
+	$(TCLSH) bench/run.tcl $(KIT) tt $(1) -out build
+	$(TCLSH) bench/run.tcl $(KIT) tt $(1) -netlist build/$(KIT)/pex/$(2).spice -out build/pex
+	$(TCLSH) signoff/compare.tcl $(KIT) $(1) build/$(KIT)/tt/$(1).meas build/pex/$(KIT)/tt/$(1).meas
+endef
+$(foreach p,$(PEX_BENCHES),$(eval $(call pex_bench,$(word 1,$(subst :, ,$(p))),$(word 2,$(subst :, ,$(p))))))
+# Abutment: the row cells of each row group side by side on one row, DRC of the row
+# (build/<kit>/signoff/abut_<group>.res; the report judges it).
+build/$(KIT)/signoff/abut.stamp: $(foreach c,$(LAYOUT_LOGIC),build/$(KIT)/layout/$(c).gds) signoff/abut.tcl signoff/drc.tcl | $(LAYOUT_GDS)
+	@mkdir -p build/$(KIT)/signoff
+	$(TCLSH) signoff/abut.tcl $(KIT) $(LAYOUT_LOGIC) || true
+	@touch $@
+# All cells of LAYOUT_CELLS; docs/signoff-<kit>.md is generated from the result files and the
+# target fails unless every cell is DRC- and LVS-clean.
+signoff-cells: guard-ring $(foreach c,$(LAYOUT_CELLS),build/$(KIT)/signoff/$(c).res) build/$(KIT)/signoff/abut.stamp \
+               $(foreach p,$(PEX_BENCHES),build/$(KIT)/pex/$(word 1,$(subst :, ,$(p))).compare)
+	$(TCLSH) signoff/report.tcl $(KIT) -cells "$(LAYOUT_CELLS)" -benches "$(PEX_BENCHES)"
+
+# Planted layout faults of signoff/faults/table.tcl: each must be caught.
+faults-layout: build/$(KIT)/netlist/cells.spice layouts
+	$(TCLSH) signoff/faults/layout.tcl $(KIT)
+
+# ---- analog cells (layout/analog.tcl; issues 6, 7): CP slice, bias, MIM unit, loop-filter
+# resistors, drawn from the topology.
+ANALOG_SRC := layout/analog.tcl analysis/pll.tcl netlist/gen.tcl $(wildcard netlist/cells/*.sp)
+$(foreach c,$(LAYOUT_ANALOG),$(eval build/$(KIT)/layout/$(c).gds: $(ANALOG_SRC)))
+# Cells whose MOS devices must sit inside closed tap rings (CP and bias mirrors).
+GUARD_CELLS := cp_unit bias
+.PHONY: guard-ring
+guard-ring: $(foreach c,$(GUARD_CELLS),build/$(KIT)/layout/$(c).gds)
+	@st=0; for c in $(GUARD_CELLS); do $(TCLSH) signoff/guard_ring_check.tcl $(KIT) $$c || st=1; done; exit $$st
 
 # ---- CI short form, both kits
 test: tools

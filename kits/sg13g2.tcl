@@ -10,7 +10,9 @@ set kit(cap)       cap_cmim
 set kit(res)       rppd
 # SPICE device-line formats: %1$s name, %2$s pins, %3$s model, %4$s w, %5$s l, %6$s fingers, %7$s mult.
 # Models are in metres: sizes carry the suffix u. rppd: b=0 is a straight body.
+# The sg13_lv models compute diffusion areas from w and ng when none are given (as=0).
 set kit(fmt,mos)   {X%1$s %2$s %3$s w=%4$su l=%5$su ng=%6$s m=%7$s}
+set kit(diff_ext)  0.0
 set kit(fmt,res)   {X%1$s %2$s %3$s w=%4$su l=%5$su b=0 m=%7$s}
 set kit(fmt,cap)   {X%1$s %2$s %3$s w=%4$su l=%5$su m=%7$s}
 set kit(unit)      u
@@ -240,7 +242,9 @@ set sz(ob2_n_nf)   1
 # Duty corrector (rsff_duty): edge-detector delay inverters, pull-downs, latch, outputs, keeper.
 set sz(rs_dp_w)    1.0
 set sz(rs_dn_w)    0.5
-set sz(rs_d_l)     0.13
+set sz(rs_ip_w)    2.0
+set sz(rs_in_w)    1.0
+set sz(rs_d_l)     0.3
 set sz(rs_pd_w)    [expr {4*0.5}]
 set sz(rs_pd_nf)   1
 set sz(rs_lp_w)    1.0
@@ -294,7 +298,7 @@ set kit(lay,rail_w)   0.48
 set kit(lay,edge)     0.3
 set kit(lay,ringgap)  0.6
 # Row heights (um, rail centre to rail centre) of the tiled rows: logic cells, ring cells.
-set kit(lay,row,logic) 11.5
+set kit(lay,row,logic) 12.0
 set kit(lay,row,ring)  9.0
 
 # ---- Layout: analog cells (layout/analog.tcl): via and track geometry (um) from the Magic

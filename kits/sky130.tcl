@@ -9,9 +9,14 @@ set kit(pmos)      sky130_fd_pr__pfet_01v8
 set kit(cap)       sky130_fd_pr__cap_mim_m3_1
 # The 0.35 um-wide variant: what Magic extracts (the model fixes w; netlists give l only).
 set kit(res)       sky130_fd_pr__res_xhigh_po_0p35
-# SPICE device-line formats: %1$s name, %2$s pins, %3$s model, %4$s w, %5$s l, %6$s fingers, %7$s mult.
-# Models use scale=1u: sizes are written in um without a suffix.
-set kit(fmt,mos)   {X%1$s %2$s %3$s w=%4$s l=%5$s nf=%6$s m=%7$s}
+# SPICE device-line formats: %1$s name, %2$s pins, %3$s model, %4$s w, %5$s l, %6$s fingers, %7$s mult,
+# MOS only: %8$s ad, %9$s as, %10$s pd, %11$s ps (netlist/gen.tcl, from kit(diff_ext)).
+# Models use scale=1u: sizes are written in um without a suffix. The sky130 models take no
+# diffusion area by default (zero drain/source junction): the netlist states them as the
+# Magic generator draws them (0.29 um contacted diffusion per strip), so schematic and
+# extracted node capacitances agree.
+set kit(fmt,mos)   {X%1$s %2$s %3$s w=%4$s l=%5$s nf=%6$s m=%7$s ad=%8$s as=%9$s pd=%10$s ps=%11$s}
+set kit(diff_ext)  0.29
 set kit(fmt,res)   {X%1$s %2$s %3$s l=%5$s m=%7$s}
 set kit(fmt,cap)   {X%1$s %2$s %3$s w=%4$s l=%5$s m=%7$s}
 set kit(unit)      ""
@@ -179,19 +184,19 @@ set dsn(iref)       10e-6
 # VIC: ib diode and standby copy (1:1 of the 10 uA bias), output diode, VCR, follower.
 set sz(vic_ib_w)   1.0
 set sz(vic_ib_l)   1.0
-set sz(vic_stb_w)  0.5
+set sz(vic_stb_w) 0.42
 set sz(vic_stb_nf) 1
-set sz(vic_stb_l)  1.5
-set sz(vic_pd_w)   8.0
-set sz(vic_pd_l)   0.3
-set sz(vic_pd_nf)  1
-set sz(vic_vcr_w)  8.0
-set sz(vic_rv_w)   1.0
-set sz(vic_vcr_l)  0.26
-set sz(vic_rv_l)   13.0
-set sz(vic_k_w)    3.0
+set sz(vic_stb_l) 4.0
+set sz(vic_pd_w)   48.0
+set sz(vic_pd_l) 0.5
+set sz(vic_pd_nf)  6
+set sz(vic_vcr_w) 8.0
+set sz(vic_rv_w) 0.35
+set sz(vic_vcr_l) 0.5
+set sz(vic_rv_l)   0.95
+set sz(vic_k_w)  1.0
 set sz(vic_k_nf)   1
-set sz(vic_kp_w)   2.0
+set sz(vic_kp_w) 2.0
 set sz(vic_kp_l)   1.0
 set sz(vic_kp_nf)  1
 set sz(vic_vcr_nf) 2
@@ -200,15 +205,15 @@ set sz(vic_f1_l)   0.3
 set sz(vic_f1_nf)  1
 set sz(vic_fb_w)   1.0
 set sz(vic_fb_nf)  1
-set sz(vic_f2_w)   4.0
-set sz(vic_f2_l)   0.3
+set sz(vic_f2_w) 1.0
+set sz(vic_f2_l) 0.5
 set sz(vic_f2_nf)  1
-set sz(vic_nr_w)   4.0
-set sz(vic_nr_l)   0.3
-set sz(vic_nr_nf)  1
-set sz(vic_pl_w)   2.0
-set sz(vic_pl_nf)  2
-set sz(vic_nc_w)   8.0
+set sz(vic_nr_w)   16.0
+set sz(vic_nr_l) 0.5
+set sz(vic_nr_nf)  2
+set sz(vic_pl_w) 2.0
+set sz(vic_pl_nf) 1
+set sz(vic_nc_w)   16.0
 set sz(vic_nc_l)   0.5
 set sz(vic_nc_nf)  4
 # Bench parameters: control-range headroom per side (= 2*vov_cp + vmargin of the hand analysis).
@@ -219,7 +224,7 @@ set sz(dly_p_nf)   1
 set sz(dly_n_w)    0.5
 set sz(dly_n_nf)   1
 set sz(dly_s_l)    0.3
-set sz(dly_ps_w)   8.0
+set sz(dly_ps_w) 2.0
 set sz(dly_ps_nf)  1
 set sz(dly_ns_w)   4.0
 set sz(dly_ns_nf)  1
@@ -244,7 +249,9 @@ set sz(ob2_n_nf)   1
 # Duty corrector (rsff_duty): edge-detector delay inverters, pull-downs, latch, outputs, keeper.
 set sz(rs_dp_w)    0.84
 set sz(rs_dn_w)    0.42
-set sz(rs_d_l)     0.15
+set sz(rs_ip_w)    1.68
+set sz(rs_in_w)    0.84
+set sz(rs_d_l)     0.35
 set sz(rs_pd_w)    [expr {4*0.42}]
 set sz(rs_pd_nf)   1
 set sz(rs_lp_w)    0.84
@@ -297,7 +304,7 @@ set kit(lay,rail_w)   0.48
 set kit(lay,edge)     0.3
 set kit(lay,ringgap)  0.6
 # Row heights (um, rail centre to rail centre) of the tiled rows: logic cells, ring cells.
-set kit(lay,row,logic) 11.5
+set kit(lay,row,logic) 11.96
 set kit(lay,row,ring)  15.18
 
 # ---- Layout: analog cells (layout/analog.tcl): via and track geometry (um) from the Magic

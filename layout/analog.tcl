@@ -22,40 +22,18 @@ source [file join [file dirname [file normalize [info script]]] common.tcl]
 source [file join $::lay_top netlist gen.tcl]
 source [file join $::lay_top analysis pll.tcl]
 
-# Subcircuits the analog cells need that the topology does not have yet (proposed to the lead;
-# a file netlist/cells/<cell>.sp, once added, takes precedence). Generic device lines, sizes
-# from the kit table and the hand analysis (analysis_sizes).
-set ::ana_proposed [dict create \
-    mim_unit {* mim_unit: one MIM capacitor unit of the loop filter (C1 = lf_c1_n units, C2 = lf_c2_n).
-.subckt mim_unit top bot
-C1 top bot cap w=@mim_side l=@mim_side
-.ends mim_unit} \
-    res_r1 {* res_r1: loop-filter resistor R1 (series resistor of the zero), one straight body.
-.subckt res_r1 a b sub
-* length on the 0.01 um grid of the Magic resistor generators (both kits)
-R1 a b sub res w=@lf_res_w l=round(@lf_r1_l*100)/100.0
-.ends res_r1} \
-    res_r2 {* res_r2: loop-filter resistor R2 (to the second capacitor), one straight body.
-.subckt res_r2 a b sub
-* length on the 0.01 um grid of the Magic resistor generators (both kits)
-R1 a b sub res w=@lf_res_w l=round(@lf_r2_l*100)/100.0
-.ends res_r2}]
-
 # Starts a cell: kit table, the hand-analysis sizes (loop filter, trim step), Magic session.
 proc ana_begin {kitname cell} {
     lay_begin $kitname $cell
     analysis_sizes $kitname
 }
 
-# Generic subcircuit text of a cell: netlist/cells/<cell>.sp, else the proposed text above.
+# Generic subcircuit text of a cell: netlist/cells/<cell>.sp.
 proc ana_generic_text {cell} {
     set f [file join $::lay_top netlist cells $cell.sp]
-    if {[file exists $f]} {
-        set fh [open $f]; set t [read $fh]; close $fh
-        return $t
-    }
-    if {[dict exists $::ana_proposed $cell]} { return [dict get $::ana_proposed $cell] }
-    error "no subcircuit '$cell' in netlist/cells and none proposed"
+    if {![file exists $f]} { error "no subcircuit '$cell' in netlist/cells" }
+    set fh [open $f]; set t [read $fh]; close $fh
+    return $t
 }
 
 # Parses subcircuit 'cell' (generic text): returns dict pins, devs (ordered names) and per

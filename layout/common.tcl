@@ -19,7 +19,8 @@ proc lay_begin {kitname cell} {
     units internal
     snap internal
     drc off
-    foreach f [glob -nocomplain -directory $::lay_dir $cell.mag] { file delete $f }
+    # A failed run must not leave the previous drawing behind.
+    foreach f [glob -nocomplain -directory $::lay_dir $cell.mag $cell.gds $cell.abut] { file delete $f }
     load $cell -silent
     set ::lay_cell $cell
     set ::lay_inst {}
@@ -31,18 +32,26 @@ proc lay_u {um} { return [expr {int(round($um * 200.0))}] }
 # --- Reading generated cells back -------------------------------------------------------
 # Magic has no call listing a cell's rectangles, so a generated cell is written out and its
 # .mag text is read: rectangles per layer, labels, FIXED_BBOX.
+# Coordinates are returned in internal units (half a lambda): a file with "magscale 1 2" is
+# in internal units already; Magic writes a file without magscale (in lambda) when all of
+# its coordinates are even, and those are scaled by 2 here.
+proc lay_magscale {text} {
+    if {[regexp -line {^magscale (\d+) (\d+)} $text -> a b]} { return [expr {2*$a/$b}] }
+    return 2
+}
 proc lay_readmag {name} {
     set fh [open [file join $::lay_dir $name.mag]]; set text [read $fh]; close $fh
+    set k [lay_magscale $text]
     set layer ""
     set d [dict create rects {} labels {} fbb {}]
     foreach line [split $text \n] {
         if {[regexp {^<< (\S+) >>} $line -> layer]} continue
         if {[regexp {^rect (-?\d+) (-?\d+) (-?\d+) (-?\d+)} $line -> x1 y1 x2 y2]} {
-            dict lappend d rects [list $layer $x1 $y1 $x2 $y2]
+            dict lappend d rects [list $layer [expr {$k*$x1}] [expr {$k*$y1}] [expr {$k*$x2}] [expr {$k*$y2}]]
         } elseif {[regexp {^rlabel (\S+) (-?\d+) (-?\d+) \S+ \S+ \S+ (\S+)} $line -> ly x y t]} {
-            dict lappend d labels [list $t $ly $x $y]
+            dict lappend d labels [list $t $ly [expr {$k*$x}] [expr {$k*$y}]]
         } elseif {[regexp {^string FIXED_BBOX (-?\d+) (-?\d+) (-?\d+) (-?\d+)} $line -> a b c e]} {
-            dict set d fbb [list $a $b $c $e]
+            dict set d fbb [list [expr {$k*$a}] [expr {$k*$b}] [expr {$k*$c}] [expr {$k*$e}]]
         }
     }
     return $d
@@ -51,16 +60,18 @@ proc lay_readmag {name} {
 # Instance placement (cell name and translation) read from the parent's .mag.
 proc lay_instances {parent} {
     set fh [open [file join $::lay_dir $parent.mag]]; set text [read $fh]; close $fh
+    set k [lay_magscale $text]
     set res {}
     set cur ""
     foreach line [split $text \n] {
         if {[regexp {^use (\S+) +(\S+)} $line -> c i]} { set cur [list $c $i] }
         if {$cur ne "" && [regexp {^transform (\S+) (\S+) (\S+) (\S+) (\S+) (\S+)} $line -> a b c d e f]} {
             if {$a != 1 || $b != 0 || $d != 0 || $e != 1} { error "lay_instances: only unrotated instances" }
-            set tr [list $c $f]
+            set tr [list [expr {$k*$c}] [expr {$k*$f}]]
         }
         if {$cur ne "" && [regexp {^box (-?\d+) (-?\d+) (-?\d+) (-?\d+)} $line -> x1 y1 x2 y2]} {
             lassign $tr c f
+            foreach v {x1 y1 x2 y2} { set $v [expr {$k*[set $v]}] }
             dict set res [lindex $cur 1] [list [lindex $cur 0] $c $f \
                 [list [expr {$x1+$c}] [expr {$y1+$f}] [expr {$x2+$c}] [expr {$y2+$f}]]]
             set cur ""
@@ -292,4 +303,631 @@ proc lay_rc_probe {{rl 2.0} {cw 5.0} {cl 5.0}} {
     magic::gencell $kit(mag,cap) XC w $cw l $cl
     writeall force
     puts "RC_PROBE res w=$kit(res_w) l=$rl cap w=$cw l=$cl"
+}
+
+# ===========================================================================================
+# --- Row cells: the logic and ring leaf cells (layout/cells/<cell>.tcl) --------------------
+# One engine for every kit and cell, driven by the kit table and the cell's generic
+# subcircuit (netlist/cells/<cell>.sp, sizes through sz()):
+#   - vss rail (metal1) centred on y=0, vdd rail centred on y=H; H = kit(lay,row,<group>),
+#     the same for every cell of a row group ("logic", "ring"); width W a multiple of the
+#     track pitch P; rails run from x=0 to x=W, so cells abut on their rails.
+#   - nmos devices in a row above the vss rail, pmos devices in a row under the vdd rail; each
+#     device from the kit generator with its own guard ring (neighbours share ring sides); the
+#     nmos ring is tied to vss, the pmos ring to vdd; nwell over the whole pmos row.
+#   - between the rows a routing channel: one horizontal metal1 track per net on the grid
+#     y = k*P, vertical metal2 columns from every source/drain strip and from every gate
+#     (gates reach their column through a metal1 stub and jog in a band next to the row),
+#     via1 where a column meets its net's track. A column from the pmos row and one from the
+#     nmos row that would touch force an order of their tracks (vertical constraint); tracks
+#     are packed by the constrained left-edge rule; the pmos row is slid sideways to find the
+#     placement with the fewest tracks.
+#   - strips tied to the device's own rail: the left-most joins the ring with metal1, others
+#     drop a metal2 column onto the rail.
+#   - pins: every signal port is its track, reaching the left cell edge (or the right edge for
+#     ports listed in -right) to m1s/2 from it, labelled there: pins sit on the grid (x at the
+#     cell edges, y = k*P); vdd and vss are labelled on the rails.
+# ===========================================================================================
+
+# Reads a cell's generic subcircuit: returns dict ports {..} devs {name {type d g s b w l nf} ..}
+# with sizes (um) evaluated from the kit table through netlist/gen.tcl.
+proc lay_subckt {cell} {
+    if {![llength [info procs size_value]]} {
+        uplevel #0 [list source [file join $::lay_top netlist gen.tcl]]
+    }
+    set f [file join $::lay_top netlist cells $cell.sp]
+    set fh [open $f]; set text [read $fh]; close $fh
+    set text [regsub -all {\n\+} $text { }]
+    set ports {}; set devs {}; set on 0
+    foreach line [split $text \n] {
+        set t [regexp -inline -all {\S+} $line]
+        if {![llength $t] || [string index [lindex $t 0] 0] eq "*"} continue
+        if {[string equal -nocase [lindex $t 0] .subckt] && [lindex $t 1] eq $cell} {
+            set ports [lrange $t 2 end]; set on 1; continue
+        }
+        if {!$on} continue
+        if {[string match -nocase .ends* [lindex $t 0]]} break
+        if {![string match -nocase M* [lindex $t 0]]} { error "lay_subckt $cell: unsupported line '$line'" }
+        array set p {nf 1 m 1}
+        foreach tok [lrange $t 6 end] { if {[regexp {^([a-z]+)=(.+)$} $tok -> k v]} { set p($k) $v } }
+        if {[size_value $p(m)] != 1} { error "lay_subckt $cell: m>1 not supported ($line)" }
+        lassign [lrange $t 1 5] d g s b type
+        dict set devs [lindex $t 0] [dict create type $type d $d g $g s $s b $b \
+            w [size_value $p(w)] l [size_value $p(l)] nf [expr {int([size_value $p(nf)])}]]
+        array unset p
+    }
+    if {!$on} { error "lay_subckt: no subckt $cell in $f" }
+    return [dict create ports $ports devs $devs]
+}
+
+# Geometry of a generated MOS cell (internal units, the cell's own coordinates): fbb,
+# ring (metal1 of the contacted ring side), strips (source/drain metal1, left to right),
+# tpads/bpads (gate contact metal1 above/below the channel), gy (channel y extent), well.
+proc lay_devgeom {sub} {
+    global kit
+    set m [lay_readmag $sub]
+    set gy1 1e9; set gy2 -1e9; set well {}
+    foreach r [dict get $m rects] {
+        lassign $r ly x1 y1 x2 y2
+        if {$ly in {nmos pmos}} { set gy1 [expr {min($gy1,$y1)}]; set gy2 [expr {max($gy2,$y2)}] }
+        if {$ly eq "nwell"} { lappend well [lrange $r 1 4] }
+    }
+    set comps [lsort -integer -index 0 [lay_components [dict get $m rects] $kit(mag,m1layers)]]
+    # Contacted ring sides reach past the channel at both ends; strips lie inside it; gate
+    # pads lie beyond one end.
+    set rings {}; set strips {}; set tp {}; set bp {}
+    foreach c $comps {
+        lassign $c x1 y1 x2 y2
+        if {$y1 < $gy1 && $y2 > $gy2} { lappend rings $c } elseif {$y1 >= $gy2} { lappend tp $c } elseif {$y2 <= $gy1} { lappend bp $c } else { lappend strips $c }
+    }
+    set ring [lindex $rings 0]
+    set rring [expr {[llength $rings] > 1 ? [lindex $rings end] : {}}]
+    return [dict create fbb [dict get $m fbb] ring $ring rring $rring strips [lsort -integer -index 0 $strips] \
+        tpads [lsort -integer -index 0 $tp] bpads [lsort -integer -index 0 $bp] gy [list $gy1 $gy2] \
+        well [expr {[llength $well] ? [lay_bbox {*}$well] : {}}]]
+}
+
+proc lay_shift {r dx dy} {
+    lassign $r x1 y1 x2 y2
+    return [list [expr {$x1+$dx}] [expr {$y1+$dy}] [expr {$x2+$dx}] [expr {$y2+$dy}]]
+}
+proc lay_cx {r} { return [expr {([lindex $r 0]+[lindex $r 2])/2}] }
+proc lay_cy {r} { return [expr {([lindex $r 1]+[lindex $r 3])/2}] }
+
+# via1 at (x,y); metal1 pad long along m1dir (h|v), metal2 pad long along m2dir.
+proc lay_via1 {x y {m1dir h} {m2dir v}} {
+    global kit
+    set h [expr {[lay_u $kit(lay,v1)]/2}]
+    lassign $kit(lay,v1m1) s1 e1; set s1 [lay_u $s1]; set e1 [lay_u $e1]
+    lassign $kit(lay,v1m2) s2 e2; set s2 [lay_u $s2]; set e2 [lay_u $e2]
+    if {$m1dir eq "h"} { set ax [expr {$h+$e1}]; set ay [expr {$h+$s1}] } else { set ax [expr {$h+$s1}]; set ay [expr {$h+$e1}] }
+    lay_paint $kit(mag,m1) [expr {$x-$ax}] [expr {$y-$ay}] [expr {$x+$ax}] [expr {$y+$ay}]
+    if {$m2dir eq "h"} { set ax [expr {$h+$e2}]; set ay [expr {$h+$s2}] } else { set ax [expr {$h+$s2}]; set ay [expr {$h+$e2}] }
+    lay_paint $kit(mag,m2) [expr {$x-$ax}] [expr {$y-$ay}] [expr {$x+$ax}] [expr {$y+$ay}]
+    lay_paint $kit(mag,via1) [expr {$x-$h}] [expr {$y-$h}] [expr {$x+$h}] [expr {$y+$h}]
+}
+
+# Direction of the metal1 pad of a via on a source/drain strip: along the strip when it is
+# long enough, across it otherwise (a short strip has gate contacts close above and below).
+proc lay_stripdir {r} {
+    global kit
+    lassign $kit(lay,v1m1) s1 e1
+    set need [lay_u [expr {$kit(lay,v1) + 2*$e1}]]
+    return [expr {[lindex $r 3] - [lindex $r 1] >= $need ? "v" : "h"}]
+}
+
+# via1 in the middle of source/drain strip i of a device (geometry g, relative to its fixed
+# bbox). A short outer strip whose metal1 (strip and pad) stays under the minimum area is
+# widened outward, towards its ring side. lay_strip_ext: {dir ext y1 y2} (ext 0: no widening).
+proc lay_strip_ext {g i} {
+    global kit
+    set r [lindex [dict get $g strips] $i]
+    set x [lay_cx $r]; set y [lay_cy $r]
+    set dir [lay_stripdir $r]
+    set h [expr {[lay_u $kit(lay,v1)]/2}]
+    lassign $kit(lay,v1m1) s1 e1; set s1 [lay_u $s1]; set e1 [lay_u $e1]
+    if {$dir eq "h"} { set ax [expr {$h+$e1}]; set ay [expr {$h+$s1}] } else { set ax [expr {$h+$s1}]; set ay [expr {$h+$e1}] }
+    lassign $r a1 b1 a2 b2
+    lassign [list [expr {$x-$ax}] [expr {$y-$ay}] [expr {$x+$ax}] [expr {$y+$ay}]] c1 d1 c2 d2
+    set ov [expr {max(0, min($a2,$c2)-max($a1,$c1)) * max(0, min($b2,$d2)-max($b1,$d1))}]
+    set area [expr {($a2-$a1)*($b2-$b1) + ($c2-$c1)*($d2-$d1) - $ov}]
+    set need [expr {int(ceil($kit(lay,m1area) * 40000.0))}]
+    set y1 [expr {min($b1,$d1)}]; set y2 [expr {max($b2,$d2)}]
+    set ext [expr {$area >= $need ? 0 : int(ceil(double($need - $area) / ($y2 - $y1))) + 2}]
+    return [list $dir $ext $y1 $y2 [expr {min($a1,$c1)}] [expr {max($a2,$c2)}]]
+}
+# Room (internal units) to widen the last strip to the right when the next device abuts.
+proc lay_strip_room_right {g} {
+    global kit
+    set r [lindex [dict get $g strips] end]
+    set x2 [expr {max([lindex $r 2], [lay_cx $r] + [lay_u $kit(lay,v1)]/2 + [lay_u [lindex $kit(lay,v1m1) 1]])}]
+    set rr [dict get $g rring]
+    set lim [expr {$rr ne {} ? [lindex $rr 0] : [lindex [dict get $g fbb] 2] + [lindex [dict get $g ring] 0]}]
+    return [expr {$lim - [lay_u $kit(lay,m1s)] - $x2}]
+}
+proc lay_strip_via {g i ox oy} {
+    global kit
+    set r [lay_shift [lindex [dict get $g strips] $i] $ox $oy]
+    lassign [lay_strip_ext $g $i] dir ext y1 y2 x1 x2
+    lay_via1 [lay_cx $r] [lay_cy $r] $dir v
+    if {!$ext} return
+    set y1 [expr {$y1+$oy}]; set y2 [expr {$y2+$oy}]; set x1 [expr {$x1+$ox}]; set x2 [expr {$x2+$ox}]
+    set m1s [lay_u $kit(lay,m1s)]
+    set last [expr {[llength [dict get $g strips]] - 1}]
+    if {$i == 0} {
+        set room [expr {$x1 - ([lindex [dict get $g ring] 2] + $ox + $m1s)}]
+    } elseif {$i == $last} {
+        set room [expr {[dict get $g rabut] ? [lay_strip_room_right $g] : $ext}]
+    } else {
+        error "strip via: inner strip $i below metal1 minimum area"
+    }
+    if {$ext <= $room} {
+        if {$i == 0} { lay_paint $kit(mag,m1) [expr {$x1 - $ext}] $y1 $x1 $y2 } \
+        else         { lay_paint $kit(mag,m1) $x2 $y1 [expr {$x2 + $ext}] $y2 }
+        return
+    }
+    # Not enough room sideways: widen by the room there is and add a tongue along the outer
+    # part of the strip towards the used gate contact (clear of it by m1s), up to its far edge.
+    set room [expr {max(0, $room)}]
+    set up [lay_bbox {*}[lmap u [dict get $g used] {lay_shift $u $ox $oy}]]
+    if {$i == 0} {
+        set xa [expr {$x1 - $room}]; set xb [expr {min([lindex $r 2], [lindex $up 0] - $m1s)}]
+    } else {
+        set xa [expr {max([lindex $r 0], [lindex $up 2] + $m1s)}]; set xb [expr {$x2 + $room}]
+    }
+    if {$xb - $xa < [lay_u $kit(lay,m1w)]} { error "strip via: no room to widen strip $i" }
+    if {[lindex $up 1] >= $y2} { set ya $y1; set yb [lindex $up 3] } else { set ya [lindex $up 1]; set yb $y2 }
+    if {$room} {
+        if {$i == 0} { lay_paint $kit(mag,m1) $xa $y1 $x1 $y2 } else { lay_paint $kit(mag,m1) $x2 $y1 $xb $y2 }
+    }
+    lay_paint $kit(mag,m1) $xa $ya $xb $yb
+}
+
+# Derived routing dimensions (internal units) of the kit.
+proc lay_rowdims {} {
+    global kit
+    set v1 [lay_u $kit(lay,v1)]
+    lassign $kit(lay,v1m1) s1 e1; set s1 [lay_u $s1]; set e1 [lay_u $e1]
+    lassign $kit(lay,v1m2) s2 e2; set s2 [lay_u $s2]; set e2 [lay_u $e2]
+    set m1s [lay_u $kit(lay,m1s)]; set m2s [lay_u $kit(lay,m2s)]
+    set d [dict create v1 $v1 s1 $s1 e1 $e1 s2 $s2 e2 $e2 m1s $m1s m2s $m2s \
+        m1w [lay_u $kit(lay,m1w)] m2w [lay_u $kit(lay,m2w)] rw [lay_u $kit(lay,rail_w)]]
+    # metal1 track width; track pitch (two vias on neighbouring tracks, in one column or in
+    # two touching columns); column pitch (two via pads side by side), on the 10 nm grid.
+    set tw [expr {$v1 + 2*$s1}]
+    set p [expr {max($tw + $m1s, $v1 + 2*$e2 + $m2s)}]
+    set p [expr {2*int(ceil($p/2.0))}]
+    dict set d tw $tw; dict set d P $p
+    dict set d cp [expr {$v1 + 2*$s2 + $m2s}]
+    dict set d jh $tw
+    return $d
+}
+
+# Draws a row cell. Options:
+#   -group logic|ring   row height kit(lay,row,<group>)
+#   -n {names} -p {names}  device order in the nmos / pmos row (default: netlist order);
+#                       "|" leaves a ring gap
+#   -flip {names}       put the d net (not s) on the device's even (outer-left) strips
+#   -right {ports}      ports whose pin is on the right cell edge (others: left)
+proc lay_rowcell {cell args} {
+    global kit sz
+    array set o [list -group logic -n {} -p {} -flip {} -right {}]
+    array set o $args
+    set D [lay_rowdims]
+    dict with D {}
+    set sc [lay_subckt $cell]
+    set ports [dict get $sc ports]
+    set devs [dict get $sc devs]
+    set H [lay_u $kit(lay,row,$o(-group))]
+    if {$H % $P} { error "kit(lay,row,$o(-group)) = $kit(lay,row,$o(-group)) um is not a multiple of the track pitch [expr {$P/200.0}] um" }
+    set railn(nmos) vss; set railn(pmos) vdd
+    set order(nmos) $o(-n); set order(pmos) $o(-p)
+    foreach t {nmos pmos} {
+        set all [lmap n [dict keys $devs] {expr {[dict get $devs $n type] eq $t ? $n : [continue]}}]
+        if {![llength $order($t)]} { set order($t) $all }
+        # An order that no longer matches the netlist (a device added, renamed or removed by
+        # a netlist change) is not fatal: unknown names are dropped, missing devices appended.
+        set keep {}
+        foreach n $order($t) {
+            if {$n eq "|" || $n in $all} { lappend keep $n } else { puts "lay_rowcell $cell: warning: no $t $n in the netlist, left out of the order" }
+        }
+        foreach n $all {
+            if {$n ni $keep} { lappend keep $n; puts "lay_rowcell $cell: warning: $t $n not in the order, appended" }
+        }
+        set order($t) $keep
+    }
+    # --- generate every device (far apart), then read their geometry
+    set i 0
+    dict for {n dv} $devs {
+        foreach k {type g b w l nf} { set $k [dict get $dv $k] }
+        if {$b ne $railn($type)} { error "lay_rowcell $cell: $n bulk $b is not $railn($type)" }
+        if {$g in {vdd vss}} { error "lay_rowcell $cell: $n gate on a rail is not supported" }
+        set wf [expr {round($w / $nf * 200.0) / 200.0}]
+        if {abs($wf * $nf - $w) > 1e-6} { error "lay_rowcell $cell: $n w=$w is not nf=$nf fingers on the 5 nm grid" }
+        box [expr {$i*40000}] 0 [expr {$i*40000}] 0
+        magic::gencell $kit(mag,$type) $n w $wf l $l nf $nf m 1 guard 1 full_metal 0 \
+            glc 1 grc [expr {$nf > 1}] gtc 0 gbc 0 topc 1 botc 1 {*}$kit(mag,mosargs) {*}[expr {$nf > 1 ? $kit(mag,mosargs_row) : {}}]
+        incr i
+    }
+    writeall force
+    set inst [lay_instances $::lay_cell]
+    foreach n [dict keys $devs] {
+        lassign [dict get $inst $n] sub ox oy
+        set g [lay_devgeom $sub]
+        set nf [dict get $devs $n nf]
+        if {[llength [dict get $g strips]] != $nf+1 || [llength [dict get $g tpads]] != $nf || [llength [dict get $g bpads]] != $nf} {
+            error "lay_rowcell $cell: $n ($sub): unexpected metal1 groups: [llength [dict get $g strips]] strips, [llength [dict get $g tpads]]/[llength [dict get $g bpads]] gate pads for nf=$nf"
+        }
+        # Everything relative to the fixed bbox lower-left from here on.
+        lassign [dict get $g fbb] fx fy
+        foreach k {ring rring well} { if {[dict get $g $k] ne {}} { dict set g $k [lay_shift [dict get $g $k] [expr {-$fx}] [expr {-$fy}]] } }
+        foreach k {strips tpads bpads} { dict set g $k [lmap r [dict get $g $k] {lay_shift $r [expr {-$fx}] [expr {-$fy}]}] }
+        dict set g gy [lmap v [dict get $g gy] {expr {$v - $fy}}]
+        lassign [dict get $g fbb] a b c e
+        dict set g fbb [list 0 0 [expr {$c-$a}] [expr {$e-$b}]]
+        dict set g org [list [expr {$ox+$fx}] [expr {$oy+$fy}]]
+        set type [dict get $devs $n type]
+        # nets on the even / odd strips
+        set s [dict get $devs $n s]; set dn [dict get $devs $n d]
+        if {$dn eq $railn($type) || ($s ne $railn($type) && $n in $o(-flip))} { set ev $dn; set od $s } else { set ev $s; set od $dn }
+        dict set g ev $ev; dict set g od $od
+        # Gate side: nmos gate reaches the channel from its top pads, pmos from the bottom ones.
+        set used [expr {$type eq "nmos" ? "tpads" : "bpads"}]
+        set unused [expr {$type eq "nmos" ? "bpads" : "tpads"}]
+        dict set g used [dict get $g $used]
+        # Unused gate contacts: one pad (grown sideways, then outward, to metal1 minimum area)
+        # or a bar over all of them.
+        set ups [dict get $g $unused]
+        set ub [lay_bbox {*}$ups]
+        lassign $ub x1 y1 x2 y2
+        set need [expr {int(ceil($kit(lay,m1area) * 40000.0))}]
+        if {($x2-$x1)*($y2-$y1) < $need} {
+            set ring [dict get $g ring]
+            set lim1 [expr {[lindex $ring 2] + $m1s}]
+            set rr [dict get $g rring]
+            set lim2 [expr {($rr ne {} ? [lindex $rr 0] : [lindex [dict get $g fbb] 2] + [lindex $ring 0]) - $m1s}]
+            set wneed [expr {int(ceil(double($need)/($y2-$y1)))}]
+            set cx [expr {($x1+$x2)/2}]
+            set x1 [expr {max($lim1, $cx - ($wneed+1)/2)}]
+            set x2 [expr {min($lim2, $x1 + $wneed)}]
+            set x1 [expr {max($lim1, $x2 - $wneed)}]
+            if {($x2-$x1)*($y2-$y1) < $need} {
+                set hneed [expr {int(ceil(double($need)/($x2-$x1)))}]
+                if {$type eq "nmos"} { set y1 [expr {$y2-$hneed}] } else { set y2 [expr {$y1+$hneed}] }
+            }
+            set ub [list $x1 $y1 $x2 $y2]
+        }
+        dict set g ubar $ub
+        # Columns (x relative): every strip, the gate column right of the last strip.
+        set sx [lmap r [dict get $g strips] {lay_cx $r}]
+        dict set g sx $sx
+        dict set g gx [expr {[lindex $sx end] + $cp}]
+        dict set G $n $g
+    }
+    # --- horizontal placement of a row: abut (shared ring side) unless columns would clash
+    proc _cols {g x} {
+        set c [lmap v [dict get $g sx] {expr {$v+$x}}]
+        lappend c [expr {[dict get $g gx] + $x}]
+        return $c
+    }
+    foreach t {nmos pmos} {
+        set cur [lay_u $kit(lay,edge)]
+        set prev {}
+        set xs {}
+        set gap 0
+        foreach n $order($t) {
+            if {$n eq "|"} { set gap 1; continue }
+            set g [dict get $G $n]
+            set x $cur
+            if {$prev ne {} && [lindex [lay_strip_ext [lindex $prev 0] end] 1] > [lay_strip_room_right [lindex $prev 0]]} { set gap 1 }
+            if {$gap} { set x [expr {$cur + [lay_u $kit(lay,ringgap)]}] }
+            if {$prev ne {}} {
+                lassign $prev pg px
+                set pc [_cols $pg $px]
+                set ok 0
+                while {!$ok} {
+                    set ok 1
+                    foreach a [_cols $g $x] { foreach bb $pc { if {abs($a-$bb) < $cp} { set ok 0 } } }
+                    if {!$ok} {
+                        if {$x == $cur} { set x [expr {$cur + [lay_u $kit(lay,ringgap)]}] } else { incr x 10 }
+                    }
+                }
+            }
+            dict set xs $n $x
+            set cur [expr {$x + [lindex [dict get $g fbb] 2]}]
+            set prev [list $g $x]
+            # a contacted right ring side is not shared (contact arrays of two heights clash)
+            set gap [expr {[dict get $g rring] ne {}}]
+        }
+        set X($t) $xs
+        # rabut: the next device shares the right ring side
+        set nl [dict keys $xs]
+        foreach a $nl b [lrange $nl 1 end] {
+            set ab [expr {$b ne {} && [dict get $xs $b] == [dict get $xs $a] + [lindex [dict get $G $a fbb] 2]}]
+            dict set G $a rabut $ab
+        }
+    }
+    # --- vertical placement: unused gate pads a (wide-metal) metal1 space from the rails
+    set rgap [lay_u $kit(lay,m1s_rail)]
+    set ys {}
+    foreach n [dict keys $devs] {
+        set g [dict get $G $n]
+        if {[dict get $devs $n type] eq "nmos"} {
+            dict set ys $n [expr {$rw/2 + $rgap - [lindex [dict get $g ubar] 1]}]
+        } else {
+            dict set ys $n [expr {$H - $rw/2 - $rgap - [lindex [dict get $g ubar] 3]}]
+        }
+    }
+    # Bands of the gate jogs.
+    set ybn [expr {$rw/2 + $m1s + $jh/2}]
+    set ybp [expr {$H - $rw/2 - $m1s - $jh/2}]
+    foreach n [dict keys $devs] {
+        set g [dict get $G $n]; set y [dict get $ys $n]
+        set r [dict get $g ring]; set u [lay_bbox {*}[dict get $g used]]
+        if {[dict get $devs $n type] eq "nmos"} {
+            set ybn [expr {max($ybn, max([lindex $r 3], [lindex $u 3]) + $y + $m1s + $jh/2)}]
+        } else {
+            set ybp [expr {min($ybp, min([lindex $r 1], [lindex $u 1]) + $y - $m1s - $jh/2)}]
+        }
+    }
+    set kmin [expr {int(ceil(double($ybn + $jh/2 + $m1s + $tw/2) / $P))}]
+    set kmax [expr {int(floor(double($ybp - $jh/2 - $m1s - $tw/2) / $P))}]
+    # --- columns and track assignment for a sideways offset of the pmos row
+    proc _route {devs G X ports right W off D rail} {
+        dict with D {}
+        set cols {}
+        foreach t {nmos pmos} {
+            set dx [expr {$t eq "pmos" ? $off : 0}]
+            dict for {n x} [dict get $X $t] {
+                set g [dict get $G $n]
+                set x [expr {$x + $dx}]
+                set i 0
+                foreach sx [dict get $g sx] {
+                    set net [dict get $g [expr {$i % 2 ? "od" : "ev"}]]
+                    if {$net ne [dict get $rail $t]} { lappend cols [list $net $t [expr {$sx+$x}] strip $n $i] }
+                    incr i
+                }
+                lappend cols [list [dict get $devs $n g] $t [expr {[dict get $g gx]+$x}] gate $n -1]
+            }
+        }
+        # spans, constraints
+        set hw [expr {$v1/2 + $e1}]
+        set nets {}
+        foreach c $cols {
+            lassign $c net t x
+            if {![dict exists $nets $net]} { dict set nets $net [list $x $x] }
+            lassign [dict get $nets $net] a b
+            dict set nets $net [list [expr {min($a,$x)}] [expr {max($b,$x)}]]
+        }
+        foreach p $ports {
+            if {$p in {vdd vss}} continue
+            if {![dict exists $nets $p]} { error "port $p has no device terminal" }
+        }
+        set span {}
+        dict for {net ab} $nets {
+            lassign $ab a b
+            set a [expr {$a - $hw}]; set b [expr {$b + $hw}]
+            if {$net in $ports} {
+                if {$net in $right} { set b [expr {$W - $m1s/2}] } else { set a [expr {$m1s/2}] }
+            }
+            dict set span $net [list $a $b]
+        }
+        set above {}
+        foreach c $cols {
+            lassign $c na ta xa
+            if {$ta ne "pmos"} continue
+            foreach d $cols {
+                lassign $d nb tb xb
+                if {$tb ne "nmos" || $na eq $nb} continue
+                if {abs($xa-$xb) < $cp} { dict set above $na $nb 1 }
+            }
+        }
+        # constrained left edge, tracks from the top
+        set left [dict keys $nets]
+        set tracks {}
+        set gapm [expr {max($m1s,$m2s)}]
+        while {[llength $left]} {
+            set cand {}
+            foreach b $left {
+                set free 1
+                foreach a $left { if {$a ne $b && [dict exists $above $a $b]} { set free 0; break } }
+                if {$free} { lappend cand [list $b {*}[dict get $span $b]] }
+            }
+            if {![llength $cand]} { return [list {} $cols $span] }
+            set row {}; set end -1e9
+            foreach c [lsort -integer -index 1 $cand] {
+                lassign $c net a b
+                if {$a >= $end + $gapm} { lappend row $net; set end $b }
+            }
+            lappend tracks $row
+            set left [lmap n $left {expr {$n in $row ? [continue] : $n}}]
+        }
+        return [list $tracks $cols $span]
+    }
+    # Cell width: right-most feature of either row plus the edge space, a multiple of P.
+    proc _width {devs G X D off} {
+        dict with D {}
+        set wmax 0
+        foreach t {nmos pmos} {
+            set dx [expr {$t eq "pmos" ? $off : 0}]
+            dict for {n x} [dict get $X $t] {
+                set g [dict get $G $n]
+                set x [expr {$x+$dx}]
+                set r [lindex [dict get $g fbb] 2]
+                set rr [expr {max($r + max(0, -[lindex [dict get $g ring] 0]), [dict get $g gx] + $v1/2 + $s2 + $m2s/2, [lindex [dict get $g ubar] 2])}]
+                set wmax [expr {max($wmax, $x + $rr)}]
+            }
+        }
+        set w [expr {$wmax + [lay_u $::kit(lay,edge)]}]
+        return [expr {int(ceil(double($w)/$P))*$P}]
+    }
+    set best {}
+    set rail [dict create nmos vss pmos vdd]
+    for {set off 0} {$off <= 2*$P} {incr off 10} {
+        foreach sgn {1 -1} {
+            set oo [expr {$sgn*$off}]
+            if {$oo < 0 && [llength $order(pmos)]} {
+                # slide the nmos row instead
+                set XX [dict create nmos [dict map {k v} $X(nmos) {expr {$v-$oo}}] pmos $X(pmos)]
+                set oe 0
+            } else {
+                set XX [dict create nmos $X(nmos) pmos $X(pmos)]
+                set oe $oo
+                if {$oo < 0} continue
+            }
+            set W [_width $devs $G $XX $D $oe]
+            lassign [_route $devs $G $XX $ports $o(-right) $W $oe $D $rail] tr cols span
+            if {![llength $tr] && [llength $cols]} continue
+            set score [list [llength $tr] $W]
+            if {$best eq {} || [lindex $score 0] < [lindex $best 0 0] || ([lindex $score 0] == [lindex $best 0 0] && [lindex $score 1] < [lindex $best 0 1])} {
+                set best [list $score $XX $oe $W $tr $cols $span]
+            }
+        }
+    }
+    if {$best eq {}} { error "lay_rowcell $cell: no acyclic track order for any row offset; change the device order" }
+    lassign $best score XX oe W tracks cols span
+    set ntr [llength $tracks]
+    if {$ntr > $kmax - $kmin + 1} {
+        error "lay_rowcell $cell: $ntr tracks do not fit the $o(-group) row (room for [expr {$kmax-$kmin+1}]); raise kit(lay,row,$o(-group))"
+    }
+    # Track y per net: the tracks centred in the room between the bands.
+    set ty {}
+    set k [expr {$kmax - ($kmax - $kmin + 1 - $ntr) / 2}]
+    foreach row $tracks { foreach net $row { dict set ty $net [expr {$k*$P}] }; incr k -1 }
+    # --- move the devices into place
+    foreach t {nmos pmos} {
+        set dx [expr {$t eq "pmos" ? $oe : 0}]
+        dict for {n x} [dict get $XX $t] {
+            set g [dict get $G $n]
+            lassign [dict get $g org] ox oy
+            set mx [expr {$x + $dx - $ox}]; set my [expr {[dict get $ys $n] - $oy}]
+            select clear
+            select cell $n
+            if {$mx > 0} { move e $mx } elseif {$mx < 0} { move w [expr {-$mx}] }
+            if {$my > 0} { move n $my } elseif {$my < 0} { move s [expr {-$my}] }
+            select clear
+            dict set G $n org [list [expr {$x+$dx}] [dict get $ys $n]]
+        }
+    }
+    # --- rails and well
+    set m1 $kit(mag,m1); set m2 $kit(mag,m2)
+    if {"vdd" in $ports} { lay_paint $m1 0 [expr {$H-$rw/2}] $W [expr {$H+$rw/2}] }
+    lay_paint $m1 0 [expr {-$rw/2}] $W [expr {$rw/2}]
+    if {[llength $order(pmos)]} {
+        # One nwell over the row and every device well (a device well sticking out of the row
+        # well would leave notches at the cell edges when cells abut).
+        set wb 1e9; set wt [expr {$H + $rw/2}]; set wl 0; set wr $W
+        foreach n [dict keys [dict get $XX pmos]] {
+            lassign [dict get $G $n org] ox oy
+            lassign [lay_shift [dict get $G $n well] $ox $oy] a b c d
+            set wb [expr {min($wb, $b)}]; set wt [expr {max($wt, $d)}]
+            set wl [expr {min($wl, $a)}]; set wr [expr {max($wr, $c)}]
+        }
+        lay_paint $kit(mag,nwell) $wl $wb $wr $wt
+    }
+    # --- per device: ring to rail, rail strips, unused pads, gate stub and jog
+    foreach n [dict keys $devs] {
+        set g [dict get $G $n]
+        set t [dict get $devs $n type]
+        lassign [dict get $g org] ox oy
+        set ring [lay_shift [dict get $g ring] $ox $oy]
+        set strips [lmap r [dict get $g strips] {lay_shift $r $ox $oy}]
+        set used [lmap r [dict get $g used] {lay_shift $r $ox $oy}]
+        set ubar [lay_shift [dict get $g ubar] $ox $oy]
+        set isn [expr {$t eq "nmos"}]
+        set ry [expr {$isn ? 0 : $H}]
+        foreach rg [list $ring [expr {[dict get $g rring] eq {} ? {} : [lay_shift [dict get $g rring] $ox $oy]}]] {
+            if {$rg eq {}} continue
+            if {$isn} { lay_paint $m1 [lindex $rg 0] 0 [lindex $rg 2] [lindex $rg 3] } \
+            else      { lay_paint $m1 [lindex $rg 0] [lindex $rg 1] [lindex $rg 2] $H }
+        }
+        lay_paint $m1 {*}$ubar
+        set i 0
+        foreach r $strips {
+            set net [dict get $g [expr {$i % 2 ? "od" : "ev"}]]
+            if {$net eq [dict get $rail $t]} {
+                if {$i == 0} {
+                    lay_paint $m1 [lindex $ring 2] [lindex $r 1] [lindex $r 0] [lindex $r 3]
+                } else {
+                    set x [lay_cx $r]; set y [lay_cy $r]
+                    lay_strip_via $g $i $ox $oy
+                    lay_via1 $x $ry h v
+                    lay_paint $m2 [expr {$x-$m2w/2}] [expr {min($y,$ry)}] [expr {$x+$m2w/2}] [expr {max($y,$ry)}]
+                }
+            }
+            incr i
+        }
+        # gate: bar over the used pads, stub from the right-most one to the band, jog, via
+        set ub [lay_bbox {*}$used]
+        lay_paint $m1 {*}$ub
+        set lp [lindex $used end]
+        set yb [expr {$isn ? $ybn : $ybp}]
+        set gx [expr {[dict get $g gx] + $ox}]
+        if {$isn} { lay_paint $m1 [lindex $lp 0] [lindex $lp 1] [lindex $lp 2] [expr {$yb + $jh/2}] } \
+        else      { lay_paint $m1 [lindex $lp 0] [expr {$yb - $jh/2}] [lindex $lp 2] [lindex $lp 3] }
+        lay_paint $m1 [lindex $lp 0] [expr {$yb - $jh/2}] [expr {$gx + $v1/2 + $e1}] [expr {$yb + $jh/2}]
+        lay_via1 $gx $yb h v
+    }
+    # --- columns, tracks
+    # One via per group of same-net columns closer than the column pitch on a track (the
+    # metal2 between them is filled below).
+    set lastv {}; set novia {}
+    foreach c [lsort -integer -index 2 $cols] {
+        lassign $c net t x
+        if {[dict exists $lastv $net] && $x - [dict get $lastv $net] < $cp} { dict set novia $c 1 } else { dict set lastv $net $x }
+    }
+    foreach c $cols {
+        lassign $c net t x kind n i
+        set yt [dict get $ty $net]
+        set g [dict get $G $n]
+        lassign [dict get $g org] ox oy
+        if {$kind eq "strip"} {
+            set r [lay_shift [lindex [dict get $g strips] $i] $ox $oy]
+            set y0 [lay_cy $r]
+            lay_strip_via $g $i $ox $oy
+        } else {
+            set y0 [expr {$t eq "nmos" ? $ybn : $ybp}]
+        }
+        if {![dict exists $novia $c]} { lay_via1 $x $yt h v }
+        lay_paint $m2 [expr {$x-$m2w/2}] [expr {min($y0,$yt)}] [expr {$x+$m2w/2}] [expr {max($y0,$yt)}]
+    }
+    dict for {net ab} $span {
+        lassign $ab a b
+        set y [dict get $ty $net]
+        lay_paint $m1 $a [expr {$y-$tw/2}] $b [expr {$y+$tw/2}]
+    }
+    # Same-net metal2 pads closer than the spacing on one track: fill the gap.
+    foreach row $tracks {
+        foreach net $row {
+            set xs [lsort -integer [lmap c $cols {expr {[lindex $c 0] eq $net ? [lindex $c 2] : [continue]}}]]
+            set y [dict get $ty $net]
+            set pw [expr {$v1 + 2*$s2}]
+            foreach a [lrange $xs 0 end-1] b [lrange $xs 1 end] {
+                if {$b - $a > 0 && $b - $a < $pw + $m2s} {
+                    lay_paint $m2 [expr {$a - $pw/2}] [expr {$y - $v1/2 - $e2}] [expr {$b + $pw/2}] [expr {$y + $v1/2 + $e2}]
+                }
+            }
+        }
+    }
+    # --- ports, in subcircuit order
+    set pins {}
+    foreach p $ports {
+        if {$p eq "vdd"} { lay_port vdd $m1 [list 0 [expr {$H-$rw/2}] $tw [expr {$H+$rw/2}]] power; lappend pins [list vdd rail $H]; continue }
+        if {$p eq "vss"} { lay_port vss $m1 [list 0 [expr {-$rw/2}] $tw [expr {$rw/2}]] ground; lappend pins [list vss rail 0]; continue }
+        set y [dict get $ty $p]
+        lassign [dict get $span $p] a b
+        if {$p in $o(-right)} {
+            lay_port $p $m1 [list [expr {$b-$tw}] [expr {$y-$tw/2}] $b [expr {$y+$tw/2}]]
+            lappend pins [list $p right $y]
+        } else {
+            lay_port $p $m1 [list $a [expr {$y-$tw/2}] [expr {$a+$tw}] [expr {$y+$tw/2}]]
+            lappend pins [list $p left $y]
+        }
+    }
+    # Abutment data for the tiler (um): width, height, pitch, pins {name side y}.
+    set fh [open [file join $::lay_dir $::lay_cell.abut] w]
+    puts $fh [list cell $::lay_cell group $o(-group) width [expr {$W/200.0}] height [expr {$H/200.0}] \
+        pitch [expr {$P/200.0}] pins [lmap p $pins {list [lindex $p 0] [lindex $p 1] [expr {[lindex $p 2]/200.0}]}]]
+    close $fh
+    puts "ROWCELL $::lay_cell: W=[expr {$W/200.0}] H=[expr {$H/200.0}] um, $ntr tracks (room [expr {$kmax-$kmin+1}]), pmos offset [expr {$oe/200.0}] um"
 }

@@ -5,6 +5,7 @@
 #                        C<n> a b cap w=<v> l=<v> [m=<n>]
 # <v> is a number in um, or an expression over @size names from the kit table (sz array).
 # Everything else (X instances, .subckt/.ends, comments, ideal R/C of benches) passes through.
+# MOS lines carry diffusion areas where the kit's models need them (kit(fmt,mos)).
 # A device M1/R1/C1 becomes the kit subcircuit instance XM1/XR1/XC1 (names stay unique).
 # Usage: tclsh netlist/gen.tcl <kit> <out.spice> [cell.sp ...]   (default: all cells)
 set gen_dir [file dirname [file normalize [info script]]]
@@ -66,7 +67,15 @@ proc translate_line {line} {
             if {$l < $kit(lmin) - 1e-9 || $w / $nf < $kit(wmin) - 1e-9} {
                 error "MOS '$name': w/nf=[expr {$w/$nf}] l=$l below kit minimum"
             }
-            return [format $kit(fmt,mos) $name $pins $kit($model) [um $w] [um $l] $nf $m]
+            # Diffusion areas and perimeters of nf fingers with shared inner strips (drain
+            # strips (nf+1)/2, source strips (nf+2)/2, each wf wide and diff_ext long): for
+            # kits whose models take them from the netlist only (kit(fmt,mos) %8..%11).
+            set wf [expr {$w/$nf}]
+            set nd [expr {($nf+1)/2}]; set ns [expr {($nf+2)/2}]
+            set e $kit(diff_ext)
+            return [format $kit(fmt,mos) $name $pins $kit($model) [um $w] [um $l] $nf $m \
+                [format %.4g [expr {$nd*$wf*$e}]] [format %.4g [expr {$ns*$wf*$e}]] \
+                [format %.4g [expr {2*$nd*($wf+$e)}]] [format %.4g [expr {2*$ns*($wf+$e)}]]]
         }
         res - cap {
             if {[llength $pins] != ($model eq "res" ? 3 : 2)} { error "'$name' pin count: $line" }

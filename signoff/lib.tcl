@@ -94,24 +94,46 @@ proc so_lyrdb_count {f} {
     return $res
 }
 
-# The cell's subcircuit text from the kit netlist build/<kit>/netlist/cells.spice
-# (written by netlist/gen.tcl; regenerated here when missing).
-proc so_ref_subckt {cell} {
+# Subcircuits of the kit netlist build/<kit>/netlist/cells.spice (written by netlist/gen.tcl;
+# regenerated here when missing): dict name -> text (continuation lines joined).
+proc so_subckts {} {
     set f [file join $::so_build netlist cells.spice]
     if {![file exists $f]} {
         exec tclsh [file join $::so_top netlist gen.tcl] $::so_kit $f
     }
     set fh [open $f]; set text [read $fh]; close $fh
     set text [regsub -all {\n\+} $text { }]
-    set out {}
-    set on 0
+    set subs [dict create]
+    set cur ""
     foreach line [split $text \n] {
-        if {[regexp -nocase "^\\.subckt\\s+$cell\\s" $line]} { set on 1 }
-        if {$on} { lappend out $line }
-        if {$on && [regexp -nocase {^\.ends} $line]} { break }
+        if {[regexp -nocase {^\.subckt\s+(\S+)} $line -> cur]} { set body {} }
+        if {$cur ne ""} { lappend body $line }
+        if {$cur ne "" && [regexp -nocase {^\.ends} $line]} {
+            dict set subs $cur [join $body \n]\n
+            set cur ""
+        }
     }
-    if {![llength $out]} { so_die "no subckt '$cell' in $f" }
-    return [join $out \n]\n
+    return $subs
+}
+
+# The cell's subcircuit and every subcircuit it calls, callees first (KLayout's reader takes
+# a call of a not yet defined subcircuit for a device).
+proc so_ref_netlist {cell} {
+    set subs [so_subckts]
+    if {![dict exists $subs $cell]} { so_die "no subckt '$cell' in build/$::so_kit/netlist/cells.spice" }
+    set done {}
+    set walk {{name} {
+        upvar subs subs done done walk walk
+        if {$name in $done} return
+        foreach l [split [dict get $subs $name] \n] {
+            if {![regexp {^[Xx]\S*\s} $l]} continue
+            set model [lindex [lsearch -all -inline -not -glob [regexp -inline -all {\S+} $l] *=*] end]
+            if {[dict exists $subs $model]} { apply $walk $model }
+        }
+        lappend done $name
+    }}
+    apply $walk $cell
+    return [join [lmap n $done {dict get $subs $n}] \n]
 }
 
 # Optional arguments after the two positional ones: -name value pairs.

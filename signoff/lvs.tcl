@@ -1,5 +1,6 @@
 #!/usr/bin/env tclsh
-# LVS of one cell against its subcircuit in build/<kit>/netlist/cells.spice.
+# LVS of one cell against its subcircuit in build/<kit>/netlist/cells.spice (with the
+# subcircuits it calls, so cells with X instances, e.g. bias -> inv, are flattened alike).
 # Layout netlist: flat Magic extraction (ext2spice hierarchy off, subcircuit top on): a
 # hierarchical netlist can hide a short made in the parent cell (toolchain notes).
 #   kit(lvs,tool) netgen : netgen with kit(netgen_setup). PASS = "Circuits match uniquely"
@@ -22,7 +23,7 @@ file mkdir $run
 
 # Reference: the subcircuit, renamed to the layout cell name so that a fault variant
 # compares against the original topology.
-set sub [so_ref_subckt $ref]
+set sub [so_ref_netlist $ref]
 if {$ref ne $cell} {
     set sub [regsub -nocase -line "^(\\.subckt\\s+)${ref}(\\s)" $sub "\\1$cell\\2"]
     set sub [regsub -nocase -line "^(\\.ends)\\s+${ref}\\s*$" $sub "\\1 $cell"]
@@ -70,13 +71,16 @@ if {$kit(lvs,tool) eq "netgen"} {
     lassign [run_netgen $run $lay $reff $cell] ok det
     set detail "netgen: [expr {$ok ? {circuits match uniquely, no property errors} : $det}]"
 } else {
-    # KLayout LVS: the reference as CDL (device lines X.. -> M..).
+    # KLayout LVS: the reference as CDL (KLayout reads an X line as a subcircuit call: the
+    # kit's MOS, resistor and MIM lines become M, R and C lines; the model is the last token
+    # before the parameters).
     set cdl [file join $run $cell.cdl]
+    set prefix [dict create $kit(nmos) M $kit(pmos) M $kit(res) R $kit(cap) C]
     set lines {}
     foreach l [split $sub \n] {
         if {[regexp {^[Xx](\S+)\s+(.*)$} $l -> n rest]} {
-            set model [lindex [regexp -inline -all {\S+} $rest] 4]
-            if {$model in [list $kit(nmos) $kit(pmos)]} { set l "M$n $rest" }
+            set model [lindex [lsearch -all -inline -not -glob [regexp -inline -all {\S+} $rest] *=*] end]
+            if {[dict exists $prefix $model]} { set l "[dict get $prefix $model]$n $rest" }
         }
         lappend lines $l
     }

@@ -3,6 +3,12 @@
 foreach kit {sky130 sg13g2} {
     test frontend-$kit      "make --no-print-directory KIT=$kit frontend"
 }
+# Cell sign-off (DRC, LVS, extraction of every layout cell, docs/signoff-<kit>.md) and the
+# planted layout faults of signoff/faults/table.tcl.
+foreach kit {sky130 sg13g2} {
+    test signoff-cells-$kit "make --no-print-directory -j2 KIT=$kit signoff-cells"
+    test faults-layout-$kit "make --no-print-directory KIT=$kit faults-layout"
+}
 foreach kit {sky130 sg13g2} {
     test toolchain-$kit     "make --no-print-directory KIT=$kit toolchain"
     test faults-inv-$kit    "make --no-print-directory KIT=$kit faults-inv"

@@ -6,16 +6,19 @@
 #                                  metal (default e): a spacing violation
 #   size <inst> <param> <factor>   regenerates a generated device with param*factor
 #                                  (e.g. size XN w 1.5): a mis-sized device
+#   open <port>                    cuts the metal1 wire under a port label (a row-cell track)
+#                                  in the widest gap between two of its via1 (or, with one
+#                                  via1, between the label and it): the net falls in two
 # Writes build/<kit>/layout/<cell>_<fault>.{mag,gds}; the original is left as it was.
 # Check with:  signoff/drc.tcl <kit> <cell>_<fault>
 #              signoff/lvs.tcl <kit> <cell>_<fault> -ref <cell>
 source [file join [file dirname [file normalize [info script]]] .. lib.tcl]
-if {[llength $argv] < 3} { puts stderr "usage: make.tcl <kit> <cell> short|space|size args..."; exit 2 }
+if {[llength $argv] < 3} { puts stderr "usage: make.tcl <kit> <cell> short|space|size|open args..."; exit 2 }
 lassign $argv kitname cell fault
 set args [lrange $argv 3 end]
 so_init $kitname $cell
 set new ${cell}_$fault
-if {$fault ni {short space size}} { so_die "unknown fault '$fault'" }
+if {$fault ni {short space size open}} { so_die "unknown fault '$fault'" }
 
 set out [so_magic [file join $::so_build faults] $new [string map [list %F% $fault %A% [list $args] %NEW% $new] {
     # Box of the metal1 rectangle under a port label (Magic's largest-rectangle "chunk").
@@ -69,6 +72,50 @@ set out [so_magic [file join $::so_build faults] $new [string map [list %F% $fau
                 s { lay_paint $::kit(mag,m1) [expr {$xm-$w}] [expr {$y1-$g-$w}] [expr {$xm+$w}] [expr {$y1-$g}] }
             }
         }
+        open {
+            set port [lindex $a 0]
+            lassign [chunk $port] x1 y1 x2 y2
+            set m [lay_readmag $::so_cell]
+            # The chunk stops at the first via1 (a contact is its own tile type): grow it
+            # along x through metal1 and via1 tiles within its y range (5 nm units, 50 nm slack).
+            set grown 1
+            while {$grown} {
+                set grown 0
+                foreach r [dict get $m rects] {
+                    lassign $r ly a b c d
+                    if {$ly ni [list $::kit(mag,m1) $::kit(mag,via1)] || $b < $y1 - 10 || $d > $y2 + 10 || $d <= $y1 || $b >= $y2} continue
+                    if {$c >= $x1 && $a <= $x2 && ($a < $x1 || $c > $x2)} {
+                        set x1 [expr {min($x1,$a)}]; set x2 [expr {max($x2,$c)}]; set grown 1
+                    }
+                }
+            }
+            set lx {}
+            foreach l [dict get $m labels] {
+                if {[lindex $l 0] eq $port} { set lx [lindex $l 2] }
+            }
+            # via1 centres on the wire (drawn in the cell itself, not in generated devices)
+            set xs {}
+            foreach r [dict get $m rects] {
+                lassign $r ly a b c d
+                if {$ly eq $::kit(mag,via1) && $a >= $x1 && $c <= $x2 && $b >= $y1 && $d <= $y2} {
+                    lappend xs [expr {($a+$c)/2}]
+                }
+            }
+            set xs [lsort -integer -unique $xs]
+            if {![llength $xs]} { error "open: no via1 on the metal1 under port $port" }
+            if {[llength $xs] == 1} { set xs [lsort -integer [list $lx {*}$xs]] }
+            set best -1
+            foreach a [lrange $xs 0 end-1] b [lrange $xs 1 end] {
+                if {$b - $a > $best} { set best [expr {$b-$a}]; set xm [expr {($a+$b)/2}] }
+            }
+            set g [lay_u $::kit(lay,m1s)]
+            if {$best < 2*$g + [lay_u $::kit(lay,v1)] + 2*[lay_u [lindex $::kit(lay,v1m1) 1]]} {
+                error "open: no gap on the wire of $port wide enough to cut"
+            }
+            box [expr {$xm-$g}] $y1 [expr {$xm+$g}] $y2
+            erase $::kit(mag,m1)
+            puts "FAULT open: $port metal1 cut at x=[expr {$xm/200.0}] um"
+        }
         size {
             lassign $a inst param factor
             select top cell; expand
@@ -78,7 +125,17 @@ set out [so_magic [file join $::so_build faults] $new [string map [list %F% $fau
             set type [cellname list property $def gencell]
             set pars [cellname list property $def parameters]
             set v [expr {round([dict get $pars $param] * $factor * 200.0) / 200.0}]
+            # Keep the device centred where it was (the generators draw about the cell origin;
+            # Magic keeps a regenerated instance's lower-left): a small factor then changes the
+            # size without moving the terminals off the wiring.
+            select clear; select cell $inst; set ob [select bbox]; select clear
             magic::gencell ${lib}::$type $inst $param $v
+            select clear; select cell $inst; set nb [select bbox]
+            set dx [expr {(([lindex $ob 0]+[lindex $ob 2]) - ([lindex $nb 0]+[lindex $nb 2]))/2}]
+            set dy [expr {(([lindex $ob 1]+[lindex $ob 3]) - ([lindex $nb 1]+[lindex $nb 3]))/2}]
+            if {$dx > 0} { move e $dx } elseif {$dx < 0} { move w [expr {-$dx}] }
+            if {$dy > 0} { move n $dy } elseif {$dy < 0} { move s [expr {-$dy}] }
+            select clear
             set ::newsub [instance list celldef $inst]
             puts "FAULT size: $inst $param [dict get $pars $param] -> $v"
         }
@@ -93,5 +150,5 @@ set out [so_magic [file join $::so_build faults] $new [string map [list %F% $fau
     puts "FAULT done"
 }]]
 if {![regexp {FAULT done} $out]} { so_die "fault script failed (see $::so_build/faults/$new.log)" }
-if {[regexp -line {^FAULT size: (.*)$} $out -> msg]} { puts "  $msg" }
+if {[regexp -line {^FAULT (?:size|open): (.*)$} $out -> msg]} { puts "  $msg" }
 puts "fault $fault $args -> [file join $::so_laydir $new].{mag,gds}"

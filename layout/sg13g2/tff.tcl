@@ -1,0 +1,6 @@
+# tff layout for sg13g2 (batch Magic): the shared drawing layout/cells/tff.tcl, sizes from kits/sg13g2.tcl.
+source [file join [file dirname [file normalize [info script]]] .. common.tcl]
+lay_begin sg13g2 tff
+source [file join $::lay_top layout cells tff.tcl]
+lay_finish
+quit -noprompt

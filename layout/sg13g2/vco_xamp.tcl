@@ -1,0 +1,6 @@
+# vco_xamp layout for sg13g2 (batch Magic): the shared drawing layout/cells/vco_xamp.tcl, sizes from kits/sg13g2.tcl.
+source [file join [file dirname [file normalize [info script]]] .. common.tcl]
+lay_begin sg13g2 vco_xamp
+source [file join $::lay_top layout cells vco_xamp.tcl]
+lay_finish
+quit -noprompt

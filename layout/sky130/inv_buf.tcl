@@ -1,0 +1,6 @@
+# inv_buf layout for sky130 (batch Magic): the shared drawing layout/cells/inv_buf.tcl, sizes from kits/sky130.tcl.
+source [file join [file dirname [file normalize [info script]]] .. common.tcl]
+lay_begin sky130 inv_buf
+source [file join $::lay_top layout cells inv_buf.tcl]
+lay_finish
+quit -noprompt

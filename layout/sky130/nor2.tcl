@@ -1,0 +1,6 @@
+# nor2 layout for sky130 (batch Magic): the shared drawing layout/cells/nor2.tcl, sizes from kits/sky130.tcl.
+source [file join [file dirname [file normalize [info script]]] .. common.tcl]
+lay_begin sky130 nor2
+source [file join $::lay_top layout cells nor2.tcl]
+lay_finish
+quit -noprompt

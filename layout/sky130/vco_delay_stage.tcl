@@ -1,0 +1,6 @@
+# vco_delay_stage layout for sky130 (batch Magic): the shared drawing layout/cells/vco_delay_stage.tcl, sizes from kits/sky130.tcl.
+source [file join [file dirname [file normalize [info script]]] .. common.tcl]
+lay_begin sky130 vco_delay_stage
+source [file join $::lay_top layout cells vco_delay_stage.tcl]
+lay_finish
+quit -noprompt

@@ -1,0 +1,51 @@
+* rsff_duty: RS flip-flop duty-cycle corrector after the paper's figure 14. Only rising edges
+* count: s (VCO outp) rising sets q, r (VCO outn) rising resets it, so with s and r 180 degrees
+* apart q is high for half a period whatever the duty cycle of s and r.
+* Each input is squared by two inverters (the ring's slow rising edges would otherwise shorten
+* the detector window), then drives an edge detector: an NMOS stack (input, input delayed and inverted by three
+* inverters) that pulls one side of the latch x/xb low for three inverter delays after the
+* input rises. The latch (MPX/MNX, MPXB/MNXB) holds the state in between. The output inverters
+* drive q and qb, and a cross-coupled pair on q/qb makes them complementary, so both edges of q
+* come from the same mirrored circuit half a period apart (set and reset halves are identical).
+.subckt rsff_duty s r q qb vdd vss
+* input buffer and edge detector on s: sd3 = not sb2, three inverter delays late
+MPSI1 sb1 s vdd vdd pmos w=@rs_ip_w l=@l
+MNSI1 sb1 s vss vss nmos w=@rs_in_w l=@l
+MPSI2 sb2 sb1 vdd vdd pmos w=@rs_ip_w l=@l
+MNSI2 sb2 sb1 vss vss nmos w=@rs_in_w l=@l
+MPS1 sd1 sb2 vdd vdd pmos w=@rs_dp_w l=@rs_d_l
+MNS1 sd1 sb2 vss vss nmos w=@rs_dn_w l=@rs_d_l
+MPS2 sd2 sd1 vdd vdd pmos w=@rs_dp_w l=@rs_d_l
+MNS2 sd2 sd1 vss vss nmos w=@rs_dn_w l=@rs_d_l
+MPS3 sd3 sd2 vdd vdd pmos w=@rs_dp_w l=@rs_d_l
+MNS3 sd3 sd2 vss vss nmos w=@rs_dn_w l=@rs_d_l
+MNSA xb sb2 ns vss nmos w=@rs_pd_w l=@l nf=@rs_pd_nf
+MNSB ns sd3 vss vss nmos w=@rs_pd_w l=@l nf=@rs_pd_nf
+* input buffer and edge detector on r
+MPRI1 rb1 r vdd vdd pmos w=@rs_ip_w l=@l
+MNRI1 rb1 r vss vss nmos w=@rs_in_w l=@l
+MPRI2 rb2 rb1 vdd vdd pmos w=@rs_ip_w l=@l
+MNRI2 rb2 rb1 vss vss nmos w=@rs_in_w l=@l
+MPR1 rd1 rb2 vdd vdd pmos w=@rs_dp_w l=@rs_d_l
+MNR1 rd1 rb2 vss vss nmos w=@rs_dn_w l=@rs_d_l
+MPR2 rd2 rd1 vdd vdd pmos w=@rs_dp_w l=@rs_d_l
+MNR2 rd2 rd1 vss vss nmos w=@rs_dn_w l=@rs_d_l
+MPR3 rd3 rd2 vdd vdd pmos w=@rs_dp_w l=@rs_d_l
+MNR3 rd3 rd2 vss vss nmos w=@rs_dn_w l=@rs_d_l
+MNRA x rb2 nr vss nmos w=@rs_pd_w l=@l nf=@rs_pd_nf
+MNRB nr rd3 vss vss nmos w=@rs_pd_w l=@l nf=@rs_pd_nf
+* latch
+MPX  x xb vdd vdd pmos w=@rs_lp_w l=@l
+MNX  x xb vss vss nmos w=@rs_ln_w l=@l
+MPXB xb x vdd vdd pmos w=@rs_lp_w l=@l
+MNXB xb x vss vss nmos w=@rs_ln_w l=@l
+* outputs: q = not xb, qb = not x, held complementary by a cross-coupled pair
+MPQ  q xb vdd vdd pmos w=@rs_op_w l=@l nf=@rs_op_nf
+MNQ  q xb vss vss nmos w=@rs_on_w l=@l nf=@rs_on_nf
+MPQB qb x vdd vdd pmos w=@rs_op_w l=@l nf=@rs_op_nf
+MNQB qb x vss vss nmos w=@rs_on_w l=@l nf=@rs_on_nf
+MPK  q qb vdd vdd pmos w=@rs_kp_w l=@l
+MNK  q qb vss vss nmos w=@rs_kn_w l=@l
+MPKB qb q vdd vdd pmos w=@rs_kp_w l=@l
+MNKB qb q vss vss nmos w=@rs_kn_w l=@l
+.ends rsff_duty

@@ -1,0 +1,57 @@
+#!/usr/bin/env tclsh
+# Abutment check of the row cells: per row group (the "group" of build/<kit>/layout/<cell>.abut,
+# written by the row-cell engine of layout/common.tcl), every cell of the group placed side by
+# side on one row at its width (the first cell again at the end, so that every cell has a
+# left and a right neighbour), drawn into build/<kit>/layout/abut_<group>.{mag,gds} and run
+# through the same DRC (signoff/drc.tcl). Writes build/<kit>/signoff/abut_<group>.res.
+# Usage: tclsh signoff/abut.tcl <kit> <cell> ...   (cells without an .abut file are skipped)
+set so [file dirname [file normalize [info script]]]
+set top [file dirname $so]
+source [file join $top kits kit.tcl]
+set cells [lassign $argv kitname]
+load_kit $kitname
+set laydir [file join $top build $kitname layout]
+set groups {}
+foreach c $cells {
+    set f [file join $laydir $c.abut]
+    if {![file exists $f]} continue
+    set fh [open $f]; set a [string trim [read $fh]]; close $fh
+    dict lappend groups [dict get $a group] [list $c [dict get $a width]]
+}
+set st 0
+file mkdir [file join $top build $kitname signoff]
+foreach f [glob -nocomplain -directory [file join $top build $kitname signoff] abut_*.res] { file delete $f }
+dict for {g lst} $groups {
+    set name abut_$g
+    lappend lst [lindex $lst 0]
+    foreach f [glob -nocomplain -directory $laydir $name.mag $name.gds] { file delete $f }
+    set sc [file join $top build $kitname signoff $name.magic.tcl]
+    set fh [open $sc w]
+    puts $fh "units internal; snap internal; drc off"
+    puts $fh "cd [list $laydir]; addpath [list $laydir]"
+    puts $fh "load $name -silent"
+    set x 0
+    foreach e $lst {
+        lassign $e c w
+        puts $fh "box $x 0 $x 0; getcell $c child 0 0"
+        set x [expr {$x + int(round($w * 200))}]
+    }
+    puts $fh "select top cell; save $name"
+    puts $fh "gds write [list [file join $laydir $name.gds]]"
+    puts $fh "quit -noprompt"
+    close $fh
+    catch {exec magic -dnull -noconsole -rcfile [kit_path $kit(magicrc)] $sc >& [file rootname $sc].log}
+    if {![file exists [file join $laydir $name.gds]]} {
+        set rc 1; set line "DRC $kitname $name FAIL (no layout drawn, see [file rootname $sc].log)"
+    } else {
+        set rc [catch {exec tclsh [file join $so drc.tcl] $kitname $name 2>@1} out]
+        set line [lsearch -inline -regexp [split $out \n] "^DRC $kitname $name "]
+        if {$line eq ""} { set line "DRC $kitname $name FAIL (no result: [lindex [split [string trim $out] \n] end])" }
+    }
+    set fh [open [file join $top build $kitname signoff $name.res] w]
+    puts $fh [list $g [lmap e [lrange $lst 0 end-1] {lindex $e 0}] $line]
+    close $fh
+    puts "ABUT $kitname $g: [join [lmap e $lst {lindex $e 0}] { | }]\n  $line"
+    if {$rc || ![regexp { PASS } $line]} { set st 1 }
+}
+exit $st

@@ -1,0 +1,81 @@
+#!/usr/bin/env tclsh
+# Runs the planted layout faults of a fault table (default signoff/faults/table.tcl) for one kit:
+# makes each faulty cell by script from the good cell, runs its checker and fails unless every
+# fault is caught. Writes build/<kit>/faults/layout.res (one line per fault) for the report.
+# Usage: tclsh signoff/faults/layout.tcl <kit> [-table file]
+set here [file dirname [file normalize [info script]]]
+set so [file dirname $here]
+set top [file dirname $so]
+lassign $argv kit
+if {$kit eq ""} { puts stderr "usage: layout.tcl <kit> \[-table file\]"; exit 2 }
+array set opt [list -table [file join $here table.tcl]]
+array set opt [lrange $argv 1 end]
+
+set faults {}
+proc fault {cell kind fargs checker what args} {
+    array set o [list -name $kind -make {} -expect {}]
+    array set o $args
+    lappend ::faults [dict create cell $cell kind $kind args $fargs checker $checker what $what \
+        name $o(-name) make $o(-make) expect $o(-expect)]
+}
+source $opt(-table)
+
+proc fill {tpl d kit} {
+    string map [list %KIT% $kit %CELL% [dict get $d cell] %FCELL% [dict get $d cell]_[dict get $d name] \
+        %ARGS% [dict get $d args]] $tpl
+}
+set seen {}
+set caught 0; set missed 0
+set res {}
+foreach d $faults {
+    set cell [dict get $d cell]; set kind [dict get $d kind]
+    set fcell ${cell}_[dict get $d name]
+    if {$fcell in $seen} { puts stderr "layout.tcl: two faults make $fcell (give one a -name)"; exit 2 }
+    lappend seen $fcell
+    set t0 [clock milliseconds]
+    # make
+    if {[dict get $d make] ne {}} {
+        set mcmd [fill [dict get $d make] $d $kit]
+    } elseif {$kind in {short open size space}} {
+        if {[dict get $d name] ne $kind} { puts stderr "layout.tcl: -name needs -make (make.tcl names the cell <cell>_<kind>)"; exit 2 }
+        set mcmd [list tclsh [file join $here make.tcl] $kit $cell $kind {*}[dict get $d args]]
+    } else {
+        puts stderr "layout.tcl: fault kind $kind of $cell needs -make"; exit 2
+    }
+    set ok 1
+    if {[catch {exec {*}$mcmd 2>@1} mout]} {
+        set ok 0
+        set why "could not be made: [string trim $mout]"
+    }
+    # check
+    if {$ok} {
+        switch -- [dict get $d checker] {
+            lvs { set ccmd [list tclsh [file join $so lvs.tcl] $kit $fcell -ref $cell] }
+            drc { set ccmd [list tclsh [file join $so drc.tcl] $kit $fcell] }
+            default { set ccmd [fill [dict get $d checker] $d $kit] }
+        }
+        set rc [catch {exec {*}$ccmd 2>@1} cout]
+        set cout [regsub {\s*child process exited abnormally\s*$} $cout {}]
+        set exp [dict get $d expect]
+        if {$exp eq {}} { set exp [expr {$kind eq "size" ? "property" : "FAIL|fail"}] }
+        set last [lindex [split [string trim $cout] \n] end]
+        if {!$rc} {
+            set ok 0; set why "checker passed: $last"
+        } elseif {![regexp -- $exp $cout]} {
+            set ok 0; set why "checker failed, but not with /$exp/: $last"
+        } else {
+            set why $last
+        }
+    }
+    set dt [expr {([clock milliseconds] - $t0)/1000.0}]
+    set ck [expr {[dict get $d checker] in {lvs drc} ? [dict get $d checker] : [lindex [dict get $d checker] 1]}]
+    if {$ok} { incr caught; set st caught } else { incr missed; set st MISSED }
+    puts "FAULT $kit $cell $kind: $st by $ck ([format %.0f $dt] s) -- [dict get $d what]\n    $why"
+    lappend res [list $cell $kind [dict get $d args] $ck $st [dict get $d what] [regsub -all {\s+} [string trim $why] { }]]
+}
+file mkdir [file join $top build $kit faults]
+set fh [open [file join $top build $kit faults layout.res] w]
+foreach r $res { puts $fh $r }
+close $fh
+puts "$caught passed, $missed failed"
+exit [expr {$missed ? 1 : 0}]

@@ -1,0 +1,31 @@
+# Planted layout faults of `make faults-layout` (signoff/faults/layout.tcl): one `fault` line
+# each, kit-independent (cells, ports and devices are named as in netlist/cells/*.sp). Each
+# faulty cell is made by a script from the good cell (never by hand) and its checker must fail.
+#
+#   fault <cell> <kind> <args> <checker> <what> ?-name N? ?-make CMD? ?-expect RE?
+#     kind     short | open | size | space: made by signoff/faults/make.tcl <kit> <cell> <kind> <args>
+#              into <cell>_<kind> (or <cell>_<N> with -name); guard (or any other kind): give the
+#              command that makes it with -make.
+#     checker  lvs: signoff/lvs.tcl <kit> <faulty> -ref <cell> must FAIL;
+#              drc: signoff/drc.tcl <kit> <faulty> must FAIL;
+#              anything else: a command that must exit non-zero.
+#     -make / a checker command: %KIT% %CELL% %FCELL% (the faulty cell) %ARGS% are filled in.
+#     -expect  regular expression the checker's output must match as well (default by kind:
+#              size "property", the others "FAIL|fail").
+#   Example for the analog cells (append below):
+#     fault cp_unit guard {} {tclsh signoff/guard_ring_check.tcl %KIT% %FCELL%} "CP mirror without its guard ring" -make {...}
+
+# ---- logic and ring cells
+fault dff_latch       short {q qb}       lvs "PFD flip-flop: q bridged to qb on metal1"
+fault nor2            open  {y}          lvs "reset NOR: output track cut between the pmos and nmos drains"
+fault dff_latch       size  {MNS1 w 1.1} lvs "PFD flip-flop: set-stack nmos MNS1 10 % too wide (property error)"
+fault tgate           space {a}          drc "CP transmission gate: metal1 block at half the metal1 space beside input a"
+fault vco_delay_stage short {outp outn}  lvs "ring stage: differential outputs bridged on metal1"
+fault tgate           size  {MN w 1.1}   lvs "CP transmission gate: nmos 10 % too wide (property error)"
+
+# ---- analog cells (layout/analog.tcl): the faults are made by signoff/faults/analog.tcl
+fault cp_unit  guard {} {tclsh signoff/guard_ring_check.tcl %KIT% %FCELL%} "CP slice without its guard rings (tap rings and tap bars erased)" -name noring -make {tclsh signoff/faults/analog.tcl %KIT% %CELL% noring} -expect {GUARD \S+ \S+ FAIL}
+fault cp_unit  guard {} {tclsh signoff/guard_ring_check.tcl %KIT% %FCELL%} "CP slice with a 1 um gap cut through its ring" -name ringgap -make {tclsh signoff/faults/analog.tcl %KIT% %CELL% ringgap} -expect {GUARD \S+ \S+ FAIL}
+fault bias     guard {} {tclsh signoff/guard_ring_check.tcl %KIT% %FCELL%} "bias mirrors without their guard rings" -name noring -make {tclsh signoff/faults/analog.tcl %KIT% %CELL% noring} -expect {GUARD \S+ \S+ FAIL}
+# the MIM spacing rule must be among the errors: capm.2a (SKY130), MIM.b (SG13G2)
+fault mim_unit space {} drc "MIM unit: a second unit at half the MIM-to-MIM spacing" -name mimspace -make {tclsh signoff/faults/analog.tcl %KIT% %CELL% mimspace} -expect {klayout: (capm\.2a|MIM\.b) }
