@@ -11,19 +11,19 @@ TCLSH   := tclsh
 # Benches per issue; each runs at every corner and writes $(OUT)/<kit>/<corner>/<bench>.meas.
 BENCHES_M1  := device_char inv_delay
 BENCHES_FE  := cp_iv cp_mc pfd cp_deadzone bias
-BENCHES_VCO :=
+BENCHES_VCO := vic_iv vco_tuning vco_startup duty divider vco_power
 BENCHES_PLL :=
 BENCHES     := $(BENCHES_M1) $(BENCHES_FE) $(BENCHES_VCO) $(BENCHES_PLL)
 # Spec rows each group is held against (spec/spec.tcl; extra rows are listed there too).
 ROWS_ALL   := supply vco_range reference power lock spo mismatch duty trim_cover
 ROWS_FE    := mismatch trim_cover cp_current cp_dac_monotonic pfd_transfer pfd_dead_zone bias_startup
-ROWS_VCO   := vco_range duty
+ROWS_VCO   := vco_range duty vco_startup vco_monotonic divider vco_power
 
 .DEFAULT_GOAL := report
 
 .PHONY: datasheet layouts
 .PHONY: help report tools refs netlist analysis benches check test full clean \
-        toolchain signoff-inv faults-inv signoff-cells faults-layout frontend vco faults faults-fe m1-benches
+        toolchain signoff-inv faults-inv signoff-cells faults-layout frontend vco faults faults-fe faults-vco m1-benches
 
 help:
 	@echo "Laptick PLL: make [target] [KIT=sky130|sg13g2] [MODE=short|full]"
@@ -40,6 +40,7 @@ help:
 	@echo "  vco         VIC, VCO, duty corrector and divider benches at tt/ss/ff for KIT, then their rows"
 	@echo "  layouts     draw the layout cells of KIT with batch Magic into build/KIT/layout"
 	@echo "  toolchain   inverter through Magic, KLayout DRC, LVS, RC extraction and simulation for KIT"
+	@echo "  faults      every planted fault of KIT (inverter, front end, VCO, layout) must be caught"
 	@echo "  faults-inv  planted faults on the inverter must be caught by DRC and LVS for KIT"
 	@echo "  signoff-cells  DRC, LVS, RC extraction of every layout cell, extracted-cell benches, docs/signoff-KIT.md"
 	@echo "  faults-layout  planted layout faults (signoff/faults/table.tcl) must be caught for KIT"
@@ -73,7 +74,10 @@ analysis:
 
 # ---- benches: $(OUT)/<kit>/<corner>/<bench>.meas
 .SECONDEXPANSION:
-$(OUT)/%.meas: bench/$$(word 3,$$(subst /, ,$$*)).spice bench/run.tcl build/$$(word 1,$$(subst /, ,$$*))/netlist/cells.spice
+# A bench's '*@ uses <bench>..' line: those benches of the same kit and corner run first.
+bench_uses = $(shell sed -n 's/^\*@ *uses *//p' bench/$(1).spice)
+$(OUT)/%.meas: bench/$$(word 3,$$(subst /, ,$$*)).spice bench/run.tcl build/$$(word 1,$$(subst /, ,$$*))/netlist/cells.spice \
+               $$(foreach u,$$(call bench_uses,$$(word 3,$$(subst /, ,$$*))),$(OUT)/$$(word 1,$$(subst /, ,$$*))/$$(word 2,$$(subst /, ,$$*))/$$(u).meas)
 	$(TCLSH) bench/run.tcl $(word 1,$(subst /, ,$*)) $(word 2,$(subst /, ,$*)) $(word 3,$(subst /, ,$*)) -mode $(MODE) -out $(OUT)
 
 meas_of = $(foreach c,$(CORNERS),$(foreach b,$(2),$(OUT)/$(1)/$(c)/$(b).meas))
@@ -127,6 +131,13 @@ toolchain: build/$(KIT)/netlist/cells.spice build/$(KIT)/layout/inv.gds
 # Planted netlist faults of the front end: the checker must fail their rows.
 faults-fe: build/$(KIT)/netlist/cells.spice
 	$(TCLSH) bench/faults/run.tcl $(KIT) dn_half
+
+# Planted netlist fault of the VCO: adjacent stage outputs shorted must fail the VCO rows.
+faults-vco: build/$(KIT)/netlist/cells.spice
+	$(TCLSH) bench/faults/run.tcl $(KIT) dly_short
+
+# Every planted fault of KIT (netlist and layout); fails unless each is caught.
+faults: faults-inv faults-fe faults-vco faults-layout
 
 faults-inv: build/$(KIT)/netlist/cells.spice build/$(KIT)/layout/inv.gds
 	$(TCLSH) signoff/faults/run.tcl $(KIT) inv a y XN

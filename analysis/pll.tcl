@@ -113,9 +113,13 @@ proc design {kitname} {
         set v [dict get [kit_corner $c] vdd]
         dict set d range,$c [control_range $v]
     }
-    set bp1 $dsn(vtn)
+    # VIC: the VCR conducts once vctl passes Vtn plus the drop of the offset current Ik (a copy
+    # of the 10 uA bias, vic_k_w/vic_ib_w) across RV; slope 1/RV above it.
+    set rv [expr {$kit(res_rsh)*$sz(vic_rv_l)/$sz(vic_rv_w)}]
+    set ik [expr {$dsn(iref)*$sz(vic_k_w)/$sz(vic_ib_w)}]
+    set bp1 [expr {$dsn(vtn) + $ik*$rv}]
     set bp2 [expr {2*$dsn(vtn) + $dsn(vov_sf)}]
-    dict set d bp1 $bp1; dict set d bp2 $bp2
+    dict set d bp1 $bp1; dict set d bp2 $bp2; dict set d rv $rv; dict set d ik $ik
     set vhi [lindex [dict get $d range,tt] 1]
     set kv [expr {($dsn(f_hi)-$dsn(f_lo))/($vhi-$bp1)}]
     dict set d kv $kv
@@ -252,10 +256,11 @@ proc report {d} {
         lassign [dict get $d range,$c] lo hi
         puts [format "   %-3s vdd=%-5s  vctl %.2f .. %.2f V  (span %.2f V)" $c [dict get [kit_corner $c] vdd] $lo $hi [expr {$hi-$lo}]]
     }
-    puts [format "-- VIC breakpoints: VCR on at Vtn = %.2f V; source follower on at 2Vtn+Vov_sf = %.2f V" [dict get $d bp1] [dict get $d bp2]]
+    puts [format "-- VIC: RV = %.2f kOhm, offset current %.0f uA: VCR on at Vtn + Ik*RV = %.2f V (slope %.0f uA/V); source follower on at 2Vtn+Vov_sf = %.2f V" \
+        [expr {[dict get $d rv]/1e3}] [expr {[dict get $d ik]*1e6}] [dict get $d bp1] [expr {1e6/[dict get $d rv]}] [dict get $d bp2]]
     lassign [dict get $d range,ss] slo shi
     puts [format "   follower breakpoint inside the ss range (%.2f V): %s" $shi [expr {[dict get $d bp2] < $shi ? "yes" : "NO"}]]
-    puts "-- Kvco estimate: [eng $dsn(f_lo) Hz] at [dict get $d bp1] V .. [eng $dsn(f_hi) Hz] at tt top: Kvco = [eng [dict get $d kv] Hz/V] (spread $dsn(kv_spread))"
+    puts "-- Kvco estimate: [eng $dsn(f_lo) Hz] at [format %.2f [dict get $d bp1]] V .. [eng $dsn(f_hi) Hz] at tt top: Kvco = [eng [dict get $d kv] Hz/V] (spread $dsn(kv_spread))"
     puts "-- Feedback divider (T-FF /2, then /M, M=1..10): N = [dict get $d ns]"
     puts -nonewline "   VCO locks at"
     foreach n [dict get $d ns] { puts -nonewline " [eng [expr {$n*$sys(fref)}] Hz]" }

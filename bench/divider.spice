@@ -52,8 +52,10 @@ while pass < npass
   let tin = 1/fck
   let t0 = 5n + 60*tin
   let tstop = t0 + 372*tin
+  * the clock edges are breakpoints; between them the step follows the logic's edges
   let tstep = tin/25
-  tran $&tstep $&tstop 0 $&tstep
+  let tmax = tin/8
+  tran $&tstep $&tstop 0 $&tmax
   let okout = 1
   let okfb = 1
   * div_out segments: start offsets (input periods) and ratios

@@ -18,10 +18,15 @@ load_kit $kitname
 set c [kit_corner $corner]
 set deck [file join $here $bench.spice]
 if {![file exists $deck]} { puts stderr "run.tcl: no bench $deck"; exit 2 }
-# A bench states the options it always needs on a line '*@ -opt value' (e.g. '*@ -mm 1').
+# A bench states the options it always needs on a line '*@ -opt value' (e.g. '*@ -mm 1'),
+# and the benches whose results it starts from on a line '*@ uses <bench> ...': their
+# figures of the same kit and corner come in as parameters u_<bench>_<name> (in .control:
+# p_u_<bench>_<name>; the Makefile runs those benches first).
+set uses {}
 set fh [open $deck]
 foreach line [split [read $fh] \n] {
     if {[regexp {^\*@\s+(-\S+)\s+(\S+)} $line -> k v]} { set opt($k) $v }
+    if {[regexp {^\*@\s+uses\s+(.*)$} $line -> b]} { lappend uses {*}$b }
 }
 close $fh
 if {$opt(-netlist) eq ""} { set opt(-netlist) [file join $top build $kitname netlist cells.spice] }
@@ -48,6 +53,15 @@ lassign [control_range [dict get $c vdd]] vc_lo vc_hi
 set params [list vdd [dict get $c vdd] short [expr {$opt(-mode) eq "short"}] mm $opt(-mm) \
                 vc_lo $vc_lo vc_hi $vc_hi vc_mid [expr {($vc_lo + $vc_hi)/2.0}] trim_nom $sz(trim_nom)]
 foreach k [lsort [array names kit bp,*]] { lappend params [string range $k 3 end] $kit($k) }
+foreach b $uses {
+    set f [file join $outdir $b.meas]
+    if {![file exists $f]} { puts stderr "run.tcl: $bench uses $f: run bench $b first"; exit 2 }
+    set uh [open $f]
+    foreach line [split [read $uh] \n] {
+        if {[regexp {^(\w+)\s+(\S+)$} $line -> n v]} { lappend params u_${b}_$n $v }
+    }
+    close $uh
+}
 foreach {k v} $params {
     puts $fh ".param $k=$v"
     puts $fh ".csparam p_$k=$v"

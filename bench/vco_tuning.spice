@@ -1,53 +1,152 @@
 * vco_tuning: VCO frequency against the control voltage over the corner's usable control range
 * (vctl_hdr .. vdd-vctl_hdr, the cascode charge pump's headroom from the hand analysis).
-* The VCO drives its real load, the duty corrector. No initial conditions: every point starts
-* from the DC operating point. Writes fmin (bottom of the range), fmax (top), the control
-* voltages where the curve crosses 100 MHz and 1 GHz, Kvco at those band edges and the least
-* and greatest Kvco inside the band; the curve goes to vco_curve.txt (vctl f) for plots.
+* The VCO drives its real load, the duty corrector. No initial conditions: the supply and the
+* bias current come up from 0 V (power-on), then the control voltage climbs a staircase
+* through the points while the VCO runs (as the loop moves it); the frequency of each step is
+* measured over two periods in the second half of the step. Steps near the bottom of the
+* range are longer (standby current only: slow). Writes fmin (bottom of the range), fmax
+* (top), the control voltages where the curve crosses 100 MHz, 500 MHz and 1 GHz (the
+* duty, power and loop benches start there), Kvco at the band edges, the least and greatest
+* Kvco inside the band and a monotonicity flag (from 100 MHz up); the curve goes to
+* vco_curve.txt (vctl f) for plots.
 .include corner.inc
-Vdd vdd 0 {vdd}
-Vctl vctl 0 0.5
-Iib vdd ib 10u
+Vdd vdd 0 pwl(0 0 2n {vdd})
+Vctl vctl 0 0
+Iib vdd ib pwl(0 0 2n 10u)
 Xvco vctl ib outp outn vdd 0 vco
 Xload outp outn q qb vdd 0 rsff_duty
 .control
 let vlo = p_vctl_hdr
 let vhi = p_vdd - p_vctl_hdr
+let vh = p_vdd/2
 let npts = 21
 if p_short = 1
   let npts = 8
 end
 let vc = vector(npts)
 let fv = vector(npts)
-let vh = p_vdd/2
-let fprev = 30e6
+let ts = vector(npts + 1)
+* staircase: step i at vc[i] from ts[i] to ts[i+1]
+let t = 0
+let i = 0
+while i < npts
+  let x = i/(npts - 1)
+  let vc[i] = vlo + x*(vhi - vlo)
+  let d = 30n
+  if x < 0.4
+    let d = 80n
+  end
+  if x < 0.25
+    let d = 150n
+  end
+  if x < 0.1
+    let d = 250n
+  end
+  let ts[i] = t
+  let t = t + d
+  let i = i + 1
+end
+let ts[npts] = t
+* the PWL source: vc[i] from ts[i] (20 ps edges)
+let np = 2*npts
+let pw = vector(2*np)
+let i = 0
+while i < npts
+  let pw[4*i] = ts[i] + 20p
+  let pw[4*i+1] = vc[i]
+  let pw[4*i+2] = ts[i+1]
+  let pw[4*i+3] = vc[i]
+  let i = i + 1
+end
+let pw[0] = 0
+alter @vctl[pwl] = pw
+let tstop = ts[npts]
+tran 10p $&tstop 0 100p
 echo "* vctl_V f_Hz" > vco_curve.txt
 let i = 0
 while i < npts
-  let v = vlo + i*(vhi - vlo)/(npts - 1)
-  alter vctl dc = v
-  * settle + 8 periods at the previous (lower) frequency estimate
-  let tp0 = 1/fprev
-  let tstop = 20n + 12*tp0
-  let ta = 20n + 2*tp0
-  let tstep = tp0/400
-  tran $&tstep $&tstop 0 $&tstep
-  let per = -1
-  meas tran per trig v(outp) val=$&vh rise=1 td=$&ta targ v(outp) val=$&vh rise=5 td=$&ta
-  if per > 0
-    let f = 4/per
-  else
-    let f = 0
+  let tm = (ts[i] + ts[i+1])/2
+  let te = ts[i+1]
+  let v = vc[i]
+  let t1 = -1
+  let t3 = -1
+  meas tran t1 when v(outp)=$&vh rise=1 td=$&tm
+  meas tran t3 when v(outp)=$&vh rise=3 td=$&tm
+  let f = 0
+  if t1 > 0
+    if t3 > t1
+      if t3 < te
+        let f = 2/(t3 - t1)
+      end
+    end
   end
-  let vc[i] = v
   let fv[i] = f
-  if f > fprev
-    let fprev = f
-  end
   echo "$&v $&f" >> vco_curve.txt
-  destroy all
   let i = i + 1
 end
-print vc fv
+* control voltages where f crosses 100 MHz, 500 MHz and 1 GHz (linear interpolation),
+* Kvco there, least and greatest Kvco inside the band, monotonicity over the whole range
+let v100 = -1
+let v500 = -1
+let v1g = -1
+let k100 = 0
+let k1g = 0
+let kmin = 1e15
+let kmax = 0
+let mono = 1
+let i = 1
+* monotonic: inside the band and above it (the standby plateau below 100 MHz is flat)
+while i < npts
+  let f0 = fv[i-1]
+  let f1 = fv[i]
+  let k = (f1 - f0)/(vc[i] - vc[i-1])
+  if f1 >= 100e6
+    if f1 <= f0
+      let mono = 0
+    end
+  end
+  if f0 < 100e6
+    if f1 >= 100e6
+      let v100 = vc[i-1] + (100e6 - f0)/k
+      let k100 = k
+    end
+  end
+  if f0 < 500e6
+    if f1 >= 500e6
+      let v500 = vc[i-1] + (500e6 - f0)/k
+    end
+  end
+  if f0 < 1e9
+    if f1 >= 1e9
+      let v1g = vc[i-1] + (1e9 - f0)/k
+      let k1g = k
+    end
+  end
+  if f1 > 100e6
+    if f0 < 1e9
+      if k < kmin
+        let kmin = k
+      end
+      if k > kmax
+        let kmax = k
+      end
+    end
+  end
+  let i = i + 1
+end
+let fmin = fv[0]
+let fmax = fv[npts-1]
+echo "fmin $&fmin" > out.meas
+echo "fmax $&fmax" >> out.meas
+echo "v_100m $&v100" >> out.meas
+echo "v_500m $&v500" >> out.meas
+echo "v_1g $&v1g" >> out.meas
+echo "kvco_100m $&k100" >> out.meas
+echo "kvco_1g $&k1g" >> out.meas
+echo "kvco_min $&kmin" >> out.meas
+echo "kvco_max $&kmax" >> out.meas
+echo "monotonic $&mono" >> out.meas
+echo "vctl_lo $&vlo" >> out.meas
+echo "vctl_hi $&vhi" >> out.meas
 .endc
 .end

@@ -6,7 +6,7 @@
 Vdd vdd 0 {vdd}
 Vctl vctl 0 0
 Iib vdd ib 10u
-Xvic vctl ib vbp vbn vdd 0 vic
+Xvic vctl ib vbp vdd 0 vic
 * A copy of one ring load (gate vbp) into a source held at mid-supply.
 Mout vm vbp vdd vdd pmos w=@dly_ps_w l=@dly_s_l nf=@dly_ps_nf
 Vm vm 0 {vdd/2}

@@ -187,7 +187,7 @@ set sz(vic_vcr_w)  40
 set sz(vic_rv_w)   0.5
 set sz(vic_vcr_l)  0.26
 set sz(vic_rv_l)   8
-set sz(vic_k_w)    3
+set sz(vic_k_w)    4
 set sz(vic_k_nf)   1
 set sz(vic_kp_w)   16
 set sz(vic_kp_l)   1.0
@@ -198,9 +198,9 @@ set sz(vic_f1_l)   0.13
 set sz(vic_f1_nf)  1
 set sz(vic_fb_w)   0.5
 set sz(vic_fb_nf)  1
-set sz(vic_f2_w)   2
+set sz(vic_f2_w)   8
 set sz(vic_f2_l)   0.26
-set sz(vic_f2_nf)  1
+set sz(vic_f2_nf)  2
 set sz(vic_nr_w)   64
 set sz(vic_nr_l)   1.0
 set sz(vic_nr_nf)  32

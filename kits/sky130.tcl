@@ -186,14 +186,14 @@ set sz(vic_ib_w)   1.0
 set sz(vic_ib_l)   1.0
 set sz(vic_stb_w) 0.42
 set sz(vic_stb_nf) 1
-set sz(vic_stb_l) 4.0
+set sz(vic_stb_l)  6.0
 set sz(vic_pd_w)   48.0
 set sz(vic_pd_l) 0.5
 set sz(vic_pd_nf)  6
 set sz(vic_vcr_w) 8.0
 set sz(vic_rv_w) 0.35
 set sz(vic_vcr_l) 0.5
-set sz(vic_rv_l)   0.95
+set sz(vic_rv_l)   0.7
 set sz(vic_k_w)  1.0
 set sz(vic_k_nf)   1
 set sz(vic_kp_w) 2.0
@@ -205,7 +205,7 @@ set sz(vic_f1_l)   0.3
 set sz(vic_f1_nf)  1
 set sz(vic_fb_w)   1.0
 set sz(vic_fb_nf)  1
-set sz(vic_f2_w) 1.0
+set sz(vic_f2_w)   2.0
 set sz(vic_f2_l) 0.5
 set sz(vic_f2_nf)  1
 set sz(vic_nr_w)   16.0
@@ -213,9 +213,9 @@ set sz(vic_nr_l) 0.5
 set sz(vic_nr_nf)  2
 set sz(vic_pl_w) 2.0
 set sz(vic_pl_nf) 1
-set sz(vic_nc_w)   16.0
+set sz(vic_nc_w)   4.0
 set sz(vic_nc_l)   0.5
-set sz(vic_nc_nf)  4
+set sz(vic_nc_nf)  1
 # Bench parameters: control-range headroom per side (= 2*vov_cp + vmargin of the hand analysis).
 set kit(bp,vctl_hdr) [expr {2*$dsn(vov_cp) + $dsn(vmargin)}]
 # Ring stage: switches (l = lmin) and starved sources (mirror of the VIC output, l = vic_pd_l).
@@ -224,7 +224,7 @@ set sz(dly_p_nf)   1
 set sz(dly_n_w)    0.5
 set sz(dly_n_nf)   1
 set sz(dly_s_l)    0.3
-set sz(dly_ps_w) 2.0
+set sz(dly_ps_w)   3.0
 set sz(dly_ps_nf)  1
 set sz(dly_ns_w)   4.0
 set sz(dly_ns_nf)  1

@@ -98,3 +98,31 @@ set spec(bias_startup) {
     brief,sky130 1 brief,sg13g2 1 limit,sky130 1 limit,sg13g2 1
     reason ""
 }
+
+# ---- extra rows: VCO side (issue 4). Design figures, not the brief's; brief = limit.
+# The VCO starts by itself (no initial condition) from its operating point at both ends of
+# the control range, from power-on and from bias-on (bench/vco_startup.spice).
+set spec(vco_startup) {
+    kind min meas {vco_startup.startup_ok} unit {}
+    brief,sky130 1 brief,sg13g2 1 limit,sky130 1 limit,sg13g2 1
+    reason ""
+}
+# Frequency rises with the control voltage from 100 MHz up (a falling stretch would latch the
+# loop); the VIC current rises over the whole usable control range.
+set spec(vco_monotonic) {
+    kind min meas {vco_tuning.monotonic vic_iv.monotonic} unit {}
+    brief,sky130 1 brief,sg13g2 1 limit,sky130 1 limit,sg13g2 1
+    reason ""
+}
+# Every output ratio /1../32 and feedback ratio N = 2..20 counts right at 1.2 GHz.
+set spec(divider) {
+    kind min meas {divider.div_out_ok divider.div_fb_ok} unit {}
+    brief,sky130 1 brief,sg13g2 1 limit,sky130 1 limit,sg13g2 1
+    reason ""
+}
+# The VCO path alone (VCO, duty corrector, both dividers) at 1 GHz within the PLL's 4 mW.
+set spec(vco_power) {
+    kind max meas {vco_power.p_vco_path} unit W
+    brief,sky130 4e-3 brief,sg13g2 4e-3 limit,sky130 4e-3 limit,sg13g2 4e-3
+    reason ""
+}

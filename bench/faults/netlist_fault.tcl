@@ -4,7 +4,8 @@
 #   dn_half : one CP slice (cp instance XU3) gets a copy of cp_unit whose DN-path devices
 #             (base source and NMOS mirror) are half as wide
 #   r1_open : the loop filter's R1 is left unconnected at its vctl end
-#   dly_short: two adjacent VCO delay-stage outputs are shorted (see the VCO fault script)
+#   dly_short: the outp outputs of two adjacent VCO delay stages (Xd1 -> a2, Xd2 -> a3) are
+#             shorted: node a3 of subckt vco is renamed a2
 lassign $argv fault inf outf
 set fh [open $inf]; set text [read $fh]; close $fh
 
@@ -41,6 +42,18 @@ switch $fault {
         }
         if {$n != 1} { error "dn_half: expected one XU3 cp_unit instance, found $n" }
         set lines [concat $out [list "* fault dn_half: one CP slice with half-width DN devices"] $copy]
+    }
+    dly_short {
+        lassign [subckt_span $lines vco] s e
+        set n 0
+        for {set i $s} {$i <= $e} {incr i} {
+            set l [lindex $lines $i]
+            set m [regsub -all {(\s)a3(?=\s|$)} $l {\1a2} l]
+            incr n $m
+            lset lines $i $l
+        }
+        if {$n < 2} { error "dly_short: node a3 found $n times in subckt vco" }
+        lappend lines "* fault dly_short: VCO nodes a2 and a3 (adjacent stage outputs) shorted"
     }
     default { error "unknown fault $fault" }
 }

@@ -7,15 +7,17 @@ set top [file normalize [file join [file dirname [info script]] .. ..]]
 lassign $argv kit fault
 # fault -> benches and rows it must fail
 array set table {
-    dn_half {benches {cp_mc} rows {mismatch trim_cover}}
+    dn_half   {benches {cp_mc} rows {mismatch trim_cover}}
+    dly_short {benches {vco_tuning duty} rows {vco_range duty}}
 }
 if {![info exists table($fault)]} { puts stderr "unknown fault $fault"; exit 2 }
 set out [file join $top build faults $fault]
 set net [file join $out $kit.spice]
 file mkdir $out
 exec tclsh [file join $top bench faults netlist_fault.tcl] $fault [file join $top build $kit netlist cells.spice] $net >@ stdout
+# A bench that measures nothing leaves its rows without a result: the checker fails them.
 foreach b [dict get $table($fault) benches] {
-    exec tclsh [file join $top bench run.tcl] $kit tt $b -netlist $net -out $out >@ stdout
+    catch {exec tclsh [file join $top bench run.tcl] $kit tt $b -netlist $net -out $out >@ stdout 2>@ stderr}
 }
 set rc [catch {exec tclsh [file join $top check check.tcl] -build $out -kits $kit -corners tt \
                    -rows [dict get $table($fault) rows]} res]

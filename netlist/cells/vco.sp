@@ -3,7 +3,7 @@
 * side. Pins: vctl control voltage, ib 10 uA bias current in (sunk by the VIC's diode), outp/outn
 * full-swing outputs 180 degrees apart.
 .subckt vco vctl ib outp outn vdd vss
-Xvic vctl ib vbp vbn vdd vss vic
+Xvic vctl ib vbp vdd vss vic
 Xd1 a1 b1 a2 b2 vbp vdd vss vco_delay_stage
 Xd2 a2 b2 a3 b3 vbp vdd vss vco_delay_stage
 Xd3 a3 b3 a4 b4 vbp vdd vss vco_delay_stage

@@ -1,0 +1,42 @@
+#!/usr/bin/env tclsh
+# PNG plots for the datasheet from the data the benches leave in their run folders, drawn by
+# gnuplot (README: gnuplot-nox). Each plot: a data file per corner, one curve per corner.
+# Usage: tclsh check/plots.tcl <kit> [-build DIR]   -> docs/img/<kit>/<plot>.png
+set top [file normalize [file join [file dirname [file normalize [info script]]] ..]]
+set kitname [lindex $argv 0]
+array set opt [list -build [file join $top build]]
+foreach {k v} [lrange $argv 1 end] { set opt($k) $v }
+if {[catch {exec sh -c "command -v gnuplot"}]} {
+    puts "plots: gnuplot not found, plots skipped (README: apt-get install -y gnuplot-nox)"
+    exit 0
+}
+set corners {tt ss ff}
+set imgdir [file join $top docs img $kitname]
+file mkdir $imgdir
+
+# plot name: data file in the bench's run folder, columns, axis labels and scaling
+set plots {
+    vco_tuning {file vco_tuning.run/vco_curve.txt using "1:($2/1e6)" xlabel "control voltage (V)"
+                ylabel "VCO frequency (MHz)" title "VCO tuning curve" extra "set logscale y"}
+}
+
+dict for {name p} $plots {
+    set curves {}
+    foreach c $corners {
+        set f [file join $opt(-build) $kitname $c [dict get $p file]]
+        if {[file exists $f]} { lappend curves "'$f' using [dict get $p using] with linespoints title '$c'" }
+    }
+    if {![llength $curves]} { puts "plots: $kitname $name: no data"; continue }
+    set png [file join $imgdir $name.png]
+    set gp [join [list \
+        "set terminal pngcairo size 800,500" "set output '$png'" "set grid" \
+        "set title '$kitname: [dict get $p title]'" \
+        "set xlabel '[dict get $p xlabel]'" "set ylabel '[dict get $p ylabel]'" \
+        [dict get $p extra] "plot [join $curves {, }]"] \n]
+    if {[catch {exec gnuplot << $gp} err]} {
+        # pngcairo may be missing from a minimal gnuplot: fall back to the png terminal
+        set gp [string map {pngcairo png} $gp]
+        exec gnuplot << $gp
+    }
+    puts "plots: $png"
+}
