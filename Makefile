@@ -97,11 +97,14 @@ vco: $(call meas_of,$(KIT),$(BENCHES_VCO))
 	$(TCLSH) check/check.tcl -build $(OUT) -kits $(KIT) -rows "$(ROWS_VCO)"
 
 report: tools benches toolchain
+	$(TCLSH) check/plots.tcl $(KIT)
 	$(TCLSH) check/datasheet.tcl $(KIT)
 	@$(MAKE) --no-print-directory check
 
 # Datasheets of both kits from whatever has been measured (run the benches first).
 datasheet:
+	$(TCLSH) check/plots.tcl sky130
+	$(TCLSH) check/plots.tcl sg13g2
 	$(TCLSH) check/datasheet.tcl sky130
 	$(TCLSH) check/datasheet.tcl sg13g2
 
@@ -110,8 +113,9 @@ full:
 
 # ---- layout: batch Magic draws a cell into build/<kit>/layout/<cell>.{mag,gds}
 # Leaf cells drawn per kit (layout/<kit>/<cell>.tcl); logic/ring cells and analog cells.
-LAYOUT_LOGIC  := dff_latch nor2 inv_buf tgate vco_delay_stage vco_xamp rsff_duty tff
-LAYOUT_ANALOG := cp_unit bias mim_unit res_r1 res_r2
+LAYOUT_LOGIC  := dff_latch nor2 inv_buf tgate vco_delay_stage vco_xamp rsff_duty tff \
+                 lg_inv lg_inv2 lg_nand2 lg_nor2 lg_tgmux2 lg_xnor2 dff_tspc vco_buf
+LAYOUT_ANALOG := cp_unit bias mim_unit res_r1 res_r2 cp_trim cp_decap vic
 LAYOUT_CELLS  := inv $(LAYOUT_LOGIC) $(LAYOUT_ANALOG)
 layouts: $(foreach c,$(LAYOUT_CELLS),build/$(KIT)/layout/$(c).gds)
 
@@ -184,8 +188,9 @@ faults-layout: build/$(KIT)/netlist/cells.spice layouts
 # resistors, drawn from the topology.
 ANALOG_SRC := layout/analog.tcl analysis/pll.tcl netlist/gen.tcl $(wildcard netlist/cells/*.sp)
 $(foreach c,$(LAYOUT_ANALOG),$(eval build/$(KIT)/layout/$(c).gds: $(ANALOG_SRC)))
-# Cells whose MOS devices must sit inside closed tap rings (CP and bias mirrors).
-GUARD_CELLS := cp_unit bias
+# Cells whose MOS devices must sit inside closed tap rings (CP and bias mirrors, trim legs,
+# decoupling, VIC).
+GUARD_CELLS := cp_unit bias cp_trim cp_decap vic
 .PHONY: guard-ring
 guard-ring: $(foreach c,$(GUARD_CELLS),build/$(KIT)/layout/$(c).gds)
 	@st=0; for c in $(GUARD_CELLS); do $(TCLSH) signoff/guard_ring_check.tcl $(KIT) $$c || st=1; done; exit $$st

@@ -36,7 +36,6 @@ Vm3 m3 0 pwl(0 0 {sf8} 0 {sf8+20p} {vdd})
 Xf ck m3 m2 m1 m0 f vdd 0 div_fb
 .control
 let vh = p_vdd/2
-echo "* divider ratios" > out.meas
 let npass = 1
 if p_short = 0
   let npass = 2

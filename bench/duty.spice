@@ -2,21 +2,23 @@
 * 500 MHz and 1 GHz, and at the output of the output divider for every ratio (/1../32) near
 * 1 GHz. Loads as in the PLL: q drives the output divider, qb the feedback divider (M = 10).
 * The control voltages for the three frequencies come from vco_tuning of the same corner. One
-* transient from power-on: the control voltage steps through the three values; in the 1 GHz
+* transient from the operating point (the VCO starts by itself, see vco_startup; after a
+* supply ramp the VIC's nanoampere-level nodes settle for over 150 ns at the ff corner): the
+* control voltage steps through the three values; in the 1 GHz
 * step the divider's select code steps through every ratio (segments of 3n+4 input periods).
 * Duty cycle = high time / period at vdd/2, averaged over three periods for q, one period per
 * divider ratio. Writes duty_min, duty_max (%) and the single figures.
 *@ uses vco_tuning
 .include corner.inc
-* The dividers' dynamic (TSPC) nodes float at DC: power-on ramp and 1 Tohm node shunts.
+* The dividers' dynamic (TSPC) nodes float at DC: 1 Tohm node shunts.
 .option rshunt=1e12
-Vdd vdd 0 pwl(0 0 2n {vdd})
-Iib vdd ib pwl(0 0 2n 10u)
+Vdd vdd 0 {vdd}
+Iib vdd ib 10u
 Vctl vctl 0 0
 Vs0 sel0 0 0
 Vs1 sel1 0 0
 Vs2 sel2 0 0
-Vm m 0 pwl(0 0 2n {vdd})
+Vm m 0 {vdd}
 Xvco vctl ib outp outn vdd 0 vco
 Xrs outp outn q qb vdd 0 rsff_duty
 Xdo q sel2 sel1 sel0 o vdd 0 div_out
@@ -52,11 +54,11 @@ let pw[0] = 0
 let pw[1] = vt[0]
 let pw[2] = tb[1]
 let pw[3] = vt[0]
-let pw[4] = tb[1] + 20p
+let pw[4] = tb[1] + 1n
 let pw[5] = vt[1]
 let pw[6] = tb[2]
 let pw[7] = vt[1]
-let pw[8] = tb[2] + 20p
+let pw[8] = tb[2] + 1n
 let pw[9] = vt[2]
 alter @vctl[pwl] = pw
 let tstop = tb[3]

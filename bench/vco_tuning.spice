@@ -47,12 +47,12 @@ while i < npts
   let i = i + 1
 end
 let ts[npts] = t
-* the PWL source: vc[i] from ts[i] (20 ps edges)
+* the PWL source: vc[i] from ts[i] (1 ns ramps: the loop filter cannot step vctl faster)
 let np = 2*npts
 let pw = vector(2*np)
 let i = 0
 while i < npts
-  let pw[4*i] = ts[i] + 20p
+  let pw[4*i] = ts[i] + 1n
   let pw[4*i+1] = vc[i]
   let pw[4*i+2] = ts[i+1]
   let pw[4*i+3] = vc[i]

@@ -14,17 +14,34 @@ set corners {tt ss ff}
 set imgdir [file join $top docs img $kitname]
 file mkdir $imgdir
 
-# plot name: data file in the bench's run folder, columns, axis labels and scaling
+# plot name: data file in the bench's run folder, columns, axis labels and scaling; optional
+# 'with' (gnuplot style, default linespoints) and 'series' ({using label} pairs: several curves
+# per corner from one file).
 set plots {
     vco_tuning {file vco_tuning.run/vco_curve.txt using "1:($2/1e6)" xlabel "control voltage (V)"
                 ylabel "VCO frequency (MHz)" title "VCO tuning curve" extra "set logscale y"}
+    pll_lock   {file pll_lock.run/lock_vctl.txt using "($1*1e6):2" with lines
+                xlabel "time (us)" ylabel "control voltage vctl (V)"
+                title "lock transient, N = 20 (1 GHz), from the tuning pre-bias" extra ""}
+    pll_mc_spo {file pll_mc.run/pll_mc_runs.txt with boxes
+                series {{"(bin($2*1e12)):(1.0) smooth frequency" "before trim"}
+                        {"(bin($3*1e12)):(1.0) smooth frequency" "after trim"}}
+                xlabel "static phase offset (ps)" ylabel "runs"
+                title "Monte Carlo of the locked loop (N = 20): static phase offset"
+                extra "binw = 2.0; bin(x) = binw*floor(x/binw) + binw/2; set boxwidth binw*0.45; set style fill transparent solid 0.5"}
 }
 
 dict for {name p} $plots {
     set curves {}
+    set with [expr {[dict exists $p with] ? [dict get $p with] : "linespoints"}]
+    set series [expr {[dict exists $p series] ? [dict get $p series] : [list [list [dict get $p using] ""]]}]
     foreach c $corners {
         set f [file join $opt(-build) $kitname $c [dict get $p file]]
-        if {[file exists $f]} { lappend curves "'$f' using [dict get $p using] with linespoints title '$c'" }
+        if {![file exists $f]} continue
+        foreach sr $series {
+            lassign $sr using label
+            lappend curves "'$f' using $using with $with title '[string trim "$c $label"]'"
+        }
     }
     if {![llength $curves]} { puts "plots: $kitname $name: no data"; continue }
     set png [file join $imgdir $name.png]

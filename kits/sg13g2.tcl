@@ -240,6 +240,9 @@ set sz(ob2_p_nf)   1
 set sz(ob2_n_w)    1.0
 set sz(ob2_n_nf)   1
 # Duty corrector (rsff_duty): edge-detector delay inverters, pull-downs, latch, outputs, keeper.
+# Keepers twice the output inverters: q and qb then switch together at their crossing, which
+# comes the same time after a set as after a reset (one latch stage later for one output edge
+# only otherwise: 53..57 % duty at 1 GHz).
 set sz(rs_dp_w)    1.0
 set sz(rs_dn_w)    0.5
 set sz(rs_ip_w)    2.0
@@ -253,9 +256,11 @@ set sz(rs_op_w)    [expr {2*1.0}]
 set sz(rs_op_nf)   1
 set sz(rs_on_w)    [expr {2*0.5}]
 set sz(rs_on_nf)   1
-set sz(rs_kp_w)    1.0
-set sz(rs_kn_w)    0.5
+set sz(rs_kp_w)    [expr {2*$sz(rs_op_w)}]
+set sz(rs_kn_w)    [expr {2*$sz(rs_on_w)}]
 # Divider logic (tff, dff_tspc, lg_*): static gates, transmission gates, TSPC stages.
+# tff stage 3: wide pull-up, narrow pull-down: its output rises one stage later than it falls
+# after the clock, which the sizes even out (46..48 % duty at /2 otherwise).
 set sz(lg_n_w)     0.5
 set sz(lg_p_w)     1.0
 set sz(lg_n2_w)    1.0
@@ -266,8 +271,8 @@ set sz(tf_p1_w)    1.0
 set sz(tf_n1_w)    0.5
 set sz(tf_p2_w)    1.0
 set sz(tf_n2_w)    1.0
-set sz(tf_p3_w)    1.0
-set sz(tf_n3_w)    1.0
+set sz(tf_p3_w)    2.0
+set sz(tf_n3_w)    0.6
 set sz(do_p_w)     [expr {2*1.0}]
 set sz(do_p_nf)    1
 set sz(do_n_w)     [expr {2*0.5}]
@@ -300,6 +305,8 @@ set kit(lay,ringgap)  0.6
 # Row heights (um, rail centre to rail centre) of the tiled rows: logic cells, ring cells.
 set kit(lay,row,logic) 12.0
 set kit(lay,row,ring)  9.0
+# The duty corrector alone (its keepers and output inverters need more tracks).
+set kit(lay,row,duty)  14.0
 
 # ---- Layout: analog cells (layout/analog.tcl): via and track geometry (um) from the Magic
 # rules (ihp-sg13g2-drc.tech: via1/via2 0.2 with metal 0.045 in one direction, metal1 0.005
@@ -354,6 +361,9 @@ set kit(gr,ndev)         {nmos}
 set kit(gr,pdev)         {pmos}
 set kit(gr,ptap)         {psubdiff psubdiffcont}
 set kit(gr,ntap)         {nsubdiff nsubdiffcont}
+# Resistor bodies after the read-back: none (Magic reads the rppd body back as plain poly, the
+# GDS has no resistor layer it maps), so resistors are not checked on this kit.
+set kit(gr,res)          {}
 # MIM-to-MIM minimum spacing (MIM.b) and the KLayout report category of that rule (the
 # MIM spacing fault must be reported under it).
 set kit(ana,mim_space)      0.6
@@ -362,3 +372,53 @@ set kit(ana,mim_space_rule) MIM.b
 # hints closer than hint_merge um are merged (EXTB.b spacing).
 set kit(ana,trim_cpaint) {metal1}
 set kit(ana,hint_merge)  0.5
+
+# ---- Layout: the tiler (layout/tiler.tcl) of the composite cells and the whole PLL.
+# Metal stack (Magic layers, bottom up; metal6 = TopMetal1, metal7 = TopMetal2) and the
+# contacts between neighbours; a via is {contact size, pad beyond it on the lower metal in x
+# and y, on the upper metal in x and y} (ihp-sg13g2-drc.tech: via1..via4 0.2 with 0.045 one
+# way; via5 = TopVia1 0.62 with TopMetal1 0.32 around; via6 = TopVia2 1.9, enclosures inside).
+set kit(lay,tile,metals)    {metal1 metal2 metal3 metal4 metal5 metal6 metal7}
+set kit(lay,tile,vias)      {via1 via2 via3 via4 via5 via6}
+set kit(lay,tile,via,via1)  {0.2 0.045 0.005 0.045 0.0}
+set kit(lay,tile,via,via2)  {0.2 0.045 0.0 0.0 0.045}
+set kit(lay,tile,via,via3)  {0.2 0.0 0.045 0.045 0.0}
+set kit(lay,tile,via,via4)  {0.2 0.045 0.0 0.045 0.0}
+set kit(lay,tile,via,via5)  {0.62 0.0 0.0 0.32 0.32}
+set kit(lay,tile,via,via6)  {1.9 0.0 0.0 0.05 0.05}
+# {width space minimum area (um^2)} per metal.
+set kit(lay,tile,metal,metal1) {0.16 0.18 0.09}
+set kit(lay,tile,metal,metal2) {0.2 0.21 0.144}
+set kit(lay,tile,metal,metal3) {0.2 0.21 0.144}
+set kit(lay,tile,metal,metal4) {0.2 0.21 0.144}
+set kit(lay,tile,metal,metal5) {0.2 0.21 0.144}
+set kit(lay,tile,metal,metal6) {1.64 1.64 0}
+set kit(lay,tile,metal,metal7) {2.0 2.0 0}
+# Routing layers: verticals in the gaps between items, tracks in the channel.
+set kit(lay,tile,v)         metal3
+set kit(lay,tile,h)         metal4
+# Clearance from an item to a column or the channel, and the least gap between two items
+# (NWell space 1.8 um, NW.b); widest escape wire.
+set kit(lay,tile,clear)     1.0
+set kit(lay,tile,gap)       1.9
+set kit(lay,tile,escw_max)  0.5
+# MIM arrays: top-strap and bottom-plate layers, the via from the top contact up to the strap
+# layer ({} none), bridge width, bus gap under the array, lead length to the array's left
+# edge. The top plates are strapped on TopMetal2 through a TopVia2 on each contact: TopMetal1
+# leaving a MIM is flagged by Magic's MIM.e rule (spacing to unrelated metal6) even when it
+# is the MIM's own top plate.
+set kit(lay,tile,mim,top)   metal7
+set kit(lay,tile,mim,topvia) {via6 1.9}
+set kit(lay,tile,mim,bot)   metal5
+set kit(lay,tile,mim,bridge) 2.4
+set kit(lay,tile,mim,busgap) 1.0
+set kit(lay,tile,mim,edge)  4.0
+# Magic layers that carry each metal (the metal and the contacts with it as a residue): what an
+# escape wire must not cross.
+set kit(lay,tile,carry,metal1) {metal1 ndiffc pdiffc polycont psubdiffcont nsubdiffcont via1}
+set kit(lay,tile,carry,metal2) {metal2 via1 via2}
+set kit(lay,tile,carry,metal3) {metal3 via2 via3}
+set kit(lay,tile,carry,metal4) {metal4 via3 via4}
+set kit(lay,tile,carry,metal5) {metal5 via4 via5}
+set kit(lay,tile,carry,metal6) {metal6 via5 via6 mimcapcontact}
+set kit(lay,tile,carry,metal7) {metal7 via6}

@@ -247,6 +247,9 @@ set sz(ob2_p_nf)   1
 set sz(ob2_n_w)    1.68
 set sz(ob2_n_nf)   1
 # Duty corrector (rsff_duty): edge-detector delay inverters, pull-downs, latch, outputs, keeper.
+# Keepers twice the output inverters: q and qb then switch together at their crossing, which
+# comes the same time after a set as after a reset (one latch stage later for one output edge
+# only otherwise: 53..57 % duty at 1 GHz); output inverters PMOS 3x the NMOS: rise and fall balanced.
 set sz(rs_dp_w)    0.84
 set sz(rs_dn_w)    0.42
 set sz(rs_ip_w)    1.68
@@ -256,28 +259,30 @@ set sz(rs_pd_w)    [expr {4*0.42}]
 set sz(rs_pd_nf)   1
 set sz(rs_lp_w)    0.84
 set sz(rs_ln_w)    0.42
-set sz(rs_op_w)    [expr {2*0.84}]
+set sz(rs_op_w)    2.52
 set sz(rs_op_nf)   1
 set sz(rs_on_w)    [expr {2*0.42}]
 set sz(rs_on_nf)   1
-set sz(rs_kp_w)    0.84
-set sz(rs_kn_w)    0.42
+set sz(rs_kp_w)    [expr {2*$sz(rs_op_w)}]
+set sz(rs_kn_w)    [expr {2*$sz(rs_on_w)}]
 # Divider logic (tff, dff_tspc, lg_*): static gates, transmission gates, TSPC stages.
+# tff stage 3: wide pull-up, narrow pull-down: its output rises one stage later than it falls
+# after the clock, which the sizes even out (46..48 % duty at /2 otherwise).
 set sz(lg_n_w)     0.42
-set sz(lg_p_w)     0.84
+set sz(lg_p_w)     1.26
 set sz(lg_n2_w)    0.84
 set sz(lg_p2_w)    1.68
 set sz(lg_tgn_w)   0.42
-set sz(lg_tgp_w)   0.84
+set sz(lg_tgp_w)   1.26
 set sz(tf_p1_w)    1.68
 set sz(tf_n1_w)    0.84
 set sz(tf_p2_w)    1.68
 set sz(tf_n2_w)    1.26
-set sz(tf_p3_w)    1.68
-set sz(tf_n3_w)    1.26
-set sz(do_p_w)     [expr {2*0.84}]
+set sz(tf_p3_w)    3.36
+set sz(tf_n3_w)    0.84
+set sz(do_p_w)     [expr {2*$sz(lg_p_w)}]
 set sz(do_p_nf)    1
-set sz(do_n_w)     [expr {2*0.42}]
+set sz(do_n_w)     [expr {2*$sz(lg_n_w)}]
 set sz(do_n_nf)    1
 set kit(bp,div_fin)  1.2e9
 
@@ -306,6 +311,8 @@ set kit(lay,ringgap)  0.6
 # Row heights (um, rail centre to rail centre) of the tiled rows: logic cells, ring cells.
 set kit(lay,row,logic) 11.96
 set kit(lay,row,ring)  15.18
+# The duty corrector alone (its keepers and output inverters need more tracks).
+set kit(lay,row,duty)  15.18
 
 # ---- Layout: analog cells (layout/analog.tcl): via and track geometry (um) from the Magic
 # rules (sky130A.tech: via1 0.26 with metal1/metal2 0.03 in one direction; via2 0.28 with
@@ -358,6 +365,8 @@ set kit(gr,ndev)         {nmos}
 set kit(gr,pdev)         {pmos}
 set kit(gr,ptap)         {psubdiff psubdiffcont}
 set kit(gr,ntap)         {nsubdiff nsubdiffcont}
+# Resistor bodies after the read-back (checked inside a p-tap ring like the NMOS gates).
+set kit(gr,res)          {xpolyres}
 # MIM-to-MIM minimum spacing and the KLayout report category of that rule (the MIM spacing
 # fault must be reported under it).
 set kit(ana,mim_space)      0.84
@@ -366,3 +375,45 @@ set kit(ana,mim_space_rule) capm.2a
 # hints closer than hint_merge um are merged.
 set kit(ana,trim_cpaint) {locali}
 set kit(ana,hint_merge)  0.5
+
+# ---- Layout: the tiler (layout/tiler.tcl) of the composite cells and the whole PLL.
+# Metal stack (Magic layers, bottom up) and the contacts between neighbours; a via is
+# {contact size, pad beyond it on the lower metal in x and y, on the upper metal in x and y}
+# (sky130A.tech: via1 0.26 + 0.03 one way; via2 0.28, metal2 0.045 one way, metal3 0.025;
+# via3 0.32, metal3 0.03 one way, metal4 0.005; via4 1.18, metal5 0.12).
+set kit(lay,tile,metals)    {metal1 metal2 metal3 metal4 metal5}
+set kit(lay,tile,vias)      {via1 via2 via3 via4}
+set kit(lay,tile,via,via1)  {0.26 0.03 0.0 0.03 0.0}
+set kit(lay,tile,via,via2)  {0.28 0.045 0.0 0.025 0.025}
+set kit(lay,tile,via,via3)  {0.32 0.0 0.03 0.005 0.005}
+set kit(lay,tile,via,via4)  {1.18 0.0 0.0 0.12 0.12}
+# {width space minimum area (um^2)} per metal.
+set kit(lay,tile,metal,metal1) {0.14 0.14 0.083}
+set kit(lay,tile,metal,metal2) {0.14 0.14 0.0676}
+set kit(lay,tile,metal,metal3) {0.3 0.3 0.24}
+set kit(lay,tile,metal,metal4) {0.3 0.3 0.24}
+set kit(lay,tile,metal,metal5) {1.6 1.6 4.0}
+# Routing layers: verticals in the gaps between items, tracks in the channel.
+set kit(lay,tile,v)         metal3
+set kit(lay,tile,h)         metal4
+# Clearance from an item to a column or the channel, and the least gap between two items
+# (nwell spacing 1.27 um, MIM to unrelated metal3 1.34 um: capm.11); widest escape wire.
+set kit(lay,tile,clear)     1.4
+set kit(lay,tile,gap)       1.4
+set kit(lay,tile,escw_max)  0.5
+# MIM arrays: top-strap and bottom-plate layers, the via from the top contact up to the strap
+# layer ({} none: the contact's own metal4 is strapped), bridge width, bus gap under the
+# array, lead length to the array's left edge.
+set kit(lay,tile,mim,top)   metal4
+set kit(lay,tile,mim,topvia) {}
+set kit(lay,tile,mim,bot)   metal3
+set kit(lay,tile,mim,bridge) 2.0
+set kit(lay,tile,mim,busgap) 0.5
+set kit(lay,tile,mim,edge)  3.0
+# Magic layers that carry each metal (the metal and the contacts with it as a residue): what an
+# escape wire must not cross.
+set kit(lay,tile,carry,metal1) {metal1 viali mcon via1 m2contact}
+set kit(lay,tile,carry,metal2) {metal2 via1 m2contact via2 m3contact}
+set kit(lay,tile,carry,metal3) {metal3 via2 m3contact via3 m4contact}
+set kit(lay,tile,carry,metal4) {metal4 via3 m4contact via4 m5contact mimcapcontact}
+set kit(lay,tile,carry,metal5) {metal5 via4 m5contact}

@@ -1,6 +1,7 @@
 # The CI short form: one line per test, each a shell command that exits 0 on success.
 # Long tests first so two jobs stay busy. tests/run.tcl generates both kits' netlists first.
 foreach kit {sky130 sg13g2} {
+    test vco-$kit           "make --no-print-directory -j2 KIT=$kit vco"
     test frontend-$kit      "make --no-print-directory KIT=$kit frontend"
 }
 # Cell sign-off (DRC, LVS, extraction of every layout cell, docs/signoff-<kit>.md) and the
@@ -13,6 +14,7 @@ foreach kit {sky130 sg13g2} {
     test toolchain-$kit     "make --no-print-directory KIT=$kit toolchain"
     test faults-inv-$kit    "make --no-print-directory KIT=$kit faults-inv"
     test faults-fe-$kit     "make --no-print-directory KIT=$kit faults-fe"
+    test faults-vco-$kit    "make --no-print-directory KIT=$kit faults-vco"
     test m1-benches-$kit    "make --no-print-directory KIT=$kit m1-benches"
     test analysis-$kit      "tclsh analysis/pll.tcl $kit"
 }

@@ -55,6 +55,20 @@ switch $fault {
         if {$n < 2} { error "dly_short: node a3 found $n times in subckt vco" }
         lappend lines "* fault dly_short: VCO nodes a2 and a3 (adjacent stage outputs) shorted"
     }
+    r1_open {
+        # R1 (XR1 res_r1 in subckt lf) keeps its vcp end; its vctl end goes to a node of its own
+        lassign [subckt_span $lines lf] s e
+        set n 0
+        for {set i $s} {$i <= $e} {incr i} {
+            set l [lindex $lines $i]
+            if {[regexp {^XR1\s+(\S+)\s+vctl\s+(.*\sres_r1)$} $l -> a rest]} {
+                lset lines $i "XR1 $a r1_open $rest"
+                incr n
+            }
+        }
+        if {$n != 1} { error "r1_open: expected one 'XR1 vcp vctl .. res_r1' in subckt lf, found $n" }
+        lappend lines "* fault r1_open: loop-filter R1 open at its vctl end"
+    }
     default { error "unknown fault $fault" }
 }
 set fh [open $outf w]; puts $fh [join $lines \n]; close $fh

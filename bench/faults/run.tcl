@@ -9,6 +9,7 @@ lassign $argv kit fault
 array set table {
     dn_half   {benches {cp_mc} rows {mismatch trim_cover}}
     dly_short {benches {vco_tuning duty} rows {vco_range duty}}
+    r1_open   {benches {vco_tuning pll_lock} rows {lock reference}}
 }
 if {![info exists table($fault)]} { puts stderr "unknown fault $fault"; exit 2 }
 set out [file join $top build faults $fault]

@@ -6,6 +6,5 @@ XU1 up upb dn dnb vbn vbp vbnc vbpc pg ng nd out vdd vss cp_unit
 XU2 up upb dn dnb vbn vbp vbnc vbpc pg ng nd out vdd vss cp_unit
 XU3 up upb dn dnb vbn vbp vbnc vbpc pg ng nd out vdd vss cp_unit
 XT t0 t1 t2 ng nd vss cp_trim
-MDP vdd vbpc vdd vdd pmos w=@cp_dec_w l=@cp_dec_l nf=@cp_dec_nf
-MDN vss vbnc vss vss nmos w=@cp_dec_w l=@cp_dec_l nf=@cp_dec_nf
+XD vbpc vbnc vdd vss cp_decap
 .ends cp

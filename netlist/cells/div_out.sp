@@ -1,9 +1,14 @@
 * div_out: output divider chain /1 /2 /4 /8 /16 /32 (paper's figure 13): five tff cells in a
-* ripple chain after an input buffer, and a three-level transmission-gate multiplexer.
+* ripple chain after an input buffer, and a three-level transmission-gate multiplexer with an
+* inverter after each level: a transmission gate drives only one small gate, so the edges stay
+* sharp at 1 GHz (three gates in series gave slow edges whose crossing time moved with the
+* inverter thresholds over the corners: up to 5 % of duty on the /1 path). Even inversion
+* count from clk to out on every path; the /32 input of the second level is d32b.
 * Select code sel2 sel1 sel0: 000 /1, 001 /2, 010 /4, 011 /8, 100 /16, 101 (and 11x) /32.
 .subckt div_out clk sel2 sel1 sel0 out vdd vss
 Xb1 clk ckb vdd vss lg_inv
-Xb2 ckb ck vdd vss lg_inv
+* second input inverter twice as wide: it drives the first tff's clock and the /1 mux input
+Xb2 ckb ck vdd vss lg_inv2
 Xt1 ck d2 d2b vdd vss tff
 Xt2 d2 d4 d4b vdd vss tff
 Xt3 d4 d8 d8b vdd vss tff
@@ -15,10 +20,14 @@ Xs2 sel2 s2b vdd vss lg_inv
 Xm01 ck d2 sel0 s0b m01 vdd vss lg_tgmux2
 Xm23 d4 d8 sel0 s0b m23 vdd vss lg_tgmux2
 Xm45 d16 d32 sel0 s0b m45 vdd vss lg_tgmux2
-Xn0 m01 m23 sel1 s1b n0 vdd vss lg_tgmux2
-Xn1 m45 d32 sel1 s1b n1 vdd vss lg_tgmux2
-Xy n0 n1 sel2 s2b y vdd vss lg_tgmux2
+Xi01 m01 m01b vdd vss lg_inv
+Xi23 m23 m23b vdd vss lg_inv
+Xi45 m45 m45b vdd vss lg_inv
+Xn0 m01b m23b sel1 s1b n0 vdd vss lg_tgmux2
+Xn1 m45b d32b sel1 s1b n1 vdd vss lg_tgmux2
+Xin0 n0 n0b vdd vss lg_inv
+Xin1 n1 n1b vdd vss lg_inv
+Xy n0b n1b sel2 s2b y vdd vss lg_tgmux2
 Xo1 y yb vdd vss lg_inv
-MPO out yb vdd vdd pmos w=@do_p_w l=@l nf=@do_p_nf
-MNO out yb vss vss nmos w=@do_n_w l=@l nf=@do_n_nf
+Xo2 yb out vdd vss lg_inv2
 .ends div_out

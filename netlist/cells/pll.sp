@@ -8,6 +8,8 @@ XC up upb dn dnb t0 t1 t2 vbn vbp vbnc vbpc vcp vdd vss cp
 XF vcp vctl vss lf
 XV vctl ivco outp outn vdd vss vco
 XR outp outn clk clkb vdd vss rsff_duty
-XD clk m3 m2 m1 m0 fb vdd vss div_fb
+* div_fb on clkb, div_out on clk: each RS-FF output carries one divider, as in the duty
+* bench, so both outputs see the same load and the corrected duty holds.
+XD clkb m3 m2 m1 m0 fb vdd vss div_fb
 XO clk s2 s1 s0 clkout vdd vss div_out
 .ends pll

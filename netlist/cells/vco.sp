@@ -1,7 +1,7 @@
 * vco: VIC, a ring of four differential current-starved stages closed with crossed wires,
 * a cross-coupled amplifier on every stage output pair, and a two-inverter output buffer per
-* side. Pins: vctl control voltage, ib 10 uA bias current in (sunk by the VIC's diode), outp/outn
-* full-swing outputs 180 degrees apart.
+* side (vco_buf). Pins: vctl control voltage, ib 10 uA bias current in (sunk by the VIC's
+* diode), outp/outn full-swing outputs 180 degrees apart.
 .subckt vco vctl ib outp outn vdd vss
 Xvic vctl ib vbp vdd vss vic
 Xd1 a1 b1 a2 b2 vbp vdd vss vco_delay_stage
@@ -12,13 +12,7 @@ Xx1 a1 b1 vss vco_xamp
 Xx2 a2 b2 vss vco_xamp
 Xx3 a3 b3 vss vco_xamp
 Xx4 a4 b4 vss vco_xamp
-* output buffer
-MP1A ob1 b1 vdd vdd pmos w=@ob1_p_w l=@l nf=@ob1_p_nf
-MN1A ob1 b1 vss vss nmos w=@ob1_n_w l=@l nf=@ob1_n_nf
-MP2A outp ob1 vdd vdd pmos w=@ob2_p_w l=@l nf=@ob2_p_nf
-MN2A outp ob1 vss vss nmos w=@ob2_n_w l=@l nf=@ob2_n_nf
-MP1B oa1 a1 vdd vdd pmos w=@ob1_p_w l=@l nf=@ob1_p_nf
-MN1B oa1 a1 vss vss nmos w=@ob1_n_w l=@l nf=@ob1_n_nf
-MP2B outn oa1 vdd vdd pmos w=@ob2_p_w l=@l nf=@ob2_p_nf
-MN2B outn oa1 vss vss nmos w=@ob2_n_w l=@l nf=@ob2_n_nf
+* output buffers: outp follows b1, outn follows a1
+XBA b1 outp vdd vss vco_buf
+XBB a1 outn vdd vss vco_buf
 .ends vco

@@ -97,3 +97,46 @@ generated datasheets hold the measured figures.
 - SKY130 `res_xhigh_po` is used as the 0.35 um-wide variant (`sky130_fd_pr__res_xhigh_po_0p35`),
   the device Magic extracts; its effective width of ~0.27 um gives 2582 ohm per drawn square
   (measured on an extracted probe, `signoff/rc_probe.tcl`), not the model's 2000 ohm/sq.
+
+## VCO (voltage-to-current converter, ring, cross-coupled amplifier)
+- VIC after the paper's figure 9(b): standby current (a fraction of the 10 uA bias), a
+  voltage-controlled resistor and a source follower summing into one PMOS diode. The port
+  degenerates the VCR device with a poly resistor RV and lifts its source with an offset current
+  Ik (a copy of the bias): the VCR conducts from vctl = Vtn + Ik*RV and then gives
+  (vctl - Vgs)/RV - Ik, a slope set by a resistor rather than by mobility, so it moves less
+  between the hot-slow and cold-fast corners than a bare device would. The offset keeps the VCR
+  off at the bottom of the control range at the corner with the lowest Vtn (hot), where the ring
+  then runs on the standby current alone below 100 MHz. Breakpoints from the hand analysis
+  (`analysis/pll.tcl`): SKY130 RV 5.2 kohm, Ik 10 uA, VCR on at 0.63 V, follower at 1.26 V
+  (ss top 1.27 V); SG13G2 RV 4.2 kohm, Ik 40 uA, VCR on at 0.40 V, follower at 0.56 V
+  (ss top 0.79 V). The follower device is 4x wider on SG13G2: at the slow corner the VCR alone
+  ran out of drain headroom under the diode and the top of the range reached only 1.13 GHz.
+- Output mirror: the VIC current is copied into the ring-load bias vbp through an NMOS mirror.
+  A stacked pair of NMOS diodes (cascode bias) needed two gate-source voltages and left the
+  copying PMOS in triode at 1.62 V, 125 C (SKY130 ss: the VCO stopped rising at 990 MHz); the
+  port uses a self-cascoded pair (both gates on the top drain, the upper device 4x narrower),
+  which needs about one gate-source voltage.
+- Ring: four differential pseudo-inverter stages (PMOS current-source load on vbp, NMOS switch),
+  closed with crossed wires, and a cross-coupled NMOS pair on every output pair (the paper's
+  cross-coupled amplifier) holding the two sides at 180 degrees. The loads are narrow (SKY130
+  3 um at L = 0.3 um): the drain junction of the load is most of the node capacitance; an 8 um
+  load cost half the top frequency once its diffusion was counted.
+- SKY130 netlists now carry the drain/source areas the Magic generator draws (the SKY130 models
+  take none by default; `kits/sky130.tcl` fmt,mos): the extracted ring stage was 70 % slower
+  than the schematic before, because the schematic had no junction capacitance at all.
+- Start-up: no initial condition anywhere; `bench/vco_startup.spice` starts the VCO from its
+  operating point at both ends of the control range, from a supply ramp and from a bias step.
+
+## Duty corrector and dividers
+- RS flip-flop after the paper's figure 14: each rising input edge fires an edge detector that
+  pulls one side of a latch low; q and qb come from the latch through inverters. One q edge
+  follows its event after one stage, the other after two (through the latch), which put the
+  duty at 53..57 % at 1 GHz. The cross-coupled keeper on q/qb is made twice as strong as the
+  output inverters, so q and qb switch together at their crossing, which is symmetric.
+- T-FF (the paper's dynamic CMOS T-FF, a TSPC stage chain): its output rises one stage later
+  than it falls after the clock (46..48 % at /2 from 1 GHz); the last stage's pull-up is made
+  wide and its pull-down narrow to even the two out.
+- Output divider: the three-level transmission-gate multiplexer has an inverter after each level
+  (three gates in series gave slow edges whose crossing moved with the inverter thresholds over
+  the corners, up to 5 % of duty on the /1 path), and its input inverter is twice as wide (it
+  drives the first T-FF's clock).
