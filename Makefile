@@ -12,18 +12,19 @@ TCLSH   := tclsh
 BENCHES_M1  := device_char inv_delay
 BENCHES_FE  := cp_iv cp_mc pfd cp_deadzone bias
 BENCHES_VCO := vic_iv vco_tuning vco_startup duty divider vco_power
-BENCHES_PLL :=
+BENCHES_PLL := pll_lock pll_power pll_spo pll_mc
 BENCHES     := $(BENCHES_M1) $(BENCHES_FE) $(BENCHES_VCO) $(BENCHES_PLL)
 # Spec rows each group is held against (spec/spec.tcl; extra rows are listed there too).
 ROWS_ALL   := supply vco_range reference power lock spo mismatch duty trim_cover
 ROWS_FE    := mismatch trim_cover cp_current cp_dac_monotonic pfd_transfer pfd_dead_zone bias_startup
-ROWS_VCO   := vco_range duty vco_startup vco_monotonic divider vco_power
+ROWS_VCO   := vco_range vco_oscillates duty vco_startup vco_monotonic divider vco_power
+ROWS_PLL   := supply reference power lock spo
 
 .DEFAULT_GOAL := report
 
 .PHONY: datasheet layouts
 .PHONY: help report tools refs netlist analysis benches check test full clean \
-        toolchain signoff-inv faults-inv signoff-cells faults-layout frontend vco faults faults-fe faults-vco m1-benches
+        toolchain signoff-inv faults-inv signoff-cells faults-layout frontend vco pll faults faults-fe faults-vco faults-pll m1-benches
 
 help:
 	@echo "Laptick PLL: make [target] [KIT=sky130|sg13g2] [MODE=short|full]"
@@ -38,12 +39,15 @@ help:
 	@echo "  check       hold the measured figures against spec/spec.tcl for KIT"
 	@echo "  frontend    PFD, charge pump and bias benches at tt/ss/ff for KIT, then their rows"
 	@echo "  vco         VIC, VCO, duty corrector and divider benches at tt/ss/ff for KIT, then their rows"
+	@echo "  pll         closed-loop benches (lock, power, static phase offset, loop MC) at tt/ss/ff for KIT, then their rows"
 	@echo "  layouts     draw the layout cells of KIT with batch Magic into build/KIT/layout"
 	@echo "  toolchain   inverter through Magic, KLayout DRC, LVS, RC extraction and simulation for KIT"
-	@echo "  faults      every planted fault of KIT (inverter, front end, VCO, layout) must be caught"
+	@echo "  faults      every planted fault of KIT (inverter, front end, VCO, loop, layout) must be caught"
 	@echo "  faults-inv  planted faults on the inverter must be caught by DRC and LVS for KIT"
 	@echo "  signoff-cells  DRC, LVS, RC extraction of every layout cell, extracted-cell benches, docs/signoff-KIT.md"
 	@echo "  faults-layout  planted layout faults (signoff/faults/table.tcl) must be caught for KIT"
+	@echo "  composites  the composite cells and the whole PLL tiled by layout/tiler.tcl for KIT"
+	@echo "  signoff     composites signed off, then the whole PLL: fill, full DRC with density, LVS, RC extraction, guard rings"
 	@echo "  datasheet   docs/datasheet-<kit>.md for both kits from the measured results"
 	@echo "  clean       remove build/"
 
@@ -96,6 +100,9 @@ frontend: $(call meas_of,$(KIT),$(BENCHES_FE))
 vco: $(call meas_of,$(KIT),$(BENCHES_VCO))
 	$(TCLSH) check/check.tcl -build $(OUT) -kits $(KIT) -rows "$(ROWS_VCO)"
 
+pll: $(call meas_of,$(KIT),$(BENCHES_PLL))
+	$(TCLSH) check/check.tcl -build $(OUT) -kits $(KIT) -rows "$(ROWS_PLL)"
+
 report: tools benches toolchain
 	$(TCLSH) check/plots.tcl $(KIT)
 	$(TCLSH) check/datasheet.tcl $(KIT)
@@ -140,8 +147,12 @@ faults-fe: build/$(KIT)/netlist/cells.spice
 faults-vco: build/$(KIT)/netlist/cells.spice
 	$(TCLSH) bench/faults/run.tcl $(KIT) dly_short
 
+# Planted netlist fault of the loop: R1 open at its vctl end must fail the lock rows.
+faults-pll: build/$(KIT)/netlist/cells.spice
+	$(TCLSH) bench/faults/run.tcl $(KIT) r1_open
+
 # Every planted fault of KIT (netlist and layout); fails unless each is caught.
-faults: faults-inv faults-fe faults-vco faults-layout
+faults: faults-inv faults-fe faults-vco faults-pll faults-layout
 
 faults-inv: build/$(KIT)/netlist/cells.spice build/$(KIT)/layout/inv.gds
 	$(TCLSH) signoff/faults/run.tcl $(KIT) inv a y XN
@@ -194,6 +205,29 @@ GUARD_CELLS := cp_unit bias cp_trim cp_decap vic
 .PHONY: guard-ring
 guard-ring: $(foreach c,$(GUARD_CELLS),build/$(KIT)/layout/$(c).gds)
 	@st=0; for c in $(GUARD_CELLS); do $(TCLSH) signoff/guard_ring_check.tcl $(KIT) $$c || st=1; done; exit $$st
+
+# ---- whole PLL (issue 8): composite cells tiled from the leaf cells by layout/tiler.tcl with the
+# kit's placement table layout/<kit>/pll_place.tcl, bottom-up: each composite is signed off
+# (DRC, LVS against its subcircuit, RC extraction: build/<kit>/signoff/<cell>.res), then the
+# whole PLL (signoff/top.tcl: fill, full deck with density, the density fault, LVS, RC
+# extraction into build/<kit>/pex/pll.spice, guard rings).
+COMPOSITES := pfd div_out div_fb vco cp lf
+TILE_SRC   := layout/tiler.tcl layout/$(KIT)/pll_place.tcl layout/analog.tcl layout/common.tcl kits/$(KIT).tcl
+COMP_GDS   := $(foreach c,$(COMPOSITES),build/$(KIT)/layout/$(c).gds)
+tile_cmd    = @mkdir -p build/$(KIT)/layout; TILE_KIT=$(KIT) TILE_CELL=$(1) magic -dnull -noconsole \
+              -rcfile $$($(TCLSH) kits/path.tcl $(KIT) magicrc) layout/tiler.tcl > build/$(KIT)/layout/$(1).magic.log 2>&1 \
+              || (tail -20 build/$(KIT)/layout/$(1).magic.log; exit 1)
+$(COMP_GDS): build/$(KIT)/layout/%.gds: $(TILE_SRC) netlist/cells/%.sp $(LAYOUT_GDS) | $(LAYOUT_GDS)
+	$(call tile_cmd,$*)
+build/$(KIT)/layout/pll.gds: $(TILE_SRC) netlist/cells/pll.sp $(COMP_GDS) $(LAYOUT_GDS)
+	$(call tile_cmd,pll)
+.PHONY: composites signoff-composites signoff
+composites: $(COMP_GDS) build/$(KIT)/layout/pll.gds
+signoff-composites: $(foreach c,$(COMPOSITES),build/$(KIT)/signoff/$(c).res)
+	@st=0; for c in $(COMPOSITES); do grep -q "^drc {DRC $(KIT) $$c [^{]* PASS" build/$(KIT)/signoff/$$c.res && \
+	  grep -q "^lvs {LVS $(KIT) $$c PASS" build/$(KIT)/signoff/$$c.res || { echo "composite $$c: not clean"; cat build/$(KIT)/signoff/$$c.res; st=1; }; done; exit $$st
+signoff: signoff-composites build/$(KIT)/layout/pll.gds build/$(KIT)/netlist/cells.spice
+	$(TCLSH) signoff/top.tcl $(KIT) pll
 
 # ---- CI short form, both kits
 test: tools

@@ -30,10 +30,12 @@ compose vt values 0 0 0
 let vt[0] = p_u_vco_tuning_v_100m
 let vt[1] = p_u_vco_tuning_v_500m
 let vt[2] = p_u_vco_tuning_v_1g
-* steps: settle 30 ns + 8 periods (100 MHz: 60 ns more), 3 periods measured at the end
+* steps, 3 periods measured at the end of each: 100 MHz 300 ns (the ring starts from its
+* operating point, slowest at the bottom of the range: 150 ns left the phase of the two
+* sides still settling at the ff corner), 500 MHz 50 ns
 let tb = vector(4)
 let tb[0] = 0
-let tb[1] = 150n
+let tb[1] = 300n
 let tb[2] = tb[1] + 50n
 * 1 GHz step: settle 35 ns, then the divider segments /1 /2 /4 /8 /16 /32
 let ts = tb[2] + 35n
@@ -70,10 +72,10 @@ let dmin = 100
 let dmax = 0
 let j = 0
 while j < 3
-  * the last three periods of q before the end of the step (window 4.6 nominal periods: room
-  * for a frequency 10 % off the target)
+  * the last three periods of q before the end of the step (window 6 nominal periods: room for
+  * a frequency 30 % below the target, which the coarse short-form tuning curve can give)
   let te = tb[j+1]
-  let tw = te - 4.6/ft[j]
+  let tw = te - 6/ft[j]
   meas tran ta when v(q)=$&vh rise=1 td=$&tw
   meas tran tz when v(q)=$&vh rise=4 td=$&tw
   let per = (tz - ta)/3

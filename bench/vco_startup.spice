@@ -43,7 +43,12 @@ compose tw values 1.2u 150n 300n 300n
 if p_short = 1
   compose tw values 0.5u 60n 100n 100n
 end
+* short form (CI): cases B, C, D; case A (0.5 us of the slowest ring) in the full form only:
+* the duty bench starts the VCO from its operating point near the bottom of the range anyway
 let c = 0
+if p_short = 1
+  let c = 1
+end
 while c < 4
   let vc = cv[c]
   alter vctl pwl = [ 0 $&vc 1 $&vc ]

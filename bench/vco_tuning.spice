@@ -7,8 +7,8 @@
 * range are longer (standby current only: slow). Writes fmin (bottom of the range), fmax
 * (top), the control voltages where the curve crosses 100 MHz, 500 MHz and 1 GHz (the
 * duty, power and loop benches start there), Kvco at the band edges, the least and greatest
-* Kvco inside the band and a monotonicity flag (from 100 MHz up); the curve goes to
-* vco_curve.txt (vctl f) for plots.
+* Kvco inside the band, a monotonicity flag (from 100 MHz up) and a flag that the VCO
+* oscillates at every point; the curve goes to vco_curve.txt (vctl f) for plots.
 .include corner.inc
 Vdd vdd 0 pwl(0 0 2n {vdd})
 Vctl vctl 0 0
@@ -94,12 +94,19 @@ let k1g = 0
 let kmin = 1e15
 let kmax = 0
 let mono = 1
+let osc = 1
+if fv[0] <= 0
+  let osc = 0
+end
 let i = 1
 * monotonic: inside the band and above it (the standby plateau below 100 MHz is flat)
 while i < npts
   let f0 = fv[i-1]
   let f1 = fv[i]
   let k = (f1 - f0)/(vc[i] - vc[i-1])
+  if f1 <= 0
+    let osc = 0
+  end
   if f1 >= 100e6
     if f1 <= f0
       let mono = 0
@@ -146,6 +153,7 @@ echo "kvco_1g $&k1g" >> out.meas
 echo "kvco_min $&kmin" >> out.meas
 echo "kvco_max $&kmax" >> out.meas
 echo "monotonic $&mono" >> out.meas
+echo "oscillates $&osc" >> out.meas
 echo "vctl_lo $&vlo" >> out.meas
 echo "vctl_hi $&vhi" >> out.meas
 .endc

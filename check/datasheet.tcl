@@ -119,7 +119,7 @@ set imgs [lsort [glob -nocomplain [file join $top docs img $kitname *.png]]]
 if {[llength $imgs]} {
     puts $fh "## Plots"
     puts $fh ""
-    foreach i $imgs { puts $fh "![[file rootname [file tail $i]]](img/$kitname/[file tail $i])"; puts $fh "" }
+    foreach i $imgs { puts $fh "!\[[file rootname [file tail $i]]\](img/$kitname/[file tail $i])"; puts $fh "" }
 }
 close $fh
 puts "datasheet -> $dopt(-out)"

@@ -107,6 +107,13 @@ set spec(vco_startup) {
     brief,sky130 1 brief,sg13g2 1 limit,sky130 1 limit,sg13g2 1
     reason ""
 }
+# The VCO oscillates at every point of the usable control range (a ring stuck at the bottom
+# would still meet the vco_range row's "fmin <= 100 MHz").
+set spec(vco_oscillates) {
+    kind min meas {vco_tuning.oscillates} unit {}
+    brief,sky130 1 brief,sg13g2 1 limit,sky130 1 limit,sg13g2 1
+    reason ""
+}
 # Frequency rises with the control voltage from 100 MHz up (a falling stretch would latch the
 # loop); the VIC current rises over the whole usable control range.
 set spec(vco_monotonic) {

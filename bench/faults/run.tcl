@@ -8,7 +8,7 @@ lassign $argv kit fault
 # fault -> benches and rows it must fail
 array set table {
     dn_half   {benches {cp_mc} rows {mismatch trim_cover}}
-    dly_short {benches {vco_tuning duty} rows {vco_range duty}}
+    dly_short {benches {vco_tuning duty} rows {vco_range vco_oscillates duty}}
     r1_open   {benches {vco_tuning pll_lock} rows {lock reference}}
 }
 if {![info exists table($fault)]} { puts stderr "unknown fault $fault"; exit 2 }

@@ -12,134 +12,156 @@ the bench that measures the row has not run or does not exist yet.
 | row | brief | limit in force | tt | ss | ff |
 |---|---|---|---|---|---|
 | supply | 1.08..1.32V | 1.08..1.32V | no result (FAIL) | no result (FAIL) | no result (FAIL) |
-| vco_range | covers:100M..1GHz | covers:100M..1GHz | no result (FAIL) | no result (FAIL) | no result (FAIL) |
+| vco_range | covers:100M..1GHz | covers:100M..1GHz | 21.89MHz, 2.35GHz (+78 %, PASS) | 39.88MHz, 1.302GHz (+30 %, PASS) | 30.9MHz, 4.271GHz (+69 %, PASS) |
 | reference | =50MHz | 49.95M..50.05MHz (revised: measured as the mean feedback-divider frequency in lock over a finite window: +/-0.1 % resolution) | no result (FAIL) | no result (FAIL) | no result (FAIL) |
 | power | <=4mW | <=4mW | no result (FAIL) | no result (FAIL) | no result (FAIL) |
 | lock | <=5us | <=5us | no result (FAIL) | no result (FAIL) | no result (FAIL) |
 | spo | <=20ps | <=20ps | no result (FAIL) | no result (FAIL) | no result (FAIL) |
-| mismatch | <=2% | <=2% | 702.9m% (+65 %, PASS) | 694m% (+65 %, PASS) | 653.6m% (+67 %, PASS) |
-| duty | 48..52% | 48..52% | no result (FAIL) | no result (FAIL) | no result (FAIL) |
-| trim_cover | >=1 | >=1 | 1.354 (+35 %, PASS) | 1.421 (+42 %, PASS) | 1.629 (+63 %, PASS) |
+| mismatch | <=2% | <=2% | no result (FAIL) | no result (FAIL) | no result (FAIL) |
+| duty | 48..52% | 48..52% | 49.24%, 50.16% (+62 %, PASS) | 49.49%, 50.18% (+75 %, PASS) | 49.47%, 50.09% (+73 %, PASS) |
+| trim_cover | >=1 | >=1 | no result (FAIL) | no result (FAIL) | no result (FAIL) |
 
 ## Design rows added by the issues
 
 | row | brief | limit in force | tt | ss | ff |
 |---|---|---|---|---|---|
-| bias_startup | >=1 | >=1 | 1 (+0 %, PASS) | 1 (+0 %, PASS) | 1 (+0 %, PASS) |
-| cp_current | 9.6u..22.4uA | 9.6u..22.4uA | 10.72uA, 10.45uA (+13 %, PASS) | 12.49uA, 12.2uA (+41 %, PASS) | 10.55uA, 10.34uA (+12 %, PASS) |
-| cp_dac_monotonic | >=1 | >=1 | 1 (+0 %, PASS) | 1 (+0 %, PASS) | 1 (+0 %, PASS) |
-| pfd_dead_zone | >=500m | >=500m | 864.4m (+73 %, PASS) | 827.6m (+66 %, PASS) | 2.759 (+452 %, PASS) |
-| pfd_transfer | <=20m | <=20m | 484u (+98 %, PASS) | 2.335m (+88 %, PASS) | 428.8u (+98 %, PASS) |
+| bias_startup | >=1 | >=1 | no result (FAIL) | no result (FAIL) | no result (FAIL) |
+| cp_current | 9.6u..22.4uA | 9.6u..22.4uA | no result (FAIL) | no result (FAIL) | no result (FAIL) |
+| cp_dac_monotonic | >=1 | >=1 | no result (FAIL) | no result (FAIL) | no result (FAIL) |
+| divider | >=1 | >=1 | 1, 1 (+0 %, PASS) | 1, 1 (+0 %, PASS) | 1, 1 (+0 %, PASS) |
+| pfd_dead_zone | >=500m | >=500m | no result (FAIL) | no result (FAIL) | no result (FAIL) |
+| pfd_transfer | <=20m | <=20m | no result (FAIL) | no result (FAIL) | no result (FAIL) |
+| vco_monotonic | >=1 | >=1 | 1, 1 (+0 %, PASS) | 1, 1 (+0 %, PASS) | 1, 1 (+0 %, PASS) |
+| vco_oscillates | >=1 | >=1 | 1 (+0 %, PASS) | 1 (+0 %, PASS) | 1 (+0 %, PASS) |
+| vco_power | <=4mW | <=4mW | 1.843mW (+54 %, PASS) | 1.606mW (+60 %, PASS) | 2.135mW (+47 %, PASS) |
+| vco_startup | >=1 | >=1 | 1 (+0 %, PASS) | 1 (+0 %, PASS) | 1 (+0 %, PASS) |
 
 ## Every measured figure
 
-### bias
+### cell_cp_unit
 
 | figure | tt | ss | ff |
 |---|---|---|---|
-| iref | 5.837u | 7.193u | 5.349u |
-| iref_supply_pct | 7.293 | 7.494 | 7.226 |
-| iref_tmax | 8.723u | 7.193u | 10.64u |
-| iref_tmin | 4.36u | 3.548u | 5.349u |
+| i_dn_hi | 3.943u | - | - |
+| i_dn_lo | 3.847u | - | - |
+| i_dn_mid | 3.929u | - | - |
+| i_up_hi | 4.165u | - | - |
+| i_up_lo | 4.206u | - | - |
+| i_up_mid | 4.204u | - | - |
+| q_dn | 7.814f | - | - |
+| q_up | 8.389f | - | - |
+| vc_mid | 600m | - | - |
+
+### cell_delay_stage
+
+| figure | tt | ss | ff |
+|---|---|---|---|
+| fring | 240M | - | - |
+| iring | 133.1u | - | - |
+| tstage | 520.9p | - | - |
+
+### cell_dff
+
+| figure | tt | ss | ff |
+|---|---|---|---|
+| idd | 8.048u | - | - |
+| tcq | 63.17p | - | - |
+| tcqb | 27.38p | - | - |
+| trq | 49.2p | - | - |
+
+### divider
+
+| figure | tt | ss | ff |
+|---|---|---|---|
+| div_fb_ok | 1 | 1 | 1 |
+| div_fin | 1.2G | 1.2G | 1.2G |
+| div_out_ok | 1 | 1 | 1 |
+| r_fb_1 | 1.994 | 2.19 | 1.992 |
+| r_fb_10 | 20 | 19.99 | 20 |
+| r_fb_2 | 3.999 | 3.99 | 4.012 |
+| r_fb_3 | 6 | 6.005 | 6.006 |
+| r_fb_4 | 8 | 8 | 7.993 |
+| r_fb_5 | 10 | 10.01 | 9.996 |
+| r_fb_6 | 12 | 12 | 12 |
+| r_fb_7 | 14 | 14 | 14 |
+| r_fb_8 | 16 | 16 | 16 |
+| r_fb_9 | 18 | 18 | 18 |
+| r_out_1 | 1.005 | 1.006 | 987m |
+| r_out_16 | 16 | 16.01 | 16.01 |
+| r_out_2 | 1.995 | 2.014 | 2.002 |
+| r_out_32 | 32 | 32 | 32 |
+| r_out_4 | 4.009 | 4.003 | 4.005 |
+| r_out_8 | 8.008 | 8.009 | 8.005 |
+
+### duty
+
+| figure | tt | ss | ff |
+|---|---|---|---|
+| duty_div1 | 49.47 | 49.49 | 49.87 |
+| duty_div16 | 49.92 | 49.8 | 49.92 |
+| duty_div2 | 49.24 | 49.78 | 49.47 |
+| duty_div32 | 49.95 | 49.87 | 49.97 |
+| duty_div4 | 49.84 | 49.74 | 49.99 |
+| duty_div8 | 49.99 | 49.93 | 49.94 |
+| duty_max | 50.16 | 50.18 | 50.09 |
+| duty_min | 49.24 | 49.49 | 49.47 |
+| duty_q_100m | 49.99 | 50.1 | 49.99 |
+| duty_q_1g | 49.91 | 50.07 | 50.05 |
+| duty_q_500m | 50.16 | 50.18 | 50.09 |
+| f_q_100m | 88.43M | 99.97M | 91.39M |
+| f_q_1g | 977.6M | 1.001G | 967.7M |
+| f_q_500m | 524.4M | 513.5M | 504.7M |
+
+### vco_power
+
+| figure | tt | ss | ff |
+|---|---|---|---|
+| f_power | 981.5M | 998.7M | 965.3M |
+| i_vco_path | 1.536m | 1.487m | 1.617m |
+| p_vco_path | 1.843m | 1.606m | 2.135m |
+
+### vco_startup
+
+| figure | tt | ss | ff |
+|---|---|---|---|
 | startup_ok | 1 | 1 | 1 |
-| t_startup | 895.8n | 969.7n | 818n |
+| t_start_a | 92.25n | - | - |
+| t_start_b | 2.106n | 4.039n | 1.529n |
+| t_start_c | 10.57n | 13.55n | 4.992n |
+| t_start_d | 14.97n | 18.06n | 10.85n |
+| t_startup | 92.25n | 18.06n | 10.85n |
 
-### cp_deadzone
-
-| figure | tt | ss | ff |
-|---|---|---|---|
-| cp_charge_dz1 | 1.305f | 1.334f | 7.498e-16 |
-| cp_charge_dz2 | 1.237f | 1.242f | 5.609e-16 |
-| cp_charge_dz3 | 9.098e-16 | 7.756e-16 | 4.075e-16 |
-| dz_ratio | 864.4m | 827.6m | 2.759 |
-
-### cp_iv
+### vco_tuning
 
 | figure | tt | ss | ff |
 |---|---|---|---|
-| dac_monotonic | 1 | 1 | 1 |
-| i_dn_c1 | 1.564u | 1.867u | 1.558u |
-| i_dn_c15 | 18.86u | 22.06u | 18.54u |
-| i_dn_c2 | 2.925u | 3.434u | 2.916u |
-| i_dn_c4 | 5.502u | 6.422u | 5.474u |
-| i_dn_c8 | 10.45u | 12.2u | 10.34u |
-| i_up_c1 | 1.577u | 1.831u | 1.56u |
-| i_up_c15 | 19.39u | 22.69u | 18.95u |
-| i_up_c2 | 2.974u | 3.438u | 2.952u |
-| i_up_c4 | 5.627u | 6.517u | 5.571u |
-| i_up_c8 | 10.72u | 12.49u | 10.55u |
-| i_up_mid_c8 | 10.72u | 12.49u | 10.55u |
-| mm_mid_c1 | 774.5m | -1.938 | 172m |
-| mm_mid_c15 | 2.756 | 2.824 | 2.213 |
-| mm_mid_c2 | 1.687 | 122.1m | 1.227 |
-| mm_mid_c4 | 2.254 | 1.463 | 1.751 |
-| mm_mid_c8 | 2.558 | 2.311 | 2.015 |
-| mm_mid_t0 | 7.098 | 6.865 | 6.864 |
-| mm_mid_t1 | 5.562 | 5.324 | 5.221 |
-| mm_mid_t2 | 4.049 | 3.806 | 3.606 |
-| mm_mid_t3 | 2.559 | 2.312 | 2.016 |
-| mm_mid_t4 | 1.091 | 839.6m | 451.3m |
-| mm_mid_t5 | -355.6m | -610.4m | -1.089 |
-| mm_mid_t6 | -1.781 | -2.039 | -2.604 |
-| mm_mid_t7 | -3.185 | -3.446 | -4.096 |
-| mm_range_dev_c1 | 2.466 | 2.597 | 2.574 |
-| mm_range_dev_c15 | 1.379 | 3.151 | 1.18 |
-| mm_range_dev_c2 | 1.947 | 2.11 | 1.942 |
-| mm_range_dev_c4 | 1.547 | 1.704 | 1.571 |
-| mm_range_dev_c8 | 1.269 | 1.572 | 1.316 |
-| up_flat_pct_c1 | 779m | 908.3m | 806.3m |
-| up_flat_pct_c15 | 984.9m | 2.82 | 720.5m |
-| up_flat_pct_c2 | 678.8m | 800.3m | 723.6m |
-| up_flat_pct_c4 | 611m | 782.4m | 653.6m |
-| up_flat_pct_c8 | 618.5m | 1.159 | 613m |
-| vc_hi | 910m | 790m | 1.03 |
-| vc_lo | 290m | 290m | 290m |
+| fmax | 2.35G | 1.302G | 4.271G |
+| fmin | 21.89M | 39.88M | 30.9M |
+| kvco_100m | 1.735G | 1.423G | 2.847G |
+| kvco_1g | 4.331G | 4.398G | 4.766G |
+| kvco_max | 4.331G | 4.398G | 4.766G |
+| kvco_min | 1.735G | 1.423G | 2.847G |
+| monotonic | 1 | 1 | 1 |
+| oscillates | 1 | 1 | 1 |
+| v_100m | 402.9m | 373m | 403.7m |
+| v_1g | 706.5m | 721.3m | 658.2m |
+| v_500m | 577.4m | 575.4m | 535.5m |
+| vctl_hi | 910m | 790m | 1.03 |
+| vctl_lo | 290m | 290m | 290m |
 
-### cp_mc
+### vic_iv
 
 | figure | tt | ss | ff |
 |---|---|---|---|
-| cover_ratio | 1.354 | 1.421 | 1.629 |
-| mm_after_abs_max | 702.9m | 694m | 653.6m |
-| mm_before_3s_hi | 4.162 | 3.982 | 3.673 |
-| mm_before_3s_lo | 271.3m | 10.66m | -283.6m |
-| mm_before_mean | 2.216 | 1.996 | 1.695 |
-| mm_before_sigma | 648.4m | 661.9m | 659.5m |
-| runs | 10 | 10 | 10 |
-| trim_corr_dn | 5.633 | 5.659 | 5.983 |
-| trim_corr_up | 4.4 | 4.466 | 4.654 |
+| gm_fit | 554.1u | 334.2u | 1.179m |
+| i_max | 395u | 181u | 908.8u |
+| i_min | 1.804u | 2.615u | 2.221u |
+| lin_err_pct | 30.39 | 22.08 | 24.8 |
+| monotonic | 1 | 1 | 1 |
+| vctl_hi | 910m | 790m | 1.03 |
+| vctl_lo | 290m | 290m | 290m |
 
-### device_char
+## Plots
 
-| figure | tt | ss | ff |
-|---|---|---|---|
-| vgs_n_10u | 388.3m | 398.5m | 365.1m |
-| vsg_p_10u | 602.2m | 625.3m | 557.3m |
-| vtn | 225.9m | 185.8m | 233.8m |
-| vtp | 365m | 335.8m | 355.4m |
-
-### inv_delay
-
-| figure | tt | ss | ff |
-|---|---|---|---|
-| power | 21.78u | 17.24u | 27.59u |
-| tphl | 49.54p | 77.87p | 34.17p |
-| tplh | 46.17p | 70.78p | 31.05p |
-
-### pfd
-
-| figure | tt | ss | ff |
-|---|---|---|---|
-| pfd_avg_ph1 | -899.5m | -897.7m | -899.6m |
-| pfd_avg_ph2 | -599.5m | -597.8m | -599.6m |
-| pfd_avg_ph3 | -300.2m | -299.7m | -300.3m |
-| pfd_avg_ph4 | -100.2m | -99.82m | -100.3m |
-| pfd_avg_ph5 | 99.91m | 100.5m | 100m |
-| pfd_avg_ph6 | 300m | 300.4m | 299.8m |
-| pfd_avg_ph7 | 599.9m | 599.8m | 599.6m |
-| pfd_avg_ph8 | 899.7m | 899.5m | 899.7m |
-| pfd_t_prop | 136.5p | 205p | 93.23p |
-| pfd_t_reset_dn | 315.1p | 504.6p | 212.5p |
-| pfd_t_reset_up | 314.2p | 504.7p | 211.3p |
-| pfd_transfer_err | 484u | 2.335m | 428.8u |
+![vco_tuning](img/sg13g2/vco_tuning.png)
 

@@ -12,24 +12,29 @@ the bench that measures the row has not run or does not exist yet.
 | row | brief | limit in force | tt | ss | ff |
 |---|---|---|---|---|---|
 | supply | 1.62..1.98V | 1.62..1.98V | no result (FAIL) | no result (FAIL) | no result (FAIL) |
-| vco_range | covers:100M..1GHz | covers:100M..1GHz | no result (FAIL) | no result (FAIL) | no result (FAIL) |
+| vco_range | covers:100M..1GHz | covers:100M..1GHz | 46.18MHz, 1.685GHz (+54 %, PASS) | 40.92MHz, 1.288GHz (+29 %, PASS) | 51.84MHz, 2.326GHz (+48 %, PASS) |
 | reference | =50MHz | 49.95M..50.05MHz (revised: measured as the mean feedback-divider frequency in lock over a finite window: +/-0.1 % resolution) | no result (FAIL) | no result (FAIL) | no result (FAIL) |
 | power | <=4mW | <=4mW | no result (FAIL) | no result (FAIL) | no result (FAIL) |
 | lock | <=5us | <=5us | no result (FAIL) | no result (FAIL) | no result (FAIL) |
 | spo | <=20ps | <=20ps | no result (FAIL) | no result (FAIL) | no result (FAIL) |
-| mismatch | <=2% | <=2% | 706.7m% (+65 %, PASS) | 672.4m% (+66 %, PASS) | 767.4m% (+62 %, PASS) |
-| duty | 48..52% | 48..52% | no result (FAIL) | no result (FAIL) | no result (FAIL) |
-| trim_cover | >=1 | >=1 | 1.254 (+25 %, PASS) | 1.059 (+6 %, PASS) | 1.194 (+19 %, PASS) |
+| mismatch | <=2% | <=2% | 510m% (+75 %, PASS) | 569.4m% (+72 %, PASS) | 716.7m% (+64 %, PASS) |
+| duty | 48..52% | 48..52% | 49.18%, 50.18% (+59 %, PASS) | 48.96%, 51.35% (+32 %, PASS) | 49.08%, 50.29% (+54 %, PASS) |
+| trim_cover | >=1 | >=1 | 1.2 (+20 %, PASS) | 1.26 (+26 %, PASS) | 1.191 (+19 %, PASS) |
 
 ## Design rows added by the issues
 
 | row | brief | limit in force | tt | ss | ff |
 |---|---|---|---|---|---|
 | bias_startup | >=1 | >=1 | 1 (+0 %, PASS) | 1 (+0 %, PASS) | 1 (+0 %, PASS) |
-| cp_current | 9.6u..22.4uA | 9.6u..22.4uA | 15.29uA, 15.06uA (+85 %, PASS) | 18.37uA, 17.92uA (+63 %, PASS) | 13.81uA, 13.7uA (+64 %, PASS) |
+| cp_current | 9.6u..22.4uA | 9.6u..22.4uA | 15.56uA, 15.12uA (+86 %, PASS) | 18.53uA, 18.02uA (+60 %, PASS) | 14.12uA, 13.72uA (+64 %, PASS) |
 | cp_dac_monotonic | >=1 | >=1 | 1 (+0 %, PASS) | 1 (+0 %, PASS) | 1 (+0 %, PASS) |
-| pfd_dead_zone | >=500m | >=500m | 1.924 (+285 %, PASS) | 855.5m (+71 %, PASS) | 3 (+500 %, PASS) |
-| pfd_transfer | <=20m | <=20m | 671u (+97 %, PASS) | 1.477m (+93 %, PASS) | 545.8u (+97 %, PASS) |
+| divider | >=1 | >=1 | 1, 1 (+0 %, PASS) | 1, 1 (+0 %, PASS) | 1, 1 (+0 %, PASS) |
+| pfd_dead_zone | >=500m | >=500m | 1.255 (+151 %, PASS) | 684.3m (+37 %, PASS) | 1.057 (+111 %, PASS) |
+| pfd_transfer | <=20m | <=20m | 875.5u (+96 %, PASS) | 1.38m (+93 %, PASS) | 700.1u (+96 %, PASS) |
+| vco_monotonic | >=1 | >=1 | 1, 1 (+0 %, PASS) | 1, 1 (+0 %, PASS) | 1, 1 (+0 %, PASS) |
+| vco_oscillates | >=1 | >=1 | 1 (+0 %, PASS) | 1 (+0 %, PASS) | 1 (+0 %, PASS) |
+| vco_power | <=4mW | <=4mW | 2.142mW (+46 %, PASS) | 1.863mW (+53 %, PASS) | 2.531mW (+37 %, PASS) |
+| vco_startup | >=1 | >=1 | 1 (+0 %, PASS) | 1 (+0 %, PASS) | 1 (+0 %, PASS) |
 
 ## Every measured figure
 
@@ -40,58 +45,89 @@ the bench that measures the row has not run or does not exist yet.
 | iref | 7.019u | 9.279u | 5.708u |
 | iref_supply_pct | 4.659 | 4.618 | 5.583 |
 | iref_tmax | 9.417u | 9.279u | 9.525u |
-| iref_tmin | 5.599u | 333.1n | 5.708u |
+| iref_tmin | 5.599u | 783n | 5.708u |
 | startup_ok | 1 | 1 | 1 |
-| t_startup | 1.113u | 1.165u | 1.112u |
+| t_startup | 1.117u | 1.172u | 1.114u |
+
+### cell_cp_unit
+
+| figure | tt | ss | ff |
+|---|---|---|---|
+| i_dn_hi | 3.698u | - | - |
+| i_dn_lo | 3.693u | - | - |
+| i_dn_mid | 3.697u | - | - |
+| i_up_hi | 3.962u | - | - |
+| i_up_lo | 3.984u | - | - |
+| i_up_mid | 3.984u | - | - |
+| q_dn | 7.173f | - | - |
+| q_up | 7.89f | - | - |
+| vc_mid | 900m | - | - |
+
+### cell_delay_stage
+
+| figure | tt | ss | ff |
+|---|---|---|---|
+| fring | 585.1M | - | - |
+| iring | 123u | - | - |
+| tstage | 213.6p | - | - |
+
+### cell_dff
+
+| figure | tt | ss | ff |
+|---|---|---|---|
+| idd | 14.34u | - | - |
+| tcq | 57.85p | - | - |
+| tcqb | 22.38p | - | - |
+| trq | 37.41p | - | - |
 
 ### cp_deadzone
 
 | figure | tt | ss | ff |
 |---|---|---|---|
-| cp_charge_dz1 | 1.201f | 2.118f | 7.565e-16 |
-| cp_charge_dz2 | 1.076f | 2.035f | 7.103e-16 |
-| cp_charge_dz3 | 8.748e-16 | 1.633f | 6.795e-16 |
-| dz_ratio | 1.924 | 855.5m | 3 |
+| cp_charge_dz1 | -3.702e-16 | 9.999e-17 | 4.709e-16 |
+| cp_charge_dz2 | -5.018e-16 | -3.757e-17 | 3.757e-16 |
+| cp_charge_dz3 | -8.944e-16 | -9.051e-16 | 2.04e-17 |
+| dz_ratio | 1.255 | 684.3m | 1.057 |
 
 ### cp_iv
 
 | figure | tt | ss | ff |
 |---|---|---|---|
 | dac_monotonic | 1 | 1 | 1 |
-| i_dn_c1 | 1.92u | 2.32u | 1.758u |
-| i_dn_c15 | 28.15u | 32.67u | 25.6u |
-| i_dn_c2 | 3.801u | 4.557u | 3.471u |
-| i_dn_c4 | 7.556u | 9.022u | 6.885u |
-| i_dn_c8 | 15.06u | 17.92u | 13.7u |
-| i_up_c1 | 1.96u | 2.37u | 1.786u |
-| i_up_c15 | 28.62u | 34.12u | 25.86u |
-| i_up_c2 | 3.878u | 4.668u | 3.521u |
-| i_up_c4 | 7.686u | 9.246u | 6.956u |
-| i_up_c8 | 15.29u | 18.37u | 13.81u |
-| i_up_mid_c8 | 15.29u | 18.37u | 13.81u |
-| mm_mid_c1 | 2.076 | 2.132 | 1.575 |
-| mm_mid_c15 | 1.657 | 4.356 | 1.003 |
-| mm_mid_c2 | 2.022 | 2.415 | 1.431 |
-| mm_mid_c4 | 1.704 | 2.461 | 1.032 |
-| mm_mid_c8 | 1.481 | 2.523 | 785.6m |
-| mm_mid_t0 | 7.668 | 8.334 | 7.503 |
-| mm_mid_t1 | 6.085 | 6.85 | 5.78 |
-| mm_mid_t2 | 4.527 | 5.387 | 4.087 |
-| mm_mid_t3 | 2.992 | 3.944 | 2.423 |
-| mm_mid_t4 | 1.481 | 2.523 | 785.6m |
-| mm_mid_t5 | -6.724m | 1.121 | -824.3m |
-| mm_mid_t6 | -1.472 | -260.1m | -2.408 |
-| mm_mid_t7 | -2.916 | -1.622 | -3.966 |
-| mm_range_dev_c1 | 8.313 | 2.192 | 33.82 |
-| mm_range_dev_c15 | 6.567 | 4.06 | 16.33 |
-| mm_range_dev_c2 | 10.13 | 2.759 | 35.7 |
-| mm_range_dev_c4 | 10.36 | 3.102 | 32.36 |
-| mm_range_dev_c8 | 8.783 | 3.076 | 24.64 |
-| up_flat_pct_c1 | 9.164 | 2.614 | 30.83 |
-| up_flat_pct_c15 | 7.829 | 4.495 | 17.05 |
-| up_flat_pct_c2 | 11.31 | 3.341 | 32.75 |
-| up_flat_pct_c4 | 11.88 | 3.786 | 30.72 |
-| up_flat_pct_c8 | 10.36 | 3.707 | 24.62 |
+| i_dn_c1 | 1.93u | 2.335u | 1.765u |
+| i_dn_c15 | 28.27u | 32.87u | 25.63u |
+| i_dn_c2 | 3.819u | 4.585u | 3.483u |
+| i_dn_c4 | 7.587u | 9.073u | 6.9u |
+| i_dn_c8 | 15.12u | 18.02u | 13.72u |
+| i_up_c1 | 1.973u | 2.377u | 1.803u |
+| i_up_c15 | 29.08u | 34.37u | 26.36u |
+| i_up_c2 | 3.922u | 4.69u | 3.577u |
+| i_up_c4 | 7.807u | 9.311u | 7.103u |
+| i_up_c8 | 15.56u | 18.53u | 14.12u |
+| i_up_mid_c8 | 15.56u | 18.53u | 14.12u |
+| mm_mid_c1 | 2.205 | 1.783 | 2.142 |
+| mm_mid_c15 | 2.825 | 4.464 | 2.789 |
+| mm_mid_c2 | 2.644 | 2.279 | 2.653 |
+| mm_mid_c4 | 2.853 | 2.593 | 2.886 |
+| mm_mid_c8 | 2.873 | 2.79 | 2.895 |
+| mm_mid_t0 | 7.466 | 7.108 | 7.873 |
+| mm_mid_t1 | 5.912 | 5.648 | 6.187 |
+| mm_mid_t2 | 4.381 | 4.209 | 4.527 |
+| mm_mid_t3 | 2.873 | 2.79 | 2.895 |
+| mm_mid_t4 | 1.387 | 1.39 | 1.29 |
+| mm_mid_t5 | -77.15m | 10.39m | -290.6m |
+| mm_mid_t6 | -1.52 | -1.351 | -1.846 |
+| mm_mid_t7 | -2.942 | -2.693 | -3.376 |
+| mm_range_dev_c1 | 367.8m | 172.5m | 911.9m |
+| mm_range_dev_c15 | 1.62 | 7.057 | 800.2m |
+| mm_range_dev_c2 | 227m | 167.1m | 460m |
+| mm_range_dev_c4 | 196.7m | 430m | 258.6m |
+| mm_range_dev_c8 | 555.4m | 1.255 | 313.9m |
+| up_flat_pct_c1 | 393.6m | 170.9m | 1.07 |
+| up_flat_pct_c15 | 1.605 | 6.884 | 766.9m |
+| up_flat_pct_c2 | 191.7m | 150.2m | 410.3m |
+| up_flat_pct_c4 | 161.8m | 414m | 157.9m |
+| up_flat_pct_c8 | 533.3m | 1.247 | 255.8m |
 | vc_hi | 1.45 | 1.27 | 1.63 |
 | vc_lo | 350m | 350m | 350m |
 
@@ -99,47 +135,138 @@ the bench that measures the row has not run or does not exist yet.
 
 | figure | tt | ss | ff |
 |---|---|---|---|
-| cover_ratio | 1.254 | 1.059 | 1.194 |
-| mm_after_abs_max | 706.7m | 672.4m | 767.4m |
-| mm_before_3s_hi | 3.385 | 3.825 | 3.752 |
-| mm_before_3s_lo | -182.2m | 1.666 | -2.441 |
-| mm_before_mean | 1.602 | 2.745 | 655.4m |
-| mm_before_sigma | 594.6m | 359.8m | 1.032 |
+| cover_ratio | 1.2 | 1.26 | 1.191 |
+| mm_after_abs_max | 510m | 569.4m | 716.7m |
+| mm_before_3s_hi | 4.594 | 4.162 | 4.962 |
+| mm_before_3s_lo | 1.602 | 1.808 | 1.375 |
+| mm_before_mean | 3.098 | 2.985 | 3.168 |
+| mm_before_sigma | 498.8m | 392.4m | 597.9m |
 | runs | 10 | 10 | 10 |
-| trim_corr_dn | 4.245 | 4.051 | 4.48 |
-| trim_corr_up | 5.856 | 5.58 | 6.205 |
+| trim_corr_dn | 5.514 | 5.245 | 5.91 |
+| trim_corr_up | 4.539 | 4.265 | 4.924 |
 
-### device_char
-
-| figure | tt | ss | ff |
-|---|---|---|---|
-| vgs_n_10u | 759.6m | 745.8m | 769.6m |
-| vsg_p_10u | 1.212 | 1.098 | 1.28 |
-| vtn | 577.9m | 523.5m | 613.7m |
-| vtp | 934.9m | 764.5m | 1.047 |
-
-### inv_delay
+### divider
 
 | figure | tt | ss | ff |
 |---|---|---|---|
-| power | 38.17u | 31.64u | 47.45u |
-| tphl | 43.25p | 64.72p | 31.81p |
-| tplh | 52.99p | 64.95p | 46.72p |
+| div_fb_ok | 1 | 1 | 1 |
+| div_fin | 1.2G | 1.2G | 1.2G |
+| div_out_ok | 1 | 1 | 1 |
+| r_fb_1 | 1.995 | 2.083 | 1.998 |
+| r_fb_10 | 20 | 20 | 20 |
+| r_fb_2 | 4 | 4.001 | 4.001 |
+| r_fb_3 | 6.003 | 5.999 | 6.004 |
+| r_fb_4 | 8.005 | 8 | 8.007 |
+| r_fb_5 | 9.994 | 9.999 | 9.989 |
+| r_fb_6 | 12 | 12 | 11.99 |
+| r_fb_7 | 14 | 14 | 14.01 |
+| r_fb_8 | 16 | 16 | 16 |
+| r_fb_9 | 18 | 18 | 17.99 |
+| r_out_1 | 999.4m | 1.001 | 999m |
+| r_out_16 | 16.01 | 16 | 16 |
+| r_out_2 | 1.996 | 2.002 | 2.008 |
+| r_out_32 | 32 | 32.01 | 32.01 |
+| r_out_4 | 4.001 | 4.001 | 3.997 |
+| r_out_8 | 8.016 | 8.009 | 7.999 |
+
+### duty
+
+| figure | tt | ss | ff |
+|---|---|---|---|
+| duty_div1 | 50.18 | 48.96 | 50.29 |
+| duty_div16 | 49.93 | 50.07 | 49.82 |
+| duty_div2 | 49.18 | 49.96 | 49.35 |
+| duty_div32 | 49.94 | 49.9 | 49.94 |
+| duty_div4 | 49.87 | 50.45 | 49.53 |
+| duty_div8 | 49.76 | 50.34 | 49.91 |
+| duty_max | 50.18 | 51.35 | 50.29 |
+| duty_min | 49.18 | 48.96 | 49.08 |
+| duty_q_100m | 50 | 50.09 | 49.97 |
+| duty_q_1g | 49.95 | 51.35 | 49.08 |
+| duty_q_500m | 50.01 | 50.67 | 49.83 |
+| f_q_100m | 72.84M | 83.74M | 62.01M |
+| f_q_1g | 1.009G | 1.007G | 1.011G |
+| f_q_500m | 496.1M | 504.1M | 483.1M |
 
 ### pfd
 
 | figure | tt | ss | ff |
 |---|---|---|---|
-| pfd_avg_ph1 | -899.3m | -898.6m | -899.5m |
-| pfd_avg_ph2 | -599.3m | -598.5m | -599.5m |
-| pfd_avg_ph3 | -300.2m | -300.1m | -300.1m |
-| pfd_avg_ph4 | -100.1m | -99.79m | -100.1m |
-| pfd_avg_ph5 | 99.95m | 100.2m | 99.97m |
-| pfd_avg_ph6 | 299.9m | 300.4m | 299.9m |
-| pfd_avg_ph7 | 599.5m | 600.1m | 599.5m |
-| pfd_avg_ph8 | 899.7m | 899.9m | 899.5m |
-| pfd_t_prop | 109.9p | 145p | 78.4p |
-| pfd_t_reset_dn | 254.3p | 368.5p | 193.1p |
-| pfd_t_reset_up | 254.1p | 369p | 193.2p |
-| pfd_transfer_err | 671u | 1.477m | 545.8u |
+| pfd_avg_ph1 | -899.2m | -898.6m | -899.3m |
+| pfd_avg_ph2 | -599.1m | -598.6m | -599.3m |
+| pfd_avg_ph3 | -300m | -300m | -300.1m |
+| pfd_avg_ph4 | -100m | -99.98m | -100.1m |
+| pfd_avg_ph5 | 99.98m | 100m | 99.97m |
+| pfd_avg_ph6 | 300.1m | 300.2m | 300m |
+| pfd_avg_ph7 | 599.5m | 599.2m | 599.8m |
+| pfd_avg_ph8 | 899.6m | 899.4m | 899.6m |
+| pfd_t_prop | 119.1p | 170.6p | 89.94p |
+| pfd_t_reset_dn | 295.2p | 428.4p | 215.6p |
+| pfd_t_reset_up | 294.9p | 426.8p | 215.4p |
+| pfd_transfer_err | 875.5u | 1.38m | 700.1u |
+
+### vco_power
+
+| figure | tt | ss | ff |
+|---|---|---|---|
+| f_power | 1.012G | 1.01G | 1.007G |
+| i_vco_path | 1.19m | 1.15m | 1.278m |
+| p_vco_path | 2.142m | 1.863m | 2.531m |
+
+### vco_startup
+
+| figure | tt | ss | ff |
+|---|---|---|---|
+| startup_ok | 1 | 1 | 1 |
+| t_start_a | 63.12n | - | - |
+| t_start_b | 1.935n | 3.492n | 1.47n |
+| t_start_c | 4.93n | 6.027n | 3.063n |
+| t_start_d | 11.54n | 16.24n | 7.821n |
+| t_startup | 63.12n | 16.24n | 7.821n |
+
+### vco_tuning
+
+| figure | tt | ss | ff |
+|---|---|---|---|
+| fmax | 1.685G | 1.288G | 2.326G |
+| fmin | 46.18M | 40.92M | 51.84M |
+| kvco_100m | 591.7M | 646.2M | 730.8M |
+| kvco_1g | 2.144G | 1.599G | 2.874G |
+| kvco_max | 2.564G | 2.176G | 2.874G |
+| kvco_min | 591.7M | 646.2M | 730.8M |
+| monotonic | 1 | 1 | 1 |
+| oscillates | 1 | 1 | 1 |
+| v_100m | 594.2m | 553m | 596.6m |
+| v_1g | 1.027 | 1.054 | 1.001 |
+| v_500m | 823.8m | 802m | 825.9m |
+| vctl_hi | 1.45 | 1.27 | 1.63 |
+| vctl_lo | 350m | 350m | 350m |
+
+### vic_iv
+
+| figure | tt | ss | ff |
+|---|---|---|---|
+| gm_fit | 114.1u | 100.1u | 130.9u |
+| i_max | 111.4u | 81.72u | 152.5u |
+| i_min | 1.144u | 1.154u | 1.198u |
+| lin_err_pct | 21.14 | 20.58 | 20.44 |
+| monotonic | 1 | 1 | 1 |
+| vctl_hi | 1.45 | 1.27 | 1.63 |
+| vctl_lo | 350m | 350m | 350m |
+
+### zz_ring
+
+| figure | tt | ss | ff |
+|---|---|---|---|
+| x | 1 | 1 | 1 |
+
+### zz_vic
+
+| figure | tt | ss | ff |
+|---|---|---|---|
+| x | 1 | 1 | 1 |
+
+## Plots
+
+![vco_tuning](img/sky130/vco_tuning.png)
 
