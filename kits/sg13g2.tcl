@@ -422,3 +422,12 @@ set kit(lay,tile,carry,metal4) {metal4 via3 via4}
 set kit(lay,tile,carry,metal5) {metal5 via4 via5}
 set kit(lay,tile,carry,metal6) {metal6 via5 via6 mimcapcontact}
 set kit(lay,tile,carry,metal7) {metal7 via6}
+# Fill of the finished tile (signoff/fill.tcl): Magic's fill-pattern output style of the kit
+# (Activ, GatPoly, Metal1-5 and TopMetal fill with the kit's keep-outs).
+set kit(lay,fill,style) patternfill(tiled)
+# Full KLayout deck on the finished tile (make signoff): run_drc.py with density.
+set kit(drc,full)     {{$PYTHON_EXE run_drc.py --path=%GDS% --topcell=%CELL% --run_dir=%RUN% --mp=1 --density_thr=1}}
+# The density deck alone (the density fault of make signoff).
+set kit(drc,density)  {{$PYTHON_EXE run_drc.py --path=%GDS% --topcell=%CELL% --run_dir=%RUN% --density_only --density_thr=1}}
+# A metal3 plate over the whole tile must fail this density rule (the density fault).
+set kit(drc,density_rule) {M3\.k}

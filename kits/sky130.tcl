@@ -417,3 +417,16 @@ set kit(lay,tile,carry,metal2) {metal2 via1 m2contact via2 m3contact}
 set kit(lay,tile,carry,metal3) {metal3 via2 m3contact via3 m4contact}
 set kit(lay,tile,carry,metal4) {metal4 via3 m4contact via4 m5contact mimcapcontact}
 set kit(lay,tile,carry,metal5) {metal5 via4 m5contact}
+# Fill of the finished tile (signoff/fill.tcl): Magic fill-pattern output style; none here (the
+# kit's density deck sets maximum densities only: met_min_ca_density.lydrc).
+set kit(lay,fill,style) {}
+# Full KLayout deck on the finished tile (make signoff): the main deck and the density deck
+# (maximum metal densities over the chip boundary 235/4, drawn from the tile's FIXED_BBOX).
+set kit(drc,full)     {
+    {klayout -b -r $PDK_ROOT/sky130A/libs.tech/klayout/drc/sky130A_mr.drc -rd input=%GDS% -rd top_cell=%CELL% -rd report=%RUN%/%CELL%.lyrdb -rd feol=1 -rd beol=1 -rd offgrid=1 -rd floating_met=1 -rd thr=4}
+    {klayout -b -r $PDK_ROOT/sky130A/libs.tech/klayout/drc/met_min_ca_density.lydrc -rd input=%GDS% -rd top_cell=%CELL% -rd report=%RUN%/%CELL%_density.lyrdb}
+}
+# The density deck alone (the density fault of make signoff).
+set kit(drc,density)  {{klayout -b -r $PDK_ROOT/sky130A/libs.tech/klayout/drc/met_min_ca_density.lydrc -rd input=%GDS% -rd top_cell=%CELL% -rd report=%RUN%/%CELL%_density.lyrdb}}
+# A metal3 plate over the whole tile must fail this density rule (the density fault).
+set kit(drc,density_rule) {m3\.pd\.1d}

@@ -894,3 +894,54 @@ proc ana_mask_hints {hints tx ty} {
         property MASKHINTS_$name [join [join $keep]]
     }
 }
+
+# --- Charge-pump trim legs, decoupling, VIC ---------------------------------------------
+# Tokens of devices 'devs' whose finger counts are 1, 2, 4, ... (binary-weighted legs) placed
+# symmetrically about the row centre, largest device spread widest (e.g. 4 2 4 1 4 2 4): each
+# leg's centroid in the middle of the row.
+proc ana_binary_row {sub devs} {
+    set ds [lsort -command [list apply {{sub a b} {
+        expr {[ana_nfingers [dict get $sub dev,$b]] - [ana_nfingers [dict get $sub dev,$a]]}
+    }} $sub] $devs]
+    # recursive: slots of the largest device every other place, the rest in between
+    set row {}
+    foreach d [lreverse $ds] {
+        set n [ana_nfingers [dict get $sub dev,$d]]
+        if {![llength $row]} { set row [lrepeat $n $d]; continue }
+        set new {}
+        if {$n != [llength $row] + 1} { error "ana_binary_row: $devs are not binary-weighted legs" }
+        foreach t $row { lappend new $d $t }
+        lappend new $d
+        set row $new
+    }
+    return $row
+}
+
+# cp_trim (netlist/cells/cp_trim.sp): the binary DN trim legs (mirror length, the CP's NMOS
+# output-mirror gate ng) in one row, symmetric about its centre (4 2 4 1 4 2 4), their source
+# switches in a second row. The tiler places the cell beside the cp_unit slices, inside the
+# same guard ring.
+proc ana_cp_trim {args} {
+    set sub [ana_subckt cp_trim]
+    ana_mos_cell cp_trim [list \
+        [list nmos [ana_binary_row $sub {MN0 MN1 MN2}] [ana_binary_row $sub {MS0 MS1 MS2}]]] {*}$args
+}
+
+# cp_decap (netlist/cells/cp_decap.sp): the MOS decoupling of the cascode biases, the NMOS
+# (vbnc) in a p-tap ring below, the PMOS (vbpc) in an n-tap ring above.
+proc ana_cp_decap {args} {
+    ana_mos_cell cp_decap {{nmos MDN*} {pmos MDP*}} {*}$args
+}
+
+# vic (netlist/cells/vic.sp): NMOS region: the self-cascoded output mirror (MNR/MNL
+# interdigitated, MNR2/MNC interdigitated), then the ib mirror (MIB MK MFB MSTB) mirror-
+# symmetric with the VCR, follower and the poly resistor RV; PMOS region: the offset-current
+# mirror MKP/MKS and the load diode MPL, then the main mirror MPD/MPR interdigitated. Every
+# MOS inside its region's tap ring (the resistor sits in the p-tap ring too).
+proc ana_vic {args} {
+    set sub [ana_subckt vic]
+    ana_mos_cell vic [list \
+        [list nmos [ana_cc_row $sub {MNR MNL}] [ana_cc_row $sub {MNR2 MNC}] \
+             [concat [ana_sym_row $sub {MIB MK MFB}] MSTB* MVR* MF1* MF2* RV*]] \
+        [list pmos [concat [ana_cc_row $sub {MKP MKS}] MPL*] [ana_cc_row $sub {MPD MPR}]]] {*}$args
+}

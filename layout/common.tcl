@@ -889,7 +889,10 @@ proc lay_rowcell {cell args} {
             set y0 [expr {$t eq "nmos" ? $ybn : $ybp}]
         }
         if {![dict exists $novia $c]} { lay_via1 $x $yt h v }
-        lay_paint $m2 [expr {$x-$m2w/2}] [expr {min($y0,$yt)}] [expr {$x+$m2w/2}] [expr {max($y0,$yt)}]
+        # two via pads closer than a pad plus the metal2 space (a track right by the gate band):
+        # the column between them as wide as the pads, no notch
+        set cw [expr {abs($y0-$yt) < $v1 + 2*$e2 + $m2s ? $v1 + 2*$s2 : $m2w}]
+        lay_paint $m2 [expr {$x-$cw/2}] [expr {min($y0,$yt)}] [expr {$x+$cw/2}] [expr {max($y0,$yt)}]
     }
     dict for {net ab} $span {
         lassign $ab a b

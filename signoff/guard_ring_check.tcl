@@ -1,6 +1,8 @@
 #!/usr/bin/env tclsh
 # Guard-ring check of a drawn cell: every NMOS gate must be enclosed by a closed p-tap ring
-# and every PMOS gate by a closed n-tap ring (the CP and bias mirrors, issues 6-8).
+# and every PMOS gate by a closed n-tap ring (the CP and bias mirrors, issues 6-8); where the
+# kit's GDS read-back shows the resistor body (kit(gr,res)), every poly resistor by a closed
+# p-tap ring too (the VIC's RV).
 # Reads the cell's GDS (build/<kit>/layout/<cell>.gds) back through Magic's GDS input, flattens
 # it and writes it as a .mag; the rectangles of the gate layers and the tap layers
 # (kit(gr,*) of the kit table) are then checked here: on a grid compressed to the rectangle
@@ -135,13 +137,14 @@ proc lseq_ {a b} { set l {}; for {set i $a} {$i <= $b} {incr i} { lappend l $i }
 set ok 1
 set detail {}
 set total 0
-foreach {kind tap} {n ptap p ntap} {
-    set gates [merge_boxes [rects_of $R $kit(gr,${kind}dev)]]
+foreach {kind tap} {n ptap p ntap res ptap} {
+    set gates [merge_boxes [rects_of $R [expr {$kind eq "res" ? $kit(gr,res) : $kit(gr,${kind}dev)}]]]
+    if {$kind eq "res" && ![llength $gates]} continue
     set taps [rects_of $R $kit(gr,$tap)]
     set bad [unenclosed $gates $taps]
     set n [llength $gates]
-    incr total $n
-    append detail " ${kind}mos [expr {$n - [llength $bad]}]/$n"
+    if {$kind ne "res"} { incr total $n }
+    append detail " [expr {$kind eq {res} ? {res} : "${kind}mos"}] [expr {$n - [llength $bad]}]/$n"
     if {[llength $bad]} {
         set ok 0
         set where [lmap g [lrange $bad 0 2] {

@@ -133,7 +133,24 @@ proc so_ref_netlist {cell} {
         lappend done $name
     }}
     apply $walk $cell
-    return [join [lmap n $done {dict get $subs $n}] \n]
+    # A call of one of our subcircuits with m=N (the loop filter's C1 = N mim_unit cells) becomes
+    # N calls: the layout draws N cells, and not every LVS tool multiplies a subcircuit call.
+    set out {}
+    foreach n $done {
+        set lines {}
+        foreach l [split [dict get $subs $n] \n] {
+            set t [regexp -inline -all {\S+} $l]
+            set model [lindex [lsearch -all -inline -not -glob $t *=*] end]
+            if {[regexp {^[Xx]} $l] && [dict exists $subs $model] && [regexp {(?:^|\s)m=(\d+)(?:\s|$)} $l -> m] && $m > 1} {
+                set base [lsearch -all -inline -not -glob $t m=*]
+                for {set i 1} {$i <= $m} {incr i} { lappend lines "[lindex $base 0]_$i [lrange $base 1 end]" }
+            } else {
+                lappend lines $l
+            }
+        }
+        lappend out [join $lines \n]
+    }
+    return [join $out \n]
 }
 
 # Optional arguments after the two positional ones: -name value pairs.
@@ -144,4 +161,48 @@ proc so_opts {defaults} {
         set o($k) $v
     }
     return [array get o]
+}
+
+# The reference netlist text (so_ref_netlist) flattened into one subcircuit 'top': every call
+# of one of its subcircuits replaced by that subcircuit's devices, instance names and internal
+# nets prefixed with the instance path. For the KLayout LVS: it keeps the layout's hierarchy
+# where a layout cell has the name of a reference subcircuit, and a cell drawn as one piece
+# from a topology that calls another (bias draws its inverters as fingers; inv is also a
+# layout cell of the PLL) would then be compared against the wrong hierarchy.
+proc so_flatten {text top} {
+    set text [regsub -all {\n\+} $text { }]
+    set subs [dict create]
+    set cur ""
+    foreach line [split $text \n] {
+        set t [regexp -inline -all {\S+} $line]
+        if {![llength $t] || [string index [lindex $t 0] 0] eq "*"} continue
+        if {[string equal -nocase [lindex $t 0] .subckt]} { set cur [lindex $t 1]; dict set subs $cur ports [lrange $t 2 end]; dict set subs $cur body {}; continue }
+        if {[string match -nocase .ends* [lindex $t 0]]} { set cur ""; continue }
+        if {$cur ne ""} { dict set subs $cur body [concat [dict get $subs $cur body] [list $t]] }
+    }
+    if {![dict exists $subs $top]} { error "so_flatten: no subckt $top" }
+    set walk {{name map path} {
+        upvar subs subs walk walk lines lines
+        foreach t [dict get $subs $name body] {
+            set params [lsearch -all -inline -glob $t *=*]
+            set rest [lsearch -all -inline -not -glob $t *=*]
+            set model [lindex $rest end]
+            set nets [lrange $rest 1 end-1]
+            set mnets [lmap n $nets { expr {[dict exists $map $n] ? [dict get $map $n] : "$path$n"} }]
+            if {[string toupper [string index [lindex $t 0] 0]] eq "X" && [dict exists $subs $model]} {
+                set m [dict create]
+                foreach p [dict get $subs $model ports] n $mnets { dict set m $p $n }
+                apply $walk $model $m "$path[lindex $t 0]/"
+            } else {
+                set nm [lindex $t 0]
+                if {$path ne ""} { set nm "[string index $nm 0]${path}[string range $nm 1 end]" }
+                lappend lines [join [concat [list [string map {/ _} $nm]] $mnets [lrange $rest end end] $params]]
+            }
+        }
+    }}
+    set lines {}
+    set map [dict create]
+    foreach p [dict get $subs $top ports] { dict set map $p $p }
+    apply $walk $top $map ""
+    return ".subckt $top [dict get $subs $top ports]\n[join $lines \n]\n.ends $top\n"
 }

@@ -5,7 +5,8 @@
 # hierarchical netlist can hide a short made in the parent cell (toolchain notes).
 #   kit(lvs,tool) netgen : netgen with kit(netgen_setup). PASS = "Circuits match uniquely"
 #                          and no property errors (netgen exits 0 either way).
-#   kit(lvs,tool) klayout: the kit's KLayout LVS on the GDS (reference as CDL), PASS =
+#   kit(lvs,tool) klayout: the kit's KLayout LVS on the GDS (reference as CDL, flattened:
+#                          signoff/lib.tcl so_flatten), PASS =
 #                          "Comparison mode: PASS"; netgen runs beside it as second opinion.
 # Usage: tclsh signoff/lvs.tcl <kit> <cell> [-ref <subckt>]   (-ref: compare against another
 #        subcircuit, e.g. a fault variant inv_short against inv)
@@ -77,7 +78,7 @@ if {$kit(lvs,tool) eq "netgen"} {
     set cdl [file join $run $cell.cdl]
     set prefix [dict create $kit(nmos) M $kit(pmos) M $kit(res) R $kit(cap) C]
     set lines {}
-    foreach l [split $sub \n] {
+    foreach l [split [so_flatten $sub $cell] \n] {
         if {[regexp {^[Xx](\S+)\s+(.*)$} $l -> n rest]} {
             set model [lindex [lsearch -all -inline -not -glob [regexp -inline -all {\S+} $rest] *=*] end]
             if {[dict exists $prefix $model]} { set l "[dict get $prefix $model]$n $rest" }

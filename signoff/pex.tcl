@@ -59,6 +59,20 @@ set text [regsub -all -line "^(\\.ends)\\s+${flat}\\s*$" $text "\\1 $cell"]
 # does not read as a comment.
 set text [regsub -all -line {\s+\*\*FLOATING\s*$} $text {}]
 if {![regexp -line "^\\.subckt $cell (.*)$" $text -> pins]} { so_die "no subckt in $raw" }
+# Every port of the layout (its port labels, in port order) on the subcircuit line: on a
+# flattened hierarchy ext2spice can leave out a port whose net also carries the port labels of
+# subcells (the whole PLL's vdd and vss); the port's node is in the netlist under its name.
+set fh [open [file join $::so_laydir $cell.mag]]; set mag [read $fh]; close $fh
+set want {}
+foreach {- nm n} [regexp -all -inline -line {^rlabel \S+ \S+ \S+ \S+ \S+ \S+ (\S+)\n\s*port (\d+) } $mag] { lappend want [list $n $nm] }
+set want [lmap p [lsort -integer -index 0 -unique $want] {lindex $p 1}]
+if {[llength $want] && $want ne $pins} {
+    foreach p $want {
+        if {$p ni $pins && ![regexp -line "^\\S+\\s.*\\s[string map {. \\.} $p](\\s|$)" $text]} { so_die "port $p of $cell is no node of the extracted netlist" }
+    }
+    set text [regsub -line "^\\.subckt $cell .*$" $text ".subckt $cell [join $want]"]
+    set pins [join $want]
+}
 # Coupling double count correction (RC mode only).
 proc cvalue {v} {
     set m [dict create a 1e-18 f 1e-15 p 1e-12 n 1e-9 u 1e-6]

@@ -107,6 +107,44 @@ foreach f $abs {
     lappend out "- $g row ([join $cl {, }]): [expr {$ok ? {} : {**FAIL** }}][md $line]"
 }
 lappend out ""
+lappend out "## Composite cells and the whole PLL (\`make KIT=$kitname signoff\`, layout/tiler.tcl)" ""
+set comps {pfd div_out div_fb vco cp lf}
+set have [lmap c $comps {expr {[file exists [file join $b signoff $c.res]] ? $c : [continue]}}]
+if {![llength $have]} {
+    lappend out "Not run yet for this build." ""
+} else {
+    lappend out "| cell | KLayout DRC errors | Magic DRC errors | LVS | extracted netlist | run time DRC / LVS / PEX (s) |" "|---|---|---|---|---|---|"
+    foreach c $have {
+        set r {}
+        foreach l [split [string trim [rd [file join $b signoff $c.res]]] \n] { dict set r [lindex $l 0] [lrange $l 1 end] }
+        lassign [dict get $r drc] dline dt
+        lassign [dict get $r lvs] lline lt
+        lassign [dict get $r pex] pline pt
+        set nk ?; set nm ?
+        regexp {klayout=(\d+)} $dline -> nk
+        regexp {magic=(\d+)} $dline -> nm
+        set dok [regexp { PASS } $dline]
+        set lok [regexp "^LVS $kitname $c PASS" $lline]
+        if {!$dok} { lappend bad "$c: DRC [clean $dline]" }
+        if {!$lok} { lappend bad "$c: LVS [clean $lline]" }
+        set px -
+        regexp {devices=(\d+) R=(\d+) C=(\d+) Ctotal=(\S+)} $pline -> nd nr nc ct
+        if {[info exists nd]} { set px "$nd devices, $nr R, $nc C, $ct"; unset nd }
+        lappend out "| $c | $nk[expr {$dok ? {} : { **FAIL**}}] | $nm | [expr {$lok ? {PASS} : {**FAIL**}}]: [md [regsub "^LVS $kitname $c (PASS|FAIL) " $lline {}]] | $px | [format "%.0f / %.0f / %.0f" $dt $lt $pt] |"
+    }
+    lappend out ""
+    set tf [file join $b signoff pll_top.res]
+    if {[file exists $tf]} {
+        lappend out "Whole PLL (\`signoff/top.tcl\`, build/$kitname/signoff/pll_top.res of [clock format [file mtime $tf] -format {%Y-%m-%d %H:%M} -gmt 1] UTC):" ""
+        lappend out "| step | result | time (s) | output |" "|---|---|---|---|"
+        foreach l [split [string trim [rd $tf]] \n] {
+            lassign $l st ok dt line
+            if {$ok ni {PASS caught}} { lappend bad "pll: $st [clean $line]" }
+            lappend out "| $st | [expr {$ok in {PASS caught} ? $ok : "**$ok**"}] | [format %.0f $dt] | [md [string range $line 0 300]] |"
+        }
+        lappend out ""
+    }
+}
 set ff [file join $b faults layout.res]
 lappend out "## Planted layout faults (\`make KIT=$kitname faults-layout\`, signoff/faults/table.tcl)" ""
 if {[file exists $ff]} {

@@ -1,9 +1,11 @@
 # rsff_duty (netlist/cells/rsff_duty.sp): RS flip-flop duty-cycle corrector, a logic-row cell.
 # Drawn by the row-cell engine of layout/common.tcl (lay_rowcell); shared by both kits:
 # layout/<kit>/rsff_duty.tcl sources this after lay_begin.
+# Its own row group (kit(lay,row,duty)): the keepers, twice the output inverters, need more
+# routing tracks than the logic row has room for.
 # Device order: the s edge detector on the left, the latch and output stage in the middle, the
 # r edge detector mirrored on the right, so that each half's local nets share tracks; input s
 # enters on the left, r on the right.
-lay_rowcell rsff_duty -group logic -right {r q qb} \
+lay_rowcell rsff_duty -group duty -right {r q qb} \
     -n {MNSI1 MNSI2 MNS1 MNS2 MNS3 MNSB MNSA MNXB MNX MNQB MNQ MNK MNKB MNRA MNRB MNR3 MNR2 MNR1 MNRI2 MNRI1} \
     -p {MPSI1 MPSI2 MPS1 MPS2 MPS3 MPXB MPX MPQB MPQ MPK MPKB MPR3 MPR2 MPR1 MPRI2 MPRI1}

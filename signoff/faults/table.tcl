@@ -29,3 +29,7 @@ fault cp_unit  guard {} {tclsh signoff/guard_ring_check.tcl %KIT% %FCELL%} "CP s
 fault bias     guard {} {tclsh signoff/guard_ring_check.tcl %KIT% %FCELL%} "bias mirrors without their guard rings" -name noring -make {tclsh signoff/faults/analog.tcl %KIT% %CELL% noring} -expect {GUARD \S+ \S+ FAIL}
 # the MIM spacing rule must be among the errors: capm.2a (SKY130), MIM.b (SG13G2)
 fault mim_unit space {} drc "MIM unit: a second unit at half the MIM-to-MIM spacing" -name mimspace -make {tclsh signoff/faults/analog.tcl %KIT% %CELL% mimspace} -expect {klayout: (capm\.2a|MIM\.b) }
+# trim legs: one finger of the unit leg MN0 regenerated 10 % wider (its fingers are instances <dev>_<k>)
+fault cp_trim  size  {MN0_0 w 1.1} lvs "CP trim: unit leg MN0 10 % too wide (property error)"
+# VIC: MOS and the poly resistor RV without their tap rings (SKY130 also reports the resistor)
+fault vic      guard {} {tclsh signoff/guard_ring_check.tcl %KIT% %FCELL%} "VIC without its guard rings (tap rings and tap bars erased)" -name noring -make {tclsh signoff/faults/analog.tcl %KIT% %CELL% noring} -expect {GUARD \S+ \S+ FAIL}

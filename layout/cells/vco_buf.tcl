@@ -1,0 +1,3 @@
+# vco_buf (netlist/cells/vco_buf.sp): VCO output buffer (two inverters), a ring-row cell. Drawn by the row-cell engine of layout/common.tcl
+# (lay_rowcell); shared by both kits: layout/<kit>/vco_buf.tcl sources this after lay_begin.
+lay_rowcell vco_buf -group ring -right {y}

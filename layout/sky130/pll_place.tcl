@@ -1,0 +1,26 @@
+# Placement table of the tiler (layout/tiler.tcl) for sky130: per composite cell, its rows of items
+# (row 0 under the routing channel, row 1 over it), left to right. An item is an instance of
+# the cell's subcircuit, or {abut <name> {<slices>}} (analog slices side by side at their
+# abutment pitch, every other one mirrored), or {mim <instance> <columns>} (an m=N mim_unit
+# instance as an array of units); boundary 1: the cell is the finished tile (its bounding box
+# is written as the kit's boundary layer).
+set tile(pfd) {rows {
+    {XFU XNR XRD1 XRD2 XRD3 XRD4 XRD5 XRD6}
+    {XFD XRB XBU1 XBU2 XBU3 XBD1 XBD2 XBD3}}}
+set tile(div_out) {rows {
+    {Xb1 Xb2 Xt1 Xt2 Xt3 Xt4 Xt5 Xs0 Xs1 Xs2}
+    {Xm01 Xm23 Xm45 Xi01 Xi23 Xi45 Xn0 Xn1 Xin0 Xin1 Xy Xo1 Xo2}}}
+set tile(div_fb) {rows {
+    {Xb1 Xb2 Xt Xi0 Xi1 Xi2 Xi3 Xr0 Xr1 Xr2 Xr3 Xro Xk1 Xk2 Xk3 Xk4}
+    {Xc1 Xc2 Xc3 Xc4 Xz1 Xz1i Xz2 Xz2i Xe1 Xe2 Xe3 Xx0 Xx1 Xx2 Xx3 Xy0 Xy1 Xy2 Xy3 Xo Xo1 Xo2}}}
+set tile(vco) {rows {
+    {Xvic}
+    {Xd1 Xx1 Xd2 Xx2 Xd3 Xx3 Xd4 Xx4 XBA XBB}}}
+set tile(cp) {rows {
+    {{abut core {XU0 XU1 XU2 XU3}}}
+    {XT XD}}}
+set tile(lf) {rows {
+    {{mim XC1 8} XR2 XR1 {mim XC2 1}}}}
+set tile(pll) {boundary 1 rows {
+    {XB XC XF}
+    {XP XV XR XD XO}}}
