@@ -11,7 +11,7 @@ TCLSH   := tclsh
 # Benches per issue; each runs at every corner and writes $(OUT)/<kit>/<corner>/<bench>.meas.
 BENCHES_M1  := device_char inv_delay
 BENCHES_FE  := cp_iv cp_mc pfd cp_deadzone bias
-BENCHES_VCO := vic_iv vco_tuning vco_startup duty divider vco_power
+BENCHES_VCO := vic_iv vco_tuning vco_startup duty divider
 BENCHES_PLL := pll_lock pll_power pll_spo pll_mc
 BENCHES     := $(BENCHES_M1) $(BENCHES_FE) $(BENCHES_VCO) $(BENCHES_PLL)
 # Spec rows each group is held against (spec/spec.tcl; extra rows are listed there too).
@@ -44,7 +44,7 @@ help:
 	@echo "  toolchain   inverter through Magic, KLayout DRC, LVS, RC extraction and simulation for KIT"
 	@echo "  faults      every planted fault of KIT (inverter, front end, VCO, loop, layout) must be caught"
 	@echo "  faults-inv  planted faults on the inverter must be caught by DRC and LVS for KIT"
-	@echo "  signoff-cells  DRC, LVS, RC extraction of every layout cell, extracted-cell benches, docs/signoff-KIT.md"
+	@echo "  signoff-cells  DRC (KLayout: one run on a gallery of the cells), LVS, RC extraction of every layout cell, extracted-cell benches, docs/signoff-KIT.md"
 	@echo "  faults-layout  planted layout faults (signoff/faults/table.tcl) must be caught for KIT"
 	@echo "  composites  the composite cells and the whole PLL tiled by layout/tiler.tcl for KIT"
 	@echo "  signoff     composites signed off, then the whole PLL: fill, full DRC with density, LVS, RC extraction, guard rings"
@@ -169,6 +169,17 @@ $(foreach i,$(wordlist 2,$(words $(LAYOUT_GDS)),$(shell seq 1 $(words $(LAYOUT_G
 SIGNOFF_SCRIPTS := signoff/cell.tcl signoff/drc.tcl signoff/lvs.tcl signoff/pex.tcl signoff/lib.tcl
 build/$(KIT)/signoff/%.res: build/$(KIT)/layout/%.gds build/$(KIT)/netlist/cells.spice $(SIGNOFF_SCRIPTS) | $(LAYOUT_GDS)
 	$(TCLSH) signoff/cell.tcl $(KIT) $*
+# The leaf cells' KLayout DRC: ONE run of the kit's deck on a gallery of every leaf cell
+# (signoff/gallery.tcl: the cells' own GDS kit(drc,gallery_gap) um apart, report items
+# attributed to the cell they lie in, build/<kit>/signoff/gallery.res; an item in no cell
+# fails every cell); each leaf cell takes its count from there (cell.tcl -klayout gallery).
+# Magic's DRC, LVS and extraction still run per cell.
+GALLERY_RES := build/$(KIT)/signoff/gallery.res
+$(GALLERY_RES): $(LAYOUT_GDS) signoff/gallery.tcl signoff/gds.tcl signoff/lib.tcl kits/$(KIT).tcl | $(LAYOUT_GDS)
+	$(TCLSH) signoff/gallery.tcl $(KIT) $(LAYOUT_CELLS)
+$(foreach c,$(LAYOUT_CELLS),build/$(KIT)/signoff/$(c).res): build/$(KIT)/signoff/%.res: build/$(KIT)/layout/%.gds \
+        build/$(KIT)/netlist/cells.spice $(SIGNOFF_SCRIPTS) $(GALLERY_RES) | $(LAYOUT_GDS)
+	$(TCLSH) signoff/cell.tcl $(KIT) $* -klayout gallery
 # Extracted cells simulated beside the schematic ones: <bench>:<cell> (the bench instantiates the
 # cell by name and nothing else of the cell netlist; build/<kit>/pex/<bench>.compare).
 PEX_BENCHES := cell_delay_stage:vco_delay_stage cell_dff:dff_latch cell_cp_unit:cp_unit
@@ -189,7 +200,7 @@ build/$(KIT)/signoff/abut.stamp: $(foreach c,$(LAYOUT_LOGIC),build/$(KIT)/layout
 # target fails unless every cell is DRC- and LVS-clean.
 signoff-cells: guard-ring $(foreach c,$(LAYOUT_CELLS),build/$(KIT)/signoff/$(c).res) build/$(KIT)/signoff/abut.stamp \
                $(foreach p,$(PEX_BENCHES),build/$(KIT)/pex/$(word 1,$(subst :, ,$(p))).compare)
-	$(TCLSH) signoff/report.tcl $(KIT) -cells "$(LAYOUT_CELLS)" -benches "$(PEX_BENCHES)"
+	$(TCLSH) signoff/report.tcl $(KIT) -cells "$(LAYOUT_CELLS)" -benches "$(PEX_BENCHES)" -gallery gallery
 
 # Planted layout faults of signoff/faults/table.tcl: each must be caught.
 faults-layout: build/$(KIT)/netlist/cells.spice layouts

@@ -68,6 +68,12 @@ set kit(lay,np_gap)   0.0
 # ---- Sign-off (signoff/*.tcl). %GDS% %CELL% %RUN% are filled in by the scripts.
 set kit(drc,dir)      {$PDK_ROOT/ihp-sg13g2/libs.tech/klayout/tech/drc}
 set kit(drc,cmd)      {$PYTHON_EXE run_drc.py --path=%GDS% --topcell=%CELL% --run_dir=%RUN% --no_density --mp=1}
+# Gallery of signoff-cells (signoff/gallery.tcl): every leaf cell in one run of kit(drc,cmd),
+# the cells gallery_gap um apart, more than the deck's longest reach: LBE.d (LBE to EdgeSeal)
+# 150 um; next Padb.b 70 um, LU.b (N+Activ to a pSD-PWell tie, at most) 20 um. Report items are
+# attributed to the cell whose GDS bounding box, grown by gallery_margin um, holds them.
+set kit(drc,gallery_gap)    200.0
+set kit(drc,gallery_margin) 2.0
 # LVS tool: the kit's KLayout LVS (netgen with kit(netgen_setup) runs beside it as second opinion).
 # Reference netlist: the kit's X device lines become M lines (KLayout reads X as a subcircuit).
 set kit(lvs,tool)     klayout

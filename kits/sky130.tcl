@@ -77,6 +77,12 @@ set kit(lay,np_gap)   0.0
 # KLayout DRC: without feol/beol the deck checks nothing (toolchain notes).
 set kit(drc,dir)      {}
 set kit(drc,cmd)      {klayout -b -r $PDK_ROOT/sky130A/libs.tech/klayout/drc/sky130A_mr.drc -rd input=%GDS% -rd top_cell=%CELL% -rd report=%RUN%/%CELL%.lyrdb -rd feol=1 -rd beol=1 -rd offgrid=1 -rd floating_met=1 -rd thr=4}
+# Gallery of signoff-cells (signoff/gallery.tcl): every leaf cell in one run of kit(drc,cmd),
+# the cells gallery_gap um apart, more than the deck's longest reach (sky130A_mr.drc: dnwell.2,
+# 6.3 um). Report items are attributed to the cell whose GDS bounding box, grown by
+# gallery_margin um, holds them.
+set kit(drc,gallery_gap)    20.0
+set kit(drc,gallery_margin) 2.0
 # LVS tool: netgen with the kit setup (kit(netgen_setup)).
 set kit(lvs,tool)     netgen
 

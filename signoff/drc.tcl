@@ -2,19 +2,26 @@
 # DRC of one cell: the kit's KLayout deck on build/<kit>/layout/<cell>.gds, errors counted
 # from the report database (.lyrdb), never from the exit code; Magic's DRC count (flat)
 # beside it. Both must be zero.
-# Usage: tclsh signoff/drc.tcl <kit> <cell> [-deck full|density [-tile <top>]]
+# Usage: tclsh signoff/drc.tcl <kit> <cell> [-deck full|density [-tile <top>]] [-klayout deck|<gallery>]
 #   -deck full: the finished tile: every deck of kit(drc,full) (density included) on
 #   build/<kit>/layout/<top>.gds, <top> = <cell>_filled (signoff/fill.tcl) unless -tile gives
 #   another; Magic's count is of <cell> (the fill cell is a read-only GDS cell).
 #   -deck density: the density deck alone (kit(drc,density)), same tile.
+#   -klayout <gallery>: the KLayout count is not run here but taken from the one deck run on
+#   a gallery of cells (signoff/gallery.tcl, build/<kit>/signoff/<gallery>.res): the items
+#   attributed to this cell; any item of the gallery outside every cell box fails the cell
+#   too, and so does a gallery older than the cell's GDS. Magic's count runs here as ever.
+#   Default (deck): the deck runs on the cell alone (single-cell mode; planted faults).
 # Output: build/<kit>/drc/<cell>/ (klayout.log, *.lyrdb, magic_drc.log), and the line
 #   DRC <kit> <cell> klayout=<n> magic=<n> PASS|FAIL
 source [file join [file dirname [file normalize [info script]]] lib.tcl]
 if {[llength $argv] < 2} { puts stderr "usage: drc.tcl <kit> <cell>"; exit 2 }
 lassign $argv kitname cell
 so_init $kitname $cell
-array set opt [so_opts [list -deck main -tile ${cell}_filled]]
+array set opt [so_opts [list -deck main -tile ${cell}_filled -klayout deck]]
 if {$opt(-deck) ni {main full density}} { so_die "-deck main|full|density" }
+set gal [expr {$opt(-klayout) ne "deck"}]
+if {$gal && $opt(-deck) ne "main"} { so_die "-klayout <gallery> is for the main deck only" }
 set full [expr {$opt(-deck) ne "main"}]
 
 set run [file join $::so_build drc [expr {$full ? "$opt(-tile).$opt(-deck)" : $cell}]]
@@ -27,32 +34,47 @@ if {$full} {
     set top $cell
     set cmds [list $kit(drc,cmd)]
 }
-set gds [file join $::so_laydir $top.gds]
-if {![file exists $gds]} { so_die "no $gds" }
-
-# KLayout.
-set dir [expr {$kit(drc,dir) eq "" ? $run : [so_path $kit(drc,dir)]}]
-set t0 [clock milliseconds]
-set i 0
-foreach c $cmds {
-    set cmd [string map [list %GDS% $gds %CELL% $top %RUN% $run] [so_path $c]]
-    lassign [so_exec $dir [file join $run klayout[expr {$i ? $i : {}}].log] $cmd] rc out
-    incr i
-}
-set dt [expr {([clock milliseconds] - $t0) / 1000.0}]
-set dbs [glob -nocomplain -directory $run *.lyrdb]
-if {![llength $dbs]} { so_die "KLayout wrote no report database (see $run/klayout.log)" }
 set nk 0
 set cats [dict create]
-foreach db $dbs {
-    dict for {c n} [so_lyrdb_count $db] { dict incr cats $c $n; incr nk $n }
+set how ""
+set gbad ""
+if {!$gal} {
+    # KLayout: the deck on this cell alone.
+    lassign [so_klayout_drc $run $top $cmds] dbs dt
+    foreach db $dbs {
+        dict for {c n} [so_lyrdb_count $db] { dict incr cats $c $n; incr nk $n }
+    }
+    set how "klayout ${dt}s"
+} else {
+    # KLayout: this cell's share of the gallery run.
+    set gres [file join $::so_build signoff $opt(-klayout).res]
+    if {![file exists $gres]} { so_die "no gallery result $gres (signoff/gallery.tcl)" }
+    set g [dict create]; set line ""
+    set fh [open $gres]
+    while {[gets $fh l] >= 0} {
+        if {[lindex $l 0] eq "cell"} {
+            if {[lindex $l 1] eq $cell} { set line $l }
+        } else { dict set g [lindex $l 0] [lrange $l 1 end] }
+    }
+    close $fh
+    if {$line eq ""} { so_die "$cell is not in the gallery $gres" }
+    lassign $line - - box nk cats
+    set nstray [lindex [dict get $g stray] 0]
+    set gbad {}
+    if {$nstray} { lappend gbad "gallery $opt(-klayout): $nstray item(s) outside every cell box" }
+    if {[file mtime $gres] < [file mtime [file join $::so_laydir $cell.gds]]} {
+        lappend gbad "gallery $opt(-klayout) older than [file join $::so_laydir $cell.gds]"
+    }
+    set gbad [join $gbad "; "]
+    set how "klayout: gallery $opt(-klayout), [format %.0f [lindex [dict get $g time] 0]]s for all its cells"
 }
 
 # Magic.
 lassign [so_magic_drc $run] nm mrules
 
 dict for {c n} $cats { puts "  klayout: $c  ${n}x" }
+if {$gbad ne ""} { puts "  klayout: $gbad" }
 foreach r $mrules { puts $r }
-set ok [expr {$nk == 0 && $nm == 0}]
-puts "DRC $kitname $cell [expr {$full ? "$opt(-deck) deck on $top " : {}}]klayout=$nk magic=$nm [expr {$ok ? {PASS} : {FAIL}}]  (klayout ${dt}s, $run)"
+set ok [expr {$nk == 0 && $nm == 0 && $gbad eq ""}]
+puts "DRC $kitname $cell [expr {$full ? "$opt(-deck) deck on $top " : {}}]klayout=$nk magic=$nm [expr {$ok ? {PASS} : {FAIL}}][expr {$gbad ne "" ? " ($gbad)" : ""}]  ($how, $run)"
 exit [expr {!$ok}]

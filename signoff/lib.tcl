@@ -3,15 +3,15 @@
 set ::so_top [file normalize [file join [file dirname [file normalize [info script]]] ..]]
 source [file join $::so_top kits kit.tcl]
 
-# Loads the kit and sets the standard paths for a cell.
-proc so_init {kitname cell} {
+# Loads the kit and sets the standard paths for a cell (check 0: the cell need not exist yet).
+proc so_init {kitname cell {check 1}} {
     global kit
     load_kit $kitname
     set ::so_kit $kitname
     set ::so_cell $cell
     set ::so_build [file join $::so_top build $kitname]
     set ::so_laydir [file join $::so_build layout]
-    foreach ext {mag gds} {
+    foreach ext [expr {$check ? {mag gds} : {}}] {
         set f [file join $::so_laydir $cell.$ext]
         if {![file exists $f]} { so_die "no $f (draw the cell first: layout/$kitname/<cell>.tcl)" }
     }
@@ -77,6 +77,27 @@ proc so_magic_drc {dir} {
     if {![regexp -line {^SO_MAGIC_DRC (\d+)} $out -> n]} { so_die "no Magic DRC count (see $dir)" }
     set rules [regexp -all -inline -line {^  magic DRC: .*$} $out]
     return [list $n $rules]
+}
+
+# Runs the kit's KLayout DRC commands (cmds, each with %GDS% %CELL% %RUN% filled in) on
+# build/<kit>/layout/<top>.gds in the run folder run, logs klayout.log, klayout1.log, ...
+# Returns the report databases written there (.lyrdb) and the run time (s):  {dbs dt}.
+proc so_klayout_drc {run top cmds} {
+    global kit
+    set gds [file join $::so_laydir $top.gds]
+    if {![file exists $gds]} { so_die "no $gds" }
+    set dir [expr {$kit(drc,dir) eq "" ? $run : [so_path $kit(drc,dir)]}]
+    set t0 [clock milliseconds]
+    set i 0
+    foreach c $cmds {
+        set cmd [string map [list %GDS% $gds %CELL% $top %RUN% $run] [so_path $c]]
+        so_exec $dir [file join $run klayout[expr {$i ? $i : {}}].log] $cmd
+        incr i
+    }
+    set dt [expr {([clock milliseconds] - $t0) / 1000.0}]
+    set dbs [glob -nocomplain -directory $run *.lyrdb]
+    if {![llength $dbs]} { so_die "KLayout wrote no report database (see $run/klayout.log)" }
+    return [list $dbs $dt]
 }
 
 # Counts the items of a KLayout report database per category: returns a dict cat -> n.
@@ -205,4 +226,136 @@ proc so_flatten {text top} {
     foreach p [dict get $subs $top ports] { dict set map $p $p }
     apply $walk $top $map ""
     return ".subckt $top [dict get $subs $top ports]\n[join $lines \n]\n.ends $top\n"
+}
+
+# The items of a KLayout report database with their locations in the frame of the top cell:
+# a list of {category locs}, locs one box {x1 y1 x2 y2} (um, the bounding box of the item's
+# coordinates) per placement of the item's cell in top. A deep (hierarchical) run reports an
+# item in the cell where it was found, with that cell's placements (<references>, possibly
+# through parents) in the database's cells list. An item whose place cannot be told (no
+# coordinates, or a cell without a way up to top) gets the box {} : never dropped.
+proc so_lyrdb_located {f top} {
+    set fh [open $f]; set x [read $fh]; close $fh
+    set cs [string first "<cells>" $x]; set ce [string first "</cells>" $x]
+    set refs [dict create]
+    if {$cs >= 0 && $ce > $cs} {
+        foreach {- body} [regexp -all -inline {<cell>(.*?)</cell>} [string range $x $cs $ce]] {
+            if {![regexp {<name>([^<]*)</name>} $body -> nm]} continue
+            set var ""
+            regexp {<variant>([^<]*)</variant>} $body -> var
+            set key [expr {$var eq "" ? $nm : "$nm:$var"}]
+            set rl {}
+            foreach {- r} [regexp -all -inline {<ref>(.*?)</ref>} $body] {
+                if {[regexp {<parent>([^<]*)</parent>} $r -> par] && [regexp {<trans>([^<]*)</trans>} $r -> tr]} {
+                    lappend rl [list $par [so_trans $tr]]
+                }
+            }
+            dict set refs $key $rl
+        }
+    }
+    set res {}
+    set i [string first "<items>" $x]
+    if {$i < 0} { return $res }
+    foreach {- body} [regexp -all -inline {<item>(.*?)</item>} [string range $x $i end]] {
+        set cat "?"; set cell ""
+        regexp {<category>'?([^<']*)'?</category>} $body -> cat
+        regexp {<cell>([^<]*)</cell>} $body -> cell
+        set pts {}
+        foreach {- v} [regexp -all -inline {<value>(.*?)</value>} $body] {
+            foreach {- px py} [regexp -all -inline {(-?[0-9.]+(?:[eE][-+]?[0-9]+)?),(-?[0-9.]+(?:[eE][-+]?[0-9]+)?)} $v] {
+                lappend pts $px $py
+            }
+        }
+        set locs {}
+        if {![llength $pts]} {
+            set locs [list {}]
+        } else {
+            foreach m [so_placements $refs $cell $top {}] {
+                if {$m eq {}} { lappend locs {}; continue }
+                lassign $m a b c d tx ty
+                set xs {}; set ys {}
+                foreach {px py} $pts {
+                    lappend xs [expr {$a*$px + $b*$py + $tx}]
+                    lappend ys [expr {$c*$px + $d*$py + $ty}]
+                }
+                lappend locs [list [tcl::mathfunc::min {*}$xs] [tcl::mathfunc::min {*}$ys] \
+                    [tcl::mathfunc::max {*}$xs] [tcl::mathfunc::max {*}$ys]]
+            }
+        }
+        lappend res [list $cat $locs]
+    }
+    return $res
+}
+
+# Transformations (so_trans matrices) from a report-database cell into top, through its
+# parents; {} for a placement that cannot be followed up to top.
+proc so_placements {refs cell top seen} {
+    if {$cell eq $top || $cell eq ""} { return [list {1 0 0 1 0 0}] }
+    if {![dict exists $refs $cell] || ![llength [dict get $refs $cell]] || $cell in $seen} { return [list {}] }
+    set out {}
+    foreach r [dict get $refs $cell] {
+        lassign $r par m
+        foreach pm [so_placements $refs $par $top [concat $seen [list $cell]]] {
+            lappend out [expr {$pm eq {} ? {} : [so_trans_mul $pm $m]}]
+        }
+    }
+    return $out
+}
+
+# A KLayout transformation string ("r90 *1.5 10,-2.5", "m45 0,0", ...) as a matrix
+# {a b c d tx ty}: x' = a x + b y + tx, y' = c x + d y + ty.
+proc so_trans {s} {
+    set rot r0; set mag 1.0; set tx 0.0; set ty 0.0
+    foreach t [split [string trim $s]] {
+        if {[regexp {^([rm])(\d+)$} $t]} { set rot $t
+        } elseif {[regexp {^\*(.+)$} $t -> mag]} {
+        } elseif {[regexp {^(-?[0-9.eE+-]+),(-?[0-9.eE+-]+)$} $t -> tx ty]} {
+        }
+    }
+    set ang [expr {[string range $rot 1 end] * acos(-1) / 180.0}]
+    if {[string index $rot 0] eq "r"} {
+        set co [expr {round(cos($ang))}]; set si [expr {round(sin($ang))}]
+        return [list [expr {$mag*$co}] [expr {-$mag*$si}] [expr {$mag*$si}] [expr {$mag*$co}] $tx $ty]
+    }
+    # mirror at the axis at angle a: (x,y) -> (x cos2a + y sin2a, x sin2a - y cos2a)
+    set co [expr {round(cos(2*$ang))}]; set si [expr {round(sin(2*$ang))}]
+    return [list [expr {$mag*$co}] [expr {$mag*$si}] [expr {$mag*$si}] [expr {-$mag*$co}] $tx $ty]
+}
+# m2 then m1 (m1 after m2).
+proc so_trans_mul {m1 m2} {
+    lassign $m1 a b c d e f
+    lassign $m2 p q r s t u
+    list [expr {$a*$p + $b*$r}] [expr {$a*$q + $b*$s}] [expr {$c*$p + $d*$r}] [expr {$c*$q + $d*$s}] \
+        [expr {$a*$t + $b*$u + $e}] [expr {$c*$t + $d*$u + $f}]
+}
+
+# Attribution of located report items (so_lyrdb_located) to placed cells: boxes is a dict
+# cell -> {x1 y1 x2 y2} (um); an item placement belongs to the cell whose box grown by margin
+# holds it whole. Returns {counts stray}: counts a dict cell -> {category n ...} (every cell
+# present), stray a list category loc ... of the placements that fall in no box.
+proc so_attribute {items boxes margin} {
+    set counts [dict create]
+    foreach c [dict keys $boxes] { dict set counts $c [dict create] }
+    set stray {}
+    foreach it $items {
+        lassign $it cat locs
+        foreach loc $locs {
+            lassign $loc ix1 iy1 ix2 iy2
+            set owner ""
+            if {[llength $loc] == 4} {
+                dict for {c b} $boxes {
+                    lassign $b x1 y1 x2 y2
+                    if {$ix1 >= $x1 - $margin && $iy1 >= $y1 - $margin && $ix2 <= $x2 + $margin && $iy2 <= $y2 + $margin} {
+                        set owner $c; break
+                    }
+                }
+            }
+            if {$owner eq ""} {
+                lappend stray $cat $loc
+            } else {
+                set d [dict get $counts $owner]; dict incr d $cat; dict set counts $owner $d
+            }
+        }
+    }
+    return [list $counts $stray]
 }

@@ -19,5 +19,7 @@ foreach kit {sky130 sg13g2} {
     test analysis-$kit      "tclsh analysis/pll.tcl $kit"
 }
 test checker-cases          "tclsh tests/check_cases.tcl"
+# Gallery DRC of signoff-cells: report items attributed to the right cell, strays never dropped.
+test gallery-attribution    "tclsh tests/gallery_cases.tcl"
 test netlist-rejects        "tclsh tests/netlist_cases.tcl"
 test mc-repeat-sg13g2        "tclsh tests/mc_repeat.tcl sg13g2"

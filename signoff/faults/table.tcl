@@ -33,3 +33,8 @@ fault mim_unit space {} drc "MIM unit: a second unit at half the MIM-to-MIM spac
 fault cp_trim  size  {MN0_0 w 1.1} lvs "CP trim: unit leg MN0 10 % too wide (property error)"
 # VIC: MOS and the poly resistor RV without their tap rings (SKY130 also reports the resistor)
 fault vic      guard {} {tclsh signoff/guard_ring_check.tcl %KIT% %FCELL%} "VIC without its guard rings (tap rings and tap bars erased)" -name noring -make {tclsh signoff/faults/analog.tcl %KIT% %CELL% noring} -expect {GUARD \S+ \S+ FAIL}
+
+# ---- the gallery DRC of signoff-cells (signoff/gallery.tcl): one KLayout run on many cells;
+# the metal1 spacing fault must be attributed to the faulty cell alone and fail its DRC
+# (signoff/drc.tcl -klayout gallery_fault), the good cells around it staying clean
+fault nor2 space {a} {tclsh signoff/faults/gallery.tcl %KIT% %FCELL% inv tgate dff_latch lg_nand2 mim_unit vco_buf} "gallery DRC: metal1 block at half the metal1 space beside input a of the reset NOR, among good cells" -expect {GALLERY-FAULT \S+ \S+ caught}
