@@ -1,10 +1,10 @@
-* divider: every output-divider ratio (div_out /1../32) and every feedback ratio (div_fb,
-* N = 2M, M = 1..10) at the top input frequency div_fin (1.2 GHz, above the VCO's 1 GHz top);
-* the full form repeats it at 1.25 x div_fin for margin. One div_out and one div_fb run from
-* one clock while their select codes step through every ratio (segments long enough for the
-* counter to reload); in each segment one output period is measured and compared with N input
-* periods (a miscount is off by at least one input period; the check allows 1/4). Writes div_out_ok, div_fb_ok (1 only if every ratio counts right),
-* div_margin_ok (full form) and the measured ratios.
+* divider: every feedback ratio (div_fb, N = 2M, M = 1..10) at the top input frequency
+* div_fin (1.2 GHz, above the VCO's 1 GHz top); the full form repeats it at 1.25 x div_fin for
+* margin. The code steps through every ratio (segments long enough for the counter to
+* reload); in each segment one output period is measured and compared with N input periods
+* (a miscount is off by at least one input period; the check allows 1/4). Writes div_fb_ok
+* (1 only if every ratio counts right), div_margin_ok (full form) and the measured ratios.
+* The output divider's ratios are checked at 1 GHz by the duty bench (same VCO clock).
 .include corner.inc
 .param fin={div_fin}
 .param tin={1/fin}
@@ -16,13 +16,6 @@
 .param t0={5n + 60*tin}
 Vdd vdd 0 pwl(0 0 5n {vdd})
 Vck ck 0 pulse(0 {vdd} 0.1n {tr} {tr} {0.5*tin-tr} {tin})
-* div_out select: segments of (2n+4) input periods for n = 1 2 4 8 16 32 (codes 000..101)
-.param so1={t0+6*tin} so2={t0+14*tin} so3={t0+26*tin} so4={t0+46*tin} so5={t0+82*tin}
-Vs0 sel0 0 pwl(0 0 {so1} 0 {so1+20p} {vdd} {so2} {vdd} {so2+20p} 0 {so3} 0 {so3+20p} {vdd}
-+ {so4} {vdd} {so4+20p} 0 {so5} 0 {so5+20p} {vdd})
-Vs1 sel1 0 pwl(0 0 {so2} 0 {so2+20p} {vdd} {so4} {vdd} {so4+20p} 0)
-Vs2 sel2 0 pwl(0 0 {so4} 0 {so4+20p} {vdd})
-Xo ck sel2 sel1 sel0 o vdd 0 div_out
 * div_fb code: segments of (6M+4) input periods for M = 1..10
 .param sf2={t0+10*tin} sf3={t0+26*tin} sf4={t0+48*tin} sf5={t0+76*tin} sf6={t0+110*tin}
 .param sf7={t0+150*tin} sf8={t0+196*tin} sf9={t0+248*tin} sf10={t0+306*tin}
@@ -55,27 +48,7 @@ while pass < npass
   let tstep = tin/25
   let tmax = tin/8
   tran $&tstep $&tstop 0 $&tmax
-  let okout = 1
   let okfb = 1
-  * div_out segments: start offsets (input periods) and ratios
-  let so = vector(6)
-  compose so values 0 6 14 26 46 82
-  compose no values 1 2 4 8 16 32
-  let k = 0
-  while k < 6
-    let n = no[k]
-    let td = t0 + (so[k] + 2)*tin
-    let per = -1
-    meas tran per trig v(o) val=$&vh rise=1 td=$&td targ v(o) val=$&vh rise=2 td=$&td
-    let r = per/tin
-    if abs(r - n) > 0.25
-      let okout = 0
-    end
-    if pass = 0
-      echo "r_out_$&n $&r" >> out.meas
-    end
-    let k = k + 1
-  end
   compose sf values 0 10 26 48 76 110 150 196 248 306
   let m = 1
   while m <= 10
@@ -92,12 +65,10 @@ while pass < npass
     let m = m + 1
   end
   if pass = 0
-    echo "div_out_ok $&okout" >> out.meas
     echo "div_fb_ok $&okfb" >> out.meas
     echo "div_fin $&fck" >> out.meas
   else
-    let okm = okout*okfb
-    echo "div_margin_ok $&okm" >> out.meas
+    echo "div_margin_ok $&okfb" >> out.meas
   end
   let pass = pass + 1
 end

@@ -7,13 +7,18 @@
 * control voltage steps through the three values; in the 1 GHz
 * step the divider's select code steps through every ratio (segments of 3n+4 input periods).
 * Duty cycle = high time / period at vdd/2, averaged over three periods for q, one period per
-* divider ratio. Writes duty_min, duty_max (%) and the single figures.
+* divider ratio; the same output period against the VCO's checks every output ratio at 1 GHz.
+* The supply power of the VCO path (VCO, corrector, both dividers; the 10 uA bias current from
+* its own source) is averaged over the last five feedback-divider periods of the 1 GHz step
+* (output divider at /32 then). Writes duty_min, duty_max (%), div_out_ok, p_vco_path (W) and
+* the single figures.
 *@ uses vco_tuning
 .include corner.inc
 * The dividers' dynamic (TSPC) nodes float at DC: 1 Tohm node shunts.
 .option rshunt=1e12
 Vdd vdd 0 {vdd}
-Iib vdd ib 10u
+Vbias vb 0 {vdd}
+Iib vb ib 10u
 Vctl vctl 0 0
 Vs0 sel0 0 0
 Vs1 sel1 0 0
@@ -109,9 +114,11 @@ while j < 3
   end
   let j = j + 1
 end
-* one period of the divider output per segment, from its second rising edge after the switch
+* one period of the divider output per segment, from its second rising edge after the switch;
+* a miscount is off by at least one VCO period (the check allows 1/4)
 compose so values 0 7 17 33 61 113
 compose no values 1 2 4 8 16 32
+let okout = 1
 let k = 0
 while k < 6
   let n = no[k]
@@ -120,7 +127,16 @@ while k < 6
   meas tran tb2 when v(o)=$&vh rise=3 td=$&td
   meas tran tc when v(o)=$&vh fall=1 td=$&ta
   let dn = 100*(tc - ta)/(tb2 - ta)
+  * the VCO period at the start of that output period (the frequency still drifts by a few %
+  * over the 1 GHz step as the VIC settles)
+  meas tran tq1 when v(q)=$&vh rise=1 td=$&ta
+  meas tran tq3 when v(q)=$&vh rise=3 td=$&ta
+  let r = 2*(tb2 - ta)/(tq3 - tq1)
+  if abs(r - n) > 0.25
+    let okout = 0
+  end
   echo "duty_div$&n $&dn" >> out.meas
+  echo "r_out_$&n $&r" >> out.meas
   if dn < dmin
     let dmin = dn
   end
@@ -129,6 +145,10 @@ while k < 6
   end
   let k = k + 1
 end
+echo "div_out_ok $&okout" >> out.meas
+meas tran iavg avg i(vdd) from=$&u5 to=$&tstop
+let p = -iavg*p_vdd
+echo "p_vco_path $&p" >> out.meas
 echo "duty_min $&dmin" >> out.meas
 echo "duty_max $&dmax" >> out.meas
 .endc

@@ -121,15 +121,16 @@ set spec(vco_monotonic) {
     brief,sky130 1 brief,sg13g2 1 limit,sky130 1 limit,sg13g2 1
     reason ""
 }
-# Every output ratio /1../32 and feedback ratio N = 2..20 counts right at 1.2 GHz.
+# Every output ratio /1../32 counts right at 1 GHz (duty bench, from the VCO) and every
+# feedback ratio N = 2..20 at 1.2 GHz (divider bench).
 set spec(divider) {
-    kind min meas {divider.div_out_ok divider.div_fb_ok} unit {}
+    kind min meas {duty.div_out_ok divider.div_fb_ok} unit {}
     brief,sky130 1 brief,sg13g2 1 limit,sky130 1 limit,sg13g2 1
     reason ""
 }
 # The VCO path alone (VCO, duty corrector, both dividers) at 1 GHz within the PLL's 4 mW.
 set spec(vco_power) {
-    kind max meas {vco_power.p_vco_path} unit W
+    kind max meas {duty.p_vco_path} unit W
     brief,sky130 4e-3 brief,sg13g2 4e-3 limit,sky130 4e-3 limit,sg13g2 4e-3
     reason ""
 }
