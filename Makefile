@@ -12,19 +12,23 @@ TCLSH   := tclsh
 BENCHES_M1  := device_char inv_delay
 BENCHES_FE  := cp_iv cp_mc pfd cp_deadzone bias
 BENCHES_VCO := vic_iv vco_tuning vco_startup duty divider
-BENCHES_PLL := pll_lock pll_power pll_spo pll_mc
+BENCHES_PLL := pll_lock
+# Monte Carlo of the locked loop: typical corner only (mismatch, not process, is its subject).
+BENCHES_MC  := pll_mc
 BENCHES     := $(BENCHES_M1) $(BENCHES_FE) $(BENCHES_VCO) $(BENCHES_PLL)
+MEAS_MC      = $(foreach b,$(BENCHES_MC),$(OUT)/$(1)/tt/$(b).meas)
 # Spec rows each group is held against (spec/spec.tcl; extra rows are listed there too).
 ROWS_ALL   := supply vco_range reference power lock spo mismatch duty trim_cover
 ROWS_FE    := mismatch trim_cover cp_current cp_dac_monotonic pfd_transfer pfd_dead_zone bias_startup
 ROWS_VCO   := vco_range vco_oscillates duty vco_startup vco_monotonic divider vco_power
-ROWS_PLL   := supply reference power lock spo
+ROWS_PLL   := supply reference power lock spo lock_duty $(if $(filter full,$(MODE)),pull_in)
+ROWS_MC    := spo_mc
 
 .DEFAULT_GOAL := report
 
 .PHONY: datasheet layouts
 .PHONY: help report tools refs netlist analysis benches check test full clean \
-        toolchain signoff-inv faults-inv signoff-cells faults-layout frontend vco pll faults faults-fe faults-vco faults-pll m1-benches
+        toolchain signoff-inv faults-inv signoff-cells faults-layout frontend vco pll pll-lock faults faults-fe faults-vco faults-pll m1-benches
 
 help:
 	@echo "Laptick PLL: make [target] [KIT=sky130|sg13g2] [MODE=short|full]"
@@ -86,7 +90,7 @@ $(OUT)/%.meas: bench/$$(word 3,$$(subst /, ,$$*)).spice bench/run.tcl build/$$(w
 
 meas_of = $(foreach c,$(CORNERS),$(foreach b,$(2),$(OUT)/$(1)/$(c)/$(b).meas))
 
-benches: $(call meas_of,$(KIT),$(BENCHES))
+benches: $(call meas_of,$(KIT),$(BENCHES)) $(call MEAS_MC,$(KIT))
 
 m1-benches: $(call meas_of,$(KIT),$(BENCHES_M1))
 
@@ -95,13 +99,16 @@ check:
 
 # Issue groups: their benches at three corners, then their rows.
 frontend: $(call meas_of,$(KIT),$(BENCHES_FE))
-	$(TCLSH) check/check.tcl -build $(OUT) -kits $(KIT) -rows "$(ROWS_FE)"
+	$(TCLSH) check/check.tcl -build $(OUT) -kits $(KIT) -corners "$(CORNERS)" -rows "$(ROWS_FE)"
 
 vco: $(call meas_of,$(KIT),$(BENCHES_VCO))
-	$(TCLSH) check/check.tcl -build $(OUT) -kits $(KIT) -rows "$(ROWS_VCO)"
+	$(TCLSH) check/check.tcl -build $(OUT) -kits $(KIT) -corners "$(CORNERS)" -rows "$(ROWS_VCO)"
 
-pll: $(call meas_of,$(KIT),$(BENCHES_PLL))
-	$(TCLSH) check/check.tcl -build $(OUT) -kits $(KIT) -rows "$(ROWS_PLL)"
+pll-lock: $(call meas_of,$(KIT),$(BENCHES_PLL))
+	$(TCLSH) check/check.tcl -build $(OUT) -kits $(KIT) -corners "$(CORNERS)" -rows "$(ROWS_PLL)"
+
+pll: pll-lock $(call MEAS_MC,$(KIT))
+	$(TCLSH) check/check.tcl -build $(OUT) -kits $(KIT) -corners tt -rows "$(ROWS_MC)"
 
 report: tools benches toolchain
 	$(TCLSH) check/plots.tcl $(KIT)
@@ -147,9 +154,11 @@ faults-fe: build/$(KIT)/netlist/cells.spice
 faults-vco: build/$(KIT)/netlist/cells.spice
 	$(TCLSH) bench/faults/run.tcl $(KIT) dly_short
 
-# Planted netlist fault of the loop: R1 open at its vctl end must fail the lock rows.
-faults-pll: build/$(KIT)/netlist/cells.spice
+# Planted netlist faults of the loop: R1 open at its vctl end must fail the lock rows; the
+# halved CP DN unit must move the static phase offset past its limit.
+faults-pll: build/$(KIT)/netlist/cells.spice build/$(KIT)/tt/vco_tuning.meas
 	$(TCLSH) bench/faults/run.tcl $(KIT) r1_open
+	$(TCLSH) bench/faults/run.tcl $(KIT) dn_half_loop
 
 # Every planted fault of KIT (netlist and layout); fails unless each is caught.
 faults: faults-inv faults-fe faults-vco faults-pll faults-layout

@@ -1,178 +1,247 @@
-* pll_lock: the whole PLL (netlist/cells/pll.sp) locking to a 50 MHz reference from a
-* pre-biased control voltage. The loop-filter nodes (vcp, C1, vctl) start at the control voltage
-* vco_tuning found for the target frequency (.ic; the rest of the circuit from its operating
-* point, the VCO starts by itself). The short tuning curve is coarse, so a first open-loop pass
-* (CP code 0) measures the VCO at that voltage and one Kvco step corrects the pre-bias
-* (vpre_<case>); the lock is then timed from t = 0 of the closed-loop pass.
-* Lock criterion: the feedback edge lies within 100 ps of the reference edge for 10 consecutive
-* reference cycles; t_lock_<case> is the first reference edge of the first such run. A case
-* counts as locked only if its last 10 cycles meet the criterion too. CP code per N from the
-* hand analysis (round(0.75 N)), nominal trim.
-* Cases (full form): N = 2, 10, 20 (100 MHz, 500 MHz, 1 GHz) and 'rail': N = 20 from vctl = 0
-* (full-range PFD pull-in across the band, no pre-bias). Short form: N = 20 only.
-* Writes per case locked_, t_lock_, fref_ (mean feedback frequency over the last 10 cycles),
-* err_ (mean ref-to-fb edge offset there, nominal trim), vctl_ (mean control voltage there);
-* t_lock_max (pre-biased cases, only if all locked), fref (N = 20) and p_1g, the supply power
-* of all blocks at 1 GHz (mean Vdd current x vdd over the last 10 N = 20 cycles; pll_power
-* reports it). Control voltage vs time of the N = 20 case: lock_vctl.txt (plots); edge errors
-* of every case: lock_err.txt.
+* pll_lock: the whole PLL (netlist/cells/pll.sp) against a 50 MHz reference: lock time, static
+* phase offset (SPO) after trim, output duty cycle and total power in lock, all from one supply.
+* Trim: the front-end procedure (bench/cp_mc.spice) on the PLL's own CP: CP code 8, CP output
+* held at vc_mid, UP on: Iup; DN on at every trim code 0..7: Idn; the code with the smallest
+* |mismatch| = 100 (Iup - Idn)/((Iup + Idn)/2) is kept (mm_code<k>, trim_code). Bench switches
+* hold the PFD outputs and the loop-filter nodes for these DC points only; they are open in the
+* transients. Every closed loop runs with the trimmed code.
+* Pre-biased cases (N = 20 short form; N = 2, 10, 20 full form, 100 MHz, 500 MHz, 1 GHz): the
+* filter nodes start at the control voltage of vco_tuning (switches open at 0.25 ns, the ring
+* kicked for a repeatable start; vco_startup shows it starts without). Two open-loop passes (CP
+* code 0) correct it by Kvco steps, a third finds the first feedback edge; the closed loop then
+* starts with the reference's first edge on that feedback edge and the control voltage set 1 %
+* (short form 0.5 %, 0.6 us instead of 1 us) of the target frequency low (a stated pre-bias error: a loop that does not act drifts 200 ps
+* per cycle at 1 GHz and never meets the lock criterion). Full form adds 'rail': N = 20 from
+* vctl = 0 V (below the control range) with the reference at an arbitrary phase: the
+* full-range PFD must pull the loop in over the whole band.
+* Lock criterion: the feedback edge within 100 ps of the reference edge (vdd/2) for 10
+* consecutive reference cycles; t_lock is the first reference edge of the first such run, from
+* the first reference edge. A case is locked only if its last 10 cycles meet it too.
+* SPO = mean edge offset (fb - ref) over the last 10 cycles; spo_drift = mean of the last 5
+* minus mean of the 5 before (settling check). Power: mean Vdd current x vdd over the last 10
+* cycles of N = 20 (output divider /1). Duty of the corrected clock clk over its last 5 periods.
+* Writes t_lock_max and spo_abs_trim (pre-biased cases, only if every one locked), fref (mean
+* feedback frequency, N = 20), p_total, duty_clk, vdd and the per-case figures; edge errors per
+* cycle: lock_err.txt, control voltage of N = 20: lock_vctl.txt (plots).
 *@ uses vco_tuning
 .include corner.inc
-* Trapezoidal integration: half the time points of gear at the same edge error (no ideal
-* source holds the CP output here). TSPC nodes of the dividers float at DC: 1 Tohm shunts.
-.option method=trap rshunt=1e12
-.param vpre={u_vco_tuning_v_1g}
+* gear integration (corner.inc; trapezoidal made the PFD latch miss edges) and 1 Tohm node
+* shunts (the dividers' TSPC nodes float at DC)
+.option rshunt=1e12
 Vdd vdd 0 {vdd}
-* reference: first rising edge at 5 ns, 50 ps edges (crossing vdd/2 at 5.025 ns + k x 20 ns)
 Vref ref 0 pulse(0 {vdd} 5n 50p 50p {10n-50p} 20n)
 Vc0 c0 0 {vdd}
 Vc1 c1 0 {vdd}
 Vc2 c2 0 {vdd}
 Vc3 c3 0 {vdd}
-* nominal DN trim code trim_nom (kit table)
-Vt0 t0 0 {vdd*(trim_nom-2*floor(trim_nom/2))}
-Vt1 t1 0 {vdd*(floor(trim_nom/2)-2*floor(trim_nom/4))}
-Vt2 t2 0 {vdd*floor(trim_nom/4)}
+Vt0 t0 0 0
+Vt1 t1 0 0
+Vt2 t2 0 0
 Vm0 m0 0 0
 Vm1 m1 0 {vdd}
 Vm2 m2 0 0
 Vm3 m3 0 {vdd}
-* output divider /1: its buffer toggles at the VCO rate (power at 1 GHz)
+* output divider /1: its buffers toggle at the VCO rate (worst-case power)
 Vs s 0 0
 Xpll ref c0 c1 c2 c3 t0 t1 t2 m0 m1 m2 m3 s s s clkout clk fb vctl vdd 0 pll
-.ic v(vctl)={vpre} v(xpll.vcp)={vpre} v(xpll.xf.n1)={vpre}
+* bench switches: trc closes the PFD-output forcing (trim), pbc the pre-bias of the filter nodes
+.model swf sw vt={vdd/2} vh=0 ron=1 roff=1e14
+Vtrc trc 0 0
+Vpbc pbc 0 pwl(0 {vdd} 0.2n {vdd} 0.3n 0)
+Vfu fu 0 {vdd}
+Vfub fub 0 0
+Vfd fd 0 0
+Vfdb fdb 0 {vdd}
+SFU xpll.up fu trc 0 swf
+SFUB xpll.upb fub trc 0 swf
+SFD xpll.dn fd trc 0 swf
+SFDB xpll.dnb fdb trc 0 swf
+Vpb pb 0 {vc_mid}
+SP1 xpll.vcp pb pbc 0 swf
+SP2 xpll.xf.n1 pb pbc 0 swf
+SP3 vctl pb pbc 0 swf
+* ring kick (one stage output pair held apart at the operating point): a deterministic start
+.ic v(xpll.xv.a1)=0 v(xpll.xv.b1)={vdd}
+* the same as a first guess for the DC trim points (the ring's symmetric rest point converges
+* poorly)
+.nodeset v(xpll.xv.a1)=0 v(xpll.xv.b1)={vdd}
 .control
 let vh = p_vdd/2
 let tref = 20n
-let t0 = 5n + 25p
+echo "vdd $&p_vdd" > out.meas
+* ---- trim procedure (cp_mc): CP code 8, output at vc_mid
+alter vc0 dc = 0
+alter vc1 dc = 0
+alter vc2 dc = 0
+alter vpb dc = p_vc_mid
+alter vtrc dc = p_vdd
+alter vfu dc = p_vdd
+alter vfub dc = 0
+alter vfd dc = 0
+alter vfdb dc = p_vdd
+op
+let iu = i(vpb)
+set iuv = "$&iu"
+alter vfu dc = 0
+alter vfub dc = p_vdd
+alter vfd dc = p_vdd
+alter vfdb dc = 0
+* DN on: trim codes 0..3 and 4..7 as two sweeps of bits t0 (inner) and t1
+set best = 1e9
+set bestc = -1
+foreach b2 0 1
+  let x = $b2*p_vdd
+  alter vt2 dc = x
+  dc vt0 0 $&p_vdd $&p_vdd vt1 0 $&p_vdd $&p_vdd
+  let idn = -i(vpb)
+  foreach j 0 1 2 3
+    let t = 4*$b2 + $j
+    let id = idn[$j]
+    let mm = 100*($iuv - id)/(($iuv + id)/2)
+    echo "mm_code$&t $&mm" >> out.meas
+    if abs(mm) < $best
+      let am = abs(mm)
+      set best = "$&am"
+      set bestc = "$&t"
+      set mma = "$&mm"
+    end
+  end
+end
+echo "mm_after $mma" >> out.meas
+echo "trim_code $bestc" >> out.meas
+* ---- loop. Vectors that later analyses read go into the const plot (a vector lives in the
+* plot current when it is made; const is searched from every plot). Vector names must not be
+* node names of the deck (c1, t0, ..): after an analysis a node voltage shadows the vector.
+setplot const
+alter vtrc dc = 0
+let ca = $bestc
+let p2 = 1
+foreach b 0 1 2
+  let bx = floor(ca/p2) - 2*floor(ca/(2*p2))
+  let ux = bx*p_vdd
+  alter vt{$b} dc = ux
+  let p2 = 2*p2
+end
 if p_short = 1
   set cases = ( 20 )
 else
   set cases = ( 2 10 20 0 )
 end
-* state across cases in variables: vectors live in the plot of their analysis
+set sabs = 0
 set tlmax = 0
 set allok = 1
-echo "* pll_lock ($&p_short = short form)" > out.meas
-echo "* case(N, 0 = rail) t_ref_s err_s" > lock_err.txt
+echo "* N(0 = rail) t_ref_s err_s" > lock_err.txt
 foreach cs $cases
-  * N, CP code (round(0.75 N)), target, pre-bias, local Kvco and duration; case 0 is 'rail'
+  setplot const
   set nm = n$cs
   if $cs = 2
     let nn = 2
-    let cc = 2
-    let vp = p_u_vco_tuning_v_100m
+    let ccx = 2
+    let v0 = p_u_vco_tuning_v_100m
     let kv = p_u_vco_tuning_kvco_100m
-    let tstop = 1.2u
   end
   if $cs = 10
     let nn = 10
-    let cc = 8
-    let vp = p_u_vco_tuning_v_500m
+    let ccx = 8
+    let v0 = p_u_vco_tuning_v_500m
     let kv = 900e6/(p_u_vco_tuning_v_1g - p_u_vco_tuning_v_100m)
-    let tstop = 1.2u
   end
   if $cs = 20
     let nn = 20
-    let cc = 15
-    let vp = p_u_vco_tuning_v_1g
+    let ccx = 15
+    let v0 = p_u_vco_tuning_v_1g
     let kv = p_u_vco_tuning_kvco_1g
-    let tstop = 1.2u
-    if p_short = 1
-      let tstop = 0.7u
-    end
   end
   if $cs = 0
     set nm = rail
     let nn = 20
-    let cc = 15
-    let vp = 0
-    let kv = 0
-    let tstop = 4.5u
+    let ccx = 15
+    let v0 = 0
+    let kv = 1
   end
   let ft = nn*50e6
-  set nn = "$&nn"
-  set cc = "$&cc"
-  set vp = "$&vp"
-  set kv = "$&kv"
-  set ft = "$&ft"
-  set tstop = "$&tstop"
-  * pass 1 (not for rail): CP current off (code 0), loop open, the VCO frequency at the
-  * pre-bias from its clock; one Kvco step corrects the pre-bias (the short tuning curve
-  * interpolates linearly between coarse points). Pass 2: the closed-loop lock.
-  set passes = ( 1 2 )
+  * M = N/2
+  let mm = nn/2
+  let p2 = 1
+  foreach b 0 1 2 3
+    let bx = floor(mm/p2) - 2*floor(mm/(2*p2))
+    let ux = bx*p_vdd
+    alter vm{$b} dc = ux
+    let p2 = 2*p2
+  end
+  set vps = "$&v0"
+  set tfbs = "5.025e-9"
+  alter @vref[pulse] = [ 0 $&p_vdd 5n 50p 50p 9.95n 20n ]
+  if $cs > 0
+    * open-loop passes (CP code 0): Kvco steps from v0, the first feedback edge at the last
+    alter vc0 dc = 0
+    alter vc1 dc = 0
+    alter vc2 dc = 0
+    alter vc3 dc = 0
+    set kvs = "$&kv"
+    set fts = "$&ft"
+    let tx = 35n
+    if 12n + 14/ft > tx
+      let tx = 12n + 14/ft
+    end
+    set txs = "$&tx"
+    foreach ps 1 2 3
+      alter vpb dc = $vps
+      tran 10p $txs 0 50p
+      let e4 = -1
+      let e12 = -1
+      meas tran e4 when v(clk)=$&vh rise=4
+      meas tran e12 when v(clk)=$&vh rise=12
+      meas tran tfb when v(fb)=$&vh rise=1 td=2n
+      let f0 = 8/(e12 - e4)
+      let dv = ($fts - f0)/$kvs
+      if abs(dv) > 0.1
+        let dv = 0.1*dv/abs(dv)
+      end
+      let vq = $vps + dv
+      if $ps < 3
+        set vps = "$&vq"
+        echo "f_pre{$ps}_$nm $&f0" >> out.meas
+      end
+      set tfbs = "$&tfb"
+    end
+    * the stated pre-bias error: 1 % of the target frequency low (short form 0.5 %)
+    let pe = 0.01
+    if p_short = 1
+      let pe = 0.005
+    end
+    let vq = $vps - pe*$fts/$kvs
+    set vps = "$&vq"
+    let td = $tfbs - 25p
+    alter @vref[pulse] = [ 0 $&p_vdd $&td 50p 50p 9.95n 20n ]
+  end
+  echo "vpre_$nm $vps" >> out.meas
+  alter vpb dc = $vps
+  let p2 = 1
+  foreach b 0 1 2 3
+    let bx = floor(ccx/p2) - 2*floor(ccx/(2*p2))
+    let ux = bx*p_vdd
+    alter vc{$b} dc = ux
+    let p2 = 2*p2
+  end
+  let tstop = 1.0u
+  if p_short = 1
+    let tstop = 0.6u
+  end
   if $cs = 0
-    set passes = ( 2 )
+    let tstop = 4u
   end
-  foreach ps $passes
-    alterparam vpre=$vp
-    reset
-    let mm = $nn/2
-    let cx = $cc
-    let tx = $tstop
-    if $ps = 1
-      let cx = 0
-      let tx = 12n + 14/$ft
-    end
-    * code bits: c3..c0 = CP code, m3..m0 = M = N/2
-    let b3 = floor(cx/8)
-    let b2 = floor((cx - 8*b3)/4)
-    let b1 = floor((cx - 8*b3 - 4*b2)/2)
-    let b0 = cx - 8*b3 - 4*b2 - 2*b1
-    let x = b0*p_vdd
-    alter vc0 dc = x
-    let x = b1*p_vdd
-    alter vc1 dc = x
-    let x = b2*p_vdd
-    alter vc2 dc = x
-    let x = b3*p_vdd
-    alter vc3 dc = x
-    let b3 = floor(mm/8)
-    let b2 = floor((mm - 8*b3)/4)
-    let b1 = floor((mm - 8*b3 - 4*b2)/2)
-    let b0 = mm - 8*b3 - 4*b2 - 2*b1
-    let x = b0*p_vdd
-    alter vm0 dc = x
-    let x = b1*p_vdd
-    alter vm1 dc = x
-    let x = b2*p_vdd
-    alter vm2 dc = x
-    let x = b3*p_vdd
-    alter vm3 dc = x
-    tran 10p $&tx 0 50p
-    if $ps = 1
-      let c4 = -1
-      let c12 = -1
-      meas tran c4 when v(clk)=$&vh rise=4
-      meas tran c12 when v(clk)=$&vh rise=12
-      let f0 = 0
-      if c4 > 0
-        if c12 > c4
-          let f0 = 8/(c12 - c4)
-        end
-      end
-      let dv = 0
-      if f0 > 0
-        let dv = ($ft - f0)/$kv
-      end
-      if abs(dv) > 0.2
-        let dv = 0.2*dv/abs(dv)
-      end
-      let v2 = $vp + dv
-      echo "f_pre_$nm $&f0" >> out.meas
-      echo "vpre_$nm $&v2" >> out.meas
-      set vp = "$&v2"
-    end
-  end
+  tran 10p $&tstop 0 50p
   if $cs = 20
     wrdata lock_vctl.txt v(vctl)
   end
   * edge error of every reference cycle: first fb rising edge after t_ref - T/2
-  let nk = floor(($tstop - t0)/tref) - 1
+  let tr0 = $tfbs
+  let nk = floor((tstop - tr0)/tref)
   let err = vector(nk)
   let k = 0
   while k < nk
-    let tk = t0 + k*tref
+    let tk = tr0 + k*tref
     let tw = tk - tref/2
     let tf = -1
     meas tran tf when v(fb)=$&vh rise=1 td=$&tw
@@ -184,7 +253,7 @@ foreach cs $cases
     echo "$cs $&tk $&e" >> lock_err.txt
     let k = k + 1
   end
-  * first run of 10 cycles within 100 ps, and the last 10 cycles
+  * first run of 10 cycles within 100 ps; the run length at the end
   let run = 0
   let kl = -1
   let k = 0
@@ -207,33 +276,58 @@ foreach cs $cases
   end
   echo "locked_$nm $&ok" >> out.meas
   if ok = 1
-    let tl = t0 + kl*tref
-    let ta = t0 + (nk - 11)*tref
-    let tb = t0 + (nk - 1)*tref
-    meas tran fa when v(fb)=$&vh rise=1 td=$&ta
-    meas tran fz when v(fb)=$&vh rise=11 td=$&ta
-    let fr = 10/(fz - fa)
-    let es = 0
+    let tl = kl*tref
+    let sa = 0
+    let sb = 0
     let k = nk - 10
     while k < nk
-      let es = es + err[k]
+      if k >= nk - 5
+        let sb = sb + err[k]
+      else
+        let sa = sa + err[k]
+      end
       let k = k + 1
     end
-    let es = es/10
+    let spo = (sa + sb)/10
+    let drift = (sb - sa)/5
+    let ta = tr0 + (nk - 10)*tref - tref/2
+    let tb = tr0 + (nk - 1)*tref
+    meas tran fa when v(fb)=$&vh rise=1 td=$&ta
+    meas tran fz when v(fb)=$&vh rise=10 td=$&ta
+    let fr = 9/(fz - fa)
     meas tran vc avg v(vctl) from=$&ta to=$&tb
     echo "t_lock_$nm $&tl" >> out.meas
+    echo "spo_$nm $&spo" >> out.meas
+    echo "spo_drift_$nm $&drift" >> out.meas
     echo "fref_$nm $&fr" >> out.meas
-    echo "err_$nm $&es" >> out.meas
     echo "vctl_$nm $&vc" >> out.meas
     if $cs = 20
       meas tran idd avg i(vdd) from=$&ta to=$&tb
       let p = -idd*p_vdd
       echo "fref $&fr" >> out.meas
-      echo "p_1g $&p" >> out.meas
+      echo "p_total $&p" >> out.meas
+      * duty of clk: the last 5 periods before the end
+      let tw = tstop - 7/ft
+      meas tran ca1 when v(clk)=$&vh rise=1 td=$&tw
+      meas tran ca6 when v(clk)=$&vh rise=6 td=$&tw
+      let hs = 0
+      let j = 1
+      while j <= 5
+        meas tran tr when v(clk)=$&vh rise=$&j td=$&tw
+        meas tran tq when v(clk)=$&vh fall=1 td=$&tr
+        let hs = hs + tq - tr
+        let j = j + 1
+      end
+      let dty = 100*hs/(ca6 - ca1)
+      echo "duty_clk $&dty" >> out.meas
     end
     if $cs > 0
       if tl > $tlmax
         set tlmax = "$&tl"
+      end
+      let aa = abs(spo)
+      if aa > $sabs
+        set sabs = "$&aa"
       end
     end
   else
@@ -242,9 +336,10 @@ foreach cs $cases
     end
   end
 end
-* t_lock_max only when every pre-biased case locked: a missing figure fails the checker
+* the summary figures only when every pre-biased case locked: a missing figure fails the checker
 if $allok = 1
   echo "t_lock_max $tlmax" >> out.meas
+  echo "spo_abs_trim $sabs" >> out.meas
 end
 .endc
 .end

@@ -28,7 +28,7 @@ set plots {
                         {"(bin($3*1e12)):(1.0) smooth frequency" "after trim"}}
                 xlabel "static phase offset (ps)" ylabel "runs"
                 title "Monte Carlo of the locked loop (N = 20): static phase offset"
-                extra "binw = 2.0; bin(x) = binw*floor(x/binw) + binw/2; set boxwidth binw*0.45; set style fill transparent solid 0.5"}
+                extra "binw = 2.0; bin(x) = binw*floor(x/binw) + binw/2; set boxwidth binw*0.45; set style fill transparent solid 0.5; set offsets 2, 2, 0.5, 0; set yrange [0:*]"}
 }
 
 dict for {name p} $plots {

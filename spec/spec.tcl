@@ -12,7 +12,7 @@
 set spec(rows) {supply vco_range reference power lock spo mismatch duty trim_cover}
 
 set spec(supply) {
-    kind within meas {pll_power.vdd} unit V
+    kind within meas {pll_lock.vdd} unit V
     brief,sky130 {1.62 1.98} brief,sg13g2 {1.08 1.32}
     limit,sky130 {1.62 1.98} limit,sg13g2 {1.08 1.32}
     reason ""
@@ -30,7 +30,7 @@ set spec(reference) {
     reason "measured as the mean feedback-divider frequency in lock over a finite window: +/-0.1 % resolution"
 }
 set spec(power) {
-    kind max meas {pll_power.p_total} unit W
+    kind max meas {pll_lock.p_total} unit W
     brief,sky130 {4e-3} brief,sg13g2 {4e-3}
     limit,sky130 4e-3 limit,sg13g2 4e-3
     reason ""
@@ -42,7 +42,7 @@ set spec(lock) {
     reason ""
 }
 set spec(spo) {
-    kind max meas {pll_spo.spo_abs_trim} unit s
+    kind max meas {pll_lock.spo_abs_trim} unit s
     brief,sky130 {20e-12} brief,sg13g2 {20e-12}
     limit,sky130 20e-12 limit,sg13g2 20e-12
     reason ""
@@ -132,5 +132,25 @@ set spec(divider) {
 set spec(vco_power) {
     kind max meas {duty.p_vco_path} unit W
     brief,sky130 4e-3 brief,sg13g2 4e-3 limit,sky130 4e-3 limit,sg13g2 4e-3
+    reason ""
+}
+
+# ---- extra rows: closed loop (issue 5). Design figures, not the brief's; brief = limit.
+# Duty cycle of the corrected clock in lock at 1 GHz (the whole PLL, bench/pll_lock.spice).
+set spec(lock_duty) {
+    kind within meas {pll_lock.duty_clk} unit %
+    brief,sky130 {48 52} brief,sg13g2 {48 52} limit,sky130 {48 52} limit,sg13g2 {48 52}
+    reason ""
+}
+# Full form only: from the control voltage at 0 V the full-range PFD pulls the loop in to 1 GHz.
+set spec(pull_in) {
+    kind min meas {pll_lock.locked_rail} unit {}
+    brief,sky130 1 brief,sg13g2 1 limit,sky130 1 limit,sg13g2 1
+    reason ""
+}
+# Monte Carlo of the locked loop (tt, fixed seed): |SPO| after trim, worst run.
+set spec(spo_mc) {
+    kind max meas {pll_mc.spo_after_abs_max} unit s
+    brief,sky130 20e-12 brief,sg13g2 20e-12 limit,sky130 20e-12 limit,sg13g2 20e-12
     reason ""
 }

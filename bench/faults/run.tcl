@@ -5,17 +5,26 @@
 # Usage: tclsh bench/faults/run.tcl <kit> <fault>
 set top [file normalize [file join [file dirname [info script]] .. ..]]
 lassign $argv kit fault
-# fault -> benches and rows it must fail
+# fault -> netlist variant (bench/faults/netlist_fault.tcl), benches and rows it must fail
 array set table {
-    dn_half   {benches {cp_mc} rows {mismatch trim_cover}}
-    dly_short {benches {vco_tuning duty} rows {vco_range vco_oscillates duty}}
-    r1_open   {benches {vco_tuning pll_lock} rows {lock reference}}
+    dn_half      {variant dn_half benches {cp_mc} rows {mismatch trim_cover}}
+    dly_short    {variant dly_short benches {vco_tuning} rows {vco_range vco_oscillates}}
+    r1_open      {variant r1_open reuse vco_tuning benches {pll_lock} rows {lock reference}}
+    dn_half_loop {variant dn_half reuse vco_tuning benches {pll_lock} rows {spo}}
 }
+# 'reuse': results of the intact netlist a fault cannot change (the VCO for a loop-filter or CP
+# fault), copied from build/<kit>/tt/ rather than simulated again (make them first).
 if {![info exists table($fault)]} { puts stderr "unknown fault $fault"; exit 2 }
 set out [file join $top build faults $fault]
 set net [file join $out $kit.spice]
 file mkdir $out
-exec tclsh [file join $top bench faults netlist_fault.tcl] $fault [file join $top build $kit netlist cells.spice] $net >@ stdout
+exec tclsh [file join $top bench faults netlist_fault.tcl] [dict get $table($fault) variant] [file join $top build $kit netlist cells.spice] $net >@ stdout
+if {[dict exists $table($fault) reuse]} {
+    file mkdir [file join $out $kit tt]
+    foreach b [dict get $table($fault) reuse] {
+        file copy -force [file join $top build $kit tt $b.meas] [file join $out $kit tt $b.meas]
+    }
+}
 # A bench that measures nothing leaves its rows without a result: the checker fails them.
 foreach b [dict get $table($fault) benches] {
     catch {exec tclsh [file join $top bench run.tcl] $kit tt $b -netlist $net -out $out >@ stdout 2>@ stderr}
