@@ -1,8 +1,8 @@
 # The CI short form: one line per test, each a shell command that exits 0 on success.
 # Long tests first so two jobs stay busy. tests/run.tcl generates both kits' netlists first.
-# Closed loop, short form at tt (about 25 CPU-minutes per kit: the CI budget holds one kit;
-# make pll runs both kits at three corners, with the loop Monte Carlo).
-test pll-sg13g2             "make --no-print-directory KIT=sg13g2 CORNERS=tt pll-lock"
+# The closed loop (make pll, make faults-pll) is not in the CI short form: one locked transient
+# of the whole PLL takes 1 to 3 CPU-hours (about 560 transistors, 3000 equations, 10 ps steps
+# for 0.7 us), over the 60-minute budget on 2 cores by itself (README, 'CI budget').
 foreach kit {sky130 sg13g2} {
     test vco-$kit           "make --no-print-directory -j2 KIT=$kit vco"
     test frontend-$kit      "make --no-print-directory KIT=$kit frontend"
