@@ -12,7 +12,7 @@ TCLSH   := tclsh
 BENCHES_M1  := device_char inv_delay
 BENCHES_FE  := cp_iv cp_mc pfd cp_deadzone bias
 BENCHES_VCO := vic_iv vco_tuning vco_startup duty divider
-BENCHES_PLL := pll_lock
+BENCHES_PLL := pll_lock spo_cb
 # Monte Carlo of the locked loop: typical corner only (mismatch, not process, is its subject).
 BENCHES_MC  := pll_mc
 BENCHES     := $(BENCHES_M1) $(BENCHES_FE) $(BENCHES_VCO) $(BENCHES_PLL)
@@ -21,7 +21,7 @@ MEAS_MC      = $(foreach b,$(BENCHES_MC),$(OUT)/$(1)/tt/$(b).meas)
 ROWS_ALL   := supply vco_range reference power lock spo mismatch duty trim_cover
 ROWS_FE    := mismatch trim_cover cp_current cp_dac_monotonic pfd_transfer pfd_dead_zone bias_startup
 ROWS_VCO   := vco_range vco_oscillates duty vco_startup vco_monotonic divider vco_power
-ROWS_PLL   := supply reference power lock spo lock_duty $(if $(filter full,$(MODE)),pull_in)
+ROWS_PLL   := supply reference power lock spo spo_cb lock_duty $(if $(filter full,$(MODE)),pull_in)
 ROWS_MC    := spo_mc
 
 .DEFAULT_GOAL := report

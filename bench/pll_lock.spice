@@ -14,9 +14,11 @@
 * per cycle at 1 GHz and never meets the lock criterion). Full form adds 'rail': N = 20 from
 * vctl = 0 V (below the control range) with the reference at an arbitrary phase: the
 * full-range PFD must pull the loop in over the whole band.
-* Lock criterion: the feedback edge within 100 ps of the reference edge (vdd/2) for 10
-* consecutive reference cycles; t_lock is the first reference edge of the first such run, from
-* the first reference edge. A case is locked only if its last 10 cycles meet it too.
+* Lock criterion: the feedback-to-reference edge offset (vdd/2) settled within 50 ps of its
+* final value (the mean of the last 10 cycles, the SPO) for good; t_lock is the first reference
+* edge after the last cycle outside that band, from the first reference edge; a case is locked
+* when at least 10 cycles follow it (a drifting or slipping loop never is). The offset itself
+* is held by the spo row, not by the lock criterion.
 * SPO = mean edge offset (fb - ref) over the last 10 cycles; spo_drift = mean of the last 5
 * minus mean of the 5 before (settling check). Power: mean Vdd current x vdd over the last 10
 * cycles of N = 20 (output divider /1). Duty of the corrected clock clk over its last 5 periods.
@@ -113,6 +115,8 @@ echo "trim_code $bestc" >> out.meas
 * plot current when it is made; const is searched from every plot). Vector names must not be
 * node names of the deck (c1, t0, ..): after an analysis a node voltage shadows the vector.
 setplot const
+let vh = p_vdd/2
+let tref = 20n
 alter vtrc dc = 0
 let ca = $bestc
 let p2 = 1
@@ -130,7 +134,7 @@ end
 set sabs = 0
 set tlmax = 0
 set allok = 1
-echo "* N(0 = rail) t_ref_s err_s" > lock_err.txt
+echo "# N(0 = rail) t_ref_s err_s" > lock_err.txt
 foreach cs $cases
   setplot const
   set nm = n$cs
@@ -216,6 +220,8 @@ foreach cs $cases
     alter @vref[pulse] = [ 0 $&p_vdd $&td 50p 50p 9.95n 20n ]
   end
   echo "vpre_$nm $vps" >> out.meas
+  * back to const: vectors made after the open-loop analyses would live in their plots only
+  setplot const
   alter vpb dc = $vps
   let p2 = 1
   foreach b 0 1 2 3
@@ -253,25 +259,25 @@ foreach cs $cases
     echo "$cs $&tk $&e" >> lock_err.txt
     let k = k + 1
   end
-  * first run of 10 cycles within 100 ps; the run length at the end
-  let run = 0
-  let kl = -1
+  * settling: the offset at the end (mean of the last 10 cycles), the last cycle off it by 50 ps
+  * or more; locked when at least 10 cycles follow that one
+  let se = 0
+  let k = nk - 10
+  while k < nk
+    let se = se + err[k]
+    let k = k + 1
+  end
+  let se = se/10
+  let kl = 0
   let k = 0
   while k < nk
-    if abs(err[k]) < 100p
-      let run = run + 1
-    else
-      let run = 0
-    end
-    if run = 10
-      if kl < 0
-        let kl = k - 9
-      end
+    if abs(err[k] - se) >= 50p
+      let kl = k + 1
     end
     let k = k + 1
   end
   let ok = 0
-  if run >= 10
+  if nk - kl >= 10
     let ok = 1
   end
   echo "locked_$nm $&ok" >> out.meas

@@ -79,6 +79,11 @@ cd $rundir
 set t0 [clock milliseconds]
 set rc [catch {exec ngspice -b $bench.spice > ngspice.log 2>@1} err]
 set dt [expr {([clock milliseconds] - $t0) / 1000.0}]
+# A simulator stopped by a signal (killed, out of memory) leaves a partial out.meas: no result.
+if {$rc && [lindex $::errorCode 0] eq "CHILDKILLED"} {
+    puts stderr "run.tcl: $kitname $corner $bench: ngspice stopped by [lindex $::errorCode 2]; no measurements kept"
+    exit 1
+}
 if {![file exists out.meas] || [file size out.meas] == 0} {
     puts stderr "run.tcl: $kitname $corner $bench wrote no measurements (see [file join $rundir ngspice.log])"
     exit 1

@@ -29,6 +29,9 @@ proc margin {kind vals lim} {
 }
 
 proc cell {kit corner row} {
+    global spec
+    # rows measured at some corners only (Monte Carlo at tt): the others are not applicable
+    if {[dict exists $spec($row) corners] && $corner ni [dict get $spec($row) corners]} { return "n/a" }
     set c [check_row $kit $corner $row]
     if {[llength [dict get $c errs]]} { return "no result (FAIL)" }
     set u [dict get $c unit]

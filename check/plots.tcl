@@ -23,11 +23,15 @@ set plots {
     pll_lock   {file pll_lock.run/lock_vctl.txt using "($1*1e6):2" with lines
                 xlabel "time (us)" ylabel "control voltage vctl (V)"
                 title "lock transient, N = 20 (1 GHz), from the tuning pre-bias" extra ""}
+    pll_lock_err {file pll_lock.run/lock_err.txt using "($2*1e6):($1 == 20 ? $3*1e12 : 1/0)" with linespoints
+                xlabel "time (us)" ylabel "feedback - reference edge (ps)"
+                title "phase error per reference cycle, N = 20 (lock: |error| < 100 ps for 10 cycles)"
+                extra "set datafile commentschars '#*'; set yrange [-300:300]"}
     pll_mc_spo {file pll_mc.run/pll_mc_runs.txt with boxes
                 series {{"(bin($2*1e12)):(1.0) smooth frequency" "before trim"}
                         {"(bin($3*1e12)):(1.0) smooth frequency" "after trim"}}
                 xlabel "static phase offset (ps)" ylabel "runs"
-                title "Monte Carlo of the locked loop (N = 20): static phase offset"
+                title "Monte Carlo of the static phase offset in lock (N = 20, charge balance)"
                 extra "binw = 2.0; bin(x) = binw*floor(x/binw) + binw/2; set boxwidth binw*0.45; set style fill transparent solid 0.5; set offsets 2, 2, 0.5, 0; set yrange [0:*]"}
 }
 

@@ -147,12 +147,14 @@ set sz(buf_wn)      1.0
 set sz(tg_wn)       1.0
 set sz(tg_wp)       2.0
 # CP cascode-gate switches (transmission gate to the bias, pull-off to the rail), per path;
-# sized apart so the UP and DN paths lose the same on-time (cp_deadzone charge at zero phase)
+# sized apart so the UP and DN paths lose the same on-time (cp_deadzone charge at zero phase).
+# DN transmission gate 1.5x (1.0/2.0 -> 1.5/3.0): the in-lock charge balance (spo_cb, tt, code
+# 15 at v_1g, trimmed) moved from -27 ps to +1.6 ps (ff -14 -> -10 ps; ss stays ~ +85 ps).
 set sz(sw_up_n)     0.6
 set sz(sw_up_p)     1.2
 set sz(sw_up_off)   4
-set sz(sw_dn_n)     1.0
-set sz(sw_dn_p)     2.0
+set sz(sw_dn_n)     1.5
+set sz(sw_dn_p)     3.0
 set sz(sw_dn_off)   0.5
 set sz(cp_c_l)      0.5
 # cascodes: small (their gates switch every cycle onto vbpc/vbnc), L = 0.5 for output

@@ -148,9 +148,17 @@ set spec(pull_in) {
     brief,sky130 1 brief,sg13g2 1 limit,sky130 1 limit,sg13g2 1
     reason ""
 }
-# Monte Carlo of the locked loop (tt, fixed seed): |SPO| after trim, worst run.
+# SPO after trim by charge balance of the PLL's own PFD/CP/bias at the locked control voltage
+# (bench/spo_cb.spice): the in-lock offset at every corner without a CPU-hours loop transient.
+set spec(spo_cb) {
+    kind max meas {spo_cb.spo_cb_abs} unit s
+    brief,sky130 20e-12 brief,sg13g2 20e-12 limit,sky130 20e-12 limit,sg13g2 20e-12
+    reason ""
+}
+# Monte Carlo of the locked loop (tt only, fixed seed; charge balance as spo_cb): |SPO| after
+# trim, worst run.
 set spec(spo_mc) {
-    kind max meas {pll_mc.spo_after_abs_max} unit s
+    kind max meas {pll_mc.spo_after_abs_max} unit s corners tt
     brief,sky130 20e-12 brief,sg13g2 20e-12 limit,sky130 20e-12 limit,sg13g2 20e-12
     reason ""
 }

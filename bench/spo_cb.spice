@@ -1,0 +1,123 @@
+* spo_cb: static phase offset (SPO) of the locked loop by charge balance, nominal devices, at
+* every corner (the closed-loop bench pll_lock costs CPU-hours per corner; this one minutes).
+* In lock the loop settles where the CP's net charge per reference cycle is zero; the VCO and
+* dividers only set when the feedback edge comes. So the SPO is the reference-to-feedback
+* offset at which the PLL's own bias, PFD and CP deliver zero net charge with the CP output at
+* the locked control voltage (vco_tuning's v_1g, CP code 15: N = 20, 1 GHz). Two transients of
+* four 50 MHz cycles with the feedback edge 20 ps before and after the reference edge, mean CP
+* output current over the last cycle, zero crossing by linear interpolation (no dead zone).
+* Trim as the front end (cp_mc): CP code 8, output at vc_mid, the DN code with the smallest
+* |UP/DN mismatch|. Writes spo_cb_before (nominal code trim_nom), spo_cb_after (trimmed code),
+* trim_code. pll_mc runs the same procedure with mismatch; pll_lock checks it in the loop.
+*@ uses vco_tuning
+.include corner.inc
+Vdd vdd 0 {vdd}
+Vref ref 0 pulse(0 {vdd} 5n 50p 50p {10n-50p} 20n)
+Vfb fb 0 pulse(0 {vdd} 5n 50p 50p {10n-50p} 20n)
+Vc0 c0 0 0
+Vc1 c1 0 0
+Vc2 c2 0 0
+Vc3 c3 0 {vdd}
+Vt0 t0 0 0
+Vt1 t1 0 0
+Vt2 t2 0 0
+XB c0 c1 c2 c3 vbn vbp vbnc vbpc ivco vdd 0 bias
+MLV ivco ivco 0 0 nmos w=2 l=1
+XP ref fb up upb dn dnb vdd 0 pfd
+XCP up upb dn dnb t0 t1 t2 vbn vbp vbnc vbpc out vdd 0 cp
+Vout out 0 {vc_mid}
+* bench switches force the PFD outputs for the DC trim points (trc high); open in transients
+.model swf sw vt={vdd/2} vh=0 ron=1 roff=1e14
+Vtrc trc 0 0
+Vfu fu 0 {vdd}
+Vfub fub 0 0
+Vfd fd 0 0
+Vfdb fdb 0 {vdd}
+SFU up fu trc 0 swf
+SFUB upb fub trc 0 swf
+SFD dn fd trc 0 swf
+SFDB dnb fdb trc 0 swf
+.control
+* ---- trim procedure (cp_mc): CP code 8, output at vc_mid, PFD outputs forced
+alter vc0 dc = 0
+alter vc1 dc = 0
+alter vc2 dc = 0
+alter vc3 dc = p_vdd
+alter vout dc = p_vc_mid
+alter vtrc dc = p_vdd
+alter vfu dc = p_vdd
+alter vfub dc = 0
+alter vfd dc = 0
+alter vfdb dc = p_vdd
+op
+let iu = i(vout)
+set iuv = "$&iu"
+alter vfu dc = 0
+alter vfub dc = p_vdd
+alter vfd dc = p_vdd
+alter vfdb dc = 0
+set best = 1e9
+set bestc = -1
+foreach b2 0 1
+  let x = $b2*p_vdd
+  alter vt2 dc = x
+  dc vt0 0 $&p_vdd $&p_vdd vt1 0 $&p_vdd $&p_vdd
+  let idn = -i(vout)
+  foreach j 0 1 2 3
+    let t = 4*$b2 + $j
+    let id = idn[$j]
+    let mm = 100*($iuv - id)/(($iuv + id)/2)
+    if abs(mm) < $best
+      let am = abs(mm)
+      set best = "$&am"
+      set bestc = "$&t"
+      set mma = "$&mm"
+    end
+  end
+end
+* ---- lock condition: CP code 15, output at v_1g, PFD free; nominal code, then trimmed
+alter vtrc dc = 0
+alter vc0 dc = p_vdd
+alter vc1 dc = p_vdd
+alter vc2 dc = p_vdd
+alter vout dc = p_u_vco_tuning_v_1g
+foreach seg 1 2
+  if $seg = 1
+    let cdd = p_trim_nom
+  else
+    let cdd = $bestc
+  end
+  let p2 = 1
+  foreach b 0 1 2
+    let bx = floor(cdd/p2) - 2*floor(cdd/(2*p2))
+    let ux = bx*p_vdd
+    alter vt{$b} dc = ux
+    let p2 = 2*p2
+  end
+  foreach dd -20 20
+    let tfb = 5n + $dd*1p
+    alter @vfb[pulse] = [ 0 $&p_vdd $&tfb 50p 50p 9.95n 20n ]
+    tran 10p 85n 0 100p
+    meas tran qa avg i(vout) from=65n to=85n
+    if $dd < 0
+      set qm = "$&qa"
+    else
+      set qp = "$&qa"
+    end
+  end
+  * zero crossing of the mean current between dt = -20 ps and +20 ps
+  let z = -20p + 40p*$qm/($qm - $qp)
+  if $seg = 1
+    set spb = "$&z"
+  else
+    set spa = "$&z"
+  end
+end
+echo "spo_cb_before $spb" > out.meas
+echo "spo_cb_after $spa" >> out.meas
+echo "trim_code $bestc" >> out.meas
+echo "mm_after $mma" >> out.meas
+let za = abs($spa)
+echo "spo_cb_abs $&za" >> out.meas
+.endc
+.end

@@ -16,8 +16,11 @@ make test     # CI short form for both kits; ends with "N passed, N failed"
 `.ci/run` calls `make test`. `make help` lists every step (`KIT=sg13g2` for the other kit,
 `MODE=full` or `make full` for the full forms of the benches).
 
-`make` fails with an honest checker table until every row has a measurement: at the first
-milestone the closed-loop rows have no bench yet and are reported `FAIL` with the missing file.
+`make` runs every bench of KIT at tt/ss/ff, the closed loop included, and ends with the
+checker's table; it fails honestly on any row that is missing or out of its limit. The closed
+loop (`bench/pll_lock.spice`: the whole PLL, about 560 transistors and 3000 equations, 0.7 us
+at 10 ps steps) costs 1 to 3 CPU-hours per corner, so `make` takes several hours on SKY130;
+`make -j6` runs the corners side by side.
 
 ## Fresh machine
 
@@ -45,6 +48,15 @@ Nothing else is downloaded; the kits are referenced in place through `$PDK_ROOT`
 | `tests/` | the CI runner, test list and `cases/` (inputs the project wrote) |
 | `build/` | everything generated (git-ignored) |
 
-## Measured run time of `make test`
+## CI budget and measured run time of `make test`
 
-Stated at each landing in `docs/milestone1.md` (and later issue notes), measured on 2 jobs.
+`make test` must end within 60 minutes on 2 cores. It runs, for both kits: the front-end and
+VCO benches at tt/ss/ff (short forms), the cell sign-off (DRC, LVS, extraction of every leaf
+cell), every planted netlist and layout fault that needs no closed loop, the toolchain
+confirmation, the hand analysis and the checker's own cases. The closed loop is not in it: one
+locked transient of the whole PLL takes 1 to 3 CPU-hours (measured: SG13G2 tt 68 min wall with
+six jobs on eight cores), more than the whole budget. `make KIT=<kit> pll` and
+`make KIT=<kit> faults-pll` run it; their results are in the datasheets.
+
+Measured: see the newest issue note (`issues stops`), taken on a fresh clone pinned to two cores
+(`taskset -c 0,1 bash .ci/run`).

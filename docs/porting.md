@@ -140,3 +140,32 @@ generated datasheets hold the measured figures.
   (three gates in series gave slow edges whose crossing moved with the inverter thresholds over
   the corners, up to 5 % of duty on the /1 path), and its input inverter is twice as wide (it
   drives the first T-FF's clock).
+
+## Closed loop and static phase offset
+- Loop bench (`bench/pll_lock.spice`): the whole PLL from one supply, trimmed by the front end's
+  DC procedure on its own CP, pre-biased from the tuning curve (two open-loop passes correct the
+  coarse short-form curve by Kvco steps), the reference's first edge on the first feedback edge
+  and a stated pre-bias error (0.5 % of the target frequency in the short form, 1 % in the full
+  form). Lock = the edge offset settled within 50 ps of its final value for good (at least 10
+  cycles); the final value itself is the SPO row. A first criterion (|offset| < 100 ps) mixed
+  the two: a loop locked with a 400 ps offset would have read "never locks".
+- Cost: about 560 transistors, 3000 circuit equations (BSIM4/PSP internal nodes), 5..7 Newton
+  iterations per time point: 0.1..0.2 s per accepted point, 1 to 3 CPU-hours per 0.7 us. The
+  ring's symmetric rest point is left by a kick in the loop benches (vco_startup shows the VCO
+  starts without one); trapezoidal integration halves the points but made the PFD miss edges,
+  `bypass` changed a single-cycle duty by 0.8 %: neither is used.
+- SPO by charge balance (`bench/spo_cb.spice`, every corner; `bench/pll_mc.spice` with
+  mismatch): in lock the CP's net charge per reference cycle is zero, so the SPO is the
+  reference-to-feedback offset at which the PLL's own bias, PFD and CP deliver zero net charge
+  with the CP output at the locked control voltage. Cheap enough for every corner and for a
+  Monte Carlo; the closed loop checks it at the corners it could run.
+- Switch sizing for the offset: the UP/DN cascode-gate switches were sized at the front end for
+  equal on-time loss at code 8 and mid-range; in lock (code 15, 1 GHz) SKY130 showed -27 ps at
+  tt. The DN transmission gate 1.5x (1.0/2.0 um -> 1.5/3.0 um) gives -8 ps tt, -17 ps ff.
+- Open: the slow corner. At ss (1.62 V / 1.08 V, slow devices) the UP path's low-voltage
+  cascode has no headroom left: its gate sits at 0.1 V when on (SG13G2), the mirror drain node
+  moves when the current is steered, and the UP charge arrives late; the net charge per pulse
+  is DN-heavy even though the DC currents match within 1.6 % (SG13G2 ss, code 15, 0.72 V). SPO
+  by charge balance: SKY130 ss +84 ps, SG13G2 ss +422 ps (limit 20 ps). Wider UP switches
+  (3x) did not help; a faster UP pull-off (2x) halved it. The fix is in the CP's UP branch
+  headroom (cascode bias or a non-cascoded UP output at 1.2 V), not in the trim.
