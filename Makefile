@@ -28,7 +28,7 @@ ROWS_MC    := spo_mc
 
 .PHONY: datasheet layouts
 .PHONY: help report tools refs netlist analysis benches check test full clean \
-        toolchain signoff-inv faults-inv signoff-cells faults-layout frontend vco pll pll-lock faults faults-fe faults-vco faults-pll m1-benches
+        toolchain signoff-inv faults-inv signoff-cells faults-layout frontend vco pll pll-lock spo-cb faults faults-fe faults-vco faults-pll m1-benches
 
 help:
 	@echo "Laptick PLL: make [target] [KIT=sky130|sg13g2] [MODE=short|full]"
@@ -107,6 +107,10 @@ vco: $(call meas_of,$(KIT),$(BENCHES_VCO))
 pll-lock: $(call meas_of,$(KIT),$(BENCHES_PLL))
 	$(TCLSH) check/check.tcl -build $(OUT) -kits $(KIT) -corners "$(CORNERS)" -rows "$(ROWS_PLL)"
 
+# The in-lock SPO by charge balance alone (minutes, not hours): the CI's loop figure.
+spo-cb: $(call meas_of,$(KIT),spo_cb)
+	$(TCLSH) check/check.tcl -build $(OUT) -kits $(KIT) -corners "$(CORNERS)" -rows spo_cb
+
 pll: pll-lock $(call MEAS_MC,$(KIT))
 	$(TCLSH) check/check.tcl -build $(OUT) -kits $(KIT) -corners tt -rows "$(ROWS_MC)"
 
@@ -159,6 +163,7 @@ faults-vco: build/$(KIT)/netlist/cells.spice
 faults-pll: build/$(KIT)/netlist/cells.spice build/$(KIT)/tt/vco_tuning.meas
 	$(TCLSH) bench/faults/run.tcl $(KIT) r1_open
 	$(TCLSH) bench/faults/run.tcl $(KIT) dn_half_loop
+	$(TCLSH) bench/faults/run.tcl $(KIT) dn_half_cb
 
 # Every planted fault of KIT (netlist and layout); fails unless each is caught.
 faults: faults-inv faults-fe faults-vco faults-pll faults-layout

@@ -4,7 +4,9 @@
 # of the whole PLL takes 1 to 3 CPU-hours (about 560 transistors, 3000 equations, 10 ps steps
 # for 0.7 us), over the 60-minute budget on 2 cores by itself (README, 'CI budget').
 foreach kit {sky130 sg13g2} {
-    test vco-$kit           "make --no-print-directory -j2 KIT=$kit vco"
+    # then the in-lock SPO by charge balance at tt and its planted fault (halved CP DN unit),
+    # which use the VCO's tuning result: one test, so no two make runs build the same file
+    test vco-$kit           "make --no-print-directory -j2 KIT=$kit vco && make --no-print-directory KIT=$kit CORNERS=tt spo-cb && tclsh bench/faults/run.tcl $kit dn_half_cb"
     test frontend-$kit      "make --no-print-directory KIT=$kit frontend"
 }
 # Cell sign-off (DRC, LVS, extraction of every layout cell, docs/signoff-<kit>.md) and the

@@ -3,6 +3,7 @@
 # hand-edited copy). Usage: tclsh bench/faults/netlist_fault.tcl <fault> <in.spice> <out.spice>
 #   dn_half : one CP slice (cp instance XU3) gets a copy of cp_unit whose DN-path devices
 #             (base source and NMOS mirror) are half as wide
+#   dn_half_unit: the cp_unit cell itself (all four slices) with half-width DN-path devices
 #   r1_open : the loop filter's R1 is left unconnected at its vctl end
 #   dly_short: the outp outputs of two adjacent VCO delay stages (Xd1 -> a2, Xd2 -> a3) are
 #             shorted: node a3 of subckt vco is renamed a2
@@ -42,6 +43,17 @@ switch $fault {
         }
         if {$n != 1} { error "dn_half: expected one XU3 cp_unit instance, found $n" }
         set lines [concat $out [list "* fault dn_half: one CP slice with half-width DN devices"] $copy]
+    }
+    dn_half_unit {
+        # the DN path of the cp_unit cell itself (every slice) half as wide: DN current halved
+        lassign [subckt_span $lines cp_unit] s e
+        set n 0
+        for {set i $s} {$i <= $e} {incr i} {
+            set l [lindex $lines $i]
+            if {[lindex $l 0] in {XMSP XMN1 XMN1C XMN2 XMN2C XMN2S}} { lset lines $i [scale_w $l 0.5]; incr n }
+        }
+        if {$n != 6} { error "dn_half_unit: expected 6 DN-path devices in cp_unit, found $n" }
+        lappend lines "* fault dn_half_unit: the cp_unit cell's DN-path devices half as wide"
     }
     dly_short {
         lassign [subckt_span $lines vco] s e

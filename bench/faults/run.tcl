@@ -10,7 +10,8 @@ array set table {
     dn_half      {variant dn_half benches {cp_mc} rows {mismatch trim_cover}}
     dly_short    {variant dly_short benches {vco_tuning} rows {vco_range vco_oscillates}}
     r1_open      {variant r1_open reuse vco_tuning benches {pll_lock} rows {lock reference}}
-    dn_half_loop {variant dn_half reuse vco_tuning benches {pll_lock} rows {spo}}
+    dn_half_loop {variant dn_half_unit reuse vco_tuning benches {pll_lock} rows {spo}}
+    dn_half_cb   {variant dn_half_unit reuse vco_tuning benches {spo_cb} rows {spo_cb}}
 }
 # 'reuse': results of the intact netlist a fault cannot change (the VCO for a loop-filter or CP
 # fault), copied from build/<kit>/tt/ rather than simulated again (make them first).
