@@ -4,7 +4,7 @@
 * reference cycle is zero, and the VCO and dividers only set when the feedback edge arrives; so
 * the SPO is the reference-to-feedback offset at which the PFD and CP (with the bias, the PLL's
 * own cells) deliver zero net charge with the CP output at the locked control voltage. Per run
-* and trim code: two transients of four 50 MHz cycles with the feedback edge dt = -20 ps and
+* and trim code: two transients of three 50 MHz cycles with the feedback edge dt = -20 ps and
 * +20 ps from the reference edge, mean CP output current over the last cycle, zero crossing by
 * linear interpolation (no dead zone: the charge is linear in dt there, cp_deadzone). CP code 15
 * (N = 20, 1 GHz), CP output at vco_tuning's v_1g. bench/pll_lock.spice measures the SPO of the
@@ -119,8 +119,8 @@ while run < nruns
     foreach dd -20 20
       let tfb = 5n + $dd*1p
       alter @vfb[pulse] = [ 0 $&p_vdd $&tfb 50p 50p 9.95n 20n ]
-      tran 10p 85n 0 100p
-      meas tran qa avg i(vout) from=65n to=85n
+      tran 10p 65n 0 100p
+      meas tran qa avg i(vout) from=45n to=65n
       if $dd < 0
         set qm = "$&qa"
       else

@@ -4,7 +4,7 @@
 * dividers only set when the feedback edge comes. So the SPO is the reference-to-feedback
 * offset at which the PLL's own bias, PFD and CP deliver zero net charge with the CP output at
 * the locked control voltage (vco_tuning's v_1g, CP code 15: N = 20, 1 GHz). Two transients of
-* four 50 MHz cycles with the feedback edge 20 ps before and after the reference edge, mean CP
+* three 50 MHz cycles with the feedback edge 20 ps before and after the reference edge, mean CP
 * output current over the last cycle, zero crossing by linear interpolation (no dead zone).
 * Trim as the front end (cp_mc): CP code 8, output at vc_mid, the DN code with the smallest
 * |UP/DN mismatch|. Writes spo_cb_before (nominal code trim_nom), spo_cb_after (trimmed code),
@@ -97,8 +97,8 @@ foreach seg 1 2
   foreach dd -20 20
     let tfb = 5n + $dd*1p
     alter @vfb[pulse] = [ 0 $&p_vdd $&tfb 50p 50p 9.95n 20n ]
-    tran 10p 85n 0 100p
-    meas tran qa avg i(vout) from=65n to=85n
+    tran 10p 65n 0 100p
+    meas tran qa avg i(vout) from=45n to=65n
     if $dd < 0
       set qm = "$&qa"
     else
