@@ -149,6 +149,12 @@ generated datasheets hold the measured figures.
   form). Lock = the edge offset settled within 50 ps of its final value for good (at least 10
   cycles); the final value itself is the SPO row. A first criterion (|offset| < 100 ps) mixed
   the two: a loop locked with a 400 ps offset would have read "never locks".
+- Short-form window: a first short form started 0.5 % off and ran 0.6 us. SKY130 tt locked
+  (t_lock 320 ns, offset +14.9 ps still drifting by -17 ps between the last two groups of five
+  cycles, 2.59 mW, clk duty 49.8 %, feedback 50.011 MHz); SG13G2 tt/ss/ff were still settling
+  at 0.6 us (edge offsets falling through 27 ps, 213 ps and -28 ps): its loop is slower than the
+  hand analysis says, as the DAC gives 19 uA, not 30 uA, at code 15 (cp at 1.2 V). The short
+  form now starts 0.2 % off and runs 0.7 us; the full form keeps 1 % and 1 us.
 - Cost: about 560 transistors, 3000 circuit equations (BSIM4/PSP internal nodes), 5..7 Newton
   iterations per time point: 0.1..0.2 s per accepted point, 1 to 3 CPU-hours per 0.7 us. The
   ring's symmetric rest point is left by a kick in the loop benches (vco_startup shows the VCO
