@@ -7,8 +7,9 @@
 * transients. Every closed loop runs with the trimmed code.
 * Pre-biased cases (N = 20 short form; N = 2, 10, 20 full form, 100 MHz, 500 MHz, 1 GHz): the
 * filter nodes start at the control voltage of vco_tuning (switches open at 0.25 ns, the ring
-* kicked for a repeatable start; vco_startup shows it starts without). Two open-loop passes (CP
-* code 0) correct it by Kvco steps, a third finds the first feedback edge; the closed loop then
+* kicked for a repeatable start; vco_startup shows it starts without). Three open-loop passes (CP
+* code 0) correct it by Kvco steps (two left 3.5 % at SG13G2 ff, Kvco 4.8 GHz/V on a coarse
+* curve), a fourth finds the first feedback edge; the closed loop then
 * starts with the reference's first edge on that feedback edge and the control voltage set 1 %
 * of the target frequency low, 1 us (short form 0.2 %, 0.7 us: at 0.5 % the SG13G2 loop was
 * still settling after 0.6 us). A stated pre-bias error: a loop that does not act drifts 40 ps
@@ -190,7 +191,7 @@ foreach cs $cases
       let tx = 12n + 14/ft
     end
     set txs = "$&tx"
-    foreach ps 1 2 3
+    foreach ps 1 2 3 4
       alter vpb dc = $vps
       tran 10p $txs 0 50p
       let e4 = -1
@@ -204,7 +205,7 @@ foreach cs $cases
         let dv = 0.1*dv/abs(dv)
       end
       let vq = $vps + dv
-      if $ps < 3
+      if $ps < 4
         set vps = "$&vq"
         echo "f_pre{$ps}_$nm $&f0" >> out.meas
       end
