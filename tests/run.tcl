@@ -3,6 +3,8 @@
 # to build/tests/<name>.log, and ends with 'N passed, N failed' (exit 1 on any failure).
 # Usage: tclsh tests/run.tcl [name-glob ...]
 set top [file normalize [file join [file dirname [info script]] ..]]
+# one line at a time, so a log of the run shows each result as it comes
+fconfigure stdout -buffering line
 cd $top
 set tests {}
 proc test {name cmd} { lappend ::tests $name $cmd }
@@ -40,7 +42,8 @@ proc launch {} {
     global queue running jobs
     while {$running < $jobs && [llength $queue]} {
         set queue [lassign $queue name cmd]
-        set chan [open [list | sh -c "$cmd > build/tests/$name.log 2>&1; echo \$?"] r]
+        # braces: a test may be a chain (a && b); all of its output goes to the log
+        set chan [open [list | sh -c "{ $cmd\n} > build/tests/$name.log 2>&1; echo \$?"] r]
         fconfigure $chan -blocking 0
         fileevent $chan readable [list finish $chan $name [clock seconds]]
         incr running
