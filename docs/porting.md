@@ -164,7 +164,12 @@ generated datasheets hold the measured figures.
   mismatch): in lock the CP's net charge per reference cycle is zero, so the SPO is the
   reference-to-feedback offset at which the PLL's own bias, PFD and CP deliver zero net charge
   with the CP output at the locked control voltage. Cheap enough for every corner and for a
-  Monte Carlo; the closed loop checks it at the corners it could run.
+  Monte Carlo; the closed loop checks it at the corners it could run. Measured against the
+  loop (pll_lock short form at commit ab2c225): SKY130 tt -10.7 ps in the loop, -8.5 ps by
+  charge balance; SG13G2 tt +17.9 / +17.3 ps. At SG13G2 ss +199 ps in the loop (locked at
+  0.686 V) against +423 ps by charge balance at the tuning curve's 0.721 V: near the top of the
+  range the offset depends steeply on the control voltage, and the coarse curve's estimate of
+  it is the weak point of the method there.
 - Switch sizing for the offset: the UP/DN cascode-gate switches were sized at the front end for
   equal on-time loss at code 8 and mid-range; in lock (code 15, 1 GHz) SKY130 showed -27 ps at
   tt. The DN transmission gate 1.5x (1.0/2.0 um -> 1.5/3.0 um) gives -8 ps tt, -17 ps ff.
