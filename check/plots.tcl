@@ -42,6 +42,9 @@ dict for {name p} $plots {
     foreach c $corners {
         set f [file join $opt(-build) $kitname $c [dict get $p file]]
         if {![file exists $f]} continue
+        # only data of a finished run (its .meas written; a stopped run leaves a partial file)
+        set bench [file rootname [lindex [file split [dict get $p file]] 0]]
+        if {![file exists [file join $opt(-build) $kitname $c $bench.meas]]} continue
         foreach sr $series {
             lassign $sr using label
             lappend curves "'$f' using $using with $with title '[string trim "$c $label"]'"

@@ -11,32 +11,47 @@ the bench that measures the row has not run or does not exist yet.
 
 | row | brief | limit in force | tt | ss | ff |
 |---|---|---|---|---|---|
-| supply | 1.08..1.32V | 1.08..1.32V | no result (FAIL) | no result (FAIL) | no result (FAIL) |
+| supply | 1.08..1.32V | 1.08..1.32V | 1.2V (+100 %, PASS) | 1.08V (+0 %, PASS) | 1.32V (+0 %, PASS) |
 | vco_range | covers:100M..1GHz | covers:100M..1GHz | 21.89MHz, 2.35GHz (+78 %, PASS) | 39.88MHz, 1.302GHz (+30 %, PASS) | 30.9MHz, 4.271GHz (+69 %, PASS) |
-| reference | =50MHz | 49.95M..50.05MHz (revised: measured as the mean feedback-divider frequency in lock over a finite window: +/-0.1 % resolution) | no result (FAIL) | no result (FAIL) | no result (FAIL) |
-| power | <=4mW | <=4mW | no result (FAIL) | no result (FAIL) | no result (FAIL) |
-| lock | <=5us | <=5us | no result (FAIL) | no result (FAIL) | no result (FAIL) |
-| spo | <=20ps | <=20ps | no result (FAIL) | no result (FAIL) | no result (FAIL) |
-| mismatch | <=2% | <=2% | no result (FAIL) | no result (FAIL) | no result (FAIL) |
+| reference | =50MHz | 49.95M..50.05MHz (revised: measured as the mean feedback-divider frequency in lock over a finite window: +/-0.1 % resolution) | 50.01MHz (+86 %, PASS) | 50.01MHz (+78 %, PASS) | 49.98MHz (+70 %, PASS) |
+| power | <=4mW | <=4mW | 2.052mW (+49 %, PASS) | 1.794mW (+55 %, PASS) | 2.389mW (+40 %, PASS) |
+| lock | <=5us | <=5us | 280ns (+94 %, PASS) | 420ns (+92 %, PASS) | 420ns (+92 %, PASS) |
+| spo | <=20ps | <=20ps | 25.48ps (-27 %, FAIL) | 205.5ps (-928 %, FAIL) | 18.18ps (+9 %, PASS) |
+| mismatch | <=2% | <=2% | 681.6m% (+66 %, PASS) | 713.4m% (+64 %, PASS) | 762.1m% (+62 %, PASS) |
 | duty | 48..52% | 48..52% | 49.24%, 50.16% (+62 %, PASS) | 49.49%, 50.18% (+75 %, PASS) | 49.47%, 50.09% (+73 %, PASS) |
-| trim_cover | >=1 | >=1 | no result (FAIL) | no result (FAIL) | no result (FAIL) |
+| trim_cover | >=1 | >=1 | 1.374 (+37 %, PASS) | 2.503 (+150 %, PASS) | 1.504 (+50 %, PASS) |
 
 ## Design rows added by the issues
 
 | row | brief | limit in force | tt | ss | ff |
 |---|---|---|---|---|---|
-| bias_startup | >=1 | >=1 | no result (FAIL) | no result (FAIL) | no result (FAIL) |
-| cp_current | 9.6u..22.4uA | 9.6u..22.4uA | no result (FAIL) | no result (FAIL) | no result (FAIL) |
-| cp_dac_monotonic | >=1 | >=1 | no result (FAIL) | no result (FAIL) | no result (FAIL) |
+| bias_startup | >=1 | >=1 | 1 (+0 %, PASS) | 1 (+0 %, PASS) | 1 (+0 %, PASS) |
+| cp_current | 9.6u..22.4uA | 9.6u..22.4uA | 10.72uA, 10.46uA (+13 %, PASS) | 12.49uA, 12.38uA (+43 %, PASS) | 10.54uA, 10.3uA (+11 %, PASS) |
+| cp_dac_monotonic | >=1 | >=1 | 1 (+0 %, PASS) | 1 (+0 %, PASS) | 1 (+0 %, PASS) |
 | divider | >=1 | >=1 | 1, 1 (+0 %, PASS) | 1, 1 (+0 %, PASS) | 1, 1 (+0 %, PASS) |
-| pfd_dead_zone | >=500m | >=500m | no result (FAIL) | no result (FAIL) | no result (FAIL) |
-| pfd_transfer | <=20m | <=20m | no result (FAIL) | no result (FAIL) | no result (FAIL) |
+| lock_duty | 48..52% | 48..52% | 50.3% (+85 %, PASS) | 50.11% (+94 %, PASS) | 50.14% (+93 %, PASS) |
+| pfd_dead_zone | >=500m | >=500m | 923.7m (+85 %, PASS) | 698.1m (+40 %, PASS) | 1.357 (+171 %, PASS) |
+| pfd_transfer | <=20m | <=20m | 484u (+98 %, PASS) | 2.335m (+88 %, PASS) | 428.8u (+98 %, PASS) |
+| pull_in | >=1 | >=1 | no result (FAIL) | no result (FAIL) | no result (FAIL) |
+| spo_cb | <=20ps | <=20ps | 17.33ps (+13 %, PASS) | 422.7ps (-2013 %, FAIL) | 7.917ps (+60 %, PASS) |
+| spo_mc | <=20ps | <=20ps | 33.77ps (-69 %, FAIL) | n/a | n/a |
 | vco_monotonic | >=1 | >=1 | 1, 1 (+0 %, PASS) | 1, 1 (+0 %, PASS) | 1, 1 (+0 %, PASS) |
 | vco_oscillates | >=1 | >=1 | 1 (+0 %, PASS) | 1 (+0 %, PASS) | 1 (+0 %, PASS) |
-| vco_power | <=4mW | <=4mW | 1.843mW (+54 %, PASS) | 1.606mW (+60 %, PASS) | 2.135mW (+47 %, PASS) |
+| vco_power | <=4mW | <=4mW | 1.803mW (+55 %, PASS) | 1.574mW (+61 %, PASS) | 2.086mW (+48 %, PASS) |
 | vco_startup | >=1 | >=1 | 1 (+0 %, PASS) | 1 (+0 %, PASS) | 1 (+0 %, PASS) |
 
 ## Every measured figure
+
+### bias
+
+| figure | tt | ss | ff |
+|---|---|---|---|
+| iref | 5.837u | 7.193u | 5.349u |
+| iref_supply_pct | 7.293 | 7.494 | 7.226 |
+| iref_tmax | 8.723u | 7.193u | 10.64u |
+| iref_tmin | 4.36u | 3.548u | 5.349u |
+| startup_ok | 1 | 1 | 1 |
+| t_startup | 895.8n | 969.7n | 818n |
 
 ### cell_cp_unit
 
@@ -69,34 +84,93 @@ the bench that measures the row has not run or does not exist yet.
 | tcqb | 27.38p | - | - |
 | trq | 49.2p | - | - |
 
+### cp_deadzone
+
+| figure | tt | ss | ff |
+|---|---|---|---|
+| cp_charge_dz1 | -4.921e-18 | -3.707e-16 | 2.861e-16 |
+| cp_charge_dz2 | -1.024e-16 | -4.818e-16 | 1.355e-16 |
+| cp_charge_dz3 | -5.328e-16 | -1.167f | -2.692e-16 |
+| dz_ratio | 923.7m | 698.1m | 1.357 |
+
+### cp_iv
+
+| figure | tt | ss | ff |
+|---|---|---|---|
+| dac_monotonic | 1 | 1 | 1 |
+| i_dn_c1 | 1.527u | 1.839u | 1.525u |
+| i_dn_c15 | 19.02u | 22.29u | 18.54u |
+| i_dn_c2 | 2.881u | 3.409u | 2.877u |
+| i_dn_c4 | 5.465u | 6.45u | 5.433u |
+| i_dn_c8 | 10.46u | 12.38u | 10.3u |
+| i_up_c1 | 1.572u | 1.825u | 1.555u |
+| i_up_c15 | 19.39u | 22.69u | 18.94u |
+| i_up_c2 | 2.968u | 3.432u | 2.944u |
+| i_up_c4 | 5.62u | 6.512u | 5.56u |
+| i_up_c8 | 10.72u | 12.49u | 10.54u |
+| i_up_mid_c8 | 10.72u | 12.49u | 10.54u |
+| mm_mid_c1 | 2.873 | -742m | 1.959 |
+| mm_mid_c15 | 1.963 | 1.784 | 2.132 |
+| mm_mid_c2 | 2.964 | 661.3m | 2.303 |
+| mm_mid_c4 | 2.798 | 959m | 2.312 |
+| mm_mid_c8 | 2.455 | 899.7m | 2.303 |
+| mm_mid_t0 | 6.992 | 5.465 | 7.155 |
+| mm_mid_t1 | 5.457 | 3.922 | 5.512 |
+| mm_mid_t2 | 3.945 | 2.402 | 3.895 |
+| mm_mid_t3 | 2.456 | 905.6m | 2.304 |
+| mm_mid_t4 | 988.9m | -568.4m | 738.8m |
+| mm_mid_t5 | -456.4m | -2.02 | -802.2m |
+| mm_mid_t6 | -1.881 | -3.451 | -2.319 |
+| mm_mid_t7 | -3.284 | -4.86 | -3.813 |
+| mm_range_dev_c1 | 929.5m | 894m | 1.076 |
+| mm_range_dev_c15 | 2.475 | 5.372 | 1.349 |
+| mm_range_dev_c2 | 787.8m | 920.9m | 826.6m |
+| mm_range_dev_c4 | 739.6m | 1.527 | 758m |
+| mm_range_dev_c8 | 1.161 | 2.865 | 795.9m |
+| up_flat_pct_c1 | 60.61m | 100.4m | 83.41m |
+| up_flat_pct_c15 | 1.085 | 4.953 | 776.2m |
+| up_flat_pct_c2 | 68.76m | 200m | 83.23m |
+| up_flat_pct_c4 | 197.1m | 486.1m | 125.2m |
+| up_flat_pct_c8 | 545.7m | 1.116 | 376.3m |
+| vc_hi | 910m | 790m | 1.03 |
+| vc_lo | 290m | 290m | 290m |
+
+### cp_mc
+
+| figure | tt | ss | ff |
+|---|---|---|---|
+| cover_ratio | 1.374 | 2.503 | 1.504 |
+| mm_after_abs_max | 681.6m | 713.4m | 762.1m |
+| mm_before_3s_hi | 4.101 | 2.271 | 3.982 |
+| mm_before_3s_lo | 570.5m | -638.8m | 377.6m |
+| mm_before_mean | 2.336 | 816m | 2.18 |
+| mm_before_sigma | 588.3m | 484.9m | 600.8m |
+| runs | 10 | 10 | 10 |
+| trim_corr_dn | 5.635 | 5.683 | 5.991 |
+| trim_corr_up | 4.394 | 4.463 | 4.656 |
+
 ### divider
 
 | figure | tt | ss | ff |
 |---|---|---|---|
 | div_fb_ok | 1 | 1 | 1 |
 | div_fin | 1.2G | 1.2G | 1.2G |
-| div_out_ok | 1 | 1 | 1 |
-| r_fb_1 | 1.994 | 2.19 | 1.992 |
-| r_fb_10 | 20 | 19.99 | 20 |
-| r_fb_2 | 3.999 | 3.99 | 4.012 |
-| r_fb_3 | 6 | 6.005 | 6.006 |
-| r_fb_4 | 8 | 8 | 7.993 |
-| r_fb_5 | 10 | 10.01 | 9.996 |
+| r_fb_1 | 2 | 2 | 2 |
+| r_fb_10 | 20 | 20 | 19.99 |
+| r_fb_2 | 4 | 4 | 3.994 |
+| r_fb_3 | 6 | 5.999 | 6 |
+| r_fb_4 | 8 | 8.001 | 8.002 |
+| r_fb_5 | 10 | 10 | 9.992 |
 | r_fb_6 | 12 | 12 | 12 |
 | r_fb_7 | 14 | 14 | 14 |
-| r_fb_8 | 16 | 16 | 16 |
+| r_fb_8 | 16 | 16 | 16.01 |
 | r_fb_9 | 18 | 18 | 18 |
-| r_out_1 | 1.005 | 1.006 | 987m |
-| r_out_16 | 16 | 16.01 | 16.01 |
-| r_out_2 | 1.995 | 2.014 | 2.002 |
-| r_out_32 | 32 | 32 | 32 |
-| r_out_4 | 4.009 | 4.003 | 4.005 |
-| r_out_8 | 8.008 | 8.009 | 8.005 |
 
 ### duty
 
 | figure | tt | ss | ff |
 |---|---|---|---|
+| div_out_ok | 1 | 1 | 1 |
 | duty_div1 | 49.47 | 49.49 | 49.87 |
 | duty_div16 | 49.92 | 49.8 | 49.92 |
 | duty_div2 | 49.24 | 49.78 | 49.47 |
@@ -111,25 +185,93 @@ the bench that measures the row has not run or does not exist yet.
 | f_q_100m | 88.43M | 99.97M | 91.39M |
 | f_q_1g | 977.6M | 1.001G | 967.7M |
 | f_q_500m | 524.4M | 513.5M | 504.7M |
+| p_vco_path | 1.803m | 1.574m | 2.086m |
+| r_out_1 | 1.002 | 1.004 | 995.7m |
+| r_out_16 | 15.99 | 15.98 | 15.98 |
+| r_out_2 | 2.004 | 2.01 | 1.99 |
+| r_out_32 | 32.07 | 32 | 31.93 |
+| r_out_4 | 4.013 | 3.993 | 3.999 |
+| r_out_8 | 7.975 | 8.008 | 7.984 |
 
-### vco_power
+### pfd
 
 | figure | tt | ss | ff |
 |---|---|---|---|
-| f_power | 981.5M | 998.7M | 965.3M |
-| i_vco_path | 1.536m | 1.487m | 1.617m |
-| p_vco_path | 1.843m | 1.606m | 2.135m |
+| pfd_avg_ph1 | -899.5m | -897.7m | -899.6m |
+| pfd_avg_ph2 | -599.5m | -597.8m | -599.6m |
+| pfd_avg_ph3 | -300.2m | -299.7m | -300.3m |
+| pfd_avg_ph4 | -100.2m | -99.82m | -100.3m |
+| pfd_avg_ph5 | 99.91m | 100.5m | 100m |
+| pfd_avg_ph6 | 300m | 300.4m | 299.8m |
+| pfd_avg_ph7 | 599.9m | 599.8m | 599.6m |
+| pfd_avg_ph8 | 899.7m | 899.5m | 899.7m |
+| pfd_t_prop | 136.5p | 205p | 93.23p |
+| pfd_t_reset_dn | 315.1p | 504.6p | 212.5p |
+| pfd_t_reset_up | 314.2p | 504.7p | 211.3p |
+| pfd_transfer_err | 484u | 2.335m | 428.8u |
+
+### pll_lock
+
+| figure | tt | ss | ff |
+|---|---|---|---|
+| duty_clk | 50.3 | 50.11 | 50.14 |
+| f_pre1_n20 | 1.223G | 1.14G | 1.271G |
+| f_pre2_n20 | 1.016G | 1.014G | 1.035G |
+| f_pre3_n20 | 999.5M | 1.001G | 1.012G |
+| fref | 50.01M | 50.01M | 49.98M |
+| fref_n20 | 50.01M | 50.01M | 49.98M |
+| locked_n20 | 1 | 1 | 1 |
+| mm_after | -456.8m | -568.5m | 738.5m |
+| mm_code0 | 6.991 | 5.465 | 7.155 |
+| mm_code1 | 5.457 | 3.922 | 5.512 |
+| mm_code2 | 3.945 | 2.402 | 3.895 |
+| mm_code3 | 2.455 | 905.4m | 2.304 |
+| mm_code4 | 988.7m | -568.5m | 738.5m |
+| mm_code5 | -456.8m | -2.021 | -802.5m |
+| mm_code6 | -1.881 | -3.451 | -2.319 |
+| mm_code7 | -3.284 | -4.86 | -3.813 |
+| p_total | 2.052m | 1.794m | 2.389m |
+| spo_abs_trim | 25.48p | 205.5p | 18.18p |
+| spo_drift_n20 | -13.12p | -16.46p | 16.96p |
+| spo_n20 | 25.48p | 205.5p | -18.18p |
+| t_lock_max | 280n | 420n | 420n |
+| t_lock_n20 | 280n | 420n | 420n |
+| trim_code | 5 | 4 | 4 |
+| vctl_n20 | 651.7m | 686.2m | 590.2m |
+| vdd | 1.2 | 1.08 | 1.32 |
+| vpre_n20 | 651m | 685.6m | 591.3m |
+
+### pll_mc
+
+| figure | tt | ss | ff |
+|---|---|---|---|
+| runs | 5 | - | - |
+| spo_after_abs_max | 33.77p | - | - |
+| spo_after_mean | 26.17p | - | - |
+| spo_after_sigma | 8.96p | - | - |
+| spo_before_abs_max | 29.01p | - | - |
+| spo_before_mean | 21.98p | - | - |
+| spo_before_sigma | 9.052p | - | - |
+
+### spo_cb
+
+| figure | tt | ss | ff |
+|---|---|---|---|
+| mm_after | -456.5m | -568.6m | 738.8m |
+| spo_cb_abs | 17.33p | 422.7p | 7.917p |
+| spo_cb_after | 17.33p | 422.7p | 7.917p |
+| spo_cb_before | 11.62p | 416.5p | 5.592p |
+| trim_code | 5 | 4 | 4 |
 
 ### vco_startup
 
 | figure | tt | ss | ff |
 |---|---|---|---|
 | startup_ok | 1 | 1 | 1 |
-| t_start_a | 92.25n | - | - |
 | t_start_b | 2.106n | 4.039n | 1.529n |
 | t_start_c | 10.57n | 13.55n | 4.992n |
 | t_start_d | 14.97n | 18.06n | 10.85n |
-| t_startup | 92.25n | 18.06n | 10.85n |
+| t_startup | 14.97n | 18.06n | 10.85n |
 
 ### vco_tuning
 
@@ -162,6 +304,12 @@ the bench that measures the row has not run or does not exist yet.
 | vctl_lo | 290m | 290m | 290m |
 
 ## Plots
+
+![pll_lock](img/sg13g2/pll_lock.png)
+
+![pll_lock_err](img/sg13g2/pll_lock_err.png)
+
+![pll_mc_spo](img/sg13g2/pll_mc_spo.png)
 
 ![vco_tuning](img/sg13g2/vco_tuning.png)
 

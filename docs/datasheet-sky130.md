@@ -11,14 +11,14 @@ the bench that measures the row has not run or does not exist yet.
 
 | row | brief | limit in force | tt | ss | ff |
 |---|---|---|---|---|---|
-| supply | 1.62..1.98V | 1.62..1.98V | no result (FAIL) | no result (FAIL) | no result (FAIL) |
+| supply | 1.62..1.98V | 1.62..1.98V | 1.8V (+100 %, PASS) | no result (FAIL) | no result (FAIL) |
 | vco_range | covers:100M..1GHz | covers:100M..1GHz | 46.18MHz, 1.685GHz (+54 %, PASS) | 40.92MHz, 1.288GHz (+29 %, PASS) | 51.84MHz, 2.326GHz (+48 %, PASS) |
-| reference | =50MHz | 49.95M..50.05MHz (revised: measured as the mean feedback-divider frequency in lock over a finite window: +/-0.1 % resolution) | no result (FAIL) | no result (FAIL) | no result (FAIL) |
-| power | <=4mW | <=4mW | no result (FAIL) | no result (FAIL) | no result (FAIL) |
-| lock | <=5us | <=5us | no result (FAIL) | no result (FAIL) | no result (FAIL) |
-| spo | <=20ps | <=20ps | no result (FAIL) | no result (FAIL) | no result (FAIL) |
+| reference | =50MHz | 49.95M..50.05MHz (revised: measured as the mean feedback-divider frequency in lock over a finite window: +/-0.1 % resolution) | 50MHz (+98 %, PASS) | no result (FAIL) | no result (FAIL) |
+| power | <=4mW | <=4mW | 2.586mW (+35 %, PASS) | no result (FAIL) | no result (FAIL) |
+| lock | <=5us | <=5us | 140ns (+97 %, PASS) | no result (FAIL) | no result (FAIL) |
+| spo | <=20ps | <=20ps | 28.53ps (-43 %, FAIL) | no result (FAIL) | no result (FAIL) |
 | mismatch | <=2% | <=2% | 510m% (+75 %, PASS) | 569.4m% (+72 %, PASS) | 716.7m% (+64 %, PASS) |
-| duty | 48..52% | 48..52% | 49.18%, 50.18% (+59 %, PASS) | 48.96%, 51.35% (+32 %, PASS) | 49.08%, 50.29% (+54 %, PASS) |
+| duty | 48..52% | 48..52% | 48.67%, 50.4% (+33 %, PASS) | 49.87%, 51.11% (+45 %, PASS) | 48.77%, 50.16% (+38 %, PASS) |
 | trim_cover | >=1 | >=1 | 1.2 (+20 %, PASS) | 1.26 (+26 %, PASS) | 1.191 (+19 %, PASS) |
 
 ## Design rows added by the issues
@@ -29,11 +29,15 @@ the bench that measures the row has not run or does not exist yet.
 | cp_current | 9.6u..22.4uA | 9.6u..22.4uA | 15.56uA, 15.12uA (+86 %, PASS) | 18.53uA, 18.02uA (+60 %, PASS) | 14.12uA, 13.72uA (+64 %, PASS) |
 | cp_dac_monotonic | >=1 | >=1 | 1 (+0 %, PASS) | 1 (+0 %, PASS) | 1 (+0 %, PASS) |
 | divider | >=1 | >=1 | 1, 1 (+0 %, PASS) | 1, 1 (+0 %, PASS) | 1, 1 (+0 %, PASS) |
-| pfd_dead_zone | >=500m | >=500m | 1.255 (+151 %, PASS) | 684.3m (+37 %, PASS) | 1.057 (+111 %, PASS) |
+| lock_duty | 48..52% | 48..52% | 49.7% (+85 %, PASS) | no result (FAIL) | no result (FAIL) |
+| pfd_dead_zone | >=500m | >=500m | 1.042 (+108 %, PASS) | 769.4m (+54 %, PASS) | 1.037 (+107 %, PASS) |
 | pfd_transfer | <=20m | <=20m | 875.5u (+96 %, PASS) | 1.38m (+93 %, PASS) | 700.1u (+96 %, PASS) |
+| pull_in | >=1 | >=1 | no result (FAIL) | no result (FAIL) | no result (FAIL) |
+| spo_cb | <=20ps | <=20ps | 8.533ps (+57 %, PASS) | 84.14ps (-321 %, FAIL) | 17.56ps (+12 %, PASS) |
+| spo_mc | <=20ps | <=20ps | 21.72ps (-9 %, FAIL) | n/a | n/a |
 | vco_monotonic | >=1 | >=1 | 1, 1 (+0 %, PASS) | 1, 1 (+0 %, PASS) | 1, 1 (+0 %, PASS) |
 | vco_oscillates | >=1 | >=1 | 1 (+0 %, PASS) | 1 (+0 %, PASS) | 1 (+0 %, PASS) |
-| vco_power | <=4mW | <=4mW | 2.142mW (+46 %, PASS) | 1.863mW (+53 %, PASS) | 2.531mW (+37 %, PASS) |
+| vco_power | <=4mW | <=4mW | 2.067mW (+48 %, PASS) | 1.8mW (+55 %, PASS) | 2.441mW (+39 %, PASS) |
 | vco_startup | >=1 | >=1 | 1 (+0 %, PASS) | 1 (+0 %, PASS) | 1 (+0 %, PASS) |
 
 ## Every measured figure
@@ -59,7 +63,7 @@ the bench that measures the row has not run or does not exist yet.
 | i_up_hi | 3.962u | - | - |
 | i_up_lo | 3.984u | - | - |
 | i_up_mid | 3.984u | - | - |
-| q_dn | 7.173f | - | - |
+| q_dn | 7.159f | - | - |
 | q_up | 7.89f | - | - |
 | vc_mid | 900m | - | - |
 
@@ -84,10 +88,10 @@ the bench that measures the row has not run or does not exist yet.
 
 | figure | tt | ss | ff |
 |---|---|---|---|
-| cp_charge_dz1 | -3.702e-16 | 9.999e-17 | 4.709e-16 |
-| cp_charge_dz2 | -5.018e-16 | -3.757e-17 | 3.757e-16 |
-| cp_charge_dz3 | -8.944e-16 | -9.051e-16 | 2.04e-17 |
-| dz_ratio | 1.255 | 684.3m | 1.057 |
+| cp_charge_dz1 | -1.719e-16 | 4.025e-16 | 4.363e-16 |
+| cp_charge_dz2 | -2.84e-16 | 2.658e-16 | 3.48e-16 |
+| cp_charge_dz3 | -7.099e-16 | -4.854e-16 | 1.074e-17 |
+| dz_ratio | 1.042 | 769.4m | 1.037 |
 
 ### cp_iv
 
@@ -118,12 +122,12 @@ the bench that measures the row has not run or does not exist yet.
 | mm_mid_t5 | -77.15m | 10.39m | -290.6m |
 | mm_mid_t6 | -1.52 | -1.351 | -1.846 |
 | mm_mid_t7 | -2.942 | -2.693 | -3.376 |
-| mm_range_dev_c1 | 367.8m | 172.5m | 911.9m |
+| mm_range_dev_c1 | 367.8m | 172.6m | 911.9m |
 | mm_range_dev_c15 | 1.62 | 7.057 | 800.2m |
 | mm_range_dev_c2 | 227m | 167.1m | 460m |
 | mm_range_dev_c4 | 196.7m | 430m | 258.6m |
 | mm_range_dev_c8 | 555.4m | 1.255 | 313.9m |
-| up_flat_pct_c1 | 393.6m | 170.9m | 1.07 |
+| up_flat_pct_c1 | 393.6m | 171m | 1.07 |
 | up_flat_pct_c15 | 1.605 | 6.884 | 766.9m |
 | up_flat_pct_c2 | 191.7m | 150.2m | 410.3m |
 | up_flat_pct_c4 | 161.8m | 414m | 157.9m |
@@ -151,42 +155,43 @@ the bench that measures the row has not run or does not exist yet.
 |---|---|---|---|
 | div_fb_ok | 1 | 1 | 1 |
 | div_fin | 1.2G | 1.2G | 1.2G |
-| div_out_ok | 1 | 1 | 1 |
-| r_fb_1 | 1.995 | 2.083 | 1.998 |
+| r_fb_1 | 1.998 | 2.089 | 2.005 |
 | r_fb_10 | 20 | 20 | 20 |
-| r_fb_2 | 4 | 4.001 | 4.001 |
-| r_fb_3 | 6.003 | 5.999 | 6.004 |
-| r_fb_4 | 8.005 | 8 | 8.007 |
-| r_fb_5 | 9.994 | 9.999 | 9.989 |
-| r_fb_6 | 12 | 12 | 11.99 |
-| r_fb_7 | 14 | 14 | 14.01 |
-| r_fb_8 | 16 | 16 | 16 |
-| r_fb_9 | 18 | 18 | 17.99 |
-| r_out_1 | 999.4m | 1.001 | 999m |
-| r_out_16 | 16.01 | 16 | 16 |
-| r_out_2 | 1.996 | 2.002 | 2.008 |
-| r_out_32 | 32 | 32.01 | 32.01 |
-| r_out_4 | 4.001 | 4.001 | 3.997 |
-| r_out_8 | 8.016 | 8.009 | 7.999 |
+| r_fb_2 | 3.999 | 4 | 4.01 |
+| r_fb_3 | 6.003 | 6 | 5.994 |
+| r_fb_4 | 8 | 8 | 8.007 |
+| r_fb_5 | 10 | 10 | 9.998 |
+| r_fb_6 | 12 | 12 | 12.01 |
+| r_fb_7 | 14 | 14 | 14 |
+| r_fb_8 | 16 | 16 | 15.98 |
+| r_fb_9 | 18 | 18 | 18 |
 
 ### duty
 
 | figure | tt | ss | ff |
 |---|---|---|---|
-| duty_div1 | 50.18 | 48.96 | 50.29 |
-| duty_div16 | 49.93 | 50.07 | 49.82 |
-| duty_div2 | 49.18 | 49.96 | 49.35 |
-| duty_div32 | 49.94 | 49.9 | 49.94 |
-| duty_div4 | 49.87 | 50.45 | 49.53 |
-| duty_div8 | 49.76 | 50.34 | 49.91 |
-| duty_max | 50.18 | 51.35 | 50.29 |
-| duty_min | 49.18 | 48.96 | 49.08 |
-| duty_q_100m | 50 | 50.09 | 49.97 |
-| duty_q_1g | 49.95 | 51.35 | 49.08 |
-| duty_q_500m | 50.01 | 50.67 | 49.83 |
-| f_q_100m | 72.84M | 83.74M | 62.01M |
-| f_q_1g | 1.009G | 1.007G | 1.011G |
-| f_q_500m | 496.1M | 504.1M | 483.1M |
+| div_out_ok | 1 | 1 | 1 |
+| duty_div1 | 48.67 | 49.87 | 49.93 |
+| duty_div16 | 49.87 | 50.11 | 49.8 |
+| duty_div2 | 49.89 | 49.97 | 49.66 |
+| duty_div32 | 50 | 49.94 | 50.01 |
+| duty_div4 | 49.83 | 50.55 | 50.16 |
+| duty_div8 | 49.77 | 50.36 | 49.7 |
+| duty_max | 50.4 | 51.11 | 50.16 |
+| duty_min | 48.67 | 49.87 | 48.77 |
+| duty_q_100m | 50 | 50.11 | 49.97 |
+| duty_q_1g | 50.4 | 51.11 | 48.77 |
+| duty_q_500m | 50.35 | 50.98 | 49.61 |
+| f_q_100m | 72.83M | 83.74M | 62M |
+| f_q_1g | 989.6M | 1.012G | 1.004G |
+| f_q_500m | 496.9M | 504.1M | 483.4M |
+| p_vco_path | 2.067m | 1.8m | 2.441m |
+| r_out_1 | 998.8m | 995.1m | 1.001 |
+| r_out_16 | 15.96 | 15.98 | 16 |
+| r_out_2 | 2.011 | 1.987 | 2.008 |
+| r_out_32 | 31.81 | 31.89 | 32.09 |
+| r_out_4 | 4.029 | 4.005 | 3.994 |
+| r_out_8 | 8.002 | 7.945 | 7.984 |
 
 ### pfd
 
@@ -205,24 +210,68 @@ the bench that measures the row has not run or does not exist yet.
 | pfd_t_reset_up | 294.9p | 426.8p | 215.4p |
 | pfd_transfer_err | 875.5u | 1.38m | 700.1u |
 
-### vco_power
+### pll_lock
 
 | figure | tt | ss | ff |
 |---|---|---|---|
-| f_power | 1.012G | 1.01G | 1.007G |
-| i_vco_path | 1.19m | 1.15m | 1.278m |
-| p_vco_path | 2.142m | 1.863m | 2.531m |
+| duty_clk | 49.7 | - | - |
+| f_pre1_n20 | 1.045G | - | - |
+| f_pre2_n20 | 998.3M | - | - |
+| f_pre3_n20 | 998.9M | - | - |
+| fref | 50M | - | - |
+| fref_n20 | 50M | - | - |
+| locked_n20 | 1 | - | - |
+| mm_after | -77.21m | - | - |
+| mm_code0 | 7.466 | - | - |
+| mm_code1 | 5.912 | - | - |
+| mm_code2 | 4.381 | - | - |
+| mm_code3 | 2.873 | - | - |
+| mm_code4 | 1.387 | - | - |
+| mm_code5 | -77.21m | - | - |
+| mm_code6 | -1.52 | - | - |
+| mm_code7 | -2.942 | - | - |
+| p_total | 2.586m | - | - |
+| spo_abs_trim | 28.53p | - | - |
+| spo_drift_n20 | -380f | - | - |
+| spo_n20 | -28.53p | - | - |
+| t_lock_max | 140n | - | - |
+| t_lock_n20 | 140n | - | - |
+| trim_code | 5 | - | - |
+| vctl_n20 | 1.007 | - | - |
+| vdd | 1.8 | - | - |
+| vpre_n20 | 1.006 | - | - |
+
+### pll_mc
+
+| figure | tt | ss | ff |
+|---|---|---|---|
+| runs | 5 | - | - |
+| spo_after_abs_max | 21.72p | - | - |
+| spo_after_mean | -6.271p | - | - |
+| spo_after_sigma | 17.19p | - | - |
+| spo_before_abs_max | 28.72p | - | - |
+| spo_before_mean | -14.68p | - | - |
+| spo_before_sigma | 15.42p | - | - |
+
+### spo_cb
+
+| figure | tt | ss | ff |
+|---|---|---|---|
+| mm_after | -77.15m | 10.39m | -290.6m |
+| spo_cb_abs | 8.533p | 84.14p | 17.56p |
+| spo_cb_after | -8.533p | 84.14p | -17.56p |
+| spo_cb_before | -15.64p | 72.14p | -26.17p |
+| trim_code | 5 | 5 | 5 |
 
 ### vco_startup
 
 | figure | tt | ss | ff |
 |---|---|---|---|
 | startup_ok | 1 | 1 | 1 |
-| t_start_a | 63.12n | - | - |
 | t_start_b | 1.935n | 3.492n | 1.47n |
 | t_start_c | 4.93n | 6.027n | 3.063n |
 | t_start_d | 11.54n | 16.24n | 7.821n |
-| t_startup | 63.12n | 16.24n | 7.821n |
+| t_startup | 11.54n | 16.24n | 7.821n |
 
 ### vco_tuning
 
@@ -267,6 +316,12 @@ the bench that measures the row has not run or does not exist yet.
 | x | 1 | 1 | 1 |
 
 ## Plots
+
+![pll_lock](img/sky130/pll_lock.png)
+
+![pll_lock_err](img/sky130/pll_lock_err.png)
+
+![pll_mc_spo](img/sky130/pll_mc_spo.png)
 
 ![vco_tuning](img/sky130/vco_tuning.png)
 
