@@ -25,8 +25,8 @@ set plots {
                 title "lock transient, N = 20 (1 GHz), from the tuning pre-bias" extra ""}
     pll_lock_err {file pll_lock.run/lock_err.txt using "($2*1e6):($1 == 20 ? $3*1e12 : 1/0)" with linespoints
                 xlabel "time (us)" ylabel "feedback - reference edge (ps)"
-                title "phase error per reference cycle, N = 20 (lock: |error| < 100 ps for 10 cycles)"
-                extra "set datafile commentschars '#*'; set yrange [-300:300]"}
+                title "phase error per reference cycle, N = 20 (lock: within 50 ps of the final offset)"
+                extra "set datafile commentschars '#*'; set yrange [-500:500]"}
     pll_mc_spo {file pll_mc.run/pll_mc_runs.txt with boxes
                 series {{"(bin($2*1e12)):(1.0) smooth frequency" "before trim"}
                         {"(bin($3*1e12)):(1.0) smooth frequency" "after trim"}}

@@ -1,8 +1,8 @@
 # The CI short form: one line per test, each a shell command that exits 0 on success.
 # Long tests first so two jobs stay busy. tests/run.tcl generates both kits' netlists first.
 # The closed loop (make pll, make faults-pll) is not in the CI short form: one locked transient
-# of the whole PLL takes 1 to 3 CPU-hours (about 560 transistors, 3000 equations, 10 ps steps
-# for 0.7 us), over the 60-minute budget on 2 cores by itself (README, 'CI budget').
+# of the whole PLL takes 20 to 70 minutes (about 560 transistors, 3000 equations, 10 ps steps
+# for 0.7 us); the 60-minute budget on 2 cores cannot hold it (README, 'CI budget').
 foreach kit {sky130 sg13g2} {
     # then the in-lock SPO by charge balance at tt and its planted fault (halved CP DN unit),
     # which use the VCO's tuning result: one test, so no two make runs build the same file

@@ -19,8 +19,8 @@ make test     # CI short form for both kits; ends with "N passed, N failed"
 `make` runs every bench of KIT at tt/ss/ff, the closed loop included, and ends with the
 checker's table; it fails honestly on any row that is missing or out of its limit. The closed
 loop (`bench/pll_lock.spice`: the whole PLL, about 560 transistors and 3000 equations, 0.7 us
-at 10 ps steps) costs 1 to 3 CPU-hours per corner, so `make` takes several hours on SKY130;
-`make -j6` runs the corners side by side.
+at 10 ps steps) takes 20 to 70 minutes per corner on this machine (SKY130 tt 28 min with five
+other simulations running), so `make` takes hours; `make -j6` runs the corners side by side.
 
 ## Fresh machine
 
@@ -54,9 +54,15 @@ Nothing else is downloaded; the kits are referenced in place through `$PDK_ROOT`
 VCO benches at tt/ss/ff (short forms), the cell sign-off (DRC, LVS, extraction of every leaf
 cell), every planted netlist and layout fault that needs no closed loop, the toolchain
 confirmation, the hand analysis and the checker's own cases. The closed loop is not in it: one
-locked transient of the whole PLL takes 1 to 3 CPU-hours (measured: SG13G2 tt 68 min wall with
-six jobs on eight cores), more than the whole budget. `make KIT=<kit> pll` and
+locked transient of the whole PLL takes 20 to 70 minutes here (SKY130 tt 28 min, SG13G2 tt
+68 min with twelve other simulations on eight cores) and two would run per kit: the budget
+cannot hold it beside the rest. `make KIT=<kit> pll` and
 `make KIT=<kit> faults-pll` run it; their results are in the datasheets.
 
-Measured: see the newest issue note (`issues stops`), taken on a fresh clone pinned to two cores
-(`taskset -c 0,1 bash .ci/run`).
+Measured: the last CI run on record (2 cores, the same test list less the charge-balance SPO
+test and with the old two-bench VCO fault) took 2908 s, tests 2750 s with 2 jobs; the two
+tests added since (SPO by charge balance at tt and its planted fault, each kit) cost about
+5 CPU-minutes per kit, and the VCO fault saves about as much. A fresh clone pinned to two
+cores of this 8-core machine while it ran other simulations (`taskset -c 0,1 bash .ci/run`)
+is about 2.8x slower than that CI (frontend-sky130 1571 s against 558 s): not a measure of
+the budget.

@@ -156,7 +156,7 @@ generated datasheets hold the measured figures.
   hand analysis says, as the DAC gives 19 uA, not 30 uA, at code 15 (cp at 1.2 V). The short
   form now starts 0.2 % off and runs 0.7 us; the full form keeps 1 % and 1 us.
 - Cost: about 560 transistors, 3000 circuit equations (BSIM4/PSP internal nodes), 5..7 Newton
-  iterations per time point: 0.1..0.2 s per accepted point, 1 to 3 CPU-hours per 0.7 us. The
+  iterations per time point: 0.1..0.2 s per accepted point, 20 to 70 minutes per 0.7 us on this machine. The
   ring's symmetric rest point is left by a kick in the loop benches (vco_startup shows the VCO
   starts without one); trapezoidal integration halves the points but made the PFD miss edges,
   `bypass` changed a single-cycle duty by 0.8 %: neither is used.
