@@ -180,3 +180,9 @@ generated datasheets hold the measured figures.
   by charge balance: SKY130 ss +84 ps, SG13G2 ss +422 ps (limit 20 ps). Wider UP switches
   (3x) did not help; a faster UP pull-off (2x) halved it. The fix is in the CP's UP branch
   headroom (cascode bias or a non-cascoded UP output at 1.2 V), not in the trim.
+- Open: the typical corner in the loop. The settled closed loop (short form, three correction
+  passes) gives SKY130 tt -28.5 ps and SG13G2 tt +25.5 ps (ff -18.2 ps, ss +206 ps): 10..20 ps
+  beyond the charge-balance figure of the same corner, and over the 20 ps limit. The Monte Carlo
+  (5 runs, tt) adds a sigma of 9..17 ps, dominated by timing mismatch, not by the DC currents
+  the trim corrects (0.6 % after trim). Both ask for faster, better matched UP/DN switching in
+  the CP, and for a trim that measures the offset rather than the DC currents.
