@@ -59,10 +59,10 @@ locked transient of the whole PLL takes 20 to 70 minutes here (SKY130 tt 28 min,
 cannot hold it beside the rest. `make KIT=<kit> pll` and
 `make KIT=<kit> faults-pll` run it; their results are in the datasheets.
 
-Measured: the last CI run on record (2 cores, the same test list less the charge-balance SPO
-test and with the old two-bench VCO fault) took 2908 s, tests 2750 s with 2 jobs; the two
-tests added since (SPO by charge balance at tt and its planted fault, each kit) cost about
-5 CPU-minutes per kit, and the VCO fault saves about as much. A fresh clone pinned to two
-cores of this 8-core machine while it ran other simulations (`taskset -c 0,1 bash .ci/run`)
-is about 2.8x slower than that CI (frontend-sky130 1571 s against 558 s): not a measure of
-the budget.
+Measured on 2026-12-16: `bash .ci/run` on a fresh clone of this commit's tests (commit
+9b50559, `../shared` beside it): 24 passed, 0 failed, 3111 s with 2 jobs. It ran pinned to two
+cores of this 8-core machine (`taskset -c 0,1`) beside other simulations for its first 40
+minutes, then unpinned; pinned and shared it ran about 2.8x slower than the project's CI
+(frontend-sky130 1571 s against 558 s there). The last CI run on record took 2908 s on 2 cores
+for nearly the same list (since then: SPO by charge balance at tt and its fault added, about
+5 CPU-minutes per kit; the VCO fault cut to the tuning bench, about as much saved).
