@@ -96,7 +96,11 @@ puts $fh "## Every measured figure"
 puts $fh ""
 set benches {}
 foreach c $corners {
-    foreach f [glob -nocomplain [file join $opt(-build) $kitname $c *.meas]] { lappend benches [file rootname [file tail $f]] }
+    # bench/zz* are scratch benches (git-ignored): never datasheet figures
+    foreach f [glob -nocomplain [file join $opt(-build) $kitname $c *.meas]] {
+        set b [file rootname [file tail $f]]
+        if {![string match zz* $b]} { lappend benches $b }
+    }
 }
 foreach b [lsort -unique $benches] {
     puts $fh "### $b"

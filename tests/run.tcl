@@ -1,6 +1,8 @@
 #!/usr/bin/env tclsh
 # CI short form: runs every test of tests/tests.tcl, JOBS at a time (default 2), each logging
 # to build/tests/<name>.log, and ends with 'N passed, N failed' (exit 1 on any failure).
+# Each test's CPU time (user+sys of all its processes, bash 'times') is printed beside its wall
+# time: on a shared machine the CPU total / JOBS estimates the run on JOBS dedicated cores.
 # Usage: tclsh tests/run.tcl [name-glob ...]
 set top [file normalize [file join [file dirname [info script]] ..]]
 # one line at a time, so a log of the run shows each result as it comes
@@ -31,19 +33,29 @@ proc finish {chan name t0} {
     if {![eof $chan]} { return }
     fconfigure $chan -blocking 1
     catch {close $chan}
-    # The shell prints the test's exit status last.
-    set ok [expr {[string trim $status($name)] eq "0"}]
+    # The shell prints the test's exit status and its children's CPU times (bash 'times').
+    lassign [string trim $status($name)] rc ut st
+    set ok [expr {$rc eq "0"}]
     set dt [expr {[clock seconds] - $t0}]
-    if {$ok} { incr npass; puts "PASS $name (${dt}s)" } else { incr nfail; lappend failed $name; puts "FAIL $name (${dt}s, log build/tests/$name.log)" }
+    set cpu [expr {round([cpu_s $ut] + [cpu_s $st])}]
+    set ::cpu_total [expr {$::cpu_total + $cpu}]
+    if {$ok} { incr npass; puts "PASS $name (${dt}s, cpu ${cpu}s)" } else { incr nfail; lappend failed $name; puts "FAIL $name (${dt}s, cpu ${cpu}s, log build/tests/$name.log)" }
     incr running -1
     set done 1
 }
+# bash 'times' format: 1m2.345s
+proc cpu_s {t} {
+    if {[regexp {^(\d+)m([\d.]+)s$} $t -> m sec]} { return [expr {$m*60 + $sec}] }
+    return 0
+}
+set cpu_total 0
 proc launch {} {
     global queue running jobs
     while {$running < $jobs && [llength $queue]} {
         set queue [lassign $queue name cmd]
         # braces: a test may be a chain (a && b); all of its output goes to the log
-        set chan [open [list | sh -c "{ $cmd\n} > build/tests/$name.log 2>&1; echo \$?"] r]
+        set tf build/tests/$name.times
+        set chan [open [list | bash -c "{ $cmd\n} > build/tests/$name.log 2>&1; rc=\$?; times > $tf; echo \$rc \$(tail -n 1 $tf)"] r]
         fconfigure $chan -blocking 0
         fileevent $chan readable [list finish $chan $name [clock seconds]]
         incr running
@@ -51,7 +63,7 @@ proc launch {} {
 }
 launch
 while {$running > 0} { vwait done; launch }
-puts "total [expr {[clock seconds] - $t_start}]s with $jobs jobs"
+puts "total [expr {[clock seconds] - $t_start}]s with $jobs jobs; cpu ${cpu_total}s in all ([expr {$cpu_total / $jobs}]s on $jobs dedicated cores)"
 if {[llength $failed]} { puts "failed: $failed" }
 puts "$npass passed, $nfail failed"
 exit [expr {$nfail ? 1 : 0}]
