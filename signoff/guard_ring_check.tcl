@@ -6,8 +6,9 @@
 # Reads the cell's GDS (build/<kit>/layout/<cell>.gds) back through Magic's GDS input, flattens
 # it and writes it as a .mag; the rectangles of the gate layers and the tap layers
 # (kit(gr,*) of the kit table) are then checked here: on a grid compressed to the rectangle
-# edges, a flood fill from outside the cell may cross anything except the tap of the required
-# kind; a gate the flood reaches is not enclosed (no ring, or a ring with a gap).
+# edges, the free space (anything but the tap of the required kind) is split into connected
+# parts; a gate in the part that holds the outside is not enclosed (no ring, or a ring with a
+# gap).
 # Usage: tclsh signoff/guard_ring_check.tcl <kit> <cell>
 # Output: build/<kit>/guard_ring/<cell>/, and the line
 #   GUARD <kit> <cell> PASS|FAIL nmos <enclosed>/<all> pmos <enclosed>/<all> [unenclosed at ...]
@@ -45,22 +46,26 @@ close $fh
 lassign [so_exec $run [file join $run read.log] [list magic -dnull -noconsole -rcfile [so_path $kit(magicrc)] $scr]] rc out
 if {![regexp {GR_READ_OK} $out]} { so_die "Magic could not read $gds (see $run/read.log)" }
 
-# Rectangles per Magic layer of the flat cell (scaled to a common unit with 'magscale').
-proc read_rects {f} {
+# Rectangles of the given Magic layers of the flat cell (scaled to a common unit with
+# 'magscale'); other layers are skipped unparsed (a whole PLL has some 10^5 rectangles).
+proc read_rects {f keep} {
     set fh [open $f]; set text [read $fh]; close $fh
     set s 2
     if {[regexp -line {^magscale (\d+) (\d+)} $text -> a b]} { set s [expr {2*$a/$b}] }
-    set layer ""
+    set on 0
     set res [dict create]
     foreach line [split $text \n] {
-        if {[regexp {^<< (\S+) >>} $line -> layer]} continue
-        if {[regexp {^rect (-?\d+) (-?\d+) (-?\d+) (-?\d+)} $line -> x1 y1 x2 y2]} {
+        if {[string index $line 0] eq "<"} {
+            set on [expr {[regexp {^<< (\S+) >>} $line -> layer] && $layer in $keep}]
+            continue
+        }
+        if {$on && [scan $line {rect %d %d %d %d} x1 y1 x2 y2] == 4} {
             dict lappend res $layer [list [expr {$x1*$s}] [expr {$y1*$s}] [expr {$x2*$s}] [expr {$y2*$s}]]
         }
     }
     return $res
 }
-set R [read_rects [file join $run $flat.mag]]
+set R [read_rects [file join $run $flat.mag] [concat $kit(gr,ndev) $kit(gr,pdev) $kit(gr,res) $kit(gr,ptap) $kit(gr,ntap)]]
 proc rects_of {R layers} {
     set out {}
     foreach l $layers { if {[dict exists $R $l]} { lappend out {*}[dict get $R $l] } }
@@ -84,7 +89,11 @@ proc merge_boxes {rs} {
     return [dict values $g]
 }
 
-# Flood fill on the compressed grid: returns the list of gates (box lists) the outside reaches.
+# Connectivity of the free space on the compressed grid: returns the list of gates (box
+# lists) connected to the outside without crossing a tap. Per grid column the free cells form
+# runs between the taps; runs of neighbouring columns that share a row are joined (union-find),
+# so the work grows with the number of runs, not of grid cells (a whole PLL has millions).
+# A gate is unenclosed when its run is joined to the grid's outer column (free of any shape).
 proc unenclosed {gates taps} {
     if {![llength $gates]} { return {} }
     set xs {}; set ys {}
@@ -96,35 +105,55 @@ proc unenclosed {gates taps} {
     set nx [expr {[llength $xs]-1}]; set ny [expr {[llength $ys]-1}]
     foreach v $xs k [lseq_ 0 $nx] { set ix($v) $k }
     foreach v $ys k [lseq_ 0 $ny] { set iy($v) $k }
+    # cells j1..j2-1 of column i are blocked by a tap
     foreach r $taps {
         lassign $r a b c d
-        for {set i $ix($a)} {$i < $ix($c)} {incr i} {
-            for {set j $iy($b)} {$j < $iy($d)} {incr j} { set blk($i,$j) 1 }
-        }
+        for {set i $ix($a)} {$i < $ix($c)} {incr i} { lappend cb($i) [list $iy($b) $iy($d)] }
     }
-    set q [list [list 0 0]]; set seen(0,0) 1
-    while {[llength $q]} {
-        set nq {}
-        foreach c $q {
-            lassign $c i j
-            foreach {di dj} {1 0 -1 0 0 1 0 -1} {
-                set a [expr {$i+$di}]; set b [expr {$j+$dj}]
-                if {$a < 0 || $b < 0 || $a >= $nx || $b >= $ny} continue
-                if {[info exists seen($a,$b)] || [info exists blk($a,$b)]} continue
-                set seen($a,$b) 1
-                lappend nq [list $a $b]
+    # free runs {j1 j2 id} of each column
+    set id 0
+    for {set i 0} {$i < $nx} {incr i} {
+        set runs {}
+        set at 0
+        if {[info exists cb($i)]} {
+            foreach iv [lsort -integer -index 0 $cb($i)] {
+                lassign $iv s e
+                if {$s > $at} { lappend runs [list $at $s [incr id]] }
+                if {$e > $at} { set at $e }
             }
         }
-        set q $nq
+        if {$at < $ny} { lappend runs [list $at $ny [incr id]] }
+        set col($i) $runs
     }
+    for {set k 1} {$k <= $id} {incr k} { set par($k) $k }
+    proc root {k} {
+        upvar par par
+        set r $k
+        while {$par($r) != $r} { set r $par($r) }
+        while {$par($k) != $r} { set n $par($k); set par($k) $r; set k $n }
+        return $r
+    }
+    for {set i 0} {$i < $nx - 1} {incr i} {
+        set A $col($i); set B $col([expr {$i+1}])
+        set p 0; set q 0; set na [llength $A]; set nb [llength $B]
+        while {$p < $na && $q < $nb} {
+            lassign [lindex $A $p] s1 e1 r1
+            lassign [lindex $B $q] s2 e2 r2
+            if {$s1 < $e2 && $s2 < $e1} { set par([root $r1]) [root $r2] }
+            if {$e1 < $e2} { incr p } else { incr q }
+        }
+    }
+    set outside [root [lindex $col(0) 0 2]]
     set bad {}
     foreach g $gates {
         set hit 0
         foreach r $g {
             lassign $r a b c d
             for {set i $ix($a)} {$i < $ix($c) && !$hit} {incr i} {
-                for {set j $iy($b)} {$j < $iy($d)} {incr j} {
-                    if {[info exists seen($i,$j)]} { set hit 1; break }
+                foreach run $col($i) {
+                    lassign $run s e k
+                    # a free run that holds one of the gate's cells
+                    if {$s < $iy($d) && $e > $iy($b) && [root $k] == $outside} { set hit 1; break }
                 }
             }
         }
