@@ -50,6 +50,7 @@ help:
 	@echo "  faults-inv  planted faults on the inverter must be caught by DRC and LVS for KIT"
 	@echo "  signoff-cells  DRC (KLayout: one run on a gallery of the cells), LVS, RC extraction of every layout cell, extracted-cell benches, docs/signoff-KIT.md"
 	@echo "  faults-layout  planted layout faults (signoff/faults/table.tcl) must be caught for KIT"
+	@echo "  faults-pll-layout  planted layout faults on the whole PLL (signoff/faults/table_pll.tcl) must be caught for KIT"
 	@echo "  composites  the composite cells and the whole PLL tiled by layout/tiler.tcl for KIT"
 	@echo "  signoff     composites signed off, then the whole PLL: fill, full DRC with density, LVS, RC extraction, guard rings"
 	@echo "  datasheet   docs/datasheet-<kit>.md for both kits from the measured results"
@@ -166,7 +167,7 @@ faults-pll: build/$(KIT)/netlist/cells.spice build/$(KIT)/tt/vco_tuning.meas
 	$(TCLSH) bench/faults/run.tcl $(KIT) dn_half_cb
 
 # Every planted fault of KIT (netlist and layout); fails unless each is caught.
-faults: faults-inv faults-fe faults-vco faults-pll faults-layout
+faults: faults-inv faults-fe faults-vco faults-pll faults-layout faults-pll-layout
 
 faults-inv: build/$(KIT)/netlist/cells.spice build/$(KIT)/layout/inv.gds
 	$(TCLSH) signoff/faults/run.tcl $(KIT) inv a y XN
@@ -253,6 +254,14 @@ signoff-composites: $(foreach c,$(COMPOSITES),build/$(KIT)/signoff/$(c).res)
 	  grep -q "^lvs {LVS $(KIT) $$c PASS" build/$(KIT)/signoff/$$c.res || { echo "composite $$c: not clean"; cat build/$(KIT)/signoff/$$c.res; st=1; }; done; exit $$st
 signoff: signoff-composites build/$(KIT)/layout/pll.gds build/$(KIT)/netlist/cells.spice
 	$(TCLSH) signoff/top.tcl $(KIT) pll
+
+# Planted layout faults on the whole PLL (signoff/faults/table_pll.tcl: R1 open, adjacent ring
+# outputs shorted, MIM spacing in the C1 array, CP guard rings removed, CP mirror 10 % wide),
+# each made by script from the tiled PLL and caught by the whole-PLL LVS, DRC or guard-ring
+# check; fails unless every one is (build/<kit>/faults/layout_pll.res).
+.PHONY: faults-pll-layout
+faults-pll-layout: build/$(KIT)/layout/pll.gds build/$(KIT)/netlist/cells.spice
+	$(TCLSH) signoff/faults/layout.tcl $(KIT) -table signoff/faults/table_pll.tcl
 
 # ---- CI short form, both kits
 test: tools

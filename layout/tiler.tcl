@@ -671,6 +671,12 @@ proc tile_cell {cell} {
         set y [dict get $ty $n]
         lay_paint $kit(lay,tile,h) $a [expr {$y - $thw/2}] $b [expr {$y + $thw/2}]
     }
+    # the channel by net (internal units), for scripts that change the drawn cell by net name
+    # (signoff/faults/pll.tcl): track <net> <y> <x1> <x2> <width>; col <net> <x> <row>
+    set fh [open [file join $::lay_dir $cell.route] w]
+    dict for {n ab} $span { puts $fh [list track $n [dict get $ty $n] {*}$ab $thw] }
+    foreach c $cols { puts $fh [list col [dict get $c net] [dict get $c x] [dict get $c row]] }
+    close $fh
     # --- ports on the left end of their tracks
     foreach p $ports {
         set y [dict get $ty $p]

@@ -1,7 +1,8 @@
 #!/usr/bin/env tclsh
 # Runs the planted layout faults of a fault table (default signoff/faults/table.tcl) for one kit:
 # makes each faulty cell by script from the good cell, runs its checker and fails unless every
-# fault is caught. Writes build/<kit>/faults/layout.res (one line per fault) for the report.
+# fault is caught. Writes build/<kit>/faults/layout.res (one line per fault) for the report
+# (layout_<x>.res for a table table_<x>.tcl).
 # Usage: tclsh signoff/faults/layout.tcl <kit> [-table file]
 set here [file dirname [file normalize [info script]]]
 set so [file dirname $here]
@@ -74,7 +75,9 @@ foreach d $faults {
     lappend res [list $cell $kind [dict get $d args] $ck $st [dict get $d what] [regsub -all {\s+} [string trim $why] { }]]
 }
 file mkdir [file join $top build $kit faults]
-set fh [open [file join $top build $kit faults layout.res] w]
+# table.tcl -> layout.res (the cell report reads it), table_<x>.tcl -> layout_<x>.res
+set resf [regsub {^table} [file rootname [file tail $opt(-table)]] layout].res
+set fh [open [file join $top build $kit faults $resf] w]
 foreach r $res { puts $fh $r }
 close $fh
 puts "$caught passed, $missed failed"
