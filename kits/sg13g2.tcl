@@ -67,7 +67,11 @@ set kit(lay,np_gap)   0.0
 
 # ---- Sign-off (signoff/*.tcl). %GDS% %CELL% %RUN% are filled in by the scripts.
 set kit(drc,dir)      {$PDK_ROOT/ihp-sg13g2/libs.tech/klayout/tech/drc}
-set kit(drc,cmd)      {$PYTHON_EXE run_drc.py --path=%GDS% --topcell=%CELL% --run_dir=%RUN% --no_density --mp=1}
+# Every rule of the deck in the kit's flat mode (--run_mode=flat, one thread: --density_thr sets
+# the thread count of every deck): same items as its default deep mode and 2.5-4x faster here
+# (2 cores: whole PLL 77 -> 29 s, gallery of the 25 leaf cells 91 -> 23 s; the sg13g2_maximal
+# deck took most of the deep run).
+set kit(drc,cmd)      {$PYTHON_EXE run_drc.py --path=%GDS% --topcell=%CELL% --run_dir=%RUN% --no_density --mp=1 --density_thr=1 --run_mode=flat}
 # Gallery of signoff-cells (signoff/gallery.tcl): every leaf cell in one run of kit(drc,cmd),
 # the cells gallery_gap um apart, more than the deck's longest reach: LBE.d (LBE to EdgeSeal)
 # 150 um; next Padb.b 70 um, LU.b (N+Activ to a pSD-PWell tie, at most) 20 um. Report items are
@@ -431,8 +435,10 @@ set kit(lay,tile,carry,metal7) {metal7 via6}
 # Fill of the finished tile (signoff/fill.tcl): Magic's fill-pattern output style of the kit
 # (Activ, GatPoly, Metal1-5 and TopMetal fill with the kit's keep-outs).
 set kit(lay,fill,style) patternfill(tiled)
-# Full KLayout deck on the finished tile (make signoff): run_drc.py with density.
-set kit(drc,full)     {{$PYTHON_EXE run_drc.py --path=%GDS% --topcell=%CELL% --run_dir=%RUN% --mp=1 --density_thr=1}}
+# Full KLayout deck on the finished tile (make signoff): run_drc.py with density, flat as
+# kit(drc,cmd) (the density deck runs deep whatever the mode: density.drc sets it); filled
+# whole PLL 92 -> 38 s on 2 cores, clean either way.
+set kit(drc,full)     {{$PYTHON_EXE run_drc.py --path=%GDS% --topcell=%CELL% --run_dir=%RUN% --mp=1 --density_thr=1 --run_mode=flat}}
 # The density deck alone (the density fault of make signoff).
 set kit(drc,density)  {{$PYTHON_EXE run_drc.py --path=%GDS% --topcell=%CELL% --run_dir=%RUN% --density_only --density_thr=1}}
 # A metal3 plate over the whole tile must fail this density rule (the density fault).

@@ -14,10 +14,10 @@ array set opt [lrange $argv 1 end]
 
 set faults {}
 proc fault {cell kind fargs checker what args} {
-    array set o [list -name $kind -make {} -expect {}]
+    array set o [list -name $kind -make {} -expect {} -pass 0]
     array set o $args
     lappend ::faults [dict create cell $cell kind $kind args $fargs checker $checker what $what \
-        name $o(-name) make $o(-make) expect $o(-expect)]
+        name $o(-name) make $o(-make) expect $o(-expect) pass $o(-pass)]
 }
 source $opt(-table)
 
@@ -60,7 +60,11 @@ foreach d $faults {
         set exp [dict get $d expect]
         if {$exp eq {}} { set exp [expr {$kind eq "size" ? "property" : "FAIL|fail"}] }
         set last [lindex [split [string trim $cout] \n] end]
-        if {!$rc} {
+        if {[dict get $d pass]} {
+            # a control: the same making with nothing planted must pass its checker
+            set ok [expr {!$rc}]
+            set why [expr {$ok ? $last : "control failed: $last"}]
+        } elseif {!$rc} {
             set ok 0; set why "checker passed: $last"
         } elseif {![regexp -- $exp $cout]} {
             set ok 0; set why "checker failed, but not with /$exp/: $last"
@@ -70,7 +74,7 @@ foreach d $faults {
     }
     set dt [expr {([clock milliseconds] - $t0)/1000.0}]
     set ck [expr {[dict get $d checker] in {lvs drc} ? [dict get $d checker] : [lindex [dict get $d checker] 1]}]
-    if {$ok} { incr caught; set st caught } else { incr missed; set st MISSED }
+    if {$ok} { incr caught; set st [expr {[dict get $d pass] ? "passed" : "caught"}] } else { incr missed; set st [expr {[dict get $d pass] ? "FAILED" : "MISSED"}] }
     puts "FAULT $kit $cell $kind: $st by $ck ([format %.0f $dt] s) -- [dict get $d what]\n    $why"
     lappend res [list $cell $kind [dict get $d args] $ck $st [dict get $d what] [regsub -all {\s+} [string trim $why] { }]]
 }

@@ -19,6 +19,7 @@
 #                            rings and tap bars)
 #     size <dev> <param> <factor>  cell with generated devices: every finger of <dev>
 #                            (instances <dev>, <dev>_<k>) regenerated with param*factor
+#     none                   nothing changed: a control of the copying itself
 #   -pex after the arguments: the faulty top extracted too (signoff/pex.tcl), into
 #   build/<kit>/pex/<top>_<name>.spice (subckt <top>_<name>, the ports of <top>).
 # Writes build/<kit>/layout/<top>_<name>.{mag,gds} and the copies on the path; prints
@@ -29,7 +30,7 @@ set fargs [lassign $argv kitname top name kind path]
 # -pex (last): the faulty top's RC extraction too (signoff/pex.tcl), for post-layout benches
 set pex [expr {[lindex $fargs end] eq "-pex"}]
 if {$pex} { set fargs [lrange $fargs 0 end-1] }
-if {$kind ni {open short mimspace noring size}} { so_die "unknown fault kind '$kind'" }
+if {$kind ni {open short mimspace noring size none}} { so_die "unknown fault kind '$kind'" }
 so_init $kitname $top
 
 # Instances of a cell from its .mag: list of {cell id}.
@@ -217,6 +218,10 @@ set body [string map [list %NAME% $name %TGT% $ftarget %ORIG% $target %TOP% $fto
             move $dir $d
             select clear
             lappend what "unit U1 moved $dir by [format %.3f [expr {$d*0.005}]] um: MIM to MIM [format %.3f [expr {($gap-$d)*0.005}]] um (min $::kit(ana,mim_space))"
+        }
+        none {
+            load $tgt
+            lappend what "nothing changed (a control: the copies alone must pass)"
         }
         noring {
             load $tgt

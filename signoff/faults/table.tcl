@@ -2,7 +2,7 @@
 # each, kit-independent (cells, ports and devices are named as in netlist/cells/*.sp). Each
 # faulty cell is made by a script from the good cell (never by hand) and its checker must fail.
 #
-#   fault <cell> <kind> <args> <checker> <what> ?-name N? ?-make CMD? ?-expect RE?
+#   fault <cell> <kind> <args> <checker> <what> ?-name N? ?-make CMD? ?-expect RE? ?-pass 1?
 #     kind     short | open | size | space: made by signoff/faults/make.tcl <kit> <cell> <kind> <args>
 #              into <cell>_<kind> (or <cell>_<N> with -name); guard (or any other kind): give the
 #              command that makes it with -make.
@@ -12,6 +12,8 @@
 #     -make / a checker command: %KIT% %CELL% %FCELL% (the faulty cell) %ARGS% are filled in.
 #     -expect  regular expression the checker's output must match as well (default by kind:
 #              size "property", the others "FAIL|fail").
+#     -pass 1  a control, not a fault: the cell made with nothing planted must PASS its checker
+#              (proves that a fault is caught for what was planted, not for the making).
 #   Example for the analog cells (append below):
 #     fault cp_unit guard {} {tclsh signoff/guard_ring_check.tcl %KIT% %FCELL%} "CP mirror without its guard ring" -make {...}
 

@@ -5,6 +5,9 @@
 # checker must fail on it: lvs: signoff/lvs.tcl <kit> pll_<name> -ref pll; drc: the kit's
 # KLayout deck on pll_<name>; the guard-ring check on pll_<name>.
 
+# control: the copying alone (the deepest path: through the cp's slice group, every slice)
+# must pass the whole-PLL LVS, so that each fault below is caught for what it plants
+fault pll none  {} lvs "control: pll copied down to the CP slices (XC/XU*), nothing planted" -name control -make {tclsh signoff/faults/pll.tcl %KIT% %CELL% control none XC/XU*} -pass 1
 # loop filter: R1 open at its vctl end, as the netlist fault r1_open (bench/faults); the faulty
 # PLL is extracted too (build/<kit>/pex/pll_r1open.spice) for a post-layout lock bench
 fault pll open  {} lvs "loop filter R1 (XF/XR1) open at its vctl end: its escape wire cut beside the resistor" -name r1open -make {tclsh signoff/faults/pll.tcl %KIT% %CELL% r1open open XF XR1 vctl -pex}
