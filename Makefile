@@ -53,6 +53,7 @@ help:
 	@echo "  faults-pll-layout  planted layout faults on the whole PLL (signoff/faults/table_pll.tcl) must be caught for KIT"
 	@echo "  composites  the composite cells and the whole PLL tiled by layout/tiler.tcl for KIT"
 	@echo "  signoff     composites signed off, then the whole PLL: fill, full DRC with density, LVS, RC extraction, guard rings"
+	@echo "  signoff-pll the whole PLL's sign-off alone (composites tiled, not signed off one by one)"
 	@echo "  datasheet   docs/datasheet-<kit>.md for both kits from the measured results"
 	@echo "  clean       remove build/"
 
@@ -253,6 +254,11 @@ signoff-composites: $(foreach c,$(COMPOSITES),build/$(KIT)/signoff/$(c).res)
 	@st=0; for c in $(COMPOSITES); do grep -q "^drc {DRC $(KIT) $$c [^{]* PASS" build/$(KIT)/signoff/$$c.res && \
 	  grep -q "^lvs {LVS $(KIT) $$c PASS" build/$(KIT)/signoff/$$c.res || { echo "composite $$c: not clean"; cat build/$(KIT)/signoff/$$c.res; st=1; }; done; exit $$st
 signoff: signoff-composites build/$(KIT)/layout/pll.gds build/$(KIT)/netlist/cells.spice
+	$(TCLSH) signoff/top.tcl $(KIT) pll
+# The whole PLL alone, its composites tiled but not signed off one by one (the CI's form: the
+# whole PLL's DRC and LVS hold every composite; their own results only localise an error).
+.PHONY: signoff-pll
+signoff-pll: build/$(KIT)/layout/pll.gds build/$(KIT)/netlist/cells.spice
 	$(TCLSH) signoff/top.tcl $(KIT) pll
 
 # Planted layout faults on the whole PLL (signoff/faults/table_pll.tcl: R1 open, adjacent ring

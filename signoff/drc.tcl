@@ -2,7 +2,7 @@
 # DRC of one cell: the kit's KLayout deck on build/<kit>/layout/<cell>.gds, errors counted
 # from the report database (.lyrdb), never from the exit code; Magic's DRC count (flat)
 # beside it. Both must be zero.
-# Usage: tclsh signoff/drc.tcl <kit> <cell> [-deck full|density [-tile <top>]] [-klayout deck|<gallery>]
+# Usage: tclsh signoff/drc.tcl <kit> <cell> [-deck full|density [-tile <top>]] [-klayout deck|<gallery>] [-magic 0]
 #   -deck full: the finished tile: every deck of kit(drc,full) (density included) on
 #   build/<kit>/layout/<top>.gds, <top> = <cell>_filled (signoff/fill.tcl) unless -tile gives
 #   another; Magic's count is of <cell> (the fill cell is a read-only GDS cell).
@@ -18,7 +18,7 @@ source [file join [file dirname [file normalize [info script]]] lib.tcl]
 if {[llength $argv] < 2} { puts stderr "usage: drc.tcl <kit> <cell>"; exit 2 }
 lassign $argv kitname cell
 so_init $kitname $cell
-array set opt [so_opts [list -deck main -tile ${cell}_filled -klayout deck]]
+array set opt [so_opts [list -deck main -tile ${cell}_filled -klayout deck -magic 1]]
 if {$opt(-deck) ni {main full density}} { so_die "-deck main|full|density" }
 set gal [expr {$opt(-klayout) ne "deck"}]
 if {$gal && $opt(-deck) ne "main"} { so_die "-klayout <gallery> is for the main deck only" }
@@ -69,12 +69,17 @@ if {!$gal} {
     set how "klayout: gallery $opt(-klayout), [format %.0f [lindex [dict get $g time] 0]]s for all its cells"
 }
 
-# Magic.
-lassign [so_magic_drc $run] nm mrules
+# Magic (-magic 0: not counted again, e.g. the density fault of a tile whose count was just
+# taken, or a planted fault that the kit's deck must catch).
+if {$opt(-magic)} {
+    lassign [so_magic_drc $run] nm mrules
+} else {
+    set nm 0; set mrules {}
+}
 
 dict for {c n} $cats { puts "  klayout: $c  ${n}x" }
 if {$gbad ne ""} { puts "  klayout: $gbad" }
 foreach r $mrules { puts $r }
 set ok [expr {$nk == 0 && $nm == 0 && $gbad eq ""}]
-puts "DRC $kitname $cell [expr {$full ? "$opt(-deck) deck on $top " : {}}]klayout=$nk magic=$nm [expr {$ok ? {PASS} : {FAIL}}][expr {$gbad ne "" ? " ($gbad)" : ""}]  ($how, $run)"
+puts "DRC $kitname $cell [expr {$full ? "$opt(-deck) deck on $top " : {}}]klayout=$nk magic=[expr {$opt(-magic) ? $nm : {(not run)}}] [expr {$ok ? {PASS} : {FAIL}}][expr {$gbad ne "" ? " ($gbad)" : ""}]  ($how, $run)"
 exit [expr {!$ok}]

@@ -59,7 +59,7 @@ set out [so_magic [file join $::so_build faults] $fcell [string map [list %F% $f
     puts "FAULT done"
 }]]
 if {![regexp {FAULT done} $out]} { so_die "density fault not made (see $::so_build/faults/$fcell.log)" }
-set all [expr {[step density [list tclsh [file join $so drc.tcl] $kitname $cell -deck density -tile $fcell] "^DRC " "klayout: ($kit(drc,density_rule)) "] && $all}]
+set all [expr {[step density [list tclsh [file join $so drc.tcl] $kitname $cell -deck density -tile $fcell -magic 0] "^DRC " "klayout: ($kit(drc,density_rule)) "] && $all}]
 
 set all [expr {[step lvs [list tclsh [file join $so lvs.tcl] $kitname $cell] "^LVS "] && $all}]
 set all [expr {[step pex [list tclsh [file join $so pex.tcl] $kitname $cell] "^PEX "] && $all}]

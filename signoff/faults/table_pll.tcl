@@ -13,8 +13,9 @@ fault pll none  {} lvs "control: pll copied down to the CP slices (XC/XU*), noth
 fault pll open  {} lvs "loop filter R1 (XF/XR1) open at its vctl end: its escape wire cut beside the resistor" -name r1open -make {tclsh signoff/faults/pll.tcl %KIT% %CELL% r1open open XF XR1 vctl -pex}
 # VCO: outputs of two neighbouring ring stages (Xd1 -> a2, Xd2 -> a3) bridged, as dly_short
 fault pll short {} lvs "VCO (XV): outputs a2/a3 of the adjacent ring stages Xd1/Xd2 bridged on routing metal" -name ringshort -make {tclsh signoff/faults/pll.tcl %KIT% %CELL% ringshort short XV a2 a3}
-# loop filter C1 array: the MIM spacing rule must be among the errors: capm.2a (SKY130), MIM.b (SG13G2)
-fault pll space {} drc "loop filter C1 array (XF/XC1): unit U1 moved to half the MIM-to-MIM spacing from U0" -name capspace -make {tclsh signoff/faults/pll.tcl %KIT% %CELL% capspace mimspace XF/XC1} -expect {klayout: (capm\.2a|MIM\.b) }
+# loop filter C1 array: the kit's deck must report the MIM spacing rule among its errors:
+# capm.2a (SKY130), MIM.b (SG13G2) (Magic's own DRC count is left out: the deck is the checker)
+fault pll space {} {tclsh signoff/drc.tcl %KIT% %FCELL% -magic 0} "loop filter C1 array (XF/XC1): unit U1 moved to half the MIM-to-MIM spacing from U0" -name capspace -make {tclsh signoff/faults/pll.tcl %KIT% %CELL% capspace mimspace XF/XC1} -expect {klayout: (capm\.2a|MIM\.b) }
 # charge pump: one slice of four (its neighbours keep theirs) without its guard rings
 fault pll guard {} {tclsh signoff/guard_ring_check.tcl %KIT% %FCELL%} "CP slice XC/XU0: the guard rings around its mirrors removed (taps erased)" -name cpnoring -make {tclsh signoff/faults/pll.tcl %KIT% %CELL% cpnoring noring XC/XU0} -expect {GUARD \S+ \S+ FAIL}
 # charge pump: the DN output mirror MN2 10 % too wide (every finger in all four slices)

@@ -186,3 +186,26 @@ generated datasheets hold the measured figures.
   (5 runs, tt) adds a sigma of 9..17 ps, dominated by timing mismatch, not by the DC currents
   the trim corrects (0.6 % after trim). Both ask for faster, better matched UP/DN switching in
   the CP, and for a trim that measures the offset rather than the DC currents.
+
+## Sign-off of the whole PLL and its planted faults
+- Planted layout faults on the whole PLL (`make KIT=<kit> faults-pll-layout`,
+  `signoff/faults/table_pll.tcl`), each made by `signoff/faults/pll.tcl` from the tiled PLL by
+  instance path and net names (the cells on the path copied, the last one changed): R1 open at
+  its vctl end (escape wire cut), ring outputs a2/a3 of Xd1/Xd2 bridged (a column of one net
+  carried on to the other's track; the tiler now writes its tracks and columns per net,
+  `build/<kit>/layout/<cell>.route`), C1 array unit U1 at half the MIM spacing, CP slice XU0
+  without taps, CP DN mirror MN2 10 % wide in all four slices; a control copy with nothing
+  planted must pass LVS. Measured on both kits (2 cores, `taskset -c 6,7`): 5 caught, control
+  passed; LVS fails with nets 281/280 (open), devices 552/555 and nets 279/280 (short), netgen
+  property error w 49.68/45.12 um SKY130, 41.4/37.7 um SG13G2 (size); the kit deck reports
+  capm.2a (SKY130) / MIM.b (SG13G2); the guard check flags 14 nmos and 19 pmos gates.
+- Guard-ring check (`signoff/guard_ring_check.tcl`): the free space is joined run by run
+  (union-find over each grid column's free runs) instead of filled cell by cell, and only the
+  gate and tap layers are read: whole PLL 65 -> 3 s (SKY130), 44 -> 3 s (SG13G2); identical
+  lines on both kits for the guard cells, their planted faults, the PLL and the CP fault.
+- SG13G2 KLayout DRC runs the kit's `run_drc.py --run_mode=flat --density_thr=1` (every rule
+  kept; the sg13g2_maximal deck took most of the deep run): main deck on the whole PLL
+  77 -> 29 s, full deck with density on the filled PLL 92 -> 38 s (clean both ways), gallery of
+  the 25 leaf cells 91 -> 23 s (0 items both ways), the same items on the MIM fault (MIM.b,
+  TM1.b); `make KIT=sg13g2 faults-layout` still catches its 13 faults. Threads do not help
+  here (deep and flat runs are single-threaded; SKY130 `-rd thr=1/2/4`: 29/27/26 s).
