@@ -15,6 +15,13 @@ foreach kit {sky130 sg13g2} {
     test signoff-cells-$kit "make --no-print-directory -j2 KIT=$kit signoff-cells"
     test faults-layout-$kit "make --no-print-directory KIT=$kit faults-layout"
 }
+# Whole-PLL sign-off in its CI form (signoff-pll: the composites tiled, then the whole PLL's
+# fill, full DRC with density and its density fault, LVS, extraction, guard rings) and the
+# planted faults on the whole PLL (signoff/faults/table_pll.tcl): one chain per kit, so the
+# tiled PLL is built once, never by two make runs at a time.
+foreach kit {sg13g2 sky130} {
+    test signoff-pll-$kit   "make --no-print-directory -j2 KIT=$kit signoff-pll && make --no-print-directory KIT=$kit faults-pll-layout"
+}
 foreach kit {sky130 sg13g2} {
     test toolchain-$kit     "make --no-print-directory KIT=$kit toolchain"
     test faults-inv-$kit    "make --no-print-directory KIT=$kit faults-inv"

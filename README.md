@@ -52,7 +52,9 @@ Nothing else is downloaded; the kits are referenced in place through `$PDK_ROOT`
 
 `make test` must end within 60 minutes on 2 cores. It runs, for both kits: the front-end and
 VCO benches at tt/ss/ff (short forms), the cell sign-off (DRC, LVS, extraction of every leaf
-cell), every planted netlist and layout fault that needs no closed loop, the toolchain
+cell), the whole PLL's sign-off (`make signoff-pll`: fill, full DRC with density, LVS,
+extraction, guard rings), every planted netlist and layout fault that needs no closed loop
+(whole-PLL layout faults included: `make faults-pll-layout`), the toolchain
 confirmation, the hand analysis and the checker's own cases. The closed loop is not in it: one
 locked transient of the whole PLL takes 20 to 70 minutes here (SKY130 tt 28 min, SG13G2 tt
 68 min with twelve other simulations on eight cores) and two would run per kit: the budget
