@@ -24,8 +24,12 @@
 * SPO = mean edge offset (fb - ref) over the last 10 cycles; spo_drift = mean of the last 5
 * minus mean of the 5 before (settling check). Power: mean Vdd current x vdd over the last 10
 * cycles of N = 20 (output divider /1). Duty of the corrected clock clk over its last 5 periods.
-* Writes t_lock_max and spo_abs_trim (pre-biased cases, only if every one locked), fref (mean
-* feedback frequency, N = 20), p_total, duty_clk, vdd and the per-case figures; edge errors per
+* Reference (N = 20): slips_n20, the cycle slips over the last 20 reference cycles; with none,
+* fref_lock (the reference frequency the loop holds, from the reference's own edges) and fb_mean
+* (the mean feedback frequency over the same cycles, its cross-check).
+* Writes t_lock_max and spo_abs_trim (pre-biased cases, only if every one locked), the reference
+* figures, p_total, duty_clk, vdd and the per-case figures (fref_<case>: mean feedback frequency
+* over the last 10 cycles of a locked case); edge errors per
 * cycle: lock_err.txt, control voltage of N = 20: lock_vctl.txt (plots).
 *@ uses vco_tuning
 .include corner.inc
@@ -283,6 +287,41 @@ foreach cs $cases
     let ok = 1
   end
   echo "locked_$nm $&ok" >> out.meas
+  * reference row (N = 20): the loop holds the reference with zero cycle slips over the last 20
+  * reference cycles: in each cycle exactly one feedback edge within half a period of the
+  * reference edge (a cycle without one, or a 21st edge in the 20 periods, is a slip); then
+  * fref_lock is the reference frequency measured from its own edges over those cycles, and
+  * fb_mean (the mean feedback frequency over them) its cross-check
+  if $cs = 20
+    let ns = 0
+    let k = nk - 20
+    while k < nk
+      if abs(err[k]) >= tref/2
+        let ns = ns + 1
+      end
+      let k = k + 1
+    end
+    let tw0 = tr0 + (nk - 20)*tref - tref/2
+    let tw1 = tw0 + 20*tref
+    let t21 = -1
+    meas tran t21 when v(fb)=$&vh rise=21 td=$&tw0
+    if t21 > 0
+      if t21 < tw1
+        let ns = ns + 1
+      end
+    end
+    echo "slips_n20 $&ns" >> out.meas
+    if ns = 0
+      meas tran ra when v(ref)=$&vh rise=1 td=$&tw0
+      meas tran rz when v(ref)=$&vh rise=20 td=$&tw0
+      meas tran fba when v(fb)=$&vh rise=1 td=$&tw0
+      meas tran fbz when v(fb)=$&vh rise=20 td=$&tw0
+      let frl = 19/(rz - ra)
+      let fbm = 19/(fbz - fba)
+      echo "fref_lock $&frl" >> out.meas
+      echo "fb_mean $&fbm" >> out.meas
+    end
+  end
   if ok = 1
     let tl = kl*tref
     let sa = 0
@@ -312,7 +351,6 @@ foreach cs $cases
     if $cs = 20
       meas tran idd avg i(vdd) from=$&ta to=$&tb
       let p = -idd*p_vdd
-      echo "fref $&fr" >> out.meas
       echo "p_total $&p" >> out.meas
       * duty of clk: the last 5 periods before the end
       let tw = tstop - 7/ft

@@ -1,6 +1,11 @@
 #!/usr/bin/env tclsh
 # Runs one ngspice bench for one kit and corner.
 # Usage: tclsh bench/run.tcl <kit> <corner> <bench> [-mode short|full] [-netlist F] [-out DIR] [-mm 1]
+#                            [-view schematic|extracted]
+# The result starts with a provenance header (check/prov.tcl): kit, corner, view, bench, mode,
+# the hash of every input that made it, the time, commit and simulator. -view names what the
+# netlist is: schematic (default without -netlist), extracted (a netlist extracted from the
+# layout, -netlist given); any other netlist (a planted fault) is stamped view=other.
 # The bench deck bench/<bench>.spice includes corner.inc (models, temperature, supply and the
 # kit's bench parameters) and cells.spice (the kit netlist), and writes 'name value' lines
 # to out.meas. The result lands in <out>/<kit>/<corner>/<bench>.meas (default out: build/).
@@ -9,7 +14,7 @@ set top [file normalize [file join $here ..]]
 source [file join $top kits kit.tcl]
 
 lassign $argv kitname corner bench
-array set opt [list -mode short -netlist "" -out [file join $top build] -mm 0]
+array set opt [list -mode short -netlist "" -out [file join $top build] -mm 0 -view ""]
 foreach {k v} [lrange $argv 3 end] {
     if {![info exists opt($k)]} { puts stderr "run.tcl: unknown option $k"; exit 2 }
     set opt($k) $v
@@ -29,6 +34,8 @@ foreach line [split [read $fh] \n] {
     if {[regexp {^\*@\s+uses\s+(.*)$} $line -> b]} { lappend uses {*}$b }
 }
 close $fh
+if {$opt(-view) eq ""} { set opt(-view) [expr {$opt(-netlist) eq "" ? "schematic" : "other"}] }
+if {$opt(-view) ni {schematic extracted other}} { puts stderr "run.tcl: -view schematic|extracted|other"; exit 2 }
 if {$opt(-netlist) eq ""} { set opt(-netlist) [file join $top build $kitname netlist cells.spice] }
 if {![file exists $opt(-netlist)]} { puts stderr "run.tcl: no netlist $opt(-netlist)"; exit 2 }
 
@@ -39,6 +46,9 @@ file delete -force $rundir [file join $outdir $bench.meas]
 file mkdir $rundir
 
 file copy [kit_path $kit(spiceinit)] [file join $rundir .spiceinit]
+# one thread per simulator (ngspice-45 starts two OpenMP threads unless told): runs go side by
+# side instead, one per core
+set fh [open [file join $rundir .spiceinit] a]; puts $fh "set num_threads=1"; close $fh
 set libs [expr {$opt(-mm) ? $kit(mm,$corner) : [dict get $c libs]}]
 set fh [open [file join $rundir corner.inc] w]
 puts $fh "* $kitname $corner[expr {$opt(-mm) ? { with mismatch} : {}}], written by bench/run.tcl"
@@ -74,6 +84,9 @@ set fh [open [file join $rundir $bench.spice] w]
 puts $fh [translate_file $deck]
 close $fh
 
+# the inputs' hash before the run (check/prov.tcl)
+source [file join $top check prov.tcl]
+set in_hash [prov_hash $kitname $corner $bench $opt(-view) $opt(-mode)]
 foreach {k v} $kit(env) { set env($k) $v }
 cd $rundir
 set t0 [clock milliseconds]
@@ -88,6 +101,10 @@ if {![file exists out.meas] || [file size out.meas] == 0} {
     puts stderr "run.tcl: $kitname $corner $bench wrote no measurements (see [file join $rundir ngspice.log])"
     exit 1
 }
-file copy -force out.meas [file join $outdir $bench.meas]
+set fh [open out.meas]; set body [read $fh]; close $fh
+set fh [open [file join $outdir $bench.meas] w]
+puts $fh [prov_stamp $kitname $corner $bench $opt(-view) $opt(-mode) [format %.0f $dt] $in_hash]
+puts -nonewline $fh $body
+close $fh
 set fh [open [file join $outdir $bench.time] w]; puts $fh $dt; close $fh
 puts "bench $kitname $corner $bench ($opt(-mode)) done in ${dt}s -> [file join $outdir $bench.meas]"

@@ -46,16 +46,22 @@ proc read_meas {file} {
 proc fmt {v} {
     if {$v == 0} { return 0 }
     foreach {e p} {12 T 9 G 6 M 3 k 0 {} -3 m -6 u -9 n -12 p -15 f} {
-        if {abs($v) >= 10.0**$e * 0.9999999} { return "[format %.4g [expr {$v / 10.0**$e}]]$p" }
+        if {abs($v) >= 10.0**$e * 0.9999999} { return "[format %.5g [expr {$v / 10.0**$e}]]$p" }
     }
     return [format %.4g $v]
 }
 
+# The file a bench's figures are read from (check/unmet.tcl and check/datasheet.tcl replace it
+# to read committed results, extracted views and fresh results only).
+proc meas_file {kit corner bench} {
+    global opt
+    file join $opt(-build) $kit $corner $bench.meas
+}
 set cache [dict create]
 proc meas_value {kit corner ref} {
     global opt cache
     if {![regexp {^([A-Za-z0-9_]+)\.([A-Za-z0-9_]+)$} $ref -> bench name]} { error "bad meas ref $ref" }
-    set f [file join $opt(-build) $kit $corner $bench.meas]
+    set f [meas_file $kit $corner $bench]
     if {![dict exists $cache $f]} { dict set cache $f [read_meas $f] }
     lassign [dict get $cache $f] status d
     if {$status ne "ok"} { return [list err $d] }
@@ -92,6 +98,8 @@ proc limit_text {kind lim} {
 }
 
 # Holds one row at one kit and corner; returns a dict: verdict vals errs kind unit lim brief.
+# A row may name a cross-check, 'cross {<bench>.<name> <reltol>}': a figure of another method
+# that every measured value must agree with within reltol (relative), or the row fails.
 proc check_row {kit corner row} {
     global spec
     if {![info exists spec($row)]} { error "no row '$row' in spec" }
@@ -102,6 +110,19 @@ proc check_row {kit corner row} {
     foreach ref [dict get $r meas] {
         lassign [meas_value $kit $corner $ref] st v
         if {$st eq "ok"} { lappend vals $v } else { lappend errs $v }
+    }
+    if {[dict exists $r cross] && ![llength $errs]} {
+        lassign [dict get $r cross] xref xtol
+        lassign [meas_value $kit $corner $xref] st x
+        if {$st ne "ok"} {
+            lappend errs "cross-check: $x"
+        } else {
+            foreach v $vals {
+                if {!(abs($v - $x) <= $xtol * abs($v))} {
+                    lappend errs "cross-check: $xref = [fmt $x] differs from [fmt $v] by more than [fmt [expr {100.0*$xtol}]] %"
+                }
+            }
+        }
     }
     set verdict [expr {[llength $errs] ? "FAIL" : [judge $kind $vals $lim]}]
     dict create verdict $verdict vals $vals errs $errs kind $kind unit [dict get $r unit] \
@@ -116,7 +137,7 @@ foreach kit $opt(-kits) {
             if {[catch {check_row $kit $corner $row} c]} { puts stderr "check.tcl: $c"; exit 2 }
             set unit [dict get $c unit]
             set kind [dict get $c kind]
-            set mtext [expr {[llength [dict get $c errs]] ? "none" : [join [lmap v [dict get $c vals] {string cat [fmt $v] $unit}] ,]}]
+            set mtext [expr {![llength [dict get $c vals]] ? "none" : [join [lmap v [dict get $c vals] {string cat [fmt $v] $unit}] ,]}]
             set line "CHECK $kit $corner $row measured=$mtext limit=[limit_text $kind [dict get $c lim]]$unit brief=[limit_text $kind [dict get $c brief]]$unit [dict get $c verdict]"
             if {[dict get $c reason] ne ""} { append line "  (revised: [dict get $c reason])" }
             puts $line

@@ -23,11 +23,16 @@ set spec(vco_range) {
     limit,sky130 {100e6 1e9} limit,sg13g2 {100e6 1e9}
     reason ""
 }
+# The reference the loop holds with zero cycle slips over the last 20 reference cycles,
+# measured from the reference's own edges (pll_lock.fref_lock, written only when no cycle
+# slipped); the mean feedback frequency over the same cycles is its cross-check (0.1 %: one
+# slip in 20 cycles moves it 5 %). Restored to the brief's figure by issue 12 (the revision of
+# milestone 1, 49.95..50.05 MHz on the mean feedback frequency, is withdrawn).
 set spec(reference) {
-    kind within meas {pll_lock.fref} unit Hz
+    kind within meas {pll_lock.fref_lock} unit Hz cross {pll_lock.fb_mean 1e-3}
     brief,sky130 {50e6 50e6} brief,sg13g2 {50e6 50e6}
-    limit,sky130 {49.95e6 50.05e6} limit,sg13g2 {49.95e6 50.05e6}
-    reason "measured as the mean feedback-divider frequency in lock over a finite window: +/-0.1 % resolution"
+    limit,sky130 {50e6 50e6} limit,sg13g2 {50e6 50e6}
+    reason ""
 }
 set spec(power) {
     kind max meas {pll_lock.p_total} unit W
@@ -161,4 +166,36 @@ set spec(spo_mc) {
     kind max meas {pll_mc.spo_after_abs_max} unit s corners tt
     brief,sky130 20e-12 brief,sg13g2 20e-12 limit,sky130 20e-12 limit,sg13g2 20e-12
     reason ""
+}
+
+# ---- the brief's cells and planted faults (spec/brief.tcl) as this project builds them
+# (issue 12). Each brief cell is met per kit and check (drc, lvs, pex) when every layout cell
+# it names is: leaf cells from build/<kit>/signoff/<cell>.res (make signoff-cells), the whole
+# PLL from build/<kit>/signoff/pll_top.res (make signoff-pll).
+set spec(cells) {
+    latch_dff   dff_latch
+    reset_nor   nor2
+    cp_unit     cp_unit
+    delay_stage vco_delay_stage
+    xamp        vco_xamp
+    tff         tff
+    rsff        rsff_duty
+    mim_unit    mim_unit
+    res_unit    {res_r1 res_r2}
+    bias_mirror bias
+    pll         pll
+}
+# Each brief fault is met per kit when every planted case it names is caught:
+#   netlist:<fault>        bench/faults/run.tcl <kit> <fault> (result build/faults/<fault>/<kit>.fault,
+#                          or its committed copy results/<kit>/faults/<fault>.fault while fresh)
+#   layout:<faulty cell>   signoff/faults/table.tcl (build/<kit>/faults/layout.res)
+#   layout_pll:<faulty cell> signoff/faults/table_pll.tcl on the whole PLL (layout_pll.res)
+set spec(faults) {
+    cp_dn_half    {netlist:dn_half netlist:dn_half_cb netlist:dn_half_loop}
+    r1_open       {netlist:r1_open layout_pll:pll_r1open}
+    delay_short   {netlist:dly_short layout_pll:pll_ringshort}
+    mim_space     {layout:mim_unit_mimspace layout_pll:pll_capspace}
+    guard_missing {layout:cp_unit_noring layout:bias_noring layout:vic_noring layout_pll:pll_cpnoring}
+    mis_sized     {layout:dff_latch_size layout:tgate_size layout:cp_trim_size layout_pll:pll_cpwide}
+    net_open      {layout:nor2_open layout_pll:pll_r1open}
 }

@@ -19,6 +19,12 @@ if {![info exists table($fault)]} { puts stderr "unknown fault $fault"; exit 2 }
 set out [file join $top build faults $fault]
 set net [file join $out $kit.spice]
 file mkdir $out
+file delete [file join $out $kit.fault]
+# the inputs' hash before the run (a file edited meanwhile makes the verdict stale)
+source [file join $top check prov.tcl]
+set benches [dict get $table($fault) benches]
+if {[dict exists $table($fault) reuse]} { lappend benches {*}[dict get $table($fault) reuse] }
+set in_hash [prov_fault_hash $kit $fault $benches short]
 exec tclsh [file join $top bench faults netlist_fault.tcl] [dict get $table($fault) variant] [file join $top build $kit netlist cells.spice] $net >@ stdout
 if {[dict exists $table($fault) reuse]} {
     file mkdir [file join $out $kit tt]
@@ -33,5 +39,11 @@ foreach b [dict get $table($fault) benches] {
 set rc [catch {exec tclsh [file join $top check check.tcl] -build $out -kits $kit -corners tt \
                    -rows [dict get $table($fault) rows]} res]
 puts $res
+# The verdict as a result with its provenance (check/prov.tcl): build/faults/<fault>/<kit>.fault,
+# read by check/unmet.tcl and kept by 'make results' (the loop faults cost CPU-hours).
+set fh [open [file join $out $kit.fault] w]
+puts $fh [prov_fault_stamp $kit $fault $benches short $in_hash]
+puts $fh "caught [expr {$rc ? 1 : 0}]"
+close $fh
 if {$rc} { puts "FAULT $kit $fault caught"; puts "1 passed, 0 failed"; exit 0 }
 puts "FAULT $kit $fault MISSED"; puts "0 passed, 1 failed"; exit 1

@@ -1,7 +1,8 @@
 #!/usr/bin/env tclsh
 # Runs the planted layout faults of a fault table (default signoff/faults/table.tcl) for one kit:
 # makes each faulty cell by script from the good cell, runs its checker and fails unless every
-# fault is caught. Writes build/<kit>/faults/layout.res (one line per fault) for the report
+# fault is caught. Writes build/<kit>/faults/layout.res (one line per fault: cell kind args
+# checker caught|MISSED|passed|FAILED what why faulty-cell) for the report and check/unmet.tcl
 # (layout_<x>.res for a table table_<x>.tcl).
 # Usage: tclsh signoff/faults/layout.tcl <kit> [-table file]
 set here [file dirname [file normalize [info script]]]
@@ -76,7 +77,7 @@ foreach d $faults {
     set ck [expr {[dict get $d checker] in {lvs drc} ? [dict get $d checker] : [lindex [dict get $d checker] 1]}]
     if {$ok} { incr caught; set st [expr {[dict get $d pass] ? "passed" : "caught"}] } else { incr missed; set st [expr {[dict get $d pass] ? "FAILED" : "MISSED"}] }
     puts "FAULT $kit $cell $kind: $st by $ck ([format %.0f $dt] s) -- [dict get $d what]\n    $why"
-    lappend res [list $cell $kind [dict get $d args] $ck $st [dict get $d what] [regsub -all {\s+} [string trim $why] { }]]
+    lappend res [list $cell $kind [dict get $d args] $ck $st [dict get $d what] [regsub -all {\s+} [string trim $why] { }] $fcell]
 }
 file mkdir [file join $top build $kit faults]
 # table.tcl -> layout.res (the cell report reads it), table_<x>.tcl -> layout_<x>.res

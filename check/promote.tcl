@@ -1,0 +1,50 @@
+#!/usr/bin/env tclsh
+# Keeps the fresh results of a run as committed result files (make results): every stamped,
+# fresh bench result of build/ (schematic: build/<kit>/<corner>/, full forms build/full/...;
+# extracted: build/pex/<kit>/<corner>/) is copied, header and all, to
+# results/<kit>/<corner>/<view>/<bench>.meas, and every fresh netlist-fault verdict
+# (build/faults/<fault>/<kit>.fault) to results/<kit>/faults/<fault>.fault. A full form wins
+# over a short one of the same bench. Stale or unstamped files are never copied; a committed
+# result that is stale and has no fresh successor is left as it is (check/unmet.tcl lists it).
+# Usage: tclsh check/promote.tcl [-build DIR] [-results DIR] [-kits "sky130 sg13g2"]
+set here [file dirname [file normalize [info script]]]
+set top [file normalize [file join $here ..]]
+array set opt [list -build [file join $top build] -results [file join $top results] -kits {sky130 sg13g2}]
+array set opt $argv
+source [file join $here prov.tcl]
+set B [file normalize $opt(-build)]; set R [file normalize $opt(-results)]
+set n 0; set skipped 0
+proc rel {f} { string range $f [string length $::top/] end }
+foreach kit $opt(-kits) {
+    foreach corner {tt ss ff} {
+        foreach {view subs} [list schematic [list [file join $B $kit $corner] [file join $B full $kit $corner]] \
+                                  extracted [list [file join $B pex $kit $corner] [file join $B full pex $kit $corner]]] {
+            set pick [dict create]
+            foreach d $subs {
+                foreach f [lsort [glob -nocomplain [file join $d *.meas]]] {
+                    set b [file rootname [file tail $f]]
+                    if {[string match zz* $b]} continue
+                    set s [prov_state $f]
+                    if {$s ne "fresh" || [dict get [prov_header $f] view] ne $view} { incr skipped; puts "skip [rel $f] ($s)"; continue }
+                    # later folders are the full forms: they replace a short form
+                    dict set pick $b $f
+                }
+            }
+            dict for {b f} $pick {
+                set dst [file join $R $kit $corner $view $b.meas]
+                file mkdir [file dirname $dst]
+                file copy -force $f $dst
+                incr n
+            }
+        }
+    }
+    foreach f [glob -nocomplain [file join $B faults * $kit.fault]] {
+        set fault [file tail [file dirname $f]]
+        if {[prov_state $f] ne "fresh"} { incr skipped; puts "skip [rel $f] ([prov_state $f])"; continue }
+        set dst [file join $R $kit faults $fault.fault]
+        file mkdir [file dirname $dst]
+        file copy -force $f $dst
+        incr n
+    }
+}
+puts "results: $n fresh result(s) kept under [rel $R]/, $skipped skipped"

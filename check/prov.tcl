@@ -1,0 +1,182 @@
+# Provenance of a measured result: the inputs that made it and one hash over them.
+# A result (<bench>.meas) carries a header written by bench/run.tcl:
+#   # result kit=<kit> corner=<corner> view=<schematic|extracted> bench=<bench> mode=<short|full>
+#   # inputs sha256=<hash of every input below>
+#   # made <time> commit=<git HEAD>[+dirty] sim=<simulator version> seconds=<run time>
+# The inputs of a bench at a kit, corner, view and mode (prov_inputs): the bench deck, the
+# runner and the netlist generator, the netlist cells the deck instantiates (transitively, from
+# netlist/cells/<cell>.sp), the kit table and the hand analysis (they size every cell), the
+# inputs of every bench it 'uses' (its figures come in as parameters), for the extracted view
+# the layout and extraction scripts that made the extracted netlist, the kit's simulator set-up
+# file, and the simulator's version (prov_tool). A result whose recorded hash differs from the
+# one computed from today's files is stale (prov_state).
+# Usage: source check/prov.tcl
+package require sha256
+set ::prov_top [file normalize [file join [file dirname [info script]] ..]]
+
+# Version lines of the tools a view depends on, asked once per process (a missing tool gives
+# 'none', so the hash changes when it is installed rather than failing here).
+proc prov_tool {name} {
+    if {[info exists ::prov_toolv($name)]} { return $::prov_toolv($name) }
+    switch $name {
+        ngspice { set cmd {ngspice -v}; set re {ngspice-(\d\S*)} }
+        magic   { set cmd {magic --version}; set re {(\d+\.\d+\.\d+)} }
+        default { error "prov_tool: unknown tool $name" }
+    }
+    set v none
+    catch {exec {*}$cmd </dev/null 2>@1} out
+    if {[regexp -- $re $out -> ver]} { set v "$name-$ver" }
+    set ::prov_toolv($name) $v
+    return $v
+}
+
+# Subcircuits a SPICE text instantiates: the last token of an X line that is not a parameter.
+proc prov_instances {text} {
+    set text [regsub -all {\n\+} $text { }]
+    set subs {}
+    foreach line [split $text \n] {
+        if {![regexp -nocase {^\s*x} $line]} continue
+        set toks [lmap t [regexp -inline -all {\S+} $line] {expr {[string match *=* $t] ? [continue] : $t}}]
+        if {[llength $toks] >= 2} { lappend subs [string tolower [lindex $toks end]] }
+    }
+    lsort -unique $subs
+}
+
+# netlist/cells files reached from a SPICE text, transitively (one cell a file, named as it).
+proc prov_cells {text} {
+    set cells {}
+    set todo [prov_instances $text]
+    while {[llength $todo]} {
+        set todo [lassign $todo c]
+        if {$c in $cells} continue
+        set f [file join $::prov_top netlist cells $c.sp]
+        if {![file exists $f]} continue
+        lappend cells $c
+        set fh [open $f]; set t [read $fh]; close $fh
+        lappend todo {*}[prov_instances $t]
+    }
+    lsort $cells
+}
+
+# The benches a deck 'uses' (its '*@ uses' lines).
+proc prov_uses {deck} {
+    set fh [open $deck]; set t [read $fh]; close $fh
+    set uses {}
+    foreach line [split $t \n] { if {[regexp {^\*@\s+uses\s+(.*)$} $line -> b]} { lappend uses {*}$b } }
+    return $uses
+}
+
+# Input files (relative to the repository) of <bench> for <kit> and <view>.
+proc prov_inputs {kit bench view {seen {}}} {
+    set deck [file join $::prov_top bench $bench.spice]
+    if {![file exists $deck]} { error "prov: no bench $deck" }
+    set fh [open $deck]; set text [read $fh]; close $fh
+    set files [list bench/$bench.spice bench/run.tcl netlist/gen.tcl kits/kit.tcl kits/$kit.tcl analysis/pll.tcl]
+    foreach c [prov_cells $text] { lappend files netlist/cells/$c.sp }
+    if {$view eq "extracted"} {
+        foreach pat {layout/*.tcl layout/cells/*.tcl layout/$kit/*.tcl signoff/pex.tcl signoff/lib.tcl signoff/gds.tcl} {
+            foreach f [glob -nocomplain -directory $::prov_top [subst $pat]] {
+                lappend files [string range $f [string length $::prov_top/] end]
+            }
+        }
+    }
+    lappend seen $bench
+    foreach u [prov_uses $deck] {
+        if {$u in $seen} continue
+        lappend files {*}[prov_inputs $kit $u schematic $seen]
+    }
+    lsort -unique $files
+}
+
+proc prov_file_hash {f} {
+    set fh [open $f rb]; set d [read $fh]; close $fh
+    sha2::sha256 -hex $d
+}
+
+# The hash that stamps a result: every input file's own hash, the kit's simulator set-up file,
+# the mode, and the tools' versions.
+proc prov_hash {kit corner bench view mode} {
+    set lines [list "kit $kit" "corner $corner" "bench $bench" "view $view" "mode $mode" [prov_tool ngspice]]
+    if {$view eq "extracted"} { lappend lines [prov_tool magic] }
+    foreach f [prov_inputs $kit $bench $view] {
+        set p [file join $::prov_top $f]
+        lappend lines "$f [expr {[file exists $p] ? [prov_file_hash $p] : {missing}}]"
+    }
+    # the kit's own simulator set-up (its model paths), where the kit table points (read from
+    # the table's text: loading the kit here would replace the caller's kit arrays)
+    set kf [file join $::prov_top kits $kit.tcl]
+    if {[file exists $kf]} {
+        set fh [open $kf]; set kt [read $fh]; close $fh
+        if {[regexp {set kit\(spiceinit\)\s+\{([^\}]*)\}} $kt -> si] && [info exists ::env(PDK_ROOT)]} {
+            set si [string map [list {$PDK_ROOT} $::env(PDK_ROOT)] $si]
+            if {[file exists $si]} { lappend lines "spiceinit [prov_file_hash $si]" }
+        }
+    }
+    sha2::sha256 -hex [join $lines \n]
+}
+
+# Header of a result file as a dict (keys of its '# result', '# inputs', '# made' lines).
+proc prov_header {file} {
+    set h [dict create]
+    set fh [open $file]; set t [read $fh]; close $fh
+    foreach line [split $t \n] {
+        if {![regexp {^#\s*(result|inputs|made)\s+(.*)$} $line -> key rest]} continue
+        foreach tok [regexp -inline -all {\S+} $rest] {
+            if {[regexp {^([a-z0-9]+)=(.*)$} $tok -> k v]} { dict set h $k $v }
+        }
+        if {$key eq "made"} { dict set h time [lindex $rest 0] }
+    }
+    return $h
+}
+
+# The header lines run.tcl writes on top of a new result (hash: computed before the run, so
+# that a file edited while the simulator runs makes the result stale, not the stamp wrong).
+proc prov_stamp {kit corner bench view mode seconds {hash {}}} {
+    if {$hash eq {}} { set hash [prov_hash $kit $corner $bench $view $mode] }
+    set commit none
+    if {![catch {exec git -C $::prov_top rev-parse --short=12 HEAD 2>/dev/null} c]} {
+        set commit $c
+        if {![catch {exec git -C $::prov_top status --porcelain --untracked-files=no 2>/dev/null} st] && $st ne ""} {
+            append commit +dirty
+        }
+    }
+    set sim [prov_tool ngspice]
+    return [join [list \
+        "# result kit=$kit corner=$corner view=$view bench=$bench mode=$mode" \
+        "# inputs sha256=$hash" \
+        "# made [clock format [clock seconds] -format %Y-%m-%dT%H:%M:%SZ -gmt 1] commit=$commit sim=$sim seconds=$seconds"] \n]
+}
+
+# A planted netlist fault's result (bench/faults/run.tcl): the inputs of the benches it runs
+# (schematic view, at tt) and of the fault's own scripts, the checker and the spec it is held
+# against.
+proc prov_fault_hash {kit fault benches mode} {
+    set lines [list "kit $kit" "fault $fault" "mode $mode"]
+    foreach b $benches { lappend lines "$b [prov_hash $kit tt $b schematic $mode]" }
+    foreach f {bench/faults/run.tcl bench/faults/netlist_fault.tcl check/check.tcl spec/spec.tcl} {
+        lappend lines "$f [prov_file_hash [file join $::prov_top $f]]"
+    }
+    sha2::sha256 -hex [join $lines \n]
+}
+proc prov_fault_stamp {kit fault benches mode hash} {
+    set commit none
+    if {![catch {exec git -C $::prov_top rev-parse --short=12 HEAD 2>/dev/null} c]} { set commit $c }
+    return [join [list \
+        "# result kit=$kit fault=$fault benches=[join $benches ,] mode=$mode" \
+        "# inputs sha256=$hash" \
+        "# made [clock format [clock seconds] -format %Y-%m-%dT%H:%M:%SZ -gmt 1] commit=$commit sim=[prov_tool ngspice]"] \n]
+}
+
+# State of a result file: fresh | stale | unstamped | missing.
+proc prov_state {file} {
+    if {![file exists $file]} { return missing }
+    set h [prov_header $file]
+    if {[dict exists $h fault]} {
+        foreach k {kit benches mode sha256} { if {![dict exists $h $k]} { return unstamped } }
+        set now [prov_fault_hash [dict get $h kit] [dict get $h fault] [split [dict get $h benches] ,] [dict get $h mode]]
+        return [expr {$now eq [dict get $h sha256] ? "fresh" : "stale"}]
+    }
+    foreach k {kit corner bench view mode sha256} { if {![dict exists $h $k]} { return unstamped } }
+    set now [prov_hash [dict get $h kit] [dict get $h corner] [dict get $h bench] [dict get $h view] [dict get $h mode]]
+    expr {$now eq [dict get $h sha256] ? "fresh" : "stale"}
+}

@@ -1,0 +1,348 @@
+#!/usr/bin/env tclsh
+# The one list of unmet figures (issue 12). Goes through the brief's inventory (spec/brief.tcl):
+# every spec row (the brief's nine and the extra design rows of spec/spec.tcl) x kit x corner x
+# view (schematic, extracted), every brief cell x kit x check (drc, lvs, pex) and every brief
+# fault x kit, and prints one line for each item that is not built, not measured, stale or
+# measured and failing:
+#   UNMET <kit> <corner> <view> <item> best=<figure|none> limit=<limit> attempts=<n> <state>
+# (cells: corner '-', view drc|lvs|pex; faults: corner '-', view fault), then 'N unmet'.
+#
+# Where a figure comes from (a figure is measured in this run, read from a fresh committed
+# result, or listed): for a row, each bench it reads is taken from the first FRESH result of
+#   schematic: <build>/full/<kit>/<corner>/, <build>/<kit>/<corner>/, <results>/<kit>/<corner>/schematic/
+#   extracted: <build>/full/pex/<kit>/<corner>/, <build>/pex/<kit>/<corner>/, <results>/<kit>/<corner>/extracted/
+# fresh = its header's input hash equals the hash of today's inputs (check/prov.tcl). A bench
+# with no fresh result but a stale one makes the item 'stale'; with none, 'not-measured'.
+# Cells and layout faults are read from this build's sign-off files (build/<kit>/signoff/,
+# build/<kit>/faults/), stale when older than a layout, netlist, kit or sign-off source.
+# Netlist faults from build/faults/<fault>/<kit>.fault or results/<kit>/faults/<fault>.fault.
+#
+# -check 1: the list is held against the expectation file (spec/unmet.tcl) both ways, and the
+# results of this run against the committed ones:
+#   UNLISTED   an unmet item no entry covers (a pattern entry covers only items not measured or
+#              stale: a measured failure needs its own entry with its best figure)
+#   PASSES     an item an entry lists (or a pattern matches) that is met
+#   UNKNOWN    an entry or pattern that matches no item of the inventory
+#   DISAGREE   a figure of this run that differs from the committed result of the same inputs
+#   UNCOMMITTED a fresh result of this run whose committed copy is stale or missing while the
+#              committed one exists (run 'make results' and commit)
+# -release 1: fails unless every unmet item is one proven out of reach (entry with -proven and
+# three recorded attempts): the gate of 'make release'.
+# Exit: 0, or 1 on any problem of -check/-release. Usage:
+#   tclsh check/unmet.tcl [-build DIR] [-results DIR] [-expect FILE] [-check 0|1] [-release 0|1]
+#                         [-kits "sky130 sg13g2"] [-brief FILE] [-spec FILE]
+set un_dir [file dirname [file normalize [info script]]]
+set top [file normalize [file join $un_dir ..]]
+array set uopt [list -build [file join $top build] -results [file join $top results] \
+    -expect [file join $top spec unmet.tcl] -check 0 -release 0 -kits {} \
+    -brief [file join $top spec brief.tcl] -spec [file join $top spec spec.tcl] -quiet 0]
+foreach {k v} $argv {
+    if {![info exists uopt($k)]} { puts stderr "unmet.tcl: unknown option $k"; exit 2 }
+    set uopt($k) $v
+}
+set opt(-spec) $uopt(-spec)
+source [file join $un_dir check.tcl]
+source [file join $un_dir prov.tcl]
+source $uopt(-brief)
+set B [file normalize $uopt(-build)]
+set R [file normalize $uopt(-results)]
+set kits [expr {$uopt(-kits) eq "" ? $brief(kits) : $uopt(-kits)}]
+
+# ---- results and their freshness
+proc stamp_state {f view} {
+    global st_cache
+    if {[info exists st_cache($f)]} { return $st_cache($f) }
+    set s [prov_state $f]
+    if {$s in {fresh stale}} {
+        set h [prov_header $f]
+        if {[dict get $h view] ne $view} { set s foreign }
+    }
+    set st_cache($f) $s
+}
+proc candidates {kit corner view bench} {
+    global B R
+    if {$view eq "schematic"} {
+        list [file join $B full $kit $corner $bench.meas] [file join $B $kit $corner $bench.meas] \
+             [file join $R $kit $corner schematic $bench.meas]
+    } else {
+        list [file join $B full pex $kit $corner $bench.meas] [file join $B pex $kit $corner $bench.meas] \
+             [file join $R $kit $corner extracted $bench.meas]
+    }
+}
+# {state file}: the first fresh candidate, else the first stale one, else none.
+proc resolve {kit corner view bench} {
+    set stale {}
+    foreach f [candidates $kit $corner $view $bench] {
+        set s [stamp_state $f $view]
+        if {$s eq "fresh"} { return [list fresh $f] }
+        if {$s in {stale unstamped} && $stale eq {}} { set stale $f }
+    }
+    if {$stale ne {}} { return [list stale $stale] }
+    return [list none {}]
+}
+# check.tcl reads the file picked for the item being judged
+proc meas_file {kit corner bench} {
+    global pick
+    if {[info exists pick($kit,$corner,$bench)]} { return $pick($kit,$corner,$bench) }
+    return /nonexistent/$bench.meas
+}
+
+# ---- items
+set items {}
+# item record: kit corner view item state best limit
+proc item {kit corner view name state best limit} {
+    lappend ::items [dict create kit $kit corner $corner view $view item $name state $state best $best limit $limit]
+}
+proc vals_text {c} {
+    set u [dict get $c unit]
+    if {![llength [dict get $c vals]]} { return none }
+    join [lmap v [dict get $c vals] {string cat [fmt $v] $u}] ,
+}
+
+# rows
+set extra [lsort [lmap n [array names spec] {expr {[string match *,* $n] || $n in {rows cells faults} || $n in $spec(rows) ? [continue] : $n}}]]
+set allrows [concat $spec(rows) $extra]
+foreach kit $kits {
+    foreach view $brief(views) {
+        foreach corner $brief(corners) {
+            foreach row $allrows {
+                set r $spec($row)
+                if {[dict exists $r corners] && $corner ni [dict get $r corners]} continue
+                set refs [dict get $r meas]
+                if {[dict exists $r cross]} { lappend refs [lindex [dict get $r cross] 0] }
+                set benches [lsort -unique [lmap x $refs {lindex [split $x .] 0}]]
+                set worst fresh
+                array unset pick
+                foreach b $benches {
+                    lassign [resolve $kit $corner $view $b] s f
+                    if {$s eq "none"} { set worst none } elseif {$s eq "stale" && $worst eq "fresh"} { set worst stale }
+                    if {$f ne {}} { set pick($kit,$corner,$b) $f }
+                }
+                set lim "[limit_text [dict get $r kind] [dict get $r limit,$kit]][dict get $r unit]"
+                set c [check_row $kit $corner $row]
+                set best [vals_text $c]
+                switch $worst {
+                    fresh { set state [expr {[dict get $c verdict] eq "PASS" ? "met" : "failing"}] }
+                    stale { set state stale }
+                    none  { set state not-measured }
+                }
+                item $kit $corner $view $row $state $best $lim
+            }
+        }
+    }
+}
+
+# newest modification time of the sources a build-only artifact depends on
+proc newest {pats} {
+    set t 0
+    foreach p $pats {
+        foreach f [glob -nocomplain -directory $::top $p] { set t [expr {max($t, [file mtime $f])}] }
+    }
+    return $t
+}
+proc lay_sources {kit} {
+    newest [list layout/*.tcl layout/cells/*.tcl layout/$kit/*.tcl netlist/cells/*.sp netlist/gen.tcl \
+        kits/$kit.tcl kits/kit.tcl analysis/pll.tcl signoff/*.tcl signoff/faults/*.tcl]
+}
+proc rd {f} { set fh [open $f]; set t [read $fh]; close $fh; return $t }
+
+# cells: leaf cells from <cell>.res (signoff/cell.tcl), the whole PLL from pll_top.res
+foreach kit $kits {
+    set tsrc [lay_sources $kit]
+    foreach id $brief(cells) {
+        foreach check $brief(cell_checks) {
+            set state met; set bests {}
+            foreach cell [dict get $spec(cells) $id] {
+                set st none; set b none
+                if {$cell eq "pll"} {
+                    set f [file join $B $kit signoff pll_top.res]
+                    if {[file exists $f]} {
+                        foreach l [split [string trim [rd $f]] \n] {
+                            if {[lindex $l 0] eq $check} { set st [expr {[lindex $l 1] eq "PASS" ? "met" : "failing"}]; set b [lindex $l 1] }
+                        }
+                    }
+                } else {
+                    set f [file join $B $kit signoff $cell.res]
+                    if {[file exists $f]} {
+                        set d {}
+                        foreach l [split [string trim [rd $f]] \n] { dict set d [lindex $l 0] [lindex $l 1] }
+                        if {[dict exists $d $check]} {
+                            set line [dict get $d $check]
+                            switch $check {
+                                drc { set ok [expr {[regexp { PASS } $line] && [regexp {klayout=0 } $line]}]
+                                      set nk ?; set nm ?
+                                      regexp {klayout=(\d+)} $line -> nk; regexp {magic=(\d+)} $line -> nm
+                                      set b "klayout:$nk/magic:$nm" }
+                                lvs { set ok [regexp "^LVS $kit $cell PASS" $line]
+                                      set b [expr {$ok ? "PASS" : "FAIL"}] }
+                                pex { set ok [expr {[regexp {devices=(\d+)} $line -> nd] && $nd > 0}]
+                                      set b [expr {$ok ? "devices:$nd" : "FAIL"}] }
+                            }
+                            set st [expr {$ok ? "met" : "failing"}]
+                        }
+                    }
+                }
+                if {$st ne "none" && [file mtime $f] < $tsrc} { set st stale }
+                if {[llength [dict get $spec(cells) $id]] > 1} { set b "$cell:$b" }
+                lappend bests $b
+                # the worst of the cells the brief cell names
+                foreach w {none stale failing} { if {$st eq $w || $state eq $w} { set state $w; break } }
+            }
+            set lim [dict get {drc 0-errors lvs match pex extracted} $check]
+            set ns [dict get {none not-built stale stale failing failing met met} $state]
+            item $kit - $check $id $ns [join $bests ,] $lim
+        }
+    }
+}
+
+# faults
+foreach kit $kits {
+    set tsrc [lay_sources $kit]
+    foreach id $brief(faults) {
+        set n 0; set ncaught 0; set state met; set miss {}
+        foreach case [dict get $spec(faults) $id] {
+            incr n
+            lassign [split $case :] src name
+            set st none
+            if {$src eq "netlist"} {
+                foreach f [list [file join $B faults $name $kit.fault] [file join $R $kit faults $name.fault]] {
+                    set s [prov_state $f]
+                    if {$s eq "fresh"} {
+                        set st [expr {[regexp {(?n)^caught 1$} [rd $f]] ? "met" : "failing"}]
+                        break
+                    }
+                    if {$s in {stale unstamped}} { set st stale }
+                }
+            } else {
+                set f [file join $B $kit faults [expr {$src eq "layout" ? "layout.res" : "layout_pll.res"}]]
+                if {[file exists $f]} {
+                    foreach l [split [string trim [rd $f]] \n] {
+                        if {[lindex $l 7] eq $name} { set st [expr {[lindex $l 4] eq "caught" ? "met" : "failing"}] }
+                    }
+                    if {$st ne "none" && [file mtime $f] < $tsrc} { set st stale }
+                }
+            }
+            if {$st eq "met"} { incr ncaught } else { lappend miss "$name:$st" }
+            foreach w {none stale failing} { if {$st eq $w || $state eq $w} { set state $w; break } }
+        }
+        set ns [dict get {none not-built stale stale failing failing met met} $state]
+        set best "$ncaught/${n}-caught"
+        if {[llength $miss]} { append best "([join $miss ,])" }
+        item $kit - fault $id $ns $best caught
+    }
+}
+
+# ---- expectations (spec/unmet.tcl)
+set expects {}
+proc expect {kit corner view name args} {
+    set e [dict create kit $kit corner $corner view $view item $name best {} attempts {} proven {} line [info frame -1]]
+    while {[llength $args]} {
+        set args [lassign $args k v]
+        switch -- $k {
+            -best    { dict set e best $v }
+            -attempt { dict lappend e attempts $v }
+            -proven  { dict set e proven $v }
+            -why     { dict set e why $v }
+            default  { error "expect: unknown option $k" }
+        }
+    }
+    dict set e pattern [expr {[regexp {[*?\[]} "$kit $corner $view $name"]}]
+    lappend ::expects $e
+}
+if {[file exists $uopt(-expect)]} { source $uopt(-expect) }
+proc matches {e it} {
+    foreach k {kit corner view item} { if {![string match [dict get $e $k] [dict get $it $k]]} { return 0 } }
+    return 1
+}
+
+# ---- the list
+set nunmet 0; set problems {}
+foreach it $items {
+    set cov {}
+    foreach e $expects { if {[matches $e $it]} { lappend cov $e } }
+    dict set items_cov([dict get $it kit],[dict get $it corner],[dict get $it view],[dict get $it item]) x $cov
+    if {[dict get $it state] eq "met"} continue
+    incr nunmet
+    set att 0
+    foreach e $cov { if {![dict get $e pattern]} { set att [llength [dict get $e attempts]] } }
+    set line "UNMET [dict get $it kit] [dict get $it corner] [dict get $it view] [dict get $it item] best=[dict get $it best] limit=[dict get $it limit] attempts=$att [dict get $it state]"
+    if {!$uopt(-quiet)} { puts $line }
+    # held against the expectations
+    set ok 0
+    foreach e $cov {
+        if {![dict get $e pattern] || [dict get $it state] in {not-measured not-built stale}} { set ok 1 }
+    }
+    if {!$ok} {
+        lappend problems "UNLISTED $line[expr {[llength $cov] ? { (a pattern covers only items not measured or stale: give it its own entry with its best figure)} : {}}]"
+    }
+}
+puts "$nunmet unmet"
+
+# entries that list a met item, or no item at all
+foreach e $expects {
+    set hit 0
+    foreach it $items {
+        if {![matches $e $it]} continue
+        incr hit
+        if {[dict get $it state] eq "met"} {
+            lappend problems "PASSES [dict get $it kit] [dict get $it corner] [dict get $it view] [dict get $it item] best=[dict get $it best] limit=[dict get $it limit]: met, but spec/unmet.tcl lists it ([dict get $e kit] [dict get $e corner] [dict get $e view] [dict get $e item]): remove the entry"
+        }
+    }
+    if {!$hit} { lappend problems "UNKNOWN entry '[dict get $e kit] [dict get $e corner] [dict get $e view] [dict get $e item]' of spec/unmet.tcl matches no item of the inventory" }
+}
+
+# ---- this run's results against the committed ones
+proc agree {a b} { expr {$a == $b || abs($a - $b) <= 1e-3 * max(abs($a), abs($b))} }
+foreach kit $kits {
+    foreach corner $brief(corners) {
+        foreach view $brief(views) {
+            set sub [expr {$view eq "schematic" ? [file join $kit $corner] : [file join pex $kit $corner]}]
+            foreach f [concat [glob -nocomplain [file join $B $sub *.meas]] [glob -nocomplain [file join $B full $sub *.meas]]] {
+                set bench [file rootname [file tail $f]]
+                if {[string match zz* $bench]} continue
+                if {[stamp_state $f $view] ne "fresh"} continue
+                set cf [file join $R $kit $corner $view $bench.meas]
+                if {![file exists $cf]} continue
+                set hb [prov_header $f]; set hc [prov_header $cf]
+                if {[dict get $hb mode] ne [dict get $hc mode]} continue
+                if {[stamp_state $cf $view] ne "fresh"} {
+                    lappend problems "UNCOMMITTED [string range $f [string length $top/] end]: fresh, but the committed [string range $cf [string length $top/] end] is [stamp_state $cf $view] (make results, then commit)"
+                    continue
+                }
+                lassign [read_meas $f] s1 d1; lassign [read_meas $cf] s2 d2
+                if {$s1 ne "ok" || $s2 ne "ok"} { lappend problems "DISAGREE $f: unreadable ($d1 $d2)"; continue }
+                foreach k [lsort -unique [concat [dict keys $d1] [dict keys $d2]]] {
+                    if {![dict exists $d1 $k] || ![dict exists $d2 $k]} {
+                        lappend problems "DISAGREE $kit $corner $view $bench.$k: in one of this run and the committed result only"
+                    } elseif {![agree [dict get $d1 $k] [dict get $d2 $k]]} {
+                        lappend problems "DISAGREE $kit $corner $view $bench.$k: this run [dict get $d1 $k], committed [dict get $d2 $k] (same inputs)"
+                    }
+                }
+            }
+        }
+    }
+}
+
+set rc 0
+if {$uopt(-check)} {
+    foreach p $problems { puts $p }
+    if {[llength $problems]} {
+        puts "unmet list: [llength $problems] problem(s) against [file tail $uopt(-expect)] and the committed results"
+        set rc 1
+    } else {
+        puts "unmet list: agrees with [file tail $uopt(-expect)] ([llength $expects] entries) and the committed results"
+    }
+}
+if {$uopt(-release)} {
+    set open 0
+    foreach it $items {
+        if {[dict get $it state] eq "met"} continue
+        set proven 0
+        foreach e $expects {
+            if {[matches $e $it] && ![dict get $e pattern] && [dict get $e proven] ne {} && [llength [dict get $e attempts]] >= 3} { set proven 1 }
+        }
+        if {!$proven} { incr open }
+    }
+    if {$open} { puts "release: $open unmet item(s) not proven out of reach: no release"; set rc 1 } else { puts "release: every unmet item is proven out of reach" }
+}
+exit $rc

@@ -1,0 +1,117 @@
+#!/usr/bin/env tclsh
+# Planted cases of the unmet list (check/unmet.tcl). Each runs the list on a scratch copy of the
+# sources (build/tests/unmet/tree: bench, netlist, kits, analysis, check, spec) with a build
+# folder and a results folder of its own, whose result files this script writes and stamps
+# with the scratch tree's input hashes (check/prov.tcl), and an expectation file of its own:
+#   fresh_clone   nothing built, nothing committed: every item listed (>= 108 brief-row lines,
+#                 every brief cell x check and fault x kit)
+#   control       a failing result listed by its own entry, the rest by a pattern: agrees
+#   unlisted      the same failing result, no entry of its own (a pattern only): must FAIL
+#   listed_pass   an entry for an item that is met: must FAIL
+#   stale         a netlist cell the bench uses edited after the result was made: the item
+#                 reads 'stale', an item of a bench that does not use the cell stays met
+#   disagree      this run and the committed result of the same inputs differ: must FAIL
+#   uncommitted   this run fresh, the committed result of the bench stale: must FAIL
+#   unknown       an entry naming no item of the inventory: must FAIL
+#   release       an unmet item not proven out of reach: the release gate must FAIL
+set top [file normalize [file join [file dirname [info script]] ..]]
+set work [file join $top build tests unmet]
+file delete -force $work
+set tree [file join $work tree]
+file mkdir $tree
+foreach d {bench netlist kits analysis check spec} { file copy [file join $top $d] [file join $tree $d] }
+set npass 0; set nfail 0
+proc ok {name cond msg} {
+    if {$cond} { incr ::npass; puts "PASS unmet case $name" } else { incr ::nfail; puts "FAIL unmet case $name: $msg" }
+}
+proc wr {f text} { file mkdir [file dirname $f]; set fh [open $f w]; puts -nonewline $fh $text; close $fh }
+# A result file with a header stamped from the scratch tree's inputs, and the given figures.
+proc result {dir kit corner view bench body} {
+    set stamp [exec tclsh << "source [file join $::tree check prov.tcl]; puts \[prov_stamp $kit $corner $bench $view short 0\]"]
+    set f [expr {$view eq "schematic" ? [file join $dir $kit $corner $bench.meas] : [file join $dir pex $kit $corner $bench.meas]}]
+    if {[string match */results* $dir]} { set f [file join $dir $kit $corner $view $bench.meas] }
+    wr $f "$stamp\n$body\n"
+    return $f
+}
+proc unmet {case args} {
+    set b [file join $::work $case build]; set r [file join $::work $case results]
+    file mkdir $b $r
+    set rc [catch {exec tclsh [file join $::tree check unmet.tcl] -build $b -results $r {*}$args} out]
+    list $rc $out
+}
+set vco_fail "fmin 4.6e7\nfmax 9.99e8\noscillates 1\nmonotonic 1"
+set vco_pass "fmin 4.6e7\nfmax 1.6e9\noscillates 1\nmonotonic 1"
+set cp_pass "i_up_c8 1.5e-5\ni_dn_c8 1.5e-5"
+set cover_all "expect * * * *\n"
+# patterns for every item but sky130 tt schematic vco_range and vco_oscillates (which the
+# vco_tuning fixtures measure)
+set cover_rest [join {
+    "expect sky130 tt schematic {[a-u]*}" "expect * * * {[w-z]*}" "expect * * extracted *"
+    "expect sg13g2 * * *" "expect * - * *" "expect sky130 ss * *" "expect sky130 ff * *"
+    "expect sky130 tt schematic {vco_[a-n]*}" "expect sky130 tt schematic {vco_[p-z]*}"} \n]
+
+# fresh clone
+lassign [unmet fresh_clone -expect /nonexistent] rc out
+set nrow 0
+foreach r {supply vco_range reference power lock spo mismatch duty trim_cover} {
+    incr nrow [regexp -all -line "^UNMET \\S+ \\S+ (schematic|extracted) $r " $out]
+}
+set ncell [regexp -all -line {^UNMET \S+ - (drc|lvs|pex) \S+ best=\S+ limit=\S+ attempts=0 not-built$} $out]
+set nfault [regexp -all -line {^UNMET \S+ - fault \S+ .* not-built$} $out]
+ok fresh_clone [expr {$rc == 0 && $nrow >= 108 && $ncell == 66 && $nfault == 14 && [regexp {(\d+) unmet} $out -> n] && $n >= 108 + 66 + 14}] \
+    "rc $rc, $nrow brief-row lines (>= 108), $ncell cell lines (66), $nfault fault lines (14)"
+
+# control: the failing item has its own entry, every other item a pattern
+result [file join $work control results] sky130 tt schematic vco_tuning $vco_fail
+wr [file join $work control.tcl] "expect sky130 tt schematic vco_range -best 999MHz -attempt {none {planted} 999e6}\n$cover_rest"
+lassign [unmet control -expect [file join $work control.tcl] -check 1] rc out
+ok control [expr {$rc == 0 && [regexp -line {^UNMET sky130 tt schematic vco_range best=46MHz,999MHz limit=covers:100M..1GHz attempts=1 failing$} $out]}] "rc $rc\n$out"
+
+# unlisted: the same failure, covered by a pattern only
+result [file join $work unlisted results] sky130 tt schematic vco_tuning $vco_fail
+wr [file join $work unlisted.tcl] "expect sky130 tt schematic vco_r*\n$cover_rest"
+lassign [unmet unlisted -expect [file join $work unlisted.tcl] -check 1] rc out
+ok unlisted [expr {$rc == 1 && [regexp -line {^UNLISTED UNMET sky130 tt schematic vco_range } $out]}] "rc $rc: [lrange [split $out \n] end-3 end]"
+
+# listed_pass: an entry for a met item
+result [file join $work listed_pass results] sky130 tt schematic vco_tuning $vco_pass
+wr [file join $work listed_pass.tcl] "expect sky130 tt schematic vco_range -best 999MHz\n$cover_rest"
+lassign [unmet listed_pass -expect [file join $work listed_pass.tcl] -check 1] rc out
+ok listed_pass [expr {$rc == 1 && [regexp -line {^PASSES sky130 tt schematic vco_range } $out] && ![regexp -line {^UNLISTED} $out]}] "rc $rc: [lrange [split $out \n] end-3 end]"
+
+# stale: a cell of the VCO edited after both results were made
+result [file join $work stale results] sky130 tt schematic vco_tuning $vco_pass
+result [file join $work stale results] sky130 tt schematic cp_iv $cp_pass
+set vf [file join $tree netlist cells vco.sp]
+set fh [open $vf]; set keep [read $fh]; close $fh
+wr $vf "$keep* edited after the result was made\n"
+lassign [unmet stale -expect /nonexistent] rc out
+wr $vf $keep
+ok stale [expr {[regexp -line {^UNMET sky130 tt schematic vco_range best=46MHz,1.6GHz limit=\S+ attempts=0 stale$} $out] && ![regexp -line {^UNMET sky130 tt schematic cp_current } $out]}] \
+    "[join [regexp -all -inline -line {^UNMET sky130 tt schematic (vco_range|cp_current) .*$} $out] \n]"
+
+# disagree: this run and the committed result (same inputs) differ
+result [file join $work disagree results] sky130 tt schematic vco_tuning $vco_pass
+result [file join $work disagree build] sky130 tt schematic vco_tuning "fmin 4.6e7\nfmax 1.7e9\noscillates 1\nmonotonic 1"
+lassign [unmet disagree -expect [file join $work unlisted.tcl] -check 1] rc out
+ok disagree [expr {$rc == 1 && [regexp -line {^DISAGREE sky130 tt schematic vco_tuning.fmax: this run 1.7e9, committed 1.6e9} $out]}] "rc $rc: [lrange [split $out \n] end-3 end]"
+
+# uncommitted: the committed result is stale while this run's is fresh
+set cf [result [file join $work uncommitted results] sky130 tt schematic vco_tuning $vco_pass]
+set fh [open $cf]; set t [read $fh]; close $fh
+wr $cf [regsub {sha256=[0-9a-f]+} $t sha256=0000]
+result [file join $work uncommitted build] sky130 tt schematic vco_tuning $vco_pass
+lassign [unmet uncommitted -expect [file join $work unlisted.tcl] -check 1] rc out
+ok uncommitted [expr {$rc == 1 && [regexp -line {^UNCOMMITTED .*vco_tuning.meas: fresh, but the committed .* is stale} $out]}] "rc $rc: [lrange [split $out \n] end-3 end]"
+
+# unknown: an entry naming no item
+wr [file join $work unknown.tcl] "$cover_all\nexpect nokit tt schematic spo -best 30ps\n"
+lassign [unmet unknown -expect [file join $work unknown.tcl] -check 1] rc out
+ok unknown [expr {$rc == 1 && [regexp -line {^UNKNOWN entry 'nokit tt schematic spo'} $out]}] "rc $rc: [lrange [split $out \n] end-3 end]"
+
+# release: unmet items not proven out of reach
+lassign [unmet release -expect [file join $work unlisted.tcl] -release 1 -quiet 1] rc out
+ok release [expr {$rc == 1 && [regexp {release: \d+ unmet item\(s\) not proven out of reach: no release} $out]}] "rc $rc: $out"
+
+puts "$npass passed, $nfail failed"
+exit [expr {$nfail ? 1 : 0}]
