@@ -26,13 +26,13 @@ ROWS_MC    := spo_mc
 
 .DEFAULT_GOAL := report
 
-.PHONY: datasheet layouts
+.PHONY: datasheet layouts plots results unmet release
 .PHONY: help report tools refs netlist analysis benches check test full clean \
         toolchain signoff-inv faults-inv signoff-cells faults-layout frontend vco pll pll-lock spo-cb faults faults-fe faults-vco faults-pll m1-benches
 
 help:
 	@echo "Laptick PLL: make [target] [KIT=sky130|sg13g2] [MODE=short|full]"
-	@echo "  report      (default) tools, netlist, every bench at tt/ss/ff for KIT, then the checker's table"
+	@echo "  report      (default) tools, netlist, every bench at tt/ss/ff for KIT, results kept, datasheet, unmet list, checker's table"
 	@echo "  test        CI short form for both kits; ends with 'N passed, N failed'"
 	@echo "  full        full forms of every bench for KIT (build/full/)"
 	@echo "  tools       check that ngspice, magic, netgen, klayout, tclsh and both kits are present"
@@ -54,7 +54,11 @@ help:
 	@echo "  composites  the composite cells and the whole PLL tiled by layout/tiler.tcl for KIT"
 	@echo "  signoff     composites signed off, then the whole PLL: fill, full DRC with density, LVS, RC extraction, guard rings"
 	@echo "  signoff-pll the whole PLL's sign-off alone (composites tiled, not signed off one by one)"
-	@echo "  datasheet   docs/datasheet-<kit>.md for both kits from the measured results"
+	@echo "  datasheet   docs/datasheet-<kit>.md for both kits from the committed results (results/)"
+	@echo "  plots       docs/img/<kit>/*.png from the run folders of build/"
+	@echo "  results     keep the fresh results of build/ under results/ with their provenance (then commit)"
+	@echo "  unmet       the one list of unmet figures, held against spec/unmet.tcl and the committed results"
+	@echo "  release     git tag TAG=<name>, only while every unmet item is proven out of reach"
 	@echo "  clean       remove build/"
 
 # ---- environment
@@ -116,17 +120,39 @@ spo-cb: $(call meas_of,$(KIT),spo_cb)
 pll: pll-lock $(call MEAS_MC,$(KIT))
 	$(TCLSH) check/check.tcl -build $(OUT) -kits $(KIT) -corners tt -rows "$(ROWS_MC)"
 
+# The main job: every bench of KIT, the fresh results kept under results/ (commit them), the
+# datasheet from them, the unmet list, then the checker's table (fails on any row not met).
 report: tools benches toolchain
+	$(TCLSH) check/promote.tcl -kits $(KIT)
 	$(TCLSH) check/plots.tcl $(KIT)
 	$(TCLSH) check/datasheet.tcl $(KIT)
+	-@$(MAKE) --no-print-directory unmet
 	@$(MAKE) --no-print-directory check
 
-# Datasheets of both kits from whatever has been measured (run the benches first).
+# Datasheets of both kits from the committed results (results/).
 datasheet:
-	$(TCLSH) check/plots.tcl sky130
-	$(TCLSH) check/plots.tcl sg13g2
 	$(TCLSH) check/datasheet.tcl sky130
 	$(TCLSH) check/datasheet.tcl sg13g2
+# Plots from the run folders of build/ (the run whose results are kept).
+plots:
+	$(TCLSH) check/plots.tcl sky130
+	$(TCLSH) check/plots.tcl sg13g2
+
+# The fresh results of build/ (both kits, every view, netlist-fault verdicts) kept under
+# results/<kit>/<corner>/<view>/ with their provenance: commit them with the change that made them.
+results:
+	$(TCLSH) check/promote.tcl
+
+# The one list of unmet figures (spec/brief.tcl inventory x kit x corner x view, cells, faults),
+# held against spec/unmet.tcl both ways and this run's results against the committed ones.
+unmet:
+	$(TCLSH) check/unmet.tcl -check 1
+
+# A release tag only while every unmet item is one proven out of reach (make release TAG=v1.0).
+release:
+	@test -n "$(TAG)" || { echo "make release TAG=<name>"; exit 1; }
+	$(TCLSH) check/unmet.tcl -release 1 -quiet 1
+	git tag $(TAG)
 
 full:
 	$(MAKE) MODE=full report
@@ -149,7 +175,7 @@ toolchain: build/$(KIT)/netlist/cells.spice build/$(KIT)/layout/inv.gds
 	$(TCLSH) signoff/lvs.tcl $(KIT) inv
 	$(TCLSH) signoff/pex.tcl $(KIT) inv
 	$(TCLSH) bench/run.tcl $(KIT) tt inv_delay -out build
-	$(TCLSH) bench/run.tcl $(KIT) tt inv_delay -netlist build/$(KIT)/pex/inv.spice -out build/pex
+	$(TCLSH) bench/run.tcl $(KIT) tt inv_delay -netlist build/$(KIT)/pex/inv.spice -view extracted -out build/pex
 	$(TCLSH) signoff/compare.tcl $(KIT) inv_delay build/$(KIT)/tt/inv_delay.meas build/pex/$(KIT)/tt/inv_delay.meas
 
 # Planted netlist faults of the front end: the checker must fail their rows.
@@ -202,7 +228,7 @@ PEX_BENCHES := cell_delay_stage:vco_delay_stage cell_dff:dff_latch cell_cp_unit:
 define pex_bench
 build/$(KIT)/pex/$(1).compare: bench/$(1).spice bench/run.tcl build/$(KIT)/signoff/$(2).res build/$(KIT)/netlist/cells.spice
 	$(TCLSH) bench/run.tcl $(KIT) tt $(1) -out build
-	$(TCLSH) bench/run.tcl $(KIT) tt $(1) -netlist build/$(KIT)/pex/$(2).spice -out build/pex
+	$(TCLSH) bench/run.tcl $(KIT) tt $(1) -netlist build/$(KIT)/pex/$(2).spice -view extracted -out build/pex
 	$(TCLSH) signoff/compare.tcl $(KIT) $(1) build/$(KIT)/tt/$(1).meas build/pex/$(KIT)/tt/$(1).meas
 endef
 $(foreach p,$(PEX_BENCHES),$(eval $(call pex_bench,$(word 1,$(subst :, ,$(p))),$(word 2,$(subst :, ,$(p))))))

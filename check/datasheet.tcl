@@ -1,17 +1,33 @@
 #!/usr/bin/env tclsh
-# Writes docs/datasheet-<kit>.md from the measured results (no typed figures): every spec row
-# per corner with limit, brief figure, measured value, margin and verdict; then every figure of
-# every bench per corner; then the plots found under docs/img/<kit>/.
-# Usage: tclsh check/datasheet.tcl <kit> [-build DIR] [-out FILE] [-pex DIR]
-#   -pex DIR: post-layout results (same layout as build/) shown beside the schematic ones
+# Writes docs/datasheet-<kit>.md from the COMMITTED results (results/<kit>/<corner>/<view>/,
+# kept there by `make results` with their provenance; check/prov.tcl), no typed figures: every
+# spec row per corner and view (schematic, extracted) with limit, brief figure, measured value,
+# margin and verdict, a result marked 'stale' where its inputs changed since it was made; the
+# provenance of every result (when, from which commit, short or full form, fresh or stale);
+# every figure of every schematic result per corner; then the plots found under docs/img/<kit>/
+# (drawn by check/plots.tcl from a run's folders).
+# Usage: tclsh check/datasheet.tcl <kit> [-results DIR] [-out FILE]
 set ds_dir [file dirname [file normalize [info script]]]
 set top [file normalize [file join $ds_dir ..]]
 set kitname [lindex $argv 0]
-array set dopt [list -build [file join $top build] -out [file join $top docs datasheet-$kitname.md] -pex ""]
-foreach {k v} [lrange $argv 1 end] { set dopt($k) $v }
+array set dopt [list -results [file join $top results] -out [file join $top docs datasheet-$kitname.md]]
+foreach {k v} [lrange $argv 1 end] {
+    if {![info exists dopt($k)]} { puts stderr "datasheet.tcl: unknown option $k"; exit 2 }
+    set dopt($k) $v
+}
 source [file join $ds_dir check.tcl]
-set opt(-build) $dopt(-build)
+source [file join $ds_dir prov.tcl]
+set R [file normalize $dopt(-results)]
 set corners {tt ss ff}
+set views {schematic extracted}
+set ::view schematic
+proc meas_file {kit corner bench} { file join $::R $kit $corner $::view $bench.meas }
+proc rel {f} { string range $f [string length $::top/] end }
+array set state {}
+proc res_state {f} {
+    if {![info exists ::state($f)]} { set ::state($f) [prov_state $f] }
+    return $::state($f)
+}
 
 # Margin to the limit as a fraction of it (positive = inside).
 proc margin {kind vals lim} {
@@ -32,42 +48,47 @@ proc cell {kit corner row} {
     global spec
     # rows measured at some corners only (Monte Carlo at tt): the others are not applicable
     if {[dict exists $spec($row) corners] && $corner ni [dict get $spec($row) corners]} { return "n/a" }
+    set refs [dict get $spec($row) meas]
+    set stale 0; set missing 0
+    foreach ref $refs {
+        set f [meas_file $kit $corner [lindex [split $ref .] 0]]
+        set s [res_state $f]
+        if {$s eq "missing"} { set missing 1 } elseif {$s ne "fresh"} { set stale 1 }
+    }
+    if {$missing} { return "not measured" }
     set c [check_row $kit $corner $row]
-    if {[llength [dict get $c errs]]} { return "no result (FAIL)" }
     set u [dict get $c unit]
     set t [join [lmap v [dict get $c vals] {string cat [fmt $v] $u}] ", "]
-    return "$t ([margin [dict get $c kind] [dict get $c vals] [dict get $c lim]], [dict get $c verdict])"
+    if {![llength [dict get $c vals]]} { set t "no figure" }
+    set v [dict get $c verdict]
+    set txt [expr {[llength [dict get $c vals]] && ![llength [dict get $c errs]] ? "$t ([margin [dict get $c kind] [dict get $c vals] [dict get $c lim]], $v)" : "$t ($v)"}]
+    if {$stale} { append txt " **stale**" }
+    return $txt
 }
 
 proc row_table {kit rows} {
-    global corners opt dopt
+    global corners views
     set hdr "| row | brief | limit in force |"
     set sep "|---|---|---|"
-    foreach c $corners {
-        append hdr " $c |"; append sep "---|"
-        if {$dopt(-pex) ne ""} { append hdr " $c post-layout |"; append sep "---|" }
-    }
+    foreach c $corners { foreach v $views { append hdr " $c $v |"; append sep "---|" } }
     set out [list $hdr $sep]
     foreach r $rows {
+        set ::view schematic
         set c0 [check_row $kit tt $r]
         set u [dict get $c0 unit]; set k [dict get $c0 kind]
         set lim "[limit_text $k [dict get $c0 lim]]$u"
         if {[dict get $c0 reason] ne ""} { append lim " (revised: [dict get $c0 reason])" }
         set line "| $r | [limit_text $k [dict get $c0 brief]]$u | $lim |"
         foreach c $corners {
-            append line " [cell $kit $c $r] |"
-            if {$dopt(-pex) ne ""} {
-                set keep $opt(-build); set opt(-build) $dopt(-pex)
-                append line " [cell $kit $c $r] |"
-                set opt(-build) $keep
-            }
+            foreach v $views { set ::view $v; append line " [cell $kit $c $r] |" }
         }
         lappend out $line
     }
+    set ::view schematic
     join $out \n
 }
 
-set extra [lsort [lmap n [array names spec] {expr {$n eq "rows" || $n in $spec(rows) ? [continue] : $n}}]]
+set extra [lsort [lmap n [array names spec] {expr {[string match *,* $n] || $n in {rows cells faults} || $n in $spec(rows) ? [continue] : $n}}]]
 source [file join $top kits kit.tcl]
 load_kit $kitname
 set corner_text [join [lmap c $corners {
@@ -77,12 +98,15 @@ set corner_text [join [lmap c $corners {
 set fh [open $dopt(-out) w]
 puts $fh "# Laptick PLL datasheet: $kitname"
 puts $fh ""
-puts $fh "Generated by `tclsh check/datasheet.tcl $kitname` from the measurement files under"
-puts $fh "`build/$kitname/<corner>/` (benches of `make KIT=$kitname`, short forms unless stated). Do not edit:"
-puts $fh "every figure below is read from a measurement file. Corners: $::corner_text."
+puts $fh "Generated by `tclsh check/datasheet.tcl $kitname` (`make datasheet`) from the committed results"
+puts $fh "`results/$kitname/<corner>/<view>/<bench>.meas` (kept by `make results` from a run, each with the"
+puts $fh "hash of the inputs that made it). Do not edit: every figure below is read from a result file."
+puts $fh "Corners: $::corner_text."
 puts $fh ""
-puts $fh "Margin: distance to the limit as a fraction of it (inside is positive). `no result` means"
-puts $fh "the bench that measures the row has not run or does not exist yet."
+puts $fh "Margin: distance to the limit as a fraction of it (inside is positive). `not measured`: no"
+puts $fh "committed result of the bench; **stale**: the result's inputs (bench, netlist cells, kit table,"
+puts $fh "simulator, ...) changed since it was made, so the figure is history, not the design. What is"
+puts $fh "not met, with its best figure, is listed by `make unmet`."
 puts $fh ""
 puts $fh "## Specification (the brief's rows)"
 puts $fh ""
@@ -92,15 +116,30 @@ puts $fh "## Design rows added by the issues"
 puts $fh ""
 puts $fh [row_table $kitname $extra]
 puts $fh ""
-puts $fh "## Every measured figure"
+puts $fh "## Provenance of the results"
+puts $fh ""
+puts $fh "| result | form | made (UTC) | commit | simulator | run time | state |"
+puts $fh "|---|---|---|---|---|---|---|"
+set files [lsort [glob -nocomplain [file join $R $kitname * * *.meas]]]
+foreach f $files {
+    set h [prov_header $f]
+    set g [dict create mode ? time ? commit ? sim ? seconds ?]
+    set g [dict merge $g $h]
+    puts $fh "| `[string range $f [string length $R/] end]` | [dict get $g mode] | [dict get $g time] | [dict get $g commit] | [dict get $g sim] | [dict get $g seconds] s | [res_state $f] |"
+}
+foreach f [lsort [glob -nocomplain [file join $R $kitname faults *.fault]]] {
+    set h [dict merge [dict create mode ? time ? commit ? sim ?] [prov_header $f]]
+    set fc [open $f]; set t [read $fc]; close $fc
+    set v [expr {[regexp {(?n)^caught 1$} $t] ? "caught" : "MISSED"}]
+    puts $fh "| `[string range $f [string length $R/] end]` ($v) | [dict get $h mode] | [dict get $h time] | [dict get $h commit] | [dict get $h sim] | - | [res_state $f] |"
+}
+if {![llength $files]} { puts $fh "| (no committed result) | | | | | | |" }
+puts $fh ""
+puts $fh "## Every measured figure (schematic view)"
 puts $fh ""
 set benches {}
 foreach c $corners {
-    # bench/zz* are scratch benches (git-ignored): never datasheet figures
-    foreach f [glob -nocomplain [file join $opt(-build) $kitname $c *.meas]] {
-        set b [file rootname [file tail $f]]
-        if {![string match zz* $b]} { lappend benches $b }
-    }
+    foreach f [glob -nocomplain [file join $R $kitname $c schematic *.meas]] { lappend benches [file rootname [file tail $f]] }
 }
 foreach b [lsort -unique $benches] {
     puts $fh "### $b"
@@ -110,7 +149,7 @@ foreach b [lsort -unique $benches] {
     set names {}
     set data [dict create]
     foreach c $corners {
-        lassign [read_meas [file join $opt(-build) $kitname $c $b.meas]] st d
+        lassign [read_meas [file join $R $kitname $c schematic $b.meas]] st d
         if {$st eq "ok"} { dict set data $c $d; lappend names {*}[dict keys $d] }
     }
     foreach n [lsort -unique $names] {
@@ -126,7 +165,9 @@ set imgs [lsort [glob -nocomplain [file join $top docs img $kitname *.png]]]
 if {[llength $imgs]} {
     puts $fh "## Plots"
     puts $fh ""
+    puts $fh "Drawn by `check/plots.tcl` from the run folders of the run whose results are committed."
+    puts $fh ""
     foreach i $imgs { puts $fh "!\[[file rootname [file tail $i]]\](img/$kitname/[file tail $i])"; puts $fh "" }
 }
 close $fh
-puts "datasheet -> $dopt(-out)"
+puts "datasheet -> [rel [file normalize $dopt(-out)]]"

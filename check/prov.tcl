@@ -148,21 +148,28 @@ proc prov_stamp {kit corner bench view mode seconds {hash {}}} {
 }
 
 # A planted netlist fault's result (bench/faults/run.tcl): the inputs of the benches it runs
-# (schematic view, at tt) and of the fault's own scripts, the checker and the spec it is held
-# against.
-proc prov_fault_hash {kit fault benches mode} {
+# (schematic view, at tt), the fault's own scripts, the checker, and the spec rows it is held
+# against (their entries in spec/spec.tcl, not the whole file).
+proc prov_fault_hash {kit fault benches rows mode} {
     set lines [list "kit $kit" "fault $fault" "mode $mode"]
     foreach b $benches { lappend lines "$b [prov_hash $kit tt $b schematic $mode]" }
-    foreach f {bench/faults/run.tcl bench/faults/netlist_fault.tcl check/check.tcl spec/spec.tcl} {
+    foreach f {bench/faults/run.tcl bench/faults/netlist_fault.tcl check/check.tcl} {
         lappend lines "$f [prov_file_hash [file join $::prov_top $f]]"
     }
+    # the spec read in an interpreter of its own (the caller's spec array stays as it is)
+    set i [interp create]
+    $i eval [list source [file join $::prov_top spec spec.tcl]]
+    foreach r $rows {
+        lappend lines "row $r [expr {[$i eval [list info exists spec($r)]] ? [list [string trim [$i eval [list set spec($r)]]]] : {missing}}]"
+    }
+    interp delete $i
     sha2::sha256 -hex [join $lines \n]
 }
-proc prov_fault_stamp {kit fault benches mode hash} {
+proc prov_fault_stamp {kit fault benches rows mode hash} {
     set commit none
     if {![catch {exec git -C $::prov_top rev-parse --short=12 HEAD 2>/dev/null} c]} { set commit $c }
     return [join [list \
-        "# result kit=$kit fault=$fault benches=[join $benches ,] mode=$mode" \
+        "# result kit=$kit fault=$fault benches=[join $benches ,] rows=[join $rows ,] mode=$mode" \
         "# inputs sha256=$hash" \
         "# made [clock format [clock seconds] -format %Y-%m-%dT%H:%M:%SZ -gmt 1] commit=$commit sim=[prov_tool ngspice]"] \n]
 }
@@ -172,8 +179,8 @@ proc prov_state {file} {
     if {![file exists $file]} { return missing }
     set h [prov_header $file]
     if {[dict exists $h fault]} {
-        foreach k {kit benches mode sha256} { if {![dict exists $h $k]} { return unstamped } }
-        set now [prov_fault_hash [dict get $h kit] [dict get $h fault] [split [dict get $h benches] ,] [dict get $h mode]]
+        foreach k {kit benches rows mode sha256} { if {![dict exists $h $k]} { return unstamped } }
+        set now [prov_fault_hash [dict get $h kit] [dict get $h fault] [split [dict get $h benches] ,] [split [dict get $h rows] ,] [dict get $h mode]]
         return [expr {$now eq [dict get $h sha256] ? "fresh" : "stale"}]
     }
     foreach k {kit corner bench view mode sha256} { if {![dict exists $h $k]} { return unstamped } }

@@ -11,9 +11,11 @@
 
 set spec(rows) {supply vco_range reference power lock spo mismatch duty trim_cover}
 
+# The brief names the nominal supply (1.8 V, 1.2 V); the row holds the supply the loop ran from
+# at each corner (nominal -10 %, nominal, +10 %) inside the range around it the PLL must work over.
 set spec(supply) {
     kind within meas {pll_lock.vdd} unit V
-    brief,sky130 {1.62 1.98} brief,sg13g2 {1.08 1.32}
+    brief,sky130 {1.8 1.8} brief,sg13g2 {1.2 1.2}
     limit,sky130 {1.62 1.98} limit,sg13g2 {1.08 1.32}
     reason ""
 }

@@ -3,6 +3,8 @@
 # to build/tests/<name>.log, and ends with 'N passed, N failed' (exit 1 on any failure).
 # Each test's CPU time (user+sys of all its processes, bash 'times') is printed beside its wall
 # time: on a shared machine the CPU total / JOBS estimates the run on JOBS dedicated cores.
+# With no glob (the whole list), the unmet list (check/unmet.tcl -check 1) runs last, is printed,
+# and counts as one more test.
 # Usage: tclsh tests/run.tcl [name-glob ...]
 set top [file normalize [file join [file dirname [info script]] ..]]
 # one line at a time, so a log of the run shows each result as it comes
@@ -63,6 +65,15 @@ proc launch {} {
 }
 launch
 while {$running > 0} { vwait done; launch }
+# The whole run ends with the one list of unmet figures (check/unmet.tcl), printed in full and
+# held against spec/unmet.tcl both ways and against the committed results: the last test.
+if {$pats eq "*"} {
+    set rc [catch {exec tclsh [file join $top check unmet.tcl] -check 1 2>@1} out]
+    set fh [open build/tests/unmet-list.log w]; puts $fh $out; close $fh
+    puts "---- unmet list (make unmet)"
+    puts [regsub {\s*child process exited abnormally\s*$} $out {}]
+    if {$rc} { incr nfail; lappend failed unmet-list; puts "FAIL unmet-list (log build/tests/unmet-list.log)" } else { incr npass; puts "PASS unmet-list" }
+}
 puts "total [expr {[clock seconds] - $t_start}]s with $jobs jobs; cpu ${cpu_total}s in all ([expr {$cpu_total / $jobs}]s on $jobs dedicated cores)"
 if {[llength $failed]} { puts "failed: $failed" }
 puts "$npass passed, $nfail failed"

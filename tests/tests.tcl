@@ -31,6 +31,12 @@ foreach kit {sky130 sg13g2} {
     test analysis-$kit      "tclsh analysis/pll.tcl $kit"
 }
 test checker-cases          "tclsh tests/check_cases.tcl"
+# The unmet list's planted cases (fresh clone, unlisted failure, listed pass, stale, ...), the
+# spec against the brief (no limit eased, every eased copy caught), and the datasheets as the
+# committed results give them.
+test unmet-cases            "tclsh tests/unmet_cases.tcl"
+test spec-brief             "tclsh tests/spec_cases.tcl"
+test datasheet-fresh        "mkdir -p build/tests && for k in sky130 sg13g2; do tclsh check/datasheet.tcl \$k -out build/tests/datasheet-\$k.md && diff -u docs/datasheet-\$k.md build/tests/datasheet-\$k.md || exit 1; done"
 # Gallery DRC of signoff-cells: report items attributed to the right cell, strays never dropped.
 test gallery-attribution    "tclsh tests/gallery_cases.tcl"
 test netlist-rejects        "tclsh tests/netlist_cases.tcl"

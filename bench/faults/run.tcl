@@ -24,7 +24,8 @@ file delete [file join $out $kit.fault]
 source [file join $top check prov.tcl]
 set benches [dict get $table($fault) benches]
 if {[dict exists $table($fault) reuse]} { lappend benches {*}[dict get $table($fault) reuse] }
-set in_hash [prov_fault_hash $kit $fault $benches short]
+set rows [dict get $table($fault) rows]
+set in_hash [prov_fault_hash $kit $fault $benches $rows short]
 exec tclsh [file join $top bench faults netlist_fault.tcl] [dict get $table($fault) variant] [file join $top build $kit netlist cells.spice] $net >@ stdout
 if {[dict exists $table($fault) reuse]} {
     file mkdir [file join $out $kit tt]
@@ -42,7 +43,7 @@ puts $res
 # The verdict as a result with its provenance (check/prov.tcl): build/faults/<fault>/<kit>.fault,
 # read by check/unmet.tcl and kept by 'make results' (the loop faults cost CPU-hours).
 set fh [open [file join $out $kit.fault] w]
-puts $fh [prov_fault_stamp $kit $fault $benches short $in_hash]
+puts $fh [prov_fault_stamp $kit $fault $benches $rows short $in_hash]
 puts $fh "caught [expr {$rc ? 1 : 0}]"
 close $fh
 if {$rc} { puts "FAULT $kit $fault caught"; puts "1 passed, 0 failed"; exit 0 }

@@ -13,7 +13,7 @@ here and only from hand analysis; after this milestone the table is fixed.
 |---|---|---|---|
 | supply | 1.8 V (SKY130), 1.2 V (SG13G2) | nominal +/-10 % (1.62..1.98 V, 1.08..1.32 V) | confirmed; the three corners run at -10 %/nominal/+10 % |
 | VCO range | 100 MHz..1 GHz | fmin <= 100 MHz and fmax >= 1 GHz inside the usable control range, every corner | confirmed: the control range left by the cascode CP (SKY130 0.35..1.27 V at ss, SG13G2 0.29..0.79 V at ss) spans a VIC/CCO whose Kvco estimate is 1.5 GHz/V (SKY130) and 2.0 GHz/V (SG13G2); the range needs 0.6 V and 0.45 V of it |
-| reference | 50 MHz | 49.95..50.05 MHz | revised in form only: the row holds the mean feedback-divider frequency in lock over a finite window, so it needs a resolution; 0.1 % is 20 ps of drift over the 20 ns period, below the phase-error lock criterion. The brief's 50 MHz is printed beside it |
+| reference | 50 MHz | 49.95..50.05 MHz (withdrawn by issue 12: exactly 50 MHz, below) | revised in form only: the row holds the mean feedback-divider frequency in lock over a finite window, so it needs a resolution; 0.1 % is 20 ps of drift over the 20 ns period, below the phase-error lock criterion. The brief's 50 MHz is printed beside it |
 | power | <= 4 mW at 1 GHz | <= 4 mW | confirmed: estimate 1.39 mW (SKY130) and 0.69 mW (SG13G2) at 1 GHz (switching of ~19 VCO-rate nodes, ring crowbar, CP, VIC, bias) |
 | lock time | <= 5 us | <= 5 us | confirmed: the linear-loop model of the hand analysis settles a 2 % pre-bias error to < 100 ps phase error for 10 cycles in 0.49..0.69 us over N = 2..20 and Kvco 0.6..1.6 x |
 | static phase offset after trim | <= 20 ps | <= 20 ps | confirmed: trim residual x reset pulse gives ~1 ps; the design removed the paper's untrimmable standby-current term (docs/porting.md, charge pump) |
@@ -22,6 +22,22 @@ here and only from hand analysis; after this milestone the table is fixed.
 | trim covers 3 sigma | covers | measured trim correction / needed correction >= 1 | confirmed; the ratio (measured per corner by the Monte Carlo bench, both directions) must be >= 1. Hand analysis: 1.29 (SKY130), 1.25 (SG13G2) including a 3 % systematic-offset allowance |
 
 No limit was revised to make a result pass.
+
+### Issue 12 (2026-12-17): the brief's limits restored and confirmed
+
+The brief's inventory is now committed as `spec/brief.tcl` (copied from the product statement,
+never edited afterwards) and `tests/spec_cases.tcl` holds `spec/spec.tcl` against it in CI: every
+brief row has the brief's kind and figure, no revision reason, and a limit that is not eased (a
+copy of each row eased by a relative 1e-3 on either side must be caught, and is).
+
+| row | decision of milestone 1 | issue 12 |
+|---|---|---|
+| reference | revised to 49.95..50.05 MHz on the mean feedback frequency over a finite window | **restored to exactly 50 MHz**. The figure is now the reference frequency the loop holds with zero cycle slips over the last 20 reference cycles (`pll_lock.fref_lock`, measured from the reference's own edges and written only when every one of the 20 cycles has exactly one feedback edge within half a period of its reference edge); the mean feedback frequency over the same cycles (`pll_lock.fb_mean`) is its cross-check and must agree within 0.1 % (one slip in 20 cycles moves it 5 %). The revision is withdrawn: a frequency-counting window needs a resolution, a lock does not. |
+| supply | 1.62..1.98 V / 1.08..1.32 V shown as the brief's figure | confirmed as the range the PLL must run over; the brief's figure is now printed as what the brief says, the nominal 1.8 V / 1.2 V, which the range contains |
+| VCO range, power, lock, SPO, mismatch, duty, trim cover | confirmed | confirmed unchanged (tests/spec_cases.tcl) |
+
+Every limit of the brief's table is in force as the brief states it; what is not yet met is on
+the unmet list (`make unmet`, expectations in `spec/unmet.tcl`).
 
 ## Hand analysis (summary; run `tclsh analysis/pll.tcl` for all numbers)
 - Control range per corner from the cascode CP headroom, VIC breakpoints (VCR at Vtn, source
