@@ -1,12 +1,16 @@
 # The CI short form: one line per test, each a shell command that exits 0 on success.
 # Long tests first so two jobs stay busy. tests/run.tcl generates both kits' netlists first.
 # The closed loop (make pll, make faults-pll) is not in the CI short form: one locked transient
-# of the whole PLL takes 20 to 70 minutes (about 560 transistors, 3000 equations, 10 ps steps
-# for 0.7 us); the 60-minute budget on 2 cores cannot hold it (README, 'CI budget').
+# of the whole PLL takes 10 to 70 minutes (about 560 transistors, 3000 equations, 10 ps steps
+# for 0.7 us); the 60-minute budget on 2 cores cannot hold it (README, 'CI budget'). Its
+# figures come from the committed results (results/, make results), fresh while their inputs
+# are unchanged; the unmet list (last, tests/run.tcl) lists them when stale.
 foreach kit {sky130 sg13g2} {
-    # then the in-lock SPO by charge balance at tt and its planted fault (halved CP DN unit),
-    # which use the VCO's tuning result: one test, so no two make runs build the same file
-    test vco-$kit           "make --no-print-directory -j2 KIT=$kit vco && make --no-print-directory KIT=$kit CORNERS=tt spo-cb && tclsh bench/faults/run.tcl $kit dn_half_cb"
+    # then the in-lock SPO by charge balance at every corner and its Monte Carlo at tt (minutes;
+    # their rows are judged by the unmet list at the end, where the failing ones are listed),
+    # and the planted fault of the charge-balance bench (halved CP DN unit); they use the VCO's
+    # tuning result: one test, so no two make runs build the same file
+    test vco-$kit           "make --no-print-directory -j2 KIT=$kit vco && make --no-print-directory -j2 build/$kit/tt/spo_cb.meas build/$kit/ss/spo_cb.meas build/$kit/ff/spo_cb.meas build/$kit/tt/pll_mc.meas && tclsh bench/faults/run.tcl $kit dn_half_cb"
     test frontend-$kit      "make --no-print-directory KIT=$kit frontend"
 }
 # Cell sign-off (DRC, LVS, extraction of every layout cell, docs/signoff-<kit>.md) and the

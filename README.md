@@ -16,6 +16,33 @@ make test     # CI short form for both kits; ends with "N passed, N failed"
 `.ci/run` calls `make test`. `make help` lists every step (`KIT=sg13g2` for the other kit,
 `MODE=full` or `make full` for the full forms of the benches).
 
+## What is met: the unmet list and the committed results
+
+`make unmet` prints ONE list of everything the brief asks for that is not built, not measured,
+stale or failing: each spec row (the brief's nine of `spec/brief.tcl` and the design rows of
+`spec/spec.tcl`) x kit x corner (tt, ss, ff) x view (schematic, extracted), each brief cell x
+kit x DRC/LVS/extraction, each planted fault x kit, one line each:
+
+```
+UNMET <kit> <corner> <view> <row|cell|fault> best=<figure|none> limit=<limit> attempts=<n> <state>
+N unmet
+```
+
+A figure counts only when it is measured in this run (`build/`) or read from a fresh committed
+result (`results/<kit>/<corner>/<view>/<bench>.meas`); every result carries a header with the
+hash of the inputs that made it (bench deck, the netlist cells it uses, kit table, hand analysis,
+runner, the benches it uses, simulator version; for the extracted view the layout and extraction
+scripts too: `check/prov.tcl`). A result whose inputs changed since is `stale`: its items are
+listed. `spec/unmet.tcl` holds the items expected unmet, each with its best figure and its
+recorded attempts; `make test` ends with the list and fails on an unmet item that file does not
+list, on an item it lists that is met, and on a figure of this run that differs from the
+committed result of the same inputs (`check/unmet.tcl -check 1`). `make results` keeps the
+fresh results of a run under `results/` (commit them), `make datasheet` writes
+`docs/datasheet-<kit>.md` from them, `make release TAG=..` tags only while every unmet item is
+one proven out of reach. With nothing built and no results (as `tests/unmet_cases.tcl` runs
+it) every item is listed: 268 row lines, 66 cell lines and 14 fault lines; a fresh clone has
+the committed results, so its list holds only what those do not meet.
+
 `make` runs every bench of KIT at tt/ss/ff, the closed loop included, and ends with the
 checker's table; it fails honestly on any row that is missing or out of its limit. The closed
 loop (`bench/pll_lock.spice`: the whole PLL, about 560 transistors and 3000 equations, 0.7 us
