@@ -24,8 +24,8 @@
 * SPO = mean edge offset (fb - ref) over the last 10 cycles; spo_drift = mean of the last 5
 * minus mean of the 5 before (settling check). Power: mean Vdd current x vdd over the last 10
 * cycles of N = 20 (output divider /1). Duty of the corrected clock clk over its last 5 periods.
-* Reference (N = 20): slips_n20, the cycle slips over the last 20 reference cycles; with none,
-* fref_lock (the reference frequency the loop holds, from the reference's own edges) and fb_mean
+* Reference (N = 20): slips_n20, the cycle slips over the last 20 reference cycles; locked and
+* with none, fref_lock (the reference frequency the loop holds, from the reference's own edges) and fb_mean
 * (the mean feedback frequency over the same cycles, its cross-check).
 * Writes t_lock_max and spo_abs_trim (pre-biased cases, only if every one locked), the reference
 * figures, p_total, duty_clk, vdd and the per-case figures (fref_<case>: mean feedback frequency
@@ -287,11 +287,13 @@ foreach cs $cases
     let ok = 1
   end
   echo "locked_$nm $&ok" >> out.meas
-  * reference row (N = 20): the loop holds the reference with zero cycle slips over the last 20
-  * reference cycles: in each cycle exactly one feedback edge within half a period of the
-  * reference edge (a cycle without one, or a 21st edge in the 20 periods, is a slip); then
-  * fref_lock is the reference frequency measured from its own edges over those cycles, and
-  * fb_mean (the mean feedback frequency over them) its cross-check
+  * reference row (N = 20): the loop locked (above) and holding the reference with zero cycle
+  * slips over the last 20 reference cycles: in each cycle exactly one feedback edge within half
+  * a period of the reference edge (a cycle without one, or a 21st edge in the 20 periods, is a
+  * slip); then fref_lock is the reference frequency measured from its own edges over those
+  * cycles, and fb_mean (the mean feedback frequency over them) its cross-check. A loop that
+  * drifts slower than a slip in 20 cycles is not locked: with R1 open (SG13G2 tt) no cycle
+  * slipped while the feedback ran 0.1 % slow
   if $cs = 20
     let ns = 0
     let k = nk - 20
@@ -311,15 +313,25 @@ foreach cs $cases
       end
     end
     echo "slips_n20 $&ns" >> out.meas
-    if ns = 0
+    let nok = ns
+    if ok = 0
+      let nok = 1
+    end
+    let fba = -1
+    let fbz = -1
+    meas tran fba when v(fb)=$&vh rise=1 td=$&tw0
+    meas tran fbz when v(fb)=$&vh rise=20 td=$&tw0
+    if fbz > fba
+      if fba > 0
+        let fbm = 19/(fbz - fba)
+        echo "fb_mean $&fbm" >> out.meas
+      end
+    end
+    if nok = 0
       meas tran ra when v(ref)=$&vh rise=1 td=$&tw0
       meas tran rz when v(ref)=$&vh rise=20 td=$&tw0
-      meas tran fba when v(fb)=$&vh rise=1 td=$&tw0
-      meas tran fbz when v(fb)=$&vh rise=20 td=$&tw0
       let frl = 19/(rz - ra)
-      let fbm = 19/(fbz - fba)
       echo "fref_lock $&frl" >> out.meas
-      echo "fb_mean $&fbm" >> out.meas
     end
   end
   if ok = 1
