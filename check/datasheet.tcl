@@ -22,7 +22,8 @@ set corners {tt ss ff}
 set views {schematic extracted}
 set ::view schematic
 proc meas_file {kit corner bench} { file join $::R $kit $corner $::view $bench.meas }
-proc rel {f} { string range $f [string length $::top/] end }
+# repository-relative where inside it, as given elsewhere
+proc rel {f} { expr {[string first $::top/ $f] == 0 ? [string range $f [string length $::top/] end] : $f} }
 array set state {}
 proc res_state {f} {
     if {![info exists ::state($f)]} { set ::state($f) [prov_state $f] }
@@ -56,6 +57,12 @@ proc cell {kit corner row} {
         if {$s eq "missing"} { set missing 1 } elseif {$s ne "fresh"} { set stale 1 }
     }
     if {$missing} { return "not measured" }
+    if {[dict exists $spec($row) modes]} {
+        foreach ref $refs {
+            set m [dict get [prov_header [meas_file $kit $corner [lindex [split $ref .] 0]]] mode]
+            if {$m ni [dict get $spec($row) modes]} { return "not measured ($m form)" }
+        }
+    }
     set c [check_row $kit $corner $row]
     set u [dict get $c unit]
     set t [join [lmap v [dict get $c vals] {string cat [fmt $v] $u}] ", "]

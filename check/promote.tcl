@@ -14,7 +14,8 @@ array set opt $argv
 source [file join $here prov.tcl]
 set B [file normalize $opt(-build)]; set R [file normalize $opt(-results)]
 set n 0; set skipped 0
-proc rel {f} { string range $f [string length $::top/] end }
+# repository-relative where inside it, as given elsewhere
+proc rel {f} { expr {[string first $::top/ $f] == 0 ? [string range $f [string length $::top/] end] : $f} }
 foreach kit $opt(-kits) {
     foreach corner {tt ss ff} {
         foreach {view subs} [list schematic [list [file join $B $kit $corner] [file join $B full $kit $corner]] \

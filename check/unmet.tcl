@@ -115,6 +115,10 @@ foreach kit $kits {
                 array unset pick
                 foreach b $benches {
                     lassign [resolve $kit $corner $view $b] s f
+                    # a row some forms of the bench do not measure (pull_in: full form only)
+                    if {$f ne {} && [dict exists $r modes] && [dict get [prov_header $f] mode] ni [dict get $r modes]} {
+                        set s none; set f {}
+                    }
                     if {$s eq "none"} { set worst none } elseif {$s eq "stale" && $worst eq "fresh"} { set worst stale }
                     if {$f ne {}} { set pick($kit,$corner,$b) $f }
                 }

@@ -6,6 +6,10 @@
 #   brief,<kit>  the brief's figure, in the same form as the limit, printed beside it
 #   limit,<kit>  the limit in force for that kit
 #   reason why the limit in force differs from the brief ("" where it does not)
+#   modes  (optional) the bench forms that measure the row (full: a short-form result does not)
+#   corners (optional) the corners the row is measured at
+#   cross  (optional) {<bench>.<name> <reltol>}: a figure of another method the row's values must
+#          agree with
 # within/spans take {lo hi}; within: every value in [lo,hi]; spans: first value <= lo and second >= hi.
 # Rows tagged 'extra' are design figures added by later issues beside the brief's nine rows.
 
@@ -151,7 +155,7 @@ set spec(lock_duty) {
 }
 # Full form only: from the control voltage at 0 V the full-range PFD pulls the loop in to 1 GHz.
 set spec(pull_in) {
-    kind min meas {pll_lock.locked_rail} unit {}
+    kind min meas {pll_lock.locked_rail} unit {} modes full
     brief,sky130 1 brief,sg13g2 1 limit,sky130 1 limit,sg13g2 1
     reason ""
 }

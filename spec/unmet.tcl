@@ -18,3 +18,39 @@ expect * * extracted * -why "no bench runs the extracted PLL yet (issue 14)"
 # ---- not measured: the pull-in row needs the closed loop's full form (from vctl = 0 V); the
 # lock-from-a-discharged-filter bench of issue 16 replaces it
 expect * * schematic pull_in -why "closed-loop full form not run (issue 16: lock from the rail)"
+
+# ---- measured and failing: the static phase offset (issue 17 takes these on). Figures from the
+# committed results (results/<kit>/<corner>/schematic/); attempts from the commits named.
+expect sky130 tt schematic spo -best 28.53ps \
+    -attempt {4ff8c95 "DN cascode-gate transmission gate 1.5x (1.0/2.0 -> 1.5/3.0 um); loop 0.5 % pre-biased, 0.6 us, still drifting" -8ps} \
+    -attempt {5d95a03 "three Kvco correction passes, 0.2 % pre-bias, 0.7 us: the settled loop" -28.5ps} \
+    -attempt {62aadad "the same bench re-run for the committed results" -28.53ps}
+expect sg13g2 tt schematic spo -best 25.48ps \
+    -attempt {ab2c225 "short form 0.2 % pre-bias, 0.7 us (still settling)" +17.9ps} \
+    -attempt {5d95a03 "three Kvco correction passes: the settled loop" +25.5ps} \
+    -attempt {62aadad "the same bench re-run for the committed results" +25.48ps}
+expect sg13g2 ss schematic spo -best 205.5ps \
+    -attempt {ab2c225 "short form 0.2 % pre-bias, 0.7 us; UP cascode without headroom at 1.08 V, 125 C" +199ps} \
+    -attempt {5d95a03 "three Kvco correction passes: the settled loop" +206ps} \
+    -attempt {62aadad "the same bench re-run for the committed results" +205.5ps}
+expect sky130 ss schematic spo_cb -best 84.14ps \
+    -attempt {4ff8c95 "charge balance at vco_tuning's v_1g, trimmed DN code; UP path late at 1.62 V, 125 C" +84ps} \
+    -attempt {4ff8c95 "UP gate switches 3x wider (docs/porting.md, not kept)" "no gain"}
+expect sg13g2 ss schematic spo_cb -best 422.7ps \
+    -attempt {4ff8c95 "charge balance at vco_tuning's v_1g (0.721 V), trimmed DN code" +422ps} \
+    -attempt {4ff8c95 "UP gate switches 3x wider (docs/porting.md, not kept)" "no gain"} \
+    -attempt {4ff8c95 "UP pull-off 2x faster (docs/porting.md, not kept)" "about half"}
+expect sky130 tt schematic spo_mc -best 21.72ps \
+    -attempt {d361a8f "5-run Monte Carlo by charge balance, DC DN trim per run" 21.7ps}
+expect sg13g2 tt schematic spo_mc -best 33.77ps \
+    -attempt {d361a8f "5-run Monte Carlo by charge balance, DC DN trim per run" 33.8ps}
+
+# ---- not measured: the closed loop at SKY130 ss and ff. Its first operating point (the first
+# pre-bias pass) fails gmin and source stepping and falls into ngspice's transient-op fallback,
+# where it made no progress in 17 CPU minutes (twice, commits 19b83c9 and 62aadad); issue 16
+# gives the closed loop node sets or a saved operating point.
+foreach c {ss ff} {
+    foreach r {supply reference power lock spo lock_duty} {
+        expect sky130 $c schematic $r -why "closed loop's operating point stuck in the transient-op fallback (issue 16)"
+    }
+}

@@ -15,9 +15,10 @@ foreach kit {sky130 sg13g2} {
 }
 # Cell sign-off (DRC, LVS, extraction of every layout cell, docs/signoff-<kit>.md) and the
 # planted layout faults of signoff/faults/table.tcl.
+# One chain per kit: the planted faults read the cells signoff-cells draws and signs off in the
+# same build folder (run side by side they read half-written cells).
 foreach kit {sky130 sg13g2} {
-    test signoff-cells-$kit "make --no-print-directory -j2 KIT=$kit signoff-cells"
-    test faults-layout-$kit "make --no-print-directory KIT=$kit faults-layout"
+    test signoff-cells-$kit "make --no-print-directory -j2 KIT=$kit signoff-cells && make --no-print-directory KIT=$kit faults-layout"
 }
 # Whole-PLL sign-off in its CI form (signoff-pll: the composites tiled, then the whole PLL's
 # fill, full DRC with density and its density fault, LVS, extraction, guard rings) and the
@@ -27,11 +28,11 @@ foreach kit {sg13g2 sky130} {
     test signoff-pll-$kit   "make --no-print-directory -j2 KIT=$kit signoff-pll && make --no-print-directory KIT=$kit faults-pll-layout"
 }
 foreach kit {sky130 sg13g2} {
-    test toolchain-$kit     "make --no-print-directory KIT=$kit toolchain"
-    test faults-inv-$kit    "make --no-print-directory KIT=$kit faults-inv"
+    # one chain: the milestone benches and the toolchain both run inv_delay at tt (same run
+    # folder), and the inverter's faults read and write build/<kit>/layout/inv* as its sign-off
+    test toolchain-$kit     "make --no-print-directory KIT=$kit m1-benches && make --no-print-directory KIT=$kit toolchain && make --no-print-directory KIT=$kit faults-inv"
     test faults-fe-$kit     "make --no-print-directory KIT=$kit faults-fe"
     test faults-vco-$kit    "make --no-print-directory KIT=$kit faults-vco"
-    test m1-benches-$kit    "make --no-print-directory KIT=$kit m1-benches"
     test analysis-$kit      "tclsh analysis/pll.tcl $kit"
 }
 test checker-cases          "tclsh tests/check_cases.tcl"
