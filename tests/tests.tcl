@@ -5,32 +5,27 @@
 # for 0.7 us); the 60-minute budget on 2 cores cannot hold it (README, 'CI budget'). Its
 # figures come from the committed results (results/, make results), fresh while their inputs
 # are unchanged; the unmet list (last, tests/run.tcl) lists them when stale.
-foreach kit {sky130 sg13g2} {
-    # then the in-lock SPO by charge balance at every corner and its Monte Carlo at tt (minutes;
+# Everything that draws, reads or rewrites build/<kit>/layout runs in ONE chain per kit, in
+# order: side by side they read half-written cells (the tiler re-saves the leaf cells it
+# tiles; a fault copies a cell while the sign-off extracts it): seen as 'no instance MN0_0 in
+# cp_trim' and 'the gallery did not run' with the PLL's sign-off beside the layout faults.
+#   milestone benches (inv_delay shares its run folder with the toolchain's), the toolchain
+#   inverter and its faults; the cell sign-off (DRC, LVS, extraction of every leaf cell,
+#   docs/signoff-<kit>.md) and its planted faults (signoff/faults/table.tcl); the whole PLL's
+#   sign-off in its CI form (signoff-pll: composites tiled, fill, full DRC with density and its
+#   density fault, LVS, extraction, guard rings) and its planted faults (table_pll.tcl).
+foreach kit {sg13g2 sky130} {
+    test layout-$kit "make --no-print-directory KIT=$kit m1-benches && make --no-print-directory KIT=$kit toolchain && make --no-print-directory KIT=$kit faults-inv && make --no-print-directory -j2 KIT=$kit signoff-cells && make --no-print-directory KIT=$kit faults-layout && make --no-print-directory -j2 KIT=$kit signoff-pll && make --no-print-directory KIT=$kit faults-pll-layout"
+}
+foreach kit {sg13g2 sky130} {
+    # the VCO benches, then the in-lock SPO by charge balance at every corner and its Monte Carlo at tt (minutes;
     # their rows are judged by the unmet list at the end, where the failing ones are listed),
     # and the planted fault of the charge-balance bench (halved CP DN unit); they use the VCO's
     # tuning result: one test, so no two make runs build the same file
     test vco-$kit           "make --no-print-directory -j2 KIT=$kit vco && make --no-print-directory -j2 build/$kit/tt/spo_cb.meas build/$kit/ss/spo_cb.meas build/$kit/ff/spo_cb.meas build/$kit/tt/pll_mc.meas && tclsh bench/faults/run.tcl $kit dn_half_cb"
     test frontend-$kit      "make --no-print-directory KIT=$kit frontend"
 }
-# Cell sign-off (DRC, LVS, extraction of every layout cell, docs/signoff-<kit>.md) and the
-# planted layout faults of signoff/faults/table.tcl.
-# One chain per kit: the planted faults read the cells signoff-cells draws and signs off in the
-# same build folder (run side by side they read half-written cells).
 foreach kit {sky130 sg13g2} {
-    test signoff-cells-$kit "make --no-print-directory -j2 KIT=$kit signoff-cells && make --no-print-directory KIT=$kit faults-layout"
-}
-# Whole-PLL sign-off in its CI form (signoff-pll: the composites tiled, then the whole PLL's
-# fill, full DRC with density and its density fault, LVS, extraction, guard rings) and the
-# planted faults on the whole PLL (signoff/faults/table_pll.tcl): one chain per kit, so the
-# tiled PLL is built once, never by two make runs at a time.
-foreach kit {sg13g2 sky130} {
-    test signoff-pll-$kit   "make --no-print-directory -j2 KIT=$kit signoff-pll && make --no-print-directory KIT=$kit faults-pll-layout"
-}
-foreach kit {sky130 sg13g2} {
-    # one chain: the milestone benches and the toolchain both run inv_delay at tt (same run
-    # folder), and the inverter's faults read and write build/<kit>/layout/inv* as its sign-off
-    test toolchain-$kit     "make --no-print-directory KIT=$kit m1-benches && make --no-print-directory KIT=$kit toolchain && make --no-print-directory KIT=$kit faults-inv"
     test faults-fe-$kit     "make --no-print-directory KIT=$kit faults-fe"
     test faults-vco-$kit    "make --no-print-directory KIT=$kit faults-vco"
     test analysis-$kit      "tclsh analysis/pll.tcl $kit"
