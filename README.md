@@ -77,16 +77,22 @@ Nothing else is downloaded; the kits are referenced in place through `$PDK_ROOT`
 
 ## CI budget and measured run time of `make test`
 
-`make test` must end within 60 minutes on 2 cores. It runs, for both kits: the front-end and
-VCO benches at tt/ss/ff (short forms), the cell sign-off (DRC, LVS, extraction of every leaf
+`make test` must end within 60 minutes on 2 cores. Measured on 2026-12-17 (issue 12): `bash
+.ci/run` on a fresh clone with `../shared` beside it, an empty HOME, pinned to two cores
+(`taskset -c 0,1`): 20 passed, 0 failed, 1480 s wall, 2897 s CPU; the unmet list at its end
+held 159 items and agreed with `spec/unmet.tcl` and the committed results.
+
+It runs, for both kits: the front-end and VCO benches at tt/ss/ff (short forms), the
+charge-balance SPO at tt/ss/ff and its Monte Carlo at tt, the cell sign-off (DRC, LVS, extraction of every leaf
 cell), the whole PLL's sign-off (`make signoff-pll`: fill, full DRC with density, LVS,
 extraction, guard rings), every planted netlist and layout fault that needs no closed loop
 (whole-PLL layout faults included: `make faults-pll-layout`), the toolchain
-confirmation, the hand analysis and the checker's own cases. The closed loop is not in it: one
-locked transient of the whole PLL takes 20 to 70 minutes here (SKY130 tt 28 min, SG13G2 tt
-68 min with twelve other simulations on eight cores) and two would run per kit: the budget
-cannot hold it beside the rest. `make KIT=<kit> pll` and
-`make KIT=<kit> faults-pll` run it; their results are in the datasheets.
+confirmation, the hand analysis, the checker's, spec's and unmet list's own cases, and ends
+with the unmet list. The closed loop is not in it: one locked transient of the whole PLL takes
+12 to 25 minutes on one core (SKY130 tt 811 s, SG13G2 tt/ss/ff 1014/713/1241 s, ten runs side
+by side on eight cores) and four would run per kit: the budget cannot hold it beside the rest.
+`make KIT=<kit> pll` and `make KIT=<kit> faults-pll` run it; `make results` keeps its figures
+under `results/` with their provenance, and CI reads them from there while they are fresh.
 
 Measured on 2026-12-16: `bash .ci/run` on a fresh clone of this commit's tests (commit
 9b50559, `../shared` beside it): 24 passed, 0 failed, 3111 s with 2 jobs. It ran pinned to two
