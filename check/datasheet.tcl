@@ -21,14 +21,7 @@ set R [file normalize $dopt(-results)]
 set corners {tt ss ff}
 set views {schematic extracted}
 set ::view schematic
-proc meas_file {kit corner bench} { file join $::R $kit $corner $::view $bench.meas }
-# repository-relative where inside it, as given elsewhere
-proc rel {f} { expr {[string first $::top/ $f] == 0 ? [string range $f [string length $::top/] end] : $f} }
-array set state {}
-proc res_state {f} {
-    if {![info exists ::state($f)]} { set ::state($f) [prov_state $f] }
-    return $::state($f)
-}
+proc meas_file {kit corner bench} { prov_result_file $::R $kit $corner $::view $bench }
 
 # Margin to the limit as a fraction of it (positive = inside).
 proc margin {kind vals lim} {
@@ -53,7 +46,7 @@ proc cell {kit corner row} {
     set stale 0; set missing 0
     foreach ref $refs {
         set f [meas_file $kit $corner [lindex [split $ref .] 0]]
-        set s [res_state $f]
+        set s [prov_state $f]
         if {$s eq "missing"} { set missing 1 } elseif {$s ne "fresh"} { set stale 1 }
     }
     if {$missing} { return "not measured" }
@@ -95,7 +88,6 @@ proc row_table {kit rows} {
     join $out \n
 }
 
-set extra [lsort [lmap n [array names spec] {expr {[string match *,* $n] || $n in {rows cells faults} || $n in $spec(rows) ? [continue] : $n}}]]
 source [file join $top kits kit.tcl]
 load_kit $kitname
 set corner_text [join [lmap c $corners {
@@ -121,7 +113,7 @@ puts $fh [row_table $kitname $spec(rows)]
 puts $fh ""
 puts $fh "## Design rows added by the issues"
 puts $fh ""
-puts $fh [row_table $kitname $extra]
+puts $fh [row_table $kitname [spec_extra_rows]]
 puts $fh ""
 puts $fh "## Provenance of the results"
 puts $fh ""
@@ -132,13 +124,13 @@ foreach f $files {
     set h [prov_header $f]
     set g [dict create mode ? time ? commit ? sim ? seconds ?]
     set g [dict merge $g $h]
-    puts $fh "| `[string range $f [string length $R/] end]` | [dict get $g mode] | [dict get $g time] | [dict get $g commit] | [dict get $g sim] | [dict get $g seconds] s | [res_state $f] |"
+    puts $fh "| `[string range $f [string length $R/] end]` | [dict get $g mode] | [dict get $g time] | [dict get $g commit] | [dict get $g sim] | [dict get $g seconds] s | [prov_state $f] |"
 }
 foreach f [lsort [glob -nocomplain [file join $R $kitname faults *.fault]]] {
     set h [dict merge [dict create mode ? time ? commit ? sim ?] [prov_header $f]]
     set fc [open $f]; set t [read $fc]; close $fc
     set v [expr {[regexp {(?n)^caught 1$} $t] ? "caught" : "MISSED"}]
-    puts $fh "| `[string range $f [string length $R/] end]` ($v) | [dict get $h mode] | [dict get $h time] | [dict get $h commit] | [dict get $h sim] | - | [res_state $f] |"
+    puts $fh "| `[string range $f [string length $R/] end]` ($v) | [dict get $h mode] | [dict get $h time] | [dict get $h commit] | [dict get $h sim] | - | [prov_state $f] |"
 }
 if {![llength $files]} { puts $fh "| (no committed result) | | | | | | |" }
 puts $fh ""
@@ -156,7 +148,7 @@ foreach b [lsort -unique $benches] {
     set names {}
     set data [dict create]
     foreach c $corners {
-        lassign [read_meas [file join $R $kitname $c schematic $b.meas]] st d
+        lassign [read_meas [prov_result_file $R $kitname $c schematic $b]] st d
         if {$st eq "ok"} { dict set data $c $d; lappend names {*}[dict keys $d] }
     }
     foreach n [lsort -unique $names] {
@@ -177,4 +169,4 @@ if {[llength $imgs]} {
     foreach i $imgs { puts $fh "!\[[file rootname [file tail $i]]\](img/$kitname/[file tail $i])"; puts $fh "" }
 }
 close $fh
-puts "datasheet -> [rel [file normalize $dopt(-out)]]"
+puts "datasheet -> [prov_rel [file normalize $dopt(-out)]]"

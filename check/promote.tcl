@@ -14,25 +14,22 @@ array set opt $argv
 source [file join $here prov.tcl]
 set B [file normalize $opt(-build)]; set R [file normalize $opt(-results)]
 set n 0; set skipped 0
-# repository-relative where inside it, as given elsewhere
-proc rel {f} { expr {[string first $::top/ $f] == 0 ? [string range $f [string length $::top/] end] : $f} }
 foreach kit $opt(-kits) {
     foreach corner {tt ss ff} {
-        foreach {view subs} [list schematic [list [file join $B $kit $corner] [file join $B full $kit $corner]] \
-                                  extracted [list [file join $B pex $kit $corner] [file join $B full pex $kit $corner]]] {
+        foreach view {schematic extracted} {
             set pick [dict create]
-            foreach d $subs {
+            foreach d [prov_build_dirs $B $kit $corner $view] {
                 foreach f [lsort [glob -nocomplain [file join $d *.meas]]] {
                     set b [file rootname [file tail $f]]
                     if {[string match zz* $b]} continue
-                    set s [prov_state $f]
-                    if {$s ne "fresh" || [dict get [prov_header $f] view] ne $view} { incr skipped; puts "skip [rel $f] ($s)"; continue }
+                    set s [prov_state $f $view]
+                    if {$s ne "fresh"} { incr skipped; puts "skip [prov_rel $f] ($s)"; continue }
                     # later folders are the full forms: they replace a short form
                     dict set pick $b $f
                 }
             }
             dict for {b f} $pick {
-                set dst [file join $R $kit $corner $view $b.meas]
+                set dst [prov_result_file $R $kit $corner $view $b]
                 file mkdir [file dirname $dst]
                 file copy -force $f $dst
                 incr n
@@ -41,11 +38,11 @@ foreach kit $opt(-kits) {
     }
     foreach f [glob -nocomplain [file join $B faults * $kit.fault]] {
         set fault [file tail [file dirname $f]]
-        if {[prov_state $f] ne "fresh"} { incr skipped; puts "skip [rel $f] ([prov_state $f])"; continue }
+        if {[prov_state $f] ne "fresh"} { incr skipped; puts "skip [prov_rel $f] ([prov_state $f])"; continue }
         set dst [file join $R $kit faults $fault.fault]
         file mkdir [file dirname $dst]
         file copy -force $f $dst
         incr n
     }
 }
-puts "results: $n fresh result(s) kept under [rel $R]/, $skipped skipped"
+puts "results: $n fresh result(s) kept under [prov_rel $R]/, $skipped skipped"

@@ -88,9 +88,14 @@ proc prov_inputs {kit bench view {seen {}}} {
     lsort -unique $files
 }
 
+# A file's hash, read once per process (every result of a kit hashes the same runner, kit table
+# and cells again).
 proc prov_file_hash {f} {
-    set fh [open $f rb]; set d [read $fh]; close $fh
-    sha2::sha256 -hex $d
+    if {![info exists ::prov_fhash($f)]} {
+        set fh [open $f rb]; set d [read $fh]; close $fh
+        set ::prov_fhash($f) [sha2::sha256 -hex $d]
+    }
+    return $::prov_fhash($f)
 }
 
 # The hash that stamps a result: every input file's own hash, the kit's simulator set-up file,
@@ -129,10 +134,9 @@ proc prov_header {file} {
     return $h
 }
 
-# The header lines run.tcl writes on top of a new result (hash: computed before the run, so
-# that a file edited while the simulator runs makes the result stale, not the stamp wrong).
-proc prov_stamp {kit corner bench view mode seconds {hash {}}} {
-    if {$hash eq {}} { set hash [prov_hash $kit $corner $bench $view $mode] }
+# The '# made' line of a new result: time, commit (+dirty with uncommitted changes to tracked
+# files), simulator and, for a bench, its run time.
+proc prov_made {{seconds {}}} {
     set commit none
     if {![catch {exec git -C $::prov_top rev-parse --short=12 HEAD 2>/dev/null} c]} {
         set commit $c
@@ -140,11 +144,18 @@ proc prov_stamp {kit corner bench view mode seconds {hash {}}} {
             append commit +dirty
         }
     }
-    set sim [prov_tool ngspice]
+    set line "# made [clock format [clock seconds] -format %Y-%m-%dT%H:%M:%SZ -gmt 1] commit=$commit sim=[prov_tool ngspice]"
+    if {$seconds ne {}} { append line " seconds=$seconds" }
+    return $line
+}
+
+# The header lines run.tcl writes on top of a new result (hash: computed before the run, so
+# that a file edited while the simulator runs makes the result stale, not the stamp wrong).
+proc prov_stamp {kit corner bench view mode seconds {hash {}}} {
+    if {$hash eq {}} { set hash [prov_hash $kit $corner $bench $view $mode] }
     return [join [list \
         "# result kit=$kit corner=$corner view=$view bench=$bench mode=$mode" \
-        "# inputs sha256=$hash" \
-        "# made [clock format [clock seconds] -format %Y-%m-%dT%H:%M:%SZ -gmt 1] commit=$commit sim=$sim seconds=$seconds"] \n]
+        "# inputs sha256=$hash" [prov_made $seconds]] \n]
 }
 
 # A planted netlist fault's result (bench/faults/run.tcl): the inputs of the benches it runs
@@ -166,24 +177,46 @@ proc prov_fault_hash {kit fault benches rows mode} {
     sha2::sha256 -hex [join $lines \n]
 }
 proc prov_fault_stamp {kit fault benches rows mode hash} {
-    set commit none
-    if {![catch {exec git -C $::prov_top rev-parse --short=12 HEAD 2>/dev/null} c]} { set commit $c }
     return [join [list \
         "# result kit=$kit fault=$fault benches=[join $benches ,] rows=[join $rows ,] mode=$mode" \
-        "# inputs sha256=$hash" \
-        "# made [clock format [clock seconds] -format %Y-%m-%dT%H:%M:%SZ -gmt 1] commit=$commit sim=[prov_tool ngspice]"] \n]
+        "# inputs sha256=$hash" [prov_made]] \n]
 }
 
-# State of a result file: fresh | stale | unstamped | missing.
-proc prov_state {file} {
+# State of a result file: fresh | stale | unstamped | missing, and 'foreign' when a view is
+# asked for and the result is stamped with another (a fault's netlist in a pex folder). Judged
+# once per file and process.
+proc prov_state {file {view {}}} {
+    if {![info exists ::prov_st($file)]} { set ::prov_st($file) [prov_judge $file] }
+    lassign $::prov_st($file) s v
+    if {$view ne {} && $s in {fresh stale} && $v ne $view} { return foreign }
+    return $s
+}
+# {state view} of a result file, its hash recomputed from today's inputs.
+proc prov_judge {file} {
     if {![file exists $file]} { return missing }
     set h [prov_header $file]
     if {[dict exists $h fault]} {
         foreach k {kit benches rows mode sha256} { if {![dict exists $h $k]} { return unstamped } }
         set now [prov_fault_hash [dict get $h kit] [dict get $h fault] [split [dict get $h benches] ,] [split [dict get $h rows] ,] [dict get $h mode]]
-        return [expr {$now eq [dict get $h sha256] ? "fresh" : "stale"}]
+        return [list [expr {$now eq [dict get $h sha256] ? "fresh" : "stale"}] fault]
     }
     foreach k {kit corner bench view mode sha256} { if {![dict exists $h $k]} { return unstamped } }
     set now [prov_hash [dict get $h kit] [dict get $h corner] [dict get $h bench] [dict get $h view] [dict get $h mode]]
-    expr {$now eq [dict get $h sha256] ? "fresh" : "stale"}
+    list [expr {$now eq [dict get $h sha256] ? "fresh" : "stale"}] [dict get $h view]
+}
+
+# Where a run leaves its results of a kit, corner and view under a build folder: the short
+# forms, then the full forms (build/full/; the extracted view under pex/ in both).
+proc prov_build_dirs {build kit corner view} {
+    set sub [expr {$view eq "extracted" ? [list pex $kit $corner] : [list $kit $corner]}]
+    list [file join $build {*}$sub] [file join $build full {*}$sub]
+}
+# A committed result's place: results/<kit>/<corner>/<view>/<bench>.meas.
+proc prov_result_file {results kit corner view bench} {
+    file join $results $kit $corner $view $bench.meas
+}
+
+# A path relative to the repository where it lies inside it, as given elsewhere.
+proc prov_rel {f} {
+    expr {[string first $::prov_top/ $f] == 0 ? [string range $f [string length $::prov_top/] end] : $f}
 }

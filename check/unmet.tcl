@@ -48,32 +48,18 @@ set B [file normalize $uopt(-build)]
 set R [file normalize $uopt(-results)]
 set kits [expr {$uopt(-kits) eq "" ? $brief(kits) : $uopt(-kits)}]
 
-# ---- results and their freshness
-proc stamp_state {f view} {
-    global st_cache
-    if {[info exists st_cache($f)]} { return $st_cache($f) }
-    set s [prov_state $f]
-    if {$s in {fresh stale}} {
-        set h [prov_header $f]
-        if {[dict get $h view] ne $view} { set s foreign }
-    }
-    set st_cache($f) $s
-}
+# ---- results and their freshness (check/prov.tcl): full forms first, then short forms, then
+# the committed result
 proc candidates {kit corner view bench} {
     global B R
-    if {$view eq "schematic"} {
-        list [file join $B full $kit $corner $bench.meas] [file join $B $kit $corner $bench.meas] \
-             [file join $R $kit $corner schematic $bench.meas]
-    } else {
-        list [file join $B full pex $kit $corner $bench.meas] [file join $B pex $kit $corner $bench.meas] \
-             [file join $R $kit $corner extracted $bench.meas]
-    }
+    lappend c {*}[lmap d [lreverse [prov_build_dirs $B $kit $corner $view]] {file join $d $bench.meas}]
+    lappend c [prov_result_file $R $kit $corner $view $bench]
 }
 # {state file}: the first fresh candidate, else the first stale one, else none.
 proc resolve {kit corner view bench} {
     set stale {}
     foreach f [candidates $kit $corner $view $bench] {
-        set s [stamp_state $f $view]
+        set s [prov_state $f $view]
         if {$s eq "fresh"} { return [list fresh $f] }
         if {$s in {stale unstamped} && $stale eq {}} { set stale $f }
     }
@@ -100,8 +86,7 @@ proc vals_text {c} {
 }
 
 # rows
-set extra [lsort [lmap n [array names spec] {expr {[string match *,* $n] || $n in {rows cells faults} || $n in $spec(rows) ? [continue] : $n}}]]
-set allrows [concat $spec(rows) $extra]
+set allrows [concat $spec(rows) [spec_extra_rows]]
 foreach kit $kits {
     foreach view $brief(views) {
         foreach corner $brief(corners) {
@@ -135,6 +120,13 @@ foreach kit $kits {
         }
     }
 }
+
+# The worse of two item states (none: not built or measured); the words the list prints.
+proc worse {a b} {
+    foreach w {none stale failing} { if {$a eq $w || $b eq $w} { return $w } }
+    return met
+}
+proc state_word {s} { dict get {none not-built stale stale failing failing met met} $s }
 
 # newest modification time of the sources a build-only artifact depends on
 proc newest {pats} {
@@ -190,11 +182,10 @@ foreach kit $kits {
                 if {[llength [dict get $spec(cells) $id]] > 1} { set b "$cell:$b" }
                 lappend bests $b
                 # the worst of the cells the brief cell names
-                foreach w {none stale failing} { if {$st eq $w || $state eq $w} { set state $w; break } }
+                set state [worse $state $st]
             }
             set lim [dict get {drc 0-errors lvs match pex extracted} $check]
-            set ns [dict get {none not-built stale stale failing failing met met} $state]
-            item $kit - $check $id $ns [join $bests ,] $lim
+            item $kit - $check $id [state_word $state] [join $bests ,] $lim
         }
     }
 }
@@ -227,9 +218,9 @@ foreach kit $kits {
                 }
             }
             if {$st eq "met"} { incr ncaught } else { lappend miss "$name:$st" }
-            foreach w {none stale failing} { if {$st eq $w || $state eq $w} { set state $w; break } }
+            set state [worse $state $st]
         }
-        set ns [dict get {none not-built stale stale failing failing met met} $state]
+        set ns [state_word $state]
         set best "$ncaught/${n}-caught"
         if {[llength $miss]} { append best "([join $miss ,])" }
         item $kit - fault $id $ns $best caught
@@ -300,17 +291,17 @@ proc agree {a b} { expr {$a == $b || abs($a - $b) <= 1e-3 * max(abs($a), abs($b)
 foreach kit $kits {
     foreach corner $brief(corners) {
         foreach view $brief(views) {
-            set sub [expr {$view eq "schematic" ? [file join $kit $corner] : [file join pex $kit $corner]}]
-            foreach f [concat [glob -nocomplain [file join $B $sub *.meas]] [glob -nocomplain [file join $B full $sub *.meas]]] {
+            foreach d [prov_build_dirs $B $kit $corner $view] {
+              foreach f [glob -nocomplain [file join $d *.meas]] {
                 set bench [file rootname [file tail $f]]
                 if {[string match zz* $bench]} continue
-                if {[stamp_state $f $view] ne "fresh"} continue
-                set cf [file join $R $kit $corner $view $bench.meas]
+                if {[prov_state $f $view] ne "fresh"} continue
+                set cf [prov_result_file $R $kit $corner $view $bench]
                 if {![file exists $cf]} continue
                 set hb [prov_header $f]; set hc [prov_header $cf]
                 if {[dict get $hb mode] ne [dict get $hc mode]} continue
-                if {[stamp_state $cf $view] ne "fresh"} {
-                    lappend problems "UNCOMMITTED [string range $f [string length $top/] end]: fresh, but the committed [string range $cf [string length $top/] end] is [stamp_state $cf $view] (make results, then commit)"
+                if {[prov_state $cf $view] ne "fresh"} {
+                    lappend problems "UNCOMMITTED [prov_rel $f]: fresh, but the committed [prov_rel $cf] is [prov_state $cf $view] (make results, then commit)"
                     continue
                 }
                 lassign [read_meas $f] s1 d1; lassign [read_meas $cf] s2 d2
@@ -322,6 +313,7 @@ foreach kit $kits {
                         lappend problems "DISAGREE $kit $corner $view $bench.$k: this run [dict get $d1 $k], committed [dict get $d2 $k] (same inputs)"
                     }
                 }
+              }
             }
         }
     }

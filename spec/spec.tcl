@@ -14,6 +14,12 @@
 # Rows tagged 'extra' are design figures added by later issues beside the brief's nine rows.
 
 set spec(rows) {supply vco_range reference power lock spo mismatch duty trim_cover}
+# The design rows beside the brief's: every entry of this table that is a row (not the row list
+# above, the cell and fault maps at the end, or a per-kit key), sorted.
+proc spec_extra_rows {} {
+    global spec
+    lsort [lmap n [array names spec] {expr {[string match *,* $n] || $n in {rows cells faults} || $n in $spec(rows) ? [continue] : $n}}]
+}
 
 # The brief names the nominal supply (1.8 V, 1.2 V); the row holds the supply the loop ran from
 # at each corner (nominal -10 %, nominal, +10 %) inside the range around it the PLL must work over.

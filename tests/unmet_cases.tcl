@@ -25,11 +25,15 @@ proc ok {name cond msg} {
     if {$cond} { incr ::npass; puts "PASS unmet case $name" } else { incr ::nfail; puts "FAIL unmet case $name: $msg" }
 }
 proc wr {f text} { file mkdir [file dirname $f]; set fh [open $f w]; puts -nonewline $fh $text; close $fh }
-# A result file with a header stamped from the scratch tree's inputs, and the given figures.
-proc result {dir kit corner view bench body} {
-    set stamp [exec tclsh << "source [file join $::tree check prov.tcl]; puts \[prov_stamp $kit $corner $bench $view short 0\]"]
-    set f [expr {$view eq "schematic" ? [file join $dir $kit $corner $bench.meas] : [file join $dir pex $kit $corner $bench.meas]}]
-    if {[string match */results* $dir]} { set f [file join $dir $kit $corner $view $bench.meas] }
+# A result file of case <case> in its build or results folder (where: build | results), with a
+# header stamped from the scratch tree's inputs, and the given figures; placed where the tree's
+# own check/prov.tcl says such a result lies.
+proc result {case where kit corner view bench body} {
+    set dir [file join $::work $case $where]
+    set place [expr {$where eq "build" ? "\[file join \[lindex \[prov_build_dirs $dir $kit $corner $view\] 0\] $bench.meas\]"
+                                       : "\[prov_result_file $dir $kit $corner $view $bench\]"}]
+    lassign [exec tclsh << "source [file join $::tree check prov.tcl]
+        puts \[list $place \[prov_stamp $kit $corner $bench $view short 0\]\]"] f stamp
     wr $f "$stamp\n$body\n"
     return $f
 }
@@ -62,26 +66,26 @@ ok fresh_clone [expr {$rc == 0 && $nrow >= 108 && $ncell == 66 && $nfault == 14 
     "rc $rc, $nrow brief-row lines (>= 108), $ncell cell lines (66), $nfault fault lines (14)"
 
 # control: the failing item has its own entry, every other item a pattern
-result [file join $work control results] sky130 tt schematic vco_tuning $vco_fail
+result control results sky130 tt schematic vco_tuning $vco_fail
 wr [file join $work control.tcl] "expect sky130 tt schematic vco_range -best 999MHz -attempt {none {planted} 999e6}\n$cover_rest"
 lassign [unmet control -expect [file join $work control.tcl] -check 1] rc out
 ok control [expr {$rc == 0 && [regexp -line {^UNMET sky130 tt schematic vco_range best=46MHz,999MHz limit=covers:100M..1GHz attempts=1 failing$} $out]}] "rc $rc\n$out"
 
 # unlisted: the same failure, covered by a pattern only
-result [file join $work unlisted results] sky130 tt schematic vco_tuning $vco_fail
+result unlisted results sky130 tt schematic vco_tuning $vco_fail
 wr [file join $work unlisted.tcl] "expect sky130 tt schematic vco_r*\n$cover_rest"
 lassign [unmet unlisted -expect [file join $work unlisted.tcl] -check 1] rc out
 ok unlisted [expr {$rc == 1 && [regexp -line {^UNLISTED UNMET sky130 tt schematic vco_range } $out]}] "rc $rc: [lrange [split $out \n] end-3 end]"
 
 # listed_pass: an entry for a met item
-result [file join $work listed_pass results] sky130 tt schematic vco_tuning $vco_pass
+result listed_pass results sky130 tt schematic vco_tuning $vco_pass
 wr [file join $work listed_pass.tcl] "expect sky130 tt schematic vco_range -best 999MHz\n$cover_rest"
 lassign [unmet listed_pass -expect [file join $work listed_pass.tcl] -check 1] rc out
 ok listed_pass [expr {$rc == 1 && [regexp -line {^PASSES sky130 tt schematic vco_range } $out] && ![regexp -line {^UNLISTED} $out]}] "rc $rc: [lrange [split $out \n] end-3 end]"
 
 # stale: a cell of the VCO edited after both results were made
-result [file join $work stale results] sky130 tt schematic vco_tuning $vco_pass
-result [file join $work stale results] sky130 tt schematic cp_iv $cp_pass
+result stale results sky130 tt schematic vco_tuning $vco_pass
+result stale results sky130 tt schematic cp_iv $cp_pass
 set vf [file join $tree netlist cells vco.sp]
 set fh [open $vf]; set keep [read $fh]; close $fh
 wr $vf "$keep* edited after the result was made\n"
@@ -91,16 +95,16 @@ ok stale [expr {[regexp -line {^UNMET sky130 tt schematic vco_range best=46MHz,1
     "[join [regexp -all -inline -line {^UNMET sky130 tt schematic (vco_range|cp_current) .*$} $out] \n]"
 
 # disagree: this run and the committed result (same inputs) differ
-result [file join $work disagree results] sky130 tt schematic vco_tuning $vco_pass
-result [file join $work disagree build] sky130 tt schematic vco_tuning "fmin 4.6e7\nfmax 1.7e9\noscillates 1\nmonotonic 1"
+result disagree results sky130 tt schematic vco_tuning $vco_pass
+result disagree build sky130 tt schematic vco_tuning "fmin 4.6e7\nfmax 1.7e9\noscillates 1\nmonotonic 1"
 lassign [unmet disagree -expect [file join $work unlisted.tcl] -check 1] rc out
 ok disagree [expr {$rc == 1 && [regexp -line {^DISAGREE sky130 tt schematic vco_tuning.fmax: this run 1.7e9, committed 1.6e9} $out]}] "rc $rc: [lrange [split $out \n] end-3 end]"
 
 # uncommitted: the committed result is stale while this run's is fresh
-set cf [result [file join $work uncommitted results] sky130 tt schematic vco_tuning $vco_pass]
+set cf [result uncommitted results sky130 tt schematic vco_tuning $vco_pass]
 set fh [open $cf]; set t [read $fh]; close $fh
 wr $cf [regsub {sha256=[0-9a-f]+} $t sha256=0000]
-result [file join $work uncommitted build] sky130 tt schematic vco_tuning $vco_pass
+result uncommitted build sky130 tt schematic vco_tuning $vco_pass
 lassign [unmet uncommitted -expect [file join $work unlisted.tcl] -check 1] rc out
 ok uncommitted [expr {$rc == 1 && [regexp -line {^UNCOMMITTED .*vco_tuning.meas: fresh, but the committed .* is stale} $out]}] "rc $rc: [lrange [split $out \n] end-3 end]"
 
