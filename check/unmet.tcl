@@ -230,14 +230,14 @@ foreach kit $kits {
 # ---- expectations (spec/unmet.tcl)
 set expects {}
 proc expect {kit corner view name args} {
-    set e [dict create kit $kit corner $corner view $view item $name best {} attempts {} proven {} line [info frame -1]]
+    set e [dict create kit $kit corner $corner view $view item $name best {} attempts {} proven {}]
     while {[llength $args]} {
         set args [lassign $args k v]
         switch -- $k {
             -best    { dict set e best $v }
             -attempt { dict lappend e attempts $v }
             -proven  { dict set e proven $v }
-            -why     { dict set e why $v }
+            -why     { # for the reader of spec/unmet.tcl, not for the list }
             default  { error "expect: unknown option $k" }
         }
     }
@@ -251,15 +251,21 @@ proc matches {e it} {
 }
 
 # ---- the list
-set nunmet 0; set problems {}
+# (and, for the release gate, the unmet items not proven out of reach: an entry of their own with
+# -proven and three recorded attempts)
+set nunmet 0; set problems {}; set unproven 0
 foreach it $items {
+    if {[dict get $it state] eq "met"} continue
     set cov {}
     foreach e $expects { if {[matches $e $it]} { lappend cov $e } }
-    dict set items_cov([dict get $it kit],[dict get $it corner],[dict get $it view],[dict get $it item]) x $cov
-    if {[dict get $it state] eq "met"} continue
     incr nunmet
-    set att 0
-    foreach e $cov { if {![dict get $e pattern]} { set att [llength [dict get $e attempts]] } }
+    set att 0; set proven 0
+    foreach e $cov {
+        if {[dict get $e pattern]} continue
+        set att [llength [dict get $e attempts]]
+        if {[dict get $e proven] ne {} && $att >= 3} { set proven 1 }
+    }
+    if {!$proven} { incr unproven }
     set line "UNMET [dict get $it kit] [dict get $it corner] [dict get $it view] [dict get $it item] best=[dict get $it best] limit=[dict get $it limit] attempts=$att [dict get $it state]"
     if {!$uopt(-quiet)} { puts $line }
     # held against the expectations
@@ -330,15 +336,6 @@ if {$uopt(-check)} {
     }
 }
 if {$uopt(-release)} {
-    set open 0
-    foreach it $items {
-        if {[dict get $it state] eq "met"} continue
-        set proven 0
-        foreach e $expects {
-            if {[matches $e $it] && ![dict get $e pattern] && [dict get $e proven] ne {} && [llength [dict get $e attempts]] >= 3} { set proven 1 }
-        }
-        if {!$proven} { incr open }
-    }
-    if {$open} { puts "release: $open unmet item(s) not proven out of reach: no release"; set rc 1 } else { puts "release: every unmet item is proven out of reach" }
+    if {$unproven} { puts "release: $unproven unmet item(s) not proven out of reach: no release"; set rc 1 } else { puts "release: every unmet item is proven out of reach" }
 }
 exit $rc
