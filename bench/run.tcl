@@ -49,10 +49,9 @@ file copy [kit_path $kit(spiceinit)] [file join $rundir .spiceinit]
 # one thread per simulator (ngspice-45 starts two OpenMP threads unless told): runs go side by
 # side instead, one per core
 set fh [open [file join $rundir .spiceinit] a]; puts $fh "set num_threads=1"; close $fh
-set libs [expr {$opt(-mm) ? $kit(mm,$corner) : [dict get $c libs]}]
 set fh [open [file join $rundir corner.inc] w]
 puts $fh "* $kitname $corner[expr {$opt(-mm) ? { with mismatch} : {}}], written by bench/run.tcl"
-foreach l $libs { puts $fh [format {.lib "%s" %s} [kit_path [lindex $l 0]] [lindex $l 1]] }
+puts $fh [kit_corner_deck $corner $opt(-mm)]
 puts $fh ".temp [dict get $c temp]"
 # Gear integration: trapezoidal rings on the ideal sources that hold the CP output.
 puts $fh ".option method=gear"
@@ -60,7 +59,7 @@ puts $fh ".option method=gear"
 source [file join $top analysis pll.tcl]
 load_kit $kitname
 lassign [control_range [dict get $c vdd]] vc_lo vc_hi
-set params [list vdd [dict get $c vdd] short [expr {$opt(-mode) eq "short"}] mm $opt(-mm) \
+set params [list vdd [dict get $c vdd] vdd_nom $kit(vdd) short [expr {$opt(-mode) eq "short"}] mm $opt(-mm) \
                 vc_lo $vc_lo vc_hi $vc_hi vc_mid [expr {($vc_lo + $vc_hi)/2.0}] trim_nom $sz(trim_nom)]
 foreach k [lsort [array names kit bp,*]] { lappend params [string range $k 3 end] $kit($k) }
 foreach b $uses {

@@ -92,7 +92,7 @@ source [file join $top kits kit.tcl]
 load_kit $kitname
 set corner_text [join [lmap c $corners {
     set d [kit_corner $c]
-    string cat "$c [dict get $d temp] C [dict get $d vdd] V ([join [lmap l [dict get $d libs] {lindex $l 1}] /])"
+    string cat "$c [dict get $d temp] C [dict get $d vdd] V (MOS [dict get $d mos], R [dict get $d res], C [dict get $d cap])"
 }] "; "]
 set fh [open $dopt(-out) w]
 puts $fh "# Laptick PLL datasheet: $kitname"

@@ -18,11 +18,24 @@ proc kit_path {s} {
     return [subst -nobackslashes -nocommands [string map {$PDK_ROOT $env(PDK_ROOT)} $s]]
 }
 
-# Corner record as a dict: libs temp vscale vdd.
+# Corner record as a dict: the model sections (mos res cap, and any other section the kit's
+# corner deck names), temp, vscale, and vdd (the kit's nominal supply times vscale).
 proc kit_corner {c} {
     global kit
     if {![info exists kit(corner,$c)]} { error "kit $kit(name) has no corner '$c'" }
     set d $kit(corner,$c)
     dict set d vdd [format %.4g [expr {$kit(vdd) * [dict get $d vscale]}]]
     return $d
+}
+
+# The model lines of a corner (the kit's corner deck, kit(corner_deck), with every %KEY% of the
+# corner record filled in and $PDK_ROOT expanded), nominal or with local mismatch (mm 1).
+# One writer for every deck that loads models: benches (bench/run.tcl) and sign-off probes.
+proc kit_corner_deck {c {mm 0}} {
+    global kit
+    set map [list %MM% [lindex $kit(mm) [expr {$mm ? 1 : 0}]]]
+    dict for {k v} [kit_corner $c] { lappend map %[string toupper $k]% $v }
+    set text [string map $map [string trim $kit(corner_deck)]]
+    if {[regexp {%[A-Z]+%} $text key]} { error "kit $kit(name) corner $c: the corner deck names $key, the corner record has none" }
+    kit_path $text
 }

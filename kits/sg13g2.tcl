@@ -33,16 +33,23 @@ set kit(avt,n)     3.9e-3
 set kit(avt,p)     2.2e-3
 set kit(abeta,n)   0.005
 set kit(abeta,p)   0.0033
-# Model libraries, found through the sourcepath set by the kit's .spiceinit (needs PDK=ihp-sg13g2).
+# Model libraries, found through the sourcepath set by the kit's .spiceinit (needs PDK=ihp-sg13g2):
+# each corner loads one section per device family (MOS, resistor, capacitor) of the kit's own
+# corner files. %MOS% %RES% %CAP% come from the corner record, %MM% from kit(mm) (the kit's
+# *_mismatch sections switch local mismatch on). The kit pairs worst-case speed with high R
+# and C (res_wcs, cap_wcs) and best-case with low (res_bcs, cap_bcs), as spec(corner,*) asks.
 set kit(spiceinit) {$PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/.spiceinit}
 set kit(env)       {PDK ihp-sg13g2}
+set kit(corner_deck) {
+.lib "cornerMOSlv.lib" %MOS%%MM%
+.lib "cornerRES.lib" %RES%%MM%
+.lib "cornerCAP.lib" %CAP%%MM%
+}
+set kit(mm)        {{} _mismatch}
 set kit(corners)   {tt ss ff}
-set kit(corner,tt) {libs {{cornerMOSlv.lib mos_tt} {cornerRES.lib res_typ} {cornerCAP.lib cap_typ}} temp 27  vscale 1.0}
-set kit(corner,ss) {libs {{cornerMOSlv.lib mos_ss} {cornerRES.lib res_wcs} {cornerCAP.lib cap_wcs}} temp 125 vscale 0.9}
-set kit(corner,ff) {libs {{cornerMOSlv.lib mos_ff} {cornerRES.lib res_bcs} {cornerCAP.lib cap_bcs}} temp -40 vscale 1.1}
-set kit(mm,tt)     {{cornerMOSlv.lib mos_tt_mismatch} {cornerRES.lib res_typ_mismatch} {cornerCAP.lib cap_typ_mismatch}}
-set kit(mm,ss)     {{cornerMOSlv.lib mos_ss_mismatch} {cornerRES.lib res_wcs_mismatch} {cornerCAP.lib cap_wcs_mismatch}}
-set kit(mm,ff)     {{cornerMOSlv.lib mos_ff_mismatch} {cornerRES.lib res_bcs_mismatch} {cornerCAP.lib cap_bcs_mismatch}}
+set kit(corner,tt) {mos mos_tt res res_typ cap cap_typ temp 27  vscale 1.0}
+set kit(corner,ss) {mos mos_ss res res_wcs cap cap_wcs temp 125 vscale 0.9}
+set kit(corner,ff) {mos mos_ff res res_bcs cap cap_bcs temp -40 vscale 1.1}
 # Tools.
 set kit(magicrc)   {$PDK_ROOT/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc}
 set kit(netgen_setup) {$PDK_ROOT/ihp-sg13g2/libs.tech/netgen/ihp-sg13g2_setup.tcl}

@@ -38,19 +38,40 @@ set kit(avt,n)     3.356e-3
 set kit(avt,p)     5.856e-3
 set kit(abeta,n)   0.0
 set kit(abeta,p)   0.0
-# Model libraries. A corner is a list of {library section} pairs plus temperature and supply scale.
+# Model libraries: each corner loads one section per device family (MOS, resistor, capacitor)
+# through the kit's own files under $PDK_ROOT, referenced in place. The kit's ss/ff sections
+# of sky130.lib.spice pair slow/fast FETs with NOMINAL resistors and capacitors
+# (parameters_res_nom, parameters_cap_nom); the spec's corners (spec/spec.tcl, spec(corner,*))
+# pair slow devices with high R and C and fast ones with low R and C (issue 13). So the deck
+# below is the kit's section with the R/C parameter files chosen per corner: the continuous
+# parameter files of sky130.lib.spice's ss/ff (FET) and hh/ll (R/C) sections, in the order
+# the kit's sections load them. %MOS% %RES% %CAP% %RESCAP% come from the corner record,
+# %MM% from kit(mm) (0 nominal, 1 local mismatch, as the kit's *_mm sections set it).
 # The combined library loads ~4x faster than libs.tech/ngspice (toolchain notes).
 set kit(spiceinit) {$PDK_ROOT/sky130A/libs.tech/combined/spinit}
 set kit(env)       {}
+set kit(corner_deck) {
+.param MC_MM_SWITCH=%MM% MC_PR_SWITCH=0 corner_factor=1 process_mc_factor=1 mismatch_factor=1
+.include "$PDK_ROOT/sky130A/libs.tech/combined/continuous/parameters_fet_%MOS%.spice"
+.include "$PDK_ROOT/sky130A/libs.tech/combined/continuous/parameters_res_%RES%.spice"
+.include "$PDK_ROOT/sky130A/libs.tech/combined/continuous/parameters_cap_%CAP%.spice"
+.include "$PDK_ROOT/sky130A/libs.tech/combined/continuous/models_global.spice"
+.include "$PDK_ROOT/sky130A/libs.tech/combined/continuous/models_fet.spice"
+.include "$PDK_ROOT/sky130A/libs.tech/combined/continuous/models_bjt.spice"
+.include "$PDK_ROOT/sky130A/libs.tech/combined/continuous/models_diodes.spice"
+.include "$PDK_ROOT/sky130A/libs.tech/combined/continuous/models_resistors.spice"
+.include "$PDK_ROOT/sky130A/libs.tech/combined/continuous/models_capacitors.spice"
+.include "$PDK_ROOT/sky130A/libs.tech/combined/corners/%MOS%.spice"
+.include "$PDK_ROOT/sky130A/libs.tech/combined/corners/%MOS%/specialized_cells.spice"
+.include "$PDK_ROOT/sky130A/libs.tech/combined/rescap/%RESCAP%.spice"
+.include "$PDK_ROOT/sky130A/libs.tech/combined/rescap/%RESCAP%__lin.spice"
+}
+set kit(mm)        {0 1}
 set kit(corners)   {tt ss ff}
-set kit(corner,tt) {libs {{$PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice tt}} temp 27  vscale 1.0}
-set kit(corner,ss) {libs {{$PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice ss}} temp 125 vscale 0.9}
-set kit(corner,ff) {libs {{$PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice ff}} temp -40 vscale 1.1}
-# Same corners with local mismatch switched on (Monte Carlo).
-set kit(mm,tt)     {{$PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice tt_mm}}
-set kit(mm,ss)     {{$PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice ss_mm}}
-set kit(mm,ff)     {{$PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice ff_mm}}
-# Instance parameter that switches mismatch on (none needed: the _mm sections do it).
+set kit(corner,tt) {mos tt res nom  cap nom  rescap res_typical__cap_typical temp 27  vscale 1.0}
+set kit(corner,ss) {mos ss res high cap high rescap res_high__cap_high       temp 125 vscale 0.9}
+set kit(corner,ff) {mos ff res low  cap low  rescap res_low__cap_low         temp -40 vscale 1.1}
+# Instance parameter that switches mismatch on (none needed: MC_MM_SWITCH in the deck does it).
 set kit(mm_inst)   {}
 # Tools.
 set kit(magicrc)   {$PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc}

@@ -81,9 +81,11 @@ set rrest [lrange [regexp -inline -all {\S+} $resl] [expr {$rpins + 1}] end]
 set crest [lrange [regexp -inline -all {\S+} $capl] 3 end]
 set c [kit_corner tt]
 file copy -force [so_path $kit(spiceinit)] [file join $run .spiceinit]
+# one thread per simulator, as every bench (bench/run.tcl)
+set fh [open [file join $run .spiceinit] a]; puts $fh "set num_threads=1"; close $fh
 set fh [open [file join $run probe.spice] w]
 puts $fh "* rc_probe $kitname: extracted device lines, tt"
-foreach l [dict get $c libs] { puts $fh [format {.lib "%s" %s} [so_path [lindex $l 0]] [lindex $l 1]] }
+puts $fh [kit_corner_deck tt]
 puts $fh ".temp [dict get $c temp]"
 # A second copy at twice the size separates body from ends (R) and area from perimeter (C).
 proc scaled {rest names f} {

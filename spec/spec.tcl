@@ -180,6 +180,18 @@ set spec(spo_mc) {
     reason ""
 }
 
+# ---- corners (issue 13): what every kit's corner must load and where it runs. The brief asks
+# for TT and two extreme corners; the extremes pair the device corner with the resistor and
+# capacitor corner that slows the same paths (slow devices with high R and C at 125 C and the
+# supply 10 % low; fast devices with low R and C at -40 C and 10 % high). Each kit table's
+# kit(corner,<c>) is held against this table by tests/corner_cases.tcl: temperature and
+# supply from the record, the device, R and C sections by what they load (bench/corner_char:
+# drive, resistance, capacitance at 27 C and nominal supply, against tt's).
+#   device typical|slow|fast   R, C typical|high|low   temp in C   supply: times the nominal
+set spec(corner,tt) {device typical R typical C typical temp 27  supply 1.0}
+set spec(corner,ss) {device slow    R high    C high    temp 125 supply 0.9}
+set spec(corner,ff) {device fast    R low     C low     temp -40 supply 1.1}
+
 # ---- the brief's cells and planted faults (spec/brief.tcl) as this project builds them
 # (issue 12). Each brief cell is met per kit and check (drc, lvs, pex) when every layout cell
 # it names is: leaf cells from build/<kit>/signoff/<cell>.res (make signoff-cells), the whole
