@@ -69,6 +69,8 @@ set kit(mag,m1layers) {metal1 ndiffc pdiffc polycont psubdiffcont nsubdiffcont v
 # Layout rules used by the drawing scripts (um): metal1 width/spacing, nmos-ring to pmos-ring gap.
 set kit(lay,m1w)      0.16
 set kit(lay,m1s)      0.18
+# Manufacturing grid (um): the smallest step a planted fault moves an edge by.
+set kit(lay,grid)     0.005
 set kit(lay,m1area)   0.09
 set kit(lay,np_gap)   0.0
 
@@ -88,6 +90,10 @@ set kit(drc,gallery_margin) 2.0
 # LVS tool: the kit's KLayout LVS (netgen with kit(netgen_setup) runs beside it as second opinion).
 # Reference netlist: the kit's X device lines become M lines (KLayout reads X as a subcircuit).
 set kit(lvs,tool)     klayout
+# LVS property tolerance on MOS w and l (relative): the kit's KLayout LVS deck sets no tolerance on MOS w and l: they
+# compare exactly. The planted size
+# faults just past it and just inside it (signoff/faults/table.tcl) hold the value.
+set kit(lvs,mos_tol)  0.0
 set kit(lvs,dir)      {$PDK_ROOT/ihp-sg13g2/libs.tech/klayout/tech/lvs}
 set kit(lvs,cmd)      {$PYTHON_EXE run_lvs.py --layout=%GDS% --netlist=%REF% --topcell=%CELL% --run_dir=%RUN% --run_mode=deep}
 

@@ -91,6 +91,8 @@ set kit(mag,m1layers) {metal1 viali mcon via1 m2contact}
 # Layout rules used by the drawing scripts (um): metal1 width/spacing, nmos-ring to pmos-ring gap.
 set kit(lay,m1w)      0.14
 set kit(lay,m1s)      0.14
+# Manufacturing grid (um): the smallest step a planted fault moves an edge by.
+set kit(lay,grid)     0.005
 set kit(lay,m1area)   0.083
 set kit(lay,np_gap)   0.0
 
@@ -106,6 +108,10 @@ set kit(drc,gallery_gap)    20.0
 set kit(drc,gallery_margin) 2.0
 # LVS tool: netgen with the kit setup (kit(netgen_setup)).
 set kit(lvs,tool)     netgen
+# LVS property tolerance on MOS w and l (relative): netgen compares MOS w and l within a relative 1 % (the kit's netgen setup,
+# sky130A_setup.tcl: property tolerance {l 0.01} {w 0.01}). The planted size
+# faults just past it and just inside it (signoff/faults/table.tcl) hold the value.
+set kit(lvs,mos_tol)  0.01
 
 # ---- Sizes (um) used by netlist/cells through @name. One row per design decision.
 set sz(l)          0.15
