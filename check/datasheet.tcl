@@ -119,7 +119,7 @@ puts $fh "## Provenance of the results"
 puts $fh ""
 puts $fh "| result | form | made (UTC) | commit | simulator | run time | state |"
 puts $fh "|---|---|---|---|---|---|---|"
-set files [lsort [glob -nocomplain [file join $R $kitname * * *.meas]]]
+set files [lsort [lmap f [glob -nocomplain [file join $R $kitname * * *.meas]] {expr {[prov_scratch [file rootname [file tail $f]]] ? [continue] : $f}}]]
 foreach f $files {
     set h [prov_header $f]
     set g [dict create mode ? time ? commit ? sim ? seconds ?]
@@ -138,7 +138,10 @@ puts $fh "## Every measured figure (schematic view)"
 puts $fh ""
 set benches {}
 foreach c $corners {
-    foreach f [glob -nocomplain [file join $R $kitname $c schematic *.meas]] { lappend benches [file rootname [file tail $f]] }
+    foreach f [glob -nocomplain [file join $R $kitname $c schematic *.meas]] {
+        set b [file rootname [file tail $f]]
+        if {![prov_scratch $b]} { lappend benches $b }
+    }
 }
 foreach b [lsort -unique $benches] {
     puts $fh "### $b"

@@ -21,7 +21,7 @@ foreach kit $opt(-kits) {
             foreach d [prov_build_dirs $B $kit $corner $view] {
                 foreach f [lsort [glob -nocomplain [file join $d *.meas]]] {
                     set b [file rootname [file tail $f]]
-                    if {[string match zz* $b]} continue
+                    if {[prov_scratch $b]} continue
                     set s [prov_state $f $view]
                     if {$s ne "fresh"} { incr skipped; puts "skip [prov_rel $f] ($s)"; continue }
                     # later folders are the full forms: they replace a short form

@@ -205,6 +205,10 @@ proc prov_judge {file} {
     list [expr {$now eq [dict get $h sha256] ? "fresh" : "stale"}] [dict get $h view]
 }
 
+# Scratch benches (bench/zz*, git-ignored: a designer's try-outs) are never results: neither
+# kept by make results nor printed in a datasheet.
+proc prov_scratch {bench} { string match zz* $bench }
+
 # Where a run leaves its results of a kit, corner and view under a build folder: the short
 # forms, then the full forms (build/full/; the extracted view under pex/ in both).
 proc prov_build_dirs {build kit corner view} {

@@ -300,7 +300,7 @@ foreach kit $kits {
             foreach d [prov_build_dirs $B $kit $corner $view] {
               foreach f [glob -nocomplain [file join $d *.meas]] {
                 set bench [file rootname [file tail $f]]
-                if {[string match zz* $bench]} continue
+                if {[prov_scratch $bench]} continue
                 if {[prov_state $f $view] ne "fresh"} continue
                 set cf [prov_result_file $R $kit $corner $view $bench]
                 if {![file exists $cf]} continue

@@ -8,6 +8,9 @@
 #   kit(lvs,tool) klayout: the kit's KLayout LVS on the GDS (reference as CDL, flattened:
 #                          signoff/lib.tcl so_flatten), PASS =
 #                          "Comparison mode: PASS"; netgen runs beside it as second opinion.
+#   A KLayout FAIL names its property errors: devices left unpaired on both sides, of one
+#   class, whose W or L differ (KLayout does not pair a device whose parameters differ; the
+#   lvsdb's cross-reference lists it unmatched on both sides).
 # Usage: tclsh signoff/lvs.tcl <kit> <cell> [-ref <subckt>]   (-ref: compare against another
 #        subcircuit, e.g. a fault variant inv_short against inv)
 # Output: build/<kit>/lvs/<cell>/, and the line  LVS <kit> <cell> PASS|FAIL <detail>
@@ -17,6 +20,53 @@ lassign $argv kitname cell
 so_init $kitname $cell
 array set opt [so_opts [list -ref $cell]]
 set ref $opt(-ref)
+
+# KLayout's lvsdb: the devices each side leaves unpaired, per circuit, paired up by class (the
+# layout's D$<model> against the reference's <model>) where W or L differ:
+# "<model> <ref name>: W <layout> layout, <ref> reference".
+proc kl_property_errors {lvsdb} {
+    if {![file exists $lvsdb]} { return {} }
+    set fh [open $lvsdb]; set text [read $fh]; close $fh
+    set sec ""; set circ ""; set dev ""
+    array set devs {}
+    set unpaired {}
+    foreach line [split $text \n] {
+        if {[regexp {^([JHZ])\($} $line -> sec]} continue
+        if {$sec in {J H}} {
+            if {[regexp {^ X\((\S+)} $line -> circ]} continue
+            if {[regexp {^  D\((\d+) (\S+)$} $line -> id cls]} {
+                set dev [list $sec $circ $id]
+                set devs($dev) [dict create class [regsub {^D\$} $cls {}] name $id]
+                continue
+            }
+            if {$dev ne "" && [regexp {^   I\((\S+)\)} $line -> n]} { dict set devs($dev) name $n }
+            if {$dev ne "" && [regexp {^   E\((W|L) (\S+)\)} $line -> k v]} { dict set devs($dev) $k $v }
+            if {[regexp {^  \)} $line]} { set dev "" }
+        } elseif {$sec eq "Z"} {
+            if {[regexp {^ X\((\S+) (\S+)} $line -> lc rc]} continue
+            if {[regexp {^   D\((\S+) (\S+) } $line -> a b]} {
+                if {$a eq "()" && $b ne "()"} { lappend unpaired [list H $rc $b] }
+                if {$b eq "()" && $a ne "()"} { lappend unpaired [list J $lc $a] }
+            }
+        }
+    }
+    set out {}
+    foreach r [lsearch -all -inline -index 0 $unpaired H] {
+        if {![info exists devs($r)]} continue
+        set rd $devs($r)
+        foreach l [lsearch -all -inline -index 0 $unpaired J] {
+            if {![info exists devs($l)] || [dict get $devs($l) class] ne [dict get $rd class]} continue
+            set diff {}
+            foreach k {W L} {
+                if {[dict exists $rd $k] && [dict exists $devs($l) $k] && [dict get $rd $k] != [dict get $devs($l) $k]} {
+                    lappend diff "$k [dict get $devs($l) $k] layout, [dict get $rd $k] reference"
+                }
+            }
+            if {[llength $diff]} { lappend out "[dict get $rd class] [dict get $rd name]: [join $diff {; }]"; break }
+        }
+    }
+    return $out
+}
 
 set run [file join $::so_build lvs $cell]
 file delete -force $run
@@ -92,6 +142,8 @@ if {$kit(lvs,tool) eq "netgen"} {
     if {[regexp {Comparison mode: (PASS|FAIL)([^|\n]*)} $out -> res why]} {
         set ok [expr {$res eq "PASS"}]
         set detail "klayout: $res[string trimright $why]"
+        set pm [kl_property_errors [file join $run $cell.lvsdb]]
+        if {!$ok && [llength $pm]} { append detail "; property errors: [join $pm {, }]" }
     } else {
         set ok 0
         set detail "klayout: no comparison result (see $run/klayout.log)"

@@ -6,7 +6,9 @@
 #   fresh_clone   nothing built, nothing committed: every item listed (>= 108 brief-row lines,
 #                 every brief cell x check and fault x kit)
 #   control       a failing result listed by its own entry, the rest by a pattern: agrees
-#   unlisted      the same failing result, no entry of its own (a pattern only): must FAIL
+#   unlisted      the same failing result (fmax 999 MHz: 1e-3 past the 1 GHz limit), no entry
+#                 of its own (a pattern only): must FAIL
+#   just_inside   fmax 1.001 GHz (1e-3 inside), no entry: met, not listed, the list agrees
 #   listed_pass   an entry for an item that is met: must FAIL
 #   stale         a netlist cell the bench uses edited after the result was made: the item
 #                 reads 'stale', an item of a bench that does not use the cell stays met
@@ -14,6 +16,8 @@
 #   uncommitted   this run fresh, the committed result of the bench stale: must FAIL
 #   unknown       an entry naming no item of the inventory: must FAIL
 #   release       an unmet item not proven out of reach: the release gate must FAIL
+#   scratch       a scratch bench's result (bench/zz*) in build/ and results/: make results does
+#                 not keep it, the datasheet does not print it
 set top [file normalize [file join [file dirname [info script]] ..]]
 set work [file join $top build tests unmet]
 file delete -force $work
@@ -36,6 +40,11 @@ proc result {case where kit corner view bench body} {
         puts \[list $place \[prov_stamp $kit $corner $bench $view short 0\]\]"] f stamp
     wr $f "$stamp\n$body\n"
     return $f
+}
+# where a committed result of a bench lies under a results folder (sky130 tt schematic)
+proc prov_result_file_of {r bench} {
+    exec tclsh << "source [file join $::tree check prov.tcl]
+        puts \[prov_result_file [list $r] sky130 tt schematic $bench\]"
 }
 proc unmet {case args} {
     set b [file join $::work $case build]; set r [file join $::work $case results]
@@ -77,6 +86,13 @@ wr [file join $work unlisted.tcl] "expect sky130 tt schematic vco_r*\n$cover_res
 lassign [unmet unlisted -expect [file join $work unlisted.tcl] -check 1] rc out
 ok unlisted [expr {$rc == 1 && [regexp -line {^UNLISTED UNMET sky130 tt schematic vco_range } $out]}] "rc $rc: [lrange [split $out \n] end-3 end]"
 
+# just_inside: the same item 1e-3 inside its limit, no entry of its own: met and not listed
+result just_inside results sky130 tt schematic vco_tuning "fmin 4.6e7\nfmax 1.001e9\noscillates 1\nmonotonic 1"
+# (patterns for every item but the two the fixture measures, both met)
+wr [file join $work just_inside.tcl] [string map [list "vco_\[p-z\]*\}" "vco_p*\}\nexpect sky130 tt schematic \{vco_s*\}"] $cover_rest]
+lassign [unmet just_inside -expect [file join $work just_inside.tcl] -check 1] rc out
+ok just_inside [expr {$rc == 0 && ![regexp -line {^UNMET sky130 tt schematic vco_range } $out]}] "rc $rc: [lrange [split $out \n] end-3 end]"
+
 # listed_pass: an entry for a met item
 result listed_pass results sky130 tt schematic vco_tuning $vco_pass
 wr [file join $work listed_pass.tcl] "expect sky130 tt schematic vco_range -best 999MHz\n$cover_rest"
@@ -116,6 +132,19 @@ ok unknown [expr {$rc == 1 && [regexp -line {^UNKNOWN entry 'nokit tt schematic 
 # release: unmet items not proven out of reach
 lassign [unmet release -expect [file join $work unlisted.tcl] -release 1 -quiet 1] rc out
 ok release [expr {$rc == 1 && [regexp {release: \d+ unmet item\(s\) not proven out of reach: no release} $out]}] "rc $rc: $out"
+
+# scratch: a try-out bench's result is never kept or printed
+set f [result scratch build sky130 tt schematic vco_tuning $vco_pass]
+wr [file join [file dirname $f] zz_ring.meas] "[lindex [split [exec cat $f] \n] 0]\nfreq 1e9\n"
+set r [file join $work scratch results]
+file mkdir $r
+exec tclsh [file join $tree check promote.tcl] -build [file join $work scratch build] -results $r -kits sky130
+set kept [glob -nocomplain -directory $r -tails */*/*/*.meas]
+wr [prov_result_file_of $r zz_vic] "[lindex [split [exec cat $f] \n] 0]\nfreq 2e9\n"
+set ds [file join $work scratch datasheet.md]
+exec tclsh [file join $tree check datasheet.tcl] sky130 -results $r -out $ds
+set fh [open $ds]; set dtext [read $fh]; close $fh
+ok scratch [expr {$kept eq "sky130/tt/schematic/vco_tuning.meas" && ![string match *zz_* $dtext] && [string match *vco_tuning* $dtext]}] "kept {$kept}; datasheet prints zz_: [string match *zz_* $dtext]"
 
 puts "$npass passed, $nfail failed"
 exit [expr {$nfail ? 1 : 0}]

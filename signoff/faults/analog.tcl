@@ -5,16 +5,18 @@
 #             the MOS regions; metal kept): signoff/guard_ring_check.tcl must flag it
 #   ringgap   a 1 um gap cut through the taps of the ring's left side: the ring is open, the
 #             guard-ring check must flag it (continuity, not just presence)
+#   ringslit  the same cut one manufacturing grid step (kit(lay,grid)) high: the smallest
+#             opening of the ring, which the guard-ring check must still flag
 #   mimspace  a second MIM unit beside the first at half the kit's minimum MIM-to-MIM spacing
 #             (kit(ana,mim_space)): the KLayout DRC must report the MIM spacing rule
 #             (kit(ana,mim_space_rule))
-# Usage: tclsh signoff/faults/analog.tcl <kit> <cell> noring|ringgap|mimspace
+# Usage: tclsh signoff/faults/analog.tcl <kit> <cell> noring|ringgap|ringslit|mimspace
 # Writes build/<kit>/layout/<cell>_<fault>.{mag,gds}; the good cell is left as it was.
 source [file join [file dirname [file normalize [info script]]] .. lib.tcl]
-if {[llength $argv] != 3} { puts stderr "usage: analog.tcl <kit> <cell> noring|ringgap|mimspace"; exit 2 }
+if {[llength $argv] != 3} { puts stderr "usage: analog.tcl <kit> <cell> noring|ringgap|ringslit|mimspace"; exit 2 }
 lassign $argv kitname cell fault
 so_init $kitname $cell
-if {$fault ni {noring ringgap mimspace}} { so_die "unknown fault '$fault'" }
+if {$fault ni {noring ringgap ringslit mimspace}} { so_die "unknown fault '$fault'" }
 set new ${cell}_$fault
 
 set out [so_magic [file join $::so_build faults] $new [string map [list %F% $fault %NEW% $new] {
@@ -38,6 +40,15 @@ set out [so_magic [file join $::so_build faults] $new [string map [list %F% $fau
             set w [lay_u [expr {$::kit(ana,ring_w) + $::kit(ana,ring_clear) + $::kit(ana,nwell_enc)}]]
             box $x1 [expr {$yc - 100}] [expr {$x1 + $w}] [expr {$yc + 100}]
             foreach l [concat $::kit(gr,ptap) $::kit(gr,ntap)] { erase $l }
+        }
+        ringslit {
+            # as ringgap, one manufacturing grid step high
+            lassign $bb x1 y1 x2 y2
+            set yc [expr {$y1 + ($y2 - $y1) / 4}]
+            set w [lay_u [expr {$::kit(ana,ring_w) + $::kit(ana,ring_clear) + $::kit(ana,nwell_enc)}]]
+            box $x1 $yc [expr {$x1 + $w}] [expr {$yc + [lay_u $::kit(lay,grid)]}]
+            foreach l [concat $::kit(gr,ptap) $::kit(gr,ntap)] { erase $l }
+            puts "FAULT ringslit: [expr {[lay_u $::kit(lay,grid)] / 200.0}] um slit through the ring's left side"
         }
         mimspace {
             # the unit's capacitor instance and its MIM-layer extent

@@ -39,8 +39,7 @@ foreach d $faults {
     if {[dict get $d make] ne {}} {
         set mcmd [fill [dict get $d make] $d $kit]
     } elseif {$kind in {short open size space}} {
-        if {[dict get $d name] ne $kind} { puts stderr "layout.tcl: -name needs -make (make.tcl names the cell <cell>_<kind>)"; exit 2 }
-        set mcmd [list tclsh [file join $here make.tcl] $kit $cell $kind {*}[dict get $d args]]
+        set mcmd [list tclsh [file join $here make.tcl] $kit $cell $kind -as $fcell {*}[dict get $d args]]
     } else {
         puts stderr "layout.tcl: fault kind $kind of $cell needs -make"; exit 2
     }

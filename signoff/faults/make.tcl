@@ -2,10 +2,18 @@
 # Makes a deliberately broken variant of a drawn cell, to prove that DRC and LVS fail.
 # Usage: tclsh signoff/faults/make.tcl <kit> <cell> <fault> [args]
 #   short <portA> <portB>          metal1 bridge between the metal under two port labels
-#   space <port> [e|w|n|s]         a metal1 block at half the metal1 spacing beside a port's
-#                                  metal (default e): a spacing violation
-#   size <inst> <param> <factor>   regenerates a generated device with param*factor
-#                                  (e.g. size XN w 1.5): a mis-sized device
+#   space <port> [e|w|n|s] [half|under|at]
+#                                  a metal1 block beside a port's metal (default e) at half the
+#                                  metal1 spacing (default), one manufacturing grid step under it
+#                                  (kit(lay,grid): a violation just past the rule) or at exactly
+#                                  the spacing (a control that must pass DRC)
+#   size <inst> <param> <factor|over|inside>
+#                                  regenerates a generated device with param*factor (e.g. size
+#                                  XN w 1.5): a mis-sized device; 'over' makes it wider by the
+#                                  smallest step of the generator grid (kit(ana,gen_grid)) past
+#                                  the LVS tool's tolerance (kit(lvs,mos_tol)), 'inside' by the
+#                                  largest step within it (none where the tolerance is 0)
+# -as <name> before the fault's arguments names the faulty cell <name> (default <cell>_<fault>).
 #   open <port>                    cuts the metal1 wire under a port label (a row-cell track)
 #                                  in the widest gap between two of its via1 (or, with one
 #                                  via1, between the label and it): the net falls in two
@@ -18,6 +26,7 @@ lassign $argv kitname cell fault
 set args [lrange $argv 3 end]
 so_init $kitname $cell
 set new ${cell}_$fault
+if {[lindex $args 0] eq "-as"} { set new [lindex $args 1]; set args [lrange $args 2 end] }
 if {$fault ni {short space size open}} { so_die "unknown fault '$fault'" }
 
 set out [so_magic [file join $::so_build faults] $new [string map [list %F% $fault %A% [list $args] %NEW% $new] {
@@ -59,10 +68,17 @@ set out [so_magic [file join $::so_build faults] $new [string map [list %F% $fau
             }
         }
         space {
-            lassign $a port dir
+            lassign $a port dir gap
             if {$dir eq ""} { set dir e }
+            if {$gap eq ""} { set gap half }
             lassign [chunk $port] x1 y1 x2 y2
-            set g [expr {[lay_u $::kit(lay,m1s)] / 2}]
+            switch $gap {
+                half  { set g [expr {[lay_u $::kit(lay,m1s)] / 2}] }
+                under { set g [expr {[lay_u $::kit(lay,m1s)] - [lay_u $::kit(lay,grid)]}] }
+                at    { set g [lay_u $::kit(lay,m1s)] }
+                default { error "space: gap half|under|at, not '$gap'" }
+            }
+            puts "FAULT space: metal1 block [expr {$g / 200.0}] um from $port ($gap; rule $::kit(lay,m1s) um)"
             set w [expr {max([lay_u $::kit(lay,m1w)], 2*[lay_u $::kit(lay,m1s)])}]
             set ym [expr {($y1+$y2)/2}]; set xm [expr {($x1+$x2)/2}]
             switch $dir {
@@ -124,7 +140,15 @@ set out [so_magic [file join $::so_build faults] $new [string map [list %F% $fau
             set lib [cellname list property $def library]
             set type [cellname list property $def gencell]
             set pars [cellname list property $def parameters]
-            set v [expr {round([dict get $pars $param] * $factor * 200.0) / 200.0}]
+            set v0 [dict get $pars $param]
+            set gg $::kit(ana,gen_grid)
+            set tol $::kit(lvs,mos_tol)
+            switch $factor {
+                over    { set v [expr {$v0 + (floor($tol * $v0 / $gg + 1e-9) + 1) * $gg}] }
+                inside  { set v [expr {$v0 + max(0, ceil($tol * $v0 / $gg - 1e-9) - 1) * $gg}] }
+                default { set v [expr {$v0 * $factor}] }
+            }
+            set v [expr {round($v * 200.0) / 200.0}]
             # Keep the device centred where it was (the generators draw about the cell origin;
             # Magic keeps a regenerated instance's lower-left): a small factor then changes the
             # size without moving the terminals off the wiring.
@@ -137,7 +161,7 @@ set out [so_magic [file join $::so_build faults] $new [string map [list %F% $fau
             if {$dy > 0} { move n $dy } elseif {$dy < 0} { move s [expr {-$dy}] }
             select clear
             set ::newsub [instance list celldef $inst]
-            puts "FAULT size: $inst $param [dict get $pars $param] -> $v"
+            puts "FAULT size: $inst $param [dict get $pars $param] -> $v ([format %+.2f [expr {100.0 * ($v / $v0 - 1)}]] %; LVS tolerance [expr {100.0 * $tol}] %)"
         }
     }
     select clear
@@ -150,5 +174,5 @@ set out [so_magic [file join $::so_build faults] $new [string map [list %F% $fau
     puts "FAULT done"
 }]]
 if {![regexp {FAULT done} $out]} { so_die "fault script failed (see $::so_build/faults/$new.log)" }
-if {[regexp -line {^FAULT (?:size|open): (.*)$} $out -> msg]} { puts "  $msg" }
+if {[regexp -line {^FAULT (?:size|open|space): (.*)$} $out -> msg]} { puts "  $msg" }
 puts "fault $fault $args -> [file join $::so_laydir $new].{mag,gds}"

@@ -36,6 +36,14 @@ fault cp_trim  size  {MN0_0 w 1.1} lvs "CP trim: unit leg MN0 10 % too wide (pro
 # VIC: MOS and the poly resistor RV without their tap rings (SKY130 also reports the resistor)
 fault vic      guard {} {tclsh signoff/guard_ring_check.tcl %KIT% %FCELL%} "VIC without its guard rings (tap rings and tap bars erased)" -name noring -make {tclsh signoff/faults/analog.tcl %KIT% %CELL% noring} -expect {GUARD \S+ \S+ FAIL}
 
+# ---- just past each limit (issue 13): the smallest step of the drawing grid past the rule,
+# beside a control just inside it that must pass (proving the fault is caught for the step)
+fault tgate    space {a s under} drc "CP transmission gate: metal1 block one grid step (5 nm) under the metal1 space below input a" -name spacegrid -expect {klayout: (m1\.2|M1\.b) }
+fault tgate    space {a s at}    drc "control: the same block at exactly the metal1 space" -name spaceat -pass 1
+fault tgate    size  {MP w over}   lvs "CP transmission gate: pmos one generator grid step (10 nm) wider than the LVS tool's tolerance allows (kit(lvs,mos_tol): SKY130 netgen 1 %, SG13G2 KLayout exact)" -name sizeover
+fault tgate    size  {MP w inside} lvs "control: pmos wider by the largest generator grid step within the tolerance (none where it is exact)" -name sizein -pass 1
+fault cp_unit  guard {} {tclsh signoff/guard_ring_check.tcl %KIT% %FCELL%} "CP slice with a one-grid-step (5 nm) slit through its ring: the smallest opening" -name ringslit -make {tclsh signoff/faults/analog.tcl %KIT% %CELL% ringslit} -expect {GUARD \S+ \S+ FAIL}
+
 # ---- the gallery DRC of signoff-cells (signoff/gallery.tcl): one KLayout run on many cells;
 # the metal1 spacing fault must be attributed to the faulty cell alone and fail its DRC
 # (signoff/drc.tcl -klayout gallery_fault), the good cells around it staying clean
