@@ -27,7 +27,7 @@ ROWS_MC    := spo_mc
 .DEFAULT_GOAL := report
 
 .PHONY: datasheet layouts plots results unmet release
-.PHONY: help report tools refs netlist analysis benches check test full clean \
+.PHONY: help report deps tools refs netlist analysis benches check test full clean \
         toolchain signoff-inv faults-inv signoff-cells faults-layout frontend vco pll pll-lock spo-cb faults faults-fe faults-vco faults-pll m1-benches
 
 help:
@@ -35,7 +35,8 @@ help:
 	@echo "  report      (default) tools, netlist, every bench at tt/ss/ff for KIT, results kept, datasheet, unmet list, checker's table"
 	@echo "  test        CI short form for both kits; ends with 'N passed, N failed'"
 	@echo "  full        full forms of every bench for KIT (build/full/)"
-	@echo "  tools       check that ngspice, magic, netgen, klayout, tclsh and both kits are present"
+	@echo "  deps        install the Debian packages the image lacks (gnuplot-nox; apt-get, only when missing)"
+	@echo "  tools       deps, then check that ngspice, magic, netgen, klayout, tclsh, gnuplot and both kits are present"
 	@echo "  refs        copy ../shared/references into docs/references"
 	@echo "  netlist     kit SPICE from the one topology: build/KIT/netlist/cells.spice"
 	@echo "  analysis    hand analysis (loop filter, trim, headroom, power) for KIT"
@@ -62,15 +63,26 @@ help:
 	@echo "  clean       remove build/"
 
 # ---- environment
-tools:
+# Debian packages the project uses that the machine image does not carry (the plots' gnuplot).
+DEB_PACKAGES := gnuplot-nox
+# Installs the missing ones (apt-get update first; sudo where not root); nothing when all are
+# present, so it runs first in every `make` and `make test` (through tools).
+deps:
+	@need=""; for p in $(DEB_PACKAGES); do dpkg -s $$p >/dev/null 2>&1 || need="$$need $$p"; done; \
+	if [ -z "$$need" ]; then echo "deps: $(DEB_PACKAGES) present"; exit 0; fi; \
+	echo "deps: installing$$need"; \
+	if [ "$$(id -u)" = 0 ]; then sudo=""; else sudo=sudo; fi; \
+	$$sudo apt-get update -qq && \
+	DEBIAN_FRONTEND=noninteractive $$sudo apt-get install -y -qq --no-install-recommends $$need
+
+tools: deps
 	@missing=""; \
-	for t in ngspice magic netgen klayout tclsh; do \
+	for t in ngspice magic netgen klayout tclsh gnuplot; do \
 	  command -v $$t >/dev/null 2>&1 || missing="$$missing $$t"; done; \
 	if [ -z "$$PDK_ROOT" ]; then missing="$$missing PDK_ROOT(unset)"; else \
 	  for k in sky130A ihp-sg13g2; do [ -d "$$PDK_ROOT/$$k" ] || missing="$$missing $$PDK_ROOT/$$k"; done; fi; \
 	if [ -n "$$missing" ]; then echo "tools: missing:$$missing (see README, 'Fresh machine')"; exit 1; fi; \
-	command -v gnuplot >/dev/null 2>&1 || echo "tools: note: gnuplot not found; plots are skipped (README)"; \
-	echo "tools: ngspice magic netgen klayout tclsh, sky130A and ihp-sg13g2 present"
+	echo "tools: ngspice magic netgen klayout tclsh gnuplot, sky130A and ihp-sg13g2 present"
 
 refs:
 	mkdir -p docs/references

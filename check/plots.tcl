@@ -7,8 +7,8 @@ set kitname [lindex $argv 0]
 array set opt [list -build [file join $top build]]
 foreach {k v} [lrange $argv 1 end] { set opt($k) $v }
 if {[catch {exec sh -c "command -v gnuplot"}]} {
-    puts "plots: gnuplot not found, plots skipped (README: apt-get install -y gnuplot-nox)"
-    exit 0
+    puts stderr "plots: gnuplot not found (make deps installs gnuplot-nox)"
+    exit 1
 }
 set corners {tt ss ff}
 set imgdir [file join $top docs img $kitname]

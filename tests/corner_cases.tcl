@@ -15,9 +15,12 @@
 #   sg13g2_ss_cap_typ     SG13G2 ss with the typical capacitor
 #   sky130_ff_temp        SKY130 ff at 27 C
 #   sg13g2_ss_supply      SG13G2 ss at the nominal supply
-#   nokit                 a kit the machine does not have: the bench runner must refuse it
+#   nokit                 a kit the machine does not have: every entry point taking a kit
+#                         (bench runner, netlist generator, hand analysis, kit paths, DRC,
+#                         datasheet, checker) must refuse it
 # Usage: tclsh tests/corner_cases.tcl
 set top [file normalize [file join [file dirname [info script]] ..]]
+cd $top
 set work [file join $top build tests corners]
 file delete -force $work
 file mkdir $work
@@ -118,9 +121,18 @@ planted sg13g2_ff_mos_slow   sg13g2 ff {mos_ff mos_ss} {ff device mos_ss: idn -}
 planted sg13g2_ss_cap_typ    sg13g2 ss {cap_wcs cap_typ} {ss C cap_typ: c \+0\.00 %}
 planted sky130_ff_temp       sky130 ff {{temp -40} {temp 27}} {ff temp 27, spec -40}
 planted sg13g2_ss_supply     sg13g2 ss {{vscale 0.9} {vscale 1.0}} {ss supply 1.0, spec 0.9}
-# a kit name the machine does not have
-set rc [catch {exec tclsh [file join $top bench run.tcl] nokit tt corner_char -out [file join $work nokit] 2>@1} msg]
-ok "case nokit" [expr {$rc && [regexp {unknown kit 'nokit'} $msg]}] "rc $rc: $msg"
+# a kit name the machine does not have: every entry point that takes a kit must refuse it
+foreach cmd [list \
+        [list tclsh bench/run.tcl nokit tt corner_char -out [file join $work nokit]] \
+        [list tclsh netlist/gen.tcl nokit [file join $work nokit.spice]] \
+        [list tclsh analysis/pll.tcl nokit] \
+        [list tclsh kits/path.tcl nokit magicrc] \
+        [list tclsh signoff/drc.tcl nokit inv] \
+        [list tclsh check/datasheet.tcl nokit -out [file join $work nokit.md]] \
+        [list tclsh check/check.tcl -kits nokit]] {
+    set rc [catch {exec {*}$cmd 2>@1} msg]
+    ok "case nokit: [lrange $cmd 1 2]" [expr {$rc && [regexp {nokit} $msg]}] "rc $rc: [lindex [split $msg \n] 0]"
+}
 
 puts "$npass passed, $nfail failed"
 exit [expr {$nfail ? 1 : 0}]

@@ -31,6 +31,12 @@ foreach kit {sky130 sg13g2} {
     test analysis-$kit      "tclsh analysis/pll.tcl $kit"
 }
 test checker-cases          "tclsh tests/check_cases.tcl"
+# Every spec row x kit x value x side: a case past its limit fails, at and inside pass (cases
+# generated from the spec, committed as tests/cases/gates.txt); mutants of the judge caught.
+test gate-cases             "tclsh tests/gate_cases.tcl"
+# Every kit's corners against the spec's corner table (device, R and C sections by what they
+# load, temperature, supply) with planted kit tables that must fail; 'nokit' refused.
+test corner-cases           "tclsh tests/corner_cases.tcl"
 # The unmet list's planted cases (fresh clone, unlisted failure, listed pass, stale, ...), the
 # spec against the brief (no limit eased, every eased copy caught), and the datasheets as the
 # committed results give them.

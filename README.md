@@ -49,15 +49,44 @@ loop (`bench/pll_lock.spice`: the whole PLL, about 560 transistors and 3000 equa
 at 10 ps steps) takes 20 to 70 minutes per corner on this machine (SKY130 tt 28 min with five
 other simulations running), so `make` takes hours; `make -j6` runs the corners side by side.
 
+## Corners and gates
+
+Every figure is measured at the spec's three corners (`spec(corner,*)` in `spec/spec.tcl`):
+
+| corner | devices | R and C | temperature | supply |
+|---|---|---|---|---|
+| tt | typical | typical | 27 C | nominal (1.8 V, 1.2 V) |
+| ss | slow | high | 125 C | -10 % |
+| ff | fast | low | -40 C | +10 % |
+
+Each kit table loads them through one corner deck (`kit(corner_deck)`, the kit's own model
+files under `$PDK_ROOT`): SKY130 pairs `parameters_fet_ss` with `parameters_res_high` and
+`parameters_cap_high` (the kit's own `ss` section loads nominal R and C), SG13G2 `mos_ss` with
+`res_wcs` and `cap_wcs`. `tests/corner_cases.tcl` holds every kit's corners against the table:
+temperature and supply from the record, the sections by what they load (`bench/corner_char`:
+MOS drive, resistance and capacitance at 27 C and nominal supply against tt's), and planted kit
+tables (SKY130 ss with nominal R/C, among others) must fail. `docs/porting.md` says which
+corner is the worst case for which figure.
+
+Every gate has a case just past its limit: `tests/gate_cases.tcl` generates from the spec, for
+every row, kit, measured value and side, a checker case 1e-3 past the limit (must fail), at it
+and 1e-3 inside (must pass), commits them as `tests/cases/gates.txt`, and checks that small
+mutants of the checker's judge are caught; the layout faults (`signoff/faults/table.tcl`) hold
+a metal1 block one grid step inside the spacing rule, a device one generator grid step past the
+LVS tolerance and a one-grid-step slit through a guard ring, each beside a control just inside
+that must pass; `tests/unmet_cases.tcl` holds an unmet item 1e-3 past its limit and a stale result.
+
 ## Fresh machine
 
 The tools and kits come with the machine image (`chip` kind): ngspice, magic, netgen, klayout,
 xschem, tclsh and `$PDK_ROOT` holding `sky130A` and `ihp-sg13g2`; `make tools` (run first by
 `make` and `make test`) names whatever is missing. SG13G2 sign-off runs the kit's own
 `run_drc.py`/`run_lvs.py` with `$PYTHON_EXE` (the image's Python with the klayout module).
-Plots need gnuplot, which the image does not carry: `apt-get install -y gnuplot-nox`
-(without it the plot step says so and is skipped).
-Nothing else is downloaded; the kits are referenced in place through `$PDK_ROOT`.
+The one Debian package the image does not carry, gnuplot-nox (the plots), is installed by
+`make deps` (`apt-get update` and `apt-get install`, only when it is missing; `sudo` where not
+root), which `make`, `make test` and `.ci/run` run first: a fresh machine needs nothing beyond
+the two commands above. Nothing else is downloaded; the kits are referenced in place through
+`$PDK_ROOT`.
 
 ## Layout of the repository
 
