@@ -33,9 +33,16 @@ expect sg13g2 ss schematic spo -best 205.5ps \
     -attempt {ab2c225 "short form 0.2 % pre-bias, 0.7 us; UP cascode without headroom at 1.08 V, 125 C" +199ps} \
     -attempt {5d95a03 "three Kvco correction passes: the settled loop" +206ps} \
     -attempt {62aadad "the same bench re-run for the committed results" +205.5ps}
-expect sky130 ss schematic spo_cb -best 84.14ps \
-    -attempt {4ff8c95 "charge balance at vco_tuning's v_1g, trimmed DN code; UP path late at 1.62 V, 125 C" +84ps} \
-    -attempt {4ff8c95 "UP gate switches 3x wider (docs/porting.md, not kept)" "no gain"}
+expect sky130 ss schematic spo_cb -best 78.12ps \
+    -attempt {4ff8c95 "charge balance at vco_tuning's v_1g, trimmed DN code; UP path late at 1.62 V, 125 C (nominal R/C)" +84ps} \
+    -attempt {4ff8c95 "UP gate switches 3x wider (docs/porting.md, not kept)" "no gain"} \
+    -attempt {8e6bd59 "the same bench at the spec's ss corner: high R and C (issue 13)" +78.12ps}
+# At ff with the kit's nominal R/C this row passed (-17.6 ps); with low R and C (issue 13) the
+# trimmed offset doubles: the bias current and Icp rise (16.2/16.7 uA against 15.1/15.6 at tt)
+# and the DN trim code chosen from DC currents no longer cancels the timing part (issue 17).
+expect sky130 ff schematic spo_cb -best 35.46ps \
+    -attempt {4ff8c95 "charge balance at vco_tuning's v_1g, trimmed DN code (nominal R/C)" -17.6ps} \
+    -attempt {8e6bd59 "the same bench at the spec's ff corner: low R and C (issue 13)" -35.46ps}
 expect sg13g2 ss schematic spo_cb -best 422.7ps \
     -attempt {4ff8c95 "charge balance at vco_tuning's v_1g (0.721 V), trimmed DN code" +422ps} \
     -attempt {4ff8c95 "UP gate switches 3x wider (docs/porting.md, not kept)" "no gain"} \
@@ -47,8 +54,9 @@ expect sg13g2 tt schematic spo_mc -best 33.77ps \
 
 # ---- not measured: the closed loop at SKY130 ss and ff. Its first operating point (the first
 # pre-bias pass) fails gmin and source stepping and falls into ngspice's transient-op fallback,
-# where it made no progress in 17 CPU minutes (twice, commits 19b83c9 and 62aadad); issue 16
-# gives the closed loop node sets or a saved operating point.
+# where it made no progress in 17 CPU minutes (twice, commits 19b83c9 and 62aadad; a third
+# time at the spec's R/C corners, commit 8e6bd59: 19 CPU minutes each); issue 16 gives the
+# closed loop node sets or a saved operating point.
 foreach c {ss ff} {
     foreach r {supply reference power lock spo lock_duty} {
         expect sky130 $c schematic $r -why "closed loop's operating point stuck in the transient-op fallback (issue 16)"

@@ -17,6 +17,39 @@ generated datasheets hold the measured figures.
   The lock points therefore belong in the lower 80 % of the SKY130 range; SG13G2 stays within
   1.5 % over its whole range.
 
+## Corners: what each extreme pairs, and which one is the worst case for which figure
+- The brief asks for TT and two extreme corners; `spec(corner,*)` (spec/spec.tcl) fixes them:
+  ss = slow devices, high R and C, 125 C, supply -10 %; ff = fast devices, low R and C, -40 C,
+  supply +10 %. The extremes pair the device corner with the R/C corner that pushes the same
+  way on speed: high R and C slow the RC nodes (loop filter, VIC resistor, bias reference)
+  where slow devices slow the gates. SG13G2's corner files pair them so already (`mos_ss` with
+  `res_wcs`/`cap_wcs`); SKY130's `ss`/`ff` sections of `sky130.lib.spice` load NOMINAL resistors
+  and capacitors, so the kit table builds its own corner deck from the kit's parameter files
+  (`parameters_fet_ss` + `parameters_res_high` + `parameters_cap_high`, the FET files of its
+  `ss`/`ff` sections and the R/C files of its `hh`/`ll` sections), referenced in place.
+  `tests/corner_cases.tcl` checks what each corner loads (res_xhigh_po +15 %/-15 %, MIM
+  +14 %/-13 %, nMOS drive -7 %/+7 % against tt at 27 C and nominal supply on SKY130).
+- What the R/C pairing changed on SKY130 (commit 8e6bd59 against the nominal-R/C results): the
+  constant-gm bias current goes as 1/R^2, so high R now offsets the slow devices: the CP
+  current at code 8 spreads 15.1..16.7 uA over the corners instead of 13.7..18.5 uA; the VCO
+  top at ss falls 1.29 -> 1.19 GHz (the VIC's resistor is higher); the charge-balance SPO after
+  trim at ff doubles (-17.6 -> -35.5 ps, now over the limit; issue 17) while ss improves a
+  little (84 -> 78 ps).
+- Worst corner per figure, from the committed results (SKY130 / SG13G2):
+
+| figure | worst corner | why | measured at the worst corner |
+|---|---|---|---|
+| VCO top (vco_range fmax) | ss | slow ring gates, high VIC resistor, 10 % less supply | 1.19 GHz / 1.30 GHz |
+| VCO bottom (vco_range fmin) | ff (SKY130), ss (SG13G2) | the highest bottom of the tuning curve (limit: at or below 100 MHz) | 52 MHz / 40 MHz |
+| power (loop, VCO path) | ff | fast devices and +10 % supply: more crowbar and ring current | VCO path 2.45 mW / 2.09 mW; loop 2.39 mW (SG13G2) |
+| lock time | ss and ff alike (SG13G2; SKY130 ss/ff not run) | from a pre-biased control voltage (short form); issue 16 measures lock from the rail | 420 ns at both (tt 280 ns) |
+| SPO (closed loop, charge balance) | ss | the UP path's cascode loses headroom at -10 % supply and 125 C: late UP charge | 78 ps / 423 ps (charge balance) |
+| UP/DN mismatch after trim | ff | -40 C: mirrors nearer weak inversion, larger sigma | 0.76 % / 0.76 % |
+| trim cover | tt | the trim range scales with the current, the spread does not shrink | 1.20 / 1.37 |
+| duty (corrector, every ratio) | ss (SKY130), tt (SG13G2) | slowest edges at the corrector's latch | 48.19 % / 49.24 % |
+| PFD dead zone, transfer | ss | the reset pulse is longest and the CP switches slowest | 0.75 / 0.70 (dead-zone ratio) |
+| CP current at code 8 | tt (SKY130), ff (SG13G2): nearest the 9.6 uA floor | constant-gm: I ~ 1/(mu Cox (W/L) R^2); cold fast devices lower it, low R raises it | 15.1 uA / 10.3 uA |
+
 ## Stacking
 - No more than two devices are stacked between a rail and a CP output (output mirror device and
   cascode); the switches are on the cascode gates, not in the current path.
