@@ -50,19 +50,26 @@ proc kl_property_errors {lvsdb} {
             }
         }
     }
+    # per class, only where both sides leave the same number unpaired (a short or an open
+    # merges or splits devices: their counts differ, and that is no property error)
+    set side [dict create]
+    foreach u $unpaired {
+        if {![info exists devs($u)]} continue
+        dict lappend side [dict get $devs($u) class] [lindex $u 0] $devs($u)
+    }
     set out {}
-    foreach r [lsearch -all -inline -index 0 $unpaired H] {
-        if {![info exists devs($r)]} continue
-        set rd $devs($r)
-        foreach l [lsearch -all -inline -index 0 $unpaired J] {
-            if {![info exists devs($l)] || [dict get $devs($l) class] ne [dict get $rd class]} continue
+    dict for {cls lst} $side {
+        set ref {}; set lay {}
+        foreach {s d} $lst { if {$s eq "H"} { lappend ref $d } else { lappend lay $d } }
+        if {[llength $ref] != [llength $lay]} continue
+        foreach rd $ref ld $lay {
             set diff {}
             foreach k {W L} {
-                if {[dict exists $rd $k] && [dict exists $devs($l) $k] && [dict get $rd $k] != [dict get $devs($l) $k]} {
-                    lappend diff "$k [dict get $devs($l) $k] layout, [dict get $rd $k] reference"
+                if {[dict exists $rd $k] && [dict exists $ld $k] && [dict get $rd $k] != [dict get $ld $k]} {
+                    lappend diff "$k [dict get $ld $k] layout, [dict get $rd $k] reference"
                 }
             }
-            if {[llength $diff]} { lappend out "[dict get $rd class] [dict get $rd name]: [join $diff {; }]"; break }
+            if {[llength $diff]} { lappend out "$cls [dict get $rd name]: [join $diff {; }]" }
         }
     }
     return $out
