@@ -66,14 +66,16 @@ help:
 # Debian packages the project uses that the machine image does not carry (the plots' gnuplot).
 DEB_PACKAGES := gnuplot-nox
 # Installs the missing ones (apt-get update first; sudo where not root); nothing when all are
-# present, so it runs first in every `make` and `make test` (through tools).
+# present, so it runs first in every `make` and `make test` (through tools). Two CI runs on one
+# host may both install: the second waits for the first one's dpkg lock instead of failing.
 deps:
 	@need=""; for p in $(DEB_PACKAGES); do dpkg -s $$p >/dev/null 2>&1 || need="$$need $$p"; done; \
 	if [ -z "$$need" ]; then echo "deps: $(DEB_PACKAGES) present"; exit 0; fi; \
 	echo "deps: installing$$need"; \
 	if [ "$$(id -u)" = 0 ]; then sudo=""; else sudo=sudo; fi; \
-	$$sudo apt-get update -qq && \
-	DEBIAN_FRONTEND=noninteractive $$sudo apt-get install -y -qq --no-install-recommends $$need
+	lock="-o DPkg::Lock::Timeout=600"; \
+	$$sudo apt-get $$lock update -qq && \
+	DEBIAN_FRONTEND=noninteractive $$sudo apt-get $$lock install -y -qq --no-install-recommends $$need
 
 tools: deps
 	@missing=""; \
