@@ -106,27 +106,38 @@ the two commands above. Nothing else is downloaded; the kits are referenced in p
 
 ## CI budget and measured run time of `make test`
 
-`make test` must end within 60 minutes on 2 cores. Measured on 2026-12-17 (issue 12): `bash
-.ci/run` on a fresh clone with `../shared` beside it, an empty HOME, pinned to two cores
-(`taskset -c 0,1`): 20 passed, 0 failed, 1480 s wall, 2897 s CPU; the unmet list at its end
-held 159 items and agreed with `spec/unmet.tcl` and the committed results.
+`make test` must end within 60 minutes on 2 cores. Measured on 2026-12-17 (issue 13, commit
+5c88ec6) with `bash .ci/run` on fresh clones, `../shared` beside each, an empty HOME, on an
+8-core machine whose image lacked gnuplot (the first run installed it, the others found it):
+
+| run | JOBS | cores | beside it | result | wall (s) | CPU (s) |
+|---|---|---|---|---|---|---|
+| alone | 2 | 2 (`taskset -c 0,1`) | nothing | 22 passed, 0 failed | 2455 | 4600 |
+| 3 runs side by side | 2 | 2 each (0,1 / 2,3 / 4,5) | the JOBS=4 run | 22 passed, 0 failed (each) | 4118 / 4164 / 4194 | 7858 / 7956 / 8007 |
+| side by side | 4 | 2 (6,7) | the three above | 22 passed, 0 failed | 4222 | 8088 |
+| 3 runs side by side | 8, 8 and 4 | all 8, unpinned | each other, then the two below | 22 passed, 0 failed (each) | 4516 / 4563 / 4530 | 7201 / 7260 / 7447 |
+| 2 runs side by side (started 21 min later) | 8 and 4 | all 8, unpinned | the three above | 22 passed, 0 failed (each) | 3919 / 3919 | 7824 / 7531 |
+
+Alone on two cores the run takes 41 minutes: inside the budget. With all eight cores busy the
+same work costs 1.7x the CPU time (the simulations share the memory system; one bench, the
+SKY130 ff duty transient, took 293 s alone and 958 s in the full machine), so four or five CI
+runs side by side on one machine take 65 to 76 minutes each: a CI host runs one at a time.
+The unmet list at the end of every run held 160 items and agreed with `spec/unmet.tcl` (22 entries) and
+the committed results. No test writes, or reads while it is written, a file of another: every
+one that draws or reads `build/<kit>/layout` runs in one chain per kit (`tests/tests.tcl`),
+the shared netlists and cells are built once before the tests start (`tests/run.tcl`), and
+each bench has its own run folder; the ten runs above (four with 2 jobs, three with 4, three
+with 8), all green, prove it.
 
 It runs, for both kits: the front-end and VCO benches at tt/ss/ff (short forms), the
 charge-balance SPO at tt/ss/ff and its Monte Carlo at tt, the cell sign-off (DRC, LVS, extraction of every leaf
 cell), the whole PLL's sign-off (`make signoff-pll`: fill, full DRC with density, LVS,
 extraction, guard rings), every planted netlist and layout fault that needs no closed loop
 (whole-PLL layout faults included: `make faults-pll-layout`), the toolchain
-confirmation, the hand analysis, the checker's, spec's and unmet list's own cases, and ends
-with the unmet list. The closed loop is not in it: one locked transient of the whole PLL takes
-12 to 25 minutes on one core (SKY130 tt 811 s, SG13G2 tt/ss/ff 1014/713/1241 s, ten runs side
-by side on eight cores) and four would run per kit: the budget cannot hold it beside the rest.
-`make KIT=<kit> pll` and `make KIT=<kit> faults-pll` run it; `make results` keeps its figures
-under `results/` with their provenance, and CI reads them from there while they are fresh.
-
-Measured on 2026-12-16: `bash .ci/run` on a fresh clone of this commit's tests (commit
-9b50559, `../shared` beside it): 24 passed, 0 failed, 3111 s with 2 jobs. It ran pinned to two
-cores of this 8-core machine (`taskset -c 0,1`) beside other simulations for its first 40
-minutes, then unpinned; pinned and shared it ran about 2.8x slower than the project's CI
-(frontend-sky130 1571 s against 558 s there). The last CI run on record took 2908 s on 2 cores
-for nearly the same list (since then: SPO by charge balance at tt and its fault added, about
-5 CPU-minutes per kit; the VCO fault cut to the tuning bench, about as much saved).
+confirmation, the hand analysis, the checker's, gates', corners', spec's and unmet list's own
+cases, and ends with the unmet list. The closed loop is not in it: one locked transient of the
+whole PLL takes 12 to 25 minutes on one core (SKY130 tt 811 s, SG13G2 tt/ss/ff 1014/713/1241 s,
+ten runs side by side on eight cores) and four would run per kit: the budget cannot hold it
+beside the rest. `make KIT=<kit> pll` and `make KIT=<kit> faults-pll` run it; `make results`
+keeps its figures under `results/` with their provenance, and CI reads them from there while
+they are fresh.
