@@ -27,7 +27,7 @@ ROWS_MC    := spo_mc
 .DEFAULT_GOAL := report
 
 .PHONY: datasheet layouts plots results unmet release
-.PHONY: help report deps tools refs netlist analysis benches check test full clean \
+.PHONY: help report deps tools netlist analysis benches check test full clean \
         toolchain signoff-inv faults-inv signoff-cells faults-layout frontend vco pll pll-lock spo-cb faults faults-fe faults-vco faults-pll m1-benches
 
 help:
@@ -37,7 +37,6 @@ help:
 	@echo "  full        full forms of every bench for KIT (build/full/)"
 	@echo "  deps        install the Debian packages the image lacks (gnuplot-nox; apt-get, only when missing)"
 	@echo "  tools       deps, then check that ngspice, magic, netgen, klayout, tclsh, gnuplot and both kits are present"
-	@echo "  refs        copy ../shared/references into docs/references"
 	@echo "  netlist     kit SPICE from the one topology: build/KIT/netlist/cells.spice"
 	@echo "  analysis    hand analysis (loop filter, trim, headroom, power) for KIT"
 	@echo "  benches     run every bench at tt/ss/ff for KIT"
@@ -85,10 +84,6 @@ tools: deps
 	  for k in sky130A ihp-sg13g2; do [ -d "$$PDK_ROOT/$$k" ] || missing="$$missing $$PDK_ROOT/$$k"; done; fi; \
 	if [ -n "$$missing" ]; then echo "tools: missing:$$missing (see README, 'Fresh machine')"; exit 1; fi; \
 	echo "tools: ngspice magic netgen klayout tclsh gnuplot, sky130A and ihp-sg13g2 present"
-
-refs:
-	mkdir -p docs/references
-	cp ../shared/references/* docs/references/
 
 # ---- netlist and analysis
 NETLIST_SRC = $(wildcard netlist/cells/*.sp) netlist/gen.tcl kits/kit.tcl analysis/pll.tcl
@@ -140,8 +135,8 @@ report: tools benches toolchain
 	$(TCLSH) check/promote.tcl -kits $(KIT)
 	$(TCLSH) check/plots.tcl $(KIT)
 	$(TCLSH) check/datasheet.tcl $(KIT)
-	-@$(MAKE) --no-print-directory unmet
-	@$(MAKE) --no-print-directory check
+	@st=0; $(MAKE) --no-print-directory unmet || { echo "report: the unmet list failed (above)"; st=1; }; \
+	$(MAKE) --no-print-directory check || st=1; exit $$st
 
 # Datasheets of both kits from the committed results (results/).
 datasheet:
@@ -157,7 +152,8 @@ plots:
 results:
 	$(TCLSH) check/promote.tcl
 
-# The one list of unmet figures (spec/brief.tcl inventory x kit x corner x view, cells, faults),
+# The one list of unmet figures (spec/request.tcl inventory x kit x corner x view, cells, benches,
+# faults, later releases),
 # held against spec/unmet.tcl both ways and this run's results against the committed ones.
 unmet:
 	$(TCLSH) check/unmet.tcl -check 1
@@ -250,7 +246,7 @@ $(foreach p,$(PEX_BENCHES),$(eval $(call pex_bench,$(word 1,$(subst :, ,$(p))),$
 # (build/<kit>/signoff/abut_<group>.res; the report judges it).
 build/$(KIT)/signoff/abut.stamp: $(foreach c,$(LAYOUT_LOGIC),build/$(KIT)/layout/$(c).gds) signoff/abut.tcl signoff/drc.tcl | $(LAYOUT_GDS)
 	@mkdir -p build/$(KIT)/signoff
-	$(TCLSH) signoff/abut.tcl $(KIT) $(LAYOUT_LOGIC) || true
+	$(TCLSH) signoff/abut.tcl $(KIT) $(LAYOUT_LOGIC)
 	@touch $@
 # All cells of LAYOUT_CELLS; docs/signoff-<kit>.md is generated from the result files and the
 # target fails unless every cell is DRC- and LVS-clean.

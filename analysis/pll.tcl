@@ -8,7 +8,8 @@ set analysis_dir [file dirname [file normalize [info script]]]
 source [file join $analysis_dir .. kits kit.tcl]
 
 set pi [expr {acos(-1)}]
-# Brief's fixed system figures.
+# System figures the design is sized for: the specification's limits (spec/spec.tcl), repeated
+# here; tests/request_cases.tcl holds them equal.
 array set sys {fref 50e6 fvco_min 100e6 fvco_max 1e9 pm_min 55.0 pm_design 60.0 bw_frac 0.1
                mm_limit 2.0 spo_limit 20e-12 lock_limit 5e-6 p_limit 4e-3}
 

@@ -1,7 +1,9 @@
 * cp_iv: charge-pump output current against the output (control) voltage over the usable
 * range vc_lo..vc_hi: UP current (UP on, DN off), DN current (DN on, UP off) and their mismatch
-* 100*(Iup-Idn)/((Iup+Idn)/2), for the CP-current codes (nominal DN trim code) and every DN trim code
-* (CP code 8). Short form: CP codes 1 2 4 8 15; full: 1..15.
+* 100*(Iup-Idn)/((Iup+Idn)/2), for every CP-current code 1..15 (nominal DN trim code) and every DN
+* trim code (CP code 8), in both forms. Each code's current at mid-range is also written over its
+* design value, code x the DAC unit i0 of the hand analysis (i_up_rel_c<code>, i_dn_rel_c<code>:
+* the cp_code_current row).
 .include corner.inc
 Vdd vdd 0 {vdd}
 Vout out 0 {vc_mid}
@@ -24,11 +26,7 @@ XCP up upb dn dnb t0 t1 t2 vbn vbp vbnc vbpc out vdd 0 cp
 .control
 echo "vc_lo $&p_vc_lo" > out.meas
 echo "vc_hi $&p_vc_hi" >> out.meas
-if p_short = 1
-  set codes = ( 1 2 4 8 15 )
-else
-  set codes = ( 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 )
-end
+set codes = ( 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 )
 let vstep = (p_vc_hi - p_vc_lo)/20
 set prevv = 0
 set mono = 1
@@ -58,6 +56,8 @@ foreach c $codes
   let iupmin = minimum(iup)
   let iupmax = maximum(iup)
   echo "i_up_c$c $&iupm" >> out.meas
+  let irel = iupm/($c*p_i0)
+  echo "i_up_rel_c$c $&irel" >> out.meas
   let up_flat = 100*(iupmax - iupmin)/iupm
   echo "up_flat_pct_c$c $&up_flat" >> out.meas
   wrdata cp_iv_up_c$c iup
@@ -71,6 +71,8 @@ foreach c $codes
   let idn = -i(vout)
   meas dc idnm find idn at=$&p_vc_mid
   echo "i_dn_c$c $&idnm" >> out.meas
+  let irel = idnm/($c*p_i0)
+  echo "i_dn_rel_c$c $&irel" >> out.meas
   let mmm = 100*($iupv - idnm)/(($iupv + idnm)/2)
   echo "mm_mid_c$c $&mmm" >> out.meas
   let mmv = 100*({$upplot}.iup - idn)/(({$upplot}.iup + idn)/2)

@@ -2,7 +2,8 @@
 * -mm 1), fixed seed (repeatable bit for bit). Per run, at CP code 8 and the middle of the
 * control range: mismatch 100*(Iup-Idn)/((Iup+Idn)/2) before trim (nominal DN trim code trim_nom) and after
 * the trim procedure: measure the mismatch at every DN trim code 0..7 and keep the code with the
-* smallest |mismatch| (the production trim). Short form 10 runs, full form 30.
+* smallest |mismatch| (the production trim). 30 runs in both forms: the request's Monte Carlo
+* is 30 runs, and the mismatch and trim_cover rows take no figure from fewer (spec 'runs').
 *@ -mm 1
 .include corner.inc
 Vdd vdd 0 {vdd}
@@ -23,11 +24,7 @@ XB c0 c1 c2 c3 vbn vbp vbnc vbpc ivco vdd 0 bias
 MLV ivco ivco 0 0 nmos w=2 l=1
 XCP up upb dn dnb t0 t1 t2 vbn vbp vbnc vbpc out vdd 0 cp
 .control
-if p_short = 1
-  let nruns = 10
-else
-  let nruns = 30
-end
+let nruns = 30
 setseed 20261216
 set s1 = 0
 set s2 = 0

@@ -11,7 +11,8 @@
 * whole loop at the nominal corner; this bench gives its spread, at a cost that allows the runs.
 * Trim per run as the front end (cp_mc): CP code 8, output at vc_mid, the DN code with the
 * smallest |UP/DN mismatch|. Before trim: nominal code trim_nom.
-* Short form 5 runs, full form 30. Per-run figures: pll_mc_runs.txt (histogram plot).
+* 30 runs in both forms: the spo_mc row takes no figure from fewer (spec 'runs'). Per-run
+* figures: pll_mc_runs.txt (histogram plot).
 *@ -mm 1
 *@ uses vco_tuning
 .include corner.inc
@@ -46,10 +47,7 @@ SFDB dnb fdb trc 0 swf
 setseed 20261216
 * loop state in the const plot (searched from every plot) and in variables
 setplot const
-let nruns = 5
-if p_short = 0
-  let nruns = 30
-end
+let nruns = 30
 echo "# run spo_before_s spo_after_s trim_code mm_after_pct" > pll_mc_runs.txt
 set sb1 = 0
 set sb2 = 0

@@ -60,7 +60,8 @@ source [file join $top analysis pll.tcl]
 load_kit $kitname
 lassign [control_range [dict get $c vdd]] vc_lo vc_hi
 set params [list vdd [dict get $c vdd] vdd_nom $kit(vdd) short [expr {$opt(-mode) eq "short"}] mm $opt(-mm) \
-                vc_lo $vc_lo vc_hi $vc_hi vc_mid [expr {($vc_lo + $vc_hi)/2.0}] trim_nom $sz(trim_nom)]
+                vc_lo $vc_lo vc_hi $vc_hi vc_mid [expr {($vc_lo + $vc_hi)/2.0}] trim_nom $sz(trim_nom) \
+                i0 $dsn(i0)]
 foreach k [lsort [array names kit bp,*]] { lappend params [string range $k 3 end] $kit($k) }
 foreach b $uses {
     set f [file join $outdir $b.meas]

@@ -1,7 +1,11 @@
 * vic_iv: VIC output current (mirrored by a copy of the ring's PMOS source device) against the
 * control voltage over the corner's usable control range (vctl_hdr .. vdd-vctl_hdr, from the
 * hand analysis). Writes the end currents, the monotonicity flag and the linearity error (worst
-* deviation from the least-squares line, % of the full-scale current change) over the range.
+* deviation from the least-squares line, % of the full-scale current change) over the range,
+* and the linearity over the locking window, the control voltages where the VCO crosses 100 MHz
+* and 1 GHz (from vco_tuning): the local slope over 50 mV against the mean slope over the window,
+* least and greatest (gm_rel_min, gm_rel_max: the vic_linearity row).
+*@ uses vco_tuning
 .include corner.inc
 Vdd vdd 0 {vdd}
 Vctl vctl 0 0
@@ -81,5 +85,39 @@ echo "monotonic $&mono" >> out.meas
 echo "gm_fit $&gm" >> out.meas
 echo "vctl_lo $&vlo" >> out.meas
 echo "vctl_hi $&vhi" >> out.meas
+* ---- the locking window: local slope over 50 mV against the window's mean slope
+let wlo = p_u_vco_tuning_v_100m
+let whi = p_u_vco_tuning_v_1g
+let seg = floor(50m/step + 0.5)
+let k = 0
+let klo = -1
+let khi = -1
+while k < n
+  if vv[k] >= wlo - 1e-9
+    if vv[k] <= whi + 1e-9
+      if klo < 0
+        let klo = k
+      end
+      let khi = k
+    end
+  end
+  let k = k + 1
+end
+let gmean = (iout[khi] - iout[klo])/(vv[khi] - vv[klo])
+let nseg = khi - klo - seg + 1
+let grel = vector(nseg)
+let k = 0
+while k < nseg
+  let a = klo + k
+  let grel[k] = (iout[a+seg] - iout[a])/(vv[a+seg] - vv[a])/gmean
+  let k = k + 1
+end
+let gmin = minimum(grel)
+let gmax = maximum(grel)
+echo "gm_window_lo $&wlo" >> out.meas
+echo "gm_window_hi $&whi" >> out.meas
+echo "gm_mean $&gmean" >> out.meas
+echo "gm_rel_min $&gmin" >> out.meas
+echo "gm_rel_max $&gmax" >> out.meas
 .endc
 .end

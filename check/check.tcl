@@ -3,7 +3,8 @@
 # Usage: tclsh check/check.tcl [-build DIR] [-kits "sky130 sg13g2"] [-corners "tt ss ff"]
 #                              [-rows "row ..."] [-spec FILE]
 # Reads build/<kit>/<corner>/<bench>.meas (one 'name value' per line). Prints
-#   CHECK <kit> <corner> <row> measured=<v> limit=<v> brief=<v> PASS|FAIL
+#   CHECK <kit> <corner> <row> measured=<v> limit=<v> requested=<v|-> PASS|FAIL
+# (requested: the request's own figure for its nine rows, '-' for a design row)
 # then 'N passed, N failed'; exits 1 on any FAIL. A missing, empty, garbled or duplicated
 # measurement is a FAIL that names the file.
 # Sourced by check/datasheet.tcl for check_row and fmt (the main part runs only as a script).
@@ -97,9 +98,13 @@ proc limit_text {kind lim} {
     }
 }
 
-# Holds one row at one kit and corner; returns a dict: verdict vals errs kind unit lim brief.
+# Holds one row at one kit and corner; returns a dict: verdict vals errs kind unit lim
+# requested reason short.
 # A row may name a cross-check, 'cross {<bench>.<name> <reltol>}': a figure of another method
 # that every measured value must agree with within reltol (relative), or the row fails.
+# A Monte Carlo row names its run count, 'runs {<bench>.<name> <n>}': a result of fewer runs
+# gives no figure (the row fails here; 'short' is set, and the unmet list reads it as not
+# measured).
 proc check_row {kit corner row} {
     global spec
     if {![info exists spec($row)]} { error "no row '$row' in spec" }
@@ -110,6 +115,18 @@ proc check_row {kit corner row} {
     foreach ref [dict get $r meas] {
         lassign [meas_value $kit $corner $ref] st v
         if {$st eq "ok"} { lappend vals $v } else { lappend errs $v }
+    }
+    set short 0; set n {}
+    if {[dict exists $r runs] && ![llength $errs]} {
+        lassign [dict get $r runs] nref nmin
+        lassign [meas_value $kit $corner $nref] st n
+        if {$st ne "ok"} {
+            lappend errs "run count: $n"
+        } elseif {!($n >= $nmin)} {
+            set short 1
+            lappend errs "Monte Carlo of [fmt $n] runs: the row needs at least $nmin"
+            set vals {}
+        }
     }
     if {[dict exists $r cross] && ![llength $errs]} {
         lassign [dict get $r cross] xref xtol
@@ -125,8 +142,9 @@ proc check_row {kit corner row} {
         }
     }
     set verdict [expr {[llength $errs] ? "FAIL" : [judge $kind $vals $lim]}]
+    set req [expr {[dict exists $r requested,$kit] ? [dict get $r requested,$kit] : {}}]
     dict create verdict $verdict vals $vals errs $errs kind $kind unit [dict get $r unit] \
-        lim $lim brief [dict get $r brief,$kit] reason [dict get $r reason]
+        lim $lim requested $req reason [dict get $r reason] short $short runs $n
 }
 
 if {!$check_main} return
@@ -138,7 +156,9 @@ foreach kit $opt(-kits) {
             set unit [dict get $c unit]
             set kind [dict get $c kind]
             set mtext [expr {![llength [dict get $c vals]] ? "none" : [join [lmap v [dict get $c vals] {string cat [fmt $v] $unit}] ,]}]
-            set line "CHECK $kit $corner $row measured=$mtext limit=[limit_text $kind [dict get $c lim]]$unit brief=[limit_text $kind [dict get $c brief]]$unit [dict get $c verdict]"
+            set req [dict get $c requested]
+            set rtext [expr {$req eq {} ? "-" : "[limit_text $kind $req]$unit"}]
+            set line "CHECK $kit $corner $row measured=$mtext limit=[limit_text $kind [dict get $c lim]]$unit requested=$rtext [dict get $c verdict]"
             if {[dict get $c reason] ne ""} { append line "  (revised: [dict get $c reason])" }
             puts $line
             foreach e [dict get $c errs] { puts "  -> $e" }

@@ -1,7 +1,7 @@
 #!/usr/bin/env tclsh
 # Writes docs/datasheet-<kit>.md from the COMMITTED results (results/<kit>/<corner>/<view>/,
 # kept there by `make results` with their provenance; check/prov.tcl), no typed figures: every
-# spec row per corner and view (schematic, extracted) with limit, brief figure, measured value,
+# spec row per corner and view (schematic, extracted) with limit, requested figure, measured value,
 # margin and verdict, a result marked 'stale' where its inputs changed since it was made; the
 # provenance of every result (when, from which commit, short or full form, fresh or stale);
 # every figure of every schematic result per corner; then the plots found under docs/img/<kit>/
@@ -57,6 +57,7 @@ proc cell {kit corner row} {
         }
     }
     set c [check_row $kit $corner $row]
+    if {[dict get $c short]} { return "not measured ([join [dict get $c errs] {; }])" }
     set u [dict get $c unit]
     set t [join [lmap v [dict get $c vals] {string cat [fmt $v] $u}] ", "]
     if {![llength [dict get $c vals]]} { set t "no figure" }
@@ -68,7 +69,7 @@ proc cell {kit corner row} {
 
 proc row_table {kit rows} {
     global corners views
-    set hdr "| row | brief | limit in force |"
+    set hdr "| row | requested | limit |"
     set sep "|---|---|---|"
     foreach c $corners { foreach v $views { append hdr " $c $v |"; append sep "---|" } }
     set out [list $hdr $sep]
@@ -78,7 +79,8 @@ proc row_table {kit rows} {
         set u [dict get $c0 unit]; set k [dict get $c0 kind]
         set lim "[limit_text $k [dict get $c0 lim]]$u"
         if {[dict get $c0 reason] ne ""} { append lim " (revised: [dict get $c0 reason])" }
-        set line "| $r | [limit_text $k [dict get $c0 brief]]$u | $lim |"
+        set req [dict get $c0 requested]
+        set line "| $r | [expr {$req eq {} ? {-} : "[limit_text $k $req]$u"}] | $lim |"
         foreach c $corners {
             foreach v $views { set ::view $v; append line " [cell $kit $c $r] |" }
         }
@@ -107,11 +109,11 @@ puts $fh "committed result of the bench; **stale**: the result's inputs (bench, 
 puts $fh "simulator, ...) changed since it was made, so the figure is history, not the design. What is"
 puts $fh "not met, with its best figure, is listed by `make unmet`."
 puts $fh ""
-puts $fh "## Specification (the brief's rows)"
+puts $fh "## Specification: the request's rows (requested figure beside each limit)"
 puts $fh ""
 puts $fh [row_table $kitname $spec(rows)]
 puts $fh ""
-puts $fh "## Design rows added by the issues"
+puts $fh "## Design rows (no requested figure: the limit's source is given in spec/spec.tcl)"
 puts $fh ""
 puts $fh [row_table $kitname [spec_extra_rows]]
 puts $fh ""

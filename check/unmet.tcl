@@ -1,11 +1,13 @@
 #!/usr/bin/env tclsh
-# The one list of unmet figures (issue 12). Goes through the brief's inventory (spec/brief.tcl):
-# every spec row (the brief's nine and the extra design rows of spec/spec.tcl) x kit x corner x
-# view (schematic, extracted), every brief cell x kit x check (drc, lvs, pex) and every brief
-# fault x kit, and prints one line for each item that is not built, not measured, stale or
-# measured and failing:
+# The one list of unmet figures (issue 12). Goes through the request's inventory
+# (spec/request.tcl): every spec row (the request's nine and the design rows of spec/spec.tcl)
+# x kit x corner x view (schematic, extracted), every requested cell x kit x check (drc, lvs,
+# pex), every requested bench, planted fault and later release x kit, and prints one line for
+# each item that is not built, not measured, stale or measured and failing:
 #   UNMET <kit> <corner> <view> <item> best=<figure|none> limit=<limit> attempts=<n> <state>
-# (cells: corner '-', view drc|lvs|pex; faults: corner '-', view fault), then 'N unmet'.
+# (cells: corner '-', view drc|lvs|pex; benches, faults, later releases: corner '-', view
+# bench|fault|later), then 'N unmet'. A Monte Carlo row whose result has fewer runs than the
+# row asks (spec 'runs') is not measured.
 #
 # Where a figure comes from (a figure is measured in this run, read from a fresh committed
 # result, or listed): for a row, each bench it reads is taken from the first FRESH result of
@@ -30,12 +32,12 @@
 # three recorded attempts): the gate of 'make release'.
 # Exit: 0, or 1 on any problem of -check/-release. Usage:
 #   tclsh check/unmet.tcl [-build DIR] [-results DIR] [-expect FILE] [-check 0|1] [-release 0|1]
-#                         [-kits "sky130 sg13g2"] [-brief FILE] [-spec FILE]
+#                         [-kits "sky130 sg13g2"] [-request FILE] [-spec FILE]
 set un_dir [file dirname [file normalize [info script]]]
 set top [file normalize [file join $un_dir ..]]
 array set uopt [list -build [file join $top build] -results [file join $top results] \
     -expect [file join $top spec unmet.tcl] -check 0 -release 0 -kits {} \
-    -brief [file join $top spec brief.tcl] -spec [file join $top spec spec.tcl] -quiet 0]
+    -request [file join $top spec request.tcl] -spec [file join $top spec spec.tcl] -quiet 0]
 foreach {k v} $argv {
     if {![info exists uopt($k)]} { puts stderr "unmet.tcl: unknown option $k"; exit 2 }
     set uopt($k) $v
@@ -43,10 +45,10 @@ foreach {k v} $argv {
 set opt(-spec) $uopt(-spec)
 source [file join $un_dir check.tcl]
 source [file join $un_dir prov.tcl]
-source $uopt(-brief)
+source $uopt(-request)
 set B [file normalize $uopt(-build)]
 set R [file normalize $uopt(-results)]
-set kits [expr {$uopt(-kits) eq "" ? $brief(kits) : $uopt(-kits)}]
+set kits [expr {$uopt(-kits) eq "" ? $request(kits) : $uopt(-kits)}]
 
 # ---- results and their freshness (check/prov.tcl): full forms first, then short forms, then
 # the committed result
@@ -88,8 +90,8 @@ proc vals_text {c} {
 # rows
 set allrows [concat $spec(rows) [spec_extra_rows]]
 foreach kit $kits {
-    foreach view $brief(views) {
-        foreach corner $brief(corners) {
+    foreach view $request(views) {
+        foreach corner $request(corners) {
             foreach row $allrows {
                 set r $spec($row)
                 if {[dict exists $r corners] && $corner ni [dict get $r corners]} continue
@@ -110,6 +112,11 @@ foreach kit $kits {
                 set lim "[limit_text [dict get $r kind] [dict get $r limit,$kit]][dict get $r unit]"
                 set c [check_row $kit $corner $row]
                 set best [vals_text $c]
+                # a Monte Carlo of too few runs is no figure
+                if {$worst eq "fresh" && [dict get $c short]} {
+                    set worst none
+                    set best "[fmt [dict get $c runs]]-runs(needs-[lindex [dict get $r runs] 1])"
+                }
                 switch $worst {
                     fresh { set state [expr {[dict get $c verdict] eq "PASS" ? "met" : "failing"}] }
                     stale { set state stale }
@@ -145,8 +152,8 @@ proc rd {f} { set fh [open $f]; set t [read $fh]; close $fh; return $t }
 # cells: leaf cells from <cell>.res (signoff/cell.tcl), the whole PLL from pll_top.res
 foreach kit $kits {
     set tsrc [lay_sources $kit]
-    foreach id $brief(cells) {
-        foreach check $brief(cell_checks) {
+    foreach id $request(cells) {
+        foreach check $request(cell_checks) {
             set state met; set bests {}
             foreach cell [dict get $spec(cells) $id] {
                 set st none; set b none
@@ -181,7 +188,7 @@ foreach kit $kits {
                 if {$st ne "none" && [file mtime $f] < $tsrc} { set st stale }
                 if {[llength [dict get $spec(cells) $id]] > 1} { set b "$cell:$b" }
                 lappend bests $b
-                # the worst of the cells the brief cell names
+                # the worst of the cells the requested cell names
                 set state [worse $state $st]
             }
             set lim [dict get {drc 0-errors lvs match pex extracted} $check]
@@ -190,10 +197,59 @@ foreach kit $kits {
     }
 }
 
+# benches: built when every row spec(benches) names exists; met when each of those rows is
+# measured (a fresh figure, whatever its verdict: the row's own item judges it) at every corner
+# of the schematic view it is measured at
+set rowstate [dict create]
+foreach it $items { dict set rowstate [dict get $it kit],[dict get $it corner],[dict get $it view],[dict get $it item] [dict get $it state] }
+foreach kit $kits {
+    foreach id $request(benches) {
+        set rows [expr {[dict exists $spec(benches) $id] ? [dict get $spec(benches) $id] : {}}]
+        set missing [lmap r $rows {expr {[info exists spec($r)] ? [continue] : $r}}]
+        if {![llength $rows] || [llength $missing]} {
+            item $kit - bench $id not-built "rows-missing:[join [expr {[llength $rows] ? $missing : {none}}] ,]" measured-every-corner
+            continue
+        }
+        set n 0; set nm 0; set miss {}
+        foreach r $rows {
+            foreach corner $request(corners) {
+                if {![dict exists $rowstate $kit,$corner,schematic,$r]} continue
+                incr n
+                set st [dict get $rowstate $kit,$corner,schematic,$r]
+                if {$st in {met failing}} { incr nm } else { lappend miss $corner:$r }
+            }
+        }
+        set best "$nm/$n-measured"
+        if {[llength $miss]} { append best "([join $miss ,])" }
+        item $kit - bench $id [expr {$nm == $n ? "met" : "not-measured"}] $best measured-every-corner
+    }
+}
+
+# later releases: built when spec(later) names the rows that judge them and they exist; met
+# when every one of those rows is met at every corner and view it is listed at
+foreach kit $kits {
+    foreach id $request(later) {
+        set rows [expr {[dict exists $spec(later) $id] ? [dict get $spec(later) $id] : {}}]
+        set missing [lmap r $rows {expr {[info exists spec($r)] ? [continue] : $r}}]
+        if {![llength $rows] || [llength $missing]} {
+            item $kit - later $id not-built "rows-missing:[join [expr {[llength $rows] ? $missing : {none}}] ,]" built-and-met
+            continue
+        }
+        set state met; set bad {}
+        dict for {k st} $rowstate {
+            lassign [split $k ,] rk rc rv rr
+            if {$rk ne $kit || $rr ni $rows || $st eq "met"} continue
+            set state [worse $state [dict get {not-measured none not-built none stale stale failing failing} $st]]
+            lappend bad $rc:$rv:$rr
+        }
+        item $kit - later $id [state_word $state] "[llength $bad]-rows-unmet" built-and-met
+    }
+}
+
 # faults
 foreach kit $kits {
     set tsrc [lay_sources $kit]
-    foreach id $brief(faults) {
+    foreach id $request(faults) {
         set n 0; set ncaught 0; set state met; set miss {}
         foreach case [dict get $spec(faults) $id] {
             incr n
@@ -295,8 +351,8 @@ foreach e $expects {
 # ---- this run's results against the committed ones
 proc agree {a b} { expr {$a == $b || abs($a - $b) <= 1e-3 * max(abs($a), abs($b))} }
 foreach kit $kits {
-    foreach corner $brief(corners) {
-        foreach view $brief(views) {
+    foreach corner $request(corners) {
+        foreach view $request(views) {
             foreach d [prov_build_dirs $B $kit $corner $view] {
               foreach f [glob -nocomplain [file join $d *.meas]] {
                 set bench [file rootname [file tail $f]]

@@ -303,11 +303,11 @@ proc ana_res_template {w l} {
 # Draws subcircuit 'cell' as MOS rows. regions: list (bottom to top) of {type row row ...},
 # type nmos|pmos, each row a list of finger tokens: 'X' takes the next finger of device X,
 # 'X*' all its remaining fingers. Every finger must be placed exactly once.
-# opts: -ring 0 draws no tap rings (fault variant: the guard-ring check must flag it).
+# Every cell is drawn with its tap rings; a cell without them (a planted fault) is made from a
+# copy by signoff/faults/analog.tcl, never by an option here.
 proc ana_mos_cell {cell regions args} {
     global kit
-    array set opt [list -ring 1]
-    array set opt $args
+    if {[llength $args]} { error "$cell: no options (planted faults are made on copies)" }
     set sub [ana_subckt $cell]
     set pins [dict get $sub pins]
     # Fingers per device.
@@ -541,20 +541,18 @@ proc ana_mos_cell {cell regions args} {
         incr r
     }
     # Ring ties: tie column, from the ring into the region's first and last channel.
-    if {$opt(-ring)} {
-        foreach reg $regs rb $regbox {
-            lassign $reg type rids
-            lassign [lindex $rb 1] bx1 by1 bx2 by2
-            set n $bulk($type)
-            set c1 $rowch([lindex $rids 0],sd)
-            set c2 $rowch([lindex $rids end],g)
-            set sx1 [expr {$xtie - $padw/2}]; set sx2 [expr {$sx1 + $padw}]
-            lay_paint $m1 $sx1 [expr {$by1 + $rw/2}] $sx2 [expr {$trk($c1,$n) + $v1/2 + $e1y}]
-            lay_paint $m1 $sx1 [expr {$trk($c2,$n) - $v1/2 - $e1y}] $sx2 [expr {$by2 - $rw/2}]
-            lappend vias1 [list $xtie $trk($c1,$n)] [list $xtie $trk($c2,$n)]
-            lappend tx_of($c1,$n) $xtie
-            lappend tx_of($c2,$n) $xtie
-        }
+    foreach reg $regs rb $regbox {
+        lassign $reg type rids
+        lassign [lindex $rb 1] bx1 by1 bx2 by2
+        set n $bulk($type)
+        set c1 $rowch([lindex $rids 0],sd)
+        set c2 $rowch([lindex $rids end],g)
+        set sx1 [expr {$xtie - $padw/2}]; set sx2 [expr {$sx1 + $padw}]
+        lay_paint $m1 $sx1 [expr {$by1 + $rw/2}] $sx2 [expr {$trk($c1,$n) + $v1/2 + $e1y}]
+        lay_paint $m1 $sx1 [expr {$trk($c2,$n) - $v1/2 - $e1y}] $sx2 [expr {$by2 - $rw/2}]
+        lappend vias1 [list $xtie $trk($c1,$n)] [list $xtie $trk($c2,$n)]
+        lappend tx_of($c1,$n) $xtie
+        lappend tx_of($c2,$n) $xtie
     }
     # Trunk positions: each trunk as close as possible to the median x of its net's terminals
     # (short tracks, little capacitance), on the first free place at metal3 pitch: trunks
@@ -633,17 +631,15 @@ proc ana_mos_cell {cell regions args} {
         if {$type eq "pmos"} {
             set e [ana_u nwell_enc]
             lay_paint nwell [expr {$bx1-$e}] [expr {$by1-$e}] [expr {$bx2+$e}] [expr {$by2+$e}]
-            if {$opt(-ring)} { ana_ring ntap $bx }
+            ana_ring ntap $bx
         } else {
             if {$kit(ana,pwell) ne ""} { lay_paint $kit(ana,pwell) $bx1 $by1 $bx2 $by2 }
-            if {$opt(-ring)} { ana_ring ptap $bx }
+            ana_ring ptap $bx
         }
     }
-    if {$opt(-ring)} {
-        foreach tb $tapbars {
-            lassign $tb type yc
-            ana_tapbar [expr {$type eq "pmos" ? "ntap" : "ptap"}] 0 $wcell $yc
-        }
+    foreach tb $tapbars {
+        lassign $tb type yc
+        ana_tapbar [expr {$type eq "pmos" ? "ntap" : "ptap"}] 0 $wcell $yc
     }
     # Vias last (painting metal over a contact must not replace it).
     foreach v $vias1 { ana_via m2contact $v1 {*}$v }
@@ -829,8 +825,7 @@ proc ana_mim_unit {} {
 # the sub port. Ports a (top terminal), b (bottom terminal) on metal1.
 proc ana_res_unit {cell args} {
     global kit
-    array set opt [list -ring 1]
-    array set opt $args
+    if {[llength $args]} { error "$cell: no options (planted faults are made on copies)" }
     set sub [ana_subckt $cell]
     set dv [dict get $sub dev,R1]
     lassign [dict get $dv nets] na nb ns
@@ -848,7 +843,7 @@ proc ana_res_unit {cell args} {
     }
     set bx [list 0 0 [expr {$x2 - $x1 + 2*($rw+$cl)}] [expr {$y2 - $y1 + 2*($rw+$cl)}]]
     if {$kit(ana,pwell) ne ""} { lay_paint $kit(ana,pwell) {*}$bx }
-    if {$opt(-ring)} { ana_ring ptap $bx }
+    ana_ring ptap $bx
     foreach term {t b} net [list $na $nb] {
         lassign [dict get $t $term] a1 b1 a2 b2
         set pb [list [expr {$a1+$ox}] [expr {$b1+$oy}] [expr {$a2+$ox}] [expr {$b2+$oy}]]

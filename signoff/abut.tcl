@@ -4,7 +4,8 @@
 # side on one row at its width (the first cell again at the end, so that every cell has a
 # left and a right neighbour), drawn into build/<kit>/layout/abut_<group>.{mag,gds} and run
 # through the same DRC (signoff/drc.tcl). Writes build/<kit>/signoff/abut_<group>.res.
-# Usage: tclsh signoff/abut.tcl <kit> <cell> ...   (cells without an .abut file are skipped)
+# Usage: tclsh signoff/abut.tcl <kit> <cell> ...   (every cell named must be a row cell with an
+#   .abut file: a cell without one fails the check, by name)
 set so [file dirname [file normalize [info script]]]
 set top [file dirname $so]
 source [file join $top kits kit.tcl]
@@ -12,13 +13,18 @@ set cells [lassign $argv kitname]
 load_kit $kitname
 set laydir [file join $top build $kitname layout]
 set groups {}
+set st 0
 foreach c $cells {
     set f [file join $laydir $c.abut]
-    if {![file exists $f]} continue
+    if {![file exists $f]} {
+        puts "ABUT $kitname $c: FAIL (no $f: not drawn by the row-cell engine, or not drawn)"
+        set st 1
+        continue
+    }
     set fh [open $f]; set a [string trim [read $fh]]; close $fh
     dict lappend groups [dict get $a group] [list $c [dict get $a width]]
 }
-set st 0
+if {![llength $cells]} { puts "ABUT $kitname: FAIL (no cells given)"; set st 1 }
 file mkdir [file join $top build $kitname signoff]
 foreach f [glob -nocomplain -directory [file join $top build $kitname signoff] abut_*.res] { file delete $f }
 dict for {g lst} $groups {

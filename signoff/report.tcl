@@ -182,7 +182,11 @@ if {[file exists $ff]} {
     lappend out "From \`build/$kitname/faults/layout.res\` of [clock format [file mtime $ff] -format {%Y-%m-%d %H:%M} -gmt 1] UTC." ""
     lappend out "| cell | fault | made with | checker | result | what | checker said |" "|---|---|---|---|---|---|---|"
     foreach l [split [string trim [rd $ff]] \n] {
-        if {[catch {lassign $l c k a ck st what why}]} continue
+        if {[catch {lassign $l c k a ck st what why}] || [llength $l] != 8} {
+            lappend bad "planted layout faults: unreadable line in build/$kitname/faults/layout.res: [string range $l 0 120]"
+            continue
+        }
+        if {$st ni {caught passed}} { lappend bad "planted layout fault $c $k: $st" }
         lappend out "| $c | $k | [md $a] | $ck | [expr {$st eq {caught} ? {caught} : "**$st**"}] | [md $what] | [md $why] |"
     }
 } else {

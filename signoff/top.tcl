@@ -3,14 +3,13 @@
 #   fill      signoff/fill.tcl: the tile's fill (kit(lay,fill,style)), <cell>_filled
 #   drc       signoff/drc.tcl -deck full: the kit's full KLayout deck, density included, on the
 #             filled tile; Magic's DRC count of the cell beside it
-#   density   the density check must catch its planted fault: a metal3 plate over the whole
-#             tile (<cell>_denfault, made here by script) must fail kit(drc,density_rule)
 #   lvs       signoff/lvs.tcl: the whole cell against its subcircuit, sizes compared
 #   pex       signoff/pex.tcl: Magic RC extraction into build/<kit>/pex/<cell>.spice
 #   guard     signoff/guard_ring_check.tcl on the whole cell
+# (The density deck's planted fault, a metal3 plate over the tile, is a fault of
+# signoff/faults/table_pll.tcl made on a copy by signoff/faults/density.tcl.)
 # Writes build/<kit>/signoff/<cell>_top.res (one line per step: step result seconds line;
-# result PASS|FAIL, or caught|MISSED for the planted fault) and exits 1 unless every step
-# passed and the fault was caught.
+# result PASS|FAIL) and exits 1 unless every step passed.
 # Usage: tclsh signoff/top.tcl <kit> [cell]   (cell: pll)
 source [file join [file dirname [file normalize [info script]]] lib.tcl]
 set so [file dirname [file normalize [info script]]]
@@ -18,22 +17,17 @@ lassign $argv kitname cell
 if {$cell eq ""} { set cell pll }
 so_init $kitname $cell
 
-proc step {name cmd pat {expect {}}} {
+proc step {name cmd pat} {
     set t0 [clock milliseconds]
     set rc [catch {exec {*}$cmd 2>@1} out]
     set out [regsub {\s*child process exited abnormally\s*$} $out {}]
     set dt [expr {([clock milliseconds] - $t0) / 1000.0}]
     set line [lsearch -inline -regexp [split $out \n] $pat]
     if {$line eq ""} { set line [lindex [split [string trim $out] \n] end] }
-    # expect: the step must fail, with this in its output (a planted fault)
-    if {$expect ne {}} {
-        set ok [expr {$rc != 0 && [regexp -- $expect $out]}]
-    } else {
-        set ok [expr {$rc == 0}]
-    }
-    set st [expr {$expect eq {} ? ($ok ? "PASS" : "FAIL") : ($ok ? "caught" : "MISSED")}]
+    set ok [expr {$rc == 0}]
+    set st [expr {$ok ? "PASS" : "FAIL"}]
     puts [format "%-8s %-6s %6.1f s  %s" $name $st $dt $line]
-    if {!$ok && $expect eq {}} { puts $out }
+    if {!$ok} { puts $out }
     lappend ::res [list $name $st $dt $line]
     return $ok
 }
@@ -42,24 +36,6 @@ set res {}
 set all 1
 set all [expr {[step fill [list tclsh [file join $so fill.tcl] $kitname $cell] "^FILL "] && $all}]
 set all [expr {[step drc [list tclsh [file join $so drc.tcl] $kitname $cell -deck full] "^DRC "] && $all}]
-
-# Density fault: the cell with a metal3 plate over its whole bounding box.
-set fcell ${cell}_denfault
-set out [so_magic [file join $::so_build faults] $fcell [string map [list %F% $fcell] {
-    cd $::so_laydir
-    load $::so_cell
-    select top cell
-    set bb [box values]
-    load %F% -silent
-    box 0 0 0 0
-    getcell $::so_cell child 0 0 parent 0 0
-    box values {*}$bb
-    paint metal3
-    gds write [file join $::so_laydir %F%.gds]
-    puts "FAULT done"
-}]]
-if {![regexp {FAULT done} $out]} { so_die "density fault not made (see $::so_build/faults/$fcell.log)" }
-set all [expr {[step density [list tclsh [file join $so drc.tcl] $kitname $cell -deck density -tile $fcell -magic 0] "^DRC " "klayout: ($kit(drc,density_rule)) "] && $all}]
 
 set all [expr {[step lvs [list tclsh [file join $so lvs.tcl] $kitname $cell] "^LVS "] && $all}]
 set all [expr {[step pex [list tclsh [file join $so pex.tcl] $kitname $cell] "^PEX "] && $all}]

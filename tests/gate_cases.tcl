@@ -1,6 +1,6 @@
 #!/usr/bin/env tclsh
-# Checker gates just past every limit (issue 13): for every row of spec/spec.tcl (the brief's
-# rows and the extra rows), every kit, every measured value and each side of its limit, a case
+# Checker gates just past every limit (issue 13): for every row of spec/spec.tcl (the request's
+# rows and the design rows), every kit, every measured value and each side of its limit, a case
 # a relative step of 1e-3 past the limit that must FAIL, one 1e-3 inside it and one at the
 # limit itself that must PASS; a row with a cross-check ('cross {<ref> <reltol>}') gets the same
 # about its tolerance on both sides. Every other value of the row sits inside its limit, so a
@@ -10,6 +10,8 @@
 #   within each value: lo and hi sides as min and max (lo = hi: the point itself passes)
 #   spans  first value: past = lo + step (the range starts above lo); second: past = hi - step
 #   cross  the other method's figure off by reltol*(1 +/- 1e-3) of the value, above and below
+#   runs   a Monte Carlo row's run count one run short of the row's minimum (FAIL) and at it
+#          (PASS); every other case of the row carries the minimum
 # (step = 1e-3 * |limit|; 1e-3 where the limit is 0.)
 # The cases are generated from the spec and committed as tests/cases/gates.txt, one a line:
 #   <case> <kit> <row> PASS|FAIL {<bench>.<name> <value> ...}
@@ -53,6 +55,8 @@ proc row_cases {kit row} {
         if {[llength $vs] != 1} { error "row $row: a cross-check needs one base value (has $vs)" }
         dict set base [lindex [dict get $r cross] 0] $vs
     }
+    # a Monte Carlo row: the run count at the row's minimum
+    if {[dict exists $r runs]} { dict set base {*}[dict get $r runs] }
     set cases {}
     set i 0
     foreach ref $refs {
@@ -95,6 +99,12 @@ proc row_cases {kit row} {
                 lappend cases [list ${kit}_${row}_cross_${name}_${side}_$what $expect [dict replace $base $xref $x]]
             }
         }
+    }
+    if {[dict exists $r runs]} {
+        lassign [dict get $r runs] nref nmin
+        set name [lindex [split $nref .] 1]
+        lappend cases [list ${kit}_${row}_runs_${name}_lo_past FAIL [dict replace $base $nref [expr {$nmin - 1}]]]
+        lappend cases [list ${kit}_${row}_runs_${name}_lo_at PASS $base]
     }
     return $cases
 }
@@ -148,7 +158,8 @@ proc run_cases {checker work lines} {
         set want_rc [expr {$expect eq "PASS" ? 0 : 1}]
         # a case fails for what it moves: the cross-check's message for a cross case, none else
         set why [regexp -all -line {^  -> } $out]
-        set want_why [expr {[string match *_cross_*_past $name] ? [regexp {cross-check: } $out] && $why == 1 : $why == 0}]
+        set want_why [expr {[string match *_cross_*_past $name] ? [regexp {cross-check: } $out] && $why == 1
+                          : [string match *_runs_*_past $name] ? [regexp {Monte Carlo of \S+ runs} $out] && $why == 1 : $why == 0}]
         if {$verdict ne $expect || $rc != $want_rc || !$want_why} {
             lappend bad [list $name "checker said $verdict (exit $rc), must $expect[expr {$want_why ? {} : { (for another reason)}}]" $out]
         }
@@ -175,6 +186,7 @@ foreach {mutant from to} {
     within_no_hi   {!($v >= $lo && $v <= $hi)}     {!($v >= $lo)}
     spans_swapped  {!($a <= $lo && $b >= $hi)}     {!($a <= $hi && $b >= $lo)}
     cross_loose    {$xtol * abs($v)}               {2 * $xtol * abs($v)}
+    runs_loose     {!($n >= $nmin)}                {!($n >= $nmin - 1)}
 } {
     set m [string map [list $from $to] $src]
     if {$m eq $src} { incr nfail; puts "FAIL gate mutant $mutant: '$from' not in check/check.tcl"; continue }

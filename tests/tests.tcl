@@ -18,11 +18,12 @@ foreach kit {sg13g2 sky130} {
     test layout-$kit "make --no-print-directory KIT=$kit m1-benches && make --no-print-directory KIT=$kit toolchain && make --no-print-directory KIT=$kit faults-inv && make --no-print-directory -j2 KIT=$kit signoff-cells && make --no-print-directory KIT=$kit faults-layout && make --no-print-directory -j2 KIT=$kit signoff-pll && make --no-print-directory KIT=$kit faults-pll-layout"
 }
 foreach kit {sg13g2 sky130} {
-    # the VCO benches, then the in-lock SPO by charge balance at every corner and its Monte Carlo at tt (minutes;
-    # their rows are judged by the unmet list at the end, where the failing ones are listed),
-    # and the planted fault of the charge-balance bench (halved CP DN unit); they use the VCO's
-    # tuning result: one test, so no two make runs build the same file
-    test vco-$kit           "make --no-print-directory -j2 KIT=$kit vco && make --no-print-directory -j2 build/$kit/tt/spo_cb.meas build/$kit/ss/spo_cb.meas build/$kit/ff/spo_cb.meas build/$kit/tt/pll_mc.meas && tclsh bench/faults/run.tcl $kit dn_half_cb"
+    # the VCO benches, then the in-lock SPO by charge balance at every corner (minutes; its
+    # rows are judged by the unmet list at the end, where the failing ones are listed), and the
+    # planted fault of the charge-balance bench (halved CP DN unit); they use the VCO's tuning
+    # result: one test, so no two make runs build the same file. The SPO Monte Carlo (pll_mc,
+    # 30 runs: 6 and 11 CPU-minutes at tt) is read from its committed result, like the loop.
+    test vco-$kit           "make --no-print-directory -j2 KIT=$kit vco && make --no-print-directory -j2 build/$kit/tt/spo_cb.meas build/$kit/ss/spo_cb.meas build/$kit/ff/spo_cb.meas && tclsh bench/faults/run.tcl $kit dn_half_cb"
     test frontend-$kit      "make --no-print-directory KIT=$kit frontend"
 }
 foreach kit {sky130 sg13g2} {
@@ -38,12 +39,16 @@ test gate-cases             "tclsh tests/gate_cases.tcl"
 # load, temperature, supply) with planted kit tables that must fail; 'nokit' refused.
 test corner-cases           "tclsh tests/corner_cases.tcl"
 # The unmet list's planted cases (fresh clone, unlisted failure, listed pass, stale, ...), the
-# spec against the brief (no limit eased, every eased copy caught), and the datasheets as the
-# committed results give them.
+# spec against the request (its table held by content, no limit eased, every eased copy
+# caught), and the datasheets as the committed results give them.
 test unmet-cases            "tclsh tests/unmet_cases.tcl"
-test spec-brief             "tclsh tests/spec_cases.tcl"
+test spec-request           "tclsh tests/request_cases.tcl"
 test datasheet-fresh        "mkdir -p build/tests && for k in sky130 sg13g2; do tclsh check/datasheet.tcl \$k -out build/tests/datasheet-\$k.md && diff -u docs/datasheet-\$k.md build/tests/datasheet-\$k.md || exit 1; done"
 # Gallery DRC of signoff-cells: report items attributed to the right cell, strays never dropped.
 test gallery-attribution    "tclsh tests/gallery_cases.tcl"
 test netlist-rejects        "tclsh tests/netlist_cases.tcl"
-test mc-repeat-sg13g2        "tclsh tests/mc_repeat.tcl sg13g2"
+# the fixed-seed Monte Carlo repeats bit for bit, on both kits
+test mc-repeat-sky130       "tclsh tests/mc_repeat.tcl sky130"
+test mc-repeat-sg13g2       "tclsh tests/mc_repeat.tcl sg13g2"
+# documents cited by title and section, never by file name or number
+test cite-cases             "tclsh tests/cite_cases.tcl"

@@ -3,8 +3,9 @@
 # sources (build/tests/unmet/tree: bench, netlist, kits, analysis, check, spec) with a build
 # folder and a results folder of its own, whose result files this script writes and stamps
 # with the scratch tree's input hashes (check/prov.tcl), and an expectation file of its own:
-#   fresh_clone   nothing built, nothing committed: every item listed (>= 108 brief-row lines,
-#                 every brief cell x check and fault x kit)
+#   fresh_clone   nothing built, nothing committed: every item listed (>= 108 lines of the
+#                 request's rows, every requested cell x check, bench, fault and later release
+#                 x kit)
 #   control       a failing result listed by its own entry, the rest by a pattern: agrees
 #   unlisted      the same failing result (fmax 999 MHz: 1e-3 past the 1 GHz limit), no entry
 #                 of its own (a pattern only): must FAIL
@@ -16,6 +17,8 @@
 #   uncommitted   this run fresh, the committed result of the bench stale: must FAIL
 #   unknown       an entry naming no item of the inventory: must FAIL
 #   release       an unmet item not proven out of reach: the release gate must FAIL
+#   mc_runs       a CP Monte Carlo of 10 runs (the rows ask 30): mismatch and trim_cover not
+#                 measured whatever their figures; the same result with 30 runs: measured
 #   scratch       a scratch bench's result (bench/zz*) in build/ and results/: make results does
 #                 not keep it, the datasheet does not print it
 set top [file normalize [file join [file dirname [info script]] ..]]
@@ -61,7 +64,8 @@ set cover_all "expect * * * *\n"
 set cover_rest [join {
     "expect sky130 tt schematic {[a-u]*}" "expect * * * {[w-z]*}" "expect * * extracted *"
     "expect sg13g2 * * *" "expect * - * *" "expect sky130 ss * *" "expect sky130 ff * *"
-    "expect sky130 tt schematic {vco_[a-n]*}" "expect sky130 tt schematic {vco_[p-z]*}"} \n]
+    "expect sky130 tt schematic {vco_[a-n]*}" "expect sky130 tt schematic {vco_[p-z]*}"
+    "expect sky130 tt schematic {vi*}"} \n]
 
 # fresh clone
 lassign [unmet fresh_clone -expect /nonexistent] rc out
@@ -71,8 +75,15 @@ foreach r {supply vco_range reference power lock spo mismatch duty trim_cover} {
 }
 set ncell [regexp -all -line {^UNMET \S+ - (drc|lvs|pex) \S+ best=\S+ limit=\S+ attempts=0 not-built$} $out]
 set nfault [regexp -all -line {^UNMET \S+ - fault \S+ .* not-built$} $out]
-ok fresh_clone [expr {$rc == 0 && $nrow >= 108 && $ncell == 66 && $nfault == 14 && [regexp {(\d+) unmet} $out -> n] && $n >= 108 + 66 + 14}] \
-    "rc $rc, $nrow brief-row lines (>= 108), $ncell cell lines (66), $nfault fault lines (14)"
+set nbench [regexp -all -line {^UNMET \S+ - bench \S+ best=\S+ limit=\S+ attempts=0 not-measured$} $out]
+set nlater [regexp -all -line {^UNMET \S+ - later \S+ best=\S+ limit=\S+ attempts=0 not-built$} $out]
+set want_cell [expr {2 * 11 * 3}]; set want_fault [expr {2 * 9}]; set want_bench [expr {2 * 7}]; set want_later [expr {2 * 3}]
+ok fresh_clone [expr {$rc == 0 && $nrow >= 108 && $ncell == $want_cell && $nfault == $want_fault && $nbench == $want_bench && $nlater == $want_later
+                      && [regexp {(\d+) unmet} $out -> n] && $n >= 108 + $want_cell + $want_fault + $want_bench + $want_later}] \
+    "rc $rc, $nrow lines of the request's rows (>= 108), $ncell cell lines ($want_cell), $nfault fault lines ($want_fault), $nbench bench lines ($want_bench), $nlater later-release lines ($want_later)"
+foreach id {jitter handover dpll_frontend} {
+    ok later_$id [expr {[regexp -all -line "^UNMET (sky130|sg13g2) - later $id best=rows-missing:none limit=built-and-met attempts=0 not-built\$" $out] == 2}] "the later release $id is not listed not-built on both kits"
+}
 
 # control: the failing item has its own entry, every other item a pattern
 result control results sky130 tt schematic vco_tuning $vco_fail
@@ -132,6 +143,16 @@ ok unknown [expr {$rc == 1 && [regexp -line {^UNKNOWN entry 'nokit tt schematic 
 # release: unmet items not proven out of reach
 lassign [unmet release -expect [file join $work unlisted.tcl] -release 1 -quiet 1] rc out
 ok release [expr {$rc == 1 && [regexp {release: \d+ unmet item\(s\) not proven out of reach: no release} $out]}] "rc $rc: $out"
+
+# mc_runs: a Monte Carlo of too few runs is no figure
+set mc "runs %d\nmm_before_mean 3\nmm_before_sigma 0.5\nmm_before_3s_lo 1.5\nmm_before_3s_hi 4.5\ntrim_corr_up 4.5\ntrim_corr_dn 5.5\ncover_ratio 1.2\nmm_after_abs_max 0.5"
+result mc_runs results sky130 tt schematic cp_mc [format $mc 10]
+lassign [unmet mc_runs -expect /nonexistent] rc out
+set few [regexp -all -line {^UNMET sky130 tt schematic (mismatch|trim_cover) best=10-runs\(needs-30\) limit=\S+ attempts=0 not-measured$} $out]
+result mc_runs results sky130 tt schematic cp_mc [format $mc 30]
+lassign [unmet mc_runs -expect /nonexistent] rc out
+set enough [regexp -all -line {^UNMET sky130 tt schematic (mismatch|trim_cover) } $out]
+ok mc_runs [expr {$few == 2 && $enough == 0}] "10 runs: $few of 2 rows listed not-measured; 30 runs: $enough rows still listed"
 
 # scratch: a try-out bench's result is never kept or printed
 set f [result scratch build sky130 tt schematic vco_tuning $vco_pass]

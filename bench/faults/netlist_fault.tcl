@@ -1,6 +1,6 @@
 #!/usr/bin/env tclsh
-# Makes a netlist variant with one planted fault from a generated kit netlist (never a
-# hand-edited copy). Usage: tclsh bench/faults/netlist_fault.tcl <fault> <in.spice> <out.spice>
+# DELIBERATE TEST BUG: makes a copy of a generated kit netlist with one planted fault (never a
+# hand-edited copy; the netlist it reads is left as it was). Usage: tclsh bench/faults/netlist_fault.tcl <fault> <in.spice> <out.spice>
 #   dn_half : one CP slice (cp instance XU3) gets a copy of cp_unit whose DN-path devices
 #             (base source and NMOS mirror) are half as wide
 #   dn_half_unit: the cp_unit cell itself (all four slices) with half-width DN-path devices

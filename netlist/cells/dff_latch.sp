@@ -1,5 +1,5 @@
-* dff_latch: dynamic differential-latch D flip-flop of the PFD (D tied high), after the paper's
-* figure 2. Node arm is precharged while clk is low and reset is off; the clk rising edge then
+* dff_latch: dynamic differential-latch D flip-flop of the PFD (D tied high), after the
+* wide-band clock generator paper, section 2.1 and figure 2 (the proposed dynamic D-FF). Node arm is precharged while clk is low and reset is off; the clk rising edge then
 * discharges qb through the clk/arm stack and the latch sets q. rst pulls q low directly
 * (direct reset device on Out+), discharges arm and pulls qb high through rstb.
 .subckt dff_latch clk rst rstb q qb vdd vss

@@ -1,9 +1,10 @@
-* div_out: output divider chain /1 /2 /4 /8 /16 /32 (paper's figure 13): five tff cells in a
-* ripple chain after an input buffer, and a three-level transmission-gate multiplexer with an
-* inverter after each level: a transmission gate drives only one small gate, so the edges stay
-* sharp at 1 GHz (three gates in series gave slow edges whose crossing time moved with the
-* inverter thresholds over the corners: up to 5 % of duty on the /1 path). Even inversion
-* count from clk to out on every path; the /32 input of the second level is d32b.
+* div_out: output divider chain /1 /2 /4 /8 /16 /32 (the wide-band clock generator paper,
+* section 2.4 and figure 13): five tff cells in a ripple chain after an input buffer, and a
+* three-level transmission-gate multiplexer with an inverter after each level: a transmission
+* gate drives only one small gate, so the edges stay sharp at 1 GHz (three gates in series
+* gave slow edges whose crossing time moved with the inverter thresholds over the corners: up
+* to 5 % of duty on the /1 path). Even inversion count from clk to out on every path; the /32
+* input of the second level is d32b.
 * Select code sel2 sel1 sel0: 000 /1, 001 /2, 010 /4, 011 /8, 100 /16, 101 (and 11x) /32.
 .subckt div_out clk sel2 sel1 sel0 out vdd vss
 Xb1 clk ckb vdd vss lg_inv

@@ -1,4 +1,5 @@
-* rsff_duty: RS flip-flop duty-cycle corrector after the paper's figure 14. Only rising edges
+* rsff_duty: RS flip-flop duty-cycle corrector after the wide-band clock generator paper,
+* section 2.4 and figure 14 (the high-speed RS-FF for duty-cycle correction). Only rising edges
 * count: s (VCO outp) rising sets q, r (VCO outn) rising resets it, so with s and r 180 degrees
 * apart q is high for half a period whatever the duty cycle of s and r.
 * Each input is squared by two inverters (the ring's slow rising edges would otherwise shorten

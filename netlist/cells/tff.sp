@@ -1,5 +1,6 @@
 * tff: dynamic T flip-flop (true single-phase clock, TSPC), toggles on every rising clk edge:
-* the paper's "dynamic CMOS T-FF", the repeatable cell of both dividers.
+* the "dynamic CMOS T-FF" of the wide-band clock generator paper, section 2.4, the repeatable
+* cell of both dividers.
 * Stage 1 (MP1/MP2/MN1, transparent while clk is low): n1 = not t.
 * Stage 2 (MP3/MN2/MN3): precharged high while clk is low, n2 = not n1 after clk rises.
 * Stage 3 (MP4/MN4/MN5): t = not n2 while clk is high, held while clk is low.

@@ -1,15 +1,17 @@
-* vic: voltage-to-current converter after the paper's figure 9(b).
+* vic: voltage-to-current converter after the wide-band clock generator paper, section 2.3.1 and
+* figure 9(b).
 * Three parallel current paths sum into the PMOS diode MPD (node vbpv); the output mirrors
 * turn that current into vbp, the gate voltage of the ring's PMOS loads.
 *   standby  MSTB: a fixed fraction of ib (10 uA from the bias cell into the diode MIB); keeps
-*            the ring oscillating below the VCR threshold (paper: "standby current").
+*            the ring oscillating below the VCR threshold (the "standby current" of the
+*            wide-band clock generator paper, section 2.3.1).
 *   VCR      MVR (gate vctl) over the poly resistor RV, whose top is lifted by the offset
 *            current MKS: conducts from vctl = Vtn + Ik*RV (first breakpoint); above it
 *            the current is (vctl - Vgs)/RV - Ik, set by a resistor rather than by
 *            mobility, so its slope moves little between the hot-slow and cold-fast corners.
 *   follower MF1 (gate vctl) over the sink MFB drives MF2: conducts from vctl = Vgs(MF1)+Vtn
 *            (second breakpoint), where MVR runs out of drain headroom under the diode MPD
-*            (paper: source follower M1-M2).
+*            (source follower M1-M2 of the wide-band clock generator paper, figure 9(b)).
 * Pins: vctl control voltage, ib bias current in, vbp ring-load bias out.
 .subckt vic vctl ib vbp vdd vss
 MIB  ib ib vss vss nmos w=@vic_ib_w l=@vic_ib_l

@@ -1,6 +1,6 @@
 #!/usr/bin/env tclsh
-# Makes a deliberately broken variant of a drawn analog cell (layout/analog.tcl), by script
-# from the good cell, to prove that the checks catch it:
+# DELIBERATE TEST BUG: makes a deliberately broken copy of a drawn analog cell
+# (layout/analog.tcl), by script from the good cell, to prove that the checks catch it:
 #   noring    every tap of the cell's own paint erased (the guard rings and tap bars around
 #             the MOS regions; metal kept): signoff/guard_ring_check.tcl must flag it
 #   ringgap   a 1 um gap cut through the taps of the ring's left side: the ring is open, the

@@ -1,5 +1,6 @@
 #!/usr/bin/env tclsh
-# Makes a deliberately broken variant of a drawn cell, to prove that DRC and LVS fail.
+# DELIBERATE TEST BUG: makes a deliberately broken copy of a drawn cell (the good cell is left
+# as it was), to prove that DRC and LVS fail.
 # Usage: tclsh signoff/faults/make.tcl <kit> <cell> <fault> [args]
 #   short <portA> <portB>          metal1 bridge between the metal under two port labels
 #   space <port> [e|w|n|s] [half|under|at]

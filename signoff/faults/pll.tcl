@@ -1,8 +1,8 @@
 #!/usr/bin/env tclsh
-# Makes a planted fault in the whole PLL (or any tiled composite), by script from the good
-# layout: the cells on an instance path from the top down to the faulty cell are copied under
-# new names (<cell>_<name>; the top becomes <top>_<name>), the copy of the faulty cell is
-# changed, and every other cell stays shared with the good layout, which is left as it was.
+# DELIBERATE TEST BUG: makes a planted fault in a copy of the whole PLL (or any tiled
+# composite), by script from the good layout: the cells on an instance path from the top down
+# to the faulty cell are copied under new names (<cell>_<name>; the top becomes <top>_<name>),
+# the copy of the faulty cell is changed, and every other cell stays shared with the good layout, which is left as it was.
 # Usage: tclsh signoff/faults/pll.tcl <kit> <top> <name> <kind> <path> [args]
 #   path: instance names from <top> down, '/'-separated, as in netlist/cells/*.sp (XF/XC1:
 #         C1 of the loop filter). A name not found among a cell's instances is looked for one

@@ -20,3 +20,7 @@ fault pll space {} {tclsh signoff/drc.tcl %KIT% %FCELL% -magic 0} "loop filter C
 fault pll guard {} {tclsh signoff/guard_ring_check.tcl %KIT% %FCELL%} "CP slice XC/XU0: the guard rings around its mirrors removed (taps erased)" -name cpnoring -make {tclsh signoff/faults/pll.tcl %KIT% %CELL% cpnoring noring XC/XU0} -expect {GUARD \S+ \S+ FAIL}
 # charge pump: the DN output mirror MN2 10 % too wide (every finger in all four slices)
 fault pll size  {} lvs "CP DN output mirror MN2 (XC/XU*) 10 % too wide: property error" -name cpwide -make {tclsh signoff/faults/pll.tcl %KIT% %CELL% cpwide size XC/XU* MN2 w 1.1} -expect property
+# density: a copy of the tile with a metal3 plate over its whole bounding box
+# (signoff/faults/density.tcl) must fail the kit's density deck with its metal3 maximum-density
+# rule, kit(drc,density_rule): m3.pd.1d (SKY130), M3.k (SG13G2)
+fault pll density {} {tclsh signoff/drc.tcl %KIT% %CELL% -deck density -tile %FCELL% -magic 0} "whole tile under a metal3 plate: the density deck's maximum metal3 density" -name denfault -make {tclsh signoff/faults/density.tcl %KIT% %CELL% denfault} -expect {klayout: (m3\.pd\.1d|M3\.k) }

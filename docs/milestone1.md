@@ -16,7 +16,7 @@ here and only from hand analysis; after this milestone the table is fixed.
 | reference | 50 MHz | 49.95..50.05 MHz (withdrawn by issue 12: exactly 50 MHz, below) | revised in form only: the row holds the mean feedback-divider frequency in lock over a finite window, so it needs a resolution; 0.1 % is 20 ps of drift over the 20 ns period, below the phase-error lock criterion. The brief's 50 MHz is printed beside it |
 | power | <= 4 mW at 1 GHz | <= 4 mW | confirmed: estimate 1.39 mW (SKY130) and 0.69 mW (SG13G2) at 1 GHz (switching of ~19 VCO-rate nodes, ring crowbar, CP, VIC, bias) |
 | lock time | <= 5 us | <= 5 us | confirmed: the linear-loop model of the hand analysis settles a 2 % pre-bias error to < 100 ps phase error for 10 cycles in 0.49..0.69 us over N = 2..20 and Kvco 0.6..1.6 x |
-| static phase offset after trim | <= 20 ps | <= 20 ps | confirmed: trim residual x reset pulse gives ~1 ps; the design removed the paper's untrimmable standby-current term (docs/porting.md, charge pump) |
+| static phase offset after trim | <= 20 ps | <= 20 ps | confirmed: trim residual x reset pulse gives ~1 ps; the design removed the wide-band clock generator paper's untrimmable standby-current term (docs/porting.md, charge pump) |
 | UP/DN mismatch after trim | <= 2 % | <= 2 % | confirmed: Pelgrom sigma 0.55 % (SKY130), 0.52 % (SG13G2); 3-bit trim step 2.0 %/1.9 %, residual <= 1.0 % |
 | duty cycle | 50 +/-2 % | 48..52 % | confirmed: the RS flip-flop corrector sets duty from the 180 degree outputs; divided outputs are 50 % by construction |
 | trim covers 3 sigma | covers | measured trim correction / needed correction >= 1 | confirmed; the ratio (measured per corner by the Monte Carlo bench, both directions) must be >= 1. Hand analysis: 1.29 (SKY130), 1.25 (SG13G2) including a 3 % systematic-offset allowance |
