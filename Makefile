@@ -55,6 +55,7 @@ help:
 	@echo "  signoff     composites signed off, then the whole PLL: fill, full DRC with density, LVS, RC extraction, guard rings"
 	@echo "  signoff-pll the whole PLL's sign-off alone (composites tiled, not signed off one by one)"
 	@echo "  datasheet   docs/datasheet-<kit>.md for both kits from the committed results (results/)"
+	@echo "  docs        the generated blocks of README.md and docs/porting.md from the committed results"
 	@echo "  plots       docs/img/<kit>/*.png from the run folders of build/"
 	@echo "  results     keep the fresh results of build/ under results/ with their provenance (then commit)"
 	@echo "  unmet       the one list of unmet figures, held against spec/unmet.tcl and the committed results"
@@ -135,9 +136,15 @@ report: tools benches toolchain
 	$(TCLSH) check/promote.tcl -kits $(KIT)
 	$(TCLSH) check/plots.tcl $(KIT)
 	$(TCLSH) check/datasheet.tcl $(KIT)
+	$(TCLSH) check/docgen.tcl
 	@st=0; $(MAKE) --no-print-directory unmet || { echo "report: the unmet list failed (above)"; st=1; }; \
 	$(MAKE) --no-print-directory check || st=1; exit $$st
 
+# The generated blocks of README.md and docs/porting.md (worst corner per figure, loop cost,
+# unmet counts) from the committed results (check/docgen.tcl).
+.PHONY: docs
+docs:
+	$(TCLSH) check/docgen.tcl
 # Datasheets of both kits from the committed results (results/).
 datasheet:
 	$(TCLSH) check/datasheet.tcl sky130

@@ -17,26 +17,12 @@ foreach {k v} [lrange $argv 1 end] {
 }
 source [file join $ds_dir check.tcl]
 source [file join $ds_dir prov.tcl]
+source [file join $ds_dir reduce.tcl]
 set R [file normalize $dopt(-results)]
 set corners {tt ss ff}
 set views {schematic extracted}
 set ::view schematic
 proc meas_file {kit corner bench} { prov_result_file $::R $kit $corner $::view $bench }
-
-# Margin to the limit as a fraction of it (positive = inside).
-proc margin {kind vals lim} {
-    set m 1e9
-    switch $kind {
-        max    { foreach v $vals { set m [expr {min($m, ($lim - $v)/abs($lim))}] } }
-        min    { foreach v $vals { set m [expr {min($m, ($v - $lim)/abs($lim))}] } }
-        within { lassign $lim lo hi
-                 set h [expr {($hi - $lo)/2.0}]
-                 foreach v $vals { set m [expr {min($m, min($v - $lo, $hi - $v)/($h > 0 ? $h : abs($lo)))}] } }
-        spans  { lassign $lim lo hi; lassign $vals a b
-                 set m [expr {min(($lo - $a)/$lo, ($b - $hi)/$hi)}] }
-    }
-    return [format "%+.0f %%" [expr {100.0*$m}]]
-}
 
 proc cell {kit corner row} {
     global spec
@@ -62,7 +48,7 @@ proc cell {kit corner row} {
     set t [join [lmap v [dict get $c vals] {string cat [fmt $v] $u}] ", "]
     if {![llength [dict get $c vals]]} { set t "no figure" }
     set v [dict get $c verdict]
-    set txt [expr {[llength [dict get $c vals]] && ![llength [dict get $c errs]] ? "$t ([margin [dict get $c kind] [dict get $c vals] [dict get $c lim]], $v)" : "$t ($v)"}]
+    set txt [expr {[llength [dict get $c vals]] && ![llength [dict get $c errs]] ? "$t ([format {%+.0f %%} [expr {100.0*[margin [dict get $c kind] [dict get $c vals] [dict get $c lim]]}]], $v)" : "$t ($v)"}]
     if {$stale} { append txt " **stale**" }
     return $txt
 }

@@ -214,7 +214,7 @@ set spec(spo_mc) {
     reason ""
 }
 
-# ---- corners (issue 13): what every kit's corner must load and where it runs. The brief asks
+# ---- corners (issue 13): what every kit's corner must load and where it runs. The request asks
 # for TT and two extreme corners; the extremes pair the device corner with the resistor and
 # capacitor corner that slows the same paths (slow devices with high R and C at 125 C and the
 # supply 10 % low; fast devices with low R and C at -40 C and 10 % high). Each kit table's

@@ -1,9 +1,10 @@
 #!/usr/bin/env tclsh
 # Cases of the gallery DRC's attribution (signoff/lib.tcl so_lyrdb_located, so_attribute;
-# used by signoff/gallery.tcl): a report database written here by hand, in KLayout's format,
-# with items found in placed cells (also rotated, mirrored, through an intermediate cell and in
-# a subcell placed in two cells), and items that must come out as stray (in the gap between
-# cells, straddling a cell box, without coordinates, in a cell with no way up to the top).
+# used by signoff/gallery.tcl): a report database in KLayout's format, built by the procedures
+# below from the cases' coordinates, with items found in placed cells (also rotated, mirrored,
+# through an intermediate cell and in a subcell placed in two cells), and items that must come
+# out as stray (in the gap between cells, straddling a cell box, without coordinates, in a cell
+# with no way up to the top).
 # No tool runs. Ends with "N passed, N failed".
 set top [file normalize [file join [file dirname [info script]] ..]]
 source [file join $top signoff lib.tcl]

@@ -43,7 +43,13 @@ test corner-cases           "tclsh tests/corner_cases.tcl"
 # caught), and the datasheets as the committed results give them.
 test unmet-cases            "tclsh tests/unmet_cases.tcl"
 test spec-request           "tclsh tests/request_cases.tcl"
-test datasheet-fresh        "mkdir -p build/tests && for k in sky130 sg13g2; do tclsh check/datasheet.tcl \$k -out build/tests/datasheet-\$k.md && diff -u docs/datasheet-\$k.md build/tests/datasheet-\$k.md || exit 1; done"
+# the datasheets and the generated blocks of README.md and docs/porting.md as the committed
+# results give them (a figure edited in a copy, or a result changed, must be caught); every
+# figure of the hand-written docs names its run or source
+test docgen-cases           "tclsh tests/docgen_cases.tcl"
+test docfig-cases           "tclsh tests/docfig_cases.tcl"
+# the one reduction procedure of the checker side: min and max on unequal inputs, both orders
+test reduce-cases           "tclsh tests/reduce_cases.tcl"
 # Gallery DRC of signoff-cells: report items attributed to the right cell, strays never dropped.
 test gallery-attribution    "tclsh tests/gallery_cases.tcl"
 test netlist-rejects        "tclsh tests/netlist_cases.tcl"

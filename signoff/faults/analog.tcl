@@ -7,16 +7,20 @@
 #             guard-ring check must flag it (continuity, not just presence)
 #   ringslit  the same cut one manufacturing grid step (kit(lay,grid)) high: the smallest
 #             opening of the ring, which the guard-ring check must still flag
+#   ringnotch a control, not a fault: the ringslit cut stopped one manufacturing grid step
+#             short of the ring's inner edge (the tap paint of the ring side under the cut, found
+#             in the cell): the ring stays closed by a one-step strand, and the guard-ring check
+#             must pass it
 #   mimspace  a second MIM unit beside the first at half the kit's minimum MIM-to-MIM spacing
 #             (kit(ana,mim_space)): the KLayout DRC must report the MIM spacing rule
 #             (kit(ana,mim_space_rule))
-# Usage: tclsh signoff/faults/analog.tcl <kit> <cell> noring|ringgap|ringslit|mimspace
+# Usage: tclsh signoff/faults/analog.tcl <kit> <cell> noring|ringgap|ringslit|ringnotch|mimspace
 # Writes build/<kit>/layout/<cell>_<fault>.{mag,gds}; the good cell is left as it was.
 source [file join [file dirname [file normalize [info script]]] .. lib.tcl]
-if {[llength $argv] != 3} { puts stderr "usage: analog.tcl <kit> <cell> noring|ringgap|ringslit|mimspace"; exit 2 }
+if {[llength $argv] != 3} { puts stderr "usage: analog.tcl <kit> <cell> noring|ringgap|ringslit|ringnotch|mimspace"; exit 2 }
 lassign $argv kitname cell fault
 so_init $kitname $cell
-if {$fault ni {noring ringgap ringslit mimspace}} { so_die "unknown fault '$fault'" }
+if {$fault ni {noring ringgap ringslit ringnotch mimspace}} { so_die "unknown fault '$fault'" }
 set new ${cell}_$fault
 
 set out [so_magic [file join $::so_build faults] $new [string map [list %F% $fault %NEW% $new] {
@@ -49,6 +53,29 @@ set out [so_magic [file join $::so_build faults] $new [string map [list %F% $fau
             box $x1 $yc [expr {$x1 + $w}] [expr {$yc + [lay_u $::kit(lay,grid)]}]
             foreach l [concat $::kit(gr,ptap) $::kit(gr,ntap)] { erase $l }
             puts "FAULT ringslit: [expr {[lay_u $::kit(lay,grid)] / 200.0}] um slit through the ring's left side"
+        }
+        ringnotch {
+            # the ringslit box, its right end pulled back to one grid step inside the inner
+            # edge of the ring's tap paint in that box
+            lassign $bb x1 y1 x2 y2
+            set yc [expr {$y1 + ($y2 - $y1) / 4}]
+            set g [lay_u $::kit(lay,grid)]
+            set w [lay_u [expr {$::kit(ana,ring_w) + $::kit(ana,ring_clear) + $::kit(ana,nwell_enc)}]]
+            set xr {}
+            foreach l [concat $::kit(gr,ptap) $::kit(gr,ntap)] {
+                box $x1 $yc [expr {$x1 + $w}] [expr {$yc + $g}]
+                select clear
+                select area $l
+                set sb [select bbox]
+                if {[llength $sb] == 4 && [lindex $sb 2] > [lindex $sb 0]} {
+                    set xr [expr {$xr eq {} ? [lindex $sb 2] : max($xr, [lindex $sb 2])}]
+                }
+            }
+            select clear
+            if {$xr eq {}} { error "no tap paint under the ring cut of $::so_cell" }
+            box $x1 $yc [expr {$xr - $g}] [expr {$yc + $g}]
+            foreach l [concat $::kit(gr,ptap) $::kit(gr,ntap)] { erase $l }
+            puts "CONTROL ringnotch: the slit stops [expr {$g / 200.0}] um short of the ring's inner edge (x [expr {$xr / 200.0}] um)"
         }
         mimspace {
             # the unit's capacitor instance and its MIM-layer extent

@@ -43,6 +43,7 @@ fault tgate    space {a s at}    drc "control: the same block at exactly the met
 fault tgate    size  {MP w over}   lvs "CP transmission gate: pmos one generator grid step (10 nm) wider than the LVS tool's tolerance allows (kit(lvs,mos_tol): SKY130 netgen 1 %, SG13G2 KLayout exact)" -name sizeover
 fault tgate    size  {MP w inside} lvs "control: pmos wider by the largest generator grid step within the tolerance (none where it is exact)" -name sizein -pass 1
 fault cp_unit  guard {} {tclsh signoff/guard_ring_check.tcl %KIT% %FCELL%} "CP slice with a one-grid-step (5 nm) slit through its ring: the smallest opening" -name ringslit -make {tclsh signoff/faults/analog.tcl %KIT% %CELL% ringslit} -expect {GUARD \S+ \S+ FAIL}
+fault cp_unit  guard {} {tclsh signoff/guard_ring_check.tcl %KIT% %FCELL%} "control: the same slit stopped one grid step short of the ring's inner edge: the ring stays closed" -name ringnotch -make {tclsh signoff/faults/analog.tcl %KIT% %CELL% ringnotch} -pass 1
 
 # ---- the gallery DRC of signoff-cells (signoff/gallery.tcl): one KLayout run on many cells;
 # the metal1 spacing fault must be attributed to the faulty cell alone and fail its DRC

@@ -1,10 +1,35 @@
 # Laptick — wide-range charge-pump PLL clock multiplier
 
-A 50 MHz-reference charge-pump PLL for microcontroller dies, ported from the 0.65 um, 5 V design
-in `docs/references/000_*.txt` to two open kits: **SKY130** (1.8 V) and **IHP SG13G2** (1.2 V).
-One generic topology (`netlist/cells/*.sp`) is turned into each kit's SPICE by the per-kit tables
-in `kits/`; the hand analysis (`analysis/pll.tcl`) sizes the loop filter and trims; benches write
-measured figures that `check/check.tcl` holds against the fixed specification `spec/spec.tcl`.
+A 50 MHz-reference charge-pump PLL for microcontroller dies with its trimmed bias block, on two
+open kits: **SKY130** (1.8 V) and **IHP SG13G2** (1.2 V), the requested figures of
+`spec/request.tcl`. It ports the analog PLL of *A PLL
+Based 32MHz ~ 1GHz Wide Band Clock Generator Circuit for High Speed Microprocessors* — called
+**the wide-band clock generator paper** in every file of this project — from its 0.65 um, 5 V
+process; the later front-end option follows *Design of Digital PLL using Binary
+Phase-Frequency Detector and Counter for Digital Phase Detection* — **the digital PLL paper**.
+Both documents lie in `../shared/references` beside the clone, whose index gives their sections
+and figure captions; project files cite them by these short forms with the section or figure,
+never by file name (`tests/cite_cases.tcl` holds this).
+
+One generic topology (`netlist/cells/*.sp`) is turned into each kit's SPICE by the per-kit
+tables in `kits/`; the hand analysis (`analysis/pll.tcl`) sizes the loop filter and trims;
+benches write measured figures that `check/check.tcl` holds against the specification
+`spec/spec.tcl`.
+
+## Words
+
+- **the request**: the customer's whole request, `../shared/notes/request.md`; its inventory
+  (specification table, kits, corners, views, cells, benches, planted faults, later releases)
+  is `spec/request.tcl`.
+- **requested figure**: the customer's own figure for one of the nine rows of the request's
+  specification table, printed beside the limit (`requested=` in the checker's lines, the
+  "requested" column of the datasheets).
+- **limit**: what a row is judged against; always the specification's (`spec/spec.tcl`). No
+  limit is eased past its requested figure: `tests/request_cases.tcl` holds every requested
+  row, and holds the request's table itself by its content (the fixture
+  `tests/fixtures/request-table.md`, its sha256 in `spec/request.tcl`, and the request file).
+  The design rows (every row beyond the nine) have no requested figure; the comment above each
+  in `spec/spec.tcl` says where its limit comes from.
 
 ## Set-up: the two commands
 
@@ -18,36 +43,51 @@ make test     # CI short form for both kits; ends with "N passed, N failed"
 
 ## What is met: the unmet list and the committed results
 
-`make unmet` prints ONE list of everything the brief asks for that is not built, not measured,
-stale or failing: each spec row (the brief's nine of `spec/brief.tcl` and the design rows of
-`spec/spec.tcl`) x kit x corner (tt, ss, ff) x view (schematic, extracted), each brief cell x
-kit x DRC/LVS/extraction, each planted fault x kit, one line each:
+`make unmet` prints ONE list of everything the request asks for that is not built, not
+measured, stale or failing, one line each:
 
 ```
-UNMET <kit> <corner> <view> <row|cell|fault> best=<figure|none> limit=<limit> attempts=<n> <state>
+UNMET <kit> <corner> <view> <row|cell|bench|fault|later> best=<figure|none> limit=<limit> attempts=<n> <state>
 N unmet
 ```
 
+Its items: each spec row (the request's nine and the design rows) x kit x corner (tt, ss, ff)
+x view (schematic, extracted); each requested cell x kit x DRC/LVS/extraction; each requested
+bench x kit (built when the rows it feeds exist, met when each is measured at every corner);
+each requested planted fault x kit; each later release x kit (the jitter bench, the hand-over
+views for a digital flow, the digital-PLL front end: listed not-built until a row judges them).
+A Monte Carlo row takes no figure from fewer runs than it asks (30, the request's): such a
+result is `not-measured`.
+
 A figure counts only when it is measured in this run (`build/`) or read from a fresh committed
 result (`results/<kit>/<corner>/<view>/<bench>.meas`); every result carries a header with the
-hash of the inputs that made it (bench deck, the netlist cells it uses, kit table, hand analysis,
-runner, the benches it uses, simulator version; for the extracted view the layout and extraction
-scripts too: `check/prov.tcl`). A result whose inputs changed since is `stale`: its items are
-listed. `spec/unmet.tcl` holds the items expected unmet, each with its best figure and its
-recorded attempts; `make test` ends with the list and fails on an unmet item that file does not
-list, on an item it lists that is met, and on a figure of this run that differs from the
-committed result of the same inputs (`check/unmet.tcl -check 1`). `make results` keeps the
-fresh results of a run under `results/` (commit them), `make datasheet` writes
-`docs/datasheet-<kit>.md` from them, `make release TAG=..` tags only while every unmet item is
-one proven out of reach. With nothing built and no results (as `tests/unmet_cases.tcl` runs
-it) every item is listed: 268 row lines, 66 cell lines and 14 fault lines; a fresh clone has
-the committed results, so its list holds only what those do not meet.
+hash of the inputs that made it (bench deck, the netlist cells it uses, kit table, hand
+analysis, runner, the benches it uses, simulator version; for the extracted view the layout and
+extraction scripts too: `check/prov.tcl`). A result whose inputs changed since is `stale`: its
+items are listed. `spec/unmet.tcl` holds the items expected unmet, each with its best figure and
+its recorded attempts; `make test` ends with the list and fails on an unmet item that file does
+not list, on an item it lists that is met, and on a figure of this run that differs from the
+committed result of the same inputs (`check/unmet.tcl -check 1`). `make results` keeps the fresh
+results of a run under `results/` (commit them), `make datasheet` writes
+`docs/datasheet-<kit>.md` from them, `make docs` the generated blocks of this README and of
+`docs/porting.md`, and `make release TAG=..` tags only while every unmet item is one proven out
+of reach.
+
+How many items the list holds, generated from the committed results by `check/docgen.tcl`
+(`make docs`; `tests/docgen_cases.tcl` fails when a figure here disagrees with what the results
+give). A fresh clone lists every cell and layout fault until its `make test` builds them:
+
+<!-- generated by check/docgen.tcl: unmet_counts (do not edit; make docs) -->
+<!-- end of generated block -->
 
 `make` runs every bench of KIT at tt/ss/ff, the closed loop included, and ends with the
-checker's table; it fails honestly on any row that is missing or out of its limit. The closed
-loop (`bench/pll_lock.spice`: the whole PLL, about 560 transistors and 3000 equations, 0.7 us
-at 10 ps steps) takes 20 to 70 minutes per corner on this machine (SKY130 tt 28 min with five
-other simulations running), so `make` takes hours; `make -j6` runs the corners side by side.
+checker's table; it fails on any row that is missing or out of its limit, and on an unmet list
+that disagrees with `spec/unmet.tcl`. The closed loop (`bench/pll_lock.spice`: a transient of
+the whole PLL) is the long part; its simulator time per corner, read from the committed result
+headers:
+
+<!-- generated by check/docgen.tcl: loop_cost (do not edit; make docs) -->
+<!-- end of generated block -->
 
 ## Corners and gates
 
@@ -65,16 +105,23 @@ files under `$PDK_ROOT`): SKY130 pairs `parameters_fet_ss` with `parameters_res_
 `res_wcs` and `cap_wcs`. `tests/corner_cases.tcl` holds every kit's corners against the table:
 temperature and supply from the record, the sections by what they load (`bench/corner_char`:
 MOS drive, resistance and capacitance at 27 C and nominal supply against tt's), and planted kit
-tables (SKY130 ss with nominal R/C, among others) must fail. `docs/porting.md` says which
-corner is the worst case for which figure.
+tables (SKY130 ss with nominal R/C, among others) must fail. `docs/porting.md` gives the worst
+corner of every figure, generated from the committed results.
 
-Every gate has a case just past its limit: `tests/gate_cases.tcl` generates from the spec, for
-every row, kit, measured value and side, a checker case 1e-3 past the limit (must fail), at it
-and 1e-3 inside (must pass), commits them as `tests/cases/gates.txt`, and checks that small
-mutants of the checker's judge are caught; the layout faults (`signoff/faults/table.tcl`) hold
-a metal1 block one grid step inside the spacing rule, a device one generator grid step past the
-LVS tolerance and a one-grid-step slit through a guard ring, each beside a control just inside
-that must pass; `tests/unmet_cases.tcl` holds an unmet item 1e-3 past its limit and a stale result.
+Cases just past a limit, as they stand (issue 25 extends them to every DRC and LVS gate and to
+missing or garbled inputs):
+- the checker: `tests/gate_cases.tcl` generates from the spec, for every row, kit, measured
+  value and side, a case 1e-3 past the limit (must fail), at it and 1e-3 inside (must pass),
+  a Monte Carlo row one run short of its count, and the cross-checks' tolerances on both
+  sides; commits them as `tests/cases/gates.txt`, and checks that small mutants of the
+  checker's judge are caught;
+- layout (`signoff/faults/table.tcl`): a metal1 block one grid step inside the metal1 spacing
+  beside a control at the rule; a device one generator grid step past the LVS tolerance beside
+  a control inside it; a one-grid-step slit through a guard ring beside a control whose cut
+  stops one grid step short of the ring's inner edge (the ring stays closed). Only these three
+  DRC, LVS and guard-ring gates have a just-past case so far;
+- the unmet list: `tests/unmet_cases.tcl` holds an item 1e-3 past and 1e-3 inside its limit, a
+  stale result, a Monte Carlo of too few runs and the later releases.
 
 ## Fresh machine
 
@@ -86,7 +133,8 @@ The one Debian package the image does not carry, gnuplot-nox (the plots), is ins
 `make deps` (`apt-get update` and `apt-get install`, only when it is missing; `sudo` where not
 root), which `make`, `make test` and `.ci/run` run first: a fresh machine needs nothing beyond
 the two commands above. Nothing else is downloaded; the kits are referenced in place through
-`$PDK_ROOT`.
+`$PDK_ROOT`, and the request, the wide-band clock generator paper and the digital PLL paper are
+read from `../shared` beside the clone.
 
 ## Layout of the repository
 
@@ -96,48 +144,43 @@ the two commands above. Nothing else is downloaded; the kits are referenced in p
 | `netlist/` | the one topology (`cells/*.sp`, one cell a file) and its generator `gen.tcl` |
 | `analysis/` | hand analysis in Tcl (`tclsh analysis/pll.tcl [kit]`) |
 | `bench/` | ngspice benches, one a file, and the runner `run.tcl` |
-| `spec/` | the specification table |
-| `check/` | the checker |
+| `spec/` | the specification table, the request's inventory, the expected unmet items |
+| `check/` | the checker, the unmet list, provenance, the datasheet and doc generators |
 | `layout/<kit>/` | Magic Tcl cell scripts |
 | `signoff/` | DRC, LVS, extraction and planted-fault scripts |
-| `docs/` | references, porting record, milestone notes, generated datasheets |
-| `tests/` | the CI runner, test list and `cases/` (inputs the project wrote) |
+| `results/` | committed bench results, each stamped with its inputs' hash |
+| `docs/` | porting record, milestone notes, generated datasheets and sign-off reports |
+| `tests/` | the CI runner, test list, `cases/` (inputs the project wrote) and `fixtures/` (files taken from elsewhere) |
 | `build/` | everything generated (git-ignored) |
 
 ## CI budget and measured run time of `make test`
 
-`make test` must end within 60 minutes on 2 cores. Measured on 2026-12-17 (issue 13, commit
-5c88ec6) with `bash .ci/run` on fresh clones, `../shared` beside each, an empty HOME, on an
-8-core machine whose image lacked gnuplot (the first run installed it, the others found it):
+`make test` must end within 60 minutes on 2 cores (the request, `request.md`: "CI ends within 60
+minutes"; the machine's 2 cores). It runs, for both kits: the front-end and
+VCO benches at tt/ss/ff (short forms), the charge-balance SPO at tt/ss/ff, the cell sign-off
+(DRC, LVS, extraction of every leaf cell), the whole PLL's sign-off (`make signoff-pll`: fill,
+full DRC with density, LVS, extraction, guard rings), every planted netlist and layout fault
+that needs no closed loop (whole-PLL layout faults included: `make faults-pll-layout`), the
+toolchain confirmation, the hand analysis, the 30-run CP Monte Carlo and its bit-for-bit repeat,
+the checker's, gates', corners', request's, citation, doc and unmet list's own cases, and ends
+with the unmet list. The closed loop and the SPO Monte Carlo are not in it (their cost is in
+the table above, per corner; four loop runs per kit would not fit beside the rest): `make
+KIT=<kit> pll` and `make KIT=<kit> faults-pll` run them; `make results` keeps their figures under
+`results/` with their provenance, and CI reads them from there while they are fresh.
 
-| run | JOBS | cores | beside it | result | wall (s) | CPU (s) |
-|---|---|---|---|---|---|---|
-| alone | 2 | 2 (`taskset -c 0,1`) | nothing | 22 passed, 0 failed | 2455 | 4600 |
-| 3 runs side by side | 2 | 2 each (0,1 / 2,3 / 4,5) | the JOBS=4 run | 22 passed, 0 failed (each) | 4118 / 4164 / 4194 | 7858 / 7956 / 8007 |
-| side by side | 4 | 2 (6,7) | the three above | 22 passed, 0 failed | 4222 | 8088 |
-| 3 runs side by side | 8, 8 and 4 | all 8, unpinned | each other, then the two below | 22 passed, 0 failed (each) | 4516 / 4563 / 4530 | 7201 / 7260 / 7447 |
-| 2 runs side by side (started 21 min later) | 8 and 4 | all 8, unpinned | the three above | 22 passed, 0 failed (each) | 3919 / 3919 | 7824 / 7531 |
+Measured with `bash .ci/run` on fresh clones (`git clone`, `../shared` copied beside, `env -i`
+with an empty HOME, `JOBS=2`), on an 8-core machine whose image lacked gnuplot:
 
-Alone on two cores the run takes 41 minutes: inside the budget. With all eight cores busy the
-same work costs 1.7x the CPU time (the simulations share the memory system; one bench, the
-SKY130 ff duty transient, took 293 s alone and 958 s in the full machine), so four or five CI
-runs side by side on one machine take 65 to 76 minutes each: a CI host runs one at a time.
-The unmet list at the end of every run held 160 items and agreed with `spec/unmet.tcl` (22 entries) and
-the committed results. No test writes, or reads while it is written, a file of another: every
-one that draws or reads `build/<kit>/layout` runs in one chain per kit (`tests/tests.tcl`),
-the shared netlists and cells are built once before the tests start (`tests/run.tcl`), and
-each bench has its own run folder; the ten runs above (four with 2 jobs, three with 4, three
-with 8), all green, prove it.
+| commit | cores | beside it | result | wall (s) | CPU (s) |
+|---|---|---|---|---|---|
+| 5c88ec6 (issue 13) | 2 (`taskset -c 0,1`) | nothing | 22 passed, 0 failed | 2455 | 4600 |
+| 5c88ec6 (issue 13) | 2 each, 3 runs side by side | a fourth run with JOBS=4 | 22 passed, 0 failed (each) | 4118 / 4164 / 4194 | 7858 / 7956 / 8007 |
 
-It runs, for both kits: the front-end and VCO benches at tt/ss/ff (short forms), the
-charge-balance SPO at tt/ss/ff and its Monte Carlo at tt, the cell sign-off (DRC, LVS, extraction of every leaf
-cell), the whole PLL's sign-off (`make signoff-pll`: fill, full DRC with density, LVS,
-extraction, guard rings), every planted netlist and layout fault that needs no closed loop
-(whole-PLL layout faults included: `make faults-pll-layout`), the toolchain
-confirmation, the hand analysis, the checker's, gates', corners', spec's and unmet list's own
-cases, and ends with the unmet list. The closed loop is not in it: one locked transient of the
-whole PLL takes 12 to 25 minutes on one core (SKY130 tt 811 s, SG13G2 tt/ss/ff 1014/713/1241 s,
-ten runs side by side on eight cores) and four would run per kit: the budget cannot hold it
-beside the rest. `make KIT=<kit> pll` and `make KIT=<kit> faults-pll` run it; `make results`
-keeps its figures under `results/` with their provenance, and CI reads them from there while
-they are fresh.
+Alone on two cores the run took 41 minutes at 5c88ec6: inside the budget. With the machine's
+eight cores busy the same work cost 1.7x the CPU time (commit 5c88ec6, the SKY130 ff duty
+transient: 293 s alone, 958 s with the machine full), so CI runs side by side on one host
+overrun the budget: a CI host runs one at a time. Every test that draws or reads
+`build/<kit>/layout` runs in one chain per kit (`tests/tests.tcl`), the shared netlists and
+cells are built once before the tests start (`tests/run.tcl`), and each bench has its own run
+folder, so that no test reads a file another writes; the runs above, side by side and with
+more jobs, found no such clash (their logs were not kept).

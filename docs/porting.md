@@ -3,25 +3,29 @@
 Every change from the published design, *A PLL Based 32MHz ~ 1GHz Wide Band Clock Generator
 Circuit for High Speed Microprocessors* (the wide-band clock generator paper below), with its
 reason; the sections and figures named are the wide-band clock generator paper's. Numbers
-quoted here come from `tclsh analysis/pll.tcl` (hand analysis) or from the named bench; the
-generated datasheets hold the measured figures.
+quoted here come from `tclsh analysis/pll.tcl` (hand analysis) or from the named bench, with
+the commit that recorded them; the generated datasheets hold the measured figures.
 
 ## Supply, control range and headroom
-- The wide-band clock generator paper runs at 5 V with a 1..5 V control range (section 2.3,
-  figure 12). At 1.8 V and 1.2 V the control range is
+- The wide-band clock generator paper runs at 5 V with a 1..5 V control range (section 3.3,
+  table 1; section 2.3, figure 12). At the requested 1.8 V and 1.2 V the control range is
   what the cascode CP output leaves: two overdrives (output device and cascode, `dsn(vov_cp)`)
-  plus a 50 mV margin from each rail. Hand analysis: SKY130 0.35..1.45 V at tt (0.35..1.27 V at
-  ss, 1.62 V), SG13G2 0.29..0.91 V at tt (0.29..0.79 V at ss, 1.08 V). The SG13G2 SS corner is
-  the tight case: a 0.50 V span must tune the VCO over 100 MHz..1 GHz.
+  plus a 50 mV margin from each rail. Hand analysis (`tclsh analysis/pll.tcl sky130 sg13g2`):
+  SKY130 0.35..1.45 V at tt (0.35..1.27 V at ss, 1.62 V), SG13G2 0.29..0.91 V at tt
+  (0.29..0.79 V at ss, 1.08 V). The SG13G2 SS corner is the tight case: a 0.50 V span must tune
+  the VCO over the requested 100 MHz..1 GHz.
 - Benches receive that range as `vc_lo`/`vc_hi`/`vc_mid` (`bench/run.tcl` evaluates the hand
   analysis for the corner's supply), so the range is written once.
-- Measured (`bench/cp_iv.spice`): on SKY130 the PMOS output leaves saturation before the top of
-  the range (UP current 8 % low at 1.45 V, tt; 22 % low at 1.63 V, ff), the NMOS side holds.
-  The lock points therefore belong in the lower 80 % of the SKY130 range; SG13G2 stays within
-  1.5 % over its whole range.
+- Measured (`bench/cp_iv.spice`, recorded at commit 7e09ac1, with minimum-length cascodes): on
+  SKY130 the PMOS output leaves saturation before the top of the range (UP current 8 % low at
+  1.45 V, tt; 22 % low at 1.63 V, ff), the NMOS side holds. The lock points therefore belong in
+  the lower 80 % of the SKY130 range; SG13G2 stays within 1.5 % over its whole range. Commit
+  08ea4e2 lengthened the SKY130 cascodes to L = 0.5 um for output resistance; the kit table
+  (`kits/sky130.tcl`) records the UP/DN currents within 1.3 % over the whole control range
+  since (cp_iv).
 
 ## Corners: what each extreme pairs, and which one is the worst case for which figure
-- The brief asks for TT and two extreme corners; `spec(corner,*)` (spec/spec.tcl) fixes them:
+- The request asks for TT and two extreme corners; `spec(corner,*)` (spec/spec.tcl) fixes them:
   ss = slow devices, high R and C, 125 C, supply -10 %; ff = fast devices, low R and C, -40 C,
   supply +10 %. The extremes pair the device corner with the R/C corner that pushes the same
   way on speed: high R and C slow the RC nodes (loop filter, VIC resistor, bias reference)
@@ -52,142 +56,165 @@ generated datasheets hold the measured figures.
   precharge), as in the wide-band clock generator paper (section 2.1, figure 2).
 
 ## PFD and reset path
-- Flip-flop (`netlist/cells/dff_latch.sp`): our own dynamic differential latch after the
-  wide-band clock generator paper, section 2.1 and figure 2: the node `arm` is precharged while clk is low and reset is off, the clk rising
-  edge discharges `qb` through the clk/arm stack and the latch sets `q`; the direct reset device
-  on `q` (M11 of the wide-band clock generator paper's figure 2) pulls Out+ low at once, `rst` discharges `arm`, `rstb` pulls `qb` high.
-  The `qb` keeper is gated by clk so the set stack never fights it (at 1.2 V a ratioed fight
-  would cost most of the set speed).
+- Flip-flop (`netlist/cells/dff_latch.sp`): the port's own dynamic differential latch after the
+  wide-band clock generator paper, section 2.1 and figure 2: the node `arm` is precharged while
+  clk is low and reset is off, the clk rising edge discharges `qb` through the clk/arm stack and
+  the latch sets `q`; the direct reset device on `q` (M11 of the wide-band clock generator paper's
+  figure 2) pulls Out+ low at once, `rst` discharges `arm`, `rstb` pulls `qb` high.
+  The `qb` keeper is gated by clk so the set stack never fights it (at the requested 1.2 V of
+  SG13G2 a ratioed fight would cost most of the set speed).
 - Precharge timing at low voltage: with D tied high the flip-flop re-arms only after clk falls
   *and* reset is released (series PMOS clk/rst), so an edge that arrives during reset is not
   lost as a false set; the price is a blind window equal to the reset pulse near +/-2 pi.
-- Reset path: NOR of the two `qb` nodes, then a chain of six inverters, then `rstb`. The wide-band clock generator paper's
-  NOR alone gave 0.127 ns at 5 V; at 1.8/1.2 V the CP needs the reset pulse to outlast the
-  cascode-gate switching, otherwise the charge for small phase errors is compressed (dead zone):
-  with two inverters the SG13G2 ff corner delivered 9 % of the ideal charge at 10 ps; the chain
-  stretches the pulse to about 0.25..0.4 ns.
+- Reset path: NOR of the two `qb` nodes, then a chain of six inverters, then `rstb`. The
+  wide-band clock generator paper's NOR alone gave 0.127 ns at 5 V (section 3.1, figure 16); at
+  the requested 1.8/1.2 V the CP needs the reset pulse to outlast the cascode-gate switching,
+  otherwise the charge for small phase errors is compressed (dead zone): with two inverters the
+  SG13G2 ff corner delivered 9 % of the ideal charge at 10 ps; the chain stretches the pulse to
+  about 0.25..0.4 ns (both recorded at commit 7e09ac1).
 
 ## Charge pump (changed structure, same elements)
-- The wide-band clock generator paper (section 2.2, figure 6) switches the *input* of the cascode mirrors with transmission gates and keeps the
-  mirrors alive with small standby sources. At a 50 MHz reference this fails twice:
+- The wide-band clock generator paper (section 2.2, figure 6) switches the *input* of the
+  cascode mirrors with transmission gates and keeps the mirrors alive with small standby
+  sources. At the requested 50 MHz reference this fails twice:
   1. With the standby current small, the mirror gate (pF for matched devices) is far too slow
      for 0.2..0.5 ns pulses: measured 0.4 fC of an ideal 8 fC delivered within 38 ns for a
-     0.5 ns UP pulse (SKY130, tt, first cut).
+     0.5 ns UP pulse (SKY130, tt, first cut; recorded at commit 7e09ac1).
   2. With the standby current large enough to keep the mirror fast, its UP/DN imbalance is an
      untrimmable DC error: static phase offset = T_ref x dI_stb / Icp, 200 ps for a 1 %
-     imbalance at I_stb = Icp over the 20 ns period (the wide-band clock generator paper's 787 MHz reference hid it).
+     imbalance at I_stb = Icp over the 20 ns period of the requested 50 MHz reference (the
+     wide-band clock generator paper's 787 MHz reference hid it: section 3.2, figure 17).
 - The port keeps the mirrors at full current all the time (base sources -> low-voltage
   cascode mirrors) and steers each mirror's output between two cascodes sharing its drain: the
-  output cascode to the loop filter, and a standby cascode to the opposite rail (the wide-band clock generator paper's
-  standby path: the mirror never turns off and the output is never driven by a switch).
-  Transmission gates switch the cascode gates between the cascode bias and the rail. UP and DN
-  paths are mirror images; the output node sees only the two cascode drains.
-- The cascodes are small and minimum length so the gate charge switched per cycle (~5 fF)
-  barely kicks `vbpc`/`vbnc` (a 24 um cascode moved `vbpc` by 120 mV); MOS capacitors decouple
-  both biases.
+  output cascode to the loop filter, and a standby cascode to the opposite rail (the
+  wide-band clock generator paper's standby path: the mirror never turns off and the output is
+  never driven by a switch). Transmission gates switch the cascode gates between the cascode
+  bias and the rail. UP and DN paths are mirror images; the output node sees only the two
+  cascode drains.
+- The cascodes are small so the gate charge switched per cycle (~5 fF at the minimum length of
+  commit 7e09ac1) barely kicks `vbpc`/`vbnc` (a 24 um cascode moved `vbpc` by 120 mV, recorded
+  at the same commit); MOS capacitors decouple both biases. Commits 08ea4e2 (SKY130) and 49eba0c
+  (SG13G2) lengthened them to L = 0.5 um for output resistance.
 - CP current: 4-bit DAC in the bias cell, Icp = code x Iref/5 (2 uA design step). The code is
   chosen per feedback ratio N (code = round(0.75 N)) so Icp/N, hence the loop bandwidth, stays
   within 4/3 over N = 2..20 (analysis/pll.tcl).
 - DN-leg trim (3 bit): binary legs of the NMOS output mirror (1, 2, 4 steps) into the DN
   steering node. Nominal code 3 (main DN width 1-3 steps): the systematic offset of both kits is
-  UP > DN (cp_mc means +0.7..+3.1 %), so the range leans to a stronger DN: -3..+4 steps. The
-  step comes from Pelgrom coefficients of the kit (analysis/pll.tcl); legs have the mirror's
-  length (a longer leg of equal W/L gave 17 % less current than drawn).
+  UP > DN (cp_mc means +0.7..+3.1 %, recorded at commit 7e09ac1), so the range leans to a
+  stronger DN: -3..+4 steps. The step comes from Pelgrom coefficients of the kit
+  (analysis/pll.tcl); legs have the mirror's length (a longer leg of equal W/L gave 17 % less
+  current than drawn, recorded at commit 7e09ac1).
 - Matching: mirror and source devices of L = 8 um; at L = 4 um the cold (ff, -40 C) corner
-  showed 2.5..2.9 % sigma (weak inversion), at L = 8 um 0.4..1.0 % at every corner.
+  showed 2.5..2.9 % sigma (weak inversion), at L = 8 um 0.4..1.0 % at every corner (recorded at
+  commit 7e09ac1).
 
 ## Bias
-- Constant-gm (beta-multiplier, K = 4) reference with its own start-up, instead of the wide-band clock generator paper's
-  bias devices Mb1..Mb8 fed from outside: Rs from the square law (`analysis/pll.tcl`), W/L chosen
-  so the core is in strong inversion (SG13G2 W/L = 0.5; a W/L of 4 put it in moderate inversion
-  and gave twice the design current).
+- Constant-gm (beta-multiplier, K = 4) reference with its own start-up, instead of the
+  wide-band clock generator paper's bias devices Mb1..Mb8 fed from outside: Rs from the square
+  law (`analysis/pll.tcl`), W/L chosen so the core is in strong inversion (SG13G2 W/L = 0.5; a
+  W/L of 4 put it in moderate inversion and gave twice the design current).
 - Start-up: a long weak PMOS pulls `st` up while the core is off, `st` injects current from the
   PMOS gate into the NMOS diode; the core's own gate voltage pulls `st` down once it runs. The
   pull-down had to be 5x wider than first drawn: at 1.8 V `st` stayed at 0.8..1.2 V and the
-  start-up device kept injecting, giving a 55 % supply sensitivity (4.7 % after the fix).
+  start-up device kept injecting, giving a 55 % supply sensitivity (4.7 % after the fix;
+  recorded at commit 7e09ac1).
 
 ## Loop filter
-- The wide-band clock generator paper's figure 7 (section 2.2; R1 series, R2 + C1 shunt, C2 shunt) is for a voltage-output detector.
-  For a current-output CP the port uses: CP output node `vcp` with R2 + C1 to ground (the zero),
-  R1 from `vcp` to `vctl`, C2 at `vctl` (the added pole the wide-band clock generator paper introduces C2 for). Poles at 0
-  and about 1/(R1 C2), zero at 1/(R2 C1): the wide-band clock generator paper's 2-pole 1-zero filter with its four
+- The wide-band clock generator paper's figure 7 (section 2.2; R1 series, R2 + C1 shunt, C2
+  shunt) is for a voltage-output detector. For a current-output CP the port uses: CP output node
+  `vcp` with R2 + C1 to ground (the zero), R1 from `vcp` to `vctl`, C2 at `vctl` (the added pole
+  the wide-band clock generator paper introduces C2 for). Poles at 0 and about 1/(R1 C2), zero
+  at 1/(R2 C1): the wide-band clock generator paper's 2-pole 1-zero filter with its four
   elements. Opening R1 disconnects the VCO from the CP (the planted lock fault).
-- Values from the hand analysis: phase margin >= 60 deg (design; 55 deg limit) at both ends of
-  the crossover spread (Kvco 0.6..1.6 x nominal, Icp/N 0.75..1.0) with the highest crossover
-  under fref/10 = 5 MHz; smallest C1 + C2. C1 is built from 20 um MIM unit cells.
+- Values from the hand analysis (`tclsh analysis/pll.tcl <kit>`): phase margin >= 60 deg
+  (design target before C1 and C2 are rounded to whole MIM units; 55 deg minimum) at both ends
+  of the crossover spread (Kvco 0.6..1.6 x nominal, Icp/N 0.75..1.0) with the highest crossover
+  under fref/10 = 5 MHz; smallest C1 + C2. After rounding it prints a worst phase margin of
+  59.8 deg (SKY130) and 59.9 deg (SG13G2). C1 is built from 20 um MIM unit cells.
 
 ## Feedback divider
-- The wide-band clock generator paper (section 2.4, figure 13) divides the VCO for outputs only (its reference equals the output clock). With a
-  fixed 50 MHz reference the VCO needs N = 2..20: a T-FF /2 followed by a programmable /M
-  (M = 1..10), so every 100 MHz step of the VCO from 100 MHz to 1 GHz can be locked.
+- The wide-band clock generator paper (section 2.4, figure 13) divides the VCO for outputs only
+  (its reference equals the output clock). With the requested fixed 50 MHz reference the VCO
+  needs N = 2..20: a T-FF /2 followed by a programmable /M (M = 1..10), so every 100 MHz step of
+  the VCO from 100 MHz to 1 GHz can be locked (hand analysis, `analysis/pll.tcl`).
 
 ## Resistors
 - SKY130 `res_xhigh_po` is used as the 0.35 um-wide variant (`sky130_fd_pr__res_xhigh_po_0p35`),
   the device Magic extracts; its effective width of ~0.27 um gives 2582 ohm per drawn square
-  (measured on an extracted probe, `signoff/rc_probe.tcl`), not the model's 2000 ohm/sq.
+  (measured on an extracted probe, `signoff/rc_probe.tcl`; in the kit table since commit
+  63547ae), not the model's 2000 ohm/sq.
 
 ## VCO (voltage-to-current converter, ring, cross-coupled amplifier)
-- VIC after the wide-band clock generator paper, section 2.3.1 and figure 9(b): standby current (a fraction of the 10 uA bias), a
-  voltage-controlled resistor and a source follower summing into one PMOS diode. The port
-  degenerates the VCR device with a poly resistor RV and lifts its source with an offset current
-  Ik (a copy of the bias): the VCR conducts from vctl = Vtn + Ik*RV and then gives
-  (vctl - Vgs)/RV - Ik, a slope set by a resistor rather than by mobility, so it moves less
-  between the hot-slow and cold-fast corners than a bare device would. The offset keeps the VCR
-  off at the bottom of the control range at the corner with the lowest Vtn (hot), where the ring
-  then runs on the standby current alone below 100 MHz. Breakpoints from the hand analysis
-  (`analysis/pll.tcl`): SKY130 RV 5.2 kohm, Ik 10 uA, VCR on at 0.63 V, follower at 1.26 V
-  (ss top 1.27 V); SG13G2 RV 4.2 kohm, Ik 40 uA, VCR on at 0.40 V, follower at 0.56 V
-  (ss top 0.79 V). The follower device is 4x wider on SG13G2: at the slow corner the VCR alone
-  ran out of drain headroom under the diode and the top of the range reached only 1.13 GHz.
-- Output mirror: the VIC current is copied into the ring-load bias vbp through an NMOS mirror.
-  A stacked pair of NMOS diodes (cascode bias) needed two gate-source voltages and left the
-  copying PMOS in triode at 1.62 V, 125 C (SKY130 ss: the VCO stopped rising at 990 MHz); the
-  port uses a self-cascoded pair (both gates on the top drain, the upper device 4x narrower),
-  which needs about one gate-source voltage.
+- VIC after the wide-band clock generator paper, section 2.3.1 and figure 9(b): standby current
+  (a fraction of the 10 uA bias), a voltage-controlled resistor and a source follower summing
+  into one PMOS diode. The port degenerates the VCR device with a poly resistor RV and lifts its
+  source with an offset current Ik (a copy of the bias): the VCR conducts from vctl = Vtn + Ik*RV
+  and then gives (vctl - Vgs)/RV - Ik, a slope set by a resistor rather than by mobility, so it
+  moves less between the hot-slow and cold-fast corners than a bare device would. The offset
+  keeps the VCR off at the bottom of the control range at the corner with the lowest Vtn (hot),
+  where the ring then runs on the standby current alone below 100 MHz. Breakpoints from the hand
+  analysis (`analysis/pll.tcl`): SKY130 RV 5.2 kohm, Ik 10 uA, VCR on at 0.63 V, follower at
+  1.26 V (ss top 1.27 V); SG13G2 RV 4.2 kohm, Ik 40 uA, VCR on at 0.40 V, follower at 0.56 V (ss
+  top 0.79 V). The follower device is 4x wider on SG13G2: at the slow corner the VCR alone ran
+  out of drain headroom under the diode and the top of the range reached only 1.13 GHz (recorded
+  at commit d1d87c7).
+- Output mirror: the VIC current is copied into the ring-load bias vbp through an NMOS mirror. A
+  stacked pair of NMOS diodes (cascode bias) needed two gate-source voltages and left the copying
+  PMOS in triode at 1.62 V, 125 C (SKY130 ss: the VCO stopped rising at 990 MHz, recorded at
+  commit d1d87c7); the port uses a self-cascoded pair (both gates on the top drain, the upper
+  device 4x narrower), which needs about one gate-source voltage.
 - Ring: four differential pseudo-inverter stages (PMOS current-source load on vbp, NMOS switch),
-  closed with crossed wires, and a cross-coupled NMOS pair on every output pair (the wide-band clock generator paper's
-  cross-coupled amplifier) holding the two sides at 180 degrees. The loads are narrow (SKY130
-  3 um at L = 0.3 um): the drain junction of the load is most of the node capacitance; an 8 um
-  load cost half the top frequency once its diffusion was counted.
+  closed with crossed wires, and a cross-coupled NMOS pair on every output pair (the
+  wide-band clock generator paper's cross-coupled amplifier) holding the two sides at 180
+  degrees. The loads are narrow (SKY130 3 um at L = 0.3 um): the drain junction of the load is
+  most of the node capacitance; an 8 um load cost half the top frequency once its diffusion was
+  counted (recorded at commit d1d87c7).
 - SKY130 netlists now carry the drain/source areas the Magic generator draws (the SKY130 models
   take none by default; `kits/sky130.tcl` fmt,mos): the extracted ring stage was 70 % slower
-  than the schematic before, because the schematic had no junction capacitance at all.
+  than the schematic before, because the schematic had no junction capacitance at all (recorded
+  at commit d1d87c7).
 - Start-up: no initial condition anywhere; `bench/vco_startup.spice` starts the VCO from its
   operating point at both ends of the control range, from a supply ramp and from a bias step.
 
 ## Duty corrector and dividers
-- RS flip-flop after the wide-band clock generator paper, section 2.4 and figure 14: each rising input edge fires an edge detector that
-  pulls one side of a latch low; q and qb come from the latch through inverters. One q edge
-  follows its event after one stage, the other after two (through the latch), which put the
-  duty at 53..57 % at 1 GHz. The cross-coupled keeper on q/qb is made twice as strong as the
-  output inverters, so q and qb switch together at their crossing, which is symmetric.
-- T-FF (the dynamic CMOS T-FF of the wide-band clock generator paper, section 2.4; a TSPC stage chain): its output rises one stage later
-  than it falls after the clock (46..48 % at /2 from 1 GHz); the last stage's pull-up is made
-  wide and its pull-down narrow to even the two out.
+- RS flip-flop after the wide-band clock generator paper, section 2.4 and figure 14: each rising
+  input edge fires an edge detector that pulls one side of a latch low; q and qb come from the
+  latch through inverters. One q edge follows its event after one stage, the other after two
+  (through the latch), which put the duty at 53..57 % at 1 GHz (recorded at commit d1d87c7). The
+  cross-coupled keeper on q/qb is made twice as strong as the output inverters, so q and qb
+  switch together at their crossing, which is symmetric.
+- T-FF (the dynamic CMOS T-FF of the wide-band clock generator paper, section 2.4; a TSPC stage
+  chain): its output rises one stage later than it falls after the clock (46..48 % at /2 from
+  1 GHz, recorded at commit d1d87c7); the last stage's pull-up is made wide and its pull-down
+  narrow to even the two out.
 - Output divider: the three-level transmission-gate multiplexer has an inverter after each level
   (three gates in series gave slow edges whose crossing moved with the inverter thresholds over
-  the corners, up to 5 % of duty on the /1 path), and its input inverter is twice as wide (it
-  drives the first T-FF's clock).
+  the corners, up to 5 % of duty on the /1 path, recorded at commit d1d87c7), and its input
+  inverter is twice as wide (it drives the first T-FF's clock).
 
 ## Closed loop and static phase offset
 - Loop bench (`bench/pll_lock.spice`): the whole PLL from one supply, trimmed by the front end's
-  DC procedure on its own CP, pre-biased from the tuning curve (two open-loop passes correct the
-  coarse short-form curve by Kvco steps), the reference's first edge on the first feedback edge
-  and a stated pre-bias error (0.5 % of the target frequency in the short form, 1 % in the full
-  form). Lock = the edge offset settled within 50 ps of its final value for good (at least 10
-  cycles); the final value itself is the SPO row. A first criterion (|offset| < 100 ps) mixed
-  the two: a loop locked with a 400 ps offset would have read "never locks".
-- Short-form window: a first short form started 0.5 % off and ran 0.6 us. SKY130 tt locked
-  (t_lock 320 ns, offset +14.9 ps still drifting by -17 ps between the last two groups of five
-  cycles, 2.59 mW, clk duty 49.8 %, feedback 50.011 MHz); SG13G2 tt/ss/ff were still settling
-  at 0.6 us (edge offsets falling through 27 ps, 213 ps and -28 ps): its loop is slower than the
-  hand analysis says, as the DAC gives 19 uA, not 30 uA, at code 15 (cp at 1.2 V). The short
-  form now starts 0.2 % off and runs 0.7 us; the full form keeps 1 % and 1 us.
+  DC procedure on its own CP, pre-biased from the tuning curve (three open-loop passes, two
+  until commit 5d95a03, correct the coarse short-form curve by Kvco steps), the reference's
+  first edge on the first feedback edge and a stated pre-bias error (0.2 % of the target
+  frequency in the short form, 0.5 % until commit ab2c225; 1 % in the full form). Lock = the
+  edge offset settled within 50 ps of its final value for good (at least 10 cycles); the final
+  value itself is the SPO row. A first criterion (|offset| < 100 ps), replaced at commit
+  4ff8c95, mixed the two: a loop locked with a 400 ps offset would have read "never locks".
+- Short-form window (`bench/pll_lock.spice`, recorded at commit ab2c225): a first short form
+  started 0.5 % off and ran 0.6 us. SKY130 tt locked (t_lock 320 ns, offset +14.9 ps still
+  drifting by -17 ps between the last two groups of five cycles, 2.59 mW, clk duty 49.8 %,
+  feedback 50.011 MHz); SG13G2 tt/ss/ff were still settling at 0.6 us (edge offsets falling
+  through 27 ps, 213 ps and -28 ps): its loop is slower than the hand analysis says, as the DAC
+  gives 19 uA, not 30 uA, at code 15 (cp at 1.2 V). The short form now starts 0.2 % off and runs
+  0.7 us; the full form keeps 1 % and 1 us.
 - Cost: about 560 transistors, 3000 circuit equations (BSIM4/PSP internal nodes), 5..7 Newton
-  iterations per time point: 0.1..0.2 s per accepted point, 20 to 70 minutes per 0.7 us on this machine. The
-  ring's symmetric rest point is left by a kick in the loop benches (vco_startup shows the VCO
-  starts without one); trapezoidal integration halves the points but made the PFD miss edges,
-  `bypass` changed a single-cycle duty by 0.8 %: neither is used.
+  iterations per time point: 0.1..0.2 s per accepted point (recorded at commit 4ff8c95), 20 to
+  70 minutes per 0.7 us on this machine (commit b3720d6: SKY130 tt 28 min, SG13G2 tt 68 min,
+  beside other simulations). The ring's symmetric rest point is left by a kick in the loop
+  benches (vco_startup shows the VCO starts without one); trapezoidal integration halves the
+  points but made the PFD miss edges, `bypass` changed a single-cycle duty by 0.8 %: neither is
+  used (recorded at commit 4ff8c95).
 - SPO by charge balance (`bench/spo_cb.spice`, every corner; `bench/pll_mc.spice` with
   mismatch): in lock the CP's net charge per reference cycle is zero, so the SPO is the
   reference-to-feedback offset at which the PLL's own bias, PFD and CP deliver zero net charge
@@ -200,20 +227,23 @@ generated datasheets hold the measured figures.
   it is the weak point of the method there.
 - Switch sizing for the offset: the UP/DN cascode-gate switches were sized at the front end for
   equal on-time loss at code 8 and mid-range; in lock (code 15, 1 GHz) SKY130 showed -27 ps at
-  tt. The DN transmission gate 1.5x (1.0/2.0 um -> 1.5/3.0 um) gives -8 ps tt, -17 ps ff.
+  tt. The DN transmission gate 1.5x (1.0/2.0 um -> 1.5/3.0 um) gives -8 ps tt, -17 ps ff (in
+  lock, recorded at commit 4ff8c95).
 - Open: the slow corner. At ss (1.62 V / 1.08 V, slow devices) the UP path's low-voltage
   cascode has no headroom left: its gate sits at 0.1 V when on (SG13G2), the mirror drain node
   moves when the current is steered, and the UP charge arrives late; the net charge per pulse
   is DN-heavy even though the DC currents match within 1.6 % (SG13G2 ss, code 15, 0.72 V). SPO
-  by charge balance: SKY130 ss +84 ps, SG13G2 ss +422 ps (limit 20 ps). Wider UP switches
-  (3x) did not help; a faster UP pull-off (2x) halved it. The fix is in the CP's UP branch
-  headroom (cascode bias or a non-cascoded UP output at 1.2 V), not in the trim.
-- Open: the typical corner in the loop. The settled closed loop (short form, three correction
-  passes) gives SKY130 tt -28.5 ps and SG13G2 tt +25.5 ps (ff -18.2 ps, ss +206 ps): 10..20 ps
-  beyond the charge-balance figure of the same corner, and over the 20 ps limit. The Monte Carlo
-  (5 runs, tt) adds a sigma of 9..17 ps, dominated by timing mismatch, not by the DC currents
-  the trim corrects (0.6 % after trim). Both ask for faster, better matched UP/DN switching in
-  the CP, and for a trim that measures the offset rather than the DC currents.
+  by charge balance: SKY130 ss +84 ps, SG13G2 ss +422 ps (limit 20 ps, spec/spec.tcl; recorded
+  at commit 4ff8c95, before the R/C pairing that moved SKY130 ss to 78 ps, above). Wider UP
+  switches (3x) did not help; a faster UP pull-off (2x) halved it. The fix is in the CP's UP
+  branch headroom (cascode bias or a non-cascoded UP output at 1.2 V), not in the trim.
+- Open: the typical corner in the loop (recorded at commit 942b6d7). The settled closed loop
+  (short form, three correction passes) gives SKY130 tt -28.5 ps and SG13G2 tt +25.5 ps
+  (ff -18.2 ps, ss +206 ps): 10..20 ps beyond the charge-balance figure of the same corner, and
+  over the 20 ps limit (spec/spec.tcl). The Monte Carlo (5 runs, tt) adds a sigma of 9..17 ps,
+  dominated by timing mismatch, not by the DC currents the trim corrects (0.6 % after trim).
+  Both ask for faster, better matched UP/DN switching in the CP, and for a trim that measures the
+  offset rather than the DC currents.
 
 ## Sign-off of the whole PLL and its planted faults
 - Planted layout faults on the whole PLL (`make KIT=<kit> faults-pll-layout`,
@@ -223,17 +253,25 @@ generated datasheets hold the measured figures.
   carried on to the other's track; the tiler now writes its tracks and columns per net,
   `build/<kit>/layout/<cell>.route`), C1 array unit U1 at half the MIM spacing, CP slice XU0
   without taps, CP DN mirror MN2 10 % wide in all four slices; a control copy with nothing
-  planted must pass LVS. Measured on both kits (2 cores, `taskset -c 6,7`): 5 caught, control
-  passed; LVS fails with nets 281/280 (open), devices 552/555 and nets 279/280 (short), netgen
-  property error w 49.68/45.12 um SKY130, 41.4/37.7 um SG13G2 (size); the kit deck reports
-  capm.2a (SKY130) / MIM.b (SG13G2); the guard check flags 14 nmos and 19 pmos gates.
+  planted must pass LVS. Measured on both kits (2 cores, `taskset -c 6,7`; recorded at commit
+  01875c4): 5 caught, control passed; LVS fails with nets 281/280 (open), devices 552/555 and
+  nets 279/280 (short), netgen property error w 49.68/45.12 um SKY130, 41.4/37.7 um SG13G2
+  (size); the kit deck reports capm.2a (SKY130) / MIM.b (SG13G2); the guard check flags 14 nmos
+  and 19 pmos gates.
 - Guard-ring check (`signoff/guard_ring_check.tcl`): the free space is joined run by run
   (union-find over each grid column's free runs) instead of filled cell by cell, and only the
-  gate and tap layers are read: whole PLL 65 -> 3 s (SKY130), 44 -> 3 s (SG13G2); identical
-  lines on both kits for the guard cells, their planted faults, the PLL and the CP fault.
+  gate and tap layers are read: whole PLL 65 -> 3 s (SKY130, commit 8a7b28a), 44 -> 3 s
+  (SG13G2, recorded at commit 01875c4); identical lines on both kits for the guard cells, their
+  planted faults, the PLL and the CP fault.
 - SG13G2 KLayout DRC runs the kit's `run_drc.py --run_mode=flat --density_thr=1` (every rule
   kept; the sg13g2_maximal deck took most of the deep run): main deck on the whole PLL
   77 -> 29 s, full deck with density on the filled PLL 92 -> 38 s (clean both ways), gallery of
-  the 25 leaf cells 91 -> 23 s (0 items both ways), the same items on the MIM fault (MIM.b,
-  TM1.b); `make KIT=sg13g2 faults-layout` still catches its 13 faults. Threads do not help
-  here (deep and flat runs are single-threaded; SKY130 `-rd thr=1/2/4`: 29/27/26 s).
+  the 25 leaf cells 91 -> 23 s (0 items both ways; times of commit b5367b0, on 2 cores), the same
+  items on the MIM fault (MIM.b, TM1.b); `make KIT=sg13g2 faults-layout` still caught its 13
+  faults then (recorded at commit 01875c4). `signoff/faults/table.tcl` now holds 19 `fault`
+  lines: 16 planted faults and 3 controls (`-pass 1`) that must pass (13 -> 18 at commit
+  27211f6, the ringnotch control added after commit 40b70b4). The CI test layout-sg13g2, which
+  runs `make KIT=sg13g2 faults-layout`, passed on the 18 lines of commit 5c88ec6 in ten
+  clean-clone runs (README, recorded at commit d070ddd); no run of the ringnotch control is
+  recorded here. Threads do not help here (deep and flat runs are single-threaded; SKY130
+  `-rd thr=1/2/4`: 29/27/26 s, recorded at commit 01875c4).
