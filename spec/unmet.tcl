@@ -11,6 +11,11 @@
 # recorded attempts marks an item shown out of reach: the only kind a release may carry
 # (make release).
 
+# ---- not built yet: the later releases of the request (jitter bench, hand-over views for a
+# digital flow, the digital-PLL front end): each is listed until spec(later) names the rows that
+# judge it
+expect * - later * -why "a later release of the request, not built yet"
+
 # ---- not built yet: the extracted view of every row (issue 14 builds the extracted benches
 # of the whole PLL; the RC-extracted netlist exists, no bench reads it yet)
 expect * * extracted * -why "no bench runs the extracted PLL yet (issue 14)"
@@ -47,10 +52,29 @@ expect sg13g2 ss schematic spo_cb -best 422.7ps \
     -attempt {4ff8c95 "charge balance at vco_tuning's v_1g (0.721 V), trimmed DN code" +422ps} \
     -attempt {4ff8c95 "UP gate switches 3x wider (docs/porting.md, not kept)" "no gain"} \
     -attempt {4ff8c95 "UP pull-off 2x faster (docs/porting.md, not kept)" "about half"}
-expect sky130 tt schematic spo_mc -best 21.72ps \
-    -attempt {d361a8f "5-run Monte Carlo by charge balance, DC DN trim per run" 21.7ps}
-expect sg13g2 tt schematic spo_mc -best 33.77ps \
-    -attempt {d361a8f "5-run Monte Carlo by charge balance, DC DN trim per run" 33.8ps}
+# The Monte Carlo rows take a figure only from 30 runs since issue 24 (the request's count): the
+# 5-run figures of the first attempt are a smaller sample, not a better design.
+expect sky130 tt schematic spo_mc -best 52.709ps \
+    -attempt {d361a8f "5-run Monte Carlo by charge balance, DC DN trim per run" 21.7ps} \
+    -attempt {40b70b4 "the same bench with 30 runs (issue 24: the rows need 30)" 52.709ps}
+expect sg13g2 tt schematic spo_mc -best 46.622ps \
+    -attempt {d361a8f "5-run Monte Carlo by charge balance, DC DN trim per run" 33.8ps} \
+    -attempt {40b70b4 "the same bench with 30 runs (issue 24: the rows need 30)" 46.622ps}
+
+# ---- measured and failing: VIC I-V linearity (a row since issue 24). Over the locking window
+# (the control voltages of 100 MHz and 1 GHz) the slope of the VIC current against the control
+# voltage must stay within the 0.6..1.6 Kvco spread the loop filter is designed for (hand
+# analysis, dsn(kv_spread)). It does not near 100 MHz on both kits: there the VCR device has
+# just turned on (first breakpoint of analysis/pll.tcl), the standby current carries the ring and
+# the slope is 0.13..0.55 of the window's mean; at SG13G2 ss the source follower's turn-on
+# pushes it to 1.8 at the top. No attempt yet: the VIC is taken on with the extracted VCO
+# (issue 14) and the loop's Kvco (issue 16).
+expect sky130 tt schematic vic_linearity -best 262.93m,1.4028
+expect sky130 ss schematic vic_linearity -best 342.81m,1.2738
+expect sky130 ff schematic vic_linearity -best 126.3m,1.641
+expect sg13g2 tt schematic vic_linearity -best 490.45m,1.5789
+expect sg13g2 ss schematic vic_linearity -best 430.5m,1.8004
+expect sg13g2 ff schematic vic_linearity -best 552.58m,1.3267
 
 # ---- not measured: the closed loop at SKY130 ss and ff. Its first operating point (the first
 # pre-bias pass) fails gmin and source stepping and falls into ngspice's transient-op fallback,
@@ -62,3 +86,6 @@ foreach c {ss ff} {
         expect sky130 $c schematic $r -why "closed loop's operating point stuck in the transient-op fallback (issue 16)"
     }
 }
+# the request's bench 'a short lock from a pre-biased control voltage' is measured at SKY130 tt
+# only, for the same reason
+expect sky130 - bench short_lock -why "SKY130 ss/ff closed loop not measured (issue 16)"

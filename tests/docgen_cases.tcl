@@ -54,6 +54,7 @@ ok edited_figure [expr {$rc == 1 && [regexp {block 'worst_corner' differs} $out]
 
 # one figure of a committed result changed, its stamp kept (the file still reads fresh)
 set res [file join $work edited_result results]
+file mkdir [file dirname $res]
 file copy [file join $top results] $res
 set rf [lindex [lsort [glob [file join $res sky130 ss schematic cp_iv.meas]]] 0]
 set t [rd $rf]

@@ -22,7 +22,8 @@ foreach kit {sg13g2 sky130} {
     # rows are judged by the unmet list at the end, where the failing ones are listed), and the
     # planted fault of the charge-balance bench (halved CP DN unit); they use the VCO's tuning
     # result: one test, so no two make runs build the same file. The SPO Monte Carlo (pll_mc,
-    # 30 runs: 6 and 11 CPU-minutes at tt) is read from its committed result, like the loop.
+    # 30 runs: its run time is in the README's generated cost table) is read from its committed
+    # result, like the closed loop.
     test vco-$kit           "make --no-print-directory -j2 KIT=$kit vco && make --no-print-directory -j2 build/$kit/tt/spo_cb.meas build/$kit/ss/spo_cb.meas build/$kit/ff/spo_cb.meas && tclsh bench/faults/run.tcl $kit dn_half_cb"
     test frontend-$kit      "make --no-print-directory KIT=$kit frontend"
 }

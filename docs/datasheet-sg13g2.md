@@ -10,9 +10,9 @@ committed result of the bench; **stale**: the result's inputs (bench, netlist ce
 simulator, ...) changed since it was made, so the figure is history, not the design. What is
 not met, with its best figure, is listed by `make unmet`.
 
-## Specification (the brief's rows)
+## Specification: the request's rows (requested figure beside each limit)
 
-| row | brief | limit in force | tt schematic | tt extracted | ss schematic | ss extracted | ff schematic | ff extracted |
+| row | requested | limit | tt schematic | tt extracted | ss schematic | ss extracted | ff schematic | ff extracted |
 |---|---|---|---|---|---|---|---|---|
 | supply | =1.2V | 1.08..1.32V | 1.2V (+100 %, PASS) | not measured | 1.08V (+0 %, PASS) | not measured | 1.32V (+0 %, PASS) | not measured |
 | vco_range | covers:100M..1GHz | covers:100M..1GHz | 21.888MHz, 2.3496GHz (+78 %, PASS) | not measured | 39.88MHz, 1.302GHz (+30 %, PASS) | not measured | 30.904MHz, 4.2708GHz (+69 %, PASS) | not measured |
@@ -20,78 +20,83 @@ not met, with its best figure, is listed by `make unmet`.
 | power | <=4mW | <=4mW | 2.0524mW (+49 %, PASS) | not measured | 1.7937mW (+55 %, PASS) | not measured | 2.3894mW (+40 %, PASS) | not measured |
 | lock | <=5us | <=5us | 280ns (+94 %, PASS) | not measured | 420ns (+92 %, PASS) | not measured | 420ns (+92 %, PASS) | not measured |
 | spo | <=20ps | <=20ps | 25.48ps (-27 %, FAIL) | not measured | 205.53ps (-928 %, FAIL) | not measured | 18.18ps (+9 %, PASS) | not measured |
-| mismatch | <=2% | <=2% | 681.63m% (+66 %, PASS) | not measured | 713.39m% (+64 %, PASS) | not measured | 762.12m% (+62 %, PASS) | not measured |
+| mismatch | <=2% | <=2% | 681.63m% (+66 %, PASS) | not measured | 715.37m% (+64 %, PASS) | not measured | 762.12m% (+62 %, PASS) | not measured |
 | duty | 48..52% | 48..52% | 49.244%, 50.163% (+62 %, PASS) | not measured | 49.492%, 50.176% (+75 %, PASS) | not measured | 49.467%, 50.095% (+73 %, PASS) | not measured |
-| trim_cover | >=1 | >=1 | 1.3743 (+37 %, PASS) | not measured | 2.5027 (+150 %, PASS) | not measured | 1.5045 (+50 %, PASS) | not measured |
+| trim_cover | >=1 | >=1 | 1.1805 (+18 %, PASS) | not measured | 2.1541 (+115 %, PASS) | not measured | 1.1717 (+17 %, PASS) | not measured |
 
-## Design rows added by the issues
+## Design rows (no requested figure: the limit's source is given in spec/spec.tcl)
 
-| row | brief | limit in force | tt schematic | tt extracted | ss schematic | ss extracted | ff schematic | ff extracted |
+| row | requested | limit | tt schematic | tt extracted | ss schematic | ss extracted | ff schematic | ff extracted |
 |---|---|---|---|---|---|---|---|---|
-| bias_startup | >=1 | >=1 | 1 (+0 %, PASS) | not measured | 1 (+0 %, PASS) | not measured | 1 (+0 %, PASS) | not measured |
-| cp_current | 9.6u..22.4uA | 9.6u..22.4uA | 10.718uA, 10.458uA (+13 %, PASS) | not measured | 12.488uA, 12.377uA (+43 %, PASS) | not measured | 10.539uA, 10.299uA (+11 %, PASS) | not measured |
-| cp_dac_monotonic | >=1 | >=1 | 1 (+0 %, PASS) | not measured | 1 (+0 %, PASS) | not measured | 1 (+0 %, PASS) | not measured |
-| divider | >=1 | >=1 | 1, 1 (+0 %, PASS) | not measured | 1, 1 (+0 %, PASS) | not measured | 1, 1 (+0 %, PASS) | not measured |
-| lock_duty | 48..52% | 48..52% | 50.297% (+85 %, PASS) | not measured | 50.112% (+94 %, PASS) | not measured | 50.144% (+93 %, PASS) | not measured |
-| pfd_dead_zone | >=500m | >=500m | 923.7m (+85 %, PASS) | not measured | 698.11m (+40 %, PASS) | not measured | 1.3565 (+171 %, PASS) | not measured |
-| pfd_transfer | <=20m | <=20m | 484u (+98 %, PASS) | not measured | 2.3348m (+88 %, PASS) | not measured | 428.8u (+98 %, PASS) | not measured |
-| pull_in | >=1 | >=1 | not measured (short form) | not measured | not measured (short form) | not measured | not measured (short form) | not measured |
-| spo_cb | <=20ps | <=20ps | 17.326ps (+13 %, PASS) | not measured | 422.66ps (-2013 %, FAIL) | not measured | 7.9172ps (+60 %, PASS) | not measured |
-| spo_mc | <=20ps | <=20ps | 33.768ps (-69 %, FAIL) | not measured | n/a | n/a | n/a | n/a |
-| vco_monotonic | >=1 | >=1 | 1, 1 (+0 %, PASS) | not measured | 1, 1 (+0 %, PASS) | not measured | 1, 1 (+0 %, PASS) | not measured |
-| vco_oscillates | >=1 | >=1 | 1 (+0 %, PASS) | not measured | 1 (+0 %, PASS) | not measured | 1 (+0 %, PASS) | not measured |
-| vco_power | <=4mW | <=4mW | 1.8026mW (+55 %, PASS) | not measured | 1.5739mW (+61 %, PASS) | not measured | 2.0864mW (+48 %, PASS) | not measured |
-| vco_startup | >=1 | >=1 | 1 (+0 %, PASS) | not measured | 1 (+0 %, PASS) | not measured | 1 (+0 %, PASS) | not measured |
+| bias_startup | - | >=1 | 1 (+0 %, PASS) | not measured | 1 (+0 %, PASS) | not measured | 1 (+0 %, PASS) | not measured |
+| cp_code_current | - | 600m..1.4 | 785.9m, 742.05m, 718.18m, 702.51m, 691.2m, 682.52m, 675.58m, 669.87m, 665.06m, 660.93m, 657.33m, 654.16m, 651.32m, 648.75m, 646.41m, 763.65m, 720.37m, 697.75m, 683.13m, 672.71m, 664.85m, 658.65m, 653.62m, 649.44m, 645.9m, 642.85m, 640.19m, 637.84m, 635.74m, 633.85m (+8 %, PASS) | not measured | 912.63m, 857.88m, 830.88m, 814.04m, 802.25m, 793.35m, 786.3m, 780.52m, 775.66m, 771.49m, 767.83m, 764.59m, 761.66m, 758.98m, 756.5m, 919.43m, 852.22m, 823.32m, 806.27m, 794.65m, 786.03m, 779.22m, 773.53m, 768.38m, 763.62m, 759.09m, 754.8m, 750.74m, 746.87m, 743.12m (+36 %, PASS) | not measured | 777.53m, 735.95m, 711.64m, 695.03m, 682.7m, 673.05m, 665.23m, 658.72m, 653.18m, 648.39m, 644.2m, 640.49m, 637.17m, 634.18m, 631.48m, 762.45m, 719.19m, 695.37m, 679.15m, 667.09m, 657.66m, 650.03m, 643.71m, 638.37m, 633.8m, 629.84m, 626.37m, 623.31m, 620.59m, 618.15m (+5 %, PASS) | not measured |
+| cp_current | - | 9.6u..22.4uA | 10.718uA, 10.458uA (+13 %, PASS) | not measured | 12.488uA, 12.377uA (+43 %, PASS) | not measured | 10.539uA, 10.299uA (+11 %, PASS) | not measured |
+| cp_dac_monotonic | - | >=1 | 1 (+0 %, PASS) | not measured | 1 (+0 %, PASS) | not measured | 1 (+0 %, PASS) | not measured |
+| divider | - | >=1 | 1, 1 (+0 %, PASS) | not measured | 1, 1 (+0 %, PASS) | not measured | 1, 1 (+0 %, PASS) | not measured |
+| lock_duty | - | 48..52% | 50.297% (+85 %, PASS) | not measured | 50.112% (+94 %, PASS) | not measured | 50.144% (+93 %, PASS) | not measured |
+| pfd_dead_zone | - | >=500m | 923.7m (+85 %, PASS) | not measured | 698.11m (+40 %, PASS) | not measured | 1.3565 (+171 %, PASS) | not measured |
+| pfd_transfer | - | <=20m | 484u (+98 %, PASS) | not measured | 2.3348m (+88 %, PASS) | not measured | 428.8u (+98 %, PASS) | not measured |
+| pull_in | - | >=1 | not measured (short form) | not measured | not measured (short form) | not measured | not measured (short form) | not measured |
+| spo_cb | - | <=20ps | 17.326ps (+13 %, PASS) | not measured | 422.66ps (-2013 %, FAIL) | not measured | 7.9172ps (+60 %, PASS) | not measured |
+| spo_mc | - | <=20ps | 46.622ps (-133 %, FAIL) | not measured | n/a | n/a | n/a | n/a |
+| vco_monotonic | - | >=1 | 1, 1 (+0 %, PASS) | not measured | 1, 1 (+0 %, PASS) | not measured | 1, 1 (+0 %, PASS) | not measured |
+| vco_oscillates | - | >=1 | 1 (+0 %, PASS) | not measured | 1 (+0 %, PASS) | not measured | 1 (+0 %, PASS) | not measured |
+| vco_power | - | <=4mW | 1.8026mW (+55 %, PASS) | not measured | 1.5739mW (+61 %, PASS) | not measured | 2.0864mW (+48 %, PASS) | not measured |
+| vco_startup | - | >=1 | 1 (+0 %, PASS) | not measured | 1 (+0 %, PASS) | not measured | 1 (+0 %, PASS) | not measured |
+| vic_linearity | - | 600m..1.6 | 490.45m, 1.5789 (-22 %, FAIL) | not measured | 430.5m, 1.8004 (-40 %, FAIL) | not measured | 552.58m, 1.3267 (-9 %, FAIL) | not measured |
 
 ## Provenance of the results
 
 | result | form | made (UTC) | commit | simulator | run time | state |
 |---|---|---|---|---|---|---|
-| `sg13g2/ff/schematic/bias.meas` | short | 2026-12-17T05:57:59Z | 8e6bd59eba15 | ngspice-45 | 0 s | fresh |
-| `sg13g2/ff/schematic/cp_deadzone.meas` | short | 2026-12-17T05:58:10Z | 8e6bd59eba15 | ngspice-45 | 17 s | fresh |
-| `sg13g2/ff/schematic/cp_iv.meas` | short | 2026-12-17T05:57:33Z | 8e6bd59eba15 | ngspice-45 | 3 s | fresh |
-| `sg13g2/ff/schematic/cp_mc.meas` | short | 2026-12-17T05:57:47Z | 8e6bd59eba15 | ngspice-45 | 14 s | fresh |
-| `sg13g2/ff/schematic/device_char.meas` | short | 2026-12-17T05:57:29Z | 8e6bd59eba15 | ngspice-45 | 0 s | fresh |
-| `sg13g2/ff/schematic/divider.meas` | short | 2026-12-17T05:59:25Z | 8e6bd59eba15 | ngspice-45 | 75 s | fresh |
-| `sg13g2/ff/schematic/duty.meas` | short | 2026-12-17T06:02:51Z | 8e6bd59eba15 | ngspice-45 | 285 s | fresh |
-| `sg13g2/ff/schematic/inv_delay.meas` | short | 2026-12-17T05:57:30Z | 8e6bd59eba15 | ngspice-45 | 1 s | fresh |
-| `sg13g2/ff/schematic/pfd.meas` | short | 2026-12-17T05:58:06Z | 8e6bd59eba15 | ngspice-45 | 19 s | fresh |
-| `sg13g2/ff/schematic/pll_lock.meas` | short | 2026-12-17T06:18:29Z | 8e6bd59eba15 | ngspice-45 | 937 s | fresh |
-| `sg13g2/ff/schematic/spo_cb.meas` | short | 2026-12-17T05:58:38Z | 8e6bd59eba15 | ngspice-45 | 18 s | fresh |
-| `sg13g2/ff/schematic/vco_startup.meas` | short | 2026-12-17T05:58:35Z | 8e6bd59eba15 | ngspice-45 | 35 s | fresh |
-| `sg13g2/ff/schematic/vco_tuning.meas` | short | 2026-12-17T05:56:39Z | 8e6bd59eba15 | ngspice-45 | 30 s | fresh |
-| `sg13g2/ff/schematic/vic_iv.meas` | short | 2026-12-17T05:58:00Z | 8e6bd59eba15 | ngspice-45 | 0 s | fresh |
-| `sg13g2/ss/schematic/bias.meas` | short | 2026-12-17T05:57:03Z | 8e6bd59eba15 | ngspice-45 | 1 s | fresh |
-| `sg13g2/ss/schematic/cp_deadzone.meas` | short | 2026-12-17T05:57:11Z | 8e6bd59eba15 | ngspice-45 | 20 s | fresh |
-| `sg13g2/ss/schematic/cp_iv.meas` | short | 2026-12-17T05:56:42Z | 8e6bd59eba15 | ngspice-45 | 1 s | fresh |
-| `sg13g2/ss/schematic/cp_mc.meas` | short | 2026-12-17T05:56:51Z | 8e6bd59eba15 | ngspice-45 | 8 s | fresh |
-| `sg13g2/ss/schematic/device_char.meas` | short | 2026-12-17T05:56:39Z | 8e6bd59eba15 | ngspice-45 | 0 s | fresh |
-| `sg13g2/ss/schematic/divider.meas` | short | 2026-12-17T05:57:58Z | 8e6bd59eba15 | ngspice-45 | 47 s | fresh |
-| `sg13g2/ss/schematic/duty.meas` | short | 2026-12-17T05:59:27Z | 8e6bd59eba15 | ngspice-45 | 143 s | fresh |
-| `sg13g2/ss/schematic/inv_delay.meas` | short | 2026-12-17T05:56:40Z | 8e6bd59eba15 | ngspice-45 | 1 s | fresh |
-| `sg13g2/ss/schematic/pfd.meas` | short | 2026-12-17T05:57:02Z | 8e6bd59eba15 | ngspice-45 | 14 s | fresh |
-| `sg13g2/ss/schematic/pll_lock.meas` | short | 2026-12-17T06:11:06Z | 8e6bd59eba15 | ngspice-45 | 538 s | fresh |
-| `sg13g2/ss/schematic/spo_cb.meas` | short | 2026-12-17T05:57:53Z | 8e6bd59eba15 | ngspice-45 | 30 s | fresh |
-| `sg13g2/ss/schematic/vco_startup.meas` | short | 2026-12-17T05:57:23Z | 8e6bd59eba15 | ngspice-45 | 19 s | fresh |
-| `sg13g2/ss/schematic/vco_tuning.meas` | short | 2026-12-17T05:56:18Z | 8e6bd59eba15 | ngspice-45 | 15 s | fresh |
-| `sg13g2/ss/schematic/vic_iv.meas` | short | 2026-12-17T05:57:04Z | 8e6bd59eba15 | ngspice-45 | 1 s | fresh |
-| `sg13g2/tt/schematic/bias.meas` | short | 2026-12-17T05:56:26Z | 8e6bd59eba15 | ngspice-45 | 0 s | fresh |
-| `sg13g2/tt/schematic/cp_deadzone.meas` | short | 2026-12-17T05:56:38Z | 8e6bd59eba15 | ngspice-45 | 16 s | fresh |
-| `sg13g2/tt/schematic/cp_iv.meas` | short | 2026-12-17T05:56:22Z | 8e6bd59eba15 | ngspice-45 | 2 s | fresh |
-| `sg13g2/tt/schematic/cp_mc.meas` | short | 2026-12-17T05:56:26Z | 8e6bd59eba15 | ngspice-45 | 5 s | fresh |
-| `sg13g2/tt/schematic/device_char.meas` | short | 2026-12-17T05:56:19Z | 8e6bd59eba15 | ngspice-45 | 0 s | fresh |
-| `sg13g2/tt/schematic/divider.meas` | short | 2026-12-17T05:57:29Z | 8e6bd59eba15 | ngspice-45 | 56 s | fresh |
-| `sg13g2/tt/schematic/duty.meas` | short | 2026-12-17T05:59:47Z | 8e6bd59eba15 | ngspice-45 | 195 s | fresh |
-| `sg13g2/tt/schematic/inv_delay.meas` | short | 2026-12-17T05:56:20Z | 8e6bd59eba15 | ngspice-45 | 1 s | fresh |
-| `sg13g2/tt/schematic/pfd.meas` | short | 2026-12-17T05:56:33Z | 8e6bd59eba15 | ngspice-45 | 12 s | fresh |
-| `sg13g2/tt/schematic/pll_lock.meas` | short | 2026-12-17T06:14:26Z | 8e6bd59eba15 | ngspice-45 | 824 s | fresh |
-| `sg13g2/tt/schematic/pll_mc.meas` | short | 2026-12-17T06:10:09Z | 8e6bd59eba15 | ngspice-45 | 112 s | fresh |
-| `sg13g2/tt/schematic/spo_cb.meas` | short | 2026-12-17T05:57:04Z | 8e6bd59eba15 | ngspice-45 | 25 s | fresh |
-| `sg13g2/tt/schematic/vco_startup.meas` | short | 2026-12-17T05:56:47Z | 8e6bd59eba15 | ngspice-45 | 20 s | fresh |
-| `sg13g2/tt/schematic/vco_tuning.meas` | short | 2026-12-17T05:56:20Z | 8e6bd59eba15 | ngspice-45 | 19 s | fresh |
-| `sg13g2/tt/schematic/vic_iv.meas` | short | 2026-12-17T05:56:27Z | 8e6bd59eba15 | ngspice-45 | 0 s | fresh |
-| `sg13g2/faults/dn_half_loop.fault` (caught) | short | 2026-12-17T06:09:52Z | 8e6bd59eba15 | ngspice-45 | - | fresh |
-| `sg13g2/faults/r1_open.fault` (caught) | short | 2026-12-17T06:10:21Z | 8e6bd59eba15 | ngspice-45 | - | fresh |
+| `sg13g2/ff/schematic/bias.meas` | short | 2026-12-17T15:26:35Z | 40b70b42f5f7+dirty | ngspice-45 | 1 s | fresh |
+| `sg13g2/ff/schematic/cp_deadzone.meas` | short | 2026-12-17T15:26:43Z | 40b70b42f5f7+dirty | ngspice-45 | 36 s | fresh |
+| `sg13g2/ff/schematic/cp_iv.meas` | short | 2026-12-17T15:25:40Z | 40b70b42f5f7+dirty | ngspice-45 | 15 s | fresh |
+| `sg13g2/ff/schematic/cp_mc.meas` | short | 2026-12-17T15:28:00Z | a50f07758ae8 | ngspice-45 | 140 s | fresh |
+| `sg13g2/ff/schematic/device_char.meas` | short | 2026-12-17T15:25:23Z | 40b70b42f5f7+dirty | ngspice-45 | 0 s | fresh |
+| `sg13g2/ff/schematic/divider.meas` | short | 2026-12-17T15:28:30Z | a50f07758ae8 | ngspice-45 | 107 s | fresh |
+| `sg13g2/ff/schematic/duty.meas` | short | 2026-12-17T15:36:46Z | a50f07758ae8 | ngspice-45 | 611 s | fresh |
+| `sg13g2/ff/schematic/inv_delay.meas` | short | 2026-12-17T15:25:25Z | 40b70b42f5f7+dirty | ngspice-45 | 1 s | fresh |
+| `sg13g2/ff/schematic/pfd.meas` | short | 2026-12-17T15:26:34Z | 40b70b42f5f7+dirty | ngspice-45 | 40 s | fresh |
+| `sg13g2/ff/schematic/pll_lock.meas` | short | 2026-12-17T16:00:03Z | a50f07758ae8+dirty | ngspice-45 | 1893 s | fresh |
+| `sg13g2/ff/schematic/spo_cb.meas` | short | 2026-12-17T15:27:54Z | a50f07758ae8 | ngspice-45 | 27 s | fresh |
+| `sg13g2/ff/schematic/vco_startup.meas` | short | 2026-12-17T15:27:26Z | a50f07758ae8 | ngspice-45 | 52 s | fresh |
+| `sg13g2/ff/schematic/vco_tuning.meas` | short | 2026-12-17T15:20:18Z | 40b70b42f5f7 | ngspice-45 | 35 s | fresh |
+| `sg13g2/ff/schematic/vic_iv.meas` | short | 2026-12-17T15:26:35Z | 40b70b42f5f7+dirty | ngspice-45 | 0 s | fresh |
+| `sg13g2/ss/schematic/bias.meas` | short | 2026-12-17T15:24:33Z | 40b70b42f5f7+dirty | ngspice-45 | 1 s | fresh |
+| `sg13g2/ss/schematic/cp_deadzone.meas` | short | 2026-12-17T15:25:06Z | 40b70b42f5f7+dirty | ngspice-45 | 40 s | fresh |
+| `sg13g2/ss/schematic/cp_iv.meas` | short | 2026-12-17T15:24:00Z | 40b70b42f5f7+dirty | ngspice-45 | 8 s | fresh |
+| `sg13g2/ss/schematic/cp_mc.meas` | short | 2026-12-17T15:26:06Z | 40b70b42f5f7+dirty | ngspice-45 | 126 s | fresh |
+| `sg13g2/ss/schematic/device_char.meas` | short | 2026-12-17T15:23:50Z | 40b70b42f5f7+dirty | ngspice-45 | 0 s | fresh |
+| `sg13g2/ss/schematic/divider.meas` | short | 2026-12-17T15:26:34Z | 40b70b42f5f7+dirty | ngspice-45 | 88 s | fresh |
+| `sg13g2/ss/schematic/duty.meas` | short | 2026-12-17T15:29:16Z | a50f07758ae8 | ngspice-45 | 281 s | fresh |
+| `sg13g2/ss/schematic/inv_delay.meas` | short | 2026-12-17T15:23:52Z | 40b70b42f5f7+dirty | ngspice-45 | 1 s | fresh |
+| `sg13g2/ss/schematic/pfd.meas` | short | 2026-12-17T15:24:34Z | 40b70b42f5f7+dirty | ngspice-45 | 28 s | fresh |
+| `sg13g2/ss/schematic/pll_lock.meas` | short | 2026-12-17T15:49:27Z | a50f07758ae8 | ngspice-45 | 1286 s | fresh |
+| `sg13g2/ss/schematic/spo_cb.meas` | short | 2026-12-17T15:25:54Z | 40b70b42f5f7+dirty | ngspice-45 | 47 s | fresh |
+| `sg13g2/ss/schematic/vco_startup.meas` | short | 2026-12-17T15:25:06Z | 40b70b42f5f7+dirty | ngspice-45 | 32 s | fresh |
+| `sg13g2/ss/schematic/vco_tuning.meas` | short | 2026-12-17T15:20:06Z | d070dddf8b26+dirty | ngspice-45 | 23 s | fresh |
+| `sg13g2/ss/schematic/vic_iv.meas` | short | 2026-12-17T15:24:34Z | 40b70b42f5f7+dirty | ngspice-45 | 1 s | fresh |
+| `sg13g2/tt/schematic/bias.meas` | short | 2026-12-17T15:23:09Z | 40b70b42f5f7+dirty | ngspice-45 | 1 s | fresh |
+| `sg13g2/tt/schematic/cp_deadzone.meas` | short | 2026-12-17T15:23:45Z | 40b70b42f5f7+dirty | ngspice-45 | 44 s | fresh |
+| `sg13g2/tt/schematic/cp_iv.meas` | short | 2026-12-17T15:22:17Z | 40b70b42f5f7+dirty | ngspice-45 | 16 s | fresh |
+| `sg13g2/tt/schematic/cp_mc.meas` | short | 2026-12-17T15:24:06Z | 40b70b42f5f7+dirty | ngspice-45 | 122 s | fresh |
+| `sg13g2/tt/schematic/device_char.meas` | short | 2026-12-17T15:21:57Z | 40b70b42f5f7+dirty | ngspice-45 | 0 s | fresh |
+| `sg13g2/tt/schematic/divider.meas` | short | 2026-12-17T15:25:23Z | 40b70b42f5f7+dirty | ngspice-45 | 106 s | fresh |
+| `sg13g2/tt/schematic/duty.meas` | short | 2026-12-17T15:30:39Z | a50f07758ae8 | ngspice-45 | 429 s | fresh |
+| `sg13g2/tt/schematic/inv_delay.meas` | short | 2026-12-17T15:22:00Z | 40b70b42f5f7+dirty | ngspice-45 | 2 s | fresh |
+| `sg13g2/tt/schematic/pfd.meas` | short | 2026-12-17T15:23:00Z | 40b70b42f5f7+dirty | ngspice-45 | 43 s | fresh |
+| `sg13g2/tt/schematic/pll_lock.meas` | short | 2026-12-17T15:55:31Z | a50f07758ae8+dirty | ngspice-45 | 1656 s | fresh |
+| `sg13g2/tt/schematic/pll_mc.meas` | short | 2026-12-17T15:57:34Z | a50f07758ae8+dirty | ngspice-45 | 1248 s | fresh |
+| `sg13g2/tt/schematic/spo_cb.meas` | short | 2026-12-17T15:24:32Z | 40b70b42f5f7+dirty | ngspice-45 | 47 s | fresh |
+| `sg13g2/tt/schematic/vco_startup.meas` | short | 2026-12-17T15:23:49Z | 40b70b42f5f7+dirty | ngspice-45 | 38 s | fresh |
+| `sg13g2/tt/schematic/vco_tuning.meas` | short | 2026-12-17T15:20:04Z | d070dddf8b26+dirty | ngspice-45 | 21 s | fresh |
+| `sg13g2/tt/schematic/vic_iv.meas` | short | 2026-12-17T15:23:11Z | 40b70b42f5f7+dirty | ngspice-45 | 1 s | fresh |
+| `sg13g2/faults/dly_short.fault` (caught) | short | 2026-12-17T15:21:41Z | 40b70b42f5f7+dirty | ngspice-45 | - | fresh |
+| `sg13g2/faults/dn_half.fault` (caught) | short | 2026-12-17T15:23:38Z | 40b70b42f5f7+dirty | ngspice-45 | - | fresh |
+| `sg13g2/faults/dn_half_cb.fault` (caught) | short | 2026-12-17T15:22:24Z | 40b70b42f5f7+dirty | ngspice-45 | - | fresh |
+| `sg13g2/faults/dn_half_loop.fault` (caught) | short | 2026-12-17T15:50:57Z | a50f07758ae8 | ngspice-45 | - | fresh |
+| `sg13g2/faults/r1_open.fault` (caught) | short | 2026-12-17T15:52:05Z | a50f07758ae8+dirty | ngspice-45 | - | fresh |
 
 ## Every measured figure (schematic view)
 
@@ -121,21 +126,81 @@ not met, with its best figure, is listed by `make unmet`.
 |---|---|---|---|
 | dac_monotonic | 1 | 1 | 1 |
 | i_dn_c1 | 1.5273u | 1.8389u | 1.5249u |
+| i_dn_c10 | 12.918u | 15.272u | 12.676u |
+| i_dn_c11 | 14.143u | 16.7u | 13.857u |
+| i_dn_c12 | 15.365u | 18.115u | 15.033u |
+| i_dn_c13 | 16.584u | 19.519u | 16.206u |
+| i_dn_c14 | 17.801u | 20.912u | 17.377u |
 | i_dn_c15 | 19.015u | 22.294u | 18.545u |
 | i_dn_c2 | 2.8815u | 3.4089u | 2.8768u |
+| i_dn_c3 | 4.1865u | 4.9399u | 4.1722u |
 | i_dn_c4 | 5.465u | 6.4502u | 5.4332u |
+| i_dn_c5 | 6.7271u | 7.9465u | 6.6709u |
+| i_dn_c6 | 7.9781u | 9.4324u | 7.8919u |
+| i_dn_c7 | 9.2211u | 10.909u | 9.1005u |
 | i_dn_c8 | 10.458u | 12.377u | 10.299u |
+| i_dn_c9 | 11.69u | 13.831u | 11.491u |
+| i_dn_rel_c1 | 763.65m | 919.43m | 762.45m |
+| i_dn_rel_c10 | 645.9m | 763.62m | 633.8m |
+| i_dn_rel_c11 | 642.85m | 759.09m | 629.84m |
+| i_dn_rel_c12 | 640.19m | 754.8m | 626.37m |
+| i_dn_rel_c13 | 637.84m | 750.74m | 623.31m |
+| i_dn_rel_c14 | 635.74m | 746.87m | 620.59m |
+| i_dn_rel_c15 | 633.85m | 743.12m | 618.15m |
+| i_dn_rel_c2 | 720.37m | 852.22m | 719.19m |
+| i_dn_rel_c3 | 697.75m | 823.32m | 695.37m |
+| i_dn_rel_c4 | 683.13m | 806.27m | 679.15m |
+| i_dn_rel_c5 | 672.71m | 794.65m | 667.09m |
+| i_dn_rel_c6 | 664.85m | 786.03m | 657.66m |
+| i_dn_rel_c7 | 658.65m | 779.22m | 650.03m |
+| i_dn_rel_c8 | 653.62m | 773.53m | 643.71m |
+| i_dn_rel_c9 | 649.44m | 768.38m | 638.37m |
 | i_up_c1 | 1.5718u | 1.8253u | 1.5551u |
+| i_up_c10 | 13.219u | 15.43u | 12.968u |
+| i_up_c11 | 14.461u | 16.892u | 14.172u |
+| i_up_c12 | 15.7u | 18.35u | 15.372u |
+| i_up_c13 | 16.934u | 19.803u | 16.566u |
+| i_up_c14 | 18.165u | 21.251u | 17.757u |
 | i_up_c15 | 19.392u | 22.695u | 18.944u |
 | i_up_c2 | 2.9682u | 3.4315u | 2.9438u |
+| i_up_c3 | 4.3091u | 4.9853u | 4.2699u |
 | i_up_c4 | 5.6201u | 6.5124u | 5.5603u |
+| i_up_c5 | 6.912u | 8.0225u | 6.827u |
+| i_up_c6 | 8.1902u | 9.5202u | 8.0766u |
+| i_up_c7 | 9.4581u | 11.008u | 9.3132u |
 | i_up_c8 | 10.718u | 12.488u | 10.539u |
+| i_up_c9 | 11.971u | 13.962u | 11.757u |
 | i_up_mid_c8 | 10.718u | 12.488u | 10.539u |
+| i_up_rel_c1 | 785.9m | 912.63m | 777.53m |
+| i_up_rel_c10 | 660.93m | 771.49m | 648.39m |
+| i_up_rel_c11 | 657.33m | 767.83m | 644.2m |
+| i_up_rel_c12 | 654.16m | 764.59m | 640.49m |
+| i_up_rel_c13 | 651.32m | 761.66m | 637.17m |
+| i_up_rel_c14 | 648.75m | 758.98m | 634.18m |
+| i_up_rel_c15 | 646.41m | 756.5m | 631.48m |
+| i_up_rel_c2 | 742.05m | 857.88m | 735.95m |
+| i_up_rel_c3 | 718.18m | 830.88m | 711.64m |
+| i_up_rel_c4 | 702.51m | 814.04m | 695.03m |
+| i_up_rel_c5 | 691.2m | 802.25m | 682.7m |
+| i_up_rel_c6 | 682.52m | 793.35m | 673.05m |
+| i_up_rel_c7 | 675.58m | 786.3m | 665.23m |
+| i_up_rel_c8 | 669.87m | 780.52m | 658.72m |
+| i_up_rel_c9 | 665.06m | 775.66m | 653.18m |
 | mm_mid_c1 | 2.8729 | -742m | 1.9592 |
+| mm_mid_c10 | 2.2996 | 1.0246 | 2.2753 |
+| mm_mid_c11 | 2.2268 | 1.1446 | 2.2533 |
+| mm_mid_c12 | 2.1571 | 1.2884 | 2.2274 |
+| mm_mid_c13 | 2.0908 | 1.4443 | 2.1983 |
+| mm_mid_c14 | 2.0254 | 1.6088 | 2.166 |
 | mm_mid_c15 | 1.9629 | 1.7845 | 2.132 |
 | mm_mid_c2 | 2.9644 | 661.31m | 2.3032 |
+| mm_mid_c3 | 2.8853 | 914.48m | 2.3129 |
 | mm_mid_c4 | 2.7978 | 959.02m | 2.3121 |
+| mm_mid_c5 | 2.7102 | 951.34m | 2.313 |
+| mm_mid_c6 | 2.6234 | 927.4m | 2.3133 |
+| mm_mid_c7 | 2.5382 | 904.22m | 2.3107 |
 | mm_mid_c8 | 2.4552 | 899.66m | 2.3034 |
+| mm_mid_c9 | 2.3753 | 942.91m | 2.2923 |
 | mm_mid_t0 | 6.9917 | 5.465 | 7.1554 |
 | mm_mid_t1 | 5.4568 | 3.9218 | 5.5121 |
 | mm_mid_t2 | 3.945 | 2.4022 | 3.8953 |
@@ -145,15 +210,35 @@ not met, with its best figure, is listed by `make unmet`.
 | mm_mid_t6 | -1.8805 | -3.4509 | -2.3192 |
 | mm_mid_t7 | -3.2839 | -4.8603 | -3.8126 |
 | mm_range_dev_c1 | 929.54m | 894.02m | 1.076 |
+| mm_range_dev_c10 | 1.5381 | 3.2246 | 911.92m |
+| mm_range_dev_c11 | 1.7343 | 3.3262 | 967.18m |
+| mm_range_dev_c12 | 1.9287 | 3.3989 | 1.0216 |
+| mm_range_dev_c13 | 2.1173 | 3.8386 | 1.0977 |
+| mm_range_dev_c14 | 2.3003 | 4.5648 | 1.2198 |
 | mm_range_dev_c15 | 2.4752 | 5.3722 | 1.3489 |
 | mm_range_dev_c2 | 787.75m | 920.94m | 826.56m |
+| mm_range_dev_c3 | 744.99m | 1.1717 | 784.32m |
 | mm_range_dev_c4 | 739.64m | 1.5268 | 757.97m |
+| mm_range_dev_c5 | 777.63m | 1.9038 | 737.39m |
+| mm_range_dev_c6 | 864.54m | 2.2629 | 723.66m |
+| mm_range_dev_c7 | 996m | 2.5874 | 737.13m |
 | mm_range_dev_c8 | 1.1605 | 2.8652 | 795.85m |
+| mm_range_dev_c9 | 1.3449 | 3.0728 | 855.03m |
 | up_flat_pct_c1 | 60.612m | 100.39m | 83.414m |
+| up_flat_pct_c10 | 676.19m | 1.8635 | 512.21m |
+| up_flat_pct_c11 | 754.52m | 2.3089 | 577.27m |
+| up_flat_pct_c12 | 834.57m | 2.842 | 640.71m |
+| up_flat_pct_c13 | 914.88m | 3.4635 | 702.94m |
+| up_flat_pct_c14 | 996.8m | 4.1697 | 764.47m |
 | up_flat_pct_c15 | 1.0846 | 4.953 | 776.22m |
 | up_flat_pct_c2 | 68.758m | 200.03m | 83.234m |
+| up_flat_pct_c3 | 122.4m | 337.84m | 90.986m |
 | up_flat_pct_c4 | 197.08m | 486.1m | 125.23m |
+| up_flat_pct_c5 | 283.46m | 600.14m | 173.98m |
+| up_flat_pct_c6 | 372.02m | 745.24m | 237.12m |
+| up_flat_pct_c7 | 459.57m | 910.92m | 306.2m |
 | up_flat_pct_c8 | 545.71m | 1.116 | 376.3m |
+| up_flat_pct_c9 | 596.3m | 1.5004 | 445.21m |
 | vc_hi | 910m | 790m | 1.03 |
 | vc_lo | 290m | 290m | 290m |
 
@@ -161,14 +246,14 @@ not met, with its best figure, is listed by `make unmet`.
 
 | figure | tt | ss | ff |
 |---|---|---|---|
-| cover_ratio | 1.3743 | 2.5027 | 1.5045 |
-| mm_after_abs_max | 681.63m | 713.39m | 762.12m |
-| mm_before_3s_hi | 4.1006 | 2.2708 | 3.9824 |
-| mm_before_3s_lo | 570.54m | -638.78m | 377.56m |
-| mm_before_mean | 2.3356 | 816.02m | 2.18 |
-| mm_before_sigma | 588.35m | 484.94m | 600.8m |
-| runs | 10 | 10 | 10 |
-| trim_corr_dn | 5.6353 | 5.6833 | 5.9913 |
+| cover_ratio | 1.1805 | 2.1541 | 1.1717 |
+| mm_after_abs_max | 681.63m | 715.37m | 762.12m |
+| mm_before_3s_hi | 4.7066 | 2.6116 | 5.0284 |
+| mm_before_3s_lo | 633.49m | -470.75m | 132.14m |
+| mm_before_mean | 2.67 | 1.0704 | 2.5803 |
+| mm_before_sigma | 678.85m | 513.73m | 816.05m |
+| runs | 30 | 30 | 30 |
+| trim_corr_dn | 5.556 | 5.6256 | 5.8916 |
 | trim_corr_up | 4.3939 | 4.4632 | 4.6563 |
 
 ### device_char
@@ -286,13 +371,13 @@ not met, with its best figure, is listed by `make unmet`.
 
 | figure | tt | ss | ff |
 |---|---|---|---|
-| runs | 5 | - | - |
-| spo_after_abs_max | 33.768p | - | - |
-| spo_after_mean | 26.167p | - | - |
-| spo_after_sigma | 8.9597p | - | - |
-| spo_before_abs_max | 29.013p | - | - |
-| spo_before_mean | 21.983p | - | - |
-| spo_before_sigma | 9.0516p | - | - |
+| runs | 30 | - | - |
+| spo_after_abs_max | 46.622p | - | - |
+| spo_after_mean | 27.966p | - | - |
+| spo_after_sigma | 9.0994p | - | - |
+| spo_before_abs_max | 39.706p | - | - |
+| spo_before_mean | 22.181p | - | - |
+| spo_before_sigma | 8.7867p | - | - |
 
 ### spo_cb
 
@@ -337,6 +422,11 @@ not met, with its best figure, is listed by `make unmet`.
 | figure | tt | ss | ff |
 |---|---|---|---|
 | gm_fit | 554.14u | 334.23u | 1.1788m |
+| gm_mean | 372.04u | 338.72u | 436.21u |
+| gm_rel_max | 1.5789 | 1.8004 | 1.3267 |
+| gm_rel_min | 490.45m | 430.5m | 552.58m |
+| gm_window_hi | 706.53m | 721.33m | 658.24m |
+| gm_window_lo | 402.91m | 372.98m | 403.69m |
 | i_max | 395.05u | 180.97u | 908.81u |
 | i_min | 1.8038u | 2.6145u | 2.2211u |
 | lin_err_pct | 30.387 | 22.078 | 24.802 |

@@ -10,9 +10,9 @@ committed result of the bench; **stale**: the result's inputs (bench, netlist ce
 simulator, ...) changed since it was made, so the figure is history, not the design. What is
 not met, with its best figure, is listed by `make unmet`.
 
-## Specification (the brief's rows)
+## Specification: the request's rows (requested figure beside each limit)
 
-| row | brief | limit in force | tt schematic | tt extracted | ss schematic | ss extracted | ff schematic | ff extracted |
+| row | requested | limit | tt schematic | tt extracted | ss schematic | ss extracted | ff schematic | ff extracted |
 |---|---|---|---|---|---|---|---|---|
 | supply | =1.8V | 1.62..1.98V | 1.8V (+100 %, PASS) | not measured | not measured | not measured | not measured | not measured |
 | vco_range | covers:100M..1GHz | covers:100M..1GHz | 46.18MHz, 1.6851GHz (+54 %, PASS) | not measured | 40.709MHz, 1.1887GHz (+19 %, PASS) | not measured | 52.01MHz, 2.46GHz (+48 %, PASS) | not measured |
@@ -20,76 +20,81 @@ not met, with its best figure, is listed by `make unmet`.
 | power | <=4mW | <=4mW | 2.5862mW (+35 %, PASS) | not measured | not measured | not measured | not measured | not measured |
 | lock | <=5us | <=5us | 140ns (+97 %, PASS) | not measured | not measured | not measured | not measured | not measured |
 | spo | <=20ps | <=20ps | 28.53ps (-43 %, FAIL) | not measured | not measured | not measured | not measured | not measured |
-| mismatch | <=2% | <=2% | 509.98m% (+75 %, PASS) | not measured | 518.44m% (+74 %, PASS) | not measured | 762.42m% (+62 %, PASS) | not measured |
+| mismatch | <=2% | <=2% | 669.46m% (+67 %, PASS) | not measured | 637.76m% (+68 %, PASS) | not measured | 762.42m% (+62 %, PASS) | not measured |
 | duty | 48..52% | 48..52% | 48.668%, 50.396% (+33 %, PASS) | not measured | 48.189%, 51.171% (+9 %, PASS) | not measured | 49.636%, 50.127% (+82 %, PASS) | not measured |
-| trim_cover | >=1 | >=1 | 1.2001 (+20 %, PASS) | not measured | 1.2329 (+23 %, PASS) | not measured | 1.2362 (+24 %, PASS) | not measured |
+| trim_cover | >=1 | >=1 | 1.1761 (+18 %, PASS) | not measured | 1.2188 (+22 %, PASS) | not measured | 1.2016 (+20 %, PASS) | not measured |
 
-## Design rows added by the issues
+## Design rows (no requested figure: the limit's source is given in spec/spec.tcl)
 
-| row | brief | limit in force | tt schematic | tt extracted | ss schematic | ss extracted | ff schematic | ff extracted |
+| row | requested | limit | tt schematic | tt extracted | ss schematic | ss extracted | ff schematic | ff extracted |
 |---|---|---|---|---|---|---|---|---|
-| bias_startup | >=1 | >=1 | 1 (+0 %, PASS) | not measured | 1 (+0 %, PASS) | not measured | 1 (+0 %, PASS) | not measured |
-| cp_current | 9.6u..22.4uA | 9.6u..22.4uA | 15.557uA, 15.117uA (+86 %, PASS) | not measured | 15.881uA, 15.451uA (+91 %, PASS) | not measured | 16.694uA, 16.221uA (+89 %, PASS) | not measured |
-| cp_dac_monotonic | >=1 | >=1 | 1 (+0 %, PASS) | not measured | 1 (+0 %, PASS) | not measured | 1 (+0 %, PASS) | not measured |
-| divider | >=1 | >=1 | 1, 1 (+0 %, PASS) | not measured | 1, 1 (+0 %, PASS) | not measured | 1, 1 (+0 %, PASS) | not measured |
-| lock_duty | 48..52% | 48..52% | 49.697% (+85 %, PASS) | not measured | not measured | not measured | not measured | not measured |
-| pfd_dead_zone | >=500m | >=500m | 1.0419 (+108 %, PASS) | not measured | 749.5m (+50 %, PASS) | not measured | 1.044 (+109 %, PASS) | not measured |
-| pfd_transfer | <=20m | <=20m | 875.5u (+96 %, PASS) | not measured | 1.3803m (+93 %, PASS) | not measured | 700.1u (+96 %, PASS) | not measured |
-| pull_in | >=1 | >=1 | not measured (short form) | not measured | not measured | not measured | not measured | not measured |
-| spo_cb | <=20ps | <=20ps | 8.5335ps (+57 %, PASS) | not measured | 78.119ps (-291 %, FAIL) | not measured | 35.462ps (-77 %, FAIL) | not measured |
-| spo_mc | <=20ps | <=20ps | 21.715ps (-9 %, FAIL) | not measured | n/a | n/a | n/a | n/a |
-| vco_monotonic | >=1 | >=1 | 1, 1 (+0 %, PASS) | not measured | 1, 1 (+0 %, PASS) | not measured | 1, 1 (+0 %, PASS) | not measured |
-| vco_oscillates | >=1 | >=1 | 1 (+0 %, PASS) | not measured | 1 (+0 %, PASS) | not measured | 1 (+0 %, PASS) | not measured |
-| vco_power | <=4mW | <=4mW | 2.0668mW (+48 %, PASS) | not measured | 1.7961mW (+55 %, PASS) | not measured | 2.4504mW (+39 %, PASS) | not measured |
-| vco_startup | >=1 | >=1 | 1 (+0 %, PASS) | not measured | 1 (+0 %, PASS) | not measured | 1 (+0 %, PASS) | not measured |
+| bias_startup | - | >=1 | 1 (+0 %, PASS) | not measured | 1 (+0 %, PASS) | not measured | 1 (+0 %, PASS) | not measured |
+| cp_code_current | - | 600m..1.4 | 986.57m, 980.45m, 977.62m, 975.88m, 974.65m, 973.72m, 972.97m, 972.34m, 971.79m, 971.3m, 970.85m, 970.42m, 970.02m, 969.63m, 969.24m, 965.06m, 954.86m, 950.69m, 948.42m, 947.01m, 946.05m, 945.34m, 944.8m, 944.35m, 943.97m, 943.62m, 943.28m, 942.95m, 942.61m, 942.24m (+86 %, PASS) | not measured | 1.0218, 1.0062, 1.0006, 997.72m, 995.88m, 994.54m, 993.48m, 992.57m, 991.72m, 990.91m, 990.07m, 989.18m, 988.19m, 987.06m, 985.74m, 1.0051, 984.43m, 976.78m, 972.73m, 970.17m, 968.36m, 966.94m, 965.71m, 964.56m, 963.38m, 962.06m, 960.5m, 958.54m, 955.98m, 952.57m (+88 %, PASS) | not measured | 1.065, 1.0566, 1.0522, 1.0493, 1.0473, 1.0457, 1.0444, 1.0433, 1.0424, 1.0416, 1.041, 1.0403, 1.0398, 1.0393, 1.0388, 1.0408, 1.0281, 1.0225, 1.0193, 1.0172, 1.0157, 1.0146, 1.0138, 1.0131, 1.0125, 1.012, 1.0116, 1.0112, 1.0109, 1.0106 (+84 %, PASS) | not measured |
+| cp_current | - | 9.6u..22.4uA | 15.557uA, 15.117uA (+86 %, PASS) | not measured | 15.881uA, 15.451uA (+91 %, PASS) | not measured | 16.694uA, 16.221uA (+89 %, PASS) | not measured |
+| cp_dac_monotonic | - | >=1 | 1 (+0 %, PASS) | not measured | 1 (+0 %, PASS) | not measured | 1 (+0 %, PASS) | not measured |
+| divider | - | >=1 | 1, 1 (+0 %, PASS) | not measured | 1, 1 (+0 %, PASS) | not measured | 1, 1 (+0 %, PASS) | not measured |
+| lock_duty | - | 48..52% | 49.697% (+85 %, PASS) | not measured | not measured | not measured | not measured | not measured |
+| pfd_dead_zone | - | >=500m | 1.0419 (+108 %, PASS) | not measured | 749.5m (+50 %, PASS) | not measured | 1.044 (+109 %, PASS) | not measured |
+| pfd_transfer | - | <=20m | 875.5u (+96 %, PASS) | not measured | 1.3803m (+93 %, PASS) | not measured | 700.1u (+96 %, PASS) | not measured |
+| pull_in | - | >=1 | not measured (short form) | not measured | not measured | not measured | not measured | not measured |
+| spo_cb | - | <=20ps | 8.5335ps (+57 %, PASS) | not measured | 78.119ps (-291 %, FAIL) | not measured | 35.462ps (-77 %, FAIL) | not measured |
+| spo_mc | - | <=20ps | 52.709ps (-164 %, FAIL) | not measured | n/a | n/a | n/a | n/a |
+| vco_monotonic | - | >=1 | 1, 1 (+0 %, PASS) | not measured | 1, 1 (+0 %, PASS) | not measured | 1, 1 (+0 %, PASS) | not measured |
+| vco_oscillates | - | >=1 | 1 (+0 %, PASS) | not measured | 1 (+0 %, PASS) | not measured | 1 (+0 %, PASS) | not measured |
+| vco_power | - | <=4mW | 2.0668mW (+48 %, PASS) | not measured | 1.7961mW (+55 %, PASS) | not measured | 2.4504mW (+39 %, PASS) | not measured |
+| vco_startup | - | >=1 | 1 (+0 %, PASS) | not measured | 1 (+0 %, PASS) | not measured | 1 (+0 %, PASS) | not measured |
+| vic_linearity | - | 600m..1.6 | 262.93m, 1.4028 (-67 %, FAIL) | not measured | 342.81m, 1.2738 (-51 %, FAIL) | not measured | 126.3m, 1.641 (-95 %, FAIL) | not measured |
 
 ## Provenance of the results
 
 | result | form | made (UTC) | commit | simulator | run time | state |
 |---|---|---|---|---|---|---|
-| `sky130/ff/schematic/bias.meas` | short | 2026-12-17T05:55:48Z | 8e6bd59eba15 | ngspice-45 | 1 s | fresh |
-| `sky130/ff/schematic/cp_deadzone.meas` | short | 2026-12-17T05:55:56Z | 8e6bd59eba15 | ngspice-45 | 10 s | fresh |
-| `sky130/ff/schematic/cp_iv.meas` | short | 2026-12-17T05:56:01Z | 8e6bd59eba15 | ngspice-45 | 23 s | fresh |
-| `sky130/ff/schematic/cp_mc.meas` | short | 2026-12-17T05:55:48Z | 8e6bd59eba15 | ngspice-45 | 9 s | fresh |
-| `sky130/ff/schematic/device_char.meas` | short | 2026-12-17T05:55:38Z | 8e6bd59eba15 | ngspice-45 | 0 s | fresh |
-| `sky130/ff/schematic/divider.meas` | short | 2026-12-17T05:56:20Z | 8e6bd59eba15 | ngspice-45 | 28 s | fresh |
-| `sky130/ff/schematic/duty.meas` | short | 2026-12-17T05:58:20Z | 8e6bd59eba15 | ngspice-45 | 150 s | fresh |
-| `sky130/ff/schematic/inv_delay.meas` | short | 2026-12-17T05:55:38Z | 8e6bd59eba15 | ngspice-45 | 0 s | fresh |
-| `sky130/ff/schematic/pfd.meas` | short | 2026-12-17T05:55:50Z | 8e6bd59eba15 | ngspice-45 | 10 s | fresh |
-| `sky130/ff/schematic/spo_cb.meas` | short | 2026-12-17T05:56:08Z | 8e6bd59eba15 | ngspice-45 | 12 s | fresh |
-| `sky130/ff/schematic/vco_startup.meas` | short | 2026-12-17T05:56:04Z | 8e6bd59eba15 | ngspice-45 | 14 s | fresh |
-| `sky130/ff/schematic/vco_tuning.meas` | short | 2026-12-17T05:55:29Z | 8e6bd59eba15 | ngspice-45 | 16 s | fresh |
-| `sky130/ff/schematic/vic_iv.meas` | short | 2026-12-17T05:55:49Z | 8e6bd59eba15 | ngspice-45 | 1 s | fresh |
-| `sky130/ss/schematic/bias.meas` | short | 2026-12-17T05:55:30Z | 8e6bd59eba15 | ngspice-45 | 0 s | fresh |
-| `sky130/ss/schematic/cp_deadzone.meas` | short | 2026-12-17T05:55:37Z | 8e6bd59eba15 | ngspice-45 | 10 s | fresh |
-| `sky130/ss/schematic/cp_iv.meas` | short | 2026-12-17T05:55:31Z | 8e6bd59eba15 | ngspice-45 | 7 s | fresh |
-| `sky130/ss/schematic/cp_mc.meas` | short | 2026-12-17T05:55:27Z | 8e6bd59eba15 | ngspice-45 | 3 s | fresh |
-| `sky130/ss/schematic/device_char.meas` | short | 2026-12-17T05:55:24Z | 8e6bd59eba15 | ngspice-45 | 0 s | fresh |
-| `sky130/ss/schematic/divider.meas` | short | 2026-12-17T05:55:52Z | 8e6bd59eba15 | ngspice-45 | 20 s | fresh |
-| `sky130/ss/schematic/duty.meas` | short | 2026-12-17T05:56:32Z | 8e6bd59eba15 | ngspice-45 | 61 s | fresh |
-| `sky130/ss/schematic/inv_delay.meas` | short | 2026-12-17T05:55:24Z | 8e6bd59eba15 | ngspice-45 | 0 s | fresh |
-| `sky130/ss/schematic/pfd.meas` | short | 2026-12-17T05:55:33Z | 8e6bd59eba15 | ngspice-45 | 8 s | fresh |
-| `sky130/ss/schematic/spo_cb.meas` | short | 2026-12-17T05:55:39Z | 8e6bd59eba15 | ngspice-45 | 6 s | fresh |
-| `sky130/ss/schematic/vco_startup.meas` | short | 2026-12-17T05:55:38Z | 8e6bd59eba15 | ngspice-45 | 7 s | fresh |
-| `sky130/ss/schematic/vco_tuning.meas` | short | 2026-12-17T05:55:20Z | 8e6bd59eba15 | ngspice-45 | 7 s | fresh |
-| `sky130/ss/schematic/vic_iv.meas` | short | 2026-12-17T05:55:31Z | 8e6bd59eba15 | ngspice-45 | 1 s | fresh |
-| `sky130/tt/schematic/bias.meas` | short | 2026-12-17T05:55:21Z | 8e6bd59eba15 | ngspice-45 | 0 s | fresh |
-| `sky130/tt/schematic/cp_deadzone.meas` | short | 2026-12-17T05:55:25Z | 8e6bd59eba15 | ngspice-45 | 9 s | fresh |
-| `sky130/tt/schematic/cp_iv.meas` | short | 2026-12-17T05:55:23Z | 8e6bd59eba15 | ngspice-45 | 10 s | fresh |
-| `sky130/tt/schematic/cp_mc.meas` | short | 2026-12-17T05:55:16Z | 8e6bd59eba15 | ngspice-45 | 3 s | fresh |
-| `sky130/tt/schematic/device_char.meas` | short | 2026-12-17T05:55:13Z | 8e6bd59eba15 | ngspice-45 | 0 s | fresh |
-| `sky130/tt/schematic/divider.meas` | short | 2026-12-17T05:55:46Z | 8e6bd59eba15 | ngspice-45 | 23 s | fresh |
-| `sky130/tt/schematic/duty.meas` | short | 2026-12-17T06:02:08Z | 8e6bd59eba15 | ngspice-45 | 141 s | fresh |
-| `sky130/tt/schematic/inv_delay.meas` | short | 2026-12-17T05:55:13Z | 8e6bd59eba15 | ngspice-45 | 0 s | fresh |
-| `sky130/tt/schematic/pfd.meas` | short | 2026-12-17T05:55:22Z | 8e6bd59eba15 | ngspice-45 | 9 s | fresh |
-| `sky130/tt/schematic/pll_lock.meas` | short | 2026-12-17T06:08:17Z | 8e6bd59eba15 | ngspice-45 | 582 s | fresh |
-| `sky130/tt/schematic/pll_mc.meas` | short | 2026-12-17T06:00:29Z | 8e6bd59eba15 | ngspice-45 | 61 s | fresh |
-| `sky130/tt/schematic/spo_cb.meas` | short | 2026-12-17T06:00:41Z | 8e6bd59eba15 | ngspice-45 | 12 s | fresh |
-| `sky130/tt/schematic/vco_startup.meas` | short | 2026-12-17T05:55:30Z | 8e6bd59eba15 | ngspice-45 | 9 s | fresh |
-| `sky130/tt/schematic/vco_tuning.meas` | short | 2026-12-17T05:55:24Z | 8e6bd59eba15 | ngspice-45 | 11 s | fresh |
-| `sky130/tt/schematic/vic_iv.meas` | short | 2026-12-17T05:55:22Z | 8e6bd59eba15 | ngspice-45 | 1 s | fresh |
-| `sky130/faults/dn_half_loop.fault` (caught) | short | 2026-12-17T06:07:16Z | 8e6bd59eba15 | ngspice-45 | - | fresh |
-| `sky130/faults/r1_open.fault` (caught) | short | 2026-12-17T06:06:52Z | 8e6bd59eba15 | ngspice-45 | - | fresh |
+| `sky130/ff/schematic/bias.meas` | short | 2026-12-17T15:21:08Z | 40b70b42f5f7+dirty | ngspice-45 | 1 s | fresh |
+| `sky130/ff/schematic/cp_deadzone.meas` | short | 2026-12-17T15:21:56Z | 40b70b42f5f7+dirty | ngspice-45 | 50 s | fresh |
+| `sky130/ff/schematic/cp_iv.meas` | short | 2026-12-17T15:23:29Z | 40b70b42f5f7+dirty | ngspice-45 | 160 s | fresh |
+| `sky130/ff/schematic/cp_mc.meas` | short | 2026-12-17T15:23:08Z | 40b70b42f5f7+dirty | ngspice-45 | 139 s | fresh |
+| `sky130/ff/schematic/device_char.meas` | short | 2026-12-17T15:20:49Z | 40b70b42f5f7+dirty | ngspice-45 | 0 s | fresh |
+| `sky130/ff/schematic/divider.meas` | short | 2026-12-17T15:23:36Z | 40b70b42f5f7+dirty | ngspice-45 | 100 s | fresh |
+| `sky130/ff/schematic/duty.meas` | short | 2026-12-17T15:53:49Z | a50f07758ae8+dirty | ngspice-45 | 324 s | fresh |
+| `sky130/ff/schematic/inv_delay.meas` | short | 2026-12-17T15:20:49Z | 40b70b42f5f7+dirty | ngspice-45 | 0 s | fresh |
+| `sky130/ff/schematic/pfd.meas` | short | 2026-12-17T15:21:11Z | 40b70b42f5f7+dirty | ngspice-45 | 21 s | fresh |
+| `sky130/ff/schematic/spo_cb.meas` | short | 2026-12-17T15:50:01Z | a50f07758ae8 | ngspice-45 | 34 s | fresh |
+| `sky130/ff/schematic/vco_startup.meas` | short | 2026-12-17T15:21:56Z | 40b70b42f5f7+dirty | ngspice-45 | 45 s | fresh |
+| `sky130/ff/schematic/vco_tuning.meas` | short | 2026-12-17T15:22:03Z | 40b70b42f5f7+dirty | ngspice-45 | 54 s | fresh |
+| `sky130/ff/schematic/vic_iv.meas` | short | 2026-12-17T15:48:24Z | a50f07758ae8 | ngspice-45 | 1 s | fresh |
+| `sky130/ss/schematic/bias.meas` | short | 2026-12-17T15:20:41Z | 40b70b42f5f7 | ngspice-45 | 0 s | fresh |
+| `sky130/ss/schematic/cp_deadzone.meas` | short | 2026-12-17T15:20:48Z | 40b70b42f5f7+dirty | ngspice-45 | 20 s | fresh |
+| `sky130/ss/schematic/cp_iv.meas` | short | 2026-12-17T15:20:40Z | 40b70b42f5f7 | ngspice-45 | 20 s | fresh |
+| `sky130/ss/schematic/cp_mc.meas` | short | 2026-12-17T15:21:07Z | 40b70b42f5f7+dirty | ngspice-45 | 47 s | fresh |
+| `sky130/ss/schematic/device_char.meas` | short | 2026-12-17T15:20:19Z | 40b70b42f5f7 | ngspice-45 | 0 s | fresh |
+| `sky130/ss/schematic/divider.meas` | short | 2026-12-17T15:21:06Z | 40b70b42f5f7+dirty | ngspice-45 | 24 s | fresh |
+| `sky130/ss/schematic/duty.meas` | short | 2026-12-17T15:48:02Z | a50f07758ae8 | ngspice-45 | 263 s | fresh |
+| `sky130/ss/schematic/inv_delay.meas` | short | 2026-12-17T15:20:20Z | 40b70b42f5f7 | ngspice-45 | 0 s | fresh |
+| `sky130/ss/schematic/pfd.meas` | short | 2026-12-17T15:20:42Z | 40b70b42f5f7 | ngspice-45 | 14 s | fresh |
+| `sky130/ss/schematic/spo_cb.meas` | short | 2026-12-17T15:48:23Z | a50f07758ae8 | ngspice-45 | 20 s | fresh |
+| `sky130/ss/schematic/vco_startup.meas` | short | 2026-12-17T15:20:49Z | 40b70b42f5f7+dirty | ngspice-45 | 8 s | fresh |
+| `sky130/ss/schematic/vco_tuning.meas` | short | 2026-12-17T15:20:50Z | 40b70b42f5f7+dirty | ngspice-45 | 10 s | fresh |
+| `sky130/ss/schematic/vic_iv.meas` | short | 2026-12-17T15:43:39Z | a50f07758ae8 | ngspice-45 | 1 s | fresh |
+| `sky130/tt/schematic/bias.meas` | short | 2026-12-17T15:20:06Z | d070dddf8b26+dirty | ngspice-45 | 0 s | fresh |
+| `sky130/tt/schematic/cp_deadzone.meas` | short | 2026-12-17T15:20:19Z | 40b70b42f5f7 | ngspice-45 | 14 s | fresh |
+| `sky130/tt/schematic/cp_iv.meas` | short | 2026-12-17T15:20:12Z | d070dddf8b26+dirty | ngspice-45 | 29 s | fresh |
+| `sky130/tt/schematic/cp_mc.meas` | short | 2026-12-17T15:20:28Z | 40b70b42f5f7 | ngspice-45 | 45 s | fresh |
+| `sky130/tt/schematic/device_char.meas` | short | 2026-12-17T15:19:43Z | d070dddf8b26+dirty | ngspice-45 | 0 s | fresh |
+| `sky130/tt/schematic/divider.meas` | short | 2026-12-17T15:20:40Z | 40b70b42f5f7 | ngspice-45 | 28 s | fresh |
+| `sky130/tt/schematic/duty.meas` | short | 2026-12-17T15:24:25Z | 40b70b42f5f7+dirty | ngspice-45 | 255 s | fresh |
+| `sky130/tt/schematic/inv_delay.meas` | short | 2026-12-17T15:19:43Z | d070dddf8b26+dirty | ngspice-45 | 1 s | fresh |
+| `sky130/tt/schematic/pfd.meas` | short | 2026-12-17T15:20:10Z | d070dddf8b26+dirty | ngspice-45 | 13 s | fresh |
+| `sky130/tt/schematic/pll_lock.meas` | short | 2026-12-17T15:55:34Z | a50f07758ae8+dirty | ngspice-45 | 1578 s | fresh |
+| `sky130/tt/schematic/pll_mc.meas` | short | 2026-12-17T15:43:37Z | a50f07758ae8 | ngspice-45 | 778 s | fresh |
+| `sky130/tt/schematic/spo_cb.meas` | short | 2026-12-17T15:20:29Z | 40b70b42f5f7 | ngspice-45 | 11 s | fresh |
+| `sky130/tt/schematic/vco_startup.meas` | short | 2026-12-17T15:20:20Z | 40b70b42f5f7 | ngspice-45 | 13 s | fresh |
+| `sky130/tt/schematic/vco_tuning.meas` | short | 2026-12-17T15:19:57Z | d070dddf8b26+dirty | ngspice-45 | 14 s | fresh |
+| `sky130/tt/schematic/vic_iv.meas` | short | 2026-12-17T15:20:07Z | d070dddf8b26+dirty | ngspice-45 | 1 s | fresh |
+| `sky130/faults/dly_short.fault` (caught) | short | 2026-12-17T15:21:27Z | 40b70b42f5f7+dirty | ngspice-45 | - | fresh |
+| `sky130/faults/dn_half.fault` (caught) | short | 2026-12-17T15:23:08Z | 40b70b42f5f7+dirty | ngspice-45 | - | fresh |
+| `sky130/faults/dn_half_cb.fault` (caught) | short | 2026-12-17T15:21:53Z | 40b70b42f5f7+dirty | ngspice-45 | - | fresh |
+| `sky130/faults/dn_half_loop.fault` (caught) | short | 2026-12-17T15:50:38Z | a50f07758ae8 | ngspice-45 | - | fresh |
+| `sky130/faults/r1_open.fault` (caught) | short | 2026-12-17T15:50:55Z | a50f07758ae8 | ngspice-45 | - | fresh |
 
 ## Every measured figure (schematic view)
 
@@ -119,21 +124,81 @@ not met, with its best figure, is listed by `make unmet`.
 |---|---|---|---|
 | dac_monotonic | 1 | 1 | 1 |
 | i_dn_c1 | 1.9301u | 2.0103u | 2.0816u |
+| i_dn_c10 | 18.879u | 19.268u | 20.25u |
+| i_dn_c11 | 20.76u | 21.165u | 22.265u |
+| i_dn_c12 | 22.639u | 23.052u | 24.278u |
+| i_dn_c13 | 24.517u | 24.922u | 26.292u |
+| i_dn_c14 | 26.393u | 26.768u | 28.305u |
 | i_dn_c15 | 28.267u | 28.577u | 30.317u |
 | i_dn_c2 | 3.8195u | 3.9377u | 4.1122u |
+| i_dn_c3 | 5.7041u | 5.8607u | 6.1349u |
 | i_dn_c4 | 7.5874u | 7.7818u | 8.1543u |
+| i_dn_c5 | 9.4701u | 9.7017u | 10.172u |
+| i_dn_c6 | 11.353u | 11.62u | 12.189u |
+| i_dn_c7 | 13.235u | 13.537u | 14.205u |
 | i_dn_c8 | 15.117u | 15.451u | 16.221u |
+| i_dn_c9 | 16.998u | 17.362u | 18.236u |
+| i_dn_rel_c1 | 965.06m | 1.0051 | 1.0408 |
+| i_dn_rel_c10 | 943.97m | 963.38m | 1.0125 |
+| i_dn_rel_c11 | 943.62m | 962.06m | 1.012 |
+| i_dn_rel_c12 | 943.28m | 960.5m | 1.0116 |
+| i_dn_rel_c13 | 942.95m | 958.54m | 1.0112 |
+| i_dn_rel_c14 | 942.61m | 955.98m | 1.0109 |
+| i_dn_rel_c15 | 942.24m | 952.57m | 1.0106 |
+| i_dn_rel_c2 | 954.86m | 984.43m | 1.0281 |
+| i_dn_rel_c3 | 950.69m | 976.78m | 1.0225 |
+| i_dn_rel_c4 | 948.42m | 972.73m | 1.0193 |
+| i_dn_rel_c5 | 947.01m | 970.17m | 1.0172 |
+| i_dn_rel_c6 | 946.05m | 968.36m | 1.0157 |
+| i_dn_rel_c7 | 945.34m | 966.94m | 1.0146 |
+| i_dn_rel_c8 | 944.8m | 965.71m | 1.0138 |
+| i_dn_rel_c9 | 944.35m | 964.56m | 1.0131 |
 | i_up_c1 | 1.9731u | 2.0437u | 2.1299u |
+| i_up_c10 | 19.426u | 19.818u | 20.833u |
+| i_up_c11 | 21.359u | 21.782u | 22.901u |
+| i_up_c12 | 23.29u | 23.74u | 24.968u |
+| i_up_c13 | 25.221u | 25.693u | 27.034u |
+| i_up_c14 | 27.15u | 27.638u | 29.099u |
 | i_up_c15 | 29.077u | 29.572u | 31.164u |
 | i_up_c2 | 3.9218u | 4.0247u | 4.2262u |
+| i_up_c3 | 5.8657u | 6.0038u | 6.3131u |
 | i_up_c4 | 7.807u | 7.9818u | 8.3947u |
+| i_up_c5 | 9.7465u | 9.9588u | 10.473u |
+| i_up_c6 | 11.685u | 11.935u | 12.548u |
+| i_up_c7 | 13.622u | 13.909u | 14.622u |
 | i_up_c8 | 15.557u | 15.881u | 16.694u |
+| i_up_c9 | 17.492u | 17.851u | 18.764u |
 | i_up_mid_c8 | 15.557u | 15.881u | 16.694u |
+| i_up_rel_c1 | 986.57m | 1.0218 | 1.065 |
+| i_up_rel_c10 | 971.3m | 990.91m | 1.0416 |
+| i_up_rel_c11 | 970.85m | 990.07m | 1.041 |
+| i_up_rel_c12 | 970.42m | 989.18m | 1.0403 |
+| i_up_rel_c13 | 970.02m | 988.19m | 1.0398 |
+| i_up_rel_c14 | 969.63m | 987.06m | 1.0393 |
+| i_up_rel_c15 | 969.24m | 985.74m | 1.0388 |
+| i_up_rel_c2 | 980.45m | 1.0062 | 1.0566 |
+| i_up_rel_c3 | 977.62m | 1.0006 | 1.0522 |
+| i_up_rel_c4 | 975.88m | 997.72m | 1.0493 |
+| i_up_rel_c5 | 974.65m | 995.88m | 1.0473 |
+| i_up_rel_c6 | 973.72m | 994.54m | 1.0457 |
+| i_up_rel_c7 | 972.97m | 993.48m | 1.0444 |
+| i_up_rel_c8 | 972.34m | 992.57m | 1.0433 |
+| i_up_rel_c9 | 971.79m | 991.72m | 1.0424 |
 | mm_mid_c1 | 2.2047 | 1.6473 | 2.2934 |
+| mm_mid_c10 | 2.854 | 2.8173 | 2.8365 |
+| mm_mid_c11 | 2.8443 | 2.8695 | 2.8181 |
+| mm_mid_c12 | 2.8363 | 2.9424 | 2.8005 |
+| mm_mid_c13 | 2.8298 | 3.0467 | 2.7836 |
+| mm_mid_c14 | 2.826 | 3.1994 | 2.7681 |
 | mm_mid_c15 | 2.8254 | 3.4222 | 2.7536 |
 | mm_mid_c2 | 2.6441 | 2.1838 | 2.7343 |
+| mm_mid_c3 | 2.7928 | 2.4124 | 2.8635 |
 | mm_mid_c4 | 2.8533 | 2.5374 | 2.9054 |
+| mm_mid_c5 | 2.8769 | 2.615 | 2.9132 |
+| mm_mid_c6 | 2.8834 | 2.6678 | 2.906 |
+| mm_mid_c7 | 2.8803 | 2.7077 | 2.892 |
 | mm_mid_c8 | 2.8728 | 2.7427 | 2.874 |
+| mm_mid_c9 | 2.8636 | 2.7769 | 2.8554 |
 | mm_mid_t0 | 7.4664 | 7.0097 | 7.8602 |
 | mm_mid_t1 | 5.912 | 5.5672 | 6.1707 |
 | mm_mid_t2 | 4.381 | 4.1448 | 4.5088 |
@@ -143,15 +208,35 @@ not met, with its best figure, is listed by `make unmet`.
 | mm_mid_t6 | -1.5199 | -1.352 | -1.8751 |
 | mm_mid_t7 | -2.9417 | -2.68 | -3.4083 |
 | mm_range_dev_c1 | 367.83m | 184.71m | 775.7m |
+| mm_range_dev_c10 | 762.58m | 1.4615 | 572.33m |
+| mm_range_dev_c11 | 878.47m | 1.8526 | 656.26m |
+| mm_range_dev_c12 | 1.015 | 2.3502 | 741.67m |
+| mm_range_dev_c13 | 1.179 | 2.9639 | 828.91m |
+| mm_range_dev_c14 | 1.3785 | 3.6966 | 919.94m |
 | mm_range_dev_c15 | 1.6202 | 4.5417 | 1.0173 |
 | mm_range_dev_c2 | 226.98m | 154.65m | 395.07m |
+| mm_range_dev_c3 | 177.22m | 221.88m | 284.51m |
 | mm_range_dev_c4 | 196.7m | 341.69m | 226.14m |
+| mm_range_dev_c5 | 265.93m | 473.76m | 221.47m |
+| mm_range_dev_c6 | 357.38m | 609.06m | 264.66m |
+| mm_range_dev_c7 | 455.23m | 754.36m | 331.97m |
 | mm_range_dev_c8 | 555.38m | 931.59m | 408.45m |
+| mm_range_dev_c9 | 657.14m | 1.1604 | 489.64m |
 | up_flat_pct_c1 | 393.62m | 189.15m | 862.15m |
+| up_flat_pct_c10 | 744.21m | 1.4532 | 531.25m |
+| up_flat_pct_c11 | 862.09m | 1.8423 | 618.66m |
+| up_flat_pct_c12 | 999.67m | 2.3342 | 706.89m |
+| up_flat_pct_c13 | 1.1647 | 2.9379 | 796.66m |
+| up_flat_pct_c14 | 1.3641 | 3.654 | 889.44m |
 | up_flat_pct_c15 | 1.6047 | 4.4742 | 988.32m |
 | up_flat_pct_c2 | 191.71m | 139.38m | 319.59m |
+| up_flat_pct_c3 | 140.72m | 203.95m | 181.06m |
 | up_flat_pct_c4 | 161.81m | 324.64m | 138.65m |
+| up_flat_pct_c5 | 234.61m | 458.4m | 148.74m |
+| up_flat_pct_c6 | 329.12m | 595.76m | 200.54m |
+| up_flat_pct_c7 | 430.27m | 743.23m | 274.96m |
 | up_flat_pct_c8 | 533.28m | 921.82m | 358.21m |
+| up_flat_pct_c9 | 637.14m | 1.1523 | 444.32m |
 | vc_hi | 1.45 | 1.27 | 1.63 |
 | vc_lo | 350m | 350m | 350m |
 
@@ -159,15 +244,15 @@ not met, with its best figure, is listed by `make unmet`.
 
 | figure | tt | ss | ff |
 |---|---|---|---|
-| cover_ratio | 1.2001 | 1.2329 | 1.2362 |
-| mm_after_abs_max | 509.98m | 518.44m | 762.42m |
-| mm_before_3s_hi | 4.5945 | 4.1985 | 4.8027 |
-| mm_before_3s_lo | 1.6018 | 1.6845 | 1.451 |
-| mm_before_mean | 3.0981 | 2.9415 | 3.1269 |
-| mm_before_sigma | 498.78m | 419m | 558.62m |
-| runs | 10 | 10 | 10 |
+| cover_ratio | 1.1761 | 1.2188 | 1.2016 |
+| mm_after_abs_max | 669.46m | 637.76m | 762.42m |
+| mm_before_3s_hi | 4.6881 | 4.2469 | 4.941 |
+| mm_before_3s_lo | 1.2482 | 1.4045 | 1.0165 |
+| mm_before_mean | 2.9682 | 2.8257 | 2.9787 |
+| mm_before_sigma | 573.33m | 473.74m | 654.08m |
+| runs | 30 | 30 | 30 |
 | trim_corr_dn | 5.5137 | 5.1763 | 5.9371 |
-| trim_corr_up | 4.5386 | 4.2143 | 4.9351 |
+| trim_corr_up | 4.4542 | 4.1497 | 4.8289 |
 
 ### device_char
 
@@ -284,13 +369,13 @@ not met, with its best figure, is listed by `make unmet`.
 
 | figure | tt | ss | ff |
 |---|---|---|---|
-| runs | 5 | - | - |
-| spo_after_abs_max | 21.715p | - | - |
-| spo_after_mean | -6.2707p | - | - |
-| spo_after_sigma | 17.194p | - | - |
-| spo_before_abs_max | 28.724p | - | - |
-| spo_before_mean | -14.679p | - | - |
-| spo_before_sigma | 15.421p | - | - |
+| runs | 30 | - | - |
+| spo_after_abs_max | 52.709p | - | - |
+| spo_after_mean | -13.361p | - | - |
+| spo_after_sigma | 16.946p | - | - |
+| spo_before_abs_max | 56.868p | - | - |
+| spo_before_mean | -21.891p | - | - |
+| spo_before_sigma | 16.448p | - | - |
 
 ### spo_cb
 
@@ -335,6 +420,11 @@ not met, with its best figure, is listed by `make unmet`.
 | figure | tt | ss | ff |
 |---|---|---|---|
 | gm_fit | 114.14u | 91.151u | 148.41u |
+| gm_mean | 112.31u | 102.97u | 111.97u |
+| gm_rel_max | 1.4028 | 1.2738 | 1.641 |
+| gm_rel_min | 262.93m | 342.81m | 126.3m |
+| gm_window_hi | 1.0267 | 1.0985 | 964.9m |
+| gm_window_lo | 594.22m | 565.92m | 584.83m |
 | i_max | 111.41u | 76.246u | 169.25u |
 | i_min | 1.1441u | 1.1486u | 1.1979u |
 | lin_err_pct | 21.135 | 20.503 | 20.546 |
