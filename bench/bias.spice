@@ -1,6 +1,7 @@
 * bias: constant-gm reference: the reference current delivered to the VCO (ivco, into a diode
 * as in the PLL) against temperature (-40..125 C) and supply (-10..+10 %), the CP DAC current at
 * code 8, and start-up from zero with the supply ramped in 1 us (no initial conditions).
+*@ repeatability 1e-3
 .include corner.inc
 Vdd vdd 0 {vdd}
 Vc0 c0 0 0

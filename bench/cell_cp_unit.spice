@@ -8,6 +8,7 @@
 * generic sizes) fed by an ideal code current: 16 uA = DAC code 8 of the 2 uA step, i.e. one
 * slice carries 4 uA. The DN trim legs (cp_trim) are not attached: the slice's DN path is the
 * (1 - trim_nom*step) main leg alone, so DN is below UP by that fraction by design.
+*@ repeatability 1e-3
 .include corner.inc
 Vdd vdd 0 {vdd}
 Vout out 0 {vc_mid}

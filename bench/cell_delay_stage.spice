@@ -5,6 +5,7 @@
 *   tclsh bench/run.tcl <kit> tt cell_delay_stage -netlist build/<kit>/pex/vco_delay_stage.spice
 * runs the same ring on the extracted cell. Writes the ring frequency, the stage delay
 * tstage = 1/(8 f) and the ring's supply current (the bias diode's current taken off).
+*@ repeatability 1e-3
 .include corner.inc
 .param ib=20u
 .csparam ibias={ib}

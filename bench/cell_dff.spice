@@ -4,6 +4,7 @@
 *   tclsh bench/run.tcl <kit> tt cell_dff -netlist build/<kit>/pex/dff_latch.spice
 * runs the same bench on the extracted cell. Writes tcq (clk rising to q rising), trq (rst
 * rising to q falling), tcqb (clk rising to qb falling) and the average supply current.
+*@ repeatability 1e-3
 .include corner.inc
 Vdd vdd 0 {vdd}
 Vclk clk 0 pulse(0 {vdd} 1n 30p 30p 2n 4n)

@@ -3,6 +3,7 @@
 * 10 um long resistor and the capacitance of a 10 x 10 um MIM capacitor, all at 27 C and the
 * nominal supply whatever the corner's own. tests/corner_cases.tcl holds each corner's figures
 * against tt's in the directions the spec's corner table names (spec(corner,*) in spec/spec.tcl).
+*@ repeatability 1e-3
 .include corner.inc
 * after corner.inc, so the corner's own temperature is taken out (the last .temp holds)
 .temp 27

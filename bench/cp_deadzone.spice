@@ -1,6 +1,7 @@
 * cp_deadzone: PFD + charge pump at 50 MHz with the feedback edge late by 0, 10 and 50 ps:
 * CP charge per period against phase error. No dead zone: the charge gained for 10 ps is at
 * least half the charge per ps gained at 50 ps (dz_ratio >= 0.5).
+*@ repeatability 1e-3
 .include corner.inc
 .param tref=20n tr=50p
 Vdd vdd 0 {vdd}

@@ -4,6 +4,7 @@
 * trim code (CP code 8), in both forms. Each code's current at mid-range is also written over its
 * design value, code x the DAC unit i0 of the hand analysis (i_up_rel_c<code>, i_dn_rel_c<code>:
 * the cp_code_current row).
+*@ repeatability 1e-3
 .include corner.inc
 Vdd vdd 0 {vdd}
 Vout out 0 {vc_mid}

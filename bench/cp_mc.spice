@@ -4,7 +4,17 @@
 * the trim procedure: measure the mismatch at every DN trim code 0..7 and keep the code with the
 * smallest |mismatch| (the production trim). 30 runs in both forms: the request's Monte Carlo
 * is 30 runs, and the mismatch and trim_cover rows take no figure from fewer (spec 'runs').
+* Per run it writes the mismatch after trim (mm_after_r<k>), the correction the trim can give
+* from the nominal code up to code 0 and down to code 7 (corr_up_r<k>, corr_dn_r<k>) and those
+* over the 3-sigma spread they must cover (cover_up_r<k>, cover_dn_r<k>); the worst of each
+* is a declared reduction (bench/run.tcl): the worst |mismatch| after trim, the least
+* correction either way, the cover ratio.
+*@ reduce mm_after_abs_max maxabs mm_after_r*
+*@ reduce trim_corr_up min corr_up_r*
+*@ reduce trim_corr_dn min corr_dn_r*
+*@ reduce cover_ratio min cover_up_r* cover_dn_r*
 *@ -mm 1
+*@ repeatability 1e-3
 .include corner.inc
 Vdd vdd 0 {vdd}
 Vout out 0 {vc_mid}
@@ -28,9 +38,9 @@ let nruns = 30
 setseed 20261216
 set s1 = 0
 set s2 = 0
-set amax = 0
-set c0min = 1e9
-set c7min = 1e9
+let c0v = vector(nruns)
+let c7v = vector(nruns)
+let mav = vector(nruns)
 let run = 0
 echo "# run mm_before mm_after code_after" > cp_mc_runs.txt
 while run < nruns
@@ -87,39 +97,38 @@ while run < nruns
   let x2 = $s2 + $mmn*$mmn
   set s1 = "$&x1"
   set s2 = "$&x2"
-  let a = abs($after)
-  if a > $amax
-    set amax = "$&a"
-  end
   * corrections available from the nominal trim code to codes 0 and 7 in this run
-  let c0 = $mm0 - $mmn
-  let c7 = $mmn - $mm7
-  if c0 < $c0min
-    set c0min = "$&c0"
-  end
-  if c7 < $c7min
-    set c7min = "$&c7"
-  end
+  let c0v[run] = $mm0 - $mmn
+  let c7v[run] = $mmn - $mm7
+  let mav[run] = $after
   let run = run + 1
 end
 let mean = $s1/nruns
 let sd = sqrt(($s2 - nruns*mean*mean)/(nruns - 1))
 let hi = mean + 3*sd
 let lo = mean - 3*sd
-* trim moves the mismatch down by up to c7min (DN stronger) and up by up to c0min
+* trim moves the mismatch down by up to corr_dn (DN stronger) and up by up to corr_up: each
+* run's corrections over the 3-sigma spread each side must cover
 let need_hi = max(hi, 1e-9)
 let need_lo = max(-lo, 1e-9)
-let r_hi = $c7min/need_hi
-let r_lo = $c0min/need_lo
-let cover = min(r_hi, r_lo)
 echo "runs $&nruns" > out.meas
 echo "mm_before_mean $&mean" >> out.meas
 echo "mm_before_sigma $&sd" >> out.meas
 echo "mm_before_3s_lo $&lo" >> out.meas
 echo "mm_before_3s_hi $&hi" >> out.meas
-echo "trim_corr_up $c0min" >> out.meas
-echo "trim_corr_dn $c7min" >> out.meas
-echo "cover_ratio $&cover" >> out.meas
-echo "mm_after_abs_max $amax" >> out.meas
+let k = 0
+while k < nruns
+  let x = mav[k]
+  echo "mm_after_r$&k $&x" >> out.meas
+  let x = c0v[k]
+  echo "corr_up_r$&k $&x" >> out.meas
+  let x = c7v[k]
+  echo "corr_dn_r$&k $&x" >> out.meas
+  let x = c0v[k]/need_lo
+  echo "cover_up_r$&k $&x" >> out.meas
+  let x = c7v[k]/need_hi
+  echo "cover_dn_r$&k $&x" >> out.meas
+  let k = k + 1
+end
 .endc
 .end

@@ -2,6 +2,7 @@
 * charge for single 250 and 500 ps pulses of each path alone; the current is the slope, the
 * lost on-time the intercept. Their difference is the static phase offset the CP alone
 * imposes in lock (the loop lengthens the weaker pulse by it); skew_ps is tu - td.
+*@ repeatability 1e-3
 .include corner.inc
 Vdd vdd 0 {vdd}
 Vc0 c0 0 0

@@ -1,5 +1,6 @@
 * device_char: threshold (constant-current, 100 nA*W/L) and overdrive figures of the kit's
 * core devices, W/L = 2/0.5 um, |Vds| = vdd/2. Inputs to the hand analysis (analysis/pll.tcl).
+*@ repeatability 1e-3
 .include corner.inc
 .param wd=2 ld=0.5
 Vdd vdd 0 {vdd}

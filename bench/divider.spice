@@ -5,6 +5,8 @@
 * (a miscount is off by at least one input period; the check allows 1/4). Writes div_fb_ok
 * (1 only if every ratio counts right), div_margin_ok (full form) and the measured ratios.
 * The output divider's ratios are checked at 1 GHz by the duty bench (same VCO clock).
+*@ may-fail per
+*@ repeatability 1e-3
 .include corner.inc
 .param fin={div_fin}
 .param tin={1/fin}

@@ -10,9 +10,12 @@
 * divider ratio; the same output period against the VCO's checks every output ratio at 1 GHz.
 * The supply power of the VCO path (VCO, corrector, both dividers; the 10 uA bias current from
 * its own source) is averaged over the last five feedback-divider periods of the 1 GHz step
-* (output divider at /32 then). Writes duty_min, duty_max (%), div_out_ok, p_vco_path (W) and
-* the single figures.
+* (output divider at /32 then). Writes the single duty figures, div_out_ok and p_vco_path (W);
+* duty_min and duty_max (%) are their least and greatest, declared below (bench/run.tcl).
 *@ uses vco_tuning
+*@ reduce duty_min min duty_q_* duty_div*
+*@ reduce duty_max max duty_q_* duty_div*
+*@ repeatability 1e-3
 .include corner.inc
 * The dividers' dynamic (TSPC) nodes float at DC: 1 Tohm node shunts.
 .option rshunt=1e12
@@ -73,8 +76,6 @@ alter @vs0[pwl] = [ 0 0 $&u1 0 $&w1 $&p_vdd $&u2 $&p_vdd $&w2 0 $&u3 0 $&w3 $&p_
 alter @vs1[pwl] = [ 0 0 $&u2 0 $&w2 $&p_vdd $&u4 $&p_vdd $&w4 0 ]
 alter @vs2[pwl] = [ 0 0 $&u4 0 $&w4 $&p_vdd ]
 tran 5p $&tstop 0 50p
-let dmin = 100
-let dmax = 0
 let j = 0
 while j < 3
   * the last three periods of q before the end of the step (window 6 nominal periods: room for
@@ -106,12 +107,6 @@ while j < 3
     echo "duty_q_1g $&dq" >> out.meas
     echo "f_q_1g $&fm" >> out.meas
   end
-  if dq < dmin
-    let dmin = dq
-  end
-  if dq > dmax
-    let dmax = dq
-  end
   let j = j + 1
 end
 * one period of the divider output per segment, from its second rising edge after the switch;
@@ -137,19 +132,11 @@ while k < 6
   end
   echo "duty_div$&n $&dn" >> out.meas
   echo "r_out_$&n $&r" >> out.meas
-  if dn < dmin
-    let dmin = dn
-  end
-  if dn > dmax
-    let dmax = dn
-  end
   let k = k + 1
 end
 echo "div_out_ok $&okout" >> out.meas
 meas tran iavg avg i(vdd) from=$&u5 to=$&tstop
 let p = -iavg*p_vdd
 echo "p_vco_path $&p" >> out.meas
-echo "duty_min $&dmin" >> out.meas
-echo "duty_max $&dmax" >> out.meas
 .endc
 .end

@@ -1,5 +1,6 @@
 * inv_delay: propagation delay of the inverter cell driving a fan-out of 4.
 * Used to confirm the toolchain: the same bench runs on the schematic and the extracted cell.
+*@ repeatability 1e-3
 .include corner.inc
 Vdd vdd 0 {vdd}
 Vin in 0 pulse(0 {vdd} 0.2n 20p 20p 1n 2n)

@@ -1,6 +1,10 @@
 * pfd: PFD transfer at 50 MHz: PFD instances with the feedback edge delayed by a fixed phase
 * (fraction of the period; fb lags for phase > 0) give the average (UP-DN)/vdd against phase
-* over -2pi..+2pi, and the PFD propagation delay and reset pulse width at zero phase.
+* over -2pi..+2pi, and the PFD propagation delay and reset pulse width at zero phase. Per
+* phase: the average and its error |avg - phase|; pfd_transfer_err, the worst error, is a
+* declared reduction (bench/run.tcl).
+*@ reduce pfd_transfer_err max pfd_err_ph*
+*@ repeatability 1e-3
 .include corner.inc
 .param tref=20n tr=50p
 Vdd vdd 0 {vdd}
@@ -30,20 +34,16 @@ let t1 = 40n
 let t2 = 80n
 let vh = p_vdd/2
 set phs = ( -0.9 -0.6 -0.3 -0.1 0.1 0.3 0.6 0.9 )
-set errmax = 0
 set k = 1
 foreach ph $phs
   let ud = (v(u$k) - v(d$k))/p_vdd
   meas tran av avg ud from=$&t1 to=$&t2
   let e = abs(av - $ph)
   echo "pfd_avg_ph$k $&av" >> out.meas
-  if e > $errmax
-    set errmax = "$&e"
-  end
+  echo "pfd_err_ph$k $&e" >> out.meas
   let k = $k + 1
   set k = "$&k"
 end
-echo "pfd_transfer_err $errmax" >> out.meas
 meas tran tprop trig v(ref) val=$&vh rise=3 targ v(u0) val=$&vh rise=3
 meas tran tup_w trig v(u0) val=$&vh rise=3 targ v(u0) val=$&vh fall=3
 meas tran tdn_w trig v(d0) val=$&vh rise=3 targ v(d0) val=$&vh fall=3

@@ -27,11 +27,17 @@
 * Reference (N = 20): slips_n20, the cycle slips over the last 20 reference cycles; locked and
 * with none, fref_lock (the reference frequency the loop holds, from the reference's own edges) and fb_mean
 * (the mean feedback frequency over the same cycles, its cross-check).
-* Writes t_lock_max and spo_abs_trim (pre-biased cases, only if every one locked), the reference
-* figures, p_total, duty_clk, vdd and the per-case figures (fref_<case>: mean feedback frequency
-* over the last 10 cycles of a locked case); edge errors per
-* cycle: lock_err.txt, control voltage of N = 20: lock_vctl.txt (plots).
+* Writes the reference figures, p_total, duty_clk, vdd and the per-case figures (locked_<case>;
+* t_lock_<case>, spo_<case>, fref_<case>: mean feedback frequency over the last 10 cycles, of a
+* locked case); t_lock_max and spo_abs_trim, the worst lock time and |SPO| over the pre-biased
+* cases (n2, n10, n20: the rail case n0 is the pull-in row's), are declared reductions
+* (bench/run.tcl), written only when every pre-biased case locked. Edge errors per cycle:
+* lock_err.txt, control voltage of N = 20: lock_vctl.txt (plots).
 *@ uses vco_tuning
+*@ reduce t_lock_max max t_lock_n[1-9]* -all locked_n[1-9]*
+*@ reduce spo_abs_trim maxabs spo_n[1-9]* -all locked_n[1-9]*
+*@ may-fail e4 e12 tf t21 fba fbz
+*@ repeatability 1e-3
 .include corner.inc
 * gear integration (corner.inc; trapezoidal made the PFD latch miss edges) and 1 Tohm node
 * shunts (the dividers' TSPC nodes float at DC)
@@ -137,9 +143,6 @@ if p_short = 1
 else
   set cases = ( 2 10 20 0 )
 end
-set sabs = 0
-set tlmax = 0
-set allok = 1
 echo "# N(0 = rail) t_ref_s err_s" > lock_err.txt
 foreach cs $cases
   setplot const
@@ -379,25 +382,7 @@ foreach cs $cases
       let dty = 100*hs/(ca6 - ca1)
       echo "duty_clk $&dty" >> out.meas
     end
-    if $cs > 0
-      if tl > $tlmax
-        set tlmax = "$&tl"
-      end
-      let aa = abs(spo)
-      if aa > $sabs
-        set sabs = "$&aa"
-      end
-    end
-  else
-    if $cs > 0
-      set allok = 0
-    end
   end
-end
-* the summary figures only when every pre-biased case locked: a missing figure fails the checker
-if $allok = 1
-  echo "t_lock_max $tlmax" >> out.meas
-  echo "spo_abs_trim $sabs" >> out.meas
 end
 .endc
 .end

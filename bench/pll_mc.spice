@@ -12,9 +12,13 @@
 * Trim per run as the front end (cp_mc): CP code 8, output at vc_mid, the DN code with the
 * smallest |UP/DN mismatch|. Before trim: nominal code trim_nom.
 * 30 runs in both forms: the spo_mc row takes no figure from fewer (spec 'runs'). Per-run
-* figures: pll_mc_runs.txt (histogram plot).
+* figures: spo_before_r<k>, spo_after_r<k> (and pll_mc_runs.txt, for the histogram plot); the
+* worst |SPO| before and after trim are declared reductions (bench/run.tcl).
+*@ reduce spo_before_abs_max maxabs spo_before_r*
+*@ reduce spo_after_abs_max maxabs spo_after_r*
 *@ -mm 1
 *@ uses vco_tuning
+*@ repeatability 1e-3
 .include corner.inc
 Vdd vdd 0 {vdd}
 Vref ref 0 pulse(0 {vdd} 5n 50p 50p {10n-50p} 20n)
@@ -53,8 +57,8 @@ set sb1 = 0
 set sb2 = 0
 set sa1 = 0
 set sa2 = 0
-set bmax = 0
-set amax = 0
+let sbv = vector(nruns)
+let sav = vector(nruns)
 let run = 0
 while run < nruns
   reset
@@ -144,14 +148,8 @@ while run < nruns
   set sb2 = "$&x2"
   set sa1 = "$&y1"
   set sa2 = "$&y2"
-  let ab = abs($spb)
-  let aa = abs($spa)
-  if ab > $bmax
-    set bmax = "$&ab"
-  end
-  if aa > $amax
-    set amax = "$&aa"
-  end
+  let sbv[run] = $spb
+  let sav[run] = $spa
   let run = run + 1
 end
 let mb = $sb1/nruns
@@ -161,9 +159,15 @@ let sda = sqrt(abs($sa2 - nruns*ma*ma)/(nruns - 1))
 echo "runs $&nruns" > out.meas
 echo "spo_before_mean $&mb" >> out.meas
 echo "spo_before_sigma $&sdb" >> out.meas
-echo "spo_before_abs_max $bmax" >> out.meas
 echo "spo_after_mean $&ma" >> out.meas
 echo "spo_after_sigma $&sda" >> out.meas
-echo "spo_after_abs_max $amax" >> out.meas
+let k = 0
+while k < nruns
+  let x = sbv[k]
+  echo "spo_before_r$&k $&x" >> out.meas
+  let x = sav[k]
+  echo "spo_after_r$&k $&x" >> out.meas
+  let k = k + 1
+end
 .endc
 .end

@@ -9,6 +9,24 @@
 # The bench deck bench/<bench>.spice includes corner.inc (models, temperature, supply and the
 # kit's bench parameters) and cells.spice (the kit netlist), and writes 'name value' lines
 # to out.meas. The result lands in <out>/<kit>/<corner>/<bench>.meas (default out: build/).
+# Every least, greatest or worst figure of a bench is declared in its header and computed here
+# by the one reduction procedure (check/reduce.tcl) from the items the bench writes:
+#   *@ reduce <figure> <min|max|minabs|maxabs> <item glob> ... [-all <flag glob>]
+# (minabs/maxabs give the magnitude; -all: the figure is written only when every item matching
+# the flag glob is 1, e.g. every case locked; with no item at all the figure is not written, so
+# the rows that read it fail as missing; a bench that writes a declared figure itself is
+# refused).
+# No result is kept, and the runner exits 1 naming why, when ngspice exits with an error or is
+# stopped, when its log holds an error line (ngspice exits 0 after 'Error: ...', a failed
+# 'meas' or a missing vector), or when out.meas is missing, empty or holds a line that is not
+# 'name number' (each name once).
+# Every bench states its repeatability, '*@ repeatability <rel>': how closely two runs of the same
+# inputs agree (fixed seeds, one thread: bit for bit); check/unmet.tcl compares an item's figure
+# with the best its entry records within it.
+# A measurement the bench expects may find nothing (an edge
+# that a stopped oscillator never gives; the bench presets its default and handles it) is named
+# on a line '*@ may-fail <name> ...': only its own 'Error: measure <name>' and 'meas ... <name>
+# ... failed!' lines are let through.
 set here [file dirname [file normalize [info script]]]
 set top [file normalize [file join $here ..]]
 source [file join $top kits kit.tcl]
@@ -28,12 +46,18 @@ if {![file exists $deck]} { puts stderr "run.tcl: no bench $deck"; exit 2 }
 # figures of the same kit and corner come in as parameters u_<bench>_<name> (in .control:
 # p_u_<bench>_<name>; the Makefile runs those benches first).
 set uses {}
+set mayfail {}
 set fh [open $deck]
 foreach line [split [read $fh] \n] {
     if {[regexp {^\*@\s+(-\S+)\s+(\S+)} $line -> k v]} { set opt($k) $v }
     if {[regexp {^\*@\s+uses\s+(.*)$} $line -> b]} { lappend uses {*}$b }
+    if {[regexp {^\*@\s+may-fail\s+(.*)$} $line -> b]} { lappend mayfail {*}$b }
 }
 close $fh
+# the declared reductions (check/reduce.tcl)
+source [file join $top check reduce.tcl]
+set fh [open $deck]; set decktext [read $fh]; close $fh
+if {[catch {reduce_decls $decktext} reduces]} { puts stderr "run.tcl: $bench: $reduces"; exit 2 }
 if {$opt(-view) eq ""} { set opt(-view) [expr {$opt(-netlist) eq "" ? "schematic" : "other"}] }
 if {$opt(-view) ni {schematic extracted other}} { puts stderr "run.tcl: -view schematic|extracted|other"; exit 2 }
 if {$opt(-netlist) eq ""} { set opt(-netlist) [file join $top build $kitname netlist cells.spice] }
@@ -92,16 +116,44 @@ cd $rundir
 set t0 [clock milliseconds]
 set rc [catch {exec ngspice -b $bench.spice > ngspice.log 2>@1} err]
 set dt [expr {([clock milliseconds] - $t0) / 1000.0}]
-# A simulator stopped by a signal (killed, out of memory) leaves a partial out.meas: no result.
-if {$rc && [lindex $::errorCode 0] eq "CHILDKILLED"} {
-    puts stderr "run.tcl: $kitname $corner $bench: ngspice stopped by [lindex $::errorCode 2]; no measurements kept"
+# No result from a failed run: a simulator stopped by a signal (killed, out of memory) or
+# exiting with an error, an error line in its log, or measurements that do not read.
+proc refuse {why} {
+    global kitname corner bench rundir
+    puts stderr "run.tcl: $kitname $corner $bench: $why; no measurements kept (see [file join $rundir ngspice.log])"
     exit 1
 }
-if {![file exists out.meas] || [file size out.meas] == 0} {
-    puts stderr "run.tcl: $kitname $corner $bench wrote no measurements (see [file join $rundir ngspice.log])"
-    exit 1
+if {$rc && [lindex $::errorCode 0] eq "CHILDKILLED"} { refuse "ngspice stopped by [lindex $::errorCode 2]" }
+if {$rc} { refuse "ngspice exited with an error ([lindex [split [string trim $err] \n] end])" }
+set fh [open ngspice.log]; set log [read $fh]; close $fh
+set bad {}
+foreach l [regexp -all -inline -line {^.*(\mError\M|^\s*Fatal|failed!$|Warning from checkvalid|no such vector|[Uu]ndefined).*$} $log] {
+    set ok 0
+    foreach m $mayfail {
+        if {[regexp "^error: measure\\s+[string tolower $m]\\s" [string tolower $l]] ||
+            [regexp "^\\s*meas\\s+\\S+\\s+[string tolower $m]\\s.*failed!$" [string tolower $l]]} { set ok 1 }
+    }
+    if {!$ok} { lappend bad $l }
 }
+if {[llength $bad]} { refuse "[llength $bad] error line(s) in the log, first: [string trim [lindex $bad 0]]" }
+if {![file exists out.meas] || [file size out.meas] == 0} { refuse "no measurements written" }
 set fh [open out.meas]; set body [read $fh]; close $fh
+set items {}
+foreach line [split $body \n] {
+    set line [string trim $line]
+    if {$line eq "" || [string index $line 0] eq "#"} continue
+    if {[llength $line] != 2 || ![string is double -strict [lindex $line 1]] || [regexp -nocase {nan|inf} [lindex $line 1]]} {
+        refuse "unreadable measurement line '$line'"
+    }
+    if {[dict exists $items [lindex $line 0]]} { refuse "[lindex $line 0] written twice" }
+    dict set items {*}$line
+}
+if {![dict size $items]} { refuse "no measurements written" }
+# the declared reductions (check/reduce.tcl), from the items in the order written
+if {[catch {reduce_apply $reduces $items} res]} { refuse $res }
+lassign $res figs notes
+foreach n $notes { puts "run.tcl: $bench: $n" }
+foreach {f v} $figs { append body "$f $v\n" }
 set fh [open [file join $outdir $bench.meas] w]
 puts $fh [prov_stamp $kitname $corner $bench $opt(-view) $opt(-mode) [format %.0f $dt] $in_hash]
 puts -nonewline $fh $body

@@ -10,6 +10,7 @@
 * |UP/DN mismatch|. Writes spo_cb_before (nominal code trim_nom), spo_cb_after (trimmed code),
 * trim_code. pll_mc runs the same procedure with mismatch; pll_lock checks it in the loop.
 *@ uses vco_tuning
+*@ repeatability 1e-3
 .include corner.inc
 Vdd vdd 0 {vdd}
 Vref ref 0 pulse(0 {vdd} 5n 50p 50p {10n-50p} 20n)

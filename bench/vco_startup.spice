@@ -8,9 +8,13 @@
 *      without current, every node in its leakage-defined rest state); both step on at 5 ns
 *      (vctl to mid-range).
 * A case passes when outp swings rail to rail (below 10 % and above 90 % of vdd) between its
-* fifth and tenth rising edges (short form: third and sixth). t_start of a case: from the event (0, 0, supply at 90 %, bias
-* step) to the third rising edge of outp; t_startup is the worst case, startup_ok = 1 if every
-* case passes.
+* fifth and tenth rising edges (short form: third and sixth). t_start of a case: from the
+* event (0, 0, supply at 90 %, bias step) to the third rising edge of outp; ok_<case> 1 when the
+* case passes; startup_ok = 1 if every case passes; t_startup, the worst case, is a declared
+* reduction (bench/run.tcl), written only when every case passed.
+*@ may-fail t3 t10 t5
+*@ reduce t_startup max t_start_? -all ok_?
+*@ repeatability 1e-3
 .include corner.inc
 .param vdd0={vdd}
 Vdd vdd 0 pwl(0 {vdd0} 1 {vdd0})
@@ -32,7 +36,6 @@ if p_short = 1
   let nmid = 3
   let nlast = 6
 end
-let tworst = 0
 * per case: vctl, supply ramp flag, bias step flag, run time
 compose cv values 0 0 0 0
 let cv[0] = vlo
@@ -91,31 +94,26 @@ while c < 4
   echo "case $&c vctl $&vc ok $&ok t_start $&ts"
   if ok = 0
     let okall = 0
-  else
-    if ts > tworst
-      let tworst = ts
-    end
   end
   if c = 0
-    echo "t_start_a $&ts" > out.meas
-  else
-    if c = 1
-      echo "t_start_b $&ts" >> out.meas
-    end
-    if c = 2
-      echo "t_start_c $&ts" >> out.meas
-    end
-    if c = 3
-      echo "t_start_d $&ts" >> out.meas
-    end
+    echo "t_start_a $&ts" >> out.meas
+    echo "ok_a $&ok" >> out.meas
+  end
+  if c = 1
+    echo "t_start_b $&ts" >> out.meas
+    echo "ok_b $&ok" >> out.meas
+  end
+  if c = 2
+    echo "t_start_c $&ts" >> out.meas
+    echo "ok_c $&ok" >> out.meas
+  end
+  if c = 3
+    echo "t_start_d $&ts" >> out.meas
+    echo "ok_d $&ok" >> out.meas
   end
   destroy all
   let c = c + 1
 end
-if okall = 0
-  let tworst = 1
-end
 echo "startup_ok $&okall" >> out.meas
-echo "t_startup $&tworst" >> out.meas
 .endc
 .end

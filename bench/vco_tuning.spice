@@ -4,11 +4,19 @@
 * bias current come up from 0 V (power-on), then the control voltage climbs a staircase
 * through the points while the VCO runs (as the loop moves it); the frequency of each step is
 * measured over two periods in the second half of the step. Steps near the bottom of the
-* range are longer (standby current only: slow). Writes fmin (bottom of the range), fmax
-* (top), the control voltages where the curve crosses 100 MHz, 500 MHz and 1 GHz (the
-* duty, power and loop benches start there), Kvco at the band edges, the least and greatest
-* Kvco inside the band, a monotonicity flag (from 100 MHz up) and a flag that the VCO
-* oscillates at every point; the curve goes to vco_curve.txt (vctl f) for plots.
+* range are longer (standby current only: slow). Writes the frequency of every point (f_p<i>)
+* and the Kvco of every step inside the band (kvco_s<i>), the control voltages where the
+* curve crosses 100 MHz, 500 MHz and 1 GHz (the duty, power and loop benches start there),
+* Kvco at the band edges, a monotonicity flag (from 100 MHz up) and a flag that the VCO
+* oscillates at every point; fmin and fmax (the least and greatest frequency of the curve) and
+* the least and greatest Kvco inside the band are declared reductions of those (bench/run.tcl).
+* The curve goes to vco_curve.txt (vctl f) for plots.
+*@ may-fail t1 t3
+*@ reduce fmin min f_p*
+*@ reduce fmax max f_p*
+*@ reduce kvco_min min kvco_s*
+*@ reduce kvco_max max kvco_s*
+*@ repeatability 1e-3
 .include corner.inc
 Vdd vdd 0 pwl(0 0 2n {vdd})
 Vctl vctl 0 0
@@ -63,6 +71,7 @@ alter @vctl[pwl] = pw
 let tstop = ts[npts]
 tran 10p $&tstop 0 100p
 echo "* vctl_V f_Hz" > vco_curve.txt
+echo "# vco_tuning: points, then the figures" > out.meas
 let i = 0
 while i < npts
   let tm = (ts[i] + ts[i+1])/2
@@ -82,6 +91,7 @@ while i < npts
   end
   let fv[i] = f
   echo "$&v $&f" >> vco_curve.txt
+  echo "f_p$&i $&f" >> out.meas
   let i = i + 1
 end
 * control voltages where f crosses 100 MHz, 500 MHz and 1 GHz (linear interpolation),
@@ -91,8 +101,6 @@ let v500 = -1
 let v1g = -1
 let k100 = 0
 let k1g = 0
-let kmin = 1e15
-let kmax = 0
 let mono = 1
 let osc = 1
 if fv[0] <= 0
@@ -131,27 +139,16 @@ while i < npts
   end
   if f1 > 100e6
     if f0 < 1e9
-      if k < kmin
-        let kmin = k
-      end
-      if k > kmax
-        let kmax = k
-      end
+      echo "kvco_s$&i $&k" >> out.meas
     end
   end
   let i = i + 1
 end
-let fmin = fv[0]
-let fmax = fv[npts-1]
-echo "fmin $&fmin" > out.meas
-echo "fmax $&fmax" >> out.meas
 echo "v_100m $&v100" >> out.meas
 echo "v_500m $&v500" >> out.meas
 echo "v_1g $&v1g" >> out.meas
 echo "kvco_100m $&k100" >> out.meas
 echo "kvco_1g $&k1g" >> out.meas
-echo "kvco_min $&kmin" >> out.meas
-echo "kvco_max $&kmax" >> out.meas
 echo "monotonic $&mono" >> out.meas
 echo "oscillates $&osc" >> out.meas
 echo "vctl_lo $&vlo" >> out.meas

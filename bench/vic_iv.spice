@@ -3,9 +3,13 @@
 * hand analysis). Writes the end currents, the monotonicity flag and the linearity error (worst
 * deviation from the least-squares line, % of the full-scale current change) over the range,
 * and the linearity over the locking window, the control voltages where the VCO crosses 100 MHz
-* and 1 GHz (from vco_tuning): the local slope over 50 mV against the mean slope over the window,
-* least and greatest (gm_rel_min, gm_rel_max: the vic_linearity row).
+* and 1 GHz (from vco_tuning): the slope of each 50 mV segment of the window against the mean
+* slope over the window (gm_rel_s<k>); their least and greatest (gm_rel_min, gm_rel_max: the
+* vic_linearity row) are declared reductions (bench/run.tcl).
 *@ uses vco_tuning
+*@ reduce gm_rel_min min gm_rel_s*
+*@ reduce gm_rel_max max gm_rel_s*
+*@ repeatability 1e-3
 .include corner.inc
 Vdd vdd 0 {vdd}
 Vctl vctl 0 0
@@ -57,17 +61,13 @@ while k < n
 end
 let slope = (m*sxy - sx*sy)/(m*sxx - sx*sx)
 let icpt = (sy - slope*sx)/m
+* the currents at the two ends of the range
 let k = 0
-let emax = 0
 let ilo = 0
 let ihi = 0
 while k < n
   if vv[k] >= vlo - 1e-9
     if vv[k] <= vhi + 1e-9
-      let e = abs(iout[k] - (slope*vv[k] + icpt))
-      if e > emax
-        let emax = e
-      end
       if ilo = 0
         let ilo = iout[k]
       end
@@ -76,10 +76,15 @@ while k < n
   end
   let k = k + 1
 end
+* worst deviation from the line inside the range: ngspice's maximum() over the deviations,
+* zero outside the range (tests/reduce_cases.tcl runs maximum() and minimum() both ways)
+let inw = (vv ge (vlo - 1e-9)) * (vv le (vhi + 1e-9))
+let dev = abs(iout - (slope*vv + icpt))*inw
+let emax = maximum(dev)
 let lin = 100*emax/(ihi - ilo)
 let gm = slope
-echo "i_min $&ilo" > out.meas
-echo "i_max $&ihi" >> out.meas
+echo "i_at_vctl_lo $&ilo" > out.meas
+echo "i_at_vctl_hi $&ihi" >> out.meas
 echo "lin_err_pct $&lin" >> out.meas
 echo "monotonic $&mono" >> out.meas
 echo "gm_fit $&gm" >> out.meas
@@ -104,20 +109,17 @@ while k < n
   let k = k + 1
 end
 let gmean = (iout[khi] - iout[klo])/(vv[khi] - vv[klo])
-let nseg = khi - klo - seg + 1
-let grel = vector(nseg)
-let k = 0
-while k < nseg
-  let a = klo + k
-  let grel[k] = (iout[a+seg] - iout[a])/(vv[a+seg] - vv[a])/gmean
-  let k = k + 1
-end
-let gmin = minimum(grel)
-let gmax = maximum(grel)
 echo "gm_window_lo $&wlo" >> out.meas
 echo "gm_window_hi $&whi" >> out.meas
 echo "gm_mean $&gmean" >> out.meas
-echo "gm_rel_min $&gmin" >> out.meas
-echo "gm_rel_max $&gmax" >> out.meas
+* whole 50 mV segments from the window's bottom (the last, shorter, remainder is left out)
+let k = 0
+let a = klo
+while a + seg <= khi
+  let g = (iout[a+seg] - iout[a])/(vv[a+seg] - vv[a])/gmean
+  echo "gm_rel_s$&k $&g" >> out.meas
+  let a = a + seg
+  let k = k + 1
+end
 .endc
 .end

@@ -4,7 +4,7 @@
 #   # inputs sha256=<hash of every input below>
 #   # made <time> commit=<git HEAD>[+dirty] sim=<simulator version> seconds=<run time>
 # The inputs of a bench at a kit, corner, view and mode (prov_inputs): the bench deck, the
-# runner and the netlist generator, the netlist cells the deck instantiates (transitively, from
+# runner and its reduction procedure (check/reduce.tcl), the netlist generator, the netlist cells the deck instantiates (transitively, from
 # netlist/cells/<cell>.sp), the kit table and the hand analysis (they size every cell), the
 # inputs of every bench it 'uses' (its figures come in as parameters), for the extracted view
 # the layout and extraction scripts that made the extracted netlist, the kit's simulator set-up
@@ -71,7 +71,7 @@ proc prov_inputs {kit bench view {seen {}}} {
     set deck [file join $::prov_top bench $bench.spice]
     if {![file exists $deck]} { error "prov: no bench $deck" }
     set fh [open $deck]; set text [read $fh]; close $fh
-    set files [list bench/$bench.spice bench/run.tcl netlist/gen.tcl kits/kit.tcl kits/$kit.tcl analysis/pll.tcl]
+    set files [list bench/$bench.spice bench/run.tcl check/reduce.tcl netlist/gen.tcl kits/kit.tcl kits/$kit.tcl analysis/pll.tcl]
     foreach c [prov_cells $text] { lappend files netlist/cells/$c.sp }
     if {$view eq "extracted"} {
         foreach pat {layout/*.tcl layout/cells/*.tcl layout/$kit/*.tcl signoff/pex.tcl signoff/lib.tcl signoff/gds.tcl} {

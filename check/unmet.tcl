@@ -26,8 +26,12 @@
 #   PASSES     an item an entry lists (or a pattern matches) that is met
 #   UNKNOWN    an entry or pattern that matches no item of the inventory
 #   DISAGREE   a figure of this run that differs from the committed result of the same inputs
-#   UNCOMMITTED a fresh result of this run whose committed copy is stale or missing while the
-#              committed one exists (run 'make results' and commit)
+#   UNCOMMITTED a fresh result of this run whose committed copy is stale or missing (run 'make
+#              results' and commit)
+#   WORSE      a listed item whose figure is worse than the best its entry records, by more than
+#              the repeatability its benches state ('*@ repeatability <rel>' in each deck; a deck
+#              that states none is a problem too), or whose recorded best does not read
+# A missing expectation file is an error, never an empty list of expectations.
 # -release 1: fails unless every unmet item is one proven out of reach (entry with -proven and
 # three recorded attempts): the gate of 'make release'.
 # Exit: 0, or 1 on any problem of -check/-release. Usage:
@@ -45,6 +49,7 @@ foreach {k v} $argv {
 set opt(-spec) $uopt(-spec)
 source [file join $un_dir check.tcl]
 source [file join $un_dir prov.tcl]
+source [file join $un_dir reduce.tcl]
 source $uopt(-request)
 set B [file normalize $uopt(-build)]
 set R [file normalize $uopt(-results)]
@@ -78,8 +83,8 @@ proc meas_file {kit corner bench} {
 # ---- items
 set items {}
 # item record: kit corner view item state best limit
-proc item {kit corner view name state best limit} {
-    lappend ::items [dict create kit $kit corner $corner view $view item $name state $state best $best limit $limit]
+proc item {kit corner view name state best limit {row {}}} {
+    lappend ::items [dict merge [dict create kit $kit corner $corner view $view item $name state $state best $best limit $limit] $row]
 }
 proc vals_text {c} {
     set u [dict get $c unit]
@@ -122,7 +127,7 @@ foreach kit $kits {
                     stale { set state stale }
                     none  { set state not-measured }
                 }
-                item $kit $corner $view $row $state $best $lim
+                item $kit $corner $view $row $state $best $lim [dict create vals [dict get $c vals] kind [dict get $c kind] lim [dict get $c lim] unit [dict get $c unit] benches $benches]
             }
         }
     }
@@ -300,10 +305,47 @@ proc expect {kit corner view name args} {
     dict set e pattern [expr {[regexp {[*?\[]} "$kit $corner $view $name"]}]
     lappend ::expects $e
 }
-if {[file exists $uopt(-expect)]} { source $uopt(-expect) }
+if {![file exists $uopt(-expect)]} { puts stderr "unmet.tcl: no expectation file $uopt(-expect)"; exit 2 }
+source $uopt(-expect)
 proc matches {e it} {
     foreach k {kit corner view item} { if {![string match [dict get $e $k] [dict get $it $k]]} { return 0 } }
     return 1
+}
+
+# A figure as the list prints it (check.tcl fmt: 28.53ps, 1.6851GHz, 509.98m%) back to a number,
+# for a row of unit u; {} when it does not read.
+proc parse_fig {t u} {
+    set scale {T 1e12 G 1e9 M 1e6 k 1e3 m 1e-3 u 1e-6 n 1e-9 p 1e-12 f 1e-15}
+    if {![regexp {^([-+]?[0-9]*\.?[0-9]+(?:[eE][-+]?[0-9]+)?)([TGMkmunpf]?)(.*)$} $t -> n p rest]} { return {} }
+    if {$rest ne $u} { return {} }
+    expr {$n * ($p eq "" ? 1 : [dict get $scale $p])}
+}
+# The repeatability a bench states ('*@ repeatability <rel>'), or {} when it states none.
+proc repeatability {bench} {
+    if {[info exists ::rep($bench)]} { return $::rep($bench) }
+    set v {}
+    set f [file join $::top bench $bench.spice]
+    if {[file exists $f]} {
+        set fh [open $f]; set t [read $fh]; close $fh
+        regexp -line {^\*@\s+repeatability\s+(\S+)\s*$} $t -> v
+    }
+    set ::rep($bench) $v
+}
+# Is the measured figure worse than the recorded best, by more than tol (relative)?
+proc worse_than {kind vals bests lim tol} {
+    if {[llength $vals] != [llength $bests]} { return 1 }
+    set i 0
+    foreach v $vals b $bests {
+        if {abs($v - $b) <= $tol * abs($b)} { incr i; continue }
+        switch $kind {
+            max    { if {$v > $b} { return 1 } }
+            min    { if {$v < $b} { return 1 } }
+            within { if {[margin within [list $v] $lim] < [margin within [list $b] $lim]} { return 1 } }
+            spans  { if {$i == 0 ? $v > $b : $v < $b} { return 1 } }
+        }
+        incr i
+    }
+    return 0
 }
 
 # ---- the list
@@ -332,6 +374,25 @@ foreach it $items {
     if {!$ok} {
         lappend problems "UNLISTED $line[expr {[llength $cov] ? { (a pattern covers only items not measured or stale: give it its own entry with its best figure)} : {}}]"
     }
+    # a measured failure against the best its own entry records
+    if {[dict get $it state] eq "failing" && [dict exists $it vals]} {
+        foreach e $cov {
+            if {[dict get $e pattern]} continue
+            set tol {}
+            foreach b [dict get $it benches] {
+                set r [repeatability $b]
+                if {$r eq {} || ![string is double -strict $r]} { lappend problems "WORSE-UNCHECKED bench/$b.spice states no repeatability ('*@ repeatability <rel>')"; set tol {}; break }
+                set tol [expr {$tol eq {} ? $r : max($tol, $r)}]
+            }
+            if {$tol eq {}} continue
+            set bests [lmap x [split [dict get $e best] ,] {parse_fig $x [dict get $it unit]}]
+            if {[dict get $e best] eq {} || "" in $bests || [llength $bests] != [llength [dict get $it vals]]} {
+                lappend problems "WORSE-UNCHECKED $line: its entry's best '[dict get $e best]' does not read as [llength [dict get $it vals]] figure(s) of [expr {[dict get $it unit] eq {} ? {no unit} : [dict get $it unit]}], one per value of the row"
+            } elseif {[worse_than [dict get $it kind] [dict get $it vals] $bests [dict get $it lim] $tol]} {
+                lappend problems "WORSE $line: worse than the recorded best [dict get $e best] by more than the benches' repeatability ([fmt $tol])"
+            }
+        }
+    }
 }
 puts "$nunmet unmet"
 
@@ -359,7 +420,10 @@ foreach kit $kits {
                 if {[prov_scratch $bench]} continue
                 if {[prov_state $f $view] ne "fresh"} continue
                 set cf [prov_result_file $R $kit $corner $view $bench]
-                if {![file exists $cf]} continue
+                if {![file exists $cf]} {
+                    lappend problems "UNCOMMITTED [prov_rel $f]: fresh, and no committed result [prov_rel $cf] (make results, then commit)"
+                    continue
+                }
                 set hb [prov_header $f]; set hc [prov_header $cf]
                 if {[dict get $hb mode] ne [dict get $hc mode]} continue
                 if {[prov_state $cf $view] ne "fresh"} {

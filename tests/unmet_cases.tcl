@@ -19,6 +19,13 @@
 #   release       an unmet item not proven out of reach: the release gate must FAIL
 #   mc_runs       a CP Monte Carlo of 10 runs (the rows ask 30): mismatch and trim_cover not
 #                 measured whatever their figures; the same result with 30 runs: measured
+#   worse         a listed failing item (its own entry, best 46 MHz, 999 MHz) whose figure worsened past
+#                 its benches' repeatability (fmax 900 MHz): must FAIL with WORSE; the same item
+#                 at 999.5 MHz (better) and at 998.5 MHz (0.05 %: within the repeatability)
+#                 passes
+#   best_garbled  the entry's best names one figure of a two-value row: must FAIL
+#   no_committed  a fresh result of this run with no committed result: must FAIL
+#   no_expect     the expectation file missing: must fail, not read as no expectations
 #   scratch       a scratch bench's result (bench/zz*) in build/ and results/: make results does
 #                 not keep it, the datasheet does not print it
 set top [file normalize [file join [file dirname [info script]] ..]]
@@ -55,6 +62,9 @@ proc unmet {case args} {
     set rc [catch {exec tclsh [file join $::tree check unmet.tcl] -build $b -results $r {*}$args} out]
     list $rc $out
 }
+# an expectation file with no entry
+set none [file join $work none.tcl]
+wr $none "# no entries\n"
 set vco_fail "fmin 4.6e7\nfmax 9.99e8\noscillates 1\nmonotonic 1"
 set vco_pass "fmin 4.6e7\nfmax 1.6e9\noscillates 1\nmonotonic 1"
 set cp_pass "i_up_c8 1.5e-5\ni_dn_c8 1.5e-5"
@@ -68,7 +78,7 @@ set cover_rest [join {
     "expect sky130 tt schematic {vi*}"} \n]
 
 # fresh clone
-lassign [unmet fresh_clone -expect /nonexistent] rc out
+lassign [unmet fresh_clone -expect $none] rc out
 set nrow 0
 foreach r {supply vco_range reference power lock spo mismatch duty trim_cover} {
     incr nrow [regexp -all -line "^UNMET \\S+ \\S+ (schematic|extracted) $r " $out]
@@ -87,7 +97,7 @@ foreach id {jitter handover dpll_frontend} {
 
 # control: the failing item has its own entry, every other item a pattern
 result control results sky130 tt schematic vco_tuning $vco_fail
-wr [file join $work control.tcl] "expect sky130 tt schematic vco_range -best 999MHz -attempt {none {planted} 999e6}\n$cover_rest"
+wr [file join $work control.tcl] "expect sky130 tt schematic vco_range -best 46MHz,999MHz -attempt {none {planted} 999e6}\n$cover_rest"
 lassign [unmet control -expect [file join $work control.tcl] -check 1] rc out
 ok control [expr {$rc == 0 && [regexp -line {^UNMET sky130 tt schematic vco_range best=46MHz,999MHz limit=covers:100M..1GHz attempts=1 failing$} $out]}] "rc $rc\n$out"
 
@@ -116,7 +126,7 @@ result stale results sky130 tt schematic cp_iv $cp_pass
 set vf [file join $tree netlist cells vco.sp]
 set fh [open $vf]; set keep [read $fh]; close $fh
 wr $vf "$keep* edited after the result was made\n"
-lassign [unmet stale -expect /nonexistent] rc out
+lassign [unmet stale -expect $none] rc out
 wr $vf $keep
 ok stale [expr {[regexp -line {^UNMET sky130 tt schematic vco_range best=46MHz,1.6GHz limit=\S+ attempts=0 stale$} $out] && ![regexp -line {^UNMET sky130 tt schematic cp_current } $out]}] \
     "[join [regexp -all -inline -line {^UNMET sky130 tt schematic (vco_range|cp_current) .*$} $out] \n]"
@@ -144,13 +154,36 @@ ok unknown [expr {$rc == 1 && [regexp -line {^UNKNOWN entry 'nokit tt schematic 
 lassign [unmet release -expect [file join $work unlisted.tcl] -release 1 -quiet 1] rc out
 ok release [expr {$rc == 1 && [regexp {release: \d+ unmet item\(s\) not proven out of reach: no release} $out]}] "rc $rc: $out"
 
+# worse: the listed item's figure against its recorded best
+foreach {case fmax want} {worse 9.0e8 1 better 9.995e8 0 within 9.985e8 0} {
+    result worse_$case results sky130 tt schematic vco_tuning "fmin 4.6e7\nfmax $fmax\noscillates 1\nmonotonic 1"
+    lassign [unmet worse_$case -expect [file join $work control.tcl] -check 1] rc out
+    set hit [regexp -line {^WORSE UNMET sky130 tt schematic vco_range .*worse than the recorded best 46MHz,999MHz} $out]
+    ok worse_$case [expr {$rc == $want && $hit == $want}] "fmax $fmax against best 999MHz: rc $rc, WORSE line $hit (want $want)\n[lrange [split $out \n] end-3 end]"
+}
+
+# best_garbled: an entry whose recorded best does not read as the row's figures
+result best_garbled results sky130 tt schematic vco_tuning $vco_fail
+wr [file join $work best_garbled.tcl] "expect sky130 tt schematic vco_range -best 999MHz\n$cover_rest"
+lassign [unmet best_garbled -expect [file join $work best_garbled.tcl] -check 1] rc out
+ok best_garbled [expr {$rc == 1 && [regexp -line {^WORSE-UNCHECKED UNMET sky130 tt schematic vco_range .*does not read as 2 figure} $out]}] "rc $rc: [lrange [split $out \n] end-3 end]"
+
+# no_committed: this run's fresh result has no committed copy
+result no_committed build sky130 tt schematic vco_tuning $vco_pass
+lassign [unmet no_committed -expect [file join $work unlisted.tcl] -check 1] rc out
+ok no_committed [expr {$rc == 1 && [regexp -line {^UNCOMMITTED .*vco_tuning.meas: fresh, and no committed result} $out]}] "rc $rc: [lrange [split $out \n] end-3 end]"
+
+# no_expect: a missing expectation file is an error
+lassign [unmet no_expect -expect [file join $work no_such_file.tcl] -check 1] rc out
+ok no_expect [expr {$rc != 0 && [regexp {no expectation file} $out]}] "rc $rc: $out"
+
 # mc_runs: a Monte Carlo of too few runs is no figure
 set mc "runs %d\nmm_before_mean 3\nmm_before_sigma 0.5\nmm_before_3s_lo 1.5\nmm_before_3s_hi 4.5\ntrim_corr_up 4.5\ntrim_corr_dn 5.5\ncover_ratio 1.2\nmm_after_abs_max 0.5"
 result mc_runs results sky130 tt schematic cp_mc [format $mc 10]
-lassign [unmet mc_runs -expect /nonexistent] rc out
+lassign [unmet mc_runs -expect $none] rc out
 set few [regexp -all -line {^UNMET sky130 tt schematic (mismatch|trim_cover) best=10-runs\(needs-30\) limit=\S+ attempts=0 not-measured$} $out]
 result mc_runs results sky130 tt schematic cp_mc [format $mc 30]
-lassign [unmet mc_runs -expect /nonexistent] rc out
+lassign [unmet mc_runs -expect $none] rc out
 set enough [regexp -all -line {^UNMET sky130 tt schematic (mismatch|trim_cover) } $out]
 ok mc_runs [expr {$few == 2 && $enough == 0}] "10 runs: $few of 2 rows listed not-measured; 30 runs: $enough rows still listed"
 
