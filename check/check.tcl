@@ -5,7 +5,8 @@
 # Reads build/<kit>/<corner>/<bench>.meas (one 'name value' per line). Prints
 #   CHECK <kit> <corner> <row> measured=<v> limit=<v> requested=<v|-> PASS|FAIL
 # (requested: the request's own figure for its nine rows, '-' for a design row)
-# then 'N passed, N failed'; exits 1 on any FAIL. A missing, empty, garbled or duplicated
+# then 'N passed, N failed'; exits 1 on any FAIL. A row measured at some corners only (spec
+# 'corners') is printed n/a at the others and not counted. A missing, empty, garbled or duplicated
 # measurement is a FAIL that names the file.
 # Sourced by check/datasheet.tcl for check_row and fmt (the main part runs only as a script).
 set check_dir [file dirname [file normalize [info script]]]
@@ -152,6 +153,11 @@ set npass 0; set nfail 0
 foreach kit $opt(-kits) {
     foreach corner $opt(-corners) {
         foreach row $opt(-rows) {
+            # a row measured at some corners only (the Monte Carlo at tt) is not judged elsewhere
+            if {[dict exists $spec($row) corners] && $corner ni [dict get $spec($row) corners]} {
+                puts "CHECK $kit $corner $row n/a (measured at [join [dict get $spec($row) corners] {, }] only)"
+                continue
+            }
             if {[catch {check_row $kit $corner $row} c]} { puts stderr "check.tcl: $c"; exit 2 }
             set unit [dict get $c unit]
             set kind [dict get $c kind]

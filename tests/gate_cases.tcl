@@ -124,6 +124,8 @@ proc generate {} {
     return "[join $lines \n]\n"
 }
 
+# sourced for its generator (tests/item_cases.tcl): the procedures only
+if {[info exists ::gate_lib]} return
 set text [generate]
 if {[lindex $argv 0] eq "-write"} {
     set fh [open $table w]; puts -nonewline $fh $text; close $fh

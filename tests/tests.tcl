@@ -36,6 +36,9 @@ test checker-cases          "tclsh tests/check_cases.tcl"
 # Every spec row x kit x value x side: a case past its limit fails, at and inside pass (cases
 # generated from the spec, committed as tests/cases/gates.txt); mutants of the judge caught.
 test gate-cases             "tclsh tests/gate_cases.tcl"
+# one figure of one corner of one kit just past its limit, every other figure of both kits at
+# every corner inside: the checker and the unmet list must name that item alone
+test item-cases             "tclsh tests/item_cases.tcl"
 # Every kit's corners against the spec's corner table (device, R and C sections by what they
 # load, temperature, supply) with planted kit tables that must fail; 'nokit' refused.
 test corner-cases           "tclsh tests/corner_cases.tcl"
