@@ -127,7 +127,7 @@ if {$rc && [lindex $::errorCode 0] eq "CHILDKILLED"} { refuse "ngspice stopped b
 if {$rc} { refuse "ngspice exited with an error ([lindex [split [string trim $err] \n] end])" }
 set fh [open ngspice.log]; set log [read $fh]; close $fh
 set bad {}
-foreach l [regexp -all -inline -line {^.*(\mError\M|^\s*Fatal|failed!$|Warning from checkvalid|no such vector|[Uu]ndefined).*$} $log] {
+foreach l [regexp -all -inline -line {^.*(?:\mError\M|^\s*Fatal|failed!$|Warning from checkvalid|no such vector|[Uu]ndefined).*$} $log] {
     set ok 0
     foreach m $mayfail {
         if {[regexp "^error: measure\\s+[string tolower $m]\\s" [string tolower $l]] ||

@@ -39,6 +39,8 @@ test gate-cases             "tclsh tests/gate_cases.tcl"
 # one figure of one corner of one kit just past its limit, every other figure of both kits at
 # every corner inside: the checker and the unmet list must name that item alone
 test item-cases             "tclsh tests/item_cases.tcl"
+# the bench and netlist-fault runners on garbled or failed runs (no result kept, no catch)
+test runner-cases           "tclsh tests/runner_cases.tcl"
 # Every kit's corners against the spec's corner table (device, R and C sections by what they
 # load, temperature, supply) with planted kit tables that must fail; 'nokit' refused.
 test corner-cases           "tclsh tests/corner_cases.tcl"
