@@ -58,25 +58,8 @@ proc verdict {caught why} {
     puts "FAULT $kit $fault NOT CAUGHT"; puts "0 passed, 1 failed"; exit 1
 }
 
-# ---- the control: the fault's rows on the intact design's fresh results at tt
-set cdir [file join $out control]
-file delete -force $cdir
-file mkdir [file join $cdir $kit tt]
+# ---- the variant (first: the control below reads the intact results when it has run)
 set why {}
-foreach b $benches {
-    set src {}
-    foreach f [list [file join $top build $kit tt $b.meas] [prov_result_file [file join $top results] $kit tt schematic $b]] {
-        if {[prov_state $f schematic] eq "fresh"} { set src $f; break }
-    }
-    if {$src eq {}} { lappend why "control: no fresh result of $b at $kit tt (run make KIT=$kit build/$kit/tt/$b.meas first)"; continue }
-    file copy -force $src [file join $cdir $kit tt $b.meas]
-    lappend why "control: $b from [prov_rel $src]"
-}
-set crc [catch {exec tclsh [file join $top check check.tcl] -build $cdir -kits $kit -corners tt -rows $rows} cres]
-set control_ok [expr {!$crc && [llength [lsearch -all -regexp $why {^control: no fresh}]] == 0}]
-lappend why "control ([expr {$control_ok ? {passes} : {FAILS}}]): [join [regexp -all -inline -line {^CHECK .*$} $cres] { | }]"
-
-# ---- the variant
 exec tclsh [file join $top bench faults netlist_fault.tcl] [dict get $t variant] [file join $top build $kit netlist cells.spice] $net >@ stdout
 if {[dict exists $t reuse]} {
     file mkdir [file join $out $kit tt]
@@ -90,6 +73,23 @@ foreach b [dict get $t benches] {
         set ran 0; lappend why "variant: bench $b gave no result (a crash or an error is no catch)"
     }
 }
+# ---- the control: the fault's rows on the intact design's fresh results at tt
+set cdir [file join $out control]
+file delete -force $cdir
+file mkdir [file join $cdir $kit tt]
+foreach b $benches {
+    set src {}
+    foreach f [list [file join $top build $kit tt $b.meas] [prov_result_file [file join $top results] $kit tt schematic $b]] {
+        if {[prov_state $f schematic] eq "fresh"} { set src $f; break }
+    }
+    if {$src eq {}} { lappend why "control: no fresh result of $b at $kit tt (run make KIT=$kit build/$kit/tt/$b.meas first)"; continue }
+    file copy -force $src [file join $cdir $kit tt $b.meas]
+    lappend why "control: $b from [prov_rel $src]"
+}
+set crc [catch {exec tclsh [file join $top check check.tcl] -build $cdir -kits $kit -corners tt -rows $rows} cres]
+set control_ok [expr {!$crc && [llength [lsearch -all -regexp $why {^control: no fresh}]] == 0}]
+lappend why "control ([expr {$control_ok ? {passes} : {FAILS}}]): [join [regexp -all -inline -line {^CHECK .*$} $cres] { | }]"
+
 set rc [catch {exec tclsh [file join $top check check.tcl] -build $out -kits $kit -corners tt -rows $rows} res]
 puts $res
 set hit 1
