@@ -29,37 +29,46 @@ file delete -force $run
 file mkdir $run
 if {$full} {
     set top $opt(-tile)
-    set cmds $kit(drc,$opt(-deck))
+    set cmds [so_kitval drc,$opt(-deck)]
+    set decks [so_kitval drc,decks,$opt(-deck)]
 } else {
     set top $cell
-    set cmds [list $kit(drc,cmd)]
+    set cmds [list [so_kitval drc,cmd]]
+    set decks [so_kitval drc,decks,cmd]
 }
 set nk 0
 set cats [dict create]
 set how ""
 set gbad ""
 if {!$gal} {
-    # KLayout: the deck on this cell alone.
-    lassign [so_klayout_drc $run $top $cmds] dbs dt
-    foreach db $dbs {
-        dict for {c n} [so_lyrdb_count $db] { dict incr cats $c $n; incr nk $n }
+    # KLayout: the deck on this cell alone (each report held against its deck: so_klayout_drc).
+    lassign [so_klayout_drc $run $top $cmds $decks] reps dt
+    foreach r $reps {
+        dict for {c n} [lindex $r 1] { if {$n} { dict incr cats $c $n; incr nk $n } }
     }
-    set how "klayout ${dt}s"
+    set how "klayout ${dt}s, [llength $reps] report(s) checked"
 } else {
-    # KLayout: this cell's share of the gallery run.
+    # KLayout: this cell's share of the gallery run (its report checked by signoff/gallery.tcl,
+    # which writes the result only then). A result it did not write whole fails.
     set gres [file join $::so_build signoff $opt(-klayout).res]
     if {![file exists $gres]} { so_die "no gallery result $gres (signoff/gallery.tcl)" }
     set g [dict create]; set line ""
     set fh [open $gres]
     while {[gets $fh l] >= 0} {
-        if {[lindex $l 0] eq "cell"} {
+        if {[catch {lindex $l 0} k]} { so_die "gallery result $gres: unreadable line: $l" }
+        if {$k eq "cell"} {
             if {[lindex $l 1] eq $cell} { set line $l }
-        } else { dict set g [lindex $l 0] [lrange $l 1 end] }
+        } else { dict set g $k [lrange $l 1 end] }
     }
     close $fh
+    foreach k {gds time deck stray end} {
+        if {![dict exists $g $k]} { so_die "gallery result $gres has no '$k' line: not written whole (signoff/gallery.tcl)" }
+    }
     if {$line eq ""} { so_die "$cell is not in the gallery $gres" }
     lassign $line - - box nk cats
+    if {![string is integer -strict $nk] || [llength $box] != 4 || [catch {dict size $cats}]} { so_die "gallery result $gres: unreadable line of $cell: $line" }
     set nstray [lindex [dict get $g stray] 0]
+    if {![string is integer -strict $nstray]} { so_die "gallery result $gres: unreadable stray line" }
     set gbad {}
     if {$nstray} { lappend gbad "gallery $opt(-klayout): $nstray item(s) outside every cell box" }
     if {[file mtime $gres] < [file mtime [file join $::so_laydir $cell.gds]]} {

@@ -6,7 +6,7 @@ source [file join $::so_top kits kit.tcl]
 # Loads the kit and sets the standard paths for a cell (check 0: the cell need not exist yet).
 proc so_init {kitname cell {check 1}} {
     global kit
-    load_kit $kitname
+    so_load_kit $kitname
     set ::so_kit $kitname
     set ::so_cell $cell
     set ::so_build [file join $::so_top build $kitname]
@@ -19,6 +19,35 @@ proc so_init {kitname cell {check 1}} {
 
 proc so_die {msg} { puts stderr "[file tail $::argv0]: $msg"; exit 2 }
 
+# The kit tables of the sign-off scripts: kits/<kit>.tcl (load_kit: an unknown kit is refused),
+# then the kit's DRC table kits/<kit>_drc.tcl (what each KLayout deck must give). SO_KITS, when
+# set, names a folder whose <kit>.tcl and <kit>_drc.tcl are read instead of those of kits/: the
+# way tests/drc_gate_cases.tcl loads a copy with one entry damaged; every script that reads
+# them says so on stderr. (Magic scripts, so_magic, still read kits/<kit>.tcl.)
+proc so_load_kit {kitname} {
+    global kit env
+    load_kit $kitname
+    set dir [file join $::so_top kits]
+    if {[info exists env(SO_KITS)] && $env(SO_KITS) ne ""} {
+        set dir [file normalize $env(SO_KITS)]
+        puts stderr "[file tail $::argv0]: kit tables read from SO_KITS=$dir, not kits/"
+        set f [file join $dir $kitname.tcl]
+        if {![file exists $f]} { so_die "no kit table $f (SO_KITS)" }
+        array unset kit; array unset ::sz; array unset ::dsn
+        uplevel #0 [list source $f]
+    }
+    set f [file join $dir ${kitname}_drc.tcl]
+    if {![file exists $f]} { so_die "no DRC table $f of kit $kitname" }
+    uplevel #0 [list source $f]
+}
+
+# An entry of the kit tables, or a failure naming the missing entry.
+proc so_kitval {key} {
+    global kit
+    if {![info exists kit($key)]} { so_die "kit $::so_kit has no kit($key) (kits/$::so_kit.tcl, kits/${::so_kit}_drc.tcl)" }
+    return $kit($key)
+}
+
 # Expands $PDK_ROOT and any other $NAME from the environment in a kit string.
 proc so_path {s} {
     global env
@@ -29,14 +58,20 @@ proc so_path {s} {
     return $s
 }
 
-# Runs a command list in a directory, output to a log file; returns {rc output}.
+# Runs a command list in a directory, output to a log file; returns {rc output}, rc the
+# command's exit code (0 when it succeeded).
 proc so_exec {dir log cmd} {
     set here [pwd]
     cd $dir
-    set rc [catch {exec {*}$cmd >& $log} err]
+    set rc [catch {exec {*}$cmd >& $log} err eo]
+    set ec [expr {$rc ? [dict get $eo -errorcode] : {}}]
     cd $here
     set fh [open $log]; set out [read $fh]; close $fh
-    if {$rc && ![string match "*CHILDSTATUS*" $::errorCode] && ![string match "*child process exited*" $err]} {
+    if {$rc && [lindex $ec 0] eq "CHILDSTATUS"} {
+        set rc [lindex $ec 2]
+    } elseif {$rc && [lindex $ec 0] eq "CHILDKILLED"} {
+        so_die "[lindex $cmd 0] was killed ([lindex $ec 2]; see $log)"
+    } elseif {$rc && ![string match "*child process exited*" $err]} {
         # Could not start at all.
         so_die "cannot run [lindex $cmd 0]: $err"
     }
@@ -68,51 +103,216 @@ proc so_magic {dir name body} {
     return $out
 }
 
-# Magic DRC count of the cell, checked flat (layout/common.tcl lay_drc_count).
+# Magic DRC count of the cell, checked flat (layout/common.tcl lay_drc_count). An empty cell
+# (nothing drawn in it or under it: an empty bounding box) fails: it has nothing to count.
 proc so_magic_drc {dir} {
     set out [so_magic $dir magic_drc {
         load $::so_cell
-        puts "SO_MAGIC_DRC [lay_drc_count $::so_cell]"
+        select top cell
+        set bb [select bbox]
+        select clear
+        if {[llength $bb] != 4 || [lindex $bb 2] <= [lindex $bb 0] || [lindex $bb 3] <= [lindex $bb 1]} {
+            puts "SO_MAGIC_EMPTY $bb"
+        } else {
+            puts "SO_MAGIC_DRC [lay_drc_count $::so_cell]"
+        }
     }]
+    if {[regexp -line {^SO_MAGIC_EMPTY(.*)$} $out -> bb]} { so_die "Magic: cell $::so_cell ([file join $::so_laydir $::so_cell.mag]) is empty (bounding box {[string trim $bb]})" }
     if {![regexp -line {^SO_MAGIC_DRC (\d+)} $out -> n]} { so_die "no Magic DRC count (see $dir)" }
     set rules [regexp -all -inline -line {^  magic DRC: .*$} $out]
     return [list $n $rules]
 }
 
-# Runs the kit's KLayout DRC commands (cmds, each with %GDS% %CELL% %RUN% filled in) on
-# build/<kit>/layout/<top>.gds in the run folder run, logs klayout.log, klayout1.log, ...
-# Returns the report databases written there (.lyrdb) and the run time (s):  {dbs dt}.
-proc so_klayout_drc {run top cmds} {
-    global kit
-    set gds [file join $::so_laydir $top.gds]
+# KLayout's own reading of a GDS (the program the decks run in): the file must be one KLayout
+# reads, the top cell must be in it, and its hierarchy must hold a shape (polygon, box or path;
+# labels alone do not make a cell). Writes a small KLayout script into dir and runs it. Returns
+# {cells <n> shapes <n> bbox <um>} (shapes: each cell of the hierarchy counted once), or fails
+# naming the reason: a GDS KLayout refuses (e.g. cut short: "Unexpected end-of-file"), a top
+# cell not found, an empty top cell.
+proc so_gds_probe {gds top dir} {
     if {![file exists $gds]} { so_die "no $gds" }
-    set dir [expr {$kit(drc,dir) eq "" ? $run : [so_path $kit(drc,dir)]}]
-    set t0 [clock milliseconds]
-    set i 0
-    foreach c $cmds {
-        set cmd [string map [list %GDS% $gds %CELL% $top %RUN% $run] [so_path $c]]
-        so_exec $dir [file join $run klayout[expr {$i ? $i : {}}].log] $cmd
-        incr i
+    if {[file size $gds] == 0} { so_die "$gds is empty (0 bytes)" }
+    file mkdir $dir
+    set rb [file join $dir gds_probe.rb]
+    set fh [open $rb w]
+    puts $fh {ly = RBA::Layout.new
+refused = nil
+begin
+  ly.read($input)
+rescue => e
+  refused = e.to_s.gsub(/\s+/, ' ')
+end
+if refused
+  puts "SO_GDS_REFUSED #{refused}"
+elsif ly.cell($top).nil?
+  puts "SO_GDS_NOTOP #{ly.top_cells.map { |c| c.name }.join(' ')}"
+else
+  top = ly.cell($top)
+  cells = [top.cell_index] + top.called_cells
+  n = 0
+  cells.each do |ci|
+    c = ly.cell(ci)
+    ly.layer_indexes.each do |li|
+      s = c.shapes(li)
+      n += s.size
+      s.each(RBA::Shapes::STexts) { n -= 1 }
+    end
+  end
+  puts "SO_GDS_TOP #{top.name} cells=#{cells.size} shapes=#{n} bbox=#{top.dbbox.to_s}"
+end}
+    close $fh
+    set log [file join $dir gds_probe.log]
+    lassign [so_exec $dir $log [list klayout -b -r $rb -rd input=$gds -rd top=$top]] rc out
+    if {[regexp -line {^SO_GDS_REFUSED (.*)$} $out -> m]} { so_die "KLayout refuses $gds: $m" }
+    if {[regexp -line {^SO_GDS_NOTOP ?(.*)$} $out -> m]} { so_die "top cell $top not found in $gds (its top cells: [expr {$m eq {} ? {none} : $m}])" }
+    if {$rc || [regexp -line {^ERROR} $out] || ![regexp -line {^SO_GDS_TOP (\S+) cells=(\d+) shapes=(\d+) bbox=(.*)$} $out -> - nc ns bb]} {
+        so_die "KLayout could not read $gds (exit $rc; see $log)"
     }
-    set dt [expr {([clock milliseconds] - $t0) / 1000.0}]
-    set dbs [glob -nocomplain -directory $run *.lyrdb]
-    if {![llength $dbs]} { so_die "KLayout wrote no report database (see $run/klayout.log)" }
-    return [list $dbs $dt]
+    if {$ns == 0} { so_die "top cell $top of $gds is empty: no shape in its $nc cell(s)" }
+    return [dict create cells $nc shapes $ns bbox $bb]
 }
 
-# Counts the items of a KLayout report database per category: returns a dict cat -> n.
-# (Tcl reads the XML directly: <item> ... <category>'name'</category> ... </item>.)
-proc so_lyrdb_count {f} {
-    set fh [open $f]; set x [read $fh]; close $fh
-    set res [dict create]
-    set i [string first "<items>" $x]
-    if {$i < 0} { return $res }
-    foreach {- body} [regexp -all -inline {<item>(.*?)</item>} [string range $x $i end]] {
-        set cat "?"
-        regexp {<category>'?([^<']*)'?</category>} $body -> cat
-        dict incr res $cat
+# Runs the kit's KLayout DRC commands (cmds, each with %GDS% %CELL% %RUN% filled in) on
+# build/<kit>/layout/<top>.gds in the run folder run (made empty by the caller), logs
+# klayout.log, klayout1.log, ...; decks names the record of each command (kit(drc,deck,<name>)
+# of kits/<kit>_drc.tcl, one per command, in order). Nothing counts unless everything below
+# holds; the first thing that does not fails the run, named:
+#   before: KLayout reads the GDS, its top cell is there and not empty (so_gds_probe); the
+#     deck folder, the program, every path the command names and every file of the record's
+#     'need' exist;
+#   after each command: its exit code is one the record knows; no error line in its log
+#     (kit(drc,log_error), less kit(drc,log_allow)); each of the record's log lines is there;
+#     its own report (the record's 'report', never any other .lyrdb) passes so_lyrdb_check;
+#     an exit code that says clean (or violations) agrees with the items of the report;
+#   at the end: no report in the run folder that no command's record names.
+# Returns {reports dt}: reports a list of {report counts} (counts: category -> items, every
+# category the report names, 0 for a clean one), dt the run time of the commands (s).
+proc so_klayout_drc {run top cmds decks} {
+    global kit
+    if {[llength $cmds] != [llength $decks]} {
+        so_die "kit $::so_kit: [llength $cmds] deck command(s) but [llength $decks] deck record(s) ({$decks}; kit(drc,decks,*))"
     }
-    return $res
+    if {![llength $cmds]} { so_die "kit $::so_kit: no deck command to run" }
+    set gds [file join $::so_laydir $top.gds]
+    so_gds_probe $gds $top $run
+    set dir [expr {[so_kitval drc,dir] eq "" ? $run : [so_path $kit(drc,dir)]}]
+    if {![file isdirectory $dir]} { so_die "no deck folder $dir (kit(drc,dir))" }
+    set err [so_kitval drc,log_error]
+    set allow [so_kitval drc,log_allow]
+    set map [list %GDS% $gds %CELL% $top %RUN% $run]
+    # every command with its record, and every file it reads, before anything runs
+    set jobs {}
+    foreach c $cmds d $decks {
+        set rec [so_kitval drc,deck,$d]
+        foreach k {need report rc cats names log} {
+            if {[catch {dict exists $rec $k} has] || !$has} { so_die "kit(drc,deck,$d) has no '$k'" }
+        }
+        set cmd [string map $map [so_path $c]]
+        if {[catch {lindex $cmd 0} tool] || $tool eq ""} { so_die "deck $d: the command is not a word list: $c" }
+        if {[auto_execok $tool] eq ""} { so_die "deck $d: no program '$tool' (command: $c)" }
+        foreach w [lrange $cmd 1 end] {
+            # a path the command names (not an option, not a name=value, not a shell text)
+            if {[regexp {\s} $w] || [string match -* $w] || [string match *=* $w]} continue
+            if {[string first / $w] < 0 && ![regexp {\.(py|drc|lydrc|rb|lym)$} $w]} continue
+            if {![file exists [file join $dir $w]]} { so_die "deck $d: missing deck file [file join $dir $w] (named by the command: $c)" }
+        }
+        foreach n [dict get $rec need] {
+            set p [file join $dir [so_path $n]]
+            if {![file exists $p]} { so_die "deck $d: missing deck file $p (kit(drc,deck,$d) need)" }
+        }
+        lappend jobs [list $d $cmd $rec [string map $map [dict get $rec report]]]
+    }
+    set t0 [clock milliseconds]
+    set i 0
+    set reports {}
+    foreach j $jobs {
+        lassign $j d cmd rec rep
+        set log [file join $run klayout[expr {$i ? $i : {}}].log]
+        incr i
+        lassign [so_exec $dir $log $cmd] rc out
+        set bad [so_log_errors $out $err $allow]
+        set rcs [dict get $rec rc]
+        if {![dict exists $rcs $rc]} {
+            so_die "deck $d: exit code $rc[expr {[llength $bad] ? ": [join [lrange $bad 0 2] { | }]" : {}}] (see $log)"
+        }
+        if {[llength $bad]} { so_die "deck $d: error line in its log $log: [join [lrange $bad 0 2] { | }]" }
+        foreach re [dict get $rec log] {
+            set re [string map [list %REPORT% [so_re_quote $rep]] $re]
+            if {![regexp -line -- $re $out]} { so_die "deck $d: its log $log lacks a line /$re/ (a part of the deck did not run)" }
+        }
+        set counts [so_lyrdb_check $rep $top $rec "deck $d"]
+        set n 0
+        dict for {- k} $counts { incr n $k }
+        switch -- [dict get $rcs $rc] {
+            any {}
+            clean { if {$n} { so_die "deck $d: exit code $rc says clean, its report $rep holds $n item(s)" } }
+            items { if {!$n} { so_die "deck $d: exit code $rc says violations, its report $rep holds none" } }
+            default { so_die "kit(drc,deck,$d): exit code $rc means '[dict get $rcs $rc]', not any|clean|items" }
+        }
+        lappend reports [list $rep $counts]
+    }
+    set dt [expr {([clock milliseconds] - $t0) / 1000.0}]
+    set mine [lmap r $reports {file normalize [lindex $r 0]}]
+    foreach f [glob -nocomplain -directory $run *.lyrdb] {
+        if {[file normalize $f] ni $mine} { so_die "report $f in the run folder is no command's own report (kit(drc,deck,*) report): a deck part whose report was not merged?" }
+    }
+    return [list $reports $dt]
+}
+
+# The lines of a log that are errors: match err and not allow.
+proc so_log_errors {out err allow} {
+    set bad {}
+    foreach l [split $out \n] {
+        if {[regexp -- $err $l] && ($allow eq "" || ![regexp -- $allow $l])} { lappend bad [string trim $l] }
+    }
+    return $bad
+}
+
+# A string as a regular expression that matches it literally.
+proc so_re_quote {s} { regsub -all {[][{}()*+?.\\^$|]} $s {\\&} }
+
+# A KLayout report database held against its deck record rec (kits/<kit>_drc.tcl): it must
+# exist, be whole (an XML declaration, one <report-database> closed at the very end: a report
+# cut short fails), name top as its top cell, hold its <categories>, <cells> and <items>
+# sections in that order, name at least rec's 'cats' categories and each of its 'names', and
+# every <item> must be read whole with a category the report names. what names the deck in a
+# failure. Returns the items per category: a dict holding every category the report names.
+proc so_lyrdb_check {f top rec what} {
+    if {![file exists $f]} { so_die "$what: no report $f (the command did not write it)" }
+    if {[file size $f] == 0} { so_die "$what: report $f is empty (0 bytes)" }
+    set fh [open $f]; fconfigure $fh -encoding utf-8; set x [string trim [read $fh]]; close $fh
+    if {![regexp {^<\?xml[^>]*\?>\s*<report-database>} $x]} { so_die "$what: report $f is not a KLayout report database (no <report-database> after the XML declaration)" }
+    if {![string match *</report-database> $x] || [regexp -all {<report-database>} $x] != 1} { so_die "$what: report $f is cut short or garbled (it does not end with its one </report-database>)" }
+    if {![regexp {<top-cell>([^<]*)</top-cell>} $x -> rtop]} { so_die "$what: report $f names no top cell" }
+    if {$rtop ne $top} { so_die "$what: report $f is of top cell '$rtop', not $top" }
+    set ic [string first "<categories" $x]; set il [string first "<cells" $x]; set ii [string first "<items" $x]
+    if {$ic < 0 || $il < 0 || $ii < 0 || !($ic < $il && $il < $ii)} {
+        so_die "$what: report $f lacks its <categories>, <cells> or <items> section"
+    }
+    set names {}
+    foreach {- n} [regexp -all -inline {<name>([^<]*)</name>} [string range $x $ic $il]] { lappend names $n }
+    set names [lsort -unique $names]
+    set want [dict get $rec cats]
+    if {[llength $names] < $want} {
+        so_die "$what: report $f names [llength $names] rule categories, its deck names at least $want on a clean run (kits/$::so_kit\_drc.tcl): the deck did not run whole"
+    }
+    foreach n [dict get $rec names] {
+        if {$n ni $names} { so_die "$what: report $f does not name the rule category $n (kits/$::so_kit\_drc.tcl)" }
+    }
+    set counts [dict create]
+    foreach n $names { dict set counts $n 0 }
+    set items [string range $x $ii end]
+    if {![regexp {^<items\s*/>} $items] && [string first "</items>" $items] < 0} { so_die "$what: report $f: its <items> section is not closed" }
+    set nopen [regexp -all {<item>} $items]
+    set blocks [regexp -all -inline {<item>(.*?)</item>} $items]
+    if {$nopen != [llength $blocks] / 2} { so_die "$what: report $f: $nopen <item> opened, [expr {[llength $blocks] / 2}] read whole" }
+    foreach {- body} $blocks {
+        if {![regexp {<category>([^<]*)</category>} $body -> c]} { so_die "$what: report $f: an item without a category" }
+        set c [regsub {^'(.*)'$} $c {\1}]
+        if {$c ni $names} { so_die "$what: report $f: an item of category '$c', which the report does not name" }
+        dict incr counts $c
+    }
+    return $counts
 }
 
 # Subcircuits of the kit netlist build/<kit>/netlist/cells.spice (written by netlist/gen.tcl;
