@@ -17,6 +17,7 @@
 #     gds <file>  gap <um>  margin <um>  time <s>  deck <command>
 #     cell <cell> <x1 y1 x2 y2 um> <n> <{category n ...}>      (one line per cell)
 #     stray <n> <{category {x1 y1 x2 y2} ...}>
+#     end                                                    (written last)
 #   (an item of a subcell placed in several cells counts once for each: each holds the error)
 # Lines GALLERY <kit> <cell> klayout=<n> and a summary; exit 0 once the deck ran (the cells'
 # results are judged by signoff/drc.tcl), 2 when it could not run.
@@ -102,12 +103,20 @@ set fh [open $gf wb]
 puts -nonewline $fh $head[gds::rec 2 6 [gds::str $name]]$units$body[gds::top $bgn $name $places][gds::rec 4 0 ""]
 close $fh
 
-# ---- one run of the deck
-lassign [so_klayout_drc $run $name [list $kit(drc,cmd)]] dbs dt
+# ---- one run of the deck, its report held against the deck's record (so_klayout_drc: a
+# deck that did not run whole, a report missing, cut short or not the command's own, fails)
+lassign [so_klayout_drc $run $name [list [so_kitval drc,cmd]] [so_kitval drc,decks,cmd]] reps dt
 
 # ---- attribution by location
 set items {}
-foreach db $dbs { lappend items {*}[so_lyrdb_located $db $name] }
+foreach r $reps {
+    lassign $r db counts
+    set located [so_lyrdb_located $db $name]
+    # every item the check counted is located (or stray), none is lost on the way
+    set n 0; dict for {- k} $counts { incr n $k }
+    if {[llength $located] != $n} { so_die "$db: $n item(s) counted, [llength $located] located" }
+    lappend items {*}$located
+}
 lassign [so_attribute $items $boxes $margin] counts stray
 set nitems [llength $items]
 set fh [open $res w]
@@ -124,6 +133,8 @@ dict for {c d} $counts {
     puts "GALLERY $kitname $c klayout=$n[expr {$n ? " ([join [lmap {k v} $d {string cat $k " " $v x}] {, }])" : {}}]"
 }
 puts $fh [list stray [expr {[llength $stray] / 2}] $stray]
+# the last line: the result was written whole (signoff/drc.tcl -klayout refuses it without)
+puts $fh [list end]
 close $fh
 foreach {k loc} $stray { puts "  klayout: $k outside every cell box at {$loc} um" }
 puts "GALLERY $kitname $name: [llength $cells] cells, gap $gap um, one KLayout run ${dt}s, $nitems item(s); in cells: $tot, outside every cell box: [expr {[llength $stray] / 2}] -> $res"

@@ -35,15 +35,27 @@ proc gds::str {s} {
 #   dbu   database unit in um,  order  structure names in file order,
 #   str   name -> {bgnstr records}: the raw BGNSTR record and the list of the structure's
 #         element records (STRNAME and ENDSTR left out).
+# A file that is not a whole GDSII stream is refused (error), as KLayout refuses it: it must
+# start with HEADER and BGNLIB, every record must lie inside the file, every structure must be
+# closed, and it must end with ENDLIB (only zero padding after it): a file cut short has none.
 proc gds::read {file} {
     set fh [open $file rb]; set d [::read $fh]; close $fh
     set n [string length $d]
+    if {$n == 0} { error "$file: empty file" }
     set i 0
     set res [dict create head {} order {}]
     set cur ""
-    while {$i + 4 <= $n} {
+    set instr 0
+    set end -1
+    set k 0
+    while {$i < $n} {
+        if {$i + 4 > $n} { error "$file: a record header cut off at byte $i of $n (file cut short)" }
         binary scan $d @${i}Sucucu len type dt
-        if {$len < 4} { error "$file: bad record length $len at byte $i" }
+        if {$len < 4 || $len % 2} { error "$file: bad record length $len at byte $i" }
+        if {$i + $len > $n} { error "$file: the record at byte $i ($len bytes) runs past the end of the file ($n bytes): cut short" }
+        if {$k == 0 && $type != 0} { error "$file: not a GDSII stream (no HEADER record first)" }
+        if {$k == 1 && $type != 1} { error "$file: no BGNLIB record after HEADER" }
+        incr k
         set r [string range $d $i [expr {$i + $len - 1}]]
         incr i $len
         switch -- $type {
@@ -52,19 +64,26 @@ proc gds::read {file} {
                 dict set res units $r
                 dict set res dbu [expr {[gds::real [string range $r 12 19]] * 1e6}]
             }
-            4 break
-            5 { set bgn $r; set body {} }
+            4 { set end $i; break }
+            5 {
+                if {$instr} { error "$file: BGNSTR inside structure $cur" }
+                set bgn $r; set body {}; set instr 1
+            }
             6 { set cur [string trimright [string range $r 4 end] \0] }
             7 {
+                if {!$instr} { error "$file: ENDSTR outside a structure at byte [expr {$i - $len}]" }
                 if {[dict exists $res str $cur]} { error "$file: structure $cur twice" }
                 dict set res str $cur [list $bgn $body]
                 dict lappend res order $cur
-                set cur ""
+                set cur ""; set instr 0
             }
             2 {}
             default { if {$cur ne ""} { lappend body $r } }
         }
     }
+    if {$end < 0} { error "$file: no ENDLIB record: the file is cut short" }
+    if {$instr} { error "$file: structure $cur not closed before ENDLIB" }
+    if {[string trimright [string range $d $end end] \0] ne ""} { error "$file: [expr {$n - $end}] byte(s) after ENDLIB that are not padding" }
     if {![dict exists $res units]} { error "$file: no UNITS record" }
     return $res
 }

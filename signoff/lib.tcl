@@ -158,6 +158,7 @@ else
       s.each(RBA::Shapes::STexts) { n -= 1 }
     end
   end
+  top.each_child_cell { |ci| puts "SO_GDS_CHILD #{ly.cell(ci).name} #{ly.cell(ci).bbox.empty? ? 'empty' : 'drawn'}" }
   puts "SO_GDS_TOP #{top.name} cells=#{cells.size} shapes=#{n} bbox=#{top.dbbox.to_s}"
 end}
     close $fh
@@ -169,7 +170,9 @@ end}
         so_die "KLayout could not read $gds (exit $rc; see $log)"
     }
     if {$ns == 0} { so_die "top cell $top of $gds is empty: no shape in its $nc cell(s)" }
-    return [dict create cells $nc shapes $ns bbox $bb]
+    set kids [dict create]
+    foreach {- c e} [regexp -all -line -inline {^SO_GDS_CHILD (\S+) (empty|drawn)$} $out] { dict set kids $c $e }
+    return [dict create cells $nc shapes $ns bbox $bb children $kids]
 }
 
 # Runs the kit's KLayout DRC commands (cmds, each with %GDS% %CELL% %RUN% filled in) on

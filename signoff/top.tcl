@@ -1,6 +1,8 @@
 #!/usr/bin/env tclsh
 # Sign-off of the whole PLL (the finished tile, layout/tiler.tcl), each step timed:
-#   fill      signoff/fill.tcl: the tile's fill (kit(lay,fill,style)), <cell>_filled
+#   fill      signoff/fill.tcl: KLayout reads the delivered <cell>.gds (refused, top cell
+#             missing or empty: FAIL); the tile's fill (kit(lay,fill,style)); <cell>_filled =
+#             the delivered GDS byte for byte plus the fill
 #   drc       signoff/drc.tcl -deck full: the kit's full KLayout deck, density included, on the
 #             filled tile; Magic's DRC count of the cell beside it
 #   lvs       signoff/lvs.tcl: the whole cell against its subcircuit, sizes compared
