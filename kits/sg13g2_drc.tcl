@@ -61,3 +61,6 @@ set kit(drc,decks,density) {density}
 # Planted DRC faults (signoff/faults/make.tcl polyspace): the GatPoly spacing rule.
 set kit(drc,poly_space)      0.18
 set kit(drc,poly_space_rule) Gat.b
+# Planted MIM spacing fault and control (signoff/faults/analog.tcl mimgrid, mimat): how far the
+# top metal of the MIM plate reaches beyond its contact (Magic flags TopMetal1 over the MIM beyond its contact as unrelated metal (MIM.e)).
+set kit(drc,mim_top_over) 0.0

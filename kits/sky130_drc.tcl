@@ -52,3 +52,6 @@ set kit(drc,decks,density) {density}
 # Planted DRC faults (signoff/faults/make.tcl polyspace): the poly spacing rule.
 set kit(drc,poly_space)      0.21
 set kit(drc,poly_space_rule) poly.2
+# Planted MIM spacing fault and control (signoff/faults/analog.tcl mimgrid, mimat): how far the
+# top metal of the MIM plate reaches beyond its contact (Magic's met4.3 wants metal4 beyond the via3 contact).
+set kit(drc,mim_top_over) 0.1

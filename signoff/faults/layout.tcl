@@ -21,6 +21,20 @@ proc fault {cell kind fargs checker what args} {
         name $o(-name) make $o(-make) expect $o(-expect) pass $o(-pass)]
 }
 source $opt(-table)
+# A DRC fault (checker drc, or a command running signoff/drc.tcl or the gallery checker
+# signoff/faults/gallery.tcl) is caught only by its verdict line, a DRC line that FAILs, AND its
+# -expect, which names the rule it must trip (no default: a crash or any other failure is not a
+# catch); a DRC control must PASS with its DRC line PASS and match its -expect.
+proc is_drc {d} {
+    set c [dict get $d checker]
+    expr {$c eq "drc" || [regexp {signoff/drc\.tcl|signoff/faults/gallery\.tcl} $c]}
+}
+foreach d $faults {
+    if {[is_drc $d] && [dict get $d expect] eq {}} {
+        puts stderr "layout.tcl: DRC fault [dict get $d cell] [dict get $d name] ([file tail $opt(-table)]) has no -expect naming the rule it must trip"
+        exit 2
+    }
+}
 
 proc fill {tpl d kit} {
     string map [list %KIT% $kit %CELL% [dict get $d cell] %FCELL% [dict get $d cell]_[dict get $d name] \
@@ -38,7 +52,7 @@ foreach d $faults {
     # make
     if {[dict get $d make] ne {}} {
         set mcmd [fill [dict get $d make] $d $kit]
-    } elseif {$kind in {short open size space}} {
+    } elseif {$kind in {short open size space polyspace}} {
         set mcmd [list tclsh [file join $here make.tcl] $kit $cell $kind -as $fcell {*}[dict get $d args]]
     } else {
         puts stderr "layout.tcl: fault kind $kind of $cell needs -make"; exit 2
@@ -58,14 +72,20 @@ foreach d $faults {
         set rc [catch {exec {*}$ccmd 2>@1} cout]
         set cout [regsub {\s*child process exited abnormally\s*$} $cout {}]
         set exp [dict get $d expect]
+        set drc [is_drc $d]
         if {$exp eq {}} { set exp [expr {$kind eq "size" ? "property" : "FAIL|fail"}] }
         set last [lindex [split [string trim $cout] \n] end]
+        set verdict [lsearch -inline -regexp [split $cout \n] "^DRC $kit \\S+ .*(PASS|FAIL) "]
         if {[dict get $d pass]} {
             # a control: the same making with nothing planted must pass its checker
             set ok [expr {!$rc}]
             set why [expr {$ok ? $last : "control failed: $last"}]
+            if {$ok && $drc && ![regexp { PASS } $verdict]} { set ok 0; set why "control: no DRC line that PASSes: $last" }
+            if {$ok && $drc && ![regexp -- $exp $cout]} { set ok 0; set why "control passed, but not with /$exp/: $last" }
         } elseif {!$rc} {
             set ok 0; set why "checker passed: $last"
+        } elseif {$drc && ![regexp { FAIL } $verdict]} {
+            set ok 0; set why "checker failed without a DRC line that FAILs (a crash is not a catch): $last"
         } elseif {![regexp -- $exp $cout]} {
             set ok 0; set why "checker failed, but not with /$exp/: $last"
         } else {

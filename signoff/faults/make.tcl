@@ -14,6 +14,11 @@
 #                                  smallest step of the generator grid (kit(ana,gen_grid)) past
 #                                  the LVS tool's tolerance (kit(lvs,mos_tol)), 'inside' by the
 #                                  largest step within it (none where the tolerance is 0)
+#   polyspace [under|at]           two poly blocks (1 um square) beside the cell (2 um east of its
+#                                  bounding box), one manufacturing grid step (kit(lay,grid))
+#                                  under the kit's poly spacing (kit(drc,poly_space), rule
+#                                  kit(drc,poly_space_rule) of kits/<kit>_drc.tcl; default under)
+#                                  or at exactly the spacing (a control that must pass DRC)
 # -as <name> before the fault's arguments names the faulty cell <name> (default <cell>_<fault>).
 #   open <port>                    cuts the metal1 wire under a port label (a row-cell track)
 #                                  in the widest gap between two of its via1 (or, with one
@@ -22,15 +27,16 @@
 # Check with:  signoff/drc.tcl <kit> <cell>_<fault>
 #              signoff/lvs.tcl <kit> <cell>_<fault> -ref <cell>
 source [file join [file dirname [file normalize [info script]]] .. lib.tcl]
-if {[llength $argv] < 3} { puts stderr "usage: make.tcl <kit> <cell> short|space|size|open args..."; exit 2 }
+if {[llength $argv] < 3} { puts stderr "usage: make.tcl <kit> <cell> short|space|size|open|polyspace args..."; exit 2 }
 lassign $argv kitname cell fault
 set args [lrange $argv 3 end]
 so_init $kitname $cell
 set new ${cell}_$fault
 if {[lindex $args 0] eq "-as"} { set new [lindex $args 1]; set args [lrange $args 2 end] }
-if {$fault ni {short space size open}} { so_die "unknown fault '$fault'" }
+if {$fault ni {short space size open polyspace}} { so_die "unknown fault '$fault'" }
+set pspace [expr {$fault eq "polyspace" ? [so_kitval drc,poly_space] : 0}]
 
-set out [so_magic [file join $::so_build faults] $new [string map [list %F% $fault %A% [list $args] %NEW% $new] {
+set out [so_magic [file join $::so_build faults] $new [string map [list %F% $fault %A% [list $args] %NEW% $new %PSPACE% $pspace] {
     # Box of the metal1 rectangle under a port label (Magic's largest-rectangle "chunk").
     # (Label positions are read from the .mag: findlabel proved unreliable in batch mode.)
     proc chunk {port} {
@@ -88,6 +94,26 @@ set out [so_magic [file join $::so_build faults] $new [string map [list %F% $fau
                 n { lay_paint $::kit(mag,m1) [expr {$xm-$w}] [expr {$y2+$g}] [expr {$xm+$w}] [expr {$y2+$g+$w}] }
                 s { lay_paint $::kit(mag,m1) [expr {$xm-$w}] [expr {$y1-$g-$w}] [expr {$xm+$w}] [expr {$y1-$g}] }
             }
+        }
+        polyspace {
+            lassign $a gap
+            if {$gap eq ""} { set gap under }
+            switch $gap {
+                under { set g [expr {[lay_u %PSPACE%] - [lay_u $::kit(lay,grid)]}] }
+                at    { set g [lay_u %PSPACE%] }
+                default { error "polyspace: gap under|at, not '$gap'" }
+            }
+            select top cell
+            lassign [select bbox] x1 y1 x2 y2
+            select clear
+            # 2 um clear of everything the cell holds, more than any rule between poly and
+            # another layer; 1 um blocks: over every poly width and area rule
+            set w [lay_u 1.0]
+            set x0 [expr {$x2 + [lay_u 2.0]}]
+            set y0 [expr {($y1 + $y2) / 2 - $w / 2}]
+            lay_paint poly $x0 $y0 [expr {$x0 + $w}] [expr {$y0 + $w}]
+            lay_paint poly [expr {$x0 + $w + $g}] $y0 [expr {$x0 + 2*$w + $g}] [expr {$y0 + $w}]
+            puts "FAULT polyspace: two poly blocks [expr {$g / 200.0}] um apart ($gap; rule %PSPACE% um)"
         }
         open {
             set port [lindex $a 0]
@@ -175,5 +201,5 @@ set out [so_magic [file join $::so_build faults] $new [string map [list %F% $fau
     puts "FAULT done"
 }]]
 if {![regexp {FAULT done} $out]} { so_die "fault script failed (see $::so_build/faults/$new.log)" }
-if {[regexp -line {^FAULT (?:size|open|space): (.*)$} $out -> msg]} { puts "  $msg" }
+if {[regexp -line {^FAULT (?:size|open|space|polyspace): (.*)$} $out -> msg]} { puts "  $msg" }
 puts "fault $fault $args -> [file join $::so_laydir $new].{mag,gds}"

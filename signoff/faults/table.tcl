@@ -11,7 +11,10 @@
 #              anything else: a command that must exit non-zero.
 #     -make / a checker command: %KIT% %CELL% %FCELL% (the faulty cell) %ARGS% are filled in.
 #     -expect  regular expression the checker's output must match as well (default by kind:
-#              size "property", the others "FAIL|fail").
+#              size "property", the others "FAIL|fail"). A DRC fault (checker drc, or a command
+#              running signoff/drc.tcl or signoff/faults/gallery.tcl) has no default: its -expect
+#              names the rule it must trip (its control: the verdict it must give), and it is
+#              caught only with a DRC line that FAILs as well (signoff/faults/layout.tcl).
 #     -pass 1  a control, not a fault: the cell made with nothing planted must PASS its checker
 #              (proves that a fault is caught for what was planted, not for the making).
 #   Example for the analog cells (append below):
@@ -21,7 +24,7 @@
 fault dff_latch       short {q qb}       lvs "PFD flip-flop: q bridged to qb on metal1"
 fault nor2            open  {y}          lvs "reset NOR: output track cut between the pmos and nmos drains"
 fault dff_latch       size  {MNS1 w 1.1} lvs "PFD flip-flop: set-stack nmos MNS1 10 % too wide (property error)"
-fault tgate           space {a}          drc "CP transmission gate: metal1 block at half the metal1 space beside input a"
+fault tgate           space {a}          drc "CP transmission gate: metal1 block at half the metal1 space beside input a" -expect {klayout: (m1\.2|M1\.b) }
 fault vco_delay_stage short {outp outn}  lvs "ring stage: differential outputs bridged on metal1"
 fault tgate           size  {MN w 1.1}   lvs "CP transmission gate: nmos 10 % too wide (property error)"
 
@@ -39,13 +42,28 @@ fault vic      guard {} {tclsh signoff/guard_ring_check.tcl %KIT% %FCELL%} "VIC 
 # ---- just past each limit (issue 13): the smallest step of the drawing grid past the rule,
 # beside a control just inside it that must pass (proving the fault is caught for the step)
 fault tgate    space {a s under} drc "CP transmission gate: metal1 block one grid step (5 nm) under the metal1 space below input a" -name spacegrid -expect {klayout: (m1\.2|M1\.b) }
-fault tgate    space {a s at}    drc "control: the same block at exactly the metal1 space" -name spaceat -pass 1
+fault tgate    space {a s at}    drc "control: the same block at exactly the metal1 space" -name spaceat -pass 1 -expect {DRC \S+ \S+ klayout=0 magic=0 PASS }
+# one poly rule and the MIM spacing rule, each one manufacturing grid step (kit(lay,grid)) past,
+# beside a control at the rule: the poly spacing (kit(drc,poly_space) of kits/<kit>_drc.tcl:
+# SKY130 poly.2 0.21 um, SG13G2 Gat.b 0.18 um) between two poly blocks beside the cell; the MIM
+# spacing (kit(ana,mim_space): SKY130 capm.2a 0.84 um, SG13G2 MIM.b 0.6 um) between the unit's
+# MIM and a MIM plate on its bottom plate (signoff/faults/analog.tcl says why a plate). The
+# faulty cell must fail with that rule; the control, made the same way, must pass.
+fault tgate    polyspace {under} drc "CP transmission gate: two poly blocks one grid step (5 nm) under the poly spacing" -name polygrid -expect {klayout: (poly\.2|Gat\.b) }
+fault tgate    polyspace {at}    drc "control: the same poly blocks at exactly the poly spacing" -name polyat -pass 1 -expect {DRC \S+ \S+ klayout=0 magic=0 PASS }
+fault mim_unit space {} drc "MIM unit: a MIM plate one grid step (5 nm) under the MIM spacing from the unit's MIM" -name mimgrid -make {tclsh signoff/faults/analog.tcl %KIT% %CELL% mimgrid} -expect {klayout: (capm\.2a|MIM\.b) }
+fault mim_unit space {} drc "control: the same MIM plate at exactly the MIM spacing" -name mimat -make {tclsh signoff/faults/analog.tcl %KIT% %CELL% mimat} -pass 1 -expect {DRC \S+ \S+ klayout=0 magic=0 PASS }
 fault tgate    size  {MP w over}   lvs "CP transmission gate: pmos one generator grid step (10 nm) wider than the LVS tool's tolerance allows (kit(lvs,mos_tol): SKY130 netgen 1 %, SG13G2 KLayout exact)" -name sizeover
 fault tgate    size  {MP w inside} lvs "control: pmos wider by the largest generator grid step within the tolerance (none where it is exact)" -name sizein -pass 1
 fault cp_unit  guard {} {tclsh signoff/guard_ring_check.tcl %KIT% %FCELL%} "CP slice with a one-grid-step (5 nm) slit through its ring: the smallest opening" -name ringslit -make {tclsh signoff/faults/analog.tcl %KIT% %CELL% ringslit} -expect {GUARD \S+ \S+ FAIL}
 fault cp_unit  guard {} {tclsh signoff/guard_ring_check.tcl %KIT% %FCELL%} "control: the same slit stopped one grid step short of the ring's inner edge: the ring stays closed" -name ringnotch -make {tclsh signoff/faults/analog.tcl %KIT% %CELL% ringnotch} -pass 1
 
 # ---- the gallery DRC of signoff-cells (signoff/gallery.tcl): one KLayout run on many cells;
-# the metal1 spacing fault must be attributed to the faulty cell alone and fail its DRC
-# (signoff/drc.tcl -klayout gallery_fault), the good cells around it staying clean
-fault nor2 space {a} {tclsh signoff/faults/gallery.tcl %KIT% %FCELL% inv tgate dff_latch lg_nand2 mim_unit vco_buf} "gallery DRC: metal1 block at half the metal1 space beside input a of the reset NOR, among good cells" -expect {GALLERY-FAULT \S+ \S+ caught}
+# each fault must be attributed to the faulty cell alone and fail its DRC (signoff/drc.tcl
+# -klayout gallery_fault) with its one rule, the good cells around it staying clean: the
+# metal1 spacing at half the rule, and the poly and MIM spacing one grid step past; the
+# controls at the rule made above (tgate_polyat, mim_unit_mimat, tgate_spaceat) stand among
+# the good cells of the gallery, so they are held clean in the same KLayout run
+fault nor2 space {a} {tclsh signoff/faults/gallery.tcl %KIT% %FCELL% inv tgate dff_latch lg_nand2 mim_unit vco_buf} "gallery DRC: metal1 block at half the metal1 space beside input a of the reset NOR, among good cells" -expect {GALLERY-FAULT \S+ \S+ caught: \d+ item\(s\) \((m1\.2|M1\.b) \d+x\) attributed}
+fault tgate polyspace {under} {tclsh signoff/faults/gallery.tcl %KIT% %FCELL% inv tgate_polyat dff_latch mim_unit_mimat nor2 tgate_spaceat} "gallery DRC: the poly blocks one grid step under the poly spacing, among good cells and the controls at the rule" -name polygal -expect {GALLERY-FAULT \S+ \S+ caught: \d+ item\(s\) \((poly\.2|Gat\.b) \d+x\) attributed}
+fault mim_unit space {} {tclsh signoff/faults/gallery.tcl %KIT% %FCELL% inv tgate_polyat dff_latch mim_unit_mimat nor2 tgate_spaceat} "gallery DRC: the MIM plate one grid step under the MIM spacing, among good cells and the controls at the rule" -name mimgal -make {tclsh signoff/faults/analog.tcl %KIT% %CELL% mimgrid -as %FCELL%} -expect {GALLERY-FAULT \S+ \S+ caught: \d+ item\(s\) \((capm\.2a|MIM\.b) \d+x\) attributed}
