@@ -62,5 +62,12 @@ set kit(drc,decks,density) {density}
 set kit(drc,poly_space)      0.18
 set kit(drc,poly_space_rule) Gat.b
 # Planted MIM spacing fault and control (signoff/faults/analog.tcl mimgrid, mimat): how far the
-# top metal of the MIM plate reaches beyond its contact (Magic flags TopMetal1 over the MIM beyond its contact as unrelated metal (MIM.e)).
+# top metal of the MIM plate reaches beyond its contact (none: Magic flags TopMetal1 over the
+# MIM beyond its contact as unrelated metal, MIM.e).
 set kit(drc,mim_top_over) 0.0
+# The kit's deck folder, as its path is written in the kit tables, and what a copy of it must
+# find beside it (run_drc.py reads ../../python/sg13g2_pycell_lib/sg13g2_tech_mod.json from its
+# own folder; without it, it falls back to another rule file): tests/drc_gate_cases.tcl copies
+# the folder outside the repository and damages the copy.
+set kit(drc,deck_dir)   {$PDK_ROOT/ihp-sg13g2/libs.tech/klayout/tech/drc}
+set kit(drc,deck_links) {../../python}

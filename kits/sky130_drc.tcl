@@ -53,5 +53,11 @@ set kit(drc,decks,density) {density}
 set kit(drc,poly_space)      0.21
 set kit(drc,poly_space_rule) poly.2
 # Planted MIM spacing fault and control (signoff/faults/analog.tcl mimgrid, mimat): how far the
-# top metal of the MIM plate reaches beyond its contact (Magic's met4.3 wants metal4 beyond the via3 contact).
+# top metal of the MIM plate reaches beyond its contact (Magic's met4.3 wants metal4 beyond
+# the via3 contact).
 set kit(drc,mim_top_over) 0.1
+# The kit's deck folder, as its path is written in the kit tables, and what a copy of it must
+# find beside it (nothing): tests/drc_gate_cases.tcl copies the folder outside the repository
+# and damages the copy.
+set kit(drc,deck_dir)   {$PDK_ROOT/sky130A/libs.tech/klayout/drc}
+set kit(drc,deck_links) {}

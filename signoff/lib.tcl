@@ -180,9 +180,9 @@ end}
 # klayout.log, klayout1.log, ...; decks names the record of each command (kit(drc,deck,<name>)
 # of kits/<kit>_drc.tcl, one per command, in order). Nothing counts unless everything below
 # holds; the first thing that does not fails the run, named:
-#   before: KLayout reads the GDS, its top cell is there and not empty (so_gds_probe); the
-#     deck folder, the program, every path the command names and every file of the record's
-#     'need' exist;
+#   before: the deck folder, the program, every path the command names and every file of the
+#     record's 'need' exist; KLayout reads the GDS, its top cell is there and not empty
+#     (so_gds_probe);
 #   after each command: its exit code is one the record knows; no error line in its log
 #     (kit(drc,log_error), less kit(drc,log_allow)); each of the record's log lines is there;
 #     its own report (the record's 'report', never any other .lyrdb) passes so_lyrdb_check;
@@ -197,7 +197,6 @@ proc so_klayout_drc {run top cmds decks} {
     }
     if {![llength $cmds]} { so_die "kit $::so_kit: no deck command to run" }
     set gds [file join $::so_laydir $top.gds]
-    so_gds_probe $gds $top $run
     set dir [expr {[so_kitval drc,dir] eq "" ? $run : [so_path $kit(drc,dir)]}]
     if {![file isdirectory $dir]} { so_die "no deck folder $dir (kit(drc,dir))" }
     set err [so_kitval drc,log_error]
@@ -225,6 +224,7 @@ proc so_klayout_drc {run top cmds decks} {
         }
         lappend jobs [list $d $cmd $rec [string map $map [dict get $rec report]]]
     }
+    so_gds_probe $gds $top $run
     set t0 [clock milliseconds]
     set i 0
     set reports {}
