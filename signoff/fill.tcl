@@ -48,7 +48,13 @@ set out [so_magic $run fill [string map [list %STYLE% [list $style] %FILL% [list
     load $::so_cell
     select top cell
     set bb [box values]
-    if {[lindex $bb 2] <= [lindex $bb 0] || [lindex $bb 3] <= [lindex $bb 1]} { error "cell $::so_cell is empty (bounding box {$bb}): nothing to fill" }
+    select clear
+    # empty: no paint and no subcell (Magic gives such a cell the bounding box 0 0 1 1)
+    box values -1000000000 -1000000000 1000000000 1000000000
+    select area
+    set paint [lindex [what -list] 0]
+    select clear
+    if {![llength $paint] && ![llength [cellname list children $::so_cell]]} { error "cell $::so_cell is empty in Magic ($::so_cell.mag): no paint, no subcell: nothing to fill" }
     if {$style ne ""} {
         flatten -nolabels ${::so_cell}_fill
         load ${::so_cell}_fill

@@ -104,20 +104,25 @@ proc so_magic {dir name body} {
 }
 
 # Magic DRC count of the cell, checked flat (layout/common.tcl lay_drc_count). An empty cell
-# (nothing drawn in it or under it: an empty bounding box) fails: it has nothing to count.
+# (no paint and no subcell: Magic gives it the bounding box 0 0 1 1) fails: it has nothing to
+# count.
 proc so_magic_drc {dir} {
     set out [so_magic $dir magic_drc {
         load $::so_cell
         select top cell
-        set bb [select bbox]
+        set bb [box values]
         select clear
-        if {[llength $bb] != 4 || [lindex $bb 2] <= [lindex $bb 0] || [lindex $bb 3] <= [lindex $bb 1]} {
+        box values -1000000000 -1000000000 1000000000 1000000000
+        select area
+        set paint [lindex [what -list] 0]
+        select clear
+        if {![llength $paint] && ![llength [cellname list children $::so_cell]]} {
             puts "SO_MAGIC_EMPTY $bb"
         } else {
             puts "SO_MAGIC_DRC [lay_drc_count $::so_cell]"
         }
     }]
-    if {[regexp -line {^SO_MAGIC_EMPTY(.*)$} $out -> bb]} { so_die "Magic: cell $::so_cell ([file join $::so_laydir $::so_cell.mag]) is empty (bounding box {[string trim $bb]})" }
+    if {[regexp -line {^SO_MAGIC_EMPTY(.*)$} $out -> bb]} { so_die "Magic: cell $::so_cell ([file join $::so_laydir $::so_cell.mag]) is empty: no paint, no subcell" }
     if {![regexp -line {^SO_MAGIC_DRC (\d+)} $out -> n]} { so_die "no Magic DRC count (see $dir)" }
     set rules [regexp -all -inline -line {^  magic DRC: .*$} $out]
     return [list $n $rules]

@@ -13,9 +13,12 @@
 #   inverter and its faults; the cell sign-off (DRC, LVS, extraction of every leaf cell,
 #   docs/signoff-<kit>.md) and its planted faults (signoff/faults/table.tcl); the whole PLL's
 #   sign-off in its CI form (signoff-pll: composites tiled, fill, full DRC with density and its
-#   density fault, LVS, extraction, guard rings) and its planted faults (table_pll.tcl).
+#   density fault, LVS, extraction, guard rings) and its planted faults (table_pll.tcl); then
+#   every DRC gate fed removed or garbled inputs (tests/drc_gate_cases.tcl: copies of the kit
+#   tables and deck folder, dgc_* copies of inv, mim_unit and the tiled pll that signoff-pll
+#   left; measured 100 s CPU on SKY130, 180 s on SG13G2).
 foreach kit {sg13g2 sky130} {
-    test layout-$kit "make --no-print-directory KIT=$kit m1-benches && make --no-print-directory KIT=$kit toolchain && make --no-print-directory KIT=$kit faults-inv && make --no-print-directory -j2 KIT=$kit signoff-cells && make --no-print-directory KIT=$kit faults-layout && make --no-print-directory -j2 KIT=$kit signoff-pll && make --no-print-directory KIT=$kit faults-pll-layout"
+    test layout-$kit "make --no-print-directory KIT=$kit m1-benches && make --no-print-directory KIT=$kit toolchain && make --no-print-directory KIT=$kit faults-inv && make --no-print-directory -j2 KIT=$kit signoff-cells && make --no-print-directory KIT=$kit faults-layout && make --no-print-directory -j2 KIT=$kit signoff-pll && make --no-print-directory KIT=$kit faults-pll-layout && tclsh tests/drc_gate_cases.tcl $kit"
 }
 foreach kit {sg13g2 sky130} {
     # the VCO benches, then the in-lock SPO by charge balance at every corner (minutes; its
