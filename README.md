@@ -116,10 +116,20 @@ missing or garbled inputs):
   sides; commits them as `tests/cases/gates.txt`, and checks that small mutants of the
   checker's judge are caught;
 - layout (`signoff/faults/table.tcl`): a metal1 block one grid step inside the metal1 spacing
-  beside a control at the rule; a device one generator grid step past the LVS tolerance beside
-  a control inside it; a one-grid-step slit through a guard ring beside a control whose cut
-  stops one grid step short of the ring's inner edge (the ring stays closed). Only these three
-  DRC, LVS and guard-ring gates have a just-past case so far;
+  beside a control at the rule; two poly blocks one grid step inside the poly spacing, and a
+  MIM plate one grid step inside the MIM spacing of the MIM unit, each beside a control at the
+  rule, alone and in the gallery DRC among good cells (the controls among them: only the
+  faulty cell fails, by that one rule); a device one generator grid step past the LVS
+  tolerance beside a control inside it; a one-grid-step slit through a guard ring beside a
+  control whose cut stops one grid step short of the ring's inner edge (the ring stays
+  closed). A DRC fault counts as caught only by its DRC line failing with the rule it names;
+- the DRC gates' inputs (`tests/drc_gate_cases.tcl`, per kit): a deck missing from the kit
+  table or the deck folder, a deck cut to half, the tool missing, the report deleted, emptied,
+  cut short, without its items or under another name, an empty top cell (.mag, .gds), a top
+  cell not in its GDS, a GDS with its last bytes cut off, each in a copy, each failing with a
+  message that names it, beside controls on the same copies that pass. Every KLayout deck command is held
+  against its record in `kits/<kit>_drc.tcl` (the report it writes, whole, naming at least the
+  rule categories of a clean run; exit codes; error and required log lines);
 - the unmet list: `tests/unmet_cases.tcl` holds an item 1e-3 past and 1e-3 inside its limit, a
   stale result, a Monte Carlo of too few runs and the later releases.
 
@@ -140,7 +150,7 @@ read from `../shared` beside the clone.
 
 | folder | what |
 |---|---|
-| `kits/` | per-kit tables: supply, device names and formats, units, corners, mismatch, sizes, design inputs |
+| `kits/` | per-kit tables: supply, device names and formats, units, corners, mismatch, sizes, design inputs; each kit's DRC table `<kit>_drc.tcl` (what each KLayout deck must give; apart, so that it does not stamp the bench results) |
 | `netlist/` | the one topology (`cells/*.sp`, one cell a file) and its generator `gen.tcl` |
 | `analysis/` | hand analysis in Tcl (`tclsh analysis/pll.tcl [kit]`) |
 | `bench/` | ngspice benches, one a file, and the runner `run.tcl` |
@@ -160,7 +170,8 @@ minutes"; the machine's 2 cores). It runs, for both kits: the front-end and
 VCO benches at tt/ss/ff (short forms), the charge-balance SPO at tt/ss/ff, the cell sign-off
 (DRC, LVS, extraction of every leaf cell), the whole PLL's sign-off (`make signoff-pll`: fill,
 full DRC with density, LVS, extraction, guard rings), every planted netlist and layout fault
-that needs no closed loop (whole-PLL layout faults included: `make faults-pll-layout`), the
+that needs no closed loop (whole-PLL layout faults included: `make faults-pll-layout`), the DRC
+gates fed removed or garbled inputs (`tests/drc_gate_cases.tcl`), the
 toolchain confirmation, the hand analysis, the 30-run CP Monte Carlo and its bit-for-bit repeat,
 the checker's, gates', corners', request's, citation, doc and unmet list's own cases, and ends
 with the unmet list. The closed loop and the SPO Monte Carlo are not in it (their cost is in
