@@ -35,8 +35,9 @@ set new ${cell}_$fault
 if {[lindex $args 0] eq "-as"} { set new [lindex $args 1]; set args [lrange $args 2 end] }
 if {$fault ni {short space size open polyspace}} { so_die "unknown fault '$fault'" }
 set pspace [expr {$fault eq "polyspace" ? [so_kitval drc,poly_space] : 0}]
+set prule [expr {$fault eq "polyspace" ? [so_kitval drc,poly_space_rule] : {}}]
 
-set out [so_magic [file join $::so_build faults] $new [string map [list %F% $fault %A% [list $args] %NEW% $new %PSPACE% $pspace] {
+set out [so_magic [file join $::so_build faults] $new [string map [list %F% $fault %A% [list $args] %NEW% $new %PSPACE% $pspace %PRULE% $prule] {
     # Box of the metal1 rectangle under a port label (Magic's largest-rectangle "chunk").
     # (Label positions are read from the .mag: findlabel proved unreliable in batch mode.)
     proc chunk {port} {
@@ -113,7 +114,7 @@ set out [so_magic [file join $::so_build faults] $new [string map [list %F% $fau
             set y0 [expr {($y1 + $y2) / 2 - $w / 2}]
             lay_paint poly $x0 $y0 [expr {$x0 + $w}] [expr {$y0 + $w}]
             lay_paint poly [expr {$x0 + $w + $g}] $y0 [expr {$x0 + 2*$w + $g}] [expr {$y0 + $w}]
-            puts "FAULT polyspace: two poly blocks [expr {$g / 200.0}] um apart ($gap; rule %PSPACE% um)"
+            puts "FAULT polyspace: two poly blocks [expr {$g / 200.0}] um apart ($gap; rule %PRULE% %PSPACE% um)"
         }
         open {
             set port [lindex $a 0]
