@@ -14,6 +14,11 @@
 #   Default (deck): the deck runs on the cell alone (single-cell mode; planted faults).
 # Output: build/<kit>/drc/<cell>/ (klayout.log, *.lyrdb, magic_drc.log), and the line
 #   DRC <kit> <cell> klayout=<n> magic=<n> PASS|FAIL
+# A count that cannot be believed is no count: exit 2 and a line naming why (signoff/lib.tcl
+# so_klayout_drc: a deck file, program or kit-table entry missing, an exit code or error line
+# of the tool, a report missing, empty, cut short, without its sections or rule categories or
+# not the command's own, a GDS KLayout refuses, a top cell missing or empty; so_magic_drc: an
+# empty cell; a gallery result not written whole).
 source [file join [file dirname [file normalize [info script]]] lib.tcl]
 if {[llength $argv] < 2} { puts stderr "usage: drc.tcl <kit> <cell>"; exit 2 }
 lassign $argv kitname cell

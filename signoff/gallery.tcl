@@ -19,8 +19,10 @@
 #     stray <n> <{category {x1 y1 x2 y2} ...}>
 #     end                                                    (written last)
 #   (an item of a subcell placed in several cells counts once for each: each holds the error)
-# Lines GALLERY <kit> <cell> klayout=<n> and a summary; exit 0 once the deck ran (the cells'
-# results are judged by signoff/drc.tcl), 2 when it could not run.
+# Lines GALLERY <kit> <cell> klayout=<n> and a summary; exit 0 once the deck ran and its report
+# passed its deck's record (the cells' results are judged by signoff/drc.tcl), 2 when it could
+# not run or its run cannot be believed (signoff/lib.tcl so_klayout_drc; a cell's GDS that is
+# not whole, signoff/gds.tcl; an empty cell): no result is written then.
 source [file join [file dirname [file normalize [info script]]] lib.tcl]
 source [file join [file dirname [file normalize [info script]]] gds.tcl]
 set argv [lassign $argv kitname]
