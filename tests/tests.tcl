@@ -15,8 +15,11 @@
 #   sign-off in its CI form (signoff-pll: composites tiled, fill, full DRC with density and its
 #   density fault, LVS, extraction, guard rings) and its planted faults (table_pll.tcl); then
 #   every DRC gate fed removed or garbled inputs (tests/drc_gate_cases.tcl: copies of the kit
-#   tables and deck folder, dgc_* copies of inv, mim_unit and the tiled pll that signoff-pll
-#   left; measured 100 s CPU on SKY130, 180 s on SG13G2).
+#   tables and deck folder, dgc_* copies of inv, mim_unit and the tiled pll).
+#   Measured (tests/run.tcl 'layout-*', JOBS=2 on 2 pinned cores of a shared 8-core machine):
+#   before issue 25's DRC part (a50f077) 300 s CPU SKY130, 660 s SG13G2; with it (this list)
+#   455 s and 927 s: the gate cases about 120 s and 215 s of it, the poly and MIM fault lines
+#   about 75 s and 90 s, KLayout's reading of each GDS before a deck runs the rest.
 foreach kit {sg13g2 sky130} {
     test layout-$kit "make --no-print-directory KIT=$kit m1-benches && make --no-print-directory KIT=$kit toolchain && make --no-print-directory KIT=$kit faults-inv && make --no-print-directory -j2 KIT=$kit signoff-cells && make --no-print-directory KIT=$kit faults-layout && make --no-print-directory -j2 KIT=$kit signoff-pll && make --no-print-directory KIT=$kit faults-pll-layout && tclsh tests/drc_gate_cases.tcl $kit"
 }
