@@ -225,7 +225,7 @@ $(foreach c,$(LAYOUT_LOGIC),$(eval build/$(KIT)/layout/$(c).gds: layout/cells/$(
 LAYOUT_GDS := $(foreach c,$(LAYOUT_CELLS),build/$(KIT)/layout/$(c).gds)
 $(foreach i,$(wordlist 2,$(words $(LAYOUT_GDS)),$(shell seq 1 $(words $(LAYOUT_GDS)))),$(eval $(word $(i),$(LAYOUT_GDS)): | $(word $(shell expr $(i) - 1),$(LAYOUT_GDS))))
 # Per cell: DRC, LVS and RC extraction results in build/<kit>/signoff/<cell>.res.
-SIGNOFF_SCRIPTS := signoff/cell.tcl signoff/drc.tcl signoff/lvs.tcl signoff/pex.tcl signoff/lib.tcl
+SIGNOFF_SCRIPTS := signoff/cell.tcl signoff/drc.tcl signoff/lvs.tcl signoff/pex.tcl signoff/lib.tcl kits/$(KIT)_drc.tcl
 build/$(KIT)/signoff/%.res: build/$(KIT)/layout/%.gds build/$(KIT)/netlist/cells.spice $(SIGNOFF_SCRIPTS) | $(LAYOUT_GDS)
 	$(TCLSH) signoff/cell.tcl $(KIT) $*
 # The leaf cells' KLayout DRC: ONE run of the kit's deck on a gallery of every leaf cell
@@ -234,7 +234,7 @@ build/$(KIT)/signoff/%.res: build/$(KIT)/layout/%.gds build/$(KIT)/netlist/cells
 # fails every cell); each leaf cell takes its count from there (cell.tcl -klayout gallery).
 # Magic's DRC, LVS and extraction still run per cell.
 GALLERY_RES := build/$(KIT)/signoff/gallery.res
-$(GALLERY_RES): $(LAYOUT_GDS) signoff/gallery.tcl signoff/gds.tcl signoff/lib.tcl kits/$(KIT).tcl | $(LAYOUT_GDS)
+$(GALLERY_RES): $(LAYOUT_GDS) signoff/gallery.tcl signoff/gds.tcl signoff/lib.tcl kits/$(KIT).tcl kits/$(KIT)_drc.tcl | $(LAYOUT_GDS)
 	$(TCLSH) signoff/gallery.tcl $(KIT) $(LAYOUT_CELLS)
 $(foreach c,$(LAYOUT_CELLS),build/$(KIT)/signoff/$(c).res): build/$(KIT)/signoff/%.res: build/$(KIT)/layout/%.gds \
         build/$(KIT)/netlist/cells.spice $(SIGNOFF_SCRIPTS) $(GALLERY_RES) | $(LAYOUT_GDS)
