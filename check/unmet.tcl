@@ -150,7 +150,7 @@ proc newest {pats} {
 }
 proc lay_sources {kit} {
     newest [list layout/*.tcl layout/cells/*.tcl layout/$kit/*.tcl netlist/cells/*.sp netlist/gen.tcl \
-        kits/$kit.tcl kits/kit.tcl analysis/pll.tcl signoff/*.tcl signoff/faults/*.tcl]
+        kits/$kit.tcl kits/${kit}_drc.tcl kits/kit.tcl analysis/pll.tcl signoff/*.tcl signoff/faults/*.tcl]
 }
 proc rd {f} { set fh [open $f]; set t [read $fh]; close $fh; return $t }
 
