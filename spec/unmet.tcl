@@ -66,15 +66,26 @@ expect sg13g2 tt schematic spo_mc -best 46.622ps \
 # voltage must stay within the 0.6..1.6 Kvco spread the loop filter is designed for (hand
 # analysis, dsn(kv_spread)). It does not near 100 MHz on both kits: there the VCR device has
 # just turned on (first breakpoint of analysis/pll.tcl), the standby current carries the ring and
-# the slope is 0.13..0.55 of the window's mean; at SG13G2 ss the source follower's turn-on
-# pushes it to 1.8 at the top. No attempt yet: the VIC is taken on with the extracted VCO
-# (issue 14) and the loop's Kvco (issue 16).
-expect sky130 tt schematic vic_linearity -best 262.93m,1.4028
-expect sky130 ss schematic vic_linearity -best 342.81m,1.2738
-expect sky130 ff schematic vic_linearity -best 126.3m,1.641
+# the slope is 0.13..0.55 of the window's mean; at SKY130 ff the greatest slope passes 1.6 too.
+# No attempt yet: the VIC is taken on with the extracted VCO (issue 14) and the loop's Kvco
+# (issue 16). (Since issue 25 the slopes are of whole 50 mV segments, their least and greatest a
+# declared reduction: the greatest moved, e.g. SG13G2 ss 1.80 -> 1.41; the least did not.)
+expect sky130 tt schematic vic_linearity -best 262.93m,1.3859
+expect sky130 ss schematic vic_linearity -best 342.81m,1.2734
+expect sky130 ff schematic vic_linearity -best 126.3m,1.6014
 expect sg13g2 tt schematic vic_linearity -best 490.45m,1.5789
-expect sg13g2 ss schematic vic_linearity -best 430.5m,1.8004
+expect sg13g2 ss schematic vic_linearity -best 430.5m,1.4133
 expect sg13g2 ff schematic vic_linearity -best 552.58m,1.3267
+
+# ---- the planted fault 'half of one CP DN cell (SPO past its limit)': since issue 25 a fault
+# counts as caught only while its control, the intact design, passes the same row. The halved
+# DN unit moves the closed loop's SPO to 112 ps (SKY130 tt), but the intact loop already fails
+# the spo row (28.5 ps SKY130, 25.5 ps SG13G2: the entries above), so the loop case proves
+# nothing yet; the charge-balance and Monte Carlo cases are caught with passing controls.
+foreach k {sky130 sg13g2} {
+    expect $k - fault cp_dn_half -best 2/3-caught(dn_half_loop:failing) \
+        -why "the intact loop fails the spo row at tt (issue 17), so the halved DN unit's loop case has no passing control"
+}
 
 # ---- not measured: the closed loop at SKY130 ss and ff. Its first operating point (the first
 # pre-bias pass) fails gmin and source stepping and falls into ngspice's transient-op fallback,
