@@ -17,7 +17,14 @@ proc so_init {kitname cell {check 1}} {
     }
 }
 
-proc so_die {msg} { puts stderr "[file tail $::argv0]: $msg"; exit 2 }
+# A step that cannot run fails loudly: exit 2, the reason on stderr and, where the script set
+# ::so_verdict (e.g. "LVS <kit> <cell>"), its verdict line "<verdict> FAIL <reason>" on stdout, so
+# that whoever reads the verdict line (cell.tcl, top.tcl, the fault runners) reads why.
+proc so_die {msg} {
+    if {[info exists ::so_verdict]} { puts "$::so_verdict FAIL $msg" }
+    puts stderr "[file tail $::argv0]: $msg"
+    exit 2
+}
 
 # Expands $PDK_ROOT and any other $NAME from the environment in a kit string.
 proc so_path {s} {
@@ -115,14 +122,25 @@ proc so_lyrdb_count {f} {
     return $res
 }
 
-# Subcircuits of the kit netlist build/<kit>/netlist/cells.spice (written by netlist/gen.tcl;
-# regenerated here when missing): dict name -> text (continuation lines joined).
+# The schematic netlist the sign-off reads: build/<kit>/netlist/cells.spice (written by
+# netlist/gen.tcl; regenerated here when missing), or ::so_netlist when a script set it (lvs.tcl
+# -netlist: a test's damaged copy; never regenerated: a missing copy fails).
+proc so_netlist_file {} {
+    if {[info exists ::so_netlist]} { return $::so_netlist }
+    return [file join $::so_build netlist cells.spice]
+}
+
+# Subcircuits of the schematic netlist (so_netlist_file): dict name -> text (continuation lines
+# joined). A file that cannot be read, or holds no subcircuit, fails (so_die).
 proc so_subckts {} {
-    set f [file join $::so_build netlist cells.spice]
-    if {![file exists $f]} {
-        exec tclsh [file join $::so_top netlist gen.tcl] $::so_kit $f
+    set f [so_netlist_file]
+    if {![info exists ::so_netlist] && ![file exists $f]} {
+        if {[catch {exec tclsh [file join $::so_top netlist gen.tcl] $::so_kit $f 2>@1} err]} {
+            so_die "cannot generate the netlist $f: [string trim $err]"
+        }
     }
-    set fh [open $f]; set text [read $fh]; close $fh
+    if {[catch {open $f} fh]} { so_die "cannot read the netlist $f: $fh" }
+    set text [read $fh]; close $fh
     set text [regsub -all {\n\+} $text { }]
     set subs [dict create]
     set cur ""
@@ -134,6 +152,7 @@ proc so_subckts {} {
             set cur ""
         }
     }
+    if {![dict size $subs]} { so_die "no subcircuit in the netlist $f" }
     return $subs
 }
 
@@ -141,7 +160,7 @@ proc so_subckts {} {
 # a call of a not yet defined subcircuit for a device).
 proc so_ref_netlist {cell} {
     set subs [so_subckts]
-    if {![dict exists $subs $cell]} { so_die "no subckt '$cell' in build/$::so_kit/netlist/cells.spice" }
+    if {![dict exists $subs $cell]} { so_die "no subckt '$cell' in [so_netlist_file]" }
     set done {}
     set walk {{name} {
         upvar subs subs done done walk walk
@@ -358,4 +377,99 @@ proc so_attribute {items boxes margin} {
         }
     }
     return [list $counts $stray]
+}
+
+# ---- planted size faults (signoff/faults/make.tcl, pll.tcl: sent into their Magic scripts)
+
+# A MOS parameter v0 (um) moved by whole steps of the generator grid gg around the LVS setup's
+# relative tolerance tol (kit(ana,gen_grid), kit(lvs,mos_tol)), rounded to the 5 nm grid:
+#   over / under         the smallest number of steps past the tolerance, larger / smaller
+#   inside / inside_under  the largest number of steps within it, larger / smaller (no step where
+#                        the tolerance is narrower than one: the value is left as it was)
+#   <number>             v0 times it (e.g. 1.1: a gross mis-sizing)
+proc so_size_step {v0 mode tol gg} {
+    set past [expr {floor($tol * $v0 / $gg + 1e-9) + 1}]
+    set in [expr {max(0, ceil($tol * $v0 / $gg - 1e-9) - 1)}]
+    switch -- $mode {
+        over         { set v [expr {$v0 + $past * $gg}] }
+        under        { set v [expr {$v0 - $past * $gg}] }
+        inside       { set v [expr {$v0 + $in * $gg}] }
+        inside_under { set v [expr {$v0 - $in * $gg}] }
+        default {
+            if {![string is double -strict $mode]} { error "size: over|under|inside|inside_under or a factor, not '$mode'" }
+            set v [expr {$v0 * $mode}]
+        }
+    }
+    set v [expr {round($v * 200.0) / 200.0}]
+    if {$v <= 0} { error "size: $mode of $v0 leaves no device" }
+    return $v
+}
+
+# ---- LVS verdicts (signoff/lvs.tcl; held by tests/lvs_gate_cases.tcl on planted reports)
+
+# Port list of subcircuit 'name' in a SPICE text (continuation lines joined); an error when the
+# text does not define it.
+proc so_subckt_ports {text name} {
+    set text [regsub -all {\n\+} $text { }]
+    foreach line [split $text \n] {
+        set t [regexp -inline -all {\S+} $line]
+        if {[string equal -nocase [lindex $t 0] .subckt] && [string equal -nocase [lindex $t 1] $name]} {
+            return [lsearch -all -inline -not -glob [lrange $t 2 end] *=*]
+        }
+    }
+    error "no .subckt $name"
+}
+
+# The port order is part of a cell's interface: every bench and every netlist that instantiates
+# the cell connects by position, while both LVS tools pair the pins by name (a swap passes them).
+# Compares the schematic's port list with the layout's (SPICE names: case-insensitive) and
+# returns the problems, each naming its ports; {} when the two lists are the same.
+proc so_port_compare {sch lay} {
+    set s [lmap p $sch {string tolower $p}]
+    set l [lmap p $lay {string tolower $p}]
+    set out {}
+    foreach {side lst} [list schematic $s layout $l] {
+        set dup {}
+        foreach p [lsort -unique $lst] { if {[llength [lsearch -all -exact $lst $p]] > 1} { lappend dup $p } }
+        if {[llength $dup]} { lappend out "port listed twice in the $side: [join $dup { }]" }
+    }
+    if {![llength $s]} { lappend out "no port in the schematic" }
+    if {![llength $l]} { lappend out "no port in the layout" }
+    set miss [lmap p [lsort -unique $s] {expr {$p in $l ? [continue] : $p}}]
+    set extra [lmap p [lsort -unique $l] {expr {$p in $s ? [continue] : $p}}]
+    if {[llength $miss]} { lappend out "port of the schematic missing in the layout: [join $miss { }]" }
+    if {[llength $extra]} { lappend out "port of the layout missing in the schematic: [join $extra { }]" }
+    if {![llength $out] && $s ne $l} {
+        set d {}
+        for {set i 0} {$i < [llength $s]} {incr i} {
+            if {[lindex $s $i] ne [lindex $l $i]} { lappend d "position [expr {$i+1}]: schematic [lindex $s $i], layout [lindex $l $i]" }
+        }
+        lappend out "port order differs from the schematic at [join $d {; }]"
+    }
+    return $out
+}
+
+# netgen's verdict on the top cell 'cell', read from its report text. netgen writes
+# "Final result:" once, after the top cell (every subcell is compared, matched or flattened,
+# before it), followed by its verdict: "Circuits match uniquely." or a failure ("Netlists do not
+# match.", "Top level cell failed pin matching.", "Subcell(s) failed matching.", "... with port
+# errors", "Property errors were found.", the cells with property errors). "Circuits match
+# uniquely." also appears earlier, for cells compared on the way: it is no verdict there.
+# Returns {ok detail}: ok 1 only when the report compared 'cell' on both sides, holds exactly one
+# final result, that result is "Circuits match uniquely." and nothing after it reports an error.
+proc so_netgen_verdict {txt cell} {
+    set n [regexp -all -line {^Final result:} $txt]
+    if {$n == 0} { return [list 0 "no final result in the report"] }
+    if {$n > 1} { return [list 0 "$n final results in the report (one run, one top cell expected)"] }
+    set c [regsub -all {[][\\.*+?(){}^$|]} $cell {\\&}]
+    if {![regexp -line "^Circuit 1: +$c +\\|Circuit 2: +$c\\s*$" $txt]} {
+        return [list 0 "the report never compares cell $cell on both sides"]
+    }
+    regexp -line {^Final result:(.*)$} $txt -> first
+    set fin [string range $txt [string first "Final result:" $txt] end]
+    set first [string trim $first]
+    set rest [string trim [string range $fin [string length "Final result:"] end]]
+    set lines [lmap l [split $rest \n] {expr {[string trim $l] in {{} .} ? [continue] : [regsub -all {\s+} [string trim $l] { }]}}]
+    if {$first eq "Circuits match uniquely." && [llength $lines] == 1} { return [list 1 "circuits match uniquely"] }
+    return [list 0 [join $lines " "]]
 }
