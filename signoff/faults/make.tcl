@@ -8,12 +8,17 @@
 #                                  metal1 spacing (default), one manufacturing grid step under it
 #                                  (kit(lay,grid): a violation just past the rule) or at exactly
 #                                  the spacing (a control that must pass DRC)
-#   size <inst> <param> <factor|over|inside>
+#   size <inst> <param> <factor|over|under|inside|inside_under>
 #                                  regenerates a generated device with param*factor (e.g. size
-#                                  XN w 1.5): a mis-sized device; 'over' makes it wider by the
-#                                  smallest step of the generator grid (kit(ana,gen_grid)) past
-#                                  the LVS tool's tolerance (kit(lvs,mos_tol)), 'inside' by the
-#                                  largest step within it (none where the tolerance is 0)
+#                                  XN w 1.5): a mis-sized device; 'over' / 'under' moves param
+#                                  (w or l) up / down by the smallest number of steps of the
+#                                  generator grid (kit(ana,gen_grid)) past the LVS setup's
+#                                  tolerance (kit(lvs,mos_tol)), 'inside' / 'inside_under' by the
+#                                  largest number within it (none where the tolerance is 0);
+#                                  signoff/lib.tcl so_size_step
+#   noport <port>                  the port label erased: the layout has no such port (its net
+#                                  stays, unnamed)
+#   none                           nothing changed: a control of the copying itself
 # -as <name> before the fault's arguments names the faulty cell <name> (default <cell>_<fault>).
 #   open <port>                    cuts the metal1 wire under a port label (a row-cell track)
 #                                  in the widest gap between two of its via1 (or, with one
@@ -22,15 +27,17 @@
 # Check with:  signoff/drc.tcl <kit> <cell>_<fault>
 #              signoff/lvs.tcl <kit> <cell>_<fault> -ref <cell>
 source [file join [file dirname [file normalize [info script]]] .. lib.tcl]
-if {[llength $argv] < 3} { puts stderr "usage: make.tcl <kit> <cell> short|space|size|open args..."; exit 2 }
+if {[llength $argv] < 3} { puts stderr "usage: make.tcl <kit> <cell> short|space|size|open|noport|none args..."; exit 2 }
 lassign $argv kitname cell fault
 set args [lrange $argv 3 end]
 so_init $kitname $cell
 set new ${cell}_$fault
 if {[lindex $args 0] eq "-as"} { set new [lindex $args 1]; set args [lrange $args 2 end] }
-if {$fault ni {short space size open}} { so_die "unknown fault '$fault'" }
+if {$fault ni {short space size open noport none}} { so_die "unknown fault '$fault'" }
 
-set out [so_magic [file join $::so_build faults] $new [string map [list %F% $fault %A% [list $args] %NEW% $new] {
+set sizeproc [list proc so_size_step [info args so_size_step] [info body so_size_step]]
+set out [so_magic [file join $::so_build faults] $new [string map [list %F% $fault %A% [list $args] %NEW% $new %SIZEPROC% $sizeproc] {
+    %SIZEPROC%
     # Box of the metal1 rectangle under a port label (Magic's largest-rectangle "chunk").
     # (Label positions are read from the .mag: findlabel proved unreliable in batch mode.)
     proc chunk {port} {
@@ -142,14 +149,8 @@ set out [so_magic [file join $::so_build faults] $new [string map [list %F% $fau
             set type [cellname list property $def gencell]
             set pars [cellname list property $def parameters]
             set v0 [dict get $pars $param]
-            set gg $::kit(ana,gen_grid)
             set tol $::kit(lvs,mos_tol)
-            switch $factor {
-                over    { set v [expr {$v0 + (floor($tol * $v0 / $gg + 1e-9) + 1) * $gg}] }
-                inside  { set v [expr {$v0 + max(0, ceil($tol * $v0 / $gg - 1e-9) - 1) * $gg}] }
-                default { set v [expr {$v0 * $factor}] }
-            }
-            set v [expr {round($v * 200.0) / 200.0}]
+            set v [so_size_step $v0 $factor $tol $::kit(ana,gen_grid)]
             # Keep the device centred where it was (the generators draw about the cell origin;
             # Magic keeps a regenerated instance's lower-left): a small factor then changes the
             # size without moving the terminals off the wiring.
@@ -162,8 +163,22 @@ set out [so_magic [file join $::so_build faults] $new [string map [list %F% $fau
             if {$dy > 0} { move n $dy } elseif {$dy < 0} { move s [expr {-$dy}] }
             select clear
             set ::newsub [instance list celldef $inst]
+            set got [dict get [cellname list property $::newsub parameters] $param]
+            if {abs($got - $v) > 1e-6} { error "the generator drew $param=$got, not $v" }
             puts "FAULT size: $inst $param [dict get $pars $param] -> $v ([format %+.2f [expr {100.0 * ($v / $v0 - 1)}]] %; LVS tolerance [expr {100.0 * $tol}] %)"
         }
+        noport {
+            set port [lindex $a 0]
+            set p {}
+            foreach l [dict get [lay_readmag $::so_cell] labels] {
+                if {[lindex $l 0] eq $port} { set p [lrange $l 2 3] }
+            }
+            if {$p eq {}} { error "no label $port in $::so_cell" }
+            box [lindex $p 0] [lindex $p 1] [lindex $p 0] [lindex $p 1]
+            erase labels
+            puts "FAULT noport: label $port erased"
+        }
+        none { }
     }
     select clear
     # Write only the new cells: rewriting the loaded generated cells in this session wrote
@@ -171,9 +186,19 @@ set out [so_magic [file join $::so_build faults] $new [string map [list %F% $fau
     load $::so_cell
     save %NEW%
     if {[info exists ::newsub]} { writeall force $::newsub }
+    # The resistor mask hints of everything the cell places, as the drawing scripts and the
+    # tiler write them (layout/tiler.tcl tile_reshints): Magic writes them empty into the .mag,
+    # so a cell loaded from its .mag has lost them, and without them its GDS gives the kit's
+    # KLayout LVS another resistor (a copy of bias with nothing changed failed SG13G2's LVS).
+    source [file join $::so_top layout tiler.tcl]
+    load %NEW%
+    select top cell
+    array unset ::ana_hintr
+    set hints [tile_reshints %NEW%]
+    if {[llength $hints]} { ana_mask_hints $hints 0 0 }
     gds write [file join $::so_laydir %NEW%.gds]
     puts "FAULT done"
 }]]
 if {![regexp {FAULT done} $out]} { so_die "fault script failed (see $::so_build/faults/$new.log)" }
-if {[regexp -line {^FAULT (?:size|open|space): (.*)$} $out -> msg]} { puts "  $msg" }
+if {[regexp -line {^FAULT (?:size|open|space|noport): (.*)$} $out -> msg]} { puts "  $msg" }
 puts "fault $fault $args -> [file join $::so_laydir $new].{mag,gds}"

@@ -17,8 +17,14 @@
 #                            spacing (kit(ana,mim_space)) from unit U0
 #     noring                 analog cell: every tap of the cell's own paint erased (its guard
 #                            rings and tap bars)
-#     size <dev> <param> <factor>  cell with generated devices: every finger of <dev>
-#                            (instances <dev>, <dev>_<k>) regenerated with param*factor
+#     size <dev> <param> <factor|over|under|inside|inside_under> ...
+#                            cell with generated devices: every finger of <dev> (instances
+#                            <dev>, <dev>_<k>) regenerated with param*factor, or param moved by
+#                            the smallest number of generator grid steps past the LVS setup's
+#                            tolerance (over: larger, under: smaller) or the largest number
+#                            within it (inside, inside_under): signoff/lib.tcl so_size_step.
+#                            More triples <dev> <param> <mode> after the first change more
+#                            devices of the same cell in the one copy.
 #     none                   nothing changed: a control of the copying itself
 #   -pex after the arguments: the faulty top extracted too (signoff/pex.tcl), into
 #   build/<kit>/pex/<top>_<name>.spice (subckt <top>_<name>, the ports of <top>).
@@ -94,7 +100,9 @@ file copy -force [file join $::so_laydir $target.mag] [file join $::so_laydir [c
 set ftarget [copyname $target]
 file delete [file join $::so_laydir $ftop.gds]
 
-set body [string map [list %NAME% $name %TGT% $ftarget %ORIG% $target %TOP% $ftop %KIND% $kind %ARGS% [list $fargs]] {
+set sizeproc [list proc so_size_step [info args so_size_step] [info body so_size_step]]
+set body [string map [list %NAME% $name %TGT% $ftarget %ORIG% $target %TOP% $ftop %KIND% $kind %ARGS% [list $fargs] %SIZEPROC% $sizeproc] {
+    %SIZEPROC%
     source [file join $::so_top layout tiler.tcl]
     analysis_sizes $::so_kit
     units internal
@@ -232,43 +240,47 @@ set body [string map [list %NAME% $name %TGT% $ftarget %ORIG% $target %TOP% $fto
             lappend what "taps of $orig erased ([join [concat $::kit(gr,ptap) $::kit(gr,ntap)] { }])"
         }
         size {
-            lassign $a dev param factor
+            if {![llength $a] || [llength $a] % 3} { error "size: <dev> <param> <mode> triples, not '$a'" }
             load $tgt
             select top cell; expand
             set fh [open [file join $::so_laydir $tgt.mag]]; set mt [read $fh]; close $fh
-            set insts {}
-            foreach {- u} [regexp -all -inline -line {^use \S+ +(\S+)} $mt] { if {[regexp "^${dev}(_\\d+)?\$" $u]} { lappend insts $u } }
-            if {![llength $insts]} { error "no device $dev (instances $dev, ${dev}_<k>) in $orig" }
-            # every finger's parameters first (fingers may share one generated cell)
-            foreach i $insts {
-                set def [instance list celldef $i]
-                set p($i) [list [cellname list property $def library] [cellname list property $def gencell] [cellname list property $def parameters]]
-            }
             set news {}
             set k 0
-            foreach i $insts {
-                lassign $p($i) lib type pars
-                set v [expr {round([dict get $pars $param] * $factor * 200.0) / 200.0}]
-                # keep the device centred where it was (the generators draw about the origin)
-                select clear; select cell $i; set ob [select bbox]; select clear
-                magic::gencell ${lib}::$type $i $param $v
-                select clear; select cell $i; set nb [select bbox]
-                set dx [expr {(([lindex $ob 0]+[lindex $ob 2]) - ([lindex $nb 0]+[lindex $nb 2]))/2}]
-                set dy [expr {(([lindex $ob 1]+[lindex $ob 3]) - ([lindex $nb 1]+[lindex $nb 3]))/2}]
-                if {$dx > 0} { move e $dx } elseif {$dx < 0} { move w [expr {-$dx}] }
-                if {$dy > 0} { move n $dy } elseif {$dy < 0} { move s [expr {-$dy}] }
-                select clear
-                set nd [instance list celldef $i]
-                # a cell of its own per finger: Magic's gencell cannot place a second instance
-                # of a generated cell that exists already (the new use is not selectable)
-                cellname rename $nd ${nd}_%NAME%_[incr k]
-                set nd ${nd}_%NAME%_$k
-                set np [cellname list property $nd parameters]
-                foreach pk [dict keys $pars] {
-                    if {$pk ne $param && [dict exists $np $pk] && [dict get $np $pk] ne [dict get $pars $pk]} { error "regenerating $i changed $pk too" }
+            foreach {dev param factor} $a {
+                set insts {}
+                foreach {- u} [regexp -all -inline -line {^use \S+ +(\S+)} $mt] { if {[regexp "^${dev}(_\\d+)?\$" $u]} { lappend insts $u } }
+                if {![llength $insts]} { error "no device $dev (instances $dev, ${dev}_<k>) in $orig" }
+                # every finger's parameters first (fingers may share one generated cell)
+                array unset p
+                foreach i $insts {
+                    set def [instance list celldef $i]
+                    set p($i) [list [cellname list property $def library] [cellname list property $def gencell] [cellname list property $def parameters]]
                 }
-                lappend news $nd
-                lappend what "$i $param [dict get $pars $param] -> [dict get $np $param]"
+                foreach i $insts {
+                    lassign $p($i) lib type pars
+                    set v [so_size_step [dict get $pars $param] $factor $::kit(lvs,mos_tol) $::kit(ana,gen_grid)]
+                    # keep the device centred where it was (the generators draw about the origin)
+                    select clear; select cell $i; set ob [select bbox]; select clear
+                    magic::gencell ${lib}::$type $i $param $v
+                    select clear; select cell $i; set nb [select bbox]
+                    set dx [expr {(([lindex $ob 0]+[lindex $ob 2]) - ([lindex $nb 0]+[lindex $nb 2]))/2}]
+                    set dy [expr {(([lindex $ob 1]+[lindex $ob 3]) - ([lindex $nb 1]+[lindex $nb 3]))/2}]
+                    if {$dx > 0} { move e $dx } elseif {$dx < 0} { move w [expr {-$dx}] }
+                    if {$dy > 0} { move n $dy } elseif {$dy < 0} { move s [expr {-$dy}] }
+                    select clear
+                    set nd [instance list celldef $i]
+                    # a cell of its own per finger: Magic's gencell cannot place a second instance
+                    # of a generated cell that exists already (the new use is not selectable)
+                    cellname rename $nd ${nd}_%NAME%_[incr k]
+                    set nd ${nd}_%NAME%_$k
+                    set np [cellname list property $nd parameters]
+                    foreach pk [dict keys $pars] {
+                        if {$pk ne $param && [dict exists $np $pk] && [dict get $np $pk] ne [dict get $pars $pk]} { error "regenerating $i changed $pk too" }
+                    }
+                    if {abs([dict get $np $param] - $v) > 1e-6} { error "the generator drew $i $param=[dict get $np $param], not $v" }
+                    lappend news $nd
+                    lappend what "$i $param [dict get $pars $param] -> [dict get $np $param] ([format %+.2f [expr {100.0 * ($v / [dict get $pars $param] - 1)}]] %; LVS tolerance [expr {100.0 * $::kit(lvs,mos_tol)}] %)"
+                }
             }
         }
     }
