@@ -214,7 +214,7 @@ faults-pll: build/$(KIT)/netlist/cells.spice build/$(KIT)/tt/vco_tuning.meas
 faults: faults-inv faults-fe faults-vco faults-pll faults-layout faults-pll-layout
 
 faults-inv: build/$(KIT)/netlist/cells.spice build/$(KIT)/layout/inv.gds
-	$(TCLSH) signoff/faults/run.tcl $(KIT) inv a y XN
+	$(TCLSH) signoff/faults/run.tcl $(KIT) inv a y XN MN
 
 # ---- cell-level sign-off (issues 6, 7)
 # Logic and ring cells: one shared drawing each (layout/cells/<cell>.tcl, the row-cell engine of
