@@ -151,21 +151,28 @@ set out [so_magic [file join $::so_build faults] $new [string map [list %F% $fau
             set v0 [dict get $pars $param]
             set tol $::kit(lvs,mos_tol)
             set v [so_size_step $v0 $factor $tol $::kit(ana,gen_grid)]
-            # Keep the device centred where it was (the generators draw about the cell origin;
-            # Magic keeps a regenerated instance's lower-left): a small factor then changes the
-            # size without moving the terminals off the wiring.
-            select clear; select cell $inst; set ob [select bbox]; select clear
-            magic::gencell ${lib}::$type $inst $param $v
-            select clear; select cell $inst; set nb [select bbox]
-            set dx [expr {(([lindex $ob 0]+[lindex $ob 2]) - ([lindex $nb 0]+[lindex $nb 2]))/2}]
-            set dy [expr {(([lindex $ob 1]+[lindex $ob 3]) - ([lindex $nb 1]+[lindex $nb 3]))/2}]
-            if {$dx > 0} { move e $dx } elseif {$dx < 0} { move w [expr {-$dx}] }
-            if {$dy > 0} { move n $dy } elseif {$dy < 0} { move s [expr {-$dy}] }
-            select clear
-            set ::newsub [instance list celldef $inst]
-            set got [dict get [cellname list property $::newsub parameters] $param]
-            if {abs($got - $v) > 1e-6} { error "the generator drew $param=$got, not $v" }
-            puts "FAULT size: $inst $param [dict get $pars $param] -> $v ([format %+.2f [expr {100.0 * ($v / $v0 - 1)}]] %; LVS tolerance [expr {100.0 * $tol}] %)"
+            if {abs($v - $v0) < 1e-9} {
+                # no step (inside an exact tolerance): the device is left as it is; Magic
+                # regenerates an unchanged device into its own shared cell, and writing that
+                # back would rewrite a cell of the good layout
+                puts "FAULT size: $inst $param $v0 unchanged (no generator step within the LVS tolerance [expr {100.0 * $tol}] %)"
+            } else {
+                # Keep the device centred where it was (the generators draw about the cell origin;
+                # Magic keeps a regenerated instance's lower-left): a small factor then changes the
+                # size without moving the terminals off the wiring.
+                select clear; select cell $inst; set ob [select bbox]; select clear
+                magic::gencell ${lib}::$type $inst $param $v
+                select clear; select cell $inst; set nb [select bbox]
+                set dx [expr {(([lindex $ob 0]+[lindex $ob 2]) - ([lindex $nb 0]+[lindex $nb 2]))/2}]
+                set dy [expr {(([lindex $ob 1]+[lindex $ob 3]) - ([lindex $nb 1]+[lindex $nb 3]))/2}]
+                if {$dx > 0} { move e $dx } elseif {$dx < 0} { move w [expr {-$dx}] }
+                if {$dy > 0} { move n $dy } elseif {$dy < 0} { move s [expr {-$dy}] }
+                select clear
+                set ::newsub [instance list celldef $inst]
+                set got [dict get [cellname list property $::newsub parameters] $param]
+                if {abs($got - $v) > 1e-6} { error "the generator drew $param=$got, not $v" }
+                puts "FAULT size: $inst $param [dict get $pars $param] -> $v ([format %+.2f [expr {100.0 * ($v / $v0 - 1)}]] %; LVS tolerance [expr {100.0 * $tol}] %)"
+            }
         }
         noport {
             set port [lindex $a 0]

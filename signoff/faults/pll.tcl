@@ -259,6 +259,13 @@ set body [string map [list %NAME% $name %TGT% $ftarget %ORIG% $target %TOP% $fto
                 foreach i $insts {
                     lassign $p($i) lib type pars
                     set v [so_size_step [dict get $pars $param] $factor $::kit(lvs,mos_tol) $::kit(ana,gen_grid)]
+                    # no step (inside an exact tolerance): the finger is left as it is; Magic
+                    # regenerates an unchanged device into its own shared cell, which the rename
+                    # below would then take from the good layout
+                    if {abs($v - [dict get $pars $param]) < 1e-9} {
+                        lappend what "$i $param [dict get $pars $param] unchanged (no generator step within the LVS tolerance [expr {100.0 * $::kit(lvs,mos_tol)}] %)"
+                        continue
+                    }
                     # keep the device centred where it was (the generators draw about the origin)
                     select clear; select cell $i; set ob [select bbox]; select clear
                     magic::gencell ${lib}::$type $i $param $v
