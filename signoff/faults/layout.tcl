@@ -21,6 +21,17 @@ proc fault {cell kind fargs checker what args} {
         name $o(-name) make $o(-make) expect $o(-expect) pass $o(-pass)]
 }
 source $opt(-table)
+# Every LVS and guard-ring line names the verdict it must trip (-expect), controls too (their
+# PASS line): a checker that fails for another reason (a crash, a missing file, another error)
+# is no catch. The DRC lines are left as they were (their part of issue 25 is another change):
+# a DRC line without -expect still takes the old default, FAIL|fail.
+foreach d $faults {
+    set c [dict get $d checker]
+    if {[dict get $d expect] eq {} && ($c eq "lvs" || [regexp {lvs\.tcl|guard_ring_check\.tcl} $c])} {
+        puts stderr "layout.tcl: fault [dict get $d cell] [dict get $d name] ([dict get $d what]): an LVS or guard-ring line needs -expect, the verdict it must trip"
+        exit 2
+    }
+}
 
 proc fill {tpl d kit} {
     string map [list %KIT% $kit %CELL% [dict get $d cell] %FCELL% [dict get $d cell]_[dict get $d name] \
@@ -38,7 +49,7 @@ foreach d $faults {
     # make
     if {[dict get $d make] ne {}} {
         set mcmd [fill [dict get $d make] $d $kit]
-    } elseif {$kind in {short open size space}} {
+    } elseif {$kind in {short open size space noport}} {
         set mcmd [list tclsh [file join $here make.tcl] $kit $cell $kind -as $fcell {*}[dict get $d args]]
     } else {
         puts stderr "layout.tcl: fault kind $kind of $cell needs -make"; exit 2
@@ -58,15 +69,25 @@ foreach d $faults {
         set rc [catch {exec {*}$ccmd 2>@1} cout]
         set cout [regsub {\s*child process exited abnormally\s*$} $cout {}]
         set exp [dict get $d expect]
-        if {$exp eq {}} { set exp [expr {$kind eq "size" ? "property" : "FAIL|fail"}] }
+        if {$exp eq {}} { set exp "FAIL|fail" }
         set last [lindex [split [string trim $cout] \n] end]
+        # the expected verdict is matched line by line (^ and $ at each line): one line of the
+        # checker's output must say it
+        set hit [regexp -line -indices -- $exp $cout m]
+        if {$hit} {
+            set a [lindex $m 0]
+            set e [string first \n $cout $a]
+            set line [string range $cout [expr {[string last \n $cout $a] + 1}] [expr {$e < 0 ? "end" : $e - 1}]]
+            if {[string trim $line] ne [string trim $last]} { append last " \[matched: [string trim $line]\]" }
+        }
         if {[dict get $d pass]} {
-            # a control: the same making with nothing planted must pass its checker
-            set ok [expr {!$rc}]
-            set why [expr {$ok ? $last : "control failed: $last"}]
+            # a control: the same making with nothing planted must pass its checker, by its
+            # verdict line where the table names it
+            set ok [expr {!$rc && ([dict get $d expect] eq {} || $hit)}]
+            set why [expr {$ok ? $last : (!$rc ? "control passed, but not with /$exp/: $last" : "control failed: $last")}]
         } elseif {!$rc} {
             set ok 0; set why "checker passed: $last"
-        } elseif {![regexp -- $exp $cout]} {
+        } elseif {!$hit} {
             set ok 0; set why "checker failed, but not with /$exp/: $last"
         } else {
             set why $last

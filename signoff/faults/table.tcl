@@ -3,47 +3,79 @@
 # faulty cell is made by a script from the good cell (never by hand) and its checker must fail.
 #
 #   fault <cell> <kind> <args> <checker> <what> ?-name N? ?-make CMD? ?-expect RE? ?-pass 1?
-#     kind     short | open | size | space: made by signoff/faults/make.tcl <kit> <cell> <kind> <args>
-#              into <cell>_<kind> (or <cell>_<N> with -name); guard (or any other kind): give the
-#              command that makes it with -make.
+#     kind     short | open | size | space | noport: made by signoff/faults/make.tcl <kit> <cell>
+#              <kind> <args> into <cell>_<kind> (or <cell>_<N> with -name); guard (or any other
+#              kind): give the command that makes it with -make (e.g. signoff/faults/netlist.tcl:
+#              a damaged copy of the schematic netlist, build/<kit>/faults/<faulty>.spice, checked
+#              by signoff/lvs.tcl <kit> <cell> -netlist <copy>).
 #     checker  lvs: signoff/lvs.tcl <kit> <faulty> -ref <cell> must FAIL;
 #              drc: signoff/drc.tcl <kit> <faulty> must FAIL;
 #              anything else: a command that must exit non-zero.
 #     -make / a checker command: %KIT% %CELL% %FCELL% (the faulty cell) %ARGS% are filled in.
-#     -expect  regular expression the checker's output must match as well (default by kind:
-#              size "property", the others "FAIL|fail").
+#     -expect  regular expression one line of the checker's output must match (matched line by
+#              line: ^ and $ at each line): the verdict the fault must trip, named (the mismatch,
+#              the device with its property error, the port, the rule, the ring). Every LVS and
+#              guard-ring line needs one (layout.tcl refuses the table otherwise); a control's is
+#              its PASS line. (DRC lines without one still take the old default FAIL|fail: their
+#              part of issue 25 is another change.)
 #     -pass 1  a control, not a fault: the cell made with nothing planted must PASS its checker
 #              (proves that a fault is caught for what was planted, not for the making).
 #   Example for the analog cells (append below):
 #     fault cp_unit guard {} {tclsh signoff/guard_ring_check.tcl %KIT% %FCELL%} "CP mirror without its guard ring" -make {...}
 
 # ---- logic and ring cells
-fault dff_latch       short {q qb}       lvs "PFD flip-flop: q bridged to qb on metal1"
-fault nor2            open  {y}          lvs "reset NOR: output track cut between the pmos and nmos drains"
-fault dff_latch       size  {MNS1 w 1.1} lvs "PFD flip-flop: set-stack nmos MNS1 10 % too wide (property error)"
+# A short merges two port nets: one net fewer than the schematic, one of the two ports gone.
+fault dff_latch       short {q qb}       lvs "PFD flip-flop: q bridged to qb on metal1" -expect {^LVS \S+ dff_latch_short FAIL .*Number of nets: \d+ \*\*Mismatch\*\*.*port of the schematic missing in the layout: [^;]*\m(q|qb)\M}
+# An open splits the net: one net more, netgen names the net it could not match.
+fault nor2            open  {y}          lvs "reset NOR: output track cut between the pmos and nmos drains" -expect {^LVS \S+ nor2_open FAIL .*Number of nets: \d+ \*\*Mismatch\*\*.*net mismatches \(layout\|schematic\): [^;]*\my\|y\M}
+fault dff_latch       size  {MNS1 w 1.1} lvs "PFD flip-flop: set-stack nmos MNS1 10 % too wide (property error)" -expect {^LVS \S+ dff_latch_size FAIL .*property errors: [^;]*\mMNS1: w \S+ layout}
 fault tgate           space {a}          drc "CP transmission gate: metal1 block at half the metal1 space beside input a"
-fault vco_delay_stage short {outp outn}  lvs "ring stage: differential outputs bridged on metal1"
-fault tgate           size  {MN w 1.1}   lvs "CP transmission gate: nmos 10 % too wide (property error)"
+fault vco_delay_stage short {outp outn}  lvs "ring stage: differential outputs bridged on metal1" -expect {^LVS \S+ vco_delay_stage_short FAIL .*Number of nets: \d+ \*\*Mismatch\*\*.*port of the schematic missing in the layout: [^;]*\m(outp|outn)\M}
+fault tgate           size  {MN w 1.1}   lvs "CP transmission gate: nmos 10 % too wide (property error)" -expect {^LVS \S+ tgate_size FAIL .*property errors: [^;]*\mMN: w \S+ layout}
 
 # ---- analog cells (layout/analog.tcl): the faults are made by signoff/faults/analog.tcl
-fault cp_unit  guard {} {tclsh signoff/guard_ring_check.tcl %KIT% %FCELL%} "CP slice without its guard rings (tap rings and tap bars erased)" -name noring -make {tclsh signoff/faults/analog.tcl %KIT% %CELL% noring} -expect {GUARD \S+ \S+ FAIL}
-fault cp_unit  guard {} {tclsh signoff/guard_ring_check.tcl %KIT% %FCELL%} "CP slice with a 1 um gap cut through its ring" -name ringgap -make {tclsh signoff/faults/analog.tcl %KIT% %CELL% ringgap} -expect {GUARD \S+ \S+ FAIL}
-fault bias     guard {} {tclsh signoff/guard_ring_check.tcl %KIT% %FCELL%} "bias mirrors without their guard rings" -name noring -make {tclsh signoff/faults/analog.tcl %KIT% %CELL% noring} -expect {GUARD \S+ \S+ FAIL}
+# (guard-ring verdicts: without rings every nmos and pmos is named unenclosed; a cut through
+# the nmos ptap ring names the nmos it leaves open)
+fault cp_unit  guard {} {tclsh signoff/guard_ring_check.tcl %KIT% %FCELL%} "CP slice without its guard rings (tap rings and tap bars erased)" -name noring -make {tclsh signoff/faults/analog.tcl %KIT% %CELL% noring} -expect {^GUARD \S+ cp_unit_noring FAIL nmos 0/\d+ \(not enclosed by a closed ptap ring: \d+.* pmos 0/\d+ \(not enclosed by a closed ntap ring: \d+}
+fault cp_unit  guard {} {tclsh signoff/guard_ring_check.tcl %KIT% %FCELL%} "CP slice with a 1 um gap cut through its ring" -name ringgap -make {tclsh signoff/faults/analog.tcl %KIT% %CELL% ringgap} -expect {^GUARD \S+ cp_unit_ringgap FAIL nmos \d+/\d+ \(not enclosed by a closed ptap ring: [1-9]}
+fault bias     guard {} {tclsh signoff/guard_ring_check.tcl %KIT% %FCELL%} "bias mirrors without their guard rings" -name noring -make {tclsh signoff/faults/analog.tcl %KIT% %CELL% noring} -expect {^GUARD \S+ bias_noring FAIL nmos 0/\d+ \(not enclosed by a closed ptap ring: \d+.* pmos 0/\d+ \(not enclosed by a closed ntap ring: \d+}
 # the MIM spacing rule must be among the errors: capm.2a (SKY130), MIM.b (SG13G2)
 fault mim_unit space {} drc "MIM unit: a second unit at half the MIM-to-MIM spacing" -name mimspace -make {tclsh signoff/faults/analog.tcl %KIT% %CELL% mimspace} -expect {klayout: (capm\.2a|MIM\.b) }
 # trim legs: one finger of the unit leg MN0 regenerated 10 % wider (its fingers are instances <dev>_<k>)
-fault cp_trim  size  {MN0_0 w 1.1} lvs "CP trim: unit leg MN0 10 % too wide (property error)"
+fault cp_trim  size  {MN0_0 w 1.1} lvs "CP trim: unit leg MN0 10 % too wide (property error)" -expect {^LVS \S+ cp_trim_size FAIL .*property errors: [^;]*\mMN0: w \S+ layout}
 # VIC: MOS and the poly resistor RV without their tap rings (SKY130 also reports the resistor)
-fault vic      guard {} {tclsh signoff/guard_ring_check.tcl %KIT% %FCELL%} "VIC without its guard rings (tap rings and tap bars erased)" -name noring -make {tclsh signoff/faults/analog.tcl %KIT% %CELL% noring} -expect {GUARD \S+ \S+ FAIL}
+fault vic      guard {} {tclsh signoff/guard_ring_check.tcl %KIT% %FCELL%} "VIC without its guard rings (tap rings and tap bars erased)" -name noring -make {tclsh signoff/faults/analog.tcl %KIT% %CELL% noring} -expect {^GUARD \S+ vic_noring FAIL nmos 0/\d+ \(not enclosed by a closed ptap ring: \d+.* pmos 0/\d+ \(not enclosed by a closed ntap ring: \d+}
 
 # ---- just past each limit (issue 13): the smallest step of the drawing grid past the rule,
 # beside a control just inside it that must pass (proving the fault is caught for the step)
 fault tgate    space {a s under} drc "CP transmission gate: metal1 block one grid step (5 nm) under the metal1 space below input a" -name spacegrid -expect {klayout: (m1\.2|M1\.b) }
 fault tgate    space {a s at}    drc "control: the same block at exactly the metal1 space" -name spaceat -pass 1
-fault tgate    size  {MP w over}   lvs "CP transmission gate: pmos one generator grid step (10 nm) wider than the LVS tool's tolerance allows (kit(lvs,mos_tol): SKY130 netgen 1 %, SG13G2 KLayout exact)" -name sizeover
-fault tgate    size  {MP w inside} lvs "control: pmos wider by the largest generator grid step within the tolerance (none where it is exact)" -name sizein -pass 1
-fault cp_unit  guard {} {tclsh signoff/guard_ring_check.tcl %KIT% %FCELL%} "CP slice with a one-grid-step (5 nm) slit through its ring: the smallest opening" -name ringslit -make {tclsh signoff/faults/analog.tcl %KIT% %CELL% ringslit} -expect {GUARD \S+ \S+ FAIL}
-fault cp_unit  guard {} {tclsh signoff/guard_ring_check.tcl %KIT% %FCELL%} "control: the same slit stopped one grid step short of the ring's inner edge: the ring stays closed" -name ringnotch -make {tclsh signoff/faults/analog.tcl %KIT% %CELL% ringnotch} -pass 1
+fault tgate    size  {MP w over}   lvs "CP transmission gate: pmos one generator grid step (10 nm) wider than the LVS tool's tolerance allows (kit(lvs,mos_tol): SKY130 netgen 1 %, SG13G2 KLayout exact)" -name sizeover -expect {^LVS \S+ tgate_sizeover FAIL .*property errors: [^;]*\mMP: w \S+ layout}
+fault tgate    size  {MP w inside} lvs "control: pmos wider by the largest generator grid step within the tolerance (none where it is exact)" -name sizein -pass 1 -expect {^LVS \S+ tgate_sizein PASS }
+fault cp_unit  guard {} {tclsh signoff/guard_ring_check.tcl %KIT% %FCELL%} "CP slice with a one-grid-step (5 nm) slit through its ring: the smallest opening" -name ringslit -make {tclsh signoff/faults/analog.tcl %KIT% %CELL% ringslit} -expect {^GUARD \S+ cp_unit_ringslit FAIL nmos \d+/\d+ \(not enclosed by a closed ptap ring: [1-9]}
+fault cp_unit  guard {} {tclsh signoff/guard_ring_check.tcl %KIT% %FCELL%} "control: the same slit stopped one grid step short of the ring's inner edge: the ring stays closed" -name ringnotch -make {tclsh signoff/faults/analog.tcl %KIT% %CELL% ringnotch} -pass 1 -expect {^GUARD \S+ cp_unit_ringnotch PASS }
+
+# ---- LVS on one leaf cell, the bias block, just past the setup's tolerance on each side of W
+# and L and beside a control just inside each (issue 25; kit(lvs,mos_tol): SKY130 netgen 1 %,
+# SG13G2 KLayout exact, with netgen's 1 % beside it): W on MD0 (one finger, w 1.6), L on MNA (one
+# finger, l 2 SKY130, 4 SG13G2): the generator grid (10 nm) is finer than 1 % of both, so the
+# SKY130 controls change the device too. The verdict must name the device and its parameter.
+fault bias size {MD0_0 w over}         lvs "bias: MD0 wider by the smallest generator step past the LVS tolerance" -name wover -expect {^LVS \S+ bias_wover FAIL .*property errors: [^;]*\mMD0: w \S+ layout}
+fault bias size {MD0_0 w inside}       lvs "control: MD0 wider by the largest step within the tolerance (none where it is exact)" -name win -pass 1 -expect {^LVS \S+ bias_win PASS }
+fault bias size {MD0_0 w under}        lvs "bias: MD0 narrower by the smallest generator step past the LVS tolerance" -name wunder -expect {^LVS \S+ bias_wunder FAIL .*property errors: [^;]*\mMD0: w \S+ layout}
+fault bias size {MD0_0 w inside_under} lvs "control: MD0 narrower by the largest step within the tolerance" -name winunder -pass 1 -expect {^LVS \S+ bias_winunder PASS }
+fault bias size {MNA_0 l over}         lvs "bias: MNA longer by the smallest generator step past the LVS tolerance" -name lover -expect {^LVS \S+ bias_lover FAIL .*property errors: [^;]*\mMNA: l \S+ layout}
+fault bias size {MNA_0 l inside}       lvs "control: MNA longer by the largest step within the tolerance" -name lin -pass 1 -expect {^LVS \S+ bias_lin PASS }
+fault bias size {MNA_0 l under}        lvs "bias: MNA shorter by the smallest generator step past the LVS tolerance" -name lunder -expect {^LVS \S+ bias_lunder FAIL .*property errors: [^;]*\mMNA: l \S+ layout}
+fault bias size {MNA_0 l inside_under} lvs "control: MNA shorter by the largest step within the tolerance" -name linunder -pass 1 -expect {^LVS \S+ bias_linunder PASS }
+# Ports of the bias block: both LVS tools pair pins by name, the port compare of signoff/lvs.tcl
+# holds names and order. A port missing on the layout side (its label erased) and on the
+# schematic side (dropped from the .subckt line of a netlist copy), two ports swapped in the
+# .subckt line of a copy (the names still pair: only the order tells), beside an unchanged copy.
+fault bias noport {vbpc} lvs "bias: the port label vbpc erased in the layout" -name noport -expect {^LVS \S+ bias_noport FAIL .*ports: [^;]*port of the schematic missing in the layout: [^;]*\mvbpc\M}
+fault bias portswap {} {tclsh signoff/lvs.tcl %KIT% %CELL% -netlist build/%KIT%/faults/%FCELL%.spice} "bias: ports vbn and vbp swapped in the .subckt line of a netlist copy" -name portswap -make {tclsh signoff/faults/netlist.tcl %KIT% %FCELL% swap bias vbn vbp} -expect {^LVS \S+ bias FAIL .*ports: port order differs from the schematic at position 5: schematic vbp, layout vbn; position 6: schematic vbn, layout vbp}
+fault bias portdrop {} {tclsh signoff/lvs.tcl %KIT% %CELL% -netlist build/%KIT%/faults/%FCELL%.spice} "bias: port vbpc dropped from the .subckt line of a netlist copy" -name portdrop -make {tclsh signoff/faults/netlist.tcl %KIT% %FCELL% drop bias vbpc} -expect {^LVS \S+ bias FAIL .*ports: [^;]*port of the layout missing in the schematic: [^;]*\mvbpc\M}
+fault bias netcopy {} {tclsh signoff/lvs.tcl %KIT% %CELL% -netlist build/%KIT%/faults/%FCELL%.spice} "control: an unchanged copy of the netlist" -name netcopy -make {tclsh signoff/faults/netlist.tcl %KIT% %FCELL% none} -pass 1 -expect {^LVS \S+ bias PASS }
 
 # ---- the gallery DRC of signoff-cells (signoff/gallery.tcl): one KLayout run on many cells;
 # the metal1 spacing fault must be attributed to the faulty cell alone and fail its DRC
