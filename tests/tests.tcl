@@ -10,12 +10,15 @@
 # tiles; a fault copies a cell while the sign-off extracts it): seen as 'no instance MN0_0 in
 # cp_trim' and 'the gallery did not run' with the PLL's sign-off beside the layout faults.
 #   milestone benches (inv_delay shares its run folder with the toolchain's), the toolchain
-#   inverter and its faults; the cell sign-off (DRC, LVS, extraction of every leaf cell,
+#   inverter and its faults (each caught by its expected verdict, beside a control copy); the LVS
+#   gate's own cases on the inverter (tests/lvs_gate_cases.tcl: missing or garbled netlist,
+#   cell not drawn, stand-in tools that fail, the fault runner never counting a crash); the cell
+#   sign-off (DRC, LVS, extraction of every leaf cell,
 #   docs/signoff-<kit>.md) and its planted faults (signoff/faults/table.tcl); the whole PLL's
 #   sign-off in its CI form (signoff-pll: composites tiled, fill, full DRC with density and its
 #   density fault, LVS, extraction, guard rings) and its planted faults (table_pll.tcl).
 foreach kit {sg13g2 sky130} {
-    test layout-$kit "make --no-print-directory KIT=$kit m1-benches && make --no-print-directory KIT=$kit toolchain && make --no-print-directory KIT=$kit faults-inv && make --no-print-directory -j2 KIT=$kit signoff-cells && make --no-print-directory KIT=$kit faults-layout && make --no-print-directory -j2 KIT=$kit signoff-pll && make --no-print-directory KIT=$kit faults-pll-layout"
+    test layout-$kit "make --no-print-directory KIT=$kit m1-benches && make --no-print-directory KIT=$kit toolchain && make --no-print-directory KIT=$kit faults-inv && tclsh tests/lvs_gate_cases.tcl $kit && make --no-print-directory -j2 KIT=$kit signoff-cells && make --no-print-directory KIT=$kit faults-layout && make --no-print-directory -j2 KIT=$kit signoff-pll && make --no-print-directory KIT=$kit faults-pll-layout"
 }
 foreach kit {sg13g2 sky130} {
     # the VCO benches, then the in-lock SPO by charge balance at every corner (minutes; its
