@@ -462,7 +462,7 @@ proc so_netgen_verdict {txt cell} {
     if {$n == 0} { return [list 0 "no final result in the report"] }
     if {$n > 1} { return [list 0 "$n final results in the report (one run, one top cell expected)"] }
     set c [regsub -all {[][\\.*+?(){}^$|]} $cell {\\&}]
-    if {![regexp -line "^Circuit 1: +$c +\\|Circuit 2: +$c\\s*$" $txt]} {
+    if {![regexp -line "^Circuit 1: +$c *\\|Circuit 2: +$c\\s*$" $txt]} {
         return [list 0 "the report never compares cell $cell on both sides"]
     }
     regexp -line {^Final result:(.*)$} $txt -> first

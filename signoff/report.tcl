@@ -98,11 +98,13 @@ if {[dict size $gal]} {
 }
 if {$kit(lvs,tool) eq "netgen"} {
     lappend out "- LVS: netgen with \`[md $kit(netgen_setup)]\` against the cell's subcircuit of" \
-        "  \`build/$kitname/netlist/cells.spice\`; flat Magic extraction; pass = \"Circuits match uniquely\" and no property errors."
+        "  \`build/$kitname/netlist/cells.spice\`; flat Magic extraction; pass = netgen's final result on the top" \
+        "  cell \"Circuits match uniquely\" with no property errors, and the layout's ports in the schematic's order."
 } else {
     lappend out "- LVS: the kit's KLayout LVS \`[md $kit(lvs,cmd)]\` against the cell's subcircuit of" \
-        "  \`build/$kitname/netlist/cells.spice\`; pass = \"Comparison mode: PASS\"; netgen on the flat Magic" \
-        "  extraction beside it as a second opinion."
+        "  \`build/$kitname/netlist/cells.spice\`, and netgen on the flat Magic extraction beside it; pass =" \
+        "  \"Comparison mode: PASS\" AND netgen's final result on the top cell \"Circuits match uniquely\" with no" \
+        "  property errors, and the layout's ports in the schematic's order."
 }
 lappend out "- Extraction: Magic R+C, flat (\`signoff/pex.tcl\`; coupling double count of Magic #550 removed)." ""
 lappend out "## Cells" ""
