@@ -118,8 +118,17 @@ missing or garbled inputs):
 - layout (`signoff/faults/table.tcl`): a metal1 block one grid step inside the metal1 spacing
   beside a control at the rule; a device one generator grid step past the LVS tolerance beside
   a control inside it; a one-grid-step slit through a guard ring beside a control whose cut
-  stops one grid step short of the ring's inner edge (the ring stays closed). Only these three
-  DRC, LVS and guard-ring gates have a just-past case so far;
+  stops one grid step short of the ring's inner edge (the ring stays closed);
+- LVS (issue 25; `signoff/faults/table.tcl` on the leaf cell bias, `table_pll.tcl` on the whole
+  PLL): one device's W and another's L the smallest generator step past the setup's tolerance,
+  wider and narrower, each beside a control the largest step inside; two ports swapped and a
+  port missing, on the schematic side (damaged copies of the netlist, `signoff/faults/netlist.tcl`)
+  and on the layout side (a port label erased); a leaf cell's ports swapped under the whole PLL,
+  which instantiates it by position. The LVS step compares the schematic's port order with the
+  layout's (both tools pair pins by name), reads netgen's final result on the top cell, and on
+  SG13G2 needs KLayout and netgen both. Every LVS and guard-ring fault line names the verdict it
+  must trip; `tests/lvs_gate_cases.tcl` feeds the LVS step missing or garbled inputs and tools
+  that fail;
 - the unmet list: `tests/unmet_cases.tcl` holds an item 1e-3 past and 1e-3 inside its limit, a
   stale result, a Monte Carlo of too few runs and the later releases.
 
