@@ -26,6 +26,5 @@ echo "r $&r" >> out.meas
 ac lin 1 1e6 1e6
 let c = abs(imag(i(vc)))/(2*pi*1e6)
 echo "c $&c" >> out.meas
-let t = @@temp
 .endc
 .end

@@ -94,7 +94,10 @@ proc gen_loop_cost {} {
 
 # ---- unmet_counts
 proc unmet_count {build} {
-    set rc [catch {exec tclsh [file join $::top check unmet.tcl] -build $build -results $::R -expect /nonexistent} out]
+    # no expectation: every unmet item is printed (an empty expectation file of the run)
+    set none [file join $::top build docgen none.tcl]
+    set fh [open $none w]; puts $fh "# no entries"; close $fh
+    set rc [catch {exec tclsh [file join $::top check unmet.tcl] -build $build -results $::R -expect $none} out]
     set c [dict create row 0 cell 0 bench 0 fault 0 later 0]
     foreach line [split $out \n] {
         if {![regexp {^UNMET \S+ (\S+) (\S+) } $line -> corner view]} continue

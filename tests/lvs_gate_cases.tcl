@@ -153,7 +153,7 @@ set t [wr [file join $dir table_lvsgate_noexp.tcl] {
 fault inv size {XN w 1.1} lvs "an LVS line without -expect" -name gatenoexp
 }]
 set rc [catch {exec tclsh [file join $top signoff faults layout.tcl] $kitname -table $t 2>@1} out]
-check "runner refuses an LVS line without -expect" [expr {$rc && [regexp {needs -expect} $out] && ![regexp -line {^FAULT } $out]}] "exit $rc: [string trim $out]"
+check "runner refuses an LVS line without -expect" [expr {$rc && [regexp {has no -expect} $out] && ![regexp -line {^FAULT } $out]}] "exit $rc: [string trim $out]"
 
 puts "$npass passed, $nfail failed"
 exit [expr {$nfail ? 1 : 0}]

@@ -43,60 +43,60 @@ not met, with its best figure, is listed by `make unmet`.
 | vco_oscillates | - | >=1 | 1 (+0 %, PASS) | not measured | 1 (+0 %, PASS) | not measured | 1 (+0 %, PASS) | not measured |
 | vco_power | - | <=4mW | 1.8026mW (+55 %, PASS) | not measured | 1.5739mW (+61 %, PASS) | not measured | 2.0864mW (+48 %, PASS) | not measured |
 | vco_startup | - | >=1 | 1 (+0 %, PASS) | not measured | 1 (+0 %, PASS) | not measured | 1 (+0 %, PASS) | not measured |
-| vic_linearity | - | 600m..1.6 | 490.45m, 1.5789 (-22 %, FAIL) | not measured | 430.5m, 1.8004 (-40 %, FAIL) | not measured | 552.58m, 1.3267 (-9 %, FAIL) | not measured |
+| vic_linearity | - | 600m..1.6 | 490.45m, 1.5789 (-22 %, FAIL) | not measured | 430.5m, 1.4133 (-34 %, FAIL) | not measured | 552.58m, 1.3267 (-9 %, FAIL) | not measured |
 
 ## Provenance of the results
 
 | result | form | made (UTC) | commit | simulator | run time | state |
 |---|---|---|---|---|---|---|
-| `sg13g2/ff/schematic/bias.meas` | short | 2026-12-17T15:26:35Z | 40b70b42f5f7+dirty | ngspice-45 | 1 s | fresh |
-| `sg13g2/ff/schematic/cp_deadzone.meas` | short | 2026-12-17T15:26:43Z | 40b70b42f5f7+dirty | ngspice-45 | 36 s | fresh |
-| `sg13g2/ff/schematic/cp_iv.meas` | short | 2026-12-17T15:25:40Z | 40b70b42f5f7+dirty | ngspice-45 | 15 s | fresh |
-| `sg13g2/ff/schematic/cp_mc.meas` | short | 2026-12-17T15:28:00Z | a50f07758ae8 | ngspice-45 | 140 s | fresh |
-| `sg13g2/ff/schematic/device_char.meas` | short | 2026-12-17T15:25:23Z | 40b70b42f5f7+dirty | ngspice-45 | 0 s | fresh |
-| `sg13g2/ff/schematic/divider.meas` | short | 2026-12-17T15:28:30Z | a50f07758ae8 | ngspice-45 | 107 s | fresh |
-| `sg13g2/ff/schematic/duty.meas` | short | 2026-12-17T15:36:46Z | a50f07758ae8 | ngspice-45 | 611 s | fresh |
-| `sg13g2/ff/schematic/inv_delay.meas` | short | 2026-12-17T15:25:25Z | 40b70b42f5f7+dirty | ngspice-45 | 1 s | fresh |
-| `sg13g2/ff/schematic/pfd.meas` | short | 2026-12-17T15:26:34Z | 40b70b42f5f7+dirty | ngspice-45 | 40 s | fresh |
-| `sg13g2/ff/schematic/pll_lock.meas` | short | 2026-12-17T16:00:03Z | a50f07758ae8+dirty | ngspice-45 | 1893 s | fresh |
-| `sg13g2/ff/schematic/spo_cb.meas` | short | 2026-12-17T15:27:54Z | a50f07758ae8 | ngspice-45 | 27 s | fresh |
-| `sg13g2/ff/schematic/vco_startup.meas` | short | 2026-12-17T15:27:26Z | a50f07758ae8 | ngspice-45 | 52 s | fresh |
-| `sg13g2/ff/schematic/vco_tuning.meas` | short | 2026-12-17T15:20:18Z | 40b70b42f5f7 | ngspice-45 | 35 s | fresh |
-| `sg13g2/ff/schematic/vic_iv.meas` | short | 2026-12-17T15:26:35Z | 40b70b42f5f7+dirty | ngspice-45 | 0 s | fresh |
-| `sg13g2/ss/schematic/bias.meas` | short | 2026-12-17T15:24:33Z | 40b70b42f5f7+dirty | ngspice-45 | 1 s | fresh |
-| `sg13g2/ss/schematic/cp_deadzone.meas` | short | 2026-12-17T15:25:06Z | 40b70b42f5f7+dirty | ngspice-45 | 40 s | fresh |
-| `sg13g2/ss/schematic/cp_iv.meas` | short | 2026-12-17T15:24:00Z | 40b70b42f5f7+dirty | ngspice-45 | 8 s | fresh |
-| `sg13g2/ss/schematic/cp_mc.meas` | short | 2026-12-17T15:26:06Z | 40b70b42f5f7+dirty | ngspice-45 | 126 s | fresh |
-| `sg13g2/ss/schematic/device_char.meas` | short | 2026-12-17T15:23:50Z | 40b70b42f5f7+dirty | ngspice-45 | 0 s | fresh |
-| `sg13g2/ss/schematic/divider.meas` | short | 2026-12-17T15:26:34Z | 40b70b42f5f7+dirty | ngspice-45 | 88 s | fresh |
-| `sg13g2/ss/schematic/duty.meas` | short | 2026-12-17T15:29:16Z | a50f07758ae8 | ngspice-45 | 281 s | fresh |
-| `sg13g2/ss/schematic/inv_delay.meas` | short | 2026-12-17T15:23:52Z | 40b70b42f5f7+dirty | ngspice-45 | 1 s | fresh |
-| `sg13g2/ss/schematic/pfd.meas` | short | 2026-12-17T15:24:34Z | 40b70b42f5f7+dirty | ngspice-45 | 28 s | fresh |
-| `sg13g2/ss/schematic/pll_lock.meas` | short | 2026-12-17T15:49:27Z | a50f07758ae8 | ngspice-45 | 1286 s | fresh |
-| `sg13g2/ss/schematic/spo_cb.meas` | short | 2026-12-17T15:25:54Z | 40b70b42f5f7+dirty | ngspice-45 | 47 s | fresh |
-| `sg13g2/ss/schematic/vco_startup.meas` | short | 2026-12-17T15:25:06Z | 40b70b42f5f7+dirty | ngspice-45 | 32 s | fresh |
-| `sg13g2/ss/schematic/vco_tuning.meas` | short | 2026-12-17T15:20:06Z | d070dddf8b26+dirty | ngspice-45 | 23 s | fresh |
-| `sg13g2/ss/schematic/vic_iv.meas` | short | 2026-12-17T15:24:34Z | 40b70b42f5f7+dirty | ngspice-45 | 1 s | fresh |
-| `sg13g2/tt/schematic/bias.meas` | short | 2026-12-17T15:23:09Z | 40b70b42f5f7+dirty | ngspice-45 | 1 s | fresh |
-| `sg13g2/tt/schematic/cp_deadzone.meas` | short | 2026-12-17T15:23:45Z | 40b70b42f5f7+dirty | ngspice-45 | 44 s | fresh |
-| `sg13g2/tt/schematic/cp_iv.meas` | short | 2026-12-17T15:22:17Z | 40b70b42f5f7+dirty | ngspice-45 | 16 s | fresh |
-| `sg13g2/tt/schematic/cp_mc.meas` | short | 2026-12-17T15:24:06Z | 40b70b42f5f7+dirty | ngspice-45 | 122 s | fresh |
-| `sg13g2/tt/schematic/device_char.meas` | short | 2026-12-17T15:21:57Z | 40b70b42f5f7+dirty | ngspice-45 | 0 s | fresh |
-| `sg13g2/tt/schematic/divider.meas` | short | 2026-12-17T15:25:23Z | 40b70b42f5f7+dirty | ngspice-45 | 106 s | fresh |
-| `sg13g2/tt/schematic/duty.meas` | short | 2026-12-17T15:30:39Z | a50f07758ae8 | ngspice-45 | 429 s | fresh |
-| `sg13g2/tt/schematic/inv_delay.meas` | short | 2026-12-17T15:22:00Z | 40b70b42f5f7+dirty | ngspice-45 | 2 s | fresh |
-| `sg13g2/tt/schematic/pfd.meas` | short | 2026-12-17T15:23:00Z | 40b70b42f5f7+dirty | ngspice-45 | 43 s | fresh |
-| `sg13g2/tt/schematic/pll_lock.meas` | short | 2026-12-17T15:55:31Z | a50f07758ae8+dirty | ngspice-45 | 1656 s | fresh |
-| `sg13g2/tt/schematic/pll_mc.meas` | short | 2026-12-17T15:57:34Z | a50f07758ae8+dirty | ngspice-45 | 1248 s | fresh |
-| `sg13g2/tt/schematic/spo_cb.meas` | short | 2026-12-17T15:24:32Z | 40b70b42f5f7+dirty | ngspice-45 | 47 s | fresh |
-| `sg13g2/tt/schematic/vco_startup.meas` | short | 2026-12-17T15:23:49Z | 40b70b42f5f7+dirty | ngspice-45 | 38 s | fresh |
-| `sg13g2/tt/schematic/vco_tuning.meas` | short | 2026-12-17T15:20:04Z | d070dddf8b26+dirty | ngspice-45 | 21 s | fresh |
-| `sg13g2/tt/schematic/vic_iv.meas` | short | 2026-12-17T15:23:11Z | 40b70b42f5f7+dirty | ngspice-45 | 1 s | fresh |
-| `sg13g2/faults/dly_short.fault` (caught) | short | 2026-12-17T15:21:41Z | 40b70b42f5f7+dirty | ngspice-45 | - | fresh |
-| `sg13g2/faults/dn_half.fault` (caught) | short | 2026-12-17T15:23:38Z | 40b70b42f5f7+dirty | ngspice-45 | - | fresh |
-| `sg13g2/faults/dn_half_cb.fault` (caught) | short | 2026-12-17T15:22:24Z | 40b70b42f5f7+dirty | ngspice-45 | - | fresh |
-| `sg13g2/faults/dn_half_loop.fault` (caught) | short | 2026-12-17T15:50:57Z | a50f07758ae8 | ngspice-45 | - | fresh |
-| `sg13g2/faults/r1_open.fault` (caught) | short | 2026-12-17T15:52:05Z | a50f07758ae8+dirty | ngspice-45 | - | fresh |
+| `sg13g2/ff/schematic/bias.meas` | short | 2026-12-17T16:15:03Z | 64827fd28669 | ngspice-45 | 1 s | fresh |
+| `sg13g2/ff/schematic/cp_deadzone.meas` | short | 2026-12-17T16:15:13Z | 64827fd28669 | ngspice-45 | 59 s | fresh |
+| `sg13g2/ff/schematic/cp_iv.meas` | short | 2026-12-17T16:13:14Z | 64827fd28669 | ngspice-45 | 22 s | fresh |
+| `sg13g2/ff/schematic/cp_mc.meas` | short | 2026-12-17T16:17:31Z | 64827fd28669 | ngspice-45 | 256 s | fresh |
+| `sg13g2/ff/schematic/device_char.meas` | short | 2026-12-17T16:12:48Z | 64827fd28669 | ngspice-45 | 1 s | fresh |
+| `sg13g2/ff/schematic/divider.meas` | short | 2026-12-17T16:18:04Z | 64827fd28669 | ngspice-45 | 170 s | fresh |
+| `sg13g2/ff/schematic/duty.meas` | short | 2026-12-17T16:25:41Z | 64827fd28669 | ngspice-45 | 628 s | fresh |
+| `sg13g2/ff/schematic/inv_delay.meas` | short | 2026-12-17T16:12:51Z | 64827fd28669 | ngspice-45 | 2 s | fresh |
+| `sg13g2/ff/schematic/pfd.meas` | short | 2026-12-17T16:14:58Z | 64827fd28669 | ngspice-45 | 64 s | fresh |
+| `sg13g2/ff/schematic/pll_lock.meas` | short | 2026-12-17T16:51:36Z | c9fe3d95c28c | ngspice-45 | 2011 s | fresh |
+| `sg13g2/ff/schematic/spo_cb.meas` | short | 2026-12-17T16:17:20Z | 64827fd28669 | ngspice-45 | 46 s | fresh |
+| `sg13g2/ff/schematic/vco_startup.meas` | short | 2026-12-17T16:16:34Z | 64827fd28669 | ngspice-45 | 87 s | fresh |
+| `sg13g2/ff/schematic/vco_tuning.meas` | short | 2026-12-17T16:05:37Z | 64827fd28669 | ngspice-45 | 49 s | fresh |
+| `sg13g2/ff/schematic/vic_iv.meas` | short | 2026-12-17T16:15:05Z | 64827fd28669 | ngspice-45 | 2 s | fresh |
+| `sg13g2/ss/schematic/bias.meas` | short | 2026-12-17T16:11:44Z | 64827fd28669 | ngspice-45 | 1 s | fresh |
+| `sg13g2/ss/schematic/cp_deadzone.meas` | short | 2026-12-17T16:12:46Z | 64827fd28669 | ngspice-45 | 69 s | fresh |
+| `sg13g2/ss/schematic/cp_iv.meas` | short | 2026-12-17T16:10:17Z | 64827fd28669 | ngspice-45 | 12 s | fresh |
+| `sg13g2/ss/schematic/cp_mc.meas` | short | 2026-12-17T16:14:14Z | 64827fd28669 | ngspice-45 | 236 s | fresh |
+| `sg13g2/ss/schematic/device_char.meas` | short | 2026-12-17T16:10:01Z | 64827fd28669 | ngspice-45 | 1 s | fresh |
+| `sg13g2/ss/schematic/divider.meas` | short | 2026-12-17T16:15:13Z | 64827fd28669 | ngspice-45 | 163 s | fresh |
+| `sg13g2/ss/schematic/duty.meas` | short | 2026-12-17T16:19:08Z | 64827fd28669 | ngspice-45 | 442 s | fresh |
+| `sg13g2/ss/schematic/inv_delay.meas` | short | 2026-12-17T16:10:04Z | 64827fd28669 | ngspice-45 | 2 s | fresh |
+| `sg13g2/ss/schematic/pfd.meas` | short | 2026-12-17T16:11:45Z | 64827fd28669 | ngspice-45 | 51 s | fresh |
+| `sg13g2/ss/schematic/pll_lock.meas` | short | 2026-12-17T16:39:40Z | 64827fd28669 | ngspice-45 | 1328 s | fresh |
+| `sg13g2/ss/schematic/spo_cb.meas` | short | 2026-12-17T16:13:53Z | 64827fd28669 | ngspice-45 | 72 s | fresh |
+| `sg13g2/ss/schematic/vco_startup.meas` | short | 2026-12-17T16:12:40Z | 64827fd28669 | ngspice-45 | 54 s | fresh |
+| `sg13g2/ss/schematic/vco_tuning.meas` | short | 2026-12-17T16:05:13Z | 64827fd28669 | ngspice-45 | 25 s | fresh |
+| `sg13g2/ss/schematic/vic_iv.meas` | short | 2026-12-17T16:11:45Z | 64827fd28669 | ngspice-45 | 1 s | fresh |
+| `sg13g2/tt/schematic/bias.meas` | short | 2026-12-17T16:09:13Z | 64827fd28669 | ngspice-45 | 1 s | fresh |
+| `sg13g2/tt/schematic/cp_deadzone.meas` | short | 2026-12-17T16:09:53Z | 64827fd28669 | ngspice-45 | 46 s | fresh |
+| `sg13g2/tt/schematic/cp_iv.meas` | short | 2026-12-17T16:08:25Z | 64827fd28669 | ngspice-45 | 9 s | fresh |
+| `sg13g2/tt/schematic/cp_mc.meas` | short | 2026-12-17T16:10:53Z | 64827fd28669 | ngspice-45 | 155 s | fresh |
+| `sg13g2/tt/schematic/device_char.meas` | short | 2026-12-17T16:08:15Z | 64827fd28669 | ngspice-45 | 0 s | fresh |
+| `sg13g2/tt/schematic/divider.meas` | short | 2026-12-17T16:12:30Z | 64827fd28669 | ngspice-45 | 186 s | fresh |
+| `sg13g2/tt/schematic/duty.meas` | short | 2026-12-17T16:19:34Z | 64827fd28669 | ngspice-45 | 620 s | fresh |
+| `sg13g2/tt/schematic/inv_delay.meas` | short | 2026-12-17T16:08:17Z | 64827fd28669 | ngspice-45 | 2 s | fresh |
+| `sg13g2/tt/schematic/pfd.meas` | short | 2026-12-17T16:09:07Z | 64827fd28669 | ngspice-45 | 41 s | fresh |
+| `sg13g2/tt/schematic/pll_lock.meas` | short | 2026-12-17T16:46:44Z | c9fe3d95c28c | ngspice-45 | 1763 s | fresh |
+| `sg13g2/tt/schematic/pll_mc.meas` | short | 2026-12-17T16:47:51Z | c9fe3d95c28c | ngspice-45 | 1329 s | fresh |
+| `sg13g2/tt/schematic/spo_cb.meas` | short | 2026-12-17T16:11:36Z | 64827fd28669 | ngspice-45 | 102 s | fresh |
+| `sg13g2/tt/schematic/vco_startup.meas` | short | 2026-12-17T16:09:59Z | 64827fd28669 | ngspice-45 | 46 s | fresh |
+| `sg13g2/tt/schematic/vco_tuning.meas` | short | 2026-12-17T16:05:21Z | 64827fd28669 | ngspice-45 | 33 s | fresh |
+| `sg13g2/tt/schematic/vic_iv.meas` | short | 2026-12-17T16:09:14Z | 64827fd28669 | ngspice-45 | 0 s | fresh |
+| `sg13g2/faults/dly_short.fault` (caught) | short | 2026-12-17T16:15:52Z | 64827fd28669 | ngspice-45 | - | fresh |
+| `sg13g2/faults/dn_half.fault` (caught) | short | 2026-12-17T16:15:22Z | 64827fd28669 | ngspice-45 | - | fresh |
+| `sg13g2/faults/dn_half_cb.fault` (caught) | short | 2026-12-17T16:17:18Z | 64827fd28669 | ngspice-45 | - | fresh |
+| `sg13g2/faults/dn_half_loop.fault` (MISSED) | short | 2026-12-17T17:02:52Z | c9fe3d95c28c | ngspice-45 | - | fresh |
+| `sg13g2/faults/r1_open.fault` (caught) | short | 2026-12-17T17:03:16Z | c9fe3d95c28c | ngspice-45 | - | fresh |
 
 ## Every measured figure (schematic view)
 
@@ -246,8 +246,158 @@ not met, with its best figure, is listed by `make unmet`.
 
 | figure | tt | ss | ff |
 |---|---|---|---|
+| corr_dn_r0 | 5.7606 | 5.7644 | 6.1722 |
+| corr_dn_r1 | 5.6864 | 5.7294 | 6.041 |
+| corr_dn_r10 | 5.6477 | 5.7002 | 5.9905 |
+| corr_dn_r11 | 5.6918 | 5.7374 | 6.0566 |
+| corr_dn_r12 | 5.6361 | 5.6899 | 5.9802 |
+| corr_dn_r13 | 5.7534 | 5.7808 | 6.1302 |
+| corr_dn_r14 | 5.774 | 5.7933 | 6.1547 |
+| corr_dn_r15 | 5.6818 | 5.7409 | 6.0247 |
+| corr_dn_r16 | 5.7504 | 5.769 | 6.1385 |
+| corr_dn_r17 | 5.6921 | 5.7379 | 6.0462 |
+| corr_dn_r18 | 5.8624 | 5.8584 | 6.269 |
+| corr_dn_r19 | 5.6723 | 5.7266 | 6.0219 |
+| corr_dn_r2 | 5.8379 | 5.8502 | 6.2251 |
+| corr_dn_r20 | 5.7328 | 5.7571 | 6.1112 |
+| corr_dn_r21 | 5.7251 | 5.757 | 6.0951 |
+| corr_dn_r22 | 5.7465 | 5.7727 | 6.1302 |
+| corr_dn_r23 | 5.7757 | 5.8004 | 6.1511 |
+| corr_dn_r24 | 5.556 | 5.6256 | 5.8916 |
+| corr_dn_r25 | 5.7453 | 5.7777 | 6.1177 |
+| corr_dn_r26 | 5.7674 | 5.8095 | 6.1259 |
+| corr_dn_r27 | 5.8365 | 5.8537 | 6.2169 |
+| corr_dn_r28 | 5.7859 | 5.8012 | 6.175 |
+| corr_dn_r29 | 5.6855 | 5.741 | 6.0343 |
+| corr_dn_r3 | 5.806 | 5.8196 | 6.1969 |
+| corr_dn_r4 | 5.7252 | 5.7578 | 6.095 |
+| corr_dn_r5 | 5.8547 | 5.8657 | 6.2422 |
+| corr_dn_r6 | 5.6629 | 5.7008 | 6.0265 |
+| corr_dn_r7 | 5.6353 | 5.6833 | 5.9913 |
+| corr_dn_r8 | 5.6958 | 5.7691 | 6.0241 |
+| corr_dn_r9 | 5.7008 | 5.7271 | 6.0773 |
+| corr_up_r0 | 4.4848 | 4.51 | 4.8058 |
+| corr_up_r1 | 4.6179 | 4.6174 | 4.9549 |
+| corr_up_r10 | 4.6115 | 4.6316 | 4.9245 |
+| corr_up_r11 | 4.4428 | 4.4874 | 4.742 |
+| corr_up_r12 | 4.4359 | 4.4842 | 4.721 |
+| corr_up_r13 | 4.5716 | 4.5869 | 4.8958 |
+| corr_up_r14 | 4.5441 | 4.5612 | 4.8624 |
+| corr_up_r15 | 4.4535 | 4.5014 | 4.7427 |
+| corr_up_r16 | 4.5162 | 4.5441 | 4.8287 |
+| corr_up_r17 | 4.5077 | 4.5378 | 4.8137 |
+| corr_up_r18 | 4.4948 | 4.5295 | 4.7971 |
+| corr_up_r19 | 4.4934 | 4.5134 | 4.8129 |
+| corr_up_r2 | 4.5392 | 4.5653 | 4.8481 |
+| corr_up_r20 | 4.5754 | 4.5854 | 4.905 |
+| corr_up_r21 | 4.657 | 4.6476 | 5.0066 |
+| corr_up_r22 | 4.6438 | 4.6317 | 5.0037 |
+| corr_up_r23 | 4.6068 | 4.61 | 4.9414 |
+| corr_up_r24 | 4.5364 | 4.5566 | 4.8577 |
+| corr_up_r25 | 4.5663 | 4.5789 | 4.8937 |
+| corr_up_r26 | 4.6557 | 4.6453 | 5.0055 |
+| corr_up_r27 | 4.5241 | 4.5542 | 4.8271 |
+| corr_up_r28 | 4.6031 | 4.6114 | 4.9353 |
+| corr_up_r29 | 4.4585 | 4.508 | 4.7468 |
+| corr_up_r3 | 4.5401 | 4.5559 | 4.8646 |
+| corr_up_r4 | 4.5176 | 4.542 | 4.8313 |
+| corr_up_r5 | 4.3939 | 4.4632 | 4.6563 |
+| corr_up_r6 | 4.4872 | 4.5293 | 4.7816 |
+| corr_up_r7 | 4.5958 | 4.6101 | 4.9222 |
+| corr_up_r8 | 4.5394 | 4.5705 | 4.8461 |
+| corr_up_r9 | 4.5559 | 4.5725 | 4.8781 |
+| cover_dn_r0 | 1.2239 | 2.2072 | 1.2274 |
+| cover_dn_r1 | 1.2082 | 2.1938 | 1.2014 |
+| cover_dn_r10 | 1.2 | 2.1826 | 1.1913 |
+| cover_dn_r11 | 1.2093 | 2.1969 | 1.2045 |
+| cover_dn_r12 | 1.1975 | 2.1787 | 1.1893 |
+| cover_dn_r13 | 1.2224 | 2.2135 | 1.2191 |
+| cover_dn_r14 | 1.2268 | 2.2183 | 1.224 |
+| cover_dn_r15 | 1.2072 | 2.1982 | 1.1981 |
+| cover_dn_r16 | 1.2218 | 2.209 | 1.2208 |
+| cover_dn_r17 | 1.2094 | 2.1971 | 1.2024 |
+| cover_dn_r18 | 1.2456 | 2.2432 | 1.2467 |
+| cover_dn_r19 | 1.2052 | 2.1927 | 1.1976 |
+| cover_dn_r2 | 1.2404 | 2.2401 | 1.238 |
+| cover_dn_r20 | 1.218 | 2.2044 | 1.2153 |
+| cover_dn_r21 | 1.2164 | 2.2044 | 1.2121 |
+| cover_dn_r22 | 1.2209 | 2.2104 | 1.2191 |
+| cover_dn_r23 | 1.2271 | 2.221 | 1.2233 |
+| cover_dn_r24 | 1.1805 | 2.1541 | 1.1717 |
+| cover_dn_r25 | 1.2207 | 2.2123 | 1.2166 |
+| cover_dn_r26 | 1.2254 | 2.2245 | 1.2183 |
+| cover_dn_r27 | 1.2401 | 2.2414 | 1.2364 |
+| cover_dn_r28 | 1.2293 | 2.2213 | 1.228 |
+| cover_dn_r29 | 1.208 | 2.1983 | 1.2 |
+| cover_dn_r3 | 1.2336 | 2.2283 | 1.2324 |
+| cover_dn_r4 | 1.2164 | 2.2047 | 1.2121 |
+| cover_dn_r5 | 1.2439 | 2.246 | 1.2414 |
+| cover_dn_r6 | 1.2032 | 2.1829 | 1.1985 |
+| cover_dn_r7 | 1.1973 | 2.1762 | 1.1915 |
+| cover_dn_r8 | 1.2102 | 2.209 | 1.198 |
+| cover_dn_r9 | 1.2112 | 2.1929 | 1.2086 |
 | cover_ratio | 1.1805 | 2.1541 | 1.1717 |
+| cover_up_r0 | 4.4848G | 9.5807 | 4.8058G |
+| cover_up_r1 | 4.6179G | 9.8087 | 4.9549G |
+| cover_up_r10 | 4.6115G | 9.8389 | 4.9245G |
+| cover_up_r11 | 4.4428G | 9.5327 | 4.742G |
+| cover_up_r12 | 4.4359G | 9.5257 | 4.721G |
+| cover_up_r13 | 4.5716G | 9.7439 | 4.8958G |
+| cover_up_r14 | 4.5441G | 9.6892 | 4.8624G |
+| cover_up_r15 | 4.4535G | 9.5623 | 4.7427G |
+| cover_up_r16 | 4.5162G | 9.6529 | 4.8287G |
+| cover_up_r17 | 4.5077G | 9.6396 | 4.8137G |
+| cover_up_r18 | 4.4948G | 9.622 | 4.7971G |
+| cover_up_r19 | 4.4934G | 9.5877 | 4.8129G |
+| cover_up_r2 | 4.5392G | 9.6981 | 4.8481G |
+| cover_up_r20 | 4.5754G | 9.7408 | 4.905G |
+| cover_up_r21 | 4.657G | 9.8729 | 5.0066G |
+| cover_up_r22 | 4.6438G | 9.839 | 5.0037G |
+| cover_up_r23 | 4.6068G | 9.7931 | 4.9414G |
+| cover_up_r24 | 4.5364G | 9.6795 | 4.8577G |
+| cover_up_r25 | 4.5663G | 9.7269 | 4.8937G |
+| cover_up_r26 | 4.6557G | 9.868 | 5.0055G |
+| cover_up_r27 | 4.5241G | 9.6745 | 4.8271G |
+| cover_up_r28 | 4.6031G | 9.7959 | 4.9353G |
+| cover_up_r29 | 4.4585G | 9.5764 | 4.7468G |
+| cover_up_r3 | 4.5401G | 9.678 | 4.8646G |
+| cover_up_r4 | 4.5176G | 9.6486 | 4.8313G |
+| cover_up_r5 | 4.3939G | 9.4811 | 4.6563G |
+| cover_up_r6 | 4.4872G | 9.6214 | 4.7816G |
+| cover_up_r7 | 4.5958G | 9.7932 | 4.9222G |
+| cover_up_r8 | 4.5394G | 9.7091 | 4.8461G |
+| cover_up_r9 | 4.5559G | 9.7134 | 4.8781G |
 | mm_after_abs_max | 681.63m | 715.37m | 762.12m |
+| mm_after_r0 | -267.84m | -371.35m | -762.12m |
+| mm_after_r1 | -77.23m | -98.886m | -182.35m |
+| mm_after_r10 | 433.36m | 246.71m | 135.48m |
+| mm_after_r11 | 421.3m | 14.993m | 324.39m |
+| mm_after_r12 | -333.19m | -533.04m | -589.21m |
+| mm_after_r13 | -93.486m | -620.35m | -200.81m |
+| mm_after_r14 | 371.82m | 105.44m | 144.47m |
+| mm_after_r15 | -156.79m | -559.39m | -206.57m |
+| mm_after_r16 | -412.21m | -613.28m | -610.22m |
+| mm_after_r17 | -553.52m | -572.57m | 602.74m |
+| mm_after_r18 | 213.36m | 569.62m | -331.91m |
+| mm_after_r19 | 563.77m | 119.04m | 448.78m |
+| mm_after_r2 | -681.63m | -713.39m | 410.53m |
+| mm_after_r20 | 1.8982m | 105.43m | -389.58m |
+| mm_after_r21 | 577.67m | 145.73m | 751.63m |
+| mm_after_r22 | -556.2m | -598.92m | 548.09m |
+| mm_after_r23 | 73.93m | -245.45m | 19.986m |
+| mm_after_r24 | -454.11m | -312.52m | 457.26m |
+| mm_after_r25 | 102.97m | -90.776m | -109.89m |
+| mm_after_r26 | 64.935m | -95.424m | -288.21m |
+| mm_after_r27 | -89.076m | -352.18m | -153.83m |
+| mm_after_r28 | -639.53m | -715.37m | 556.67m |
+| mm_after_r29 | -601.9m | 281.5m | -695.87m |
+| mm_after_r3 | 307.99m | 135.97m | -83.883m |
+| mm_after_r4 | -506.28m | -681.07m | 724.79m |
+| mm_after_r5 | 400.57m | 681.83m | 139.49m |
+| mm_after_r6 | -31.037m | -294.04m | -220.5m |
+| mm_after_r7 | 608.62m | 501.9m | 198.17m |
+| mm_after_r8 | -154.52m | -406.06m | -398.88m |
+| mm_after_r9 | 415.12m | 415.07m | 123.47m |
 | mm_before_3s_hi | 4.7066 | 2.6116 | 5.0284 |
 | mm_before_3s_lo | 633.49m | -470.75m | 132.14m |
 | mm_before_mean | 2.67 | 1.0704 | 2.5803 |
@@ -329,6 +479,14 @@ not met, with its best figure, is listed by `make unmet`.
 | pfd_avg_ph6 | 299.97m | 300.43m | 299.84m |
 | pfd_avg_ph7 | 599.85m | 599.82m | 599.57m |
 | pfd_avg_ph8 | 899.7m | 899.5m | 899.72m |
+| pfd_err_ph1 | 483u | 2.3348m | 421.4u |
+| pfd_err_ph2 | 484u | 2.2502m | 421.3u |
+| pfd_err_ph3 | 188.8u | 295.1u | 286.2u |
+| pfd_err_ph4 | 198.2u | 177.69u | 280.6u |
+| pfd_err_ph5 | 93.67u | 477.4u | 42.3u |
+| pfd_err_ph6 | 30.5u | 425.1u | 161.5u |
+| pfd_err_ph7 | 146.6u | 175.7u | 428.8u |
+| pfd_err_ph8 | 300.2u | 505.4u | 277.8u |
 | pfd_t_prop | 136.52p | 205p | 93.232p |
 | pfd_t_reset_dn | 315.14p | 504.58p | 212.48p |
 | pfd_t_reset_up | 314.18p | 504.7p | 211.33p |
@@ -374,9 +532,69 @@ not met, with its best figure, is listed by `make unmet`.
 | runs | 30 | - | - |
 | spo_after_abs_max | 46.622p | - | - |
 | spo_after_mean | 27.966p | - | - |
+| spo_after_r0 | 16.17p | - | - |
+| spo_after_r1 | 33.768p | - | - |
+| spo_after_r10 | 20.949p | - | - |
+| spo_after_r11 | 46.622p | - | - |
+| spo_after_r12 | 24.093p | - | - |
+| spo_after_r13 | 36.937p | - | - |
+| spo_after_r14 | 11.628p | - | - |
+| spo_after_r15 | 39.47p | - | - |
+| spo_after_r16 | 25.532p | - | - |
+| spo_after_r17 | 26.4p | - | - |
+| spo_after_r18 | 23.186p | - | - |
+| spo_after_r19 | 29.648p | - | - |
+| spo_after_r2 | 16.592p | - | - |
+| spo_after_r20 | 25.969p | - | - |
+| spo_after_r21 | 32.081p | - | - |
+| spo_after_r22 | 27.361p | - | - |
+| spo_after_r23 | 31.132p | - | - |
+| spo_after_r24 | 25.24p | - | - |
+| spo_after_r25 | 44.492p | - | - |
+| spo_after_r26 | 11.538p | - | - |
+| spo_after_r27 | 21.912p | - | - |
+| spo_after_r28 | 36.55p | - | - |
+| spo_after_r29 | 34.65p | - | - |
+| spo_after_r3 | 32.025p | - | - |
+| spo_after_r4 | 32.28p | - | - |
+| spo_after_r5 | 41.811p | - | - |
+| spo_after_r6 | 20.891p | - | - |
+| spo_after_r7 | 28.259p | - | - |
+| spo_after_r8 | 26.36p | - | - |
+| spo_after_r9 | 15.449p | - | - |
 | spo_after_sigma | 9.0994p | - | - |
 | spo_before_abs_max | 39.706p | - | - |
 | spo_before_mean | 22.181p | - | - |
+| spo_before_r0 | 10.836p | - | - |
+| spo_before_r1 | 27.624p | - | - |
+| spo_before_r10 | 16.426p | - | - |
+| spo_before_r11 | 39.706p | - | - |
+| spo_before_r12 | 13.393p | - | - |
+| spo_before_r13 | 32.756p | - | - |
+| spo_before_r14 | 5.9252p | - | - |
+| spo_before_r15 | 32.991p | - | - |
+| spo_before_r16 | 19.129p | - | - |
+| spo_before_r17 | 23.611p | - | - |
+| spo_before_r18 | 16.68p | - | - |
+| spo_before_r19 | 22.46p | - | - |
+| spo_before_r2 | 13.441p | - | - |
+| spo_before_r20 | 20.297p | - | - |
+| spo_before_r21 | 26.068p | - | - |
+| spo_before_r22 | 18.32p | - | - |
+| spo_before_r23 | 24.495p | - | - |
+| spo_before_r24 | 18.852p | - | - |
+| spo_before_r25 | 35.772p | - | - |
+| spo_before_r26 | 7.6627p | - | - |
+| spo_before_r27 | 13.604p | - | - |
+| spo_before_r28 | 29.728p | - | - |
+| spo_before_r29 | 31.261p | - | - |
+| spo_before_r3 | 29.013p | - | - |
+| spo_before_r4 | 29.002p | - | - |
+| spo_before_r5 | 34.644p | - | - |
+| spo_before_r6 | 15.355p | - | - |
+| spo_before_r7 | 23.368p | - | - |
+| spo_before_r8 | 20.562p | - | - |
+| spo_before_r9 | 12.454p | - | - |
 | spo_before_sigma | 8.7867p | - | - |
 
 ### spo_cb
@@ -393,6 +611,9 @@ not met, with its best figure, is listed by `make unmet`.
 
 | figure | tt | ss | ff |
 |---|---|---|---|
+| ok_b | 1 | 1 | 1 |
+| ok_c | 1 | 1 | 1 |
+| ok_d | 1 | 1 | 1 |
 | startup_ok | 1 | 1 | 1 |
 | t_start_b | 2.1061n | 4.039n | 1.5289n |
 | t_start_c | 10.568n | 13.551n | 4.9921n |
@@ -403,12 +624,26 @@ not met, with its best figure, is listed by `make unmet`.
 
 | figure | tt | ss | ff |
 |---|---|---|---|
+| f_p0 | 21.888M | 39.88M | 30.904M |
+| f_p1 | 57.759M | 83.553M | 77.274M |
+| f_p2 | 211.45M | 185.22M | 378.29M |
+| f_p3 | 425.1M | 304.73M | 756.46M |
+| f_p4 | 730.43M | 500.74M | 1.2603G |
+| f_p5 | 1.114G | 714.9M | 2.222G |
+| f_p6 | 1.6728G | 987.85M | 3.3841G |
+| f_p7 | 2.3496G | 1.302G | 4.2708G |
 | fmax | 2.3496G | 1.302G | 4.2708G |
 | fmin | 21.888M | 39.88M | 30.904M |
 | kvco_100m | 1.7353G | 1.4234G | 2.8475G |
 | kvco_1g | 4.3308G | 4.3981G | 4.7663G |
 | kvco_max | 4.3308G | 4.3981G | 4.7663G |
 | kvco_min | 1.7353G | 1.4234G | 2.8475G |
+| kvco_s2 | 1.7353G | 1.4234G | 2.8475G |
+| kvco_s3 | 2.4121G | 1.6731G | 3.5772G |
+| kvco_s4 | 3.4473G | 2.7441G | 4.7663G |
+| kvco_s5 | 4.3308G | 2.9982G | - |
+| kvco_s6 | - | 3.8213G | - |
+| kvco_s7 | - | 4.3981G | - |
 | monotonic | 1 | 1 | 1 |
 | oscillates | 1 | 1 | 1 |
 | v_100m | 402.91m | 372.98m | 403.69m |
@@ -423,12 +658,18 @@ not met, with its best figure, is listed by `make unmet`.
 |---|---|---|---|
 | gm_fit | 554.14u | 334.23u | 1.1788m |
 | gm_mean | 372.04u | 338.72u | 436.21u |
-| gm_rel_max | 1.5789 | 1.8004 | 1.3267 |
+| gm_rel_max | 1.5789 | 1.4133 | 1.3267 |
 | gm_rel_min | 490.45m | 430.5m | 552.58m |
+| gm_rel_s0 | 490.45m | 430.5m | 552.58m |
+| gm_rel_s1 | 763.21m | 623.61m | 905.24m |
+| gm_rel_s2 | 927.69m | 775.37m | 1.0655 |
+| gm_rel_s3 | 1.0375 | 913.05m | 1.15 |
+| gm_rel_s4 | 1.2023 | 1.1031 | 1.3267 |
+| gm_rel_s5 | 1.5789 | 1.4133 | - |
 | gm_window_hi | 706.53m | 721.33m | 658.24m |
 | gm_window_lo | 402.91m | 372.98m | 403.69m |
-| i_max | 395.05u | 180.97u | 908.81u |
-| i_min | 1.8038u | 2.6145u | 2.2211u |
+| i_at_vctl_hi | 395.05u | 180.97u | 908.81u |
+| i_at_vctl_lo | 1.8038u | 2.6145u | 2.2211u |
 | lin_err_pct | 30.387 | 22.078 | 24.802 |
 | monotonic | 1 | 1 | 1 |
 | vctl_hi | 910m | 790m | 1.03 |

@@ -43,58 +43,58 @@ not met, with its best figure, is listed by `make unmet`.
 | vco_oscillates | - | >=1 | 1 (+0 %, PASS) | not measured | 1 (+0 %, PASS) | not measured | 1 (+0 %, PASS) | not measured |
 | vco_power | - | <=4mW | 2.0668mW (+48 %, PASS) | not measured | 1.7961mW (+55 %, PASS) | not measured | 2.4504mW (+39 %, PASS) | not measured |
 | vco_startup | - | >=1 | 1 (+0 %, PASS) | not measured | 1 (+0 %, PASS) | not measured | 1 (+0 %, PASS) | not measured |
-| vic_linearity | - | 600m..1.6 | 262.93m, 1.4028 (-67 %, FAIL) | not measured | 342.81m, 1.2738 (-51 %, FAIL) | not measured | 126.3m, 1.641 (-95 %, FAIL) | not measured |
+| vic_linearity | - | 600m..1.6 | 262.93m, 1.3859 (-67 %, FAIL) | not measured | 342.81m, 1.2734 (-51 %, FAIL) | not measured | 126.3m, 1.6014 (-95 %, FAIL) | not measured |
 
 ## Provenance of the results
 
 | result | form | made (UTC) | commit | simulator | run time | state |
 |---|---|---|---|---|---|---|
-| `sky130/ff/schematic/bias.meas` | short | 2026-12-17T15:21:08Z | 40b70b42f5f7+dirty | ngspice-45 | 1 s | fresh |
-| `sky130/ff/schematic/cp_deadzone.meas` | short | 2026-12-17T15:21:56Z | 40b70b42f5f7+dirty | ngspice-45 | 50 s | fresh |
-| `sky130/ff/schematic/cp_iv.meas` | short | 2026-12-17T15:23:29Z | 40b70b42f5f7+dirty | ngspice-45 | 160 s | fresh |
-| `sky130/ff/schematic/cp_mc.meas` | short | 2026-12-17T15:23:08Z | 40b70b42f5f7+dirty | ngspice-45 | 139 s | fresh |
-| `sky130/ff/schematic/device_char.meas` | short | 2026-12-17T15:20:49Z | 40b70b42f5f7+dirty | ngspice-45 | 0 s | fresh |
-| `sky130/ff/schematic/divider.meas` | short | 2026-12-17T15:23:36Z | 40b70b42f5f7+dirty | ngspice-45 | 100 s | fresh |
-| `sky130/ff/schematic/duty.meas` | short | 2026-12-17T15:53:49Z | a50f07758ae8+dirty | ngspice-45 | 324 s | fresh |
-| `sky130/ff/schematic/inv_delay.meas` | short | 2026-12-17T15:20:49Z | 40b70b42f5f7+dirty | ngspice-45 | 0 s | fresh |
-| `sky130/ff/schematic/pfd.meas` | short | 2026-12-17T15:21:11Z | 40b70b42f5f7+dirty | ngspice-45 | 21 s | fresh |
-| `sky130/ff/schematic/spo_cb.meas` | short | 2026-12-17T15:50:01Z | a50f07758ae8 | ngspice-45 | 34 s | fresh |
-| `sky130/ff/schematic/vco_startup.meas` | short | 2026-12-17T15:21:56Z | 40b70b42f5f7+dirty | ngspice-45 | 45 s | fresh |
-| `sky130/ff/schematic/vco_tuning.meas` | short | 2026-12-17T15:22:03Z | 40b70b42f5f7+dirty | ngspice-45 | 54 s | fresh |
-| `sky130/ff/schematic/vic_iv.meas` | short | 2026-12-17T15:48:24Z | a50f07758ae8 | ngspice-45 | 1 s | fresh |
-| `sky130/ss/schematic/bias.meas` | short | 2026-12-17T15:20:41Z | 40b70b42f5f7 | ngspice-45 | 0 s | fresh |
-| `sky130/ss/schematic/cp_deadzone.meas` | short | 2026-12-17T15:20:48Z | 40b70b42f5f7+dirty | ngspice-45 | 20 s | fresh |
-| `sky130/ss/schematic/cp_iv.meas` | short | 2026-12-17T15:20:40Z | 40b70b42f5f7 | ngspice-45 | 20 s | fresh |
-| `sky130/ss/schematic/cp_mc.meas` | short | 2026-12-17T15:21:07Z | 40b70b42f5f7+dirty | ngspice-45 | 47 s | fresh |
-| `sky130/ss/schematic/device_char.meas` | short | 2026-12-17T15:20:19Z | 40b70b42f5f7 | ngspice-45 | 0 s | fresh |
-| `sky130/ss/schematic/divider.meas` | short | 2026-12-17T15:21:06Z | 40b70b42f5f7+dirty | ngspice-45 | 24 s | fresh |
-| `sky130/ss/schematic/duty.meas` | short | 2026-12-17T15:48:02Z | a50f07758ae8 | ngspice-45 | 263 s | fresh |
-| `sky130/ss/schematic/inv_delay.meas` | short | 2026-12-17T15:20:20Z | 40b70b42f5f7 | ngspice-45 | 0 s | fresh |
-| `sky130/ss/schematic/pfd.meas` | short | 2026-12-17T15:20:42Z | 40b70b42f5f7 | ngspice-45 | 14 s | fresh |
-| `sky130/ss/schematic/spo_cb.meas` | short | 2026-12-17T15:48:23Z | a50f07758ae8 | ngspice-45 | 20 s | fresh |
-| `sky130/ss/schematic/vco_startup.meas` | short | 2026-12-17T15:20:49Z | 40b70b42f5f7+dirty | ngspice-45 | 8 s | fresh |
-| `sky130/ss/schematic/vco_tuning.meas` | short | 2026-12-17T15:20:50Z | 40b70b42f5f7+dirty | ngspice-45 | 10 s | fresh |
-| `sky130/ss/schematic/vic_iv.meas` | short | 2026-12-17T15:43:39Z | a50f07758ae8 | ngspice-45 | 1 s | fresh |
-| `sky130/tt/schematic/bias.meas` | short | 2026-12-17T15:20:06Z | d070dddf8b26+dirty | ngspice-45 | 0 s | fresh |
-| `sky130/tt/schematic/cp_deadzone.meas` | short | 2026-12-17T15:20:19Z | 40b70b42f5f7 | ngspice-45 | 14 s | fresh |
-| `sky130/tt/schematic/cp_iv.meas` | short | 2026-12-17T15:20:12Z | d070dddf8b26+dirty | ngspice-45 | 29 s | fresh |
-| `sky130/tt/schematic/cp_mc.meas` | short | 2026-12-17T15:20:28Z | 40b70b42f5f7 | ngspice-45 | 45 s | fresh |
-| `sky130/tt/schematic/device_char.meas` | short | 2026-12-17T15:19:43Z | d070dddf8b26+dirty | ngspice-45 | 0 s | fresh |
-| `sky130/tt/schematic/divider.meas` | short | 2026-12-17T15:20:40Z | 40b70b42f5f7 | ngspice-45 | 28 s | fresh |
-| `sky130/tt/schematic/duty.meas` | short | 2026-12-17T15:24:25Z | 40b70b42f5f7+dirty | ngspice-45 | 255 s | fresh |
-| `sky130/tt/schematic/inv_delay.meas` | short | 2026-12-17T15:19:43Z | d070dddf8b26+dirty | ngspice-45 | 1 s | fresh |
-| `sky130/tt/schematic/pfd.meas` | short | 2026-12-17T15:20:10Z | d070dddf8b26+dirty | ngspice-45 | 13 s | fresh |
-| `sky130/tt/schematic/pll_lock.meas` | short | 2026-12-17T15:55:34Z | a50f07758ae8+dirty | ngspice-45 | 1578 s | fresh |
-| `sky130/tt/schematic/pll_mc.meas` | short | 2026-12-17T15:43:37Z | a50f07758ae8 | ngspice-45 | 778 s | fresh |
-| `sky130/tt/schematic/spo_cb.meas` | short | 2026-12-17T15:20:29Z | 40b70b42f5f7 | ngspice-45 | 11 s | fresh |
-| `sky130/tt/schematic/vco_startup.meas` | short | 2026-12-17T15:20:20Z | 40b70b42f5f7 | ngspice-45 | 13 s | fresh |
-| `sky130/tt/schematic/vco_tuning.meas` | short | 2026-12-17T15:19:57Z | d070dddf8b26+dirty | ngspice-45 | 14 s | fresh |
-| `sky130/tt/schematic/vic_iv.meas` | short | 2026-12-17T15:20:07Z | d070dddf8b26+dirty | ngspice-45 | 1 s | fresh |
-| `sky130/faults/dly_short.fault` (caught) | short | 2026-12-17T15:21:27Z | 40b70b42f5f7+dirty | ngspice-45 | - | fresh |
-| `sky130/faults/dn_half.fault` (caught) | short | 2026-12-17T15:23:08Z | 40b70b42f5f7+dirty | ngspice-45 | - | fresh |
-| `sky130/faults/dn_half_cb.fault` (caught) | short | 2026-12-17T15:21:53Z | 40b70b42f5f7+dirty | ngspice-45 | - | fresh |
-| `sky130/faults/dn_half_loop.fault` (caught) | short | 2026-12-17T15:50:38Z | a50f07758ae8 | ngspice-45 | - | fresh |
-| `sky130/faults/r1_open.fault` (caught) | short | 2026-12-17T15:50:55Z | a50f07758ae8 | ngspice-45 | - | fresh |
+| `sky130/ff/schematic/bias.meas` | short | 2026-12-17T16:07:41Z | 64827fd28669 | ngspice-45 | 2 s | fresh |
+| `sky130/ff/schematic/cp_deadzone.meas` | short | 2026-12-17T16:07:46Z | 64827fd28669 | ngspice-45 | 33 s | fresh |
+| `sky130/ff/schematic/cp_iv.meas` | short | 2026-12-17T16:09:24Z | 64827fd28669 | ngspice-45 | 153 s | fresh |
+| `sky130/ff/schematic/cp_mc.meas` | short | 2026-12-17T16:09:13Z | 64827fd28669 | ngspice-45 | 141 s | fresh |
+| `sky130/ff/schematic/device_char.meas` | short | 2026-12-17T16:06:50Z | 64827fd28669 | ngspice-45 | 1 s | fresh |
+| `sky130/ff/schematic/divider.meas` | short | 2026-12-17T16:09:12Z | 64827fd28669 | ngspice-45 | 85 s | fresh |
+| `sky130/ff/schematic/duty.meas` | short | 2026-12-17T16:43:42Z | c9fe3d95c28c | ngspice-45 | 281 s | fresh |
+| `sky130/ff/schematic/inv_delay.meas` | short | 2026-12-17T16:06:51Z | 64827fd28669 | ngspice-45 | 1 s | fresh |
+| `sky130/ff/schematic/pfd.meas` | short | 2026-12-17T16:07:39Z | 64827fd28669 | ngspice-45 | 38 s | fresh |
+| `sky130/ff/schematic/spo_cb.meas` | short | 2026-12-17T16:40:01Z | 64827fd28669 | ngspice-45 | 21 s | fresh |
+| `sky130/ff/schematic/vco_startup.meas` | short | 2026-12-17T16:08:16Z | 64827fd28669 | ngspice-45 | 34 s | fresh |
+| `sky130/ff/schematic/vco_tuning.meas` | short | 2026-12-17T16:08:14Z | 64827fd28669 | ngspice-45 | 34 s | fresh |
+| `sky130/ff/schematic/vic_iv.meas` | short | 2026-12-17T16:39:00Z | 64827fd28669 | ngspice-45 | 1 s | fresh |
+| `sky130/ss/schematic/bias.meas` | short | 2026-12-17T16:06:17Z | 64827fd28669 | ngspice-45 | 2 s | fresh |
+| `sky130/ss/schematic/cp_deadzone.meas` | short | 2026-12-17T16:06:49Z | 64827fd28669 | ngspice-45 | 47 s | fresh |
+| `sky130/ss/schematic/cp_iv.meas` | short | 2026-12-17T16:06:15Z | 64827fd28669 | ngspice-45 | 36 s | fresh |
+| `sky130/ss/schematic/cp_mc.meas` | short | 2026-12-17T16:07:13Z | 64827fd28669 | ngspice-45 | 92 s | fresh |
+| `sky130/ss/schematic/device_char.meas` | short | 2026-12-17T16:05:38Z | 64827fd28669 | ngspice-45 | 0 s | fresh |
+| `sky130/ss/schematic/divider.meas` | short | 2026-12-17T16:07:40Z | 64827fd28669 | ngspice-45 | 62 s | fresh |
+| `sky130/ss/schematic/duty.meas` | short | 2026-12-17T16:38:58Z | 64827fd28669 | ngspice-45 | 235 s | fresh |
+| `sky130/ss/schematic/inv_delay.meas` | short | 2026-12-17T16:05:39Z | 64827fd28669 | ngspice-45 | 1 s | fresh |
+| `sky130/ss/schematic/pfd.meas` | short | 2026-12-17T16:06:32Z | 64827fd28669 | ngspice-45 | 33 s | fresh |
+| `sky130/ss/schematic/spo_cb.meas` | short | 2026-12-17T16:07:01Z | 64827fd28669 | ngspice-45 | 23 s | fresh |
+| `sky130/ss/schematic/vco_startup.meas` | short | 2026-12-17T16:06:49Z | 64827fd28669 | ngspice-45 | 16 s | fresh |
+| `sky130/ss/schematic/vco_tuning.meas` | short | 2026-12-17T16:06:37Z | 64827fd28669 | ngspice-45 | 19 s | fresh |
+| `sky130/ss/schematic/vic_iv.meas` | short | 2026-12-17T16:35:03Z | 64827fd28669 | ngspice-45 | 1 s | fresh |
+| `sky130/tt/schematic/bias.meas` | short | 2026-12-17T16:05:22Z | 64827fd28669 | ngspice-45 | 0 s | fresh |
+| `sky130/tt/schematic/cp_deadzone.meas` | short | 2026-12-17T16:05:37Z | 64827fd28669 | ngspice-45 | 23 s | fresh |
+| `sky130/tt/schematic/cp_iv.meas` | short | 2026-12-17T16:05:33Z | 64827fd28669 | ngspice-45 | 45 s | fresh |
+| `sky130/tt/schematic/cp_mc.meas` | short | 2026-12-17T16:05:58Z | 64827fd28669 | ngspice-45 | 70 s | fresh |
+| `sky130/tt/schematic/device_char.meas` | short | 2026-12-17T16:04:48Z | 64827fd28669 | ngspice-45 | 0 s | fresh |
+| `sky130/tt/schematic/divider.meas` | short | 2026-12-17T16:06:37Z | 64827fd28669 | ngspice-45 | 64 s | fresh |
+| `sky130/tt/schematic/duty.meas` | short | 2026-12-17T16:11:42Z | 64827fd28669 | ngspice-45 | 377 s | fresh |
+| `sky130/tt/schematic/inv_delay.meas` | short | 2026-12-17T16:04:48Z | 64827fd28669 | ngspice-45 | 0 s | fresh |
+| `sky130/tt/schematic/pfd.meas` | short | 2026-12-17T16:05:25Z | 64827fd28669 | ngspice-45 | 21 s | fresh |
+| `sky130/tt/schematic/pll_lock.meas` | short | 2026-12-17T16:45:48Z | c9fe3d95c28c | ngspice-45 | 1600 s | fresh |
+| `sky130/tt/schematic/pll_mc.meas` | short | 2026-12-17T16:35:01Z | 64827fd28669 | ngspice-45 | 926 s | fresh |
+| `sky130/tt/schematic/spo_cb.meas` | short | 2026-12-17T16:06:02Z | 64827fd28669 | ngspice-45 | 25 s | fresh |
+| `sky130/tt/schematic/vco_startup.meas` | short | 2026-12-17T16:05:40Z | 64827fd28669 | ngspice-45 | 16 s | fresh |
+| `sky130/tt/schematic/vco_tuning.meas` | short | 2026-12-17T16:05:04Z | 64827fd28669 | ngspice-45 | 15 s | fresh |
+| `sky130/tt/schematic/vic_iv.meas` | short | 2026-12-17T16:05:23Z | 64827fd28669 | ngspice-45 | 1 s | fresh |
+| `sky130/faults/dly_short.fault` (caught) | short | 2026-12-17T16:07:57Z | 64827fd28669 | ngspice-45 | - | fresh |
+| `sky130/faults/dn_half.fault` (caught) | short | 2026-12-17T16:07:48Z | 64827fd28669 | ngspice-45 | - | fresh |
+| `sky130/faults/dn_half_cb.fault` (caught) | short | 2026-12-17T16:08:23Z | 64827fd28669 | ngspice-45 | - | fresh |
+| `sky130/faults/dn_half_loop.fault` (MISSED) | short | 2026-12-17T17:00:08Z | c9fe3d95c28c | ngspice-45 | - | fresh |
+| `sky130/faults/r1_open.fault` (caught) | short | 2026-12-17T17:00:34Z | c9fe3d95c28c | ngspice-45 | - | fresh |
 
 ## Every measured figure (schematic view)
 
@@ -244,8 +244,158 @@ not met, with its best figure, is listed by `make unmet`.
 
 | figure | tt | ss | ff |
 |---|---|---|---|
+| corr_dn_r0 | 5.7024 | 5.337 | 6.1464 |
+| corr_dn_r1 | 5.7385 | 5.353 | 6.1965 |
+| corr_dn_r10 | 5.8148 | 5.4445 | 6.239 |
+| corr_dn_r11 | 5.8297 | 5.4235 | 6.3131 |
+| corr_dn_r12 | 5.9686 | 5.5414 | 6.4593 |
+| corr_dn_r13 | 5.7506 | 5.3701 | 6.2064 |
+| corr_dn_r14 | 5.7526 | 5.3704 | 6.2101 |
+| corr_dn_r15 | 5.9102 | 5.4822 | 6.4226 |
+| corr_dn_r16 | 5.9752 | 5.5665 | 6.4536 |
+| corr_dn_r17 | 5.6624 | 5.3144 | 6.0821 |
+| corr_dn_r18 | 5.8827 | 5.45 | 6.3946 |
+| corr_dn_r19 | 5.6851 | 5.3034 | 6.1567 |
+| corr_dn_r2 | 5.9238 | 5.5152 | 6.4056 |
+| corr_dn_r20 | 5.7497 | 5.3659 | 6.2096 |
+| corr_dn_r21 | 5.7144 | 5.3397 | 6.1687 |
+| corr_dn_r22 | 5.9263 | 5.5206 | 6.4032 |
+| corr_dn_r23 | 5.6214 | 5.2712 | 6.046 |
+| corr_dn_r24 | 5.6924 | 5.3338 | 6.126 |
+| corr_dn_r25 | 5.8808 | 5.469 | 6.3707 |
+| corr_dn_r26 | 5.6907 | 5.3251 | 6.1375 |
+| corr_dn_r27 | 5.6316 | 5.2662 | 6.0761 |
+| corr_dn_r28 | 5.9008 | 5.5078 | 6.3609 |
+| corr_dn_r29 | 5.9322 | 5.5125 | 6.426 |
+| corr_dn_r3 | 5.7739 | 5.3886 | 6.2292 |
+| corr_dn_r4 | 5.7645 | 5.4023 | 6.2009 |
+| corr_dn_r5 | 5.8632 | 5.481 | 6.3099 |
+| corr_dn_r6 | 5.6155 | 5.253 | 6.0662 |
+| corr_dn_r7 | 5.5137 | 5.1763 | 5.9371 |
+| corr_dn_r8 | 5.953 | 5.5566 | 6.4179 |
+| corr_dn_r9 | 5.7182 | 5.3516 | 6.1562 |
+| corr_up_r0 | 4.6086 | 4.2823 | 5.0022 |
+| corr_up_r1 | 4.6507 | 4.3047 | 5.0596 |
+| corr_up_r10 | 4.64 | 4.3214 | 5.0078 |
+| corr_up_r11 | 4.4542 | 4.1497 | 4.8289 |
+| corr_up_r12 | 4.5694 | 4.2457 | 4.9553 |
+| corr_up_r13 | 4.5428 | 4.226 | 4.926 |
+| corr_up_r14 | 4.4918 | 4.1851 | 4.8653 |
+| corr_up_r15 | 4.5605 | 4.2291 | 4.9677 |
+| corr_up_r16 | 4.5672 | 4.261 | 4.9381 |
+| corr_up_r17 | 4.6552 | 4.3292 | 5.041 |
+| corr_up_r18 | 4.5233 | 4.1912 | 4.9282 |
+| corr_up_r19 | 4.5338 | 4.2068 | 4.9387 |
+| corr_up_r2 | 4.5555 | 4.2425 | 4.9351 |
+| corr_up_r20 | 4.5374 | 4.2191 | 4.924 |
+| corr_up_r21 | 4.5956 | 4.2667 | 4.9929 |
+| corr_up_r22 | 4.5813 | 4.2658 | 4.9614 |
+| corr_up_r23 | 4.5954 | 4.2717 | 4.9814 |
+| corr_up_r24 | 4.5243 | 4.2201 | 4.8937 |
+| corr_up_r25 | 4.602 | 4.2699 | 5.0031 |
+| corr_up_r26 | 4.6871 | 4.3417 | 5.1006 |
+| corr_up_r27 | 4.5763 | 4.2457 | 4.9741 |
+| corr_up_r28 | 4.7174 | 4.3794 | 5.1144 |
+| corr_up_r29 | 4.7321 | 4.3745 | 5.1549 |
+| corr_up_r3 | 4.5705 | 4.2481 | 4.9552 |
+| corr_up_r4 | 4.6011 | 4.2898 | 4.9765 |
+| corr_up_r5 | 4.576 | 4.2699 | 4.9408 |
+| corr_up_r6 | 4.5386 | 4.2143 | 4.9383 |
+| corr_up_r7 | 4.5611 | 4.236 | 4.9574 |
+| corr_up_r8 | 4.5977 | 4.291 | 4.9669 |
+| corr_up_r9 | 4.5857 | 4.2664 | 4.9671 |
+| cover_dn_r0 | 1.2163 | 1.2567 | 1.244 |
+| cover_dn_r1 | 1.2241 | 1.2605 | 1.2541 |
+| cover_dn_r10 | 1.2403 | 1.282 | 1.2627 |
+| cover_dn_r11 | 1.2435 | 1.277 | 1.2777 |
+| cover_dn_r12 | 1.2731 | 1.3048 | 1.3073 |
+| cover_dn_r13 | 1.2266 | 1.2645 | 1.2561 |
+| cover_dn_r14 | 1.2271 | 1.2646 | 1.2569 |
+| cover_dn_r15 | 1.2607 | 1.2909 | 1.2999 |
+| cover_dn_r16 | 1.2745 | 1.3107 | 1.3061 |
+| cover_dn_r17 | 1.2078 | 1.2514 | 1.2309 |
+| cover_dn_r18 | 1.2548 | 1.2833 | 1.2942 |
+| cover_dn_r19 | 1.2127 | 1.2488 | 1.246 |
+| cover_dn_r2 | 1.2636 | 1.2986 | 1.2964 |
+| cover_dn_r20 | 1.2264 | 1.2635 | 1.2567 |
+| cover_dn_r21 | 1.2189 | 1.2573 | 1.2485 |
+| cover_dn_r22 | 1.2641 | 1.2999 | 1.2959 |
+| cover_dn_r23 | 1.1991 | 1.2412 | 1.2236 |
+| cover_dn_r24 | 1.2142 | 1.2559 | 1.2398 |
+| cover_dn_r25 | 1.2544 | 1.2877 | 1.2894 |
+| cover_dn_r26 | 1.2139 | 1.2539 | 1.2422 |
+| cover_dn_r27 | 1.2012 | 1.24 | 1.2297 |
+| cover_dn_r28 | 1.2587 | 1.2969 | 1.2874 |
+| cover_dn_r29 | 1.2654 | 1.298 | 1.3006 |
+| cover_dn_r3 | 1.2316 | 1.2688 | 1.2607 |
+| cover_dn_r4 | 1.2296 | 1.272 | 1.255 |
+| cover_dn_r5 | 1.2506 | 1.2906 | 1.2771 |
+| cover_dn_r6 | 1.1978 | 1.2369 | 1.2277 |
+| cover_dn_r7 | 1.1761 | 1.2188 | 1.2016 |
+| cover_dn_r8 | 1.2698 | 1.3084 | 1.2989 |
+| cover_dn_r9 | 1.2197 | 1.2601 | 1.2459 |
 | cover_ratio | 1.1761 | 1.2188 | 1.2016 |
+| cover_up_r0 | 4.6086G | 4.2823G | 5.0022G |
+| cover_up_r1 | 4.6507G | 4.3047G | 5.0596G |
+| cover_up_r10 | 4.64G | 4.3214G | 5.0078G |
+| cover_up_r11 | 4.4542G | 4.1497G | 4.8289G |
+| cover_up_r12 | 4.5694G | 4.2457G | 4.9553G |
+| cover_up_r13 | 4.5428G | 4.226G | 4.926G |
+| cover_up_r14 | 4.4918G | 4.1851G | 4.8653G |
+| cover_up_r15 | 4.5605G | 4.2291G | 4.9677G |
+| cover_up_r16 | 4.5672G | 4.261G | 4.9381G |
+| cover_up_r17 | 4.6552G | 4.3292G | 5.041G |
+| cover_up_r18 | 4.5233G | 4.1912G | 4.9282G |
+| cover_up_r19 | 4.5338G | 4.2068G | 4.9387G |
+| cover_up_r2 | 4.5555G | 4.2425G | 4.9351G |
+| cover_up_r20 | 4.5374G | 4.2191G | 4.924G |
+| cover_up_r21 | 4.5956G | 4.2667G | 4.9929G |
+| cover_up_r22 | 4.5813G | 4.2658G | 4.9614G |
+| cover_up_r23 | 4.5954G | 4.2717G | 4.9814G |
+| cover_up_r24 | 4.5243G | 4.2201G | 4.8937G |
+| cover_up_r25 | 4.602G | 4.2699G | 5.0031G |
+| cover_up_r26 | 4.6871G | 4.3417G | 5.1006G |
+| cover_up_r27 | 4.5763G | 4.2457G | 4.9741G |
+| cover_up_r28 | 4.7174G | 4.3794G | 5.1144G |
+| cover_up_r29 | 4.7321G | 4.3745G | 5.1549G |
+| cover_up_r3 | 4.5705G | 4.2481G | 4.9552G |
+| cover_up_r4 | 4.6011G | 4.2898G | 4.9765G |
+| cover_up_r5 | 4.576G | 4.2699G | 4.9408G |
+| cover_up_r6 | 4.5386G | 4.2143G | 4.9383G |
+| cover_up_r7 | 4.5611G | 4.236G | 4.9574G |
+| cover_up_r8 | 4.5977G | 4.291G | 4.9669G |
+| cover_up_r9 | 4.5857G | 4.2664G | 4.9671G |
 | mm_after_abs_max | 669.46m | 637.76m | 762.42m |
+| mm_after_r0 | -441.06m | -308.9m | -716.65m |
+| mm_after_r1 | -509.17m | -518.44m | -738.36m |
+| mm_after_r10 | 498.23m | 637.76m | 260.78m |
+| mm_after_r11 | 482.69m | 442.55m | 330.89m |
+| mm_after_r12 | -517.81m | -341.49m | 687.24m |
+| mm_after_r13 | -448.78m | -478.62m | -643.5m |
+| mm_after_r14 | -416.65m | -297.92m | -693.32m |
+| mm_after_r15 | 137.13m | 162.47m | -100.03m |
+| mm_after_r16 | 258.05m | 292.8m | 72.678m |
+| mm_after_r17 | -514.02m | -494.4m | -721.49m |
+| mm_after_r18 | 575.2m | 523.18m | 408.1m |
+| mm_after_r19 | 510.6m | 614.27m | 258.09m |
+| mm_after_r2 | -509.98m | -473.74m | -762.42m |
+| mm_after_r20 | 352.84m | 323.54m | 178.14m |
+| mm_after_r21 | 442.57m | 411.37m | 273.09m |
+| mm_after_r22 | -665.65m | -473.56m | 602.63m |
+| mm_after_r23 | -215.19m | -115.39m | -462.55m |
+| mm_after_r24 | 454.4m | 591.98m | 212.57m |
+| mm_after_r25 | -136.54m | -72.371m | -372.22m |
+| mm_after_r26 | 669.46m | 600.06m | 548.57m |
+| mm_after_r27 | -88.259m | -4.7512m | -358.49m |
+| mm_after_r28 | -337.46m | -199.25m | -611.88m |
+| mm_after_r29 | -249.57m | -142.4m | -526.92m |
+| mm_after_r3 | -67.695m | 6.745m | -307.77m |
+| mm_after_r4 | -186.43m | -57.167m | -444.56m |
+| mm_after_r5 | 295.12m | 334.64m | 119.45m |
+| mm_after_r6 | 64.239m | 72.112m | -144.61m |
+| mm_after_r7 | 392.18m | 358.17m | 245.77m |
+| mm_after_r8 | -165.17m | -41.444m | -416.74m |
+| mm_after_r9 | 360.9m | 346.07m | 201.95m |
 | mm_before_3s_hi | 4.6881 | 4.2469 | 4.941 |
 | mm_before_3s_lo | 1.2482 | 1.4045 | 1.0165 |
 | mm_before_mean | 2.9682 | 2.8257 | 2.9787 |
@@ -327,6 +477,14 @@ not met, with its best figure, is listed by `make unmet`.
 | pfd_avg_ph6 | 300.08m | 300.19m | 299.97m |
 | pfd_avg_ph7 | 599.46m | 599.24m | 599.77m |
 | pfd_avg_ph8 | 899.55m | 899.41m | 899.59m |
+| pfd_err_ph1 | 812.4u | 1.3803m | 700.1u |
+| pfd_err_ph2 | 875.5u | 1.3594m | 683.2u |
+| pfd_err_ph3 | 32.4u | 26.3u | 63.9u |
+| pfd_err_ph4 | 36.1u | 19.6u | 64.3u |
+| pfd_err_ph5 | 16.08u | 37.6u | 30.85u |
+| pfd_err_ph6 | 79.9u | 195.2u | 25.6u |
+| pfd_err_ph7 | 542.7u | 756.5u | 231.3u |
+| pfd_err_ph8 | 448.9u | 592.3u | 408.1u |
 | pfd_t_prop | 119.11p | 170.61p | 89.94p |
 | pfd_t_reset_dn | 295.17p | 428.36p | 215.6p |
 | pfd_t_reset_up | 294.92p | 426.77p | 215.42p |
@@ -372,9 +530,69 @@ not met, with its best figure, is listed by `make unmet`.
 | runs | 30 | - | - |
 | spo_after_abs_max | 52.709p | - | - |
 | spo_after_mean | -13.361p | - | - |
+| spo_after_r0 | -19.955p | - | - |
+| spo_after_r1 | 5.5463p | - | - |
+| spo_after_r10 | -52.709p | - | - |
+| spo_after_r11 | -1.2041p | - | - |
+| spo_after_r12 | 6.0137p | - | - |
+| spo_after_r13 | -20.278p | - | - |
+| spo_after_r14 | 17.682p | - | - |
+| spo_after_r15 | -15.821p | - | - |
+| spo_after_r16 | -14.954p | - | - |
+| spo_after_r17 | 7.6641p | - | - |
+| spo_after_r18 | -12.833p | - | - |
+| spo_after_r19 | -2.4514p | - | - |
+| spo_after_r2 | -21.715p | - | - |
+| spo_after_r20 | -2.0945p | - | - |
+| spo_after_r21 | -26.766p | - | - |
+| spo_after_r22 | -10.191p | - | - |
+| spo_after_r23 | -15.805p | - | - |
+| spo_after_r24 | -11.242p | - | - |
+| spo_after_r25 | -5.5516p | - | - |
+| spo_after_r26 | -574.55f | - | - |
+| spo_after_r27 | -8.1758p | - | - |
+| spo_after_r28 | -11.206p | - | - |
+| spo_after_r29 | -26.625p | - | - |
+| spo_after_r3 | -12.899p | - | - |
+| spo_after_r4 | 17.669p | - | - |
+| spo_after_r5 | -41.662p | - | - |
+| spo_after_r6 | -44.456p | - | - |
+| spo_after_r7 | -11.852p | - | - |
+| spo_after_r8 | -30.865p | - | - |
+| spo_after_r9 | -33.507p | - | - |
 | spo_after_sigma | 16.946p | - | - |
 | spo_before_abs_max | 56.868p | - | - |
 | spo_before_mean | -21.891p | - | - |
+| spo_before_r0 | -23.955p | - | - |
+| spo_before_r1 | -7.9914p | - | - |
+| spo_before_r10 | -56.868p | - | - |
+| spo_before_r11 | -11.158p | - | - |
+| spo_before_r12 | -2.2824p | - | - |
+| spo_before_r13 | -24.617p | - | - |
+| spo_before_r14 | 9.0272p | - | - |
+| spo_before_r15 | -21.127p | - | - |
+| spo_before_r16 | -22.97p | - | - |
+| spo_before_r17 | -1.6355p | - | - |
+| spo_before_r18 | -21.559p | - | - |
+| spo_before_r19 | -10.729p | - | - |
+| spo_before_r2 | -28.724p | - | - |
+| spo_before_r20 | -10.848p | - | - |
+| spo_before_r21 | -35.497p | - | - |
+| spo_before_r22 | -19.1p | - | - |
+| spo_before_r23 | -26.6p | - | - |
+| spo_before_r24 | -18.415p | - | - |
+| spo_before_r25 | -14.005p | - | - |
+| spo_before_r26 | -11.094p | - | - |
+| spo_before_r27 | -17.683p | - | - |
+| spo_before_r28 | -18.5p | - | - |
+| spo_before_r29 | -36.938p | - | - |
+| spo_before_r3 | -21.932p | - | - |
+| spo_before_r4 | 9.2073p | - | - |
+| spo_before_r5 | -48.043p | - | - |
+| spo_before_r6 | -51.703p | - | - |
+| spo_before_r7 | -21.853p | - | - |
+| spo_before_r8 | -48.173p | - | - |
+| spo_before_r9 | -40.976p | - | - |
 | spo_before_sigma | 16.448p | - | - |
 
 ### spo_cb
@@ -391,6 +609,9 @@ not met, with its best figure, is listed by `make unmet`.
 
 | figure | tt | ss | ff |
 |---|---|---|---|
+| ok_b | 1 | 1 | 1 |
+| ok_c | 1 | 1 | 1 |
+| ok_d | 1 | 1 | 1 |
 | startup_ok | 1 | 1 | 1 |
 | t_start_b | 1.9351n | 3.3456n | 1.751n |
 | t_start_c | 4.9302n | 8.0261n | 2.3724n |
@@ -401,12 +622,25 @@ not met, with its best figure, is listed by `make unmet`.
 
 | figure | tt | ss | ff |
 |---|---|---|---|
+| f_p0 | 46.18M | 40.709M | 52.01M |
+| f_p1 | 48.479M | 51.875M | 53.905M |
+| f_p2 | 141.46M | 126.74M | 216.08M |
+| f_p3 | 493.89M | 335.35M | 792.68M |
+| f_p4 | 896.82M | 610.07M | 1.3643G |
+| f_p5 | 1.2338G | 861.25M | 1.8039G |
+| f_p6 | 1.4908G | 1.0609G | 2.1654G |
+| f_p7 | 1.6851G | 1.1887G | 2.46G |
 | fmax | 1.6851G | 1.1887G | 2.46G |
 | fmin | 46.18M | 40.709M | 52.01M |
 | kvco_100m | 591.67M | 569.61M | 886.9M |
 | kvco_1g | 2.1444G | 1.519G | 3.1258G |
 | kvco_max | 2.5641G | 2.0903G | 3.1532G |
 | kvco_min | 591.67M | 569.61M | 886.9M |
+| kvco_s2 | 591.67M | 569.61M | 886.9M |
+| kvco_s3 | 2.2428G | 1.5873G | 3.1532G |
+| kvco_s4 | 2.5641G | 2.0903G | 3.1258G |
+| kvco_s5 | 2.1444G | 1.9111G | - |
+| kvco_s6 | - | 1.519G | - |
 | monotonic | 1 | 1 | 1 |
 | oscillates | 1 | 1 | 1 |
 | v_100m | 594.22m | 565.92m | 584.83m |
@@ -421,12 +655,22 @@ not met, with its best figure, is listed by `make unmet`.
 |---|---|---|---|
 | gm_fit | 114.14u | 91.151u | 148.41u |
 | gm_mean | 112.31u | 102.97u | 111.97u |
-| gm_rel_max | 1.4028 | 1.2738 | 1.641 |
+| gm_rel_max | 1.3859 | 1.2734 | 1.6014 |
 | gm_rel_min | 262.93m | 342.81m | 126.3m |
+| gm_rel_s0 | 262.93m | 342.81m | 126.3m |
+| gm_rel_s1 | 514.65m | 554.19m | 353.36m |
+| gm_rel_s2 | 790.05m | 767.87m | 710.91m |
+| gm_rel_s3 | 1.0139 | 945.03m | 1.0643 |
+| gm_rel_s4 | 1.1705 | 1.0757 | 1.3226 |
+| gm_rel_s5 | 1.2747 | 1.1661 | 1.4918 |
+| gm_rel_s6 | 1.3428 | 1.2251 | 1.6014 |
+| gm_rel_s7 | 1.3859 | 1.2596 | - |
+| gm_rel_s8 | - | 1.2734 | - |
+| gm_rel_s9 | - | 1.2667 | - |
 | gm_window_hi | 1.0267 | 1.0985 | 964.9m |
 | gm_window_lo | 594.22m | 565.92m | 584.83m |
-| i_max | 111.41u | 76.246u | 169.25u |
-| i_min | 1.1441u | 1.1486u | 1.1979u |
+| i_at_vctl_hi | 111.41u | 76.246u | 169.25u |
+| i_at_vctl_lo | 1.1441u | 1.1486u | 1.1979u |
 | lin_err_pct | 21.135 | 20.503 | 20.546 |
 | monotonic | 1 | 1 | 1 |
 | vctl_hi | 1.45 | 1.27 | 1.63 |

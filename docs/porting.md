@@ -74,8 +74,8 @@ the commit that recorded them; the generated datasheets hold the measured figure
 | spo_cb | sg13g2 | ss (of 3) | 422.66ps | -2013 % FAIL | `results/sg13g2/ss/schematic/spo_cb.meas` |
 | vco_power | sky130 | ff (of 3) | 2.4504mW | +39 % PASS | `results/sky130/ff/schematic/duty.meas` |
 | vco_power | sg13g2 | ff (of 3) | 2.0864mW | +48 % PASS | `results/sg13g2/ff/schematic/duty.meas` |
-| vic_linearity | sky130 | ff (of 3) | 126.3m, 1.641 | -95 % FAIL | `results/sky130/ff/schematic/vic_iv.meas` |
-| vic_linearity | sg13g2 | ss (of 3) | 430.5m, 1.8004 | -40 % FAIL | `results/sg13g2/ss/schematic/vic_iv.meas` |
+| vic_linearity | sky130 | ff (of 3) | 126.3m, 1.6014 | -95 % FAIL | `results/sky130/ff/schematic/vic_iv.meas` |
+| vic_linearity | sg13g2 | ss (of 3) | 430.5m, 1.4133 | -34 % FAIL | `results/sg13g2/ss/schematic/vic_iv.meas` |
 
 The same margin at every corner (a pass/fail flag, or equal figures): reference sg13g2, bias_startup sky130, bias_startup sg13g2, cp_dac_monotonic sky130, cp_dac_monotonic sg13g2, divider sky130, divider sg13g2, vco_monotonic sky130, vco_monotonic sg13g2, vco_oscillates sky130, vco_oscillates sg13g2, vco_startup sky130, vco_startup sg13g2.
 
