@@ -77,14 +77,21 @@ not met, with its best figure, is listed by `make unmet`.
 | `sg13g2/ss/schematic/vco_startup.meas` | short | 2026-12-17T16:12:40Z | 64827fd28669 | ngspice-45 | 54 s | fresh |
 | `sg13g2/ss/schematic/vco_tuning.meas` | short | 2026-12-17T16:05:13Z | 64827fd28669 | ngspice-45 | 25 s | fresh |
 | `sg13g2/ss/schematic/vic_iv.meas` | short | 2026-12-17T16:11:45Z | 64827fd28669 | ngspice-45 | 1 s | fresh |
+| `sg13g2/tt/extracted/cell_cp_unit.meas` | short | 2026-12-17T17:31:50Z | 868bbdea6c25+dirty | ngspice-45 | 4 s | fresh |
+| `sg13g2/tt/extracted/cell_delay_stage.meas` | short | 2026-12-17T17:32:14Z | 868bbdea6c25+dirty | ngspice-45 | 31 s | fresh |
+| `sg13g2/tt/extracted/cell_dff.meas` | short | 2026-12-17T17:31:42Z | 868bbdea6c25+dirty | ngspice-45 | 2 s | fresh |
+| `sg13g2/tt/extracted/inv_delay.meas` | short | 2026-12-17T17:28:59Z | 868bbdea6c25 | ngspice-45 | 1 s | fresh |
 | `sg13g2/tt/schematic/bias.meas` | short | 2026-12-17T16:09:13Z | 64827fd28669 | ngspice-45 | 1 s | fresh |
+| `sg13g2/tt/schematic/cell_cp_unit.meas` | short | 2026-12-17T17:31:45Z | 868bbdea6c25+dirty | ngspice-45 | 3 s | fresh |
+| `sg13g2/tt/schematic/cell_delay_stage.meas` | short | 2026-12-17T17:31:42Z | 868bbdea6c25+dirty | ngspice-45 | 7 s | fresh |
+| `sg13g2/tt/schematic/cell_dff.meas` | short | 2026-12-17T17:31:40Z | 868bbdea6c25+dirty | ngspice-45 | 2 s | fresh |
 | `sg13g2/tt/schematic/cp_deadzone.meas` | short | 2026-12-17T16:09:53Z | 64827fd28669 | ngspice-45 | 46 s | fresh |
 | `sg13g2/tt/schematic/cp_iv.meas` | short | 2026-12-17T16:08:25Z | 64827fd28669 | ngspice-45 | 9 s | fresh |
 | `sg13g2/tt/schematic/cp_mc.meas` | short | 2026-12-17T16:10:53Z | 64827fd28669 | ngspice-45 | 155 s | fresh |
 | `sg13g2/tt/schematic/device_char.meas` | short | 2026-12-17T16:08:15Z | 64827fd28669 | ngspice-45 | 0 s | fresh |
 | `sg13g2/tt/schematic/divider.meas` | short | 2026-12-17T16:12:30Z | 64827fd28669 | ngspice-45 | 186 s | fresh |
 | `sg13g2/tt/schematic/duty.meas` | short | 2026-12-17T16:19:34Z | 64827fd28669 | ngspice-45 | 620 s | fresh |
-| `sg13g2/tt/schematic/inv_delay.meas` | short | 2026-12-17T16:08:17Z | 64827fd28669 | ngspice-45 | 2 s | fresh |
+| `sg13g2/tt/schematic/inv_delay.meas` | short | 2026-12-17T17:28:57Z | 868bbdea6c25 | ngspice-45 | 1 s | fresh |
 | `sg13g2/tt/schematic/pfd.meas` | short | 2026-12-17T16:09:07Z | 64827fd28669 | ngspice-45 | 41 s | fresh |
 | `sg13g2/tt/schematic/pll_lock.meas` | short | 2026-12-17T16:46:44Z | c9fe3d95c28c | ngspice-45 | 1763 s | fresh |
 | `sg13g2/tt/schematic/pll_mc.meas` | short | 2026-12-17T16:47:51Z | c9fe3d95c28c | ngspice-45 | 1329 s | fresh |
@@ -92,9 +99,9 @@ not met, with its best figure, is listed by `make unmet`.
 | `sg13g2/tt/schematic/vco_startup.meas` | short | 2026-12-17T16:09:59Z | 64827fd28669 | ngspice-45 | 46 s | fresh |
 | `sg13g2/tt/schematic/vco_tuning.meas` | short | 2026-12-17T16:05:21Z | 64827fd28669 | ngspice-45 | 33 s | fresh |
 | `sg13g2/tt/schematic/vic_iv.meas` | short | 2026-12-17T16:09:14Z | 64827fd28669 | ngspice-45 | 0 s | fresh |
-| `sg13g2/faults/dly_short.fault` (caught) | short | 2026-12-17T16:15:52Z | 64827fd28669 | ngspice-45 | - | fresh |
-| `sg13g2/faults/dn_half.fault` (caught) | short | 2026-12-17T16:15:22Z | 64827fd28669 | ngspice-45 | - | fresh |
-| `sg13g2/faults/dn_half_cb.fault` (caught) | short | 2026-12-17T16:17:18Z | 64827fd28669 | ngspice-45 | - | fresh |
+| `sg13g2/faults/dly_short.fault` (caught) | short | 2026-12-17T17:29:50Z | 868bbdea6c25 | ngspice-45 | - | fresh |
+| `sg13g2/faults/dn_half.fault` (caught) | short | 2026-12-17T17:30:15Z | 868bbdea6c25+dirty | ngspice-45 | - | fresh |
+| `sg13g2/faults/dn_half_cb.fault` (caught) | short | 2026-12-17T17:29:04Z | 868bbdea6c25 | ngspice-45 | - | fresh |
 | `sg13g2/faults/dn_half_loop.fault` (MISSED) | short | 2026-12-17T17:02:52Z | c9fe3d95c28c | ngspice-45 | - | fresh |
 | `sg13g2/faults/r1_open.fault` (caught) | short | 2026-12-17T17:03:16Z | c9fe3d95c28c | ngspice-45 | - | fresh |
 
@@ -110,6 +117,37 @@ not met, with its best figure, is listed by `make unmet`.
 | iref_tmin | 4.3603u | 3.5485u | 5.3493u |
 | startup_ok | 1 | 1 | 1 |
 | t_startup | 895.8n | 969.67n | 817.98n |
+
+### cell_cp_unit
+
+| figure | tt | ss | ff |
+|---|---|---|---|
+| i_dn_hi | 3.943u | - | - |
+| i_dn_lo | 3.8473u | - | - |
+| i_dn_mid | 3.9292u | - | - |
+| i_up_hi | 4.1646u | - | - |
+| i_up_lo | 4.2056u | - | - |
+| i_up_mid | 4.2045u | - | - |
+| q_dn | 7.8141f | - | - |
+| q_up | 8.3893f | - | - |
+| vc_mid | 600m | - | - |
+
+### cell_delay_stage
+
+| figure | tt | ss | ff |
+|---|---|---|---|
+| fring | 239.98M | - | - |
+| iring | 133.05u | - | - |
+| tstage | 520.87p | - | - |
+
+### cell_dff
+
+| figure | tt | ss | ff |
+|---|---|---|---|
+| idd | 8.0484u | - | - |
+| tcq | 63.173p | - | - |
+| tcqb | 27.382p | - | - |
+| trq | 49.203p | - | - |
 
 ### cp_deadzone
 

@@ -75,14 +75,21 @@ not met, with its best figure, is listed by `make unmet`.
 | `sky130/ss/schematic/vco_startup.meas` | short | 2026-12-17T16:06:49Z | 64827fd28669 | ngspice-45 | 16 s | fresh |
 | `sky130/ss/schematic/vco_tuning.meas` | short | 2026-12-17T16:06:37Z | 64827fd28669 | ngspice-45 | 19 s | fresh |
 | `sky130/ss/schematic/vic_iv.meas` | short | 2026-12-17T16:35:03Z | 64827fd28669 | ngspice-45 | 1 s | fresh |
+| `sky130/tt/extracted/cell_cp_unit.meas` | short | 2026-12-17T17:29:57Z | 868bbdea6c25 | ngspice-45 | 3 s | fresh |
+| `sky130/tt/extracted/cell_delay_stage.meas` | short | 2026-12-17T17:29:58Z | 868bbdea6c25 | ngspice-45 | 5 s | fresh |
+| `sky130/tt/extracted/cell_dff.meas` | short | 2026-12-17T17:29:52Z | 868bbdea6c25 | ngspice-45 | 1 s | fresh |
+| `sky130/tt/extracted/inv_delay.meas` | short | 2026-12-17T17:28:50Z | 868bbdea6c25 | ngspice-45 | 1 s | fresh |
 | `sky130/tt/schematic/bias.meas` | short | 2026-12-17T16:05:22Z | 64827fd28669 | ngspice-45 | 0 s | fresh |
+| `sky130/tt/schematic/cell_cp_unit.meas` | short | 2026-12-17T17:29:53Z | 868bbdea6c25 | ngspice-45 | 1 s | fresh |
+| `sky130/tt/schematic/cell_delay_stage.meas` | short | 2026-12-17T17:29:52Z | 868bbdea6c25 | ngspice-45 | 4 s | fresh |
+| `sky130/tt/schematic/cell_dff.meas` | short | 2026-12-17T17:29:50Z | 868bbdea6c25 | ngspice-45 | 1 s | fresh |
 | `sky130/tt/schematic/cp_deadzone.meas` | short | 2026-12-17T16:05:37Z | 64827fd28669 | ngspice-45 | 23 s | fresh |
 | `sky130/tt/schematic/cp_iv.meas` | short | 2026-12-17T16:05:33Z | 64827fd28669 | ngspice-45 | 45 s | fresh |
 | `sky130/tt/schematic/cp_mc.meas` | short | 2026-12-17T16:05:58Z | 64827fd28669 | ngspice-45 | 70 s | fresh |
 | `sky130/tt/schematic/device_char.meas` | short | 2026-12-17T16:04:48Z | 64827fd28669 | ngspice-45 | 0 s | fresh |
 | `sky130/tt/schematic/divider.meas` | short | 2026-12-17T16:06:37Z | 64827fd28669 | ngspice-45 | 64 s | fresh |
 | `sky130/tt/schematic/duty.meas` | short | 2026-12-17T16:11:42Z | 64827fd28669 | ngspice-45 | 377 s | fresh |
-| `sky130/tt/schematic/inv_delay.meas` | short | 2026-12-17T16:04:48Z | 64827fd28669 | ngspice-45 | 0 s | fresh |
+| `sky130/tt/schematic/inv_delay.meas` | short | 2026-12-17T17:28:49Z | 868bbdea6c25 | ngspice-45 | 0 s | fresh |
 | `sky130/tt/schematic/pfd.meas` | short | 2026-12-17T16:05:25Z | 64827fd28669 | ngspice-45 | 21 s | fresh |
 | `sky130/tt/schematic/pll_lock.meas` | short | 2026-12-17T16:45:48Z | c9fe3d95c28c | ngspice-45 | 1600 s | fresh |
 | `sky130/tt/schematic/pll_mc.meas` | short | 2026-12-17T16:35:01Z | 64827fd28669 | ngspice-45 | 926 s | fresh |
@@ -90,9 +97,9 @@ not met, with its best figure, is listed by `make unmet`.
 | `sky130/tt/schematic/vco_startup.meas` | short | 2026-12-17T16:05:40Z | 64827fd28669 | ngspice-45 | 16 s | fresh |
 | `sky130/tt/schematic/vco_tuning.meas` | short | 2026-12-17T16:05:04Z | 64827fd28669 | ngspice-45 | 15 s | fresh |
 | `sky130/tt/schematic/vic_iv.meas` | short | 2026-12-17T16:05:23Z | 64827fd28669 | ngspice-45 | 1 s | fresh |
-| `sky130/faults/dly_short.fault` (caught) | short | 2026-12-17T16:07:57Z | 64827fd28669 | ngspice-45 | - | fresh |
-| `sky130/faults/dn_half.fault` (caught) | short | 2026-12-17T16:07:48Z | 64827fd28669 | ngspice-45 | - | fresh |
-| `sky130/faults/dn_half_cb.fault` (caught) | short | 2026-12-17T16:08:23Z | 64827fd28669 | ngspice-45 | - | fresh |
+| `sky130/faults/dly_short.fault` (caught) | short | 2026-12-17T17:29:09Z | 868bbdea6c25 | ngspice-45 | - | fresh |
+| `sky130/faults/dn_half.fault` (caught) | short | 2026-12-17T17:29:41Z | 868bbdea6c25 | ngspice-45 | - | fresh |
+| `sky130/faults/dn_half_cb.fault` (caught) | short | 2026-12-17T17:28:52Z | 868bbdea6c25 | ngspice-45 | - | fresh |
 | `sky130/faults/dn_half_loop.fault` (MISSED) | short | 2026-12-17T17:00:08Z | c9fe3d95c28c | ngspice-45 | - | fresh |
 | `sky130/faults/r1_open.fault` (caught) | short | 2026-12-17T17:00:34Z | c9fe3d95c28c | ngspice-45 | - | fresh |
 
@@ -108,6 +115,37 @@ not met, with its best figure, is listed by `make unmet`.
 | iref_tmin | 5.5988u | 167.91n | 7.0034u |
 | startup_ok | 1 | 1 | 1 |
 | t_startup | 1.1174u | 1.1776u | 1.1074u |
+
+### cell_cp_unit
+
+| figure | tt | ss | ff |
+|---|---|---|---|
+| i_dn_hi | 3.6982u | - | - |
+| i_dn_lo | 3.6925u | - | - |
+| i_dn_mid | 3.6969u | - | - |
+| i_up_hi | 3.9624u | - | - |
+| i_up_lo | 3.9844u | - | - |
+| i_up_mid | 3.9838u | - | - |
+| q_dn | 7.1589f | - | - |
+| q_up | 7.8897f | - | - |
+| vc_mid | 900m | - | - |
+
+### cell_delay_stage
+
+| figure | tt | ss | ff |
+|---|---|---|---|
+| fring | 585.1M | - | - |
+| iring | 123.02u | - | - |
+| tstage | 213.64p | - | - |
+
+### cell_dff
+
+| figure | tt | ss | ff |
+|---|---|---|---|
+| idd | 14.335u | - | - |
+| tcq | 57.847p | - | - |
+| tcqb | 22.376p | - | - |
+| trq | 37.406p | - | - |
 
 ### cp_deadzone
 
