@@ -24,6 +24,10 @@ file delete -force $run
 file mkdir $run
 set flat ${cell}_grflat
 set gds [file join $::so_laydir $cell.gds]
+# KLayout reads the GDS first (signoff/lib.tcl so_gds_probe): a file it refuses (cut short), a
+# top cell not in it or an empty one fail here, by name, before Magic reads it
+set ::so_verdict "GUARD $kitname $cell"
+so_gds_probe $gds $cell $run
 # A fresh Magic session in the run folder (no search path into the layout folder: the cells
 # come from the GDS only).
 set scr [file join $run read.tcl]

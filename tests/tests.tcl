@@ -24,7 +24,7 @@
 #   455 s and 927 s: the gate cases about 120 s and 215 s of it, the poly and MIM fault lines
 #   about 75 s and 90 s, KLayout's reading of each GDS before a deck runs the rest.
 foreach kit {sg13g2 sky130} {
-    test layout-$kit "make --no-print-directory KIT=$kit m1-benches && make --no-print-directory KIT=$kit toolchain && make --no-print-directory KIT=$kit faults-inv && tclsh tests/lvs_gate_cases.tcl $kit && make --no-print-directory -j2 KIT=$kit signoff-cells && make --no-print-directory KIT=$kit faults-layout && make --no-print-directory -j2 KIT=$kit signoff-pll && make --no-print-directory KIT=$kit faults-pll-layout && tclsh tests/drc_gate_cases.tcl $kit"
+    test layout-$kit "make --no-print-directory KIT=$kit m1-benches && make --no-print-directory KIT=$kit toolchain && make --no-print-directory KIT=$kit faults-inv && tclsh tests/lvs_gate_cases.tcl $kit && make --no-print-directory -j2 KIT=$kit signoff-cells && make --no-print-directory KIT=$kit faults-layout && make --no-print-directory -j2 KIT=$kit signoff-pll && make --no-print-directory KIT=$kit faults-pll-layout && tclsh tests/drc_gate_cases.tcl $kit && tclsh tests/guard_gate_cases.tcl $kit"
 }
 foreach kit {sg13g2 sky130} {
     # the VCO benches, then the in-lock SPO by charge balance at every corner (minutes; its

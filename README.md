@@ -121,40 +121,51 @@ MOS drive, resistance and capacitance at 27 C and nominal supply against tt's), 
 tables (SKY130 ss with nominal R/C, among others) must fail. `docs/porting.md` gives the worst
 corner of every figure, generated from the committed results.
 
-Cases just past a limit, as they stand (issue 25 extends them to every DRC and LVS gate and to
-missing or garbled inputs):
+Every gate has a case just past its limit on each side, beside a control just inside that
+must pass, and a case that removes or garbles its input, which must fail with a message that
+names it; a fault counts as caught only by the verdict line it must trip (the row, the rule, the
+LVS message), never by a crash:
 - the checker: `tests/gate_cases.tcl` generates from the spec, for every row, kit, measured
   value and side, a case 1e-3 past the limit (must fail), at it and 1e-3 inside (must pass),
   a Monte Carlo row one run short of its count, and the cross-checks' tolerances on both
   sides; commits them as `tests/cases/gates.txt`, and checks that small mutants of the
-  checker's judge are caught;
-- layout (`signoff/faults/table.tcl`): a metal1 block one grid step inside the metal1 spacing
-  beside a control at the rule; two poly blocks one grid step inside the poly spacing, and a
-  MIM plate one grid step inside the MIM spacing of the MIM unit, each beside a control at the
-  rule, alone and in the gallery DRC among good cells (the controls among them: only the
-  faulty cell fails, by that one rule); a device one generator grid step past the LVS
-  tolerance beside a control inside it; a one-grid-step slit through a guard ring beside a
-  control whose cut stops one grid step short of the ring's inner edge (the ring stays
-  closed). A DRC fault counts as caught only by its DRC line failing with the rule it names;
-- the DRC gates' inputs (`tests/drc_gate_cases.tcl`, per kit): a deck missing from the kit
-  table or the deck folder, a deck cut to half, the tool missing, the report deleted, emptied,
-  cut short, without its items or under another name, an empty top cell (.mag, .gds), a top
-  cell not in its GDS, a GDS with its last bytes cut off, each in a copy, each failing with a
-  message that names it, beside controls on the same copies that pass. Every KLayout deck command is held
-  against its record in `kits/<kit>_drc.tcl` (the report it writes, whole, naming at least the
-  rule categories of a clean run; exit codes; error and required log lines);
-- LVS (issue 25; `signoff/faults/table.tcl` on the leaf cell bias, `table_pll.tcl` on the whole
-  PLL): one device's W and another's L the smallest generator step past the setup's tolerance,
-  wider and narrower, each beside a control the largest step inside; two ports swapped and a
-  port missing, on the schematic side (damaged copies of the netlist, `signoff/faults/netlist.tcl`)
-  and on the layout side (a port label erased); a leaf cell's ports swapped under the whole PLL,
-  which instantiates it by position. The LVS step compares the schematic's port order with the
+  checker's judge are caught; `tests/check_cases.tcl` feeds it missing, empty, garbled and
+  duplicated results; `tests/item_cases.tcl` moves one figure of one corner of one kit just
+  past its limit with every other figure of both kits at every corner inside: the checker and
+  the unmet list must name that item alone;
+- the benches: `bench/run.tcl` keeps no result from a simulator that exits with an error or is
+  stopped, a log with an error line, or measurements that do not read; every least, greatest
+  or worst figure of a bench is a declared reduction computed by the one procedure
+  `check/reduce.tcl`, which `tests/reduce_cases.tcl` runs on unequal inputs in both orders (a
+  copy with min and max swapped, and a bench declaring a minimum as a maximum, must fail it);
+  `tests/runner_cases.tcl` holds the runner's refusals and that a crashed fault bench is no
+  catch;
+- the netlist faults (`bench/faults/run.tcl`): caught only by their expected checker lines,
+  while a control, the same rows on the intact design, passes;
+- DRC (`signoff/faults/table.tcl`, `kits/<kit>_drc.tcl`): a metal1 block, two poly blocks and a
+  MIM plate one manufacturing grid step inside their spacing rules, each beside a control at
+  the rule, alone and in the gallery DRC among good cells (only the faulty cell fails, by that
+  one rule); `tests/drc_gate_cases.tcl` per kit: a deck missing from the kit table or the deck
+  folder, a deck cut to half, the tool missing, the report deleted, emptied, cut short, without
+  its items or under another name, an empty top cell, a top cell not in its GDS, a GDS cut
+  short, each in a copy; every KLayout deck command is held against its record (the report it
+  writes, whole, naming at least the rule categories of a clean run; exit codes; error and
+  required log lines);
+- LVS (`signoff/faults/table.tcl` on the leaf cell bias, `table_pll.tcl` on the whole PLL): one
+  device's W and another's L the smallest generator step past the setup's tolerance, wider and
+  narrower, each beside a control the largest step inside; two ports swapped and a port missing,
+  on the schematic side (damaged copies of the netlist, `signoff/faults/netlist.tcl`) and on the
+  layout side (a port label erased); a leaf cell's ports swapped under the whole PLL, which
+  instantiates it by position. The LVS step compares the schematic's port order with the
   layout's (both tools pair pins by name), reads netgen's final result on the top cell, and on
-  SG13G2 needs KLayout and netgen both. Every LVS and guard-ring fault line names the verdict it
-  must trip; `tests/lvs_gate_cases.tcl` feeds the LVS step missing or garbled inputs and tools
-  that fail;
+  SG13G2 needs KLayout and netgen both; `tests/lvs_gate_cases.tcl` feeds it missing or garbled
+  netlists and tools that fail;
+- guard rings: a one-grid-step slit through a ring beside a control whose cut stops one grid
+  step short of the ring's inner edge (the ring stays closed);
 - the unmet list: `tests/unmet_cases.tcl` holds an item 1e-3 past and 1e-3 inside its limit, a
-  stale result, a Monte Carlo of too few runs and the later releases.
+  stale result, a Monte Carlo of too few runs, the later releases, a figure worse than its
+  entry's recorded best (and one better, and one within the repeatability), a fresh result
+  with no committed copy and a missing expectation file.
 
 ## Fresh machine
 
@@ -194,10 +205,10 @@ VCO benches at tt/ss/ff (short forms), the charge-balance SPO at tt/ss/ff, the c
 (DRC, LVS, extraction of every leaf cell), the whole PLL's sign-off (`make signoff-pll`: fill,
 full DRC with density, LVS, extraction, guard rings), every planted netlist and layout fault
 that needs no closed loop (whole-PLL layout faults included: `make faults-pll-layout`), the DRC
-gates fed removed or garbled inputs (`tests/drc_gate_cases.tcl`), the
-toolchain confirmation, the hand analysis, the 30-run CP Monte Carlo and its bit-for-bit repeat,
-the checker's, gates', corners', request's, citation, doc and unmet list's own cases, and ends
-with the unmet list. The closed loop and the SPO Monte Carlo are not in it (their cost is in
+and LVS gates fed removed or garbled inputs (`tests/drc_gate_cases.tcl`,
+`tests/lvs_gate_cases.tcl`), the toolchain confirmation, the hand analysis, the 30-run CP Monte Carlo and its bit-for-bit repeat,
+the checker's, gates', one-item, runner, reduction, corners', request's, citation, doc and
+unmet list's own cases, and ends with the unmet list. The closed loop and the SPO Monte Carlo are not in it (their cost is in
 the table above, per corner; four loop runs per kit would not fit beside the rest): `make
 KIT=<kit> pll` and `make KIT=<kit> faults-pll` run them; `make results` keeps their figures under
 `results/` with their provenance, and CI reads them from there while they are fresh.
