@@ -221,6 +221,7 @@ with an empty HOME, `JOBS=2`), on an 8-core machine whose image lacked gnuplot:
 | 5c88ec6 (issue 13) | 2 (`taskset -c 0,1`) | nothing | 22 passed, 0 failed | 2455 | 4600 |
 | 5c88ec6 (issue 13) | 2 each, 3 runs side by side | a fourth run with JOBS=4 | 22 passed, 0 failed (each) | 4118 / 4164 / 4194 | 7858 / 7956 / 8007 |
 | dcf4805 (issue 24) | 2 (`taskset -c 0,1`) | re-runs of every bench on the other six cores | 26 passed, 0 failed | 2000 (2117 with the clone's set-up) | 3939 |
+| bc50b89 (issue 25) | 2 (`taskset -c 0,1`) | two issue-14 helpers' simulations and sign-off runs on the other six cores | 28 passed, 0 failed | 2061 (2143 with the clone's set-up) | 4082 |
 
 Alone on two cores the run took 41 minutes at 5c88ec6: inside the budget. With the machine's
 eight cores busy the same work cost 1.7x the CPU time (commit 5c88ec6, the SKY130 ff duty
