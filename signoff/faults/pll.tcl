@@ -313,7 +313,7 @@ if {![regexp {FAULT done} $out] || ![file exists [file join $::so_laydir $ftop.g
 regexp -line {^FAULT_WHAT (.*)$} $out -> what
 puts "FAULT $ftop: $kind in $target ([join [lmap l $levels {lindex $l 1}] /]): $what"
 if {$pex} {
-    if {[catch {exec tclsh [file join $::so_top signoff pex.tcl] $kitname $ftop 2>@1} pout]} {
+    if {[catch {exec tclsh [file join $::so_top signoff pex.tcl] $kitname $ftop -ref $top 2>@1} pout]} {
         so_die "extraction of $ftop failed: [lindex [split [string trim $pout] \n] end]"
     }
     puts [string range [lsearch -inline -regexp [split $pout \n] {^PEX }] 0 199]
