@@ -13,9 +13,13 @@ BENCHES_M1  := device_char inv_delay
 BENCHES_FE  := cp_iv cp_mc pfd cp_deadzone bias
 BENCHES_VCO := vic_iv vco_tuning vco_startup duty divider
 BENCHES_PLL := pll_lock spo_cb
+# The whole PLL open loop over the control range (issue 14): pll_op writes the schematic
+# operating point that pll_tuning reads back as node sets; both views run the same deck
+# (extracted: make pex-tuning).
+BENCHES_TUNE := pll_op pll_tuning
 # Monte Carlo of the locked loop: typical corner only (mismatch, not process, is its subject).
 BENCHES_MC  := pll_mc
-BENCHES     := $(BENCHES_M1) $(BENCHES_FE) $(BENCHES_VCO) $(BENCHES_PLL)
+BENCHES     := $(BENCHES_M1) $(BENCHES_FE) $(BENCHES_VCO) $(BENCHES_PLL) $(BENCHES_TUNE)
 MEAS_MC      = $(foreach b,$(BENCHES_MC),$(OUT)/$(1)/tt/$(b).meas)
 # Spec rows each group is held against (spec/spec.tcl; extra rows are listed there too).
 ROWS_ALL   := supply vco_range reference power lock spo mismatch duty trim_cover
@@ -51,6 +55,8 @@ help:
 	@echo "  signoff-cells  DRC (KLayout: one run on a gallery of the cells), LVS, RC extraction of every layout cell, extracted-cell benches, docs/signoff-KIT.md"
 	@echo "  faults-layout  planted layout faults (signoff/faults/table.tcl) must be caught for KIT"
 	@echo "  faults-pll-layout  planted layout faults on the whole PLL (signoff/faults/table_pll.tcl) must be caught for KIT"
+	@echo "  pex-tuning  the whole PLL's open-loop tuning bench on its R+C extraction at tt/ss/ff for KIT (build/pex/; CORNERS=tt for one)"
+	@echo "  pex-tuning-c  the same on the C-only extraction (build/KIT/pex/pll_c.spice; results stamped view=other in build/pexc/)"
 	@echo "  composites  the composite cells and the whole PLL tiled by layout/tiler.tcl for KIT"
 	@echo "  signoff     composites signed off, then the whole PLL: fill, full DRC with density, LVS, RC extraction, guard rings"
 	@echo "  signoff-pll the whole PLL's sign-off alone (composites tiled, not signed off one by one)"
@@ -311,6 +317,37 @@ signoff-pll: build/$(KIT)/layout/pll.gds build/$(KIT)/netlist/cells.spice
 .PHONY: faults-pll-layout
 faults-pll-layout: build/$(KIT)/layout/pll.gds build/$(KIT)/netlist/cells.spice
 	$(TCLSH) signoff/faults/layout.tcl $(KIT) -table signoff/faults/table_pll.tcl
+
+# ---- extracted benches of the whole PLL (issue 14): bench/pll_tuning.spice on the whole PLL's
+# extraction, beside its schematic run (same deck). The extracted view's results land in
+# $(OUT)/pex/<kit>/<corner>/ (check/prov.tcl prov_build_dirs), where pll_op first writes the
+# schematic operating point the extracted run reads back (stamped view=schematic: it is the
+# schematic's). The R+C netlist is signoff-pll's (signoff/pex.tcl; remade here when missing or
+# older than the layout), the C-only one signoff/pex.tcl -mode c. C-only results are no
+# extracted-view results (the provenance does not tell the two extractions apart): they run as
+# view 'other' into $(OUT)/pexc/, for the record beside the R+C ones (docs/porting.md).
+PEX_SRC := build/$(KIT)/layout/pll.gds build/$(KIT)/netlist/cells.spice signoff/pex.tcl signoff/lib.tcl
+build/$(KIT)/pex/pll.spice: $(PEX_SRC)
+	$(TCLSH) signoff/pex.tcl $(KIT) pll
+build/$(KIT)/pex/pll_c.spice: $(PEX_SRC)
+	$(TCLSH) signoff/pex.tcl $(KIT) pll -mode c
+# kit/corner of a stem 'kit/corner'
+kc = $(word 1,$(subst /, ,$(1))) $(word 2,$(subst /, ,$(1)))
+$(OUT)/pex/%/pll_op.meas: bench/pll_op.spice bench/run.tcl build/$$(word 1,$$(subst /, ,$$*))/netlist/cells.spice
+	$(TCLSH) bench/run.tcl $(call kc,$*) pll_op -mode $(MODE) -out $(OUT)/pex
+$(OUT)/pex/%/pll_tuning.meas: bench/pll_tuning.spice bench/run.tcl build/$$(word 1,$$(subst /, ,$$*))/pex/pll.spice $(OUT)/pex/%/pll_op.meas
+	$(TCLSH) bench/run.tcl $(call kc,$*) pll_tuning -mode $(MODE) -netlist build/$(word 1,$(subst /, ,$*))/pex/pll.spice -view extracted -out $(OUT)/pex
+$(OUT)/pexc/%/pll_op.meas: bench/pll_op.spice bench/run.tcl build/$$(word 1,$$(subst /, ,$$*))/netlist/cells.spice
+	$(TCLSH) bench/run.tcl $(call kc,$*) pll_op -mode $(MODE) -out $(OUT)/pexc
+$(OUT)/pexc/%/pll_tuning.meas: bench/pll_tuning.spice bench/run.tcl build/$$(word 1,$$(subst /, ,$$*))/pex/pll_c.spice $(OUT)/pexc/%/pll_op.meas
+	$(TCLSH) bench/run.tcl $(call kc,$*) pll_tuning -mode $(MODE) -netlist build/$(word 1,$(subst /, ,$*))/pex/pll_c.spice -view other -out $(OUT)/pexc
+# (the operating points are kept: make would take them for intermediate files and remove them)
+.PRECIOUS: $(OUT)/pex/%/pll_op.meas $(OUT)/pexc/%/pll_op.meas
+.PHONY: pex-tuning pex-tuning-c
+pex-tuning: $(foreach c,$(CORNERS),$(OUT)/pex/$(KIT)/$(c)/pll_tuning.meas)
+	@for c in $(CORNERS); do echo "pll_tuning $(KIT) $$c extracted:" `grep -E '^(fmin|fmax|duty_min|duty_max|p_top) ' $(OUT)/pex/$(KIT)/$$c/pll_tuning.meas`; done
+pex-tuning-c: $(foreach c,$(CORNERS),$(OUT)/pexc/$(KIT)/$(c)/pll_tuning.meas)
+	@for c in $(CORNERS); do echo "pll_tuning $(KIT) $$c C-only:" `grep -E '^(fmin|fmax|duty_min|duty_max|p_top) ' $(OUT)/pexc/$(KIT)/$$c/pll_tuning.meas`; done
 
 # ---- CI short form, both kits
 test: tools

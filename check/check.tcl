@@ -106,10 +106,12 @@ proc limit_text {kind lim} {
 # A Monte Carlo row names its run count, 'runs {<bench>.<name> <n>}': a result of fewer runs
 # gives no figure (the row fails here; 'short' is set, and the unmet list reads it as not
 # measured).
-proc check_row {kit corner row} {
+# view: the figures a row reads in that view (spec_row: the extracted view's vco_range and duty
+# read bench/pll_tuning.spice; every other row reads the same benches in both views).
+proc check_row {kit corner row {view schematic}} {
     global spec
     if {![info exists spec($row)]} { error "no row '$row' in spec" }
-    set r $spec($row)
+    set r [spec_row $row $view]
     set kind [dict get $r kind]
     set lim [dict get $r limit,$kit]
     set vals {}; set errs {}

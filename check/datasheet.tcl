@@ -28,7 +28,9 @@ proc cell {kit corner row} {
     global spec
     # rows measured at some corners only (Monte Carlo at tt): the others are not applicable
     if {[dict exists $spec($row) corners] && $corner ni [dict get $spec($row) corners]} { return "n/a" }
-    set refs [dict get $spec($row) meas]
+    # the row as judged in this view (spec_row: the extracted vco_range and duty read pll_tuning)
+    set r [spec_row $row $::view]
+    set refs [dict get $r meas]
     set stale 0; set missing 0
     foreach ref $refs {
         set f [meas_file $kit $corner [lindex [split $ref .] 0]]
@@ -36,13 +38,13 @@ proc cell {kit corner row} {
         if {$s eq "missing"} { set missing 1 } elseif {$s ne "fresh"} { set stale 1 }
     }
     if {$missing} { return "not measured" }
-    if {[dict exists $spec($row) modes]} {
+    if {[dict exists $r modes]} {
         foreach ref $refs {
             set m [dict get [prov_header [meas_file $kit $corner [lindex [split $ref .] 0]]] mode]
-            if {$m ni [dict get $spec($row) modes]} { return "not measured ($m form)" }
+            if {$m ni [dict get $r modes]} { return "not measured ($m form)" }
         }
     }
-    set c [check_row $kit $corner $row]
+    set c [check_row $kit $corner $row $::view]
     if {[dict get $c short]} { return "not measured ([join [dict get $c errs] {; }])" }
     set u [dict get $c unit]
     set t [join [lmap v [dict get $c vals] {string cat [fmt $v] $u}] ", "]

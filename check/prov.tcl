@@ -8,7 +8,8 @@
 # netlist/cells/<cell>.sp), the kit table and the hand analysis (they size every cell), the
 # inputs of every bench it 'uses' (its figures come in as parameters), for the extracted view
 # the layout and extraction scripts that made the extracted netlist, the kit's simulator set-up
-# file, and the simulator's version (prov_tool). A result whose recorded hash differs from the
+# file (and for the extracted view the kit's Magic set-up: magicrc, technology files, device
+# generators), and the simulator's version (prov_tool). A result whose recorded hash differs from the
 # one computed from today's files is stale (prov_state).
 # Usage: source check/prov.tcl
 package require sha256
@@ -115,6 +116,16 @@ proc prov_hash {kit corner bench view mode} {
         if {[regexp {set kit\(spiceinit\)\s+\{([^\}]*)\}} $kt -> si] && [info exists ::env(PDK_ROOT)]} {
             set si [string map [list {$PDK_ROOT} $::env(PDK_ROOT)] $si]
             if {[file exists $si]} { lappend lines "spiceinit [prov_file_hash $si]" }
+        }
+        # the extracted view: the kit's Magic set-up the extraction ran with (its magicrc and, in
+        # the magicrc's folder, the technology files with the extraction rules and the device
+        # generators the layouts are drawn with), which the Magic version alone does not pin
+        if {$view eq "extracted" && [regexp {set kit\(magicrc\)\s+\{([^\}]*)\}} $kt -> mrc] && [info exists ::env(PDK_ROOT)]} {
+            set mrc [string map [list {$PDK_ROOT} $::env(PDK_ROOT)] $mrc]
+            lappend lines "magicrc [expr {[file exists $mrc] ? [prov_file_hash $mrc] : {missing}}]"
+            foreach f [lsort [glob -nocomplain -directory [file dirname $mrc] *.tech *.tcl]] {
+                lappend lines "magic [file tail $f] [prov_file_hash $f]"
+            }
         }
     }
     sha2::sha256 -hex [join $lines \n]

@@ -62,11 +62,18 @@ proc candidates {kit corner view bench} {
     lappend c {*}[lmap d [lreverse [prov_build_dirs $B $kit $corner $view]] {file join $d $bench.meas}]
     lappend c [prov_result_file $R $kit $corner $view $bench]
 }
-# {state file}: the first fresh candidate, else the first stale one, else none.
-proc resolve {kit corner view bench} {
+# {state file}: the first fresh candidate, else the first stale one, else none. modes: the forms
+# a row takes figures from ('modes' of the row in that view, spec_row): a candidate of another
+# form is passed over (a fresh short form of this run does not hide the committed full form: the
+# extracted duty row, full form only, reads the committed pll_tuning while CI runs its short form).
+proc resolve {kit corner view bench {modes {}}} {
     set stale {}
     foreach f [candidates $kit $corner $view $bench] {
         set s [prov_state $f $view]
+        if {[llength $modes] && $s in {fresh stale}} {
+            set h [prov_header $f]
+            if {[dict exists $h mode] && [dict get $h mode] ni $modes} continue
+        }
         if {$s eq "fresh"} { return [list fresh $f] }
         if {$s in {stale unstamped} && $stale eq {}} { set stale $f }
     }
@@ -98,7 +105,7 @@ foreach kit $kits {
     foreach view $request(views) {
         foreach corner $request(corners) {
             foreach row $allrows {
-                set r $spec($row)
+                set r [spec_row $row $view]
                 if {[dict exists $r corners] && $corner ni [dict get $r corners]} continue
                 set refs [dict get $r meas]
                 if {[dict exists $r cross]} { lappend refs [lindex [dict get $r cross] 0] }
@@ -106,16 +113,14 @@ foreach kit $kits {
                 set worst fresh
                 array unset pick
                 foreach b $benches {
-                    lassign [resolve $kit $corner $view $b] s f
-                    # a row some forms of the bench do not measure (pull_in: full form only)
-                    if {$f ne {} && [dict exists $r modes] && [dict get [prov_header $f] mode] ni [dict get $r modes]} {
-                        set s none; set f {}
-                    }
+                    # a row some forms of the bench do not measure (pull_in, the extracted duty:
+                    # full form only) reads the first result of a form it takes
+                    lassign [resolve $kit $corner $view $b [expr {[dict exists $r modes] ? [dict get $r modes] : {}}]] s f
                     if {$s eq "none"} { set worst none } elseif {$s eq "stale" && $worst eq "fresh"} { set worst stale }
                     if {$f ne {}} { set pick($kit,$corner,$b) $f }
                 }
                 set lim "[limit_text [dict get $r kind] [dict get $r limit,$kit]][dict get $r unit]"
-                set c [check_row $kit $corner $row]
+                set c [check_row $kit $corner $row $view]
                 set best [vals_text $c]
                 # a Monte Carlo of too few runs is no figure
                 if {$worst eq "fresh" && [dict get $c short]} {

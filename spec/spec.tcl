@@ -214,6 +214,34 @@ set spec(spo_mc) {
     reason ""
 }
 
+# ---- the extracted view (issue 14): rows that read another bench there. The schematic rows
+# vco_range and duty read vco_tuning and duty, which run the VCO alone with its duty-corrector
+# load; the layout holds those cells only inside the whole tiled PLL, and the wiring that sets
+# the extracted speed (the ring's routing across the VCO row, the VCO output and clk nets) exists
+# only in the whole PLL's extraction (build/<kit>/pex/pll.spice). In the extracted view these
+# rows read the open-loop tuning bench of the whole PLL, bench/pll_tuning.spice, run with the
+# same deck on both netlists: fmin and fmax over its 8 control voltages, duty at its points
+# nearest 100 MHz, 500 MHz and 1 GHz. Limits, kind and unit stay the row's. Each entry replaces
+# the row's 'meas' (and 'modes') in that view:
+#   spec(meas,<view>) {<row> {meas {<bench>.<name> ...} ?modes {short|full ...}?} ...}
+# duty: full form only (the short form runs the bottom and the top of the range: no point near
+# 500 MHz); vco_range: both forms (the short form's two points are the full form's ends).
+set spec(meas,extracted) {
+    vco_range {meas {pll_tuning.fmin pll_tuning.fmax}}
+    duty      {meas {pll_tuning.duty_min pll_tuning.duty_max} modes full}
+}
+# A row as it is judged in a view: its entry, with the view's 'meas' and 'modes' where
+# spec(meas,<view>) names the row (check/check.tcl check_row, check/unmet.tcl, check/datasheet.tcl).
+proc spec_row {row {view schematic}} {
+    global spec
+    if {![info exists spec($row)]} { error "no row '$row' in spec" }
+    set r $spec($row)
+    if {[info exists spec(meas,$view)] && [dict exists $spec(meas,$view) $row]} {
+        set r [dict merge $r [dict get $spec(meas,$view) $row]]
+    }
+    return $r
+}
+
 # ---- corners (issue 13): what every kit's corner must load and where it runs. The request asks
 # for TT and two extreme corners; the extremes pair the device corner with the resistor and
 # capacitor corner that slows the same paths (slow devices with high R and C at 125 C and the

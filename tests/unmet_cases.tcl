@@ -28,6 +28,15 @@
 #   no_expect     the expectation file missing: must fail, not read as no expectations
 #   scratch       a scratch bench's result (bench/zz*) in build/ and results/: make results does
 #                 not keep it, the datasheet does not print it
+#   ext_view      (issue 14) the extracted view's vco_range and duty read bench/pll_tuning
+#                 (spec(meas,extracted)): a committed full-form extracted pll_tuning (fmax
+#                 226 MHz, duties 45.5 and 49.8 %) makes both extracted items failing with its
+#                 figures while the schematic vco_range stays met from vco_tuning; the datasheet
+#                 prints the same figures in its extracted column
+#   ext_short     this run's short form beside that committed full form: the extracted vco_range
+#                 reads the short form (fmax 230 MHz), the duty row (full form only) the committed
+#                 full form, not 'not measured'
+#   ext_short_only the short form alone: vco_range measured, duty not measured
 set top [file normalize [file join [file dirname [info script]] ..]]
 set work [file join $top build tests unmet]
 file delete -force $work
@@ -42,12 +51,14 @@ proc wr {f text} { file mkdir [file dirname $f]; set fh [open $f w]; puts -nonew
 # A result file of case <case> in its build or results folder (where: build | results), with a
 # header stamped from the scratch tree's inputs, and the given figures; placed where the tree's
 # own check/prov.tcl says such a result lies.
-proc result {case where kit corner view bench body} {
+# (mode: the bench form it is stamped with, short by default; a full form in build/ lies in
+# build/full/)
+proc result {case where kit corner view bench body {mode short}} {
     set dir [file join $::work $case $where]
-    set place [expr {$where eq "build" ? "\[file join \[lindex \[prov_build_dirs $dir $kit $corner $view\] 0\] $bench.meas\]"
+    set place [expr {$where eq "build" ? "\[file join \[lindex \[prov_build_dirs $dir $kit $corner $view\] [expr {$mode eq "full"}]\] $bench.meas\]"
                                        : "\[prov_result_file $dir $kit $corner $view $bench\]"}]
     lassign [exec tclsh << "source [file join $::tree check prov.tcl]
-        puts \[list $place \[prov_stamp $kit $corner $bench $view short 0\]\]"] f stamp
+        puts \[list $place \[prov_stamp $kit $corner $bench $view $mode 0\]\]"] f stamp
     wr $f "$stamp\n$body\n"
     return $f
 }
@@ -199,6 +210,33 @@ set ds [file join $work scratch datasheet.md]
 exec tclsh [file join $tree check datasheet.tcl] sky130 -results $r -out $ds
 set fh [open $ds]; set dtext [read $fh]; close $fh
 ok scratch [expr {$kept eq "sky130/tt/schematic/vco_tuning.meas" && ![string match *zz_* $dtext] && [string match *vco_tuning* $dtext]}] "kept {$kept}; datasheet prints zz_: [string match *zz_* $dtext]"
+
+# ext_view, ext_short, ext_short_only: the extracted view's rows read pll_tuning
+set tune_full "fmin 4.2e6\nfmax 2.26e8\nduty_min 45.5\nduty_max 49.8\nf_p0 4.2e6\nf_p7 2.26e8"
+set tune_short "fmin 4.2e6\nfmax 2.3e8\nduty_min 47\nduty_max 48\nf_p0 4.2e6\nf_p7 2.3e8"
+result ext_view results sky130 tt schematic vco_tuning $vco_pass
+result ext_view results sky130 tt extracted pll_tuning $tune_full full
+lassign [unmet ext_view -expect $none] rc out
+set r [file join $work ext_view results]
+set ds [file join $work ext_view datasheet.md]
+exec tclsh [file join $tree check datasheet.tcl] sky130 -results $r -out $ds
+set fh [open $ds]; set dtext [read $fh]; close $fh
+ok ext_view [expr {[regexp -line {^UNMET sky130 tt extracted vco_range best=4.2MHz,226MHz limit=covers:100M..1GHz attempts=0 failing$} $out]
+                   && [regexp -line {^UNMET sky130 tt extracted duty best=45.5%,49.8% limit=48..52% attempts=0 failing$} $out]
+                   && ![regexp -line {^UNMET sky130 tt schematic vco_range } $out]
+                   && [regexp -line {^\| vco_range \|.*\| 4.2MHz, 226MHz \(} $dtext] && [regexp -line {^\| duty \|.*\| 45.5%, 49.8% \(} $dtext]}] \
+    "[join [regexp -all -inline -line {^UNMET sky130 tt \S+ (vco_range|duty) .*$} $out] \n]\n[join [regexp -all -inline -line {^\| (vco_range|duty) \|.*$} $dtext] \n]"
+result ext_short results sky130 tt extracted pll_tuning $tune_full full
+result ext_short build sky130 tt extracted pll_tuning $tune_short short
+lassign [unmet ext_short -expect $none] rc out
+ok ext_short [expr {[regexp -line {^UNMET sky130 tt extracted vco_range best=4.2MHz,230MHz } $out]
+                    && [regexp -line {^UNMET sky130 tt extracted duty best=45.5%,49.8% .* failing$} $out]}] \
+    [join [regexp -all -inline -line {^UNMET sky130 tt extracted (vco_range|duty) .*$} $out] \n]
+result ext_short_only build sky130 tt extracted pll_tuning $tune_short short
+lassign [unmet ext_short_only -expect $none] rc out
+ok ext_short_only [expr {[regexp -line {^UNMET sky130 tt extracted vco_range best=4.2MHz,230MHz .* failing$} $out]
+                         && [regexp -line {^UNMET sky130 tt extracted duty best=none .* not-measured$} $out]}] \
+    [join [regexp -all -inline -line {^UNMET sky130 tt extracted (vco_range|duty) .*$} $out] \n]
 
 puts "$npass passed, $nfail failed"
 exit [expr {$nfail ? 1 : 0}]

@@ -1,0 +1,65 @@
+* pll_op: the DC operating point of the whole PLL as the open-loop tuning bench holds it
+* (bench/pll_tuning.spice: control node vctl held by a source, here at the middle of the
+* corner's usable control range; CP code 0, N = 20, output divider /1, the 50 MHz reference at
+* its t = 0 level, the ring held apart by the same kick), on the SCHEMATIC netlist only, written
+* for pll_tuning to read back as node sets (issue 14). The RC-extracted PLL's operating point
+* does not converge directly: Newton from scratch falls back to gmin and source stepping, 54 to
+* 530 s a point (SKY130 ff failed every method). Its nets carry the schematic's names
+* (signoff/pex.tcl), and at DC the extraction's wiring R and C change nothing, so the schematic's
+* operating point is the extracted one's, up to the unnamed wiring nodes.
+* Written: every node voltage inside the PLL (ngspice wrnodev: '.ic v(node) = value' lines,
+* pll_op.ic) turned into '.nodeset' lines in pll_op.nodeset, WITHOUT the VCO's nodes (xpll.xv.*
+* and its nets outp, outn, ivco): those move with the control voltage, and a node set taken at
+* the middle of the range steered the extracted operating point at the bottom of the range into
+* gmin stepping (SKY130 tt, 134 s) where the other nodes alone converge directly (16 s; the
+* numbers in docs/porting.md). The states the node sets fix (bias, charge pump, PFD, dividers,
+* duty corrector) do not move with the control voltage.
+* pll_tuning includes ../pll_op.run/pll_op.nodeset: this bench runs first in the same output
+* folder ('*@ uses pll_op' there; in the extracted view's folder it runs on the schematic
+* netlist too, stamped view=schematic: the figures are the schematic's by construction). The
+* figures below (a few bias nodes and the supply current) record which operating point it was.
+* The text tools: ngspice's own 'shell' runs sed (its 'w' flag writes the file: ngspice takes a
+* '>' on a shell line as its own redirection).
+*@ repeatability 1e-3
+.include corner.inc
+* 1 Tohm node shunts (the dividers' TSPC nodes float at DC), as in the loop benches
+.option rshunt=1e12
+Vdd vdd 0 {vdd}
+Vref ref 0 pulse(0 {vdd} 5n 50p 50p {10n-50p} 20n)
+Vc0 c0 0 0
+Vc1 c1 0 0
+Vc2 c2 0 0
+Vc3 c3 0 0
+Vt0 t0 0 0
+Vt1 t1 0 0
+Vt2 t2 0 0
+* N = 20: M = 10 (m3..m0 = 1010)
+Vm0 m0 0 0
+Vm1 m1 0 {vdd}
+Vm2 m2 0 0
+Vm3 m3 0 {vdd}
+Vs s 0 0
+Vctl vctl 0 {vc_mid}
+Xpll ref c0 c1 c2 c3 t0 t1 t2 m0 m1 m2 m3 s s s clkout clk fb vctl vdd 0 pll
+* the ring kick of pll_tuning (one stage output pair held apart): the outputs, the duty
+* corrector and the dividers take defined logic levels
+.ic v(xpll.xv.a1)=0 v(xpll.xv.b1)={vdd}
+.control
+op
+wrnodev pll_op.ic
+shell sed -n -e /xpll[.]xv[.]/d -e /xpll[.]outp[^a-z0-9_]/d -e /xpll[.]outn[^a-z0-9_]/d -e /xpll[.]ivco[^a-z0-9_]/d -e /v.xpll[.]/s/^[.]ic/.nodeset/wpll_op.nodeset pll_op.ic
+let ia = -i(vdd)
+let vbn = v(xpll.vbn)
+let vbp = v(xpll.vbp)
+let vbnc = v(xpll.vbnc)
+let vbpc = v(xpll.vbpc)
+let vi = v(xpll.ivco)
+echo "vctl $&p_vc_mid" > out.meas
+echo "idd_op $&ia" >> out.meas
+echo "v_vbn $&vbn" >> out.meas
+echo "v_vbp $&vbp" >> out.meas
+echo "v_vbnc $&vbnc" >> out.meas
+echo "v_vbpc $&vbpc" >> out.meas
+echo "v_ivco $&vi" >> out.meas
+.endc
+.end

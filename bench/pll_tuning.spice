@@ -1,0 +1,292 @@
+* pll_tuning: open-loop tuning of the WHOLE PLL (netlist/cells/pll.sp), one deck for the schematic
+* and the RC-extracted netlist (issue 14): the control node vctl held by an ideal source, CP code
+* 0, N = 20 (M = 10), output divider /1, the 50 MHz reference running, the ring kicked as
+* bench/pll_lock.spice does (one stage output pair held apart in the operating point, released
+* at t = 0). Points: 8 control voltages evenly over the corner's usable control range vc_lo ..
+* vc_hi (hand analysis, as vco_tuning); the short form runs the bottom and the top only, the same
+* two points of the same procedure, so its fmin and fmax are the full form's.
+* Per point: the operating point (from scratch, guided by the node sets the schematic run of
+* bench/pll_op.spice wrote in the same output folder: the extracted operating point does not
+* converge directly otherwise, see pll_op), then a transient watched edge by edge (ngspice 'stop
+* when' and 'resume'): the first rising edge of clk (vdd/2) after t = 0 is the ring's start and
+* is skipped; from the second on, periods of clk are counted until 8 are counted, or, at low
+* frequency, 2 or more are counted and 40 ns have passed since the count began (a period at the
+* bottom of the extracted range is 100..300 ns); the transient ends there. The VCO output
+* (xpll.outp) is watched the same way: when it completes 12 periods after its first edge while
+* clk has not completed its count, clk is broken at that point (the duty corrector fails: seen
+* above 1 GHz on SG13G2) and the point gives no clk figure; a transient also ends at 4 us.
+* Per point i, over the counted clk periods: f_p<i> (counted periods / time from their first to
+* their last rising edge), duty_p<i> (high time over that time, vdd/2), p_p<i> (mean supply
+* power -i(vdd)*vdd over the same window: the whole PLL, the reference's PFD and CP switching at
+* code 0 included), n_p<i> (periods counted), vctl_p<i>; fv_p<i> the VCO output's frequency over
+* its own counted periods where it has them (may be absent at a point where clk gave its count
+* first); clk_ok_p<i> 1 when clk gave its count. A point without a clk count writes no f_p<i>,
+* duty_p<i> or p_p<i>: fmin and fmax (declared reductions over f_p*) then leave it out, which can
+* only narrow the range the rows see.
+* Duty at the points nearest 100 MHz, 500 MHz and 1 GHz (nearest on a log scale, among the points
+* with a clk count): duty_n100m, duty_n500m, duty_n1g, with f_n100m, f_n500m, f_n1g the frequency
+* of the point each was taken at. Where the range stops short of a target the nearest point is
+* the end of the range (the extracted SKY130 PLL of today: 1 GHz is taken at its top, about
+* 226 MHz): f_n1g says so, and the vco_range row fails on the same figures. duty_min and duty_max
+* are declared reductions over the three. p_top: the power at the top point (vctl = vc_hi).
+* Which rows read it: in the extracted view the rows vco_range (fmin, fmax) and duty (duty_min,
+* duty_max, full form only: the short form has no point near 500 MHz) read this bench
+* (spec(meas,extracted) in spec/spec.tcl), not vco_tuning and duty: those benches run the VCO
+* alone with its duty-corrector load, cells of which the layout holds only the whole tiled PLL;
+* the wiring that costs the speed (the ring's routing across the VCO row, the VCO output and
+* clk nets) exists only in the whole PLL's extraction. The schematic view's rows read vco_tuning
+* and duty as before; this bench's schematic run stands beside the extracted one, same deck.
+* Node names: the extracted netlist carries the schematic's (signoff/pex.tcl), so the kick and
+* the watched nodes read the same in both views.
+*@ uses pll_op
+*@ reduce fmin min f_p*
+*@ reduce fmax max f_p*
+*@ reduce duty_min min duty_n100m duty_n500m duty_n1g
+*@ reduce duty_max max duty_n100m duty_n500m duty_n1g
+*@ may-fail fva fvz
+*@ repeatability 1e-3
+.include corner.inc
+* the schematic operating point of bench/pll_op.spice (same kit, corner, output folder) as node
+* sets: missing (pll_op not run first) fails the run
+.include ../pll_op.run/pll_op.nodeset
+* 1 Tohm node shunts (the dividers' TSPC nodes float at DC)
+.option rshunt=1e12
+Vdd vdd 0 {vdd}
+Vref ref 0 pulse(0 {vdd} 5n 50p 50p {10n-50p} 20n)
+* CP code 0: the loop is open; vctl is held by Vctl
+Vc0 c0 0 0
+Vc1 c1 0 0
+Vc2 c2 0 0
+Vc3 c3 0 0
+Vt0 t0 0 0
+Vt1 t1 0 0
+Vt2 t2 0 0
+* N = 20: M = 10 (m3..m0 = 1010)
+Vm0 m0 0 0
+Vm1 m1 0 {vdd}
+Vm2 m2 0 0
+Vm3 m3 0 {vdd}
+* output divider /1
+Vs s 0 0
+Vctl vctl 0 {vc_lo}
+Xpll ref c0 c1 c2 c3 t0 t1 t2 m0 m1 m2 m3 s s s clkout clk fb vctl vdd 0 pll
+* ring kick (one stage output pair held apart at the operating point): a deterministic start
+.ic v(xpll.xv.a1)=0 v(xpll.xv.b1)={vdd}
+.control
+* Vectors the loop over the points reads and writes live in the const plot (a vector lives in
+* the plot current when it is made; const is searched from every plot); those of one point's
+* transient in its own plot, carried back as strings (as in bench/pll_lock.spice).
+setplot const
+let vh = p_vdd/2
+let vlo = p_vc_lo
+let vhi = p_vc_hi
+let npf = 8
+* periods counted: at most ncmax, at least ncmin once twin has passed since the count began;
+* the VCO output's periods that declare clk broken; the transient's end
+let ncmax = 8
+let ncmin = 2
+let twin = 40n
+let nvbrk = 12
+let tcap = 4u
+* the points of this form: full 0..7, short the two ends (the full form's points 0 and 7)
+if p_short = 1
+  compose pts values 0 7
+else
+  compose pts values 0 1 2 3 4 5 6 7
+end
+let npts = length(pts)
+let fv = vector(npts)
+let dv = vector(npts)
+let okv = vector(npts)
+echo "# pll_tuning: per point, then the figures" > out.meas
+echo "* vctl_V f_clk_Hz duty_pct p_W f_vco_Hz" > tuning_curve.txt
+save v(clk) v(xpll.outp) i(vdd)
+let k = 0
+while k < npts
+  setplot const
+  let ip = pts[k]
+  let v = vlo + ip*(vhi - vlo)/(npf - 1)
+  alter vctl dc = v
+  * the first stop just after t = 0 (a stop at the operating point itself would make 'resume'
+  * start the analysis over, in a new plot), then one at every crossing of vh the watch awaits
+  delete all
+  stop when time > 10p
+  tran 10p $&tcap 0 50p
+  * watch clk and the VCO output edge by edge: sc/so = 1 while waiting for the signal to go
+  * below vh, 2 while waiting for it to rise through it; rc/ro count their rising edges
+  let sc = 1
+  let so = 1
+  let rc = 0
+  let ro = 0
+  let tc0 = -1
+  let done = 0
+  while done = 0
+    * the last point so far (a stop at t = 0 leaves vectors of one point: no index then)
+    let nt = length(time)
+    if nt > 1
+      let tn = time[nt - 1]
+      let vcn = v(clk)[nt - 1]
+      let von = v(xpll.outp)[nt - 1]
+    else
+      let tn = time
+      let vcn = v(clk)
+      let von = v(xpll.outp)
+    end
+    if sc = 1
+      if vcn < vh
+        let sc = 2
+      end
+    else
+      if vcn > vh
+        let sc = 1
+        let rc = rc + 1
+        if rc = 2
+          let tc0 = tn
+        end
+      end
+    end
+    if so = 1
+      if von < vh
+        let so = 2
+      end
+    else
+      if von > vh
+        let so = 1
+        let ro = ro + 1
+      end
+    end
+    * counted clk periods: rising edges after the first (the start) minus one
+    let nc = rc - 2
+    if nc >= ncmax
+      let done = 1
+    end
+    if nc >= ncmin
+      if tn - tc0 >= twin
+        let done = 1
+      end
+    end
+    if ro - 1 >= nvbrk
+      if nc < ncmin
+        let done = 1
+      end
+    end
+    if tn >= tcap
+      let done = 1
+    end
+    if done = 0
+      delete all
+      if sc = 1
+        stop when v(clk) < $&vh
+      else
+        stop when v(clk) > $&vh
+      end
+      if so = 1
+        stop when v(xpll.outp) < $&vh
+      else
+        stop when v(xpll.outp) > $&vh
+      end
+      stop when time > $&tcap
+      resume
+    end
+  end
+  delete all
+  let nc = rc - 2
+  echo "vctl_p$&ip $&v" >> out.meas
+  let ok = 0
+  let f = 0
+  let dty = 0
+  let p = 0
+  if nc >= ncmin
+    let ok = 1
+    * the counted periods: rising edges 2 .. nc+2 (edge 1 is the start)
+    let nend = nc + 2
+    meas tran ta when v(clk)=$&vh rise=2
+    meas tran tz when v(clk)=$&vh rise=$&nend
+    let f = nc/(tz - ta)
+    let hs = 0
+    let j = 2
+    while j < nend
+      meas tran tr when v(clk)=$&vh rise=$&j
+      meas tran tq when v(clk)=$&vh fall=1 td=$&tr
+      let hs = hs + tq - tr
+      let j = j + 1
+    end
+    let dty = 100*hs/(tz - ta)
+    meas tran iavg avg i(vdd) from=$&ta to=$&tz
+    let p = -iavg*p_vdd
+    echo "f_p$&ip $&f" >> out.meas
+    echo "duty_p$&ip $&dty" >> out.meas
+    echo "p_p$&ip $&p" >> out.meas
+    echo "n_p$&ip $&nc" >> out.meas
+    if ip = npf - 1
+      echo "p_top $&p" >> out.meas
+    end
+  end
+  echo "clk_ok_p$&ip $&ok" >> out.meas
+  * the VCO output over its own periods after its first rising edge, where it has at least two
+  let fvc = 0
+  if ro >= 3
+    let nvo = ro - 1
+    if nvo > 9
+      let nvo = 9
+    end
+    let fva = -1
+    let fvz = -1
+    meas tran fva when v(xpll.outp)=$&vh rise=2
+    let nz = nvo + 1
+    meas tran fvz when v(xpll.outp)=$&vh rise=$&nz
+    if fvz > fva
+      if fva > 0
+        let fvc = (nvo - 1)/(fvz - fva)
+        echo "fv_p$&ip $&fvc" >> out.meas
+      end
+    end
+  end
+  echo "$&v $&f $&dty $&p $&fvc" >> tuning_curve.txt
+  set fs = "$&f"
+  set ds = "$&dty"
+  set oks = "$&ok"
+  setplot const
+  let fv[k] = $fs
+  let dv[k] = $ds
+  let okv[k] = $oks
+  let k = k + 1
+end
+* duty at the points nearest 100 MHz, 500 MHz and 1 GHz (log distance), among the points with a
+* clk count; none with a count: nothing written (the duty row then reads no figure)
+compose ftg values 100e6 500e6 1e9
+let m = 0
+while m < 3
+  let best = 1e9
+  let bk = -1
+  let k = 0
+  while k < npts
+    if okv[k] = 1
+      let dist = abs(ln(fv[k]/ftg[m]))
+      if dist < best
+        let best = dist
+        let bk = k
+      end
+    end
+    let k = k + 1
+  end
+  if bk >= 0
+    let dn = dv[bk]
+    let fn = fv[bk]
+    if m = 0
+      echo "duty_n100m $&dn" >> out.meas
+      echo "f_n100m $&fn" >> out.meas
+    end
+    if m = 1
+      echo "duty_n500m $&dn" >> out.meas
+      echo "f_n500m $&fn" >> out.meas
+    end
+    if m = 2
+      echo "duty_n1g $&dn" >> out.meas
+      echo "f_n1g $&fn" >> out.meas
+    end
+  end
+  let m = m + 1
+end
+.endc
+.end
