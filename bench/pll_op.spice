@@ -1,23 +1,24 @@
 * pll_op: the DC operating point of the whole PLL as the open-loop tuning bench holds it
 * (bench/pll_tuning.spice: control node vctl held by a source, here at the middle of the
-* corner's usable control range; CP code 0, N = 20, output divider /1, the 50 MHz reference at
-* its t = 0 level, the ring held apart by the same kick), on the SCHEMATIC netlist only, written
+* corner's usable control range; CP code 0, N = 20, output divider /1, the reference held low,
+* the ring held apart by the same kick), on the SCHEMATIC netlist only, written
 * for pll_tuning to read back as node sets (issue 14). The RC-extracted PLL's operating point
-* does not converge directly: Newton from scratch falls back to gmin and source stepping, 54 to
-* 530 s a point (SKY130 ff failed every method). Its nets carry the schematic's names
-* (signoff/pex.tcl), and at DC the extraction's wiring R and C change nothing, so the schematic's
-* operating point is the extracted one's, up to the unnamed wiring nodes.
+* does not converge directly from scratch: ngspice falls back to gmin and source stepping (54 to
+* 530 s a point in the issue's runs; SKY130 ff failed every method). Its nets carry the
+* schematic's names (signoff/pex.tcl), and at DC the extraction's wiring R and C change nothing,
+* so the schematic's operating point is the extracted one's at every named net.
 * Written: every node voltage inside the PLL (ngspice wrnodev: '.ic v(node) = value' lines,
 * pll_op.ic) turned into '.nodeset' lines in pll_op.nodeset, WITHOUT the VCO's nodes (xpll.xv.*
-* and its nets outp, outn, ivco): those move with the control voltage, and a node set taken at
-* the middle of the range steered the extracted operating point at the bottom of the range into
-* gmin stepping (SKY130 tt, 134 s) where the other nodes alone converge directly (16 s; the
-* numbers in docs/porting.md). The states the node sets fix (bias, charge pump, PFD, dividers,
-* duty corrector) do not move with the control voltage.
+* and its nets outp, outn, ivco): those move with the control voltage, and node sets taken at
+* the middle of the range steered the extracted SKY130 operating point at the bottom of the range
+* into gmin stepping, where the other nodes alone let Newton converge directly. The states the
+* node sets fix (bias, charge pump, PFD, dividers, duty corrector) do not move with the control
+* voltage. Their measured effect per kit and corner (operating point time and method, with and
+* without them): docs/porting.md.
 * pll_tuning includes ../pll_op.run/pll_op.nodeset: this bench runs first in the same output
 * folder ('*@ uses pll_op' there; in the extracted view's folder it runs on the schematic
 * netlist too, stamped view=schematic: the figures are the schematic's by construction). The
-* figures below (a few bias nodes and the supply current) record which operating point it was.
+* figures below (bias nodes and the supply current) record which operating point it was.
 * The text tools: ngspice's own 'shell' runs sed (its 'w' flag writes the file: ngspice takes a
 * '>' on a shell line as its own redirection).
 *@ repeatability 1e-3
@@ -25,7 +26,7 @@
 * 1 Tohm node shunts (the dividers' TSPC nodes float at DC), as in the loop benches
 .option rshunt=1e12
 Vdd vdd 0 {vdd}
-Vref ref 0 pulse(0 {vdd} 5n 50p 50p {10n-50p} 20n)
+Vref ref 0 0
 Vc0 c0 0 0
 Vc1 c1 0 0
 Vc2 c2 0 0

@@ -1,24 +1,29 @@
 * pll_tuning: open-loop tuning of the WHOLE PLL (netlist/cells/pll.sp), one deck for the schematic
 * and the RC-extracted netlist (issue 14): the control node vctl held by an ideal source, CP code
-* 0, N = 20 (M = 10), output divider /1, the 50 MHz reference running, the ring kicked as
+* 0, N = 20 (M = 10), output divider /1, the reference held low, the ring kicked as
 * bench/pll_lock.spice does (one stage output pair held apart in the operating point, released
 * at t = 0). Points: 8 control voltages evenly over the corner's usable control range vc_lo ..
 * vc_hi (hand analysis, as vco_tuning); the short form runs the bottom and the top only, the same
 * two points of the same procedure, so its fmin and fmax are the full form's.
 * Per point: the operating point (from scratch, guided by the node sets the schematic run of
 * bench/pll_op.spice wrote in the same output folder: the extracted operating point does not
-* converge directly otherwise, see pll_op), then a transient watched edge by edge (ngspice 'stop
+* converge directly otherwise, see pll_op; its cost per point is in the log, ngspice rusage),
+* then a transient watched edge by edge (ngspice 'stop
 * when' and 'resume'): the first rising edge of clk (vdd/2) after t = 0 is the ring's start and
-* is skipped; from the second on, periods of clk are counted until 8 are counted, or, at low
-* frequency, 2 or more are counted and 40 ns have passed since the count began (a period at the
-* bottom of the extracted range is 100..300 ns); the transient ends there. The VCO output
+* is skipped; from the second on, periods of clk are counted until 20 are counted (one whole
+* cycle of the feedback divider, N = 20: the dividers' load on clk and clkb and their supply
+* current repeat every 20 periods, so duty and power over 20 periods do not depend on where the
+* count began; over 8 periods they moved by 0.6 % of duty and 5 % of power at the SKY130 top
+* between two schematic runs of different operating-point paths), or, at low frequency, 2 or more
+* are counted and 250 ns have passed since the count began (20 periods down to 80 MHz; a period at
+* the bottom of the extracted range is 80..300 ns); the transient ends there. The VCO output
 * (xpll.outp) is watched the same way: when it completes 12 periods after its first edge while
 * clk has not completed its count, clk is broken at that point (the duty corrector fails: seen
-* above 1 GHz on SG13G2) and the point gives no clk figure; a transient also ends at 4 us.
+* above 1 GHz on SG13G2) and the point gives no clk figure; a transient also ends at 4 us, or
+* when the VCO output has not crossed vdd/2 for 1 us (a ring that does not run).
 * Per point i, over the counted clk periods: f_p<i> (counted periods / time from their first to
 * their last rising edge), duty_p<i> (high time over that time, vdd/2), p_p<i> (mean supply
-* power -i(vdd)*vdd over the same window: the whole PLL, the reference's PFD and CP switching at
-* code 0 included), n_p<i> (periods counted), vctl_p<i>; fv_p<i> the VCO output's frequency over
+* power -i(vdd)*vdd over the same window: the whole PLL from its one supply), n_p<i> (periods counted), vctl_p<i>; fv_p<i> the VCO output's frequency over
 * its own counted periods where it has them (may be absent at a point where clk gave its count
 * first); clk_ok_p<i> 1 when clk gave its count. A point without a clk count writes no f_p<i>,
 * duty_p<i> or p_p<i>: fmin and fmax (declared reductions over f_p*) then leave it out, which can
@@ -51,8 +56,18 @@
 .include ../pll_op.run/pll_op.nodeset
 * 1 Tohm node shunts (the dividers' TSPC nodes float at DC)
 .option rshunt=1e12
+* KLU: the extracted PLL's matrix (10 to 20 thousand nodes) factors about 3x faster than with the
+* default sparse solver, the figures the same to 1e-5 (SKY130 tt extracted, top and bottom point:
+* f 225.795 MHz both, duty 49.5903 % both; bottom 3.86032 MHz both, duty 45.8662 / 45.8667 %;
+* docs/porting.md). The loop benches stay on the default solver: there an operating point
+* without node sets fell into the transient-op fallback with KLU (toolchain notes).
+.option klu
 Vdd vdd 0 {vdd}
-Vref ref 0 pulse(0 {vdd} 5n 50p 50p {10n-50p} 20n)
+* The reference held low: the open loop needs none, and with the 50 MHz reference running the
+* power over 20 clk periods moved with where the PFD's edges fell in the window (SKY130 tt
+* schematic top: 3.98 and 4.18 mW between two runs); the PFD takes one state after the first
+* feedback edge and keeps it, the CP at code 0 passes no current.
+Vref ref 0 0
 * CP code 0: the loop is open; vctl is held by Vctl
 Vc0 c0 0 0
 Vc1 c1 0 0
@@ -81,13 +96,17 @@ let vh = p_vdd/2
 let vlo = p_vc_lo
 let vhi = p_vc_hi
 let npf = 8
-* periods counted: at most ncmax, at least ncmin once twin has passed since the count began;
+* periods counted: ncmax (a whole feedback-divider cycle), at least ncmin once twin has passed
+* since the count began;
 * the VCO output's periods that declare clk broken; the transient's end
-let ncmax = 8
+let ncmax = 20
 let ncmin = 2
-let twin = 40n
+let twin = 250n
 let nvbrk = 12
 let tcap = 4u
+* a VCO output without a crossing for tquiet is stopped (no oscillation): the point ends there
+* (the longest gap seen, the extracted SKY130 ring at the bottom of the range: about 200 ns)
+let tquiet = 1u
 * the points of this form: full 0..7, short the two ends (the full form's points 0 and 7)
 if p_short = 1
   compose pts values 0 7
@@ -119,6 +138,7 @@ while k < npts
   let rc = 0
   let ro = 0
   let tc0 = -1
+  let tvo = 0
   let done = 0
   while done = 0
     * the last point so far (a stop at t = 0 leaves vectors of one point: no index then)
@@ -148,11 +168,13 @@ while k < npts
     if so = 1
       if von < vh
         let so = 2
+        let tvo = tn
       end
     else
       if von > vh
         let so = 1
         let ro = ro + 1
+        let tvo = tn
       end
     end
     * counted clk periods: rising edges after the first (the start) minus one
@@ -173,6 +195,10 @@ while k < npts
     if tn >= tcap
       let done = 1
     end
+    if tn - tvo >= tquiet
+      let done = 1
+    end
+    let tqs = tvo + tquiet
     if done = 0
       delete all
       if sc = 1
@@ -186,10 +212,14 @@ while k < npts
         stop when v(xpll.outp) > $&vh
       end
       stop when time > $&tcap
+      stop when time > $&tqs
       resume
     end
   end
   delete all
+  * the cost of the point in the log: Newton iterations and analysis time, the operating point
+  * included (ngspice counts them from the start of the run)
+  rusage totiter traniter time trantime
   let nc = rc - 2
   echo "vctl_p$&ip $&v" >> out.meas
   let ok = 0
@@ -227,8 +257,8 @@ while k < npts
   let fvc = 0
   if ro >= 3
     let nvo = ro - 1
-    if nvo > 9
-      let nvo = 9
+    if nvo > 21
+      let nvo = 21
     end
     let fva = -1
     let fvz = -1
