@@ -23,8 +23,14 @@
 #   before issue 25's DRC part (a50f077) 300 s CPU SKY130, 660 s SG13G2; with it (this list)
 #   455 s and 927 s: the gate cases about 120 s and 215 s of it, the poly and MIM fault lines
 #   about 75 s and 90 s, KLayout's reading of each GDS before a deck runs the rest.
+#   Then the extracted whole PLL (issue 14): the C-only extraction beside signoff-pll's R+C one,
+#   the extracted netlist's check fed damaged copies (tests/pex_cases.tcl), and the short form of
+#   the open-loop tuning bench on the R+C extraction at tt (bench/pll_tuning.spice: the bottom and
+#   the top of the control range; make pex-tuning), held against the committed full form
+#   (tests/pex_tuning_cases.tcl); its figures also feed the unmet list's extracted vco_range at
+#   tt. R+C, not C-only: with KLU it fits (its cost: docs/porting.md).
 foreach kit {sg13g2 sky130} {
-    test layout-$kit "make --no-print-directory KIT=$kit m1-benches && make --no-print-directory KIT=$kit toolchain && make --no-print-directory KIT=$kit faults-inv && tclsh tests/lvs_gate_cases.tcl $kit && make --no-print-directory -j2 KIT=$kit signoff-cells && make --no-print-directory KIT=$kit faults-layout && make --no-print-directory -j2 KIT=$kit signoff-pll && make --no-print-directory KIT=$kit faults-pll-layout && tclsh tests/drc_gate_cases.tcl $kit && tclsh tests/guard_gate_cases.tcl $kit"
+    test layout-$kit "make --no-print-directory KIT=$kit m1-benches && make --no-print-directory KIT=$kit toolchain && make --no-print-directory KIT=$kit faults-inv && tclsh tests/lvs_gate_cases.tcl $kit && make --no-print-directory -j2 KIT=$kit signoff-cells && make --no-print-directory KIT=$kit faults-layout && make --no-print-directory -j2 KIT=$kit signoff-pll && make --no-print-directory KIT=$kit faults-pll-layout && tclsh tests/drc_gate_cases.tcl $kit && tclsh tests/guard_gate_cases.tcl $kit && make --no-print-directory KIT=$kit build/$kit/pex/pll_c.spice && tclsh tests/pex_cases.tcl $kit && make --no-print-directory KIT=$kit CORNERS=tt pex-tuning && tclsh tests/pex_tuning_cases.tcl $kit"
 }
 foreach kit {sg13g2 sky130} {
     # the VCO benches, then the in-lock SPO by charge balance at every corner (minutes; its
