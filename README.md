@@ -63,7 +63,8 @@ A figure counts only when it is measured in this run (`build/`) or read from a f
 result (`results/<kit>/<corner>/<view>/<bench>.meas`); every result carries a header with the
 hash of the inputs that made it (bench deck, the netlist cells it uses, kit table, hand
 analysis, runner, the benches it uses, simulator version; for the extracted view the layout and
-extraction scripts too: `check/prov.tcl`). A result whose inputs changed since is `stale`: its
+extraction scripts and the kit's Magic set-up too: `check/prov.tcl`). A result whose inputs
+changed since is `stale`: its
 items are listed. `spec/unmet.tcl` holds the items expected unmet, each with its best figure and
 its recorded attempts; `make test` ends with the list and fails on an unmet item that file does
 not list, on an item it lists that is met, and on a figure of this run that differs from the
@@ -140,6 +141,13 @@ LVS message), never by a crash:
   copy with min and max swapped, and a bench declaring a minimum as a maximum, must fail it);
   `tests/runner_cases.tcl` holds the runner's refusals and that a crashed fault bench is no
   catch;
+- the extracted netlist (`signoff/pex.tcl`, issue 14): the subcircuit it writes must carry exactly
+  the schematic subcircuit's ports in their order, be ended, hold devices and only element
+  lines, with every port on an element; else `PEX <kit> <cell> FAIL` naming the file and no
+  netlist is left in place. `tests/pex_cases.tcl` (each kit's layout chain) feeds it damaged
+  copies of the whole PLL's extraction (Magic's old '+ vdd vss' header, a file missing, empty,
+  cut short, ports swapped or missing, a garbled line, no or two subcircuits, no device, a port on
+  no element) beside the intact R+C and C-only netlists, which must pass;
 - the netlist faults (`bench/faults/run.tcl`): caught only by their expected checker lines,
   while a control, the same rows on the intact design, passes;
 - DRC (`signoff/faults/table.tcl`, `kits/<kit>_drc.tcl`): a metal1 block, two poly blocks and a
@@ -206,7 +214,10 @@ VCO benches at tt/ss/ff (short forms), the charge-balance SPO at tt/ss/ff, the c
 full DRC with density, LVS, extraction, guard rings), every planted netlist and layout fault
 that needs no closed loop (whole-PLL layout faults included: `make faults-pll-layout`), the DRC
 and LVS gates fed removed or garbled inputs (`tests/drc_gate_cases.tcl`,
-`tests/lvs_gate_cases.tcl`), the toolchain confirmation, the hand analysis, the 30-run CP Monte Carlo and its bit-for-bit repeat,
+`tests/lvs_gate_cases.tcl`), the extracted whole PLL's open-loop tuning bench in its short form
+at tt on the R+C extraction (`make pex-tuning`, `tests/pex_tuning_cases.tcl`: the bottom and the
+top of the control range against the committed full form) and the extracted netlist's check
+cases (`tests/pex_cases.tcl`), the toolchain confirmation, the hand analysis, the 30-run CP Monte Carlo and its bit-for-bit repeat,
 the checker's, gates', one-item, runner, reduction, corners', request's, citation, doc and
 unmet list's own cases, and ends with the unmet list. The closed loop and the SPO Monte Carlo are not in it (their cost is in
 the table above, per corner; four loop runs per kit would not fit beside the rest): `make
