@@ -227,8 +227,8 @@ set sz(vic_f2_nf)  2
 set sz(vic_nr_w)   64
 set sz(vic_nr_l)   1.0
 set sz(vic_nr_nf)  32
-set sz(vic_pl_w)   4
-set sz(vic_pl_nf)  4
+set sz(vic_pl_w)   1
+set sz(vic_pl_nf)  1
 set sz(vic_nc_w)   8.0
 set sz(vic_nc_l)   0.5
 set sz(vic_nc_nf)  4
@@ -237,17 +237,17 @@ set kit(bp,vctl_hdr) [expr {2*$dsn(vov_cp) + $dsn(vmargin)}]
 # Ring stage: switches (l = lmin) and starved sources (mirror of the VIC output, l = vic_pd_l).
 set sz(dly_p_w)    1.0
 set sz(dly_p_nf)   1
-set sz(dly_n_w)    2.0
+set sz(dly_n_w)    1.5
 set sz(dly_n_nf)   1
 set sz(dly_s_l)    0.3
-set sz(dly_ps_w)   10
-set sz(dly_ps_nf)  10
+set sz(dly_ps_w)   4
+set sz(dly_ps_nf)  2
 set sz(dly_ns_w)   14
 set sz(dly_ns_nf)  7
 # Cross-coupled amplifier (one per stage output pair), starved like the stages.
 set sz(xa_p_w)     0.5
 set sz(xa_p_nf)    1
-set sz(xa_n_w)     1.4
+set sz(xa_n_w)     1.0
 set sz(xa_n_nf)    1
 set sz(xa_ps_w)    10
 set sz(xa_ps_nf)   5
@@ -310,6 +310,12 @@ set kit(mag,via1)     via1
 set kit(mag,nwell)    nwell
 # Extra generator options of the row cells (none: ring contacts land on metal1).
 set kit(mag,mosargs_row) {}
+# Compact ring cells (layout/common.tcl lay_ringstage, lay_ringxamp): generator options that
+# put metal1 on the left, the right or both sides of a device's guard ring (its contacts land
+# on metal1; the other sides stay free for metal1 to cross).
+set kit(mag,side,left)  {glc 1 grc 0}
+set kit(mag,side,right) {glc 0 grc 1}
+set kit(mag,side,both)  {glc 1 grc 1}
 set kit(lay,m2w)      0.2
 set kit(lay,m2s)      0.21
 set kit(lay,m2area)   0.144

@@ -246,7 +246,7 @@ set sz(vic_f2_nf)  1
 set sz(vic_nr_w)   16.0
 set sz(vic_nr_l) 0.5
 set sz(vic_nr_nf)  2
-set sz(vic_pl_w) 2.0
+set sz(vic_pl_w) 1.0
 set sz(vic_pl_nf) 1
 set sz(vic_nc_w)   4.0
 set sz(vic_nc_l)   0.5
@@ -256,11 +256,11 @@ set kit(bp,vctl_hdr) [expr {2*$dsn(vov_cp) + $dsn(vmargin)}]
 # Ring stage: switches (l = lmin) and starved sources (mirror of the VIC output, l = vic_pd_l).
 set sz(dly_p_w)    1.0
 set sz(dly_p_nf)   1
-set sz(dly_n_w)    0.5
+set sz(dly_n_w)    1.0
 set sz(dly_n_nf)   1
 set sz(dly_s_l)    0.3
 set sz(dly_ps_w)   3.0
-set sz(dly_ps_nf)  1
+set sz(dly_ps_nf)  2
 set sz(dly_ns_w)   4.0
 set sz(dly_ns_nf)  1
 # Cross-coupled amplifier (one per stage output pair), starved like the stages.
@@ -273,13 +273,13 @@ set sz(xa_ps_nf)   1
 set sz(xa_ns_w)    2.0
 set sz(xa_ns_nf)   1
 # Output buffer: two static inverters per side.
-set sz(ob1_p_w)    1.68
+set sz(ob1_p_w)    0.84
 set sz(ob1_p_nf)   1
-set sz(ob1_n_w)    0.84
+set sz(ob1_n_w)    0.42
 set sz(ob1_n_nf)   1
-set sz(ob2_p_w)    3.36
+set sz(ob2_p_w)    1.68
 set sz(ob2_p_nf)   1
-set sz(ob2_n_w)    1.68
+set sz(ob2_n_w)    0.84
 set sz(ob2_n_nf)   1
 # Duty corrector (rsff_duty): edge-detector delay inverters, pull-downs, latch, outputs, keeper.
 # Keepers twice the output inverters: q and qb then switch together at their crossing, which
@@ -329,6 +329,12 @@ set kit(mag,via1)     via1
 set kit(mag,nwell)    nwell
 # Extra generator options of the row cells: the right ring side contacted as well (li-m1 vias).
 set kit(mag,mosargs_row) {viagr 100}
+# Compact ring cells (layout/common.tcl lay_ringstage, lay_ringxamp): generator options that
+# put metal1 on the left, the right or both sides of a device's guard ring (the li-m1 vias of
+# the ring sides; the other sides stay free for metal1 to cross).
+set kit(mag,side,left)  {glc 1 grc 0 viagl 100 viagr 0}
+set kit(mag,side,right) {glc 0 grc 1 viagl 0 viagr 100}
+set kit(mag,side,both)  {glc 1 grc 1 viagl 100 viagr 100}
 set kit(lay,m2w)      0.14
 set kit(lay,m2s)      0.14
 set kit(lay,m2area)   0.0676
@@ -345,7 +351,7 @@ set kit(lay,edge)     0.3
 set kit(lay,ringgap)  0.6
 # Row heights (um, rail centre to rail centre) of the tiled rows: logic cells, ring cells.
 set kit(lay,row,logic) 11.96
-set kit(lay,row,ring)  15.18
+set kit(lay,row,ring)  8.28
 # The duty corrector alone (its keepers and output inverters need more tracks).
 set kit(lay,row,duty)  15.18
 

@@ -503,15 +503,167 @@ proc lay_rowdims {} {
     return $d
 }
 
+# Over-the-cell pins of a row cell (lay_rowcell -pins over): for every signal port a via stack
+# from its metal1 track through metal2 up to a pad on kit(lay,tile,v), placed where one of the
+# port's own columns meets its track (the via1 is there already). Candidates are kept when the
+# stack's metal2 pad (either orientation of the via's one-way enclosure) keeps the metal2
+# space from every metal2 shape not touching the column, and the pads of the ports can stand in
+# distinct columns: two pad centres at least a pad plus the layer's space apart, and half that
+# from the cell edges (so that pads of abutted cells, and the vertical wires the ring group
+# drops from them, keep the space too). Ports with fewer candidates are placed first; ports
+# listed in -right prefer the right-most candidate, others the left-most. Returns a dict
+# port -> {x y layer padbox} (internal units).
+proc lay_rowcell_pins {cell ports ty cols novia W D right span} {
+    global kit
+    dict with D {}
+    set mets $kit(lay,tile,metals)
+    set m2 [lindex $mets 1]; set m3 [lindex $mets 2]
+    if {$kit(lay,tile,v) ne $m3 || [lindex $kit(lay,tile,vias) 1] eq ""} { error "lay_rowcell_pins: the pads go on metal3, the tiler's vertical layer is $kit(lay,tile,v)" }
+    set vt2 [lindex $kit(lay,tile,vias) 1]
+    lassign $kit(lay,tile,via,$vt2) c2 lx2 ly2 ux2 uy2
+    set c2 [lay_u $c2]; set lx2 [lay_u $lx2]; set ly2 [lay_u $ly2]; set ux2 [lay_u $ux2]; set uy2 [lay_u $uy2]
+    lassign $kit(lay,tile,metal,$m3) w3 s3sp a3
+    set w3 [lay_u $w3]; set s3sp [lay_u $s3sp]
+    # metal3 pad: the via's upper pad, at least the layer's width, a square of the minimum area
+    set p3 [expr {max($c2 + 2*max($ux2,$uy2), $w3, int(ceil(sqrt($a3) * 200.0)))}]
+    set p3 [expr {$p3 + ($p3 % 2)}]
+    set colpitch [expr {$p3 + $s3sp}]
+    set edge [expr {$p3/2 + ($s3sp+1)/2}]
+    # half side of a metal2 square of the minimum area (the stack's metal2 may be all there is)
+    set q2 [expr {int(ceil(sqrt($kit(lay,m2area)) * 100.0))}]
+    # metal2 of the cell (own paint; the generated devices carry none), by component
+    writeall force $::lay_cell
+    set r2 [lmap r [dict get [lay_readmag $::lay_cell] rects] { expr {[lindex $r 0] eq $m2 ? [lrange $r 1 4] : [continue]} }]
+    set comps [lay_components [lmap r $r2 {list $m2 {*}$r}] [list $m2]]
+    set cand [dict create]
+    foreach p $ports {
+        if {$p in {vdd vss}} continue
+        set yt [dict get $ty $p]
+        set xs {}
+        foreach c $cols {
+            lassign $c net t x
+            if {$net ne $p || [dict exists $novia $c]} continue
+            if {$x < $edge || $x > $W - $edge} continue
+            # the column's own metal2: the component under the via
+            set own {}
+            foreach k $comps { lassign $k a b cc d; if {$a <= $x && $x <= $cc && $b <= $yt && $yt <= $d} { set own $k } }
+            foreach rot {0 1} {
+                set ex [expr {max($c2/2 + ($rot ? $ly2 : $lx2), $q2)}]; set ey [expr {max($c2/2 + ($rot ? $lx2 : $ly2), $q2)}]
+                set box [list [expr {$x-$ex}] [expr {$yt-$ey}] [expr {$x+$ex}] [expr {$yt+$ey}]]
+                set ok 1
+                foreach r $r2 {
+                    lassign $r a b cc d
+                    # shapes of the column's own component are the same wire
+                    if {$own ne {} && $a >= [lindex $own 0] && $cc <= [lindex $own 2] && $b >= [lindex $own 1] && $d <= [lindex $own 3]} continue
+                    if {$a < [lindex $box 2] + $m2s && $cc > [lindex $box 0] - $m2s && $b < [lindex $box 3] + $m2s && $d > [lindex $box 1] - $m2s} { set ok 0; break }
+                }
+                if {$ok} { lappend xs [list $x $rot $box]; break }
+            }
+        }
+        # elsewhere on the track (or on its extension, clear of the other nets' spans on the
+        # same track): a new via1 and the via2 stack, its metal2 clear of every shape that is
+        # not the port's own
+        set xs [lsort -unique -index 0 -integer $xs]
+        if {$p in $right} { set xs [lreverse $xs] }
+        set xcol $xs
+        set xs {}
+        if {1} {
+            set ownc {}
+            foreach c $cols {
+                lassign $c net t x
+                if {$net ne $p} continue
+                foreach k $comps { lassign $k a b cc d; if {$a <= $x && $x <= $cc && $b <= $yt && $yt <= $d} { lappend ownc $k } }
+            }
+            lassign [dict get $span $p] sa sb
+            set lo $edge; set hi [expr {$W - $edge}]
+            dict for {q ab} $span {
+                if {$q eq $p || [dict get $ty $q] != $yt} continue
+                lassign $ab qa qb
+                if {$qb <= $sa} { set lo [expr {max($lo, $qb + $m1s + $v1/2 + $e1)}] }
+                if {$qa >= $sb} { set hi [expr {min($hi, $qa - $m1s - $v1/2 - $e1)}] }
+            }
+            set h1 [expr {$v1/2}]
+            for {set x [expr {$lo + ($lo % 2)}]} {$x <= $hi} {incr x 10} {
+                foreach rot {0 1} {
+                    set ex [expr {max($c2/2 + ($rot ? $ly2 : $lx2), $h1 + $s2, $q2)}]; set ey [expr {max($c2/2 + ($rot ? $lx2 : $ly2), $h1 + $e2, $q2)}]
+                    set box [list [expr {$x-$ex}] [expr {$yt-$ey}] [expr {$x+$ex}] [expr {$yt+$ey}]]
+                    set ok 1
+                    foreach r $r2 {
+                        lassign $r a b cc d
+                        set mine 0
+                        foreach k $ownc { if {$a >= [lindex $k 0] && $cc <= [lindex $k 2] && $b >= [lindex $k 1] && $d <= [lindex $k 3]} { set mine 1; break } }
+                        if {$mine} continue
+                        if {$a < [lindex $box 2] + $m2s && $cc > [lindex $box 0] - $m2s && $b < [lindex $box 3] + $m2s && $d > [lindex $box 1] - $m2s} { set ok 0; break }
+                    }
+                    if {$ok} { lappend xs [list $x $rot $box new]; break }
+                }
+            }
+            # nearest to the track's own span first
+            set mid [expr {($sa + $sb)/2}]
+            set xs [lsort -command [list apply {{m a b} { expr {abs([lindex $a 0]-$m) - abs([lindex $b 0]-$m)} }} $mid] $xs]
+        }
+        set xs [concat $xcol $xs]
+        if {![llength $xs]} { error "lay_rowcell $cell -pins over: no room for the pin of $p on any of its columns" }
+        dict set cand $p $xs
+    }
+    # distinct columns: depth-first over the ports, fewest candidates first
+    set order [lsort -command [list apply {{c a b} { expr {[llength [dict get $c $a]] - [llength [dict get $c $b]]} }} $cand] [dict keys $cand]]
+    proc _pick {order cand chosen colpitch} {
+        if {![llength $order]} { return $chosen }
+        set p [lindex $order 0]
+        foreach c [dict get $cand $p] {
+            set x [lindex $c 0]
+            set ok 1
+            dict for {q cq} $chosen { if {abs([lindex $cq 0] - $x) < $colpitch} { set ok 0; break } }
+            if {!$ok} continue
+            set r [_pick [lrange $order 1 end] $cand [dict replace $chosen $p $c] $colpitch]
+            if {$r ne {}} { return $r }
+        }
+        return {}
+    }
+    set chosen [_pick $order $cand [dict create] $colpitch]
+    if {$chosen eq {}} {
+        set cs [lmap p [dict keys $cand] { format "%s at %s" $p [join [lmap c [dict get $cand $p] {expr {[lindex $c 0]/200.0}}] ,] }]
+        error "lay_rowcell $cell -pins over: the pins do not fit in distinct columns ([expr {$colpitch/200.0}] um apart); candidates (um): [join $cs {; }]"
+    }
+    set res [dict create]
+    dict for {p c} $chosen {
+        lassign $c x rot box new
+        set yt [dict get $ty $p]
+        if {$new ne ""} {
+            # a new via1 on the track, the track carried on to it
+            lassign [dict get $span $p] sa sb
+            set hx [expr {$v1/2 + $e1}]
+            lay_paint $kit(mag,m1) [expr {min($sa, $x-$hx)}] [expr {$yt-$tw/2}] [expr {max($sb, $x+$hx)}] [expr {$yt+$tw/2}]
+            lay_via1 $x $yt h v
+        }
+        lay_paint $m2 {*}$box
+        lay_paint $vt2 [expr {$x-$c2/2}] [expr {$yt-$c2/2}] [expr {$x-$c2/2+$c2}] [expr {$yt-$c2/2+$c2}]
+        set pad [list [expr {$x-$p3/2}] [expr {$yt-$p3/2}] [expr {$x+$p3/2}] [expr {$yt+$p3/2}]]
+        lay_paint $m3 {*}$pad
+        dict set res $p [list $x $yt $m3 $pad]
+    }
+    return $res
+}
+
 # Draws a row cell. Options:
 #   -group logic|ring   row height kit(lay,row,<group>)
 #   -n {names} -p {names}  device order in the nmos / pmos row (default: netlist order);
 #                       "|" leaves a ring gap
 #   -flip {names}       put the d net (not s) on the device's even (outer-left) strips
 #   -right {ports}      ports whose pin is on the right cell edge (others: left)
+#   -pins over          pins over the cell instead of at its edges (the ring cells, issue 14):
+#                       every signal port is a via stack on its own track up to a pad on the
+#                       tiler's vertical layer (kit(lay,tile,v)), labelled there, and its track
+#                       spans its own columns only. The pads of one cell stand in distinct
+#                       columns (a pad and a wire of that layer's width fit between any two,
+#                       and between a pad and the cell edge), so that the tiler's ring group
+#                       (layout/tiler.tcl tile_ring) joins abutted cells with a vertical from
+#                       each pad to a horizontal lane on kit(lay,tile,h) over the cells: a net
+#                       of two neighbouring cells no longer leaves them for a routing channel.
 proc lay_rowcell {cell args} {
     global kit sz
-    array set o [list -group logic -n {} -p {} -flip {} -right {}]
+    array set o [list -group logic -n {} -p {} -flip {} -right {} -pins edge]
     array set o $args
     set D [lay_rowdims]
     dict with D {}
@@ -776,7 +928,7 @@ proc lay_rowcell {cell args} {
                 if {$oo < 0} continue
             }
             set W [_width $devs $G $XX $D $oe]
-            lassign [_route $devs $G $XX $ports $o(-right) $W $oe $D $rail] tr cols span
+            lassign [_route $devs $G $XX [expr {$o(-pins) eq "edge" ? $ports : {}}] $o(-right) $W $oe $D $rail] tr cols span
             if {![llength $tr] && [llength $cols]} continue
             set score [list [llength $tr] $W]
             if {$best eq {} || [lindex $score 0] < [lindex $best 0 0] || ([lindex $score 0] == [lindex $best 0 0] && [lindex $score 1] < [lindex $best 0 1])} {
@@ -793,6 +945,8 @@ proc lay_rowcell {cell args} {
     # Track y per net: the tracks centred in the room between the bands.
     set ty {}
     set k [expr {$kmax - ($kmax - $kmin + 1 - $ntr) / 2}]
+    # pins over the cell and no pmos row: the tracks right over the nmos row (short columns)
+    if {$o(-pins) eq "over" && ![llength $order(pmos)]} { set k [expr {$kmin + $ntr - 1}] }
     foreach row $tracks { foreach net $row { dict set ty $net [expr {$k*$P}] }; incr k -1 }
     # --- move the devices into place
     foreach t {nmos pmos} {
@@ -912,9 +1066,21 @@ proc lay_rowcell {cell args} {
             }
         }
     }
+    if {$o(-pins) eq "over"} {
+        foreach p $ports {
+            if {$p ni {vdd vss} && ![dict exists $ty $p]} { error "lay_rowcell $cell: port $p has no device terminal" }
+        }
+        set pinxy [lay_rowcell_pins $cell $ports $ty $cols $novia $W $D $o(-right) $span]
+    }
     # --- ports, in subcircuit order
     set pins {}
     foreach p $ports {
+        if {$o(-pins) eq "over" && $p ni {vdd vss}} {
+            lassign [dict get $pinxy $p] x y lyr r
+            lay_port $p $lyr $r
+            lappend pins [list $p over $y $x]
+            continue
+        }
         if {$p eq "vdd"} { lay_port vdd $m1 [list 0 [expr {$H-$rw/2}] $tw [expr {$H+$rw/2}]] power; lappend pins [list vdd rail $H]; continue }
         if {$p eq "vss"} { lay_port vss $m1 [list 0 [expr {-$rw/2}] $tw [expr {$rw/2}]] ground; lappend pins [list vss rail 0]; continue }
         set y [dict get $ty $p]
@@ -927,10 +1093,416 @@ proc lay_rowcell {cell args} {
             lappend pins [list $p left $y]
         }
     }
-    # Abutment data for the tiler (um): width, height, pitch, pins {name side y}.
+    # Abutment data for the tiler (um): width, height, pitch, pins {name side y} (side over:
+    # {name over y x}, the pad's centre).
     set fh [open [file join $::lay_dir $::lay_cell.abut] w]
     puts $fh [list cell $::lay_cell group $o(-group) width [expr {$W/200.0}] height [expr {$H/200.0}] \
-        pitch [expr {$P/200.0}] pins [lmap p $pins {list [lindex $p 0] [lindex $p 1] [expr {[lindex $p 2]/200.0}]}]]
+        pitch [expr {$P/200.0}] pins [lmap p $pins {list [lindex $p 0] [lindex $p 1] [expr {[lindex $p 2]/200.0}] {*}[lmap x [lrange $p 3 end] {expr {$x/200.0}}]}]]
     close $fh
     puts "ROWCELL $::lay_cell: W=[expr {$W/200.0}] H=[expr {$H/200.0}] um, $ntr tracks (room [expr {$kmax-$kmin+1}]), pmos offset [expr {$oe/200.0}] um"
+}
+
+# ===========================================================================================
+# --- Compact ring cells (issue 14) ---------------------------------------------------------
+# The ring stage and the cross-coupled amplifier drawn for the least wiring on their nets (the
+# row-cell engine's channel put 2.2 fF on a stage output and 1.8 fF on an amplifier node of
+# SKY130): every device from the kit generator in its own guard ring, each ring contacted on
+# the side its rail strip lies on only (kit(mag,side,*)), so that a drain leaves its device
+# straight through the free sides; the pins over the cell as lay_rowcell -pins over draws
+# them (a pad on kit(lay,tile,v) per signal port, in distinct columns: lay_pin3_geom), for the
+# tiler's ring group. Row geometry and the .abut file as the row cells of the ring group.
+
+# Pad geometry of the over-the-cell pins (internal units): dict p3 (pad side), colpitch (least
+# distance of two pad centres), edge (least distance of a pad centre from the cell edge), via2
+# {cut lx ly ux uy}, layers m2 m3 via2.
+proc lay_pin3_geom {} {
+    global kit
+    set mets $kit(lay,tile,metals)
+    set m2 [lindex $mets 1]; set m3 [lindex $mets 2]
+    if {$kit(lay,tile,v) ne $m3} { error "lay_pin3_geom: the pads go on metal3, the tiler's vertical layer is $kit(lay,tile,v)" }
+    set vt2 [lindex $kit(lay,tile,vias) 1]
+    lassign $kit(lay,tile,via,$vt2) c2 lx2 ly2 ux2 uy2
+    set c2 [lay_u $c2]; set lx2 [lay_u $lx2]; set ly2 [lay_u $ly2]; set ux2 [lay_u $ux2]; set uy2 [lay_u $uy2]
+    lassign $kit(lay,tile,metal,$m3) w3 s3 a3
+    set w3 [lay_u $w3]; set s3 [lay_u $s3]
+    set p3 [expr {max($c2 + 2*max($ux2,$uy2), $w3, int(ceil(sqrt($a3) * 200.0)))}]
+    set p3 [expr {$p3 + ($p3 % 2)}]
+    return [dict create p3 $p3 colpitch [expr {$p3 + $s3}] edge [expr {$p3/2 + ($s3+1)/2}] \
+        via2 [list $c2 $lx2 $ly2 $ux2 $uy2] m2 $m2 m3 $m3 vt2 $vt2 m2s [lay_u $kit(lay,m2s)]]
+}
+# A via1 on a small metal1 shape (a gate contact) at (x,y): the via's metal1 pad widened
+# sideways to the metal1 minimum area (the contact's own metal1 counts for nothing here).
+proc lay_rc_via1 {x y} {
+    global kit
+    set v1 [lay_u $kit(lay,v1)]
+    lassign $kit(lay,v1m1) s1 e1
+    set b1 [expr {$v1/2 + [lay_u $s1]}]
+    set a1 [expr {max($v1/2 + [lay_u $e1], int(ceil($kit(lay,m1area) * 40000.0 / (4.0*$b1))))}]
+    lay_via1 $x $y h v
+    lay_paint $kit(mag,m1) [expr {$x-$a1}] [expr {$y-$b1}] [expr {$x+$a1}] [expr {$y+$b1}]
+}
+# A pin stack at (x,y) on metal1: via1 (lay_rc_via1), a metal2 square of the minimum area
+# holding both vias, via2 and the metal3 pad; returns the pad box.
+proc lay_pin3_stack {x y {m1dir h}} {
+    global kit
+    set g [lay_pin3_geom]
+    dict with g {}
+    lassign $via2 c2 lx2 ly2 ux2 uy2
+    lay_rc_via1 $x $y
+    set v1 [lay_u $kit(lay,v1)]
+    lassign $kit(lay,v1m2) a b
+    set q [expr {max($v1/2 + max([lay_u $a],[lay_u $b]), $c2/2 + max($lx2,$ly2), int(ceil(sqrt($kit(lay,m2area)) * 100.0)))}]
+    lay_paint $m2 [expr {$x-$q}] [expr {$y-$q}] [expr {$x+$q}] [expr {$y+$q}]
+    lay_paint $vt2 [expr {$x-$c2/2}] [expr {$y-$c2/2}] [expr {$x-$c2/2+$c2}] [expr {$y-$c2/2+$c2}]
+    set pad [list [expr {$x-$p3/2}] [expr {$y-$p3/2}] [expr {$x+$p3/2}] [expr {$y+$p3/2}]]
+    lay_paint $m3 {*}$pad
+    return $pad
+}
+# via2 and the metal3 pad only, on metal2 already there.
+proc lay_pin3_on_m2 {x y} {
+    set g [lay_pin3_geom]
+    dict with g {}
+    lassign $via2 c2 lx2 ly2 ux2 uy2
+    lay_paint $m2 [expr {$x-$c2/2-$ly2}] [expr {$y-$c2/2-$lx2}] [expr {$x+$c2/2+$ly2}] [expr {$y+$c2/2+$lx2}]
+    lay_paint $vt2 [expr {$x-$c2/2}] [expr {$y-$c2/2}] [expr {$x-$c2/2+$c2}] [expr {$y-$c2/2+$c2}]
+    set pad [list [expr {$x-$p3/2}] [expr {$y-$p3/2}] [expr {$x+$p3/2}] [expr {$y+$p3/2}]]
+    lay_paint $m3 {*}$pad
+    return $pad
+}
+
+# Generates device 'name' (type nmos|pmos, total width w in nf fingers) with its guard ring,
+# gate contacts on one end or both (pads top|bottom|both) and metal1 on the ring side(s) 'side'
+# (left|right|both); returns its geometry relative to the lower-left corner of its fixed bbox:
+# w h strips tpads bpads left right (contacted ring sides, {} if none) well gy, and the
+# instance's current place (org).
+proc lay_rc_dev {name type w l nf pads side} {
+    global kit
+    set wf [expr {round($w / $nf * 200.0) / 200.0}]
+    if {abs($wf * $nf - $w) > 1e-6} { error "lay_rc_dev $name: w=$w is not nf=$nf fingers on the 5 nm grid" }
+    box [expr {[incr ::lay_rc_n] * 40000}] 0 [expr {$::lay_rc_n * 40000}] 0
+    magic::gencell $kit(mag,$type) $name w $wf l $l nf $nf m 1 guard 1 full_metal 0 gtc 0 gbc 0 \
+        topc [expr {$pads ne "bottom"}] botc [expr {$pads ne "top"}] {*}$kit(mag,mosargs) {*}$kit(mag,side,$side)
+    writeall force
+    lassign [dict get [lay_instances $::lay_cell] $name] sub ox oy
+    set g [lay_devgeom $sub]
+    lassign [dict get $g fbb] fx fy fx2 fy2
+    set sh [list apply {{r fx fy} { if {$r eq {}} { return {} }; lay_shift $r [expr {-$fx}] [expr {-$fy}] }}]
+    set out [dict create w [expr {$fx2-$fx}] h [expr {$fy2-$fy}] org [list [expr {$ox+$fx}] [expr {$oy+$fy}]] inst $name]
+    foreach k {strips tpads bpads} { dict set out $k [lmap r [dict get $g $k] {{*}$sh $r $fx $fy}] }
+    dict set out well [{*}$sh [dict get $g well] $fx $fy]
+    dict set out gy [lmap v [dict get $g gy] {expr {$v - $fy}}]
+    dict set out left {}; dict set out right {}
+    foreach k {ring rring} {
+        set r [dict get $g $k]
+        if {$r eq {}} continue
+        set r [{*}$sh $r $fx $fy]
+        if {[lay_cx $r] < ($fx2-$fx)/2} { dict set out left $r } else { dict set out right $r }
+    }
+    foreach s {left right} {
+        set want [expr {$side eq "both" || $side eq $s}]
+        if {$want != ([dict get $out $s] ne {})} { error "lay_rc_dev $name: ring side $s [expr {$want ? {not contacted} : {contacted}}] (kit(mag,side,$side))" }
+    }
+    if {[llength [dict get $out strips]] != $nf+1} { error "lay_rc_dev $name: [llength [dict get $out strips]] strips for nf=$nf" }
+    foreach k [expr {$pads eq "both" ? {tpads bpads} : ($pads eq "top" ? "tpads" : "bpads")}] {
+        if {[llength [dict get $out $k]] != $nf} { error "lay_rc_dev $name: not one gate contact per finger ($k)" }
+    }
+    return $out
+}
+# Moves a device so that its fixed bbox lower-left is at (x,y); returns the geometry with
+# every box in cell coordinates (and x y).
+proc lay_rc_put {g x y} {
+    lassign [dict get $g org] ox oy
+    set mx [expr {$x - $ox}]; set my [expr {$y - $oy}]
+    select clear
+    select cell [dict get $g inst]
+    if {$mx > 0} { move e $mx } elseif {$mx < 0} { move w [expr {-$mx}] }
+    if {$my > 0} { move n $my } elseif {$my < 0} { move s [expr {-$my}] }
+    select clear
+    dict set g org [list $x $y]
+    dict set g x $x; dict set g y $y
+    foreach k {strips tpads bpads} { dict set g $k [lmap r [dict get $g $k] {lay_shift $r $x $y}] }
+    foreach k {well left right} { if {[dict get $g $k] ne {}} { dict set g $k [lay_shift [dict get $g $k] $x $y] } }
+    return $g
+}
+# Metal1 from a strip to the contacted ring side beside it; the ring side down (nmos) or up
+# (pmos) to its rail.
+proc lay_rc_tie {g strip side H} {
+    global kit
+    set r [dict get $g $side]
+    set s [lindex [dict get $g strips] $strip]
+    if {$side eq "left"} { lay_paint $kit(mag,m1) [lindex $r 2] [lindex $s 1] [lindex $s 0] [lindex $s 3] } \
+    else                 { lay_paint $kit(mag,m1) [lindex $s 2] [lindex $s 1] [lindex $r 0] [lindex $s 3] }
+}
+proc lay_rc_rail {g side type H} {
+    global kit
+    set r [dict get $g $side]
+    if {$type eq "nmos"} { lay_paint $kit(mag,m1) [lindex $r 0] 0 [lindex $r 2] [lindex $r 3] } \
+    else                 { lay_paint $kit(mag,m1) [lindex $r 0] [lindex $r 1] [lindex $r 2] $H }
+}
+# The vertical extent of a via1's metal1 pad ('h' orientation) at a pad centre.
+proc lay_rc_v1half {} {
+    global kit
+    set v1 [lay_u $kit(lay,v1)]
+    lassign $kit(lay,v1m1) s1 e1
+    return [expr {$v1/2 + [lay_u $s1]}]
+}
+# Rails, the .abut file and the ports (subcircuit order) of a compact ring cell.
+proc lay_rc_finish {cell ports W H pins} {
+    global kit
+    set rw [lay_u $kit(lay,rail_w)]
+    set D [lay_rowdims]
+    set tw [dict get $D tw]; set P [dict get $D P]
+    if {"vdd" in $ports} { lay_paint $kit(mag,m1) 0 [expr {$H-$rw/2}] $W [expr {$H+$rw/2}] }
+    lay_paint $kit(mag,m1) 0 [expr {-$rw/2}] $W [expr {$rw/2}]
+    set ab {}
+    foreach p $ports {
+        if {$p eq "vdd"} { lay_port vdd $kit(mag,m1) [list 0 [expr {$H-$rw/2}] $tw [expr {$H+$rw/2}]] power; lappend ab [list vdd rail [expr {$H/200.0}]]; continue }
+        if {$p eq "vss"} { lay_port vss $kit(mag,m1) [list 0 [expr {-$rw/2}] $tw [expr {$rw/2}]] ground; lappend ab [list vss rail 0.0]; continue }
+        if {![dict exists $pins $p]} { error "$cell: no pin drawn for port $p" }
+        lassign [dict get $pins $p] pad
+        lay_port $p [lindex $kit(lay,tile,metals) 2] $pad
+        lappend ab [list $p over [expr {[lay_cy $pad]/200.0}] [expr {[lay_cx $pad]/200.0}]]
+    }
+    set fh [open [file join $::lay_dir $::lay_cell.abut] w]
+    puts $fh [list cell $::lay_cell group ring width [expr {$W/200.0}] height [expr {$H/200.0}] pitch [expr {$P/200.0}] pins $ab]
+    close $fh
+    puts "RINGCELL $::lay_cell: W=[expr {$W/200.0}] H=[expr {$H/200.0}] um"
+}
+# The devices of a ring cell's subcircuit by drain net: dict <drain> {type w l nf g s}.
+proc lay_rc_devs {cell} {
+    set sc [lay_subckt $cell]
+    set out [dict create]
+    dict for {n d} [dict get $sc devs] { dict set out $n $d }
+    return [list [dict get $sc ports] $out]
+}
+
+# A gate contact not wired to anything (the generator contacts every gate at both ends: with
+# one end only the SG13G2 ring sits too close, pSD.i/j) widened sideways towards 'dir' (l|r)
+# to the metal1 minimum area.
+proc lay_rc_padfill {pad dir} {
+    global kit
+    lassign $pad x1 y1 x2 y2
+    set need [expr {int(ceil($kit(lay,m1area) * 40000.0 / ($y2 - $y1)))}]
+    if {$x2 - $x1 >= $need} return
+    if {$dir eq "r"} { lay_paint $kit(mag,m1) $x1 $y1 [expr {$x1 + $need}] $y2 } \
+    else             { lay_paint $kit(mag,m1) [expr {$x2 - $need}] $y1 $x2 $y2 }
+}
+
+# vco_delay_stage: two half stages side by side, the second mirrored. A half: its load (pmos,
+# 1 or 2 fingers: [vdd d] or [vdd d vdd]) over its switch (nmos, one finger [vss d]), the switch
+# placed so that its drain strip lies straight under the load's: the output is one metal2 wire
+# from drain via to drain via (every gate is contacted at both ends, so metal1 cannot leave a
+# strip upwards or downwards). The loads share a ring side; their gates (vbp, the bar over the
+# top contacts) are joined on metal2 over it. Pins: the inputs on the switches' lower gate
+# contacts, the outputs one column outward of them at the end of a metal2 stub, vbp between
+# the inputs.
+proc lay_ringstage {} {
+    global kit sz
+    set cell $::lay_cell
+    lassign [lay_rc_devs $cell] ports devs
+    set ns [lmap n [dict keys $devs] {expr {[dict get $devs $n type] eq "nmos" ? $n : [continue]}}]
+    set ps [lmap n [dict keys $devs] {expr {[dict get $devs $n type] eq "pmos" ? $n : [continue]}}]
+    if {[llength $ns] != 2 || [llength $ps] != 2} { error "lay_ringstage $cell: two nmos and two pmos expected" }
+    set halves {}
+    foreach n $ns {
+        set d [dict get $devs $n d]
+        set p [lmap q $ps {expr {[dict get $devs $q d] eq $d ? $q : [continue]}}]
+        if {[llength $p] != 1} { error "lay_ringstage $cell: no single load on the drain $d of $n" }
+        lappend halves [list $n [lindex $p 0] $d [dict get $devs $n g] [dict get $devs [lindex $p 0] g]]
+    }
+    set vg [lsort -unique [lmap h $halves {lindex $h 4}]]
+    if {[llength $vg] != 1} { error "lay_ringstage $cell: the loads' gates differ ($vg)" }
+    set D [lay_rowdims]; dict with D {}
+    set G [lay_pin3_geom]
+    set cp3 [dict get $G colpitch]; set em [dict get $G edge]
+    set H [lay_u $kit(lay,row,ring)]
+    set rgap [lay_u $kit(lay,m1s_rail)]
+    set edge [lay_u $kit(lay,edge)]
+    set v1h [lay_rc_v1half]
+    set g {}
+    set k 0
+    foreach h $halves {
+        lassign $h n p d gi gv
+        set pn [dict get $devs $p nf]; set nn [dict get $devs $n nf]
+        if {$nn != 1} { error "lay_ringstage $cell: switch $n must be one finger (nf=$nn)" }
+        if {$pn ni {1 2}} { error "lay_ringstage $cell: load $p must be 1 or 2 fingers (nf=$pn)" }
+        set mirror $k
+        set pside [expr {$pn == 2 ? "both" : ($mirror ? "right" : "left")}]
+        set nside [expr {$mirror ? "right" : "left"}]
+        dict set g P$k [lay_rc_dev $p pmos [dict get $devs $p w] [dict get $devs $p l] $pn both $pside]
+        dict set g N$k [lay_rc_dev $n nmos [dict get $devs $n w] [dict get $devs $n l] 1 both $nside]
+        dict set g pd$k [expr {$pn == 2 ? 1 : ($mirror ? 0 : 1)}]
+        dict set g nd$k [expr {$mirror ? 0 : 1}]
+        incr k
+    }
+    set P0 [dict get $g P0]; set P1 [dict get $g P1]; set N0 [dict get $g N0]; set N1 [dict get $g N1]
+    set px0 $edge
+    set px1 [expr {$px0 + [dict get $P0 w]}]
+    set dx0 [expr {$px0 + [lay_cx [lindex [dict get $P0 strips] [dict get $g pd0]]]}]
+    set dx1 [expr {$px1 + [lay_cx [lindex [dict get $P1 strips] [dict get $g pd1]]]}]
+    set nx0 [expr {$dx0 - [lay_cx [lindex [dict get $N0 strips] [dict get $g nd0]]]}]
+    set nx1 [expr {$dx1 - [lay_cx [lindex [dict get $N1 strips] [dict get $g nd1]]]}]
+    if {$nx1 < $nx0 + [dict get $N0 w] + [lay_u $kit(lay,ringgap)] && $nx1 != $nx0 + [dict get $N0 w]} {
+        error "lay_ringstage $cell: the switches' rings clash ([expr {($nx1 - $nx0 - [dict get $N0 w])/200.0}] um apart)"
+    }
+    set in0 [expr {$nx0 + [lay_cx [lindex [dict get $N0 bpads] 0]]}]
+    set in1 [expr {$nx1 + [lay_cx [lindex [dict get $N1 bpads] 0]]}]
+    set c_o0 [expr {$in0 - $cp3}]; set c_o1 [expr {$in1 + $cp3}]
+    set c_v [expr {($in0 + $in1)/2}]
+    if {$in1 - $in0 < 2*$cp3} { error "lay_ringstage $cell: no column for vbp between the inputs" }
+    set shift [expr {max(0, $em - $c_o0)}]
+    set shift [expr {$shift + ($shift % 2)}]
+    foreach v {px0 px1 dx0 dx1 nx0 nx1 in0 in1 c_o0 c_o1 c_v} { set $v [expr {[set $v] + $shift}] }
+    # y: the switches' lower gate contacts (with the pin via on them) a rail space over the
+    # vss rail, the loads' upper ones (with the via of the vbp strap) a rail space under vdd
+    set ny -1e9; set py 1e9
+    foreach k {0 1} {
+        set bp [lindex [dict get [dict get $g N$k] bpads] 0]
+        set ny [expr {max($ny, $rw/2 + $rgap - min([lindex $bp 1], [lay_cy $bp] - $v1h))}]
+        set tp [lay_bbox {*}[dict get [dict get $g P$k] tpads]]
+        set py [expr {min($py, $H - $rw/2 - $rgap - max([lindex $tp 3], [lay_cy $tp] + $v1h))}]
+    }
+    set ny [expr {$ny + ($ny % 2)}]; set py [expr {$py - ($py % 2)}]
+    set N0 [lay_rc_put $N0 $nx0 $ny]; set N1 [lay_rc_put $N1 $nx1 $ny]
+    set P0 [lay_rc_put $P0 $px0 $py]; set P1 [lay_rc_put $P1 $px1 $py]
+    set ntop [expr {$ny + max([dict get $N0 h], [dict get $N1 h])}]
+    set pbot $py
+    foreach k {0 1} { set pw [dict get [set P$k] well]; if {$pw ne {}} { set pbot [expr {min($pbot, [lindex $pw 1])}] } }
+    if {$pbot < $ntop} { error "lay_ringstage $cell: the loads' well reaches the switches ([expr {($ntop-$pbot)/200.0}] um); raise kit(lay,row,ring)" }
+    set ys [expr {($ntop + $py) / 2}]
+    set hv2 [expr {$v1/2 + $s2}]
+    if {$py - $ntop < 2*$m2s + 2*$hv2} { error "lay_ringstage $cell: no room for the output stubs between the rows; raise kit(lay,row,ring)" }
+    set m1 $kit(mag,m1); set m2 $kit(mag,m2)
+    foreach k {0 1} {
+        set Pk [set P$k]; set Nk [set N$k]
+        foreach s {left right} {
+            if {[dict get $Pk $s] ne {}} { lay_rc_rail $Pk $s pmos $H }
+            if {[dict get $Nk $s] ne {}} { lay_rc_rail $Nk $s nmos $H }
+        }
+        set pstr [dict get $Pk strips]
+        for {set i 0} {$i < [llength $pstr]} {incr i} {
+            if {$i == [dict get $g pd$k]} continue
+            lay_rc_tie $Pk $i [expr {$i == 0 ? "left" : "right"}] $H
+        }
+        set vs [expr {1 - [dict get $g nd$k]}]
+        lay_rc_tie $Nk $vs [expr {$vs == 0 ? "left" : "right"}] $H
+        # drain to drain on metal2
+        set sp [lindex $pstr [dict get $g pd$k]]
+        set sn [lindex [dict get $Nk strips] [dict get $g nd$k]]
+        set x [lay_cx $sp]
+        if {$x != [lay_cx $sn]} { error "lay_ringstage $cell: drains not aligned" }
+        lay_via1 $x [lay_cy $sp] v v
+        lay_via1 $x [lay_cy $sn] v v
+        lay_paint $m2 [expr {$x - $m2w/2}] [lay_cy $sn] [expr {$x + $m2w/2}] [lay_cy $sp]
+        # the unused gate contacts: the switch's upper one widened away from its rail strip,
+        # the load's lower ones joined in a bar (or widened)
+        lay_rc_padfill [lindex [dict get $Nk tpads] 0] [expr {$vs == 0 ? "r" : "l"}]
+        set pb [lay_bbox {*}[dict get $Pk bpads]]
+        lay_paint $m1 {*}$pb
+        lay_rc_padfill $pb [expr {$k == 0 ? "r" : "l"}]
+    }
+    set wl 1e9; set wr -1e9; set wb 1e9
+    foreach k {0 1} { lassign [dict get [set P$k] well] a b c d; set wl [expr {min($wl,$a)}]; set wr [expr {max($wr,$c)}]; set wb [expr {min($wb,$b)}] }
+    lay_paint $kit(mag,nwell) $wl $wb $wr [expr {$H + $rw/2}]
+    # pins
+    set pins [dict create]
+    foreach k {0 1} c_o [list $c_o0 $c_o1] in [list $in0 $in1] dx [list $dx0 $dx1] {
+        lassign [lindex $halves $k] n p d gi gv
+        set bp [lindex [dict get [set N$k] bpads] 0]
+        dict set pins $gi [list [lay_pin3_stack $in [lay_cy $bp] h]]
+        lay_paint $m2 [expr {min($c_o, $dx) - $hv2}] [expr {$ys - $m2w/2}] [expr {max($c_o, $dx) + $hv2}] [expr {$ys + $m2w/2}]
+        dict set pins $d [list [lay_pin3_on_m2 $c_o $ys]]
+    }
+    # vbp: a bar over each load's upper gate contacts, a via on each, joined on metal2
+    set tys {}
+    set vx {}
+    foreach k {0 1} {
+        set tb [lay_bbox {*}[dict get [set P$k] tpads]]
+        lay_paint $m1 {*}$tb
+        lay_via1 [lay_cx $tb] [lay_cy $tb] h v
+        lappend vx [lay_cx $tb]
+        lappend tys [lay_cy $tb]
+    }
+    if {[lindex $tys 0] != [lindex $tys 1]} { error "lay_ringstage $cell: the loads' gate contacts are not level" }
+    set ty [lindex $tys 0]
+    lay_paint $m2 [expr {min([lindex $vx 0], $c_v) - $hv2}] [expr {$ty - $v1/2 - $e2}] \
+        [expr {max([lindex $vx 1], $c_v) + $hv2}] [expr {$ty + $v1/2 + $e2}]
+    dict set pins $vg [list [lay_pin3_on_m2 $c_v $ty]]
+    set W [expr {max($px1 + [dict get $P1 w], $nx1 + [dict get $N1 w]) + $edge}]
+    set W [expr {max($W, $c_o1 + $em)}]
+    set W [expr {int(ceil(double($W)/$P))*$P}]
+    lay_rc_finish $cell $ports $W $H $pins
+}
+
+# vco_xamp: the two devices side by side, each one finger, [vss d] and [d vss] (the drains
+# face each other), every gate contacted at both ends: one node on metal2 from the left drain
+# down and along under the right device to its lower gate contact, the other from the right
+# drain up and along over the left device to its upper gate contact. Pins: each node on its
+# metal2, at the far end of its run (distinct columns).
+proc lay_ringxamp {} {
+    global kit sz
+    set cell $::lay_cell
+    lassign [lay_rc_devs $cell] ports devs
+    set ns [dict keys $devs]
+    if {[llength $ns] != 2} { error "lay_ringxamp $cell: two nmos expected" }
+    lassign $ns a b
+    if {[dict get $devs $a g] ne [dict get $devs $b d] || [dict get $devs $b g] ne [dict get $devs $a d]} { error "lay_ringxamp $cell: not a cross-coupled pair" }
+    set D [lay_rowdims]; dict with D {}
+    set G [lay_pin3_geom]
+    set cp3 [dict get $G colpitch]; set em [dict get $G edge]
+    set H [lay_u $kit(lay,row,ring)]
+    set rgap [lay_u $kit(lay,m1s_rail)]
+    set edge [lay_u $kit(lay,edge)]
+    set v1h [lay_rc_v1half]
+    foreach dn [list $a $b] { if {[dict get $devs $dn nf] != 1} { error "lay_ringxamp $cell: $dn must be one finger" } }
+    set XA [lay_rc_dev $a nmos [dict get $devs $a w] [dict get $devs $a l] 1 both left]
+    set XB [lay_rc_dev $b nmos [dict get $devs $b w] [dict get $devs $b l] 1 both right]
+    set na [dict get $devs $a d]; set nb [dict get $devs $b d]
+    set xa $edge
+    set xb [expr {$xa + [dict get $XA w]}]
+    set bp [lindex [dict get $XA bpads] 0]
+    set y [expr {$rw/2 + $rgap - min([lindex $bp 1], [lay_cy $bp] - $v1h)}]
+    set y [expr {$y + ($y % 2)}]
+    set XA [lay_rc_put $XA $xa $y]; set XB [lay_rc_put $XB $xb $y]
+    if {$y + max([dict get $XA h], [dict get $XB h]) > $H - $rw/2 - $m1s} { error "lay_ringxamp $cell: the pair does not fit under the vdd rail" }
+    set m1 $kit(mag,m1); set m2 $kit(mag,m2)
+    lay_rc_rail $XA left nmos $H
+    lay_rc_rail $XB right nmos $H
+    lay_rc_tie $XA 0 left $H
+    lay_rc_tie $XB 1 right $H
+    set hv2 [expr {$v1/2 + $s2}]
+    # node a (XA's drain): down, then along to XB's lower gate contact
+    set sa [lindex [dict get $XA strips] 1]
+    set gb [lindex [dict get $XB bpads] 0]
+    set xa1 [lay_cx $sa]; set ya1 [lay_cy $sa]; set xa2 [lay_cx $gb]; set ya2 [lay_cy $gb]
+    # metal2 runs that carry a via2 pad are as tall as it (no notches beside the pads)
+    lassign [dict get $G via2] c2 lx2 ly2
+    set hr [expr {max($hv2, $v1/2 + $e2, $c2/2 + max($lx2, $ly2))}]
+    lay_via1 $xa1 $ya1 v v
+    lay_rc_via1 $xa2 $ya2
+    lay_paint $m2 [expr {$xa1 - $m2w/2}] $ya2 [expr {$xa1 + $m2w/2}] $ya1
+    lay_paint $m2 [expr {$xa1 - $m2w/2}] [expr {$ya2 - $hr}] [expr {$xa2 + $hv2}] [expr {$ya2 + $hr}]
+    # node b (XB's drain): up, then along to XA's upper gate contact
+    set sb [lindex [dict get $XB strips] 0]
+    set ga [lindex [dict get $XA tpads] 0]
+    set xb1 [lay_cx $sb]; set yb1 [lay_cy $sb]; set xb2 [lay_cx $ga]; set yb2 [lay_cy $ga]
+    lay_via1 $xb1 $yb1 v v
+    lay_rc_via1 $xb2 $yb2
+    lay_paint $m2 [expr {$xb1 - $m2w/2}] $yb1 [expr {$xb1 + $m2w/2}] $yb2
+    lay_paint $m2 [expr {$xb2 - $hv2}] [expr {$yb2 - $hr}] [expr {$xb1 + $m2w/2}] [expr {$yb2 + $hr}]
+    # the unused gate contacts widened towards the middle
+    lay_rc_padfill [lindex [dict get $XA bpads] 0] r
+    lay_rc_padfill [lindex [dict get $XB tpads] 0] l
+    # pins: a at the right end of its lower run, b at the left end of its upper run, each a
+    # via pitch along from the gate contact's via1
+    set pv [expr {$v1/2 + max($e2, $s2) + $m2s}]
+    set pa [expr {$xa2 - $pv}]; set pb [expr {$xb2 + $pv}]
+    if {$pa - $pb < $cp3} { error "lay_ringxamp $cell: the pins are [expr {($pa-$pb)/200.0}] um apart (columns need [expr {$cp3/200.0}])" }
+    set pins [dict create]
+    dict set pins $na [list [lay_pin3_on_m2 $pa $ya2]]
+    dict set pins $nb [list [lay_pin3_on_m2 $pb $yb2]]
+    set W [expr {$xb + [dict get $XB w] + $edge}]
+    set W [expr {int(ceil(double($W)/$P))*$P}]
+    if {$pb < $em || $pa > $W - $em} { error "lay_ringxamp $cell: a pin too close to the cell edge" }
+    lay_rc_finish $cell $ports $W $H $pins
 }

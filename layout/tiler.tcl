@@ -19,7 +19,8 @@
 #     own column: a via stack up to the vertical layer kit(lay,tile,v) and a vertical wire to
 #     its net's track in the channel (horizontal layer kit(lay,tile,h), left-edge packed).
 #     Columns of row 1 keep off the columns of row 0, so verticals from both rows never meet.
-#   - ports of the composite: their channel track runs to the cell's left edge and is labelled
+#   - ports of the composite: their channel track runs to the cell's left edge (the right edge for
+#     the ports in the placement entry's "right {..}") and is labelled
 #     there (layer kit(lay,tile,h)); a composite placed in a larger one is an item like any
 #     other. Supplies are nets like the others (every rail of every item has its own escape).
 # Sizes are never typed here: the cells carry them from the topology through the kit table.
@@ -288,6 +289,7 @@ proc tile_item {sub spec} {
     set kind [lindex $spec 0]
     if {$kind eq "abut"} { return [tile_abut $sub {*}[lrange $spec 1 end]] }
     if {$kind eq "mim"}  { return [tile_mim  $sub {*}[lrange $spec 1 end]] }
+    if {$kind eq "ring"} { return [tile_ring $sub {*}[lrange $spec 1 end]] }
     set inst $spec
     if {![dict exists $sub inst,$inst]} { error "tiler: no instance $inst in [dict get $sub ports]" }
     set iv [dict get $sub inst,$inst]
@@ -365,6 +367,248 @@ proc tile_abut {sub name insts} {
     }
     tile_subcell_end $def $parent
     return [dict create def $def name $name pins [tile_map_pins_as $def $cell [dict get $first nets] $name]]
+}
+# ring: row cells drawn with their pins over the cell (lay_rowcell -pins over, or the compact
+# ring cells of layout/common.tcl: a pad on kit(lay,tile,v) per signal port, in distinct
+# columns) abutted in the given order on one row, rails on each other (a cell without a vdd
+# port gets the vdd rail painted across it); optionally a second row above, upside down on the
+# first one's vdd rail (row1), placed so that its instance align1 stands over the first row's
+# align0: a ring folded in two, every ring net between neighbours. Their nets are joined over
+# the cells: one lane per net on kit(lay,tile,h) spanning its pads only (left-edge packed,
+# each net on the free lane nearest its pads, a free lane between two nets where there is
+# room), a vertical on kit(lay,tile,v) from every pad to its lane. Issue 14: the ring's nets
+# no longer leave the row for a routing channel (18..45 fF of wiring per ring net on the
+# tiled SKY130 VCO before). Nets that leave the group (ports of the composite or nets of its
+# other items) run on their lane to the group edge, the right one for the nets in 'right', and
+# are labelled there; vdd and vss on the rails at their left ends (the second row's vss rail
+# too: the composite joins the two). Writes build/<kit>/layout/<group>.route (lanes as tracks,
+# verticals as columns: row 1 for a pad above its lane, 0 below), as tile_cell does for its
+# channel.
+proc tile_ring {sub name insts {right {}} {row1 {}} {align {}}} {
+    global kit
+    set def ${::lay_cell}_$name
+    set parent $::lay_cell
+    # nets of the composite used outside the group
+    set outside [dict get $sub ports]
+    foreach i [dict get $sub insts] {
+        if {$i in $insts || $i in $row1} continue
+        lappend outside {*}[dict get $sub inst,$i nets]
+    }
+    set rw [lay_u $kit(lay,rail_w)]
+    lassign [tile_mrule $kit(mag,m1)] m1w m1s
+    # cells, widths, x of each row
+    set H {}
+    foreach r {0 1} lst [list $insts $row1] {
+        set x 0
+        foreach i $lst {
+            if {![dict exists $sub inst,$i]} { error "tiler: ring group $name: no instance $i" }
+            set cell [dict get $sub inst,$i cell]
+            set f [file join $::lay_dir $cell.abut]
+            if {![file exists $f]} { error "tiler: ring group $name: $i ($cell) is not a row cell (no $f)" }
+            set fh [open $f]; set a [string trim [read $fh]]; close $fh
+            if {$H eq {}} { set H [dict get $a height] } elseif {[dict get $a height] != $H} { error "tiler: ring group $name: $cell is [dict get $a height] um high, not $H" }
+            set ab($i) $a
+            set xi($i) $x
+            # the cell's bounding box measured now, before anything is placed (tile_defgeom
+            # places and deletes a probe instance)
+            tile_defgeom $cell
+            set x [expr {$x + [lay_u [dict get $a width]]}]
+        }
+    }
+    set Hu [lay_u $H]
+    set off0 0; set off1 0
+    if {[llength $row1]} {
+        lassign $align a1 a0
+        if {![info exists xi($a1)] || ![info exists xi($a0)] || $a1 ni $row1 || $a0 ni $insts} { error "tiler: ring group $name: align {$align} names no instance of each row" }
+        set d [expr {$xi($a0) - $xi($a1)}]
+        if {$d >= 0} { set off1 $d } else { set off0 [expr {-$d}] }
+    }
+    # The second row's vdd rail g over the first one's: its devices' diffusions and gates
+    # mirrored over those of the first row keep kit(lay,ringgap) apart (the rings of the loads
+    # come close to the rail); the rails are joined by metal1 and the wells by nwell over it.
+    set g 0
+    if {[llength $row1]} {
+        set skip [list nwell pwell checkpaint]
+        foreach m $kit(lay,tile,metals) { lappend skip {*}$kit(lay,tile,carry,$m) }
+        set t -1e9
+        foreach i [concat $insts $row1] {
+            foreach r [tile_deeprects [dict get $sub inst,$i cell]] {
+                if {[lindex $r 0] in $skip} continue
+                set t [expr {max($t, [lindex $r 4] - $Hu)}]
+            }
+        }
+        set g [expr {max(0, 2*$t + [lay_u $kit(lay,ringgap)])}]
+        set g [expr {$g + ($g % 2)}]
+    }
+    set Y1 [expr {2*$Hu + $g}]
+    tile_subcell_begin $def
+    set pads {}
+    set fills {}
+    set Wg 0
+    set rx {}; set cx {}
+    foreach r {0 1} lst [list $insts $row1] off [list $off0 $off1] {
+        foreach i $lst {
+            set iv [dict get $sub inst,$i]
+            set cell [dict get $iv cell]
+            set a $ab($i)
+            set x [expr {$xi($i) + $off}]
+            set W [lay_u [dict get $a width]]
+            # (the second row placed 2H up first: Magic places no instance exactly over an
+            # instance of the same cell, as the first row's would be before the flip)
+            set y0 [expr {$r == 1 ? $Y1 : 0}]
+            box 0 0 0 0
+            getcell $cell child 0 0 parent $x $y0
+            identify $i
+            if {$r == 1} {
+                # upside down over the vdd rails: y -> 2H + g - y ('upsidedown' flips about
+                # the instance's bounding box)
+                lassign [dict get [tile_defgeom $cell] bbox] bx1 by1 bx2 by2
+                select clear; select cell $i
+                upsidedown
+                set dy [expr {$Y1 - $by1 - $by2 - $y0}]
+                if {$dy > 0} { move n $dy } elseif {$dy < 0} { move s [expr {-$dy}] }
+            }
+            select clear
+            set pmap [dict create]
+            foreach p [tile_ports $cell] n [dict get $iv nets] { dict set pmap $p $n }
+            set hasvdd 0
+            foreach pin [dict get $a pins] {
+                lassign $pin pn side py px
+                if {$pn eq "vdd"} { set hasvdd 1 }
+                if {$side eq "rail"} continue
+                if {$side ne "over"} { error "tiler: ring group $name: $cell pin $pn is on the cell edge (draw it with -pins over)" }
+                set yy [lay_u $py]
+                if {$r == 1} { set yy [expr {$Y1 - $yy}] }
+                lappend pads [list [dict get $pmap $pn] [expr {$x + [lay_u $px]}] $yy $i]
+            }
+            if {!$hasvdd} { lappend fills [list $x [expr {$x + $W}] $cell [expr {$r == 1 ? $Hu + $g : $Hu}]] }
+            set Wg [expr {max($Wg, $x + $W)}]
+            dict lappend rx $r $x
+            dict lappend cx $r [list $x [expr {$x + $W}] $cell $hasvdd]
+        }
+    }
+    # the vdd rail across cells without one (nothing of theirs on metal1 within a space of it)
+    foreach fl $fills {
+        lassign $fl x1 x2 cell yr
+        foreach r [tile_deeprects $cell] {
+            lassign $r ly a b c d
+            if {$ly in $kit(lay,tile,carry,$kit(mag,m1)) && $d > $Hu - $rw/2 - $m1s} { error "tiler: ring group $name: $cell has metal1 under the vdd rail" }
+        }
+        lay_paint $kit(mag,m1) $x1 [expr {$yr - $rw/2}] $x2 [expr {$yr + $rw/2}]
+    }
+    # the two vdd rails joined into one over the whole group (where one row stands alone the
+    # other's side is empty); the wells of loads over loads joined
+    if {[llength $row1]} {
+        lay_paint $kit(mag,m1) 0 [expr {$Hu - $rw/2}] $Wg [expr {$Hu + $g + $rw/2}]
+        foreach c0 [dict get $cx 0] {
+            lassign $c0 a0 b0 cell0 v0
+            foreach c1 [dict get $cx 1] {
+                lassign $c1 a1 b1 cell1 v1
+                set xa [expr {max($a0,$a1)}]; set xb [expr {min($b0,$b1)}]
+                if {$xa >= $xb || !$v0 || !$v1} continue
+                set w0 [lmap r [tile_deeprects $cell0] {expr {[lindex $r 0] eq $kit(mag,nwell) ? $r : [continue]}}]
+                set w1 [lmap r [tile_deeprects $cell1] {expr {[lindex $r 0] eq $kit(mag,nwell) ? $r : [continue]}}]
+                if {![llength $w0] || ![llength $w1]} continue
+                set wa [expr {max($a0 + [tcl::mathfunc::min {*}[lmap r $w0 {lindex $r 1}]], $a1 + [tcl::mathfunc::min {*}[lmap r $w1 {lindex $r 1}]])}]
+                set wb [expr {min($a0 + [tcl::mathfunc::max {*}[lmap r $w0 {lindex $r 3}]], $a1 + [tcl::mathfunc::max {*}[lmap r $w1 {lindex $r 3}]])}]
+                if {$wa < $wb} { lay_paint $kit(mag,nwell) $wa $Hu $wb [expr {$Hu + $g}] }
+            }
+        }
+    }
+    set Ht [expr {[llength $row1] ? $Y1 : $Hu}]
+    # lanes
+    set v [tile_mi $kit(lay,tile,v)]; set h [tile_mi $kit(lay,tile,h)]
+    lassign [tile_mrule $kit(lay,tile,v)] vw vs
+    lassign [tile_mrule $kit(lay,tile,h)] hw hs
+    lassign [tile_via $v] vt vc vlx vly vux vuy
+    set lw [expr {max($hw, $vc + 2*$vuy)}]; set lw [expr {$lw + ($lw % 2)}]
+    set lwx [expr {max($hw, $vc + 2*$vux)/2}]
+    set lp [expr {$lw + $hs}]
+    # verticals as wide as the via pads they meet (no notches)
+    set vww [expr {max($vw, [lindex [tile_pad $v $v $h] 0])}]
+    set nl [expr {int(($Ht - $lw) / $lp) + 1}]
+    set y0 [expr {($Ht - ($nl-1)*$lp) / 2}]
+    set y0 [expr {$y0 - ($y0 % 2)}]
+    set lanes {}
+    for {set k 0} {$k < $nl} {incr k} { lappend lanes [expr {$y0 + $k*$lp}] }
+    set nets [dict create]
+    foreach p $pads { dict lappend nets [lindex $p 0] $p }
+    set spans {}
+    dict for {n ps} $nets {
+        if {[llength $ps] < 2 && $n ni $outside} continue
+        set xs [lmap p $ps {lindex $p 1}]
+        set a [expr {[tcl::mathfunc::min {*}$xs] - $lwx}]; set b [expr {[tcl::mathfunc::max {*}$xs] + $lwx}]
+        if {$n in $outside} { if {$n in $right} { set b $Wg } else { set a 0 } }
+        lappend spans [list $n $a $b]
+    }
+    # lane occupation: list of {a b} per lane
+    set occ [dict create]
+    foreach y $lanes { dict set occ $y {} }
+    proc _free {occ y a b gap} {
+        if {![dict exists $occ $y]} { return 1 }
+        foreach ab [dict get $occ $y] { lassign $ab c d; if {$a < $d + $gap && $c < $b + $gap} { return 0 } }
+        return 1
+    }
+    set ly [dict create]
+    foreach s [lsort -integer -index 1 $spans] {
+        lassign $s n a b
+        set ys [lmap p [dict get $nets $n] {lindex $p 2}]
+        set ym [expr {([tcl::mathfunc::min {*}$ys] + [tcl::mathfunc::max {*}$ys]) / 2}]
+        set best {}; set bc {}
+        foreach y $lanes {
+            if {![_free $occ $y $a $b $hs]} continue
+            # a neighbouring lane taken over the same stretch costs a lane pitch of distance
+            set c [expr {abs($y - $ym)}]
+            foreach yn [list [expr {$y - $lp}] [expr {$y + $lp}]] { if {![_free $occ $yn $a $b 0]} { set c [expr {$c + $lp}] } }
+            if {$best eq {} || $c < $bc} { set best $y; set bc $c }
+        }
+        if {$best eq {}} { error "tiler: ring group $name: no free lane for $n ($nl lanes over the [expr {$Ht/200.0}] um group)" }
+        dict lappend occ $best [list $a $b]
+        dict set ly $n [list $best $a $b]
+    }
+    set fh [open [file join $::lay_dir $def.route] w]
+    dict for {n yab} $ly {
+        lassign $yab y a b
+        lay_paint $kit(lay,tile,h) $a [expr {$y - $lw/2}] $b [expr {$y + $lw/2}]
+        puts $fh [list track $n $y $a $b $lw]
+        foreach p [dict get $nets $n] {
+            lassign $p - px py
+            lay_paint $kit(lay,tile,v) [expr {$px - $vww/2}] [expr {min($py,$y)}] [expr {$px + $vww/2}] [expr {max($py,$y)}]
+            tile_stack $px $y $v $h
+            puts $fh [list col $n $px [expr {$py > $y ? 1 : 0}]]
+        }
+    }
+    close $fh
+    # labels: nets leaving the group at their lane's end, the rails at their left ends
+    foreach n [dict keys $ly] {
+        if {$n ni $outside} continue
+        lassign [dict get $ly $n] y a b
+        set e [expr {$n in $right ? $b - $lw : $a}]
+        lay_port $n $kit(lay,tile,h) [list $e [expr {$y - $lw/2}] [expr {$e + $lw}] [expr {$y + $lw/2}]]
+    }
+    # (vdd in the middle of the joined rails: its escape, at most kit(lay,tile,escw_max) wide,
+    # then stays inside them)
+    set rails [list vss 0 [tcl::mathfunc::min {*}[dict get $rx 0]] vdd [expr {$Hu + $g/2}] [tcl::mathfunc::min {*}[dict get $rx 0]]]
+    if {[llength $row1]} { lappend rails vss $Y1 [tcl::mathfunc::min {*}[dict get $rx 1]] }
+    set seen {}
+    foreach {n y x} $rails {
+        if {$n ni $outside} continue
+        set r [list $x [expr {$y - $rw/2}] [expr {$x + $lw}] [expr {$y + $rw/2}]]
+        lay_paint $kit(mag,m1) {*}$r
+        if {$n in $seen} {
+            # a second label of the net (not a second port): the composite joins the rails
+            box [lay_cx $r] [lay_cy $r] [lay_cx $r] [lay_cy $r]
+            label $n c $kit(mag,m1)
+        } else {
+            lay_port $n $kit(mag,m1) $r [expr {$n eq "vdd" ? "power" : "ground"}]
+        }
+        lappend seen $n
+    }
+    tile_subcell_end $def $parent
+    puts "TILE ring $name: [join $insts { }][expr {[llength $row1] ? " / [join $row1 { }]" : ""}], [format %.2f [expr {$Wg/200.0}]] um wide, [dict size $ly] nets on $nl lanes"
+    set pins {}
+    foreach e [tile_escapes $def] { lappend pins $e }
+    return [dict create def $def name $name pins $pins]
 }
 # As tile_map_pins, the port order of cell 'ports_of'.
 proc tile_map_pins_as {def ports_of nets inst} {
@@ -503,7 +747,8 @@ proc tile_cell {cell} {
         set items {}
         foreach spec $row {
             set it [tile_item $sub $spec]
-            if {[lindex $spec 0] eq "abut"} { lappend placed {*}[lindex $spec 2] } \
+            if {[lindex $spec 0] eq "ring"} { lappend placed {*}[lindex $spec 2] {*}[lindex $spec 4] } \
+            elseif {[lindex $spec 0] eq "abut"} { lappend placed {*}[lindex $spec 2] } \
             elseif {[lindex $spec 0] eq "mim"} { lappend placed [lindex $spec 1] } \
             else { lappend placed $spec }
             lappend items $it
@@ -605,9 +850,19 @@ proc tile_cell {cell} {
         dict set span $n [list [expr {min($a,$cx-$h)}] [expr {max($b,$cx+$h)}]]
         set xl [expr {min($xl, $cx - [dict get $c w]/2 - $clear)}]
     }
+    # ports on the right edge (placement table 'right {ports}'): their track runs to the right
+    set pright [expr {[dict exists $tile($cell) right] ? [dict get $tile($cell) right] : {}}]
+    set xr 0
+    foreach r [array names rowx] { set xr [expr {max($xr, $rowx($r))}] }
+    foreach c $cols { set xr [expr {max($xr, [dict get $c x] + [dict get $c w]/2 + $clear)}] }
+    set xr [expr {$xr + ($xr % 2)}]
     foreach p $ports {
         if {![dict exists $span $p]} { error "tiler: $cell: port $p has no pin" }
-        dict set span $p [list $xl [lindex [dict get $span $p] 1]]
+        if {$p in $pright} {
+            dict set span $p [list [lindex [dict get $span $p] 0] $xr]
+        } else {
+            dict set span $p [list $xl [lindex [dict get $span $p] 1]]
+        }
     }
     set left [dict keys $span]
     set tracks {}
@@ -681,7 +936,8 @@ proc tile_cell {cell} {
     foreach p $ports {
         set y [dict get $ty $p]
         set use [expr {$p eq "vdd" ? "power" : ($p eq "vss" ? "ground" : "signal")}]
-        lay_port $p $kit(lay,tile,h) [list $xl [expr {$y - $thw/2}] [expr {$xl + $thw}] [expr {$y + $thw/2}]] $use
+        set e [expr {$p in $pright ? $xr - $thw : $xl}]
+        lay_port $p $kit(lay,tile,h) [list $e [expr {$y - $thw/2}] [expr {$e + $thw}] [expr {$y + $thw/2}]] $use
     }
     # the finished tile: its bounding box as the abutment box (written as the kit's boundary
     # layer, which the density decks take as the chip area)

@@ -13,9 +13,14 @@ set tile(div_out) {rows {
 set tile(div_fb) {rows {
     {Xb1 Xb2 Xt Xi0 Xi1 Xi2 Xi3 Xr0 Xr1 Xr2 Xr3 Xro Xk1 Xk2 Xk3 Xk4}
     {Xc1 Xc2 Xc3 Xc4 Xz1 Xz1i Xz2 Xz2i Xe1 Xe2 Xe3 Xx0 Xx1 Xx2 Xx3 Xy0 Xy1 Xy2 Xy3 Xo Xo1 Xo2}}}
-set tile(vco) {rows {
-    {Xvic}
-    {Xd1 Xx1 Xd2 Xx2 Xd3 Xx3 Xd4 Xx4 XBA XBB}}}
+# vco: the VIC, then the ring group (layout/tiler.tcl tile_ring, issue 14): stages, amplifiers
+# and output buffers abutted, folded in two rows so that every ring net joins neighbours (the
+# second row upside down over the first: d3 over d2, d4 over d1; each amplifier beside the
+# stage driving its pair, the buffers beside the amplifier of the pair they load), the nets on
+# short lanes over the cells; its outputs leave on the right, where the duty corrector stands
+# in the PLL.
+set tile(vco) {right {outp outn} rows {
+    {Xvic {ring ring {Xd2 Xx2 Xd1 Xx1 XBA XBB} {outp outn} {Xx3 Xd3 Xx4 Xd4} {Xd3 Xd2}}}}}
 set tile(cp) {rows {
     {{abut core {XU0 XU1 XU2 XU3}}}
     {XT XD}}}
