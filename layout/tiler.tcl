@@ -827,6 +827,43 @@ proc tile_cell {cell} {
         set rowx($r) $x
         incr r
     }
+    # --- direct nets: a net of two pins only, a right escape of one item and a left escape of
+    # its neighbour in the same row (not a port, neither escape on the vertical layer), is joined
+    # in the gap between them: the left item's column runs from its pin to the right item's
+    # pin height only, and the right item's escape runs on to that column; no channel track
+    # (issue 14: the VCO outputs and the duty corrector's clocks crossed the channel and back).
+    set vix [tile_mi $kit(lay,tile,v)]
+    set direct [dict create]
+    set bynet [dict create]
+    foreach c $cols { dict lappend bynet [dict get $c net] $c }
+    # ports named in the placement entry's "local {..}" may be joined so too: their label then
+    # lies on the column (a pin beside its driver rather than at the cell edge)
+    set plocal [expr {[dict exists $tile($cell) local] ? [dict get $tile($cell) local] : {}}]
+    dict for {n cs} $bynet {
+        if {[llength $cs] != 2 || ($n in $ports && $n ni $plocal)} continue
+        lassign $cs ca cb
+        if {[dict get $ca row] != [dict get $cb row]} continue
+        set r [dict get $ca row]
+        set names [lmap it [lindex $R $r] {dict get $it name}]
+        set ka [lsearch -exact $names [dict get $ca owner]]; set kb [lsearch -exact $names [dict get $cb owner]]
+        if {$kb == $ka - 1} { lassign [list $cb $ca $kb $ka] ca cb ka kb }
+        if {$kb != $ka + 1} continue
+        if {[lindex [dict get $ca pin] 1] ne "right" || [lindex [dict get $cb pin] 1] ne "left"} continue
+        if {[lindex [dict get $ca pin] 3] == $vix || [lindex [dict get $cb pin] 3] == $vix} continue
+        dict set direct $n [list $ca $cb]
+    }
+    # a port on the right edge with one pin only, a right escape of the last item of its row:
+    # the escape runs on to the edge and is the port there (no column, no track)
+    set pright0 [expr {[dict exists $tile($cell) right] ? [dict get $tile($cell) right] : {}}]
+    set edgep [dict create]
+    dict for {n cs} $bynet {
+        if {$n ni $pright0 || [llength $cs] != 1} continue
+        set c [lindex $cs 0]
+        set r [dict get $c row]
+        if {[dict get [lindex $R $r end] name] ne [dict get $c owner] || [lindex [dict get $c pin] 1] ne "right"} continue
+        dict set edgep $n $c
+    }
+    set cols [lmap c $cols {expr {[dict exists $direct [dict get $c net]] || [dict exists $edgep [dict get $c net]] ? [continue] : $c}}]
     # --- vertical placement: row 0 on y=0, channel, row 1
     set top0 -1e9
     foreach it [lindex $R 0] {
@@ -857,6 +894,7 @@ proc tile_cell {cell} {
     foreach c $cols { set xr [expr {max($xr, [dict get $c x] + [dict get $c w]/2 + $clear)}] }
     set xr [expr {$xr + ($xr % 2)}]
     foreach p $ports {
+        if {[dict exists $direct $p] || [dict exists $edgep $p]} continue
         if {![dict exists $span $p]} { error "tiler: $cell: port $p has no pin" }
         if {$p in $pright} {
             dict set span $p [list [lindex [dict get $span $p] 0] $xr]
@@ -926,6 +964,34 @@ proc tile_cell {cell} {
         set y [dict get $ty $n]
         lay_paint $kit(lay,tile,h) $a [expr {$y - $thw/2}] $b [expr {$y + $thw/2}]
     }
+    dict for {n pair} $direct {
+        lassign $pair ca cb
+        set cx [dict get $ca x]
+        set yy {}
+        foreach c $pair {
+            lassign [dict get $c pin] net side y mi x0 w via
+            lassign $ydx([dict get $c owner]) dx dy bx1 bx2
+            set y [expr {$y + $dy}]; set x0 [expr {$x0 + $dx}]
+            set L [tile_metal $mi]
+            if {$via} { tile_stack $x0 $y [expr {$mi-1}] $mi 1 }
+            lay_paint $L [expr {min($x0,$cx)}] [expr {$y - $w/2}] [expr {max($x0,$cx)}] [expr {$y - $w/2 + $w}]
+            tile_stack $cx $y $mi $v
+            lappend yy $y
+        }
+        set vww $vw
+        foreach c $pair {
+            set mi [lindex [dict get $c pin] 3]
+            set vww [expr {max($vww, [lindex [tile_pad $v [expr {min($mi,$v)}] [expr {max($mi,$v)}]] 0])}]
+        }
+        # at least the layer's minimum area (two pins at one height leave only the via pads)
+        lassign [tile_mrule $kit(lay,tile,v)] - - va
+        set ya [tcl::mathfunc::min {*}$yy]; set yb [tcl::mathfunc::max {*}$yy]
+        set need [expr {int(ceil($va * 40000.0 / $vww))}]
+        if {$yb - $ya < $need} { set e [expr {($need - ($yb - $ya) + 1)/2}]; set e [expr {$e + ($e % 2)}]; set ya [expr {$ya - $e}]; set yb [expr {$yb + $e}] }
+        set vbox [list [expr {$cx - $vww/2}] $ya [expr {$cx + $vww/2}] $yb]
+        lay_paint $kit(lay,tile,v) {*}$vbox
+        dict set direct $n [list $ca $cb $vbox]
+    }
     # the channel by net (internal units), for scripts that change the drawn cell by net name
     # (signoff/faults/pll.tcl): track <net> <y> <x1> <x2> <width>; col <net> <x> <row>
     set fh [open [file join $::lay_dir $cell.route] w]
@@ -934,6 +1000,23 @@ proc tile_cell {cell} {
     close $fh
     # --- ports on the left end of their tracks
     foreach p $ports {
+        if {[dict exists $edgep $p]} {
+            set c [dict get $edgep $p]
+            lassign [dict get $c pin] net side y mi x0 w via
+            lassign $ydx([dict get $c owner]) dx dy bx1 bx2
+            set y [expr {$y + $dy}]; set x0 [expr {$x0 + $dx}]
+            set L [tile_metal $mi]
+            if {$via} { tile_stack $x0 $y [expr {$mi-1}] $mi 1 }
+            lay_paint $L $x0 [expr {$y - $w/2}] $xr [expr {$y - $w/2 + $w}]
+            lay_port $p $L [list [expr {$xr - $w}] [expr {$y - $w/2}] $xr [expr {$y - $w/2 + $w}]]
+            continue
+        }
+        if {[dict exists $direct $p]} {
+            lassign [lindex [dict get $direct $p] 2] a b c d
+            set m [expr {($b + $d)/2}]
+            lay_port $p $kit(lay,tile,v) [list $a [expr {$m - ($c-$a)/2}] $c [expr {$m + ($c-$a)/2}]]
+            continue
+        }
         set y [dict get $ty $p]
         set use [expr {$p eq "vdd" ? "power" : ($p eq "vss" ? "ground" : "signal")}]
         set e [expr {$p in $pright ? $xr - $thw : $xl}]

@@ -4,8 +4,11 @@
 # Its own row group (kit(lay,row,duty)): the keepers, twice the output inverters, need more
 # routing tracks than the logic row has room for.
 # Device order: the s edge detector on the left, the latch and output stage in the middle, the
-# r edge detector mirrored on the right, so that each half's local nets share tracks; input s
-# enters on the left, r on the right.
-lay_rowcell rsff_duty -group duty -right {r q qb} \
+# r edge detector mirrored on the right, so that each half's local nets share tracks. In the
+# tiled PLL the corrector stands between the two dividers it drives (issue 14: q and qb each
+# beside its divider, equal loads for the duty): q leaves on the left towards the output
+# divider, qb on the right towards the feedback divider; both inputs enter on the left, in
+# equal runs from the VCO.
+lay_rowcell rsff_duty -group duty -right {qb} \
     -n {MNSI1 MNSI2 MNS1 MNS2 MNS3 MNSB MNSA MNXB MNX MNQB MNQ MNK MNKB MNRA MNRB MNR3 MNR2 MNR1 MNRI2 MNRI1} \
     -p {MPSI1 MPSI2 MPS1 MPS2 MPS3 MPXB MPX MPQB MPQ MPK MPKB MPR3 MPR2 MPR1 MPRI2 MPRI1}

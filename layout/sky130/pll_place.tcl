@@ -7,9 +7,11 @@
 set tile(pfd) {rows {
     {XFU XNR XRD1 XRD2 XRD3 XRD4 XRD5 XRD6}
     {XFD XRB XBU1 XBU2 XBU3 XBD1 XBD2 XBD3}}}
-set tile(div_out) {rows {
-    {Xb1 Xb2 Xt1 Xt2 Xt3 Xt4 Xt5 Xs0 Xs1 Xs2}
-    {Xm01 Xm23 Xm45 Xi01 Xi23 Xi45 Xn0 Xn1 Xin0 Xin1 Xy Xo1 Xo2}}}
+# div_out: its clock input on the right (the chain drawn right to left), where the duty
+# corrector stands in the PLL (issue 14)
+set tile(div_out) {right {clk} rows {
+    {Xs2 Xs1 Xs0 Xt5 Xt4 Xt3 Xt2 Xt1 Xb2 Xb1}
+    {Xo2 Xo1 Xy Xin1 Xin0 Xn1 Xn0 Xi45 Xi23 Xi01 Xm45 Xm23 Xm01}}}
 set tile(div_fb) {rows {
     {Xb1 Xb2 Xt Xi0 Xi1 Xi2 Xi3 Xr0 Xr1 Xr2 Xr3 Xro Xk1 Xk2 Xk3 Xk4}
     {Xc1 Xc2 Xc3 Xc4 Xz1 Xz1i Xz2 Xz2i Xe1 Xe2 Xe3 Xx0 Xx1 Xx2 Xx3 Xy0 Xy1 Xy2 Xy3 Xo Xo1 Xo2}}}
@@ -26,6 +28,12 @@ set tile(cp) {rows {
     {XT XD}}}
 set tile(lf) {rows {
     {{mim XC1 8} XR2 XR1 {mim XC2 1}}}}
-set tile(pll) {boundary 1 rows {
-    {XB XC XF}
-    {XP XV XR XD XO}}}
+# pll: the duty corrector between the two dividers it drives (the output divider with its
+# clock input on the right), each clock a direct join in the gap (equal loads for the duty;
+# the corrected clock's port clk a pin on its join, beside its driver: local); the VCO under
+# it across the channel, its two outputs in equal runs; all of them over the channel next to
+# the bias, CP and loop filter; the PFD beside the VCO (issue 14: the VCO-rate nets had
+# crossed the whole PLL, 57..171 fF).
+set tile(pll) {boundary 1 local {clk} rows {
+    {XP XV}
+    {XO XR XD XB XC XF}}}
