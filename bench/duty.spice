@@ -29,6 +29,12 @@ Vs2 sel2 0 0
 Vm m 0 {vdd}
 Xvco vctl ib outp outn vdd 0 vco
 Xrs outp outn q qb vdd 0 rsff_duty
+* wiring loads of the tiled PLL's nets on the VCO's and the corrector's outputs (kit table
+* dsn(cw,pll); bench/run.tcl: 0 on an extracted netlist), as these nodes carry them in the PLL
+Cwop outp 0 {cw_pll_outp}
+Cwon outn 0 {cw_pll_outn}
+Cwq q 0 {cw_pll_clk}
+Cwqb qb 0 {cw_pll_clkb}
 Xdo q sel2 sel1 sel0 o vdd 0 div_out
 Xdf qb m 0 m 0 fb vdd 0 div_fb
 .control

@@ -58,6 +58,9 @@ Vm3 m3 0 {vdd}
 * output divider /1: its buffers toggle at the VCO rate (worst-case power)
 Vs s 0 0
 Xpll ref c0 c1 c2 c3 t0 t1 t2 m0 m1 m2 m3 s s s clkout clk fb vctl vdd 0 pll
+* wiring load of the port clk in the tiled PLL (kit table dsn(cw,pll); the internal nets'
+* come from bench/run.tcl; 0 on an extracted netlist)
+Cwclk clk 0 {cw_pll_clk}
 * bench switches: trc closes the PFD-output forcing (trim), pbc the pre-bias of the filter nodes
 .model swf sw vt={vdd/2} vh=0 ron=1 roff=1e14
 Vtrc trc 0 0

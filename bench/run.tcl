@@ -96,11 +96,71 @@ foreach b $uses {
     }
     close $uh
 }
+# Wiring loads of the laid-out nets (issue 14): the kit table's dsn(cw,<cell>) {net C ...}, the
+# extracted wiring capacitance of those nets of <cell> in the tiled PLL, is a design input of
+# the schematic benches. Every net of it comes in as a parameter cw_<cell>_<net> (0 on an
+# extracted netlist, which carries its wiring itself), for the bench to put on its own nodes
+# (a port of the cell is a node of the bench); and on a topology netlist (schematic, or a
+# planted-fault copy) the runner puts a capacitor of that value to ground on every internal
+# net listed, in every instance of the cell the bench places, at any depth (the ring nets of
+# the VCO, xvco.a1 .. xpll.xv.b4). These capacitors belong to the bench, never to a cell: the
+# devices are sized to carry them.
+set wires {}
+foreach key [lsort [array names dsn cw,*]] {
+    set wc [string range $key 3 end]
+    foreach {n cv} $dsn($key) {
+        lappend params cw_${wc}_$n [expr {$opt(-view) eq "extracted" ? 0 : $cv}]
+        dict set wires $wc $n $cv
+    }
+}
 foreach {k v} $params {
     puts $fh ".param $k=$v"
     puts $fh ".csparam p_$k=$v"
 }
 puts $fh ".include \"[file normalize $opt(-netlist)]\""
+if {$opt(-view) ne "extracted" && [dict size $wires]} {
+    # the netlist's subcircuits: ports and instances {name cell}
+    set nfh [open $opt(-netlist)]; set ntext [regsub -all {\n\+} [read $nfh] { }]; close $nfh
+    set subs [dict create]; set cur ""
+    foreach line [split $ntext \n] {
+        set t [regexp -inline -all {\S+} $line]
+        if {![llength $t]} continue
+        if {[string equal -nocase [lindex $t 0] .subckt]} { set cur [lindex $t 1]; dict set subs $cur [dict create ports [lrange $t 2 end] insts {}]; continue }
+        if {[string match -nocase .ends* [lindex $t 0]]} { set cur ""; continue }
+        if {$cur ne "" && [string match -nocase x* [lindex $t 0]]} {
+            set toks [lmap x [lrange $t 1 end] {expr {[string match *=* $x] ? [continue] : $x}}]
+            dict with subs $cur { lappend insts [list [lindex $t 0] [lindex $toks end]] }
+        }
+    }
+    proc wire_walk {path cell} {
+        upvar #0 subs subs wires wires wlines wlines
+        if {![dict exists $subs $cell]} return
+        if {[dict exists $wires $cell]} {
+            dict for {n cv} [dict get $wires $cell] {
+                if {$n in [dict get $subs $cell ports]} continue
+                lappend wlines "Cw_[string map {. _} $path]_$n $path.$n 0 $cv"
+            }
+        }
+        foreach i [dict get $subs $cell insts] { wire_walk "$path.[string tolower [lindex $i 0]]" [lindex $i 1] }
+    }
+    set wlines {}
+    set dfh [open $deck]; set dtext [regsub -all {\n\+} [read $dfh] { }]; close $dfh
+    set insub 0
+    foreach line [split $dtext \n] {
+        set t [regexp -inline -all {\S+} $line]
+        if {![llength $t]} continue
+        if {[string equal -nocase [lindex $t 0] .subckt]} { set insub 1; continue }
+        if {[string match -nocase .ends* [lindex $t 0]]} { set insub 0; continue }
+        if {[string equal -nocase [lindex $t 0] .control]} break
+        if {$insub || ![string match -nocase x* [lindex $t 0]]} continue
+        set toks [lmap x [lrange $t 1 end] {expr {[string match *=* $x] ? [continue] : $x}}]
+        wire_walk [string tolower [lindex $t 0]] [lindex $toks end]
+    }
+    if {[llength $wlines]} {
+        puts $fh "* wiring loads of the laid-out nets (kit table dsn(cw,*)), a bench load"
+        puts $fh [join $wlines \n]
+    }
+}
 close $fh
 # Benches may use generic devices too; they are translated like the topology.
 source [file join $top netlist gen.tcl]

@@ -22,6 +22,12 @@ Vctl vctl 0 pwl(0 0.5 1 0.5)
 Iib vdd ib pwl(0 10u 1 10u)
 Xvco vctl ib outp outn vdd 0 vco
 Xload outp outn q qb vdd 0 rsff_duty
+* wiring loads of the tiled PLL's nets on the VCO's and the corrector's outputs (kit table
+* dsn(cw,pll); bench/run.tcl: 0 on an extracted netlist), as these nodes carry them in the PLL
+Cwop outp 0 {cw_pll_outp}
+Cwon outn 0 {cw_pll_outn}
+Cwq q 0 {cw_pll_clk}
+Cwqb qb 0 {cw_pll_clkb}
 .control
 let vlo = p_vctl_hdr
 let vhi = p_vdd - p_vctl_hdr

@@ -253,6 +253,16 @@ set sz(xa_ps_w)    10
 set sz(xa_ps_nf)   5
 set sz(xa_ns_w)    32
 set sz(xa_ns_nf)   16
+# Wiring load of the laid-out VCO-rate nets (issue 14), a design input of the schematic: the
+# wiring capacitance of each net in the tiled PLL (Magic C-only extraction of the whole PLL,
+# tclsh signoff/netload.tcl sg13g2 pll XV/a1 .. clkb -mode c, every capacitor on the net, to the
+# rails and to other nets; measured at commit %COMMIT%). bench/run.tcl puts it on the net in
+# every schematic bench (never in a cell); the ring, the buffers and the duty corrector are
+# sized to carry it. Ring nets a1..b4 of the vco (the ring folded in two rows, a1/b1 also
+# carry the output buffers' inputs); the PLL's nets between the VCO, the duty corrector and
+# the dividers (clk: the port, a pin beside the corrector).
+set dsn(cw,vco) {a1 7.1e-15 b1 6.3e-15 a2 5.6e-15 b2 5.0e-15 a3 6.1e-15 b3 6.3e-15 a4 4.1e-15 b4 4.7e-15}
+set dsn(cw,pll) {outp 25.6e-15 outn 31.8e-15 clk 22.3e-15 clkb 22.4e-15}
 # Output buffer: two static inverters per side.
 set sz(ob1_p_w)    1.0
 set sz(ob1_p_nf)   1
@@ -313,6 +323,8 @@ set kit(mag,mosargs_row) {}
 # Compact ring cells (layout/common.tcl lay_ringstage, lay_ringxamp): generator options that
 # put metal1 on the left, the right or both sides of a device's guard ring (its contacts land
 # on metal1; the other sides stay free for metal1 to cross).
+# N-well minimum width (NW.a): the well the ring group puts between its two rows.
+set kit(lay,nwell_w)  0.62
 set kit(mag,side,left)  {glc 1 grc 0}
 set kit(mag,side,right) {glc 0 grc 1}
 set kit(mag,side,both)  {glc 1 grc 1}
@@ -333,7 +345,7 @@ set kit(lay,edge)     0.3
 set kit(lay,ringgap)  0.6
 # Row heights (um, rail centre to rail centre) of the tiled rows: logic cells, ring cells.
 set kit(lay,row,logic) 12.0
-set kit(lay,row,ring)  9.0
+set kit(lay,row,ring)  7.5
 # The duty corrector alone (its keepers and output inverters need more tracks).
 set kit(lay,row,duty)  14.0
 

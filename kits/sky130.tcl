@@ -246,7 +246,7 @@ set sz(vic_f2_nf)  1
 set sz(vic_nr_w)   16.0
 set sz(vic_nr_l) 0.5
 set sz(vic_nr_nf)  2
-set sz(vic_pl_w) 1.0
+set sz(vic_pl_w) 0.75
 set sz(vic_pl_nf) 1
 set sz(vic_nc_w)   4.0
 set sz(vic_nc_l)   0.5
@@ -272,14 +272,24 @@ set sz(xa_ps_w)    12.0
 set sz(xa_ps_nf)   1
 set sz(xa_ns_w)    2.0
 set sz(xa_ns_nf)   1
+# Wiring load of the laid-out VCO-rate nets (issue 14), a design input of the schematic: the
+# wiring capacitance of each net in the tiled PLL (Magic C-only extraction of the whole PLL,
+# tclsh signoff/netload.tcl sky130 pll XV/a1 .. clkb -mode c, every capacitor on the net, to the
+# rails and to other nets; measured at commit %COMMIT%). bench/run.tcl puts it on the net in
+# every schematic bench (never in a cell); the ring, the buffers and the duty corrector are
+# sized to carry it. Ring nets a1..b4 of the vco (the ring folded in two rows, a1/b1 also
+# carry the output buffers' inputs); the PLL's nets between the VCO, the duty corrector and
+# the dividers (clk: the port, a pin beside the corrector).
+set dsn(cw,vco) {a1 9.7e-15 b1 8.5e-15 a2 5.7e-15 b2 4.9e-15 a3 7.2e-15 b3 6.9e-15 a4 5.1e-15 b4 5.8e-15}
+set dsn(cw,pll) {outp 20.1e-15 outn 27.0e-15 clk 23.2e-15 clkb 21.0e-15}
 # Output buffer: two static inverters per side.
 set sz(ob1_p_w)    0.84
 set sz(ob1_p_nf)   1
 set sz(ob1_n_w)    0.42
 set sz(ob1_n_nf)   1
-set sz(ob2_p_w)    1.68
+set sz(ob2_p_w)    2.52
 set sz(ob2_p_nf)   1
-set sz(ob2_n_w)    0.84
+set sz(ob2_n_w)    1.26
 set sz(ob2_n_nf)   1
 # Duty corrector (rsff_duty): edge-detector delay inverters, pull-downs, latch, outputs, keeper.
 # Keepers twice the output inverters: q and qb then switch together at their crossing, which
@@ -296,7 +306,7 @@ set sz(rs_lp_w)    0.84
 set sz(rs_ln_w)    0.42
 set sz(rs_op_w)    2.52
 set sz(rs_op_nf)   1
-set sz(rs_on_w)    [expr {2*0.42}]
+set sz(rs_on_w)    1.26
 set sz(rs_on_nf)   1
 set sz(rs_kp_w)    [expr {2*$sz(rs_op_w)}]
 set sz(rs_kn_w)    [expr {2*$sz(rs_on_w)}]
@@ -332,6 +342,8 @@ set kit(mag,mosargs_row) {viagr 100}
 # Compact ring cells (layout/common.tcl lay_ringstage, lay_ringxamp): generator options that
 # put metal1 on the left, the right or both sides of a device's guard ring (the li-m1 vias of
 # the ring sides; the other sides stay free for metal1 to cross).
+# N-well minimum width (nwell.1): the well the ring group puts between its two rows.
+set kit(lay,nwell_w)  0.84
 set kit(mag,side,left)  {glc 1 grc 0 viagl 100 viagr 0}
 set kit(mag,side,right) {glc 0 grc 1 viagl 0 viagr 100}
 set kit(mag,side,both)  {glc 1 grc 1 viagl 100 viagr 100}
@@ -351,9 +363,9 @@ set kit(lay,edge)     0.3
 set kit(lay,ringgap)  0.6
 # Row heights (um, rail centre to rail centre) of the tiled rows: logic cells, ring cells.
 set kit(lay,row,logic) 11.96
-set kit(lay,row,ring)  8.28
+set kit(lay,row,ring)  7.82
 # The duty corrector alone (its keepers and output inverters need more tracks).
-set kit(lay,row,duty)  15.18
+set kit(lay,row,duty)  16.1
 
 # ---- Layout: analog cells (layout/analog.tcl): via and track geometry (um) from the Magic
 # rules (sky130A.tech: via1 0.26 with metal1/metal2 0.03 in one direction; via2 0.28 with

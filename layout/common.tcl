@@ -1401,9 +1401,10 @@ proc lay_ringstage {} {
         lay_paint $m1 {*}$pb
         lay_rc_padfill $pb [expr {$k == 0 ? "r" : "l"}]
     }
-    set wl 1e9; set wr -1e9; set wb 1e9
+    # one nwell over the loads, as wide as the cell at least (as the row cells: abutted cells'
+    # wells join, no notches at the cell edges)
+    set wl 0; set wr -1e9; set wb 1e9
     foreach k {0 1} { lassign [dict get [set P$k] well] a b c d; set wl [expr {min($wl,$a)}]; set wr [expr {max($wr,$c)}]; set wb [expr {min($wb,$b)}] }
-    lay_paint $kit(mag,nwell) $wl $wb $wr [expr {$H + $rw/2}]
     # pins
     set pins [dict create]
     foreach k {0 1} c_o [list $c_o0 $c_o1] in [list $in0 $in1] dx [list $dx0 $dx1] {
@@ -1431,6 +1432,7 @@ proc lay_ringstage {} {
     set W [expr {max($px1 + [dict get $P1 w], $nx1 + [dict get $N1 w]) + $edge}]
     set W [expr {max($W, $c_o1 + $em)}]
     set W [expr {int(ceil(double($W)/$P))*$P}]
+    lay_paint $kit(mag,nwell) $wl $wb [expr {max($wr, $W)}] [expr {$H + $rw/2}]
     lay_rc_finish $cell $ports $W $H $pins
 }
 
@@ -1504,5 +1506,141 @@ proc lay_ringxamp {} {
     set W [expr {$xb + [dict get $XB w] + $edge}]
     set W [expr {int(ceil(double($W)/$P))*$P}]
     if {$pb < $em || $pa > $W - $em} { error "lay_ringxamp $cell: a pin too close to the cell edge" }
+    lay_rc_finish $cell $ports $W $H $pins
+}
+
+# vco_buf: two inverters side by side, each its pmos over its nmos (one finger each, [rail d]),
+# the drains straight over each other and joined on metal2, the gates by a metal1 wire between
+# the facing gate contacts (nmos upper, pmos lower); the first inverter's drain on to the second
+# one's gate on metal1 across the gap. Pins: the input one column left of its gate wire, the
+# output on a metal2 stub right of the second drain (issue 14: the row-cell buffer put 2.2 fF on
+# the ring node it loads).
+proc lay_ringbuf {} {
+    global kit sz
+    set cell $::lay_cell
+    lassign [lay_rc_devs $cell] ports devs
+    set D [lay_rowdims]; dict with D {}
+    set G [lay_pin3_geom]
+    set cp3 [dict get $G colpitch]; set em [dict get $G edge]
+    set H [lay_u $kit(lay,row,ring)]
+    set rgap [lay_u $kit(lay,m1s_rail)]
+    set edge [lay_u $kit(lay,edge)]
+    set v1h [lay_rc_v1half]
+    set m1 $kit(mag,m1); set m2 $kit(mag,m2)
+    set hv2 [expr {$v1/2 + $s2}]
+    # the two inverters in signal order: the first takes the cell's first port
+    set inp [lindex $ports 0]; set outp [lindex $ports 1]
+    set invs {}
+    set net $inp
+    foreach k {0 1} {
+        set n [lmap d [dict keys $devs] {expr {[dict get $devs $d type] eq "nmos" && [dict get $devs $d g] eq $net ? $d : [continue]}}]
+        set p [lmap d [dict keys $devs] {expr {[dict get $devs $d type] eq "pmos" && [dict get $devs $d g] eq $net ? $d : [continue]}}]
+        if {[llength $n] != 1 || [llength $p] != 1} { error "lay_ringbuf $cell: no single inverter on $net" }
+        set out [dict get $devs $n d]
+        if {[dict get $devs $p d] ne $out} { error "lay_ringbuf $cell: $n and $p drive different nets" }
+        foreach d [list $n $p] { if {[dict get $devs $d nf] != 1} { error "lay_ringbuf $cell: $d must be one finger" } }
+        lappend invs [list $n $p $net $out]
+        set net $out
+    }
+    if {$net ne $outp} { error "lay_ringbuf $cell: the second inverter does not drive $outp" }
+    # devices, x: each inverter's nmos under its pmos with the drain strips aligned; the first
+    # one far enough from the left edge for the input pin a column left of its gate
+    set x $edge
+    set I {}
+    foreach inv $invs {
+        lassign $inv n p gi go
+        set N [lay_rc_dev $n nmos [dict get $devs $n w] [dict get $devs $n l] 1 both left]
+        set Pd [lay_rc_dev $p pmos [dict get $devs $p w] [dict get $devs $p l] 1 both left]
+        set dxp [lay_cx [lindex [dict get $Pd strips] 1]]; set dxn [lay_cx [lindex [dict get $N strips] 1]]
+        if {![llength $I]} {
+            # the gate wire lies over the nmos gate contact: its pin column cp3 to the left
+            set gxr [expr {max(0, $dxn - $dxp) + $dxp - $dxn + [lay_cx [lindex [dict get $N tpads] 0]]}]
+            set x [expr {max($x, $em + $cp3 - $gxr)}]
+        }
+        set px [expr {$x + max(0, $dxn - $dxp)}]; set nx [expr {$px + $dxp - $dxn}]
+        lappend I [list $N $Pd $nx $px]
+        set x [expr {max($nx + [dict get $N w], $px + [dict get $Pd w])}]
+    }
+    # y: nmos lower gate contacts (unused, widened) a rail space over vss, pmos upper ones under vdd
+    set ny -1e9; set py 1e9
+    foreach i $I {
+        lassign $i N Pd
+        set bp [lindex [dict get $N bpads] 0]
+        set ny [expr {max($ny, $rw/2 + $rgap - [lindex $bp 1])}]
+        set tp [lindex [dict get $Pd tpads] 0]
+        set py [expr {min($py, $H - $rw/2 - $rgap - [lindex $tp 3])}]
+    }
+    set ny [expr {$ny + ($ny % 2)}]; set py [expr {$py - ($py % 2)}]
+    set J {}
+    foreach i $I {
+        lassign $i N Pd nx px
+        lappend J [list [lay_rc_put $N $nx $ny] [lay_rc_put $Pd $px $py]]
+    }
+    set ntop -1e9; set pbot 1e9
+    foreach j $J {
+        lassign $j N Pd
+        set ntop [expr {max($ntop, $ny + [dict get $N h])}]
+        set pw [dict get $Pd well]
+        set pbot [expr {min($pbot, $py, [lindex $pw 1])}]
+    }
+    if {$pbot < $ntop} { error "lay_ringbuf $cell: the pmos well reaches the nmos ([expr {($ntop-$pbot)/200.0}] um); raise kit(lay,row,ring)" }
+    set yg [expr {($ntop + $py) / 2}]
+    if {$py - $ntop < 2*$m2s + $v1 + 2*$e2} { error "lay_ringbuf $cell: no room between the rows; raise kit(lay,row,ring)" }
+    set pins [dict create]
+    set k 0
+    set prevd {}
+    foreach j $J inv $invs {
+        lassign $j N Pd
+        lassign $inv n p gi go
+        lay_rc_rail $N left nmos $H
+        lay_rc_rail $Pd left pmos $H
+        lay_rc_tie $N 0 left $H
+        lay_rc_tie $Pd 0 left $H
+        # drains on metal2
+        set sp [lindex [dict get $Pd strips] 1]; set sn [lindex [dict get $N strips] 1]
+        set dx [lay_cx $sp]
+        lay_via1 $dx [lay_cy $sp] v v
+        lay_via1 $dx [lay_cy $sn] v v
+        lay_paint $m2 [expr {$dx - $m2w/2}] [lay_cy $sn] [expr {$dx + $m2w/2}] [lay_cy $sp]
+        # gate: nmos upper contact to pmos lower contact
+        set gn [lindex [dict get $N tpads] 0]; set gp [lindex [dict get $Pd bpads] 0]
+        set gx1 [expr {min([lindex $gn 0],[lindex $gp 0])}]; set gx2 [expr {max([lindex $gn 2],[lindex $gp 2])}]
+        lay_paint $m1 $gx1 [lindex $gn 1] $gx2 [lindex $gp 3]
+        set gx [expr {($gx1 + $gx2)/2}]
+        # unused contacts widened away from the ring side
+        lay_rc_padfill [lindex [dict get $N bpads] 0] r
+        lay_rc_padfill [lindex [dict get $Pd tpads] 0] r
+        if {$k == 0} {
+            # the input: a metal1 stub left from the gate wire to its pin column
+            set ca [expr {$gx - $cp3}]
+            set hx [expr {$v1/2 + $e1}]
+            lay_paint $m1 [expr {$ca - $hx}] [expr {$yg - $tw/2}] $gx1 [expr {$yg + $tw/2}]
+            dict set pins $gi [list [lay_pin3_stack $ca $yg h]]
+            set cin $ca
+        } else {
+            # the first drain on to this gate: metal2 across the gap from the first drain's wire
+            # (the first gate's wire fills the gap beside it: no metal1 there), a via1 a via
+            # pitch left of this gate's wire, metal1 on to it (clear of this drain's stub)
+            lassign $prevd pdx
+            set xj [expr {$gx1 - $v1/2 - $e1}]
+            lay_paint $m2 [expr {$pdx - $m2w/2}] [expr {$yg - $hv2}] [expr {$xj + $hv2}] [expr {$yg + $hv2}]
+            lay_via1 $xj $yg h v
+            lay_paint $m1 $xj [expr {$yg - $tw/2}] $gx2 [expr {$yg + $tw/2}]
+            # the output: a metal2 stub right from the drain to its pin column
+            set cy [expr {$dx + $cp3}]
+            lay_paint $m2 [expr {$dx - $m2w/2}] [expr {$yg - $hv2}] [expr {$cy + $hv2}] [expr {$yg + $hv2}]
+            dict set pins $go [list [lay_pin3_on_m2 $cy $yg]]
+            set cout $cy
+        }
+        set prevd [list $dx]
+        incr k
+    }
+    set wl 0; set wr -1e9; set wb 1e9
+    foreach j $J { lassign [dict get [lindex $j 1] well] a b c d; set wl [expr {min($wl,$a)}]; set wr [expr {max($wr,$c)}]; set wb [expr {min($wb,$b)}] }
+    set W [expr {max($x + $edge, $cout + $em)}]
+    if {$cin < $em} { error "lay_ringbuf $cell: the input pin is [expr {$cin/200.0}] um from the cell edge (needs [expr {$em/200.0}])" }
+    set W [expr {int(ceil(double($W)/$P))*$P}]
+    # one nwell as wide as the cell at least (abutted cells' wells join)
+    lay_paint $kit(mag,nwell) $wl $wb [expr {max($wr, $W)}] [expr {$H + $rw/2}]
     lay_rc_finish $cell $ports $W $H $pins
 }

@@ -497,9 +497,12 @@ proc tile_ring {sub name insts {right {}} {row1 {}} {align {}}} {
         lay_paint $kit(mag,m1) $x1 [expr {$yr - $rw/2}] $x2 [expr {$yr + $rw/2}]
     }
     # the two vdd rails joined into one over the whole group (where one row stands alone the
-    # other's side is empty); the wells of loads over loads joined
+    # other's side is empty), and the n-wells of both rows joined by a well under it (the
+    # wells of the two rows would otherwise face each other closer than their spacing)
     if {[llength $row1]} {
         lay_paint $kit(mag,m1) 0 [expr {$Hu - $rw/2}] $Wg [expr {$Hu + $g + $rw/2}]
+        set wn [expr {max($g, [lay_u $kit(lay,nwell_w)])/2}]
+        lay_paint $kit(mag,nwell) 0 [expr {$Hu + $g/2 - $wn}] $Wg [expr {$Hu + $g/2 + $wn}]
         foreach c0 [dict get $cx 0] {
             lassign $c0 a0 b0 cell0 v0
             foreach c1 [dict get $cx 1] {
@@ -539,6 +542,10 @@ proc tile_ring {sub name insts {right {}} {row1 {}} {align {}}} {
         set xs [lmap p $ps {lindex $p 1}]
         set a [expr {[tcl::mathfunc::min {*}$xs] - $lwx}]; set b [expr {[tcl::mathfunc::max {*}$xs] + $lwx}]
         if {$n in $outside} { if {$n in $right} { set b $Wg } else { set a 0 } }
+        # at least the layer's minimum area
+        lassign [tile_mrule $kit(lay,tile,h)] - - ha
+        set need [expr {int(ceil($ha * 40000.0 / $lw))}]
+        if {$b - $a < $need} { set e [expr {($need - ($b - $a) + 1)/2}]; set a [expr {$a - $e}]; set b [expr {$b + $e}] }
         lappend spans [list $n $a $b]
     }
     # lane occupation: list of {a b} per lane

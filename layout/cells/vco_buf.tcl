@@ -1,5 +1,5 @@
-# vco_buf (netlist/cells/vco_buf.sp): VCO output buffer (two inverters), a ring-row cell. Drawn by the row-cell engine of layout/common.tcl
-# (lay_rowcell); shared by both kits: layout/<kit>/vco_buf.tcl sources this after lay_begin.
-# Pins over the cell (-pins over): beside the ring node it loads, in the tiler's ring group
-# (issue 14).
-lay_rowcell vco_buf -group ring -right {y} -pins over
+# vco_buf (netlist/cells/vco_buf.sp): VCO output buffer (two inverters), a ring-row cell, drawn
+# compact by layout/common.tcl lay_ringbuf (issue 14: little wiring on the ring node it loads,
+# the pins over the cell for the tiler's ring group); shared by both kits:
+# layout/<kit>/vco_buf.tcl sources this after lay_begin.
+lay_ringbuf
