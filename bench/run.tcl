@@ -110,6 +110,9 @@ foreach key [lsort [array names dsn cw,*]] {
     set wc [string range $key 3 end]
     foreach {n cv} $dsn($key) {
         lappend params cw_${wc}_$n [expr {$opt(-view) eq "extracted" ? 0 : $cv}]
+        # the design value in every view, for a bench's own reference circuit drawn beside the
+        # cell under test (bench/cell_delay_stage.spice)
+        lappend params cwd_${wc}_$n $cv
         dict set wires $wc $n $cv
     }
 }

@@ -311,6 +311,12 @@ set sz(do_p_nf)    1
 set sz(do_n_w)     [expr {2*0.5}]
 set sz(do_n_nf)    1
 set kit(bp,div_fin)  1.2e9
+# The ring-stage cell's own wiring (issue 14), a design input of bench/cell_delay_stage.spice
+# only: the wiring capacitance of the stage's output and gate nets in the cell's own extraction
+# (tclsh signoff/netload.tcl sg13g2 vco_delay_stage outp outn inp inn -mode rc, rc_tot, measured
+# on the layout of commit 54e6f89). Ports of the cell: no other bench puts them anywhere (the
+# whole PLL's ring nets carry all of their wiring in dsn(cw,vco)).
+set dsn(cw,vco_delay_stage) {outp 1.34e-15 outn 1.34e-15 inp 0.53e-15 inn 0.53e-15}
 
 # ---- Layout: logic cells (layout/common.tcl lay_rowcell; layout/cells/*.tcl)
 # Two device rows (nmos over the vss rail, pmos under the vdd rail), a routing channel between

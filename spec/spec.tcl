@@ -186,6 +186,18 @@ set spec(vco_power) {
     reason ""
 }
 
+# The ring stage after extraction (issue 14, signoff-cells): the extracted ring-stage cell's ring
+# frequency within 30 % of the schematic ring's that carries the cell's own wiring load
+# (bench/cell_delay_stage.spice fring_rel, its reference ring; measured at tt, where the cell
+# benches run). The bare schematic ring is no reference: its nodes hold a few fF of device
+# capacitance, and the cell's wiring alone made the extracted ring 62 % slower (docs/porting.md).
+# On the schematic the figure holds the bench's reference ring against the topology's stage.
+set spec(ring_stage_pex) {
+    kind within meas {cell_delay_stage.fring_rel} unit {} corners tt
+    limit,sky130 {0.7 1.3} limit,sg13g2 {0.7 1.3}
+    reason ""
+}
+
 # ---- design rows: closed loop (issue 5).
 # Duty cycle of the corrected clock in lock at 1 GHz (the whole PLL, bench/pll_lock.spice).
 set spec(lock_duty) {
