@@ -23,8 +23,12 @@
 * '>' on a shell line as its own redirection).
 *@ repeatability 1e-3
 .include corner.inc
-* 1 Tohm node shunts (the dividers' TSPC nodes float at DC), as in the loop benches
-.option rshunt=1e12
+* 10 Gohm node shunts (the dividers' TSPC nodes float at DC). The loop benches and pll_tuning
+* take 1 Tohm; with it the SKY130 ff operating point failed every DC method (gmin, source
+* stepping) and the transient-op fallback ran for over 30 minutes, with 10 Gohm true gmin
+* stepping converges in seconds. An operating point only: the node sets written here are
+* starting guesses that pll_tuning's own Newton iterations refine with its own shunts.
+.option rshunt=1e10
 Vdd vdd 0 {vdd}
 Vref ref 0 0
 Vc0 c0 0 0
