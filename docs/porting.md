@@ -221,6 +221,77 @@ Fewer than two corners with a fresh committed result (corners with one): supply 
   `kvco_max`). Listed in spec/unmet.tcl; the VIC's first breakpoint belongs below the
   100 MHz point at every corner.
 
+## What the layout costs the VCO (issue 14)
+- How it is measured: `bench/pll_tuning.spice` runs the whole PLL open loop (vctl held, CP code
+  0, N = 20, output divider /1) with one deck on the schematic netlist and on the whole PLL's
+  RC extraction (`signoff/pex.tcl`, Magic; `make pex-tuning KIT=<kit> MODE=full`), 8 control
+  voltages from vc_lo to vc_hi, clk counted edge by edge; the extracted view's vco_range and
+  duty rows read it. `signoff/netload.tcl` gives each net's wiring C (every capacitor on the
+  net's extracted nodes) and its largest series R.
+- Before this issue (the issue's figures, layout of main at commit 0ad9943): the extracted PLL
+  topped out at 226 / 178 / 298 MHz (SKY130 tt/ss/ff) and 758 / 399 / 1404 MHz (SG13G2) against
+  1713 / 1297 / 2380 and 2593 / 1437 / 4499 MHz on the schematic. The tiled ring put 18..21 fF of
+  wiring on each SKY130 ring net and 39..45 fF on the ring-closing pair (26..32 and 82..87 fF on
+  SG13G2): its nets ran along the VCO row's routing channel.
+- Where the speed went, per cell: the ring-stage cell alone (`bench/cell_delay_stage.spice`,
+  four extracted cells in a ring, SKY130 tt) is 64 % slower than the bare schematic ring (stage
+  delay 209 -> 342 ps, ring current the same within 3 %; compact cell of this issue, commit
+  54e6f89, `make build/sky130/pex/cell_delay_stage.compare`). Not series R: with the cell's
+  capacitors removed from its extraction the delay is 214 ps, with its resistors shorted and the
+  capacitors kept 334 ps (hand-edited copies of build/sky130/pex/vco_delay_stage.spice, run with
+  `bench/run.tcl ... -netlist`). A ring node holds only 2..3 fF of device capacitance (a 3 um
+  load drain, a 1 um switch drain, two small gates), and the cell's own output and gate wiring
+  adds 1.58 + 0.63 fF per node on SKY130, 1.34 + 0.53 fF on SG13G2
+  (`tclsh signoff/netload.tcl <kit> vco_delay_stage outp outn inp inn -mode rc`). With that
+  wiring in the schematic ring the extracted cell runs at 0.94 (SKY130) and 0.97 (SG13G2) of its
+  frequency (fring_rel, row ring_stage_pex; commit 3410fe7, `tclsh bench/run.tcl <kit> tt
+  cell_delay_stage` on both netlists). The cell-level loss is the wiring C of a small cell and is
+  carried in the schematic (`dsn(cw,vco_delay_stage)`, bench only); the top-level routing was
+  the larger part.
+- Per net, whole PLL: C-only against R+C extraction at tt, same deck (short form: bottom and top
+  of the control range; `make pex-tuning-c KIT=<kit> CORNERS=tt` against `bench/run.tcl <kit> tt
+  pll_tuning -mode short -netlist build/<kit>/pex/pll.spice -view extracted`, commit 3410fe7):
+  bottom point SKY130 23.02 (C-only) / 23.09 MHz (R+C: the full form's first point, commit
+  54e6f89), SG13G2 69.80 / 69.33 MHz; top point the
+  VCO at 1285 MHz (SKY130 C-only) and 1641 / 1636 MHz (SG13G2) with clk not following (the duty
+  corrector, below). The wiring R moves the figures by under 1 %: the capacitance is the cost.
+  The C-only extraction books 2 % (SKY130) and 11 % (SG13G2) more total capacitance than the R+C
+  one (its coupling is not corrected for Magic's double count, signoff/pex.tcl).
+- The fix, first attempt (branch i14-ring, merged at commit 54e6f89): compact ring cells
+  (`layout/common.tcl` lay_ringstage, lay_ringxamp: each output one metal1 wire from drain to
+  drain, pins over the cell), the tiler's ring group (`layout/tiler.tcl`: the stages and
+  amplifiers abutted in ring order in two rows, the nets on lanes over the cells, the closure
+  short), direct joins of two-pin nets between neighbours, a floorplan with the duty corrector
+  between the dividers above the VCO, a compact output buffer. Ring wiring after it (R+C, commit
+  54e6f89, `tclsh signoff/netload.tcl <kit> pll XV/a1 .. XV/b4 XV/outp XV/outn clk XR/qb -mode
+  rc`): SKY130 4.9..9.4 fF per ring net (a1/b1, which also feed the output buffers, the
+  largest), series R up to 770 ohm; SG13G2 4.1..7.1 fF. VCO outputs and clk: SKY130 outp/outn
+  18.3 / 21.9 fF, clk 18.4 fF, clkb 15.6 fF; SG13G2 outp 10.5 fF, clk 22.3, clkb 22.3 fF. These
+  wiring loads are a design input of the schematic since then (`dsn(cw,vco)`, `dsn(cw,pll)`; the
+  runner puts them on the nets of every schematic bench), and the ring's switches (0.5 -> 1.0
+  um), loads (one finger -> two) and the buffers were re-chosen with them in. Measured at commit
+  54e6f89, schematic with the wiring loads (`bench/run.tcl <kit> <corner> vco_tuning -mode
+  full`): fmax SKY130 1555 / 1188 / 2144 MHz, SG13G2 1845 / 1158 / 2809 MHz (tt/ss/ff); the ss
+  curve flattens at the top (the ring's load current saturates). Extracted (`make pex-tuning
+  MODE=full`, same commit; the SKY130 runs and SG13G2 ss stopped early, see below): SG13G2 tt
+  clk up to 1065 MHz (duty 53.9 %; VCO alone to 1636 MHz), ff 1177 MHz (52.4 %; at a VCO of
+  1726 MHz clk ran at 801 MHz with 4.7 % duty), ss 721 MHz at the fifth of eight points (58.7 %
+  duty) when the run stopped; SKY130 tt 462 MHz at 0.82 V (fourth point, 49.6 %), ss 632 MHz at
+  0.88 V (fifth point, 52.5 %); SKY130 ff top point: VCO 1730 MHz, clk not following. The ring
+  now keeps most of its schematic speed (SKY130 tt at 0.82 V: 462 MHz extracted against about
+  520 MHz in the schematic with the loads, read between the vco_tuning points at 0.79 and
+  0.85 V); the duty corrector no longer follows the VCO above about 1.1 GHz
+  and its duty drifts up with frequency, which is now the limit.
+- Bench numerics: `delete all` in ngspice removes the save list together with the stops, so the
+  first full runs kept every node of the extracted PLL (1.2 GB more per point, 8.6 GB for a
+  SKY130 run; the kernel stopped one SG13G2 run); pll_tuning names its three vectors again after
+  every `delete all` (SG13G2 tt short form: the same figures, 0.11 GB, 222 s). The extracted
+  operating point, even with the schematic's node sets, falls back to source stepping (SG13G2
+  tt, SKY130 ff) or true gmin stepping (SKY130 tt C-only): 30..60 s of a point's 100..300 s
+  (ngspice rusage in the run log). The schematic operating point itself (`bench/pll_op.spice`)
+  failed every DC method at SKY130 ff with 1 Tohm node shunts and ran the transient-op fallback
+  for over 30 minutes; with 10 Gohm it converges by true gmin stepping in 23 s (commit 094225b).
+
 ## Duty corrector and dividers
 - RS flip-flop after the wide-band clock generator paper, section 2.4 and figure 14: each rising
   input edge fires an edge detector that pulls one side of a latch low; q and qb come from the
