@@ -1,5 +1,5 @@
 * pll_op: the DC operating point of the whole PLL as the open-loop tuning bench holds it
-* (bench/pll_tuning.spice: control node vctl held by a source, here at the middle of the
+* (bench/pll_tuning.spice: control node vctl held by a source, here at the bottom of the
 * corner's usable control range; CP code 0, N = 20, output divider /1, the reference held low,
 * the ring held apart by the same kick), on the SCHEMATIC netlist only, written
 * for pll_tuning to read back as node sets (issue 14). The RC-extracted PLL's operating point
@@ -23,12 +23,8 @@
 * '>' on a shell line as its own redirection).
 *@ repeatability 1e-3
 .include corner.inc
-* 10 Gohm node shunts (the dividers' TSPC nodes float at DC). The loop benches and pll_tuning
-* take 1 Tohm; with it the SKY130 ff operating point failed every DC method (gmin, source
-* stepping) and the transient-op fallback ran for over 30 minutes, with 10 Gohm true gmin
-* stepping converges in seconds. An operating point only: the node sets written here are
-* starting guesses that pll_tuning's own Newton iterations refine with its own shunts.
-.option rshunt=1e10
+* 1 Tohm node shunts (the dividers' TSPC nodes float at DC), as in the loop benches
+.option rshunt=1e12
 Vdd vdd 0 {vdd}
 Vref ref 0 0
 Vc0 c0 0 0
@@ -44,7 +40,13 @@ Vm1 m1 0 {vdd}
 Vm2 m2 0 0
 Vm3 m3 0 {vdd}
 Vs s 0 0
-Vctl vctl 0 {vc_mid}
+* The control voltage at the bottom of the range: at the middle the SKY130 ff operating point
+* failed every DC method and the transient-op fallback, with the ring running near 1 GHz, took
+* over 30 minutes; at the bottom the fallback finishes in 24 s. (10 Gohm shunts instead made the
+* DC method converge, but to a non-physical point: the CP output at -0.94 V with the control
+* node at 0.9 V, which put pll_tuning's SKY130 tt bottom point at 3.8 mW instead of 0.18 mW.)
+* The node sets leave the VCO's nodes out, so the point they are taken at does not matter to it.
+Vctl vctl 0 {vc_lo}
 Xpll ref c0 c1 c2 c3 t0 t1 t2 m0 m1 m2 m3 s s s clkout clk fb vctl vdd 0 pll
 * the ring kick of pll_tuning (one stage output pair held apart): the outputs, the duty
 * corrector and the dividers take defined logic levels
@@ -59,7 +61,7 @@ let vbp = v(xpll.vbp)
 let vbnc = v(xpll.vbnc)
 let vbpc = v(xpll.vbpc)
 let vi = v(xpll.ivco)
-echo "vctl $&p_vc_mid" > out.meas
+echo "vctl $&p_vc_lo" > out.meas
 echo "idd_op $&ia" >> out.meas
 echo "v_vbn $&vbn" >> out.meas
 echo "v_vbp $&vbp" >> out.meas
