@@ -148,6 +148,13 @@ LVS message), never by a crash:
   copies of the whole PLL's extraction (Magic's old '+ vdd vss' header, a file missing, empty,
   cut short, ports swapped or missing, a garbled line, no or two subcircuits, no device, a port on
   no element) beside the intact R+C and C-only netlists, which must pass;
+- the wiring loads (issue 14): the laid-out nets' wiring capacitance is a design input of the
+  schematic (`dsn(cw,<cell>)` in the kit tables, measured with `signoff/netload.tcl` on the
+  extraction), put on the nets by the runner in every schematic bench and never in a cell; the
+  row `ring_stage_pex` holds the extracted ring-stage cell's frequency within 30 % of the
+  schematic ring that carries the cell's own wiring (`bench/cell_delay_stage.spice` draws that
+  reference ring beside the cell under test, `fring_rel`); its just-past cases are in the gate
+  table like every row's;
 - the netlist faults (`bench/faults/run.tcl`): caught only by their expected checker lines,
   while a control, the same rows on the intact design, passes;
 - DRC (`signoff/faults/table.tcl`, `kits/<kit>_drc.tcl`): a metal1 block, two poly blocks and a

@@ -288,9 +288,14 @@ Fewer than two corners with a fresh committed result (corners with one): supply 
   every `delete all` (SG13G2 tt short form: the same figures, 0.11 GB, 222 s). The extracted
   operating point, even with the schematic's node sets, falls back to source stepping (SG13G2
   tt, SKY130 ff) or true gmin stepping (SKY130 tt C-only): 30..60 s of a point's 100..300 s
-  (ngspice rusage in the run log). The schematic operating point itself (`bench/pll_op.spice`)
-  failed every DC method at SKY130 ff with 1 Tohm node shunts and ran the transient-op fallback
-  for over 30 minutes; with 10 Gohm it converges by true gmin stepping in 23 s (commit 094225b).
+  (ngspice rusage in the run log). The schematic operating point itself (`bench/pll_op.spice`,
+  at the middle of the control range then) failed every DC method at SKY130 ff and ran the
+  transient-op fallback, the ring near 1 GHz, for over 30 minutes. 10 Gohm node shunts instead
+  of 1 Tohm made true gmin stepping converge, but to a non-physical point (the CP output at
+  -0.94 V with the control node at 0.9 V; pll_tuning's SKY130 tt bottom point then drew 3.8 mW
+  instead of 0.18 mW; commit 094225b, reverted). Taken at the bottom of the control range
+  instead, it converges at every kit and corner: source stepping in 22..38 s, SKY130 ff by the
+  transient-op fallback in 24 s (commit after 094225b; `bench/run.tcl <kit> <corner> pll_op`).
 
 ## Duty corrector and dividers
 - RS flip-flop after the wide-band clock generator paper, section 2.4 and figure 14: each rising
