@@ -256,8 +256,9 @@ build/$(KIT)/pex/$(1).compare: bench/$(1).spice bench/run.tcl build/$(KIT)/signo
 endef
 $(foreach p,$(PEX_BENCHES),$(eval $(call pex_bench,$(word 1,$(subst :, ,$(p))),$(word 2,$(subst :, ,$(p))))))
 # Abutment: the row cells of each row group side by side on one row, DRC of the row
-# (build/<kit>/signoff/abut_<group>.res; the report judges it).
-build/$(KIT)/signoff/abut.stamp: $(foreach c,$(LAYOUT_LOGIC),build/$(KIT)/layout/$(c).gds) signoff/abut.tcl signoff/drc.tcl | $(LAYOUT_GDS)
+# (build/<kit>/signoff/abut_<group>.res; the report judges it); the ring group's compact cells
+# as the tiler places them, in the tiled vco (signoff/abut.tcl).
+build/$(KIT)/signoff/abut.stamp: $(foreach c,$(LAYOUT_LOGIC),build/$(KIT)/layout/$(c).gds) build/$(KIT)/layout/vco.gds signoff/abut.tcl signoff/drc.tcl | $(LAYOUT_GDS)
 	@mkdir -p build/$(KIT)/signoff
 	$(TCLSH) signoff/abut.tcl $(KIT) $(LAYOUT_LOGIC)
 	@touch $@

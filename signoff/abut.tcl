@@ -4,6 +4,12 @@
 # side on one row at its width (the first cell again at the end, so that every cell has a
 # left and a right neighbour), drawn into build/<kit>/layout/abut_<group>.{mag,gds} and run
 # through the same DRC (signoff/drc.tcl). Writes build/<kit>/signoff/abut_<group>.res.
+# A group the tiler places by its own rules is checked as the tiler places it instead: the
+# compact ring cells (group 'ring': stage, amplifier, buffer; issue 14) are abutted in ring order
+# in two rows, the second upside down over the first, with nwell and metal joins the tiler adds
+# (layout/tiler.tcl tile_ring); side by side as drawn alone they were never meant to touch (the
+# plain row gave nwell.2a notches). Their check is the DRC of the tiled composite that holds the
+# group (spec below: group -> composite, build/<kit>/layout/<composite>.gds, which must exist).
 # Usage: tclsh signoff/abut.tcl <kit> <cell> ...   (every cell named must be a row cell with an
 #   .abut file: a cell without one fails the check, by name)
 set so [file dirname [file normalize [info script]]]
@@ -27,8 +33,27 @@ foreach c $cells {
 if {![llength $cells]} { puts "ABUT $kitname: FAIL (no cells given)"; set st 1 }
 file mkdir [file join $top build $kitname signoff]
 foreach f [glob -nocomplain -directory [file join $top build $kitname signoff] abut_*.res] { file delete $f }
+# row groups placed by the tiler's own rules: the composite whose DRC checks them as placed
+set tiled {ring vco}
 dict for {g lst} $groups {
     set name abut_$g
+    if {[dict exists $tiled $g]} {
+        set comp [dict get $tiled $g]
+        set gds [file join $laydir $comp.gds]
+        if {![file exists $gds]} {
+            set line "DRC $kitname $comp FAIL (no $gds: the tiled composite that places the $g group is not drawn)"
+        } else {
+            set rc [catch {exec tclsh [file join $so drc.tcl] $kitname $comp 2>@1} out]
+            set line [lsearch -inline -regexp [split $out \n] "^DRC $kitname $comp "]
+            if {$line eq ""} { set line "DRC $kitname $comp FAIL (no result: [lindex [split [string trim $out] \n] end])" }
+        }
+        set fh [open [file join $top build $kitname signoff $name.res] w]
+        puts $fh [list $g [lmap e $lst {lindex $e 0}] $line]
+        close $fh
+        puts "ABUT $kitname $g: [join [lmap e $lst {lindex $e 0}] {, }] as the tiler places them in $comp\n  $line"
+        if {![regexp { PASS } $line]} { set st 1 }
+        continue
+    }
     lappend lst [lindex $lst 0]
     foreach f [glob -nocomplain -directory $laydir $name.mag $name.gds] { file delete $f }
     set sc [file join $top build $kitname signoff $name.magic.tcl]

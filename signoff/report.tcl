@@ -136,7 +136,9 @@ foreach p $opt(-benches) {
 lappend out ""
 lappend out "## Abutment of the row cells" ""
 lappend out "Every row cell of a row group placed side by side at its width on one row (the first again" \
-    "at the end), the row through the same DRC (\`signoff/abut.tcl\`): rails and wells join, nothing clashes across the cell edges." ""
+    "at the end), the row through the same DRC (\`signoff/abut.tcl\`): rails and wells join, nothing clashes across the cell edges." \
+    "The ring group's compact cells are checked as the tiler places them (two rows in ring order, its" \
+    "nwell and metal joins): the DRC of the tiled vco that holds them." ""
 set abs [lsort [glob -nocomplain -directory [file join $b signoff] abut_*.res]]
 if {![llength $abs]} { lappend bad "abutment: no result (build/$kitname/signoff/abut_*.res)" }
 foreach f $abs {

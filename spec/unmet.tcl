@@ -16,9 +16,11 @@
 # judge it
 expect * - later * -why "a later release of the request, not built yet"
 
-# ---- not built yet: the extracted view of every row (issue 14 builds the extracted benches
-# of the whole PLL; the RC-extracted netlist exists, no bench reads it yet)
-expect * * extracted * -why "no bench runs the extracted PLL yet (issue 14)"
+# ---- not measured: the extracted view of the rows no extracted bench reads yet. Issue 14 runs
+# the open-loop tuning bench on the extracted whole PLL (vco_range, duty) and the ring-stage cell
+# (ring_stage_pex); the front-end cells and the closed loop have no extracted run (an extracted
+# closed loop is hours per corner: the extracted transient is 4..15x slower than the schematic's)
+expect * * extracted * -why "no extracted run of this row's benches (issue 14 covers vco_range, duty, ring_stage_pex)"
 
 # ---- not measured: the pull-in row needs the closed loop's full form (from vctl = 0 V); the
 # lock-from-a-discharged-filter bench of issue 16 replaces it
