@@ -2,7 +2,9 @@
 # DELIBERATE TEST BUG: makes a deliberately broken copy of a drawn cell (the good cell is left
 # as it was), to prove that DRC and LVS fail.
 # Usage: tclsh signoff/faults/make.tcl <kit> <cell> <fault> [args]
-#   short <portA> <portB>          metal1 bridge between the metal under two port labels
+#   short <portA> <portB> ?m1|m2?  bridge between the metal under two port labels, on metal1
+#                                  (default) or metal2 (the compact ring cells' pins sit on a
+#                                  via2 over metal2, with no metal1 under the label)
 #   space <port> [e|w|n|s] [half|under|at]
 #                                  a metal1 block beside a port's metal (default e) at half the
 #                                  metal1 spacing (default), one manufacturing grid step under it
@@ -47,20 +49,25 @@ set out [so_magic [file join $::so_build faults] $new [string map [list %F% $fau
     %SIZEPROC%
     # Box of the metal1 rectangle under a port label (Magic's largest-rectangle "chunk").
     # (Label positions are read from the .mag: findlabel proved unreliable in batch mode.)
-    proc chunk {port} {
+    proc chunk {port {m m1}} {
         load $::so_cell
         set p {}
         foreach l [dict get [lay_readmag $::so_cell] labels] {
             if {[lindex $l 0] eq $port} { set p [lrange $l 2 3] }
         }
         if {$p eq {}} { error "no label $port in $::so_cell" }
-        box [lindex $p 0] [lindex $p 1] [lindex $p 0] [lindex $p 1]
-        select clear
-        select chunk $::kit(mag,m1)
-        set b [select bbox]
-        select clear
-        if {[lindex $b 2] - [lindex $b 0] <= 2} { error "no metal1 under port $port" }
-        return $b
+        # at the label, else beside it: a label on a contact (the compact ring cells' via2 pins)
+        # has the metal around the contact, not under the label point
+        lassign $p px py
+        foreach {dx dy} {0 0 -40 0 40 0 0 -40 0 40 -80 0 80 0 0 -80 0 80} {
+            box [expr {$px+$dx}] [expr {$py+$dy}] [expr {$px+$dx}] [expr {$py+$dy}]
+            select clear
+            select chunk $::kit(mag,$m)
+            set b [select bbox]
+            select clear
+            if {[lindex $b 2] - [lindex $b 0] > 2} { return $b }
+        }
+        error "no $::kit(mag,$m) under or beside port $port"
     }
     units internal
     cd $::so_laydir
@@ -68,18 +75,20 @@ set out [so_magic [file join $::so_build faults] $new [string map [list %F% $fau
     set a %A%
     switch %F% {
         short {
-            lassign [chunk [lindex $a 0]] ax1 ay1 ax2 ay2
-            lassign [chunk [lindex $a 1]] bx1 by1 bx2 by2
-            set w [lay_u $::kit(lay,m1w)]
+            set m [expr {[llength $a] > 2 ? [lindex $a 2] : "m1"}]
+            if {$m ni {m1 m2}} { error "short: layer m1|m2, not '$m'" }
+            lassign [chunk [lindex $a 0] $m] ax1 ay1 ax2 ay2
+            lassign [chunk [lindex $a 1] $m] bx1 by1 bx2 by2
+            set w [lay_u $::kit(lay,${m}w)]
             # Bridge across the gap between the two, inside their common extent.
             set y1 [expr {max($ay1,$by1)}]; set y2 [expr {min($ay2,$by2)}]
             set x1 [expr {max($ax1,$bx1)}]; set x2 [expr {min($ax2,$bx2)}]
             if {$y2 > $y1} {
                 set ym [expr {($y1+$y2)/2}]
-                lay_paint $::kit(mag,m1) [expr {min($ax2,$bx2)}] [expr {$ym-$w/2}] [expr {max($ax1,$bx1)}] [expr {$ym+$w/2}]
+                lay_paint $::kit(mag,$m) [expr {min($ax2,$bx2)}] [expr {$ym-$w/2}] [expr {max($ax1,$bx1)}] [expr {$ym+$w/2}]
             } else {
                 set xm [expr {($x1+$x2)/2}]
-                lay_paint $::kit(mag,m1) [expr {$xm-$w/2}] [expr {min($ay2,$by2)}] [expr {$xm+$w/2}] [expr {max($ay1,$by1)}]
+                lay_paint $::kit(mag,$m) [expr {$xm-$w/2}] [expr {min($ay2,$by2)}] [expr {$xm+$w/2}] [expr {max($ay1,$by1)}]
             }
         }
         space {

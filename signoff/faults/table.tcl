@@ -31,7 +31,7 @@ fault dff_latch       short {q qb}       lvs "PFD flip-flop: q bridged to qb on 
 fault nor2            open  {y}          lvs "reset NOR: output track cut between the pmos and nmos drains" -expect {^LVS \S+ nor2_open FAIL .*Number of nets: \d+ \*\*Mismatch\*\*.*net mismatches \(layout\|schematic\): [^;]*\my\|y\M}
 fault dff_latch       size  {MNS1 w 1.1} lvs "PFD flip-flop: set-stack nmos MNS1 10 % too wide (property error)" -expect {^LVS \S+ dff_latch_size FAIL .*property errors: [^;]*\mMNS1: w \S+ layout}
 fault tgate           space {a}          drc "CP transmission gate: metal1 block at half the metal1 space beside input a" -expect {klayout: (m1\.2|M1\.b) }
-fault vco_delay_stage short {outp outn}  lvs "ring stage: differential outputs bridged on metal1" -expect {^LVS \S+ vco_delay_stage_short FAIL .*Number of nets: \d+ \*\*Mismatch\*\*.*port of the schematic missing in the layout: [^;]*\m(outp|outn)\M}
+fault vco_delay_stage short {outp outn m2}  lvs "ring stage: differential outputs bridged on metal2 (the compact cell's output pins)" -expect {^LVS \S+ vco_delay_stage_short FAIL .*Number of nets: \d+ \*\*Mismatch\*\*.*port of the schematic missing in the layout: [^;]*\m(outp|outn)\M}
 fault tgate           size  {MN w 1.1}   lvs "CP transmission gate: nmos 10 % too wide (property error)" -expect {^LVS \S+ tgate_size FAIL .*property errors: [^;]*\mMN: w \S+ layout}
 
 # ---- analog cells (layout/analog.tcl): the faults are made by signoff/faults/analog.tcl
