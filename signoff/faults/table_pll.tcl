@@ -13,8 +13,9 @@ fault pll none  {} lvs "control: pll copied down to the CP slices (XC/XU*), noth
 # loop filter: R1 open at its vctl end, as the netlist fault r1_open (bench/faults); the faulty
 # PLL is extracted too (build/<kit>/pex/pll_r1open.spice) for a post-layout lock bench
 fault pll open  {} lvs "loop filter R1 (XF/XR1) open at its vctl end: its escape wire cut beside the resistor" -name r1open -make {tclsh signoff/faults/pll.tcl %KIT% %CELL% r1open open XF XR1 vctl -pex} -expect {^LVS \S+ pll_r1open FAIL .*Number of nets: \d+ \*\*Mismatch\*\*.*net mismatches \(layout\|schematic\): [^;]*\mvctl\|vctl\M}
-# VCO: outputs of two neighbouring ring stages (Xd1 -> a2, Xd2 -> a3) bridged, as dly_short
-fault pll short {} lvs "VCO (XV): outputs a2/a3 of the adjacent ring stages Xd1/Xd2 bridged on routing metal" -name ringshort -make {tclsh signoff/faults/pll.tcl %KIT% %CELL% ringshort short XV a2 a3} -expect {^LVS \S+ pll_ringshort FAIL .*Number of nets: \d+ \*\*Mismatch\*\*.*net mismatches \(layout\|schematic\): [^;]*\mvco:V/a[23]\M}
+# VCO: outputs of two neighbouring ring stages (Xd1 -> a2, Xd2 -> a3) bridged, as dly_short;
+# the ring's nets run on the lanes of the tiler's ring group (subcell 'ring' of the vco, issue 14)
+fault pll short {} lvs "VCO (XV): outputs a2/a3 of the adjacent ring stages Xd1/Xd2 bridged on routing metal" -name ringshort -make {tclsh signoff/faults/pll.tcl %KIT% %CELL% ringshort short XV/ring a2 a3} -expect {^LVS \S+ pll_ringshort FAIL .*Number of nets: \d+ \*\*Mismatch\*\*.*net mismatches \(layout\|schematic\): [^;]*\mvco:V/a[23]\M}
 # loop filter C1 array: the kit's deck must report the MIM spacing rule among its errors:
 # capm.2a (SKY130), MIM.b (SG13G2) (Magic's own DRC count is left out: the deck is the checker)
 fault pll space {} {tclsh signoff/drc.tcl %KIT% %FCELL% -magic 0} "loop filter C1 array (XF/XC1): unit U1 moved to half the MIM-to-MIM spacing from U0" -name capspace -make {tclsh signoff/faults/pll.tcl %KIT% %CELL% capspace mimspace XF/XC1} -expect {klayout: (capm\.2a|MIM\.b) }
