@@ -129,6 +129,10 @@ while k < npts
   * the first stop just after t = 0 (a stop at the operating point itself would make 'resume'
   * start the analysis over, in a new plot), then one at every crossing of vh the watch awaits
   delete all
+  * 'delete all' removes the save list with the stops: without it every node of the extracted
+  * PLL is kept, 1.2 GB more at each point (the SKY130 full form reached 8.6 GB and the kernel
+  * stopped a run): the three vectors are named again before every analysis and every resume
+  save v(clk) v(xpll.outp) i(vdd)
   stop when time > 10p
   tran 10p $&tcap 0 50p
   * watch clk and the VCO output edge by edge: sc/so = 1 while waiting for the signal to go
@@ -201,6 +205,7 @@ while k < npts
     let tqs = tvo + tquiet
     if done = 0
       delete all
+      save v(clk) v(xpll.outp) i(vdd)
       if sc = 1
         stop when v(clk) < $&vh
       else
