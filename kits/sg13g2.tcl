@@ -234,12 +234,15 @@ set sz(vic_nc_l)   0.5
 set sz(vic_nc_nf)  4
 # Bench parameters: control-range headroom per side (= 2*vov_cp + vmargin of the hand analysis).
 set kit(bp,vctl_hdr) [expr {2*$dsn(vov_cp) + $dsn(vmargin)}]
-# Ring stage: switches (l = lmin) and starved sources (mirror of the VIC output, l = vic_pd_l).
+# Ring stage: switches (l = lmin) and starved sources (a 4:1 mirror of the VIC output device MPL,
+# l = dly_s_l for both). dly_s_l 0.2 (issue 14, was 0.3): the top of the tuning range is the loads'
+# saturated current at the lowest vbp the VIC reaches (hot-slow corner: vbp near 0.15 V), and a
+# shorter load carries more of it for the same drain area on the ring node.
 set sz(dly_p_w)    1.0
 set sz(dly_p_nf)   1
 set sz(dly_n_w)    1.5
 set sz(dly_n_nf)   1
-set sz(dly_s_l)    0.3
+set sz(dly_s_l)    0.2
 set sz(dly_ps_w)   4
 set sz(dly_ps_nf)  2
 set sz(dly_ns_w)   14
