@@ -208,7 +208,7 @@ set sz(vic_pd_l)   1.0
 set sz(vic_pd_nf)  32
 set sz(vic_vcr_w)  40
 set sz(vic_rv_w)   0.5
-set sz(vic_vcr_l)  0.26
+set sz(vic_vcr_l)  0.2
 set sz(vic_rv_l)   8
 set sz(vic_k_w)    4
 set sz(vic_k_nf)   1
@@ -237,7 +237,10 @@ set kit(bp,vctl_hdr) [expr {2*$dsn(vov_cp) + $dsn(vmargin)}]
 # Ring stage: switches (l = lmin) and starved sources (a 4:1 mirror of the VIC output device MPL,
 # l = dly_s_l for both). dly_s_l 0.2 (issue 14, was 0.3): the top of the tuning range is the loads'
 # saturated current at the lowest vbp the VIC reaches (hot-slow corner: vbp near 0.15 V), and a
-# shorter load carries more of it for the same drain area on the ring node.
+# shorter load carries more of it for the same drain area on the ring node. The VCR vic_vcr_l 0.2
+# (was 0.26): its threshold is higher at the shorter length, so with the PLL's own bias current
+# (about 7 uA at the hot-slow corner, not 10: a smaller offset Ik) it conducts less at the bottom
+# of the range (whole-PLL schematic at ss: 5.6 uA per ring load at vc_lo, was 8.0).
 set sz(dly_p_w)    1.0
 set sz(dly_p_nf)   1
 set sz(dly_n_w)    1.5

@@ -221,7 +221,7 @@ set sz(vic_ib_w)   1.0
 set sz(vic_ib_l)   1.0
 set sz(vic_stb_w) 0.42
 set sz(vic_stb_nf) 1
-set sz(vic_stb_l)  6.0
+set sz(vic_stb_l)  4.5
 set sz(vic_pd_w)   48.0
 set sz(vic_pd_l) 0.5
 set sz(vic_pd_nf)  6
@@ -256,14 +256,17 @@ set kit(bp,vctl_hdr) [expr {2*$dsn(vov_cp) + $dsn(vmargin)}]
 # Ring stage: switches (l = lmin) and starved sources (a 4:1 mirror of the VIC output device MPL,
 # l = dly_s_l for both). dly_s_l 0.2 (issue 14, was 0.3): the top of the tuning range is the loads'
 # saturated current at the lowest vbp the VIC reaches (hot-slow corner: vbp near 0.15 V), and a
-# shorter load carries more of it for the same drain area on the ring node.
+# shorter load carries more of it for the same drain area on the ring node. One finger: at l = 0.2
+# the generator joins the two fingers' gate contacts (lay_ringstage needs one per finger). The
+# standby copy vic_stb_l 4.5 (was 6.0) keeps the bottom of the range near 40 MHz (the loads'
+# single drain strip carries more capacitance).
 set sz(dly_p_w)    1.0
 set sz(dly_p_nf)   1
 set sz(dly_n_w)    1.0
 set sz(dly_n_nf)   1
 set sz(dly_s_l)    0.2
 set sz(dly_ps_w)   3.0
-set sz(dly_ps_nf)  2
+set sz(dly_ps_nf)  1
 set sz(dly_ns_w)   4.0
 set sz(dly_ns_nf)  1
 # Cross-coupled amplifier (one per stage output pair), starved like the stages.
