@@ -246,7 +246,7 @@ set sz(vic_f2_nf)  1
 set sz(vic_nr_w)   16.0
 set sz(vic_nr_l) 0.5
 set sz(vic_nr_nf)  2
-set sz(vic_pl_w) 0.75
+set sz(vic_pl_w) 0.6
 set sz(vic_pl_nf) 1
 set sz(vic_nc_w)   4.0
 set sz(vic_nc_l)   0.5
@@ -259,13 +259,16 @@ set kit(bp,vctl_hdr) [expr {2*$dsn(vov_cp) + $dsn(vmargin)}]
 # shorter load carries more of it for the same drain area on the ring node. One finger: at l = 0.2
 # the generator joins the two fingers' gate contacts (lay_ringstage needs one per finger). The
 # standby copy vic_stb_l 4.5 (was 6.0) keeps the bottom of the range near 40 MHz (the loads'
-# single drain strip carries more capacitance).
+# single drain strip carries more capacitance). Loads 2.4 (was 3.0, MPL 0.6 for the same 4:1) and
+# switches 1.5 (was 1.0): at 1 GHz (tt) a faster falling edge leaves the current-set rising edge more
+# of the period, so the loads need less current there (VCO path 3.10 mW, was 3.13 with these
+# wiring loads; switches at 0.8 took 3.24 mW).
 set sz(dly_p_w)    1.0
 set sz(dly_p_nf)   1
-set sz(dly_n_w)    1.0
+set sz(dly_n_w)    1.5
 set sz(dly_n_nf)   1
 set sz(dly_s_l)    0.2
-set sz(dly_ps_w)   3.0
+set sz(dly_ps_w)   2.4
 set sz(dly_ps_nf)  1
 set sz(dly_ns_w)   4.0
 set sz(dly_ns_nf)  1
