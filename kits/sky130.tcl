@@ -259,13 +259,13 @@ set kit(bp,vctl_hdr) [expr {2*$dsn(vov_cp) + $dsn(vmargin)}]
 # shorter load carries more of it for the same drain area on the ring node. One finger: at l = 0.2
 # the generator joins the two fingers' gate contacts (lay_ringstage needs one per finger). The
 # standby copy vic_stb_l 4.5 (was 6.0) keeps the bottom of the range near 40 MHz (the loads'
-# single drain strip carries more capacitance). Loads 2.4 (was 3.0, MPL 0.6 for the same 4:1) and
-# switches 1.5 (was 1.0): at 1 GHz (tt) a faster falling edge leaves the current-set rising edge more
-# of the period, so the loads need less current there (VCO path 3.10 mW, was 3.13 with these
-# wiring loads; switches at 0.8 took 3.24 mW).
+# single drain strip carries more capacitance). Loads 2.4 (was 3.0, MPL 0.6 for the same 4:1):
+# less drain capacitance for the VCO power at 1 GHz. Switches stay 1.0: at 1.2 and 1.5 (faster
+# fall, less power) the ring does not start from its operating point at the top of the range
+# (vco_startup case B); a wider cross-coupled pair (0.6) restores it but costs speed and power.
 set sz(dly_p_w)    1.0
 set sz(dly_p_nf)   1
-set sz(dly_n_w)    1.5
+set sz(dly_n_w)    1.0
 set sz(dly_n_nf)   1
 set sz(dly_s_l)    0.2
 set sz(dly_ps_w)   2.4
