@@ -284,13 +284,13 @@ set sz(xa_ns_nf)   1
 # Wiring load of the laid-out VCO-rate nets (issue 14), a design input of the schematic: the
 # wiring capacitance of each net in the tiled PLL (Magic C-only extraction of the whole PLL,
 # tclsh signoff/netload.tcl sky130 pll XV/a1 .. clkb -mode c, every capacitor on the net, to the
-# rails and to other nets; measured at commit 38e5781). bench/run.tcl puts it on the net in
+# rails and to other nets; measured at commit 6df8a40). bench/run.tcl puts it on the net in
 # every schematic bench (never in a cell); the ring, the buffers and the duty corrector are
 # sized to carry it. Ring nets a1..b4 of the vco (the ring folded in two rows, a1/b1 also
 # carry the output buffers' inputs); the PLL's nets between the VCO, the duty corrector and
 # the dividers (clk: the port, a pin beside the corrector). The R+C form (-mode rc) agrees within
 # 0.4 fF on the ring nets; on the VCO outputs its name search splits or fails (SG13G2 XV/outn).
-set dsn(cw,vco) {a1 10.0e-15 b1 8.9e-15 a2 5.8e-15 b2 5.2e-15 a3 7.3e-15 b3 7.2e-15 a4 5.4e-15 b4 5.9e-15}
+set dsn(cw,vco) {a1 9.9e-15 b1 8.8e-15 a2 5.8e-15 b2 5.1e-15 a3 7.3e-15 b3 6.9e-15 a4 5.0e-15 b4 5.4e-15}
 set dsn(cw,pll) {outp 19.5e-15 outn 26.0e-15 clk 23.2e-15 clkb 21.0e-15}
 # Output buffer: two static inverters per side.
 set sz(ob1_p_w)    0.84
