@@ -208,7 +208,7 @@ set sz(vic_pd_l)   1.0
 set sz(vic_pd_nf)  32
 set sz(vic_vcr_w)  40
 set sz(vic_rv_w)   0.5
-set sz(vic_vcr_l)  0.26
+set sz(vic_vcr_l)  0.2
 set sz(vic_rv_l)   8
 set sz(vic_k_w)    4
 set sz(vic_k_nf)   1
@@ -234,12 +234,18 @@ set sz(vic_nc_l)   0.5
 set sz(vic_nc_nf)  4
 # Bench parameters: control-range headroom per side (= 2*vov_cp + vmargin of the hand analysis).
 set kit(bp,vctl_hdr) [expr {2*$dsn(vov_cp) + $dsn(vmargin)}]
-# Ring stage: switches (l = lmin) and starved sources (mirror of the VIC output, l = vic_pd_l).
+# Ring stage: switches (l = lmin) and starved sources (a 4:1 mirror of the VIC output device MPL,
+# l = dly_s_l for both). dly_s_l 0.2 (issue 14, was 0.3): the top of the tuning range is the loads'
+# saturated current at the lowest vbp the VIC reaches (hot-slow corner: vbp near 0.15 V), and a
+# shorter load carries more of it for the same drain area on the ring node. The VCR vic_vcr_l 0.2
+# (was 0.26): its threshold is higher at the shorter length, so with the PLL's own bias current
+# (about 7 uA at the hot-slow corner, not 10: a smaller offset Ik) it conducts less at the bottom
+# of the range (whole-PLL schematic at ss: 5.6 uA per ring load at vc_lo, was 8.0).
 set sz(dly_p_w)    1.0
 set sz(dly_p_nf)   1
 set sz(dly_n_w)    1.5
 set sz(dly_n_nf)   1
-set sz(dly_s_l)    0.3
+set sz(dly_s_l)    0.2
 set sz(dly_ps_w)   4
 set sz(dly_ps_nf)  2
 set sz(dly_ns_w)   14
@@ -256,13 +262,14 @@ set sz(xa_ns_nf)   16
 # Wiring load of the laid-out VCO-rate nets (issue 14), a design input of the schematic: the
 # wiring capacitance of each net in the tiled PLL (Magic C-only extraction of the whole PLL,
 # tclsh signoff/netload.tcl sg13g2 pll XV/a1 .. clkb -mode c, every capacitor on the net, to the
-# rails and to other nets; measured at commit %COMMIT%). bench/run.tcl puts it on the net in
+# rails and to other nets; measured at commit 9c42d54). bench/run.tcl puts it on the net in
 # every schematic bench (never in a cell); the ring, the buffers and the duty corrector are
 # sized to carry it. Ring nets a1..b4 of the vco (the ring folded in two rows, a1/b1 also
 # carry the output buffers' inputs); the PLL's nets between the VCO, the duty corrector and
-# the dividers (clk: the port, a pin beside the corrector).
-set dsn(cw,vco) {a1 7.1e-15 b1 6.3e-15 a2 5.6e-15 b2 5.0e-15 a3 6.1e-15 b3 6.3e-15 a4 4.1e-15 b4 4.7e-15}
-set dsn(cw,pll) {outp 25.6e-15 outn 31.8e-15 clk 22.3e-15 clkb 22.4e-15}
+# the dividers (clk: the port, a pin beside the corrector). The R+C form (-mode rc) agrees within
+# 0.4 fF on the ring nets; on the VCO outputs its name search splits or fails (SG13G2 XV/outn).
+set dsn(cw,vco) {a1 7.2e-15 b1 6.4e-15 a2 5.7e-15 b2 5.0e-15 a3 6.1e-15 b3 6.3e-15 a4 4.2e-15 b4 4.7e-15}
+set dsn(cw,pll) {outp 25.9e-15 outn 32.3e-15 clk 22.3e-15 clkb 22.4e-15}
 # Output buffer: two static inverters per side.
 set sz(ob1_p_w)    1.0
 set sz(ob1_p_nf)   1

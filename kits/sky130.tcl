@@ -221,7 +221,7 @@ set sz(vic_ib_w)   1.0
 set sz(vic_ib_l)   1.0
 set sz(vic_stb_w) 0.42
 set sz(vic_stb_nf) 1
-set sz(vic_stb_l)  6.0
+set sz(vic_stb_l)  4.5
 set sz(vic_pd_w)   48.0
 set sz(vic_pd_l) 0.5
 set sz(vic_pd_nf)  6
@@ -246,21 +246,30 @@ set sz(vic_f2_nf)  1
 set sz(vic_nr_w)   16.0
 set sz(vic_nr_l) 0.5
 set sz(vic_nr_nf)  2
-set sz(vic_pl_w) 0.75
+set sz(vic_pl_w) 0.6
 set sz(vic_pl_nf) 1
 set sz(vic_nc_w)   4.0
 set sz(vic_nc_l)   0.5
 set sz(vic_nc_nf)  1
 # Bench parameters: control-range headroom per side (= 2*vov_cp + vmargin of the hand analysis).
 set kit(bp,vctl_hdr) [expr {2*$dsn(vov_cp) + $dsn(vmargin)}]
-# Ring stage: switches (l = lmin) and starved sources (mirror of the VIC output, l = vic_pd_l).
+# Ring stage: switches (l = lmin) and starved sources (a 4:1 mirror of the VIC output device MPL,
+# l = dly_s_l for both). dly_s_l 0.2 (issue 14, was 0.3): the top of the tuning range is the loads'
+# saturated current at the lowest vbp the VIC reaches (hot-slow corner: vbp near 0.15 V), and a
+# shorter load carries more of it for the same drain area on the ring node. One finger: at l = 0.2
+# the generator joins the two fingers' gate contacts (lay_ringstage needs one per finger). The
+# standby copy vic_stb_l 4.5 (was 6.0) keeps the bottom of the range near 40 MHz (the loads'
+# single drain strip carries more capacitance). Loads 2.4 (was 3.0, MPL 0.6 for the same 4:1):
+# less drain capacitance for the VCO power at 1 GHz. Switches stay 1.0: at 1.2 and 1.5 (faster
+# fall, less power) the ring does not start from its operating point at the top of the range
+# (vco_startup case B); a wider cross-coupled pair (0.6) restores it but costs speed and power.
 set sz(dly_p_w)    1.0
 set sz(dly_p_nf)   1
 set sz(dly_n_w)    1.0
 set sz(dly_n_nf)   1
-set sz(dly_s_l)    0.3
-set sz(dly_ps_w)   3.0
-set sz(dly_ps_nf)  2
+set sz(dly_s_l)    0.2
+set sz(dly_ps_w)   2.4
+set sz(dly_ps_nf)  1
 set sz(dly_ns_w)   4.0
 set sz(dly_ns_nf)  1
 # Cross-coupled amplifier (one per stage output pair), starved like the stages.
@@ -275,13 +284,14 @@ set sz(xa_ns_nf)   1
 # Wiring load of the laid-out VCO-rate nets (issue 14), a design input of the schematic: the
 # wiring capacitance of each net in the tiled PLL (Magic C-only extraction of the whole PLL,
 # tclsh signoff/netload.tcl sky130 pll XV/a1 .. clkb -mode c, every capacitor on the net, to the
-# rails and to other nets; measured at commit %COMMIT%). bench/run.tcl puts it on the net in
+# rails and to other nets; measured at commit 6df8a40). bench/run.tcl puts it on the net in
 # every schematic bench (never in a cell); the ring, the buffers and the duty corrector are
 # sized to carry it. Ring nets a1..b4 of the vco (the ring folded in two rows, a1/b1 also
 # carry the output buffers' inputs); the PLL's nets between the VCO, the duty corrector and
-# the dividers (clk: the port, a pin beside the corrector).
-set dsn(cw,vco) {a1 9.7e-15 b1 8.5e-15 a2 5.7e-15 b2 4.9e-15 a3 7.2e-15 b3 6.9e-15 a4 5.1e-15 b4 5.8e-15}
-set dsn(cw,pll) {outp 20.1e-15 outn 27.0e-15 clk 23.2e-15 clkb 21.0e-15}
+# the dividers (clk: the port, a pin beside the corrector). The R+C form (-mode rc) agrees within
+# 0.4 fF on the ring nets; on the VCO outputs its name search splits or fails (SG13G2 XV/outn).
+set dsn(cw,vco) {a1 9.9e-15 b1 8.8e-15 a2 5.8e-15 b2 5.1e-15 a3 7.3e-15 b3 6.9e-15 a4 5.0e-15 b4 5.4e-15}
+set dsn(cw,pll) {outp 19.5e-15 outn 26.0e-15 clk 23.2e-15 clkb 21.0e-15}
 # Output buffer: two static inverters per side.
 set sz(ob1_p_w)    0.84
 set sz(ob1_p_nf)   1
