@@ -291,10 +291,13 @@ set sz(ob2_p_w)    2.52
 set sz(ob2_p_nf)   1
 set sz(ob2_n_w)    1.26
 set sz(ob2_n_nf)   1
-# Duty corrector (rsff_duty): edge-detector delay inverters, pull-downs, latch, outputs, keeper.
-# Keepers twice the output inverters: q and qb then switch together at their crossing, which
-# comes the same time after a set as after a reset (one latch stage later for one output edge
-# only otherwise: 53..57 % duty at 1 GHz); output inverters PMOS 3x the NMOS: rise and fall balanced.
+# Duty corrector (rsff_duty): edge-detector delay inverters, pull-downs, pull-ups, latch,
+# outputs, keeper. Output inverters PMOS 2x the NMOS: rise and fall balanced.
+# Keepers twice the output inverters: q and qb switch together at their crossing.
+# Pull-ups (rs_pu: the PMOS stack driving the far latch node in the detector window) 1.5x the
+# pull-downs: q's duty at 1 GHz ss moved by 0.05 % between 1.5x and 2x, so the smaller one.
+# Dummy gate load on s (rs_dm: NMOS + PMOS gate, w x l) for the 6.9 fF more wiring on outn than
+# on outp (dsn(cw,pll)): q at 1 GHz ss 51.2 % without it, 49.7 % with it (duty bench with loads).
 set sz(rs_dp_w)    0.84
 set sz(rs_dn_w)    0.42
 set sz(rs_ip_w)    1.68
@@ -302,6 +305,10 @@ set sz(rs_in_w)    0.84
 set sz(rs_d_l)     0.35
 set sz(rs_pd_w)    [expr {4*0.42}]
 set sz(rs_pd_nf)   1
+set sz(rs_pu_w)    [expr {1.5*$sz(rs_pd_w)}]
+set sz(rs_pu_nf)   1
+set sz(rs_dm_w)    0.84
+set sz(rs_dm_l)    0.5
 set sz(rs_lp_w)    0.84
 set sz(rs_ln_w)    0.42
 set sz(rs_op_w)    2.52
