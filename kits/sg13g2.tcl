@@ -262,7 +262,15 @@ set sz(xa_ns_nf)   16
 # carry the output buffers' inputs); the PLL's nets between the VCO, the duty corrector and
 # the dividers (clk: the port, a pin beside the corrector).
 set dsn(cw,vco) {a1 7.1e-15 b1 6.3e-15 a2 5.6e-15 b2 5.0e-15 a3 6.1e-15 b3 6.3e-15 a4 4.1e-15 b4 4.7e-15}
-set dsn(cw,pll) {outp 25.6e-15 outn 31.8e-15 clk 22.3e-15 clkb 22.4e-15}
+# dsn(cw,pll) remeasured (same command) with the issue-14 duty corrector's layout (its r input
+# runs across the cell: 11.1 fF of outn's wiring is inside it), at commit 0e6cc8b.
+set dsn(cw,pll) {outp 26.3e-15 outn 34.1e-15 clk 24.2e-15 clkb 21.5e-15}
+# Wiring load of the duty corrector's internal nets (issue 14), a design input of the schematic
+# the same way: Magic C-only extraction of the cell (tclsh signoff/pex.tcl sg13g2 rsff_duty
+# -mode c; every capacitor on the net summed), which gives the same figures as the whole PLL's
+# extraction for the nets signoff/netload.tcl finds there by name (xb 15.7, sb1 9.5, rd2 7.9 fF);
+# at commit 0e6cc8b. bench/run.tcl puts them on every rsff_duty instance.
+set dsn(cw,rsff_duty) {x 14.4e-15 xb 15.7e-15 sb1 9.5e-15 sb2 9.0e-15 sd1 6.1e-15 sd2 8.7e-15 sd3 4.4e-15 rb1 8.7e-15 rb2 8.2e-15 rd1 5.7e-15 rd2 7.9e-15 rd3 3.7e-15 ns 2.4e-15 nr 3.4e-15 ps 3.9e-15 pr 4.1e-15}
 # Output buffer: two static inverters per side.
 set sz(ob1_p_w)    1.0
 set sz(ob1_p_nf)   1

@@ -292,7 +292,8 @@ set sz(ob2_p_nf)   1
 set sz(ob2_n_w)    1.26
 set sz(ob2_n_nf)   1
 # Duty corrector (rsff_duty): edge-detector delay inverters, pull-downs, pull-ups, latch,
-# outputs, keeper. Output inverters PMOS 2x the NMOS: rise and fall balanced.
+# outputs, keeper. Output inverters PMOS 2.5x the NMOS (NMOS 1.0 um): q's duty at 1 GHz 48.3 % tt
+# with 1.26 um (q fell early), 51.0 % tt / 52.8 % ss with 0.84 um, 49.7 % tt / 51.3 % ss with 1.0 um.
 # Keepers twice the output inverters: q and qb switch together at their crossing.
 # Pull-ups (rs_pu: the PMOS stack driving the far latch node in the detector window) 1.5x the
 # pull-downs: q's duty at 1 GHz ss moved by 0.05 % between 1.5x and 2x, so the smaller one.
@@ -313,7 +314,7 @@ set sz(rs_lp_w)    0.84
 set sz(rs_ln_w)    0.42
 set sz(rs_op_w)    2.52
 set sz(rs_op_nf)   1
-set sz(rs_on_w)    1.26
+set sz(rs_on_w)    1.0
 set sz(rs_on_nf)   1
 set sz(rs_kp_w)    [expr {2*$sz(rs_op_w)}]
 set sz(rs_kn_w)    [expr {2*$sz(rs_on_w)}]
