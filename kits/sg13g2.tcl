@@ -281,31 +281,35 @@ set sz(ob2_p_nf)   1
 set sz(ob2_n_w)    1.0
 set sz(ob2_n_nf)   1
 # Duty corrector (rsff_duty): edge-detector delay inverters, pull-downs, pull-ups, latch,
-# outputs, keeper.
-# Keepers twice the output inverters: q and qb switch together at their crossing.
-# Pull-ups (rs_pu: the PMOS stack driving the far latch node in the detector window) 2x the
-# pull-downs. Dummy gate load on s (rs_dm: NMOS + PMOS gate, w x l) for the 6.2 fF more wiring on
-# outn than on outp (dsn(cw,pll)): q at 1 GHz ss 52.3 % without it, 50.0 % with it (duty bench
-# with loads).
+# outputs, keeper. Sized with the cell's own wiring on its internal nets (dsn(cw,rsff_duty):
+# 14..16 fF on the latch nodes x/xb): pull-downs 3 um and pull-ups 6 um to move them within the
+# detector window, delay inverters at minimum length (at 0.3 um the window outlasted half a
+# period at the top of the ss range, 1.16 GHz, and clk stopped); output NMOS 1.1 um (q's duty at
+# 1 GHz ss 50.9 % with 1.0 um, 49.0 % with 1.2 um). Keepers twice the output inverters.
+# Dummy gate load on s (rs_dm: NMOS + PMOS gate, w x l) for the 7.8 fF more wiring on outn than
+# on outp (dsn(cw,pll)): the VCO outputs' phase split 50.2 % at 1 GHz ss with it.
 set sz(rs_dp_w)    1.0
 set sz(rs_dn_w)    0.5
 set sz(rs_ip_w)    2.0
 set sz(rs_in_w)    1.0
-set sz(rs_d_l)     0.3
-set sz(rs_pd_w)    [expr {4*0.5}]
-set sz(rs_pd_nf)   1
+set sz(rs_d_l)     0.13
+set sz(rs_pd_w)    3.0
+set sz(rs_pd_nf)   2
 set sz(rs_pu_w)    [expr {2*$sz(rs_pd_w)}]
-set sz(rs_pu_nf)   1
+set sz(rs_pu_nf)   2
 set sz(rs_dm_w)    0.5
-set sz(rs_dm_l)    0.6
+set sz(rs_dm_l)    0.8
 set sz(rs_lp_w)    1.0
 set sz(rs_ln_w)    0.5
 set sz(rs_op_w)    [expr {2*1.0}]
 set sz(rs_op_nf)   1
-set sz(rs_on_w)    [expr {2*0.5}]
+set sz(rs_on_w)    1.1
 set sz(rs_on_nf)   1
 set sz(rs_kp_w)    [expr {2*$sz(rs_op_w)}]
 set sz(rs_kn_w)    [expr {2*$sz(rs_on_w)}]
+# weak ties (MNXW, MNQW): a DC state for the latch and the keeper pair, a few uA at mid-rail
+set sz(rs_wk_w)    0.3
+set sz(rs_wk_l)    0.5
 # Divider logic (tff, dff_tspc, lg_*): static gates, transmission gates, TSPC stages.
 # tff stage 3: wide pull-up, narrow pull-down: its output rises one stage later than it falls
 # after the clock, which the sizes even out (46..48 % duty at /2 otherwise).
@@ -362,7 +366,7 @@ set kit(lay,ringgap)  0.6
 set kit(lay,row,logic) 12.0
 set kit(lay,row,ring)  7.5
 # The duty corrector alone (its keepers and output inverters need more tracks).
-set kit(lay,row,duty)  14.0
+set kit(lay,row,duty)  14.5
 
 # ---- Layout: analog cells (layout/analog.tcl): via and track geometry (um) from the Magic
 # rules (ihp-sg13g2-drc.tech: via1/via2 0.2 with metal 0.045 in one direction, metal1 0.005

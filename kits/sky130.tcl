@@ -325,6 +325,9 @@ set sz(rs_on_w)    1.0
 set sz(rs_on_nf)   1
 set sz(rs_kp_w)    [expr {2*$sz(rs_op_w)}]
 set sz(rs_kn_w)    [expr {2*$sz(rs_on_w)}]
+# weak ties (MNXW, MNQW): a DC state for the latch and the keeper pair, a few uA at mid-rail
+set sz(rs_wk_w)    0.42
+set sz(rs_wk_l)    0.5
 # Divider logic (tff, dff_tspc, lg_*): static gates, transmission gates, TSPC stages.
 # tff stage 3: wide pull-up, narrow pull-down: its output rises one stage later than it falls
 # after the clock, which the sizes even out (46..48 % duty at /2 otherwise).

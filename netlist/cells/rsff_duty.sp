@@ -55,6 +55,11 @@ MPX  x xb vdd vdd pmos w=@rs_lp_w l=@l
 MNX  x xb vss vss nmos w=@rs_ln_w l=@l
 MPXB xb x vdd vdd pmos w=@rs_lp_w l=@l
 MNXB xb x vss vss nmos w=@rs_ln_w l=@l
+* weak tie (long, narrow, in parallel with MNXB): the latch's one DC state. Without it the
+* extracted PLL's operating point found no way out of the balanced state x = xb (source
+* stepping failed on SG13G2; a 100 kohm from xb to vss in a trial deck let it converge); it
+* conducts only while x is high, where it adds to MNXB holding xb low, so it never fights the latch.
+MNXW xb x vss vss nmos w=@rs_wk_w l=@rs_wk_l
 * outputs: q = not xb, qb = not x, held complementary by a cross-coupled pair
 MPQ  q xb vdd vdd pmos w=@rs_op_w l=@l nf=@rs_op_nf
 MNQ  q xb vss vss nmos w=@rs_on_w l=@l nf=@rs_on_nf
@@ -64,4 +69,6 @@ MPK  q qb vdd vdd pmos w=@rs_kp_w l=@l
 MNK  q qb vss vss nmos w=@rs_kn_w l=@l
 MPKB qb q vdd vdd pmos w=@rs_kp_w l=@l
 MNKB qb q vss vss nmos w=@rs_kn_w l=@l
+* the same weak tie on the keeper pair (its DC state: qb low, as the latch's x high gives)
+MNQW qb q vss vss nmos w=@rs_wk_w l=@rs_wk_l
 .ends rsff_duty
