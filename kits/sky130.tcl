@@ -299,19 +299,20 @@ set sz(ob2_p_nf)   1
 set sz(ob2_n_w)    1.26
 set sz(ob2_n_nf)   1
 # Duty corrector (rsff_duty): edge-detector delay inverters, pull-downs, pull-ups, latch,
-# outputs, keeper. Output inverters PMOS 2.5x the NMOS (NMOS 1.0 um): q's duty at 1 GHz 48.3 % tt
-# with 1.26 um (q fell early), 51.0 % tt / 52.8 % ss with 0.84 um, 49.7 % tt / 51.3 % ss with 1.0 um.
-# Keepers twice the output inverters: q and qb switch together at their crossing.
-# Pull-ups (rs_pu: the PMOS stack driving the far latch node in the detector window) 1.5x the
-# pull-downs: q's duty at 1 GHz ss moved by 0.05 % between 1.5x and 2x, so the smaller one.
-# Dummy gate load on s (rs_dm: NMOS + PMOS gate, w x l) for the 6.9 fF more wiring on outn than
-# on outp (dsn(cw,pll)): q at 1 GHz ss 51.2 % without it, 49.7 % with it (duty bench with loads).
+# outputs, keeper. Sized with the cell's own wiring on its internal nets (dsn(cw,rsff_duty):
+# 14..15 fF on the latch nodes x/xb): with the former sizes (pull-downs 1.68 um, delay inverters
+# l 0.35) q did not toggle at 1 GHz ss at all; pull-downs 3.36 um, pull-ups 1.5x, delay inverters
+# at minimum length: 50.1 % at 1 GHz ss, clk follows the VCO's ss top (1.19 GHz); with 2.52 um
+# pull-downs clk stopped at the top. Output inverters PMOS 2x the NMOS; keepers twice the
+# output inverters.
+# Dummy gate load on s (rs_dm: NMOS + PMOS gate, w x l) for the wiring outn carries beyond outp
+# (dsn(cw,pll)).
 set sz(rs_dp_w)    0.84
 set sz(rs_dn_w)    0.42
 set sz(rs_ip_w)    1.68
 set sz(rs_in_w)    0.84
-set sz(rs_d_l)     0.35
-set sz(rs_pd_w)    [expr {4*0.42}]
+set sz(rs_d_l)     0.15
+set sz(rs_pd_w)    [expr {8*0.42}]
 set sz(rs_pd_nf)   1
 set sz(rs_pu_w)    [expr {1.5*$sz(rs_pd_w)}]
 set sz(rs_pu_nf)   1
@@ -321,7 +322,7 @@ set sz(rs_lp_w)    0.84
 set sz(rs_ln_w)    0.42
 set sz(rs_op_w)    2.52
 set sz(rs_op_nf)   1
-set sz(rs_on_w)    1.0
+set sz(rs_on_w)    1.26
 set sz(rs_on_nf)   1
 set sz(rs_kp_w)    [expr {2*$sz(rs_op_w)}]
 set sz(rs_kn_w)    [expr {2*$sz(rs_on_w)}]
@@ -383,7 +384,7 @@ set kit(lay,ringgap)  0.6
 set kit(lay,row,logic) 11.96
 set kit(lay,row,ring)  7.82
 # The duty corrector alone (its keepers and output inverters need more tracks).
-set kit(lay,row,duty)  16.1
+set kit(lay,row,duty)  17.02
 
 # ---- Layout: analog cells (layout/analog.tcl): via and track geometry (um) from the Magic
 # rules (sky130A.tech: via1 0.26 with metal1/metal2 0.03 in one direction; via2 0.28 with
