@@ -366,7 +366,7 @@ set kit(lay,ringgap)  0.6
 set kit(lay,row,logic) 12.0
 set kit(lay,row,ring)  7.5
 # The duty corrector alone (its keepers and output inverters need more tracks).
-set kit(lay,row,duty)  14.5
+set kit(lay,row,duty)  14.0
 
 # ---- Layout: analog cells (layout/analog.tcl): via and track geometry (um) from the Magic
 # rules (ihp-sg13g2-drc.tech: via1/via2 0.2 with metal 0.045 in one direction, metal1 0.005
