@@ -269,8 +269,8 @@ set dsn(cw,pll) {outp 26.3e-15 outn 34.1e-15 clk 24.2e-15 clkb 21.5e-15}
 # the same way: Magic C-only extraction of the cell (tclsh signoff/pex.tcl sg13g2 rsff_duty
 # -mode c; every capacitor on the net summed), which gives the same figures as the whole PLL's
 # extraction for the nets signoff/netload.tcl finds there by name (xb 15.7, sb1 9.5, rd2 7.9 fF);
-# at commit 0e6cc8b. bench/run.tcl puts them on every rsff_duty instance.
-set dsn(cw,rsff_duty) {x 14.4e-15 xb 15.7e-15 sb1 9.5e-15 sb2 9.0e-15 sd1 6.1e-15 sd2 8.7e-15 sd3 4.4e-15 rb1 8.7e-15 rb2 8.2e-15 rd1 5.7e-15 rd2 7.9e-15 rd3 3.7e-15 ns 2.4e-15 nr 3.4e-15 ps 3.9e-15 pr 4.1e-15}
+# at commit c32702c (the cell drawn and extracted from that commit's sources). bench/run.tcl puts them on every rsff_duty instance.
+set dsn(cw,rsff_duty) {x 16.2e-15 xb 17.7e-15 sb1 9.5e-15 sb2 10.0e-15 sd1 6.3e-15 sd2 9.0e-15 sd3 4.6e-15 rb1 10.1e-15 rb2 8.5e-15 rd1 6.2e-15 rd2 9.0e-15 rd3 4.4e-15 ns 3.8e-15 nr 3.4e-15 ps 5.6e-15 pr 5.5e-15}
 # Output buffer: two static inverters per side.
 set sz(ob1_p_w)    1.0
 set sz(ob1_p_nf)   1

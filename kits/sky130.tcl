@@ -286,9 +286,10 @@ set dsn(cw,pll) {outp 20.1e-15 outn 27.0e-15 clk 23.2e-15 clkb 21.0e-15}
 # the same way: Magic C-only extraction of the cell (tclsh signoff/pex.tcl sky130 rsff_duty
 # -mode c; every capacitor on the net summed; the flat extraction names these nets after no
 # schematic label, so each is found by its devices: the inverter chains from s and r, the stacks
-# and the latch nodes they drive); at commit f6d5640. bench/run.tcl puts them on every
+# and the latch nodes they drive); at commit faeb243 (the
+# cell drawn and extracted from that commit's sources). bench/run.tcl puts them on every
 # rsff_duty instance.
-set dsn(cw,rsff_duty) {x 13.6e-15 xb 14.7e-15 sb1 9.3e-15 sb2 8.7e-15 sd1 5.7e-15 sd2 8.3e-15 sd3 4.2e-15 rb1 8.6e-15 rb2 8.0e-15 rd1 5.4e-15 rd2 7.7e-15 rd3 3.6e-15 ns 2.5e-15 nr 3.4e-15 ps 3.9e-15 pr 3.6e-15}
+set dsn(cw,rsff_duty) {x 17.0e-15 xb 17.2e-15 sb1 9.1e-15 sb2 9.0e-15 sd1 6.3e-15 sd2 8.6e-15 sd3 4.4e-15 rb1 8.5e-15 rb2 8.9e-15 rd1 6.8e-15 rd2 8.7e-15 rd3 4.9e-15 ns 3.5e-15 nr 3.6e-15 ps 4.9e-15 pr 4.6e-15}
 # Output buffer: two static inverters per side.
 set sz(ob1_p_w)    0.84
 set sz(ob1_p_nf)   1
