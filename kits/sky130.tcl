@@ -281,7 +281,9 @@ set sz(xa_ns_nf)   1
 # carry the output buffers' inputs); the PLL's nets between the VCO, the duty corrector and
 # the dividers (clk: the port, a pin beside the corrector).
 set dsn(cw,vco) {a1 9.7e-15 b1 8.5e-15 a2 5.7e-15 b2 4.9e-15 a3 7.2e-15 b3 6.9e-15 a4 5.1e-15 b4 5.8e-15}
-set dsn(cw,pll) {outp 20.1e-15 outn 27.0e-15 clk 23.2e-15 clkb 21.0e-15}
+# dsn(cw,pll) remeasured (same command) with the issue-14 duty corrector's layout, at commit
+# a8b1b46: outn's excess over outp fell from 6.9 to 3.6 fF (the dummy on s halved with it).
+set dsn(cw,pll) {outp 25.2e-15 outn 28.9e-15 clk 25.1e-15 clkb 21.7e-15}
 # Wiring load of the duty corrector's internal nets (issue 14), a design input of the schematic
 # the same way: Magic C-only extraction of the cell (tclsh signoff/pex.tcl sky130 rsff_duty
 # -mode c; every capacitor on the net summed; the flat extraction names these nets after no
@@ -318,7 +320,7 @@ set sz(rs_pd_nf)   1
 set sz(rs_pu_w)    [expr {1.5*$sz(rs_pd_w)}]
 set sz(rs_pu_nf)   1
 set sz(rs_dm_w)    0.84
-set sz(rs_dm_l)    0.5
+set sz(rs_dm_l)    0.25
 set sz(rs_lp_w)    0.84
 set sz(rs_ln_w)    0.42
 set sz(rs_op_w)    2.52
