@@ -309,7 +309,8 @@ set sz(ob2_n_nf)   1
 # pull-downs clk stopped at the top. Output inverters PMOS 2x the NMOS; keepers twice the
 # output inverters.
 # Dummy gate load on s (rs_dm: NMOS + PMOS gate, w x l) for the wiring outn carries beyond outp
-# (dsn(cw,pll)).
+# (dsn(cw,pll)): at the minimum size here: the extracted PLL sat 2 % below the schematic with loads
+# (ss top 48.3 % with 0.84 x 0.25 um, 47.4 % with 0.84 x 0.5 um), the dummy's delay was not needed.
 set sz(rs_dp_w)    0.84
 set sz(rs_dn_w)    0.42
 set sz(rs_ip_w)    1.68
@@ -319,8 +320,8 @@ set sz(rs_pd_w)    [expr {8*0.42}]
 set sz(rs_pd_nf)   1
 set sz(rs_pu_w)    [expr {1.5*$sz(rs_pd_w)}]
 set sz(rs_pu_nf)   1
-set sz(rs_dm_w)    0.84
-set sz(rs_dm_l)    0.25
+set sz(rs_dm_w)    0.42
+set sz(rs_dm_l)    0.15
 set sz(rs_lp_w)    0.84
 set sz(rs_ln_w)    0.42
 set sz(rs_op_w)    2.52
