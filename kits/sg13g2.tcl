@@ -269,7 +269,15 @@ set sz(xa_ns_nf)   16
 # the dividers (clk: the port, a pin beside the corrector). The R+C form (-mode rc) agrees within
 # 0.4 fF on the ring nets; on the VCO outputs its name search splits or fails (SG13G2 XV/outn).
 set dsn(cw,vco) {a1 7.2e-15 b1 6.4e-15 a2 5.7e-15 b2 5.0e-15 a3 6.1e-15 b3 6.3e-15 a4 4.2e-15 b4 4.7e-15}
-set dsn(cw,pll) {outp 25.9e-15 outn 32.3e-15 clk 22.3e-15 clkb 22.4e-15}
+# dsn(cw,pll) remeasured (same command) with the issue-14 duty corrector's layout (its r input
+# runs across the cell: 11.1 fF of outn's wiring is inside it), at commit 0e6cc8b.
+set dsn(cw,pll) {outp 26.3e-15 outn 34.1e-15 clk 24.2e-15 clkb 21.5e-15}
+# Wiring load of the duty corrector's internal nets (issue 14), a design input of the schematic
+# the same way: Magic C-only extraction of the cell (tclsh signoff/pex.tcl sg13g2 rsff_duty
+# -mode c; every capacitor on the net summed), which gives the same figures as the whole PLL's
+# extraction for the nets signoff/netload.tcl finds there by name (xb 15.7, sb1 9.5, rd2 7.9 fF);
+# at commit c32702c (the cell drawn and extracted from that commit's sources). bench/run.tcl puts them on every rsff_duty instance.
+set dsn(cw,rsff_duty) {x 16.2e-15 xb 17.7e-15 sb1 9.5e-15 sb2 10.0e-15 sd1 6.3e-15 sd2 9.0e-15 sd3 4.6e-15 rb1 10.1e-15 rb2 8.5e-15 rd1 6.2e-15 rd2 9.0e-15 rd3 4.4e-15 ns 3.8e-15 nr 3.4e-15 ps 5.6e-15 pr 5.5e-15}
 # Output buffer: two static inverters per side.
 set sz(ob1_p_w)    1.0
 set sz(ob1_p_nf)   1
@@ -279,25 +287,36 @@ set sz(ob2_p_w)    2.0
 set sz(ob2_p_nf)   1
 set sz(ob2_n_w)    1.0
 set sz(ob2_n_nf)   1
-# Duty corrector (rsff_duty): edge-detector delay inverters, pull-downs, latch, outputs, keeper.
-# Keepers twice the output inverters: q and qb then switch together at their crossing, which
-# comes the same time after a set as after a reset (one latch stage later for one output edge
-# only otherwise: 53..57 % duty at 1 GHz).
+# Duty corrector (rsff_duty): edge-detector delay inverters, pull-downs, pull-ups, latch,
+# outputs, keeper. Sized with the cell's own wiring on its internal nets (dsn(cw,rsff_duty):
+# 14..16 fF on the latch nodes x/xb): pull-downs 3 um and pull-ups 6 um to move them within the
+# detector window, delay inverters at minimum length (at 0.3 um the window outlasted half a
+# period at the top of the ss range, 1.16 GHz, and clk stopped); output NMOS 1.1 um (q's duty at
+# 1 GHz ss 50.9 % with 1.0 um, 49.0 % with 1.2 um). Keepers twice the output inverters.
+# Dummy gate load on s (rs_dm: NMOS + PMOS gate, w x l) for the 7.8 fF more wiring on outn than
+# on outp (dsn(cw,pll)): the VCO outputs' phase split 50.2 % at 1 GHz ss with it.
 set sz(rs_dp_w)    1.0
 set sz(rs_dn_w)    0.5
 set sz(rs_ip_w)    2.0
 set sz(rs_in_w)    1.0
-set sz(rs_d_l)     0.3
-set sz(rs_pd_w)    [expr {4*0.5}]
-set sz(rs_pd_nf)   1
+set sz(rs_d_l)     0.13
+set sz(rs_pd_w)    3.0
+set sz(rs_pd_nf)   2
+set sz(rs_pu_w)    [expr {2*$sz(rs_pd_w)}]
+set sz(rs_pu_nf)   2
+set sz(rs_dm_w)    0.5
+set sz(rs_dm_l)    0.8
 set sz(rs_lp_w)    1.0
 set sz(rs_ln_w)    0.5
 set sz(rs_op_w)    [expr {2*1.0}]
 set sz(rs_op_nf)   1
-set sz(rs_on_w)    [expr {2*0.5}]
+set sz(rs_on_w)    1.1
 set sz(rs_on_nf)   1
 set sz(rs_kp_w)    [expr {2*$sz(rs_op_w)}]
 set sz(rs_kn_w)    [expr {2*$sz(rs_on_w)}]
+# weak ties (MNXW, MNQW): a DC state for the latch and the keeper pair, a few uA at mid-rail
+set sz(rs_wk_w)    0.3
+set sz(rs_wk_l)    0.5
 # Divider logic (tff, dff_tspc, lg_*): static gates, transmission gates, TSPC stages.
 # tff stage 3: wide pull-up, narrow pull-down: its output rises one stage later than it falls
 # after the clock, which the sizes even out (46..48 % duty at /2 otherwise).

@@ -291,7 +291,17 @@ set sz(xa_ns_nf)   1
 # the dividers (clk: the port, a pin beside the corrector). The R+C form (-mode rc) agrees within
 # 0.4 fF on the ring nets; on the VCO outputs its name search splits or fails (SG13G2 XV/outn).
 set dsn(cw,vco) {a1 9.9e-15 b1 8.8e-15 a2 5.8e-15 b2 5.1e-15 a3 7.3e-15 b3 6.9e-15 a4 5.0e-15 b4 5.4e-15}
-set dsn(cw,pll) {outp 19.5e-15 outn 26.0e-15 clk 23.2e-15 clkb 21.0e-15}
+# dsn(cw,pll) remeasured (same command) with the issue-14 duty corrector's layout, at commit
+# a8b1b46: outn's excess over outp fell from 6.9 to 3.6 fF (the dummy on s halved with it).
+set dsn(cw,pll) {outp 25.2e-15 outn 28.9e-15 clk 25.1e-15 clkb 21.7e-15}
+# Wiring load of the duty corrector's internal nets (issue 14), a design input of the schematic
+# the same way: Magic C-only extraction of the cell (tclsh signoff/pex.tcl sky130 rsff_duty
+# -mode c; every capacitor on the net summed; the flat extraction names these nets after no
+# schematic label, so each is found by its devices: the inverter chains from s and r, the stacks
+# and the latch nodes they drive); at commit faeb243 (the
+# cell drawn and extracted from that commit's sources). bench/run.tcl puts them on every
+# rsff_duty instance.
+set dsn(cw,rsff_duty) {x 17.0e-15 xb 17.2e-15 sb1 9.1e-15 sb2 9.0e-15 sd1 6.3e-15 sd2 8.6e-15 sd3 4.4e-15 rb1 8.5e-15 rb2 8.9e-15 rd1 6.8e-15 rd2 8.7e-15 rd3 4.9e-15 ns 3.5e-15 nr 3.6e-15 ps 4.9e-15 pr 4.6e-15}
 # Output buffer: two static inverters per side.
 set sz(ob1_p_w)    0.84
 set sz(ob1_p_nf)   1
@@ -301,17 +311,27 @@ set sz(ob2_p_w)    2.52
 set sz(ob2_p_nf)   1
 set sz(ob2_n_w)    1.26
 set sz(ob2_n_nf)   1
-# Duty corrector (rsff_duty): edge-detector delay inverters, pull-downs, latch, outputs, keeper.
-# Keepers twice the output inverters: q and qb then switch together at their crossing, which
-# comes the same time after a set as after a reset (one latch stage later for one output edge
-# only otherwise: 53..57 % duty at 1 GHz); output inverters PMOS 3x the NMOS: rise and fall balanced.
+# Duty corrector (rsff_duty): edge-detector delay inverters, pull-downs, pull-ups, latch,
+# outputs, keeper. Sized with the cell's own wiring on its internal nets (dsn(cw,rsff_duty):
+# 14..15 fF on the latch nodes x/xb): with the former sizes (pull-downs 1.68 um, delay inverters
+# l 0.35) q did not toggle at 1 GHz ss at all; pull-downs 3.36 um, pull-ups 1.5x, delay inverters
+# at minimum length: 50.1 % at 1 GHz ss, clk follows the VCO's ss top (1.19 GHz); with 2.52 um
+# pull-downs clk stopped at the top. Output inverters PMOS 2x the NMOS; keepers twice the
+# output inverters.
+# Dummy gate load on s (rs_dm: NMOS + PMOS gate, w x l) for the wiring outn carries beyond outp
+# (dsn(cw,pll)): at the minimum size here: the extracted PLL sat 2 % below the schematic with loads
+# (ss top 48.3 % with 0.84 x 0.25 um, 47.4 % with 0.84 x 0.5 um), the dummy's delay was not needed.
 set sz(rs_dp_w)    0.84
 set sz(rs_dn_w)    0.42
 set sz(rs_ip_w)    1.68
 set sz(rs_in_w)    0.84
-set sz(rs_d_l)     0.35
-set sz(rs_pd_w)    [expr {4*0.42}]
+set sz(rs_d_l)     0.15
+set sz(rs_pd_w)    [expr {8*0.42}]
 set sz(rs_pd_nf)   1
+set sz(rs_pu_w)    [expr {1.5*$sz(rs_pd_w)}]
+set sz(rs_pu_nf)   1
+set sz(rs_dm_w)    0.42
+set sz(rs_dm_l)    0.15
 set sz(rs_lp_w)    0.84
 set sz(rs_ln_w)    0.42
 set sz(rs_op_w)    2.52
@@ -320,6 +340,9 @@ set sz(rs_on_w)    1.26
 set sz(rs_on_nf)   1
 set sz(rs_kp_w)    [expr {2*$sz(rs_op_w)}]
 set sz(rs_kn_w)    [expr {2*$sz(rs_on_w)}]
+# weak ties (MNXW, MNQW): a DC state for the latch and the keeper pair, a few uA at mid-rail
+set sz(rs_wk_w)    0.42
+set sz(rs_wk_l)    0.5
 # Divider logic (tff, dff_tspc, lg_*): static gates, transmission gates, TSPC stages.
 # tff stage 3: wide pull-up, narrow pull-down: its output rises one stage later than it falls
 # after the clock, which the sizes even out (46..48 % duty at /2 otherwise).
@@ -381,7 +404,7 @@ set kit(lay,ringgap)  0.6
 set kit(lay,row,logic) 11.96
 set kit(lay,row,ring)  7.82
 # The duty corrector alone (its keepers and output inverters need more tracks).
-set kit(lay,row,duty)  16.1
+set kit(lay,row,duty)  17.02
 
 # ---- Layout: analog cells (layout/analog.tcl): via and track geometry (um) from the Magic
 # rules (sky130A.tech: via1 0.26 with metal1/metal2 0.03 in one direction; via2 0.28 with
