@@ -262,16 +262,16 @@ set sz(xa_ns_nf)   16
 # Wiring load of the laid-out VCO-rate nets (issue 14), a design input of the schematic: the
 # wiring capacitance of each net in the tiled PLL (Magic C-only extraction of the whole PLL,
 # tclsh signoff/netload.tcl sg13g2 pll XV/a1 .. clkb -mode c, every capacitor on the net, to the
-# rails and to other nets; measured at commit 9c42d54). bench/run.tcl puts it on the net in
+# rails and to other nets; measured on the merged layout of commit 4ebe53b). bench/run.tcl puts it on the net in
 # every schematic bench (never in a cell); the ring, the buffers and the duty corrector are
 # sized to carry it. Ring nets a1..b4 of the vco (the ring folded in two rows, a1/b1 also
 # carry the output buffers' inputs); the PLL's nets between the VCO, the duty corrector and
 # the dividers (clk: the port, a pin beside the corrector). The R+C form (-mode rc) agrees within
 # 0.4 fF on the ring nets; on the VCO outputs its name search splits or fails (SG13G2 XV/outn).
 set dsn(cw,vco) {a1 7.2e-15 b1 6.4e-15 a2 5.7e-15 b2 5.0e-15 a3 6.1e-15 b3 6.3e-15 a4 4.2e-15 b4 4.7e-15}
-# dsn(cw,pll) remeasured (same command) with the issue-14 duty corrector's layout (its r input
-# runs across the cell: 11.1 fF of outn's wiring is inside it), at commit 0e6cc8b.
-set dsn(cw,pll) {outp 26.3e-15 outn 34.1e-15 clk 24.2e-15 clkb 21.5e-15}
+# dsn(cw,pll) the same (commit 4ebe53b), with the issue-14 duty corrector's layout (its r input
+# runs across the cell: 11.1 fF of outn's wiring is inside it).
+set dsn(cw,pll) {outp 28.2e-15 outn 36.5e-15 clk 23.8e-15 clkb 24.6e-15}
 # Wiring load of the duty corrector's internal nets (issue 14), a design input of the schematic
 # the same way: Magic C-only extraction of the cell (tclsh signoff/pex.tcl sg13g2 rsff_duty
 # -mode c; every capacitor on the net summed), which gives the same figures as the whole PLL's
@@ -340,9 +340,9 @@ set kit(bp,div_fin)  1.2e9
 # The ring-stage cell's own wiring (issue 14), a design input of bench/cell_delay_stage.spice
 # only: the wiring capacitance of the stage's output and gate nets in the cell's own extraction
 # (tclsh signoff/netload.tcl sg13g2 vco_delay_stage outp outn inp inn -mode rc, rc_tot, measured
-# on the layout of commit 54e6f89). Ports of the cell: no other bench puts them anywhere (the
+# on the layout of commit 4ebe53b). Ports of the cell: no other bench puts them anywhere (the
 # whole PLL's ring nets carry all of their wiring in dsn(cw,vco)).
-set dsn(cw,vco_delay_stage) {outp 1.34e-15 outn 1.34e-15 inp 0.53e-15 inn 0.53e-15}
+set dsn(cw,vco_delay_stage) {outp 1.44e-15 outn 1.44e-15 inp 0.53e-15 inn 0.53e-15}
 
 # ---- Layout: logic cells (layout/common.tcl lay_rowcell; layout/cells/*.tcl)
 # Two device rows (nmos over the vss rail, pmos under the vdd rail), a routing channel between

@@ -284,16 +284,16 @@ set sz(xa_ns_nf)   1
 # Wiring load of the laid-out VCO-rate nets (issue 14), a design input of the schematic: the
 # wiring capacitance of each net in the tiled PLL (Magic C-only extraction of the whole PLL,
 # tclsh signoff/netload.tcl sky130 pll XV/a1 .. clkb -mode c, every capacitor on the net, to the
-# rails and to other nets; measured at commit 6df8a40). bench/run.tcl puts it on the net in
+# rails and to other nets; measured on the merged layout of commit 4ebe53b). bench/run.tcl puts it on the net in
 # every schematic bench (never in a cell); the ring, the buffers and the duty corrector are
 # sized to carry it. Ring nets a1..b4 of the vco (the ring folded in two rows, a1/b1 also
 # carry the output buffers' inputs); the PLL's nets between the VCO, the duty corrector and
 # the dividers (clk: the port, a pin beside the corrector). The R+C form (-mode rc) agrees within
 # 0.4 fF on the ring nets; on the VCO outputs its name search splits or fails (SG13G2 XV/outn).
 set dsn(cw,vco) {a1 9.9e-15 b1 8.8e-15 a2 5.8e-15 b2 5.1e-15 a3 7.3e-15 b3 6.9e-15 a4 5.0e-15 b4 5.4e-15}
-# dsn(cw,pll) remeasured (same command) with the issue-14 duty corrector's layout, at commit
-# a8b1b46: outn's excess over outp fell from 6.9 to 3.6 fF (the dummy on s halved with it).
-set dsn(cw,pll) {outp 25.2e-15 outn 28.9e-15 clk 25.1e-15 clkb 21.7e-15}
+# dsn(cw,pll) the same (commit 4ebe53b); with the issue-14 duty corrector's layout (commit
+# a8b1b46) outn's excess over outp fell from 6.9 to 3.6 fF (the dummy on s halved with it).
+set dsn(cw,pll) {outp 24.3e-15 outn 28.1e-15 clk 25.1e-15 clkb 21.7e-15}
 # Wiring load of the duty corrector's internal nets (issue 14), a design input of the schematic
 # the same way: Magic C-only extraction of the cell (tclsh signoff/pex.tcl sky130 rsff_duty
 # -mode c; every capacitor on the net summed; the flat extraction names these nets after no
@@ -366,9 +366,9 @@ set kit(bp,div_fin)  1.2e9
 # The ring-stage cell's own wiring (issue 14), a design input of bench/cell_delay_stage.spice
 # only: the wiring capacitance of the stage's output and gate nets in the cell's own extraction
 # (tclsh signoff/netload.tcl sky130 vco_delay_stage outp outn inp inn -mode rc, rc_tot, measured
-# on the layout of commit 54e6f89). Ports of the cell: no other bench puts them anywhere (the
+# on the layout of commit 4ebe53b). Ports of the cell: no other bench puts them anywhere (the
 # whole PLL's ring nets carry all of their wiring in dsn(cw,vco)).
-set dsn(cw,vco_delay_stage) {outp 1.58e-15 outn 1.58e-15 inp 0.63e-15 inn 0.63e-15}
+set dsn(cw,vco_delay_stage) {outp 1.74e-15 outn 1.74e-15 inp 0.64e-15 inn 0.64e-15}
 
 # ---- Layout: logic cells (layout/common.tcl lay_rowcell; layout/cells/*.tcl)
 # Two device rows (nmos over the vss rail, pmos under the vdd rail), a routing channel between
