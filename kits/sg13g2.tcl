@@ -235,9 +235,11 @@ set sz(vic_nc_nf)  4
 # Bench parameters: control-range headroom per side (= 2*vov_cp + vmargin of the hand analysis).
 set kit(bp,vctl_hdr) [expr {2*$dsn(vov_cp) + $dsn(vmargin)}]
 # Ring stage: switches (l = lmin) and starved sources (a 4:1 mirror of the VIC output device MPL,
-# l = dly_s_l for both). dly_s_l 0.2 (issue 14, was 0.3): the top of the tuning range is the loads'
-# saturated current at the lowest vbp the VIC reaches (hot-slow corner: vbp near 0.15 V), and a
-# shorter load carries more of it for the same drain area on the ring node. The VCR vic_vcr_l 0.2
+# l = dly_s_l for both). dly_s_l stays 0.3: at 0.2 (issue 14) the loads carried more of their
+# saturated current at the hot-slow top (schematic ss fmax with the wiring loads 1158 -> 1467 MHz),
+# but the ring no longer started from its operating point at the top of the range at ff
+# (bench/vco_startup.spice case B; 0.3 starts there, both measured at commit aaf228e, short form);
+# a wider amplifier (xa_n_w 1.5) or switch did not restore it. The VCR vic_vcr_l 0.2
 # (was 0.26): its threshold is higher at the shorter length, so with the PLL's own bias current
 # (about 7 uA at the hot-slow corner, not 10: a smaller offset Ik) it conducts less at the bottom
 # of the range (whole-PLL schematic at ss: 5.6 uA per ring load at vc_lo, was 8.0).
@@ -245,7 +247,7 @@ set sz(dly_p_w)    1.0
 set sz(dly_p_nf)   1
 set sz(dly_n_w)    1.5
 set sz(dly_n_nf)   1
-set sz(dly_s_l)    0.2
+set sz(dly_s_l)    0.3
 set sz(dly_ps_w)   4
 set sz(dly_ps_nf)  2
 set sz(dly_ns_w)   14
@@ -342,7 +344,7 @@ set kit(bp,div_fin)  1.2e9
 # (tclsh signoff/netload.tcl sg13g2 vco_delay_stage outp outn inp inn -mode rc, rc_tot, measured
 # on the layout of commit 4ebe53b). Ports of the cell: no other bench puts them anywhere (the
 # whole PLL's ring nets carry all of their wiring in dsn(cw,vco)).
-set dsn(cw,vco_delay_stage) {outp 1.44e-15 outn 1.44e-15 inp 0.53e-15 inn 0.53e-15}
+set dsn(cw,vco_delay_stage) {outp 1.34e-15 outn 1.34e-15 inp 0.53e-15 inn 0.53e-15}
 
 # ---- Layout: logic cells (layout/common.tcl lay_rowcell; layout/cells/*.tcl)
 # Two device rows (nmos over the vss rail, pmos under the vdd rail), a routing channel between
