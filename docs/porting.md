@@ -297,6 +297,44 @@ Fewer than two corners with a fresh committed result (corners with one): supply 
   instead, it converges at every kit and corner: source stepping in 22..38 s, SKY130 ff by the
   transient-op fallback in 24 s (commit after 094225b; `bench/run.tcl <kit> <corner> pll_op`).
 
+- Second attempt, the ring (branch i14-speed, merged at commit 4ebe53b): the hot-slow top of the
+  range is the ring loads' saturated current (vbp already at 0.12..0.2 V over the top quarter at
+  SKY130 ss), so the loads and the VIC's output copy MPL (same length, the 4:1 mirror kept) went
+  from l = 0.3 to 0.2 um. SKY130: the loads one finger of 2.4 um (two fingers at l = 0.2 do not
+  draw: their gate contacts merge), MPL 0.6 um, the standby copy l 4.5 um (keeps the bottom near
+  40 MHz, where vco_tuning's 150 ns steps still see two periods); switches 1.2..1.5 um saved power
+  but stopped the start-up from the top of the range (vco_startup case B), so they stay 1.0 um.
+  SG13G2: the VCR l 0.26 -> 0.2 um: in the PLL the bias cell gives the VIC 5.3..7.2 uA, not the
+  10 uA of vco_tuning, the offset current drops with it and the VCR conducted at vc_lo (whole-PLL
+  schematic ss bottom 103.5 MHz against 58 MHz in vco_tuning; 5.6 uA per ring load at vc_lo
+  after, 8.0 before). Schematic with the wiring loads (`make vco KIT=<kit> MODE=full` at commit
+  1009777): fmax SKY130 1833 / 1402 / 2478 MHz (tt/ss/ff, from 1555 / 1188 / 2144), fmin 41 / 38 /
+  48 MHz, VCO path at 1 GHz tt 3.12 mW (3.11 before); SG13G2 2416 / 1467 / 3802 MHz, but the ring
+  then failed to start from its operating point at the top of the range at ff (case B) and a
+  wider amplifier or switch did not restore it: SG13G2 keeps l = 0.3 (commit 423ac3d; its
+  start-up at ff passes again, short form), with the shorter VCR.
+- Third attempt, the duty corrector (branch i14-duty, merged at commit 4ebe53b): the clock's duty
+  rose with frequency (SG13G2 ss 50.7 / 51.6 / 52.4 % at 100 MHz / 500 MHz / 1 GHz, schematic
+  with the wiring loads) and the extracted corrector stopped following the VCO above about
+  1.1 GHz. Two causes were found with a scratch deck (VCO, corrector and both dividers with the
+  duty bench's loads; not kept): the VCO's own phase split (outn rising 51.8 % of a period after
+  outp at SG13G2 ss 1 GHz: outn carries 6..8 fF more wiring, part of it the r input's run across
+  the corrector cell), and the corrector's own one-latch-stage offset. Changes
+  (`netlist/cells/rsff_duty.sp`): PMOS pull-up stacks drive the far latch node in the same
+  detector window (both latch nodes switch directly after a set and after a reset); a dummy gate
+  load on s for the outp/outn wiring difference; weak ties that give the latch and the keeper
+  pair one DC state (without them the extracted SG13G2 PLL found no operating point); minimum-
+  length window inverters (with the cell's own wiring, 4..18 fF on its internal nets, now a
+  design input `dsn(cw,rsff_duty)`, the detector window outlasted half a period at the ss top);
+  SKY130 duty row 16.1 -> 17.02 um. Schematic with the loads (`bench/run.tcl <kit> <corner> duty
+  -mode full`): SG13G2 ss 50.50 / 50.89 / 50.33 %, tt 50.47 / 50.67 / 50.73 %, ff 50.52 /
+  50.62 / 50.89 % (commit 431961e); SKY130 ss 50.74 / 51.25 / 51.22 %, tt 50.61 / 50.29 / 50.46 %
+  (commit 8c0f154); VCO path at 1 GHz tt: SKY130 3.60 mW (3.11 before), SG13G2 2.19 mW (1.98).
+  Extracted short form (bottom and top point, the helper's runs before the merge): clk follows
+  the VCO to its top at every SG13G2 corner (ss 1045 MHz 49.4 %, tt 1642 MHz 49.3 %, ff 2486 MHz
+  50.4 %); SKY130 ss 974 MHz 48.9 %, tt 1261 MHz 46.96 % (below the duty row's 48 %: the SKY130
+  extracted duty sits 2..3 % under its schematic).
+
 ## Duty corrector and dividers
 - RS flip-flop after the wide-band clock generator paper, section 2.4 and figure 14: each rising
   input edge fires an edge detector that pulls one side of a latch low; q and qb come from the
