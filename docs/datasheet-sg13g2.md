@@ -14,14 +14,14 @@ not met, with its best figure, is listed by `make unmet`.
 
 | row | requested | limit | tt schematic | tt extracted | ss schematic | ss extracted | ff schematic | ff extracted |
 |---|---|---|---|---|---|---|---|---|
-| supply | =1.2V | 1.08..1.32V | 1.2V (+100 %, PASS) | not measured | 1.08V (+0 %, PASS) | not measured | 1.32V (+0 %, PASS) | not measured |
-| vco_range | covers:100M..1GHz | covers:100M..1GHz | 21.888MHz, 2.3496GHz (+78 %, PASS) | not measured | 39.88MHz, 1.302GHz (+30 %, PASS) | not measured | 30.904MHz, 4.2708GHz (+69 %, PASS) | not measured |
-| reference | =50MHz | =50MHz | 50MHz (+0 %, PASS) | not measured | 50MHz (+0 %, PASS) | not measured | 50MHz (+0 %, PASS) | not measured |
-| power | <=4mW | <=4mW | 2.0524mW (+49 %, PASS) | not measured | 1.7937mW (+55 %, PASS) | not measured | 2.3894mW (+40 %, PASS) | not measured |
-| lock | <=5us | <=5us | 280ns (+94 %, PASS) | not measured | 420ns (+92 %, PASS) | not measured | 420ns (+92 %, PASS) | not measured |
-| spo | <=20ps | <=20ps | 25.48ps (-27 %, FAIL) | not measured | 205.53ps (-928 %, FAIL) | not measured | 18.18ps (+9 %, PASS) | not measured |
+| supply | =1.2V | 1.08..1.32V | 1.2V (+100 %, PASS) | not measured | 1.08V (+0 %, PASS) | not measured | 1.32V (+0 %, PASS) **stale** | not measured |
+| vco_range | covers:100M..1GHz | covers:100M..1GHz | 29.483MHz, 1.8349GHz (+71 %, PASS) | 50.343MHz, 1.6405GHz (+50 %, PASS) | 44.498MHz, 1.15GHz (+15 %, PASS) | 67.514MHz, 1.0411GHz (+4 %, PASS) | 29.253MHz, 2.8023GHz (+71 %, PASS) | 49.048MHz, 2.4859GHz (+51 %, PASS) |
+| reference | =50MHz | =50MHz | 50MHz (+0 %, PASS) | not measured | 50MHz (+0 %, PASS) | not measured | 50MHz (+0 %, PASS) **stale** | not measured |
+| power | <=4mW | <=4mW | 2.4181mW (+40 %, PASS) | not measured | 2.0534mW (+49 %, PASS) | not measured | 2.3894mW (+40 %, PASS) **stale** | not measured |
+| lock | <=5us | <=5us | 420ns (+92 %, PASS) | not measured | 480ns (+90 %, PASS) | not measured | 420ns (+92 %, PASS) **stale** | not measured |
+| spo | <=20ps | <=20ps | 20.36ps (-2 %, FAIL) | not measured | 4.65ps (+77 %, PASS) | not measured | 18.18ps (+9 %, PASS) **stale** | not measured |
 | mismatch | <=2% | <=2% | 681.63m% (+66 %, PASS) | not measured | 715.37m% (+64 %, PASS) | not measured | 762.12m% (+62 %, PASS) | not measured |
-| duty | 48..52% | 48..52% | 49.244%, 50.163% (+62 %, PASS) | not measured | 49.492%, 50.176% (+75 %, PASS) | not measured | 49.467%, 50.095% (+73 %, PASS) | not measured |
+| duty | 48..52% | 48..52% | 48.949%, 50.618% (+47 %, PASS) | 50.53%, 50.73% (+63 %, PASS) | 48.821%, 50.85% (+41 %, PASS) | 49.765%, 51.074% (+46 %, PASS) | 49.305%, 50.905% (+55 %, PASS) | 50.838%, 51.095% (+45 %, PASS) |
 | trim_cover | >=1 | >=1 | 1.1805 (+18 %, PASS) | not measured | 2.1541 (+115 %, PASS) | not measured | 1.1717 (+17 %, PASS) | not measured |
 
 ## Design rows (no requested figure: the limit's source is given in spec/spec.tcl)
@@ -33,77 +33,81 @@ not met, with its best figure, is listed by `make unmet`.
 | cp_current | - | 9.6u..22.4uA | 10.718uA, 10.458uA (+13 %, PASS) | not measured | 12.488uA, 12.377uA (+43 %, PASS) | not measured | 10.539uA, 10.299uA (+11 %, PASS) | not measured |
 | cp_dac_monotonic | - | >=1 | 1 (+0 %, PASS) | not measured | 1 (+0 %, PASS) | not measured | 1 (+0 %, PASS) | not measured |
 | divider | - | >=1 | 1, 1 (+0 %, PASS) | not measured | 1, 1 (+0 %, PASS) | not measured | 1, 1 (+0 %, PASS) | not measured |
-| lock_duty | - | 48..52% | 50.297% (+85 %, PASS) | not measured | 50.112% (+94 %, PASS) | not measured | 50.144% (+93 %, PASS) | not measured |
+| lock_duty | - | 48..52% | 50.528% (+74 %, PASS) | not measured | 50.543% (+73 %, PASS) | not measured | 50.144% (+93 %, PASS) **stale** | not measured |
 | pfd_dead_zone | - | >=500m | 923.7m (+85 %, PASS) | not measured | 698.11m (+40 %, PASS) | not measured | 1.3565 (+171 %, PASS) | not measured |
 | pfd_transfer | - | <=20m | 484u (+98 %, PASS) | not measured | 2.3348m (+88 %, PASS) | not measured | 428.8u (+98 %, PASS) | not measured |
 | pull_in | - | >=1 | not measured (short form) | not measured | not measured (short form) | not measured | not measured (short form) | not measured |
-| spo_cb | - | <=20ps | 17.326ps (+13 %, PASS) | not measured | 422.66ps (-2013 %, FAIL) | not measured | 7.9172ps (+60 %, PASS) | not measured |
-| spo_mc | - | <=20ps | 46.622ps (-133 %, FAIL) | not measured | n/a | n/a | n/a | n/a |
+| ring_stage_pex | - | 700m..1.3 | 1 (+100 %, PASS) | 969.18m (+90 %, PASS) | n/a | n/a | n/a | n/a |
+| spo_cb | - | <=20ps | 4.3716ps (+78 %, PASS) | not measured | 331.78ps (-1559 %, FAIL) | not measured | 5.997ps (+70 %, PASS) | not measured |
+| spo_mc | - | <=20ps | 32.929ps (-65 %, FAIL) | not measured | n/a | n/a | n/a | n/a |
 | vco_monotonic | - | >=1 | 1, 1 (+0 %, PASS) | not measured | 1, 1 (+0 %, PASS) | not measured | 1, 1 (+0 %, PASS) | not measured |
 | vco_oscillates | - | >=1 | 1 (+0 %, PASS) | not measured | 1 (+0 %, PASS) | not measured | 1 (+0 %, PASS) | not measured |
-| vco_power | - | <=4mW | 1.8026mW (+55 %, PASS) | not measured | 1.5739mW (+61 %, PASS) | not measured | 2.0864mW (+48 %, PASS) | not measured |
+| vco_power | - | <=4mW | 2.1917mW (+45 %, PASS) | not measured | 1.8714mW (+53 %, PASS) | not measured | 2.6121mW (+35 %, PASS) | not measured |
 | vco_startup | - | >=1 | 1 (+0 %, PASS) | not measured | 1 (+0 %, PASS) | not measured | 1 (+0 %, PASS) | not measured |
-| vic_linearity | - | 600m..1.6 | 490.45m, 1.5789 (-22 %, FAIL) | not measured | 430.5m, 1.4133 (-34 %, FAIL) | not measured | 552.58m, 1.3267 (-9 %, FAIL) | not measured |
+| vic_linearity | - | 600m..1.6 | 460.78m, 1.3647 (-28 %, FAIL) | not measured | 443.69m, 1.4619 (-31 %, FAIL) | not measured | 450.25m, 1.2839 (-30 %, FAIL) | not measured |
 
 ## Provenance of the results
 
 | result | form | made (UTC) | commit | simulator | run time | state |
 |---|---|---|---|---|---|---|
-| `sg13g2/ff/schematic/bias.meas` | short | 2026-12-17T16:15:03Z | 64827fd28669 | ngspice-45 | 1 s | fresh |
-| `sg13g2/ff/schematic/cp_deadzone.meas` | short | 2026-12-17T16:15:13Z | 64827fd28669 | ngspice-45 | 59 s | fresh |
-| `sg13g2/ff/schematic/cp_iv.meas` | short | 2026-12-17T16:13:14Z | 64827fd28669 | ngspice-45 | 22 s | fresh |
-| `sg13g2/ff/schematic/cp_mc.meas` | short | 2026-12-17T16:17:31Z | 64827fd28669 | ngspice-45 | 256 s | fresh |
-| `sg13g2/ff/schematic/device_char.meas` | short | 2026-12-17T16:12:48Z | 64827fd28669 | ngspice-45 | 1 s | fresh |
-| `sg13g2/ff/schematic/divider.meas` | short | 2026-12-17T16:18:04Z | 64827fd28669 | ngspice-45 | 170 s | fresh |
-| `sg13g2/ff/schematic/duty.meas` | short | 2026-12-17T16:25:41Z | 64827fd28669 | ngspice-45 | 628 s | fresh |
-| `sg13g2/ff/schematic/inv_delay.meas` | short | 2026-12-17T16:12:51Z | 64827fd28669 | ngspice-45 | 2 s | fresh |
-| `sg13g2/ff/schematic/pfd.meas` | short | 2026-12-17T16:14:58Z | 64827fd28669 | ngspice-45 | 64 s | fresh |
-| `sg13g2/ff/schematic/pll_lock.meas` | short | 2026-12-17T16:51:36Z | c9fe3d95c28c | ngspice-45 | 2011 s | fresh |
-| `sg13g2/ff/schematic/spo_cb.meas` | short | 2026-12-17T16:17:20Z | 64827fd28669 | ngspice-45 | 46 s | fresh |
-| `sg13g2/ff/schematic/vco_startup.meas` | short | 2026-12-17T16:16:34Z | 64827fd28669 | ngspice-45 | 87 s | fresh |
-| `sg13g2/ff/schematic/vco_tuning.meas` | short | 2026-12-17T16:05:37Z | 64827fd28669 | ngspice-45 | 49 s | fresh |
-| `sg13g2/ff/schematic/vic_iv.meas` | short | 2026-12-17T16:15:05Z | 64827fd28669 | ngspice-45 | 2 s | fresh |
-| `sg13g2/ss/schematic/bias.meas` | short | 2026-12-17T16:11:44Z | 64827fd28669 | ngspice-45 | 1 s | fresh |
-| `sg13g2/ss/schematic/cp_deadzone.meas` | short | 2026-12-17T16:12:46Z | 64827fd28669 | ngspice-45 | 69 s | fresh |
-| `sg13g2/ss/schematic/cp_iv.meas` | short | 2026-12-17T16:10:17Z | 64827fd28669 | ngspice-45 | 12 s | fresh |
-| `sg13g2/ss/schematic/cp_mc.meas` | short | 2026-12-17T16:14:14Z | 64827fd28669 | ngspice-45 | 236 s | fresh |
-| `sg13g2/ss/schematic/device_char.meas` | short | 2026-12-17T16:10:01Z | 64827fd28669 | ngspice-45 | 1 s | fresh |
-| `sg13g2/ss/schematic/divider.meas` | short | 2026-12-17T16:15:13Z | 64827fd28669 | ngspice-45 | 163 s | fresh |
-| `sg13g2/ss/schematic/duty.meas` | short | 2026-12-17T16:19:08Z | 64827fd28669 | ngspice-45 | 442 s | fresh |
-| `sg13g2/ss/schematic/inv_delay.meas` | short | 2026-12-17T16:10:04Z | 64827fd28669 | ngspice-45 | 2 s | fresh |
-| `sg13g2/ss/schematic/pfd.meas` | short | 2026-12-17T16:11:45Z | 64827fd28669 | ngspice-45 | 51 s | fresh |
-| `sg13g2/ss/schematic/pll_lock.meas` | short | 2026-12-17T16:39:40Z | 64827fd28669 | ngspice-45 | 1328 s | fresh |
-| `sg13g2/ss/schematic/spo_cb.meas` | short | 2026-12-17T16:13:53Z | 64827fd28669 | ngspice-45 | 72 s | fresh |
-| `sg13g2/ss/schematic/vco_startup.meas` | short | 2026-12-17T16:12:40Z | 64827fd28669 | ngspice-45 | 54 s | fresh |
-| `sg13g2/ss/schematic/vco_tuning.meas` | short | 2026-12-17T16:05:13Z | 64827fd28669 | ngspice-45 | 25 s | fresh |
-| `sg13g2/ss/schematic/vic_iv.meas` | short | 2026-12-17T16:11:45Z | 64827fd28669 | ngspice-45 | 1 s | fresh |
-| `sg13g2/tt/extracted/cell_cp_unit.meas` | short | 2026-12-17T17:31:50Z | 868bbdea6c25+dirty | ngspice-45 | 4 s | fresh |
-| `sg13g2/tt/extracted/cell_delay_stage.meas` | short | 2026-12-17T17:32:14Z | 868bbdea6c25+dirty | ngspice-45 | 31 s | fresh |
-| `sg13g2/tt/extracted/cell_dff.meas` | short | 2026-12-17T17:31:42Z | 868bbdea6c25+dirty | ngspice-45 | 2 s | fresh |
-| `sg13g2/tt/extracted/inv_delay.meas` | short | 2026-12-17T17:28:59Z | 868bbdea6c25 | ngspice-45 | 1 s | fresh |
-| `sg13g2/tt/schematic/bias.meas` | short | 2026-12-17T16:09:13Z | 64827fd28669 | ngspice-45 | 1 s | fresh |
-| `sg13g2/tt/schematic/cell_cp_unit.meas` | short | 2026-12-17T17:31:45Z | 868bbdea6c25+dirty | ngspice-45 | 3 s | fresh |
-| `sg13g2/tt/schematic/cell_delay_stage.meas` | short | 2026-12-17T17:31:42Z | 868bbdea6c25+dirty | ngspice-45 | 7 s | fresh |
-| `sg13g2/tt/schematic/cell_dff.meas` | short | 2026-12-17T17:31:40Z | 868bbdea6c25+dirty | ngspice-45 | 2 s | fresh |
-| `sg13g2/tt/schematic/cp_deadzone.meas` | short | 2026-12-17T16:09:53Z | 64827fd28669 | ngspice-45 | 46 s | fresh |
-| `sg13g2/tt/schematic/cp_iv.meas` | short | 2026-12-17T16:08:25Z | 64827fd28669 | ngspice-45 | 9 s | fresh |
-| `sg13g2/tt/schematic/cp_mc.meas` | short | 2026-12-17T16:10:53Z | 64827fd28669 | ngspice-45 | 155 s | fresh |
-| `sg13g2/tt/schematic/device_char.meas` | short | 2026-12-17T16:08:15Z | 64827fd28669 | ngspice-45 | 0 s | fresh |
-| `sg13g2/tt/schematic/divider.meas` | short | 2026-12-17T16:12:30Z | 64827fd28669 | ngspice-45 | 186 s | fresh |
-| `sg13g2/tt/schematic/duty.meas` | short | 2026-12-17T16:19:34Z | 64827fd28669 | ngspice-45 | 620 s | fresh |
-| `sg13g2/tt/schematic/inv_delay.meas` | short | 2026-12-17T17:28:57Z | 868bbdea6c25 | ngspice-45 | 1 s | fresh |
-| `sg13g2/tt/schematic/pfd.meas` | short | 2026-12-17T16:09:07Z | 64827fd28669 | ngspice-45 | 41 s | fresh |
-| `sg13g2/tt/schematic/pll_lock.meas` | short | 2026-12-17T16:46:44Z | c9fe3d95c28c | ngspice-45 | 1763 s | fresh |
-| `sg13g2/tt/schematic/pll_mc.meas` | short | 2026-12-17T16:47:51Z | c9fe3d95c28c | ngspice-45 | 1329 s | fresh |
-| `sg13g2/tt/schematic/spo_cb.meas` | short | 2026-12-17T16:11:36Z | 64827fd28669 | ngspice-45 | 102 s | fresh |
-| `sg13g2/tt/schematic/vco_startup.meas` | short | 2026-12-17T16:09:59Z | 64827fd28669 | ngspice-45 | 46 s | fresh |
-| `sg13g2/tt/schematic/vco_tuning.meas` | short | 2026-12-17T16:05:21Z | 64827fd28669 | ngspice-45 | 33 s | fresh |
-| `sg13g2/tt/schematic/vic_iv.meas` | short | 2026-12-17T16:09:14Z | 64827fd28669 | ngspice-45 | 0 s | fresh |
-| `sg13g2/faults/dly_short.fault` (caught) | short | 2026-12-17T17:29:50Z | 868bbdea6c25 | ngspice-45 | - | fresh |
-| `sg13g2/faults/dn_half.fault` (caught) | short | 2026-12-17T17:30:15Z | 868bbdea6c25+dirty | ngspice-45 | - | fresh |
-| `sg13g2/faults/dn_half_cb.fault` (caught) | short | 2026-12-17T17:29:04Z | 868bbdea6c25 | ngspice-45 | - | fresh |
-| `sg13g2/faults/dn_half_loop.fault` (MISSED) | short | 2026-12-17T17:02:52Z | c9fe3d95c28c | ngspice-45 | - | fresh |
-| `sg13g2/faults/r1_open.fault` (caught) | short | 2026-12-17T17:03:16Z | c9fe3d95c28c | ngspice-45 | - | fresh |
+| `sg13g2/ff/extracted/pll_tuning.meas` | full | 2026-12-18T00:38:26Z | c573f8b3c73d+dirty | ngspice-45 | 2003 s | fresh |
+| `sg13g2/ff/schematic/bias.meas` | short | 2026-12-18T00:08:05Z | c573f8b3c73d+dirty | ngspice-45 | 1 s | fresh |
+| `sg13g2/ff/schematic/cp_deadzone.meas` | short | 2026-12-18T00:08:15Z | c573f8b3c73d+dirty | ngspice-45 | 41 s | fresh |
+| `sg13g2/ff/schematic/cp_iv.meas` | short | 2026-12-18T00:07:04Z | c573f8b3c73d+dirty | ngspice-45 | 15 s | fresh |
+| `sg13g2/ff/schematic/cp_mc.meas` | short | 2026-12-18T00:09:52Z | c573f8b3c73d+dirty | ngspice-45 | 168 s | fresh |
+| `sg13g2/ff/schematic/device_char.meas` | short | 2026-12-18T00:06:45Z | c573f8b3c73d+dirty | ngspice-45 | 0 s | fresh |
+| `sg13g2/ff/schematic/divider.meas` | short | 2026-12-18T00:10:28Z | c573f8b3c73d+dirty | ngspice-45 | 132 s | fresh |
+| `sg13g2/ff/schematic/duty.meas` | short | 2026-12-18T00:17:52Z | c573f8b3c73d+dirty | ngspice-45 | 582 s | fresh |
+| `sg13g2/ff/schematic/inv_delay.meas` | short | 2026-12-18T00:06:48Z | c573f8b3c73d+dirty | ngspice-45 | 2 s | fresh |
+| `sg13g2/ff/schematic/pfd.meas` | short | 2026-12-18T00:08:09Z | c573f8b3c73d+dirty | ngspice-45 | 45 s | fresh |
+| `sg13g2/ff/schematic/pll_lock.meas` | short | 2026-12-17T16:51:36Z | c9fe3d95c28c | ngspice-45 | 2011 s | stale |
+| `sg13g2/ff/schematic/spo_cb.meas` | short | 2026-12-18T00:08:58Z | c573f8b3c73d+dirty | ngspice-45 | 36 s | fresh |
+| `sg13g2/ff/schematic/vco_startup.meas` | short | 2026-12-18T00:09:10Z | c573f8b3c73d+dirty | ngspice-45 | 63 s | fresh |
+| `sg13g2/ff/schematic/vco_tuning.meas` | short | 2026-12-18T00:05:56Z | c573f8b3c73d+dirty | ngspice-45 | 100 s | fresh |
+| `sg13g2/ff/schematic/vic_iv.meas` | short | 2026-12-18T00:08:06Z | c573f8b3c73d+dirty | ngspice-45 | 0 s | fresh |
+| `sg13g2/ss/extracted/pll_tuning.meas` | full | 2026-12-18T00:32:10Z | c573f8b3c73d+dirty | ngspice-45 | 1634 s | fresh |
+| `sg13g2/ss/schematic/bias.meas` | short | 2026-12-18T00:05:58Z | c573f8b3c73d+dirty | ngspice-45 | 1 s | fresh |
+| `sg13g2/ss/schematic/cp_deadzone.meas` | short | 2026-12-18T00:06:44Z | c573f8b3c73d+dirty | ngspice-45 | 49 s | fresh |
+| `sg13g2/ss/schematic/cp_iv.meas` | short | 2026-12-18T00:05:41Z | c573f8b3c73d+dirty | ngspice-45 | 13 s | fresh |
+| `sg13g2/ss/schematic/cp_mc.meas` | short | 2026-12-18T00:08:04Z | c573f8b3c73d+dirty | ngspice-45 | 147 s | fresh |
+| `sg13g2/ss/schematic/device_char.meas` | short | 2026-12-18T00:05:25Z | c573f8b3c73d+dirty | ngspice-45 | 0 s | fresh |
+| `sg13g2/ss/schematic/divider.meas` | short | 2026-12-18T00:08:22Z | c573f8b3c73d+dirty | ngspice-45 | 104 s | fresh |
+| `sg13g2/ss/schematic/duty.meas` | short | 2026-12-18T00:11:35Z | c573f8b3c73d+dirty | ngspice-45 | 321 s | fresh |
+| `sg13g2/ss/schematic/inv_delay.meas` | short | 2026-12-18T00:05:27Z | c573f8b3c73d+dirty | ngspice-45 | 1 s | fresh |
+| `sg13g2/ss/schematic/pfd.meas` | short | 2026-12-18T00:06:14Z | c573f8b3c73d+dirty | ngspice-45 | 33 s | fresh |
+| `sg13g2/ss/schematic/pll_lock.meas` | short | 2026-12-18T00:33:04Z | c573f8b3c73d+dirty | ngspice-45 | 1434 s | fresh |
+| `sg13g2/ss/schematic/spo_cb.meas` | short | 2026-12-18T00:07:34Z | c573f8b3c73d+dirty | ngspice-45 | 50 s | fresh |
+| `sg13g2/ss/schematic/vco_startup.meas` | short | 2026-12-18T00:06:38Z | c573f8b3c73d+dirty | ngspice-45 | 38 s | fresh |
+| `sg13g2/ss/schematic/vco_tuning.meas` | short | 2026-12-18T00:05:02Z | c573f8b3c73d+dirty | ngspice-45 | 47 s | fresh |
+| `sg13g2/ss/schematic/vic_iv.meas` | short | 2026-12-18T00:06:00Z | c573f8b3c73d+dirty | ngspice-45 | 1 s | fresh |
+| `sg13g2/tt/extracted/cell_cp_unit.meas` | short | 2026-12-18T00:09:38Z | c573f8b3c73d+dirty | ngspice-45 | 10 s | fresh |
+| `sg13g2/tt/extracted/cell_delay_stage.meas` | short | 2026-12-18T00:10:01Z | c573f8b3c73d+dirty | ngspice-45 | 36 s | fresh |
+| `sg13g2/tt/extracted/cell_dff.meas` | short | 2026-12-18T00:09:16Z | c573f8b3c73d+dirty | ngspice-45 | 3 s | fresh |
+| `sg13g2/tt/extracted/inv_delay.meas` | short | 2026-12-17T17:28:59Z | 868bbdea6c25 | ngspice-45 | 1 s | stale |
+| `sg13g2/tt/extracted/pll_tuning.meas` | full | 2026-12-18T00:38:15Z | c573f8b3c73d+dirty | ngspice-45 | 1991 s | fresh |
+| `sg13g2/tt/schematic/bias.meas` | short | 2026-12-18T00:05:04Z | c573f8b3c73d+dirty | ngspice-45 | 1 s | fresh |
+| `sg13g2/tt/schematic/cell_cp_unit.meas` | short | 2026-12-18T00:09:24Z | c573f8b3c73d+dirty | ngspice-45 | 7 s | fresh |
+| `sg13g2/tt/schematic/cell_delay_stage.meas` | short | 2026-12-18T00:09:21Z | c573f8b3c73d+dirty | ngspice-45 | 29 s | fresh |
+| `sg13g2/tt/schematic/cell_dff.meas` | short | 2026-12-18T00:09:09Z | c573f8b3c73d+dirty | ngspice-45 | 3 s | fresh |
+| `sg13g2/tt/schematic/cp_deadzone.meas` | short | 2026-12-18T00:05:24Z | c573f8b3c73d+dirty | ngspice-45 | 51 s | fresh |
+| `sg13g2/tt/schematic/cp_iv.meas` | short | 2026-12-18T00:04:32Z | 423ac3d5d5a7+dirty | ngspice-45 | 16 s | fresh |
+| `sg13g2/tt/schematic/cp_mc.meas` | short | 2026-12-18T00:06:44Z | c573f8b3c73d+dirty | ngspice-45 | 147 s | fresh |
+| `sg13g2/tt/schematic/device_char.meas` | short | 2026-12-18T00:04:16Z | 423ac3d5d5a7+dirty | ngspice-45 | 0 s | fresh |
+| `sg13g2/tt/schematic/divider.meas` | short | 2026-12-18T00:07:24Z | c573f8b3c73d+dirty | ngspice-45 | 138 s | fresh |
+| `sg13g2/tt/schematic/duty.meas` | short | 2026-12-18T00:18:59Z | c573f8b3c73d+dirty | ngspice-45 | 443 s | fresh |
+| `sg13g2/tt/schematic/inv_delay.meas` | short | 2026-12-18T00:04:17Z | 423ac3d5d5a7+dirty | ngspice-45 | 1 s | fresh |
+| `sg13g2/tt/schematic/pfd.meas` | short | 2026-12-18T00:05:05Z | c573f8b3c73d+dirty | ngspice-45 | 47 s | fresh |
+| `sg13g2/tt/schematic/pll_lock.meas` | short | 2026-12-18T00:40:59Z | c573f8b3c73d+dirty | ngspice-45 | 1920 s | fresh |
+| `sg13g2/tt/schematic/pll_mc.meas` | short | 2026-12-18T00:38:44Z | c573f8b3c73d+dirty | ngspice-45 | 1695 s | fresh |
+| `sg13g2/tt/schematic/spo_cb.meas` | short | 2026-12-18T00:18:38Z | c573f8b3c73d+dirty | ngspice-45 | 46 s | fresh |
+| `sg13g2/tt/schematic/vco_startup.meas` | short | 2026-12-18T00:05:54Z | c573f8b3c73d+dirty | ngspice-45 | 50 s | fresh |
+| `sg13g2/tt/schematic/vco_tuning.meas` | short | 2026-12-18T00:05:36Z | c573f8b3c73d+dirty | ngspice-45 | 80 s | fresh |
+| `sg13g2/tt/schematic/vic_iv.meas` | short | 2026-12-18T00:11:36Z | c573f8b3c73d+dirty | ngspice-45 | 0 s | fresh |
+| `sg13g2/faults/dly_short.fault` (caught) | short | 2026-12-18T00:22:10Z | c573f8b3c73d+dirty | ngspice-45 | - | fresh |
+| `sg13g2/faults/dn_half.fault` (caught) | short | 2026-12-18T00:21:31Z | c573f8b3c73d+dirty | ngspice-45 | - | fresh |
+| `sg13g2/faults/dn_half_cb.fault` (caught) | short | 2026-12-18T00:23:27Z | c573f8b3c73d+dirty | ngspice-45 | - | fresh |
+| `sg13g2/faults/dn_half_loop.fault` (MISSED) | short | 2026-12-17T17:02:52Z | c9fe3d95c28c | ngspice-45 | - | stale |
+| `sg13g2/faults/r1_open.fault` (caught) | short | 2026-12-17T17:03:16Z | c9fe3d95c28c | ngspice-45 | - | stale |
 
 ## Every measured figure (schematic view)
 
@@ -136,9 +140,11 @@ not met, with its best figure, is listed by `make unmet`.
 
 | figure | tt | ss | ff |
 |---|---|---|---|
-| fring | 239.98M | - | - |
-| iring | 133.05u | - | - |
-| tstage | 520.87p | - | - |
+| fring | 297.73M | - | - |
+| fring_ref | 297.73M | - | - |
+| fring_rel | 1 | - | - |
+| iring | 127.37u | - | - |
+| tstage | 419.85p | - | - |
 
 ### cell_dff
 
@@ -475,27 +481,27 @@ not met, with its best figure, is listed by `make unmet`.
 | figure | tt | ss | ff |
 |---|---|---|---|
 | div_out_ok | 1 | 1 | 1 |
-| duty_div1 | 49.466 | 49.492 | 49.874 |
-| duty_div16 | 49.918 | 49.799 | 49.922 |
-| duty_div2 | 49.244 | 49.778 | 49.467 |
-| duty_div32 | 49.953 | 49.869 | 49.968 |
-| duty_div4 | 49.842 | 49.742 | 49.993 |
-| duty_div8 | 49.988 | 49.927 | 49.941 |
-| duty_max | 50.163 | 50.176 | 50.095 |
-| duty_min | 49.244 | 49.492 | 49.467 |
-| duty_q_100m | 49.986 | 50.098 | 49.987 |
-| duty_q_1g | 49.912 | 50.072 | 50.05 |
-| duty_q_500m | 50.163 | 50.176 | 50.095 |
-| f_q_100m | 88.432M | 99.975M | 91.387M |
-| f_q_1g | 977.64M | 1.0008G | 967.71M |
-| f_q_500m | 524.41M | 513.45M | 504.69M |
-| p_vco_path | 1.8026m | 1.5739m | 2.0864m |
-| r_out_1 | 1.0019 | 1.0043 | 995.71m |
-| r_out_16 | 15.992 | 15.979 | 15.979 |
-| r_out_2 | 2.0039 | 2.0095 | 1.9898 |
-| r_out_32 | 32.071 | 32.001 | 31.931 |
-| r_out_4 | 4.0133 | 3.993 | 3.9992 |
-| r_out_8 | 7.9754 | 8.0079 | 7.9835 |
+| duty_div1 | 50.394 | 48.821 | 50.385 |
+| duty_div16 | 49.906 | 49.889 | 49.941 |
+| duty_div2 | 48.949 | 49.063 | 49.305 |
+| duty_div32 | 49.931 | 49.925 | 49.949 |
+| duty_div4 | 49.747 | 50.114 | 50.002 |
+| duty_div8 | 49.798 | 49.665 | 49.892 |
+| duty_max | 50.618 | 50.85 | 50.905 |
+| duty_min | 48.949 | 48.821 | 49.305 |
+| duty_q_100m | 50.423 | 50.468 | 50.474 |
+| duty_q_1g | 50.618 | 50.356 | 50.905 |
+| duty_q_500m | 50.416 | 50.85 | 50.76 |
+| f_q_100m | 87.577M | 103.16M | 87.825M |
+| f_q_1g | 991.8M | 1.0174G | 989.54M |
+| f_q_500m | 538.45M | 537.34M | 501.46M |
+| p_vco_path | 2.1917m | 1.8714m | 2.6121m |
+| r_out_1 | 1.0075 | 998.42m | 1.0044 |
+| r_out_16 | 15.991 | 16.005 | 15.982 |
+| r_out_2 | 1.9932 | 2.0035 | 1.9926 |
+| r_out_32 | 31.955 | 32.018 | 32.018 |
+| r_out_4 | 3.987 | 4.0122 | 3.9998 |
+| r_out_8 | 8.0158 | 7.9904 | 8.008 |
 
 ### inv_delay
 
@@ -534,115 +540,115 @@ not met, with its best figure, is listed by `make unmet`.
 
 | figure | tt | ss | ff |
 |---|---|---|---|
-| duty_clk | 50.297 | 50.112 | 50.144 |
-| f_pre1_n20 | 1.2233G | 1.1399G | 1.2706G |
-| f_pre2_n20 | 1.0158G | 1.0141G | 1.0349G |
-| f_pre3_n20 | 999.49M | 1.0014G | 1.0117G |
-| fb_mean | 50.006M | 50.015M | 49.978M |
+| duty_clk | 50.528 | 50.543 | 50.144 |
+| f_pre1_n20 | 1.2737G | 1.0853G | 1.2706G |
+| f_pre2_n20 | 1.0528G | 1.0429G | 1.0349G |
+| f_pre3_n20 | 1.0117G | 1.0151G | 1.0117G |
+| fb_mean | 49.986M | 49.976M | 49.978M |
 | fref_lock | 50M | 50M | 50M |
-| fref_n20 | 50.007M | 50.011M | 49.985M |
+| fref_n20 | 49.99M | 49.978M | 49.985M |
 | locked_n20 | 1 | 1 | 1 |
-| mm_after | -456.76m | -568.48m | 738.48m |
+| mm_after | -456.76m | -568.47m | 738.48m |
 | mm_code0 | 6.9915 | 5.4649 | 7.1551 |
 | mm_code1 | 5.4566 | 3.9216 | 5.5119 |
 | mm_code2 | 3.9448 | 2.4021 | 3.895 |
-| mm_code3 | 2.4555 | 905.43m | 2.3042 |
-| mm_code4 | 988.75m | -568.48m | 738.48m |
+| mm_code3 | 2.4555 | 905.44m | 2.3042 |
+| mm_code4 | 988.75m | -568.47m | 738.48m |
 | mm_code5 | -456.76m | -2.0206 | -802.48m |
-| mm_code6 | -1.8807 | -3.4509 | -2.3195 |
+| mm_code6 | -1.8807 | -3.4511 | -2.3195 |
 | mm_code7 | -3.2843 | -4.8605 | -3.8129 |
-| p_total | 2.0524m | 1.7937m | 2.3894m |
+| p_total | 2.4181m | 2.0534m | 2.3894m |
 | slips_n20 | 0 | 0 | 0 |
-| spo_abs_trim | 25.48p | 205.53p | 18.18p |
-| spo_drift_n20 | -13.12p | -16.46p | 16.96p |
-| spo_n20 | 25.48p | 205.53p | -18.18p |
-| t_lock_max | 280n | 420n | 420n |
-| t_lock_n20 | 280n | 420n | 420n |
+| spo_abs_trim | 20.36p | 4.65p | 18.18p |
+| spo_drift_n20 | 23.12p | 46.58p | 16.96p |
+| spo_n20 | -20.36p | 4.65p | -18.18p |
+| t_lock_max | 420n | 480n | 420n |
+| t_lock_n20 | 420n | 480n | 420n |
 | trim_code | 5 | 4 | 4 |
-| vctl_n20 | 651.74m | 686.19m | 590.23m |
+| vctl_n20 | 612.53m | 659.65m | 590.23m |
 | vdd | 1.2 | 1.08 | 1.32 |
-| vpre_n20 | 650.98m | 685.56m | 591.27m |
+| vpre_n20 | 613.1m | 661.35m | 591.27m |
 
 ### pll_mc
 
 | figure | tt | ss | ff |
 |---|---|---|---|
 | runs | 30 | - | - |
-| spo_after_abs_max | 46.622p | - | - |
-| spo_after_mean | 27.966p | - | - |
-| spo_after_r0 | 16.17p | - | - |
-| spo_after_r1 | 33.768p | - | - |
-| spo_after_r10 | 20.949p | - | - |
-| spo_after_r11 | 46.622p | - | - |
-| spo_after_r12 | 24.093p | - | - |
-| spo_after_r13 | 36.937p | - | - |
-| spo_after_r14 | 11.628p | - | - |
-| spo_after_r15 | 39.47p | - | - |
-| spo_after_r16 | 25.532p | - | - |
-| spo_after_r17 | 26.4p | - | - |
-| spo_after_r18 | 23.186p | - | - |
-| spo_after_r19 | 29.648p | - | - |
-| spo_after_r2 | 16.592p | - | - |
-| spo_after_r20 | 25.969p | - | - |
-| spo_after_r21 | 32.081p | - | - |
-| spo_after_r22 | 27.361p | - | - |
-| spo_after_r23 | 31.132p | - | - |
-| spo_after_r24 | 25.24p | - | - |
-| spo_after_r25 | 44.492p | - | - |
-| spo_after_r26 | 11.538p | - | - |
-| spo_after_r27 | 21.912p | - | - |
-| spo_after_r28 | 36.55p | - | - |
-| spo_after_r29 | 34.65p | - | - |
-| spo_after_r3 | 32.025p | - | - |
-| spo_after_r4 | 32.28p | - | - |
-| spo_after_r5 | 41.811p | - | - |
-| spo_after_r6 | 20.891p | - | - |
-| spo_after_r7 | 28.259p | - | - |
-| spo_after_r8 | 26.36p | - | - |
-| spo_after_r9 | 15.449p | - | - |
-| spo_after_sigma | 9.0994p | - | - |
-| spo_before_abs_max | 39.706p | - | - |
-| spo_before_mean | 22.181p | - | - |
-| spo_before_r0 | 10.836p | - | - |
-| spo_before_r1 | 27.624p | - | - |
-| spo_before_r10 | 16.426p | - | - |
-| spo_before_r11 | 39.706p | - | - |
-| spo_before_r12 | 13.393p | - | - |
-| spo_before_r13 | 32.756p | - | - |
-| spo_before_r14 | 5.9252p | - | - |
-| spo_before_r15 | 32.991p | - | - |
-| spo_before_r16 | 19.129p | - | - |
-| spo_before_r17 | 23.611p | - | - |
-| spo_before_r18 | 16.68p | - | - |
-| spo_before_r19 | 22.46p | - | - |
-| spo_before_r2 | 13.441p | - | - |
-| spo_before_r20 | 20.297p | - | - |
-| spo_before_r21 | 26.068p | - | - |
-| spo_before_r22 | 18.32p | - | - |
-| spo_before_r23 | 24.495p | - | - |
-| spo_before_r24 | 18.852p | - | - |
-| spo_before_r25 | 35.772p | - | - |
-| spo_before_r26 | 7.6627p | - | - |
-| spo_before_r27 | 13.604p | - | - |
-| spo_before_r28 | 29.728p | - | - |
-| spo_before_r29 | 31.261p | - | - |
-| spo_before_r3 | 29.013p | - | - |
-| spo_before_r4 | 29.002p | - | - |
-| spo_before_r5 | 34.644p | - | - |
-| spo_before_r6 | 15.355p | - | - |
-| spo_before_r7 | 23.368p | - | - |
-| spo_before_r8 | 20.562p | - | - |
-| spo_before_r9 | 12.454p | - | - |
-| spo_before_sigma | 8.7867p | - | - |
+| spo_after_abs_max | 32.929p | - | - |
+| spo_after_mean | 14.617p | - | - |
+| spo_after_r0 | 5.6606p | - | - |
+| spo_after_r1 | 18.335p | - | - |
+| spo_after_r10 | 11.479p | - | - |
+| spo_after_r11 | 32.929p | - | - |
+| spo_after_r12 | 4.125p | - | - |
+| spo_after_r13 | 18.938p | - | - |
+| spo_after_r14 | -1.0955p | - | - |
+| spo_after_r15 | 24.126p | - | - |
+| spo_after_r16 | 27.621p | - | - |
+| spo_after_r17 | 14.707p | - | - |
+| spo_after_r18 | 10.019p | - | - |
+| spo_after_r19 | 14.898p | - | - |
+| spo_after_r2 | 3.8283p | - | - |
+| spo_after_r20 | 13.573p | - | - |
+| spo_after_r21 | 19.448p | - | - |
+| spo_after_r22 | 15.576p | - | - |
+| spo_after_r23 | 15.893p | - | - |
+| spo_after_r24 | 11.995p | - | - |
+| spo_after_r25 | 26.457p | - | - |
+| spo_after_r26 | -2.5707p | - | - |
+| spo_after_r27 | 9.1602p | - | - |
+| spo_after_r28 | 21.938p | - | - |
+| spo_after_r29 | 20.047p | - | - |
+| spo_after_r3 | 17.956p | - | - |
+| spo_after_r4 | 15.031p | - | - |
+| spo_after_r5 | 25.585p | - | - |
+| spo_after_r6 | 7.6248p | - | - |
+| spo_after_r7 | 17.535p | - | - |
+| spo_after_r8 | 14.251p | - | - |
+| spo_after_r9 | 3.4309p | - | - |
+| spo_after_sigma | 8.527p | - | - |
+| spo_before_abs_max | 25.728p | - | - |
+| spo_before_mean | 8.4807p | - | - |
+| spo_before_r0 | 120.82f | - | - |
+| spo_before_r1 | 11.937p | - | - |
+| spo_before_r10 | 6.8207p | - | - |
+| spo_before_r11 | 25.728p | - | - |
+| spo_before_r12 | -6.9767p | - | - |
+| spo_before_r13 | 14.527p | - | - |
+| spo_before_r14 | -6.9033p | - | - |
+| spo_before_r15 | 17.504p | - | - |
+| spo_before_r16 | 17.17p | - | - |
+| spo_before_r17 | 11.778p | - | - |
+| spo_before_r18 | 3.2409p | - | - |
+| spo_before_r19 | 7.4576p | - | - |
+| spo_before_r2 | 519.78f | - | - |
+| spo_before_r20 | 7.7218p | - | - |
+| spo_before_r21 | 13.183p | - | - |
+| spo_before_r22 | 6.2671p | - | - |
+| spo_before_r23 | 8.8991p | - | - |
+| spo_before_r24 | 5.5273p | - | - |
+| spo_before_r25 | 17.279p | - | - |
+| spo_before_r26 | -6.5886p | - | - |
+| spo_before_r27 | 481.34f | - | - |
+| spo_before_r28 | 14.854p | - | - |
+| spo_before_r29 | 16.467p | - | - |
+| spo_before_r3 | 14.793p | - | - |
+| spo_before_r4 | 11.573p | - | - |
+| spo_before_r5 | 18.191p | - | - |
+| spo_before_r6 | 1.9118p | - | - |
+| spo_before_r7 | 12.469p | - | - |
+| spo_before_r8 | 8.1644p | - | - |
+| spo_before_r9 | 306.25f | - | - |
+| spo_before_sigma | 8.1641p | - | - |
 
 ### spo_cb
 
 | figure | tt | ss | ff |
 |---|---|---|---|
 | mm_after | -456.51m | -568.64m | 738.77m |
-| spo_cb_abs | 17.326p | 422.66p | 7.9172p |
-| spo_cb_after | 17.326p | 422.66p | 7.9172p |
-| spo_cb_before | 11.619p | 416.48p | 5.5919p |
+| spo_cb_abs | 4.3716p | 331.78p | 5.997p |
+| spo_cb_after | 4.3716p | 331.78p | 5.997p |
+| spo_cb_before | -1.2987p | 324.57p | 3.6614p |
 | trim_code | 5 | 4 | 4 |
 
 ### vco_startup
@@ -653,40 +659,39 @@ not met, with its best figure, is listed by `make unmet`.
 | ok_c | 1 | 1 | 1 |
 | ok_d | 1 | 1 | 1 |
 | startup_ok | 1 | 1 | 1 |
-| t_start_b | 2.1061n | 4.039n | 1.5289n |
-| t_start_c | 10.568n | 13.551n | 4.9921n |
-| t_start_d | 14.973n | 18.059n | 10.848n |
-| t_startup | 14.973n | 18.059n | 10.848n |
+| t_start_b | 2.5717n | 4.3249n | 1.8513n |
+| t_start_c | 9.1022n | 12.999n | 4.5229n |
+| t_start_d | 14.037n | 16.91n | 9.0294n |
+| t_startup | 14.037n | 16.91n | 9.0294n |
 
 ### vco_tuning
 
 | figure | tt | ss | ff |
 |---|---|---|---|
-| f_p0 | 21.888M | 39.88M | 30.904M |
-| f_p1 | 57.759M | 83.553M | 77.274M |
-| f_p2 | 211.45M | 185.22M | 378.29M |
-| f_p3 | 425.1M | 304.73M | 756.46M |
-| f_p4 | 730.43M | 500.74M | 1.2603G |
-| f_p5 | 1.114G | 714.9M | 2.222G |
-| f_p6 | 1.6728G | 987.85M | 3.3841G |
-| f_p7 | 2.3496G | 1.302G | 4.2708G |
-| fmax | 2.3496G | 1.302G | 4.2708G |
-| fmin | 21.888M | 39.88M | 30.904M |
-| kvco_100m | 1.7353G | 1.4234G | 2.8475G |
-| kvco_1g | 4.3308G | 4.3981G | 4.7663G |
-| kvco_max | 4.3308G | 4.3981G | 4.7663G |
-| kvco_min | 1.7353G | 1.4234G | 2.8475G |
-| kvco_s2 | 1.7353G | 1.4234G | 2.8475G |
-| kvco_s3 | 2.4121G | 1.6731G | 3.5772G |
-| kvco_s4 | 3.4473G | 2.7441G | 4.7663G |
-| kvco_s5 | 4.3308G | 2.9982G | - |
-| kvco_s6 | - | 3.8213G | - |
-| kvco_s7 | - | 4.3981G | - |
+| f_p0 | 29.483M | 44.498M | 29.253M |
+| f_p1 | 57.084M | 76.006M | 74.521M |
+| f_p2 | 198.71M | 175.25M | 379.09M |
+| f_p3 | 451.9M | 297.81M | 843.42M |
+| f_p4 | 819.2M | 535.53M | 1.4786G |
+| f_p5 | 1.272G | 806.94M | 2.4459G |
+| f_p6 | 1.7082G | 1.0468G | 2.7167G |
+| f_p7 | 1.8349G | 1.15G | 2.8023G |
+| fmax | 1.8349G | 1.15G | 2.8023G |
+| fmin | 29.483M | 44.498M | 29.253M |
+| kvco_100m | 1.599G | 1.3893G | 2.8811G |
+| kvco_1g | 5.1125G | 3.3579G | 6.0088G |
+| kvco_max | 5.1125G | 3.7997G | 6.0088G |
+| kvco_min | 1.599G | 1.3893G | 2.8811G |
+| kvco_s2 | 1.599G | 1.3893G | 2.8811G |
+| kvco_s3 | 2.8586G | 1.7159G | 4.3923G |
+| kvco_s4 | 4.147G | 3.3281G | 6.0088G |
+| kvco_s5 | 5.1125G | 3.7997G | - |
+| kvco_s6 | - | 3.3579G | - |
 | monotonic | 1 | 1 | 1 |
 | oscillates | 1 | 1 | 1 |
-| v_100m | 402.91m | 372.98m | 403.69m |
-| v_1g | 706.53m | 721.33m | 658.24m |
-| v_500m | 577.44m | 575.44m | 535.45m |
+| v_100m | 405.41m | 378.7m | 404.56m |
+| v_1g | 679.65m | 704.64m | 633.2m |
+| v_500m | 567.31m | 565.04m | 528.96m |
 | vctl_hi | 910m | 790m | 1.03 |
 | vctl_lo | 290m | 290m | 290m |
 
@@ -694,21 +699,21 @@ not met, with its best figure, is listed by `make unmet`.
 
 | figure | tt | ss | ff |
 |---|---|---|---|
-| gm_fit | 554.14u | 334.23u | 1.1788m |
-| gm_mean | 372.04u | 338.72u | 436.21u |
-| gm_rel_max | 1.5789 | 1.4133 | 1.3267 |
-| gm_rel_min | 490.45m | 430.5m | 552.58m |
-| gm_rel_s0 | 490.45m | 430.5m | 552.58m |
-| gm_rel_s1 | 763.21m | 623.61m | 905.24m |
-| gm_rel_s2 | 927.69m | 775.37m | 1.0655 |
-| gm_rel_s3 | 1.0375 | 913.05m | 1.15 |
-| gm_rel_s4 | 1.2023 | 1.1031 | 1.3267 |
-| gm_rel_s5 | 1.5789 | 1.4133 | - |
-| gm_window_hi | 706.53m | 721.33m | 658.24m |
-| gm_window_lo | 402.91m | 372.98m | 403.69m |
-| i_at_vctl_hi | 395.05u | 180.97u | 908.81u |
-| i_at_vctl_lo | 1.8038u | 2.6145u | 2.2211u |
-| lin_err_pct | 30.387 | 22.078 | 24.802 |
+| gm_fit | 502.81u | 332.47u | 786.65u |
+| gm_mean | 426.43u | 361.12u | 510.66u |
+| gm_rel_max | 1.3647 | 1.4619 | 1.2839 |
+| gm_rel_min | 460.78m | 443.69m | 450.25m |
+| gm_rel_s0 | 460.78m | 443.69m | 450.25m |
+| gm_rel_s1 | 798.61m | 695.75m | 903.06m |
+| gm_rel_s2 | 1.0283 | 908.18m | 1.1645 |
+| gm_rel_s3 | 1.1726 | 1.0888 | 1.2839 |
+| gm_rel_s4 | 1.3647 | 1.2989 | - |
+| gm_rel_s5 | - | 1.4619 | - |
+| gm_window_hi | 679.65m | 704.64m | 633.2m |
+| gm_window_lo | 405.41m | 378.7m | 404.56m |
+| i_at_vctl_hi | 265.84u | 147.31u | 454.95u |
+| i_at_vctl_lo | 2.551u | 3.1283u | 3.1984u |
+| lin_err_pct | 20.774 | 17.444 | 20.837 |
 | monotonic | 1 | 1 | 1 |
 | vctl_hi | 910m | 790m | 1.03 |
 | vctl_lo | 290m | 290m | 290m |

@@ -15,13 +15,13 @@ not met, with its best figure, is listed by `make unmet`.
 | row | requested | limit | tt schematic | tt extracted | ss schematic | ss extracted | ff schematic | ff extracted |
 |---|---|---|---|---|---|---|---|---|
 | supply | =1.8V | 1.62..1.98V | 1.8V (+100 %, PASS) | not measured | not measured | not measured | not measured | not measured |
-| vco_range | covers:100M..1GHz | covers:100M..1GHz | 46.18MHz, 1.6851GHz (+54 %, PASS) | not measured | 40.709MHz, 1.1887GHz (+19 %, PASS) | not measured | 52.01MHz, 2.46GHz (+48 %, PASS) | not measured |
+| vco_range | covers:100M..1GHz | covers:100M..1GHz | 40.898MHz, 1.8308GHz (+59 %, PASS) | 26.048MHz, 1.4447GHz (+44 %, PASS) | 37.568MHz, 1.3965GHz (+40 %, PASS) | 25.757MHz, 1.0819GHz (+8 %, PASS) | 47.743MHz, 2.4795GHz (+52 %, PASS) | not measured |
 | reference | =50MHz | =50MHz | 50MHz (+0 %, PASS) | not measured | not measured | not measured | not measured | not measured |
-| power | <=4mW | <=4mW | 2.5862mW (+35 %, PASS) | not measured | not measured | not measured | not measured | not measured |
-| lock | <=5us | <=5us | 140ns (+97 %, PASS) | not measured | not measured | not measured | not measured | not measured |
-| spo | <=20ps | <=20ps | 28.53ps (-43 %, FAIL) | not measured | not measured | not measured | not measured | not measured |
+| power | <=4mW | <=4mW | 4.1369mW (-3 %, FAIL) | not measured | not measured | not measured | not measured | not measured |
+| lock | <=5us | <=5us | 60ns (+99 %, PASS) | not measured | not measured | not measured | not measured | not measured |
+| spo | <=20ps | <=20ps | 19.64ps (+2 %, PASS) | not measured | not measured | not measured | not measured | not measured |
 | mismatch | <=2% | <=2% | 669.46m% (+67 %, PASS) | not measured | 637.76m% (+68 %, PASS) | not measured | 762.42m% (+62 %, PASS) | not measured |
-| duty | 48..52% | 48..52% | 48.668%, 50.396% (+33 %, PASS) | not measured | 48.189%, 51.171% (+9 %, PASS) | not measured | 49.636%, 50.127% (+82 %, PASS) | not measured |
+| duty | 48..52% | 48..52% | 49.521%, 50.673% (+66 %, PASS) | 47.967%, 48.761% (-2 %, FAIL) | 49.265%, 51.195% (+40 %, PASS) | 48.873%, 49.158% (+44 %, PASS) | 48.903%, 50.995% (+45 %, PASS) | not measured |
 | trim_cover | >=1 | >=1 | 1.1761 (+18 %, PASS) | not measured | 1.2188 (+22 %, PASS) | not measured | 1.2016 (+20 %, PASS) | not measured |
 
 ## Design rows (no requested figure: the limit's source is given in spec/spec.tcl)
@@ -33,75 +33,80 @@ not met, with its best figure, is listed by `make unmet`.
 | cp_current | - | 9.6u..22.4uA | 15.557uA, 15.117uA (+86 %, PASS) | not measured | 15.881uA, 15.451uA (+91 %, PASS) | not measured | 16.694uA, 16.221uA (+89 %, PASS) | not measured |
 | cp_dac_monotonic | - | >=1 | 1 (+0 %, PASS) | not measured | 1 (+0 %, PASS) | not measured | 1 (+0 %, PASS) | not measured |
 | divider | - | >=1 | 1, 1 (+0 %, PASS) | not measured | 1, 1 (+0 %, PASS) | not measured | 1, 1 (+0 %, PASS) | not measured |
-| lock_duty | - | 48..52% | 49.697% (+85 %, PASS) | not measured | not measured | not measured | not measured | not measured |
+| lock_duty | - | 48..52% | 50.129% (+94 %, PASS) | not measured | not measured | not measured | not measured | not measured |
 | pfd_dead_zone | - | >=500m | 1.0419 (+108 %, PASS) | not measured | 749.5m (+50 %, PASS) | not measured | 1.044 (+109 %, PASS) | not measured |
 | pfd_transfer | - | <=20m | 875.5u (+96 %, PASS) | not measured | 1.3803m (+93 %, PASS) | not measured | 700.1u (+96 %, PASS) | not measured |
 | pull_in | - | >=1 | not measured (short form) | not measured | not measured | not measured | not measured | not measured |
-| spo_cb | - | <=20ps | 8.5335ps (+57 %, PASS) | not measured | 78.119ps (-291 %, FAIL) | not measured | 35.462ps (-77 %, FAIL) | not measured |
-| spo_mc | - | <=20ps | 52.709ps (-164 %, FAIL) | not measured | n/a | n/a | n/a | n/a |
+| ring_stage_pex | - | 700m..1.3 | 1 (+100 %, PASS) | 896.92m (+66 %, PASS) | n/a | n/a | n/a | n/a |
+| spo_cb | - | <=20ps | 10.523ps (+47 %, PASS) | not measured | 46.721ps (-134 %, FAIL) | not measured | 35.792ps (-79 %, FAIL) | not measured |
+| spo_mc | - | <=20ps | 55.076ps (-175 %, FAIL) | not measured | n/a | n/a | n/a | n/a |
 | vco_monotonic | - | >=1 | 1, 1 (+0 %, PASS) | not measured | 1, 1 (+0 %, PASS) | not measured | 1, 1 (+0 %, PASS) | not measured |
 | vco_oscillates | - | >=1 | 1 (+0 %, PASS) | not measured | 1 (+0 %, PASS) | not measured | 1 (+0 %, PASS) | not measured |
-| vco_power | - | <=4mW | 2.0668mW (+48 %, PASS) | not measured | 1.7961mW (+55 %, PASS) | not measured | 2.4504mW (+39 %, PASS) | not measured |
+| vco_power | - | <=4mW | 3.5935mW (+10 %, PASS) | not measured | 2.9101mW (+27 %, PASS) | not measured | 4.4252mW (-11 %, FAIL) | not measured |
 | vco_startup | - | >=1 | 1 (+0 %, PASS) | not measured | 1 (+0 %, PASS) | not measured | 1 (+0 %, PASS) | not measured |
-| vic_linearity | - | 600m..1.6 | 262.93m, 1.3859 (-67 %, FAIL) | not measured | 342.81m, 1.2734 (-51 %, FAIL) | not measured | 126.3m, 1.6014 (-95 %, FAIL) | not measured |
+| vic_linearity | - | 600m..1.6 | 336.55m, 1.3517 (-53 %, FAIL) | not measured | 414.01m, 1.2976 (-37 %, FAIL) | not measured | 145.98m, 1.6106 (-91 %, FAIL) | not measured |
 
 ## Provenance of the results
 
 | result | form | made (UTC) | commit | simulator | run time | state |
 |---|---|---|---|---|---|---|
-| `sky130/ff/schematic/bias.meas` | short | 2026-12-17T16:07:41Z | 64827fd28669 | ngspice-45 | 2 s | fresh |
-| `sky130/ff/schematic/cp_deadzone.meas` | short | 2026-12-17T16:07:46Z | 64827fd28669 | ngspice-45 | 33 s | fresh |
-| `sky130/ff/schematic/cp_iv.meas` | short | 2026-12-17T16:09:24Z | 64827fd28669 | ngspice-45 | 153 s | fresh |
-| `sky130/ff/schematic/cp_mc.meas` | short | 2026-12-17T16:09:13Z | 64827fd28669 | ngspice-45 | 141 s | fresh |
-| `sky130/ff/schematic/device_char.meas` | short | 2026-12-17T16:06:50Z | 64827fd28669 | ngspice-45 | 1 s | fresh |
-| `sky130/ff/schematic/divider.meas` | short | 2026-12-17T16:09:12Z | 64827fd28669 | ngspice-45 | 85 s | fresh |
-| `sky130/ff/schematic/duty.meas` | short | 2026-12-17T16:43:42Z | c9fe3d95c28c | ngspice-45 | 281 s | fresh |
-| `sky130/ff/schematic/inv_delay.meas` | short | 2026-12-17T16:06:51Z | 64827fd28669 | ngspice-45 | 1 s | fresh |
-| `sky130/ff/schematic/pfd.meas` | short | 2026-12-17T16:07:39Z | 64827fd28669 | ngspice-45 | 38 s | fresh |
-| `sky130/ff/schematic/spo_cb.meas` | short | 2026-12-17T16:40:01Z | 64827fd28669 | ngspice-45 | 21 s | fresh |
-| `sky130/ff/schematic/vco_startup.meas` | short | 2026-12-17T16:08:16Z | 64827fd28669 | ngspice-45 | 34 s | fresh |
-| `sky130/ff/schematic/vco_tuning.meas` | short | 2026-12-17T16:08:14Z | 64827fd28669 | ngspice-45 | 34 s | fresh |
-| `sky130/ff/schematic/vic_iv.meas` | short | 2026-12-17T16:39:00Z | 64827fd28669 | ngspice-45 | 1 s | fresh |
-| `sky130/ss/schematic/bias.meas` | short | 2026-12-17T16:06:17Z | 64827fd28669 | ngspice-45 | 2 s | fresh |
-| `sky130/ss/schematic/cp_deadzone.meas` | short | 2026-12-17T16:06:49Z | 64827fd28669 | ngspice-45 | 47 s | fresh |
-| `sky130/ss/schematic/cp_iv.meas` | short | 2026-12-17T16:06:15Z | 64827fd28669 | ngspice-45 | 36 s | fresh |
-| `sky130/ss/schematic/cp_mc.meas` | short | 2026-12-17T16:07:13Z | 64827fd28669 | ngspice-45 | 92 s | fresh |
-| `sky130/ss/schematic/device_char.meas` | short | 2026-12-17T16:05:38Z | 64827fd28669 | ngspice-45 | 0 s | fresh |
-| `sky130/ss/schematic/divider.meas` | short | 2026-12-17T16:07:40Z | 64827fd28669 | ngspice-45 | 62 s | fresh |
-| `sky130/ss/schematic/duty.meas` | short | 2026-12-17T16:38:58Z | 64827fd28669 | ngspice-45 | 235 s | fresh |
-| `sky130/ss/schematic/inv_delay.meas` | short | 2026-12-17T16:05:39Z | 64827fd28669 | ngspice-45 | 1 s | fresh |
-| `sky130/ss/schematic/pfd.meas` | short | 2026-12-17T16:06:32Z | 64827fd28669 | ngspice-45 | 33 s | fresh |
-| `sky130/ss/schematic/spo_cb.meas` | short | 2026-12-17T16:07:01Z | 64827fd28669 | ngspice-45 | 23 s | fresh |
-| `sky130/ss/schematic/vco_startup.meas` | short | 2026-12-17T16:06:49Z | 64827fd28669 | ngspice-45 | 16 s | fresh |
-| `sky130/ss/schematic/vco_tuning.meas` | short | 2026-12-17T16:06:37Z | 64827fd28669 | ngspice-45 | 19 s | fresh |
-| `sky130/ss/schematic/vic_iv.meas` | short | 2026-12-17T16:35:03Z | 64827fd28669 | ngspice-45 | 1 s | fresh |
-| `sky130/tt/extracted/cell_cp_unit.meas` | short | 2026-12-17T17:29:57Z | 868bbdea6c25 | ngspice-45 | 3 s | fresh |
-| `sky130/tt/extracted/cell_delay_stage.meas` | short | 2026-12-17T17:29:58Z | 868bbdea6c25 | ngspice-45 | 5 s | fresh |
-| `sky130/tt/extracted/cell_dff.meas` | short | 2026-12-17T17:29:52Z | 868bbdea6c25 | ngspice-45 | 1 s | fresh |
-| `sky130/tt/extracted/inv_delay.meas` | short | 2026-12-17T17:28:50Z | 868bbdea6c25 | ngspice-45 | 1 s | fresh |
-| `sky130/tt/schematic/bias.meas` | short | 2026-12-17T16:05:22Z | 64827fd28669 | ngspice-45 | 0 s | fresh |
-| `sky130/tt/schematic/cell_cp_unit.meas` | short | 2026-12-17T17:29:53Z | 868bbdea6c25 | ngspice-45 | 1 s | fresh |
-| `sky130/tt/schematic/cell_delay_stage.meas` | short | 2026-12-17T17:29:52Z | 868bbdea6c25 | ngspice-45 | 4 s | fresh |
-| `sky130/tt/schematic/cell_dff.meas` | short | 2026-12-17T17:29:50Z | 868bbdea6c25 | ngspice-45 | 1 s | fresh |
-| `sky130/tt/schematic/cp_deadzone.meas` | short | 2026-12-17T16:05:37Z | 64827fd28669 | ngspice-45 | 23 s | fresh |
-| `sky130/tt/schematic/cp_iv.meas` | short | 2026-12-17T16:05:33Z | 64827fd28669 | ngspice-45 | 45 s | fresh |
-| `sky130/tt/schematic/cp_mc.meas` | short | 2026-12-17T16:05:58Z | 64827fd28669 | ngspice-45 | 70 s | fresh |
-| `sky130/tt/schematic/device_char.meas` | short | 2026-12-17T16:04:48Z | 64827fd28669 | ngspice-45 | 0 s | fresh |
-| `sky130/tt/schematic/divider.meas` | short | 2026-12-17T16:06:37Z | 64827fd28669 | ngspice-45 | 64 s | fresh |
-| `sky130/tt/schematic/duty.meas` | short | 2026-12-17T16:11:42Z | 64827fd28669 | ngspice-45 | 377 s | fresh |
-| `sky130/tt/schematic/inv_delay.meas` | short | 2026-12-17T17:28:49Z | 868bbdea6c25 | ngspice-45 | 0 s | fresh |
-| `sky130/tt/schematic/pfd.meas` | short | 2026-12-17T16:05:25Z | 64827fd28669 | ngspice-45 | 21 s | fresh |
-| `sky130/tt/schematic/pll_lock.meas` | short | 2026-12-17T16:45:48Z | c9fe3d95c28c | ngspice-45 | 1600 s | fresh |
-| `sky130/tt/schematic/pll_mc.meas` | short | 2026-12-17T16:35:01Z | 64827fd28669 | ngspice-45 | 926 s | fresh |
-| `sky130/tt/schematic/spo_cb.meas` | short | 2026-12-17T16:06:02Z | 64827fd28669 | ngspice-45 | 25 s | fresh |
-| `sky130/tt/schematic/vco_startup.meas` | short | 2026-12-17T16:05:40Z | 64827fd28669 | ngspice-45 | 16 s | fresh |
-| `sky130/tt/schematic/vco_tuning.meas` | short | 2026-12-17T16:05:04Z | 64827fd28669 | ngspice-45 | 15 s | fresh |
-| `sky130/tt/schematic/vic_iv.meas` | short | 2026-12-17T16:05:23Z | 64827fd28669 | ngspice-45 | 1 s | fresh |
-| `sky130/faults/dly_short.fault` (caught) | short | 2026-12-17T17:29:09Z | 868bbdea6c25 | ngspice-45 | - | fresh |
-| `sky130/faults/dn_half.fault` (caught) | short | 2026-12-17T17:29:41Z | 868bbdea6c25 | ngspice-45 | - | fresh |
-| `sky130/faults/dn_half_cb.fault` (caught) | short | 2026-12-17T17:28:52Z | 868bbdea6c25 | ngspice-45 | - | fresh |
-| `sky130/faults/dn_half_loop.fault` (MISSED) | short | 2026-12-17T17:00:08Z | c9fe3d95c28c | ngspice-45 | - | fresh |
-| `sky130/faults/r1_open.fault` (caught) | short | 2026-12-17T17:00:34Z | c9fe3d95c28c | ngspice-45 | - | fresh |
+| `sky130/ff/schematic/bias.meas` | short | 2026-12-17T23:50:50Z | aaf228ea12e5+dirty | ngspice-45 | 1 s | fresh |
+| `sky130/ff/schematic/cp_deadzone.meas` | short | 2026-12-17T23:51:00Z | aaf228ea12e5+dirty | ngspice-45 | 37 s | fresh |
+| `sky130/ff/schematic/cp_iv.meas` | short | 2026-12-17T23:51:51Z | aaf228ea12e5+dirty | ngspice-45 | 116 s | fresh |
+| `sky130/ff/schematic/cp_mc.meas` | short | 2026-12-17T23:51:56Z | aaf228ea12e5+dirty | ngspice-45 | 119 s | fresh |
+| `sky130/ff/schematic/device_char.meas` | short | 2026-12-17T23:49:53Z | aaf228ea12e5 | ngspice-45 | 1 s | fresh |
+| `sky130/ff/schematic/divider.meas` | short | 2026-12-17T23:51:46Z | aaf228ea12e5+dirty | ngspice-45 | 50 s | fresh |
+| `sky130/ff/schematic/duty.meas` | short | 2026-12-17T23:59:17Z | aaf228ea12e5+dirty | ngspice-45 | 430 s | fresh |
+| `sky130/ff/schematic/inv_delay.meas` | short | 2026-12-17T23:49:55Z | aaf228ea12e5 | ngspice-45 | 1 s | fresh |
+| `sky130/ff/schematic/pfd.meas` | short | 2026-12-17T23:50:49Z | aaf228ea12e5+dirty | ngspice-45 | 40 s | fresh |
+| `sky130/ff/schematic/spo_cb.meas` | short | 2026-12-17T23:52:35Z | aaf228ea12e5+dirty | ngspice-45 | 24 s | fresh |
+| `sky130/ff/schematic/vco_startup.meas` | short | 2026-12-17T23:51:12Z | aaf228ea12e5+dirty | ngspice-45 | 21 s | fresh |
+| `sky130/ff/schematic/vco_tuning.meas` | short | 2026-12-17T23:51:13Z | aaf228ea12e5+dirty | ngspice-45 | 23 s | fresh |
+| `sky130/ff/schematic/vic_iv.meas` | short | 2026-12-17T23:52:06Z | aaf228ea12e5+dirty | ngspice-45 | 2 s | fresh |
+| `sky130/ss/extracted/pll_tuning.meas` | full | 2026-12-18T00:20:14Z | c573f8b3c73d+dirty | ngspice-45 | 1914 s | fresh |
+| `sky130/ss/schematic/bias.meas` | short | 2026-12-17T23:49:33Z | aaf228ea12e5 | ngspice-45 | 1 s | fresh |
+| `sky130/ss/schematic/cp_deadzone.meas` | short | 2026-12-17T23:50:22Z | aaf228ea12e5 | ngspice-45 | 51 s | fresh |
+| `sky130/ss/schematic/cp_iv.meas` | short | 2026-12-17T23:49:31Z | aaf228ea12e5 | ngspice-45 | 58 s | fresh |
+| `sky130/ss/schematic/cp_mc.meas` | short | 2026-12-17T23:50:49Z | aaf228ea12e5+dirty | ngspice-45 | 120 s | fresh |
+| `sky130/ss/schematic/device_char.meas` | short | 2026-12-17T23:48:31Z | aaf228ea12e5 | ngspice-45 | 1 s | fresh |
+| `sky130/ss/schematic/divider.meas` | short | 2026-12-17T23:50:56Z | aaf228ea12e5+dirty | ngspice-45 | 66 s | fresh |
+| `sky130/ss/schematic/duty.meas` | short | 2026-12-17T23:55:05Z | aaf228ea12e5+dirty | ngspice-45 | 192 s | fresh |
+| `sky130/ss/schematic/inv_delay.meas` | short | 2026-12-17T23:48:33Z | aaf228ea12e5 | ngspice-45 | 1 s | fresh |
+| `sky130/ss/schematic/pfd.meas` | short | 2026-12-17T23:49:33Z | aaf228ea12e5 | ngspice-45 | 39 s | fresh |
+| `sky130/ss/schematic/spo_cb.meas` | short | 2026-12-17T23:52:11Z | aaf228ea12e5+dirty | ngspice-45 | 14 s | fresh |
+| `sky130/ss/schematic/vco_startup.meas` | short | 2026-12-17T23:49:50Z | aaf228ea12e5 | ngspice-45 | 16 s | fresh |
+| `sky130/ss/schematic/vco_tuning.meas` | short | 2026-12-17T23:49:56Z | aaf228ea12e5 | ngspice-45 | 22 s | fresh |
+| `sky130/ss/schematic/vic_iv.meas` | short | 2026-12-17T23:51:52Z | aaf228ea12e5+dirty | ngspice-45 | 1 s | fresh |
+| `sky130/tt/extracted/cell_cp_unit.meas` | short | 2026-12-17T23:50:22Z | aaf228ea12e5 | ngspice-45 | 8 s | fresh |
+| `sky130/tt/extracted/cell_delay_stage.meas` | short | 2026-12-17T23:50:35Z | aaf228ea12e5 | ngspice-45 | 21 s | fresh |
+| `sky130/tt/extracted/cell_dff.meas` | short | 2026-12-17T23:50:08Z | aaf228ea12e5 | ngspice-45 | 2 s | fresh |
+| `sky130/tt/extracted/inv_delay.meas` | short | 2026-12-17T17:28:50Z | 868bbdea6c25 | ngspice-45 | 1 s | stale |
+| `sky130/tt/extracted/pll_tuning.meas` | full | 2026-12-18T00:05:28Z | c573f8b3c73d+dirty | ngspice-45 | 1016 s | fresh |
+| `sky130/tt/schematic/bias.meas` | short | 2026-12-17T23:48:02Z | aaf228ea12e5 | ngspice-45 | 1 s | fresh |
+| `sky130/tt/schematic/cell_cp_unit.meas` | short | 2026-12-17T23:50:11Z | aaf228ea12e5 | ngspice-45 | 2 s | fresh |
+| `sky130/tt/schematic/cell_delay_stage.meas` | short | 2026-12-17T23:50:11Z | aaf228ea12e5 | ngspice-45 | 16 s | fresh |
+| `sky130/tt/schematic/cell_dff.meas` | short | 2026-12-17T23:50:04Z | aaf228ea12e5 | ngspice-45 | 2 s | fresh |
+| `sky130/tt/schematic/cp_deadzone.meas` | short | 2026-12-17T23:48:48Z | aaf228ea12e5 | ngspice-45 | 48 s | fresh |
+| `sky130/tt/schematic/cp_iv.meas` | short | 2026-12-17T23:49:31Z | aaf228ea12e5 | ngspice-45 | 92 s | fresh |
+| `sky130/tt/schematic/cp_mc.meas` | short | 2026-12-17T23:50:09Z | aaf228ea12e5 | ngspice-45 | 130 s | fresh |
+| `sky130/tt/schematic/device_char.meas` | short | 2026-12-17T23:47:59Z | aaf228ea12e5 | ngspice-45 | 1 s | fresh |
+| `sky130/tt/schematic/divider.meas` | short | 2026-12-17T23:49:52Z | aaf228ea12e5 | ngspice-45 | 83 s | fresh |
+| `sky130/tt/schematic/duty.meas` | short | 2026-12-17T23:56:44Z | aaf228ea12e5+dirty | ngspice-45 | 329 s | fresh |
+| `sky130/tt/schematic/inv_delay.meas` | short | 2026-12-17T23:48:00Z | aaf228ea12e5 | ngspice-45 | 1 s | fresh |
+| `sky130/tt/schematic/pfd.meas` | short | 2026-12-17T23:48:53Z | aaf228ea12e5 | ngspice-45 | 55 s | fresh |
+| `sky130/tt/schematic/pll_lock.meas` | short | 2026-12-18T00:17:34Z | c573f8b3c73d+dirty | ngspice-45 | 1593 s | fresh |
+| `sky130/tt/schematic/pll_mc.meas` | short | 2026-12-18T00:02:11Z | aaf228ea12e5+dirty | ngspice-45 | 658 s | fresh |
+| `sky130/tt/schematic/pll_op.meas` | short | 2026-12-18T00:29:22Z | c573f8b3c73d+dirty | ngspice-45 | 25 s | fresh |
+| `sky130/tt/schematic/pll_tuning.meas` | short | 2026-12-18T00:35:53Z | c573f8b3c73d+dirty | ngspice-45 | 390 s | fresh |
+| `sky130/tt/schematic/spo_cb.meas` | short | 2026-12-17T23:52:03Z | aaf228ea12e5+dirty | ngspice-45 | 16 s | fresh |
+| `sky130/tt/schematic/vco_startup.meas` | short | 2026-12-17T23:48:28Z | aaf228ea12e5 | ngspice-45 | 25 s | fresh |
+| `sky130/tt/schematic/vco_tuning.meas` | short | 2026-12-17T23:48:30Z | aaf228ea12e5 | ngspice-45 | 31 s | fresh |
+| `sky130/tt/schematic/vic_iv.meas` | short | 2026-12-17T23:51:14Z | aaf228ea12e5+dirty | ngspice-45 | 1 s | fresh |
+| `sky130/faults/dly_short.fault` (caught) | short | 2026-12-17T23:54:01Z | aaf228ea12e5+dirty | ngspice-45 | - | fresh |
+| `sky130/faults/dn_half.fault` (caught) | short | 2026-12-17T23:53:43Z | aaf228ea12e5+dirty | ngspice-45 | - | fresh |
+| `sky130/faults/dn_half_cb.fault` (caught) | short | 2026-12-17T23:54:34Z | aaf228ea12e5+dirty | ngspice-45 | - | fresh |
+| `sky130/faults/dn_half_loop.fault` (MISSED) | short | 2026-12-17T17:00:08Z | c9fe3d95c28c | ngspice-45 | - | stale |
+| `sky130/faults/r1_open.fault` (caught) | short | 2026-12-17T17:00:34Z | c9fe3d95c28c | ngspice-45 | - | stale |
 
 ## Every measured figure (schematic view)
 
@@ -134,9 +139,11 @@ not met, with its best figure, is listed by `make unmet`.
 
 | figure | tt | ss | ff |
 |---|---|---|---|
-| fring | 585.1M | - | - |
-| iring | 123.02u | - | - |
-| tstage | 213.64p | - | - |
+| fring | 386.93M | - | - |
+| fring_ref | 386.93M | - | - |
+| fring_rel | 1 | - | - |
+| iring | 137.58u | - | - |
+| tstage | 323.06p | - | - |
 
 ### cell_dff
 
@@ -473,27 +480,27 @@ not met, with its best figure, is listed by `make unmet`.
 | figure | tt | ss | ff |
 |---|---|---|---|
 | div_out_ok | 1 | 1 | 1 |
-| duty_div1 | 48.668 | 48.189 | 50.127 |
-| duty_div16 | 49.868 | 50.072 | 49.969 |
-| duty_div2 | 49.885 | 50.859 | 49.814 |
-| duty_div32 | 50 | 49.934 | 49.941 |
-| duty_div4 | 49.829 | 50.568 | 49.636 |
-| duty_div8 | 49.77 | 50.286 | 49.915 |
-| duty_max | 50.396 | 51.171 | 50.127 |
-| duty_min | 48.668 | 48.189 | 49.636 |
-| duty_q_100m | 49.997 | 50.105 | 50.029 |
-| duty_q_1g | 50.396 | 51.171 | 49.822 |
-| duty_q_500m | 50.349 | 50.744 | 49.69 |
-| f_q_100m | 72.83M | 86.136M | 61.294M |
-| f_q_1g | 989.58M | 1.0068G | 1.0163G |
-| f_q_500m | 496.94M | 500.67M | 480.79M |
-| p_vco_path | 2.0668m | 1.7961m | 2.4504m |
-| r_out_1 | 998.83m | 1.0208 | 999.8m |
-| r_out_16 | 15.962 | 16.076 | 15.992 |
-| r_out_2 | 2.0105 | 2.0075 | 1.9863 |
-| r_out_32 | 31.813 | 32.116 | 31.877 |
-| r_out_4 | 4.029 | 3.9957 | 4.0018 |
-| r_out_8 | 8.0024 | 8.0446 | 7.9101 |
+| duty_div1 | 50.673 | 49.265 | 50.995 |
+| duty_div16 | 49.904 | 50.072 | 49.889 |
+| duty_div2 | 49.521 | 50.023 | 48.903 |
+| duty_div32 | 49.956 | 49.921 | 49.949 |
+| duty_div4 | 49.738 | 50.614 | 49.475 |
+| duty_div8 | 49.909 | 50.24 | 49.834 |
+| duty_max | 50.673 | 51.195 | 50.995 |
+| duty_min | 49.521 | 49.265 | 48.903 |
+| duty_q_100m | 50.442 | 50.562 | 50.547 |
+| duty_q_1g | 50.245 | 50.882 | 50.132 |
+| duty_q_500m | 50.334 | 51.195 | 50.309 |
+| f_q_100m | 73.469M | 87.588M | 58.167M |
+| f_q_1g | 1.0017G | 1.0172G | 991.74M |
+| f_q_500m | 497.01M | 489.26M | 469.71M |
+| p_vco_path | 3.5935m | 2.9101m | 4.4252m |
+| r_out_1 | 1.0019 | 1.0054 | 1.0027 |
+| r_out_16 | 16.006 | 15.971 | 15.962 |
+| r_out_2 | 1.9955 | 1.9932 | 1.9991 |
+| r_out_32 | 31.97 | 31.974 | 31.978 |
+| r_out_4 | 3.9909 | 4.0049 | 3.9967 |
+| r_out_8 | 8.0033 | 8.0189 | 8.0007 |
 
 ### inv_delay
 
@@ -532,13 +539,13 @@ not met, with its best figure, is listed by `make unmet`.
 
 | figure | tt | ss | ff |
 |---|---|---|---|
-| duty_clk | 49.697 | - | - |
-| f_pre1_n20 | 1.0446G | - | - |
-| f_pre2_n20 | 998.35M | - | - |
-| f_pre3_n20 | 998.85M | - | - |
-| fb_mean | 50.003M | - | - |
+| duty_clk | 50.129 | - | - |
+| f_pre1_n20 | 1.0465G | - | - |
+| f_pre2_n20 | 1.0013G | - | - |
+| f_pre3_n20 | 999.93M | - | - |
+| fb_mean | 50.001M | - | - |
 | fref_lock | 50M | - | - |
-| fref_n20 | 50.001M | - | - |
+| fref_n20 | 49.999M | - | - |
 | locked_n20 | 1 | - | - |
 | mm_after | -77.205m | - | - |
 | mm_code0 | 7.4663 | - | - |
@@ -549,98 +556,140 @@ not met, with its best figure, is listed by `make unmet`.
 | mm_code5 | -77.205m | - | - |
 | mm_code6 | -1.5199 | - | - |
 | mm_code7 | -2.9417 | - | - |
-| p_total | 2.5862m | - | - |
+| p_total | 4.1369m | - | - |
 | slips_n20 | 0 | - | - |
-| spo_abs_trim | 28.53p | - | - |
-| spo_drift_n20 | -380f | - | - |
-| spo_n20 | -28.53p | - | - |
-| t_lock_max | 140n | - | - |
-| t_lock_n20 | 140n | - | - |
+| spo_abs_trim | 19.64p | - | - |
+| spo_drift_n20 | 40f | - | - |
+| spo_n20 | -19.64p | - | - |
+| t_lock_max | 60n | - | - |
+| t_lock_n20 | 60n | - | - |
 | trim_code | 5 | - | - |
-| vctl_n20 | 1.0067 | - | - |
+| vctl_n20 | 950.09m | - | - |
 | vdd | 1.8 | - | - |
-| vpre_n20 | 1.0063 | - | - |
+| vpre_n20 | 949.59m | - | - |
 
 ### pll_mc
 
 | figure | tt | ss | ff |
 |---|---|---|---|
 | runs | 30 | - | - |
-| spo_after_abs_max | 52.709p | - | - |
-| spo_after_mean | -13.361p | - | - |
-| spo_after_r0 | -19.955p | - | - |
-| spo_after_r1 | 5.5463p | - | - |
-| spo_after_r10 | -52.709p | - | - |
-| spo_after_r11 | -1.2041p | - | - |
-| spo_after_r12 | 6.0137p | - | - |
-| spo_after_r13 | -20.278p | - | - |
-| spo_after_r14 | 17.682p | - | - |
-| spo_after_r15 | -15.821p | - | - |
-| spo_after_r16 | -14.954p | - | - |
-| spo_after_r17 | 7.6641p | - | - |
-| spo_after_r18 | -12.833p | - | - |
-| spo_after_r19 | -2.4514p | - | - |
-| spo_after_r2 | -21.715p | - | - |
-| spo_after_r20 | -2.0945p | - | - |
-| spo_after_r21 | -26.766p | - | - |
-| spo_after_r22 | -10.191p | - | - |
-| spo_after_r23 | -15.805p | - | - |
-| spo_after_r24 | -11.242p | - | - |
-| spo_after_r25 | -5.5516p | - | - |
-| spo_after_r26 | -574.55f | - | - |
-| spo_after_r27 | -8.1758p | - | - |
-| spo_after_r28 | -11.206p | - | - |
-| spo_after_r29 | -26.625p | - | - |
-| spo_after_r3 | -12.899p | - | - |
-| spo_after_r4 | 17.669p | - | - |
-| spo_after_r5 | -41.662p | - | - |
-| spo_after_r6 | -44.456p | - | - |
-| spo_after_r7 | -11.852p | - | - |
-| spo_after_r8 | -30.865p | - | - |
-| spo_after_r9 | -33.507p | - | - |
-| spo_after_sigma | 16.946p | - | - |
-| spo_before_abs_max | 56.868p | - | - |
-| spo_before_mean | -21.891p | - | - |
-| spo_before_r0 | -23.955p | - | - |
-| spo_before_r1 | -7.9914p | - | - |
-| spo_before_r10 | -56.868p | - | - |
-| spo_before_r11 | -11.158p | - | - |
-| spo_before_r12 | -2.2824p | - | - |
-| spo_before_r13 | -24.617p | - | - |
-| spo_before_r14 | 9.0272p | - | - |
-| spo_before_r15 | -21.127p | - | - |
-| spo_before_r16 | -22.97p | - | - |
-| spo_before_r17 | -1.6355p | - | - |
-| spo_before_r18 | -21.559p | - | - |
-| spo_before_r19 | -10.729p | - | - |
-| spo_before_r2 | -28.724p | - | - |
-| spo_before_r20 | -10.848p | - | - |
-| spo_before_r21 | -35.497p | - | - |
-| spo_before_r22 | -19.1p | - | - |
-| spo_before_r23 | -26.6p | - | - |
-| spo_before_r24 | -18.415p | - | - |
-| spo_before_r25 | -14.005p | - | - |
-| spo_before_r26 | -11.094p | - | - |
-| spo_before_r27 | -17.683p | - | - |
-| spo_before_r28 | -18.5p | - | - |
-| spo_before_r29 | -36.938p | - | - |
-| spo_before_r3 | -21.932p | - | - |
-| spo_before_r4 | 9.2073p | - | - |
-| spo_before_r5 | -48.043p | - | - |
-| spo_before_r6 | -51.703p | - | - |
-| spo_before_r7 | -21.853p | - | - |
-| spo_before_r8 | -48.173p | - | - |
-| spo_before_r9 | -40.976p | - | - |
-| spo_before_sigma | 16.448p | - | - |
+| spo_after_abs_max | 55.076p | - | - |
+| spo_after_mean | -15.787p | - | - |
+| spo_after_r0 | -21.942p | - | - |
+| spo_after_r1 | 3.1812p | - | - |
+| spo_after_r10 | -55.076p | - | - |
+| spo_after_r11 | -3.876p | - | - |
+| spo_after_r12 | 3.5353p | - | - |
+| spo_after_r13 | -22.622p | - | - |
+| spo_after_r14 | 15.341p | - | - |
+| spo_after_r15 | -18.847p | - | - |
+| spo_after_r16 | -17.185p | - | - |
+| spo_after_r17 | 4.9935p | - | - |
+| spo_after_r18 | -15.223p | - | - |
+| spo_after_r19 | -4.6758p | - | - |
+| spo_after_r2 | -23.714p | - | - |
+| spo_after_r20 | -4.5561p | - | - |
+| spo_after_r21 | -29.325p | - | - |
+| spo_after_r22 | -12.648p | - | - |
+| spo_after_r23 | -18.786p | - | - |
+| spo_after_r24 | -13.197p | - | - |
+| spo_after_r25 | -7.9961p | - | - |
+| spo_after_r26 | -3.4192p | - | - |
+| spo_after_r27 | -10.748p | - | - |
+| spo_after_r28 | -13.151p | - | - |
+| spo_after_r29 | -29.479p | - | - |
+| spo_after_r3 | -15.422p | - | - |
+| spo_after_r4 | 15.399p | - | - |
+| spo_after_r5 | -43.604p | - | - |
+| spo_after_r6 | -46.502p | - | - |
+| spo_after_r7 | -14.68p | - | - |
+| spo_after_r8 | -33.771p | - | - |
+| spo_after_r9 | -35.62p | - | - |
+| spo_after_sigma | 16.896p | - | - |
+| spo_before_abs_max | 59.261p | - | - |
+| spo_before_mean | -24.374p | - | - |
+| spo_before_r0 | -25.959p | - | - |
+| spo_before_r1 | -10.445p | - | - |
+| spo_before_r10 | -59.261p | - | - |
+| spo_before_r11 | -13.896p | - | - |
+| spo_before_r12 | -4.8069p | - | - |
+| spo_before_r13 | -26.988p | - | - |
+| spo_before_r14 | 6.6486p | - | - |
+| spo_before_r15 | -24.199p | - | - |
+| spo_before_r16 | -25.26p | - | - |
+| spo_before_r17 | -4.3531p | - | - |
+| spo_before_r18 | -24.01p | - | - |
+| spo_before_r19 | -12.976p | - | - |
+| spo_before_r2 | -30.764p | - | - |
+| spo_before_r20 | -13.352p | - | - |
+| spo_before_r21 | -38.123p | - | - |
+| spo_before_r22 | -21.609p | - | - |
+| spo_before_r23 | -29.684p | - | - |
+| spo_before_r24 | -20.406p | - | - |
+| spo_before_r25 | -16.504p | - | - |
+| spo_before_r26 | -14.027p | - | - |
+| spo_before_r27 | -20.309p | - | - |
+| spo_before_r28 | -20.478p | - | - |
+| spo_before_r29 | -39.867p | - | - |
+| spo_before_r3 | -24.505p | - | - |
+| spo_before_r4 | 6.8992p | - | - |
+| spo_before_r5 | -50.037p | - | - |
+| spo_before_r6 | -53.786p | - | - |
+| spo_before_r7 | -24.771p | - | - |
+| spo_before_r8 | -51.259p | - | - |
+| spo_before_r9 | -43.138p | - | - |
+| spo_before_sigma | 16.43p | - | - |
+
+### pll_op
+
+| figure | tt | ss | ff |
+|---|---|---|---|
+| idd_op | 154.51u | - | - |
+| v_ivco | 834.88m | - | - |
+| v_vbn | 292.01m | - | - |
+| v_vbnc | 422.64m | - | - |
+| v_vbp | 1.0725 | - | - |
+| v_vbpc | 1.1565 | - | - |
+| vctl | 350m | - | - |
+
+### pll_tuning
+
+| figure | tt | ss | ff |
+|---|---|---|---|
+| clk_ok_p0 | 1 | - | - |
+| clk_ok_p7 | 1 | - | - |
+| duty_max | 97.843 | - | - |
+| duty_min | 50.488 | - | - |
+| duty_n100m | 50.488 | - | - |
+| duty_n1g | 97.843 | - | - |
+| duty_n500m | 97.843 | - | - |
+| duty_p0 | 50.488 | - | - |
+| duty_p7 | 97.843 | - | - |
+| f_n100m | 30.905M | - | - |
+| f_n1g | 358.71M | - | - |
+| f_n500m | 358.71M | - | - |
+| f_p0 | 30.905M | - | - |
+| f_p7 | 358.71M | - | - |
+| fmax | 358.71M | - | - |
+| fmin | 30.905M | - | - |
+| fv_p0 | 30.905M | - | - |
+| fv_p7 | 1.8385G | - | - |
+| n_p0 | 7 | - | - |
+| n_p7 | 12 | - | - |
+| p_p0 | 174.77u | - | - |
+| p_p7 | 5.0882m | - | - |
+| p_top | 5.0882m | - | - |
+| vctl_p0 | 350m | - | - |
+| vctl_p7 | 1.45 | - | - |
 
 ### spo_cb
 
 | figure | tt | ss | ff |
 |---|---|---|---|
 | mm_after | -77.153m | -5.9347m | -317.37m |
-| spo_cb_abs | 8.5335p | 78.119p | 35.462p |
-| spo_cb_after | -8.5335p | 78.119p | -35.462p |
-| spo_cb_before | -15.641p | 68.678p | -43.847p |
+| spo_cb_abs | 10.523p | 46.721p | 35.792p |
+| spo_cb_after | -10.523p | 46.721p | -35.792p |
+| spo_cb_before | -17.675p | 36.8p | -44.189p |
 | trim_code | 5 | 5 | 5 |
 
 ### vco_startup
@@ -651,39 +700,38 @@ not met, with its best figure, is listed by `make unmet`.
 | ok_c | 1 | 1 | 1 |
 | ok_d | 1 | 1 | 1 |
 | startup_ok | 1 | 1 | 1 |
-| t_start_b | 1.9351n | 3.3456n | 1.751n |
-| t_start_c | 4.9302n | 8.0261n | 2.3724n |
-| t_start_d | 11.545n | 17.858n | 7.612n |
-| t_startup | 11.545n | 17.858n | 7.612n |
+| t_start_b | 2.9525n | 4.3479n | 2.2475n |
+| t_start_c | 4.7813n | 7.6839n | 2.4978n |
+| t_start_d | 11.874n | 17.345n | 7.2943n |
+| t_startup | 11.874n | 17.345n | 7.2943n |
 
 ### vco_tuning
 
 | figure | tt | ss | ff |
 |---|---|---|---|
-| f_p0 | 46.18M | 40.709M | 52.01M |
-| f_p1 | 48.479M | 51.875M | 53.905M |
-| f_p2 | 141.46M | 126.74M | 216.08M |
-| f_p3 | 493.89M | 335.35M | 792.68M |
-| f_p4 | 896.82M | 610.07M | 1.3643G |
-| f_p5 | 1.2338G | 861.25M | 1.8039G |
-| f_p6 | 1.4908G | 1.0609G | 2.1654G |
-| f_p7 | 1.6851G | 1.1887G | 2.46G |
-| fmax | 1.6851G | 1.1887G | 2.46G |
-| fmin | 46.18M | 40.709M | 52.01M |
-| kvco_100m | 591.67M | 569.61M | 886.9M |
-| kvco_1g | 2.1444G | 1.519G | 3.1258G |
-| kvco_max | 2.5641G | 2.0903G | 3.1532G |
-| kvco_min | 591.67M | 569.61M | 886.9M |
-| kvco_s2 | 591.67M | 569.61M | 886.9M |
-| kvco_s3 | 2.2428G | 1.5873G | 3.1532G |
-| kvco_s4 | 2.5641G | 2.0903G | 3.1258G |
-| kvco_s5 | 2.1444G | 1.9111G | - |
-| kvco_s6 | - | 1.519G | - |
+| f_p0 | 40.898M | 37.568M | 47.743M |
+| f_p1 | 44.026M | 46.504M | 49.273M |
+| f_p2 | 129.48M | 116.92M | 193.29M |
+| f_p3 | 508.76M | 363.13M | 788.49M |
+| f_p4 | 1.0501G | 759.22M | 1.4945G |
+| f_p5 | 1.5292G | 1.1347G | 2.1031G |
+| f_p6 | 1.751G | 1.3231G | 2.3815G |
+| f_p7 | 1.8308G | 1.3965G | 2.4795G |
+| fmax | 1.8308G | 1.3965G | 2.4795G |
+| fmin | 40.898M | 37.568M | 47.743M |
+| kvco_100m | 543.77M | 535.74M | 787.61M |
+| kvco_1g | 3.4448G | 2.8569G | 3.8613G |
+| kvco_max | 3.4448G | 3.0137G | 3.8613G |
+| kvco_min | 543.77M | 535.74M | 787.61M |
+| kvco_s2 | 543.77M | 535.74M | 787.61M |
+| kvco_s3 | 2.4137G | 1.8734G | 3.255G |
+| kvco_s4 | 3.4448G | 3.0137G | 3.8613G |
+| kvco_s5 | - | 2.8569G | - |
 | monotonic | 1 | 1 | 1 |
 | oscillates | 1 | 1 | 1 |
-| v_100m | 594.22m | 565.92m | 584.83m |
-| v_1g | 1.0267 | 1.0985 | 964.9m |
-| v_500m | 823.81m | 823.05m | 805.75m |
+| v_100m | 610.08m | 581.28m | 597.26m |
+| v_1g | 964.03m | 960m | 953.35m |
+| v_500m | 817.8m | 789.7m | 809.94m |
 | vctl_hi | 1.45 | 1.27 | 1.63 |
 | vctl_lo | 350m | 350m | 350m |
 
@@ -691,25 +739,22 @@ not met, with its best figure, is listed by `make unmet`.
 
 | figure | tt | ss | ff |
 |---|---|---|---|
-| gm_fit | 114.14u | 91.151u | 148.41u |
-| gm_mean | 112.31u | 102.97u | 111.97u |
-| gm_rel_max | 1.3859 | 1.2734 | 1.6014 |
-| gm_rel_min | 262.93m | 342.81m | 126.3m |
-| gm_rel_s0 | 262.93m | 342.81m | 126.3m |
-| gm_rel_s1 | 514.65m | 554.19m | 353.36m |
-| gm_rel_s2 | 790.05m | 767.87m | 710.91m |
-| gm_rel_s3 | 1.0139 | 945.03m | 1.0643 |
-| gm_rel_s4 | 1.1705 | 1.0757 | 1.3226 |
-| gm_rel_s5 | 1.2747 | 1.1661 | 1.4918 |
-| gm_rel_s6 | 1.3428 | 1.2251 | 1.6014 |
-| gm_rel_s7 | 1.3859 | 1.2596 | - |
-| gm_rel_s8 | - | 1.2734 | - |
-| gm_rel_s9 | - | 1.2667 | - |
-| gm_window_hi | 1.0267 | 1.0985 | 964.9m |
-| gm_window_lo | 594.22m | 565.92m | 584.83m |
-| i_at_vctl_hi | 111.41u | 76.246u | 169.25u |
-| i_at_vctl_lo | 1.1441u | 1.1486u | 1.1979u |
-| lin_err_pct | 21.135 | 20.503 | 20.546 |
+| gm_fit | 234.56u | 190.21u | 300.55u |
+| gm_mean | 275.1u | 236.52u | 283.43u |
+| gm_rel_max | 1.3517 | 1.2976 | 1.6106 |
+| gm_rel_min | 336.55m | 414.01m | 145.98m |
+| gm_rel_s0 | 336.55m | 414.01m | 145.98m |
+| gm_rel_s1 | 632.73m | 669.07m | 407.68m |
+| gm_rel_s2 | 922.09m | 911.62m | 794.5m |
+| gm_rel_s3 | 1.1348 | 1.0968 | 1.1413 |
+| gm_rel_s4 | 1.2713 | 1.2184 | 1.3769 |
+| gm_rel_s5 | 1.3517 | 1.2846 | 1.5231 |
+| gm_rel_s6 | - | 1.2976 | 1.6106 |
+| gm_window_hi | 964.03m | 960m | 953.35m |
+| gm_window_lo | 610.08m | 581.28m | 597.26m |
+| i_at_vctl_hi | 201.66u | 141.35u | 297.53u |
+| i_at_vctl_lo | 2.603u | 2.598u | 2.5046u |
+| lin_err_pct | 21.285 | 20.882 | 20.717 |
 | monotonic | 1 | 1 | 1 |
 | vctl_hi | 1.45 | 1.27 | 1.63 |
 | vctl_lo | 350m | 350m | 350m |
