@@ -335,6 +335,20 @@ Fewer than two corners with a fresh committed result (corners with one): supply 
   50.4 %); SKY130 ss 974 MHz 48.9 %, tt 1261 MHz 46.96 % (below the duty row's 48 %: the SKY130
   extracted duty sits 2..3 % under its schematic).
 
+- Where it stands (the merged design at commit 423ac3d; `make pex-tuning KIT=<kit> MODE=full`,
+  results/<kit>/<corner>/extracted/pll_tuning.meas): the extracted PLL tunes 26 MHz .. 1.445 GHz
+  (SKY130 tt), 26 MHz .. 1.082 GHz (ss), 50 MHz .. 1.640 GHz (SG13G2 tt), 68 MHz .. 1.041 GHz
+  (ss) and 49 MHz .. 2.486 GHz (ff), clk following the VCO at every point but the SKY130 ss top
+  (65 % duty at 1.08 GHz, the corrector at its limit there): the vco_range row passes in the
+  extracted view at these five kit-corners; the margin goal (1.2 GHz) is met at tt and ff, not at
+  ss (1.08 and 1.04 GHz). Duty at the points nearest 100 MHz / 500 MHz / 1 GHz: SG13G2 50.5..51.1 %
+  at every corner, SKY130 ss 48.9..49.2 %, SKY130 tt 48.75 / 48.76 / 47.97 % (the duty row's
+  48 % missed by 0.03 % at 903 MHz: listed). SKY130 ff has no extracted figure: the extraction's
+  first operating point fell into ngspice's transient-op fallback and gave no point in 50 minutes.
+  Power: the schematic now carries the wiring, and the SKY130 closed loop at tt draws 4.14 mW
+  (2.59 mW before, without wiring in the schematic), the VCO path at ff 4.43 mW: both past the
+  4 mW of the power rows (listed); SG13G2 2.42 mW at tt.
+
 ## Duty corrector and dividers
 - RS flip-flop after the wide-band clock generator paper, section 2.4 and figure 14: each rising
   input edge fires an edge detector that pulls one side of a latch low; q and qb come from the
