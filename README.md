@@ -151,7 +151,7 @@ LVS message), never by a crash:
 - the wiring loads (issue 14): the laid-out nets' wiring capacitance is a design input of the
   schematic (`dsn(cw,<cell>)` in the kit tables, measured with `signoff/netload.tcl` on the
   extraction), put on the nets by the runner in every schematic bench and never in a cell; the
-  row `ring_stage_pex` holds the extracted ring-stage cell's frequency within 30 % of the
+  row `ring_stage_pex` (`spec/spec.tcl`) holds the extracted ring-stage cell's frequency within 30 % of the
   schematic ring that carries the cell's own wiring (`bench/cell_delay_stage.spice` draws that
   reference ring beside the cell under test, `fring_rel`); its just-past cases are in the gate
   table like every row's;
