@@ -48,6 +48,11 @@ expect * * schematic pull_in -why "closed-loop full form not run (issue 16: lock
 
 # ---- measured and failing: the static phase offset (issue 17 takes these on). Figures from the
 # committed results (results/<kit>/<corner>/schematic/); attempts from the commits named.
+# SG13G2 ff passed (18.18 ps) before issue 14's VCO and corrector changes moved the loop's lock
+# point and load; issue 17 takes the SPO on at every corner.
+expect sg13g2 ff schematic spo -best 24.01ps \
+    -attempt {62aadad "the loop before issue 14" +18.18ps} \
+    -attempt {423ac3d "the same bench after issue 14's VCO and corrector changes" +24.01ps}
 expect sg13g2 tt schematic spo -best 20.36ps \
     -attempt {423ac3d "the same bench after issue 14's VCO and corrector changes (re-run)" +20.36ps} \
     -attempt {ab2c225 "short form 0.2 % pre-bias, 0.7 us (still settling)" +17.9ps} \
@@ -117,6 +122,11 @@ foreach k {sg13g2} {
     expect $k - fault cp_dn_half -best 2/3-caught(dn_half_loop:failing) \
         -why "the intact loop fails the spo row at tt (issue 17), so the halved DN unit's loop case has no passing control"
 }
+
+# ---- stale: the SG13G2 loop case of the R1-open fault (bench/faults/run.tcl sg13g2 r1_open, two
+# closed-loop transients) was still running when issue 14's results were committed; its verdict
+# is of the design before issue 14 (the layout half, pll_r1open, runs in CI).
+expect sg13g2 - fault r1_open -why "loop fault not re-run to the end after issue 14 (about an hour of closed loop)"
 
 # ---- not measured: the closed loop at SKY130 ss and ff. Its first operating point (the first
 # pre-bias pass) fails gmin and source stepping and falls into ngspice's transient-op fallback,

@@ -82,7 +82,7 @@ give). A fresh clone lists every cell and layout fault until its `make test` bui
 | what is built | items listed | rows x kit x corner x view | cells x check | benches | faults | later releases |
 |---|---|---|---|---|---|---|
 | nothing (no results, no build) | 400 | 296 | 66 | 14 | 18 | 6 |
-| the committed results alone (a fresh clone) | 267 | 175 | 66 | 2 | 18 | 6 |
+| the committed results alone (a fresh clone) | 260 | 170 | 66 | 1 | 17 | 6 |
 <!-- end of generated block -->
 
 `make` runs every bench of KIT at tt/ss/ff, the closed loop included, and ends with the
@@ -98,7 +98,7 @@ alone, and the 'made' time shows which ran together):
 | pll_lock | sky130 | tt | 1593 s | 2026-12-18T00:17:34Z | c573f8b3c73d+dirty | `results/sky130/tt/schematic/pll_lock.meas` |
 | pll_lock | sg13g2 | tt | 1920 s | 2026-12-18T00:40:59Z | c573f8b3c73d+dirty | `results/sg13g2/tt/schematic/pll_lock.meas` |
 | pll_lock | sg13g2 | ss | 1434 s | 2026-12-18T00:33:04Z | c573f8b3c73d+dirty | `results/sg13g2/ss/schematic/pll_lock.meas` |
-| pll_lock | sg13g2 | ff | 2011 s (stale) | 2026-12-17T16:51:36Z | c9fe3d95c28c | `results/sg13g2/ff/schematic/pll_lock.meas` |
+| pll_lock | sg13g2 | ff | 2227 s | 2026-12-18T00:47:00Z | 173d4bb28e09 | `results/sg13g2/ff/schematic/pll_lock.meas` |
 | pll_mc | sky130 | tt | 658 s | 2026-12-18T00:02:11Z | aaf228ea12e5+dirty | `results/sky130/tt/schematic/pll_mc.meas` |
 | pll_mc | sg13g2 | tt | 1695 s | 2026-12-18T00:38:44Z | c573f8b3c73d+dirty | `results/sg13g2/tt/schematic/pll_mc.meas` |
 <!-- end of generated block -->

@@ -14,12 +14,12 @@ not met, with its best figure, is listed by `make unmet`.
 
 | row | requested | limit | tt schematic | tt extracted | ss schematic | ss extracted | ff schematic | ff extracted |
 |---|---|---|---|---|---|---|---|---|
-| supply | =1.2V | 1.08..1.32V | 1.2V (+100 %, PASS) | not measured | 1.08V (+0 %, PASS) | not measured | 1.32V (+0 %, PASS) **stale** | not measured |
+| supply | =1.2V | 1.08..1.32V | 1.2V (+100 %, PASS) | not measured | 1.08V (+0 %, PASS) | not measured | 1.32V (+0 %, PASS) | not measured |
 | vco_range | covers:100M..1GHz | covers:100M..1GHz | 29.483MHz, 1.8349GHz (+71 %, PASS) | 50.343MHz, 1.6405GHz (+50 %, PASS) | 44.498MHz, 1.15GHz (+15 %, PASS) | 67.514MHz, 1.0411GHz (+4 %, PASS) | 29.253MHz, 2.8023GHz (+71 %, PASS) | 49.048MHz, 2.4859GHz (+51 %, PASS) |
-| reference | =50MHz | =50MHz | 50MHz (+0 %, PASS) | not measured | 50MHz (+0 %, PASS) | not measured | 50MHz (+0 %, PASS) **stale** | not measured |
-| power | <=4mW | <=4mW | 2.4181mW (+40 %, PASS) | not measured | 2.0534mW (+49 %, PASS) | not measured | 2.3894mW (+40 %, PASS) **stale** | not measured |
-| lock | <=5us | <=5us | 420ns (+92 %, PASS) | not measured | 480ns (+90 %, PASS) | not measured | 420ns (+92 %, PASS) **stale** | not measured |
-| spo | <=20ps | <=20ps | 20.36ps (-2 %, FAIL) | not measured | 4.65ps (+77 %, PASS) | not measured | 18.18ps (+9 %, PASS) **stale** | not measured |
+| reference | =50MHz | =50MHz | 50MHz (+0 %, PASS) | not measured | 50MHz (+0 %, PASS) | not measured | 50MHz (+0 %, PASS) | not measured |
+| power | <=4mW | <=4mW | 2.4181mW (+40 %, PASS) | not measured | 2.0534mW (+49 %, PASS) | not measured | 2.8627mW (+28 %, PASS) | not measured |
+| lock | <=5us | <=5us | 420ns (+92 %, PASS) | not measured | 480ns (+90 %, PASS) | not measured | 440ns (+91 %, PASS) | not measured |
+| spo | <=20ps | <=20ps | 20.36ps (-2 %, FAIL) | not measured | 4.65ps (+77 %, PASS) | not measured | 24.01ps (-20 %, FAIL) | not measured |
 | mismatch | <=2% | <=2% | 681.63m% (+66 %, PASS) | not measured | 715.37m% (+64 %, PASS) | not measured | 762.12m% (+62 %, PASS) | not measured |
 | duty | 48..52% | 48..52% | 48.949%, 50.618% (+47 %, PASS) | 50.53%, 50.73% (+63 %, PASS) | 48.821%, 50.85% (+41 %, PASS) | 49.765%, 51.074% (+46 %, PASS) | 49.305%, 50.905% (+55 %, PASS) | 50.838%, 51.095% (+45 %, PASS) |
 | trim_cover | >=1 | >=1 | 1.1805 (+18 %, PASS) | not measured | 2.1541 (+115 %, PASS) | not measured | 1.1717 (+17 %, PASS) | not measured |
@@ -33,7 +33,7 @@ not met, with its best figure, is listed by `make unmet`.
 | cp_current | - | 9.6u..22.4uA | 10.718uA, 10.458uA (+13 %, PASS) | not measured | 12.488uA, 12.377uA (+43 %, PASS) | not measured | 10.539uA, 10.299uA (+11 %, PASS) | not measured |
 | cp_dac_monotonic | - | >=1 | 1 (+0 %, PASS) | not measured | 1 (+0 %, PASS) | not measured | 1 (+0 %, PASS) | not measured |
 | divider | - | >=1 | 1, 1 (+0 %, PASS) | not measured | 1, 1 (+0 %, PASS) | not measured | 1, 1 (+0 %, PASS) | not measured |
-| lock_duty | - | 48..52% | 50.528% (+74 %, PASS) | not measured | 50.543% (+73 %, PASS) | not measured | 50.144% (+93 %, PASS) **stale** | not measured |
+| lock_duty | - | 48..52% | 50.528% (+74 %, PASS) | not measured | 50.543% (+73 %, PASS) | not measured | 50.817% (+59 %, PASS) | not measured |
 | pfd_dead_zone | - | >=500m | 923.7m (+85 %, PASS) | not measured | 698.11m (+40 %, PASS) | not measured | 1.3565 (+171 %, PASS) | not measured |
 | pfd_transfer | - | <=20m | 484u (+98 %, PASS) | not measured | 2.3348m (+88 %, PASS) | not measured | 428.8u (+98 %, PASS) | not measured |
 | pull_in | - | >=1 | not measured (short form) | not measured | not measured (short form) | not measured | not measured (short form) | not measured |
@@ -60,7 +60,7 @@ not met, with its best figure, is listed by `make unmet`.
 | `sg13g2/ff/schematic/duty.meas` | short | 2026-12-18T00:17:52Z | c573f8b3c73d+dirty | ngspice-45 | 582 s | fresh |
 | `sg13g2/ff/schematic/inv_delay.meas` | short | 2026-12-18T00:06:48Z | c573f8b3c73d+dirty | ngspice-45 | 2 s | fresh |
 | `sg13g2/ff/schematic/pfd.meas` | short | 2026-12-18T00:08:09Z | c573f8b3c73d+dirty | ngspice-45 | 45 s | fresh |
-| `sg13g2/ff/schematic/pll_lock.meas` | short | 2026-12-17T16:51:36Z | c9fe3d95c28c | ngspice-45 | 2011 s | stale |
+| `sg13g2/ff/schematic/pll_lock.meas` | short | 2026-12-18T00:47:00Z | 173d4bb28e09 | ngspice-45 | 2227 s | fresh |
 | `sg13g2/ff/schematic/spo_cb.meas` | short | 2026-12-18T00:08:58Z | c573f8b3c73d+dirty | ngspice-45 | 36 s | fresh |
 | `sg13g2/ff/schematic/vco_startup.meas` | short | 2026-12-18T00:09:10Z | c573f8b3c73d+dirty | ngspice-45 | 63 s | fresh |
 | `sg13g2/ff/schematic/vco_tuning.meas` | short | 2026-12-18T00:05:56Z | c573f8b3c73d+dirty | ngspice-45 | 100 s | fresh |
@@ -540,34 +540,34 @@ not met, with its best figure, is listed by `make unmet`.
 
 | figure | tt | ss | ff |
 |---|---|---|---|
-| duty_clk | 50.528 | 50.543 | 50.144 |
-| f_pre1_n20 | 1.2737G | 1.0853G | 1.2706G |
-| f_pre2_n20 | 1.0528G | 1.0429G | 1.0349G |
-| f_pre3_n20 | 1.0117G | 1.0151G | 1.0117G |
-| fb_mean | 49.986M | 49.976M | 49.978M |
+| duty_clk | 50.528 | 50.543 | 50.817 |
+| f_pre1_n20 | 1.2737G | 1.0853G | 1.3479G |
+| f_pre2_n20 | 1.0528G | 1.0429G | 1.0955G |
+| f_pre3_n20 | 1.0117G | 1.0151G | 1.0303G |
+| fb_mean | 49.986M | 49.976M | 49.966M |
 | fref_lock | 50M | 50M | 50M |
-| fref_n20 | 49.99M | 49.978M | 49.985M |
+| fref_n20 | 49.99M | 49.978M | 49.988M |
 | locked_n20 | 1 | 1 | 1 |
-| mm_after | -456.76m | -568.47m | 738.48m |
+| mm_after | -456.76m | -568.47m | 738.49m |
 | mm_code0 | 6.9915 | 5.4649 | 7.1551 |
 | mm_code1 | 5.4566 | 3.9216 | 5.5119 |
 | mm_code2 | 3.9448 | 2.4021 | 3.895 |
 | mm_code3 | 2.4555 | 905.44m | 2.3042 |
-| mm_code4 | 988.75m | -568.47m | 738.48m |
-| mm_code5 | -456.76m | -2.0206 | -802.48m |
+| mm_code4 | 988.75m | -568.47m | 738.49m |
+| mm_code5 | -456.76m | -2.0206 | -802.46m |
 | mm_code6 | -1.8807 | -3.4511 | -2.3195 |
 | mm_code7 | -3.2843 | -4.8605 | -3.8129 |
-| p_total | 2.4181m | 2.0534m | 2.3894m |
+| p_total | 2.4181m | 2.0534m | 2.8627m |
 | slips_n20 | 0 | 0 | 0 |
-| spo_abs_trim | 20.36p | 4.65p | 18.18p |
-| spo_drift_n20 | 23.12p | 46.58p | 16.96p |
-| spo_n20 | -20.36p | 4.65p | -18.18p |
-| t_lock_max | 420n | 480n | 420n |
-| t_lock_n20 | 420n | 480n | 420n |
+| spo_abs_trim | 20.36p | 4.65p | 24.01p |
+| spo_drift_n20 | 23.12p | 46.58p | 19.4p |
+| spo_n20 | -20.36p | 4.65p | -24.01p |
+| t_lock_max | 420n | 480n | 440n |
+| t_lock_n20 | 420n | 480n | 440n |
 | trim_code | 5 | 4 | 4 |
-| vctl_n20 | 612.53m | 659.65m | 590.23m |
+| vctl_n20 | 612.53m | 659.65m | 552.21m |
 | vdd | 1.2 | 1.08 | 1.32 |
-| vpre_n20 | 613.1m | 661.35m | 591.27m |
+| vpre_n20 | 613.1m | 661.35m | 554.04m |
 
 ### pll_mc
 

@@ -105,8 +105,8 @@ not met, with its best figure, is listed by `make unmet`.
 | `sky130/faults/dly_short.fault` (caught) | short | 2026-12-17T23:54:01Z | aaf228ea12e5+dirty | ngspice-45 | - | fresh |
 | `sky130/faults/dn_half.fault` (caught) | short | 2026-12-17T23:53:43Z | aaf228ea12e5+dirty | ngspice-45 | - | fresh |
 | `sky130/faults/dn_half_cb.fault` (caught) | short | 2026-12-17T23:54:34Z | aaf228ea12e5+dirty | ngspice-45 | - | fresh |
-| `sky130/faults/dn_half_loop.fault` (MISSED) | short | 2026-12-17T17:00:08Z | c9fe3d95c28c | ngspice-45 | - | stale |
-| `sky130/faults/r1_open.fault` (caught) | short | 2026-12-17T17:00:34Z | c9fe3d95c28c | ngspice-45 | - | stale |
+| `sky130/faults/dn_half_loop.fault` (caught) | short | 2026-12-18T00:43:13Z | c573f8b3c73d+dirty | ngspice-45 | - | fresh |
+| `sky130/faults/r1_open.fault` (caught) | short | 2026-12-18T00:46:07Z | 173d4bb28e09 | ngspice-45 | - | fresh |
 
 ## Every measured figure (schematic view)
 
