@@ -335,6 +335,13 @@ Fewer than two corners with a fresh committed result (corners with one): supply 
   50.4 %); SKY130 ss 974 MHz 48.9 %, tt 1261 MHz 46.96 % (below the duty row's 48 %: the SKY130
   extracted duty sits 2..3 % under its schematic).
 
+- The short form of pll_tuning (bottom and top point, CI) and the full form do not give the top
+  point bit for bit: ngspice starts each point's Newton iterations from the last solution, so
+  the top point's operating point comes by another path after one point than after seven
+  (SKY130 tt extraction, commit f134711: f 1.44702 against 1.44469 GHz, 1.6e-3; duty 1.0e-3;
+  power 2.1e-3; the clean-clone CI run's short form against the committed full form). The
+  bench header's "the same two points of the same procedure" holds to that; the CI comparison
+  (`tests/pex_tuning_cases.tcl`) allows 5e-3.
 - Where it stands (the merged design at commit 423ac3d; `make pex-tuning KIT=<kit> MODE=full`,
   results/<kit>/<corner>/extracted/pll_tuning.meas): the extracted PLL tunes 26 MHz .. 1.445 GHz
   (SKY130 tt), 26 MHz .. 1.082 GHz (ss), 50 MHz .. 1.640 GHz (SG13G2 tt), 68 MHz .. 1.041 GHz
