@@ -67,10 +67,15 @@ if {[catch {exec git -C $top ls-files} files]} {
 }
 
 # ---- planted lines: each must be caught, the control must not
-set planted {
-    numbered_copy  docs/x.md   {as in docs/references/000_e2f69d0d52abab82.txt, figure 2}
-    numbered_name  docs/x.md   {the PFD of 001_c587b72a3164e8ae}
-    file_name      docs/x.md   {see pll-clock-generator-32mhz-1ghz-dynamic-latch-pfd, section 2.1}
+# (the numbered names and the document's file name are made here, so that no such name stands
+# in this file: a made-up number-and-hex name, and the first document name of the folder)
+set numbered "[format %03d 0]_[string repeat 0f 8]"
+set docname [expr {[llength $docnames] ? [lindex $docnames 1] : "no-document"}]
+set planted [list \
+    numbered_copy  docs/x.md   "as in docs/references/$numbered.txt, figure 2" \
+    numbered_name  docs/x.md   "the PFD of [format %03d 1]_[string repeat a5 8]" \
+    file_name      docs/x.md   "see $docname, section 2.1"]
+lappend planted {*}{
     bare_paper     netlist/x.sp {* after the paper's figure 14}
     bare_papers    docs/x.md   {both papers agree}
     number_md      docs/x.md   {the VIC of [1] is more linear}
