@@ -33,6 +33,15 @@ foreach c $cells {
 if {![llength $cells]} { puts "ABUT $kitname: FAIL (no cells given)"; set st 1 }
 file mkdir [file join $top build $kitname signoff]
 foreach f [glob -nocomplain -directory [file join $top build $kitname signoff] abut_*.res] { file delete $f }
+# DRC of one drawn cell (signoff/drc.tcl): {exit status, result line}; the line says FAIL when
+# the script gives none.
+proc drc_line {cell} {
+    global so kitname
+    set rc [catch {exec tclsh [file join $so drc.tcl] $kitname $cell 2>@1} out]
+    set line [lsearch -inline -regexp [split $out \n] "^DRC $kitname $cell "]
+    if {$line eq ""} { set line "DRC $kitname $cell FAIL (no result: [lindex [split [string trim $out] \n] end])" }
+    list $rc $line
+}
 # row groups placed by the tiler's own rules: the composite whose DRC checks them as placed
 set tiled {ring vco}
 dict for {g lst} $groups {
@@ -41,17 +50,15 @@ dict for {g lst} $groups {
         set comp [dict get $tiled $g]
         set gds [file join $laydir $comp.gds]
         if {![file exists $gds]} {
-            set line "DRC $kitname $comp FAIL (no $gds: the tiled composite that places the $g group is not drawn)"
+            set rc 1; set line "DRC $kitname $comp FAIL (no $gds: the tiled composite that places the $g group is not drawn)"
         } else {
-            set rc [catch {exec tclsh [file join $so drc.tcl] $kitname $comp 2>@1} out]
-            set line [lsearch -inline -regexp [split $out \n] "^DRC $kitname $comp "]
-            if {$line eq ""} { set line "DRC $kitname $comp FAIL (no result: [lindex [split [string trim $out] \n] end])" }
+            lassign [drc_line $comp] rc line
         }
         set fh [open [file join $top build $kitname signoff $name.res] w]
         puts $fh [list $g [lmap e $lst {lindex $e 0}] $line]
         close $fh
         puts "ABUT $kitname $g: [join [lmap e $lst {lindex $e 0}] {, }] as the tiler places them in $comp\n  $line"
-        if {![regexp { PASS } $line]} { set st 1 }
+        if {$rc || ![regexp { PASS } $line]} { set st 1 }
         continue
     }
     lappend lst [lindex $lst 0]
@@ -75,9 +82,7 @@ dict for {g lst} $groups {
     if {![file exists [file join $laydir $name.gds]]} {
         set rc 1; set line "DRC $kitname $name FAIL (no layout drawn, see [file rootname $sc].log)"
     } else {
-        set rc [catch {exec tclsh [file join $so drc.tcl] $kitname $name 2>@1} out]
-        set line [lsearch -inline -regexp [split $out \n] "^DRC $kitname $name "]
-        if {$line eq ""} { set line "DRC $kitname $name FAIL (no result: [lindex [split [string trim $out] \n] end])" }
+        lassign [drc_line $name] rc line
     }
     set fh [open [file join $top build $kitname signoff $name.res] w]
     puts $fh [list $g [lmap e [lrange $lst 0 end-1] {lindex $e 0}] $line]
