@@ -4,9 +4,11 @@ KIT     ?= sky130
 KITS    := sky130 sg13g2
 CORNERS := tt ss ff
 MODE    ?= short
-# Short forms land in build/, full forms (make full) in build/full/.
-OUT     := $(if $(filter full,$(MODE)),build/full,build)
+# Short forms land in build/, full forms (make full) in build/full/, the ends form of the VCO
+# tuning (CI over the PVT matrix, make pvt-ci) in build/ends/.
+OUT     := $(if $(filter full,$(MODE)),build/full,$(if $(filter ends,$(MODE)),build/ends,build))
 TCLSH   := tclsh
+comma   := ,
 
 # Benches per issue; each runs at every corner and writes $(OUT)/<kit>/<corner>/<bench>.meas.
 BENCHES_M1  := device_char inv_delay
@@ -60,6 +62,9 @@ help:
 	@echo "  composites  the composite cells and the whole PLL tiled by layout/tiler.tcl for KIT"
 	@echo "  signoff     composites signed off, then the whole PLL: fill, full DRC with density, LVS, RC extraction, guard rings"
 	@echo "  signoff-pll the whole PLL's sign-off alone (composites tiled, not signed off one by one)"
+	@echo "  pvt         every bench of spec(pvt,benches) at every point of the PVT matrix for KIT (5 processes x 3 temperatures x 3 supplies + 6), then the rows there"
+	@echo "  pvt-ci      the bias bench and the VCO tuning's ends form at every point of the PVT matrix for KIT (CI), the ends against the committed short form"
+	@echo "  pvt-report  the rows over the PVT matrix and the worst point of each, from build/ and results/ (check/pvt.tcl)"
 	@echo "  datasheet   docs/datasheet-<kit>.md for both kits from the committed results (results/)"
 	@echo "  docs        the generated blocks of README.md and docs/porting.md from the committed results"
 	@echo "  plots       docs/img/<kit>/*.png from the run folders of build/"
@@ -122,6 +127,12 @@ check:
 # Issue groups: their benches at three corners, then their rows.
 frontend: $(call meas_of,$(KIT),$(BENCHES_FE))
 	$(TCLSH) check/check.tcl -build $(OUT) -kits $(KIT) -corners "$(CORNERS)" -rows "$(ROWS_FE)"
+
+# The groups' benches alone (CI: their rows are judged by the unmet list, where a failing row is
+# a listed miss, not a failed run; the targets above fail on any failing row).
+.PHONY: frontend-benches vco-benches
+frontend-benches: $(call meas_of,$(KIT),$(BENCHES_FE))
+vco-benches: $(call meas_of,$(KIT),$(BENCHES_VCO))
 
 vco: $(call meas_of,$(KIT),$(BENCHES_VCO))
 	$(TCLSH) check/check.tcl -build $(OUT) -kits $(KIT) -corners "$(CORNERS)" -rows "$(ROWS_VCO)"
@@ -349,6 +360,30 @@ pex-tuning: $(foreach c,$(CORNERS),$(OUT)/pex/$(KIT)/$(c)/pll_tuning.meas)
 	@for c in $(CORNERS); do echo "pll_tuning $(KIT) $$c extracted:" `grep -E '^(fmin|fmax|duty_min|duty_max|p_top) ' $(OUT)/pex/$(KIT)/$$c/pll_tuning.meas`; done
 pex-tuning-c: $(foreach c,$(CORNERS),$(OUT)/pexc/$(KIT)/$(c)/pll_tuning.meas)
 	@for c in $(CORNERS); do echo "pll_tuning $(KIT) $$c C-only:" `grep -E '^(fmin|fmax|duty_min|duty_max|p_top) ' $(OUT)/pexc/$(KIT)/$$c/pll_tuning.meas`; done
+
+# ---- the PVT matrix (issue 26): the benches of spec(pvt,benches) at every point of spec(pvt)
+# (5 processes x 3 temperatures x 3 supplies, and the extreme devices with the opposite R/C:
+# spec/spec.tcl), short forms, one run folder and one ngspice thread per point and bench:
+# $(OUT)/<kit>/<point>/<bench>.meas, kept by make results like the corners' (commit them). The
+# benches are listed bench by bench (every point of the cheap ones first), so that make -jN
+# fills the points of one bench before the next. make pvt-report: the rows over the matrix and
+# the worst point of each (check/pvt.tcl).
+spec_list  = $(shell echo 'source spec/spec.tcl; puts $$spec($(1))' | $(TCLSH))
+PVT_POINTS  := $(call spec_list,pvt)
+PVT_BENCHES := $(call spec_list,pvt$(comma)benches)
+pvt_meas = $(foreach b,$(3),$(foreach p,$(PVT_POINTS),$(1)/$(2)/$(p)/$(b).meas))
+.PHONY: pvt pvt-ci pvt-report
+pvt: $(call pvt_meas,$(OUT),$(KIT),$(PVT_BENCHES))
+	$(TCLSH) check/pvt.tcl -kits $(KIT)
+# CI: the bias bench (short form) and the VCO tuning in its ends form (the short form's first and
+# last points, build/ends/) at every point, the ends held against the committed short form
+# (tests/pvt_cases.tcl -ends); the rows are judged by the unmet list.
+pvt-ci:
+	$(MAKE) --no-print-directory MODE=short $(call pvt_meas,build,$(KIT),bias)
+	$(MAKE) --no-print-directory MODE=ends $(call pvt_meas,build/ends,$(KIT),vco_tuning)
+	$(TCLSH) tests/pvt_cases.tcl -ends $(KIT)
+pvt-report:
+	$(TCLSH) check/pvt.tcl -kits $(KIT)
 
 # ---- CI short form, both kits
 test: tools

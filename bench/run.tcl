@@ -1,6 +1,6 @@
 #!/usr/bin/env tclsh
 # Runs one ngspice bench for one kit and corner.
-# Usage: tclsh bench/run.tcl <kit> <corner> <bench> [-mode short|full] [-netlist F] [-out DIR] [-mm 1]
+# Usage: tclsh bench/run.tcl <kit> <corner> <bench> [-mode short|full|ends] [-netlist F] [-out DIR] [-mm 1]
 #                            [-view schematic|extracted]
 # The result starts with a provenance header (check/prov.tcl): kit, corner, view, bench, mode,
 # the hash of every input that made it, the time, commit and simulator. -view names what the
@@ -83,7 +83,10 @@ puts $fh ".option method=gear"
 source [file join $top analysis pll.tcl]
 load_kit $kitname
 lassign [control_range [dict get $c vdd]] vc_lo vc_hi
-set params [list vdd [dict get $c vdd] vdd_nom $kit(vdd) short [expr {$opt(-mode) eq "short"}] mm $opt(-mm) \
+# the form: short (CI), full, or ends (the VCO tuning at the two ends of the control range only:
+# the CI's form over the PVT matrix; a bench that knows no ends form runs its full form)
+if {$opt(-mode) ni {short full ends}} { puts stderr "run.tcl: -mode short|full|ends"; exit 2 }
+set params [list vdd [dict get $c vdd] vdd_nom $kit(vdd) short [expr {$opt(-mode) eq "short"}] ends [expr {$opt(-mode) eq "ends"}] mm $opt(-mm) \
                 vc_lo $vc_lo vc_hi $vc_hi vc_mid [expr {($vc_lo + $vc_hi)/2.0}] trim_nom $sz(trim_nom) \
                 i0 $dsn(i0)]
 foreach k [lsort [array names kit bp,*]] { lappend params [string range $k 3 end] $kit($k) }

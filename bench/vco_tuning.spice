@@ -10,7 +10,9 @@
 * Kvco at the band edges, a monotonicity flag (from 100 MHz up) and a flag that the VCO
 * oscillates at every point; fmin and fmax (the least and greatest frequency of the curve) and
 * the least and greatest Kvco inside the band are declared reductions of those (bench/run.tcl).
-* The curve goes to vco_curve.txt (vctl f) for plots.
+* The curve goes to vco_curve.txt (vctl f) for plots. Forms: full 21 points, short 8, ends 2 (the
+* bottom and the top of the range, the short form's first and last points: what CI runs at
+* every point of the PVT matrix, held against the committed short form by tests/pvt_cases.tcl).
 *@ may-fail t1 t3
 *@ reduce fmin min f_p*
 *@ reduce fmax max f_p*
@@ -36,6 +38,10 @@ let vh = p_vdd/2
 let npts = 21
 if p_short = 1
   let npts = 8
+end
+* the ends form (CI over the PVT matrix): the first and the last point of the short form
+if p_ends = 1
+  let npts = 2
 end
 let vc = vector(npts)
 let fv = vector(npts)

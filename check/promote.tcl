@@ -2,7 +2,8 @@
 # Keeps the fresh results of a run as committed result files (make results): every stamped,
 # fresh bench result of build/ (schematic: build/<kit>/<corner>/, full forms build/full/...;
 # extracted: build/pex/<kit>/<corner>/) is copied, header and all, to
-# results/<kit>/<corner>/<view>/<bench>.meas, and every fresh netlist-fault verdict
+# results/<kit>/<corner>/<view>/<bench>.meas (a point of the PVT matrix, spec(pvt), as its
+# corner: results/<kit>/<point>/schematic/), and every fresh netlist-fault verdict
 # (build/faults/<fault>/<kit>.fault) to results/<kit>/faults/<fault>.fault. A full form wins
 # over a short one of the same bench. Stale or unstamped files are never copied; a committed
 # result that is stale and has no fresh successor is left as it is (check/unmet.tcl lists it).
@@ -12,11 +13,13 @@ set top [file normalize [file join $here ..]]
 array set opt [list -build [file join $top build] -results [file join $top results] -kits {sky130 sg13g2}]
 array set opt $argv
 source [file join $here prov.tcl]
+source [file join $top spec spec.tcl]
 set B [file normalize $opt(-build)]; set R [file normalize $opt(-results)]
 set n 0; set skipped 0
 foreach kit $opt(-kits) {
-    foreach corner {tt ss ff} {
-        foreach view {schematic extracted} {
+    # the spec's corners (both views) and the points of the PVT matrix (schematic only)
+    foreach corner [concat {tt ss ff} $spec(pvt)] {
+        foreach view [expr {$corner in {tt ss ff} ? {schematic extracted} : {schematic}}] {
             set pick [dict create]
             foreach d [prov_build_dirs $B $kit $corner $view] {
                 foreach f [lsort [glob -nocomplain [file join $d *.meas]]] {

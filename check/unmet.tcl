@@ -6,8 +6,9 @@
 # each item that is not built, not measured, stale or measured and failing:
 #   UNMET <kit> <corner> <view> <item> best=<figure|none> limit=<limit> attempts=<n> <state>
 # (cells: corner '-', view drc|lvs|pex; benches, faults, later releases: corner '-', view
-# bench|fault|later), then 'N unmet'. A Monte Carlo row whose result has fewer runs than the
-# row asks (spec 'runs') is not measured.
+# bench|fault|later), then 'N unmet'. Over the PVT matrix (issue 26): every row that reads only
+# benches of the matrix x kit x point of spec(pvt) (the point as its corner), schematic view.
+# A Monte Carlo row whose result has fewer runs than the row asks (spec 'runs') is not measured.
 #
 # Where a figure comes from (a figure is measured in this run, read from a fresh committed
 # result, or listed): for a row, each bench it reads is taken from the first FRESH result of
@@ -99,7 +100,38 @@ proc vals_text {c} {
     join [lmap v [dict get $c vals] {string cat [fmt $v] $u}] ,
 }
 
-# rows
+# rows: one item per row x kit x corner x view; over the PVT matrix (spec(pvt), issue 26), one
+# per row of spec_pvt_rows x kit x point in the schematic view (the matrix is run on the schematic)
+proc row_item {kit corner view row} {
+    global pick
+    set r [spec_row $row $view]
+    set refs [dict get $r meas]
+    if {[dict exists $r cross]} { lappend refs [lindex [dict get $r cross] 0] }
+    set benches [lsort -unique [lmap x $refs {lindex [split $x .] 0}]]
+    set worst fresh
+    array unset pick
+    foreach b $benches {
+        # a row some forms of the bench do not measure (pull_in, the extracted duty:
+        # full form only) reads the first result of a form it takes
+        lassign [resolve $kit $corner $view $b [expr {[dict exists $r modes] ? [dict get $r modes] : {}}]] s f
+        if {$s eq "none"} { set worst none } elseif {$s eq "stale" && $worst eq "fresh"} { set worst stale }
+        if {$f ne {}} { set pick($kit,$corner,$b) $f }
+    }
+    set lim "[limit_text [dict get $r kind] [dict get $r limit,$kit]][dict get $r unit]"
+    set c [check_row $kit $corner $row $view]
+    set best [vals_text $c]
+    # a Monte Carlo of too few runs is no figure
+    if {$worst eq "fresh" && [dict get $c short]} {
+        set worst none
+        set best "[fmt [dict get $c runs]]-runs(needs-[lindex [dict get $r runs] 1])"
+    }
+    switch $worst {
+        fresh { set state [expr {[dict get $c verdict] eq "PASS" ? "met" : "failing"}] }
+        stale { set state stale }
+        none  { set state not-measured }
+    }
+    item $kit $corner $view $row $state $best $lim [dict create vals [dict get $c vals] kind [dict get $c kind] lim [dict get $c lim] unit [dict get $c unit] benches $benches]
+}
 set allrows [concat $spec(rows) [spec_extra_rows]]
 foreach kit $kits {
     foreach view $request(views) {
@@ -107,34 +139,12 @@ foreach kit $kits {
             foreach row $allrows {
                 set r [spec_row $row $view]
                 if {[dict exists $r corners] && $corner ni [dict get $r corners]} continue
-                set refs [dict get $r meas]
-                if {[dict exists $r cross]} { lappend refs [lindex [dict get $r cross] 0] }
-                set benches [lsort -unique [lmap x $refs {lindex [split $x .] 0}]]
-                set worst fresh
-                array unset pick
-                foreach b $benches {
-                    # a row some forms of the bench do not measure (pull_in, the extracted duty:
-                    # full form only) reads the first result of a form it takes
-                    lassign [resolve $kit $corner $view $b [expr {[dict exists $r modes] ? [dict get $r modes] : {}}]] s f
-                    if {$s eq "none"} { set worst none } elseif {$s eq "stale" && $worst eq "fresh"} { set worst stale }
-                    if {$f ne {}} { set pick($kit,$corner,$b) $f }
-                }
-                set lim "[limit_text [dict get $r kind] [dict get $r limit,$kit]][dict get $r unit]"
-                set c [check_row $kit $corner $row $view]
-                set best [vals_text $c]
-                # a Monte Carlo of too few runs is no figure
-                if {$worst eq "fresh" && [dict get $c short]} {
-                    set worst none
-                    set best "[fmt [dict get $c runs]]-runs(needs-[lindex [dict get $r runs] 1])"
-                }
-                switch $worst {
-                    fresh { set state [expr {[dict get $c verdict] eq "PASS" ? "met" : "failing"}] }
-                    stale { set state stale }
-                    none  { set state not-measured }
-                }
-                item $kit $corner $view $row $state $best $lim [dict create vals [dict get $c vals] kind [dict get $c kind] lim [dict get $c lim] unit [dict get $c unit] benches $benches]
+                row_item $kit $corner $view $row
             }
         }
+    }
+    foreach point $spec(pvt) {
+        foreach row [spec_pvt_rows] { row_item $kit $point schematic $row }
     }
 }
 
@@ -417,8 +427,8 @@ foreach e $expects {
 # ---- this run's results against the committed ones
 proc agree {a b} { expr {$a == $b || abs($a - $b) <= 1e-3 * max(abs($a), abs($b))} }
 foreach kit $kits {
-    foreach corner $request(corners) {
-        foreach view $request(views) {
+    foreach corner [concat $request(corners) $spec(pvt)] {
+        foreach view [expr {$corner in $request(corners) ? $request(views) : {schematic}}] {
             foreach d [prov_build_dirs $B $kit $corner $view] {
               foreach f [glob -nocomplain [file join $d *.meas]] {
                 set bench [file rootname [file tail $f]]

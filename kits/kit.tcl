@@ -10,6 +10,33 @@ proc load_kit {name} {
     if {![file exists $f]} { error "unknown kit '$name' (no $f)" }
     if {![info exists env(PDK_ROOT)]} { error "PDK_ROOT is not set" }
     uplevel #0 [list source $f]
+    kit_pvt_expand
+}
+
+# The PVT matrix (spec(pvt), issue 26) from the kit table's three lists:
+#   kit(pvt,process)  {<process> {<model sections of a corner record>} ...}
+#   kit(pvt,temps)    {<name> <temperature in C> ...}
+#   kit(pvt,supplies) {<name> <times the nominal supply> ...}
+#   kit(pvt,only)     {<process> {<temperature name> ...} ...}: a process run at those
+#                     temperatures only (every one where it is not named)
+# Every point <process>_<temperature>_<supply> becomes a corner record kit(corner,<point>) (the
+# sections, temp, vscale), in that order in kit(pvt); a record the table already sets for a
+# point is kept as the table writes it. A kit table without kit(pvt,process) has no matrix.
+proc kit_pvt_expand {} {
+    global kit
+    set kit(pvt) {}
+    if {![info exists kit(pvt,process)]} return
+    set only [expr {[info exists kit(pvt,only)] ? $kit(pvt,only) : {}}]
+    foreach {p secs} $kit(pvt,process) {
+        foreach {tn t} $kit(pvt,temps) {
+            if {[dict exists $only $p] && $tn ni [dict get $only $p]} continue
+            foreach {sn v} $kit(pvt,supplies) {
+                set pt ${p}_${tn}_$sn
+                lappend kit(pvt) $pt
+                if {![info exists kit(corner,$pt)]} { set kit(corner,$pt) [concat $secs [list temp $t vscale $v]] }
+            }
+        }
+    }
 }
 
 # Expands $PDK_ROOT (and other env vars) in a kit string.

@@ -50,6 +50,22 @@ set kit(corners)   {tt ss ff}
 set kit(corner,tt) {mos mos_tt res res_typ cap cap_typ temp 27  vscale 1.0}
 set kit(corner,ss) {mos mos_ss res res_wcs cap cap_wcs temp 125 vscale 0.9}
 set kit(corner,ff) {mos mos_ff res res_bcs cap cap_bcs temp -40 vscale 1.1}
+# The PVT matrix (spec(pvt); kits/kit.tcl kit_pvt_expand makes a corner record of every point):
+# the model sections of each process (sf: slow nMOS, fast pMOS; ssrl, ffrh: the extreme devices
+# with the opposite R/C), the temperatures, the supplies, and the processes run at some
+# temperatures only.
+set kit(pvt,process) {
+    tt   {mos mos_tt res res_typ cap cap_typ}
+    ss   {mos mos_ss res res_wcs cap cap_wcs}
+    ff   {mos mos_ff res res_bcs cap cap_bcs}
+    sf   {mos mos_sf res res_typ cap cap_typ}
+    fs   {mos mos_fs res res_typ cap cap_typ}
+    ssrl {mos mos_ss res res_bcs cap cap_bcs}
+    ffrh {mos mos_ff res res_wcs cap cap_wcs}
+}
+set kit(pvt,temps)    {m40 -40 27 27 125 125}
+set kit(pvt,supplies) {lo 0.9 nom 1.0 hi 1.1}
+set kit(pvt,only)     {ssrl 125 ffrh m40}
 # Tools.
 set kit(magicrc)   {$PDK_ROOT/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc}
 set kit(netgen_setup) {$PDK_ROOT/ihp-sg13g2/libs.tech/netgen/ihp-sg13g2_setup.tcl}

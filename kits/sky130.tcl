@@ -71,6 +71,24 @@ set kit(corners)   {tt ss ff}
 set kit(corner,tt) {mos tt res nom  cap nom  rescap res_typical__cap_typical temp 27  vscale 1.0}
 set kit(corner,ss) {mos ss res high cap high rescap res_high__cap_high       temp 125 vscale 0.9}
 set kit(corner,ff) {mos ff res low  cap low  rescap res_low__cap_low         temp -40 vscale 1.1}
+# The PVT matrix (spec(pvt); kits/kit.tcl kit_pvt_expand makes a corner record of every point):
+# the model sections of each process (the spec's sf: slow nMOS, fast pMOS; ssrl, ffrh: the
+# extreme devices with the opposite R/C), the temperatures, the supplies, and the processes run at
+# some temperatures only. The kit names its skewed sections the other way round: its 'sf'
+# section loads fast nMOS and slow pMOS (bench/corner_char.spice at 27 C: nMOS drive +5.6 %,
+# pMOS -12.4 % against tt; tests/corner_cases.tcl), so the spec's sf loads the kit's 'fs'.
+set kit(pvt,process) {
+    tt   {mos tt res nom  cap nom  rescap res_typical__cap_typical}
+    ss   {mos ss res high cap high rescap res_high__cap_high}
+    ff   {mos ff res low  cap low  rescap res_low__cap_low}
+    sf   {mos fs res nom  cap nom  rescap res_typical__cap_typical}
+    fs   {mos sf res nom  cap nom  rescap res_typical__cap_typical}
+    ssrl {mos ss res low  cap low  rescap res_low__cap_low}
+    ffrh {mos ff res high cap high rescap res_high__cap_high}
+}
+set kit(pvt,temps)    {m40 -40 27 27 125 125}
+set kit(pvt,supplies) {lo 0.9 nom 1.0 hi 1.1}
+set kit(pvt,only)     {ssrl 125 ffrh m40}
 # Instance parameter that switches mismatch on (none needed: MC_MM_SWITCH in the deck does it).
 set kit(mm_inst)   {}
 # Tools.

@@ -25,7 +25,7 @@ set spec(rows) {supply vco_range reference power lock spo mismatch duty trim_cov
 # list above, the cell, bench, fault and later-release maps at the end, or a per-kit key), sorted.
 proc spec_extra_rows {} {
     global spec
-    lsort [lmap n [array names spec] {expr {[string match *,* $n] || $n in {rows cells benches faults later} || $n in $spec(rows) ? [continue] : $n}}]
+    lsort [lmap n [array names spec] {expr {[string match *,* $n] || $n in {rows cells benches faults later pvt} || $n in $spec(rows) ? [continue] : $n}}]
 }
 
 # The request names the nominal supply (1.8 V, 1.2 V); the row holds the supply the loop ran from
@@ -265,6 +265,65 @@ proc spec_row {row {view schematic}} {
 set spec(corner,tt) {device typical R typical C typical temp 27  supply 1.0}
 set spec(corner,ss) {device slow    R high    C high    temp 125 supply 0.9}
 set spec(corner,ff) {device fast    R low     C low     temp -40 supply 1.1}
+
+# ---- the PVT matrix (issue 26): a microcontroller die runs over -40..125 C and a +/-10 % supply
+# at whatever process it lands on. The three corners above pair slow devices with the hot, low
+# supply and fast ones with the cold, high supply; the matrix also runs slow devices cold, fast
+# devices hot, the skewed processes (sf: slow nMOS with fast pMOS; fs the reverse) and each
+# process at every supply. R and C: typical with tt, sf and fs; the extreme devices with the
+# R/C that slows the same paths (ss, ff as the corners above), and also with the opposite R/C
+# where that is the worse case of a row: the bias reference is a constant-gm (beta-multiplier)
+# cell, Iref = 2/(mu Cox (W/L) R^2) (1 - 1/sqrt(K))^2, so the CP currents (every code), the
+# VIC's bias and the VCO's standby current run highest with slow devices (low mu), low R and the
+# hot end (mu falls with temperature), and lowest with fast devices, high R and the cold end:
+# ssrl (slow devices, low R and C) at 125 C and ffrh (fast devices, high R and C) at -40 C, at
+# every supply. Points are named <process>_<temperature>_<supply> (m40 = -40 C; lo, nom, hi =
+# 0.9, 1.0, 1.1 times the nominal supply): 5 x 3 x 3 + 2 x 3 = 51 per kit. Each point is a
+# corner record like the three above (spec(corner,<point>)); every kit table's points
+# (kits/kit.tcl kit_pvt_expand) are held against them by tests/corner_cases.tcl.
+set spec(pvt,process) {
+    tt   {device typical R typical C typical}
+    ss   {device slow    R high    C high}
+    ff   {device fast    R low     C low}
+    sf   {device sf      R typical C typical}
+    fs   {device fs      R typical C typical}
+    ssrl {device slow    R low     C low}
+    ffrh {device fast    R high    C high}
+}
+set spec(pvt,temps)    {m40 -40 27 27 125 125}
+set spec(pvt,supplies) {lo 0.9 nom 1.0 hi 1.1}
+set spec(pvt,only)     {ssrl 125 ffrh m40}
+set spec(pvt) {}
+foreach {p rec} $spec(pvt,process) {
+    foreach {tn t} $spec(pvt,temps) {
+        if {[dict exists $spec(pvt,only) $p] && $tn ni [dict get $spec(pvt,only) $p]} continue
+        foreach {sn v} $spec(pvt,supplies) {
+            lappend spec(pvt) ${p}_${tn}_$sn
+            set spec(corner,${p}_${tn}_$sn) [concat $rec [list temp $t supply $v]]
+        }
+    }
+}
+unset -nocomplain p rec tn t sn v
+# The benches run at every point of the matrix (short forms, make pvt): the bias reference and
+# its start-up, VIC I-V, VCO tuning and start-up, CP current of every code, the CP Monte Carlo
+# (mismatch after trim), PFD transfer and dead zone, both dividers, duty at the 100 MHz,
+# 500 MHz and 1 GHz points of the point's own tuning curve. Every row whose benches are all
+# among these is judged at every point (check/unmet.tcl); CI runs the first two (tests/tests.tcl).
+set spec(pvt,benches) {bias vco_tuning vic_iv cp_iv pfd cp_deadzone vco_startup divider cp_mc duty}
+# The rows judged over the matrix: every row that reads only benches of the matrix and is not
+# restricted to some corners.
+proc spec_pvt_rows {} {
+    global spec
+    set out {}
+    foreach row [concat $spec(rows) [spec_extra_rows]] {
+        set r [spec_row $row]
+        if {[dict exists $r corners]} continue
+        set ok 1
+        foreach m [dict get $r meas] { if {[lindex [split $m .] 0] ni $spec(pvt,benches)} { set ok 0 } }
+        if {$ok} { lappend out $row }
+    }
+    return $out
+}
 
 # ---- the request's cells, benches, planted faults and later releases (spec/request.tcl) as
 # this project builds them (issue 12, issue 24). Each requested cell is met per kit and check

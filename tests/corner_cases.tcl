@@ -1,20 +1,30 @@
 #!/usr/bin/env tclsh
-# Holds every kit table's corners against the spec's corner table (spec(corner,*), spec/spec.tcl):
-#   - the kit has the spec's corners, no more, no fewer (kit(corners));
-#   - temperature and supply of each corner record equal the spec's;
-#   - the device, R and C sections by what they load: bench/corner_char.spice at each corner
-#     (27 C and the nominal supply, so only the model sections differ) gives the nMOS and pMOS
-#     drive, a resistor's resistance and a MIM capacitor's capacitance; against tt's:
-#       device slow: idn AND idp more than 1 % below tt's; fast: both more than 1 % above
+# Holds every kit table's corners and PVT points against the spec's corner table
+# (spec(corner,*) and spec(pvt), spec/spec.tcl):
+#   - the kit has the spec's three corners, no more, no fewer (kit(corners)), and the spec's PVT
+#     points (kit(pvt), made by kits/kit.tcl kit_pvt_expand from the kit table's lists);
+#   - temperature and supply of each record equal the spec's;
+#   - the device, R and C sections by what they load: bench/corner_char.spice with each distinct
+#     set of model sections (27 C and the nominal supply, so only the sections differ; a point
+#     is measured through the first corner or point that loads the same sections) gives the nMOS
+#     and pMOS drive, a resistor's resistance and a MIM capacitor's capacitance; against tt's:
+#       device slow: idn AND idp more than 1 % below tt's; fast: both more than 1 % above;
+#       sf: idn more than 1 % below, idp more than 1 % above; fs: the reverse
 #       R (C) high: r (c) more than 1 % above tt's; low: more than 1 % below
-#       typical (tt): strictly between the two extreme corners' figures (held by the above)
+#       typical: within 1 % of tt's (tt itself: the reference, held by the extremes above)
 # Then planted kit tables (a copy of the sources under build/tests/corners/<case>/, one corner
-# record edited) must FAIL on the field planted:
+# record or one point edited) must FAIL on the field planted:
 #   sky130_ss_rc_nominal  SKY130 ss with the kit's nominal R/C (how the kit's ss section loads)
 #   sg13g2_ff_mos_slow    SG13G2 ff loading the slow MOS section
 #   sg13g2_ss_cap_typ     SG13G2 ss with the typical capacitor
 #   sky130_ff_temp        SKY130 ff at 27 C
 #   sg13g2_ss_supply      SG13G2 ss at the nominal supply
+#   sky130_pvt_sf_as_fs   one SKY130 point, sf_125_hi, loading the section of the spec's fs
+#   sg13g2_pvt_ssrl_rc    one SG13G2 point, ssrl_125_lo, with the high (wcs) resistor
+#   sg13g2_pvt_temp       one SG13G2 point, ffrh_m40_nom, at 27 C
+#   sky130_pvt_supply     one SKY130 point, fs_m40_hi, at the nominal supply
+#   sky130_pvt_extra      SKY130 running ssrl at 27 C too (three points the spec does not name)
+#   sky130_pvt_missing    SKY130 running ffrh at no temperature (three points of the spec missing)
 #   nokit                 a kit the machine does not have: every entry point taking a kit
 #                         (bench runner, netlist generator, hand analysis, kit paths, DRC,
 #                         datasheet, checker) must refuse it
@@ -25,35 +35,45 @@ set work [file join $top build tests corners]
 file delete -force $work
 file mkdir $work
 source [file join $top spec spec.tcl]
-set corners [lsort [lmap n [array names spec corner,*] {string range $n 7 end}]]
+set corners {tt ss ff}
 set tol 0.01
 
-# The corner figures of one kit, run from the sources under <tree>: dict corner -> dict.
-proc measure {tree kit out} {
-    set res [dict create]
-    foreach c $::corners {
-        set rc [catch {exec tclsh [file join $tree bench run.tcl] $kit $c corner_char -out $out \
-                           -netlist [file join $::top build $kit netlist cells.spice] 2>@1} msg]
-        set f [file join $out $kit $c corner_char.meas]
-        if {$rc || ![file exists $f]} { dict set res $c [dict create err "corner_char did not run: [lindex [split $msg \n] end]"]; continue }
-        set fh [open $f]; set d [dict create]
-        foreach line [split [read $fh] \n] { if {[regexp {^(\w+)\s+(\S+)$} $line -> k v]} { dict set d $k $v } }
-        close $fh
-        dict set res $c $d
-    }
-    return $res
+# The records of a kit table under <tree>, as kits/kit.tcl loads them: {corners pvt records}
+# (records: dict corner-or-point -> record).
+proc kit_records {tree kit} {
+    set got [exec tclsh << "set env(PDK_ROOT) {}; source [list [file join $tree kits kit.tcl]]; load_kit $kit
+        set r {}; foreach c \[concat \$kit(corners) \$kit(pvt)\] { lappend r \$c \$kit(corner,\$c) }
+        puts \[list \$kit(corners) \$kit(pvt) \$r\]"]
+    return $got
 }
+
+# corner_char of one corner or point, run from the sources under <tree>: a dict of its figures,
+# or {err <why>}.
+proc measure {tree kit c out} {
+    set rc [catch {exec tclsh [file join $tree bench run.tcl] $kit $c corner_char -out $out \
+                       -netlist [file join $::top build $kit netlist cells.spice] 2>@1} msg]
+    set f [file join $out $kit $c corner_char.meas]
+    if {$rc || ![file exists $f]} { return [dict create err "corner_char did not run: [lindex [split $msg \n] end]"] }
+    set fh [open $f]; set d [dict create]
+    foreach line [split [read $fh] \n] { if {[regexp {^(\w+)\s+(\S+)$} $line -> k v]} { dict set d $k $v } }
+    close $fh
+    return $d
+}
+# the model sections of a record (temperature and supply taken out)
+proc sections {rec} { dict remove $rec temp vscale }
 
 # Every difference between the kit table under <tree> and the spec's corner table.
 proc differences {tree kit run} {
     set errs {}
-    set kt [file join $tree kits $kit.tcl]
-    set got [exec tclsh << "array set kit {}; set env(PDK_ROOT) {}; source [list $kt]
-        puts \[list \$kit(corners) \[lmap c \$kit(corners) {set kit(corner,\$c)}\]\]"]
-    lassign $got kcorners records
-    if {[lsort $kcorners] ne $::corners} { lappend errs "corners {$kcorners}, spec {$::corners}" }
-    foreach c $kcorners r $records {
-        if {$c ni $::corners} continue
+    lassign [kit_records $tree $kit] kcorners kpvt records
+    if {[lsort $kcorners] ne [lsort $::corners]} { lappend errs "corners {$kcorners}, spec {$::corners}" }
+    set extra [lmap p $kpvt {expr {$p in $::spec(pvt) ? [continue] : $p}}]
+    set miss [lmap p $::spec(pvt) {expr {$p in $kpvt ? [continue] : $p}}]
+    if {[llength $extra]} { lappend errs "points the spec does not name: $extra" }
+    if {[llength $miss]} { lappend errs "points of the spec missing: $miss" }
+    set names [lmap {c r} $records {expr {[info exists ::spec(corner,$c)] ? $c : [continue]}}]
+    foreach c $names {
+        set r [dict get $records $c]
         set s $::spec(corner,$c)
         foreach {field key} {temp temp supply vscale} {
             if {![dict exists $r $key] || [dict get $r $key] != [dict get $s $field]} {
@@ -61,34 +81,46 @@ proc differences {tree kit run} {
             }
         }
     }
-    set m [measure $tree $kit [file join $::work $run]]
-    foreach c $::corners {
-        if {[dict exists $m $c err]} { lappend errs "$c: [dict get $m $c err]"; continue }
+    # one corner_char run per distinct set of sections (tt first: the reference)
+    set out [file join $::work $run]
+    set meas [dict create]
+    set names [concat tt [lmap c $names {expr {$c eq "tt" ? [continue] : $c}}]]
+    foreach c $names {
+        set key [sections [dict get $records $c]]
+        if {![dict exists $meas $key]} { dict set meas $key [measure $tree $kit $c $out] }
     }
+    dict for {key d} $meas { if {[dict exists $d err]} { lappend errs "$key: [dict get $d err]" } }
     if {[llength $errs]} { return $errs }
-    set tt [dict get $m tt]
-    foreach c $::corners {
+    set tt [dict get $meas [sections [dict get $records tt]]]
+    foreach c $names {
         if {$c eq "tt"} continue
-        set d [dict get $m $c]
+        set rec [dict get $records $c]
+        set d [dict get $meas [sections $rec]]
         set s $::spec(corner,$c)
-        foreach {field names} {device {idn idp} R r C c} {
+        set rel {}
+        foreach n {idn idp r c} { dict set rel $n [expr {[dict get $d $n] / [dict get $tt $n] - 1.0}] }
+        foreach {field checks} {device {idn idp} R r C c} {
             set want [dict get $s $field]
-            foreach n $names {
-                set rel [expr {[dict get $d $n] / [dict get $tt $n] - 1.0}]
-                set ok [switch $want {
-                    slow - low   { expr {$rel < -$::tol} }
-                    fast - high  { expr {$rel > $::tol} }
-                    typical      { expr {abs($rel) <= $::tol} }
-                    default      { expr 0 }
+            foreach n $checks {
+                set x [dict get $rel $n]
+                # the direction each figure must take for the kind the spec names
+                set dir [switch $want {
+                    slow - low  { expr -1 }
+                    fast - high { expr 1 }
+                    typical     { expr 0 }
+                    sf          { expr {$n eq "idn" ? -1 : 1} }
+                    fs          { expr {$n eq "idn" ? 1 : -1} }
+                    default     { expr 2 }
                 }]
-                if {!$ok} { lappend errs [format "%s %s %s: %s %+.2f %% against tt (spec: %s)" $c $field [dict get [kit_record $tree $kit $c] [dict get {device mos R res C cap} $field]] $n [expr {100*$rel}] $want] }
+                set ok [expr {$dir == 0 ? abs($x) <= $::tol : ($dir == 2 ? 0 : $dir * $x > $::tol)}]
+                if {!$ok} {
+                    lappend errs [format "%s %s %s: %s %+.2f %% against tt (spec: %s)" $c $field \
+                        [dict get $rec [dict get {device mos R res C cap} $field]] $n [expr {100*$x}] $want]
+                }
             }
         }
     }
     return $errs
-}
-proc kit_record {tree kit c} {
-    exec tclsh << "array set kit {}; set env(PDK_ROOT) {}; source [list [file join $tree kits $kit.tcl]]; puts \$kit(corner,$c)"
 }
 
 set npass 0; set nfail 0
@@ -101,26 +133,46 @@ foreach kit {sky130 sg13g2} {
     ok $kit [expr {![llength $e]}] [join $e "; "]
 }
 
-# planted kit tables: a copy of the sources the bench runner reads, one record edited
-proc planted {name kit c edit want} {
+# planted kit tables: a copy of the sources the bench runner reads, one record or one point
+# edited. edit: {record <corner> <string map>} edits the table's own line of a corner;
+# {point <point> <string map>} sets the point's record, as the table would, to its expanded
+# record with the map applied; {line <re> <string map>} edits the table's first line matching re.
+proc planted {name kit edit want} {
     set tree [file join $::work $name tree]
     file mkdir $tree
     foreach d {bench netlist kits analysis check} { file copy [file join $::top $d] [file join $tree $d] }
     set kt [file join $tree kits $kit.tcl]
     set fh [open $kt]; set text [read $fh]; close $fh
-    if {![regexp -line -indices "^set kit\\(corner,$c\\) (.*)$" $text -> span]} { error "planted $name: no kit(corner,$c) in $kt" }
-    set new [string replace $text {*}$span [string map $edit [string range $text {*}$span]]]
-    set fh [open $kt w]; puts -nonewline $fh $new; close $fh
-    # the edit itself must have changed the record (a map that matched nothing plants nothing)
-    if {[kit_record $tree $kit $c] eq [kit_record $::top $kit $c]} { error "planted $name: the edit {$edit} changed nothing" }
+    lassign $edit how what map
+    set before [kit_records $::top $kit]
+    switch $how {
+        record - line {
+            set re [expr {$how eq "record" ? "^set kit\\(corner,$what\\) (.*)$" : $what}]
+            if {![regexp -line -indices $re $text span]} { error "planted $name: no line {$re} in $kt" }
+            set text [string replace $text {*}$span [string map $map [string range $text {*}$span]]]
+        }
+        point {
+            set rec [dict get [lindex $before 2] $what]
+            append text "\n# planted: one point's record\nset kit(corner,$what) {[string map $map $rec]}\n"
+        }
+    }
+    set fh [open $kt w]; puts -nonewline $fh $text; close $fh
+    # the edit itself must have changed what the table loads (a map that matched nothing plants nothing)
+    if {[kit_records $tree $kit] eq $before} { error "planted $name: the edit {$edit} changed nothing" }
     set e [differences $tree $kit $name]
     ok "case $name (caught: [join $e {; }])" [expr {[llength $e] && [regexp -- $want [join $e \n]]}] "expected a difference matching {$want}, got: [join $e {; }]"
 }
-planted sky130_ss_rc_nominal sky130 ss {{res high} {res nom} {cap high} {cap nom} res_high__cap_high res_typical__cap_typical} {ss R nom: r [+-]0\.00 %.*\n?.*ss C nom: c}
-planted sg13g2_ff_mos_slow   sg13g2 ff {mos_ff mos_ss} {ff device mos_ss: idn -}
-planted sg13g2_ss_cap_typ    sg13g2 ss {cap_wcs cap_typ} {ss C cap_typ: c \+0\.00 %}
-planted sky130_ff_temp       sky130 ff {{temp -40} {temp 27}} {ff temp 27, spec -40}
-planted sg13g2_ss_supply     sg13g2 ss {{vscale 0.9} {vscale 1.0}} {ss supply 1.0, spec 0.9}
+planted sky130_ss_rc_nominal sky130 {record ss {{res high} {res nom} {cap high} {cap nom} res_high__cap_high res_typical__cap_typical}} {ss R nom: r [+-]0\.00 %.*\n?.*ss C nom: c}
+planted sg13g2_ff_mos_slow   sg13g2 {record ff {mos_ff mos_ss}} {ff device mos_ss: idn -}
+planted sg13g2_ss_cap_typ    sg13g2 {record ss {cap_wcs cap_typ}} {ss C cap_typ: c \+0\.00 %}
+planted sky130_ff_temp       sky130 {record ff {{temp -40} {temp 27}}} {ff temp 27, spec -40}
+planted sg13g2_ss_supply     sg13g2 {record ss {{vscale 0.9} {vscale 1.0}}} {ss supply 1.0, spec 0.9}
+planted sky130_pvt_sf_as_fs  sky130 {point sf_125_hi {{mos fs} {mos sf}}} {sf_125_hi device sf: idn \+}
+planted sg13g2_pvt_ssrl_rc   sg13g2 {point ssrl_125_lo {res_bcs res_wcs}} {ssrl_125_lo R res_wcs: r \+}
+planted sg13g2_pvt_temp      sg13g2 {point ffrh_m40_nom {{temp -40} {temp 27}}} {ffrh_m40_nom temp 27, spec -40}
+planted sky130_pvt_supply    sky130 {point fs_m40_hi {{vscale 1.1} {vscale 1.0}}} {fs_m40_hi supply 1.0, spec 1.1}
+planted sky130_pvt_extra     sky130 {line {^set kit\(pvt,only\).*$} {{ssrl 125} {ssrl {27 125}}}} {points the spec does not name: ssrl_27_lo ssrl_27_nom ssrl_27_hi}
+planted sky130_pvt_missing   sky130 {line {^set kit\(pvt,only\).*$} {{ffrh m40} {ffrh {}}}} {points of the spec missing: ffrh_m40_lo ffrh_m40_nom ffrh_m40_hi}
 # a kit name the machine does not have: every entry point that takes a kit must refuse it
 foreach cmd [list \
         [list tclsh bench/run.tcl nokit tt corner_char -out [file join $work nokit]] \
