@@ -5,7 +5,8 @@
 # margin and verdict, a result marked 'stale' where its inputs changed since it was made; the
 # provenance of every result (when, from which commit, short or full form, fresh or stale);
 # every figure of every schematic result per corner; then the plots found under docs/img/<kit>/
-# (drawn by check/plots.tcl from a run's folders).
+# (drawn by check/plots.tcl from a run's folders). Over the PVT matrix (issue 26): per row the
+# worst point next to tt/ss/ff, and the matrix's provenance per bench.
 # Usage: tclsh check/datasheet.tcl <kit> [-results DIR] [-out FILE]
 set ds_dir [file dirname [file normalize [info script]]]
 set top [file normalize [file join $ds_dir ..]]
@@ -105,11 +106,89 @@ puts $fh "## Design rows (no requested figure: the limit's source is given in sp
 puts $fh ""
 puts $fh [row_table $kitname [spec_extra_rows]]
 puts $fh ""
+# ---- the PVT matrix (issue 26): per row judged over it, the worst point next to tt/ss/ff
+# (check/pvt.tcl pvt_worst: the point of least margin, check/reduce.tcl), from the committed
+# results of every point (results/<kit>/<point>/schematic/)
+set pvt_rows [spec_pvt_rows]
+set ::view schematic
+# A row's figures as one short text: the value of least margin (check/reduce.tcl), both values
+# of a 'spans' row.
+proc worst_text {kind vals lim u} {
+    if {![llength $vals]} { return "no figure" }
+    if {$kind eq "spans"} { return [join [lmap v $vals {string cat [fmt $v] $u}] ", "] }
+    set ms [lmap v $vals {margin $kind [list $v] $lim}]
+    set v [lindex $vals [lindex [reduce min $ms] 1]]
+    string cat [expr {[llength $vals] > 1 ? "least margin " : ""}] [fmt $v] $u
+}
+proc corner_text {kit corner row} {
+    set t [cell $kit $corner $row]
+    if {[string match "not measured*" $t] || $t eq "n/a"} { return $t }
+    set c [check_row $kit $corner $row]
+    set txt "[worst_text [dict get $c kind] [dict get $c vals] [dict get $c lim] [dict get $c unit]] ([dict get $c verdict])"
+    if {[string match "*\*\*stale\*\*" $t]} { append txt " **stale**" }
+    return $txt
+}
+set corner_cells [dict create]
+foreach r $pvt_rows { foreach c $corners { dict set corner_cells $r $c [corner_text $kitname $c $r] } }
+# (check/pvt.tcl replaces meas_file: the row tables above are written)
+source [file join $ds_dir pvt.tcl]
+puts $fh "## Over the PVT matrix: the worst point of each row"
+puts $fh ""
+puts $fh "[llength $spec(pvt)] points (spec/spec.tcl spec(pvt)): processes tt, ss, ff (R/C as the corners), sf, fs"
+puts $fh "(typical R/C), ss with low R/C at 125 C and ff with high R/C at -40 C; -40, 27, 125 C; the"
+puts $fh "supply 0.9, 1.0, 1.1 x nominal. Benches: [join $spec(pvt,benches) {, }] (short forms, `make pvt`)."
+puts $fh "Worst: the point of least margin of the row's committed results (a point without a fresh"
+puts $fh "result is counted as not measured, never as met); every failing or unmeasured point is on the"
+puts $fh "unmet list (`make unmet`)."
+puts $fh ""
+puts $fh "| row | limit | tt | ss | ff | worst over the matrix | at | margin | points measured | failing |"
+puts $fh "|---|---|---|---|---|---|---|---|---|---|"
+set pvt_dirs [list [list $R %K %P schematic]]
+foreach r $pvt_rows {
+    set c0 [check_row $kitname tt $r]
+    set lim "[limit_text [dict get $c0 kind] [dict get $c0 lim]][dict get $c0 unit]"
+    set w [pvt_worst $pvt_dirs $kitname $r]
+    set line "| $r | $lim |"
+    foreach c $corners { append line " [dict get $corner_cells $r $c] |" }
+    if {[dict exists $w point]} {
+        set u [dict get $w unit]
+        set t [worst_text [dict get $c0 kind] [dict get $w vals] [dict get $c0 lim] $u]
+        append line " $t ([dict get $w verdict]) | [dict get $w point] | [format {%+.0f %%} [expr {100.0*max(-9.99, [dict get $w margin])}]] |"
+    } else {
+        append line " not measured | - | - |"
+    }
+    append line " [dict get $w measured]/[dict get $w n] | [dict get $w failing] |"
+    puts $fh $line
+}
+puts $fh ""
+# provenance of the matrix's results, per bench (the table below lists the three corners')
+puts $fh "Provenance of the matrix's committed results, per bench:"
+puts $fh ""
+puts $fh "| bench | fresh | stale | missing | made (UTC) | commits | run time (s, sum) |"
+puts $fh "|---|---|---|---|---|---|---|"
+foreach b $spec(pvt,benches) {
+    set n [dict create fresh 0 stale 0 missing 0]; set times {}; set commits {}; set secs 0
+    foreach p $spec(pvt) {
+        set f [prov_result_file $R $kitname $p schematic $b]
+        set s [prov_state $f]
+        dict incr n [expr {$s eq "fresh" ? "fresh" : ($s eq "missing" ? "missing" : "stale")}]
+        if {$s ne "missing"} {
+            set h [prov_header $f]
+            if {[dict exists $h time]} { lappend times [dict get $h time] }
+            if {[dict exists $h commit]} { lappend commits [dict get $h commit] }
+            if {[dict exists $h seconds]} { set secs [expr {$secs + [dict get $h seconds]}] }
+        }
+    }
+    set times [lsort $times]
+    set made [expr {[llength $times] ? "[lindex $times 0] .. [lindex $times end]" : "-"}]
+    puts $fh "| $b | [dict get $n fresh] | [dict get $n stale] | [dict get $n missing] | $made | [join [lsort -unique $commits] {, }] | $secs |"
+}
+puts $fh ""
 puts $fh "## Provenance of the results"
 puts $fh ""
 puts $fh "| result | form | made (UTC) | commit | simulator | run time | state |"
 puts $fh "|---|---|---|---|---|---|---|"
-set files [lsort [lmap f [glob -nocomplain [file join $R $kitname * * *.meas]] {expr {[prov_scratch [file rootname [file tail $f]]] ? [continue] : $f}}]]
+set files [lsort [lmap f [glob -nocomplain [file join $R $kitname {tt,ss,ff} * *.meas]] {expr {[prov_scratch [file rootname [file tail $f]]] ? [continue] : $f}}]]
 foreach f $files {
     set h [prov_header $f]
     set g [dict create mode ? time ? commit ? sim ? seconds ?]

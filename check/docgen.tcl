@@ -10,6 +10,11 @@
 #                   the figure, the margin and the result file it was read from
 #   loop_cost       the closed loop's (pll_lock) and the SPO Monte Carlo's (pll_mc) simulator
 #                   time per kit and corner, from the result headers
+#   pvt_worst       per row judged over the PVT matrix (issue 26) and kit: the point of least
+#                   margin, its figure and margin, how many points have a fresh result and how
+#                   many fail, beside the least margin of the three corners
+#   pvt_cost        the PVT matrix's simulator time per kit and bench (result headers), with
+#                   the points that have a fresh committed result
 #   unmet_counts    the unmet list on the committed results alone (a fresh clone before any
 #                   build) and with nothing at all, counted by kind of item
 # Usage: tclsh check/docgen.tcl [-results DIR] [-check 0|1] [-out DIR] [-root DIR]
@@ -127,6 +132,70 @@ proc gen_unmet_counts {} {
     }
     set ::R $saved
     join $rows \n
+}
+
+# ---- pvt_worst: per row judged over the PVT matrix (spec_pvt_rows) and kit, the point of least
+# margin over the committed results of every point (check/pvt.tcl pvt_worst, run in an
+# interpreter of its own: it reads results through its own meas_file), beside the least margin
+# of the three corners
+proc gen_pvt_worst {} {
+    set i [interp create]
+    $i eval [list source [file join $::dg_dir pvt.tcl]]
+    set out [list "| row | kit | worst point | figure there | margin | points measured | failing | least margin at tt/ss/ff |" \
+                  "|---|---|---|---|---|---|---|---|"]
+    set npts [$i eval {llength $spec(pvt)}]
+    foreach r [$i eval spec_pvt_rows] {
+        foreach kit $::request(kits) {
+            set w [$i eval [list pvt_worst [list [list $::R %K %P schematic]] $kit $r]]
+            set cm {}; set cc {}
+            foreach c $::request(corners) {
+                if {[prov_state [meas_file $kit $c [lindex [split [lindex [dict get [spec_row $r] meas] 0] .] 0]]] ne "fresh"} continue
+                set ck [check_row $kit $c $r]
+                if {![llength [dict get $ck vals]] || [llength [dict get $ck errs]]} continue
+                lappend cm [margin [dict get $ck kind] [dict get $ck vals] [dict get $ck lim]]; lappend cc $c
+            }
+            set ct [expr {[llength $cm] ? [format "%s (%+.0f %%)" [lindex $cc [lindex [reduce min $cm] 1]] [expr {100.0*[lindex [reduce min $cm] 0]}]] : "-"}]
+            if {[dict exists $w point]} {
+                set u [dict get $w unit]
+                set fig [expr {[llength [dict get $w vals]] > 4 ? "[llength [dict get $w vals]] values" : [join [lmap v [dict get $w vals] {string cat [fmt $v] $u}] ", "]}]
+                lappend out [format "| %s | %s | %s | %s | %+.0f %% %s | %d/%d | %d | %s |" $r $kit [dict get $w point] $fig \
+                    [expr {100.0*max(-9.99, [dict get $w margin])}] [dict get $w verdict] [dict get $w measured] $npts [dict get $w failing] $ct]
+            } else {
+                lappend out "| $r | $kit | not measured | - | - | 0/$npts | - | $ct |"
+            }
+        }
+    }
+    interp delete $i
+    join $out \n
+}
+
+# ---- pvt_cost: the PVT matrix's simulator time per kit and bench, summed from the committed
+# results' headers (seconds=, one ngspice thread each), with the points that have a fresh result
+proc gen_pvt_cost {} {
+    source [file join $::top spec spec.tcl]
+    set out [list "| bench | [join [lmap k $::request(kits) {string cat "$k: points fresh" " | $k: simulator time (s)"}] { | }] |" \
+                  "|---|[string repeat ---| [expr {2*[llength $::request(kits)]}]]"]
+    set tot [dict create]
+    foreach b $spec(pvt,benches) {
+        set line "| $b |"
+        foreach kit $::request(kits) {
+            set n 0; set secs 0
+            foreach p $spec(pvt) {
+                set f [prov_result_file $::R $kit $p schematic $b]
+                if {[prov_state $f] ne "fresh"} continue
+                incr n
+                set h [prov_header $f]
+                if {[dict exists $h seconds]} { set secs [expr {$secs + [dict get $h seconds]}] }
+            }
+            dict incr tot $kit $secs
+            append line " $n/[llength $spec(pvt)] | $secs |"
+        }
+        lappend out $line
+    }
+    set line "| all |"
+    foreach kit $::request(kits) { append line " | [dict get $tot $kit] |" }
+    lappend out $line
+    join $out \n
 }
 
 # ---- the blocks of each doc

@@ -12,7 +12,20 @@
 # generators), and the simulator's version (prov_tool). A result whose recorded hash differs from the
 # one computed from today's files is stale (prov_state).
 # Usage: source check/prov.tcl
-package require sha256
+# SHA-256 by coreutils' sha256sum: the same digest as tcllib's sha256 (which hashes the same
+# bytes), about ten times faster on the few-kilobyte input lists (the unmet list hashes every
+# result of the PVT matrix: over a thousand). A missing or failing sha256sum is an error, never
+# an empty hash.
+proc prov_sha {text} {
+    set out [exec sha256sum << $text]
+    if {![regexp {^([0-9a-f]{64})\s} $out -> h]} { error "prov: sha256sum gave '$out'" }
+    return $h
+}
+proc prov_sha_file {f} {
+    set out [exec sha256sum -- $f]
+    if {![regexp {^([0-9a-f]{64})\s} $out -> h]} { error "prov: sha256sum $f gave '$out'" }
+    return $h
+}
 set ::prov_top [file normalize [file join [file dirname [info script]] ..]]
 
 # Version lines of the tools a view depends on, asked once per process (a missing tool gives
@@ -93,8 +106,7 @@ proc prov_inputs {kit bench view {seen {}}} {
 # and cells again).
 proc prov_file_hash {f} {
     if {![info exists ::prov_fhash($f)]} {
-        set fh [open $f rb]; set d [read $fh]; close $fh
-        set ::prov_fhash($f) [sha2::sha256 -hex $d]
+        set ::prov_fhash($f) [prov_sha_file $f]
     }
     return $::prov_fhash($f)
 }
@@ -128,7 +140,7 @@ proc prov_hash {kit corner bench view mode} {
             }
         }
     }
-    sha2::sha256 -hex [join $lines \n]
+    prov_sha [join $lines \n]
 }
 
 # Header of a result file as a dict (keys of its '# result', '# inputs', '# made' lines).
@@ -185,7 +197,7 @@ proc prov_fault_hash {kit fault benches rows mode} {
         lappend lines "row $r [expr {[$i eval [list info exists spec($r)]] ? [list [string trim [$i eval [list set spec($r)]]]] : {missing}}]"
     }
     interp delete $i
-    sha2::sha256 -hex [join $lines \n]
+    prov_sha [join $lines \n]
 }
 proc prov_fault_stamp {kit fault benches rows mode hash} {
     return [join [list \

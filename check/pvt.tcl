@@ -43,7 +43,8 @@ proc pvt_pick {dirs kit point bench} {
     }
     list $st {}
 }
-# One row at one point: dict state (fresh|stale|none) and, when fresh, the check_row dict.
+# One row at one point: dict state (fresh|stale|none|unreadable: why) and, when fresh, the
+# check_row dict.
 proc pvt_judge {dirs kit point row} {
     global pvt_pick_file
     set st fresh
@@ -52,6 +53,9 @@ proc pvt_judge {dirs kit point row} {
         set b [lindex [split $m .] 0]
         lassign [pvt_pick $dirs $kit $point $b] s f
         if {$s ne "fresh"} { set st [expr {$st eq "none" || $s eq "none" ? "none" : "stale"}]; continue }
+        # a result that does not read is no figure of the point
+        lassign [read_meas $f] rs rd
+        if {$rs ne "ok"} { return [dict create state unreadable why $rd] }
         set pvt_pick_file($kit,$point,$b) $f
     }
     if {$st ne "fresh"} { return [dict create state $st] }
@@ -113,6 +117,11 @@ foreach kit $popt(-kits) {
     foreach row $rows {
         set w [pvt_worst $dirs $kit $row]
         dict for {p j} [dict get $w points] {
+            if {[dict get $j state] eq "unreadable"} {
+                incr missing
+                puts "PVT $kit $p $row unreadable ([dict get $j why])"
+                continue
+            }
             if {[dict get $j state] ne "fresh"} {
                 incr missing
                 puts "PVT $kit $p $row [dict get {none not-measured stale stale} [dict get $j state]] (no fresh result of [join [lsort -unique [lmap m [dict get [spec_row $row] meas] {lindex [split $m .] 0}]] {, }])"
@@ -136,5 +145,5 @@ foreach kit $popt(-kits) {
         }
     }
 }
-puts "pvt: $nfig figure(s), $nfailing failing (unmet items: make unmet), $missing point(s) without a fresh result"
+puts "pvt: $nfig figure(s), $nfailing failing (unmet items: make unmet), $missing point(s) without a fresh, readable result"
 exit [expr {$missing ? 1 : 0}]

@@ -12,6 +12,8 @@
 #       sf: idn more than 1 % below, idp more than 1 % above; fs: the reverse
 #       R (C) high: r (c) more than 1 % above tt's; low: more than 1 % below
 #       typical: within 1 % of tt's (tt itself: the reference, held by the extremes above)
+# The spec's matrix itself is held against the range of issue 26 (temperatures, supplies, device
+# corners, both R/C directions at ss and ff), with three planted spec copies (spec_*).
 # Then planted kit tables (a copy of the sources under build/tests/corners/<case>/, one corner
 # record or one point edited) must FAIL on the field planted:
 #   sky130_ss_rc_nominal  SKY130 ss with the kit's nominal R/C (how the kit's ss section loads)
@@ -126,6 +128,48 @@ proc differences {tree kit run} {
 set npass 0; set nfail 0
 proc ok {name cond msg} {
     if {$cond} { incr ::npass; puts "PASS corner $name" } else { incr ::nfail; puts "FAIL corner $name: $msg" }
+}
+
+# The spec's matrix against the range the block is specified over (issue 26: -40..125 C, the
+# supply +/-10 %, at whatever process): every device corner typical, slow, fast, sf, fs at each
+# of -40, 27, 125 C and 0.9, 1.0, 1.1 x nominal (by the points' records, whatever their names),
+# and the slow and fast devices each with both R/C directions somewhere. A spec file copy with
+# one point moved must fail.
+proc matrix_problems {specfile} {
+    set i [interp create]
+    $i eval [list source $specfile]
+    set recs [lmap p [$i eval {set spec(pvt)}] { $i eval [list set spec(corner,$p)] }]
+    interp delete $i
+    set errs {}
+    foreach dev {typical slow fast sf fs} {
+        foreach t {-40 27 125} {
+            foreach v {0.9 1.0 1.1} {
+                set hit 0
+                foreach r $recs { if {[dict get $r device] eq $dev && [dict get $r temp] == $t && [dict get $r supply] == $v} { set hit 1 } }
+                if {!$hit} { lappend errs "no point with $dev devices at $t C and $v x the supply" }
+            }
+        }
+    }
+    foreach {dev rc} {slow high slow low fast low fast high} {
+        set hit 0
+        foreach r $recs { if {[dict get $r device] eq $dev && [dict get $r R] eq $rc && [dict get $r C] eq $rc} { set hit 1 } }
+        if {!$hit} { lappend errs "no point with $dev devices and $rc R/C" }
+    }
+    return $errs
+}
+set e [matrix_problems [file join $top spec spec.tcl]]
+ok "spec matrix covers -40..125 C, 0.9..1.1 x supply, five device corners, both R/C at ss and ff" [expr {![llength $e]}] [join $e "; "]
+foreach {name from to want} {
+    spec_temp_120   {set spec(pvt,temps)    {m40 -40 27 27 125 125}} {set spec(pvt,temps)    {m40 -40 27 27 125 120}} {at 125 C}
+    spec_supply_105 {set spec(pvt,supplies) {lo 0.9 nom 1.0 hi 1.1}} {set spec(pvt,supplies) {lo 0.9 nom 1.0 hi 1.05}} {1.1 x the supply}
+    spec_no_ssrl    {set spec(pvt,only)     {ssrl 125 ffrh m40}} {set spec(pvt,only)     {ssrl {} ffrh m40}} {slow devices and low R/C}
+} {
+    set f [file join $work $name.spec.tcl]
+    set fh [open [file join $top spec spec.tcl]]; set t [read $fh]; close $fh
+    if {[string first $from $t] < 0} { error "planted $name: no '$from' in spec/spec.tcl" }
+    set fh [open $f w]; puts -nonewline $fh [string map [list $from $to] $t]; close $fh
+    set e [matrix_problems $f]
+    ok "case $name (caught: [lindex $e 0])" [expr {[llength $e] && [string match "*$want*" [join $e]]}] "expected a problem naming '$want', got: [join $e {; }]"
 }
 # the kit tables as committed
 foreach kit {sky130 sg13g2} {

@@ -11,7 +11,9 @@
 #            row's cross-check, a max row (power) and a min row (trim_cover): committed results
 #            stamped with the scratch tree's inputs, every figure inside but the one moved just
 #            past; check/unmet.tcl -check 1 must list exactly that item as failing and unlisted
-#            (its entry is missing) and nothing else of those rows
+#            (its entry is missing) and nothing else of those rows; over the PVT matrix the same
+#            at four points (sf_m40_hi, ssrl_125_lo, ffrh_m40_lo, tt_125_nom) for those rows
+#            judged there (vco_range, duty, trim_cover), every other point of both kits inside
 # Usage: tclsh tests/item_cases.tcl
 set top [file normalize [file join [file dirname [info script]] ..]]
 set work [file join $top build tests items]
@@ -127,9 +129,18 @@ foreach dd {bench netlist kits analysis check spec} { file copy [file join $top 
 set urows {vco_range duty reference power trim_cover}
 set ubenches [lsort -unique [lmap r $urows {lmap x [concat [dict get $spec($r) meas] [expr {[dict exists $spec($r) cross] ? [lindex [dict get $spec($r) cross] 0] : {}}] [expr {[dict exists $spec($r) runs] ? [lindex [dict get $spec($r) runs] 0] : {}}]] {lindex [split $x .] 0}}]]
 set ubenches [lsort -unique [concat {*}$ubenches]]
-# the stamp of each kit, corner and bench (its inputs do not change between cases)
+# Over the PVT matrix (issue 26): every point of both kits carries the all-inside figures of the
+# matrix's benches too, and the rows judged there (spec_pvt_rows) are moved at four points, one
+# of each kind of process record (a skewed corner, the opposite R/C at both ends, typical hot)
+set upoints {sf_m40_hi ssrl_125_lo ffrh_m40_lo tt_125_nom}
+set pvt_rows [spec_pvt_rows]
+foreach kit $kits { foreach p $spec(pvt) {
+    dict set base $kit $p [dict filter [full_set $kit] script {b nv} {expr {$b in $spec(pvt,benches)}}]
+} }
+# the stamp of each kit, corner (or point) and bench (its inputs do not change between cases)
 set script "source [file join $tree check prov.tcl]\nset d {}\n"
-foreach kit $kits { foreach corner $corners { foreach b $ubenches {
+foreach kit $kits { foreach corner [concat $corners $spec(pvt)] { foreach b $ubenches {
+    if {$corner ni $corners && $b ni $spec(pvt,benches)} continue
     append script "dict set d [list [list $kit $corner $b]] \[prov_stamp $kit $corner $b schematic short 0\]\n"
 } } }
 append script "puts \$d\n"
@@ -160,8 +171,9 @@ lassign [unmet_case inside $base] rc out
 ok unmet_all_inside [expr {$rc == 0 && [llength $ex] > 0 && ![llength [lsearch -all -inline -regexp $ex "schematic ([join $urows |])$"]]}] "rc $rc\n[join [lrange [split $out \n] end-5 end] \n]"
 set bad {}; set ncase 0
 foreach kit $kits {
-    foreach corner $corners {
+    foreach corner [concat $corners $upoints] {
         foreach row $urows {
+            if {$corner ni $corners && $row ni $pvt_rows} continue
             foreach c [row_cases $kit $row] {
                 lassign $c name expect vals
                 if {$expect ne "FAIL" || [string match *_runs_* $name]} continue

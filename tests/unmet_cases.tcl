@@ -81,12 +81,13 @@ set vco_pass "fmin 4.6e7\nfmax 1.6e9\noscillates 1\nmonotonic 1"
 set cp_pass "i_up_c8 1.5e-5\ni_dn_c8 1.5e-5"
 set cover_all "expect * * * *\n"
 # patterns for every item but sky130 tt schematic vco_range and vco_oscillates (which the
-# vco_tuning fixtures measure)
+# vco_tuning fixtures measure); the points of the PVT matrix (<process>_<temperature>_<supply>)
+# by the last
 set cover_rest [join {
     "expect sky130 tt schematic {[a-u]*}" "expect * * * {[w-z]*}" "expect * * extracted *"
     "expect sg13g2 * * *" "expect * - * *" "expect sky130 ss * *" "expect sky130 ff * *"
     "expect sky130 tt schematic {vco_[a-n]*}" "expect sky130 tt schematic {vco_[p-z]*}"
-    "expect sky130 tt schematic {vi*}"} \n]
+    "expect sky130 tt schematic {vi*}" "expect sky130 *_*_* * *"} \n]
 
 # fresh clone
 lassign [unmet fresh_clone -expect $none] rc out

@@ -122,6 +122,22 @@ MOS drive, resistance and capacitance at 27 C and nominal supply against tt's), 
 tables (SKY130 ss with nominal R/C, among others) must fail. `docs/porting.md` gives the worst
 corner of every figure, generated from the committed results.
 
+Beside the three corners, the spec names a PVT matrix of 51 points per kit (`spec(pvt)`, issue
+26): processes tt, ss, ff, sf, fs x -40, 27, 125 C x 0.9, 1.0, 1.1 times the nominal supply, and
+ss devices with low R/C at 125 C and ff devices with high R/C at -40 C (the constant-gm bias's
+worst cases: `docs/porting.md`, 'The PVT matrix'). The kit tables name what each process loads
+(`kit(pvt,*)`); `tests/corner_cases.tcl` holds every point like the corners, and the spec's
+matrix against that range, with planted points and planted spec copies. `make pvt KIT=<kit>`
+runs the benches of `spec(pvt,benches)` at every point (short forms, one run folder and one
+ngspice thread each); `make results` keeps them under `results/<kit>/<point>/schematic/`; every
+row that reads only those benches is judged at every point by the unmet list (a failing point is
+an item with its figure); the datasheets print per row the worst point next to tt/ss/ff
+(`check/pvt.tcl`, whose worst point is the least margin by `check/reduce.tcl`; `make
+pvt-report` prints every point). CI runs the bias bench and the VCO tuning's ends form (the
+short form's bottom and top points) at every point (`make pvt-ci`), the ends held against the
+committed short form (`tests/pvt_cases.tcl -ends`); the other benches of the matrix come from
+their committed results, fresh or listed stale, like the closed loop's.
+
 Every gate has a case just past its limit on each side, beside a control just inside that
 must pass, and a case that removes or garbles its input, which must fail with a message that
 names it; a fault counts as caught only by the verdict line it must trip (the row, the rule, the
