@@ -3,7 +3,9 @@
 * The VCO drives its real load, the duty corrector. No initial conditions: the supply and the
 * bias current come up from 0 V (power-on), then the control voltage climbs a staircase
 * through the points while the VCO runs (as the loop moves it); the frequency of each step is
-* measured over two periods in the second half of the step. Steps near the bottom of the
+* measured over two periods in the second half of the step, or one where two do not fit (a slow
+* VCO at a point of the PVT matrix: at a step of 30 ns two periods need 200 MHz, one 133 MHz;
+* with two periods only, slow but running points read 0 and failed the oscillation row). Steps near the bottom of the
 * range are longer (standby current only: slow). Writes the frequency of every point (f_p<i>)
 * and the Kvco of every step inside the band (kvco_s<i>), the control voltages where the
 * curve crosses 100 MHz, 500 MHz and 1 GHz (the duty, power and loop benches start there),
@@ -13,7 +15,7 @@
 * The curve goes to vco_curve.txt (vctl f) for plots. Forms: full 21 points, short 8, ends 2 (the
 * bottom and the top of the range, the short form's first and last points: what CI runs at
 * every point of the PVT matrix, held against the committed short form by tests/pvt_cases.tcl).
-*@ may-fail t1 t3
+*@ may-fail t1 t2 t3
 *@ reduce fmin min f_p*
 *@ reduce fmax max f_p*
 *@ reduce kvco_min min kvco_s*
@@ -90,11 +92,20 @@ while i < npts
   let te = ts[i+1]
   let v = vc[i]
   let t1 = -1
+  let t2 = -1
   let t3 = -1
   meas tran t1 when v(outp)=$&vh rise=1 td=$&tm
+  meas tran t2 when v(outp)=$&vh rise=2 td=$&tm
   meas tran t3 when v(outp)=$&vh rise=3 td=$&tm
+  * two periods where the half step holds them, else one (a VCO slower than the step's length
+  * assumes: the curve moves over the PVT matrix); no full period in the half step: 0
   let f = 0
   if t1 > 0
+    if t2 > t1
+      if t2 < te
+        let f = 1/(t2 - t1)
+      end
+    end
     if t3 > t1
       if t3 < te
         let f = 2/(t3 - t1)
