@@ -193,6 +193,15 @@ LVS message), never by a crash:
   netlists and tools that fail;
 - guard rings: a one-grid-step slit through a ring beside a control whose cut stops one grid
   step short of the ring's inner edge (the ring stays closed);
+- the PVT matrix (issue 26): `tests/corner_cases.tcl` plants one point loading the wrong MOS or
+  resistor section, at the wrong temperature or supply, three points too many and three missing,
+  and spec copies with one temperature or supply moved or a process dropped; `tests/pvt_cases.tcl`
+  holds the ends-form comparison (one point's top frequency just past the tolerance above, another
+  below, while the rest agree; 0.9 x the tolerance passes; the ends result removed, garbled or of
+  the short form, the committed result removed) and `check/pvt.tcl` (the worst point on unequal
+  margins in both orders; one point's result removed or garbled fails the run; a failing point
+  does not); `tests/item_cases.tcl` moves one figure just past its limit at four points of the
+  matrix with every other point of both kits inside, and the unmet list must name that item alone;
 - the unmet list: `tests/unmet_cases.tcl` holds an item 1e-3 past and 1e-3 inside its limit, a
   stale result, a Monte Carlo of too few runs, the later releases, a figure worse than its
   entry's recorded best (and one better, and one within the repeatability), a fresh result

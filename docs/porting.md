@@ -97,7 +97,8 @@ Fewer than two corners with a fresh committed result (corners with one): supply 
   makes a corner record of every point. The corner test (tests/corner_cases.tcl) holds every
   point by what it loads, like the corners; it found SKY130's skewed sections named the other way
   round from the spec: the kit's `sf` section gives nMOS drive +5.6 % and pMOS -12.4 % against tt
-  (bench/corner_char.spice at 27 C), so the spec's sf (slow nMOS, fast pMOS) loads the kit's `fs`.
+  (bench/corner_char.spice at 27 C, `tclsh tests/corner_cases.tcl` at commit d64705c), so the
+  spec's sf (slow nMOS, fast pMOS) loads the kit's `fs`.
   SG13G2's `mos_sf` is slow nMOS, fast pMOS as named.
 - Benches over the matrix (`spec(pvt,benches)`, short forms, `make pvt KIT=<kit>`, results kept
   under `results/<kit>/<point>/schematic/`): the bias reference and its start-up from a supply ramp,
