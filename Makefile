@@ -374,7 +374,7 @@ PVT_BENCHES := $(call spec_list,pvt$(comma)benches)
 pvt_meas = $(foreach b,$(3),$(foreach p,$(PVT_POINTS),$(1)/$(2)/$(p)/$(b).meas))
 .PHONY: pvt pvt-ci pvt-report
 pvt: $(call pvt_meas,$(OUT),$(KIT),$(PVT_BENCHES))
-	$(TCLSH) check/pvt.tcl -kits $(KIT)
+	$(TCLSH) check/pvt.tcl -kits $(KIT) -build $(OUT)
 # CI: the bias bench (short form) and the VCO tuning in its ends form (the short form's first and
 # last points, build/ends/) at every point, the ends held against the committed short form
 # (tests/pvt_cases.tcl -ends); the rows are judged by the unmet list.

@@ -12,8 +12,8 @@
 #            stamped with the scratch tree's inputs, every figure inside but the one moved just
 #            past; check/unmet.tcl -check 1 must list exactly that item as failing and unlisted
 #            (its entry is missing) and nothing else of those rows; over the PVT matrix the same
-#            at four points (sf_m40_hi, ssrl_125_lo, ffrh_m40_lo, tt_125_nom) for those rows
-#            judged there (vco_range, duty, trim_cover), every other point of both kits inside
+#            at one point per kit (SKY130 sf_m40_hi, SG13G2 ffrh_m40_lo) for those rows judged
+#            there (vco_range, duty, trim_cover), every other point of both kits inside
 # Usage: tclsh tests/item_cases.tcl
 set top [file normalize [file join [file dirname [info script]] ..]]
 set work [file join $top build tests items]
@@ -130,9 +130,10 @@ set urows {vco_range duty reference power trim_cover}
 set ubenches [lsort -unique [lmap r $urows {lmap x [concat [dict get $spec($r) meas] [expr {[dict exists $spec($r) cross] ? [lindex [dict get $spec($r) cross] 0] : {}}] [expr {[dict exists $spec($r) runs] ? [lindex [dict get $spec($r) runs] 0] : {}}]] {lindex [split $x .] 0}}]]
 set ubenches [lsort -unique [concat {*}$ubenches]]
 # Over the PVT matrix (issue 26): every point of both kits carries the all-inside figures of the
-# matrix's benches too, and the rows judged there (spec_pvt_rows) are moved at four points, one
-# of each kind of process record (a skewed corner, the opposite R/C at both ends, typical hot)
-set upoints {sf_m40_hi ssrl_125_lo ffrh_m40_lo tt_125_nom}
+# matrix's benches too, and the rows judged there (spec_pvt_rows) are moved at one point per kit
+# (a skewed process cold on SKY130, the fast devices with the opposite R/C on SG13G2: each unmet
+# run reads every point's results, so the cases are few)
+set upoints {sky130 sf_m40_hi sg13g2 ffrh_m40_lo}
 set pvt_rows [spec_pvt_rows]
 foreach kit $kits { foreach p $spec(pvt) {
     dict set base $kit $p [dict filter [full_set $kit] script {b nv} {expr {$b in $spec(pvt,benches)}}]
@@ -171,7 +172,7 @@ lassign [unmet_case inside $base] rc out
 ok unmet_all_inside [expr {$rc == 0 && [llength $ex] > 0 && ![llength [lsearch -all -inline -regexp $ex "schematic ([join $urows |])$"]]}] "rc $rc\n[join [lrange [split $out \n] end-5 end] \n]"
 set bad {}; set ncase 0
 foreach kit $kits {
-    foreach corner [concat $corners $upoints] {
+    foreach corner [concat $corners [dict get $upoints $kit]] {
         foreach row $urows {
             if {$corner ni $corners && $row ni $pvt_rows} continue
             foreach c [row_cases $kit $row] {

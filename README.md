@@ -200,8 +200,8 @@ LVS message), never by a crash:
   below, while the rest agree; 0.9 x the tolerance passes; the ends result removed, garbled or of
   the short form, the committed result removed) and `check/pvt.tcl` (the worst point on unequal
   margins in both orders; one point's result removed or garbled fails the run; a failing point
-  does not); `tests/item_cases.tcl` moves one figure just past its limit at four points of the
-  matrix with every other point of both kits inside, and the unmet list must name that item alone;
+  does not); `tests/item_cases.tcl` moves one figure just past its limit at one point of the
+  matrix per kit with every other point of both kits inside, and the unmet list must name that item alone;
 - the unmet list: `tests/unmet_cases.tcl` holds an item 1e-3 past and 1e-3 inside its limit, a
   stale result, a Monte Carlo of too few runs, the later releases, a figure worse than its
   entry's recorded best (and one better, and one within the repeatability), a fresh result
@@ -249,12 +249,20 @@ and LVS gates fed removed or garbled inputs (`tests/drc_gate_cases.tcl`,
 `tests/lvs_gate_cases.tcl`), the extracted whole PLL's open-loop tuning bench in its short form
 at tt on the R+C extraction (`make pex-tuning`, `tests/pex_tuning_cases.tcl`: the bottom and the
 top of the control range against the committed full form) and the extracted netlist's check
-cases (`tests/pex_cases.tcl`), the toolchain confirmation, the hand analysis, the 30-run CP Monte Carlo and its bit-for-bit repeat,
+cases (`tests/pex_cases.tcl`), the PVT matrix's bias bench and VCO tuning (ends form) at all 51
+points of each kit (`make pvt-ci`, `tests/pvt_cases.tcl -ends`) and its gates' own cases, the
+toolchain confirmation, the hand analysis, the 30-run CP Monte Carlo and its bit-for-bit repeat,
 the checker's, gates', one-item, runner, reduction, corners', request's, citation, doc and
 unmet list's own cases, and ends with the unmet list. The closed loop and the SPO Monte Carlo are not in it (their cost is in
 the table above, per corner; four loop runs per kit would not fit beside the rest): `make
 KIT=<kit> pll` and `make KIT=<kit> faults-pll` run them; `make results` keeps their figures under
-`results/` with their provenance, and CI reads them from there while they are fresh.
+`results/` with their provenance, and CI reads them from there while they are fresh. The same
+holds for the PVT matrix's other benches (`make pvt`: their simulator time per kit is in
+`docs/porting.md`, 'The PVT matrix'). The groups' benches run in CI without their targets' row
+checks (`make vco-benches`, `make frontend-benches`): the rows are judged once, by the unmet list
+at the end, where a failing row with its own entry is a listed miss and an unlisted one fails CI
+(`make vco` fails on any failing row: the first CI run after issue 14 failed on SKY130 ff's
+VCO-path power, a listed row).
 
 Measured with `bash .ci/run` on fresh clones (`git clone`, `../shared` copied beside, `env -i`
 with an empty HOME, `JOBS=2`), on an 8-core machine whose image lacked gnuplot:
