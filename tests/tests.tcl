@@ -39,10 +39,16 @@ foreach kit {sg13g2 sky130} {
     # result: one test, so no two make runs build the same file. The SPO Monte Carlo (pll_mc,
     # 30 runs: its run time is in the README's generated cost table) is read from its committed
     # result, like the closed loop.
-    # (the benches alone, 'vco-benches', 'frontend-benches': their rows are judged by the unmet
-    # list at the end, where a failing row is a listed miss; 'make vco' fails on any failing row,
-    # and failed CI on SKY130 ff's VCO-path power, which the unmet list lists)
-    test vco-$kit           "make --no-print-directory -j2 KIT=$kit vco-benches && make --no-print-directory -j2 build/$kit/tt/spo_cb.meas build/$kit/ss/spo_cb.meas build/$kit/ff/spo_cb.meas && tclsh bench/faults/run.tcl $kit dn_half_cb"
+    # (the benches alone: their rows are judged by the unmet list at the end, where a failing
+    # row is a listed miss; 'make vco' fails on any failing row, and failed CI on SKY130 ff's
+    # VCO-path power, which the unmet list lists). The duty bench (the costliest VCO bench: a
+    # 1 GHz transient through every output ratio) runs at tt; at ss and ff its figures come from
+    # the committed results, fresh or listed stale: the PVT matrix's CI runs (issue 26) took the
+    # budget its ss and ff runs had (README, 'CI budget').
+    set vb {}
+    foreach c {tt ss ff} { foreach b {vic_iv vco_tuning vco_startup divider spo_cb} { lappend vb build/$kit/$c/$b.meas } }
+    lappend vb build/$kit/tt/duty.meas
+    test vco-$kit           "make --no-print-directory -j2 [join $vb] && tclsh bench/faults/run.tcl $kit dn_half_cb"
     test frontend-$kit      "make --no-print-directory KIT=$kit frontend-benches"
 }
 # The PVT matrix (issue 26): the bias bench and the VCO tuning's ends form at every one of the
