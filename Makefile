@@ -63,7 +63,7 @@ help:
 	@echo "  signoff     composites signed off, then the whole PLL: fill, full DRC with density, LVS, RC extraction, guard rings"
 	@echo "  signoff-pll the whole PLL's sign-off alone (composites tiled, not signed off one by one)"
 	@echo "  pvt         every bench of spec(pvt,benches) at every point of the PVT matrix for KIT (5 processes x 3 temperatures x 3 supplies + 6), then the rows there"
-	@echo "  pvt-ci      the bias bench and the VCO tuning's ends form at every point of the PVT matrix for KIT (CI), the ends against the committed short form"
+	@echo "  pvt-ci      the bias bench and the VCO tuning's ends form at every point of the PVT matrix for KIT (CI), held against the committed results"
 	@echo "  pvt-report  the rows over the PVT matrix and the worst point of each, from build/ and results/ (check/pvt.tcl)"
 	@echo "  datasheet   docs/datasheet-<kit>.md for both kits from the committed results (results/)"
 	@echo "  docs        the generated blocks of README.md and docs/porting.md from the committed results"
@@ -376,8 +376,9 @@ pvt_meas = $(foreach b,$(3),$(foreach p,$(PVT_POINTS),$(1)/$(2)/$(p)/$(b).meas))
 pvt: $(call pvt_meas,$(OUT),$(KIT),$(PVT_BENCHES))
 	$(TCLSH) check/pvt.tcl -kits $(KIT) -build $(OUT)
 # CI: the bias bench (short form) and the VCO tuning in its ends form (the short form's first and
-# last points, build/ends/) at every point, the ends held against the committed short form
-# (tests/pvt_cases.tcl -ends); the rows are judged by the unmet list.
+# last control voltages, build/ends/) at every point, held against the committed ends form and
+# its bottom against the committed short form (tests/pvt_cases.tcl -ends); the rows are judged by
+# the unmet list. make results keeps the ends form under results/<kit>/<point>/ends/.
 pvt-ci:
 	$(MAKE) --no-print-directory MODE=short $(call pvt_meas,build,$(KIT),bias)
 	$(MAKE) --no-print-directory MODE=ends $(call pvt_meas,build/ends,$(KIT),vco_tuning)

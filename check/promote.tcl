@@ -3,7 +3,8 @@
 # fresh bench result of build/ (schematic: build/<kit>/<corner>/, full forms build/full/...;
 # extracted: build/pex/<kit>/<corner>/) is copied, header and all, to
 # results/<kit>/<corner>/<view>/<bench>.meas (a point of the PVT matrix, spec(pvt), as its
-# corner: results/<kit>/<point>/schematic/), and every fresh netlist-fault verdict
+# corner: results/<kit>/<point>/schematic/; the VCO tuning's ends form, build/ends/, in
+# results/<kit>/<point>/ends/), and every fresh netlist-fault verdict
 # (build/faults/<fault>/<kit>.fault) to results/<kit>/faults/<fault>.fault. A full form wins
 # over a short one of the same bench. Stale or unstamped files are never copied; a committed
 # result that is stale and has no fresh successor is left as it is (check/unmet.tcl lists it).
@@ -38,6 +39,18 @@ foreach kit $opt(-kits) {
                 incr n
             }
         }
+    }
+    # the ends form of the VCO tuning over the PVT matrix (CI's form: make pvt-ci, build/ends/):
+    # results/<kit>/<point>/ends/, the figures CI re-measures (tests/pvt_cases.tcl -ends)
+    foreach f [lsort [glob -nocomplain [file join $B ends $kit * *.meas]]] {
+        set point [file tail [file dirname $f]]
+        if {$point ni $spec(pvt)} continue
+        set s [prov_state $f schematic]
+        if {$s ne "fresh" || [dict get [prov_header $f] mode] ne "ends"} { incr skipped; puts "skip [prov_rel $f] ($s)"; continue }
+        set dst [file join $R $kit $point ends [file tail $f]]
+        file mkdir [file dirname $dst]
+        file copy -force $f $dst
+        incr n
     }
     foreach f [glob -nocomplain [file join $B faults * $kit.fault]] {
         set fault [file tail [file dirname $f]]

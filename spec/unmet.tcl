@@ -123,10 +123,6 @@ foreach k {sg13g2} {
         -why "the intact loop fails the spo row at tt (issue 17), so the halved DN unit's loop case has no passing control"
 }
 
-# ---- stale: the SG13G2 loop case of the R1-open fault (bench/faults/run.tcl sg13g2 r1_open, two
-# closed-loop transients) was still running when issue 14's results were committed; its verdict
-# is of the design before issue 14 (the layout half, pll_r1open, runs in CI).
-expect sg13g2 - fault r1_open -why "loop fault not re-run to the end after issue 14 (about an hour of closed loop)"
 
 # ---- not measured: the closed loop at SKY130 ss and ff. Its first operating point (the first
 # pre-bias pass) fails gmin and source stepping and falls into ngspice's transient-op fallback,

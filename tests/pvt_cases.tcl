@@ -2,50 +2,60 @@
 # The PVT matrix's gates (issue 26).
 #
 # tclsh tests/pvt_cases.tcl -ends <kit>   (CI, after make pvt-ci): the VCO tuning's ends form of
-#   this run (build/ends/<kit>/<point>/vco_tuning.meas) at every point of spec(pvt), held against
-#   the committed short form (results/<kit>/<point>/schematic/vco_tuning.meas): the ends form's
-#   two points are the short form's first and last control voltages, so f_p0 against f_p0 and
-#   f_p1 against f_p7 within $tol (relative), and both oscillate. Each result must be fresh
-#   (check/prov.tcl) and of its form; a missing, stale, unreadable or other-form result fails.
-#   The committed short forms are what the rows over the matrix read (check/unmet.tcl): CI thus
-#   re-measures the vco_range row's two figures at every point.
+#   this run (build/ends/<kit>/<point>/vco_tuning.meas: the bottom and the top of the control
+#   range) at every point of spec(pvt), held against
+#     - the committed ends form (results/<kit>/<point>/ends/vco_tuning.meas): both points within
+#       $tol (relative; the bench's stated repeatability): CI re-measures the form bit for bit;
+#     - the committed short form (results/<kit>/<point>/schematic/vco_tuning.meas, what the rows
+#       over the matrix read): the bottom point within $tol, the same 250 ns first step after
+#       power-on in both forms, i.e. the vco_range row's fmin re-measured at every point.
+#   The top point is NOT held against the short form's: the ends form jumps from the bottom to
+#   the top in one 1 ns ramp and measures 15 ns later, where at slow, cold points the VCO has
+#   not settled (SG13G2 ss_m40_lo: 496 MHz at 10..15 ns after the jump, 662 MHz at 25 ns,
+#   670 MHz from 50 ns; the short form's staircase gives 664 MHz: docs/porting.md, 'The PVT
+#   matrix'). Each result must be fresh (check/prov.tcl) and of its form; a missing, stale,
+#   unreadable or other-form result fails.
 #
 # tclsh tests/pvt_cases.tcl   (the gates' own cases, on synthetic results in build/tests/pvt/):
-#   - the ends comparison: every point agrees (pass); one point's top frequency just past the
-#     tolerance above, and another case just past it below, while the other points agree (fail,
-#     naming that point); one at 0.9 x the tolerance (pass); the ends result removed, garbled,
-#     of the short form instead, and the committed result removed (fail);
-#   - check/pvt.tcl's worst point: two points of unequal margin for a max row (bias: a cap on
-#     the start-up time is not a row, so the vco_range row: fmax) in both orders, the worst
-#     being the point of least margin whichever order they come in (a routine that took the
-#     greatest margin fails both); check/pvt.tcl exits 1 when one point's result is removed or
-#     garbled, 0 when all are there (a failing point is an unmet item, not an error).
+#   - the ends comparison: every point agrees (pass); one point's top or bottom frequency just
+#     past the tolerance above and below its committed ends form, and the committed short form's
+#     bottom just past it above and below, each while the other points agree (fail, naming that
+#     point); one at 0.9 x the tolerance (pass); the ends result removed, garbled, of the short form instead, and each
+#     committed result removed (fail);
+#   - check/pvt.tcl's worst point: two points of unequal margin of the vco_range row (fmax) in
+#     both orders, the worst being the point of least margin whichever order they come in (a
+#     routine that took the greatest margin fails both); check/pvt.tcl exits 1 when one point's
+#     result is removed or garbled, 0 when all are there (a failing point is an unmet item, not
+#     an error).
 set top [file normalize [file join [file dirname [info script]] ..]]
 cd $top
 source [file join $top check check.tcl]
 source [file join $top check prov.tcl]
-# the two forms agree within this (relative): measured over the 51 points of both kits, the
-# largest difference was ... (docs/porting.md, 'The PVT matrix')
-set tol 5e-3
+# bench/vco_tuning.spice's '*@ repeatability'
+set tol 1e-3
 
-# One point: {ok msg}. ends, short: result files.
-proc compare_point {ends short} {
+# One point: {ok msg}. ends: this run's result; cends, cshort: the committed ends and short forms.
+proc compare_point {ends cends cshort} {
     global tol
-    foreach {f form} [list $ends ends $short short] {
+    foreach {f form} [list $ends ends $cends ends $cshort short] {
         set s [prov_state $f schematic]
         if {$s ne "fresh"} { return [list 0 "[prov_rel $f]: $s"] }
         set m [dict get [prov_header $f] mode]
         if {$m ne $form} { return [list 0 "[prov_rel $f]: the $m form, not the $form form"] }
     }
-    lassign [read_meas $ends] s1 e; lassign [read_meas $short] s2 c
-    if {$s1 ne "ok"} { return [list 0 $e] }
-    if {$s2 ne "ok"} { return [list 0 $c] }
-    foreach {ke kc} {f_p0 f_p0 f_p1 f_p7} {
-        foreach {d k f} [list $e $ke $ends $c $kc $short] { if {![dict exists $d $k]} { return [list 0 "no $k in [prov_rel $f]"] } }
-        set a [dict get $e $ke]; set b [dict get $c $kc]
-        if {!($a > 0 && $b > 0)} { return [list 0 "not oscillating: ends $ke=[fmt $a], short $kc=[fmt $b]"] }
-        set rel [expr {($a - $b) / $b}]
-        if {abs($rel) > $tol} { return [list 0 [format "ends %s %s against short %s %s: %+.2e, tolerance %.1e" $ke [fmt $a] $kc [fmt $b] $rel $tol]] }
+    set d {}
+    foreach f [list $ends $cends $cshort] {
+        lassign [read_meas $f] st v
+        if {$st ne "ok"} { return [list 0 $v] }
+        lappend d $v
+    }
+    lassign $d e ce cs
+    foreach {dict1 k1 dict2 k2 what} [list $e f_p0 $ce f_p0 "committed ends" $e f_p1 $ce f_p1 "committed ends" $e f_p0 $cs f_p0 "committed short"] {
+        foreach {dd k} [list $dict1 $k1 $dict2 $k2] { if {![dict exists $dd $k]} { return [list 0 "no $k in a result ($what)"] } }
+        set a [dict get $dict1 $k1]; set b [dict get $dict2 $k2]
+        if {$a == $b} continue
+        set rel [expr {$b == 0 ? 1.0 : ($a - $b) / abs($b)}]
+        if {abs($rel) > $tol} { return [list 0 [format "%s %s against the %s form's %s %s: %+.2e, tolerance %.1e" $k1 [fmt $a] $what $k2 [fmt $b] $rel $tol]] }
     }
     list 1 [format "f %s..%s" [fmt [dict get $e f_p0]] [fmt [dict get $e f_p1]]]
 }
@@ -53,7 +63,8 @@ proc compare_point {ends short} {
 proc compare_kit {kit endsdir resdir} {
     set np 0; set nf 0; set lines {}
     foreach p $::spec(pvt) {
-        lassign [compare_point [file join $endsdir $kit $p vco_tuning.meas] [file join $resdir $kit $p schematic vco_tuning.meas]] ok msg
+        lassign [compare_point [file join $endsdir $kit $p vco_tuning.meas] [file join $resdir $kit $p ends vco_tuning.meas] \
+                     [file join $resdir $kit $p schematic vco_tuning.meas]] ok msg
         if {$ok} { incr np; lappend lines "PASS ends $kit $p: $msg" } else { incr nf; lappend lines "FAIL ends $kit $p: $msg" }
     }
     list $np $nf $lines
@@ -94,14 +105,24 @@ proc short_figs {f0 f7} {
 }
 proc ends_figs {f0 f1} { list f_p0 $f0 f_p1 $f1 fmin $f0 fmax $f1 monotonic 1 oscillates 1 }
 proc make_tree {name {edit {}}} {
+    # edit: point -> {f_p0|f_p1 factor} on this run's ends result, {short_p0 factor} on the
+    # committed short form's bottom
     set e [file join $::work $name ends]; set r [file join $::work $name results]
     set i 0
     foreach p $::pts {
         set f0 [expr {50e6 + 1e5 * $i}]; set f7 [expr {1.5e9 + 1e6 * $i}]
-        write_result [file join $r $::kit $p schematic vco_tuning.meas] $::kit $p vco_tuning short [short_figs $f0 $f7]
-        set f1 $f7
-        if {[dict exists $edit $p]} { set f1 [expr {$f7 * [dict get $edit $p]}] }
-        write_result [file join $e $::kit $p vco_tuning.meas] $::kit $p vco_tuning ends [ends_figs $f0 $f1]
+        set s0 $f0
+        if {[dict exists $edit $p] && [lindex [dict get $edit $p] 0] eq "short_p0"} { set s0 [expr {$f0 * [lindex [dict get $edit $p] 1]}] }
+        write_result [file join $r $::kit $p schematic vco_tuning.meas] $::kit $p vco_tuning short [short_figs $s0 $f7]
+        # the committed ends form: the bottom as the short form's, the top unsettled (lower)
+        set f1 [expr {0.9 * $f7}]
+        write_result [file join $r $::kit $p ends vco_tuning.meas] $::kit $p vco_tuning ends [ends_figs $f0 $f1]
+        set g0 $f0; set g1 $f1
+        if {[dict exists $edit $p]} {
+            lassign [dict get $edit $p] k x
+            if {$k eq "f_p0"} { set g0 [expr {$f0 * $x}] } elseif {$k eq "f_p1"} { set g1 [expr {$f1 * $x}] }
+        }
+        write_result [file join $e $::kit $p vco_tuning.meas] $::kit $p vco_tuning ends [ends_figs $g0 $g1]
         incr i
     }
     list $e $r
@@ -118,9 +139,13 @@ proc expect_kit {name tree want {point {}}} {
 }
 set p1 [lindex $pts 17]; set p2 [lindex $pts 40]
 expect_kit all_agree [make_tree all_agree] pass
-expect_kit top_high [make_tree top_high [list $p1 [expr {1 + 1.1 * $tol}]]] fail $p1
-expect_kit top_low [make_tree top_low [list $p2 [expr {1 - 1.1 * $tol}]]] fail $p2
-expect_kit inside [make_tree inside [list $p1 [expr {1 + 0.9 * $tol}] $p2 [expr {1 - 0.9 * $tol}]]] pass
+expect_kit top_high [make_tree top_high [list $p1 [list f_p1 [expr {1 + 1.1 * $tol}]]]] fail $p1
+expect_kit top_low [make_tree top_low [list $p2 [list f_p1 [expr {1 - 1.1 * $tol}]]]] fail $p2
+expect_kit bottom_high [make_tree bottom_high [list $p2 [list f_p0 [expr {1 + 1.1 * $tol}]]]] fail $p2
+expect_kit bottom_low [make_tree bottom_low [list $p1 [list f_p0 [expr {1 - 1.1 * $tol}]]]] fail $p1
+expect_kit short_bottom_high [make_tree short_bottom_high [list $p1 [list short_p0 [expr {1 + 1.1 * $tol}]]]] fail $p1
+expect_kit short_bottom_low [make_tree short_bottom_low [list $p2 [list short_p0 [expr {1 - 1.1 * $tol}]]]] fail $p2
+expect_kit inside [make_tree inside [list $p1 [list f_p1 [expr {1 + 0.9 * $tol}]] $p2 [list f_p0 [expr {1 - 0.9 * $tol}]]]] pass
 set t [make_tree removed]; file delete [file join [lindex $t 0] $kit $p1 vco_tuning.meas]
 expect_kit ends_removed $t fail $p1
 set t [make_tree garbled]; set fh [open [file join [lindex $t 0] $kit $p2 vco_tuning.meas] a]; puts $fh "f_p1 1.2GHz?"; close $fh
@@ -128,8 +153,10 @@ expect_kit ends_garbled $t fail $p2
 set t [make_tree wrong_form]
 write_result [file join [lindex $t 0] $kit $p1 vco_tuning.meas] $kit $p1 vco_tuning short [short_figs 50e6 1.5e9]
 expect_kit ends_short_form $t fail $p1
-set t [make_tree committed_removed]; file delete [file join [lindex $t 1] $kit $p2 schematic vco_tuning.meas]
-expect_kit committed_removed $t fail $p2
+set t [make_tree committed_short_removed]; file delete [file join [lindex $t 1] $kit $p2 schematic vco_tuning.meas]
+expect_kit committed_short_removed $t fail $p2
+set t [make_tree committed_ends_removed]; file delete [file join [lindex $t 1] $kit $p1 ends vco_tuning.meas]
+expect_kit committed_ends_removed $t fail $p1
 
 # check/pvt.tcl: the worst point of the vco_range row (spans 100 MHz..1 GHz: the margin of fmax is
 # (fmax - 1 GHz)/1 GHz), two points below the others, in both orders

@@ -52,8 +52,8 @@ foreach kit {sg13g2 sky130} {
     test frontend-$kit      "make --no-print-directory KIT=$kit frontend-benches"
 }
 # The PVT matrix (issue 26): the bias bench and the VCO tuning's ends form at every one of the
-# 51 points (make pvt-ci), the ends held against the committed short form (tests/pvt_cases.tcl
-# -ends); the other benches of the matrix come from their committed results (make pvt), judged by
+# 51 points (make pvt-ci), held against the committed ends form and the bottom against the
+# committed short form (tests/pvt_cases.tcl -ends); the other benches of the matrix come from their committed results (make pvt), judged by
 # the unmet list like the closed loop's. Then the gates' own cases on synthetic results.
 foreach kit {sg13g2 sky130} {
     test pvt-$kit           "make --no-print-directory -j2 KIT=$kit pvt-ci"

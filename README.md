@@ -134,8 +134,11 @@ row that reads only those benches is judged at every point by the unmet list (a 
 an item with its figure); the datasheets print per row the worst point next to tt/ss/ff
 (`check/pvt.tcl`, whose worst point is the least margin by `check/reduce.tcl`; `make
 pvt-report` prints every point). CI runs the bias bench and the VCO tuning's ends form (the
-short form's bottom and top points) at every point (`make pvt-ci`), the ends held against the
-committed short form (`tests/pvt_cases.tcl -ends`); the other benches of the matrix come from
+short form's bottom and top control voltages) at every point (`make pvt-ci`): both ends held
+against the committed ends form (`results/<kit>/<point>/ends/`) and the bottom, the vco_range
+row's fmin, against the committed short form (`tests/pvt_cases.tcl -ends`; the top is not: the
+ends form jumps to it in one step and, at slow cold points, measures before the VCO settles,
+`docs/porting.md`); the other benches of the matrix come from
 their committed results, fresh or listed stale, like the closed loop's.
 
 Every gate has a case just past its limit on each side, beside a control just inside that
@@ -196,9 +199,10 @@ LVS message), never by a crash:
 - the PVT matrix (issue 26): `tests/corner_cases.tcl` plants one point loading the wrong MOS or
   resistor section, at the wrong temperature or supply, three points too many and three missing,
   and spec copies with one temperature or supply moved or a process dropped; `tests/pvt_cases.tcl`
-  holds the ends-form comparison (one point's top frequency just past the tolerance above, another
-  below, while the rest agree; 0.9 x the tolerance passes; the ends result removed, garbled or of
-  the short form, the committed result removed) and `check/pvt.tcl` (the worst point on unequal
+  holds the ends-form comparison (one point's top or bottom frequency just past the tolerance
+  above and below the committed ends form, and the committed short form's bottom just past it,
+  each while the rest agree; 0.9 x the tolerance passes; the ends result removed, garbled or of
+  the short form, either committed result removed) and `check/pvt.tcl` (the worst point on unequal
   margins in both orders; one point's result removed or garbled fails the run; a failing point
   does not); `tests/item_cases.tcl` moves one figure just past its limit at one point of the
   matrix per kit with every other point of both kits inside, and the unmet list must name that item alone;
