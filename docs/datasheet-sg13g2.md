@@ -15,13 +15,13 @@ not met, with its best figure, is listed by `make unmet`.
 | row | requested | limit | tt schematic | tt extracted | ss schematic | ss extracted | ff schematic | ff extracted |
 |---|---|---|---|---|---|---|---|---|
 | supply | =1.2V | 1.08..1.32V | 1.2V (+100 %, PASS) | not measured | 1.08V (+0 %, PASS) | not measured | 1.32V (+0 %, PASS) | not measured |
-| vco_range | covers:100M..1GHz | covers:100M..1GHz | 29.483MHz, 1.8349GHz (+71 %, PASS) | 50.343MHz, 1.6405GHz (+50 %, PASS) | 44.498MHz, 1.15GHz (+15 %, PASS) | 67.514MHz, 1.0411GHz (+4 %, PASS) | 29.253MHz, 2.8023GHz (+71 %, PASS) | 49.048MHz, 2.4859GHz (+51 %, PASS) |
+| vco_range | covers:100M..1GHz | covers:100M..1GHz | 29.483MHz, 1.8349GHz (+71 %, PASS) | 50.343MHz, 1.6405GHz (+50 %, PASS) | 44.498MHz, 1.15GHz (+15 %, PASS) | 67.513MHz, 1.0411GHz (+4 %, PASS) | 29.253MHz, 2.8023GHz (+71 %, PASS) | 49.048MHz, 2.4859GHz (+51 %, PASS) |
 | reference | =50MHz | =50MHz | 50MHz (+0 %, PASS) | not measured | 50MHz (+0 %, PASS) | not measured | 50MHz (+0 %, PASS) | not measured |
 | power | <=4mW | <=4mW | 2.4181mW (+40 %, PASS) | not measured | 2.0534mW (+49 %, PASS) | not measured | 2.8627mW (+28 %, PASS) | not measured |
 | lock | <=5us | <=5us | 420ns (+92 %, PASS) | not measured | 480ns (+90 %, PASS) | not measured | 440ns (+91 %, PASS) | not measured |
 | spo | <=20ps | <=20ps | 20.36ps (-2 %, FAIL) | not measured | 4.65ps (+77 %, PASS) | not measured | 24.01ps (-20 %, FAIL) | not measured |
 | mismatch | <=2% | <=2% | 681.63m% (+66 %, PASS) | not measured | 715.37m% (+64 %, PASS) | not measured | 762.12m% (+62 %, PASS) | not measured |
-| duty | 48..52% | 48..52% | 48.949%, 50.618% (+47 %, PASS) | 50.53%, 50.73% (+63 %, PASS) | 48.821%, 50.85% (+41 %, PASS) | 49.765%, 51.074% (+46 %, PASS) | 49.305%, 50.905% (+55 %, PASS) | 50.838%, 51.095% (+45 %, PASS) |
+| duty | 48..52% | 48..52% | 48.949%, 50.618% (+47 %, PASS) | 50.53%, 50.731% (+63 %, PASS) | 48.821%, 50.85% (+41 %, PASS) | 49.765%, 51.074% (+46 %, PASS) | 49.305%, 50.905% (+55 %, PASS) | 50.838%, 51.095% (+45 %, PASS) |
 | trim_cover | >=1 | >=1 | 1.1805 (+18 %, PASS) | not measured | 2.1541 (+115 %, PASS) | not measured | 1.1717 (+17 %, PASS) | not measured |
 
 ## Design rows (no requested figure: the limit's source is given in spec/spec.tcl)
@@ -46,68 +46,59 @@ not met, with its best figure, is listed by `make unmet`.
 | vco_startup | - | >=1 | 1 (+0 %, PASS) | not measured | 1 (+0 %, PASS) | not measured | 1 (+0 %, PASS) | not measured |
 | vic_linearity | - | 600m..1.6 | 460.78m, 1.3647 (-28 %, FAIL) | not measured | 443.69m, 1.4619 (-31 %, FAIL) | not measured | 450.25m, 1.2839 (-30 %, FAIL) | not measured |
 
+## Over the PVT matrix: the worst point of each row
+
+51 points (spec/spec.tcl spec(pvt)): processes tt, ss, ff (R/C as the corners), sf, fs
+(typical R/C), ss with low R/C at 125 C and ff with high R/C at -40 C; -40, 27, 125 C; the
+supply 0.9, 1.0, 1.1 x nominal. Benches: bias, vco_tuning, vic_iv, cp_iv, pfd, cp_deadzone, vco_startup, divider, cp_mc, duty (short forms, `make pvt`).
+Worst: the point of least margin of the row's committed results (a point without a fresh
+result is counted as not measured, never as met); every failing or unmeasured point is on the
+unmet list (`make unmet`).
+
+| row | limit | tt | ss | ff | worst over the matrix | at | margin | points measured | failing |
+|---|---|---|---|---|---|---|---|---|---|
+| vco_range | covers:100M..1GHz | 29.483MHz, 1.8349GHz (PASS) | 44.498MHz, 1.15GHz (PASS) | 29.253MHz, 2.8023GHz (PASS) | 395.47MHz, 2.3079GHz (FAIL) | ff_125_hi | -295 % | 51/51 | 12 |
+| mismatch | <=2% | 681.63m% (PASS) | 715.37m% (PASS) | 762.12m% (PASS) | 1.4794% (PASS) | tt_m40_lo | +26 % | 9/51 | 0 |
+| duty | 48..52% | least margin 48.949% (PASS) | least margin 48.821% (PASS) | least margin 50.905% (PASS) | not measured | - | - | 0/51 | 0 |
+| trim_cover | >=1 | 1.1805 (PASS) | 2.1541 (PASS) | 1.1717 (PASS) | 672.48m (FAIL) | tt_m40_lo | -33 % | 9/51 | 3 |
+| bias_startup | >=1 | 1 (PASS) | 1 (PASS) | 1 (PASS) | 1 (PASS) | tt_m40_lo | +0 % | 51/51 | 0 |
+| cp_code_current | 600m..1.4 | least margin 633.85m (PASS) | least margin 743.12m (PASS) | least margin 618.15m (PASS) | least margin 1.6873 (FAIL) | ff_125_hi | -72 % | 51/51 | 25 |
+| cp_current | 9.6u..22.4uA | least margin 10.458uA (PASS) | least margin 12.377uA (PASS) | least margin 10.299uA (PASS) | least margin 5.9983uA (FAIL) | ss_m40_lo | -56 % | 51/51 | 19 |
+| cp_dac_monotonic | >=1 | 1 (PASS) | 1 (PASS) | 1 (PASS) | 1 (PASS) | tt_m40_lo | +0 % | 51/51 | 0 |
+| divider | >=1 | least margin 1 (PASS) | least margin 1 (PASS) | least margin 1 (PASS) | not measured | - | - | 0/51 | 0 |
+| pfd_dead_zone | >=500m | 923.7m (PASS) | 698.11m (PASS) | 1.3565 (PASS) | 221.68m (FAIL) | sf_m40_nom | -56 % | 46/51 | 5 |
+| pfd_transfer | <=20m | 484u (PASS) | 2.3348m (PASS) | 428.8u (PASS) | 999.95m (FAIL) | fs_27_nom | -999 % | 46/51 | 1 |
+| vco_monotonic | >=1 | least margin 1 (PASS) | least margin 1 (PASS) | least margin 1 (PASS) | least margin 1 (PASS) | tt_m40_lo | +0 % | 48/51 | 0 |
+| vco_oscillates | >=1 | 1 (PASS) | 1 (PASS) | 1 (PASS) | 0 (FAIL) | tt_m40_lo | -100 % | 51/51 | 16 |
+| vco_power | <=4mW | 2.1917mW (PASS) | 1.8714mW (PASS) | 2.6121mW (PASS) | not measured | - | - | 0/51 | 0 |
+| vco_startup | >=1 | 1 (PASS) | 1 (PASS) | 1 (PASS) | not measured | - | - | 0/51 | 0 |
+| vic_linearity | 600m..1.6 | least margin 460.78m (FAIL) | least margin 443.69m (FAIL) | least margin 450.25m (FAIL) | least margin 3.0584 (FAIL) | tt_125_lo | -292 % | 48/51 | 35 |
+
+Provenance of the matrix's committed results, per bench:
+
+| bench | fresh | stale | missing | made (UTC) | commits | run time (s, sum) |
+|---|---|---|---|---|---|---|
+| bias | 51 | 0 | 0 | 2026-12-18T03:13:13Z .. 2026-12-18T03:13:40Z | d64705c98d75+dirty | 51 |
+| vco_tuning | 51 | 0 | 0 | 2026-12-18T04:09:39Z .. 2026-12-18T04:24:41Z | 4188d1ca3494+dirty, a4151d226abf+dirty | 3685 |
+| vic_iv | 48 | 0 | 3 | 2026-12-18T04:24:27Z .. 2026-12-18T04:24:44Z | 4188d1ca3494+dirty | 47 |
+| cp_iv | 51 | 0 | 0 | 2026-12-18T04:46:06Z .. 2026-12-18T04:48:12Z | d9ff9961cbfa+dirty | 474 |
+| pfd | 46 | 0 | 5 | 2026-12-18T04:51:32Z .. 2026-12-18T04:55:03Z | d9ff9961cbfa+dirty | 1359 |
+| cp_deadzone | 46 | 0 | 5 | 2026-12-18T04:58:51Z .. 2026-12-18T05:02:20Z | d9ff9961cbfa+dirty | 1457 |
+| vco_startup | 0 | 0 | 51 | - |  | 0 |
+| divider | 0 | 0 | 51 | - |  | 0 |
+| cp_mc | 9 | 0 | 42 | 2026-12-18T05:12:35Z .. 2026-12-18T05:14:09Z | cf6b4403423d+dirty | 760 |
+| duty | 0 | 0 | 51 | - |  | 0 |
+
 ## Provenance of the results
 
 | result | form | made (UTC) | commit | simulator | run time | state |
 |---|---|---|---|---|---|---|
-| `sg13g2/ff/extracted/pll_tuning.meas` | full | 2026-12-18T00:38:26Z | c573f8b3c73d+dirty | ngspice-45 | 2003 s | fresh |
-| `sg13g2/ff/schematic/bias.meas` | short | 2026-12-18T00:08:05Z | c573f8b3c73d+dirty | ngspice-45 | 1 s | fresh |
-| `sg13g2/ff/schematic/cp_deadzone.meas` | short | 2026-12-18T00:08:15Z | c573f8b3c73d+dirty | ngspice-45 | 41 s | fresh |
-| `sg13g2/ff/schematic/cp_iv.meas` | short | 2026-12-18T00:07:04Z | c573f8b3c73d+dirty | ngspice-45 | 15 s | fresh |
-| `sg13g2/ff/schematic/cp_mc.meas` | short | 2026-12-18T00:09:52Z | c573f8b3c73d+dirty | ngspice-45 | 168 s | fresh |
-| `sg13g2/ff/schematic/device_char.meas` | short | 2026-12-18T00:06:45Z | c573f8b3c73d+dirty | ngspice-45 | 0 s | fresh |
-| `sg13g2/ff/schematic/divider.meas` | short | 2026-12-18T00:10:28Z | c573f8b3c73d+dirty | ngspice-45 | 132 s | fresh |
-| `sg13g2/ff/schematic/duty.meas` | short | 2026-12-18T00:17:52Z | c573f8b3c73d+dirty | ngspice-45 | 582 s | fresh |
-| `sg13g2/ff/schematic/inv_delay.meas` | short | 2026-12-18T00:06:48Z | c573f8b3c73d+dirty | ngspice-45 | 2 s | fresh |
-| `sg13g2/ff/schematic/pfd.meas` | short | 2026-12-18T00:08:09Z | c573f8b3c73d+dirty | ngspice-45 | 45 s | fresh |
-| `sg13g2/ff/schematic/pll_lock.meas` | short | 2026-12-18T00:47:00Z | 173d4bb28e09 | ngspice-45 | 2227 s | fresh |
-| `sg13g2/ff/schematic/spo_cb.meas` | short | 2026-12-18T00:08:58Z | c573f8b3c73d+dirty | ngspice-45 | 36 s | fresh |
-| `sg13g2/ff/schematic/vco_startup.meas` | short | 2026-12-18T00:09:10Z | c573f8b3c73d+dirty | ngspice-45 | 63 s | fresh |
-| `sg13g2/ff/schematic/vco_tuning.meas` | short | 2026-12-18T00:05:56Z | c573f8b3c73d+dirty | ngspice-45 | 100 s | fresh |
-| `sg13g2/ff/schematic/vic_iv.meas` | short | 2026-12-18T00:08:06Z | c573f8b3c73d+dirty | ngspice-45 | 0 s | fresh |
-| `sg13g2/ss/extracted/pll_tuning.meas` | full | 2026-12-18T00:32:10Z | c573f8b3c73d+dirty | ngspice-45 | 1634 s | fresh |
-| `sg13g2/ss/schematic/bias.meas` | short | 2026-12-18T00:05:58Z | c573f8b3c73d+dirty | ngspice-45 | 1 s | fresh |
-| `sg13g2/ss/schematic/cp_deadzone.meas` | short | 2026-12-18T00:06:44Z | c573f8b3c73d+dirty | ngspice-45 | 49 s | fresh |
-| `sg13g2/ss/schematic/cp_iv.meas` | short | 2026-12-18T00:05:41Z | c573f8b3c73d+dirty | ngspice-45 | 13 s | fresh |
-| `sg13g2/ss/schematic/cp_mc.meas` | short | 2026-12-18T00:08:04Z | c573f8b3c73d+dirty | ngspice-45 | 147 s | fresh |
-| `sg13g2/ss/schematic/device_char.meas` | short | 2026-12-18T00:05:25Z | c573f8b3c73d+dirty | ngspice-45 | 0 s | fresh |
-| `sg13g2/ss/schematic/divider.meas` | short | 2026-12-18T00:08:22Z | c573f8b3c73d+dirty | ngspice-45 | 104 s | fresh |
-| `sg13g2/ss/schematic/duty.meas` | short | 2026-12-18T00:11:35Z | c573f8b3c73d+dirty | ngspice-45 | 321 s | fresh |
-| `sg13g2/ss/schematic/inv_delay.meas` | short | 2026-12-18T00:05:27Z | c573f8b3c73d+dirty | ngspice-45 | 1 s | fresh |
-| `sg13g2/ss/schematic/pfd.meas` | short | 2026-12-18T00:06:14Z | c573f8b3c73d+dirty | ngspice-45 | 33 s | fresh |
-| `sg13g2/ss/schematic/pll_lock.meas` | short | 2026-12-18T00:33:04Z | c573f8b3c73d+dirty | ngspice-45 | 1434 s | fresh |
-| `sg13g2/ss/schematic/spo_cb.meas` | short | 2026-12-18T00:07:34Z | c573f8b3c73d+dirty | ngspice-45 | 50 s | fresh |
-| `sg13g2/ss/schematic/vco_startup.meas` | short | 2026-12-18T00:06:38Z | c573f8b3c73d+dirty | ngspice-45 | 38 s | fresh |
-| `sg13g2/ss/schematic/vco_tuning.meas` | short | 2026-12-18T00:05:02Z | c573f8b3c73d+dirty | ngspice-45 | 47 s | fresh |
-| `sg13g2/ss/schematic/vic_iv.meas` | short | 2026-12-18T00:06:00Z | c573f8b3c73d+dirty | ngspice-45 | 1 s | fresh |
-| `sg13g2/tt/extracted/cell_cp_unit.meas` | short | 2026-12-18T00:09:38Z | c573f8b3c73d+dirty | ngspice-45 | 10 s | fresh |
-| `sg13g2/tt/extracted/cell_delay_stage.meas` | short | 2026-12-18T00:10:01Z | c573f8b3c73d+dirty | ngspice-45 | 36 s | fresh |
-| `sg13g2/tt/extracted/cell_dff.meas` | short | 2026-12-18T00:09:16Z | c573f8b3c73d+dirty | ngspice-45 | 3 s | fresh |
-| `sg13g2/tt/extracted/inv_delay.meas` | short | 2026-12-17T17:28:59Z | 868bbdea6c25 | ngspice-45 | 1 s | stale |
-| `sg13g2/tt/extracted/pll_tuning.meas` | full | 2026-12-18T00:38:15Z | c573f8b3c73d+dirty | ngspice-45 | 1991 s | fresh |
-| `sg13g2/tt/schematic/bias.meas` | short | 2026-12-18T00:05:04Z | c573f8b3c73d+dirty | ngspice-45 | 1 s | fresh |
-| `sg13g2/tt/schematic/cell_cp_unit.meas` | short | 2026-12-18T00:09:24Z | c573f8b3c73d+dirty | ngspice-45 | 7 s | fresh |
-| `sg13g2/tt/schematic/cell_delay_stage.meas` | short | 2026-12-18T00:09:21Z | c573f8b3c73d+dirty | ngspice-45 | 29 s | fresh |
-| `sg13g2/tt/schematic/cell_dff.meas` | short | 2026-12-18T00:09:09Z | c573f8b3c73d+dirty | ngspice-45 | 3 s | fresh |
-| `sg13g2/tt/schematic/cp_deadzone.meas` | short | 2026-12-18T00:05:24Z | c573f8b3c73d+dirty | ngspice-45 | 51 s | fresh |
-| `sg13g2/tt/schematic/cp_iv.meas` | short | 2026-12-18T00:04:32Z | 423ac3d5d5a7+dirty | ngspice-45 | 16 s | fresh |
-| `sg13g2/tt/schematic/cp_mc.meas` | short | 2026-12-18T00:06:44Z | c573f8b3c73d+dirty | ngspice-45 | 147 s | fresh |
-| `sg13g2/tt/schematic/device_char.meas` | short | 2026-12-18T00:04:16Z | 423ac3d5d5a7+dirty | ngspice-45 | 0 s | fresh |
-| `sg13g2/tt/schematic/divider.meas` | short | 2026-12-18T00:07:24Z | c573f8b3c73d+dirty | ngspice-45 | 138 s | fresh |
-| `sg13g2/tt/schematic/duty.meas` | short | 2026-12-18T00:18:59Z | c573f8b3c73d+dirty | ngspice-45 | 443 s | fresh |
-| `sg13g2/tt/schematic/inv_delay.meas` | short | 2026-12-18T00:04:17Z | 423ac3d5d5a7+dirty | ngspice-45 | 1 s | fresh |
-| `sg13g2/tt/schematic/pfd.meas` | short | 2026-12-18T00:05:05Z | c573f8b3c73d+dirty | ngspice-45 | 47 s | fresh |
-| `sg13g2/tt/schematic/pll_lock.meas` | short | 2026-12-18T00:40:59Z | c573f8b3c73d+dirty | ngspice-45 | 1920 s | fresh |
-| `sg13g2/tt/schematic/pll_mc.meas` | short | 2026-12-18T00:38:44Z | c573f8b3c73d+dirty | ngspice-45 | 1695 s | fresh |
-| `sg13g2/tt/schematic/spo_cb.meas` | short | 2026-12-18T00:18:38Z | c573f8b3c73d+dirty | ngspice-45 | 46 s | fresh |
-| `sg13g2/tt/schematic/vco_startup.meas` | short | 2026-12-18T00:05:54Z | c573f8b3c73d+dirty | ngspice-45 | 50 s | fresh |
-| `sg13g2/tt/schematic/vco_tuning.meas` | short | 2026-12-18T00:05:36Z | c573f8b3c73d+dirty | ngspice-45 | 80 s | fresh |
-| `sg13g2/tt/schematic/vic_iv.meas` | short | 2026-12-18T00:11:36Z | c573f8b3c73d+dirty | ngspice-45 | 0 s | fresh |
-| `sg13g2/faults/dly_short.fault` (caught) | short | 2026-12-18T00:22:10Z | c573f8b3c73d+dirty | ngspice-45 | - | fresh |
-| `sg13g2/faults/dn_half.fault` (caught) | short | 2026-12-18T00:21:31Z | c573f8b3c73d+dirty | ngspice-45 | - | fresh |
-| `sg13g2/faults/dn_half_cb.fault` (caught) | short | 2026-12-18T00:23:27Z | c573f8b3c73d+dirty | ngspice-45 | - | fresh |
-| `sg13g2/faults/dn_half_loop.fault` (MISSED) | short | 2026-12-17T17:02:52Z | c9fe3d95c28c | ngspice-45 | - | stale |
-| `sg13g2/faults/r1_open.fault` (caught) | short | 2026-12-17T17:03:16Z | c9fe3d95c28c | ngspice-45 | - | stale |
+| `sg13g2/faults/dly_short.fault` (caught) | short | 2026-12-18T04:29:10Z | 4188d1ca3494+dirty | ngspice-45 | - | fresh |
+| `sg13g2/faults/dn_half.fault` (caught) | short | 2026-12-18T04:28:37Z | 4188d1ca3494+dirty | ngspice-45 | - | fresh |
+| `sg13g2/faults/dn_half_cb.fault` (caught) | short | 2026-12-18T04:54:55Z | d9ff9961cbfa+dirty | ngspice-45 | - | fresh |
+| `sg13g2/faults/dn_half_loop.fault` (MISSED) | short | 2026-12-18T04:45:49Z | d9ff9961cbfa+dirty | ngspice-45 | - | fresh |
+| `sg13g2/faults/r1_open.fault` (caught) | short | 2026-12-18T04:45:04Z | d9ff9961cbfa+dirty | ngspice-45 | - | fresh |
+| (no committed result) | | | | | | |
 
 ## Every measured figure (schematic view)
 

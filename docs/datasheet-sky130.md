@@ -15,7 +15,7 @@ not met, with its best figure, is listed by `make unmet`.
 | row | requested | limit | tt schematic | tt extracted | ss schematic | ss extracted | ff schematic | ff extracted |
 |---|---|---|---|---|---|---|---|---|
 | supply | =1.8V | 1.62..1.98V | 1.8V (+100 %, PASS) | not measured | not measured | not measured | not measured | not measured |
-| vco_range | covers:100M..1GHz | covers:100M..1GHz | 40.898MHz, 1.8308GHz (+59 %, PASS) | 26.048MHz, 1.4447GHz (+44 %, PASS) | 37.568MHz, 1.3965GHz (+40 %, PASS) | 25.757MHz, 1.0819GHz (+8 %, PASS) | 47.743MHz, 2.4795GHz (+52 %, PASS) | not measured |
+| vco_range | covers:100M..1GHz | covers:100M..1GHz | 40.898MHz, 1.8308GHz (+59 %, PASS) | 26.048MHz, 1.4492GHz (+45 %, PASS) | 37.568MHz, 1.3965GHz (+40 %, PASS) | 25.757MHz, 1.0819GHz (+8 %, PASS) | 47.743MHz, 2.4795GHz (+52 %, PASS) | not measured |
 | reference | =50MHz | =50MHz | 50MHz (+0 %, PASS) | not measured | not measured | not measured | not measured | not measured |
 | power | <=4mW | <=4mW | 4.1369mW (-3 %, FAIL) | not measured | not measured | not measured | not measured | not measured |
 | lock | <=5us | <=5us | 60ns (+99 %, PASS) | not measured | not measured | not measured | not measured | not measured |
@@ -46,67 +46,59 @@ not met, with its best figure, is listed by `make unmet`.
 | vco_startup | - | >=1 | 1 (+0 %, PASS) | not measured | 1 (+0 %, PASS) | not measured | 1 (+0 %, PASS) | not measured |
 | vic_linearity | - | 600m..1.6 | 336.55m, 1.3517 (-53 %, FAIL) | not measured | 414.01m, 1.2976 (-37 %, FAIL) | not measured | 145.98m, 1.6106 (-91 %, FAIL) | not measured |
 
+## Over the PVT matrix: the worst point of each row
+
+51 points (spec/spec.tcl spec(pvt)): processes tt, ss, ff (R/C as the corners), sf, fs
+(typical R/C), ss with low R/C at 125 C and ff with high R/C at -40 C; -40, 27, 125 C; the
+supply 0.9, 1.0, 1.1 x nominal. Benches: bias, vco_tuning, vic_iv, cp_iv, pfd, cp_deadzone, vco_startup, divider, cp_mc, duty (short forms, `make pvt`).
+Worst: the point of least margin of the row's committed results (a point without a fresh
+result is counted as not measured, never as met); every failing or unmeasured point is on the
+unmet list (`make unmet`).
+
+| row | limit | tt | ss | ff | worst over the matrix | at | margin | points measured | failing |
+|---|---|---|---|---|---|---|---|---|---|
+| vco_range | covers:100M..1GHz | 40.898MHz, 1.8308GHz (PASS) | 37.568MHz, 1.3965GHz (PASS) | 47.743MHz, 2.4795GHz (PASS) | 57.933MHz, 1.0929GHz (PASS) | fs_m40_lo | +9 % | 51/51 | 0 |
+| mismatch | <=2% | 669.46m% (PASS) | 637.76m% (PASS) | 762.42m% (PASS) | 183.5% (FAIL) | fs_m40_lo | -999 % | 51/51 | 6 |
+| duty | 48..52% | least margin 50.673% (PASS) | least margin 51.195% (PASS) | least margin 48.903% (PASS) | not measured | - | - | 0/51 | 0 |
+| trim_cover | >=1 | 1.1761 (PASS) | 1.2188 (PASS) | 1.2016 (PASS) | 4.3754m (FAIL) | tt_m40_lo | -100 % | 51/51 | 13 |
+| bias_startup | >=1 | 1 (PASS) | 1 (PASS) | 1 (PASS) | 0 (FAIL) | tt_m40_lo | -100 % | 51/51 | 4 |
+| cp_code_current | 600m..1.4 | least margin 942.24m (PASS) | least margin 952.57m (PASS) | least margin 1.065 (PASS) | least margin 2.0674 (FAIL) | ff_125_hi | -167 % | 51/51 | 15 |
+| cp_current | 9.6u..22.4uA | least margin 15.117uA (PASS) | least margin 15.451uA (PASS) | least margin 16.694uA (PASS) | least margin 647.73nA (FAIL) | tt_m40_lo | -140 % | 51/51 | 8 |
+| cp_dac_monotonic | >=1 | 1 (PASS) | 1 (PASS) | 1 (PASS) | 0 (FAIL) | tt_m40_lo | -100 % | 51/51 | 5 |
+| divider | >=1 | least margin 1 (PASS) | least margin 1 (PASS) | least margin 1 (PASS) | not measured | - | - | 0/51 | 0 |
+| pfd_dead_zone | >=500m | 1.0419 (PASS) | 749.5m (PASS) | 1.044 (PASS) | -8.7258m (FAIL) | fs_125_hi | -102 % | 51/51 | 3 |
+| pfd_transfer | <=20m | 875.5u (PASS) | 1.3803m (PASS) | 700.1u (PASS) | 950.3m (FAIL) | ff_125_hi | -999 % | 51/51 | 2 |
+| vco_monotonic | >=1 | least margin 1 (PASS) | least margin 1 (PASS) | least margin 1 (PASS) | least margin 1 (PASS) | tt_m40_lo | +0 % | 51/51 | 0 |
+| vco_oscillates | >=1 | 1 (PASS) | 1 (PASS) | 1 (PASS) | 0 (FAIL) | tt_m40_lo | -100 % | 51/51 | 4 |
+| vco_power | <=4mW | 3.5935mW (PASS) | 2.9101mW (PASS) | 4.4252mW (FAIL) | not measured | - | - | 0/51 | 0 |
+| vco_startup | >=1 | 1 (PASS) | 1 (PASS) | 1 (PASS) | not measured | - | - | 0/51 | 0 |
+| vic_linearity | 600m..1.6 | least margin 336.55m (FAIL) | least margin 414.01m (FAIL) | least margin 145.98m (FAIL) | least margin 96.616m (FAIL) | fs_m40_hi | -101 % | 51/51 | 50 |
+
+Provenance of the matrix's committed results, per bench:
+
+| bench | fresh | stale | missing | made (UTC) | commits | run time (s, sum) |
+|---|---|---|---|---|---|---|
+| bias | 51 | 0 | 0 | 2026-12-18T03:12:31Z .. 2026-12-18T03:13:12Z | d64705c98d75+dirty | 53 |
+| vco_tuning | 51 | 0 | 0 | 2026-12-18T03:51:45Z .. 2026-12-18T04:09:33Z | 2d2b90589632+dirty, a4151d226abf+dirty | 4068 |
+| vic_iv | 51 | 0 | 0 | 2026-12-18T04:23:47Z .. 2026-12-18T04:24:27Z | 4188d1ca3494+dirty | 68 |
+| cp_iv | 51 | 0 | 0 | 2026-12-18T04:25:04Z .. 2026-12-18T04:48:00Z | 4188d1ca3494+dirty, d9ff9961cbfa+dirty | 3603 |
+| pfd | 51 | 0 | 0 | 2026-12-18T04:48:21Z .. 2026-12-18T04:51:33Z | d9ff9961cbfa+dirty | 1328 |
+| cp_deadzone | 51 | 0 | 0 | 2026-12-18T04:55:00Z .. 2026-12-18T04:58:46Z | d9ff9961cbfa+dirty | 1524 |
+| vco_startup | 0 | 0 | 51 | - |  | 0 |
+| divider | 0 | 0 | 51 | - |  | 0 |
+| cp_mc | 51 | 0 | 0 | 2026-12-18T05:05:11Z .. 2026-12-18T05:12:17Z | cf6b4403423d+dirty, d9ff9961cbfa+dirty | 3057 |
+| duty | 0 | 0 | 51 | - |  | 0 |
+
 ## Provenance of the results
 
 | result | form | made (UTC) | commit | simulator | run time | state |
 |---|---|---|---|---|---|---|
-| `sky130/ff/schematic/bias.meas` | short | 2026-12-17T23:50:50Z | aaf228ea12e5+dirty | ngspice-45 | 1 s | fresh |
-| `sky130/ff/schematic/cp_deadzone.meas` | short | 2026-12-17T23:51:00Z | aaf228ea12e5+dirty | ngspice-45 | 37 s | fresh |
-| `sky130/ff/schematic/cp_iv.meas` | short | 2026-12-17T23:51:51Z | aaf228ea12e5+dirty | ngspice-45 | 116 s | fresh |
-| `sky130/ff/schematic/cp_mc.meas` | short | 2026-12-17T23:51:56Z | aaf228ea12e5+dirty | ngspice-45 | 119 s | fresh |
-| `sky130/ff/schematic/device_char.meas` | short | 2026-12-17T23:49:53Z | aaf228ea12e5 | ngspice-45 | 1 s | fresh |
-| `sky130/ff/schematic/divider.meas` | short | 2026-12-17T23:51:46Z | aaf228ea12e5+dirty | ngspice-45 | 50 s | fresh |
-| `sky130/ff/schematic/duty.meas` | short | 2026-12-17T23:59:17Z | aaf228ea12e5+dirty | ngspice-45 | 430 s | fresh |
-| `sky130/ff/schematic/inv_delay.meas` | short | 2026-12-17T23:49:55Z | aaf228ea12e5 | ngspice-45 | 1 s | fresh |
-| `sky130/ff/schematic/pfd.meas` | short | 2026-12-17T23:50:49Z | aaf228ea12e5+dirty | ngspice-45 | 40 s | fresh |
-| `sky130/ff/schematic/spo_cb.meas` | short | 2026-12-17T23:52:35Z | aaf228ea12e5+dirty | ngspice-45 | 24 s | fresh |
-| `sky130/ff/schematic/vco_startup.meas` | short | 2026-12-17T23:51:12Z | aaf228ea12e5+dirty | ngspice-45 | 21 s | fresh |
-| `sky130/ff/schematic/vco_tuning.meas` | short | 2026-12-17T23:51:13Z | aaf228ea12e5+dirty | ngspice-45 | 23 s | fresh |
-| `sky130/ff/schematic/vic_iv.meas` | short | 2026-12-17T23:52:06Z | aaf228ea12e5+dirty | ngspice-45 | 2 s | fresh |
-| `sky130/ss/extracted/pll_tuning.meas` | full | 2026-12-18T00:20:14Z | c573f8b3c73d+dirty | ngspice-45 | 1914 s | fresh |
-| `sky130/ss/schematic/bias.meas` | short | 2026-12-17T23:49:33Z | aaf228ea12e5 | ngspice-45 | 1 s | fresh |
-| `sky130/ss/schematic/cp_deadzone.meas` | short | 2026-12-17T23:50:22Z | aaf228ea12e5 | ngspice-45 | 51 s | fresh |
-| `sky130/ss/schematic/cp_iv.meas` | short | 2026-12-17T23:49:31Z | aaf228ea12e5 | ngspice-45 | 58 s | fresh |
-| `sky130/ss/schematic/cp_mc.meas` | short | 2026-12-17T23:50:49Z | aaf228ea12e5+dirty | ngspice-45 | 120 s | fresh |
-| `sky130/ss/schematic/device_char.meas` | short | 2026-12-17T23:48:31Z | aaf228ea12e5 | ngspice-45 | 1 s | fresh |
-| `sky130/ss/schematic/divider.meas` | short | 2026-12-17T23:50:56Z | aaf228ea12e5+dirty | ngspice-45 | 66 s | fresh |
-| `sky130/ss/schematic/duty.meas` | short | 2026-12-17T23:55:05Z | aaf228ea12e5+dirty | ngspice-45 | 192 s | fresh |
-| `sky130/ss/schematic/inv_delay.meas` | short | 2026-12-17T23:48:33Z | aaf228ea12e5 | ngspice-45 | 1 s | fresh |
-| `sky130/ss/schematic/pfd.meas` | short | 2026-12-17T23:49:33Z | aaf228ea12e5 | ngspice-45 | 39 s | fresh |
-| `sky130/ss/schematic/spo_cb.meas` | short | 2026-12-17T23:52:11Z | aaf228ea12e5+dirty | ngspice-45 | 14 s | fresh |
-| `sky130/ss/schematic/vco_startup.meas` | short | 2026-12-17T23:49:50Z | aaf228ea12e5 | ngspice-45 | 16 s | fresh |
-| `sky130/ss/schematic/vco_tuning.meas` | short | 2026-12-17T23:49:56Z | aaf228ea12e5 | ngspice-45 | 22 s | fresh |
-| `sky130/ss/schematic/vic_iv.meas` | short | 2026-12-17T23:51:52Z | aaf228ea12e5+dirty | ngspice-45 | 1 s | fresh |
-| `sky130/tt/extracted/cell_cp_unit.meas` | short | 2026-12-17T23:50:22Z | aaf228ea12e5 | ngspice-45 | 8 s | fresh |
-| `sky130/tt/extracted/cell_delay_stage.meas` | short | 2026-12-17T23:50:35Z | aaf228ea12e5 | ngspice-45 | 21 s | fresh |
-| `sky130/tt/extracted/cell_dff.meas` | short | 2026-12-17T23:50:08Z | aaf228ea12e5 | ngspice-45 | 2 s | fresh |
-| `sky130/tt/extracted/inv_delay.meas` | short | 2026-12-17T17:28:50Z | 868bbdea6c25 | ngspice-45 | 1 s | stale |
-| `sky130/tt/extracted/pll_tuning.meas` | full | 2026-12-18T00:05:28Z | c573f8b3c73d+dirty | ngspice-45 | 1016 s | fresh |
-| `sky130/tt/schematic/bias.meas` | short | 2026-12-17T23:48:02Z | aaf228ea12e5 | ngspice-45 | 1 s | fresh |
-| `sky130/tt/schematic/cell_cp_unit.meas` | short | 2026-12-17T23:50:11Z | aaf228ea12e5 | ngspice-45 | 2 s | fresh |
-| `sky130/tt/schematic/cell_delay_stage.meas` | short | 2026-12-17T23:50:11Z | aaf228ea12e5 | ngspice-45 | 16 s | fresh |
-| `sky130/tt/schematic/cell_dff.meas` | short | 2026-12-17T23:50:04Z | aaf228ea12e5 | ngspice-45 | 2 s | fresh |
-| `sky130/tt/schematic/cp_deadzone.meas` | short | 2026-12-17T23:48:48Z | aaf228ea12e5 | ngspice-45 | 48 s | fresh |
-| `sky130/tt/schematic/cp_iv.meas` | short | 2026-12-17T23:49:31Z | aaf228ea12e5 | ngspice-45 | 92 s | fresh |
-| `sky130/tt/schematic/cp_mc.meas` | short | 2026-12-17T23:50:09Z | aaf228ea12e5 | ngspice-45 | 130 s | fresh |
-| `sky130/tt/schematic/device_char.meas` | short | 2026-12-17T23:47:59Z | aaf228ea12e5 | ngspice-45 | 1 s | fresh |
-| `sky130/tt/schematic/divider.meas` | short | 2026-12-17T23:49:52Z | aaf228ea12e5 | ngspice-45 | 83 s | fresh |
-| `sky130/tt/schematic/duty.meas` | short | 2026-12-17T23:56:44Z | aaf228ea12e5+dirty | ngspice-45 | 329 s | fresh |
-| `sky130/tt/schematic/inv_delay.meas` | short | 2026-12-17T23:48:00Z | aaf228ea12e5 | ngspice-45 | 1 s | fresh |
-| `sky130/tt/schematic/pfd.meas` | short | 2026-12-17T23:48:53Z | aaf228ea12e5 | ngspice-45 | 55 s | fresh |
-| `sky130/tt/schematic/pll_lock.meas` | short | 2026-12-18T00:17:34Z | c573f8b3c73d+dirty | ngspice-45 | 1593 s | fresh |
-| `sky130/tt/schematic/pll_mc.meas` | short | 2026-12-18T00:02:11Z | aaf228ea12e5+dirty | ngspice-45 | 658 s | fresh |
-| `sky130/tt/schematic/pll_op.meas` | short | 2026-12-18T00:29:22Z | c573f8b3c73d+dirty | ngspice-45 | 25 s | fresh |
-| `sky130/tt/schematic/pll_tuning.meas` | short | 2026-12-18T00:35:53Z | c573f8b3c73d+dirty | ngspice-45 | 390 s | fresh |
-| `sky130/tt/schematic/spo_cb.meas` | short | 2026-12-17T23:52:03Z | aaf228ea12e5+dirty | ngspice-45 | 16 s | fresh |
-| `sky130/tt/schematic/vco_startup.meas` | short | 2026-12-17T23:48:28Z | aaf228ea12e5 | ngspice-45 | 25 s | fresh |
-| `sky130/tt/schematic/vco_tuning.meas` | short | 2026-12-17T23:48:30Z | aaf228ea12e5 | ngspice-45 | 31 s | fresh |
-| `sky130/tt/schematic/vic_iv.meas` | short | 2026-12-17T23:51:14Z | aaf228ea12e5+dirty | ngspice-45 | 1 s | fresh |
-| `sky130/faults/dly_short.fault` (caught) | short | 2026-12-17T23:54:01Z | aaf228ea12e5+dirty | ngspice-45 | - | fresh |
-| `sky130/faults/dn_half.fault` (caught) | short | 2026-12-17T23:53:43Z | aaf228ea12e5+dirty | ngspice-45 | - | fresh |
-| `sky130/faults/dn_half_cb.fault` (caught) | short | 2026-12-17T23:54:34Z | aaf228ea12e5+dirty | ngspice-45 | - | fresh |
-| `sky130/faults/dn_half_loop.fault` (caught) | short | 2026-12-18T00:43:13Z | c573f8b3c73d+dirty | ngspice-45 | - | fresh |
-| `sky130/faults/r1_open.fault` (caught) | short | 2026-12-18T00:46:07Z | 173d4bb28e09 | ngspice-45 | - | fresh |
+| `sky130/faults/dly_short.fault` (caught) | short | 2026-12-18T04:28:50Z | 4188d1ca3494+dirty | ngspice-45 | - | fresh |
+| `sky130/faults/dn_half.fault` (caught) | short | 2026-12-18T04:27:33Z | 4188d1ca3494+dirty | ngspice-45 | - | fresh |
+| `sky130/faults/dn_half_cb.fault` (caught) | short | 2026-12-18T04:53:58Z | d9ff9961cbfa+dirty | ngspice-45 | - | fresh |
+| `sky130/faults/dn_half_loop.fault` (caught) | short | 2026-12-18T04:39:36Z | d9ff9961cbfa+dirty | ngspice-45 | - | fresh |
+| `sky130/faults/r1_open.fault` (caught) | short | 2026-12-18T04:19:33Z | 4188d1ca3494+dirty | ngspice-45 | - | fresh |
+| (no committed result) | | | | | | |
 
 ## Every measured figure (schematic view)
 
