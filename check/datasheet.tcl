@@ -153,7 +153,8 @@ foreach r $pvt_rows {
     if {[dict exists $w point]} {
         set u [dict get $w unit]
         set t [worst_text [dict get $c0 kind] [dict get $w vals] [dict get $c0 lim] $u]
-        append line " $t ([dict get $w verdict]) | [dict get $w point] | [format {%+.0f %%} [expr {100.0*max(-9.99, [dict get $w margin])}]] |"
+        set mt [expr {[llength [dict get $w vals]] ? [format {%+.0f %%} [expr {100.0*[dict get $w margin]}]] : "no figure"}]
+        append line " $t ([dict get $w verdict]) | [dict get $w point] | $mt |"
     } else {
         append line " not measured | - | - |"
     }

@@ -158,8 +158,9 @@ proc gen_pvt_worst {} {
             if {[dict exists $w point]} {
                 set u [dict get $w unit]
                 set fig [expr {[llength [dict get $w vals]] > 4 ? "[llength [dict get $w vals]] values" : [join [lmap v [dict get $w vals] {string cat [fmt $v] $u}] ", "]}]
-                lappend out [format "| %s | %s | %s | %s | %+.0f %% %s | %d/%d | %d | %s |" $r $kit [dict get $w point] $fig \
-                    [expr {100.0*max(-9.99, [dict get $w margin])}] [dict get $w verdict] [dict get $w measured] $npts [dict get $w failing] $ct]
+                set mt [expr {[llength [dict get $w vals]] ? [format "%+.0f %%" [expr {100.0*[dict get $w margin]}]] : "no figure"}]
+                lappend out [format "| %s | %s | %s | %s | %s %s | %d/%d | %d | %s |" $r $kit [dict get $w point] $fig \
+                    $mt [dict get $w verdict] [dict get $w measured] $npts [dict get $w failing] $ct]
             } else {
                 lappend out "| $r | $kit | not measured | - | - | 0/$npts | - | $ct |"
             }
@@ -194,6 +195,20 @@ proc gen_pvt_cost {} {
     }
     set line "| all |"
     foreach kit $::request(kits) { append line " | [dict get $tot $kit] |" }
+    lappend out $line
+    # the VCO tuning's ends form, what CI runs at every point with the bias bench (make pvt-ci)
+    set line "| vco_tuning, ends form (CI; not in 'all') |"
+    foreach kit $::request(kits) {
+        set n 0; set secs 0
+        foreach p $spec(pvt) {
+            set f [file join $::R $kit $p ends vco_tuning.meas]
+            if {[prov_state $f] ne "fresh"} continue
+            incr n
+            set h [prov_header $f]
+            if {[dict exists $h seconds]} { set secs [expr {$secs + [dict get $h seconds]}] }
+        }
+        append line " $n/[llength $spec(pvt)] | $secs |"
+    }
     lappend out $line
     join $out \n
 }

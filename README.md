@@ -201,7 +201,7 @@ LVS message), never by a crash:
   and spec copies with one temperature or supply moved or a process dropped; `tests/pvt_cases.tcl`
   holds the ends-form comparison (one point's top or bottom frequency just past the tolerance
   above and below the committed ends form, and the committed short form's bottom just past it,
-  each while the rest agree; 0.9 x the tolerance passes; the ends result removed, garbled or of
+  each while the rest agree; nine tenths of the tolerance passes; the ends result removed, garbled or of
   the short form, either committed result removed) and `check/pvt.tcl` (the worst point on unequal
   margins in both orders; one point's result removed or garbled fails the run; a failing point
   does not); `tests/item_cases.tcl` moves one figure just past its limit at one point of the

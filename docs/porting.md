@@ -113,7 +113,7 @@ Fewer than two corners with a fresh committed result (corners with one): supply 
 |---|---|---|---|---|---|---|---|
 | vco_range | sky130 | fs_m40_lo | 57.933MHz, 1.0929GHz | +9 % PASS | 51/51 | 0 | ss (+40 %) |
 | vco_range | sg13g2 | ff_125_hi | 395.47MHz, 2.3079GHz | -295 % FAIL | 51/51 | 12 | ss (+15 %) |
-| mismatch | sky130 | fs_m40_lo | 183.5% | -999 % FAIL | 51/51 | 6 | ff (+62 %) |
+| mismatch | sky130 | fs_m40_lo | 183.5% | -9075 % FAIL | 51/51 | 6 | ff (+62 %) |
 | mismatch | sg13g2 | tt_m40_lo | 1.4794% | +26 % PASS | 9/51 | 0 | ff (+62 %) |
 | duty | sky130 | not measured | - | - | 0/51 | - | ss (+40 %) |
 | duty | sg13g2 | not measured | - | - | 0/51 | - | ss (+41 %) |
@@ -131,8 +131,8 @@ Fewer than two corners with a fresh committed result (corners with one): supply 
 | divider | sg13g2 | not measured | - | - | 0/51 | - | tt (+0 %) |
 | pfd_dead_zone | sky130 | fs_125_hi | -8.7258m | -102 % FAIL | 51/51 | 3 | ss (+50 %) |
 | pfd_dead_zone | sg13g2 | sf_m40_nom | 221.68m | -56 % FAIL | 46/51 | 5 | ss (+40 %) |
-| pfd_transfer | sky130 | ff_125_hi | 950.3m | -999 % FAIL | 51/51 | 2 | ss (+93 %) |
-| pfd_transfer | sg13g2 | fs_27_nom | 999.95m | -999 % FAIL | 46/51 | 1 | ss (+88 %) |
+| pfd_transfer | sky130 | ff_125_hi | 950.3m | -4651 % FAIL | 51/51 | 2 | ss (+93 %) |
+| pfd_transfer | sg13g2 | fs_27_nom | 999.95m | -4900 % FAIL | 46/51 | 1 | ss (+88 %) |
 | vco_monotonic | sky130 | tt_m40_lo | 1, 1 | +0 % PASS | 51/51 | 0 | tt (+0 %) |
 | vco_monotonic | sg13g2 | tt_m40_lo | 1, 1 | +0 % PASS | 48/51 | 0 | tt (+0 %) |
 | vco_oscillates | sky130 | tt_m40_lo | 0 | -100 % FAIL | 51/51 | 4 | tt (+0 %) |
@@ -162,7 +162,51 @@ Fewer than two corners with a fresh committed result (corners with one): supply 
 | cp_mc | 51/51 | 3057 | 9/51 | 760 |
 | duty | 0/51 | 0 | 0/51 | 0 |
 | all | | 13701 | | 7833 |
+| vco_tuning, ends form (CI; not in 'all') | 51/51 | 265 | 51/51 | 591 |
 <!-- end of generated block -->
+
+- What the matrix found (results committed at commit efa066d and after; the worst points above;
+  every failing point is on the unmet list with its figure, grouped by cause in spec/unmet.tcl):
+  - SKY130's bias reference does not start at -40 C with the supply 10 % low (tt, ss, sf, fs): it
+    settles at 0.2..0.6 uA against about 7 uA (`results/sky130/tt_m40_lo/schematic/bias.meas`,
+    iref). The tt corner's own DC temperature sweep had shown 0.19 uA at the cold end already
+    (`results/sky130/tt/schematic/bias.meas`, iref_tmin), which no row judged. Everything biased
+    from it follows at those points: the CP current (0.65 uA on DN at tt_m40_lo,
+    `results/sky130/tt_m40_lo/schematic/cp_iv.meas`), the DAC's monotonicity, the mismatch after
+    trim and the trim's cover. The bench's start-up check compares the transient's final current
+    with the operating point's, so where the operating point is itself the low state (ff_m40_lo,
+    0.23 uA) it passes: a row on the reference current itself (issue 15) catches that.
+  - The constant-gm current over the matrix, as the opposite-R/C analysis above expects: SKY130's
+    Icp passes 22.4 uA at ff and ssrl, 125 C (24.7 uA at ff_125_hi,
+    `results/sky130/ff_125_hi/schematic/cp_iv.meas`); SG13G2's falls under 9.6 uA at -40 C (6.3 uA
+    at ss_m40_lo, `results/sg13g2/ss_m40_lo/schematic/cp_iv.meas`): its reference current doubles
+    from -40 to 125 C.
+  - The VCO: SG13G2's bottom frequency rises above 100 MHz at 125 C (tt 130..141 MHz, ff
+    365..395 MHz, `results/sg13g2/ff_125_hi/schematic/vco_tuning.meas`): the VCO alone no longer
+    reaches 100 MHz hot. At -40 C (both kits) and with slow SG13G2 devices at 27 C, the bottom
+    steps hold no full period: the ring stops at the bottom of the control range or runs below
+    the bench's floor (16 MHz at the first step). fmax stays above 1 GHz but for SG13G2's slow
+    devices cold with the supply low (664 MHz at ss_m40_lo,
+    `results/sg13g2/ss_m40_lo/schematic/vco_tuning.meas`).
+  - The PFD: SKY130's transfer error reaches 0.95 of the period at ff, 125 C, +10 % and its
+    dead-zone ratio turns negative at fs, 125 C, +10 % (`results/sky130/ff_125_hi/schematic/pfd.meas`,
+    `results/sky130/fs_125_hi/schematic/cp_deadzone.meas`); SG13G2's dead-zone ratio falls to
+    0.22 at sf, -40 C. Not analysed yet.
+- What the benches could not do over the matrix, met on the way:
+  - The VCO tuning took a step's frequency over two periods in its second half only: a running
+    VCO slower than the step's length assumed read 0 and failed the oscillation row (SKY130
+    sf_27_nom, 27.9 MHz at its second step). Since commit 2d2b905 one period where two do not fit;
+    the spec corners' curves are unchanged.
+  - The ends form (CI) jumps from the bottom to the top of the control range in one 1 ns ramp
+    and measures in the second half of a 30 ns step: at slow cold points the VCO has not settled
+    there. SG13G2 ss_m40_lo, a copy of the ends form with a longer top step (commit cf6b440): 496
+    MHz 10 ns after the jump, 662 MHz at 25 ns, 670 MHz from 50 ns; the short form's staircase
+    gives 664 MHz. So CI holds the ends form against its own committed form, and only its bottom
+    (the same first step as the short form's) against the short form.
+  - SG13G2's pfd and cp_deadzone benches find no operating point at five cold points with fs or
+    ss devices (ngspice 'Transient op failed, timestep too small', at the PFD's flip-flop and the
+    bias cascode nodes), and the VIC linearity bench needs the tuning curve's crossings of the
+    band's edges (spec/spec.tcl, vco_range), which three cold slow points do not give: those items are listed not measured.
 
 ## Stacking
 - No more than two devices are stacked between a rail and a CP output (output mirror device and
