@@ -52,7 +52,8 @@ N unmet
 ```
 
 Its items: each spec row (the request's nine and the design rows) x kit x corner (tt, ss, ff)
-x view (schematic, extracted); each requested cell x kit x DRC/LVS/extraction; each requested
+x view (schematic, extracted); each row that reads only the PVT matrix's benches x kit x point
+of the matrix (51, schematic view: the point as the corner); each requested cell x kit x DRC/LVS/extraction; each requested
 bench x kit (built when the rows it feeds exist, met when each is measured at every corner);
 each requested planted fault x kit; each later release x kit (the jitter bench, the hand-over
 views for a digital flow, the digital-PLL front end: listed not-built until a row judges them).
@@ -236,7 +237,7 @@ read from `../shared` beside the clone.
 | `check/` | the checker, the unmet list, provenance, the datasheet and doc generators |
 | `layout/<kit>/` | Magic Tcl cell scripts |
 | `signoff/` | DRC, LVS, extraction and planted-fault scripts |
-| `results/` | committed bench results, each stamped with its inputs' hash |
+| `results/` | committed bench results, each stamped with its inputs' hash (`<kit>/<corner or PVT point>/<view>/`; the VCO tuning's ends form under `<kit>/<point>/ends/`) |
 | `docs/` | porting record, milestone notes, generated datasheets and sign-off reports |
 | `tests/` | the CI runner, test list, `cases/` (inputs the project wrote) and `fixtures/` (files taken from elsewhere) |
 | `build/` | everything generated (git-ignored) |
