@@ -141,8 +141,9 @@ expect sky130 - bench short_lock -why "SKY130 ss/ff closed loop not measured (is
 # ==== begin: the PVT matrix (issue 26)
 # ---- the PVT matrix (issue 26): items measured and failing at points of the matrix (short
 # forms, results/<kit>/<point>/schematic/), each with its figure; entries written from the
-# unmet list's own output at commit cf6b440. No attempt on any yet: the matrix is new; what
-# each failure comes from is in docs/porting.md, 'The PVT matrix', and beside each group.
+# unmet list's own output on the results committed with them. No attempt on any yet: the
+# matrix is new; what each failure comes from is in docs/porting.md, 'The PVT matrix', and
+# beside each group.
 # sg13g2 cp_code_current:
 #   As cp_current at -40 C; above 1.4 x the code's design current at ff, 125 C.
 foreach {p b} {
@@ -196,6 +197,15 @@ foreach {p b} {
     ffrh_m40_nom 7.6096uA,7.4107uA
     ffrh_m40_hi 8.0549uA,7.8707uA
 } { expect sg13g2 $p schematic cp_current -best $b }
+# sg13g2 mismatch:
+#   At -40 C with slow nMOS the CP current is 6..8 uA (cp_current failing there) and the UP/DN
+#   mismatch after trim passes 2 %.
+foreach {p b} {
+    ss_m40_lo 3.7547%
+    ss_m40_nom 3.1693%
+    ss_m40_hi 2.6704%
+    sf_m40_lo 2.2396%
+} { expect sg13g2 $p schematic mismatch -best $b }
 # sg13g2 pfd_dead_zone:
 #   The PFD's small-error gain at -40 C and slow or high-R points: not analysed yet.
 foreach {p b} {
@@ -211,11 +221,28 @@ foreach {p b} {
     fs_27_nom 999.95m
 } { expect sg13g2 $p schematic pfd_transfer -best $b }
 # sg13g2 trim_cover:
-#   (cause not yet analysed)
+#   At -40 C (and slow devices at 27 C) the trim range covers 0.46..1.0 of the Monte Carlo's
+#   3-sigma spread: the spread grows as the CP current falls (cp_current failing at most of these
+#   points).
 foreach {p b} {
     tt_m40_lo 672.48m
     tt_m40_nom 727.38m
     tt_m40_hi 781.11m
+    ss_m40_lo 460.09m
+    ss_m40_nom 498.14m
+    ss_m40_hi 535.04m
+    ss_27_lo 737.71m
+    ss_27_nom 806.54m
+    ss_27_hi 875.14m
+    ff_m40_lo 999.24m
+    sf_m40_lo 590.6m
+    sf_m40_nom 638.3m
+    sf_m40_hi 684.55m
+    sf_27_lo 945.74m
+    fs_m40_lo 773.4m
+    fs_m40_nom 837.86m
+    fs_m40_hi 901.21m
+    ffrh_m40_lo 942.18m
 } { expect sg13g2 $p schematic trim_cover -best $b }
 # sg13g2 vco_oscillates:
 #   No full period in the second half of a bottom step at -40 C (and ss, sf at 27 C): the ring
@@ -256,6 +283,14 @@ foreach {p b} {
     fs_125_nom 204.89MHz,1.6958GHz
     fs_125_hi 214.34MHz,1.9631GHz
 } { expect sg13g2 $p schematic vco_range -best $b }
+# sg13g2 vco_startup:
+#   The VCO does not start at the bottom of the control range at -40 C with slow nMOS (as
+#   vco_oscillates there).
+foreach {p b} {
+    ss_m40_lo 0
+    ss_m40_nom 0
+    sf_m40_lo 0
+} { expect sg13g2 $p schematic vco_startup -best $b }
 # sg13g2 vic_linearity:
 #   Fails at the three corners too (entries above): the VIC's slope near 100 MHz.
 foreach {p b} {
@@ -455,7 +490,7 @@ foreach {p b} {
 
 # ---- the PVT matrix: items not measured at points of the matrix (no result), by reason
 foreach {kit rows points why} {
-    sky130 {duty divider vco_power vco_startup} {
+    sky130 {duty divider vco_power} {
         ff_125_hi ff_125_lo ff_125_nom ff_27_hi ff_27_lo ff_27_nom ff_m40_hi ff_m40_lo
         ff_m40_nom ffrh_m40_hi ffrh_m40_lo ffrh_m40_nom fs_125_hi fs_125_lo fs_125_nom fs_27_hi
         fs_27_lo fs_27_nom fs_m40_hi fs_m40_lo fs_m40_nom sf_125_hi sf_125_lo sf_125_nom
@@ -464,7 +499,7 @@ foreach {kit rows points why} {
         ssrl_125_lo ssrl_125_nom tt_125_hi tt_125_lo tt_125_nom tt_27_hi tt_27_lo tt_27_nom
         tt_m40_hi tt_m40_lo tt_m40_nom
     } {not run yet at this point: make pvt KIT=sky130 had not reached it (it runs the cheap benches first) when the results were committed}
-    sg13g2 {duty divider vco_power vco_startup} {
+    sg13g2 {duty divider vco_power} {
         ff_125_hi ff_125_lo ff_125_nom ff_27_hi ff_27_lo ff_27_nom ff_m40_hi ff_m40_lo
         ff_m40_nom ffrh_m40_hi ffrh_m40_lo ffrh_m40_nom fs_125_hi fs_125_lo fs_125_nom fs_27_hi
         fs_27_lo fs_27_nom fs_m40_hi fs_m40_lo fs_m40_nom sf_125_hi sf_125_lo sf_125_nom
@@ -473,16 +508,6 @@ foreach {kit rows points why} {
         ssrl_125_lo ssrl_125_nom tt_125_hi tt_125_lo tt_125_nom tt_27_hi tt_27_lo tt_27_nom
         tt_m40_hi tt_m40_lo tt_m40_nom
     } {not run yet at this point: make pvt KIT=sg13g2 had not reached it (it runs the cheap benches first) when the results were committed}
-    sg13g2 {mismatch trim_cover} {
-        ff_125_hi ff_125_lo ff_125_nom ff_27_hi ff_27_lo ff_27_nom ff_m40_hi ff_m40_lo
-        ff_m40_nom ffrh_m40_hi ffrh_m40_lo ffrh_m40_nom fs_125_hi fs_125_lo fs_125_nom fs_27_hi
-        fs_27_lo fs_27_nom fs_m40_hi fs_m40_lo fs_m40_nom sf_125_hi sf_125_lo sf_125_nom
-        sf_27_hi sf_27_lo sf_27_nom sf_m40_hi sf_m40_lo sf_m40_nom ss_125_hi ss_125_nom
-        ssrl_125_hi ssrl_125_lo ssrl_125_nom
-    } {not run yet at this point: make pvt KIT=sg13g2 had not reached it (it runs the cheap benches first) when the results were committed}
-    sg13g2 {mismatch trim_cover} {
-        ss_125_lo ss_27_hi ss_27_lo ss_27_nom ss_m40_hi ss_m40_lo ss_m40_nom
-    } {bench/cp_mc.spice gave no result at this point: not analysed yet}
     sg13g2 {vco_monotonic vic_linearity} {
         sf_m40_lo ss_27_lo ss_m40_lo
     } {no locking window: bench/vic_iv.spice needs the tuning curve's 100 MHz and 1 GHz crossings, which the VCO does not reach here (vco_range or vco_oscillates failing at this point)}

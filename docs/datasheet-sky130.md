@@ -58,7 +58,7 @@ unmet list (`make unmet`).
 | row | limit | tt | ss | ff | worst over the matrix | at | margin | points measured | failing |
 |---|---|---|---|---|---|---|---|---|---|
 | vco_range | covers:100M..1GHz | 40.898MHz, 1.8308GHz (PASS) | 37.568MHz, 1.3965GHz (PASS) | 47.743MHz, 2.4795GHz (PASS) | 57.933MHz, 1.0929GHz (PASS) | fs_m40_lo | +9 % | 51/51 | 0 |
-| mismatch | <=2% | 669.46m% (PASS) | 637.76m% (PASS) | 762.42m% (PASS) | 183.5% (FAIL) | fs_m40_lo | -999 % | 51/51 | 6 |
+| mismatch | <=2% | 669.46m% (PASS) | 637.76m% (PASS) | 762.42m% (PASS) | 183.5% (FAIL) | fs_m40_lo | -9075 % | 51/51 | 6 |
 | duty | 48..52% | least margin 50.673% (PASS) | least margin 51.195% (PASS) | least margin 48.903% (PASS) | not measured | - | - | 0/51 | 0 |
 | trim_cover | >=1 | 1.1761 (PASS) | 1.2188 (PASS) | 1.2016 (PASS) | 4.3754m (FAIL) | tt_m40_lo | -100 % | 51/51 | 13 |
 | bias_startup | >=1 | 1 (PASS) | 1 (PASS) | 1 (PASS) | 0 (FAIL) | tt_m40_lo | -100 % | 51/51 | 4 |
@@ -67,11 +67,11 @@ unmet list (`make unmet`).
 | cp_dac_monotonic | >=1 | 1 (PASS) | 1 (PASS) | 1 (PASS) | 0 (FAIL) | tt_m40_lo | -100 % | 51/51 | 5 |
 | divider | >=1 | least margin 1 (PASS) | least margin 1 (PASS) | least margin 1 (PASS) | not measured | - | - | 0/51 | 0 |
 | pfd_dead_zone | >=500m | 1.0419 (PASS) | 749.5m (PASS) | 1.044 (PASS) | -8.7258m (FAIL) | fs_125_hi | -102 % | 51/51 | 3 |
-| pfd_transfer | <=20m | 875.5u (PASS) | 1.3803m (PASS) | 700.1u (PASS) | 950.3m (FAIL) | ff_125_hi | -999 % | 51/51 | 2 |
+| pfd_transfer | <=20m | 875.5u (PASS) | 1.3803m (PASS) | 700.1u (PASS) | 950.3m (FAIL) | ff_125_hi | -4651 % | 51/51 | 2 |
 | vco_monotonic | >=1 | least margin 1 (PASS) | least margin 1 (PASS) | least margin 1 (PASS) | least margin 1 (PASS) | tt_m40_lo | +0 % | 51/51 | 0 |
 | vco_oscillates | >=1 | 1 (PASS) | 1 (PASS) | 1 (PASS) | 0 (FAIL) | tt_m40_lo | -100 % | 51/51 | 4 |
 | vco_power | <=4mW | 3.5935mW (PASS) | 2.9101mW (PASS) | 4.4252mW (FAIL) | not measured | - | - | 0/51 | 0 |
-| vco_startup | >=1 | 1 (PASS) | 1 (PASS) | 1 (PASS) | not measured | - | - | 0/51 | 0 |
+| vco_startup | >=1 | 1 (PASS) | 1 (PASS) | 1 (PASS) | 1 (PASS) | tt_m40_lo | +0 % | 51/51 | 0 |
 | vic_linearity | 600m..1.6 | least margin 336.55m (FAIL) | least margin 414.01m (FAIL) | least margin 145.98m (FAIL) | least margin 96.616m (FAIL) | fs_m40_hi | -101 % | 51/51 | 50 |
 
 Provenance of the matrix's committed results, per bench:
@@ -84,8 +84,8 @@ Provenance of the matrix's committed results, per bench:
 | cp_iv | 51 | 0 | 0 | 2026-12-18T04:25:04Z .. 2026-12-18T04:48:00Z | 4188d1ca3494+dirty, d9ff9961cbfa+dirty | 3603 |
 | pfd | 51 | 0 | 0 | 2026-12-18T04:48:21Z .. 2026-12-18T04:51:33Z | d9ff9961cbfa+dirty | 1328 |
 | cp_deadzone | 51 | 0 | 0 | 2026-12-18T04:55:00Z .. 2026-12-18T04:58:46Z | d9ff9961cbfa+dirty | 1524 |
-| vco_startup | 0 | 0 | 51 | - |  | 0 |
-| divider | 0 | 0 | 51 | - |  | 0 |
+| vco_startup | 51 | 0 | 0 | 2026-12-18T05:23:12Z .. 2026-12-18T05:26:23Z | eae580d9cad0 | 1095 |
+| divider | 51 | 0 | 0 | 2026-12-18T05:32:14Z .. 2026-12-18T05:41:47Z | eae580d9cad0 | 4227 |
 | cp_mc | 51 | 0 | 0 | 2026-12-18T05:05:11Z .. 2026-12-18T05:12:17Z | cf6b4403423d+dirty, d9ff9961cbfa+dirty | 3057 |
 | duty | 0 | 0 | 51 | - |  | 0 |
 

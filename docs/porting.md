@@ -114,11 +114,11 @@ Fewer than two corners with a fresh committed result (corners with one): supply 
 | vco_range | sky130 | fs_m40_lo | 57.933MHz, 1.0929GHz | +9 % PASS | 51/51 | 0 | ss (+40 %) |
 | vco_range | sg13g2 | ff_125_hi | 395.47MHz, 2.3079GHz | -295 % FAIL | 51/51 | 12 | ss (+15 %) |
 | mismatch | sky130 | fs_m40_lo | 183.5% | -9075 % FAIL | 51/51 | 6 | ff (+62 %) |
-| mismatch | sg13g2 | tt_m40_lo | 1.4794% | +26 % PASS | 9/51 | 0 | ff (+62 %) |
+| mismatch | sg13g2 | ss_m40_lo | 3.7547% | -88 % FAIL | 51/51 | 4 | ff (+62 %) |
 | duty | sky130 | not measured | - | - | 0/51 | - | ss (+40 %) |
 | duty | sg13g2 | not measured | - | - | 0/51 | - | ss (+41 %) |
 | trim_cover | sky130 | tt_m40_lo | 4.3754m | -100 % FAIL | 51/51 | 13 | tt (+18 %) |
-| trim_cover | sg13g2 | tt_m40_lo | 672.48m | -33 % FAIL | 9/51 | 3 | ff (+17 %) |
+| trim_cover | sg13g2 | ss_m40_lo | 460.09m | -54 % FAIL | 51/51 | 18 | ff (+17 %) |
 | bias_startup | sky130 | tt_m40_lo | 0 | -100 % FAIL | 51/51 | 4 | tt (+0 %) |
 | bias_startup | sg13g2 | tt_m40_lo | 1 | +0 % PASS | 51/51 | 0 | tt (+0 %) |
 | cp_code_current | sky130 | ff_125_hi | 30 values | -167 % FAIL | 51/51 | 15 | ff (+84 %) |
@@ -139,8 +139,8 @@ Fewer than two corners with a fresh committed result (corners with one): supply 
 | vco_oscillates | sg13g2 | tt_m40_lo | 0 | -100 % FAIL | 51/51 | 16 | tt (+0 %) |
 | vco_power | sky130 | not measured | - | - | 0/51 | - | ff (-11 %) |
 | vco_power | sg13g2 | not measured | - | - | 0/51 | - | ff (+35 %) |
-| vco_startup | sky130 | not measured | - | - | 0/51 | - | tt (+0 %) |
-| vco_startup | sg13g2 | not measured | - | - | 0/51 | - | tt (+0 %) |
+| vco_startup | sky130 | tt_m40_lo | 1 | +0 % PASS | 51/51 | 0 | tt (+0 %) |
+| vco_startup | sg13g2 | ss_m40_lo | 0 | -100 % FAIL | 51/51 | 3 | tt (+0 %) |
 | vic_linearity | sky130 | fs_m40_hi | 96.616m, 1.6275 | -101 % FAIL | 51/51 | 50 | ff (-91 %) |
 | vic_linearity | sg13g2 | tt_125_lo | 2.798m, 3.0584 | -292 % FAIL | 48/51 | 35 | ss (-31 %) |
 <!-- end of generated block -->
@@ -157,11 +157,11 @@ Fewer than two corners with a fresh committed result (corners with one): supply 
 | cp_iv | 51/51 | 3603 | 51/51 | 474 |
 | pfd | 51/51 | 1328 | 46/51 | 1359 |
 | cp_deadzone | 51/51 | 1524 | 46/51 | 1457 |
-| vco_startup | 0/51 | 0 | 0/51 | 0 |
-| divider | 0/51 | 0 | 0/51 | 0 |
-| cp_mc | 51/51 | 3057 | 9/51 | 760 |
+| vco_startup | 51/51 | 1095 | 51/51 | 2039 |
+| divider | 51/51 | 4227 | 51/51 | 5391 |
+| cp_mc | 51/51 | 3057 | 51/51 | 4937 |
 | duty | 0/51 | 0 | 0/51 | 0 |
-| all | | 13701 | | 7833 |
+| all | | 19023 | | 19440 |
 | vco_tuning, ends form (CI; not in 'all') | 51/51 | 265 | 51/51 | 591 |
 <!-- end of generated block -->
 
