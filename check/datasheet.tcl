@@ -20,6 +20,7 @@ source [file join $ds_dir check.tcl]
 source [file join $ds_dir prov.tcl]
 source [file join $ds_dir reduce.tcl]
 set R [file normalize $dopt(-results)]
+prov_prefetch [glob -nocomplain [file join $R $kitname * * *.meas]]
 set corners {tt ss ff}
 set views {schematic extracted}
 set ::view schematic

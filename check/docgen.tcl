@@ -35,6 +35,7 @@ source [file join $dg_dir prov.tcl]
 source [file join $dg_dir reduce.tcl]
 source [file join $top spec request.tcl]
 set R [file normalize $gopt(-results)]
+prov_prefetch [glob -nocomplain [file join $R * * * *.meas]]
 proc meas_file {kit corner bench} { prov_result_file $::R $kit $corner schematic $bench }
 proc rel {f} { string range $f [string length [file dirname $::R]/] end }
 

@@ -82,6 +82,12 @@ proc prov_uses {deck} {
 
 # Input files (relative to the repository) of <bench> for <kit> and <view>.
 proc prov_inputs {kit bench view {seen {}}} {
+    # the same inputs for every corner: read once per process
+    set key [list $kit $bench $view $seen]
+    if {[info exists ::prov_inp($key)]} { return $::prov_inp($key) }
+    set ::prov_inp($key) [prov_inputs_read $kit $bench $view $seen]
+}
+proc prov_inputs_read {kit bench view seen} {
     set deck [file join $::prov_top bench $bench.spice]
     if {![file exists $deck]} { error "prov: no bench $deck" }
     set fh [open $deck]; set text [read $fh]; close $fh
@@ -114,6 +120,10 @@ proc prov_file_hash {f} {
 # The hash that stamps a result: every input file's own hash, the kit's simulator set-up file,
 # the mode, and the tools' versions.
 proc prov_hash {kit corner bench view mode} {
+    prov_sha [prov_hash_text $kit $corner $bench $view $mode]
+}
+# The text prov_hash digests (one line per input).
+proc prov_hash_text {kit corner bench view mode} {
     set lines [list "kit $kit" "corner $corner" "bench $bench" "view $view" "mode $mode" [prov_tool ngspice]]
     if {$view eq "extracted"} { lappend lines [prov_tool magic] }
     foreach f [prov_inputs $kit $bench $view] {
@@ -140,7 +150,7 @@ proc prov_hash {kit corner bench view mode} {
             }
         }
     }
-    prov_sha [join $lines \n]
+    join $lines \n
 }
 
 # Header of a result file as a dict (keys of its '# result', '# inputs', '# made' lines).
@@ -213,6 +223,42 @@ proc prov_state {file {view {}}} {
     lassign $::prov_st($file) s v
     if {$view ne {} && $s in {fresh stale} && $v ne $view} { return foreign }
     return $s
+}
+# The states of many result files at once (check/unmet.tcl, check/pvt.tcl: a thousand results of
+# the PVT matrix): the same judgement as prov_state, with every bench result's input text
+# digested by one sha256sum run instead of one each. Files already judged, missing, unstamped or
+# of a netlist fault are left to prov_state.
+proc prov_prefetch {files} {
+    set todo {}
+    foreach f $files {
+        if {[info exists ::prov_st($f)] || ![file exists $f]} continue
+        set h [prov_header $f]
+        if {[dict exists $h fault]} continue
+        set ok 1
+        foreach k {kit corner bench view mode sha256} { if {![dict exists $h $k]} { set ok 0 } }
+        if {!$ok} continue
+        if {[catch {prov_hash_text [dict get $h kit] [dict get $h corner] [dict get $h bench] [dict get $h view] [dict get $h mode]} text]} continue
+        lappend todo $f $h $text
+    }
+    if {![llength $todo]} return
+    set dir [file join [expr {[info exists ::env(TMPDIR)] ? $::env(TMPDIR) : "/tmp"}] prov.[pid].[clock clicks]]
+    file mkdir $dir
+    set paths {}; set i 0
+    foreach {f h text} $todo {
+        set p [file join $dir $i]; incr i
+        set fh [open $p wb]; puts -nonewline $fh $text; close $fh
+        lappend paths $p
+    }
+    set out [exec sha256sum -- {*}$paths]
+    file delete -force $dir
+    set sums {}
+    foreach line [split $out \n] {
+        if {[regexp {^([0-9a-f]{64})\s+\*?(\S+)$} $line -> sum p]} { dict set sums $p $sum }
+    }
+    foreach {f h text} $todo p $paths {
+        if {![dict exists $sums $p]} { error "prov_prefetch: sha256sum gave no digest for $p" }
+        set ::prov_st($f) [list [expr {[dict get $sums $p] eq [dict get $h sha256] ? "fresh" : "stale"}] [dict get $h view]]
+    }
 }
 # {state view} of a result file, its hash recomputed from today's inputs.
 proc prov_judge {file} {

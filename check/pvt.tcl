@@ -110,6 +110,7 @@ foreach {k v} $argv {
 }
 foreach b $popt(-benches) { if {$b ni $spec(pvt,benches)} { puts stderr "pvt.tcl: $b is no bench of the matrix (spec(pvt,benches))"; exit 2 } }
 set dirs [list [list [file normalize $popt(-build)] %K %P] [list [file normalize $popt(-results)] %K %P schematic]]
+prov_prefetch [glob -nocomplain [file join [file normalize $popt(-build)] * * *.meas] [file join [file normalize $popt(-results)] * * schematic *.meas]]
 set rows [pvt_rows $popt(-benches)]
 if {![llength $rows]} { puts stderr "pvt.tcl: no row reads only the benches {$popt(-benches)}"; exit 2 }
 set missing 0; set nfig 0; set nfailing 0

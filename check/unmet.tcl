@@ -55,6 +55,9 @@ source $uopt(-request)
 set B [file normalize $uopt(-build)]
 set R [file normalize $uopt(-results)]
 set kits [expr {$uopt(-kits) eq "" ? $request(kits) : $uopt(-kits)}]
+# every result's state at once (check/prov.tcl prov_prefetch: one sha256sum run for all)
+prov_prefetch [glob -nocomplain [file join $R * * * *.meas] [file join $B * * *.meas] [file join $B full * * *.meas] \
+    [file join $B pex * * *.meas] [file join $B full pex * * *.meas]]
 
 # ---- results and their freshness (check/prov.tcl): full forms first, then short forms, then
 # the committed result
@@ -363,6 +366,20 @@ proc worse_than {kind vals bests lim tol} {
     return 0
 }
 
+# the entries indexed: exact ones by their four fields, the patterns apart
+set expect_index [dict create]; set expect_patterns {}
+foreach e $expects {
+    if {[dict get $e pattern]} { lappend expect_patterns $e; continue }
+    dict lappend expect_index [list [dict get $e kit] [dict get $e corner] [dict get $e view] [dict get $e item]] $e
+}
+proc expect_exact {kit corner view item} {
+    set k [list $kit $corner $view $item]
+    expr {[dict exists $::expect_index $k] ? [dict get $::expect_index $k] : {}}
+}
+# the items indexed the same way
+set item_index [dict create]
+foreach it $items { dict lappend item_index [list [dict get $it kit] [dict get $it corner] [dict get $it view] [dict get $it item]] $it }
+
 # ---- the list
 # (and, for the release gate, the unmet items not proven out of reach: an entry of their own with
 # -proven and three recorded attempts)
@@ -370,7 +387,10 @@ set nunmet 0; set problems {}; set unproven 0
 foreach it $items {
     if {[dict get $it state] eq "met"} continue
     set cov {}
-    foreach e $expects { if {[matches $e $it]} { lappend cov $e } }
+    # the entries that name this item exactly, then the patterns (an index: the PVT matrix makes
+    # thousands of items and entries)
+    set cov [expect_exact [dict get $it kit] [dict get $it corner] [dict get $it view] [dict get $it item]]
+    foreach e $expect_patterns { if {[matches $e $it]} { lappend cov $e } }
     incr nunmet
     set att 0; set proven 0
     foreach e $cov {
@@ -414,7 +434,13 @@ puts "$nunmet unmet"
 # entries that list a met item, or no item at all
 foreach e $expects {
     set hit 0
-    foreach it $items {
+    if {[dict get $e pattern]} {
+        set cands $items
+    } else {
+        set k [list [dict get $e kit] [dict get $e corner] [dict get $e view] [dict get $e item]]
+        set cands [expr {[dict exists $item_index $k] ? [dict get $item_index $k] : {}}]
+    }
+    foreach it $cands {
         if {![matches $e $it]} continue
         incr hit
         if {[dict get $it state] eq "met"} {
