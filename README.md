@@ -280,7 +280,13 @@ with an empty HOME, `JOBS=2`), on an 8-core machine whose image lacked gnuplot:
 | 5c88ec6 (issue 13) | 2 each, 3 runs side by side | a fourth run with JOBS=4 | 22 passed, 0 failed (each) | 4118 / 4164 / 4194 | 7858 / 7956 / 8007 |
 | dcf4805 (issue 24) | 2 (`taskset -c 0,1`) | re-runs of every bench on the other six cores | 26 passed, 0 failed | 2000 (2117 with the clone's set-up) | 3939 |
 | bc50b89 (issue 25) | 2 (`taskset -c 0,1`) | two issue-14 helpers' simulations and sign-off runs on the other six cores | 28 passed, 0 failed | 2061 (2143 with the clone's set-up) | 4082 |
+| efa066d (issue 26) | 2 (`taskset -c 0,1`) | the PVT matrix's runs on the other six cores for its first 57 minutes, then a second CI run on two of them | 30 passed, 1 failed (docfig-cases: two doc blocks without a source, fixed at 1a901c1) | 5085 | 9532 |
 
+The run at efa066d is no measure of the budget: its CPU time per test was 1.5x the same tests'
+in the CI run on record for 1472af6 (layout-sg13g2 2921 s against 1916 s) with the machine full,
+and its item-cases took 926 s, the unmet list being quadratic in its entries; at 6cbb605 the list
+is indexed and reads every result's state in one hash run (item-cases 97 s, measured alone). The
+run at 6cbb605 on two quiet cores had not ended when issue 26's note was written.
 Alone on two cores the run took 41 minutes at 5c88ec6: inside the budget. With the machine's
 eight cores busy the same work cost 1.7x the CPU time (commit 5c88ec6, the SKY130 ff duty
 transient: 293 s alone, 958 s with the machine full), so CI runs side by side on one host
