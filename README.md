@@ -286,7 +286,11 @@ The run at efa066d is no measure of the budget: its CPU time per test was 1.5x t
 in the CI run on record for 1472af6 (layout-sg13g2 2921 s against 1916 s) with the machine full,
 and its item-cases took 926 s, the unmet list being quadratic in its entries; at 6cbb605 the list
 is indexed and reads every result's state in one hash run (item-cases 97 s, measured alone). The
-run at 6cbb605 on two quiet cores had not ended when issue 26's note was written.
+run at 6cbb605 on two quiet cores (`taskset -c 0,1`, nothing beside it) had passed its four
+longest tests after 39 minutes (layout-sky130 987 s, vco-sg13g2 542 s, layout-sg13g2 1868 s,
+frontend-sg13g2 358 s: 3739 s of CPU) and had not ended when issue 26's note was written; the
+rest took about 2000 s of CPU in the run at efa066d with the machine full, so the whole is
+expected near 57 minutes: inside the budget, with little margin.
 Alone on two cores the run took 41 minutes at 5c88ec6: inside the budget. With the machine's
 eight cores busy the same work cost 1.7x the CPU time (commit 5c88ec6, the SKY130 ff duty
 transient: 293 s alone, 958 s with the machine full), so CI runs side by side on one host
