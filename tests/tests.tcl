@@ -46,8 +46,10 @@ foreach kit {sg13g2 sky130} {
     # the committed results, fresh or listed stale: the PVT matrix's CI runs (issue 26) took the
     # budget its ss and ff runs had (README, 'CI budget').
     set vb {}
-    foreach c {tt ss ff} { foreach b {vic_iv vco_tuning vco_startup divider spo_cb} { lappend vb build/$kit/$c/$b.meas } }
-    lappend vb build/$kit/tt/duty.meas
+    # (the divider bench too: at tt in CI, its ss and ff figures from the committed results; the
+    # run at 6cbb605 on two quiet cores came near the 60 minutes with it at every corner)
+    foreach c {tt ss ff} { foreach b {vic_iv vco_tuning vco_startup spo_cb} { lappend vb build/$kit/$c/$b.meas } }
+    lappend vb build/$kit/tt/duty.meas build/$kit/tt/divider.meas
     test vco-$kit           "make --no-print-directory -j2 [join $vb] && tclsh bench/faults/run.tcl $kit dn_half_cb"
     test frontend-$kit      "make --no-print-directory KIT=$kit frontend-benches"
 }

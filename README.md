@@ -246,9 +246,9 @@ read from `../shared` beside the clone.
 
 `make test` must end within 60 minutes on 2 cores (the request, `request.md`: "CI ends within 60
 minutes"; the machine's 2 cores). It runs, for both kits: the front-end and
-VCO benches at tt/ss/ff (short forms; the duty bench at tt only since issue 26: its ss and ff
-figures come from the committed results, fresh or listed stale, so that the PVT matrix's CI runs
-fit), the charge-balance SPO at tt/ss/ff, the cell sign-off
+VCO benches at tt/ss/ff (short forms; the duty and divider benches at tt only since issue 26:
+their ss and ff figures come from the committed results, fresh or listed stale, so that the PVT
+matrix's CI runs fit), the charge-balance SPO at tt/ss/ff, the cell sign-off
 (DRC, LVS, extraction of every leaf cell), the whole PLL's sign-off (`make signoff-pll`: fill,
 full DRC with density, LVS, extraction, guard rings), every planted netlist and layout fault
 that needs no closed loop (whole-PLL layout faults included: `make faults-pll-layout`), the DRC
