@@ -155,7 +155,11 @@ proc gen_pvt_worst {} {
                 if {![llength [dict get $ck vals]] || [llength [dict get $ck errs]]} continue
                 lappend cm [margin [dict get $ck kind] [dict get $ck vals] [dict get $ck lim]]; lappend cc $c
             }
-            set ct [expr {[llength $cm] ? [format "%s (%+.0f %%)" [lindex $cc [lindex [reduce min $cm] 1]] [expr {100.0*[lindex [reduce min $cm] 0]}]] : "-"}]
+            set ct -
+            if {[llength $cm]} {
+                lassign [reduce min $cm] m at
+                set ct [format "%s (%+.0f %%)" [lindex $cc $at] [expr {100.0*$m}]]
+            }
             if {[dict exists $w point]} {
                 set u [dict get $w unit]
                 set fig [expr {[llength [dict get $w vals]] > 4 ? "[llength [dict get $w vals]] values" : [join [lmap v [dict get $w vals] {string cat [fmt $v] $u}] ", "]}]
@@ -173,22 +177,28 @@ proc gen_pvt_worst {} {
 
 # ---- pvt_cost: the PVT matrix's simulator time per kit and bench, summed from the committed
 # results' headers (seconds=, one ngspice thread each), with the points that have a fresh result
+# {points with a fresh result, their simulator seconds}: one bench of one kit over the matrix, the
+# results under results/<kit>/<point>/<sub>/ (schematic; the ends form: ends)
+proc pvt_time {kit bench sub} {
+    set n 0; set secs 0
+    foreach p $::spec(pvt) {
+        set f [file join $::R $kit $p $sub $bench.meas]
+        if {[prov_state $f] ne "fresh"} continue
+        incr n
+        set h [prov_header $f]
+        if {[dict exists $h seconds]} { set secs [expr {$secs + [dict get $h seconds]}] }
+    }
+    list $n $secs
+}
 proc gen_pvt_cost {} {
-    source [file join $::top spec spec.tcl]
+    global spec
     set out [list "| bench | [join [lmap k $::request(kits) {string cat "$k: points fresh" " | $k: simulator time (s)"}] { | }] |" \
                   "|---|[string repeat ---| [expr {2*[llength $::request(kits)]}]]"]
     set tot [dict create]
     foreach b $spec(pvt,benches) {
         set line "| $b |"
         foreach kit $::request(kits) {
-            set n 0; set secs 0
-            foreach p $spec(pvt) {
-                set f [prov_result_file $::R $kit $p schematic $b]
-                if {[prov_state $f] ne "fresh"} continue
-                incr n
-                set h [prov_header $f]
-                if {[dict exists $h seconds]} { set secs [expr {$secs + [dict get $h seconds]}] }
-            }
+            lassign [pvt_time $kit $b schematic] n secs
             dict incr tot $kit $secs
             append line " $n/[llength $spec(pvt)] | $secs |"
         }
@@ -200,14 +210,7 @@ proc gen_pvt_cost {} {
     # the VCO tuning's ends form, what CI runs at every point with the bias bench (make pvt-ci)
     set line "| vco_tuning, ends form (CI; not in 'all') |"
     foreach kit $::request(kits) {
-        set n 0; set secs 0
-        foreach p $spec(pvt) {
-            set f [file join $::R $kit $p ends vco_tuning.meas]
-            if {[prov_state $f] ne "fresh"} continue
-            incr n
-            set h [prov_header $f]
-            if {[dict exists $h seconds]} { set secs [expr {$secs + [dict get $h seconds]}] }
-        }
+        lassign [pvt_time $kit vco_tuning ends] n secs
         append line " $n/[llength $spec(pvt)] | $secs |"
     }
     lappend out $line

@@ -146,8 +146,9 @@ foreach kit $kits {
             }
         }
     }
+    set pvt_rows [spec_pvt_rows]
     foreach point $spec(pvt) {
-        foreach row [spec_pvt_rows] { row_item $kit $point schematic $row }
+        foreach row $pvt_rows { row_item $kit $point schematic $row }
     }
 }
 
@@ -366,19 +367,15 @@ proc worse_than {kind vals bests lim tol} {
     return 0
 }
 
-# the entries indexed: exact ones by their four fields, the patterns apart
+# the entries indexed: exact ones by their four fields, the patterns apart; the items the same way
+proc item_key {d} { list [dict get $d kit] [dict get $d corner] [dict get $d view] [dict get $d item] }
+proc lookup {index d} { set k [item_key $d]; expr {[dict exists $index $k] ? [dict get $index $k] : {}} }
 set expect_index [dict create]; set expect_patterns {}
 foreach e $expects {
-    if {[dict get $e pattern]} { lappend expect_patterns $e; continue }
-    dict lappend expect_index [list [dict get $e kit] [dict get $e corner] [dict get $e view] [dict get $e item]] $e
+    if {[dict get $e pattern]} { lappend expect_patterns $e } else { dict lappend expect_index [item_key $e] $e }
 }
-proc expect_exact {kit corner view item} {
-    set k [list $kit $corner $view $item]
-    expr {[dict exists $::expect_index $k] ? [dict get $::expect_index $k] : {}}
-}
-# the items indexed the same way
 set item_index [dict create]
-foreach it $items { dict lappend item_index [list [dict get $it kit] [dict get $it corner] [dict get $it view] [dict get $it item]] $it }
+foreach it $items { dict lappend item_index [item_key $it] $it }
 
 # ---- the list
 # (and, for the release gate, the unmet items not proven out of reach: an entry of their own with
@@ -389,7 +386,7 @@ foreach it $items {
     set cov {}
     # the entries that name this item exactly, then the patterns (an index: the PVT matrix makes
     # thousands of items and entries)
-    set cov [expect_exact [dict get $it kit] [dict get $it corner] [dict get $it view] [dict get $it item]]
+    set cov [lookup $expect_index $it]
     foreach e $expect_patterns { if {[matches $e $it]} { lappend cov $e } }
     incr nunmet
     set att 0; set proven 0
@@ -434,13 +431,7 @@ puts "$nunmet unmet"
 # entries that list a met item, or no item at all
 foreach e $expects {
     set hit 0
-    if {[dict get $e pattern]} {
-        set cands $items
-    } else {
-        set k [list [dict get $e kit] [dict get $e corner] [dict get $e view] [dict get $e item]]
-        set cands [expr {[dict exists $item_index $k] ? [dict get $item_index $k] : {}}]
-    }
-    foreach it $cands {
+    foreach it [expr {[dict get $e pattern] ? $items : [lookup $item_index $e]}] {
         if {![matches $e $it]} continue
         incr hit
         if {[dict get $it state] eq "met"} {

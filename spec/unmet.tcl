@@ -144,9 +144,11 @@ expect sky130 - bench short_lock -why "SKY130 ss/ff closed loop not measured (is
 # unmet list's own output on the results committed with them. No attempt on any yet: the
 # matrix is new; what each failure comes from is in docs/porting.md, 'The PVT matrix', and
 # beside each group.
+# (expect_failing <kit> <row> {<point> <best> ...}: one entry per point, each with its figure)
+proc expect_failing {kit row pairs} { foreach {p b} $pairs { expect $kit $p schematic $row -best $b } }
 # sg13g2 cp_code_current:
 #   As cp_current at -40 C; above 1.4 x the code's design current at ff, 125 C.
-foreach {p b} {
+expect_failing sg13g2 cp_code_current {
     tt_m40_lo 547.71m,523.48m,509.32m,499.62m,492.39m,486.73m,482.12m,478.27m,474.99m,472.15m,469.65m,467.43m,465.44m,463.65m,462.01m,521.93m,499.17m,486.31m,477.5m,470.94m,465.78m,461.58m,458.07m,455.08m,452.49m,450.22m,448.21m,446.42m,444.81m,443.36m
     tt_m40_nom 595.15m,566.58m,549.81m,538.31m,529.74m,523.02m,517.56m,513m,509.12m,505.76m,502.81m,500.19m,497.85m,495.74m,493.81m,569.35m,542.65m,527.29m,516.74m,508.87m,502.68m,497.65m,493.45m,489.88m,486.79m,484.09m,481.72m,479.61m,477.72m,476.02m
     tt_m40_hi 639.72m,606.79m,587.41m,574.11m,564.2m,556.43m,550.13m,544.87m,540.39m,536.52m,533.13m,530.12m,527.42m,525m,522.79m,614.12m,583.39m,565.52m,553.21m,544.01m,536.79m,530.93m,526.04m,521.88m,518.3m,515.18m,512.44m,510m,507.83m,505.88m
@@ -172,11 +174,11 @@ foreach {p b} {
     ffrh_m40_lo 513.73m,490.74m,476.89m,467.22m,459.93m,454.15m,449.43m,445.46m,442.06m,439.11m,436.5m,434.19m,432.11m,430.23m,428.51m,503.27m,476.66m,462.64m,453.21m,446.15m,440.56m,435.98m,432.14m,428.85m,425.99m,423.49m,421.26m,419.27m,417.48m,415.86m
     ffrh_m40_nom 554.95m,528.31m,512.2m,500.94m,492.44m,485.72m,480.22m,475.6m,471.65m,468.22m,465.2m,462.51m,460.11m,457.93m,455.95m,545.19m,514.96m,498.81m,487.81m,479.55m,473.01m,467.66m,463.17m,459.33m,456.01m,453.09m,450.51m,448.21m,446.14m,444.27m
     ffrh_m40_hi 593.82m,563.53m,545.15m,532.31m,522.62m,514.96m,508.69m,503.43m,498.94m,495.04m,491.61m,488.56m,485.82m,483.36m,481.11m,584.76m,551.02m,532.71m,520.14m,510.67m,503.19m,497.06m,491.92m,487.54m,483.74m,480.42m,477.49m,474.87m,472.53m,470.42m
-} { expect sg13g2 $p schematic cp_code_current -best $b }
+}
 # sg13g2 cp_current:
 #   At -40 C (and ss at 27 C) Icp below 9.6 uA: SG13G2's constant-gm reference current falls
 #   with temperature (it doubles from -40 to 125 C: bench/bias.spice iref_tmin, iref_tmax).
-foreach {p b} {
+expect_failing sg13g2 cp_current {
     tt_m40_lo 7.6524uA,7.3291uA
     tt_m40_nom 8.208uA,7.8952uA
     tt_m40_hi 8.7179uA,8.4166uA
@@ -196,35 +198,35 @@ foreach {p b} {
     ffrh_m40_lo 7.1273uA,6.9142uA
     ffrh_m40_nom 7.6096uA,7.4107uA
     ffrh_m40_hi 8.0549uA,7.8707uA
-} { expect sg13g2 $p schematic cp_current -best $b }
+}
 # sg13g2 mismatch:
 #   At -40 C with slow nMOS the CP current is 6..8 uA (cp_current failing there) and the UP/DN
 #   mismatch after trim passes 2 %.
-foreach {p b} {
+expect_failing sg13g2 mismatch {
     ss_m40_lo 3.7547%
     ss_m40_nom 3.1693%
     ss_m40_hi 2.6704%
     sf_m40_lo 2.2396%
-} { expect sg13g2 $p schematic mismatch -best $b }
+}
 # sg13g2 pfd_dead_zone:
 #   The PFD's small-error gain at -40 C and slow or high-R points: not analysed yet.
-foreach {p b} {
+expect_failing sg13g2 pfd_dead_zone {
     ss_m40_lo 251.86m
     ss_27_hi 327.66m
     sf_m40_nom 221.68m
     ffrh_m40_lo 224.05m
     ffrh_m40_nom 435.21m
-} { expect sg13g2 $p schematic pfd_dead_zone -best $b }
+}
 # sg13g2 pfd_transfer:
 #   The PFD's transfer at fs, 27 C: not analysed yet.
-foreach {p b} {
+expect_failing sg13g2 pfd_transfer {
     fs_27_nom 999.95m
-} { expect sg13g2 $p schematic pfd_transfer -best $b }
+}
 # sg13g2 trim_cover:
 #   At -40 C (and slow devices at 27 C) the trim range covers 0.46..1.0 of the Monte Carlo's
 #   3-sigma spread: the spread grows as the CP current falls (cp_current failing at most of these
 #   points).
-foreach {p b} {
+expect_failing sg13g2 trim_cover {
     tt_m40_lo 672.48m
     tt_m40_nom 727.38m
     tt_m40_hi 781.11m
@@ -243,11 +245,11 @@ foreach {p b} {
     fs_m40_nom 837.86m
     fs_m40_hi 901.21m
     ffrh_m40_lo 942.18m
-} { expect sg13g2 $p schematic trim_cover -best $b }
+}
 # sg13g2 vco_oscillates:
 #   No full period in the second half of a bottom step at -40 C (and ss, sf at 27 C): the ring
 #   stops at the bottom of the control range or runs below the bench's floor (16 MHz).
-foreach {p b} {
+expect_failing sg13g2 vco_oscillates {
     tt_m40_lo 0
     tt_m40_nom 0
     tt_m40_hi 0
@@ -264,12 +266,12 @@ foreach {p b} {
     fs_m40_lo 0
     fs_m40_nom 0
     fs_m40_hi 0
-} { expect sg13g2 $p schematic vco_oscillates -best $b }
+}
 # sg13g2 vco_range:
 #   fmin above 100 MHz at 125 C (tt 130..141 MHz, fs about 200 MHz, ff about 380 MHz: the
 #   VCO's standby current grows with the reference current and with leakage); fmax below 1 GHz
 #   (and the bottom below the floor) at slow devices, cold, 10 % low supply.
-foreach {p b} {
+expect_failing sg13g2 vco_range {
     tt_125_lo 130.09MHz,1.4323GHz
     tt_125_nom 135.64MHz,1.7213GHz
     tt_125_hi 141.03MHz,1.991GHz
@@ -282,18 +284,18 @@ foreach {p b} {
     fs_125_lo 195.66MHz,1.4071GHz
     fs_125_nom 204.89MHz,1.6958GHz
     fs_125_hi 214.34MHz,1.9631GHz
-} { expect sg13g2 $p schematic vco_range -best $b }
+}
 # sg13g2 vco_startup:
 #   The VCO does not start at the bottom of the control range at -40 C with slow nMOS (as
 #   vco_oscillates there).
-foreach {p b} {
+expect_failing sg13g2 vco_startup {
     ss_m40_lo 0
     ss_m40_nom 0
     sf_m40_lo 0
-} { expect sg13g2 $p schematic vco_startup -best $b }
+}
 # sg13g2 vic_linearity:
 #   Fails at the three corners too (entries above): the VIC's slope near 100 MHz.
-foreach {p b} {
+expect_failing sg13g2 vic_linearity {
     tt_27_lo 554.14m,1.3278
     tt_27_nom 460.78m,1.3647
     tt_27_hi 446.52m,1.4149
@@ -329,20 +331,20 @@ foreach {p b} {
     ffrh_m40_lo 580.17m,1.2293
     ffrh_m40_nom 559.72m,1.3045
     ffrh_m40_hi 330.08m,1.2897
-} { expect sg13g2 $p schematic vic_linearity -best $b }
+}
 # sky130 bias_startup:
 #   At -40 C with the supply 10 % low the constant-gm reference settles in a low-current state
 #   (bench/bias.spice iref 0.2..0.6 uA against about 7 uA) and its start-up does not pull it out.
-foreach {p b} {
+expect_failing sky130 bias_startup {
     tt_m40_lo 0
     ss_m40_lo 0
     sf_m40_lo 0
     fs_m40_lo 0
-} { expect sky130 $p schematic bias_startup -best $b }
+}
 # sky130 cp_code_current:
 #   As cp_current: the low state at -40 C, 10 % low supply; above 1.4 x the code's design
 #   current at ff, 125 C.
-foreach {p b} {
+expect_failing sky130 cp_code_current {
     tt_m40_lo 809.93m,809.26m,139.92m,808.77m,139.74m,139.7m,139.67m,807.89m,42.137m,807.2m,806.77m,806.25m,805.63m,804.88m,803.98m,774.11m,772.86m,134.16m,773.53m,133.63m,133.51m,133.43m,40.483m,40.43m,774.36m,773.92m,773.23m,772.19m,770.73m,768.71m
     ss_m40_lo 184.81m,184.2m,184.02m,183.96m,183.95m,183.95m,183.97m,685.44m,685.41m,685.34m,685.2m,685m,684.74m,684.39m,683.96m,177.64m,176.19m,175.67m,175.45m,175.36m,175.33m,175.33m,655.59m,655.8m,655.88m,655.84m,655.63m,655.25m,654.64m,653.75m
     ff_m40_lo 985.04m,983.35m,982.21m,60.97m,60.891m,60.838m,979.14m,978.4m,60.752m,976.77m,975.79m,974.67m,973.33m,971.72m,969.74m,944.02m,941.65m,941.27m,59.017m,58.818m,58.672m,941.14m,940.8m,58.402m,939.29m,937.94m,935.98m,933.22m,929.37m,924.13m
@@ -358,12 +360,12 @@ foreach {p b} {
     ssrl_125_nom 1.4727,1.4512,1.4434,1.4392,1.4365,1.4346,1.433,1.4317,1.4305,1.4294,1.4284,1.4273,1.4261,1.4249,1.4235,1.4535,1.4242,1.4131,1.4072,1.4035,1.4009,1.3988,1.3972,1.3957,1.3942,1.3927,1.3911,1.3893,1.387,1.3841
     ssrl_125_hi 1.5129,1.4855,1.4753,1.4699,1.4664,1.464,1.4621,1.4606,1.4593,1.4582,1.4571,1.4562,1.4554,1.4545,1.4537,1.5023,1.4648,1.4504,1.4426,1.4377,1.4343,1.4317,1.4297,1.428,1.4266,1.4253,1.4242,1.4231,1.4221,1.421
     ffrh_m40_lo 724.59m,73.852m,722.64m,722.04m,73.392m,73.34m,73.303m,720.33m,719.95m,719.56m,719.16m,73.202m,73.189m,717.81m,717.28m,695.35m,71.833m,692.07m,691.9m,70.776m,70.619m,70.5m,691.93m,691.87m,691.75m,691.54m,70.184m,70.149m,690.21m,689.44m
-} { expect sky130 $p schematic cp_code_current -best $b }
+}
 # sky130 cp_current:
 #   At -40 C, supply 10 % low: the bias reference's low state (bias_startup). At ff and ssrl,
 #   125 C: Icp above 22.4 uA, the constant-gm current rising with temperature and with low R
 #   (the opposite-R/C analysis of spec/spec.tcl spec(pvt,process)).
-foreach {p b} {
+expect_failing sky130 cp_current {
     tt_m40_lo 12.926uA,647.73nA
     ff_125_lo 23.493uA,22.945uA
     ff_125_nom 24.134uA,23.67uA
@@ -372,44 +374,44 @@ foreach {p b} {
     fs_m40_lo 1.524uA,1.4364uA
     ssrl_125_nom 22.908uA,22.355uA
     ssrl_125_hi 23.369uA,22.875uA
-} { expect sky130 $p schematic cp_current -best $b }
+}
 # sky130 cp_dac_monotonic:
 #   At -40 C, supply 10 % low: the bias reference's low state (bias_startup).
-foreach {p b} {
+expect_failing sky130 cp_dac_monotonic {
     tt_m40_lo 0
     ff_m40_lo 0
     sf_m40_lo 0
     fs_m40_lo 0
     ffrh_m40_lo 0
-} { expect sky130 $p schematic cp_dac_monotonic -best $b }
+}
 # sky130 mismatch:
 #   At -40 C, supply 10 % low: the bias reference's low state (bias_startup).
-foreach {p b} {
+expect_failing sky130 mismatch {
     tt_m40_lo 179.9%
     ss_m40_lo 177.7%
     ff_m40_lo 177.99%
     sf_m40_lo 131.54%
     fs_m40_lo 183.5%
     ffrh_m40_lo 151.45%
-} { expect sky130 $p schematic mismatch -best $b }
+}
 # sky130 pfd_dead_zone:
 #   The PFD at the hot or cold skewed end (fs 125 C and 27 C at +10 %, sf -40 C at -10 %):
 #   not analysed yet.
-foreach {p b} {
+expect_failing sky130 pfd_dead_zone {
     sf_m40_lo 326.11m
     fs_27_hi 423.77m
     fs_125_hi -8.7258m
-} { expect sky130 $p schematic pfd_dead_zone -best $b }
+}
 # sky130 pfd_transfer:
 #   The PFD's transfer at 125 C, +10 % supply with fast nMOS (ff, fs): not analysed yet.
-foreach {p b} {
+expect_failing sky130 pfd_transfer {
     ff_125_hi 950.3m
     fs_125_hi 700.59m
-} { expect sky130 $p schematic pfd_transfer -best $b }
+}
 # sky130 trim_cover:
 #   At -40 C, supply 10 % low: the bias reference's low state; at -40 C and 27 C with slow or
 #   skewed devices the trim range covers 0.79..0.98 of the Monte Carlo's 3-sigma spread.
-foreach {p b} {
+expect_failing sky130 trim_cover {
     tt_m40_lo 4.3754m
     tt_m40_nom 921.93m
     ss_m40_lo 5.0545m
@@ -423,19 +425,19 @@ foreach {p b} {
     fs_m40_nom 893.7m
     fs_m40_hi 976.01m
     ffrh_m40_lo 19.886m
-} { expect sky130 $p schematic trim_cover -best $b }
+}
 # sky130 vco_oscillates:
 #   No full period in the second half of a bottom step (250 or 150 ns) at -40 C with slow nMOS:
 #   the ring stops at the bottom of the control range or runs below the bench's floor (16 MHz).
-foreach {p b} {
+expect_failing sky130 vco_oscillates {
     tt_m40_lo 0
     ss_m40_lo 0
     sf_m40_lo 0
     sf_m40_nom 0
-} { expect sky130 $p schematic vco_oscillates -best $b }
+}
 # sky130 vic_linearity:
 #   Fails at the three corners too (entries above): the VIC's slope near 100 MHz.
-foreach {p b} {
+expect_failing sky130 vic_linearity {
     tt_m40_lo 481.23m,1.2506
     tt_m40_nom 428.98m,1.3146
     tt_m40_hi 236.39m,1.4687
@@ -486,7 +488,7 @@ foreach {p b} {
     ffrh_m40_lo 406.25m,1.263
     ffrh_m40_nom 422.55m,1.2969
     ffrh_m40_hi 200.71m,1.4187
-} { expect sky130 $p schematic vic_linearity -best $b }
+}
 
 # ---- the PVT matrix: items not measured at points of the matrix (no result), by reason
 foreach {kit rows points why} {

@@ -42,12 +42,11 @@ foreach kit {sg13g2 sky130} {
     # (the benches alone: their rows are judged by the unmet list at the end, where a failing
     # row is a listed miss; 'make vco' fails on any failing row, and failed CI on SKY130 ff's
     # VCO-path power, which the unmet list lists). The duty bench (the costliest VCO bench: a
-    # 1 GHz transient through every output ratio) runs at tt; at ss and ff its figures come from
-    # the committed results, fresh or listed stale: the PVT matrix's CI runs (issue 26) took the
-    # budget its ss and ff runs had (README, 'CI budget').
+    # 1 GHz transient through every output ratio) and the divider bench run at tt; at ss and ff
+    # their figures come from the committed results, fresh or listed stale: the PVT matrix's CI
+    # runs (issue 26) took the budget their ss and ff runs had (README, 'CI budget'; the run at
+    # 6cbb605 on two quiet cores came near the 60 minutes with the divider at every corner).
     set vb {}
-    # (the divider bench too: at tt in CI, its ss and ff figures from the committed results; the
-    # run at 6cbb605 on two quiet cores came near the 60 minutes with it at every corner)
     foreach c {tt ss ff} { foreach b {vic_iv vco_tuning vco_startup spo_cb} { lappend vb build/$kit/$c/$b.meas } }
     lappend vb build/$kit/tt/duty.meas build/$kit/tt/divider.meas
     test vco-$kit           "make --no-print-directory -j2 [join $vb] && tclsh bench/faults/run.tcl $kit dn_half_cb"
