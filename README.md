@@ -281,6 +281,7 @@ with an empty HOME, `JOBS=2`), on an 8-core machine whose image lacked gnuplot:
 | dcf4805 (issue 24) | 2 (`taskset -c 0,1`) | re-runs of every bench on the other six cores | 26 passed, 0 failed | 2000 (2117 with the clone's set-up) | 3939 |
 | bc50b89 (issue 25) | 2 (`taskset -c 0,1`) | two issue-14 helpers' simulations and sign-off runs on the other six cores | 28 passed, 0 failed | 2061 (2143 with the clone's set-up) | 4082 |
 | efa066d (issue 26) | 2 (`taskset -c 0,1`) | the PVT matrix's runs on the other six cores for its first 57 minutes, then a second CI run on two of them | 30 passed, 1 failed (docfig-cases: two doc blocks without a source, fixed at 1a901c1) | 5085 | 9532 |
+| 7fa52b5 (issue 26) | the project's CI at the landing of main at 7fa52b5 (`issues ci` of that stop) | not known | passed | 2994 | not reported |
 
 The run at efa066d is no measure of the budget: its CPU time per test was 1.5x the same tests'
 in the CI run on record for 1472af6 (layout-sg13g2 2921 s against 1916 s) with the machine full,
@@ -289,8 +290,10 @@ is indexed and reads every result's state in one hash run (item-cases 97 s, meas
 run at 6cbb605 on two quiet cores (`taskset -c 0,1`, nothing beside it) had passed its four
 longest tests after 39 minutes (layout-sky130 987 s, vco-sg13g2 542 s, layout-sg13g2 1868 s,
 frontend-sg13g2 358 s: 3739 s of CPU) and had not ended when issue 26's note was written; the
-rest took about 2000 s of CPU in the run at efa066d with the machine full, so the whole is
-expected near 57 minutes: inside the budget, with little margin.
+rest took about 2000 s of CPU in the run at efa066d with the machine full, so the whole was
+expected near 57 minutes. At 3b298e7 the divider bench moved to tt only as well; the project's
+CI ran the landing at 7fa52b5 (the divider at tt only) and passed in 2994 s: inside the budget,
+with 10 minutes to spare (its core count and load are not reported).
 Alone on two cores the run took 41 minutes at 5c88ec6: inside the budget. With the machine's
 eight cores busy the same work cost 1.7x the CPU time (commit 5c88ec6, the SKY130 ff duty
 transient: 293 s alone, 958 s with the machine full), so CI runs side by side on one host
