@@ -7,7 +7,8 @@
 * two points of the same procedure, so its fmin and fmax are the full form's.
 * Per point: the operating point (from scratch, guided by the node sets the schematic run of
 * bench/pll_op.spice wrote in the same output folder: the extracted operating point does not
-* converge directly otherwise, see pll_op; its cost per point is in the log, ngspice rusage),
+* converge directly otherwise, see pll_op; where no DC method converges, ngspice's transient
+* one, 'optran' below; its cost per point is in the log, ngspice rusage),
 * then a transient watched edge by edge (ngspice 'stop
 * when' and 'resume'): the first rising edge of clk (vdd/2) after t = 0 is the ring's start and
 * is skipped; from the second on, periods of clk are counted until 20 are counted (one whole
@@ -88,6 +89,15 @@ Xpll ref c0 c1 c2 c3 t0 t1 t2 m0 m1 m2 m3 s s s clkout clk fb vctl vdd 0 pll
 * ring kick (one stage output pair held apart at the operating point): a deterministic start
 .ic v(xpll.xv.a1)=0 v(xpll.xv.b1)={vdd}
 .control
+* The operating point's last resort. Where Newton, gmin stepping and source stepping all fail
+* (the extracted SKY130 PLL at ff, with and without the node sets; the schematic one at ff too,
+* with them), ngspice takes the state at the end of a transient from zero with the supply on
+* ('optran'). Its default, 10 us in 100 ns steps, gave no point in 50 minutes (commit 423ac3d);
+* here 1 us in 10 ns steps (at the extracted SKY130 ff bottom point 100 ns gave the power 1.9 %
+* lower than 1 us, the bias still settling; what each costs: docs/porting.md). The first three flags keep
+* Newton, gmin and source stepping first, as by default, so at the kit-corners where those
+* converge nothing changes.
+optran 1 1 1 10n 1u 0
 * Vectors the loop over the points reads and writes live in the const plot (a vector lives in
 * the plot current when it is made; const is searched from every plot); those of one point's
 * transient in its own plot, carried back as strings (as in bench/pll_lock.spice).
@@ -144,6 +154,7 @@ while k < npts
   let tc0 = -1
   let tvo = 0
   let done = 0
+  let tprev = -1
   while done = 0
     * the last point so far (a stop at t = 0 leaves vectors of one point: no index then)
     let nt = length(time)
@@ -156,6 +167,13 @@ while k < npts
       let vcn = v(clk)
       let von = v(xpll.outp)
     end
+    * a transient that cannot go on (a 'resume' that ends where it started) would keep this loop
+    * going for ever: the run fails instead (no result is written)
+    if tn <= tprev
+      echo "pll_tuning: the transient stopped advancing at $&tn s (point $&ip): the run fails"
+      quit 1
+    end
+    let tprev = tn
     if sc = 1
       if vcn < vh
         let sc = 2
