@@ -93,8 +93,10 @@ Xpll ref c0 c1 c2 c3 t0 t1 t2 m0 m1 m2 m3 s s s clkout clk fb vctl vdd 0 pll
 * (the extracted SKY130 PLL at ff, with and without the node sets; the schematic one at ff too,
 * with them), ngspice takes the state at the end of a transient from zero with the supply on
 * ('optran'). Its default, 10 us in 100 ns steps, gave no point in 50 minutes (commit 423ac3d);
-* here 1 us in 10 ns steps (at the extracted SKY130 ff bottom point 100 ns gave the power 1.9 %
-* lower than 1 us, the bias still settling; what each costs: docs/porting.md). The first three flags keep
+* here 1 us in 10 ns steps at the first point (at the extracted SKY130 ff bottom point 100 ns
+* gave the power 1.9 % lower than 1 us, the bias still settling) and 100 ns at the later ones
+* (with 1 us the extracted SKY130 ff top point took 2480 s of analysis, the bottom one 1000 s;
+* docs/porting.md holds the two settings against each other at the top). The first three flags keep
 * Newton, gmin and source stepping first, as by default, so at the kit-corners where those
 * converge nothing changes.
 optran 1 1 1 10n 1u 0
@@ -144,6 +146,9 @@ while k < npts
   * stopped a run): the three vectors are named again before every analysis and every resume
   save v(clk) v(xpll.outp) i(vdd)
   stop when time > 10p
+  if k > 0
+    optran 1 1 1 1n 100n 0
+  end
   tran 10p $&tcap 0 50p
   * watch clk and the VCO output edge by edge: sc/so = 1 while waiting for the signal to go
   * below vh, 2 while waiting for it to rise through it; rc/ro count their rising edges
