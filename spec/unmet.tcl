@@ -25,13 +25,6 @@ foreach r {supply reference power lock spo mismatch trim_cover cp_current cp_cod
            vco_monotonic divider vco_power spo_cb spo_mc lock_duty pull_in} {
     expect * * extracted $r -why "no extracted run of this row's benches (issue 14 covers vco_range, duty, ring_stage_pex)"
 }
-# The extracted tuning bench at SKY130 ff: its first operating point (the extraction, with the
-# schematic's node sets) falls into ngspice's transient-op fallback and had given no point after
-# 50 minutes (commit 423ac3d, make pex-tuning KIT=sky130 MODE=full); the other five kit-corners
-# converge by gmin or source stepping (docs/porting.md).
-foreach r {vco_range duty} {
-    expect sky130 ff extracted $r -why "extracted operating point in the transient-op fallback at SKY130 ff (issue 14)"
-}
 # ---- measured and failing: the extracted clock's duty at SKY130 tt. The open-loop tuning
 # bench of the extracted PLL takes the duty at its points nearest 100 MHz, 500 MHz and 1 GHz:
 # 48.75 % (121 MHz), 48.76 % (454 MHz) and 47.97 % (903 MHz); the extracted SKY130 corrector sits
@@ -198,6 +191,26 @@ expect_failing sg13g2 cp_current {
     ffrh_m40_lo 7.1273uA,6.9142uA
     ffrh_m40_nom 7.6096uA,7.4107uA
     ffrh_m40_hi 8.0549uA,7.8707uA
+}
+# sg13g2 divider:
+#   At sf, 27 C, 10 % low supply the feedback divider miscounts at N = 4 with the bench's
+#   1.2 GHz input (4.33 input periods per output period; bench/divider.spice r_fb_2): slow nMOS
+#   at low supply. Not analysed yet.
+expect_failing sg13g2 divider {
+    sf_27_lo 1,0
+}
+# sg13g2 duty:
+#   With slow nMOS and fast pMOS (sf) the corrected clock at 1 GHz runs high (52.1..53.1 %):
+#   the duty corrector's balance moves with the devices' skew. Not analysed yet.
+expect_failing sg13g2 duty {
+    sf_m40_nom 49.902%,52.589%
+    sf_m40_hi 49.739%,52.248%
+    sf_27_lo 49.884%,53.033%
+    sf_27_nom 49.907%,52.198%
+    sf_27_hi 49.85%,52.058%
+    sf_125_lo 49.908%,53.133%
+    sf_125_nom 49.772%,52.641%
+    sf_125_hi 49.851%,52.713%
 }
 # sg13g2 mismatch:
 #   At -40 C with slow nMOS the CP current is 6..8 uA (cp_current failing there) and the UP/DN
@@ -384,6 +397,27 @@ expect_failing sky130 cp_dac_monotonic {
     fs_m40_lo 0
     ffrh_m40_lo 0
 }
+# sky130 duty:
+#   Low at -40 C and 27 C with the supply 10 % low (the corrected clock at 1 GHz
+#   46.1..48.5 %, the output divider's outputs down to 46.0 %) and high at 125 C with tt, ff, sf
+#   and ssrl devices and with sf at 27 C, +10 % (52.0..53.2 % at 1 GHz): the duty corrector's
+#   balance moves with the devices' speed and skew. Not analysed yet.
+expect_failing sky130 duty {
+    tt_m40_lo 47.645%,50.167%
+    tt_125_hi 49.962%,52.07%
+    ss_m40_lo 46.012%,50.089%
+    ss_27_lo 47.598%,50.261%
+    ff_125_nom 49.84%,52.023%
+    ff_125_hi 49.922%,52.645%
+    sf_27_hi 49.744%,52.203%
+    sf_125_lo 49.585%,52.908%
+    sf_125_nom 49.927%,52.897%
+    sf_125_hi 49.805%,53.203%
+    fs_m40_lo 46.049%,49.884%
+    fs_m40_nom 47.573%,50.155%
+    fs_27_lo 47.117%,50.077%
+    ssrl_125_hi 49.821%,52.172%
+}
 # sky130 mismatch:
 #   At -40 C, supply 10 % low: the bias reference's low state (bias_startup).
 expect_failing sky130 mismatch {
@@ -434,6 +468,29 @@ expect_failing sky130 vco_oscillates {
     ss_m40_lo 0
     sf_m40_lo 0
     sf_m40_nom 0
+}
+# sky130 vco_power:
+#   At the supply 10 % high, every process and temperature (4.27..4.77 mW at 1 GHz against
+#   4 mW): the VCO path's power goes with the square of the supply (3.59 mW at tt, nominal supply;
+#   x 1.21 = 4.35 mW): the design has no room for +10 % at SKY130.
+expect_failing sky130 vco_power {
+    tt_m40_hi 4.3346mW
+    tt_27_hi 4.5116mW
+    tt_125_hi 4.7491mW
+    ss_m40_hi 4.2756mW
+    ss_27_hi 4.4247mW
+    ss_125_hi 4.6547mW
+    ff_m40_hi 4.4252mW
+    ff_27_hi 4.5953mW
+    ff_125_hi 4.7723mW
+    sf_m40_hi 4.3734mW
+    sf_27_hi 4.5409mW
+    sf_125_hi 4.7621mW
+    fs_m40_hi 4.2714mW
+    fs_27_hi 4.4389mW
+    fs_125_hi 4.6549mW
+    ssrl_125_hi 4.6022mW
+    ffrh_m40_hi 4.4429mW
 }
 # sky130 vic_linearity:
 #   Fails at the three corners too (entries above): the VIC's slope near 100 MHz.
@@ -492,24 +549,12 @@ expect_failing sky130 vic_linearity {
 
 # ---- the PVT matrix: items not measured at points of the matrix (no result), by reason
 foreach {kit rows points why} {
-    sky130 {duty divider vco_power} {
-        ff_125_hi ff_125_lo ff_125_nom ff_27_hi ff_27_lo ff_27_nom ff_m40_hi ff_m40_lo
-        ff_m40_nom ffrh_m40_hi ffrh_m40_lo ffrh_m40_nom fs_125_hi fs_125_lo fs_125_nom fs_27_hi
-        fs_27_lo fs_27_nom fs_m40_hi fs_m40_lo fs_m40_nom sf_125_hi sf_125_lo sf_125_nom
-        sf_27_hi sf_27_lo sf_27_nom sf_m40_hi sf_m40_lo sf_m40_nom ss_125_hi ss_125_lo
-        ss_125_nom ss_27_hi ss_27_lo ss_27_nom ss_m40_hi ss_m40_lo ss_m40_nom ssrl_125_hi
-        ssrl_125_lo ssrl_125_nom tt_125_hi tt_125_lo tt_125_nom tt_27_hi tt_27_lo tt_27_nom
-        tt_m40_hi tt_m40_lo tt_m40_nom
-    } {not run yet at this point: make pvt KIT=sky130 had not reached it (it runs the cheap benches first) when the results were committed}
     sg13g2 {duty divider vco_power} {
-        ff_125_hi ff_125_lo ff_125_nom ff_27_hi ff_27_lo ff_27_nom ff_m40_hi ff_m40_lo
-        ff_m40_nom ffrh_m40_hi ffrh_m40_lo ffrh_m40_nom fs_125_hi fs_125_lo fs_125_nom fs_27_hi
-        fs_27_lo fs_27_nom fs_m40_hi fs_m40_lo fs_m40_nom sf_125_hi sf_125_lo sf_125_nom
-        sf_27_hi sf_27_lo sf_27_nom sf_m40_hi sf_m40_lo sf_m40_nom ss_125_hi ss_125_lo
-        ss_125_nom ss_27_hi ss_27_lo ss_27_nom ss_m40_hi ss_m40_lo ss_m40_nom ssrl_125_hi
-        ssrl_125_lo ssrl_125_nom tt_125_hi tt_125_lo tt_125_nom tt_27_hi tt_27_lo tt_27_nom
-        tt_m40_hi tt_m40_lo tt_m40_nom
-    } {not run yet at this point: make pvt KIT=sg13g2 had not reached it (it runs the cheap benches first) when the results were committed}
+        sf_m40_lo ss_27_lo ss_m40_lo
+    } {no 1 GHz point: bench/duty.spice takes the control voltages of 100 MHz, 500 MHz and 1 GHz from the point's own tuning curve, which stops below 1 GHz here (vco_range failing at this point), and its measurement finds no edge}
+    sg13g2 {duty divider vco_power} {
+        ss_27_hi
+    } {no operating point: ngspice 'Transient op failed, timestep too small' in bench/duty.spice at this point (-40 C or 27 C, slow or skewed devices)}
     sg13g2 {vco_monotonic vic_linearity} {
         sf_m40_lo ss_27_lo ss_m40_lo
     } {no locking window: bench/vic_iv.spice needs the tuning curve's 100 MHz and 1 GHz crossings, which the VCO does not reach here (vco_range or vco_oscillates failing at this point)}

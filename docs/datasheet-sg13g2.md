@@ -59,18 +59,18 @@ unmet list (`make unmet`).
 |---|---|---|---|---|---|---|---|---|---|
 | vco_range | covers:100M..1GHz | 29.483MHz, 1.8349GHz (PASS) | 44.498MHz, 1.15GHz (PASS) | 29.253MHz, 2.8023GHz (PASS) | 395.47MHz, 2.3079GHz (FAIL) | ff_125_hi | -295 % | 51/51 | 12 |
 | mismatch | <=2% | 681.63m% (PASS) | 715.37m% (PASS) | 762.12m% (PASS) | 3.7547% (FAIL) | ss_m40_lo | -88 % | 51/51 | 4 |
-| duty | 48..52% | least margin 48.949% (PASS) | least margin 48.821% (PASS) | least margin 50.905% (PASS) | not measured | - | - | 0/51 | 0 |
+| duty | 48..52% | least margin 48.949% (PASS) | least margin 48.821% (PASS) | least margin 50.905% (PASS) | least margin 53.133% (FAIL) | sf_125_lo | -57 % | 47/51 | 8 |
 | trim_cover | >=1 | 1.1805 (PASS) | 2.1541 (PASS) | 1.1717 (PASS) | 460.09m (FAIL) | ss_m40_lo | -54 % | 51/51 | 18 |
 | bias_startup | >=1 | 1 (PASS) | 1 (PASS) | 1 (PASS) | 1 (PASS) | tt_m40_lo | +0 % | 51/51 | 0 |
 | cp_code_current | 600m..1.4 | least margin 633.85m (PASS) | least margin 743.12m (PASS) | least margin 618.15m (PASS) | least margin 1.6873 (FAIL) | ff_125_hi | -72 % | 51/51 | 25 |
 | cp_current | 9.6u..22.4uA | least margin 10.458uA (PASS) | least margin 12.377uA (PASS) | least margin 10.299uA (PASS) | least margin 5.9983uA (FAIL) | ss_m40_lo | -56 % | 51/51 | 19 |
 | cp_dac_monotonic | >=1 | 1 (PASS) | 1 (PASS) | 1 (PASS) | 1 (PASS) | tt_m40_lo | +0 % | 51/51 | 0 |
-| divider | >=1 | least margin 1 (PASS) | least margin 1 (PASS) | least margin 1 (PASS) | not measured | - | - | 0/51 | 0 |
+| divider | >=1 | least margin 1 (PASS) | least margin 1 (PASS) | least margin 1 (PASS) | least margin 0 (FAIL) | sf_27_lo | -100 % | 47/51 | 1 |
 | pfd_dead_zone | >=500m | 923.7m (PASS) | 698.11m (PASS) | 1.3565 (PASS) | 221.68m (FAIL) | sf_m40_nom | -56 % | 46/51 | 5 |
 | pfd_transfer | <=20m | 484u (PASS) | 2.3348m (PASS) | 428.8u (PASS) | 999.95m (FAIL) | fs_27_nom | -4900 % | 46/51 | 1 |
 | vco_monotonic | >=1 | least margin 1 (PASS) | least margin 1 (PASS) | least margin 1 (PASS) | least margin 1 (PASS) | tt_m40_lo | +0 % | 48/51 | 0 |
 | vco_oscillates | >=1 | 1 (PASS) | 1 (PASS) | 1 (PASS) | 0 (FAIL) | tt_m40_lo | -100 % | 51/51 | 16 |
-| vco_power | <=4mW | 2.1917mW (PASS) | 1.8714mW (PASS) | 2.6121mW (PASS) | not measured | - | - | 0/51 | 0 |
+| vco_power | <=4mW | 2.1917mW (PASS) | 1.8714mW (PASS) | 2.6121mW (PASS) | 2.772mW (PASS) | ssrl_125_hi | +31 % | 47/51 | 0 |
 | vco_startup | >=1 | 1 (PASS) | 1 (PASS) | 1 (PASS) | 0 (FAIL) | ss_m40_lo | -100 % | 51/51 | 3 |
 | vic_linearity | 600m..1.6 | least margin 460.78m (FAIL) | least margin 443.69m (FAIL) | least margin 450.25m (FAIL) | least margin 3.0584 (FAIL) | tt_125_lo | -292 % | 48/51 | 35 |
 
@@ -87,7 +87,7 @@ Provenance of the matrix's committed results, per bench:
 | vco_startup | 51 | 0 | 0 | 2026-12-18T05:26:34Z .. 2026-12-18T05:31:34Z | eae580d9cad0 | 2039 |
 | divider | 51 | 0 | 0 | 2026-12-18T05:42:28Z .. 2026-12-18T05:54:59Z | eae580d9cad0 | 5391 |
 | cp_mc | 51 | 0 | 0 | 2026-12-18T05:12:35Z .. 2026-12-18T05:24:14Z | 1a901c170c05, cf6b4403423d+dirty, eae580d9cad0, efa066dbc797, efa066dbc797+dirty | 4937 |
-| duty | 0 | 0 | 51 | - |  | 0 |
+| duty | 47 | 0 | 4 | 2026-12-18T09:16:27Z .. 2026-12-18T11:42:31Z | 103b9c5c3b59+dirty, 7fa52b54ed19, 7fa52b54ed19+dirty, a7ec3051169a, a7ec3051169a+dirty, cb1236ef03c4 | 18198 |
 
 ## Provenance of the results
 

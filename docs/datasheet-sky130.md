@@ -15,13 +15,13 @@ not met, with its best figure, is listed by `make unmet`.
 | row | requested | limit | tt schematic | tt extracted | ss schematic | ss extracted | ff schematic | ff extracted |
 |---|---|---|---|---|---|---|---|---|
 | supply | =1.8V | 1.62..1.98V | 1.8V (+100 %, PASS) | not measured | not measured | not measured | not measured | not measured |
-| vco_range | covers:100M..1GHz | covers:100M..1GHz | 40.898MHz, 1.8308GHz (+59 %, PASS) | 26.048MHz, 1.4492GHz (+45 %, PASS) | 37.568MHz, 1.3965GHz (+40 %, PASS) | 25.757MHz, 1.0819GHz (+8 %, PASS) | 47.743MHz, 2.4795GHz (+52 %, PASS) | not measured |
+| vco_range | covers:100M..1GHz | covers:100M..1GHz | 40.898MHz, 1.8308GHz (+59 %, PASS) | 26.048MHz, 1.4492GHz (+45 %, PASS) | 37.568MHz, 1.3965GHz (+40 %, PASS) | 25.757MHz, 1.0819GHz (+8 %, PASS) | 47.743MHz, 2.4795GHz (+52 %, PASS) | 30.92MHz, 1.892GHz (+69 %, PASS) |
 | reference | =50MHz | =50MHz | 50MHz (+0 %, PASS) | not measured | not measured | not measured | not measured | not measured |
 | power | <=4mW | <=4mW | 4.1369mW (-3 %, FAIL) | not measured | not measured | not measured | not measured | not measured |
 | lock | <=5us | <=5us | 60ns (+99 %, PASS) | not measured | not measured | not measured | not measured | not measured |
 | spo | <=20ps | <=20ps | 19.64ps (+2 %, PASS) | not measured | not measured | not measured | not measured | not measured |
 | mismatch | <=2% | <=2% | 669.46m% (+67 %, PASS) | not measured | 637.76m% (+68 %, PASS) | not measured | 762.42m% (+62 %, PASS) | not measured |
-| duty | 48..52% | 48..52% | 49.521%, 50.673% (+66 %, PASS) | 47.967%, 48.761% (-2 %, FAIL) | 49.265%, 51.195% (+40 %, PASS) | 48.873%, 49.158% (+44 %, PASS) | 48.903%, 50.995% (+45 %, PASS) | not measured |
+| duty | 48..52% | 48..52% | 49.521%, 50.673% (+66 %, PASS) | 47.967%, 48.761% (-2 %, FAIL) | 49.265%, 51.195% (+40 %, PASS) | 48.873%, 49.158% (+44 %, PASS) | 48.903%, 50.995% (+45 %, PASS) | 48.233%, 48.609% (+12 %, PASS) |
 | trim_cover | >=1 | >=1 | 1.1761 (+18 %, PASS) | not measured | 1.2188 (+22 %, PASS) | not measured | 1.2016 (+20 %, PASS) | not measured |
 
 ## Design rows (no requested figure: the limit's source is given in spec/spec.tcl)
@@ -59,18 +59,18 @@ unmet list (`make unmet`).
 |---|---|---|---|---|---|---|---|---|---|
 | vco_range | covers:100M..1GHz | 40.898MHz, 1.8308GHz (PASS) | 37.568MHz, 1.3965GHz (PASS) | 47.743MHz, 2.4795GHz (PASS) | 57.933MHz, 1.0929GHz (PASS) | fs_m40_lo | +9 % | 51/51 | 0 |
 | mismatch | <=2% | 669.46m% (PASS) | 637.76m% (PASS) | 762.42m% (PASS) | 183.5% (FAIL) | fs_m40_lo | -9075 % | 51/51 | 6 |
-| duty | 48..52% | least margin 50.673% (PASS) | least margin 51.195% (PASS) | least margin 48.903% (PASS) | not measured | - | - | 0/51 | 0 |
+| duty | 48..52% | least margin 50.673% (PASS) | least margin 51.195% (PASS) | least margin 48.903% (PASS) | least margin 46.012% (FAIL) | ss_m40_lo | -99 % | 51/51 | 14 |
 | trim_cover | >=1 | 1.1761 (PASS) | 1.2188 (PASS) | 1.2016 (PASS) | 4.3754m (FAIL) | tt_m40_lo | -100 % | 51/51 | 13 |
 | bias_startup | >=1 | 1 (PASS) | 1 (PASS) | 1 (PASS) | 0 (FAIL) | tt_m40_lo | -100 % | 51/51 | 4 |
 | cp_code_current | 600m..1.4 | least margin 942.24m (PASS) | least margin 952.57m (PASS) | least margin 1.065 (PASS) | least margin 2.0674 (FAIL) | ff_125_hi | -167 % | 51/51 | 15 |
 | cp_current | 9.6u..22.4uA | least margin 15.117uA (PASS) | least margin 15.451uA (PASS) | least margin 16.694uA (PASS) | least margin 647.73nA (FAIL) | tt_m40_lo | -140 % | 51/51 | 8 |
 | cp_dac_monotonic | >=1 | 1 (PASS) | 1 (PASS) | 1 (PASS) | 0 (FAIL) | tt_m40_lo | -100 % | 51/51 | 5 |
-| divider | >=1 | least margin 1 (PASS) | least margin 1 (PASS) | least margin 1 (PASS) | not measured | - | - | 0/51 | 0 |
+| divider | >=1 | least margin 1 (PASS) | least margin 1 (PASS) | least margin 1 (PASS) | least margin 1 (PASS) | tt_m40_lo | +0 % | 51/51 | 0 |
 | pfd_dead_zone | >=500m | 1.0419 (PASS) | 749.5m (PASS) | 1.044 (PASS) | -8.7258m (FAIL) | fs_125_hi | -102 % | 51/51 | 3 |
 | pfd_transfer | <=20m | 875.5u (PASS) | 1.3803m (PASS) | 700.1u (PASS) | 950.3m (FAIL) | ff_125_hi | -4651 % | 51/51 | 2 |
 | vco_monotonic | >=1 | least margin 1 (PASS) | least margin 1 (PASS) | least margin 1 (PASS) | least margin 1 (PASS) | tt_m40_lo | +0 % | 51/51 | 0 |
 | vco_oscillates | >=1 | 1 (PASS) | 1 (PASS) | 1 (PASS) | 0 (FAIL) | tt_m40_lo | -100 % | 51/51 | 4 |
-| vco_power | <=4mW | 3.5935mW (PASS) | 2.9101mW (PASS) | 4.4252mW (FAIL) | not measured | - | - | 0/51 | 0 |
+| vco_power | <=4mW | 3.5935mW (PASS) | 2.9101mW (PASS) | 4.4252mW (FAIL) | 4.7723mW (FAIL) | ff_125_hi | -19 % | 51/51 | 17 |
 | vco_startup | >=1 | 1 (PASS) | 1 (PASS) | 1 (PASS) | 1 (PASS) | tt_m40_lo | +0 % | 51/51 | 0 |
 | vic_linearity | 600m..1.6 | least margin 336.55m (FAIL) | least margin 414.01m (FAIL) | least margin 145.98m (FAIL) | least margin 96.616m (FAIL) | fs_m40_hi | -101 % | 51/51 | 50 |
 
@@ -87,7 +87,7 @@ Provenance of the matrix's committed results, per bench:
 | vco_startup | 51 | 0 | 0 | 2026-12-18T05:23:12Z .. 2026-12-18T05:26:23Z | eae580d9cad0 | 1095 |
 | divider | 51 | 0 | 0 | 2026-12-18T05:32:14Z .. 2026-12-18T05:41:47Z | eae580d9cad0 | 4227 |
 | cp_mc | 51 | 0 | 0 | 2026-12-18T05:05:11Z .. 2026-12-18T05:12:17Z | cf6b4403423d+dirty, d9ff9961cbfa+dirty | 3057 |
-| duty | 0 | 0 | 51 | - |  | 0 |
+| duty | 51 | 0 | 0 | 2026-12-18T05:59:36Z .. 2026-12-18T11:37:01Z | 103b9c5c3b59+dirty, 4fc31759d1a6, 7fa52b54ed19, 7fa52b54ed19+dirty, a7ec3051169a, a7ec3051169a+dirty, cb1236ef03c4, eae580d9cad0+dirty | 25476 |
 
 ## Provenance of the results
 

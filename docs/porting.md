@@ -115,8 +115,8 @@ Fewer than two corners with a fresh committed result (corners with one): supply 
 | vco_range | sg13g2 | ff_125_hi | 395.47MHz, 2.3079GHz | -295 % FAIL | 51/51 | 12 | ss (+15 %) |
 | mismatch | sky130 | fs_m40_lo | 183.5% | -9075 % FAIL | 51/51 | 6 | ff (+62 %) |
 | mismatch | sg13g2 | ss_m40_lo | 3.7547% | -88 % FAIL | 51/51 | 4 | ff (+62 %) |
-| duty | sky130 | not measured | - | - | 0/51 | - | ss (+40 %) |
-| duty | sg13g2 | not measured | - | - | 0/51 | - | ss (+41 %) |
+| duty | sky130 | ss_m40_lo | 46.012%, 50.089% | -99 % FAIL | 51/51 | 14 | ss (+40 %) |
+| duty | sg13g2 | sf_125_lo | 49.908%, 53.133% | -57 % FAIL | 47/51 | 8 | ss (+41 %) |
 | trim_cover | sky130 | tt_m40_lo | 4.3754m | -100 % FAIL | 51/51 | 13 | tt (+18 %) |
 | trim_cover | sg13g2 | ss_m40_lo | 460.09m | -54 % FAIL | 51/51 | 18 | ff (+17 %) |
 | bias_startup | sky130 | tt_m40_lo | 0 | -100 % FAIL | 51/51 | 4 | tt (+0 %) |
@@ -127,8 +127,8 @@ Fewer than two corners with a fresh committed result (corners with one): supply 
 | cp_current | sg13g2 | ss_m40_lo | 6.3421uA, 5.9983uA | -56 % FAIL | 51/51 | 19 | ff (+11 %) |
 | cp_dac_monotonic | sky130 | tt_m40_lo | 0 | -100 % FAIL | 51/51 | 5 | tt (+0 %) |
 | cp_dac_monotonic | sg13g2 | tt_m40_lo | 1 | +0 % PASS | 51/51 | 0 | tt (+0 %) |
-| divider | sky130 | not measured | - | - | 0/51 | - | tt (+0 %) |
-| divider | sg13g2 | not measured | - | - | 0/51 | - | tt (+0 %) |
+| divider | sky130 | tt_m40_lo | 1, 1 | +0 % PASS | 51/51 | 0 | tt (+0 %) |
+| divider | sg13g2 | sf_27_lo | 1, 0 | -100 % FAIL | 47/51 | 1 | tt (+0 %) |
 | pfd_dead_zone | sky130 | fs_125_hi | -8.7258m | -102 % FAIL | 51/51 | 3 | ss (+50 %) |
 | pfd_dead_zone | sg13g2 | sf_m40_nom | 221.68m | -56 % FAIL | 46/51 | 5 | ss (+40 %) |
 | pfd_transfer | sky130 | ff_125_hi | 950.3m | -4651 % FAIL | 51/51 | 2 | ss (+93 %) |
@@ -137,8 +137,8 @@ Fewer than two corners with a fresh committed result (corners with one): supply 
 | vco_monotonic | sg13g2 | tt_m40_lo | 1, 1 | +0 % PASS | 48/51 | 0 | tt (+0 %) |
 | vco_oscillates | sky130 | tt_m40_lo | 0 | -100 % FAIL | 51/51 | 4 | tt (+0 %) |
 | vco_oscillates | sg13g2 | tt_m40_lo | 0 | -100 % FAIL | 51/51 | 16 | tt (+0 %) |
-| vco_power | sky130 | not measured | - | - | 0/51 | - | ff (-11 %) |
-| vco_power | sg13g2 | not measured | - | - | 0/51 | - | ff (+35 %) |
+| vco_power | sky130 | ff_125_hi | 4.7723mW | -19 % FAIL | 51/51 | 17 | ff (-11 %) |
+| vco_power | sg13g2 | ssrl_125_hi | 2.772mW | +31 % PASS | 47/51 | 0 | ff (+35 %) |
 | vco_startup | sky130 | tt_m40_lo | 1 | +0 % PASS | 51/51 | 0 | tt (+0 %) |
 | vco_startup | sg13g2 | ss_m40_lo | 0 | -100 % FAIL | 51/51 | 3 | tt (+0 %) |
 | vic_linearity | sky130 | fs_m40_hi | 96.616m, 1.6275 | -101 % FAIL | 51/51 | 50 | ff (-91 %) |
@@ -160,8 +160,8 @@ Fewer than two corners with a fresh committed result (corners with one): supply 
 | vco_startup | 51/51 | 1095 | 51/51 | 2039 |
 | divider | 51/51 | 4227 | 51/51 | 5391 |
 | cp_mc | 51/51 | 3057 | 51/51 | 4937 |
-| duty | 0/51 | 0 | 0/51 | 0 |
-| all | | 19023 | | 19440 |
+| duty | 51/51 | 25476 | 47/51 | 18198 |
+| all | | 44499 | | 37638 |
 | vco_tuning, ends form (CI; not in 'all') | 51/51 | 265 | 51/51 | 591 |
 <!-- end of generated block -->
 
@@ -192,6 +192,16 @@ Fewer than two corners with a fresh committed result (corners with one): supply 
     dead-zone ratio turns negative at fs, 125 C, +10 % (`results/sky130/ff_125_hi/schematic/pfd.meas`,
     `results/sky130/fs_125_hi/schematic/cp_deadzone.meas`); SG13G2's dead-zone ratio falls to
     0.22 at sf, -40 C. Not analysed yet.
+  - The duty corrector (bench/duty.spice at every point; `results/<kit>/<point>/schematic/duty.meas`,
+    duty_q_1g and duty_div*, the duty at 1 GHz before and after the output divider): SKY130's
+    runs low at -40 C and 27 C with the supply 10 % low (the corrected clock at 1 GHz 46.1 % at
+    fs_m40_lo, 47.1 % at ss_m40_lo, 47.6 % at tt_m40_lo; the divider's /1 output 46.0 % at
+    ss_m40_lo) and high at 125 C and with sf devices at +10 % (53.2 % at sf_125_hi, 52.6 % at
+    ff_125_hi, 52.2 % at sf_27_hi); SG13G2's runs high with slow nMOS and fast pMOS (52.1..53.1 %
+    at every sf point measured: eight, sf_m40_lo has no 1 GHz point). The corrector's balance
+    moves with the devices' speed and skew; not analysed yet. SKY130's VCO path draws
+    4.27..4.77 mW at 1 GHz at every point with the supply 10 % high (3.59 mW at tt, nominal:
+    about the square of the supply), past the 4 mW of the vco_power row; SG13G2's at most 2.8 mW.
 - What the benches could not do over the matrix, met on the way:
   - The VCO tuning took a step's frequency over two periods in its second half only: a running
     VCO slower than the step's length assumed read 0 and failed the oscillation row (SKY130
@@ -468,6 +478,31 @@ Fewer than two corners with a fresh committed result (corners with one): supply 
   power 2.1e-3; the clean-clone CI run's short form against the committed full form). The
   bench header's "the same two points of the same procedure" holds to that; the CI comparison
   (`tests/pex_tuning_cases.tcl`) allows 5e-3.
+- The operating point at SKY130 ff (commits cb1236e and a7ec305). The extracted PLL's first
+  operating point fails Newton, both gmin steppings and source stepping there, with the
+  schematic's node sets and without them (148 of the 246 node sets name nets the extraction
+  calls otherwise: the cells' unlabelled internal nets); ngspice then runs its transient
+  operating point ('optran'), whose default (10 us in 100 ns steps) gave no point in 50 minutes
+  at commit 423ac3d and none in over 30 minutes again here. The schematic PLL at ff fails the same
+  way in pll_tuning with the node sets (without them true gmin stepping converges), so the
+  node sets are no help at that corner. pll_tuning now sets optran to 1 us in 10 ns steps at
+  its first point and 100 ns at the later ones (the other kit-corners never reach it: their
+  full forms re-run at a7ec305 gave every figure as committed, line for line). Measured on the
+  extracted SKY130 ff PLL (scratch copies of the deck, one thread each, the machine shared):
+  - first point (vctl 0.35 V), 1 us against 100 ns of optran (the deck of commit cb1236e, the
+    full form's first point at a7ec305 giving the 1 us figures again bit for bit): 30.920 /
+    30.905 MHz, duty 48.18 % both, 0.2594 / 0.2546 mW (1.9 % lower with 100 ns); with 1 us the
+    point took 1000 s of analysis, about 700 s of it the transient operating point.
+  - top point (vctl 1.63 V), 1 us against 100 ns of optran (a copy of the deck of commit
+    cb1236e against the short form `make pex-tuning KIT=sky130 CORNERS=ff` at commit a7ec305): VCO
+    output 1.934 / 1.958 GHz (1.2 % apart), clk 1.933 / 1.633 GHz with 86.9 / 95.0 % duty: clk
+    does not follow the VCO at the top of the SKY130 ff range (the corrector at its limit, as at
+    the SKY130 ss top), so its count there is not the VCO's; the top point took 2480 s of
+    analysis with 1 us and about 350 s with 100 ns. So the figures at SKY130 ff's later points
+    depend on the operating point's method, by 1.2 % for the VCO's frequency at the top. At the
+    points the duty row reads there (233 and 777 MHz) the 1 us form was not run, so its margin
+    at 777 MHz (48.23 % against 48 %) is not shown to hold against the method; vco_range's
+    (31 MHz and 1.89 GHz against 100 MHz and 1 GHz) is wide.
 - Where it stands (the merged design at commit 423ac3d; `make pex-tuning KIT=<kit> MODE=full`,
   results/<kit>/<corner>/extracted/pll_tuning.meas): the extracted PLL tunes 26 MHz .. 1.445 GHz
   (SKY130 tt), 26 MHz .. 1.082 GHz (ss), 50 MHz .. 1.640 GHz (SG13G2 tt), 68 MHz .. 1.041 GHz
@@ -476,8 +511,14 @@ Fewer than two corners with a fresh committed result (corners with one): supply 
   extracted view at these five kit-corners; the margin goal (1.2 GHz) is met at tt and ff, not at
   ss (1.08 and 1.04 GHz). Duty at the points nearest 100 MHz / 500 MHz / 1 GHz: SG13G2 50.5..51.1 %
   at every corner, SKY130 ss 48.9..49.2 %, SKY130 tt 48.75 / 48.76 / 47.97 % (the duty row's
-  48 % missed by 0.03 % at 903 MHz: listed). SKY130 ff has no extracted figure: the extraction's
-  first operating point fell into ngspice's transient-op fallback and gave no point in 50 minutes.
+  48 % missed by 0.03 % at 903 MHz: listed). SKY130 ff (re-run at commit a7ec305 with the
+  transient operating point above; every other kit-corner's full form re-run there gave the
+  committed figures line for line): 31 MHz .. 1.892 GHz; clk keeps the VCO's frequency to
+  1.89 GHz, its duty 45.9 % at 1.76 GHz and 63.0 % at 1.89 GHz; at the top clk counts 1.63 GHz
+  (95.0 %) against a 1.96 GHz VCO (results/sky130/ff/extracted/pll_tuning.meas); duty at the points nearest 100 MHz / 500 MHz / 1 GHz 48.61 % (233 MHz)
+  / 48.23 % (777 MHz) / 48.23 % (777 MHz): the vco_range and duty rows pass at SKY130 ff, but
+  the eight-point grid puts no point near 1 GHz there, and the next point above it (1.36 GHz)
+  reads 46.8 %: the duty at 1 GHz itself is not measured at SKY130 ff.
   Power: the schematic now carries the wiring, and the SKY130 closed loop at tt draws 4.14 mW
   (2.59 mW before, without wiring in the schematic), the VCO path at ff 4.43 mW: both past the
   4 mW of the power rows (listed); SG13G2 2.42 mW at tt.
