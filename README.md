@@ -282,6 +282,7 @@ with an empty HOME, `JOBS=2`), on an 8-core machine whose image lacked gnuplot:
 | bc50b89 (issue 25) | 2 (`taskset -c 0,1`) | two issue-14 helpers' simulations and sign-off runs on the other six cores | 28 passed, 0 failed | 2061 (2143 with the clone's set-up) | 4082 |
 | efa066d (issue 26) | 2 (`taskset -c 0,1`) | the PVT matrix's runs on the other six cores for its first 57 minutes, then a second CI run on two of them | 30 passed, 1 failed (docfig-cases: two doc blocks without a source, fixed at 1a901c1) | 5085 | 9532 |
 | 7fa52b5 (issue 26) | the project's CI at the landing of main at 7fa52b5 (`issues ci` of that stop) | not known | passed | 2994 | not reported |
+| 60b3da3 (issues 14 and 26) | 2 (`taskset -c 0,1`) | nothing heavy (the other six cores idle) | 31 passed, 0 failed | 3185 (3307 with the clone's set-up) | 6275 |
 
 The run at efa066d is no measure of the budget: its CPU time per test was 1.5x the same tests'
 in the CI run on record for 1472af6 (layout-sg13g2 2921 s against 1916 s) with the machine full,
@@ -293,7 +294,10 @@ frontend-sg13g2 358 s: 3739 s of CPU) and had not ended when issue 26's note was
 rest took about 2000 s of CPU in the run at efa066d with the machine full, so the whole was
 expected near 57 minutes. At 3b298e7 the divider bench moved to tt only as well; the project's
 CI ran the landing at 7fa52b5 (the divider at tt only) and passed in 2994 s: inside the budget,
-with 10 minutes to spare (its core count and load are not reported).
+with 10 minutes to spare (its core count and load are not reported). The clean-clone run at
+60b3da3 (the duty bench over the matrix committed, pll_tuning's transient operating point) took
+3185 s on two quiet cores: inside the budget by less than 5 minutes once the clone's set-up is
+counted; the next bench CI gains needs time taken out elsewhere first.
 Alone on two cores the run took 41 minutes at 5c88ec6: inside the budget. With the machine's
 eight cores busy the same work cost 1.7x the CPU time (commit 5c88ec6, the SKY130 ff duty
 transient: 293 s alone, 958 s with the machine full), so CI runs side by side on one host
