@@ -297,7 +297,7 @@ CI ran the landing at 7fa52b5 (the divider at tt only) and passed in 2994 s: ins
 with 10 minutes to spare (its core count and load are not reported). The clean-clone run at
 60b3da3 (the duty bench over the matrix committed, pll_tuning's transient operating point) took
 3185 s on two quiet cores: inside the budget by less than 5 minutes once the clone's set-up is
-counted; the next bench CI gains needs time taken out elsewhere first.
+counted; a bench added to CI next needs time taken out elsewhere first.
 Alone on two cores the run took 41 minutes at 5c88ec6: inside the budget. With the machine's
 eight cores busy the same work cost 1.7x the CPU time (commit 5c88ec6, the SKY130 ff duty
 transient: 293 s alone, 958 s with the machine full), so CI runs side by side on one host

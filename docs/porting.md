@@ -511,12 +511,11 @@ Fewer than two corners with a fresh committed result (corners with one): supply 
   extracted view at these five kit-corners; the margin goal (1.2 GHz) is met at tt and ff, not at
   ss (1.08 and 1.04 GHz). Duty at the points nearest 100 MHz / 500 MHz / 1 GHz: SG13G2 50.5..51.1 %
   at every corner, SKY130 ss 48.9..49.2 %, SKY130 tt 48.75 / 48.76 / 47.97 % (the duty row's
-  48 % missed by 0.03 % at 903 MHz: listed). SKY130 ff (re-run at commit a7ec305 with the
-  transient operating point above; every other kit-corner's full form re-run there gave the
-  committed figures line for line): 31 MHz .. 1.892 GHz; clk keeps the VCO's frequency to
-  1.89 GHz, its duty 45.9 % at 1.76 GHz and 63.0 % at 1.89 GHz; at the top clk counts 1.63 GHz
-  (95.0 %) against a 1.96 GHz VCO (results/sky130/ff/extracted/pll_tuning.meas); duty at the points nearest 100 MHz / 500 MHz / 1 GHz 48.61 % (233 MHz)
-  / 48.23 % (777 MHz) / 48.23 % (777 MHz): the vco_range and duty rows pass at SKY130 ff, but
+  48 % missed by 0.03 % at 903 MHz: listed). SKY130 ff (run at commit a7ec305 with the
+  transient operating point above; results/sky130/ff/extracted/pll_tuning.meas): 31 MHz ..
+  1.892 GHz; clk keeps the VCO's frequency to 1.89 GHz, its duty 45.9 % at 1.76 GHz and 63.0 %
+  at 1.89 GHz; at the top clk counts 1.63 GHz (95.0 %) against a 1.96 GHz VCO; duty at the
+  points nearest 100 MHz / 500 MHz / 1 GHz 48.61 % (233 MHz) / 48.23 % (777 MHz) / 48.23 %: the vco_range and duty rows pass at SKY130 ff, but
   the eight-point grid puts no point near 1 GHz there, and the next point above it (1.36 GHz)
   reads 46.8 %: the duty at 1 GHz itself is not measured at SKY130 ff.
   Power: the schematic now carries the wiring, and the SKY130 closed loop at tt draws 4.14 mW
