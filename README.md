@@ -283,6 +283,7 @@ with an empty HOME, `JOBS=2`), on an 8-core machine whose image lacked gnuplot:
 | efa066d (issue 26) | 2 (`taskset -c 0,1`) | the PVT matrix's runs on the other six cores for its first 57 minutes, then a second CI run on two of them | 30 passed, 1 failed (docfig-cases: two doc blocks without a source, fixed at 1a901c1) | 5085 | 9532 |
 | 7fa52b5 (issue 26) | the project's CI at the landing of main at 7fa52b5 (`issues ci` of that stop) | not known | passed | 2994 | not reported |
 | 60b3da3 (issues 14 and 26) | 2 (`taskset -c 0,1`) | nothing heavy (the other six cores idle) | 31 passed, 0 failed | 3185 (3307 with the clone's set-up) | 6275 |
+| 86d1193 (docs only after 60b3da3) | 2 (`taskset -c 0,1`) | nothing heavy | layout-sky130 FAILED on `pex_tuning case sky130 same_points` (the short form's top duty 47.7727 % against the committed full form's 48.1274 %: 7.4e-3, tolerance 5e-3): Magic's extraction of the PLL is not repeatable build to build (same elements, other order and node numbers), see porting.md | - | - |
 
 The run at efa066d is no measure of the budget: its CPU time per test was 1.5x the same tests'
 in the CI run on record for 1472af6 (layout-sg13g2 2921 s against 1916 s) with the machine full,

@@ -503,6 +503,13 @@ Fewer than two corners with a fresh committed result (corners with one): supply 
     points the duty row reads there (233 and 777 MHz) the 1 us form was not run, so its margin
     at 777 MHz (48.23 % against 48 %) is not shown to hold against the method; vco_range's
     (31 MHz and 1.89 GHz against 100 MHz and 1 GHz) is wide.
+- The extraction is not repeatable build to build (found by the clean-clone CI run at 86d1193):
+  two clones' `build/sky130/pex/pll.spice` hold the same elements (6246 C, 7697 R, 10733.27 fF in
+  all) in another order with other node numbers, and the short form's top point at SKY130 tt
+  then gives a duty of 47.92 % (run at 60b3da3) or 47.77 % (86d1193) against the committed full
+  form's 48.13 %; tests/pex_tuning_cases.tcl allows 5e-3 and failed the second. Not mended yet
+  (issue 14 stays open): the extraction must be made repeatable, or the short form held against
+  a full form of the same build.
 - Where it stands (the merged design at commit 423ac3d; `make pex-tuning KIT=<kit> MODE=full`,
   results/<kit>/<corner>/extracted/pll_tuning.meas): the extracted PLL tunes 26 MHz .. 1.445 GHz
   (SKY130 tt), 26 MHz .. 1.082 GHz (ss), 50 MHz .. 1.640 GHz (SG13G2 tt), 68 MHz .. 1.041 GHz
