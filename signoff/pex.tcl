@@ -4,9 +4,12 @@
 #   extresist all; ext2spice extresist on; ext2spice cthresh 0; ext2spice
 # Usage: tclsh signoff/pex.tcl <kit> <cell> [-mode rc|c] [-ccorr 1|0] [-ref <subckt>]
 #        tclsh signoff/pex.tcl <kit> <cell> -check <netlist> [-ref <subckt>]
+#        tclsh signoff/pex.tcl <kit> <cell> -canon <netlist> -out <file> [-ref <subckt>]
 #   (c: capacitance only, written to build/<kit>/pex/<cell>_c.spice; -ref: the schematic
 #   subcircuit the cell is a copy of, e.g. a planted fault pll_r1open of pll; -check: only the
-#   check below, on a netlist written elsewhere, e.g. a test's damaged copy)
+#   check below, on a netlist written elsewhere, e.g. a test's damaged copy; -canon: the
+#   canonical form below, pex_canon, of a netlist written elsewhere, into -out, then the check
+#   on it: tests/pex_canon_cases.tcl feeds it scrambled copies)
 # TRAP (Magic issue #550, seen here on both kits): extresist adds every coupling capacitor
 # of a net to that net's grounded capacitance (distributed over its R-network nodes), and
 # ext2spice still writes the coupling capacitors: coupling is counted twice. With -ccorr 1
@@ -37,11 +40,11 @@ source [file join [file dirname [file normalize [info script]]] lib.tcl]
 if {[llength $argv] < 2} { puts stderr "usage: pex.tcl <kit> <cell> \[-mode rc|c\]"; exit 2 }
 lassign $argv kitname cell
 set ::so_verdict "PEX $kitname $cell"
-array set opt [so_opts {-mode rc -ccorr 1 -ref {} -check {}}]
+array set opt [so_opts {-mode rc -ccorr 1 -ref {} -check {} -canon {} -out {}}]
 if {$opt(-ref) eq ""} { set opt(-ref) $cell }
 if {$opt(-mode) ni {rc c}} { so_die "-mode must be rc or c" }
-# -check needs no layout of the cell (a test feeds it a copy)
-so_init $kitname $cell [expr {$opt(-check) eq ""}]
+# -check and -canon need no layout of the cell (a test feeds them a copy)
+so_init $kitname $cell [expr {$opt(-check) eq "" && $opt(-canon) eq ""}]
 
 # ---- the schematic side: subcircuits of the kit netlist (so_subckts) as records
 #   ports {..} nets {..} inst {name {model conns}} dev {name {model pins}}
@@ -233,6 +236,341 @@ proc pex_nodes {line} {
     lmap i [pex_node_idx $t] {lindex $t $i}
 }
 
+# ---- The canonical form (pex_canon): the last step before the netlist is written.
+# Two builds of one layout give one network in another element order, with other R-network
+# node numbers (Magic's <net>.t157, <net>.n3) and a few capacitor values that differ in their
+# last digits; ngspice's results move with the line order (its matrix follows the netlist). The
+# canonical form depends on the network alone, so that every build simulates the same file:
+#  - each net's suffixed nodes (<root>.t<k>, <root>.n<k>) are renamed <root>.t<k> with k in the
+#    order of a key of the node's place in the network, not of Magic's numbering: colour
+#    refinement (Weisfeiler-Lehman) over the nodes, a node's first colour its root, each round
+#    adding the sorted multiset of its elements (kind, R value or device model and parameters,
+#    the terminal it is, the colours of the element's other terminals), until no class splits.
+#    One letter, t, for every renamed node: Magic's t/n (device terminal or inner node) is
+#    another number of Magic's, and every reader of a suffix here (netroot below,
+#    signoff/netload.tcl, tests/pex_cases.tcl) reads \.[tn]\d+; no new suffix form for them.
+#    Nodes still alike after refinement are told apart by individualising one (the first by
+#    its old name, deterministic but Magic's order again) and refining again: each such step is
+#    counted as a tie; with no tie the form does not depend on Magic's numbering at all. Where
+#    the network is symmetric (an array of equal cells with equal wiring) nodes stay alike and
+#    any choice gives the same netlist: each netlist with ties is made twice, the first and the
+#    last node by old name set apart, and the result says whether both gave the same (at
+#    d359bc1: ties=11 on the SKY130 PLL, nodes of the loop filter's n1, the MIM array's plate,
+#    and of vss; 233 on the SG13G2 PLL, nodes of vdd, vss and the charge pump's bias and
+#    switch nets; both ways the same netlist on both).
+#  - a node keeps its name when it is no suffixed node: a name without the suffix, a port, a
+#    name that is itself the root of suffixed nodes (the loop filter's net XF.n1 carries
+#    XF.n1.t56), or a name the caller keeps (pex.tcl: every name of the schematic, pex_resolve).
+#  - the element lines sorted by kind (devices, R, C), then their renamed nodes (a resistor's or
+#    capacitor's two ends in sorted order), then value or model and parameters; instances
+#    renumbered per kind (X0.., R0.., C0..: Magic's letter and a number, as before).
+#  - values in one format: R '%.6g' ohm, Magic's own six digits (the resistor values are the same
+#    multiset in every build); C '%.4g' fF with the suffix f. Why four digits: in two builds of
+#    the PLL at d359bc1 (the same network: the sorted node and coupling lines of their .ext
+#    files identical), 50 (SKY130) and 56 (SG13G2) of Magic's capacitor values differed, the
+#    sorted values paired one to one by up to about 1.5e-4 relative; 67 and 96 after the
+#    coupling correction written at six digits (82 of 6246 in another pair of SKY130 builds);
+#    written at five digits 10 and 14 still differed, at four 1 and 1, at three none; but three
+#    digits moved the SG13G2 PLL's total C by 4.5e-4, four by at most 4e-5 on both PLLs. With
+#    this form, three builds of each PLL gave files that differ pairwise in 0 to 5 capacitor
+#    values and in nothing else (five capacitors of vdd read 0.27806f from Magic in one build,
+#    0.27807f in another: 0.187647 and 0.187654 fF once corrected, either side of 0.18765).
+#    The total C after rounding is held within 1e-4 (relative) of the total before; a netlist
+#    that four digits move further (a small cell whose few capacitors round one way) is
+#    written at five, then six digits, the digits named in the result; beyond six it is
+#    refused. Capacitor values are no part of the colours: a value that rounds the other way
+#    in another build changes its own line, not the numbering of a net.
+# Returns a dict: text, ties, renamed (suffixed nodes), digits (of C), crel (total C change,
+# relative), rounds (refinement rounds in all).
+proc pex_canon {text {keep {}}} {
+    set out {}; set body {}; set in 0; set ports {}
+    set res [dict create ties 0 tiesym 1 renamed 0 digits 4 crel 0.0 rounds 0]
+    foreach line [split [regsub -all {\n\+} $text { }] \n] {
+        if {!$in} {
+            lappend out $line
+            if {[regexp -nocase {^\.subckt\s+\S+(.*)$} $line -> p]} {
+                set in 1; set body {}
+                set ports [lsearch -all -inline -not -glob [regexp -inline -all {\S+} $p] *=*]
+            }
+            continue
+        }
+        if {[regexp -nocase {^\.ends\M} $line]} {
+            set r [pex_canon_body $body $ports $keep]
+            lappend out {*}[dict get $r lines] $line
+            foreach k {ties renamed rounds} { dict incr res $k [dict get $r $k] }
+            if {![dict get $r tiesym]} { dict set res tiesym 0 }
+            # the largest digits and change of any subcircuit
+            if {[dict get $r digits] > [dict get $res digits]} { dict set res digits [dict get $r digits] }
+            if {abs([dict get $r crel]) > abs([dict get $res crel])} { dict set res crel [dict get $r crel] }
+            set in 0
+            continue
+        }
+        lappend body $line
+    }
+    # a subcircuit not ended: left as it came (pex_check names it)
+    if {$in} { lappend out {*}$body }
+    dict set res text [join $out \n]
+    return $res
+}
+# A value with an optional SPICE scale suffix (and unit letters after it), as a number, or {}.
+proc pex_num {v} {
+    set num {^([-+]?(?:\d+\.?\d*|\.\d+)(?:e[-+]?\d+)?)}
+    if {![regexp -nocase "${num}(meg)\[a-z\]*$" $v -> x u] && ![regexp -nocase "${num}(\[afpnumkgt\]?)\[a-z\]*$" $v -> x u]} { return {} }
+    set s [dict get {"" 1.0 a 1e-18 f 1e-15 p 1e-12 n 1e-9 u 1e-6 m 1e-3 k 1e3 meg 1e6 g 1e9 t 1e12} [string tolower $u]]
+    expr {$x * $s}
+}
+# Floating sums in one order whatever the order of the lines: the sorted values.
+proc pex_sum {vals} {
+    set s 0.0
+    foreach v [lsort -real $vals] { set s [expr {$s + $v}] }
+    return $s
+}
+proc pex_canon_body {body ports keep} {
+    set pre {}; set post {}
+    # the elements {kind nodes rest sym sig}; the capacitors' values in fF by element index
+    set E {}; set cval [dict create]
+    foreach line $body {
+        set l [string trim $line]
+        if {$l eq ""} continue
+        if {[string index $l 0] eq "*"} { lappend pre $l; continue }
+        set t [regexp -inline -all {\S+} $l]
+        set idx [pex_node_idx $t]
+        # no element line: left as it is, after the elements (pex_check names it)
+        if {[llength $idx] < 2} { lappend post $l; continue }
+        set kind [string toupper [string index $l 0]]
+        set nodes [lmap i $idx {lindex $t $i}]
+        set rest [lrange $t [expr {[lindex $idx end] + 1}] end]
+        set sym [expr {$kind in {R C} && [llength $nodes] == 2}]
+        switch -- $kind {
+            R {
+                set v [pex_num [lindex $rest 0]]
+                if {$v ne ""} { lset rest 0 [format %.6g $v] }
+                set sig "R [join $rest]"
+            }
+            C {
+                set v [pex_num [lindex $rest 0]]
+                if {$v ne ""} { dict set cval [llength $E] [expr {$v * 1e15}] }
+                # no value in the colours (header above); other parameters, if any, are
+                set sig "C [join [lrange $rest 1 end]]"
+            }
+            default { set sig "$kind [join $rest]" }
+        }
+        lappend E [list $kind $nodes $rest $sym $sig]
+    }
+    # ---- the suffixed nodes and their roots; every other node is bare and keeps its name
+    set isnode [dict create]; set child [dict create]; set isport [dict create]
+    foreach p $ports { dict set isport $p 1 }
+    foreach e $E { foreach n [lindex $e 1] { dict set isnode $n 1 } }
+    foreach n [dict keys $isnode] {
+        if {[regexp {^(.+)\.[tn]\d+$} $n -> r]} { dict set child $r 1 }
+    }
+    set root [dict create]; set bare [dict create]
+    foreach n [dict keys $isnode] {
+        if {[regexp {^(.+)\.[tn]\d+$} $n -> r] && ![dict exists $child $n] && ![dict exists $isport $n] &&
+            !([llength $keep] && [{*}$keep $n])} {
+            dict set root $n $r
+        } else {
+            dict set bare [string tolower $n] 1
+        }
+    }
+    # ---- capacitor values at 4 significant digits, else 5 or 6, while the total C moves by at
+    # most 1e-4 (header above); totals summed in sorted order
+    set cin [pex_sum [dict values $cval]]
+    foreach d {4 5 6 -} {
+        if {$d eq "-"} { so_die "capacitor values rounded to 6 digits change the total C by [format %.2g $crel] (relative; at most 1e-4)" }
+        set cf [dict map {k v} $cval {format %.${d}g $v}]
+        set cout [pex_sum [dict values $cf]]
+        set crel [expr {$cin != 0 ? ($cout - $cin) / abs($cin) : ($cout == 0 ? 0.0 : 1.0)}]
+        if {abs($crel) <= 1e-4} break
+    }
+    # ---- colour refinement over the suffixed nodes (ids 0.. in the order of their old names,
+    # used only to break a tie); a bare node's colour is its name, '=<name>', fixed. First
+    # colours: the roots in sorted order.
+    set sn [lsort -dictionary [lsort [dict keys $root]]]
+    set id [dict create]
+    set i 0
+    foreach n $sn { dict set id $n $i; incr i }
+    set rid [dict create]
+    set next 0
+    foreach r [lsort -unique [dict values $root]] { dict set rid $r $next; incr next }
+    set col [lmap n $sn {dict get $rid [dict get $root $n]}]
+    set members [dict create]
+    set v 0
+    foreach c $col { dict lappend members $c $v; incr v }
+    set multi [dict create]
+    dict for {c ms} $members { if {[llength $ms] > 1} { dict set multi $c 1 } }
+    # per element its terminals (an id, or a bare node's colour); per suffixed node its
+    # incidences {element terminal ...}
+    set inc [lrepeat [llength $sn] {}]
+    set eterm {}; set esym {}; set esig {}
+    set k 0
+    foreach e $E {
+        lassign $e kind nodes rest sym sig
+        set tm {}
+        set pos 0
+        foreach n $nodes {
+            if {[dict exists $id $n]} {
+                set v [dict get $id $n]
+                lappend tm $v
+                set l [lindex $inc $v]; lappend l $k $pos; lset inc $v $l
+            } else {
+                lappend tm "=$n"
+            }
+            incr pos
+        }
+        lappend eterm $tm; lappend esym $sym; lappend esig $sig
+        incr k
+    }
+    set rounds 0
+    pex_refine [lsearch -all $col *]
+    # Ties: of the class of lowest colour with more than one node, one node is set apart (a
+    # colour of its own) and the refinement goes on; until every node has its own colour. Done
+    # twice, setting apart the first node by old name and the last: where the network is
+    # symmetric (the MIM arrays) both give the same netlist, and the check below says whether
+    # they did. The first way is written.
+    set state [list $col $members $multi $next]
+    set ties 0
+    foreach way {first last} {
+        lassign $state col members multi next
+        set ties 0
+        while {[dict size $multi]} {
+            set c [lindex [lsort -integer [dict keys $multi]] 0]
+            set ms [lsort -integer [dict get $members $c]]
+            set v [expr {$way eq "first" ? [lindex $ms 0] : [lindex $ms end]}]
+            dict set members $c [lsearch -all -inline -exact -not -integer $ms $v]
+            if {[llength [dict get $members $c]] < 2} { dict unset multi $c }
+            lset col $v $next
+            dict set members $next [list $v]
+            incr next
+            incr ties
+            pex_refine [list $v]
+        }
+        set out($way) [pex_canon_lines]
+        set nties($way) $ties
+        if {$ties == 0} break
+    }
+    set ties $nties(first)
+    set tiesym [expr {$ties == 0 || $out(first) eq $out(last)}]
+    dict create lines $out(first) ties $ties tiesym $tiesym renamed [llength $sn] digits $d crel $crel rounds $rounds
+}
+# pex_canon_body's colour refinement after the nodes 'changed' (ids) took new colours, in its
+# frame: each round the nodes next to a changed one (on one element) are recomputed, their
+# signatures (per element: kind, value or model and parameters, the terminal, the colours of
+# its terminals) grouped by colour; a class whose nodes now differ is split: the nodes not
+# recomputed (their neighbours did not change), else the group of the first signature, keep
+# the colour, every other group takes a new one, in signature order; so the colours are a
+# function of the network, not of the order of its lines or the names of its nodes. Until no
+# class splits.
+proc pex_refine {changed} {
+    upvar col col members members multi multi next next inc inc eterm eterm esym esym esig esig rounds rounds
+    while 1 {
+        set d [dict create]
+        foreach v $changed {
+            foreach {e pos} [lindex $inc $v] {
+                foreach x [lindex $eterm $e] { if {[string index $x 0] ne "="} { dict set d $x 1 } }
+            }
+        }
+        set dirty [dict keys $d]
+        if {![llength $dirty]} break
+        incr rounds
+        set bycls [dict create]
+        foreach v $dirty {
+            set parts {}
+            foreach {e pos} [lindex $inc $v] {
+                set cs {}
+                foreach x [lindex $eterm $e] { lappend cs [expr {[string index $x 0] eq "=" ? $x : [lindex $col $x]}] }
+                if {[lindex $esym $e]} {
+                    # a resistor or capacitor: its other end (its two ends are alike)
+                    lappend parts "[lindex $esig $e]|[lindex $cs [expr {1 - $pos}]]"
+                } else {
+                    lappend parts "[lindex $esig $e]|$pos|[join $cs ,]"
+                }
+            }
+            dict lappend bycls [lindex $col $v] [list [join [lsort $parts] {;}] $v]
+        }
+        set changed {}
+        foreach c [lsort -integer [dict keys $bycls]] {
+            set groups [dict create]
+            foreach r [lsort -index 0 [dict get $bycls $c]] { dict lappend groups [lindex $r 0] [lindex $r 1] }
+            set nrest [expr {[llength [dict get $members $c]] - [llength [dict get $bycls $c]]}]
+            if {[dict size $groups] + ($nrest > 0) < 2} continue
+            set moved [dict create]
+            set g 0
+            dict for {sig ns} $groups {
+                incr g
+                if {$g == 1 && $nrest == 0} continue
+                foreach v $ns { lset col $v $next; lappend changed $v; dict set moved $v 1 }
+                dict set members $next $ns
+                if {[llength $ns] > 1} { dict set multi $next 1 }
+                incr next
+            }
+            set ms [lmap v [dict get $members $c] {expr {[dict exists $moved $v] ? [continue] : $v}}]
+            dict set members $c $ms
+            if {[llength $ms] < 2} { dict unset multi $c }
+        }
+    }
+}
+# pex_canon_body's lines from its colours, in its frame: the new names, the renaming guard,
+# the capacitors' values, the sorted and renumbered element lines (header of pex_canon).
+proc pex_canon_lines {} {
+    upvar sn sn col col root root bare bare keep keep isnode isnode E E cf cf pre pre post post
+    # ---- the new names: per root its nodes in colour order, <root>.t0, .t1, .. (a name that is
+    # a bare node's, or one the caller keeps, is passed over: the form reads back the same)
+    set byroot [dict create]
+    foreach n $sn c $col { dict lappend byroot [dict get $root $n] [list $c $n] }
+    set new [dict create]
+    dict for {r ms} $byroot {
+        set k 0
+        foreach m [lsort -integer -index 0 $ms] {
+            while {[dict exists $bare [string tolower $r.t$k]] || ([llength $keep] && [{*}$keep $r.t$k])} { incr k }
+            dict set new [lindex $m 1] $r.t$k
+            incr k
+        }
+    }
+    # the renaming merges no two nodes (as many distinct names after as before)
+    set before [dict create]; set after [dict create]
+    foreach n [dict keys $isnode] {
+        dict set before [string tolower $n] 1
+        dict set after [string tolower [expr {[dict exists $new $n] ? [dict get $new $n] : $n}]] 1
+    }
+    if {[dict size $before] != [dict size $after]} { so_die "canonical renaming would merge nodes ([dict size $before] names, [dict size $after] after)" }
+    # ---- the lines, sorted by kind, nodes, then value or model and parameters; numbered per kind
+    set krank {X 0 M 1 D 2 L 3 R 4 C 5}
+    set rows {}
+    set k 0
+    foreach e $E {
+        lassign $e kind nodes rest sym
+        set nn [lmap n $nodes {expr {[dict exists $new $n] ? [dict get $new $n] : $n}}]
+        if {$sym} { set nn [lsort -dictionary [lsort $nn]] }
+        if {[dict exists $cf $k]} { lset rest 0 [dict get $cf $k]f }
+        set rk [expr {[dict exists $krank $kind] ? [dict get $krank $kind] : 9}]
+        lappend rows [list "$rk $kind [join $nn] [join $rest]" $kind [join $nn] [join $rest]]
+        incr k
+    }
+    # dictionary order (vdd.t2 before vdd.t10), ties of that order by plain string order
+    set rows [lsort -dictionary -index 0 [lsort -index 0 $rows]]
+    set lines [lsort $pre]
+    set num [dict create]
+    foreach row $rows {
+        lassign $row - kind nn rest
+        if {![dict exists $num $kind]} { dict set num $kind 0 }
+        lappend lines [string trimright "$kind[dict get $num $kind] $nn $rest"]
+        dict incr num $kind
+    }
+    lappend lines {*}$post
+    return $lines
+}
+
+# The names pex_canon keeps: a name of the schematic (pex_resolve), such as XD.n0, the divider's
+# net n0, which would read as node .n0 of a net XD.
+proc pex_keep {ref n} { expr {[pex_resolve $ref $n] ne ""} }
+# pex_canon's result in words, for the result line and the netlist's first line.
+proc pex_canon_words {r} {
+    set t [dict get $r ties]
+    set sym [expr {$t == 0 ? "" : ([dict get $r tiesym] ? " (broken both ways: the same netlist)" : " (broken both ways: NOT the same netlist, the form follows Magic's numbering there)")}]
+    return "canonical form: [dict get $r renamed] R-network nodes renamed, ties=$t$sym, C at [dict get $r digits] digits"
+}
+
 # The check of an extracted netlist (header of this file); so_die on the first failure.
 proc pex_check {file cell ref} {
     if {![file isfile $file]} { so_die "extracted netlist $file missing" }
@@ -275,6 +613,17 @@ proc pex_check {file cell ref} {
 if {$opt(-check) ne ""} {
     set np [pex_check $opt(-check) $cell $opt(-ref)]
     puts "PEX $kitname $cell CHECK PASS $opt(-check): subckt $cell with the $np ports of $opt(-ref) in order"
+    exit 0
+}
+if {$opt(-canon) ne ""} {
+    if {$opt(-out) eq ""} { so_die "-canon needs -out <file>" }
+    if {[catch {open $opt(-canon)} fh]} { so_die "cannot read $opt(-canon): $fh" }
+    set text [read $fh]; close $fh
+    set t0 [clock milliseconds]
+    set r [pex_canon $text [list pex_keep $opt(-ref)]]
+    set fh [open $opt(-out) w]; puts -nonewline $fh [dict get $r text]; close $fh
+    set np [pex_check $opt(-out) $cell $opt(-ref)]
+    puts "PEX $kitname $cell CANON PASS $opt(-canon) -> $opt(-out): [pex_canon_words $r], total C changed by [format %.2g [dict get $r crel]] (relative), [dict get $r rounds] refinement rounds, [expr {[clock milliseconds] - $t0}] ms"
     exit 0
 }
 
@@ -353,12 +702,12 @@ if {$opt(-mode) eq "rc" && $opt(-ccorr)} {
     set fh [open $rext]; set re [read $fh]; close $fh
     if {![regexp -line {^substrate "([^"]+)"} $e -> subn]} { so_die "no substrate node in $ext" }
     foreach {- n c} [regexp -all -inline -line {^node "([^"]+)" \S+ (\S+)} $e] { set own($n) $c }
+    # every sum here over the sorted values (pex_sum): the scale factors then do not depend on
+    # the order of the lines of Magic's files
     foreach {- n1 n2 c} [regexp -all -inline -line {^cap "([^"]+)" "([^"]+)" (\S+)} $e] {
-        foreach n [list $n1 $n2] {
-            if {![info exists coup($n)]} { set coup($n) 0.0 }
-            set coup($n) [expr {$coup($n) + $c}]
-        }
+        foreach n [list $n1 $n2] { lappend coupv($n) $c }
     }
+    foreach n [array names coupv] { set coup($n) [pex_sum $coupv($n)] }
     # Grounded capacitance now written per net (net and its R-network nodes net.tN / net.nN).
     set parsed {}
     foreach line [split $text \n] {
@@ -367,13 +716,13 @@ if {$opt(-mode) eq "rc" && $opt(-ccorr)} {
             set other [expr {$n1 eq $subn ? $n2 : ($n2 eq $subn ? $n1 : "")}]
             set r [netroot $other]
             if {$other ne "" && $r ne $subn && [info exists own($r)]} {
-                if {![info exists gnd($r)]} { set gnd($r) 0.0 }
-                set gnd($r) [expr {$gnd($r) + [cvalue $v] * 1e18}]
+                lappend gndv($r) [expr {[cvalue $v] * 1e18}]
                 set rec [list $line $r $nm $n1 $n2 $v $rest]
             }
         }
         lappend parsed $rec
     }
+    foreach r [array names gndv] { set gnd($r) [pex_sum $gndv($r)] }
     set nets {}
     foreach r [array names gnd] {
         set excess [expr {$gnd($r) - $own($r)}]
@@ -391,7 +740,9 @@ if {$opt(-mode) eq "rc" && $opt(-ccorr)} {
     foreach rec $parsed {
         lassign $rec line r nm n1 n2 v rest
         if {[llength $rec] > 1 && [info exists f($r)]} {
-            set line [format "%s %s %s %.6gf%s" $nm $n1 $n2 [expr {[cvalue $v] * $f($r) * 1e15}] $rest]
+            # ten digits: the one rounding of a value is pex_canon's (rounded here to six first, a
+            # value of 0.1876495 would read 0.18765, on a boundary of pex_canon's four digits)
+            set line [format "%s %s %s %.10gf%s" $nm $n1 $n2 [expr {[cvalue $v] * $f($r) * 1e15}] $rest]
             incr fixed
         }
         lappend lines $line
@@ -407,10 +758,15 @@ lassign [pex_rename $text $opt(-ref)] text nren kept
 set names "$nren nets named as in the schematic"
 if {[llength $kept]} { append names ", [llength $kept] kept under Magic's names for a clash: [join [lrange $kept 0 9] { }][expr {[llength $kept] > 10 ? { ...} : {}}]" }
 
+# The canonical form (pex_canon, above), the last step: the same file from every build.
+set canon [pex_canon $text [list pex_keep $opt(-ref)]]
+set text [dict get $canon text]
+set cwords "[pex_canon_words $canon] (total C changed by [format %.2g [dict get $canon crel]] relative)"
+
 # Written beside the output, checked, then put in place (the old output was removed first).
 set tmp $out.new
 set fh [open $tmp w]
-puts $fh "* $cell, $kitname: Magic [string toupper $opt(-mode)] extraction by signoff/pex.tcl; $names; $ccorr"
+puts $fh "* $cell, $kitname: Magic [string toupper $opt(-mode)] extraction by signoff/pex.tcl; $names; $ccorr; [pex_canon_words $canon]"
 puts -nonewline $fh $text
 close $fh
 pex_check $tmp $cell $opt(-ref)
@@ -422,4 +778,4 @@ set cs 0.0
 foreach {- v} [regexp -all -inline -line {^C\S+\s+\S+\s+\S+\s+(\S+)} $text] {
     set cs [expr {$cs + [cvalue $v]}]
 }
-puts "PEX $kitname $cell subckt($pins) devices=$nX R=$nR C=$nC Ctotal=[format %.3g [expr {$cs*1e15}]]fF ($names; $ccorr) -> $out"
+puts "PEX $kitname $cell subckt($pins) devices=$nX R=$nR C=$nC Ctotal=[format %.3g [expr {$cs*1e15}]]fF ($names; $ccorr; $cwords) -> $out"
