@@ -58,6 +58,7 @@ help:
 	@echo "  faults-layout  planted layout faults (signoff/faults/table.tcl) must be caught for KIT"
 	@echo "  faults-pll-layout  planted layout faults on the whole PLL (signoff/faults/table_pll.tcl) must be caught for KIT"
 	@echo "  pex-tuning  the whole PLL's open-loop tuning bench on its R+C extraction at tt/ss/ff for KIT (build/pex/; CORNERS=tt for one)"
+	@echo "  pex-spread  pex-tuning on three seeded line orders of the same R+C netlist beside the canonical one, each figure's spread (check/spread.tcl)"
 	@echo "  pex-tuning-c  the same on the C-only extraction (build/KIT/pex/pll_c.spice; results stamped view=other in build/pexc/)"
 	@echo "  composites  the composite cells and the whole PLL tiled by layout/tiler.tcl for KIT"
 	@echo "  signoff     composites signed off, then the whole PLL: fill, full DRC with density, LVS, RC extraction, guard rings"
@@ -360,6 +361,23 @@ pex-tuning: $(foreach c,$(CORNERS),$(OUT)/pex/$(KIT)/$(c)/pll_tuning.meas)
 	@for c in $(CORNERS); do echo "pll_tuning $(KIT) $$c extracted:" `grep -E '^(fmin|fmax|duty_min|duty_max|p_top) ' $(OUT)/pex/$(KIT)/$$c/pll_tuning.meas`; done
 pex-tuning-c: $(foreach c,$(CORNERS),$(OUT)/pexc/$(KIT)/$(c)/pll_tuning.meas)
 	@for c in $(CORNERS); do echo "pll_tuning $(KIT) $$c C-only:" `grep -E '^(fmin|fmax|duty_min|duty_max|p_top) ' $(OUT)/pexc/$(KIT)/$$c/pll_tuning.meas`; done
+
+# The spread of the extracted tuning figures over the netlist's line order (issue 35): the same
+# bench on copies of the canonical R+C netlist with their element lines in the order of seeds
+# 1, 2, 3 (signoff/pex_shuffle.tcl; stamped view=other in $(OUT)/pexs<seed>/, never promoted),
+# beside the canonical run of pex-tuning; check/spread.tcl writes each figure's least, greatest
+# and spread to $(OUT)/pex/<kit>/<corner>/pll_tuning.<form>.spread (make results keeps it).
+SPREAD_SEEDS := 1 2 3
+build/$(KIT)/pex/pll_s%.spice: build/$(KIT)/pex/pll.spice signoff/pex_shuffle.tcl
+	$(TCLSH) signoff/pex_shuffle.tcl $< $@ $*
+$(OUT)/pexs%/pll_op.meas: bench/pll_op.spice bench/run.tcl build/$$(word 2,$$(subst /, ,$$*))/netlist/cells.spice
+	$(TCLSH) bench/run.tcl $(word 2,$(subst /, ,$*)) $(word 3,$(subst /, ,$*)) pll_op -mode $(MODE) -out $(OUT)/pexs$(word 1,$(subst /, ,$*))
+$(OUT)/pexs%/pll_tuning.meas: bench/pll_tuning.spice bench/run.tcl build/$$(word 2,$$(subst /, ,$$*))/pex/pll_s$$(word 1,$$(subst /, ,$$*)).spice $(OUT)/pexs%/pll_op.meas
+	$(TCLSH) bench/run.tcl $(word 2,$(subst /, ,$*)) $(word 3,$(subst /, ,$*)) pll_tuning -mode $(MODE) -netlist build/$(word 2,$(subst /, ,$*))/pex/pll_s$(word 1,$(subst /, ,$*)).spice -view other -out $(OUT)/pexs$(word 1,$(subst /, ,$*))
+.PRECIOUS: $(OUT)/pexs%/pll_op.meas
+.PHONY: pex-spread
+pex-spread: $(foreach c,$(CORNERS),$(OUT)/pex/$(KIT)/$(c)/pll_tuning.meas $(foreach s,$(SPREAD_SEEDS),$(OUT)/pexs$(s)/$(KIT)/$(c)/pll_tuning.meas))
+	@st=0; for c in $(CORNERS); do $(TCLSH) check/spread.tcl $(KIT) $$c $(MODE) || st=1; done; exit $$st
 
 # ---- the PVT matrix (issue 26): the benches of spec(pvt,benches) at every point of spec(pvt)
 # (5 processes x 3 temperatures x 3 supplies, and the extreme devices with the opposite R/C:

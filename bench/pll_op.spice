@@ -52,6 +52,12 @@ Xpll ref c0 c1 c2 c3 t0 t1 t2 m0 m1 m2 m3 s s s clkout clk fb vctl vdd 0 pll
 * corrector and the dividers take defined logic levels
 .ic v(xpll.xv.a1)=0 v(xpll.xv.b1)={vdd}
 .control
+* Where Newton, gmin and source stepping all fail, ngspice's transient operating point: 1 us in
+* 10 ns steps instead of its default 10 us in 100 ns (as bench/pll_tuning.spice). With the issue-35
+* duty corrector (its keeper half the output inverters) the SKY130 ff point failed every DC
+* method and the default took 1240..1300 s; this setting took 120 s (scratch runs of bench/run.tcl
+* sky130 ff pll_op). The first three flags keep the DC methods first, as by default.
+optran 1 1 1 10n 1u 0
 op
 wrnodev pll_op.ic
 shell sed -n -e /xpll[.]xv[.]/d -e /xpll[.]outp[^a-z0-9_]/d -e /xpll[.]outn[^a-z0-9_]/d -e /xpll[.]ivco[^a-z0-9_]/d -e /v.xpll[.]/s/^[.]ic/.nodeset/wpll_op.nodeset pll_op.ic

@@ -54,7 +54,29 @@ proc cell {kit corner row} {
     set v [dict get $c verdict]
     set txt [expr {[llength [dict get $c vals]] && ![llength [dict get $c errs]] ? "$t ([format {%+.0f %%} [expr {100.0*[margin [dict get $c kind] [dict get $c vals] [dict get $c lim]]}]], $v)" : "$t ($v)"}]
     if {$stale} { append txt " **stale**" }
+    if {$::view eq "extracted"} { append txt [spread_text $kit $corner $refs] }
     return $txt
+}
+# The extracted figures' numerical spread (issue 35, check/spread.tcl): the largest relative
+# spread over the netlist's line orders among a row's figures, from the spread file beside the
+# result (<bench>.<form>.spread), of the result's form and inputs; 'spread not measured'
+# where there is none (or it is stale, or of another form, or lacks a figure).
+proc spread_text {kit corner refs} {
+    set worst {}
+    foreach ref $refs {
+        lassign [split $ref .] b n
+        set f [meas_file $kit $corner $b]
+        if {![file exists $f]} { return "; spread not measured" }
+        set sf [file rootname $f].[dict get [prov_header $f] mode].spread
+        if {![file exists $sf] || [prov_state $sf] ne "fresh"} { return "; spread not measured" }
+        set fh [open $sf]; set found {}
+        while {[gets $fh l] >= 0} { if {[lindex $l 0] eq $n && [llength $l] == 5} { set found [lindex $l 4] } }
+        close $fh
+        if {![string is double -strict $found]} { return "; spread not measured" }
+        lappend worst $found
+    }
+    if {![llength $worst]} { return "" }
+    return "; spread [fmt [lindex [reduce max $worst] 0]] over 4 line orders"
 }
 
 proc row_table {kit rows} {

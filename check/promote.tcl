@@ -2,7 +2,8 @@
 # Keeps the fresh results of a run as committed result files (make results): every stamped,
 # fresh bench result of build/ (schematic: build/<kit>/<corner>/, full forms build/full/...;
 # extracted: build/pex/<kit>/<corner>/) is copied, header and all, to
-# results/<kit>/<corner>/<view>/<bench>.meas (a point of the PVT matrix, spec(pvt), as its
+# results/<kit>/<corner>/<view>/<bench>.meas and every fresh spread file <bench>.<form>.spread
+# beside it (check/spread.tcl; a point of the PVT matrix, spec(pvt), as its
 # corner: results/<kit>/<point>/schematic/; the VCO tuning's ends form, build/ends/, in
 # results/<kit>/<point>/ends/), and every fresh netlist-fault verdict
 # (build/faults/<fault>/<kit>.fault) to results/<kit>/faults/<fault>.fault. A full form wins
@@ -37,6 +38,18 @@ foreach kit $opt(-kits) {
                 file mkdir [file dirname $dst]
                 file copy -force $f $dst
                 incr n
+            }
+            # the figures' spreads over the netlist's line order (check/spread.tcl,
+            # <bench>.<form>.spread, one per form: the CI compares the short form, the datasheet
+            # prints the full form's), each fresh one kept
+            foreach d [prov_build_dirs $B $kit $corner $view] {
+                foreach sf [lsort [glob -nocomplain [file join $d *.spread]]] {
+                    if {[prov_state $sf $view] ne "fresh"} { incr skipped; puts "skip [prov_rel $sf] ([prov_state $sf $view])"; continue }
+                    set sd [file join [file dirname [prov_result_file $R $kit $corner $view x]] [file tail $sf]]
+                    file mkdir [file dirname $sd]
+                    file copy -force $sf $sd
+                    incr n
+                }
             }
         }
     }

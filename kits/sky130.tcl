@@ -333,14 +333,20 @@ set sz(ob2_n_nf)   1
 # outputs, keeper. Sized with the cell's own wiring on its internal nets (dsn(cw,rsff_duty):
 # 14..15 fF on the latch nodes x/xb): with the former sizes (pull-downs 1.68 um, delay inverters
 # l 0.35) q did not toggle at 1 GHz ss at all; pull-downs 3.36 um, pull-ups 1.5x, delay inverters
-# at minimum length: 50.1 % at 1 GHz ss, clk follows the VCO's ss top (1.19 GHz); with 2.52 um
-# pull-downs clk stopped at the top. Output inverters PMOS 2x the NMOS; keepers twice the
-# output inverters.
-# Dummy gate load on s (rs_dm: NMOS + PMOS gate, w x l) for the wiring outn carries beyond outp
-# (dsn(cw,pll)): at the minimum size here: the extracted PLL sat 2 % below the schematic with loads
-# (ss top 48.3 % with 0.84 x 0.25 um, 47.4 % with 0.84 x 0.5 um), the dummy's delay was not needed.
-set sz(rs_dp_w)    0.84
-set sz(rs_dn_w)    0.42
+# at minimum length: 50.1 % at 1 GHz ss (schematic); with 2.52 um pull-downs clk stopped at the top.
+# Issue 35 (the extracted PLL open loop at a fixed control voltage, scratch decks, one thread;
+# docs/porting.md 'The clock over the whole control range'): at the ss top (VCO 1.165 GHz) the
+# latch x/xb still toggled rail to rail, but clk swung only 0..0.97 V: the keeper pair on q/qb,
+# then twice the output inverters, held q against them. Keeper 0.5x of the output inverters:
+# clk full swing, but 54.5 % at 1.165 GHz and 62.5 % at 1.21 GHz (vctl 1.45 V): the detector
+# window (three minimum inverters, each on 6..9 fF of wiring: 460 ps at ss against a half period
+# of 430 ps) then outlasted half a period, and set and reset overlapped. Delay inverters twice
+# the minimum width: 49.1 / 49.6 % at 1.165 / 1.21 GHz ss. Output inverters twice as wide as
+# before (the keeper still half of them): 48.7 % against 48.1 % at tt 0.97 GHz, 47.7 % against
+# 46.2 % at ff 2.0 GHz with the weaker keeper alone. The keeper now only keeps q and qb apart
+# between edges; their crossing symmetry comes from the latch nodes both being driven.
+set sz(rs_dp_w)    1.68
+set sz(rs_dn_w)    0.84
 set sz(rs_ip_w)    1.68
 set sz(rs_in_w)    0.84
 set sz(rs_d_l)     0.15
@@ -348,16 +354,19 @@ set sz(rs_pd_w)    [expr {8*0.42}]
 set sz(rs_pd_nf)   1
 set sz(rs_pu_w)    [expr {1.5*$sz(rs_pd_w)}]
 set sz(rs_pu_nf)   1
+# Dummy gate load on s (rs_dm: NMOS + PMOS gate, w x l) for the wiring outn carries beyond outp
+# (dsn(cw,pll)): at the minimum size here: the extracted PLL sat 2 % below the schematic with loads
+# (ss top 48.3 % with 0.84 x 0.25 um, 47.4 % with 0.84 x 0.5 um), the dummy's delay was not needed.
 set sz(rs_dm_w)    0.42
 set sz(rs_dm_l)    0.15
 set sz(rs_lp_w)    0.84
 set sz(rs_ln_w)    0.42
-set sz(rs_op_w)    2.52
+set sz(rs_op_w)    5.04
 set sz(rs_op_nf)   1
-set sz(rs_on_w)    1.26
+set sz(rs_on_w)    2.52
 set sz(rs_on_nf)   1
-set sz(rs_kp_w)    [expr {2*$sz(rs_op_w)}]
-set sz(rs_kn_w)    [expr {2*$sz(rs_on_w)}]
+set sz(rs_kp_w)    [expr {0.5*$sz(rs_op_w)}]
+set sz(rs_kn_w)    [expr {0.5*$sz(rs_on_w)}]
 # weak ties (MNXW, MNQW): a DC state for the latch and the keeper pair, a few uA at mid-rail
 set sz(rs_wk_w)    0.42
 set sz(rs_wk_l)    0.5

@@ -226,18 +226,43 @@ set spec(spo_mc) {
     reason ""
 }
 
+# ---- the clock over the whole control range (issue 35), both views, full form of
+# bench/pll_tuning.spice (the whole PLL open loop at 8 control voltages over the usable range,
+# at the supply rail, and where the VCO runs at 100 MHz, 500 MHz and 1 GHz).
+# The corrected clock follows the VCO edge for edge wherever the VCO can be driven, up to the
+# control node at the supply (the most the loop filter can reach): clk periods over VCO periods
+# counted in the same window (follow_*), 0 where clk gave no count or the VCO did not run. A
+# clock that misses VCO edges leaves the feedback divider short of edges and a loop locking from
+# a discharged filter runs to the rail; one missed edge in the 20 counted is 0.95, so the limit
+# 0.999..1.001 holds the count exact. The same for the feedback divider behind the clock: over
+# 20 counted clk periods fb rises once (fbc_*, N = 20; 0 when the divider stops).
+set spec(clk_follows) {
+    kind within meas {pll_tuning.follow_min pll_tuning.follow_max pll_tuning.fbc_min pll_tuning.fbc_max} unit {} modes full
+    limit,sky130 {0.999 1.001} limit,sg13g2 {0.999 1.001}
+    reason ""
+}
+# The corrected clock's duty at every point where it is counted, the rail included: the duty
+# row's limit (the request's 50 +/- 2 %) over the whole range, not only over 100 MHz..1 GHz, so
+# that the clock the dividers and the die see is valid wherever the loop can drive the VCO.
+set spec(clk_duty) {
+    kind within meas {pll_tuning.cduty_min pll_tuning.cduty_max} unit % modes full
+    limit,sky130 {48 52} limit,sg13g2 {48 52}
+    reason ""
+}
+
 # ---- the extracted view (issue 14): rows that read another bench there. The schematic rows
 # vco_range and duty read vco_tuning and duty, which run the VCO alone with its duty-corrector
 # load; the layout holds those cells only inside the whole tiled PLL, and the wiring that sets
 # the extracted speed (the ring's routing across the VCO row, the VCO output and clk nets) exists
 # only in the whole PLL's extraction (build/<kit>/pex/pll.spice). In the extracted view these
 # rows read the open-loop tuning bench of the whole PLL, bench/pll_tuning.spice, run with the
-# same deck on both netlists: fmin and fmax over its 8 control voltages, duty at its points
-# nearest 100 MHz, 500 MHz and 1 GHz. Limits, kind and unit stay the row's. Each entry replaces
+# same deck on both netlists: fmin and fmax over its 8 control voltages; duty over the band
+# 100 MHz..1 GHz: at the control voltages where the VCO runs at 100 MHz, 500 MHz and 1 GHz
+# themselves and at every grid point in between (issue 35). Limits, kind and unit stay the row's. Each entry replaces
 # the row's 'meas' (and 'modes') in that view:
 #   spec(meas,<view>) {<row> {meas {<bench>.<name> ...} ?modes {short|full ...}?} ...}
-# duty: full form only (the short form runs the bottom and the top of the range: no point near
-# 500 MHz); vco_range: both forms (the short form's two points are the full form's ends).
+# duty: full form only (the short form runs the bottom and the top of the range and the rail: no
+# point in the band); vco_range: both forms (the short form's ends are the full form's).
 set spec(meas,extracted) {
     vco_range {meas {pll_tuning.fmin pll_tuning.fmax}}
     duty      {meas {pll_tuning.duty_min pll_tuning.duty_max} modes full}

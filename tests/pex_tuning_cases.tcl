@@ -8,16 +8,23 @@
 #                  figures the extracted rows read, 'make MODE=full KIT=<kit> pex-tuning; make
 #                  results') is there and fresh: stale means the layout, the extraction or the
 #                  bench changed since it was made, and the committed figures are history
-#   same_points    the short form's two points are the full form's ends, one procedure each: every
-#                  per-point figure of points 0 and 7 (control voltage, frequency, duty, power,
-#                  periods counted, VCO output frequency) agrees with the committed full form's
-#                  within 5e-3 (the two runs differ in the points run before point 7: ngspice
-#                  starts each point's Newton iterations from the last solution, so point 7's
-#                  operating point comes by another path; measured on the SKY130 tt extraction of
-#                  commit f134711: f 1.6e-3, duty 1.0e-3, power 2.1e-3 apart; point 0, run
-#                  first in both forms, agreed exactly there)
+#   spread         the committed spread of the short form over the netlist's line order
+#                  (results/<kit>/tt/extracted/pll_tuning.short.spread, check/spread.tcl: make
+#                  pex-spread KIT=<kit> CORNERS=tt, make results) is there, fresh and of the
+#                  short form (a compared figure it does not give fails same_points)
+#   same_points    the short form's points are the full form's first three, run first in both
+#                  forms by one procedure (bench/pll_tuning.spice: p0, p7, rail): every per-point
+#                  figure of them (control voltage, frequency, duty, power, periods counted, VCO
+#                  output frequency, the clock's follow ratio, the feedback divider's edges, the
+#                  time step) agrees with the
+#                  committed full form's within its tolerance: three times the figure's recorded
+#                  spread over the line orders, and never under the floor below (the canonical
+#                  netlist is the same file in every build but for a capacitor value that
+#                  rounds the other way at its fourth digit: signoff/pex.tcl)
 # and, fed to the same checks, a copy of the short result with its top frequency 1 % off
-# (must fail same_points) and a copy stamped with another hash (must fail short_result).
+# (must fail same_points), one with the top frequency just past its tolerance above and one
+# just below (each must fail), one just inside (must pass), a copy stamped with another hash
+# (must fail short_result), and a spread file without the top frequency (must fail spread).
 # Each failure names the file and the figure. Usage: tclsh tests/pex_tuning_cases.tcl <kit>
 set top [file normalize [file join [file dirname [info script]] ..]]
 set kit [lindex $argv 0]
@@ -30,7 +37,11 @@ proc ok {name cond msg} {
 }
 set short [file join $top build pex $kit tt pll_tuning.meas]
 set full [prov_result_file [file join $top results] $kit tt extracted pll_tuning]
-set items {vctl f duty p n fv}
+set spreadf [file join [file dirname $full] pll_tuning.short.spread]
+set items {vctl f duty p n fv follow fbc tmax}
+set pts {p0 p7 rail}
+# the least tolerance: see the header (floor of the spread-based tolerance)
+set tolfloor 1e-4
 
 # problems of a short-form result: {} when it is a fresh short extracted result with both ends counted
 proc short_problems {f} {
@@ -43,23 +54,49 @@ proc short_problems {f} {
     if {[prov_state $f extracted] ne "fresh"} { lappend p "$f: [prov_state $f extracted], not fresh" }
     lassign [read_meas $f] st d
     if {$st ne "ok"} { lappend p $d; return $p }
-    foreach i {0 7} {
-        if {![dict exists $d clk_ok_p$i] || [dict get $d clk_ok_p$i] != 1} { lappend p "$f: clk gave no count at point $i" }
+    foreach i {p0 p7} {
+        if {![dict exists $d clk_ok_$i] || [dict get $d clk_ok_$i] != 1} { lappend p "$f: clk gave no count at point $i" }
     }
     return $p
 }
-# figures of points 0 and 7 that differ between two results (5e-3), or are in one only
-proc point_problems {fs ff} {
+# The tolerance of each compared figure from a spread file: {problems tol-dict}
+proc spread_tols {f} {
+    if {![file exists $f]} { return [list [list "no spread file $f (make pex-spread KIT=$::kit CORNERS=tt, make results)"] {}] }
+    set h [prov_header $f]
+    set p {}
+    foreach {k v} {view extracted mode short bench pll_tuning} {
+        if {![dict exists $h $k] || [dict get $h $k] ne $v} { lappend p "$f: $k is not $v" }
+    }
+    if {[prov_state $f extracted] ne "fresh"} { lappend p "$f: [prov_state $f extracted], not fresh" }
+    set sp [dict create]
+    set fh [open $f]
+    while {[gets $fh l] >= 0} {
+        if {[string index $l 0] eq "#" || [string trim $l] eq ""} continue
+        if {[llength $l] != 5} { lappend p "$f: unreadable line '$l'"; continue }
+        lassign $l n c lo hi s
+        if {![string is double -strict $s]} { lappend p "$f: $n has no spread ($s)"; continue }
+        dict set sp $n $s
+    }
+    close $fh
+    set tol [dict create]
+    dict for {k v} $sp { dict set tol $k [expr {max(3.0 * $v, $::tolfloor)}] }
+    list $p $tol
+}
+# figures of the short form's points that differ between two results by more than their
+# tolerance, or are in one only
+proc point_problems {fs ff tol} {
     lassign [read_meas $fs] s1 d1; lassign [read_meas $ff] s2 d2
     if {$s1 ne "ok" || $s2 ne "ok"} { return [list "unreadable: $d1 $d2"] }
     set p {}
-    foreach i {0 7} {
+    foreach i $::pts {
         foreach n $::items {
-            set k ${n}_p$i
+            set k ${n}_$i
             if {[dict exists $d1 $k] != [dict exists $d2 $k]} { lappend p "$k in one of [file tail $fs] (short) and $ff (full) only"; continue }
             if {![dict exists $d1 $k]} continue
             set a [dict get $d1 $k]; set b [dict get $d2 $k]
-            if {!($a == $b || abs($a - $b) <= 5e-3 * max(abs($a), abs($b)))} { lappend p "$k: short $a, committed full $b" }
+            if {![dict exists $tol $k]} { lappend p "$k: no recorded spread (no tolerance)"; continue }
+            set t [dict get $tol $k]
+            if {!($a == $b || abs($a - $b) <= $t * max(abs($a), abs($b)))} { lappend p "$k: short $a, committed full $b (tolerance $t)" }
         }
     }
     return $p
@@ -76,18 +113,31 @@ if {![file exists $full]} {
     if {[prov_state $full extracted] ne "fresh"} { lappend cp "$full is [prov_state $full extracted]: make MODE=full KIT=$kit pex-tuning, make results, commit" }
 }
 ok committed [expr {![llength $cp]}] [join $cp {; }]
-if {![llength $sp] && ![llength $cp]} {
-    set pp [point_problems $short $full]
+lassign [spread_tols $spreadf] tp tol
+ok spread [expr {![llength $tp]}] [join $tp {; }]
+if {![llength $sp] && ![llength $cp] && ![llength $tp]} {
+    set pp [point_problems $short $full $tol]
     ok same_points [expr {![llength $pp]}] [join $pp {; }]
-    # planted: the top frequency 1 % off, and a copy stamped with another hash
+    # planted: the top frequency 1 % off; just past its tolerance above and below the committed
+    # full form's, and just inside; a copy stamped with another hash; a spread without f_p7
     set tmp [exec mktemp -d]
     set fh [open $short]; set t [read $fh]; close $fh
-    regexp -line {^f_p7 (\S+)$} $t -> f7
+    lassign [read_meas $full] - dfull
+    set f7 [dict get $dfull f_p7]
+    set t7 [dict get $tol f_p7]
     set d [file join $tmp pll_tuning.meas]
-    set fh [open $d w]; puts -nonewline $fh [regsub -line {^f_p7 \S+$} $t "f_p7 [expr {$f7 * 1.01}]"]; close $fh
-    ok planted_top_off [expr {[lsearch -glob [point_problems $d $full] f_p7:*] >= 0}] "a top frequency 1 % off passed"
+    foreach {case fac want} [list top_off 1.01 fail above [expr {1 + 1.001*$t7/(1 - 1.001*$t7)}] fail below [expr {1 - 1.001*$t7}] fail inside [expr {1 - 0.999*$t7}] pass] {
+        set fh [open $d w]; puts -nonewline $fh [regsub -line {^f_p7 \S+$} $t "f_p7 [expr {$f7 * $fac}]"]; close $fh
+        set hit [expr {[lsearch -glob [point_problems $d $full $tol] f_p7:*] >= 0}]
+        ok planted_$case [expr {$want eq "fail" ? $hit : !$hit}] "a top frequency $fac times the committed one [expr {$want eq "fail" ? "passed" : "failed"}] (tolerance $t7)"
+    }
     set fh [open $d w]; puts -nonewline $fh [regsub {sha256=[0-9a-f]+} $t sha256=0000]; close $fh
     ok planted_stale [expr {[lsearch -glob [short_problems $d] "*not fresh"] >= 0}] "a result of other inputs passed as fresh"
+    set fh [open $spreadf]; set st [read $fh]; close $fh
+    set ds [file join $tmp pll_tuning.short.spread]
+    set fh [open $ds w]; puts -nonewline $fh [regsub -line -all {^f_p7 .*\n} $st {}]; close $fh
+    lassign [spread_tols $ds] - tgap
+    ok planted_spread_gap [expr {[lsearch -glob [point_problems $short $full $tgap] "f_p7: no recorded spread*"] >= 0}] "a spread file without f_p7 passed"
     file delete -force $tmp
 } else {
     ok same_points 0 "not compared: the results above are missing or stale"

@@ -26,9 +26,9 @@
 #   Then the extracted whole PLL (issue 14): the C-only extraction beside signoff-pll's R+C one,
 #   the extracted netlist's check fed damaged copies (tests/pex_cases.tcl), and the short form of
 #   the open-loop tuning bench on the R+C extraction at tt (bench/pll_tuning.spice: the bottom and
-#   the top of the control range; make pex-tuning), held against the committed full form
-#   (tests/pex_tuning_cases.tcl); its figures also feed the unmet list's extracted vco_range at
-#   tt. R+C, not C-only: with KLU it fits (its cost: docs/porting.md).
+#   the top of the control range and the supply rail; make pex-tuning), held against the committed
+#   full form within the committed short form's spread over line orders (tests/pex_tuning_cases.tcl);
+#   its figures also feed the unmet list's extracted vco_range at tt. R+C, not C-only: with KLU it fits (its cost: docs/porting.md).
 #   After the check's cases, the canonical form's (tests/pex_canon_cases.tcl: scrambled copies
 #   of the R+C netlist must give it byte for byte, a damaged copy must not; about 10 s a kit).
 foreach kit {sg13g2 sky130} {

@@ -534,8 +534,10 @@ Fewer than two corners with a fresh committed result (corners with one): supply 
   input edge fires an edge detector that pulls one side of a latch low; q and qb come from the
   latch through inverters. One q edge follows its event after one stage, the other after two
   (through the latch), which put the duty at 53..57 % at 1 GHz (recorded at commit d1d87c7). The
-  cross-coupled keeper on q/qb is made twice as strong as the output inverters, so q and qb
-  switch together at their crossing, which is symmetric.
+  cross-coupled keeper on q/qb was made twice as strong as the output inverters, so q and qb
+  switched together at their crossing; issue 14 then drove both latch nodes directly. SG13G2
+  keeps that keeper; on SKY130 it held clk at mid-rail at the extracted ss top and is half the
+  output inverters since issue 35 (below, 'The clock over the whole control range').
 - T-FF (the dynamic CMOS T-FF of the wide-band clock generator paper, section 2.4; a TSPC stage
   chain): its output rises one stage later than it falls after the clock (46..48 % at /2 from
   1 GHz, recorded at commit d1d87c7); the last stage's pull-up is made wide and its pull-down
