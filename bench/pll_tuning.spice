@@ -27,7 +27,8 @@
 * ramped from vc_lo to the point's in 1 ns from 0.1 ns and edges counted from 10 ns after the
 * ramp (issue 35: at the top of the range the DC methods converged in some line orders of the
 * extracted netlist and not in others, and the transient operating point there, with the ring
-* running inside it, took over 10 minutes at SKY130 tt; at vc_lo they converge in every order),
+* running inside it, took over 10 minutes at SKY130 tt; at vc_lo they converged in the four
+* orders tried),
 * watched edge by edge (ngspice 'stop when' and 'resume'): the first rising edge of clk (vdd/2)
 * after t = 0 (after the settling, where the point has a ramp) is the ring's start and is
 * skipped; from the second on, periods of clk are counted until 20 are counted (one whole
@@ -280,11 +281,11 @@ while k < npts
     let again = 0
     * Every transient starts from scratch: 'reset' reads the circuit anew, so the operating point
     * is found from the node sets by the same path at every point, whatever ran before. Without
-    * it a 'tran' after a transient stopped by 'stop when' went on from where that one stopped
-    * (ngspice: "command 'stop' would set breakpoint in the past"), and the figures of a point
-    * depended on the points before it and on the netlist's line order (SKY130 tt extracted top:
-    * duty 48.15 % in one order, 49.20 % in three others; 48.16 % from scratch in all; commit of
-    * this change, docs/porting.md).
+    * it ngspice starts a point's operating point from the last solution (the previous point's
+    * transient), the DC methods then converged at the top in some line orders of the netlist and
+    * not in others, and the figures of a point depended on the points before it and on the line
+    * order (SKY130 tt extracted top: duty 48.15 % in one order, 49.20 % in three others; 48.16 %
+    * from scratch in all; docs/porting.md, 'The clock over the whole control range').
     reset
     * the control voltage: at vc_lo at t = 0, so that every transient starts from the one
     * operating point that converges at every kit and corner (p0's), then a 1 ns ramp to v

@@ -167,7 +167,17 @@ LVS message), never by a crash:
   netlist is left in place. `tests/pex_cases.tcl` (each kit's layout chain) feeds it damaged
   copies of the whole PLL's extraction (Magic's old '+ vdd vss' header, a file missing, empty,
   cut short, ports swapped or missing, a garbled line, no or two subcircuits, no device, a port on
-  no element) beside the intact R+C and C-only netlists, which must pass;
+  no element) beside the intact R+C and C-only netlists, which must pass. The netlist is written in
+  a canonical form (issue 35: element lines sorted, R-network nodes named from the network, not
+  from Magic's numbering), so that two builds of one layout simulate the same file;
+  `tests/pex_canon_cases.tcl` feeds the form scrambled copies (other line order, node numbers,
+  instance names), which must give it byte for byte, and a damaged copy, which must not;
+- the extracted tuning bench's figures (issue 35): each is measured on the canonical netlist and
+  on three seeded line orders of it (`make pex-spread`, `check/spread.tcl`: a figure that one
+  order gives and another does not fails), and the spread is kept beside the result; the CI's
+  short form is held against the committed full form within three times the committed short
+  form's spread (at least 1e-4), with a top frequency just past that tolerance above and below
+  (must fail) and just inside (must pass), and a spread file without the figure (must fail);
 - the wiring loads (issue 14): the laid-out nets' wiring capacitance is a design input of the
   schematic (`dsn(cw,<cell>)` in the kit tables, measured with `signoff/netload.tcl` on the
   extraction), put on the nets by the runner in every schematic bench and never in a cell; the
@@ -255,8 +265,8 @@ that needs no closed loop (whole-PLL layout faults included: `make faults-pll-la
 and LVS gates fed removed or garbled inputs (`tests/drc_gate_cases.tcl`,
 `tests/lvs_gate_cases.tcl`), the extracted whole PLL's open-loop tuning bench in its short form
 at tt on the R+C extraction (`make pex-tuning`, `tests/pex_tuning_cases.tcl`: the bottom and the
-top of the control range against the committed full form) and the extracted netlist's check
-cases (`tests/pex_cases.tcl`), the PVT matrix's bias bench and VCO tuning (ends form) at all 51
+top of the control range and the supply rail against the committed full form) and the extracted
+netlist's check and canonical-form cases (`tests/pex_cases.tcl`, `tests/pex_canon_cases.tcl`), the PVT matrix's bias bench and VCO tuning (ends form) at all 51
 points of each kit (`make pvt-ci`, `tests/pvt_cases.tcl -ends`) and its gates' own cases, the
 toolchain confirmation, the hand analysis, the 30-run CP Monte Carlo and its bit-for-bit repeat,
 the checker's, gates', one-item, runner, reduction, corners', request's, citation, doc and

@@ -529,6 +529,68 @@ Fewer than two corners with a fresh committed result (corners with one): supply 
   (2.59 mW before, without wiring in the schematic), the VCO path at ff 4.43 mW: both past the
   4 mW of the power rows (listed); SG13G2 2.42 mW at tt.
 
+## The clock over the whole control range (issue 35)
+- What was found (commit d359bc1's design; scratch decks of the extracted SKY130 PLL open loop at
+  a fixed control voltage, one ngspice thread each, `/work/runs` not kept): at the ss top
+  (vctl 1.27 V, VCO 1.165 GHz) the corrector's latch x/xb toggled rail to rail, but clk swung
+  only 0..0.97 V and clkb 0.60..1.62 V: the keeper pair on q/qb, then twice as strong as the
+  output inverters, held q against them. The detector window (sb2 rising to sd3 falling: three
+  minimum inverters, each on 6..9 fF of wiring) was 460 ps there, against a half period of
+  430 ps.
+- The change (kits/sky130.tcl, SKY130 only): keeper half the output inverters, output inverters
+  5.04/2.52 um (were 2.52/1.26), window inverters 1.68/0.84 um (were 0.84/0.42). Variants on the
+  extracted PLL at ss 1.27 / 1.45 V (VCO 1.165 / 1.206 GHz), ff 1.8 V (2.02 GHz), tt 1.0 V
+  (0.965 GHz): keeper halved alone 54.5 / 62.5 %, 46.2 % at ff; with the wider window inverters
+  49.4 / 50.1 %, 48.1 % at tt; with the wider output inverters as well (kept) 49.1 / 49.6 %,
+  47.7 % at ff, 48.7 % at tt. The supply current at tt 1.45 V fell from 3.52 to 3.29 mA (the
+  keeper no longer fights the output inverters), and the closed loop at tt draws 3.76 mW
+  (4.14 mW before; `make KIT=sky130 build/sky130/tt/pll_lock.meas` at commit 12f52e2's design).
+  The layout's wiring on the corrector and its nets moved by under 0.6 fF (rsff_duty C-only
+  extraction, clk/clkb/outp/outn by `signoff/netload.tcl -mode c`): `dsn(cw,rsff_duty)` and
+  `dsn(cw,pll)` stay as measured before.
+- What remains of the duty error on SKY130 is the VCO's own phase split, not the corrector: at tt
+  1.0 V the ring's a1 rises 0.497 of a period after b1, and the buffer from a1 to outn is 0.7 %
+  of a period faster than the one from b1 to outp (outn carries 28.1 fF of wiring, outp 24.3 fF;
+  the difference is in how each couples to its neighbours, not yet found), so outn rises 0.490
+  of a period after outp; at 120 MHz the ring's own split is 0.491. The corrector follows it:
+  48.7 % at 0.97 GHz (scratch decks on the extraction of commit 12f52e2's design, the 5 ps step).
+  SG13G2 splits the other way (50.5..51 % at mid range; results/sg13g2/tt/extracted/pll_tuning.meas).
+- The bench (`bench/pll_tuning.spice`): every point also at the supply rail (the highest
+  control voltage the loop filter can reach) and, in the full form, where the VCO runs at
+  100 MHz, 500 MHz and 1 GHz themselves; the clock's follow ratio (clk periods over VCO periods
+  in the same window) and the feedback divider's edges over 20 counted periods at every point;
+  rows `clk_follows` and `clk_duty` (spec/spec.tcl) judge them in both views, and the extracted
+  duty row reads the band 100 MHz..1 GHz.
+- Numerics. With a largest step of 50 ps the top point's VCO ran 2.6 % slow (SKY130 tt
+  extracted, 1.45 V: 1.449..1.451 GHz against 1.488 GHz at 2.5 ps; 1.471 at 20 ps, 1.483 at
+  10 ps, 1.487 at 5 ps); the bench's step is now T/150 of the point's own period. The line order
+  of the netlist moved the old bench's figures for a second reason: ngspice starts a point's
+  operating point from the last solution, which after the first point is the previous point's
+  transient; at the top the DC methods then converged in some orders of the same netlist and not
+  in others, where the transient operating point (optran, the ring running inside it) gave
+  another state: SKY130 tt top 1.512 GHz / 48.15 % in the canonical order, 1.486 GHz / 49.20 %
+  in three shuffled ones (a form of this bench before the reset below, not committed, on commit 12f52e2's
+  design). The bench now `reset`s before every transient, starts every point from the
+  operating point at vc_lo (which converged in the four orders tried) and ramps the control
+  voltage: the canonical order and a shuffled one then gave 1.4867 GHz and 48.1605 / 48.1607 %
+  at the top, and 183.186 uW both at the bottom (short form, `bench/run.tcl sky130 tt pll_tuning
+  -netlist ...` at commit 12f52e2's design, scratch output folders). A 'stop when' set after a
+  stopped transient draws ngspice's warning "command 'stop' would set breakpoint in the past"
+  (seen at every point after the first in the old logs); a small test deck showed that the next
+  'tran' still starts again from t = 0, so that warning is not the cause.
+- The 9.9 mW state of the repeatability note (one Python-shuffled order of the old bench at
+  d359bc1) was not reproduced here; the operating-point path above is a mechanism by which the
+  old bench's later points could land in another state, but that run was not repeated, so its
+  cause is not shown.
+- The canonical netlist (`signoff/pex.tcl` pex_canon): two builds of the same layout now give the
+  same file but for one capacitor whose value rounds the other way at its fourth digit (both
+  kits, two clones compared); `tests/pex_canon_cases.tcl` holds the form against scrambled
+  copies. The spread over line orders is measured by `make pex-spread` (three seeded orders of the
+  canonical netlist) and kept beside the results (`results/<kit>/<corner>/extracted/
+  pll_tuning.<form>.spread`); the datasheets print it with each extracted row, and the CI's
+  comparison of the short form with the committed full form allows three times the short form's
+  recorded spread, never less than 1e-4.
+
 ## Duty corrector and dividers
 - RS flip-flop after the wide-band clock generator paper, section 2.4 and figure 14: each rising
   input edge fires an edge detector that pulls one side of a latch low; q and qb come from the
