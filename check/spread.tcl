@@ -71,7 +71,7 @@ foreach n $names {
     }
     set lo [lindex [reduce min $vals] 0]; set hi [lindex [reduce max $vals] 0]
     set c [dict get $canon $n]
-    set sp [expr {$c == 0 ? $hi - $lo : ($hi - $lo) / abs($c)}]
+    set sp [expr {$c == 0 ? double($hi - $lo) : double($hi - $lo) / abs(double($c))}]
     lappend lines [format "%s %s %s %s %.3g" $n $c $lo $hi $sp]
 }
 # the canonical result's header: the spread is of that result, fresh or stale with it

@@ -91,6 +91,9 @@ test docgen-cases           "tclsh tests/docgen_cases.tcl"
 test docfig-cases           "tclsh tests/docfig_cases.tcl"
 # the one reduction procedure of the checker side: min and max on unequal inputs, both orders
 test reduce-cases           "tclsh tests/reduce_cases.tcl"
+# the extracted figures' spread over the netlist's line order (check/spread.tcl): least, greatest
+# and spread on unequal inputs in both orders, a figure or a result missing, garbled, mis-stamped
+test spread-cases           "tclsh tests/spread_cases.tcl"
 # Gallery DRC of signoff-cells: report items attributed to the right cell, strays never dropped.
 test gallery-attribution    "tclsh tests/gallery_cases.tcl"
 test netlist-rejects        "tclsh tests/netlist_cases.tcl"
