@@ -364,7 +364,8 @@ pex-tuning-c: $(foreach c,$(CORNERS),$(OUT)/pexc/$(KIT)/$(c)/pll_tuning.meas)
 
 # The spread of the extracted tuning figures over the netlist's line order (issue 35): the same
 # bench on copies of the canonical R+C netlist with their element lines in the order of seeds
-# 1, 2, 3 (signoff/pex_shuffle.tcl; stamped view=other in $(OUT)/pexs<seed>/, never promoted),
+# 1, 2, 3 (signoff/pex_shuffle.tcl; in $(OUT)/pexs<seed>/, a folder never promoted; run as the
+# extracted view: as view 'other' the runner would put the schematic's wiring loads on it too),
 # beside the canonical run of pex-tuning; check/spread.tcl writes each figure's least, greatest
 # and spread to $(OUT)/pex/<kit>/<corner>/pll_tuning.<form>.spread (make results keeps it).
 SPREAD_SEEDS := 1 2 3
@@ -373,7 +374,7 @@ build/$(KIT)/pex/pll_s%.spice: build/$(KIT)/pex/pll.spice signoff/pex_shuffle.tc
 $(OUT)/pexs%/pll_op.meas: bench/pll_op.spice bench/run.tcl build/$$(word 2,$$(subst /, ,$$*))/netlist/cells.spice
 	$(TCLSH) bench/run.tcl $(word 2,$(subst /, ,$*)) $(word 3,$(subst /, ,$*)) pll_op -mode $(MODE) -out $(OUT)/pexs$(word 1,$(subst /, ,$*))
 $(OUT)/pexs%/pll_tuning.meas: bench/pll_tuning.spice bench/run.tcl build/$$(word 2,$$(subst /, ,$$*))/pex/pll_s$$(word 1,$$(subst /, ,$$*)).spice $(OUT)/pexs%/pll_op.meas
-	$(TCLSH) bench/run.tcl $(word 2,$(subst /, ,$*)) $(word 3,$(subst /, ,$*)) pll_tuning -mode $(MODE) -netlist build/$(word 2,$(subst /, ,$*))/pex/pll_s$(word 1,$(subst /, ,$*)).spice -view other -out $(OUT)/pexs$(word 1,$(subst /, ,$*))
+	$(TCLSH) bench/run.tcl $(word 2,$(subst /, ,$*)) $(word 3,$(subst /, ,$*)) pll_tuning -mode $(MODE) -netlist build/$(word 2,$(subst /, ,$*))/pex/pll_s$(word 1,$(subst /, ,$*)).spice -view extracted -out $(OUT)/pexs$(word 1,$(subst /, ,$*))
 .PRECIOUS: $(OUT)/pexs%/pll_op.meas
 .PHONY: pex-spread
 pex-spread: $(foreach c,$(CORNERS),$(OUT)/pex/$(KIT)/$(c)/pll_tuning.meas $(foreach s,$(SPREAD_SEEDS),$(OUT)/pexs$(s)/$(KIT)/$(c)/pll_tuning.meas))

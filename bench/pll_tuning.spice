@@ -282,10 +282,10 @@ while k < npts
     * Every transient starts from scratch: 'reset' reads the circuit anew, so the operating point
     * is found from the node sets by the same path at every point, whatever ran before. Without
     * it ngspice starts a point's operating point from the last solution (the previous point's
-    * transient), the DC methods then converged at the top in some line orders of the netlist and
-    * not in others, and the figures of a point depended on the points before it and on the line
-    * order (SKY130 tt extracted top: duty 48.15 % in one order, 49.20 % in three others; 48.16 %
-    * from scratch in all; docs/porting.md, 'The clock over the whole control range').
+    * transient), and whether the DC methods converged there depended on the points before and on
+    * the line order (SKY130 tt extracted top, 1.45 V: the VCO at 1.512 GHz from the transient
+    * operating point in the canonical order after p0, 1.487 GHz from a DC operating point;
+    * docs/porting.md, 'The clock over the whole control range').
     reset
     * the control voltage: at vc_lo at t = 0, so that every transient starts from the one
     * operating point that converges at every kit and corner (p0's), then a 1 ns ramp to v

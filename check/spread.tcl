@@ -7,8 +7,9 @@
 # Reads the result on the canonical netlist (signoff/pex.tcl's form: build/<kit>/pex/pll.spice),
 #   <build>/pex/<kit>/<corner>/pll_tuning.meas
 # and the results of the same bench on copies of that netlist with their element lines in the
-# order of seeds 1, 2, 3 (signoff/pex_shuffle.tcl; make pex-spread, stamped view=other: they are
-# never committed as the extracted view's figures),
+# order of seeds 1, 2, 3 (signoff/pex_shuffle.tcl; make pex-spread, run as the extracted view, in
+# folders that make results never reads: as view 'other' the runner would also put the
+# schematic's wiring loads on the nets, bench/run.tcl),
 #   <build>/pexs<seed>/<kit>/<corner>/pll_tuning.meas
 # and writes <build>/pex/<kit>/<corner>/pll_tuning.<short|full>.spread: the canonical result's provenance
 # header (so that it is fresh or stale with that result, check/prov.tcl), then per figure of the
@@ -18,8 +19,7 @@
 # the canonical value is 0). A figure that one order gives and another does not (a point whose
 # clock was counted in one order only) is written with the spread 'missing' and fails the run
 # (exit 1) after the file is written; so do a missing or unreadable result, a result of another
-# form than asked, a shuffled result not stamped view=other, and a canonical one not stamped
-# view=extracted. make results keeps the file beside the result
+# form than asked, and one not stamped view=extracted. make results keeps the file beside the result
 # (results/<kit>/<corner>/extracted/pll_tuning.<form>.spread); tests/pex_tuning_cases.tcl takes the
 # CI comparison's tolerance from the committed short form's spread.
 # Usage: tclsh check/spread.tcl <kit> <corner> <short|full> [-build DIR]
@@ -53,7 +53,7 @@ proc load {f view} {
 set canon_f [file join $B pex $kit $corner pll_tuning.meas]
 set canon [load $canon_f extracted]
 set runs [list $canon]
-foreach s $seeds { lappend runs [load [file join $B pexs$s $kit $corner pll_tuning.meas] other] }
+foreach s $seeds { lappend runs [load [file join $B pexs$s $kit $corner pll_tuning.meas] extracted] }
 
 # every figure of any order: the canonical one's first, then those only others give
 set names [dict keys $canon]

@@ -10,7 +10,8 @@
 #   missing_figure a figure one order does not give: the run fails and the file says 'missing'
 #   missing_result one seed's result removed: fails
 #   garbled        one seed's result with an unreadable line: fails
-#   wrong_view     the canonical result stamped view=other: fails
+#   wrong_view     the canonical result stamped view=other, and a seed's (a run with the
+#                  schematic's wiring loads on the extracted netlist): each fails
 #   wrong_mode     asked for the full form, given short-form results in the full form's folders: fails
 # Usage: tclsh tests/spread_cases.tcl
 set top [file normalize [file join [file dirname [info script]] ..]]
@@ -33,7 +34,7 @@ proc setup {canon s1 s2 s3 {root {}}} {
     file delete -force $::B
     if {$root eq ""} { set root $::B }
     write_result [file join $root pex sky130 tt] extracted $canon
-    foreach s {1 2 3} f [list $s1 $s2 $s3] { write_result [file join $root pexs$s sky130 tt] other $f }
+    foreach s {1 2 3} f [list $s1 $s2 $s3] { write_result [file join $root pexs$s sky130 tt] extracted $f }
 }
 proc run {args} {
     set rc [catch {exec tclsh [file join $::top check spread.tcl] {*}$args -build $::B 2>@1} out]
@@ -74,6 +75,10 @@ setup {f_p7 10} {f_p7 10} {f_p7 10} {f_p7 10}
 write_result [file join $B pex sky130 tt] other {f_p7 10}
 lassign [run sky130 tt short] rc out
 ok wrong_view [expr {$rc && [string match "*view is not extracted*" $out]}] "rc $rc: $out"
+setup {f_p7 10} {f_p7 10} {f_p7 10} {f_p7 10}
+write_result [file join $B pexs2 sky130 tt] other {f_p7 10}
+lassign [run sky130 tt short] rc out
+ok wrong_view_seed [expr {$rc && [string match "*pexs2*view is not extracted*" $out]}] "rc $rc: $out"
 setup {f_p7 10} {f_p7 10} {f_p7 10} {f_p7 10} [file join $B full]
 lassign [run sky130 tt full] rc out
 ok wrong_mode [expr {$rc && [string match "*mode is not full*" $out]}] "rc $rc: $out"

@@ -566,18 +566,23 @@ Fewer than two corners with a fresh committed result (corners with one): supply 
   10 ps, 1.487 at 5 ps); the bench's step is now T/150 of the point's own period. The line order
   of the netlist moved the old bench's figures for a second reason: ngspice starts a point's
   operating point from the last solution, which after the first point is the previous point's
-  transient; at the top the DC methods then converged in some orders of the same netlist and not
-  in others, where the transient operating point (optran, the ring running inside it) gave
-  another state: SKY130 tt top 1.512 GHz / 48.15 % in the canonical order, 1.486 GHz / 49.20 %
-  in three shuffled ones (a form of this bench before the reset below, not committed, on commit 12f52e2's
-  design). The bench now `reset`s before every transient, starts every point from the
-  operating point at vc_lo (which converged in the four orders tried) and ramps the control
-  voltage: the canonical order and a shuffled one then gave 1.4867 GHz and 48.1605 / 48.1607 %
-  at the top, and 183.186 uW both at the bottom (short form, `bench/run.tcl sky130 tt pll_tuning
-  -netlist ...` at commit 12f52e2's design, scratch output folders). A 'stop when' set after a
-  stopped transient draws ngspice's warning "command 'stop' would set breakpoint in the past"
-  (seen at every point after the first in the old logs); a small test deck showed that the next
-  'tran' still starts again from t = 0, so that warning is not the cause.
+  transient, and whether the DC methods converge from there depends on the points before and on
+  the line order; where they did not, the transient operating point (optran, the ring running
+  inside it, over 10 minutes at SKY130 tt) gave another state: at the SKY130 tt top (1.45 V) the
+  VCO ran at 1.512 GHz in the canonical order after p0 (transient operating point), at
+  1.487 GHz from a DC operating point (seed 1's order, or from scratch; a form of this bench
+  before the reset below, not committed, on commit 12f52e2's design). The bench now `reset`s
+  before every transient, starts every point from the operating point at vc_lo (which converged
+  in the four orders tried) and ramps the control voltage: the canonical order and a shuffled one
+  then gave 1.4867 GHz and 48.1605 / 48.1607 % at the top, and 183.186 uW both at the bottom
+  (short form, `bench/run.tcl sky130 tt pll_tuning -netlist ... -view extracted` at commit
+  12f52e2's design, scratch output folders). A 'stop when' set after a stopped transient draws
+  ngspice's warning "command 'stop' would set breakpoint in the past" (seen at every point after
+  the first in the old logs); a small test deck showed that the next 'tran' still starts again
+  from t = 0, so that warning is not the cause. The shuffled copies must run as the extracted
+  view: run as view 'other' the runner also puts the schematic's wiring loads on their nets
+  (a first spread run did so: 49.19 % against 48.16 % at the top, a doubled wiring load, not a
+  line order; `make pex-spread` runs them as extracted since commit 9b401df's successor).
 - The 9.9 mW state of the repeatability note (one Python-shuffled order of the old bench at
   d359bc1) was not reproduced here; the operating-point path above is a mechanism by which the
   old bench's later points could land in another state, but that run was not repeated, so its
