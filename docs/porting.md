@@ -582,7 +582,7 @@ Fewer than two corners with a fresh committed result (corners with one): supply 
   from t = 0, so that warning is not the cause. The shuffled copies must run as the extracted
   view: run as view 'other' the runner also puts the schematic's wiring loads on their nets
   (a first spread run did so: 49.19 % against 48.16 % at the top, a doubled wiring load, not a
-  line order; `make pex-spread` runs them as extracted since commit 9b401df's successor).
+  line order; `make pex-spread` runs them as extracted since commit 2afb999).
 - The 9.9 mW state of the repeatability note (one Python-shuffled order of the old bench at
   d359bc1) was not reproduced here; the operating-point path above is a mechanism by which the
   old bench's later points could land in another state, but that run was not repeated, so its
