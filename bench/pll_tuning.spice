@@ -55,7 +55,10 @@
 * Per point <x> (p0..p7, rail, t100m, t500m, t1g), over the counted clk periods: f_<x> (counted
 * periods / time from their first to their last rising edge), duty_<x> (high time over that
 * time, vdd/2), p_<x> (mean supply power -i(vdd)*vdd over the same window: the whole PLL from its
-* one supply), n_<x> (periods counted), vctl_<x>, tmax_<x> (the largest time step used); fv_<x>
+* one supply; at a ramped point the CP output, behind R1 and C1 of the loop filter, still follows
+* the control voltage then: the SKY130 tt extracted top drew 0.5 % less than from the DC
+* operating point at its own control voltage, at the same frequency and duty to 1e-4, scratch
+* runs of commit 12f52e2's design), n_<x> (periods counted), vctl_<x>, tmax_<x> (the largest time step used); fv_<x>
 * the VCO output's frequency over its own counted periods where it has them (may be absent at a
 * point where clk gave its count first); clk_ok_<x> 1 when clk gave its count; follow_<x> the
 * clk periods counted over the VCO output's periods in the same window (between the second and
@@ -296,7 +299,7 @@ while k < npts
     * 'delete all' removes the save list with the stops: without it every node of the extracted
     * PLL is kept, 1.2 GB more at each point (the SKY130 full form reached 8.6 GB and the kernel
     * stopped a run): the four vectors are named again before every analysis and every resume
-    save v(clk) v(xpll.outp) v(fb) i(vdd)
+    save v(clk) v(xpll.outp) v(fb) v(xpll.vcp) i(vdd)
     stop when time > 10p
     if tset > 0
       stop when time > $&tset
@@ -329,11 +332,13 @@ while k < npts
         let vcn = v(clk)[nt - 1]
         let von = v(xpll.outp)[nt - 1]
         let vfn = v(fb)[nt - 1]
+        let vpn = v(xpll.vcp)[nt - 1]
       else
         let tn = time
         let vcn = v(clk)
         let von = v(xpll.outp)
         let vfn = v(fb)
+        let vpn = v(xpll.vcp)
       end
       * a transient that cannot go on (a 'resume' that ends where it started) would keep this
       * loop going for ever: the run fails instead (no result is written)
@@ -345,6 +350,19 @@ while k < npts
       * at tset itself is one of them), so it lies after tset, as the measurements below take it
       let tlast = tprev
       let tprev = tn
+      * A state no circuit can be in fails the run: the CP output (the loop filter's input) outside
+      * the rails by more than a junction drop. The old deck's later points started their operating
+      * point from the last solution, and in one line order the SKY130 tt top converged to vcp at
+      * -8.3 V, the loop filter's C1 node at -5.4 V and the extracted vss wiring at -2.6 V: the
+      * 9.9 mW of the repeatability note (docs/porting.md).
+      if vpn < -0.3
+        echo "pll_tuning: the CP output at $&vpn V at $&tn s (point $nm): no physical state; the run fails"
+        quit 1
+      end
+      if vpn > p_vdd + 0.3
+        echo "pll_tuning: the CP output at $&vpn V at $&tn s (point $nm): no physical state; the run fails"
+        quit 1
+      end
       let cnt = 0
       if tlast >= tset
         let cnt = 1
@@ -445,7 +463,7 @@ while k < npts
       let tqs = tvo + tquiet
       if done = 0
         delete all
-        save v(clk) v(xpll.outp) v(fb) i(vdd)
+        save v(clk) v(xpll.outp) v(fb) v(xpll.vcp) i(vdd)
         if sc = 1
           stop when v(clk) < $&vh
         else

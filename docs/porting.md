@@ -583,10 +583,17 @@ Fewer than two corners with a fresh committed result (corners with one): supply 
   view: run as view 'other' the runner also puts the schematic's wiring loads on their nets
   (a first spread run did so: 49.19 % against 48.16 % at the top, a doubled wiring load, not a
   line order; `make pex-spread` runs them as extracted since commit 2afb999).
-- The 9.9 mW state of the repeatability note (one Python-shuffled order of the old bench at
-  d359bc1) was not reproduced here; the operating-point path above is a mechanism by which the
-  old bench's later points could land in another state, but that run was not repeated, so its
-  cause is not shown.
+- The 9.9 mW state of the repeatability note, reproduced: the old deck of commit d359bc1, short
+  form at SKY130 tt, on one build's netlist with its element lines shuffled by Python's
+  `random.Random(seed).shuffle` (seeds 1, 2, 3: 6.47, 9.92, 6.19 mW at the top; scratch runs,
+  the same deck with `wrnodev` added at its end). In the 9.92 mW run the top point's state is
+  not a physical one: the CP output vcp at -8.25 V, the loop filter's C1 node at -5.37 V, the
+  control net's wiring nodes at 4.35 V behind the source holding 1.45 V, the extracted vss
+  wiring at -2.55 V. The operating point of that point, started from the previous point's
+  transient, converged to a solution with junctions driven far past any supply, and the loop
+  filter's capacitors held it through the measured window. The bench now starts every point
+  from the operating point at vc_lo and fails a run whose CP output leaves the rails by more than
+  0.3 V at any stop of its watch.
 - The canonical netlist (`signoff/pex.tcl` pex_canon): two builds of the same layout now give the
   same file but for one capacitor whose value rounds the other way at its fourth digit (both
   kits, two clones compared); `tests/pex_canon_cases.tcl` holds the form against scrambled
