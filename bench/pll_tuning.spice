@@ -31,13 +31,15 @@
 * orders tried),
 * watched edge by edge (ngspice 'stop when' and 'resume'): the first rising edge of clk (vdd/2)
 * after t = 0 (after the settling, where the point has a ramp) is the ring's start and is
-* skipped; from the second on, periods of clk are counted until 20 are counted (one whole
-* cycle of the feedback divider, N = 20: the dividers' load on clk and clkb and their supply
-* current repeat every 20 periods, so duty and power over 20 periods do not depend on where the
-* count began; over 8 periods they moved by 0.6 % of duty and 5 % of power at the SKY130 top
-* between two schematic runs of different operating-point paths), or, at low frequency, 2 or more
-* are counted and 250 ns have passed since the count began (20 periods down to 80 MHz; a period at
-* the bottom of the extracted range is 80..300 ns); the transient ends there. The VCO output
+* skipped; from the second on, periods of clk are counted until 40 are counted (two whole
+* cycles of the feedback divider, N = 20: the dividers' load on clk and clkb and their supply
+* current repeat every 20 periods, so duty and power over 20 or 40 periods do not depend on where
+* the count began; over 8 periods they moved by 0.6 % of duty and 5 % of power at the SKY130 top
+* between two schematic runs of different operating-point paths; 40 so that the feedback
+* divider's first output pulse falls inside the count whatever state its counter starts in, see
+* fbc_ below), or, at low frequency, 2 or more are counted and 250 ns have passed since the count
+* began (40 periods down to 160 MHz; a period at the bottom of the extracted range is 30..40 ns);
+* the transient ends there. The VCO output
 * (xpll.outp) is watched the same way: when it completes 12 periods after its first edge while
 * clk has not completed its count, clk is broken at that point (the duty corrector fails) and the
 * point gives no clk figure; a transient also ends at 4 us, or when the VCO output has not
@@ -64,10 +66,13 @@
 * clk periods counted over the VCO output's periods in the same window (between the second and
 * the last counted rising edge of clk): 1 when the clock follows the VCO edge for edge, below 1
 * when it misses edges, above 1 when it makes extra ones, and 0 when clk gave no count or the
-* VCO did not run; fbc_<x> where 20 clk periods were counted: the rising edges of the feedback
-* divider's output fb (N = 20, clocked by clkb) among them, 1 when the divider divides (a
+* VCO did not run; fbc_<x> where 40 clk periods were counted: the rising edges of the feedback
+* divider's output fb (N = 20, clocked by clkb) among them: 1 or 2 while the divider counts (its
+* down-counter starts from its operating point's state, up to 15 counts of its /2 clock before
+* the first terminal count: the first pulse can come 30 input periods in, so a window of 20 can
+* hold none; SKY130 tt extracted, 20-period windows: none at 121 MHz either), 0 when it stops (a
 * divider that stops at a fast VCO leaves the loop without feedback edges: it then runs to the
-* rail). A point without a clk count writes no f_, duty_ or p_: fmin and fmax
+* rail). Not written below 160 MHz, where the 250 ns window holds fewer than 40 periods. A point without a clk count writes no f_, duty_ or p_: fmin and fmax
 * (declared reductions over f_p*) then leave it out, which can only narrow the range the rows
 * see; its follow_ of 0 fails the row clk_follows.
 * duty_b<i>: duty_p<i> again where f_p<i> lies in 100 MHz .. 1 GHz, the band the duty row holds.
@@ -75,7 +80,7 @@
 * duty_min, duty_max over the band: the targets and the grid points in it (duty_t*, duty_b*:
 * the extracted duty row); cduty_min, cduty_max over every point with a clk count, the rail
 * included (duty_p*, duty_rail, duty_t*: row clk_duty); follow_min, follow_max over every point
-* and fbc_min, fbc_max over every point with 20 periods counted (row clk_follows). p_top: the power at the top point (vctl = vc_hi).
+* and fbc_min over every point with 40 periods counted (row fb_follows). p_top: the power at the top point (vctl = vc_hi).
 * Which rows read it: in the extracted view the rows vco_range (fmin, fmax) and duty (duty_min,
 * duty_max, full form only: the short form has no point in the band's middle) read this bench
 * (spec(meas,extracted) in spec/spec.tcl), not vco_tuning and duty: those benches run the VCO
@@ -96,7 +101,6 @@
 *@ reduce follow_min min follow_*
 *@ reduce follow_max max follow_*
 *@ reduce fbc_min min fbc_*
-*@ reduce fbc_max max fbc_*
 *@ may-fail fva fvz
 *@ repeatability 1e-3
 .include corner.inc
@@ -154,10 +158,10 @@ let vh = p_vdd/2
 let vlo = p_vc_lo
 let vhi = p_vc_hi
 let npf = 8
-* periods counted: ncmax (a whole feedback-divider cycle), at least ncmin once twin has passed
+* periods counted: ncmax (two whole feedback-divider cycles), at least ncmin once twin has passed
 * since the count began;
 * the VCO output's periods that declare clk broken; the transient's end
-let ncmax = 20
+let ncmax = 40
 let ncmin = 2
 let twin = 250n
 let nvbrk = 12
@@ -537,7 +541,7 @@ while k < npts
     if roz > ro2
       let fol = nc/(roz - ro2)
     end
-    * the feedback divider (N = 20) over a whole count of 20 clk periods: one rising edge of fb
+    * the feedback divider (N = 20) over a whole count of 40 clk periods: one or two rising edges
     if nc = ncmax
       let fbc = rfz - rf2
       echo "fbc_$nm $&fbc" >> out.meas

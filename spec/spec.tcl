@@ -234,11 +234,19 @@ set spec(spo_mc) {
 # counted in the same window (follow_*), 0 where clk gave no count or the VCO did not run. A
 # clock that misses VCO edges leaves the feedback divider short of edges and a loop locking from
 # a discharged filter runs to the rail; one missed edge in the 20 counted is 0.95, so the limit
-# 0.999..1.001 holds the count exact. The same for the feedback divider behind the clock: over
-# 20 counted clk periods fb rises once (fbc_*, N = 20; 0 when the divider stops).
+# 0.999..1.001 holds the count exact.
 set spec(clk_follows) {
-    kind within meas {pll_tuning.follow_min pll_tuning.follow_max pll_tuning.fbc_min pll_tuning.fbc_max} unit {} modes full
+    kind within meas {pll_tuning.follow_min pll_tuning.follow_max} unit {} modes full
     limit,sky130 {0.999 1.001} limit,sg13g2 {0.999 1.001}
+    reason ""
+}
+# The feedback divider behind the clock keeps dividing wherever the VCO can be driven: over 40
+# counted clk periods (two cycles of N = 20) its output rises at least once (fbc_*, 1 or 2; 0
+# when the divider stops). A divider that stops at a fast VCO leaves the PFD without feedback
+# edges, and a loop locking from a discharged filter then runs to the rail and stays there.
+set spec(fb_follows) {
+    kind min meas {pll_tuning.fbc_min} unit {} modes full
+    limit,sky130 1 limit,sg13g2 1
     reason ""
 }
 # The corrected clock's duty at every point where it is counted, the rail included: the duty

@@ -46,6 +46,12 @@ expect * * schematic pull_in -why "closed-loop full form not run (issue 16: lock
 expect sg13g2 ff schematic spo -best 24.01ps \
     -attempt {62aadad "the loop before issue 14" +18.18ps} \
     -attempt {423ac3d "the same bench after issue 14's VCO and corrector changes" +24.01ps}
+# SKY130 tt passed at 19.64 ps (results at d359bc1); after issue 35's duty corrector (a lighter
+# keeper, wider output and window inverters: a different load on the ring and on clkb, which
+# clocks the feedback divider) the same bench gives 21.45 ps, still drifting 5.8 ps over its last
+# cycles (spo_drift_n20): the loop has not settled to better than the row's margin (issue 16's
+# closed-loop numerics, issue 17's SPO). No attempt on it yet: neither design change aimed at it.
+expect sky130 tt schematic spo -best 21.45ps
 expect sg13g2 tt schematic spo -best 20.36ps \
     -attempt {423ac3d "the same bench after issue 14's VCO and corrector changes (re-run)" +20.36ps} \
     -attempt {ab2c225 "short form 0.2 % pre-bias, 0.7 us (still settling)" +17.9ps} \
@@ -97,7 +103,9 @@ expect sky130 ff schematic vco_power -best 4.4252mW \
 # which moved these figures (best figures of the re-run at commit 423ac3d; SKY130 ff's greatest
 # slope and both least slopes got no better); the loop's Kvco is issue 16's. (Since issue 25 the slopes are of whole 50 mV segments, their least and greatest a
 # declared reduction: the greatest moved, e.g. SG13G2 ss 1.80 -> 1.41; the least did not.)
-expect sky130 tt schematic vic_linearity -best 336.55m,1.3517
+# SKY130 tt: after issue 35's duty corrector 334.65m,1.3827 (336.55m,1.3517 before): the
+# locking window's ends move with the VCO's tuning under the corrector's load.
+expect sky130 tt schematic vic_linearity -best 334.65m,1.3827
 expect sky130 ss schematic vic_linearity -best 414.01m,1.2976
 expect sky130 ff schematic vic_linearity -best 145.98m,1.6106
 expect sg13g2 tt schematic vic_linearity -best 460.78m,1.3647
@@ -109,9 +117,10 @@ expect sg13g2 ff schematic vic_linearity -best 450.25m,1.2839
 # DN unit moves the closed loop's SPO to 112 ps (SKY130 tt), but the intact loop already fails
 # the spo row (28.5 ps SKY130, 25.5 ps SG13G2: the entries above), so the loop case proves
 # nothing yet; the charge-balance and Monte Carlo cases are caught with passing controls.
-# SKY130: since issue 14's re-run the intact loop passes the spo row at tt (19.64 ps), so the
-# loop case has its passing control there.
-foreach k {sg13g2} {
+# SKY130: after issue 14's re-run the intact loop passed the spo row at tt (19.64 ps); after
+# issue 35's corrector it fails it again (21.45 ps, the entry above), so neither kit's loop case
+# has a passing control.
+foreach k {sg13g2 sky130} {
     expect $k - fault cp_dn_half -best 2/3-caught(dn_half_loop:failing) \
         -why "the intact loop fails the spo row at tt (issue 17), so the halved DN unit's loop case has no passing control"
 }
@@ -398,25 +407,13 @@ expect_failing sky130 cp_dac_monotonic {
     ffrh_m40_lo 0
 }
 # sky130 duty:
-#   Low at -40 C and 27 C with the supply 10 % low (the corrected clock at 1 GHz
-#   46.1..48.5 %, the output divider's outputs down to 46.0 %) and high at 125 C with tt, ff, sf
-#   and ssrl devices and with sf at 27 C, +10 % (52.0..53.2 % at 1 GHz): the duty corrector's
-#   balance moves with the devices' speed and skew. Not analysed yet.
+#   Since issue 35's corrector (kits/sky130.tcl) at three points: 52.1 % at ff 125 C, 10 % low supply,
+#   and 47.2 / 47.9 % with fs devices at -40 / 27 C, 10 % low supply (the output divider's outputs
+#   and the corrected clock at 1 GHz). Before it 22 points failed (46.0..53.2 %). Not analysed yet.
 expect_failing sky130 duty {
-    tt_m40_lo 47.645%,50.167%
-    tt_125_hi 49.962%,52.07%
-    ss_m40_lo 46.012%,50.089%
-    ss_27_lo 47.598%,50.261%
-    ff_125_nom 49.84%,52.023%
-    ff_125_hi 49.922%,52.645%
-    sf_27_hi 49.744%,52.203%
-    sf_125_lo 49.585%,52.908%
-    sf_125_nom 49.927%,52.897%
-    sf_125_hi 49.805%,53.203%
-    fs_m40_lo 46.049%,49.884%
-    fs_m40_nom 47.573%,50.155%
-    fs_27_lo 47.117%,50.077%
-    ssrl_125_hi 49.821%,52.172%
+    ff_125_lo 49.679%,52.094%
+    fs_m40_lo 47.167%,52.115%
+    fs_27_lo 47.921%,51.953%
 }
 # sky130 mismatch:
 #   At -40 C, supply 10 % low: the bias reference's low state (bias_startup).
@@ -470,27 +467,14 @@ expect_failing sky130 vco_oscillates {
     sf_m40_nom 0
 }
 # sky130 vco_power:
-#   At the supply 10 % high, every process and temperature (4.27..4.77 mW at 1 GHz against
-#   4 mW): the VCO path's power goes with the square of the supply (3.59 mW at tt, nominal supply;
-#   x 1.21 = 4.35 mW): the design has no room for +10 % at SKY130.
+#   Since issue 35's corrector at four hot points with the supply 10 % high (4.01..4.07 mW at
+#   1 GHz against 4 mW; tt, ff, sf, fs at 125 C): the VCO path's power grows with the square of the
+#   supply; before it 17 points at every +10 % point failed (4.27..4.77 mW).
 expect_failing sky130 vco_power {
-    tt_m40_hi 4.3346mW
-    tt_27_hi 4.5116mW
-    tt_125_hi 4.7491mW
-    ss_m40_hi 4.2756mW
-    ss_27_hi 4.4247mW
-    ss_125_hi 4.6547mW
-    ff_m40_hi 4.4252mW
-    ff_27_hi 4.5953mW
-    ff_125_hi 4.7723mW
-    sf_m40_hi 4.3734mW
-    sf_27_hi 4.5409mW
-    sf_125_hi 4.7621mW
-    fs_m40_hi 4.2714mW
-    fs_27_hi 4.4389mW
-    fs_125_hi 4.6549mW
-    ssrl_125_hi 4.6022mW
-    ffrh_m40_hi 4.4429mW
+    tt_125_hi 4.0228mW
+    ff_125_hi 4.074mW
+    sf_125_hi 4.0282mW
+    fs_125_hi 4.0084mW
 }
 # sky130 vic_linearity:
 #   Fails at the three corners too (entries above): the VIC's slope near 100 MHz.
@@ -499,13 +483,13 @@ expect_failing sky130 vic_linearity {
     tt_m40_nom 428.98m,1.3146
     tt_m40_hi 236.39m,1.4687
     tt_27_lo 440.5m,1.2774
-    tt_27_nom 336.55m,1.3517
+    tt_27_nom 334.65m,1.3827
     tt_27_hi 217.54m,1.4649
     tt_125_lo 334.48m,1.3789
     tt_125_nom 312.44m,1.4086
     tt_125_hi 330.21m,1.3951
     ss_m40_lo 543.31m,1.2757
-    ss_m40_nom 365.93m,1.3299
+    ss_m40_nom 391.75m,1.3174
     ss_m40_hi 440.14m,1.3104
     ss_27_lo 437.26m,1.2663
     ss_27_nom 502.32m,1.2565
@@ -518,31 +502,31 @@ expect_failing sky130 vic_linearity {
     ff_m40_hi 145.98m,1.6106
     ff_27_lo 456.59m,1.3019
     ff_27_nom 235.62m,1.5059
-    ff_27_hi 223.24m,1.5202
+    ff_27_hi 207.59m,1.5453
     ff_125_lo 305.28m,1.4594
     ff_125_nom 321.71m,1.453
     ff_125_hi 230.76m,1.5237
     sf_m40_nom 451.1m,1.3027
-    sf_m40_hi 486.32m,1.3017
+    sf_m40_hi 483.77m,1.2949
     sf_27_lo 434.18m,1.2971
     sf_27_nom 476.23m,1.2849
     sf_27_hi 339.58m,1.39
     sf_125_lo 474.29m,1.2839
-    sf_125_nom 334.97m,1.4002
+    sf_125_nom 333.05m,1.3922
     sf_125_hi 298.82m,1.4037
-    fs_m40_lo 442.61m,1.5064
+    fs_m40_lo 439.11m,1.4945
     fs_m40_nom 165.38m,1.5173
     fs_m40_hi 96.616m,1.6275
     fs_27_lo 282.53m,1.4019
     fs_27_nom 202.27m,1.478
-    fs_27_hi 218.66m,1.4781
+    fs_27_hi 220.2m,1.4884
     fs_125_lo 303.36m,1.3875
     fs_125_nom 262.4m,1.4405
     fs_125_hi 147.05m,1.5937
     ssrl_125_lo 347.07m,1.3931
-    ssrl_125_nom 300.88m,1.4783
+    ssrl_125_nom 303.03m,1.4254
     ssrl_125_hi 319.52m,1.41
-    ffrh_m40_lo 406.25m,1.263
+    ffrh_m40_lo 405.07m,1.2593
     ffrh_m40_nom 422.55m,1.2969
     ffrh_m40_hi 200.71m,1.4187
 }

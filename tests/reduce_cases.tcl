@@ -30,7 +30,7 @@ set declared {
     pfd         {pfd_transfer_err max}
     pll_lock    {t_lock_max max spo_abs_trim maxabs}
     pll_mc      {spo_before_abs_max maxabs spo_after_abs_max maxabs}
-    pll_tuning  {fmin min fmax max duty_min min duty_max max cduty_min min cduty_max max follow_min min follow_max max fbc_min min fbc_max max}
+    pll_tuning  {fmin min fmax max duty_min min duty_max max cduty_min min cduty_max max follow_min min follow_max max fbc_min min}
     vco_startup {t_startup max}
     vco_tuning  {fmin min fmax max kvco_min min kvco_max max}
     vic_iv      {gm_rel_min min gm_rel_max max}
