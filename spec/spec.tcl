@@ -233,7 +233,7 @@ set spec(spo_mc) {
 # control node at the supply (the most the loop filter can reach): clk periods over VCO periods
 # counted in the same window (follow_*), 0 where clk gave no count or the VCO did not run. A
 # clock that misses VCO edges leaves the feedback divider short of edges and a loop locking from
-# a discharged filter runs to the rail; one missed edge in the 20 counted is 0.95, so the limit
+# a discharged filter runs to the rail; one missed edge in the 40 counted is 0.975, so the limit
 # 0.999..1.001 holds the count exact.
 set spec(clk_follows) {
     kind within meas {pll_tuning.follow_min pll_tuning.follow_max} unit {} modes full
