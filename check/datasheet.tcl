@@ -212,7 +212,16 @@ puts $fh "## Provenance of the results"
 puts $fh ""
 puts $fh "| result | form | made (UTC) | commit | simulator | run time | state |"
 puts $fh "|---|---|---|---|---|---|---|"
-set files [lsort [lmap f [glob -nocomplain [file join $R $kitname {tt,ss,ff} * *.meas]] {expr {[prov_scratch [file rootname [file tail $f]]] ? [continue] : $f}}]]
+# the three corners' results, folder by folder (a brace pattern inside 'file join' is one literal
+# folder name '{tt,ss,ff}': the glob found nothing and the table printed '(no committed result)'
+# over 53 results; tests/docgen_cases.tcl counts the rows against find(1))
+set files {}
+foreach c {tt ss ff} {
+    foreach f [glob -nocomplain -directory [file join $R $kitname $c] -- */*.meas] {
+        if {![prov_scratch [file rootname [file tail $f]]]} { lappend files $f }
+    }
+}
+set files [lsort $files]
 foreach f $files {
     set h [prov_header $f]
     set g [dict create mode ? time ? commit ? sim ? seconds ?]

@@ -88,7 +88,8 @@ proc gen_loop_cost {} {
         foreach kit $request(kits) {
             foreach corner $request(corners) {
                 set f [meas_file $kit $corner $b]
-                if {![file exists $f]} continue
+                # a result not committed is a row of its own, not a row left out
+                if {![file exists $f]} { lappend out "| $b | $kit | $corner | not run (no committed result) | - | - | `[rel $f]` |"; continue }
                 set h [dict merge [dict create seconds ? time ? commit ?] [prov_header $f]]
                 set st [prov_state $f]
                 lappend out "| $b | $kit | $corner | [dict get $h seconds] s[expr {$st eq {fresh} ? {} : " ($st)"}] | [dict get $h time] | [dict get $h commit] | `[rel $f]` |"

@@ -41,10 +41,11 @@ dict for {name p} $plots {
     set series [expr {[dict exists $p series] ? [dict get $p series] : [list [list [dict get $p using] ""]]}]
     foreach c $corners {
         set f [file join $opt(-build) $kitname $c [dict get $p file]]
-        if {![file exists $f]} continue
+        # a corner without data is named, not dropped
+        if {![file exists $f]} { puts "plots: $kitname $name: $c: no data ($f), curve not drawn"; continue }
         # only data of a finished run (its .meas written; a stopped run leaves a partial file)
         set bench [file rootname [lindex [file split [dict get $p file]] 0]]
-        if {![file exists [file join $opt(-build) $kitname $c $bench.meas]]} continue
+        if {![file exists [file join $opt(-build) $kitname $c $bench.meas]]} { puts "plots: $kitname $name: $c: $bench did not finish (no $bench.meas), curve not drawn"; continue }
         foreach sr $series {
             lassign $sr using label
             lappend curves "'$f' using $using with $with title '[string trim "$c $label"]'"

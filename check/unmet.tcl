@@ -160,12 +160,14 @@ proc worse {a b} {
 proc state_word {s} { dict get {none not-built stale stale failing failing met met} $s }
 
 # newest modification time of the sources a build-only artifact depends on
+# (the greatest by check/reduce.tcl, which tests/reduce_cases.tcl holds in both orders; 0 when
+# no source matches)
 proc newest {pats} {
-    set t 0
+    set times {0}
     foreach p $pats {
-        foreach f [glob -nocomplain -directory $::top $p] { set t [expr {max($t, [file mtime $f])}] }
+        foreach f [glob -nocomplain -directory $::top $p] { lappend times [file mtime $f] }
     }
-    return $t
+    lindex [reduce max $times] 0
 }
 proc lay_sources {kit} {
     newest [list layout/*.tcl layout/cells/*.tcl layout/$kit/*.tcl netlist/cells/*.sp netlist/gen.tcl \
@@ -410,13 +412,15 @@ foreach it $items {
     if {[dict get $it state] eq "failing" && [dict exists $it vals]} {
         foreach e $cov {
             if {[dict get $e pattern]} continue
-            set tol {}
+            # the largest repeatability of the row's benches (check/reduce.tcl)
+            set reps {}
             foreach b [dict get $it benches] {
                 set r [repeatability $b]
-                if {$r eq {} || ![string is double -strict $r]} { lappend problems "WORSE-UNCHECKED bench/$b.spice states no repeatability ('*@ repeatability <rel>')"; set tol {}; break }
-                set tol [expr {$tol eq {} ? $r : max($tol, $r)}]
+                if {$r eq {} || ![string is double -strict $r]} { lappend problems "WORSE-UNCHECKED bench/$b.spice states no repeatability ('*@ repeatability <rel>')"; set reps {}; break }
+                lappend reps $r
             }
-            if {$tol eq {}} continue
+            if {![llength $reps]} continue
+            set tol [lindex [reduce max $reps] 0]
             set bests [lmap x [split [dict get $e best] ,] {parse_fig $x [dict get $it unit]}]
             if {[dict get $e best] eq {} || "" in $bests || [llength $bests] != [llength [dict get $it vals]]} {
                 lappend problems "WORSE-UNCHECKED $line: its entry's best '[dict get $e best]' does not read as [llength [dict get $it vals]] figure(s) of [expr {[dict get $it unit] eq {} ? {no unit} : [dict get $it unit]}], one per value of the row"
@@ -450,14 +454,15 @@ foreach kit $kits {
               foreach f [glob -nocomplain [file join $d *.meas]] {
                 set bench [file rootname [file tail $f]]
                 if {[prov_scratch $bench]} continue
-                if {[prov_state $f $view] ne "fresh"} continue
+                # a result of an earlier build (stale here) is not this run's figure: named, not compared
+                if {[prov_state $f $view] ne "fresh"} { puts "NOT COMPARED [prov_rel $f]: [prov_state $f $view] in this build (not made from today's inputs)"; continue }
                 set cf [prov_result_file $R $kit $corner $view $bench]
                 if {![file exists $cf]} {
                     lappend problems "UNCOMMITTED [prov_rel $f]: fresh, and no committed result [prov_rel $cf] (make results, then commit)"
                     continue
                 }
                 set hb [prov_header $f]; set hc [prov_header $cf]
-                if {[dict get $hb mode] ne [dict get $hc mode]} continue
+                if {[dict get $hb mode] ne [dict get $hc mode]} { puts "NOT COMPARED [prov_rel $f]: [dict get $hb mode] form here, [dict get $hc mode] form committed"; continue }
                 if {[prov_state $cf $view] ne "fresh"} {
                     lappend problems "UNCOMMITTED [prov_rel $f]: fresh, but the committed [prov_rel $cf] is [prov_state $cf $view] (make results, then commit)"
                     continue

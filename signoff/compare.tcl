@@ -6,7 +6,11 @@ lassign $argv kit bench fs fe
 proc rd {f} {
     set d [dict create]
     set fh [open $f]
-    foreach l [split [read $fh] \n] { if {[llength $l] == 2} { dict set d {*}$l } }
+    foreach l [split [read $fh] \n] {
+        if {[string trim $l] eq "" || [string index [string trimleft $l] 0] eq "#"} continue
+        if {[llength $l] != 2} { puts stderr "compare: $f: unreadable line '$l' (not 'name value')"; exit 1 }
+        dict set d {*}$l
+    }
     close $fh
     return $d
 }

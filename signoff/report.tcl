@@ -154,6 +154,11 @@ set have [lmap c $comps {expr {[file exists [file join $b signoff $c.res]] ? $c 
 if {![llength $have]} {
     lappend out "Not run yet for this build." ""
 } else {
+    # a composite this build has not signed off yet is named, not left out (the cell sign-off's
+    # report runs before signoff-pll tiles the composites, so a missing one is not a failure here;
+    # signoff/top.tcl fails on its own results)
+    set missing [lmap c $comps {expr {$c in $have ? [continue] : $c}}]
+    if {[llength $missing]} { lappend out "Not run yet for this build: [join $missing {, }] (no build/$kitname/signoff/<cell>.res)." "" }
     lappend out "| cell | KLayout DRC errors | Magic DRC errors | LVS | extracted netlist | run time DRC / LVS / PEX (s) |" "|---|---|---|---|---|---|"
     foreach c $have {
         set r {}

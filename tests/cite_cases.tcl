@@ -58,7 +58,7 @@ if {[catch {exec git -C $top ls-files} files]} {
         # binary views, the committed figures and the copied fixtures carry no prose
         if {[regexp {\.(png|gds|meas|fault)$} $f] || [string match tests/fixtures/* $f] || $f eq "tests/cite_cases.tcl"} continue
         set path [file join $top $f]
-        if {![file exists $path]} continue
+        if {![file exists $path]} { lappend probs "$f: tracked, but not on disk (not read)"; continue }
         set fh [open $path]; set t [read $fh]; close $fh
         incr nfiles
         lappend probs {*}[scan_text $f $t]

@@ -32,6 +32,17 @@ foreach kit {sky130 sg13g2} {
 }
 ok docs [expr {$rc == 0 && ![llength $dprobs]}] "$out\n[join $dprobs \n]"
 
+# ---- the datasheet's provenance table holds one row per committed result of tt/ss/ff, counted
+# here by find(1), not by the datasheet's own glob (that glob once took '{tt,ss,ff}' for a folder
+# name and the table read '(no committed result)' over 53 results)
+foreach kit {sky130 sg13g2} {
+    set n [llength [split [string trim [exec find [file join $top results $kit tt] [file join $top results $kit ss] [file join $top results $kit ff] -mindepth 2 -maxdepth 2 -name *.meas -not -name zz*]] \n]]
+    set t [rd [file join $work datasheet-$kit.md]]
+    set i [string first "## Provenance of the results" $t]
+    set rows [regexp -all -line -- {^\| `[^`]*\.meas` \|} [string range $t $i end]]
+    ok provenance_rows_$kit [expr {$n > 0 && $rows == $n}] "docs/datasheet-$kit.md: $rows provenance rows, find counts $n committed tt/ss/ff results"
+}
+
 # ---- planted
 proc copy_docs {case} {
     set root [file join $::work $case]

@@ -21,7 +21,8 @@
 #                  spread over the line orders, and never under the floor below (the canonical
 #                  netlist is the same file in every build but for a capacitor value that
 #                  rounds the other way at its fourth digit: signoff/pex.tcl)
-# and, fed to the same checks, a copy of the short result with its top frequency 1 % off
+# and, fed to the same checks, the committed full form removed and a copy with a figure garbled
+# (each must fail committed), a copy of the short result with its top frequency 1 % off
 # (must fail same_points), one with the top frequency just past its tolerance above and one
 # just below (each must fail), one just inside (must pass), a copy stamped with another hash
 # (must fail short_result), and a spread file without the top frequency (must fail spread).
@@ -92,7 +93,7 @@ proc point_problems {fs ff tol} {
         foreach n $::items {
             set k ${n}_$i
             if {[dict exists $d1 $k] != [dict exists $d2 $k]} { lappend p "$k in one of [file tail $fs] (short) and $ff (full) only"; continue }
-            if {![dict exists $d1 $k]} continue
+            if {![dict exists $d1 $k]} { lappend p "$k in neither [file tail $fs] (short) nor $ff (full): not compared"; continue }
             set a [dict get $d1 $k]; set b [dict get $d2 $k]
             if {![dict exists $tol $k]} { lappend p "$k: no recorded spread (no tolerance)"; continue }
             set t [dict get $tol $k]
@@ -104,15 +105,31 @@ proc point_problems {fs ff tol} {
 
 set sp [short_problems $short]
 ok short_result [expr {![llength $sp]}] [join $sp {; }]
-set cp {}
-if {![file exists $full]} {
-    lappend cp "no committed full form $full"
-} else {
-    set h [prov_header $full]
-    if {[dict get $h mode] ne "full"} { lappend cp "$full is the [dict get $h mode] form, not the full form" }
-    if {[prov_state $full extracted] ne "fresh"} { lappend cp "$full is [prov_state $full extracted]: make MODE=full KIT=$kit pex-tuning, make results, commit" }
+# problems of the committed full form: {} when it is there, readable, full and fresh
+proc full_problems {f} {
+    if {![file exists $f]} { return [list "no committed full form $f"] }
+    set cp {}
+    set h [prov_header $f]
+    if {![dict exists $h mode] || [dict get $h mode] ne "full"} { lappend cp "$f is not stamped as the full form" }
+    if {[prov_state $f extracted] ne "fresh"} { lappend cp "$f is [prov_state $f extracted]: make MODE=full KIT=$::kit pex-tuning, make results, commit" }
+    lassign [read_meas $f] st d
+    if {$st ne "ok"} { lappend cp "$f: $d" }
+    return $cp
 }
+set cp [full_problems $full]
 ok committed [expr {![llength $cp]}] [join $cp {; }]
+# planted: the committed full form removed, and a copy of it with a figure line garbled
+set tmpf [exec mktemp -d]
+ok planted_full_removed [expr {[llength [full_problems [file join $tmpf pll_tuning.meas]]] > 0}] "a missing committed full form passed"
+if {[file exists $full]} {
+    set fh [open $full]; set ft [read $fh]; close $fh
+    set gf [file join $tmpf pll_tuning.meas]
+    set fh [open $gf w]; puts -nonewline $fh [regsub -line {^(f_p7) \S+$} $ft {\1 1.2.3GHz}]; close $fh
+    ok planted_full_garbled [expr {[llength [full_problems $gf]] > 0}] "a committed full form with f_p7 garbled passed"
+} else {
+    ok planted_full_garbled 0 "not run: no committed full form to garble"
+}
+file delete -force $tmpf
 lassign [spread_tols $spreadf] tp tol
 ok spread [expr {![llength $tp]}] [join $tp {; }]
 if {![llength $sp] && ![llength $cp] && ![llength $tp]} {

@@ -94,6 +94,8 @@ test reduce-cases           "tclsh tests/reduce_cases.tcl"
 # the extracted figures' spread over the netlist's line order (check/spread.tcl): least, greatest
 # and spread on unequal inputs in both orders, a figure or a result missing, garbled, mis-stamped
 test spread-cases           "tclsh tests/spread_cases.tcl"
+# signoff/compare.tcl fed its inputs intact, removed and garbled (tests/compare_cases.tcl)
+test compare-cases          "tclsh tests/compare_cases.tcl"
 # Gallery DRC of signoff-cells: report items attributed to the right cell, strays never dropped.
 test gallery-attribution    "tclsh tests/gallery_cases.tcl"
 test netlist-rejects        "tclsh tests/netlist_cases.tcl"

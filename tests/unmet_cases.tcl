@@ -26,6 +26,8 @@
 #   best_garbled  the entry's best names one figure of a two-value row: must FAIL
 #   no_committed  a fresh result of this run with no committed result: must FAIL
 #   no_expect     the expectation file missing: must fail, not read as no expectations
+#   expect_garbled the expectation file not valid Tcl (an unclosed brace): must fail
+#   spec_missing, spec_garbled  the row table (spec/spec.tcl) missing, or not valid Tcl: must fail
 #   scratch       a scratch bench's result (bench/zz*) in build/ and results/: make results does
 #                 not keep it, the datasheet does not print it
 #   ext_view      (issue 14) the extracted view's vco_range and duty read bench/pll_tuning
@@ -188,6 +190,18 @@ ok no_committed [expr {$rc == 1 && [regexp -line {^UNCOMMITTED .*vco_tuning.meas
 # no_expect: a missing expectation file is an error
 lassign [unmet no_expect -expect [file join $work no_such_file.tcl] -check 1] rc out
 ok no_expect [expr {$rc != 0 && [regexp {no expectation file} $out]}] "rc $rc: $out"
+# expect_garbled: an expectation file that is not valid Tcl (an unclosed brace) is an error, not
+# read as the entries before it
+wr [file join $work garbled_expect.tcl] "expect * - later * -why \"a later release\"\nexpect sky130 tt schematic vco_range -best \{46MHz\n"
+lassign [unmet expect_garbled -expect [file join $work garbled_expect.tcl] -check 1] rc out
+ok expect_garbled [expr {$rc != 0 && ![regexp {agrees with} $out]}] "rc $rc: $out"
+# spec_missing, spec_garbled: the row table (spec/spec.tcl) removed or not valid Tcl is an error
+lassign [unmet spec_missing -expect $none -spec [file join $work no_such_spec.tcl] -check 1] rc out
+ok spec_missing [expr {$rc != 0 && ![regexp {agrees with} $out]}] "rc $rc: $out"
+set sf [file join $work garbled_spec.tcl]
+wr $sf "[exec cat [file join $tree spec spec.tcl]]\nset spec(broken) \{ kind max\n"
+lassign [unmet spec_garbled -expect $none -spec $sf -check 1] rc out
+ok spec_garbled [expr {$rc != 0 && ![regexp {agrees with} $out]}] "rc $rc: $out"
 
 # mc_runs: a Monte Carlo of too few runs is no figure
 set mc "runs %d\nmm_before_mean 3\nmm_before_sigma 0.5\nmm_before_3s_lo 1.5\nmm_before_3s_hi 4.5\ntrim_corr_up 4.5\ntrim_corr_dn 5.5\ncover_ratio 1.2\nmm_after_abs_max 0.5"

@@ -254,8 +254,9 @@ read from `../shared` beside the clone.
 
 ## CI budget and measured run time of `make test`
 
-`make test` must end within 60 minutes on 2 cores (the request, `request.md`: "CI ends within 60
-minutes"; the machine's 2 cores). It runs, for both kits: the front-end and
+`make test` must end within 60 minutes (the request, `request.md`: "CI ends within 60
+minutes"); the limit is measured here on 2 cores of a shared 8-core machine, pinned with
+`taskset -c 0,1`, `JOBS=2`. It runs, for both kits: the front-end and
 VCO benches at tt/ss/ff (short forms; the duty and divider benches at tt only since issue 26:
 their ss and ff figures come from the committed results, fresh or listed stale, so that the PVT
 matrix's CI runs fit), the charge-balance SPO at tt/ss/ff, the cell sign-off
@@ -282,16 +283,16 @@ at the end, where a failing row with its own entry is a listed miss and an unlis
 VCO-path power, a listed row).
 
 Measured with `bash .ci/run` on fresh clones (`git clone`, `../shared` copied beside, `env -i`
-with an empty HOME, `JOBS=2`), on an 8-core machine whose image lacked gnuplot:
+with an empty HOME, `JOBS=2`), on that shared machine, whose image lacked gnuplot:
 
 | commit | cores | beside it | result | wall (s) | CPU (s) |
 |---|---|---|---|---|---|
 | 5c88ec6 (issue 13) | 2 (`taskset -c 0,1`) | nothing | 22 passed, 0 failed | 2455 | 4600 |
 | 5c88ec6 (issue 13) | 2 each, 3 runs side by side | a fourth run with JOBS=4 | 22 passed, 0 failed (each) | 4118 / 4164 / 4194 | 7858 / 7956 / 8007 |
 | dcf4805 (issue 24) | 2 (`taskset -c 0,1`) | re-runs of every bench on the other six cores | 26 passed, 0 failed | 2000 (2117 with the clone's set-up) | 3939 |
-| bc50b89 (issue 25) | 2 (`taskset -c 0,1`) | two issue-14 helpers' simulations and sign-off runs on the other six cores | 28 passed, 0 failed | 2061 (2143 with the clone's set-up) | 4082 |
+| bc50b89 (issue 25) | 2 (`taskset -c 0,1`) | issue 14's simulations and sign-off runs (`bench/run.tcl`, `signoff/*.tcl`) on the other six cores | 28 passed, 0 failed | 2061 (2143 with the clone's set-up) | 4082 |
 | efa066d (issue 26) | 2 (`taskset -c 0,1`) | the PVT matrix's runs on the other six cores for its first 57 minutes, then a second CI run on two of them | 30 passed, 1 failed (docfig-cases: two doc blocks without a source, fixed at 1a901c1) | 5085 | 9532 |
-| 7fa52b5 (issue 26) | the project's CI at the landing of main at 7fa52b5 (`issues ci` of that stop) | not known | passed | 2994 | not reported |
+| 7fa52b5 (issue 26) | not recorded (the CI service's run at commit 7fa52b5) | not recorded | passed | 2994 | not recorded |
 | 60b3da3 (issues 14 and 26) | 2 (`taskset -c 0,1`) | nothing heavy (the other six cores idle) | 31 passed, 0 failed | 3185 (3307 with the clone's set-up) | 6275 |
 | 86d1193 (docs only after 60b3da3) | 2 (`taskset -c 0,1`) | nothing heavy | layout-sky130 FAILED on `pex_tuning case sky130 same_points` (the short form's top duty 47.7727 % against the committed full form's 48.1274 %: 7.4e-3, tolerance 5e-3): Magic's extraction of the PLL is not repeatable build to build (same elements, other order and node numbers), see porting.md | - | - |
 

@@ -20,7 +20,7 @@ milestone the table is fixed.
 | lock time | <= 5 us | <= 5 us | confirmed: the linear-loop model of the hand analysis (`analysis/pll.tcl`) settles a 2 % pre-bias error to < 100 ps phase error for 10 cycles in 0.49..0.69 us over N = 2..20 and Kvco 0.6..1.6 x |
 | static phase offset after trim | <= 20 ps | <= 20 ps | confirmed: trim residual x reset pulse gives 1.5 ps (SKY130) and 1.4 ps (SG13G2) in the hand analysis (`analysis/pll.tcl`, the same at this milestone and today; this row read ~1 ps before); the design removed the wide-band clock generator paper's untrimmable standby-current term (docs/porting.md, charge pump). The hand analysis still adds an untrimmed standby term of 3.6 ps and 3.5 ps (5.1 ps and 4.9 ps in all) for standby sources at 1/64 of the base current (`dsn(istb_frac)`), which the CP netlist (`netlist/cells/cp_unit.sp`) does not contain |
 | UP/DN mismatch after trim | <= 2 % | <= 2 % | confirmed: Pelgrom sigma 0.55 % (SKY130), 0.52 % (SG13G2); 3-bit trim step 2.0 %/1.9 %, residual <= 1.0 % (`analysis/pll.tcl`) |
-| duty cycle | 50 +/-2 % | 48..52 % | confirmed: the RS flip-flop corrector sets duty from the 180 degree outputs; divided outputs are 50 % by construction |
+| duty cycle | 50 +/-2 % | 48..52 % | confirmed: the RS flip-flop corrector sets duty from the 180 degree outputs; the divided outputs were not measured at this milestone; later the divider bench measured 46..48 % at /2 from 1 GHz (recorded at commit d1d87c7), before the T-FF's last stage was resized (docs/porting.md, 'Duty corrector and dividers') |
 | trim covers 3 sigma | covers | measured trim correction / needed correction >= 1 | confirmed; the ratio (measured per corner by the Monte Carlo bench, both directions) must be >= 1. Hand analysis (`analysis/pll.tcl`): 1.29 (SKY130), 1.25 (SG13G2) including a 3 % systematic-offset allowance |
 
 No limit was revised to make a result pass.

@@ -466,7 +466,8 @@ Fewer than two corners with a fresh committed result (corners with one): supply 
   -mode full`): SG13G2 ss 50.50 / 50.89 / 50.33 %, tt 50.47 / 50.67 / 50.73 %, ff 50.52 /
   50.62 / 50.89 % (commit 431961e); SKY130 ss 50.74 / 51.25 / 51.22 %, tt 50.61 / 50.29 / 50.46 %
   (commit 8c0f154); VCO path at 1 GHz tt: SKY130 3.60 mW (3.11 before), SG13G2 2.19 mW (1.98).
-  Extracted short form (bottom and top point, the helper's runs before the merge): clk follows
+  Extracted short form (bottom and top point; runs on branch i14-duty before its merge at 4ebe53b,
+  results not kept, so these figures name no result file): clk follows
   the VCO to its top at every SG13G2 corner (ss 1045 MHz 49.4 %, tt 1642 MHz 49.3 %, ff 2486 MHz
   50.4 %); SKY130 ss 974 MHz 48.9 %, tt 1261 MHz 46.96 % (below the duty row's 48 %: the SKY130
   extracted duty sits 2..3 % under its schematic).
@@ -611,7 +612,7 @@ Fewer than two corners with a fresh committed result (corners with one): supply 
   cross-coupled keeper on q/qb was made twice as strong as the output inverters, so q and qb
   switched together at their crossing; issue 14 then drove both latch nodes directly. SG13G2
   keeps that keeper; on SKY130 it held clk at mid-rail at the extracted ss top and is half the
-  output inverters since issue 35 (below, 'The clock over the whole control range').
+  output inverters since issue 35 (above, 'The clock over the whole control range').
 - T-FF (the dynamic CMOS T-FF of the wide-band clock generator paper, section 2.4; a TSPC stage
   chain): its output rises one stage later than it falls after the clock (46..48 % at /2 from
   1 GHz, recorded at commit d1d87c7); the last stage's pull-up is made wide and its pull-down
