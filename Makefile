@@ -58,6 +58,7 @@ help:
 	@echo "  faults-layout  planted layout faults (signoff/faults/table.tcl) must be caught for KIT"
 	@echo "  faults-pll-layout  planted layout faults on the whole PLL (signoff/faults/table_pll.tcl) must be caught for KIT"
 	@echo "  pex-tuning  the whole PLL's open-loop tuning bench on its R+C extraction at tt/ss/ff for KIT (build/pex/; CORNERS=tt for one)"
+	@echo "  pex-divider  the divider bench on the R+C extraction of the tiled feedback divider div_fb at tt/ss/ff for KIT (build/pex/)"
 	@echo "  pex-spread  pex-tuning on three seeded line orders of the same R+C netlist beside the canonical one, each figure's spread (check/spread.tcl)"
 	@echo "  pex-tuning-c  the same on the C-only extraction (build/KIT/pex/pll_c.spice; results stamped view=other in build/pexc/)"
 	@echo "  composites  the composite cells and the whole PLL tiled by layout/tiler.tcl for KIT"
@@ -361,6 +362,18 @@ pex-tuning: $(foreach c,$(CORNERS),$(OUT)/pex/$(KIT)/$(c)/pll_tuning.meas)
 	@for c in $(CORNERS); do echo "pll_tuning $(KIT) $$c extracted:" `grep -E '^(fmin|fmax|duty_min|duty_max|p_top) ' $(OUT)/pex/$(KIT)/$$c/pll_tuning.meas`; done
 pex-tuning-c: $(foreach c,$(CORNERS),$(OUT)/pexc/$(KIT)/$(c)/pll_tuning.meas)
 	@for c in $(CORNERS); do echo "pll_tuning $(KIT) $$c C-only:" `grep -E '^(fmin|fmax|duty_min|duty_max|p_top) ' $(OUT)/pexc/$(KIT)/$$c/pll_tuning.meas`; done
+
+# The feedback divider after extraction (issue 35): bench/divider.spice (every ratio at the top
+# input frequency) on the extraction of the tiled div_fb, made by its composite sign-off (DRC,
+# LVS, RC extraction: build/<kit>/signoff/div_fb.res). The whole PLL's tuning bench sees only
+# whether the divider gives edges, not whether it counts right. The output divider has no
+# extracted run of its own (its row reads the duty bench, which needs the whole VCO path), so
+# the extracted divider row stays not measured; these are the figures of its div_fb half.
+$(OUT)/pex/%/divider.meas: bench/divider.spice bench/run.tcl build/$$(word 1,$$(subst /, ,$$*))/signoff/div_fb.res
+	$(TCLSH) bench/run.tcl $(call kc,$*) divider -mode $(MODE) -netlist build/$(word 1,$(subst /, ,$*))/pex/div_fb.spice -view extracted -out $(OUT)/pex
+.PHONY: pex-divider
+pex-divider: $(foreach c,$(CORNERS),$(OUT)/pex/$(KIT)/$(c)/divider.meas)
+	@for c in $(CORNERS); do echo "divider $(KIT) $$c extracted div_fb:" `grep -E '^(r_fb_[0-9]+|div_fb_ok|div_fin) ' $(OUT)/pex/$(KIT)/$$c/divider.meas`; done
 
 # The spread of the extracted tuning figures over the netlist's line order (issue 35): the same
 # bench on copies of the canonical R+C netlist with their element lines in the order of seeds

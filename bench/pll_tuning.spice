@@ -193,13 +193,16 @@ let ipv[1] = 7
 let kindv[2] = 1
 let ipv[2] = 0
 let npts = 3
+* p6 down to p1: each point's time step then comes from the point just above it (T/nstep of a
+* frequency near its own); run upwards they all took p7's, the top period's 1/nstep, and a
+* SKY130 extracted point took 10..25 min instead of minutes
 if p_short = 0
-  let j = 1
-  while j < 7
+  let j = 6
+  while j > 0
     let kindv[npts] = 0
     let ipv[npts] = j
     let npts = npts + 1
-    let j = j + 1
+    let j = j - 1
   end
 end
 let ngrid = npts
