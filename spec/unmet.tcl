@@ -22,9 +22,15 @@ expect * - later * -why "a later release of the request, not built yet"
 # closed loop is hours per corner: the extracted transient is 4..15x slower than the schematic's)
 foreach r {supply reference power lock spo mismatch trim_cover cp_current cp_code_current cp_dac_monotonic
            pfd_transfer pfd_dead_zone bias_startup vic_linearity vco_oscillates vco_startup
-           vco_monotonic divider vco_power spo_cb spo_mc lock_duty pull_in} {
+           vco_monotonic vco_power spo_cb spo_mc lock_duty pull_in} {
     expect * * extracted $r -why "no extracted run of this row's benches (issue 14 covers vco_range, duty, ring_stage_pex)"
 }
+# ---- not measured: the extracted divider row. Its feedback half runs on the extraction of the
+# tiled div_fb (make pex-divider: results/<kit>/<corner>/extracted/divider.meas) and FAILS
+# there on both kits: miscounted or missing ratios at the 1.2 GHz top input (SKY130 tt right at
+# 500 MHz, wrong from 600 MHz up; docs/porting.md, 'The clock over the whole control range').
+# Its output half (duty.div_out_ok) has no extracted run, so the row as a whole is not measured.
+expect * * extracted divider -why "output divider (duty bench) has no extracted run; the extracted feedback divider fails its ratios at 1.2 GHz (div_fb_ok 0, make pex-divider; docs/porting.md)"
 # ---- measured and failing: the extracted clock's duty at SKY130 tt. The open-loop tuning
 # bench of the extracted PLL takes the duty at its points nearest 100 MHz, 500 MHz and 1 GHz:
 # 48.75 % (121 MHz), 48.76 % (454 MHz) and 47.97 % (903 MHz); the extracted SKY130 corrector sits
@@ -82,16 +88,10 @@ expect sg13g2 tt schematic spo_mc -best 46.622ps \
     -attempt {d361a8f "5-run Monte Carlo by charge balance, DC DN trim per run" 33.8ps} \
     -attempt {40b70b4 "the same bench with 30 runs (issue 24: the rows need 30)" 46.622ps}
 
-# ---- measured and failing: power at SKY130 (issue 14). The schematic now carries the laid-out
-# wiring (dsn(cw,*)): the ring's nodes hold 5..10 fF of wiring against 2..3 fF of devices, and
-# the ring's power at a given frequency grows with its node capacitance (current-starved
-# pseudo-inverters: the load current flows whenever a switch is on); the duty corrector, sized
-# to follow the VCO with its own internal wiring, draws more too. The closed loop at tt 1 GHz
-# drew 2.59 mW before (no wiring in the schematic; commit c9fe3d95), the VCO path at ff 2.45 mW.
-expect sky130 tt schematic power -best 4.1369mW \
-    -attempt {423ac3d "wiring loads in the schematic, ring and duty corrector sized for the extracted PLL (VCO path 3.1 -> 3.6 mW at tt)" 4.1369mW}
-expect sky130 ff schematic vco_power -best 4.4252mW \
-    -attempt {423ac3d "the same design at ff (-40 C, 1.98 V)" 4.4252mW}
+# ---- power at SKY130 (issue 14): the closed loop at tt (4.14 mW at commit 423ac3d) and the
+# VCO path at ff (4.43 mW) failed with the laid-out wiring in the schematic; issue 35's duty
+# corrector (a keeper that no longer fights the output inverters) brought them to 3.76 and
+# 3.88 mW (committed results), within the 4 mW limit, and their entries left this file.
 
 # ---- measured and failing: VIC I-V linearity (a row since issue 24). Over the locking window
 # (the control voltages of 100 MHz and 1 GHz) the slope of the VIC current against the control

@@ -559,7 +559,7 @@ Fewer than two corners with a fresh committed result (corners with one): supply 
 - The bench (`bench/pll_tuning.spice`): every point also at the supply rail (the highest
   control voltage the loop filter can reach) and, in the full form, where the VCO runs at
   100 MHz, 500 MHz and 1 GHz themselves; the clock's follow ratio (clk periods over VCO periods
-  in the same window) and the feedback divider's edges over 20 counted periods at every point;
+  in the same window) and the feedback divider's edges over 40 counted periods at every point;
   rows `clk_follows` and `clk_duty` (spec/spec.tcl) judge them in both views, and the extracted
   duty row reads the band 100 MHz..1 GHz.
 - Numerics. With a largest step of 50 ps the top point's VCO ran 2.6 % slow (SKY130 tt
@@ -603,6 +603,39 @@ Fewer than two corners with a fresh committed result (corners with one): supply 
   pll_tuning.<form>.spread`); the datasheets print it with each extracted row, and the CI's
   comparison of the short form with the committed full form allows three times the short form's
   recorded spread, never less than 1e-4.
+- The laid-out feedback divider does not count at speed (found at commit 9e13254's design).
+  `make KIT=<kit> pex-divider` runs the divider bench (every ratio N = 2..20 at the 1.2 GHz top
+  input) on the R+C extraction of the tiled div_fb (its composite sign-off: DRC, LVS, extraction;
+  LVS matches on both kits). Where the schematic div_fb gives every ratio at 1.2 and 1.5 GHz,
+  the extracted one gave (previous sessions' runs of that target at commit eb9faa7's design;
+  the figures of this commit's run are in `results/<kit>/<corner>/extracted/divider.meas`): SKY130
+  tt only M = 1 right (ratio 2.02, no edges at the others), SKY130 ss ratios of 15.5..44 at
+  every setting, SG13G2 tt 1.98, 12.0, 12.0, 20.0, 32.0, 148, 51.9 for N = 2, 4, 6, 8, 10, 12,
+  14, SG13G2 ss 29.6..80.8. At SKY130 tt with the input frequency set in scratch copies of the
+  bench's deck, every ratio was right at 100, 400 and 500 MHz and failed at 600 and 800 MHz:
+  the extracted PLL cannot divide right above about 0.5 GHz of VCO at tt, so it cannot lock at
+  1 GHz (N = 20). The tuning bench's `fb_follows` row (at least one feedback edge in 40 clock
+  periods) passes such a divider: it sees edges, not the ratio; the divider bench on the
+  extraction does see the ratio.
+- Why (a probe deck on the SKY130 tt extraction, M = 2 at 1.2 GHz; scratch, not kept): the
+  T-FF's output c2 carries 85 fF of wiring on a minimum inverter and swings only 0.33..1.44 V;
+  ck to c2 takes 0.72 ns; the register's clock-to-q 0.55..0.63 ns (b0..b3 46..52 fF of wiring on
+  minimum inverters); the terminal-count logic 0.8..1.0 ns (tc 66 fF, tcb 80 fF), so the next
+  state n0 settles only 180 ps before the next c2 edge (period 1.67 ns), less than the
+  register's setup at these loads: a toggle is missed. A 4x c2 driver alone (m = 4 on the T-FF's output inverter in a copy of the
+  extracted netlist) still failed at 1.2 GHz. The wiring (`signoff/netload.tcl <kit> div_fb
+  <nets> -mode rc`): SKY130 c2 85.2 fF, b0..b3 45.9/45.9/52.5/51.7 fF, tc 66.2, tcb 79.6 fF,
+  n0..n3 27..34 fF; SG13G2 c2 127.8 fF, b0..b3 61.4/68.0/77.0/81.8 fF, tc 93.5, tcb 102.7 fF.
+  The schematic puts no wiring on these nets (no `dsn(cw,div_fb)`), every counter net is driven
+  by a minimum logic gate, and the tiler's two-row channel makes each pin's stub cross the
+  channel's tracks.
+- Not changed yet (a change to the divider's cells stales the divider and duty results at every
+  PVT point of both kits, about ten CPU hours, and the closed loop's): the wiring into the
+  schematic (`dsn(cw,div_fb)`) and the counter sized for it (the T-FF's output, the register's
+  outputs, tc/tcb drivers), a bit-sliced placement with short nets instead of one deep channel, a
+  look-ahead terminal count (decode state 2, register it) to take the logic out of the clock
+  period, and a `fb_follows` that judges the counted ratio. The extracted divider row stays on
+  the unmet list (its output-divider half has no extracted run).
 
 ## Duty corrector and dividers
 - RS flip-flop after the wide-band clock generator paper, section 2.4 and figure 14: each rising
