@@ -266,7 +266,9 @@ that needs no closed loop (whole-PLL layout faults included: `make faults-pll-la
 and LVS gates fed removed or garbled inputs (`tests/drc_gate_cases.tcl`,
 `tests/lvs_gate_cases.tcl`), the extracted whole PLL's open-loop tuning bench in its short form
 at tt on the R+C extraction (`make pex-tuning`, `tests/pex_tuning_cases.tcl`: the bottom and the
-top of the control range and the supply rail against the committed full form) and the extracted
+top of the control range and the supply rail against the committed full form), the divider bench
+on the R+C extraction of the tiled feedback divider at tt (`make pex-divider`: every ratio at the
+1.2 GHz top input; its figures feed the unmet list, issue 35) and the extracted
 netlist's check and canonical-form cases (`tests/pex_cases.tcl`, `tests/pex_canon_cases.tcl`), the PVT matrix's bias bench and VCO tuning (ends form) at all 51
 points of each kit (`make pvt-ci`, `tests/pvt_cases.tcl -ends`) and its gates' own cases, the
 toolchain confirmation, the hand analysis, the 30-run CP Monte Carlo and its bit-for-bit repeat,

@@ -629,6 +629,25 @@ Fewer than two corners with a fresh committed result (corners with one): supply 
   The schematic puts no wiring on these nets (no `dsn(cw,div_fb)`), every counter net is driven
   by a minimum logic gate, and the tiler's two-row channel makes each pin's stub cross the
   channel's tracks.
+- A way out, tried on scratch decks (this session, `/work/runs`, not kept; ngspice-45, one thread,
+  100 ns at 1.2 GHz with the code held, one output period measured): the cells netlist with
+  div_fb's wiring put on as lumped capacitors to vss (the figures above; the nets not measured
+  20 fF on SKY130, 30 fF on SG13G2), which reproduces the extraction at SKY130 tt (M = 1 right,
+  no output at M >= 2). In that model the down-counter fails at SKY130 tt with a 4x T-FF output,
+  2x registers and 3x tc driver, and with the terminal count registered as well (decoded from
+  state 2): the waveforms show the borrow chain (z1 -> z1b -> z2 -> xnor -> mux -> inverter)
+  settling n3 after the next c2 edge, the counter stuck in 8..15. At SKY130 ss it fails even with
+  the wiring cut to 30 %. A 4-bit XNOR LFSR (x^4 + x^3 + 1: next state b2, b1, b0,
+  xnor(b3, b2)) in its place, loading a seed at the terminal state (0001) so that it returns
+  there after M clocks, the terminal count registered from the state before it (0000), the
+  T-FF output 4x, registers 2x, xnor and muxes 3x, the clock input chain 3x/9x: every ratio
+  N = 2..20 right at SKY130 tt and SG13G2 tt with the full wiring; at SKY130 ss with the wiring
+  at 30 % and 50 % and SG13G2 ss at 30 %; at ss with the full wiring it still fails (the xnor
+  -> mux -> inverter path settles n0 1.2..1.7 ns after c2, the period being 1.67 ns). So the
+  fix needs both: one logic level between the registers (the LFSR) and wiring cut to half or
+  less (a bit-sliced placement). Not yet built in that model: the seed table from m3..m0 (static
+  logic; the scratch decks fed the seeds on the m pins), the escape from the LFSR's lock-up
+  state 1111, the wiring of a new layout.
 - Not changed yet (a change to the divider's cells stales the divider and duty results at every
   PVT point of both kits, about ten CPU hours, and the closed loop's): the wiring into the
   schematic (`dsn(cw,div_fb)`) and the counter sized for it (the T-FF's output, the register's
