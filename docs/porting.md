@@ -641,8 +641,8 @@ Fewer than two corners with a fresh committed result (corners with one): supply 
   xnor(b3, b2)) in its place, loading a seed at the terminal state (0001) so that it returns
   there after M clocks, the terminal count registered from the state before it (0000), the
   T-FF output 4x, registers 2x, xnor and muxes 3x, the clock input chain 3x/9x: every ratio
-  N = 2..20 right at SKY130 tt and SG13G2 tt with the full wiring; at SKY130 ss with the wiring
-  at 30 % and 50 % and SG13G2 ss at 30 %; at ss with the full wiring it still fails (the xnor
+  N = 2..20 right at SKY130 tt, SKY130 ff and SG13G2 tt with the full wiring; at SKY130 ss and
+  SG13G2 ss with the wiring at 30 % and at 50 %; at ss with the full wiring it still fails (the xnor
   -> mux -> inverter path settles n0 1.2..1.7 ns after c2, the period being 1.67 ns). So the
   fix needs both: one logic level between the registers (the LFSR) and wiring cut to half or
   less (a bit-sliced placement). Not yet built in that model: the seed table from m3..m0 (static
