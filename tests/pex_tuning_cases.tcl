@@ -25,7 +25,10 @@
 # (each must fail committed), a copy of the short result with its top frequency 1 % off
 # (must fail same_points), one with the top frequency just past its tolerance above and one
 # just below (each must fail), one just inside (must pass), a copy stamped with another hash
-# (must fail short_result), and a spread file without the top frequency (must fail spread).
+# (must fail short_result), a spread file without the top frequency (must fail spread), a copy
+# without fbc_p7 and one whose bottom point counted the whole window without fbc_p0 (each must
+# fail same_points: fbc_<point> may be absent from both forms only where neither counted the
+# bench's whole window, ncmax periods).
 # Each failure names the file and the figure. Usage: tclsh tests/pex_tuning_cases.tcl <kit>
 set top [file normalize [file join [file dirname [info script]] ..]]
 set kit [lindex $argv 0]
@@ -43,6 +46,13 @@ set items {vctl f duty p n fv follow fbc tmax}
 set pts {p0 p7 rail}
 # the least tolerance: see the header (floor of the spread-based tolerance)
 set tolfloor 1e-4
+# the bench's whole count of clock periods (bench/pll_tuning.spice, 'let ncmax = ...'): fbc_<point>
+# is written only where it was reached
+set ncmax {}
+set fh [open [file join $top bench pll_tuning.spice]]
+foreach l [split [read $fh] \n] { if {[regexp {^let ncmax = (\d+)\s*$} $l -> v]} { set ncmax $v } }
+close $fh
+if {$ncmax eq ""} { puts stderr "pex_tuning_cases.tcl: no 'let ncmax = <n>' in bench/pll_tuning.spice"; exit 2 }
 
 # problems of a short-form result: {} when it is a fresh short extracted result with both ends counted
 proc short_problems {f} {
@@ -93,6 +103,15 @@ proc point_problems {fs ff tol} {
         foreach n $::items {
             set k ${n}_$i
             if {[dict exists $d1 $k] != [dict exists $d2 $k]} { lappend p "$k in one of [file tail $fs] (short) and $ff (full) only"; continue }
+            # the bench writes fbc_<point> only where it counted its whole ncmax clock periods
+            # (the feedback divider's edges over that window): absent from both forms at a point
+            # where both counted fewer (the bottom point), it is not a figure of that point
+            if {$n eq "fbc" && ![dict exists $d1 $k] && [dict exists $d1 n_$i] && [dict exists $d2 n_$i]
+                && [string is double -strict [dict get $d1 n_$i]] && [string is double -strict [dict get $d2 n_$i]]
+                && [dict get $d1 n_$i] < $::ncmax && [dict get $d2 n_$i] < $::ncmax} {
+                if {![info exists ::noted($k)]} { set ::noted($k) 1; puts "NOTE $k not compared: neither form counted $::ncmax clock periods at $i (n_$i [dict get $d1 n_$i] and [dict get $d2 n_$i]), so the bench gives no fbc there" }
+                continue
+            }
             if {![dict exists $d1 $k]} { lappend p "$k in neither [file tail $fs] (short) nor $ff (full): not compared"; continue }
             set a [dict get $d1 $k]; set b [dict get $d2 $k]
             if {![dict exists $tol $k]} { lappend p "$k: no recorded spread (no tolerance)"; continue }
@@ -148,6 +167,12 @@ if {![llength $sp] && ![llength $cp] && ![llength $tp]} {
         set hit [expr {[lsearch -glob [point_problems $d $full $tol] f_p7:*] >= 0}]
         ok planted_$case [expr {$want eq "fail" ? $hit : !$hit}] "a top frequency $fac times the committed one [expr {$want eq "fail" ? "passed" : "failed"}] (tolerance $t7)"
     }
+    # a feedback-edge count missing at the top point, where the whole window was counted: must fail
+    set fh [open $d w]; puts -nonewline $fh [regsub -line {^fbc_p7 \S+\n} $t {}]; close $fh
+    ok planted_fbc_missing [expr {[lsearch -glob [point_problems $d $full $tol] fbc_p7*] >= 0}] "a short form without fbc_p7 (n_p7 = [dict get $dfull n_p7]) passed"
+    # the bottom point's count raised to the whole window while fbc_p0 stays absent: must fail
+    set fh [open $d w]; puts -nonewline $fh [regsub -line {^n_p0 \S+$} $t "n_p0 $ncmax"]; close $fh
+    ok planted_fbc_counted [expr {[lsearch -glob [point_problems $d $full $tol] fbc_p0*] >= 0}] "a short form counting $ncmax periods at p0 without fbc_p0 passed"
     set fh [open $d w]; puts -nonewline $fh [regsub {sha256=[0-9a-f]+} $t sha256=0000]; close $fh
     ok planted_stale [expr {[lsearch -glob [short_problems $d] "*not fresh"] >= 0}] "a result of other inputs passed as fresh"
     set fh [open $spreadf]; set st [read $fh]; close $fh
