@@ -31,15 +31,26 @@ foreach r {supply reference power lock spo mismatch trim_cover cp_current cp_cod
 # 500 MHz, wrong from 600 MHz up; docs/porting.md, 'The clock over the whole control range').
 # Its output half (duty.div_out_ok) has no extracted run, so the row as a whole is not measured.
 expect * * extracted divider -why "output divider (duty bench) has no extracted run; the extracted feedback divider fails its ratios at 1.2 GHz (div_fb_ok 0, make pex-divider; docs/porting.md)"
-# ---- measured and failing: the extracted clock's duty at SKY130 tt. The open-loop tuning
-# bench of the extracted PLL takes the duty at its points nearest 100 MHz, 500 MHz and 1 GHz:
-# 48.75 % (121 MHz), 48.76 % (454 MHz) and 47.97 % (903 MHz); the extracted SKY130 corrector sits
-# 2..3 % under its schematic with the wiring loads (50.3..50.6 %), the cell's internal wiring
-# in the schematic notwithstanding (docs/porting.md). Attempts on the whole PLL's extraction:
-expect sky130 tt extracted duty -best 47.967%,48.761% \
-    -attempt {54e6f89 "compact ring layout and floorplan, wiring loads in the schematic" "49.6 % to 462 MHz, top not run"} \
-    -attempt {8c0f154 "corrector with direct pull-ups, sized with its internal wiring (short form)" "46.96 % at 1.26 GHz"} \
-    -attempt {423ac3d "merged design, full form" 47.967%}
+# ---- the extracted clock's duty at SKY130 tt: failing before (47.97 % at 903 MHz, full form at
+# commit 423ac3d; attempts at 54e6f89 and 8c0f154 on the layout and the corrector), it passes in
+# the full form run at commit 04f4238's inputs (48.61..49.08 % over 100 MHz..1 GHz; since the
+# failing figure, issue 35 changed the SKY130 corrector and the bench's time steps, and this
+# run did not separate the two), and its entry left this file.
+
+# ---- measured and failing: the clock over the whole control range (issue 35), from the full
+# form of the open-loop tuning bench (results/<kit>/<corner>/<view>/pll_tuning.meas, this
+# session's runs at commit 04f4238's inputs). The schematic SKY130 clock's duty passes up to
+# 1 GHz and leaves 48..52 % above it: 52.05 % at tt at the supply rail (1.97 GHz), 56.94 % at ss
+# at the rail (vctl 1.62 V, 1.54 GHz; the corrector's latch at the schematic's ss, the same
+# mechanism the extracted ss showed before issue 35's keeper change). No attempt on these yet.
+expect sky130 tt schematic clk_duty -best 50.471%,52.049%
+expect sky130 ss schematic clk_duty -best 50.456%,56.94%
+# The extracted SKY130 PLL at tt gives no feedback edge in 40 clock periods from 904 MHz up (the
+# points p4..p7, the rail and the 1 GHz point): the laid-out feedback divider does not count
+# above about 0.5 GHz (make pex-divider; docs/porting.md, 'The clock over the whole control
+# range'). SG13G2's extracted divider miscounts too but still gives edges, which this row (at
+# least one edge) passes: the row sees edges, not the ratio. No attempt on the divider yet.
+expect sky130 tt extracted fb_follows -best 0
 
 # ---- not measured: the pull-in row needs the closed loop's full form (from vctl = 0 V); the
 # lock-from-a-discharged-filter bench of issue 16 replaces it
