@@ -15,13 +15,13 @@ not met, with its best figure, is listed by `make unmet`.
 | row | requested | limit | tt schematic | tt extracted | ss schematic | ss extracted | ff schematic | ff extracted |
 |---|---|---|---|---|---|---|---|---|
 | supply | =1.2V | 1.08..1.32V | 1.2V (+100 %, PASS) | not measured | 1.08V (+0 %, PASS) | not measured | 1.32V (+0 %, PASS) | not measured |
-| vco_range | covers:100M..1GHz | covers:100M..1GHz | 29.483MHz, 1.8349GHz (+71 %, PASS) | 50.343MHz, 1.6405GHz (+50 %, PASS) | 44.498MHz, 1.15GHz (+15 %, PASS) | 67.513MHz, 1.0411GHz (+4 %, PASS) | 29.253MHz, 2.8023GHz (+71 %, PASS) | 49.048MHz, 2.4859GHz (+51 %, PASS) |
+| vco_range | covers:100M..1GHz | covers:100M..1GHz | 29.483MHz, 1.8349GHz (+71 %, PASS) | 50.344MHz, 1.7013GHz (+50 %, PASS); spread not measured | 44.498MHz, 1.15GHz (+15 %, PASS) | 67.513MHz, 1.0411GHz (+4 %, PASS) **stale**; spread not measured | 29.253MHz, 2.8023GHz (+71 %, PASS) | 49.048MHz, 2.4859GHz (+51 %, PASS) **stale**; spread not measured |
 | reference | =50MHz | =50MHz | 50MHz (+0 %, PASS) | not measured | 50MHz (+0 %, PASS) | not measured | 50MHz (+0 %, PASS) | not measured |
 | power | <=4mW | <=4mW | 2.4181mW (+40 %, PASS) | not measured | 2.0534mW (+49 %, PASS) | not measured | 2.8627mW (+28 %, PASS) | not measured |
 | lock | <=5us | <=5us | 420ns (+92 %, PASS) | not measured | 480ns (+90 %, PASS) | not measured | 440ns (+91 %, PASS) | not measured |
 | spo | <=20ps | <=20ps | 20.36ps (-2 %, FAIL) | not measured | 4.65ps (+77 %, PASS) | not measured | 24.01ps (-20 %, FAIL) | not measured |
 | mismatch | <=2% | <=2% | 681.63m% (+66 %, PASS) | not measured | 715.37m% (+64 %, PASS) | not measured | 762.12m% (+62 %, PASS) | not measured |
-| duty | 48..52% | 48..52% | 48.949%, 50.618% (+47 %, PASS) | 50.53%, 50.731% (+63 %, PASS) | 48.821%, 50.85% (+41 %, PASS) | 49.765%, 51.074% (+46 %, PASS) | 49.305%, 50.905% (+55 %, PASS) | 50.838%, 51.095% (+45 %, PASS) |
+| duty | 48..52% | 48..52% | 48.949%, 50.618% (+47 %, PASS) | 50.981%, 51.672% (+16 %, PASS); spread not measured | 48.821%, 50.85% (+41 %, PASS) | 49.765%, 51.074% (+46 %, PASS) **stale**; spread not measured | 49.305%, 50.905% (+55 %, PASS) | 50.838%, 51.095% (+45 %, PASS) **stale**; spread not measured |
 | trim_cover | >=1 | >=1 | 1.1805 (+18 %, PASS) | not measured | 2.1541 (+115 %, PASS) | not measured | 1.1717 (+17 %, PASS) | not measured |
 
 ## Design rows (no requested figure: the limit's source is given in spec/spec.tcl)
@@ -29,15 +29,18 @@ not met, with its best figure, is listed by `make unmet`.
 | row | requested | limit | tt schematic | tt extracted | ss schematic | ss extracted | ff schematic | ff extracted |
 |---|---|---|---|---|---|---|---|---|
 | bias_startup | - | >=1 | 1 (+0 %, PASS) | not measured | 1 (+0 %, PASS) | not measured | 1 (+0 %, PASS) | not measured |
+| clk_duty | - | 48..52% | 48.965%, 50.678% (+48 %, PASS) | 50.069%, 51.682% (+16 %, PASS); spread not measured | 49.384%, 50.923% (+54 %, PASS) | no figure (FAIL) **stale**; spread not measured | 50.1%, 51.094% (+45 %, PASS) | no figure (FAIL) **stale**; spread not measured |
+| clk_follows | - | 999m..1.001 | 1, 1 (+100 %, PASS) | 1, 1 (+100 %, PASS); spread not measured | 1, 1 (+100 %, PASS) | no figure (FAIL) **stale**; spread not measured | 1, 1 (+100 %, PASS) | no figure (FAIL) **stale**; spread not measured |
 | cp_code_current | - | 600m..1.4 | 785.9m, 742.05m, 718.18m, 702.51m, 691.2m, 682.52m, 675.58m, 669.87m, 665.06m, 660.93m, 657.33m, 654.16m, 651.32m, 648.75m, 646.41m, 763.65m, 720.37m, 697.75m, 683.13m, 672.71m, 664.85m, 658.65m, 653.62m, 649.44m, 645.9m, 642.85m, 640.19m, 637.84m, 635.74m, 633.85m (+8 %, PASS) | not measured | 912.63m, 857.88m, 830.88m, 814.04m, 802.25m, 793.35m, 786.3m, 780.52m, 775.66m, 771.49m, 767.83m, 764.59m, 761.66m, 758.98m, 756.5m, 919.43m, 852.22m, 823.32m, 806.27m, 794.65m, 786.03m, 779.22m, 773.53m, 768.38m, 763.62m, 759.09m, 754.8m, 750.74m, 746.87m, 743.12m (+36 %, PASS) | not measured | 777.53m, 735.95m, 711.64m, 695.03m, 682.7m, 673.05m, 665.23m, 658.72m, 653.18m, 648.39m, 644.2m, 640.49m, 637.17m, 634.18m, 631.48m, 762.45m, 719.19m, 695.37m, 679.15m, 667.09m, 657.66m, 650.03m, 643.71m, 638.37m, 633.8m, 629.84m, 626.37m, 623.31m, 620.59m, 618.15m (+5 %, PASS) | not measured |
 | cp_current | - | 9.6u..22.4uA | 10.718uA, 10.458uA (+13 %, PASS) | not measured | 12.488uA, 12.377uA (+43 %, PASS) | not measured | 10.539uA, 10.299uA (+11 %, PASS) | not measured |
 | cp_dac_monotonic | - | >=1 | 1 (+0 %, PASS) | not measured | 1 (+0 %, PASS) | not measured | 1 (+0 %, PASS) | not measured |
 | divider | - | >=1 | 1, 1 (+0 %, PASS) | not measured | 1, 1 (+0 %, PASS) | not measured | 1, 1 (+0 %, PASS) | not measured |
+| fb_follows | - | >=1 | 1 (+0 %, PASS) | 1 (+0 %, PASS); spread not measured | 2 (+100 %, PASS) | no figure (FAIL) **stale**; spread not measured | 2 (+100 %, PASS) | no figure (FAIL) **stale**; spread not measured |
 | lock_duty | - | 48..52% | 50.528% (+74 %, PASS) | not measured | 50.543% (+73 %, PASS) | not measured | 50.817% (+59 %, PASS) | not measured |
 | pfd_dead_zone | - | >=500m | 923.7m (+85 %, PASS) | not measured | 698.11m (+40 %, PASS) | not measured | 1.3565 (+171 %, PASS) | not measured |
 | pfd_transfer | - | <=20m | 484u (+98 %, PASS) | not measured | 2.3348m (+88 %, PASS) | not measured | 428.8u (+98 %, PASS) | not measured |
 | pull_in | - | >=1 | not measured (short form) | not measured | not measured (short form) | not measured | not measured (short form) | not measured |
-| ring_stage_pex | - | 700m..1.3 | 1 (+100 %, PASS) | 969.18m (+90 %, PASS) | n/a | n/a | n/a | n/a |
+| ring_stage_pex | - | 700m..1.3 | 1 (+100 %, PASS) | 969.18m (+90 %, PASS); spread not measured | n/a | n/a | n/a | n/a |
 | spo_cb | - | <=20ps | 4.3716ps (+78 %, PASS) | not measured | 331.78ps (-1559 %, FAIL) | not measured | 5.997ps (+70 %, PASS) | not measured |
 | spo_mc | - | <=20ps | 32.929ps (-65 %, FAIL) | not measured | n/a | n/a | n/a | n/a |
 | vco_monotonic | - | >=1 | 1, 1 (+0 %, PASS) | not measured | 1, 1 (+0 %, PASS) | not measured | 1, 1 (+0 %, PASS) | not measured |
@@ -93,12 +96,73 @@ Provenance of the matrix's committed results, per bench:
 
 | result | form | made (UTC) | commit | simulator | run time | state |
 |---|---|---|---|---|---|---|
+| `sg13g2/ff/extracted/divider.meas` | short | 2026-12-20T07:28:46Z | 04f4238f4165+dirty | ngspice-45 | 103 s | fresh |
+| `sg13g2/ff/extracted/pll_tuning.meas` | full | 2026-12-18T11:05:31Z | a7ec3051169a | ngspice-45 | 1432 s | stale |
+| `sg13g2/ff/schematic/bias.meas` | short | 2026-12-18T03:11:13Z | d64705c98d75+dirty | ngspice-45 | 1 s | fresh |
+| `sg13g2/ff/schematic/cp_deadzone.meas` | short | 2026-12-18T03:11:40Z | d64705c98d75+dirty | ngspice-45 | 31 s | fresh |
+| `sg13g2/ff/schematic/cp_iv.meas` | short | 2026-12-18T03:09:57Z | d64705c98d75+dirty | ngspice-45 | 10 s | fresh |
+| `sg13g2/ff/schematic/cp_mc.meas` | short | 2026-12-18T03:11:21Z | d64705c98d75+dirty | ngspice-45 | 84 s | fresh |
+| `sg13g2/ff/schematic/device_char.meas` | short | 2026-12-20T07:35:29Z | 04f4238f4165+dirty | ngspice-45 | 0 s | fresh |
+| `sg13g2/ff/schematic/divider.meas` | short | 2026-12-18T03:13:32Z | d64705c98d75+dirty | ngspice-45 | 112 s | fresh |
+| `sg13g2/ff/schematic/duty.meas` | short | 2026-12-18T04:47:26Z | d9ff9961cbfa+dirty | ngspice-45 | 592 s | fresh |
+| `sg13g2/ff/schematic/inv_delay.meas` | short | 2026-12-20T07:35:30Z | 04f4238f4165+dirty | ngspice-45 | 1 s | fresh |
+| `sg13g2/ff/schematic/pfd.meas` | short | 2026-12-18T03:11:09Z | d64705c98d75+dirty | ngspice-45 | 29 s | fresh |
+| `sg13g2/ff/schematic/pll_lock.meas` | short | 2026-12-18T04:42:16Z | d9ff9961cbfa+dirty | ngspice-45 | 1757 s | fresh |
+| `sg13g2/ff/schematic/pll_op.meas` | full | 2026-12-20T08:07:47Z | 04f4238f4165+dirty | ngspice-45 | 47 s | fresh |
+| `sg13g2/ff/schematic/pll_tuning.meas` | full | 2026-12-20T08:49:26Z | 15fd1a471a0f+dirty | ngspice-45 | 2498 s | fresh |
+| `sg13g2/ff/schematic/spo_cb.meas` | short | 2026-12-18T04:37:44Z | d9ff9961cbfa+dirty | ngspice-45 | 56 s | fresh |
+| `sg13g2/ff/schematic/vco_startup.meas` | short | 2026-12-18T03:11:58Z | d64705c98d75+dirty | ngspice-45 | 43 s | fresh |
+| `sg13g2/ff/schematic/vco_tuning.meas` | short | 2026-12-18T03:52:14Z | 2d2b90589632+dirty | ngspice-45 | 67 s | fresh |
+| `sg13g2/ff/schematic/vic_iv.meas` | short | 2026-12-18T04:36:48Z | d9ff9961cbfa+dirty | ngspice-45 | 1 s | fresh |
+| `sg13g2/ss/extracted/divider.meas` | short | 2026-12-20T07:27:02Z | 04f4238f4165+dirty | ngspice-45 | 64 s | fresh |
+| `sg13g2/ss/extracted/pll_tuning.meas` | full | 2026-12-18T11:02:44Z | a7ec3051169a | ngspice-45 | 1265 s | stale |
+| `sg13g2/ss/schematic/bias.meas` | short | 2026-12-18T03:07:47Z | d64705c98d75+dirty | ngspice-45 | 1 s | fresh |
+| `sg13g2/ss/schematic/cp_deadzone.meas` | short | 2026-12-18T03:07:46Z | d64705c98d75+dirty | ngspice-45 | 32 s | fresh |
+| `sg13g2/ss/schematic/cp_iv.meas` | short | 2026-12-18T03:06:50Z | d64705c98d75+dirty | ngspice-45 | 9 s | fresh |
+| `sg13g2/ss/schematic/cp_mc.meas` | short | 2026-12-18T03:08:06Z | d64705c98d75+dirty | ngspice-45 | 76 s | fresh |
+| `sg13g2/ss/schematic/device_char.meas` | short | 2026-12-20T07:35:28Z | 04f4238f4165+dirty | ngspice-45 | 0 s | fresh |
+| `sg13g2/ss/schematic/divider.meas` | short | 2026-12-18T03:09:46Z | d64705c98d75+dirty | ngspice-45 | 77 s | fresh |
+| `sg13g2/ss/schematic/duty.meas` | short | 2026-12-18T04:43:23Z | d9ff9961cbfa+dirty | ngspice-45 | 429 s | fresh |
+| `sg13g2/ss/schematic/inv_delay.meas` | short | 2026-12-20T07:35:29Z | 04f4238f4165+dirty | ngspice-45 | 1 s | fresh |
+| `sg13g2/ss/schematic/pfd.meas` | short | 2026-12-18T03:07:14Z | d64705c98d75+dirty | ngspice-45 | 21 s | fresh |
+| `sg13g2/ss/schematic/pll_lock.meas` | short | 2026-12-18T04:12:59Z | 4188d1ca3494+dirty | ngspice-45 | 1206 s | fresh |
+| `sg13g2/ss/schematic/pll_op.meas` | full | 2026-12-20T07:54:50Z | 04f4238f4165+dirty | ngspice-45 | 29 s | fresh |
+| `sg13g2/ss/schematic/pll_tuning.meas` | full | 2026-12-20T08:38:02Z | 15fd1a471a0f | ngspice-45 | 2592 s | fresh |
+| `sg13g2/ss/schematic/spo_cb.meas` | short | 2026-12-18T04:37:34Z | d9ff9961cbfa+dirty | ngspice-45 | 93 s | fresh |
+| `sg13g2/ss/schematic/vco_startup.meas` | short | 2026-12-18T03:08:29Z | d64705c98d75+dirty | ngspice-45 | 40 s | fresh |
+| `sg13g2/ss/schematic/vco_tuning.meas` | short | 2026-12-18T03:51:38Z | 2d2b90589632+dirty | ngspice-45 | 45 s | fresh |
+| `sg13g2/ss/schematic/vic_iv.meas` | short | 2026-12-18T04:36:00Z | d9ff9961cbfa+dirty | ngspice-45 | 2 s | fresh |
+| `sg13g2/tt/extracted/cell_cp_unit.meas` | short | 2026-12-20T07:35:26Z | 04f4238f4165+dirty | ngspice-45 | 6 s | fresh |
+| `sg13g2/tt/extracted/cell_delay_stage.meas` | short | 2026-12-20T07:35:13Z | 04f4238f4165+dirty | ngspice-45 | 30 s | fresh |
+| `sg13g2/tt/extracted/cell_dff.meas` | short | 2026-12-20T07:35:16Z | 04f4238f4165+dirty | ngspice-45 | 2 s | fresh |
+| `sg13g2/tt/extracted/divider.meas` | short | 2026-12-20T07:25:58Z | 04f4238f4165+dirty | ngspice-45 | 97 s | fresh |
+| `sg13g2/tt/extracted/inv_delay.meas` | short | 2026-12-20T07:42:56Z | 04f4238f4165+dirty | ngspice-45 | 1 s | fresh |
+| `sg13g2/tt/extracted/pll_tuning.meas` | full | 2026-12-20T08:48:48Z | 15fd1a471a0f | ngspice-45 | 5081 s | fresh |
+| `sg13g2/tt/schematic/bias.meas` | short | 2026-12-18T03:05:02Z | d64705c98d75+dirty | ngspice-45 | 1 s | fresh |
+| `sg13g2/tt/schematic/cell_cp_unit.meas` | short | 2026-12-20T07:35:20Z | 04f4238f4165+dirty | ngspice-45 | 3 s | fresh |
+| `sg13g2/tt/schematic/cell_delay_stage.meas` | short | 2026-12-20T07:34:42Z | 04f4238f4165+dirty | ngspice-45 | 21 s | fresh |
+| `sg13g2/tt/schematic/cell_dff.meas` | short | 2026-12-20T07:35:14Z | 04f4238f4165+dirty | ngspice-45 | 2 s | fresh |
+| `sg13g2/tt/schematic/cp_deadzone.meas` | short | 2026-12-18T03:05:22Z | d64705c98d75+dirty | ngspice-45 | 35 s | fresh |
+| `sg13g2/tt/schematic/cp_iv.meas` | short | 2026-12-18T03:04:20Z | d64705c98d75+dirty | ngspice-45 | 9 s | fresh |
+| `sg13g2/tt/schematic/cp_mc.meas` | short | 2026-12-18T03:05:24Z | d64705c98d75+dirty | ngspice-45 | 64 s | fresh |
+| `sg13g2/tt/schematic/device_char.meas` | short | 2026-12-20T07:35:27Z | 04f4238f4165+dirty | ngspice-45 | 0 s | fresh |
+| `sg13g2/tt/schematic/divider.meas` | short | 2026-12-18T03:06:52Z | d64705c98d75+dirty | ngspice-45 | 88 s | fresh |
+| `sg13g2/tt/schematic/duty.meas` | short | 2026-12-18T04:45:15Z | d9ff9961cbfa+dirty | ngspice-45 | 599 s | fresh |
+| `sg13g2/tt/schematic/inv_delay.meas` | short | 2026-12-20T07:42:55Z | 04f4238f4165+dirty | ngspice-45 | 1 s | fresh |
+| `sg13g2/tt/schematic/pfd.meas` | short | 2026-12-18T03:05:01Z | d64705c98d75+dirty | ngspice-45 | 28 s | fresh |
+| `sg13g2/tt/schematic/pll_lock.meas` | short | 2026-12-18T04:21:47Z | 4188d1ca3494+dirty | ngspice-45 | 1734 s | fresh |
+| `sg13g2/tt/schematic/pll_mc.meas` | short | 2026-12-18T04:26:47Z | 4188d1ca3494+dirty | ngspice-45 | 1232 s | fresh |
+| `sg13g2/tt/schematic/pll_op.meas` | full | 2026-12-20T07:45:58Z | 04f4238f4165+dirty | ngspice-45 | 27 s | fresh |
+| `sg13g2/tt/schematic/pll_tuning.meas` | full | 2026-12-20T08:34:28Z | 15fd1a471a0f | ngspice-45 | 2909 s | fresh |
+| `sg13g2/tt/schematic/spo_cb.meas` | short | 2026-12-18T04:36:46Z | d9ff9961cbfa+dirty | ngspice-45 | 147 s | fresh |
+| `sg13g2/tt/schematic/vco_startup.meas` | short | 2026-12-18T03:05:34Z | d64705c98d75+dirty | ngspice-45 | 31 s | fresh |
+| `sg13g2/tt/schematic/vco_tuning.meas` | short | 2026-12-18T03:51:31Z | 2d2b90589632+dirty | ngspice-45 | 57 s | fresh |
+| `sg13g2/tt/schematic/vic_iv.meas` | short | 2026-12-18T04:34:19Z | 4188d1ca3494+dirty | ngspice-45 | 2 s | fresh |
 | `sg13g2/faults/dly_short.fault` (caught) | short | 2026-12-18T04:29:10Z | 4188d1ca3494+dirty | ngspice-45 | - | fresh |
 | `sg13g2/faults/dn_half.fault` (caught) | short | 2026-12-18T04:28:37Z | 4188d1ca3494+dirty | ngspice-45 | - | fresh |
 | `sg13g2/faults/dn_half_cb.fault` (caught) | short | 2026-12-18T04:54:55Z | d9ff9961cbfa+dirty | ngspice-45 | - | fresh |
 | `sg13g2/faults/dn_half_loop.fault` (MISSED) | short | 2026-12-18T04:45:49Z | d9ff9961cbfa+dirty | ngspice-45 | - | fresh |
 | `sg13g2/faults/r1_open.fault` (caught) | short | 2026-12-18T04:45:04Z | d9ff9961cbfa+dirty | ngspice-45 | - | fresh |
-| (no committed result) | | | | | | |
 
 ## Every measured figure (schematic view)
 
@@ -631,6 +695,156 @@ Provenance of the matrix's committed results, per bench:
 | spo_before_r8 | 8.1644p | - | - |
 | spo_before_r9 | 306.25f | - | - |
 | spo_before_sigma | 8.1641p | - | - |
+
+### pll_op
+
+| figure | tt | ss | ff |
+|---|---|---|---|
+| idd_op | 202.25u | 176.55u | 368.49u |
+| v_ivco | 439.1m | 500.18m | 396.49m |
+| v_vbn | 4.8701m | 3.4366m | 19.913m |
+| v_vbnc | 161.55m | 225.28m | 131.74m |
+| v_vbp | 1.0103 | 865.83m | 1.1419 |
+| v_vbpc | 940.03m | 761.79m | 1.096 |
+| vctl | 290m | 290m | 290m |
+
+### pll_tuning
+
+| figure | tt | ss | ff |
+|---|---|---|---|
+| cduty_max | 50.678 | 50.923 | 51.094 |
+| cduty_min | 48.965 | 49.384 | 50.1 |
+| clk_ok_p0 | 1 | 1 | 1 |
+| clk_ok_p1 | 1 | 1 | 1 |
+| clk_ok_p2 | 1 | 1 | 1 |
+| clk_ok_p3 | 1 | 1 | 1 |
+| clk_ok_p4 | 1 | 1 | 1 |
+| clk_ok_p5 | 1 | 1 | 1 |
+| clk_ok_p6 | 1 | 1 | 1 |
+| clk_ok_p7 | 1 | 1 | 1 |
+| clk_ok_rail | 1 | 1 | 1 |
+| clk_ok_t100m | 1 | 1 | 1 |
+| clk_ok_t1g | 1 | 1 | 1 |
+| clk_ok_t500m | 1 | 1 | 1 |
+| duty_b1 | 50.639 | 50.605 | 50.625 |
+| duty_b2 | 50.484 | 50.716 | 50.788 |
+| duty_b3 | 50.5 | 50.833 | - |
+| duty_b4 | - | 50.923 | - |
+| duty_b5 | - | 50.599 | - |
+| duty_max | 50.678 | 50.923 | 50.861 |
+| duty_min | 50.454 | 50.466 | 50.597 |
+| duty_p0 | 50.413 | 50.425 | 50.518 |
+| duty_p1 | 50.639 | 50.605 | 50.625 |
+| duty_p2 | 50.484 | 50.716 | 50.788 |
+| duty_p3 | 50.5 | 50.833 | 50.919 |
+| duty_p4 | 50.45 | 50.923 | 51.094 |
+| duty_p5 | 49.894 | 50.599 | 50.527 |
+| duty_p6 | 49.453 | 50.162 | 50.331 |
+| duty_p7 | 49.246 | 49.85 | 50.213 |
+| duty_rail | 48.965 | 49.384 | 50.1 |
+| duty_t100m | 50.678 | 50.563 | 50.597 |
+| duty_t1g | 50.454 | 50.466 | 50.861 |
+| duty_t500m | 50.486 | 50.831 | 50.707 |
+| f_p0 | 52.151M | 70.95M | 52.805M |
+| f_p1 | 190.02M | 162.59M | 302.11M |
+| f_p2 | 473.31M | 321.41M | 761.66M |
+| f_p3 | 781.65M | 515.36M | 1.225G |
+| f_p4 | 1.1136G | 727.49M | 1.8791G |
+| f_p5 | 1.5592G | 964.47M | 2.643G |
+| f_p6 | 1.8139G | 1.1256G | 2.8239G |
+| f_p7 | 1.9097G | 1.2066G | 2.8937G |
+| f_rail | 2.0031G | 1.312G | 2.9502G |
+| f_t100m | 99.507M | 100.06M | 98.671M |
+| f_t1g | 1.0165G | 1.0263G | 1.0346G |
+| f_t500m | 518.32M | 513.71M | 558.53M |
+| fbc_min | 1 | 2 | 2 |
+| fbc_p1 | 2 | 2 | 2 |
+| fbc_p2 | 2 | 2 | 2 |
+| fbc_p3 | 2 | 2 | 2 |
+| fbc_p4 | 2 | 2 | 2 |
+| fbc_p5 | 2 | 2 | 2 |
+| fbc_p6 | 2 | 2 | 2 |
+| fbc_p7 | 2 | 2 | 2 |
+| fbc_rail | 2 | 2 | 2 |
+| fbc_t1g | 1 | 2 | 2 |
+| fbc_t500m | 2 | 2 | 2 |
+| fmax | 1.9097G | 1.2066G | 2.8937G |
+| fmin | 52.151M | 70.95M | 52.805M |
+| follow_max | 1 | 1 | 1 |
+| follow_min | 1 | 1 | 1 |
+| follow_p0 | 1 | 1 | 1 |
+| follow_p1 | 1 | 1 | 1 |
+| follow_p2 | 1 | 1 | 1 |
+| follow_p3 | 1 | 1 | 1 |
+| follow_p4 | 1 | 1 | 1 |
+| follow_p5 | 1 | 1 | 1 |
+| follow_p6 | 1 | 1 | 1 |
+| follow_p7 | 1 | 1 | 1 |
+| follow_rail | 1 | 1 | 1 |
+| follow_t100m | 1 | 1 | 1 |
+| follow_t1g | 1 | 1 | 1 |
+| follow_t500m | 1 | 1 | 1 |
+| fv_p0 | 52.151M | 70.949M | 52.805M |
+| fv_p1 | 184.52M | 159M | 297.55M |
+| fv_p2 | 464.76M | 313.28M | 748.1M |
+| fv_p3 | 766.01M | 501.58M | 1.2209G |
+| fv_p4 | 1.1077G | 707.22M | 1.8775G |
+| fv_p5 | 1.5563G | 948.68M | 2.643G |
+| fv_p6 | 1.8138G | 1.1203G | 2.8239G |
+| fv_p7 | 1.9097G | 1.2055G | 2.8937G |
+| fv_rail | 2.0031G | 1.312G | 2.9502G |
+| fv_t100m | 98.756M | 99.515M | 98.325M |
+| fv_t1g | 1.0022G | 1.0126G | 1.0302G |
+| fv_t500m | 508.8M | 500M | 549.22M |
+| n_p0 | 13 | 17 | 13 |
+| n_p1 | 40 | 40 | 40 |
+| n_p2 | 40 | 40 | 40 |
+| n_p3 | 40 | 40 | 40 |
+| n_p4 | 40 | 40 | 40 |
+| n_p5 | 40 | 40 | 40 |
+| n_p6 | 40 | 40 | 40 |
+| n_p7 | 40 | 40 | 40 |
+| n_rail | 40 | 40 | 40 |
+| n_t100m | 24 | 25 | 24 |
+| n_t1g | 40 | 40 | 40 |
+| n_t500m | 40 | 40 | 40 |
+| p_p0 | 184.83u | 197.16u | 218.53u |
+| p_p1 | 444.1u | 338.78u | 791.89u |
+| p_p2 | 1.0159m | 597.63u | 1.949m |
+| p_p3 | 1.674m | 928.32u | 3.181m |
+| p_p4 | 2.4124m | 1.305m | 5.0193m |
+| p_p5 | 3.438m | 1.7341m | 7.3185m |
+| p_p6 | 4.1045m | 2.0446m | 8.2387m |
+| p_p7 | 4.5192m | 2.2437m | 9.0818m |
+| p_rail | 5.806m | 2.8806m | 11.204m |
+| p_t100m | 271.87u | 241.65u | 316.22u |
+| p_t1g | 2.1928m | 1.8494m | 2.667m |
+| p_t500m | 1.11m | 925.64u | 1.4275m |
+| p_top | 4.5192m | 2.2437m | 9.0818m |
+| tmax_p0 | 50p | 50p | 50p |
+| tmax_p1 | 14.344p | 21.28p | 8.9114p |
+| tmax_p2 | 8.7031p | 13.291p | 5.4606p |
+| tmax_p3 | 6.0186p | 9.4267p | 3.5509p |
+| tmax_p4 | 4.2837p | 7.0273p | 2.5224p |
+| tmax_p5 | 3.6756p | 5.9508p | 2.3608p |
+| tmax_p6 | 3.491p | 5.5301p | 2.3038p |
+| tmax_p7 | 3.5899p | 5.7912p | 2.3991p |
+| tmax_rail | 3.4538p | 5.2613p | 2.3268p |
+| tmax_t100m | 36.129p | 41.929p | 22.405p |
+| tmax_t1g | 6.0186p | 5.9508p | 5.4606p |
+| tmax_t500m | 8.7031p | 13.291p | 8.9114p |
+| vctl_p0 | 290m | 290m | 290m |
+| vctl_p1 | 378.57m | 361.43m | 395.71m |
+| vctl_p2 | 467.14m | 432.86m | 501.43m |
+| vctl_p3 | 555.71m | 504.29m | 607.14m |
+| vctl_p4 | 644.29m | 575.71m | 712.86m |
+| vctl_p5 | 732.86m | 647.14m | 818.57m |
+| vctl_p6 | 821.43m | 718.57m | 924.29m |
+| vctl_p7 | 910m | 790m | 1.03 |
+| vctl_rail | 1.2 | 1.08 | 1.32 |
+| vctl_t100m | 335.63m | 320.38m | 329.04m |
+| vctl_t1g | 619.73m | 669.77m | 564.07m |
+| vctl_t500m | 480.1m | 503.81m | 455.23m |
 
 ### spo_cb
 

@@ -15,13 +15,13 @@ not met, with its best figure, is listed by `make unmet`.
 | row | requested | limit | tt schematic | tt extracted | ss schematic | ss extracted | ff schematic | ff extracted |
 |---|---|---|---|---|---|---|---|---|
 | supply | =1.8V | 1.62..1.98V | 1.8V (+100 %, PASS) | not measured | not measured | not measured | not measured | not measured |
-| vco_range | covers:100M..1GHz | covers:100M..1GHz | 40.898MHz, 1.8308GHz (+59 %, PASS) | 26.048MHz, 1.4492GHz (+45 %, PASS) | 37.568MHz, 1.3965GHz (+40 %, PASS) | 25.757MHz, 1.0819GHz (+8 %, PASS) | 47.743MHz, 2.4795GHz (+52 %, PASS) | 30.92MHz, 1.892GHz (+69 %, PASS) |
+| vco_range | covers:100M..1GHz | covers:100M..1GHz | 40.893MHz, 1.8342GHz (+59 %, PASS) | 26.049MHz, 1.4867GHz (+49 %, PASS); spread not measured | 37.567MHz, 1.4109GHz (+41 %, PASS) | 25.759MHz, 1.1663GHz (+17 %, PASS); spread not measured | 47.743MHz, 2.4842GHz (+52 %, PASS) | 30.92MHz, 1.892GHz (+69 %, PASS) **stale**; spread not measured |
 | reference | =50MHz | =50MHz | 50MHz (+0 %, PASS) | not measured | not measured | not measured | not measured | not measured |
-| power | <=4mW | <=4mW | 4.1369mW (-3 %, FAIL) | not measured | not measured | not measured | not measured | not measured |
+| power | <=4mW | <=4mW | 3.7559mW (+6 %, PASS) | not measured | not measured | not measured | not measured | not measured |
 | lock | <=5us | <=5us | 60ns (+99 %, PASS) | not measured | not measured | not measured | not measured | not measured |
-| spo | <=20ps | <=20ps | 19.64ps (+2 %, PASS) | not measured | not measured | not measured | not measured | not measured |
+| spo | <=20ps | <=20ps | 21.45ps (-7 %, FAIL) | not measured | not measured | not measured | not measured | not measured |
 | mismatch | <=2% | <=2% | 669.46m% (+67 %, PASS) | not measured | 637.76m% (+68 %, PASS) | not measured | 762.42m% (+62 %, PASS) | not measured |
-| duty | 48..52% | 48..52% | 49.521%, 50.673% (+66 %, PASS) | 47.967%, 48.761% (-2 %, FAIL) | 49.265%, 51.195% (+40 %, PASS) | 48.873%, 49.158% (+44 %, PASS) | 48.903%, 50.995% (+45 %, PASS) | 48.233%, 48.609% (+12 %, PASS) |
+| duty | 48..52% | 48..52% | 49.855%, 50.949% (+53 %, PASS) | 48.613%, 49.085% (+31 %, PASS); spread not measured | 49.641%, 51.419% (+29 %, PASS) | 48.798%, 49.175% (+40 %, PASS); spread not measured | 49.215%, 50.907% (+55 %, PASS) | 48.233%, 48.609% (+12 %, PASS) **stale**; spread not measured |
 | trim_cover | >=1 | >=1 | 1.1761 (+18 %, PASS) | not measured | 1.2188 (+22 %, PASS) | not measured | 1.2016 (+20 %, PASS) | not measured |
 
 ## Design rows (no requested figure: the limit's source is given in spec/spec.tcl)
@@ -29,22 +29,25 @@ not met, with its best figure, is listed by `make unmet`.
 | row | requested | limit | tt schematic | tt extracted | ss schematic | ss extracted | ff schematic | ff extracted |
 |---|---|---|---|---|---|---|---|---|
 | bias_startup | - | >=1 | 1 (+0 %, PASS) | not measured | 1 (+0 %, PASS) | not measured | 1 (+0 %, PASS) | not measured |
+| clk_duty | - | 48..52% | 50.471%, 52.049% (-2 %, FAIL) | 48.16%, 49.085% (+8 %, PASS); spread not measured | 50.456%, 56.94% (-247 %, FAIL) | 48.649%, 50.456% (+32 %, PASS); spread not measured | 50.576%, 51.825% (+9 %, PASS) | no figure (FAIL) **stale**; spread not measured |
+| clk_follows | - | 999m..1.001 | 1, 1 (+100 %, PASS) | 1, 1 (+100 %, PASS); spread not measured | 1, 1 (+100 %, PASS) | 1, 1 (+100 %, PASS); spread not measured | 1, 1 (+100 %, PASS) | no figure (FAIL) **stale**; spread not measured |
 | cp_code_current | - | 600m..1.4 | 986.57m, 980.45m, 977.62m, 975.88m, 974.65m, 973.72m, 972.97m, 972.34m, 971.79m, 971.3m, 970.85m, 970.42m, 970.02m, 969.63m, 969.24m, 965.06m, 954.86m, 950.69m, 948.42m, 947.01m, 946.05m, 945.34m, 944.8m, 944.35m, 943.97m, 943.62m, 943.28m, 942.95m, 942.61m, 942.24m (+86 %, PASS) | not measured | 1.0218, 1.0062, 1.0006, 997.72m, 995.88m, 994.54m, 993.48m, 992.57m, 991.72m, 990.91m, 990.07m, 989.18m, 988.19m, 987.06m, 985.74m, 1.0051, 984.43m, 976.78m, 972.73m, 970.17m, 968.36m, 966.94m, 965.71m, 964.56m, 963.38m, 962.06m, 960.5m, 958.54m, 955.98m, 952.57m (+88 %, PASS) | not measured | 1.065, 1.0566, 1.0522, 1.0493, 1.0473, 1.0457, 1.0444, 1.0433, 1.0424, 1.0416, 1.041, 1.0403, 1.0398, 1.0393, 1.0388, 1.0408, 1.0281, 1.0225, 1.0193, 1.0172, 1.0157, 1.0146, 1.0138, 1.0131, 1.0125, 1.012, 1.0116, 1.0112, 1.0109, 1.0106 (+84 %, PASS) | not measured |
 | cp_current | - | 9.6u..22.4uA | 15.557uA, 15.117uA (+86 %, PASS) | not measured | 15.881uA, 15.451uA (+91 %, PASS) | not measured | 16.694uA, 16.221uA (+89 %, PASS) | not measured |
 | cp_dac_monotonic | - | >=1 | 1 (+0 %, PASS) | not measured | 1 (+0 %, PASS) | not measured | 1 (+0 %, PASS) | not measured |
 | divider | - | >=1 | 1, 1 (+0 %, PASS) | not measured | 1, 1 (+0 %, PASS) | not measured | 1, 1 (+0 %, PASS) | not measured |
-| lock_duty | - | 48..52% | 50.129% (+94 %, PASS) | not measured | not measured | not measured | not measured | not measured |
+| fb_follows | - | >=1 | 1 (+0 %, PASS) | 0 (-100 %, FAIL); spread not measured | 2 (+100 %, PASS) | 0 (-100 %, FAIL); spread not measured | 2 (+100 %, PASS) | no figure (FAIL) **stale**; spread not measured |
+| lock_duty | - | 48..52% | 50.906% (+55 %, PASS) | not measured | not measured | not measured | not measured | not measured |
 | pfd_dead_zone | - | >=500m | 1.0419 (+108 %, PASS) | not measured | 749.5m (+50 %, PASS) | not measured | 1.044 (+109 %, PASS) | not measured |
 | pfd_transfer | - | <=20m | 875.5u (+96 %, PASS) | not measured | 1.3803m (+93 %, PASS) | not measured | 700.1u (+96 %, PASS) | not measured |
 | pull_in | - | >=1 | not measured (short form) | not measured | not measured | not measured | not measured | not measured |
-| ring_stage_pex | - | 700m..1.3 | 1 (+100 %, PASS) | 896.92m (+66 %, PASS) | n/a | n/a | n/a | n/a |
-| spo_cb | - | <=20ps | 10.523ps (+47 %, PASS) | not measured | 46.721ps (-134 %, FAIL) | not measured | 35.792ps (-79 %, FAIL) | not measured |
-| spo_mc | - | <=20ps | 55.076ps (-175 %, FAIL) | not measured | n/a | n/a | n/a | n/a |
+| ring_stage_pex | - | 700m..1.3 | 1 (+100 %, PASS) | 896.94m (+66 %, PASS); spread not measured | n/a | n/a | n/a | n/a |
+| spo_cb | - | <=20ps | 10.467ps (+48 %, PASS) | not measured | 46.515ps (-133 %, FAIL) | not measured | 35.749ps (-79 %, FAIL) | not measured |
+| spo_mc | - | <=20ps | 55.01ps (-175 %, FAIL) | not measured | n/a | n/a | n/a | n/a |
 | vco_monotonic | - | >=1 | 1, 1 (+0 %, PASS) | not measured | 1, 1 (+0 %, PASS) | not measured | 1, 1 (+0 %, PASS) | not measured |
 | vco_oscillates | - | >=1 | 1 (+0 %, PASS) | not measured | 1 (+0 %, PASS) | not measured | 1 (+0 %, PASS) | not measured |
-| vco_power | - | <=4mW | 3.5935mW (+10 %, PASS) | not measured | 2.9101mW (+27 %, PASS) | not measured | 4.4252mW (-11 %, FAIL) | not measured |
+| vco_power | - | <=4mW | 3.2223mW (+19 %, PASS) | not measured | 2.6318mW (+34 %, PASS) | not measured | 3.8818mW (+3 %, PASS) | not measured |
 | vco_startup | - | >=1 | 1 (+0 %, PASS) | not measured | 1 (+0 %, PASS) | not measured | 1 (+0 %, PASS) | not measured |
-| vic_linearity | - | 600m..1.6 | 336.55m, 1.3517 (-53 %, FAIL) | not measured | 414.01m, 1.2976 (-37 %, FAIL) | not measured | 145.98m, 1.6106 (-91 %, FAIL) | not measured |
+| vic_linearity | - | 600m..1.6 | 334.65m, 1.3827 (-53 %, FAIL) | not measured | 414.01m, 1.2976 (-37 %, FAIL) | not measured | 145.98m, 1.6106 (-91 %, FAIL) | not measured |
 
 ## Over the PVT matrix: the worst point of each row
 
@@ -57,9 +60,9 @@ unmet list (`make unmet`).
 
 | row | limit | tt | ss | ff | worst over the matrix | at | margin | points measured | failing |
 |---|---|---|---|---|---|---|---|---|---|
-| vco_range | covers:100M..1GHz | 40.898MHz, 1.8308GHz (PASS) | 37.568MHz, 1.3965GHz (PASS) | 47.743MHz, 2.4795GHz (PASS) | 57.933MHz, 1.0929GHz (PASS) | fs_m40_lo | +9 % | 51/51 | 0 |
+| vco_range | covers:100M..1GHz | 40.893MHz, 1.8342GHz (PASS) | 37.567MHz, 1.4109GHz (PASS) | 47.743MHz, 2.4842GHz (PASS) | 57.914MHz, 1.0908GHz (PASS) | fs_m40_lo | +9 % | 51/51 | 0 |
 | mismatch | <=2% | 669.46m% (PASS) | 637.76m% (PASS) | 762.42m% (PASS) | 183.5% (FAIL) | fs_m40_lo | -9075 % | 51/51 | 6 |
-| duty | 48..52% | least margin 50.673% (PASS) | least margin 51.195% (PASS) | least margin 48.903% (PASS) | least margin 46.012% (FAIL) | ss_m40_lo | -99 % | 51/51 | 14 |
+| duty | 48..52% | least margin 50.949% (PASS) | least margin 51.419% (PASS) | least margin 50.907% (PASS) | least margin 47.167% (FAIL) | fs_m40_lo | -42 % | 51/51 | 3 |
 | trim_cover | >=1 | 1.1761 (PASS) | 1.2188 (PASS) | 1.2016 (PASS) | 4.3754m (FAIL) | tt_m40_lo | -100 % | 51/51 | 13 |
 | bias_startup | >=1 | 1 (PASS) | 1 (PASS) | 1 (PASS) | 0 (FAIL) | tt_m40_lo | -100 % | 51/51 | 4 |
 | cp_code_current | 600m..1.4 | least margin 942.24m (PASS) | least margin 952.57m (PASS) | least margin 1.065 (PASS) | least margin 2.0674 (FAIL) | ff_125_hi | -167 % | 51/51 | 15 |
@@ -70,35 +73,94 @@ unmet list (`make unmet`).
 | pfd_transfer | <=20m | 875.5u (PASS) | 1.3803m (PASS) | 700.1u (PASS) | 950.3m (FAIL) | ff_125_hi | -4651 % | 51/51 | 2 |
 | vco_monotonic | >=1 | least margin 1 (PASS) | least margin 1 (PASS) | least margin 1 (PASS) | least margin 1 (PASS) | tt_m40_lo | +0 % | 51/51 | 0 |
 | vco_oscillates | >=1 | 1 (PASS) | 1 (PASS) | 1 (PASS) | 0 (FAIL) | tt_m40_lo | -100 % | 51/51 | 4 |
-| vco_power | <=4mW | 3.5935mW (PASS) | 2.9101mW (PASS) | 4.4252mW (FAIL) | 4.7723mW (FAIL) | ff_125_hi | -19 % | 51/51 | 17 |
+| vco_power | <=4mW | 3.2223mW (PASS) | 2.6318mW (PASS) | 3.8818mW (PASS) | 4.074mW (FAIL) | ff_125_hi | -2 % | 51/51 | 4 |
 | vco_startup | >=1 | 1 (PASS) | 1 (PASS) | 1 (PASS) | 1 (PASS) | tt_m40_lo | +0 % | 51/51 | 0 |
-| vic_linearity | 600m..1.6 | least margin 336.55m (FAIL) | least margin 414.01m (FAIL) | least margin 145.98m (FAIL) | least margin 96.616m (FAIL) | fs_m40_hi | -101 % | 51/51 | 50 |
+| vic_linearity | 600m..1.6 | least margin 334.65m (FAIL) | least margin 414.01m (FAIL) | least margin 145.98m (FAIL) | least margin 96.616m (FAIL) | fs_m40_hi | -101 % | 51/51 | 50 |
 
 Provenance of the matrix's committed results, per bench:
 
 | bench | fresh | stale | missing | made (UTC) | commits | run time (s, sum) |
 |---|---|---|---|---|---|---|
-| bias | 51 | 0 | 0 | 2026-12-18T03:12:31Z .. 2026-12-18T03:13:12Z | d64705c98d75+dirty | 53 |
-| vco_tuning | 51 | 0 | 0 | 2026-12-18T03:51:45Z .. 2026-12-18T04:09:33Z | 2d2b90589632+dirty, a4151d226abf+dirty | 4068 |
-| vic_iv | 51 | 0 | 0 | 2026-12-18T04:23:47Z .. 2026-12-18T04:24:27Z | 4188d1ca3494+dirty | 68 |
-| cp_iv | 51 | 0 | 0 | 2026-12-18T04:25:04Z .. 2026-12-18T04:48:00Z | 4188d1ca3494+dirty, d9ff9961cbfa+dirty | 3603 |
-| pfd | 51 | 0 | 0 | 2026-12-18T04:48:21Z .. 2026-12-18T04:51:33Z | d9ff9961cbfa+dirty | 1328 |
-| cp_deadzone | 51 | 0 | 0 | 2026-12-18T04:55:00Z .. 2026-12-18T04:58:46Z | d9ff9961cbfa+dirty | 1524 |
-| vco_startup | 51 | 0 | 0 | 2026-12-18T05:23:12Z .. 2026-12-18T05:26:23Z | eae580d9cad0 | 1095 |
-| divider | 51 | 0 | 0 | 2026-12-18T05:32:14Z .. 2026-12-18T05:41:47Z | eae580d9cad0 | 4227 |
-| cp_mc | 51 | 0 | 0 | 2026-12-18T05:05:11Z .. 2026-12-18T05:12:17Z | cf6b4403423d+dirty, d9ff9961cbfa+dirty | 3057 |
-| duty | 51 | 0 | 0 | 2026-12-18T05:59:36Z .. 2026-12-18T11:37:01Z | 103b9c5c3b59+dirty, 4fc31759d1a6, 7fa52b54ed19, 7fa52b54ed19+dirty, a7ec3051169a, a7ec3051169a+dirty, cb1236ef03c4, eae580d9cad0+dirty | 25476 |
+| bias | 51 | 0 | 0 | 2026-12-18T22:22:11Z .. 2026-12-18T22:22:16Z | 2f4a396f6ce7+dirty | 14 |
+| vco_tuning | 51 | 0 | 0 | 2026-12-18T22:22:24Z .. 2026-12-18T22:24:16Z | 2f4a396f6ce7+dirty | 553 |
+| vic_iv | 51 | 0 | 0 | 2026-12-18T22:24:03Z .. 2026-12-18T23:17:16Z | 2f4a396f6ce7+dirty, c389801733dc | 51 |
+| cp_iv | 51 | 0 | 0 | 2026-12-18T22:24:25Z .. 2026-12-18T22:29:14Z | 2f4a396f6ce7+dirty | 1381 |
+| pfd | 51 | 0 | 0 | 2026-12-18T22:28:40Z .. 2026-12-18T22:30:32Z | 2f4a396f6ce7+dirty | 467 |
+| cp_deadzone | 51 | 0 | 0 | 2026-12-18T22:30:34Z .. 2026-12-18T22:33:03Z | 12f52e2674cd, 12f52e2674cd+dirty, 2f4a396f6ce7+dirty | 731 |
+| vco_startup | 51 | 0 | 0 | 2026-12-18T22:33:01Z .. 2026-12-18T22:35:48Z | 12f52e2674cd+dirty | 803 |
+| divider | 51 | 0 | 0 | 2026-12-18T22:36:12Z .. 2026-12-18T22:43:18Z | 12f52e2674cd+dirty, 808dfce94f91, 9b401dfaa2a6 | 2220 |
+| cp_mc | 51 | 0 | 0 | 2026-12-18T22:43:41Z .. 2026-12-18T22:51:01Z | 9b401dfaa2a6 | 2284 |
+| duty | 51 | 0 | 0 | 2026-12-18T22:52:10Z .. 2026-12-18T23:22:07Z | 9b401dfaa2a6, 9b401dfaa2a6+dirty, c389801733dc | 8473 |
 
 ## Provenance of the results
 
 | result | form | made (UTC) | commit | simulator | run time | state |
 |---|---|---|---|---|---|---|
-| `sky130/faults/dly_short.fault` (caught) | short | 2026-12-18T04:28:50Z | 4188d1ca3494+dirty | ngspice-45 | - | fresh |
-| `sky130/faults/dn_half.fault` (caught) | short | 2026-12-18T04:27:33Z | 4188d1ca3494+dirty | ngspice-45 | - | fresh |
-| `sky130/faults/dn_half_cb.fault` (caught) | short | 2026-12-18T04:53:58Z | d9ff9961cbfa+dirty | ngspice-45 | - | fresh |
-| `sky130/faults/dn_half_loop.fault` (caught) | short | 2026-12-18T04:39:36Z | d9ff9961cbfa+dirty | ngspice-45 | - | fresh |
-| `sky130/faults/r1_open.fault` (caught) | short | 2026-12-18T04:19:33Z | 4188d1ca3494+dirty | ngspice-45 | - | fresh |
-| (no committed result) | | | | | | |
+| `sky130/ff/extracted/divider.meas` | short | 2026-12-20T07:32:35Z | 04f4238f4165+dirty | ngspice-45 | 220 s | fresh |
+| `sky130/ff/extracted/pll_tuning.meas` | full | 2026-12-18T11:43:04Z | a7ec3051169a+dirty | ngspice-45 | 3685 s | stale |
+| `sky130/ff/schematic/bias.meas` | short | 2026-12-18T22:05:20Z | 2f4a396f6ce7+dirty | ngspice-45 | 1 s | fresh |
+| `sky130/ff/schematic/cp_deadzone.meas` | short | 2026-12-18T22:05:25Z | 2f4a396f6ce7+dirty | ngspice-45 | 12 s | fresh |
+| `sky130/ff/schematic/cp_iv.meas` | short | 2026-12-18T22:06:19Z | 2f4a396f6ce7+dirty | ngspice-45 | 83 s | fresh |
+| `sky130/ff/schematic/cp_mc.meas` | short | 2026-12-18T22:05:43Z | 2f4a396f6ce7+dirty | ngspice-45 | 46 s | fresh |
+| `sky130/ff/schematic/device_char.meas` | short | 2026-12-18T22:04:55Z | 2f4a396f6ce7+dirty | ngspice-45 | 0 s | fresh |
+| `sky130/ff/schematic/divider.meas` | short | 2026-12-18T22:06:11Z | 2f4a396f6ce7+dirty | ngspice-45 | 35 s | fresh |
+| `sky130/ff/schematic/duty.meas` | short | 2026-12-18T22:22:10Z | 2f4a396f6ce7+dirty | ngspice-45 | 950 s | fresh |
+| `sky130/ff/schematic/inv_delay.meas` | short | 2026-12-18T22:04:56Z | 2f4a396f6ce7+dirty | ngspice-45 | 1 s | fresh |
+| `sky130/ff/schematic/pfd.meas` | short | 2026-12-18T22:05:13Z | 2f4a396f6ce7+dirty | ngspice-45 | 14 s | fresh |
+| `sky130/ff/schematic/pll_op.meas` | full | 2026-12-20T08:11:59Z | 04f4238f4165+dirty | ngspice-45 | 503 s | fresh |
+| `sky130/ff/schematic/pll_tuning.meas` | full | 2026-12-20T09:24:44Z | bb5311ce43bf+dirty | ngspice-45 | 4364 s | fresh |
+| `sky130/ff/schematic/spo_cb.meas` | short | 2026-12-18T22:05:56Z | 2f4a396f6ce7+dirty | ngspice-45 | 14 s | fresh |
+| `sky130/ff/schematic/vco_startup.meas` | short | 2026-12-18T22:05:42Z | 2f4a396f6ce7+dirty | ngspice-45 | 17 s | fresh |
+| `sky130/ff/schematic/vco_tuning.meas` | short | 2026-12-18T22:05:37Z | 2f4a396f6ce7+dirty | ngspice-45 | 17 s | fresh |
+| `sky130/ff/schematic/vic_iv.meas` | short | 2026-12-18T22:06:20Z | 2f4a396f6ce7+dirty | ngspice-45 | 1 s | fresh |
+| `sky130/ss/extracted/divider.meas` | short | 2026-12-20T07:28:55Z | 04f4238f4165+dirty | ngspice-45 | 137 s | fresh |
+| `sky130/ss/extracted/pll_tuning.meas` | full | 2026-12-20T09:10:39Z | bb5311ce43bf | ngspice-45 | 3421 s | fresh |
+| `sky130/ss/schematic/bias.meas` | short | 2026-12-18T22:04:44Z | 2f4a396f6ce7+dirty | ngspice-45 | 1 s | fresh |
+| `sky130/ss/schematic/cp_deadzone.meas` | short | 2026-12-18T22:04:57Z | 2f4a396f6ce7+dirty | ngspice-45 | 13 s | fresh |
+| `sky130/ss/schematic/cp_iv.meas` | short | 2026-12-18T22:04:45Z | 2f4a396f6ce7+dirty | ngspice-45 | 20 s | fresh |
+| `sky130/ss/schematic/cp_mc.meas` | short | 2026-12-18T22:04:59Z | 2f4a396f6ce7+dirty | ngspice-45 | 28 s | fresh |
+| `sky130/ss/schematic/device_char.meas` | short | 2026-12-18T22:04:24Z | 2f4a396f6ce7+dirty | ngspice-45 | 0 s | fresh |
+| `sky130/ss/schematic/divider.meas` | short | 2026-12-18T22:05:19Z | 2f4a396f6ce7+dirty | ngspice-45 | 25 s | fresh |
+| `sky130/ss/schematic/duty.meas` | short | 2026-12-18T22:07:27Z | 2f4a396f6ce7+dirty | ngspice-45 | 74 s | fresh |
+| `sky130/ss/schematic/inv_delay.meas` | short | 2026-12-18T22:04:25Z | 2f4a396f6ce7+dirty | ngspice-45 | 0 s | fresh |
+| `sky130/ss/schematic/pfd.meas` | short | 2026-12-18T22:04:44Z | 2f4a396f6ce7+dirty | ngspice-45 | 12 s | fresh |
+| `sky130/ss/schematic/pll_op.meas` | full | 2026-12-20T07:49:47Z | 04f4238f4165+dirty | ngspice-45 | 10 s | fresh |
+| `sky130/ss/schematic/pll_tuning.meas` | full | 2026-12-20T08:13:37Z | 04f4238f4165+dirty | ngspice-45 | 1430 s | fresh |
+| `sky130/ss/schematic/spo_cb.meas` | short | 2026-12-18T22:06:22Z | 2f4a396f6ce7+dirty | ngspice-45 | 9 s | fresh |
+| `sky130/ss/schematic/vco_startup.meas` | short | 2026-12-18T22:04:54Z | 2f4a396f6ce7+dirty | ngspice-45 | 9 s | fresh |
+| `sky130/ss/schematic/vco_tuning.meas` | short | 2026-12-18T22:04:55Z | 2f4a396f6ce7+dirty | ngspice-45 | 10 s | fresh |
+| `sky130/ss/schematic/vic_iv.meas` | short | 2026-12-18T22:06:13Z | 2f4a396f6ce7+dirty | ngspice-45 | 1 s | fresh |
+| `sky130/tt/extracted/cell_cp_unit.meas` | short | 2026-12-18T23:23:38Z | c389801733dc | ngspice-45 | 4 s | fresh |
+| `sky130/tt/extracted/cell_delay_stage.meas` | short | 2026-12-18T23:23:51Z | c389801733dc | ngspice-45 | 11 s | fresh |
+| `sky130/tt/extracted/cell_dff.meas` | short | 2026-12-18T23:23:35Z | c389801733dc | ngspice-45 | 1 s | fresh |
+| `sky130/tt/extracted/divider.meas` | short | 2026-12-20T07:26:37Z | 04f4238f4165+dirty | ngspice-45 | 158 s | fresh |
+| `sky130/tt/extracted/inv_delay.meas` | short | 2026-12-18T23:23:01Z | c389801733dc | ngspice-45 | 1 s | fresh |
+| `sky130/tt/extracted/pll_tuning.meas` | full | 2026-12-20T08:30:32Z | 04f4238f4165+dirty | ngspice-45 | 3994 s | fresh |
+| `sky130/tt/schematic/bias.meas` | short | 2026-12-18T22:03:58Z | 2f4a396f6ce7+dirty | ngspice-45 | 0 s | fresh |
+| `sky130/tt/schematic/cell_cp_unit.meas` | short | 2026-12-18T23:23:34Z | c389801733dc | ngspice-45 | 1 s | fresh |
+| `sky130/tt/schematic/cell_delay_stage.meas` | short | 2026-12-18T23:23:39Z | c389801733dc | ngspice-45 | 8 s | fresh |
+| `sky130/tt/schematic/cell_dff.meas` | short | 2026-12-18T23:23:33Z | c389801733dc | ngspice-45 | 1 s | fresh |
+| `sky130/tt/schematic/cp_deadzone.meas` | short | 2026-12-18T22:04:13Z | 2f4a396f6ce7+dirty | ngspice-45 | 16 s | fresh |
+| `sky130/tt/schematic/cp_iv.meas` | short | 2026-12-18T22:04:31Z | 2f4a396f6ce7+dirty | ngspice-45 | 34 s | fresh |
+| `sky130/tt/schematic/cp_mc.meas` | short | 2026-12-18T22:04:20Z | 2f4a396f6ce7+dirty | ngspice-45 | 23 s | fresh |
+| `sky130/tt/schematic/device_char.meas` | short | 2026-12-18T22:03:57Z | 2f4a396f6ce7+dirty | ngspice-45 | 0 s | fresh |
+| `sky130/tt/schematic/divider.meas` | short | 2026-12-18T22:04:44Z | 2f4a396f6ce7+dirty | ngspice-45 | 30 s | fresh |
+| `sky130/tt/schematic/duty.meas` | short | 2026-12-18T22:06:13Z | 2f4a396f6ce7+dirty | ngspice-45 | 120 s | fresh |
+| `sky130/tt/schematic/inv_delay.meas` | short | 2026-12-18T23:23:00Z | c389801733dc | ngspice-45 | 0 s | fresh |
+| `sky130/tt/schematic/pfd.meas` | short | 2026-12-18T22:04:13Z | 2f4a396f6ce7+dirty | ngspice-45 | 16 s | fresh |
+| `sky130/tt/schematic/pll_lock.meas` | short | 2026-12-18T22:13:11Z | 2f4a396f6ce7+dirty | ngspice-45 | 447 s | fresh |
+| `sky130/tt/schematic/pll_mc.meas` | short | 2026-12-18T22:10:32Z | 2f4a396f6ce7+dirty | ngspice-45 | 276 s | fresh |
+| `sky130/tt/schematic/pll_op.meas` | full | 2026-12-20T07:41:07Z | 04f4238f4165+dirty | ngspice-45 | 20 s | fresh |
+| `sky130/tt/schematic/pll_tuning.meas` | full | 2026-12-20T08:03:35Z | 04f4238f4165+dirty | ngspice-45 | 1348 s | fresh |
+| `sky130/tt/schematic/spo_cb.meas` | short | 2026-12-18T22:04:32Z | 2f4a396f6ce7+dirty | ngspice-45 | 11 s | fresh |
+| `sky130/tt/schematic/vco_startup.meas` | short | 2026-12-18T22:04:24Z | 2f4a396f6ce7+dirty | ngspice-45 | 13 s | fresh |
+| `sky130/tt/schematic/vco_tuning.meas` | short | 2026-12-18T22:04:11Z | 2f4a396f6ce7+dirty | ngspice-45 | 12 s | fresh |
+| `sky130/tt/schematic/vic_iv.meas` | short | 2026-12-18T22:06:12Z | 2f4a396f6ce7+dirty | ngspice-45 | 1 s | fresh |
+| `sky130/faults/dly_short.fault` (caught) | short | 2026-12-18T23:24:21Z | c389801733dc+dirty | ngspice-45 | - | fresh |
+| `sky130/faults/dn_half.fault` (caught) | short | 2026-12-18T23:24:13Z | c389801733dc+dirty | ngspice-45 | - | fresh |
+| `sky130/faults/dn_half_cb.fault` (caught) | short | 2026-12-18T23:48:25Z | bb6956b96456+dirty | ngspice-45 | - | fresh |
+| `sky130/faults/dn_half_loop.fault` (MISSED) | short | 2026-12-18T23:41:29Z | c389801733dc+dirty | ngspice-45 | - | fresh |
+| `sky130/faults/r1_open.fault` (caught) | short | 2026-12-18T23:33:11Z | c389801733dc+dirty | ngspice-45 | - | fresh |
 
 ## Every measured figure (schematic view)
 
@@ -472,27 +534,27 @@ Provenance of the matrix's committed results, per bench:
 | figure | tt | ss | ff |
 |---|---|---|---|
 | div_out_ok | 1 | 1 | 1 |
-| duty_div1 | 50.673 | 49.265 | 50.995 |
-| duty_div16 | 49.904 | 50.072 | 49.889 |
-| duty_div2 | 49.521 | 50.023 | 48.903 |
-| duty_div32 | 49.956 | 49.921 | 49.949 |
-| duty_div4 | 49.738 | 50.614 | 49.475 |
-| duty_div8 | 49.909 | 50.24 | 49.834 |
-| duty_max | 50.673 | 51.195 | 50.995 |
-| duty_min | 49.521 | 49.265 | 48.903 |
-| duty_q_100m | 50.442 | 50.562 | 50.547 |
-| duty_q_1g | 50.245 | 50.882 | 50.132 |
-| duty_q_500m | 50.334 | 51.195 | 50.309 |
-| f_q_100m | 73.469M | 87.588M | 58.167M |
-| f_q_1g | 1.0017G | 1.0172G | 991.74M |
-| f_q_500m | 497.01M | 489.26M | 469.71M |
-| p_vco_path | 3.5935m | 2.9101m | 4.4252m |
-| r_out_1 | 1.0019 | 1.0054 | 1.0027 |
-| r_out_16 | 16.006 | 15.971 | 15.962 |
-| r_out_2 | 1.9955 | 1.9932 | 1.9991 |
-| r_out_32 | 31.97 | 31.974 | 31.978 |
-| r_out_4 | 3.9909 | 4.0049 | 3.9967 |
-| r_out_8 | 8.0033 | 8.0189 | 8.0007 |
+| duty_div1 | 50.283 | 49.641 | 50.907 |
+| duty_div16 | 49.937 | 50.072 | 49.879 |
+| duty_div2 | 50.002 | 51.338 | 49.215 |
+| duty_div32 | 49.932 | 49.943 | 49.958 |
+| duty_div4 | 49.855 | 50.422 | 49.779 |
+| duty_div8 | 49.913 | 50.26 | 49.824 |
+| duty_max | 50.949 | 51.419 | 50.907 |
+| duty_min | 49.855 | 49.641 | 49.215 |
+| duty_q_100m | 50.492 | 50.479 | 50.592 |
+| duty_q_1g | 50.949 | 51.419 | 50.867 |
+| duty_q_500m | 50.577 | 50.713 | 50.441 |
+| f_q_100m | 74.688M | 87.542M | 58.237M |
+| f_q_1g | 1.0038G | 1.0127G | 1.0017G |
+| f_q_500m | 496.86M | 491.28M | 468.55M |
+| p_vco_path | 3.2223m | 2.6318m | 3.8818m |
+| r_out_1 | 992.73m | 1.0005 | 1.0034 |
+| r_out_16 | 15.963 | 16.012 | 16.003 |
+| r_out_2 | 2.0068 | 2.0099 | 1.9964 |
+| r_out_32 | 32.006 | 31.993 | 31.937 |
+| r_out_4 | 4.0094 | 3.9936 | 3.9996 |
+| r_out_8 | 8.0049 | 8.0215 | 8.0039 |
 
 ### inv_delay
 
@@ -531,13 +593,13 @@ Provenance of the matrix's committed results, per bench:
 
 | figure | tt | ss | ff |
 |---|---|---|---|
-| duty_clk | 50.129 | - | - |
-| f_pre1_n20 | 1.0465G | - | - |
-| f_pre2_n20 | 1.0013G | - | - |
-| f_pre3_n20 | 999.93M | - | - |
+| duty_clk | 50.906 | - | - |
+| f_pre1_n20 | 1.0516G | - | - |
+| f_pre2_n20 | 998.5M | - | - |
+| f_pre3_n20 | 1.0001G | - | - |
 | fb_mean | 50.001M | - | - |
 | fref_lock | 50M | - | - |
-| fref_n20 | 49.999M | - | - |
+| fref_n20 | 50M | - | - |
 | locked_n20 | 1 | - | - |
 | mm_after | -77.205m | - | - |
 | mm_code0 | 7.4663 | - | - |
@@ -548,140 +610,245 @@ Provenance of the matrix's committed results, per bench:
 | mm_code5 | -77.205m | - | - |
 | mm_code6 | -1.5199 | - | - |
 | mm_code7 | -2.9417 | - | - |
-| p_total | 4.1369m | - | - |
+| p_total | 3.7559m | - | - |
 | slips_n20 | 0 | - | - |
-| spo_abs_trim | 19.64p | - | - |
-| spo_drift_n20 | 40f | - | - |
-| spo_n20 | -19.64p | - | - |
+| spo_abs_trim | 21.45p | - | - |
+| spo_drift_n20 | -5.78p | - | - |
+| spo_n20 | -21.45p | - | - |
 | t_lock_max | 60n | - | - |
 | t_lock_n20 | 60n | - | - |
 | trim_code | 5 | - | - |
-| vctl_n20 | 950.09m | - | - |
+| vctl_n20 | 950.93m | - | - |
 | vdd | 1.8 | - | - |
-| vpre_n20 | 949.59m | - | - |
+| vpre_n20 | 950.49m | - | - |
 
 ### pll_mc
 
 | figure | tt | ss | ff |
 |---|---|---|---|
 | runs | 30 | - | - |
-| spo_after_abs_max | 55.076p | - | - |
-| spo_after_mean | -15.787p | - | - |
-| spo_after_r0 | -21.942p | - | - |
-| spo_after_r1 | 3.1812p | - | - |
-| spo_after_r10 | -55.076p | - | - |
-| spo_after_r11 | -3.876p | - | - |
-| spo_after_r12 | 3.5353p | - | - |
-| spo_after_r13 | -22.622p | - | - |
-| spo_after_r14 | 15.341p | - | - |
-| spo_after_r15 | -18.847p | - | - |
-| spo_after_r16 | -17.185p | - | - |
-| spo_after_r17 | 4.9935p | - | - |
-| spo_after_r18 | -15.223p | - | - |
-| spo_after_r19 | -4.6758p | - | - |
-| spo_after_r2 | -23.714p | - | - |
-| spo_after_r20 | -4.5561p | - | - |
-| spo_after_r21 | -29.325p | - | - |
-| spo_after_r22 | -12.648p | - | - |
-| spo_after_r23 | -18.786p | - | - |
-| spo_after_r24 | -13.197p | - | - |
-| spo_after_r25 | -7.9961p | - | - |
-| spo_after_r26 | -3.4192p | - | - |
-| spo_after_r27 | -10.748p | - | - |
-| spo_after_r28 | -13.151p | - | - |
-| spo_after_r29 | -29.479p | - | - |
-| spo_after_r3 | -15.422p | - | - |
-| spo_after_r4 | 15.399p | - | - |
-| spo_after_r5 | -43.604p | - | - |
-| spo_after_r6 | -46.502p | - | - |
-| spo_after_r7 | -14.68p | - | - |
-| spo_after_r8 | -33.771p | - | - |
-| spo_after_r9 | -35.62p | - | - |
-| spo_after_sigma | 16.896p | - | - |
-| spo_before_abs_max | 59.261p | - | - |
-| spo_before_mean | -24.374p | - | - |
-| spo_before_r0 | -25.959p | - | - |
-| spo_before_r1 | -10.445p | - | - |
-| spo_before_r10 | -59.261p | - | - |
-| spo_before_r11 | -13.896p | - | - |
-| spo_before_r12 | -4.8069p | - | - |
-| spo_before_r13 | -26.988p | - | - |
-| spo_before_r14 | 6.6486p | - | - |
-| spo_before_r15 | -24.199p | - | - |
-| spo_before_r16 | -25.26p | - | - |
-| spo_before_r17 | -4.3531p | - | - |
-| spo_before_r18 | -24.01p | - | - |
-| spo_before_r19 | -12.976p | - | - |
-| spo_before_r2 | -30.764p | - | - |
-| spo_before_r20 | -13.352p | - | - |
-| spo_before_r21 | -38.123p | - | - |
-| spo_before_r22 | -21.609p | - | - |
-| spo_before_r23 | -29.684p | - | - |
-| spo_before_r24 | -20.406p | - | - |
-| spo_before_r25 | -16.504p | - | - |
-| spo_before_r26 | -14.027p | - | - |
-| spo_before_r27 | -20.309p | - | - |
-| spo_before_r28 | -20.478p | - | - |
-| spo_before_r29 | -39.867p | - | - |
-| spo_before_r3 | -24.505p | - | - |
-| spo_before_r4 | 6.8992p | - | - |
-| spo_before_r5 | -50.037p | - | - |
-| spo_before_r6 | -53.786p | - | - |
-| spo_before_r7 | -24.771p | - | - |
-| spo_before_r8 | -51.259p | - | - |
-| spo_before_r9 | -43.138p | - | - |
-| spo_before_sigma | 16.43p | - | - |
+| spo_after_abs_max | 55.01p | - | - |
+| spo_after_mean | -15.72p | - | - |
+| spo_after_r0 | -21.887p | - | - |
+| spo_after_r1 | 3.2471p | - | - |
+| spo_after_r10 | -55.01p | - | - |
+| spo_after_r11 | -3.8018p | - | - |
+| spo_after_r12 | 3.6037p | - | - |
+| spo_after_r13 | -22.556p | - | - |
+| spo_after_r14 | 15.406p | - | - |
+| spo_after_r15 | -18.762p | - | - |
+| spo_after_r16 | -17.123p | - | - |
+| spo_after_r17 | 5.0678p | - | - |
+| spo_after_r18 | -15.157p | - | - |
+| spo_after_r19 | -4.6139p | - | - |
+| spo_after_r2 | -23.658p | - | - |
+| spo_after_r20 | -4.4874p | - | - |
+| spo_after_r21 | -29.253p | - | - |
+| spo_after_r22 | -12.58p | - | - |
+| spo_after_r23 | -18.703p | - | - |
+| spo_after_r24 | -13.142p | - | - |
+| spo_after_r25 | -7.9282p | - | - |
+| spo_after_r26 | -3.3407p | - | - |
+| spo_after_r27 | -10.677p | - | - |
+| spo_after_r28 | -13.096p | - | - |
+| spo_after_r29 | -29.4p | - | - |
+| spo_after_r3 | -15.352p | - | - |
+| spo_after_r4 | 15.462p | - | - |
+| spo_after_r5 | -43.549p | - | - |
+| spo_after_r6 | -46.445p | - | - |
+| spo_after_r7 | -14.601p | - | - |
+| spo_after_r8 | -33.689p | - | - |
+| spo_after_r9 | -35.561p | - | - |
+| spo_after_sigma | 16.897p | - | - |
+| spo_before_abs_max | 59.194p | - | - |
+| spo_before_mean | -24.305p | - | - |
+| spo_before_r0 | -25.903p | - | - |
+| spo_before_r1 | -10.376p | - | - |
+| spo_before_r10 | -59.194p | - | - |
+| spo_before_r11 | -13.82p | - | - |
+| spo_before_r12 | -4.7372p | - | - |
+| spo_before_r13 | -26.922p | - | - |
+| spo_before_r14 | 6.714p | - | - |
+| spo_before_r15 | -24.113p | - | - |
+| spo_before_r16 | -25.196p | - | - |
+| spo_before_r17 | -4.2775p | - | - |
+| spo_before_r18 | -23.942p | - | - |
+| spo_before_r19 | -12.913p | - | - |
+| spo_before_r2 | -30.707p | - | - |
+| spo_before_r20 | -13.282p | - | - |
+| spo_before_r21 | -38.049p | - | - |
+| spo_before_r22 | -21.539p | - | - |
+| spo_before_r23 | -29.599p | - | - |
+| spo_before_r24 | -20.35p | - | - |
+| spo_before_r25 | -16.434p | - | - |
+| spo_before_r26 | -13.946p | - | - |
+| spo_before_r27 | -20.236p | - | - |
+| spo_before_r28 | -20.422p | - | - |
+| spo_before_r29 | -39.785p | - | - |
+| spo_before_r3 | -24.434p | - | - |
+| spo_before_r4 | 6.9634p | - | - |
+| spo_before_r5 | -49.981p | - | - |
+| spo_before_r6 | -53.727p | - | - |
+| spo_before_r7 | -24.689p | - | - |
+| spo_before_r8 | -51.173p | - | - |
+| spo_before_r9 | -43.077p | - | - |
+| spo_before_sigma | 16.429p | - | - |
 
 ### pll_op
 
 | figure | tt | ss | ff |
 |---|---|---|---|
-| idd_op | 154.51u | - | - |
-| v_ivco | 834.88m | - | - |
-| v_vbn | 292.01m | - | - |
-| v_vbnc | 422.64m | - | - |
-| v_vbp | 1.0725 | - | - |
-| v_vbpc | 1.1565 | - | - |
-| vctl | 350m | - | - |
+| idd_op | 226.34u | 166.25u | 58.834u |
+| v_ivco | 834.88m | 855.27m | 826.89m |
+| v_vbn | 292.01m | 319.23m | 318.89m |
+| v_vbnc | 422.64m | 500.88m | 414.79m |
+| v_vbp | 1.0725 | 922.8m | 1.1821 |
+| v_vbpc | 1.1565 | 988.52m | 1.2756 |
+| vctl | 350m | 350m | 350m |
 
 ### pll_tuning
 
 | figure | tt | ss | ff |
 |---|---|---|---|
-| clk_ok_p0 | 1 | - | - |
-| clk_ok_p7 | 1 | - | - |
-| duty_max | 97.843 | - | - |
-| duty_min | 50.488 | - | - |
-| duty_n100m | 50.488 | - | - |
-| duty_n1g | 97.843 | - | - |
-| duty_n500m | 97.843 | - | - |
-| duty_p0 | 50.488 | - | - |
-| duty_p7 | 97.843 | - | - |
-| f_n100m | 30.905M | - | - |
-| f_n1g | 358.71M | - | - |
-| f_n500m | 358.71M | - | - |
-| f_p0 | 30.905M | - | - |
-| f_p7 | 358.71M | - | - |
-| fmax | 358.71M | - | - |
-| fmin | 30.905M | - | - |
-| fv_p0 | 30.905M | - | - |
-| fv_p7 | 1.8385G | - | - |
-| n_p0 | 7 | - | - |
-| n_p7 | 12 | - | - |
-| p_p0 | 174.77u | - | - |
-| p_p7 | 5.0882m | - | - |
-| p_top | 5.0882m | - | - |
-| vctl_p0 | 350m | - | - |
-| vctl_p7 | 1.45 | - | - |
+| cduty_max | 52.049 | 56.94 | 51.825 |
+| cduty_min | 50.471 | 50.456 | 50.576 |
+| clk_ok_p0 | 1 | 1 | 1 |
+| clk_ok_p1 | 1 | 1 | 1 |
+| clk_ok_p2 | 1 | 1 | 1 |
+| clk_ok_p3 | 1 | 1 | 1 |
+| clk_ok_p4 | 1 | 1 | 1 |
+| clk_ok_p5 | 1 | 1 | 1 |
+| clk_ok_p6 | 1 | 1 | 1 |
+| clk_ok_p7 | 1 | 1 | 1 |
+| clk_ok_rail | 1 | 1 | 1 |
+| clk_ok_t100m | 1 | 1 | 1 |
+| clk_ok_t1g | 1 | 1 | 1 |
+| clk_ok_t500m | 1 | 1 | 1 |
+| duty_b2 | 50.486 | 50.475 | 50.576 |
+| duty_b3 | 50.696 | 50.631 | 50.796 |
+| duty_b4 | - | 51.113 | - |
+| duty_max | 51.079 | 51.522 | 50.909 |
+| duty_min | 50.471 | 50.456 | 50.576 |
+| duty_p0 | 50.558 | 50.52 | 50.585 |
+| duty_p1 | 50.553 | 50.509 | 50.586 |
+| duty_p2 | 50.486 | 50.475 | 50.576 |
+| duty_p3 | 50.696 | 50.631 | 50.796 |
+| duty_p4 | 51.164 | 51.113 | 51.229 |
+| duty_p5 | 51.758 | 51.807 | 51.746 |
+| duty_p6 | 51.904 | 52.213 | 51.785 |
+| duty_p7 | 51.937 | 52.872 | 51.784 |
+| duty_rail | 52.049 | 56.94 | 51.825 |
+| duty_t100m | 50.471 | 50.456 | 50.598 |
+| duty_t1g | 51.079 | 51.522 | 50.909 |
+| duty_t500m | 50.635 | 50.76 | 50.652 |
+| f_p0 | 30.904M | 30.993M | 36.328M |
+| f_p1 | 35.468M | 41.823M | 38.683M |
+| f_p2 | 145.16M | 124.79M | 217.42M |
+| f_p3 | 552.22M | 389.27M | 834.88M |
+| f_p4 | 1.099G | 799.08M | 1.5478G |
+| f_p5 | 1.5803G | 1.1781G | 2.1598G |
+| f_p6 | 1.787G | 1.3643G | 2.4227G |
+| f_p7 | 1.8724G | 1.447G | 2.5285G |
+| f_rail | 1.9706G | 1.5376G | 2.6511G |
+| f_t100m | 88.179M | 95.564M | 75.114M |
+| f_t1g | 1.0217G | 1.0349G | 1.0401G |
+| f_t500m | 514.97M | 522.5M | 577.43M |
+| fbc_min | 1 | 2 | 2 |
+| fbc_p2 | - | - | 2 |
+| fbc_p3 | 1 | 2 | 2 |
+| fbc_p4 | 2 | 2 | 2 |
+| fbc_p5 | 2 | 2 | 2 |
+| fbc_p6 | 2 | 2 | 2 |
+| fbc_p7 | 2 | 2 | 2 |
+| fbc_rail | 2 | 2 | 2 |
+| fbc_t1g | 2 | 2 | 2 |
+| fbc_t500m | 1 | 2 | 2 |
+| fmax | 1.8724G | 1.447G | 2.5285G |
+| fmin | 30.904M | 30.993M | 36.328M |
+| follow_max | 1 | 1 | 1 |
+| follow_min | 1 | 1 | 1 |
+| follow_p0 | 1 | 1 | 1 |
+| follow_p1 | 1 | 1 | 1 |
+| follow_p2 | 1 | 1 | 1 |
+| follow_p3 | 1 | 1 | 1 |
+| follow_p4 | 1 | 1 | 1 |
+| follow_p5 | 1 | 1 | 1 |
+| follow_p6 | 1 | 1 | 1 |
+| follow_p7 | 1 | 1 | 1 |
+| follow_rail | 1 | 1 | 1 |
+| follow_t100m | 1 | 1 | 1 |
+| follow_t1g | 1 | 1 | 1 |
+| follow_t500m | 1 | 1 | 1 |
+| fv_p0 | 30.905M | 30.992M | 36.328M |
+| fv_p1 | 35.469M | 41.824M | 38.683M |
+| fv_p2 | 145.14M | 124.77M | 217.42M |
+| fv_p3 | 552.22M | 389.24M | 834.88M |
+| fv_p4 | 1.099G | 799.08M | 1.5478G |
+| fv_p5 | 1.5803G | 1.1781G | 2.1598G |
+| fv_p6 | 1.787G | 1.3643G | 2.4227G |
+| fv_p7 | 1.8724G | 1.447G | 2.5285G |
+| fv_rail | 1.9706G | 1.5376G | 2.6511G |
+| fv_t100m | 88.176M | 95.558M | 75.115M |
+| fv_t1g | 1.0217G | 1.0349G | 1.0401G |
+| fv_t500m | 514.97M | 522.48M | 577.43M |
+| n_p0 | 7 | 7 | 9 |
+| n_p1 | 8 | 10 | 9 |
+| n_p2 | 36 | 31 | 40 |
+| n_p3 | 40 | 40 | 40 |
+| n_p4 | 40 | 40 | 40 |
+| n_p5 | 40 | 40 | 40 |
+| n_p6 | 40 | 40 | 40 |
+| n_p7 | 40 | 40 | 40 |
+| n_rail | 40 | 40 | 40 |
+| n_t100m | 22 | 23 | 18 |
+| n_t1g | 40 | 40 | 40 |
+| n_t500m | 40 | 40 | 40 |
+| p_p0 | 165.92u | 148.14u | 211.86u |
+| p_p1 | 178.99u | 174.86u | 219.8u |
+| p_p2 | 510.91u | 385.06u | 865.91u |
+| p_p3 | 1.7979m | 1.068m | 3.2141m |
+| p_p4 | 3.5129m | 2.0933m | 5.9417m |
+| p_p5 | 5.0091m | 3.043m | 8.2695m |
+| p_p6 | 5.6934m | 3.5298m | 9.3409m |
+| p_p7 | 6.0183m | 3.7634m | 9.8529m |
+| p_rail | 6.4869m | 4.0434m | 10.672m |
+| p_t100m | 335.4u | 310.32u | 350.08u |
+| p_t1g | 3.2742m | 2.6825m | 4.0045m |
+| p_t500m | 1.6808m | 1.4049m | 2.2249m |
+| p_top | 6.0183m | 3.7634m | 9.8529m |
+| tmax_p0 | 50p | 50p | 50p |
+| tmax_p1 | 45.934p | 50p | 30.663p |
+| tmax_p2 | 12.073p | 17.128p | 7.9852p |
+| tmax_p3 | 6.0663p | 8.3429p | 4.3071p |
+| tmax_p4 | 4.2185p | 5.6587p | 3.0867p |
+| tmax_p5 | 3.7306p | 4.8864p | 2.7518p |
+| tmax_p6 | 3.5605p | 4.6072p | 2.6366p |
+| tmax_p7 | 3.6194p | 4.6858p | 2.6722p |
+| tmax_rail | 3.3923p | 4.4405p | 2.5737p |
+| tmax_t100m | 45.934p | 50p | 30.663p |
+| tmax_t1g | 6.0663p | 5.6587p | 4.3071p |
+| tmax_t500m | 12.073p | 8.3429p | 7.9852p |
+| vctl_p0 | 350m | 350m | 350m |
+| vctl_p1 | 507.14m | 481.43m | 532.86m |
+| vctl_p2 | 664.29m | 612.86m | 715.71m |
+| vctl_p3 | 821.43m | 744.29m | 898.57m |
+| vctl_p4 | 978.57m | 875.71m | 1.0814 |
+| vctl_p5 | 1.1357 | 1.0071 | 1.2643 |
+| vctl_p6 | 1.2929 | 1.1386 | 1.4471 |
+| vctl_p7 | 1.45 | 1.27 | 1.63 |
+| vctl_rail | 1.8 | 1.62 | 1.98 |
+| vctl_t100m | 622.74m | 586.25m | 633.45m |
+| vctl_t1g | 957.02m | 951.65m | 952.03m |
+| vctl_t500m | 809.75m | 790.04m | 828.89m |
 
 ### spo_cb
 
 | figure | tt | ss | ff |
 |---|---|---|---|
 | mm_after | -77.153m | -5.9347m | -317.37m |
-| spo_cb_abs | 10.523p | 46.721p | 35.792p |
-| spo_cb_after | -10.523p | 46.721p | -35.792p |
-| spo_cb_before | -17.675p | 36.8p | -44.189p |
+| spo_cb_abs | 10.467p | 46.515p | 35.749p |
+| spo_cb_after | -10.467p | 46.515p | -35.749p |
+| spo_cb_before | -17.618p | 36.592p | -44.145p |
 | trim_code | 5 | 5 | 5 |
 
 ### vco_startup
@@ -692,38 +859,38 @@ Provenance of the matrix's committed results, per bench:
 | ok_c | 1 | 1 | 1 |
 | ok_d | 1 | 1 | 1 |
 | startup_ok | 1 | 1 | 1 |
-| t_start_b | 2.9525n | 4.3479n | 2.2475n |
-| t_start_c | 4.7813n | 7.6839n | 2.4978n |
-| t_start_d | 11.874n | 17.345n | 7.2943n |
-| t_startup | 11.874n | 17.345n | 7.2943n |
+| t_start_b | 2.5789n | 4.3617n | 2.0184n |
+| t_start_c | 4.775n | 7.6813n | 2.5023n |
+| t_start_d | 11.865n | 17.342n | 7.2932n |
+| t_startup | 11.865n | 17.342n | 7.2932n |
 
 ### vco_tuning
 
 | figure | tt | ss | ff |
 |---|---|---|---|
-| f_p0 | 40.898M | 37.568M | 47.743M |
-| f_p1 | 44.026M | 46.504M | 49.273M |
-| f_p2 | 129.48M | 116.92M | 193.29M |
-| f_p3 | 508.76M | 363.13M | 788.49M |
-| f_p4 | 1.0501G | 759.22M | 1.4945G |
-| f_p5 | 1.5292G | 1.1347G | 2.1031G |
-| f_p6 | 1.751G | 1.3231G | 2.3815G |
-| f_p7 | 1.8308G | 1.3965G | 2.4795G |
-| fmax | 1.8308G | 1.3965G | 2.4795G |
-| fmin | 40.898M | 37.568M | 47.743M |
-| kvco_100m | 543.77M | 535.74M | 787.61M |
-| kvco_1g | 3.4448G | 2.8569G | 3.8613G |
-| kvco_max | 3.4448G | 3.0137G | 3.8613G |
-| kvco_min | 543.77M | 535.74M | 787.61M |
-| kvco_s2 | 543.77M | 535.74M | 787.61M |
-| kvco_s3 | 2.4137G | 1.8734G | 3.255G |
-| kvco_s4 | 3.4448G | 3.0137G | 3.8613G |
-| kvco_s5 | - | 2.8569G | - |
+| f_p0 | 40.893M | 37.567M | 47.743M |
+| f_p1 | 44.03M | 46.505M | 49.276M |
+| f_p2 | 128.03M | 116.94M | 192.77M |
+| f_p3 | 508.65M | 363.29M | 784.01M |
+| f_p4 | 1.0433G | 761.88M | 1.4858G |
+| f_p5 | 1.5343G | 1.1435G | 2.1077G |
+| f_p6 | 1.7552G | 1.3261G | 2.3875G |
+| f_p7 | 1.8342G | 1.4109G | 2.4842G |
+| fmax | 1.8342G | 1.4109G | 2.4842G |
+| fmin | 40.893M | 37.567M | 47.743M |
+| kvco_100m | 534.57M | 535.92M | 784.71M |
+| kvco_1g | 3.4023G | 2.9037G | 3.8378G |
+| kvco_max | 3.4023G | 3.0327G | 3.8378G |
+| kvco_min | 534.57M | 535.92M | 784.71M |
+| kvco_s2 | 534.57M | 535.92M | 784.71M |
+| kvco_s3 | 2.4221G | 1.8744G | 3.2334G |
+| kvco_s4 | 3.4023G | 3.0327G | 3.8378G |
+| kvco_s5 | - | 2.9037G | - |
 | monotonic | 1 | 1 | 1 |
 | oscillates | 1 | 1 | 1 |
-| v_100m | 610.08m | 581.28m | 597.26m |
-| v_1g | 964.03m | 960m | 953.35m |
-| v_500m | 817.8m | 789.7m | 809.94m |
+| v_100m | 611.84m | 581.25m | 597.5m |
+| v_1g | 965.85m | 957.72m | 954.85m |
+| v_500m | 817.86m | 789.36m | 810.74m |
 | vctl_hi | 1.45 | 1.27 | 1.63 |
 | vctl_lo | 350m | 350m | 350m |
 
@@ -732,18 +899,18 @@ Provenance of the matrix's committed results, per bench:
 | figure | tt | ss | ff |
 |---|---|---|---|
 | gm_fit | 234.56u | 190.21u | 300.55u |
-| gm_mean | 275.1u | 236.52u | 283.43u |
-| gm_rel_max | 1.3517 | 1.2976 | 1.6106 |
-| gm_rel_min | 336.55m | 414.01m | 145.98m |
-| gm_rel_s0 | 336.55m | 414.01m | 145.98m |
-| gm_rel_s1 | 632.73m | 669.07m | 407.68m |
-| gm_rel_s2 | 922.09m | 911.62m | 794.5m |
-| gm_rel_s3 | 1.1348 | 1.0968 | 1.1413 |
-| gm_rel_s4 | 1.2713 | 1.2184 | 1.3769 |
-| gm_rel_s5 | 1.3517 | 1.2846 | 1.5231 |
-| gm_rel_s6 | - | 1.2976 | 1.6106 |
-| gm_window_hi | 964.03m | 960m | 953.35m |
-| gm_window_lo | 610.08m | 581.28m | 597.26m |
+| gm_mean | 276.66u | 236.52u | 283.43u |
+| gm_rel_max | 1.3827 | 1.2976 | 1.6106 |
+| gm_rel_min | 334.65m | 414.01m | 145.98m |
+| gm_rel_s0 | 334.65m | 414.01m | 145.98m |
+| gm_rel_s1 | 629.16m | 669.07m | 407.68m |
+| gm_rel_s2 | 916.88m | 911.62m | 794.5m |
+| gm_rel_s3 | 1.1284 | 1.0968 | 1.1413 |
+| gm_rel_s4 | 1.2642 | 1.2184 | 1.3769 |
+| gm_rel_s5 | 1.3441 | 1.2846 | 1.5231 |
+| gm_rel_s6 | 1.3827 | 1.2976 | 1.6106 |
+| gm_window_hi | 965.85m | 957.72m | 954.85m |
+| gm_window_lo | 611.84m | 581.25m | 597.5m |
 | i_at_vctl_hi | 201.66u | 141.35u | 297.53u |
 | i_at_vctl_lo | 2.603u | 2.598u | 2.5046u |
 | lin_err_pct | 21.285 | 20.882 | 20.717 |

@@ -50,34 +50,38 @@ the commit that recorded them; the generated datasheets hold the measured figure
 | row | kit | worst corner | figure there | margin | read from |
 |---|---|---|---|---|---|
 | supply | sg13g2 | ss (of 3) | 1.08V | +0 % PASS | `results/sg13g2/ss/schematic/pll_lock.meas` |
-| vco_range | sky130 | ss (of 3) | 37.568MHz, 1.3965GHz | +40 % PASS | `results/sky130/ss/schematic/vco_tuning.meas` |
+| vco_range | sky130 | ss (of 3) | 37.567MHz, 1.4109GHz | +41 % PASS | `results/sky130/ss/schematic/vco_tuning.meas` |
 | vco_range | sg13g2 | ss (of 3) | 44.498MHz, 1.15GHz | +15 % PASS | `results/sg13g2/ss/schematic/vco_tuning.meas` |
 | power | sg13g2 | ff (of 3) | 2.8627mW | +28 % PASS | `results/sg13g2/ff/schematic/pll_lock.meas` |
 | lock | sg13g2 | ss (of 3) | 480ns | +90 % PASS | `results/sg13g2/ss/schematic/pll_lock.meas` |
 | spo | sg13g2 | ff (of 3) | 24.01ps | -20 % FAIL | `results/sg13g2/ff/schematic/pll_lock.meas` |
 | mismatch | sky130 | ff (of 3) | 762.42m% | +62 % PASS | `results/sky130/ff/schematic/cp_mc.meas` |
 | mismatch | sg13g2 | ff (of 3) | 762.12m% | +62 % PASS | `results/sg13g2/ff/schematic/cp_mc.meas` |
-| duty | sky130 | ss (of 3) | 49.265%, 51.195% | +40 % PASS | `results/sky130/ss/schematic/duty.meas` |
+| duty | sky130 | ss (of 3) | 49.641%, 51.419% | +29 % PASS | `results/sky130/ss/schematic/duty.meas` |
 | duty | sg13g2 | ss (of 3) | 48.821%, 50.85% | +41 % PASS | `results/sg13g2/ss/schematic/duty.meas` |
 | trim_cover | sky130 | tt (of 3) | 1.1761 | +18 % PASS | `results/sky130/tt/schematic/cp_mc.meas` |
 | trim_cover | sg13g2 | ff (of 3) | 1.1717 | +17 % PASS | `results/sg13g2/ff/schematic/cp_mc.meas` |
+| clk_duty | sky130 | ss (of 3) | 50.456%, 56.94% | -247 % FAIL | `results/sky130/ss/schematic/pll_tuning.meas` |
+| clk_duty | sg13g2 | ff (of 3) | 50.1%, 51.094% | +45 % PASS | `results/sg13g2/ff/schematic/pll_tuning.meas` |
 | cp_code_current | sky130 | ff (of 3) | i_up_rel_c1 = 1.065 (worst of 30) | +84 % PASS | `results/sky130/ff/schematic/cp_iv.meas` |
 | cp_code_current | sg13g2 | ff (of 3) | i_dn_rel_c15 = 618.15m (worst of 30) | +5 % PASS | `results/sg13g2/ff/schematic/cp_iv.meas` |
 | cp_current | sky130 | tt (of 3) | 15.557uA, 15.117uA | +86 % PASS | `results/sky130/tt/schematic/cp_iv.meas` |
 | cp_current | sg13g2 | ff (of 3) | 10.539uA, 10.299uA | +11 % PASS | `results/sg13g2/ff/schematic/cp_iv.meas` |
+| fb_follows | sky130 | tt (of 3) | 1 | +0 % PASS | `results/sky130/tt/schematic/pll_tuning.meas` |
+| fb_follows | sg13g2 | tt (of 3) | 1 | +0 % PASS | `results/sg13g2/tt/schematic/pll_tuning.meas` |
 | lock_duty | sg13g2 | ff (of 3) | 50.817% | +59 % PASS | `results/sg13g2/ff/schematic/pll_lock.meas` |
 | pfd_dead_zone | sky130 | ss (of 3) | 749.5m | +50 % PASS | `results/sky130/ss/schematic/cp_deadzone.meas` |
 | pfd_dead_zone | sg13g2 | ss (of 3) | 698.11m | +40 % PASS | `results/sg13g2/ss/schematic/cp_deadzone.meas` |
 | pfd_transfer | sky130 | ss (of 3) | 1.3803m | +93 % PASS | `results/sky130/ss/schematic/pfd.meas` |
 | pfd_transfer | sg13g2 | ss (of 3) | 2.3348m | +88 % PASS | `results/sg13g2/ss/schematic/pfd.meas` |
-| spo_cb | sky130 | ss (of 3) | 46.721ps | -134 % FAIL | `results/sky130/ss/schematic/spo_cb.meas` |
+| spo_cb | sky130 | ss (of 3) | 46.515ps | -133 % FAIL | `results/sky130/ss/schematic/spo_cb.meas` |
 | spo_cb | sg13g2 | ss (of 3) | 331.78ps | -1559 % FAIL | `results/sg13g2/ss/schematic/spo_cb.meas` |
-| vco_power | sky130 | ff (of 3) | 4.4252mW | -11 % FAIL | `results/sky130/ff/schematic/duty.meas` |
+| vco_power | sky130 | ff (of 3) | 3.8818mW | +3 % PASS | `results/sky130/ff/schematic/duty.meas` |
 | vco_power | sg13g2 | ff (of 3) | 2.6121mW | +35 % PASS | `results/sg13g2/ff/schematic/duty.meas` |
 | vic_linearity | sky130 | ff (of 3) | 145.98m, 1.6106 | -91 % FAIL | `results/sky130/ff/schematic/vic_iv.meas` |
 | vic_linearity | sg13g2 | ss (of 3) | 443.69m, 1.4619 | -31 % FAIL | `results/sg13g2/ss/schematic/vic_iv.meas` |
 
-The same margin at every corner (a pass/fail flag, or equal figures): reference sg13g2, bias_startup sky130, bias_startup sg13g2, cp_dac_monotonic sky130, cp_dac_monotonic sg13g2, divider sky130, divider sg13g2, vco_monotonic sky130, vco_monotonic sg13g2, vco_oscillates sky130, vco_oscillates sg13g2, vco_startup sky130, vco_startup sg13g2.
+The same margin at every corner (a pass/fail flag, or equal figures): reference sg13g2, bias_startup sky130, bias_startup sg13g2, clk_follows sky130, clk_follows sg13g2, cp_dac_monotonic sky130, cp_dac_monotonic sg13g2, divider sky130, divider sg13g2, vco_monotonic sky130, vco_monotonic sg13g2, vco_oscillates sky130, vco_oscillates sg13g2, vco_startup sky130, vco_startup sg13g2.
 
 Fewer than two corners with a fresh committed result (corners with one): supply sky130 (1), reference sky130 (1), power sky130 (1), lock sky130 (1), spo sky130 (1), lock_duty sky130 (1), pull_in sky130 (0), pull_in sg13g2 (0).
 <!-- end of generated block -->
@@ -111,11 +115,11 @@ Fewer than two corners with a fresh committed result (corners with one): supply 
 <!-- generated by check/docgen.tcl: pvt_worst (do not edit; make docs) -->
 | row | kit | worst point | figure there | margin | points measured | failing | least margin at tt/ss/ff |
 |---|---|---|---|---|---|---|---|
-| vco_range | sky130 | fs_m40_lo | 57.933MHz, 1.0929GHz | +9 % PASS | 51/51 | 0 | ss (+40 %) |
+| vco_range | sky130 | fs_m40_lo | 57.914MHz, 1.0908GHz | +9 % PASS | 51/51 | 0 | ss (+41 %) |
 | vco_range | sg13g2 | ff_125_hi | 395.47MHz, 2.3079GHz | -295 % FAIL | 51/51 | 12 | ss (+15 %) |
 | mismatch | sky130 | fs_m40_lo | 183.5% | -9075 % FAIL | 51/51 | 6 | ff (+62 %) |
 | mismatch | sg13g2 | ss_m40_lo | 3.7547% | -88 % FAIL | 51/51 | 4 | ff (+62 %) |
-| duty | sky130 | ss_m40_lo | 46.012%, 50.089% | -99 % FAIL | 51/51 | 14 | ss (+40 %) |
+| duty | sky130 | fs_m40_lo | 47.167%, 52.115% | -42 % FAIL | 51/51 | 3 | ss (+29 %) |
 | duty | sg13g2 | sf_125_lo | 49.908%, 53.133% | -57 % FAIL | 47/51 | 8 | ss (+41 %) |
 | trim_cover | sky130 | tt_m40_lo | 4.3754m | -100 % FAIL | 51/51 | 13 | tt (+18 %) |
 | trim_cover | sg13g2 | ss_m40_lo | 460.09m | -54 % FAIL | 51/51 | 18 | ff (+17 %) |
@@ -137,7 +141,7 @@ Fewer than two corners with a fresh committed result (corners with one): supply 
 | vco_monotonic | sg13g2 | tt_m40_lo | 1, 1 | +0 % PASS | 48/51 | 0 | tt (+0 %) |
 | vco_oscillates | sky130 | tt_m40_lo | 0 | -100 % FAIL | 51/51 | 4 | tt (+0 %) |
 | vco_oscillates | sg13g2 | tt_m40_lo | 0 | -100 % FAIL | 51/51 | 16 | tt (+0 %) |
-| vco_power | sky130 | ff_125_hi | 4.7723mW | -19 % FAIL | 51/51 | 17 | ff (-11 %) |
+| vco_power | sky130 | ff_125_hi | 4.074mW | -2 % FAIL | 51/51 | 4 | ff (+3 %) |
 | vco_power | sg13g2 | ssrl_125_hi | 2.772mW | +31 % PASS | 47/51 | 0 | ff (+35 %) |
 | vco_startup | sky130 | tt_m40_lo | 1 | +0 % PASS | 51/51 | 0 | tt (+0 %) |
 | vco_startup | sg13g2 | ss_m40_lo | 0 | -100 % FAIL | 51/51 | 3 | tt (+0 %) |
@@ -151,18 +155,18 @@ Fewer than two corners with a fresh committed result (corners with one): supply 
 <!-- generated by check/docgen.tcl: pvt_cost (do not edit; make docs) -->
 | bench | sky130: points fresh | sky130: simulator time (s) | sg13g2: points fresh | sg13g2: simulator time (s) |
 |---|---|---|---|---|
-| bias | 51/51 | 53 | 51/51 | 51 |
-| vco_tuning | 51/51 | 4068 | 51/51 | 3685 |
-| vic_iv | 51/51 | 68 | 48/51 | 47 |
-| cp_iv | 51/51 | 3603 | 51/51 | 474 |
-| pfd | 51/51 | 1328 | 46/51 | 1359 |
-| cp_deadzone | 51/51 | 1524 | 46/51 | 1457 |
-| vco_startup | 51/51 | 1095 | 51/51 | 2039 |
-| divider | 51/51 | 4227 | 51/51 | 5391 |
-| cp_mc | 51/51 | 3057 | 51/51 | 4937 |
-| duty | 51/51 | 25476 | 47/51 | 18198 |
-| all | | 44499 | | 37638 |
-| vco_tuning, ends form (CI; not in 'all') | 51/51 | 265 | 51/51 | 591 |
+| bias | 51/51 | 14 | 51/51 | 51 |
+| vco_tuning | 51/51 | 553 | 51/51 | 3685 |
+| vic_iv | 51/51 | 51 | 48/51 | 47 |
+| cp_iv | 51/51 | 1381 | 51/51 | 474 |
+| pfd | 51/51 | 467 | 46/51 | 1359 |
+| cp_deadzone | 51/51 | 731 | 46/51 | 1457 |
+| vco_startup | 51/51 | 803 | 51/51 | 2039 |
+| divider | 51/51 | 2220 | 51/51 | 5391 |
+| cp_mc | 51/51 | 2284 | 51/51 | 4937 |
+| duty | 51/51 | 8473 | 47/51 | 18198 |
+| all | | 16977 | | 37638 |
+| vco_tuning, ends form (CI; not in 'all') | 51/51 | 199 | 51/51 | 591 |
 <!-- end of generated block -->
 
 - What the matrix found (results committed at commit efa066d and after; the worst points above;
