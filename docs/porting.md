@@ -607,6 +607,16 @@ Fewer than two corners with a fresh committed result (corners with one): supply 
   pll_tuning.<form>.spread`); the datasheets print it with each extracted row, and the CI's
   comparison of the short form with the committed full form allows three times the short form's
   recorded spread, never less than 1e-4.
+- The clock over the range after the corrector change, full forms on this layout (runs of
+  `make KIT=<kit> MODE=full build/full/pex/<kit>/<corner>/pll_tuning.meas` and
+  `make KIT=<kit> MODE=full build/full/<kit>/<corner>/pll_tuning.meas` at commit 04f4238's
+  inputs; the figures are in `results/<kit>/<corner>/<view>/pll_tuning.meas`): the extracted
+  SKY130 clock now follows the VCO to the supply rail at tt (1.555 GHz, duty 48.16 %) and at ss
+  (1.232 GHz, 50.46 %; it stopped at 1.13 GHz before), its duty within 48.16..49.08 % at tt and
+  48.65..50.46 % at ss over every point; the extracted SG13G2 clock at tt 50.07..51.68 %. The
+  schematic SKY130 clock leaves the band only above 1 GHz, at the rail: 52.05 % at tt
+  (1.97 GHz), 56.94 % at ss (1.54 GHz). What fails after extraction is the feedback divider
+  behind the clock (below).
 - The laid-out feedback divider does not count at speed (found at commit 9e13254's design).
   `make KIT=<kit> pex-divider` runs the divider bench (every ratio N = 2..20 at the 1.2 GHz top
   input) on the R+C extraction of the tiled div_fb (its composite sign-off: DRC, LVS, extraction;
