@@ -54,11 +54,14 @@ expect sky130 tt extracted fb_follows -best 0
 # The same at SKY130 ss from 652 MHz up (p4..p7 and the rail; an edge at the 1 GHz point), where
 # the extracted clock itself now follows the VCO to the rail (1.23 GHz, duty 48.65..50.46 %).
 expect sky130 ss extracted fb_follows -best 0
+# SG13G2 ss: an edge at every point but the rail (1.16 GHz); the row sees edges only, and the
+# SG13G2 extracted divider miscounts at 1.2 GHz (make pex-divider at ss: ratios 29.6..80.8).
+expect sg13g2 ss extracted fb_follows -best 0
 
 # ---- stale: the extracted tuning rows at the corners whose full form was not re-run on this
 # layout (each takes 1..1.5 hours of one core on the extraction; the committed figures are of an
 # earlier layout and bench)
-foreach {k c} {sky130 ff sg13g2 ss sg13g2 ff} {
+foreach {k c} {sky130 ff sg13g2 ff} {
     foreach r {vco_range duty clk_duty clk_follows fb_follows} {
         expect $k $c extracted $r -why "the extracted full-form tuning bench not re-run at this corner on this layout"
     }
