@@ -57,11 +57,15 @@ expect sky130 ss extracted fb_follows -best 0
 # SG13G2 ss: an edge at every point but the rail (1.16 GHz); the row sees edges only, and the
 # SG13G2 extracted divider miscounts at 1.2 GHz (make pex-divider at ss: ratios 29.6..80.8).
 expect sg13g2 ss extracted fb_follows -best 0
+# SG13G2 ff: no feedback edge at p4, p5, p7 and the rail (1.5..2.6 GHz of VCO), and the clock's
+# duty 52.22 % at 1.69 GHz (51.10..51.84 % over 100 MHz..1 GHz, 51.95 % at 1.13 GHz). No attempt yet.
+expect sg13g2 ff extracted fb_follows -best 0
+expect sg13g2 ff extracted clk_duty -best 50.838%,52.224%
 
 # ---- stale: the extracted tuning rows at the corners whose full form was not re-run on this
 # layout (each takes 1..1.5 hours of one core on the extraction; the committed figures are of an
 # earlier layout and bench)
-foreach {k c} {sky130 ff sg13g2 ff} {
+foreach {k c} {sky130 ff} {
     foreach r {vco_range duty clk_duty clk_follows fb_follows} {
         expect $k $c extracted $r -why "the extracted full-form tuning bench not re-run at this corner on this layout"
     }
