@@ -633,7 +633,8 @@ Fewer than two corners with a fresh committed result (corners with one): supply 
   1 GHz (N = 20). The tuning bench's `fb_follows` row (at least one feedback edge in 40 clock
   periods) passes such a divider: it sees edges, not the ratio; the divider bench on the
   extraction does see the ratio.
-- Why (a probe deck on the SKY130 tt extraction, M = 2 at 1.2 GHz; scratch, not kept): the
+- Why (a probe deck on the SKY130 tt extraction of commit eb9faa7's design, M = 2 at 1.2 GHz;
+  scratch, not kept): the
   T-FF's output c2 carries 85 fF of wiring on a minimum inverter and swings only 0.33..1.44 V;
   ck to c2 takes 0.72 ns; the register's clock-to-q 0.55..0.63 ns (b0..b3 46..52 fF of wiring on
   minimum inverters); the terminal-count logic 0.8..1.0 ns (tc 66 fF, tcb 80 fF), so the next
@@ -645,7 +646,8 @@ Fewer than two corners with a fresh committed result (corners with one): supply 
   The schematic puts no wiring on these nets (no `dsn(cw,div_fb)`), every counter net is driven
   by a minimum logic gate, and the tiler's two-row channel makes each pin's stub cross the
   channel's tracks.
-- A way out, tried on scratch decks (this session, `/work/runs`, not kept; ngspice-45, one thread,
+- A way out, tried on scratch decks (the cells netlist of commit 04f4238, `/work/runs`, not kept;
+  ngspice-45, one thread,
   100 ns at 1.2 GHz with the code held, one output period measured): the cells netlist with
   div_fb's wiring put on as lumped capacitors to vss (the figures above; the nets not measured
   20 fF on SKY130, 30 fF on SG13G2), which reproduces the extraction at SKY130 tt (M = 1 right,
