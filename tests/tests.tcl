@@ -31,11 +31,15 @@
 #   its figures also feed the unmet list's extracted vco_range at tt. R+C, not C-only: with KLU it fits (its cost: docs/porting.md).
 #   After the check's cases, the canonical form's (tests/pex_canon_cases.tcl: scrambled copies
 #   of the R+C netlist must give it byte for byte, a damaged copy must not; about 10 s a kit).
-#   Last, the divider bench on the extraction of the tiled feedback divider at tt (make
-#   pex-divider: its composite sign-off, then every ratio at the top input frequency; 40..100 s of
-#   simulation at tt on an idle core), whose figures feed the unmet list (issue 35).
+#   Not here: the divider bench on the extraction of the tiled feedback divider (make
+#   pex-divider, issue 35). That divider fails at speed, and the ratios it measures there move
+#   with the extraction's last digits: two builds whose div_fb netlists differ in one capacitor's
+#   fourth digit (0.5044 / 0.5045 fF) gave r_fb_1 2.01568 and 2.02008 at SKY130 tt, more than the
+#   bench's stated repeatability, so CI's comparison with the committed result cannot hold; its
+#   committed results (results/<kit>/<corner>/extracted/divider.meas) feed the unmet list. It
+#   joins this chain once the divider counts (exact ratios).
 foreach kit {sg13g2 sky130} {
-    test layout-$kit "make --no-print-directory KIT=$kit m1-benches && make --no-print-directory KIT=$kit toolchain && make --no-print-directory KIT=$kit faults-inv && tclsh tests/lvs_gate_cases.tcl $kit && make --no-print-directory -j2 KIT=$kit signoff-cells && make --no-print-directory KIT=$kit faults-layout && make --no-print-directory -j2 KIT=$kit signoff-pll && make --no-print-directory KIT=$kit faults-pll-layout && tclsh tests/drc_gate_cases.tcl $kit && tclsh tests/guard_gate_cases.tcl $kit && make --no-print-directory KIT=$kit build/$kit/pex/pll_c.spice && tclsh tests/pex_cases.tcl $kit && tclsh tests/pex_canon_cases.tcl $kit && make --no-print-directory KIT=$kit CORNERS=tt pex-tuning && tclsh tests/pex_tuning_cases.tcl $kit && make --no-print-directory KIT=$kit CORNERS=tt pex-divider"
+    test layout-$kit "make --no-print-directory KIT=$kit m1-benches && make --no-print-directory KIT=$kit toolchain && make --no-print-directory KIT=$kit faults-inv && tclsh tests/lvs_gate_cases.tcl $kit && make --no-print-directory -j2 KIT=$kit signoff-cells && make --no-print-directory KIT=$kit faults-layout && make --no-print-directory -j2 KIT=$kit signoff-pll && make --no-print-directory KIT=$kit faults-pll-layout && tclsh tests/drc_gate_cases.tcl $kit && tclsh tests/guard_gate_cases.tcl $kit && make --no-print-directory KIT=$kit build/$kit/pex/pll_c.spice && tclsh tests/pex_cases.tcl $kit && tclsh tests/pex_canon_cases.tcl $kit && make --no-print-directory KIT=$kit CORNERS=tt pex-tuning && tclsh tests/pex_tuning_cases.tcl $kit"
 }
 foreach kit {sg13g2 sky130} {
     # the VCO benches, then the in-lock SPO by charge balance at every corner (minutes; its

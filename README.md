@@ -272,14 +272,16 @@ that needs no closed loop (whole-PLL layout faults included: `make faults-pll-la
 and LVS gates fed removed or garbled inputs (`tests/drc_gate_cases.tcl`,
 `tests/lvs_gate_cases.tcl`), the extracted whole PLL's open-loop tuning bench in its short form
 at tt on the R+C extraction (`make pex-tuning`, `tests/pex_tuning_cases.tcl`: the bottom and the
-top of the control range and the supply rail against the committed full form), the divider bench
-on the R+C extraction of the tiled feedback divider at tt (`make pex-divider`: every ratio at the
-1.2 GHz top input; its figures feed the unmet list, issue 35) and the extracted
+top of the control range and the supply rail against the committed full form) and the extracted
 netlist's check and canonical-form cases (`tests/pex_cases.tcl`, `tests/pex_canon_cases.tcl`), the PVT matrix's bias bench and VCO tuning (ends form) at all 51
 points of each kit (`make pvt-ci`, `tests/pvt_cases.tcl -ends`) and its gates' own cases, the
 toolchain confirmation, the hand analysis, the 30-run CP Monte Carlo and its bit-for-bit repeat,
 the checker's, gates', one-item, runner, reduction, corners', request's, citation, doc and
-unmet list's own cases, and ends with the unmet list. The closed loop and the SPO Monte Carlo are not in it (their cost is in
+unmet list's own cases, and ends with the unmet list. The divider bench on the R+C extraction of the tiled
+feedback divider (`make pex-divider`, issue 35) is not in it: that divider fails at speed, and
+its measured ratios there move with the extraction's last digits from build to build (the
+comment in `tests/tests.tcl` gives the figures), so its committed results feed the unmet list
+instead. The closed loop and the SPO Monte Carlo are not in it (their cost is in
 the table above, per corner; four loop runs per kit would not fit beside the rest): `make
 KIT=<kit> pll` and `make KIT=<kit> faults-pll` run them; `make results` keeps their figures under
 `results/` with their provenance, and CI reads them from there while they are fresh. The same
