@@ -6,8 +6,8 @@
 # signoff/pex.tcl's pex_canon), it is the way to measure how much a bench figure moves when only
 # the order of the lines of one and the same network changes (ngspice orders its matrix from the
 # netlist): run the bench on copies of several seeds, e.g.
-#   tclsh signoff/pex_shuffle.tcl build/sky130/pex/pll.spice /work/runs/x/pll_s1.spice 1
-#   tclsh bench/run.tcl sky130 tt pll_tuning -netlist /work/runs/x/pll_s1.spice ...
+#   tclsh signoff/pex_shuffle.tcl build/sky130/pex/pll.spice build/sky130/pex/pll_s1.spice 1
+#   tclsh bench/run.tcl sky130 tt pll_tuning -netlist build/sky130/pex/pll_s1.spice ...
 # tests/pex_canon_cases.tcl uses it for the line order of its scrambled copies.
 # Usage: tclsh signoff/pex_shuffle.tcl <in> <out> <seed>   (seed: a non-negative integer)
 if {[llength $argv] != 3} { puts stderr "usage: pex_shuffle.tcl <in> <out> <seed>"; exit 2 }

@@ -615,7 +615,7 @@ Fewer than two corners with a fresh committed result (corners with one): supply 
   (1.232 GHz, 50.46 %; it stopped at 1.13 GHz before), its duty within 48.16..49.08 % at tt and
   48.65..50.46 % at ss over every point; the extracted SG13G2 clock at tt 50.07..51.68 %, at ss
   50.04..51.67 % (to the rail, 1.16 GHz), at ff 50.84..52.22 % (52.22 % at 1.69 GHz: out of the
-  band above 1 GHz). The SKY130 ff extracted full form did not finish in this session. The
+  band above 1 GHz). The SKY130 ff extracted full form is not among these results (its run had not ended at commit c2338cf). The
   schematic SKY130 clock leaves the band only above 1 GHz, at the rail: 52.05 % at tt
   (1.97 GHz), 56.94 % at ss (1.54 GHz). What fails after extraction is the feedback divider
   behind the clock (below).
