@@ -65,10 +65,8 @@ expect sg13g2 ff extracted clk_duty -best 50.838%,52.224%
 # ---- stale: the extracted tuning rows at the corners whose full form was not re-run on this
 # layout (each takes 1..1.5 hours of one core on the extraction; the committed figures are of an
 # earlier layout and bench)
-foreach {k c} {sky130 ff} {
-    foreach r {vco_range duty clk_duty clk_follows fb_follows} {
-        expect $k $c extracted $r -why "the extracted full-form tuning bench not re-run at this corner on this layout"
-    }
+foreach r {vco_range duty clk_duty clk_follows fb_follows} {
+    expect sky130 ff extracted $r -why "the extracted full-form tuning bench not re-run at this corner on this layout"
 }
 
 # ---- not measured: the pull-in row needs the closed loop's full form (from vctl = 0 V); the
