@@ -194,16 +194,22 @@ full:
 	$(MAKE) MODE=full report
 
 # ---- layout: batch Magic draws a cell into build/<kit>/layout/<cell>.{mag,gds}
+# Batch Magic exits 0 after a Tcl error in its script ('Error parsing "<script>": ..', the rest of
+# the script not run): a drawing step passes only when its log holds no such line and its GDS was
+# written (<stem>.magic.log, <stem>.gds).
+magic_ok = ! grep -q '^Error parsing' $(1).magic.log && test -s $(1).gds
 # Leaf cells drawn per kit (layout/<kit>/<cell>.tcl); logic/ring cells and analog cells.
 LAYOUT_LOGIC  := dff_latch nor2 inv_buf tgate vco_delay_stage vco_xamp rsff_duty tff \
-                 lg_inv lg_inv2 lg_nand2 lg_nor2 lg_tgmux2 lg_xnor2 dff_tspc vco_buf
+                 lg_inv lg_inv2 lg_nand2 lg_nor2 lg_tgmux2 lg_xnor2 dff_tspc vco_buf \
+                 lg_inv3 lg_inv4 lg_nand3 lg_tgmux3 lg_xnor3 dff_fb tff_fb
 LAYOUT_ANALOG := cp_unit bias mim_unit res_r1 res_r2 cp_trim cp_decap vic
 LAYOUT_CELLS  := inv $(LAYOUT_LOGIC) $(LAYOUT_ANALOG)
 layouts: $(foreach c,$(LAYOUT_CELLS),build/$(KIT)/layout/$(c).gds)
 
 build/$(KIT)/layout/%.gds: layout/$(KIT)/%.tcl layout/common.tcl kits/$(KIT).tcl
 	@mkdir -p build/$(KIT)/layout
-	magic -dnull -noconsole -rcfile $$($(TCLSH) kits/path.tcl $(KIT) magicrc) $< > build/$(KIT)/layout/$*.magic.log 2>&1 || (tail -20 build/$(KIT)/layout/$*.magic.log; exit 1)
+	magic -dnull -noconsole -rcfile $$($(TCLSH) kits/path.tcl $(KIT) magicrc) $< > build/$(KIT)/layout/$*.magic.log 2>&1 \
+	  && $(call magic_ok,build/$(KIT)/layout/$*) || (tail -20 build/$(KIT)/layout/$*.magic.log; rm -f $@; exit 1)
 
 # ---- sign-off of the toolchain-confirmation cell
 toolchain: build/$(KIT)/netlist/cells.spice build/$(KIT)/layout/inv.gds
@@ -306,7 +312,7 @@ TILE_SRC   := layout/tiler.tcl layout/$(KIT)/pll_place.tcl layout/analog.tcl lay
 COMP_GDS   := $(foreach c,$(COMPOSITES),build/$(KIT)/layout/$(c).gds)
 tile_cmd    = @mkdir -p build/$(KIT)/layout; TILE_KIT=$(KIT) TILE_CELL=$(1) magic -dnull -noconsole \
               -rcfile $$($(TCLSH) kits/path.tcl $(KIT) magicrc) layout/tiler.tcl > build/$(KIT)/layout/$(1).magic.log 2>&1 \
-              || (tail -20 build/$(KIT)/layout/$(1).magic.log; exit 1)
+              && $(call magic_ok,build/$(KIT)/layout/$(1)) || (tail -20 build/$(KIT)/layout/$(1).magic.log; rm -f build/$(KIT)/layout/$(1).gds; exit 1)
 $(COMP_GDS): build/$(KIT)/layout/%.gds: $(TILE_SRC) netlist/cells/%.sp $(LAYOUT_GDS) | $(LAYOUT_GDS)
 	$(call tile_cmd,$*)
 build/$(KIT)/layout/pll.gds: $(TILE_SRC) netlist/cells/pll.sp $(COMP_GDS) $(LAYOUT_GDS)

@@ -19,6 +19,8 @@
 #     own column: a via stack up to the vertical layer kit(lay,tile,v) and a vertical wire to
 #     its net's track in the channel (horizontal layer kit(lay,tile,h), left-edge packed).
 #     Columns of row 1 keep off the columns of row 0, so verticals from both rows never meet.
+#     Nets listed in the placement entry's "spaced {..}" get track rows of their own with an empty
+#     row beside each (no neighbour at the minimum space).
 #   - ports of the composite: their channel track runs to the cell's left edge (the right edge for
 #     the ports in the placement entry's "right {..}") and is labelled
 #     there (layer kit(lay,tile,h)); a composite placed in a larger one is an item like any
@@ -909,17 +911,27 @@ proc tile_cell {cell} {
             dict set span $p [list $xl [lindex [dict get $span $p] 1]]
         }
     }
-    set left [dict keys $span]
+    # nets of the placement entry's 'spaced {nets}' are packed after the others, on rows of their
+    # own with an empty track row under, between and over them: no track runs beside them at the
+    # minimum space (the fast nets of a divider, whose coupling to their neighbours was most of
+    # their load, issue 35)
+    set spaced [expr {[dict exists $tile($cell) spaced] ? [dict get $tile($cell) spaced] : {}}]
+    foreach n $spaced { if {![dict exists $span $n]} { error "tiler: $cell: spaced net $n has no track" } }
     set tracks {}
-    while {[llength $left]} {
-        set row {}; set end -1e12
-        foreach c [lsort -real -index 1 [lmap n $left {list $n {*}[dict get $span $n]}]] {
-            lassign $c n a b
-            if {$a >= $end + $hs} { lappend row $n; set end $b }
+    foreach class {plain spaced} {
+        set left [lmap n [dict keys $span] {expr {($n in $spaced) == ($class eq "spaced") ? $n : [continue]}}]
+        while {[llength $left]} {
+            set row {}; set end -1e12
+            foreach c [lsort -real -index 1 [lmap n $left {list $n {*}[dict get $span $n]}]] {
+                lassign $c n a b
+                if {$a >= $end + $hs} { lappend row $n; set end $b }
+            }
+            if {$class eq "spaced"} { lappend tracks {} }
+            lappend tracks $row
+            set left [lmap n $left {expr {$n in $row ? [continue] : $n}}]
         }
-        lappend tracks $row
-        set left [lmap n $left {expr {$n in $row ? [continue] : $n}}]
     }
+    if {[llength $spaced]} { lappend tracks {} }
     set ty [dict create]
     set k 0
     foreach row $tracks {

@@ -12,9 +12,18 @@ set tile(pfd) {rows {
 set tile(div_out) {right {clk} rows {
     {Xs2 Xs1 Xs0 Xt5 Xt4 Xt3 Xt2 Xt1 Xb2 Xb1}
     {Xo2 Xo1 Xy Xin1 Xin0 Xn1 Xn0 Xi45 Xi23 Xi01 Xm45 Xm23 Xm01}}}
-set tile(div_fb) {rows {
-    {Xb1 Xb2 Xt Xi0 Xi1 Xi2 Xi3 Xr0 Xr1 Xr2 Xr3 Xro Xk1 Xk2 Xk3 Xk4}
-    {Xc1 Xc2 Xc3 Xc4 Xz1 Xz1i Xz2 Xz2i Xe1 Xe2 Xe3 Xx0 Xx1 Xx2 Xx3 Xy0 Xy1 Xy2 Xy3 Xo Xo1 Xo2}}}
+# div_fb: the five registers side by side under the channel, clocked by the tff beside them; over
+# them the multiplexers and inverters that form the next states (the feedback xnor and the escape
+# NAND beside the multiplexers they feed, the terminal-count decode over its register), so that
+# every net of the counting loop spans neighbours only; the output stage over the clock input,
+# beside the output port; the static decode of the code (its ports on the right edge) at the
+# right end, so that its nets stay out of the channel over the counting loop (issue 35: there
+# the extracted wiring, about 0.8 fF per um of channel track, made the loop too slow at SG13G2
+# ss); its clock and terminal-count nets on spaced tracks (their coupling to the neighbouring
+# tracks was most of it).
+set tile(div_fb) {right {m3 m2 m1 m0} spaced {c2 tc tcb} rows {
+    {Xb1 Xb2 Xt Xr3 Xr2 Xr1 Xr0 Xrt Xk4 Xk3 Xk1 Xk2 Xi0 Xi1 Xi2 Xi3 Xs20 Xs21 Xs22 Xs23 Xs2}
+    {Xo Xo1 Xo2 Xx3 Xy3 Xx2 Xy2 Xw1 Xx1 Xy1 Xe0 Xx0 Xy0 Xh1 Xh2 Xd Xs31 Xs30 Xs32 Xs3 Xs10 Xs11 Xs1 Xs00 Xs01 Xs0}}}
 # vco: the VIC, then the ring group (layout/tiler.tcl tile_ring, issue 14): stages, amplifiers
 # and output buffers abutted, folded in two rows so that every ring net joins neighbours (the
 # second row upside down over the first: d3 over d2, d4 over d1; each amplifier beside the

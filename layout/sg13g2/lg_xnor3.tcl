@@ -1,0 +1,6 @@
+# lg_xnor3 layout for sg13g2 (batch Magic): the shared drawing layout/cells/lg_xnor3.tcl, sizes from kits/sg13g2.tcl.
+source [file join [file dirname [file normalize [info script]]] .. common.tcl]
+lay_begin sg13g2 lg_xnor3
+source [file join $::lay_top layout cells lg_xnor3.tcl]
+lay_finish
+quit -noprompt
