@@ -145,8 +145,12 @@ Xpll ref c0 c1 c2 c3 t0 t1 t2 m0 m1 m2 m3 s s s clkout clk fb vctl vdd 0 pll
 * stepping and source stepping all fail (the extracted SKY130 PLL at ff, with and without the node
 * sets; the schematic one at ff too, with them), ngspice takes the state at the end of a
 * transient ('optran'). Its default, 10 us in 100 ns steps, gave no point in 50 minutes (commit
-* 423ac3d); here 1 us in 10 ns steps (at the extracted SKY130 ff bottom point 100 ns gave the
-* power 1.9 % lower than 1 us, the bias still settling). Every point starts from scratch (reset,
+* 423ac3d); here 1 us (at the extracted SKY130 ff bottom point 100 ns gave the power 1.9 % lower
+* than 1 us, the bias still settling) in 1 ns steps: with 10 ns steps the extracted SKY130 tt PLL
+* of commit da2b03c (the shift-register feedback divider) ended the transient operating point
+* with the CP output at 3.04 V on a 1.8 V supply, and the first point's transient stopped without
+* convergence at 10.6 ps; with 1 ns steps the same netlist gave 0.31 V (scratch decks of this
+* bench's first operating point, issue 35). Every point starts from scratch (reset,
 * below), so every point takes the first point's setting. The first three flags keep Newton,
 * gmin and source stepping first, as by default, so at the kit-corners where those converge
 * nothing changes.
@@ -311,7 +315,7 @@ while k < npts
     if tset > 0
       stop when time > $&tset
     end
-    optran 1 1 1 10n 1u 0
+    optran 1 1 1 1n 1u 0
     tran 10p $&tcap 0 $&tmx
     * watch clk and the VCO output edge by edge: sc/so = 1 while waiting for the signal to go
     * below vh, 2 while waiting for it to rise through it; rc/ro count their rising edges; ro2

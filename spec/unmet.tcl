@@ -26,11 +26,11 @@ foreach r {supply reference power lock spo mismatch trim_cover cp_current cp_cod
     expect * * extracted $r -why "no extracted run of this row's benches (issue 14 covers vco_range, duty, ring_stage_pex)"
 }
 # ---- not measured: the extracted divider row. Its feedback half runs on the extraction of the
-# tiled div_fb (make pex-divider: results/<kit>/<corner>/extracted/divider.meas) and FAILS
-# there on both kits: miscounted or missing ratios at the 1.2 GHz top input (SKY130 tt right at
-# 500 MHz, wrong from 600 MHz up; docs/porting.md, 'The clock over the whole control range').
-# Its output half (duty.div_out_ok) has no extracted run, so the row as a whole is not measured.
-expect * * extracted divider -why "output divider (duty bench) has no extracted run; the extracted feedback divider fails its ratios at 1.2 GHz (div_fb_ok 0, make pex-divider; docs/porting.md)"
+# tiled div_fb (make pex-divider: results/<kit>/<corner>/extracted/divider.meas): the
+# shift-register divider of issue 35 counts every ratio there at the 1.2 GHz top input at tt, ss
+# and ff on both kits (div_fb_ok 1; docs/porting.md, 'Feedback divider'). Its output half
+# (duty.div_out_ok) has no extracted run, so the row as a whole is not measured.
+expect * * extracted divider -why "output divider (duty bench) has no extracted run; the extracted feedback divider counts every ratio at 1.2 GHz (div_fb_ok 1, make pex-divider)"
 # ---- the extracted clock's duty at SKY130 tt: failing before (47.97 % at 903 MHz, full form at
 # commit 423ac3d; attempts at 54e6f89 and 8c0f154 on the layout and the corrector), it passes in
 # the full form run at commit 04f4238's inputs (48.61..49.08 % over 100 MHz..1 GHz; since the

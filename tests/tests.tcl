@@ -32,12 +32,13 @@
 #   After the check's cases, the canonical form's (tests/pex_canon_cases.tcl: scrambled copies
 #   of the R+C netlist must give it byte for byte, a damaged copy must not; about 10 s a kit).
 #   Not here: the divider bench on the extraction of the tiled feedback divider (make
-#   pex-divider, issue 35). That divider fails at speed, and the ratios it measures there move
-#   with the extraction's last digits: two builds whose div_fb netlists differ in one capacitor's
-#   fourth digit (0.5044 / 0.5045 fF) gave r_fb_1 2.01568 and 2.02008 at SKY130 tt, more than the
-#   bench's stated repeatability, so CI's comparison with the committed result cannot hold; its
-#   committed results (results/<kit>/<corner>/extracted/divider.meas) feed the unmet list. It
-#   joins this chain once the divider counts (exact ratios).
+#   pex-divider, issue 35). The down-counter it replaced failed at speed, and the ratios it
+#   measured there moved with the extraction's last digits: two builds whose div_fb netlists
+#   differed in one capacitor's fourth digit (0.5044 / 0.5045 fF) gave r_fb_1 2.01568 and 2.02008
+#   at SKY130 tt, more than the bench's stated repeatability, so CI's comparison with the
+#   committed result could not hold. The shift-register divider counts every ratio there; its
+#   repeatability over builds is not measured yet, and its committed results
+#   (results/<kit>/<corner>/extracted/divider.meas) feed the unmet list until it is.
 foreach kit {sg13g2 sky130} {
     test layout-$kit "make --no-print-directory KIT=$kit m1-benches && make --no-print-directory KIT=$kit toolchain && make --no-print-directory KIT=$kit faults-inv && tclsh tests/lvs_gate_cases.tcl $kit && make --no-print-directory -j2 KIT=$kit signoff-cells && make --no-print-directory KIT=$kit faults-layout && make --no-print-directory -j2 KIT=$kit signoff-pll && make --no-print-directory KIT=$kit faults-pll-layout && tclsh tests/drc_gate_cases.tcl $kit && tclsh tests/guard_gate_cases.tcl $kit && make --no-print-directory KIT=$kit build/$kit/pex/pll_c.spice && tclsh tests/pex_cases.tcl $kit && tclsh tests/pex_canon_cases.tcl $kit && make --no-print-directory KIT=$kit CORNERS=tt pex-tuning && tclsh tests/pex_tuning_cases.tcl $kit"
 }
@@ -90,6 +91,8 @@ test corner-cases           "tclsh tests/corner_cases.tcl"
 # spec against the request (its table held by content, no limit eased, every eased copy
 # caught), and the datasheets as the committed results give them.
 test unmet-cases            "tclsh tests/unmet_cases.tcl"
+# The drawing rules fail when batch Magic stops on a Tcl error or writes no GDS (scratch copies).
+test draw-step-cases        "tclsh tests/draw_step_cases.tcl"
 test spec-request           "tclsh tests/request_cases.tcl"
 # the datasheets and the generated blocks of README.md and docs/porting.md as the committed
 # results give them (a figure edited in a copy, or a result changed, must be caught); every

@@ -278,10 +278,11 @@ points of each kit (`make pvt-ci`, `tests/pvt_cases.tcl -ends`) and its gates' o
 toolchain confirmation, the hand analysis, the 30-run CP Monte Carlo and its bit-for-bit repeat,
 the checker's, gates', one-item, runner, reduction, corners', request's, citation, doc and
 unmet list's own cases, and ends with the unmet list. The divider bench on the R+C extraction of the tiled
-feedback divider (`make pex-divider`, issue 35) is not in it: that divider fails at speed, and
-its measured ratios there move with the extraction's last digits from build to build (the
-comment in `tests/tests.tcl` gives the figures), so its committed results feed the unmet list
-instead. The closed loop and the SPO Monte Carlo are not in it (their cost is in
+feedback divider (`make pex-divider`, issue 35) is not in it: it was left out while the divider
+failed at speed and its measured ratios moved with the extraction's last digits from build to
+build (the comment in `tests/tests.tcl` gives the figures); the shift-register divider that
+replaced it counts every ratio there at tt, ss and ff, and its committed results feed the unmet
+list until its repeatability over builds is measured (`docs/porting.md`, 'Feedback divider'). The closed loop and the SPO Monte Carlo are not in it (their cost is in
 the table above, per corner; four loop runs per kit would not fit beside the rest): `make
 KIT=<kit> pll` and `make KIT=<kit> faults-pll` run them; `make results` keeps their figures under
 `results/` with their provenance, and CI reads them from there while they are fresh. The same

@@ -646,33 +646,57 @@ Fewer than two corners with a fresh committed result (corners with one): supply 
   The schematic puts no wiring on these nets (no `dsn(cw,div_fb)`), every counter net is driven
   by a minimum logic gate, and the tiler's two-row channel makes each pin's stub cross the
   channel's tracks.
-- A way out, tried on scratch decks (the cells netlist of commit 04f4238, `/work/runs`, not kept;
-  ngspice-45, one thread,
-  100 ns at 1.2 GHz with the code held, one output period measured): the cells netlist with
-  div_fb's wiring put on as lumped capacitors to vss (the figures above; the nets not measured
-  20 fF on SKY130, 30 fF on SG13G2), which reproduces the extraction at SKY130 tt (M = 1 right,
-  no output at M >= 2). In that model the down-counter fails at SKY130 tt with a 4x T-FF output,
-  2x registers and 3x tc driver, and with the terminal count registered as well (decoded from
-  state 2): the waveforms show the borrow chain (z1 -> z1b -> z2 -> xnor -> mux -> inverter)
-  settling n3 after the next c2 edge, the counter stuck in 8..15. At SKY130 ss it fails even with
-  the wiring cut to 30 %. A 4-bit XNOR LFSR (x^4 + x^3 + 1: next state b2, b1, b0,
-  xnor(b3, b2)) in its place, loading a seed at the terminal state (0001) so that it returns
-  there after M clocks, the terminal count registered from the state before it (0000), the
-  T-FF output 4x, registers 2x, xnor and muxes 3x, the clock input chain 3x/9x: every ratio
-  N = 2..20 right at SKY130 tt, SKY130 ff and SG13G2 tt with the full wiring; at SKY130 ss and
-  SG13G2 ss with the wiring at 30 % and at 50 %; at ss with the full wiring it still fails (the xnor
-  -> mux -> inverter path settles n0 1.2..1.7 ns after c2, the period being 1.67 ns). So the
-  fix needs both: one logic level between the registers (the LFSR) and wiring cut to half or
-  less (a bit-sliced placement). Not yet built in that model: the seed table from m3..m0 (static
-  logic; the scratch decks fed the seeds on the m pins), the escape from the LFSR's lock-up
-  state 1111, the wiring of a new layout.
-- Not changed yet (a change to the divider's cells stales the divider and duty results at every
-  PVT point of both kits, about ten CPU hours, and the closed loop's): the wiring into the
-  schematic (`dsn(cw,div_fb)`) and the counter sized for it (the T-FF's output, the register's
-  outputs, tc/tcb drivers), a bit-sliced placement with short nets instead of one deep channel, a
-  look-ahead terminal count (decode state 2, register it) to take the logic out of the clock
-  period, and a `fb_follows` that judges the counted ratio. The extracted divider row stays on
-  the unmet list (its output-divider half has no extracted run).
+- The way out found on scratch decks (the cells netlist of commit 04f4238 with div_fb's wiring
+  put on as lumped capacitors, not kept): the down-counter failed even sized up and with a
+  registered terminal count (its borrow chain z1 -> z1b -> z2 -> xnor -> mux -> inverter settled
+  after the next c2 edge); a 4-bit XNOR shift register (x^4 + x^3 + 1) loading a seed counted
+  every ratio with the wiring cut to half or less.
+- Built (issue 35, commit da2b03c; `netlist/cells/div_fb.sp`): the T-FF's /2 output c2 clocks a
+  4-bit shift register b3 b2 b1 b0 -> b2 b1 b0 (b3 xnor b2) and a fifth register holding the
+  terminal count. The sequence ends in T = 0001; its predecessor 0000 is decoded (two NOR2 and a
+  NAND3) and registered, so tc is high while the state is T, and on that clock four multiplexers
+  load the seed, the state M-1 steps before T, instead of the shifted state: tc comes once every
+  M clocks. Every next state is one transmission gate of feedback (bit 0), one of the
+  multiplexer and one inverter from the registers. The seeds (b3 b2 b1 b0 for M = 2..10: 0000
+  1000 0100 1010 0101 0010 1001 1100 0110) come from a static decode of m3..m0 (NAND2/NAND3 and
+  inverters). Start-up: b1's next state is b0 and not b1 (b0 alone in every state the count
+  uses), which leaves the XNOR register's lock-up state 1111, and the decode is gated by not tc,
+  which ends a start with tc high over 0000 (at M = 2 it would reload 0000 for ever); a model of
+  the logic (every one of the 32 register states, M = 2..10) reaches the cycle of M clocks from
+  each (a Python check in the run folder of this session, not kept). M = 1 passes c2 as before.
+  Sizes: the clock buffer 4x after the unit input inverter (the corrector's clkb keeps the load
+  of the output divider's input), the T-FF's output 6x, the registers' third stage 2x and
+  outputs 3x, the feedback XNOR and multiplexers 3x, the next-state inverters 3x, the output
+  inverter 3x. New leaf cells, each drawn by the row-cell engine from its netlist: dff_fb,
+  tff_fb, lg_inv3, lg_inv4, lg_nand3, lg_tgmux3, lg_xnor3 (wide devices as parallel devices:
+  SKY130's generator alternates the gate contacts of a multi-finger device at the logic length,
+  which the row cell does not take).
+- Layout (`layout/<kit>/pll_place.tcl`, div_fb): the five registers side by side with the
+  next-state logic over them, the static decode and its ports (m3..m0 on the right edge) at the
+  right end, out of the channel over the counting loop; c2, tc and tcb on spaced tracks (the
+  tiler's new `spaced {nets}`: an empty track row beside each). Wiring from the extraction's
+  capacitors per net (`build/<kit>/pex/div_fb.spice`, SG13G2, summed by a script in the
+  session's run folder): with the decode in the middle and the code ports on the left edge, the
+  first placement of this design gave c2 117 fF, tcb 100 fF, tc 92 fF (tc's largest couplings: 33
+  fF to the seed net sb3 beside it, 19 fF to bb2), and at SG13G2 ss the ratios M >= 3 failed
+  (clock-to-q of the terminal-count register 0.8 ns, q to qb another 0.55 ns, against a
+  1.67 ns period); with the decode at the right end 110/115/105 fF and still failing; with the
+  spaced tracks c2 83 fF, tcb 66 fF, tc 64 fF and every ratio right. Then the M = 1 output (c2
+  through the output multiplexer to the left-edge port over a 78 fF track on a unit inverter)
+  gave ratio 4 at SG13G2 ss: the output stage moved beside its port and its inverter to 3x.
+- Measured on the R+C extraction of the tiled div_fb, every ratio N = 2..20 at the 1.2 GHz top
+  input (`make KIT=<kit> CORNERS='tt ss ff' pex-divider`, short form; the figures are in
+  `results/<kit>/<corner>/extracted/divider.meas`): div_fb_ok 1 at tt, ss and ff on both kits.
+  The full form's second pass at 1.25 x (1.5 GHz, div_margin_ok, no row reads it) fails at ss on
+  both kits and passes at tt and ff (full-form runs of the same bench on the same layout in the
+  session's run folder, not kept). Both kits' div_fb are DRC- and LVS-clean
+  (`build/<kit>/signoff/div_fb.res`).
+- Left: the wiring in the schematic (`dsn(cw,div_fb)`), so that the schematic divider bench sees
+  what the layout gives; a `fb_follows` that judges the counted ratio, not edges; the extracted
+  divider bench back in CI (left out while the failing divider's ratios moved with the
+  extraction's last digits, commit c2338cf; whether the right ratios of this design stay within
+  the bench's repeatability, 1e-3, over extractions of different builds was not measured). The
+  extracted divider row stays on the unmet list: its output-divider half has no extracted run.
 
 ## Duty corrector and dividers
 - RS flip-flop after the wide-band clock generator paper, section 2.4 and figure 14: each rising
