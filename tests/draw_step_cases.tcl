@@ -2,7 +2,7 @@
 # The drawing step's own cases (issue 35): batch Magic exits 0 after a Tcl error in its script,
 # so the Makefile's drawing rules (a leaf cell, a tiled composite) pass only when the log holds
 # no 'Error parsing' line and the GDS was written (magic_ok). On a scratch copy of the project
-# (no build/), for each kit, `make build/<kit>/layout/lg_inv.gds`:
+# (no build/), `make build/<kit>/layout/lg_inv.gds` (every case on SKY130, tcl_error on SG13G2):
 #   control     the cell as it is: make exits 0 and the GDS is there
 #   tcl_error   the script stops on a Tcl error (tests/cases/draw_step_bugs.tcl): make must
 #               exit non-zero and leave no GDS
@@ -15,8 +15,9 @@ set nfail 0
 proc check {name ok detail} {
     if {$ok} { puts "PASS $name" } else { puts "FAIL $name: $detail"; incr ::nfail }
 }
-foreach kit {sky130 sg13g2} {
-    foreach bug {control tcl_error no_gds} {
+# The rules are one text for both kits: every case on SKY130, the Tcl error on SG13G2 too.
+foreach {kit bugs} {sky130 {control tcl_error no_gds} sg13g2 {tcl_error}} {
+    foreach bug $bugs {
         set copy [file join $scratch $kit-$bug]
         file delete -force $copy
         file mkdir $copy
