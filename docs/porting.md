@@ -691,6 +691,14 @@ Fewer than two corners with a fresh committed result (corners with one): supply 
   both kits and passes at tt and ff (full-form runs of the same bench on the same layout in the
   session's run folder, not kept). Both kits' div_fb are DRC- and LVS-clean
   (`build/<kit>/signoff/div_fb.res`).
+- Its cost: the VCO path's power (the duty bench's p_vco_path: VCO, corrector and both dividers
+  at 1 GHz, schematic) rose by 4..6 % (`make KIT=<kit> build/<kit>/<corner>/duty.meas` at commit
+  da2b03c; results/<kit>/<corner>/schematic/duty.meas against commit aac8353's): SKY130 tt 3.222
+  -> 3.406 mW, ss 2.632 -> 2.783 mW, ff 3.882 -> 4.093 mW (over the 4 mW limit, which it met
+  before), SG13G2 tt 2.192 -> 2.286 mW, ss 1.871 -> 1.949 mW. The sizes were chosen for the
+  extracted SG13G2 ss timing alone; sizing them down where the extracted timing leaves room (the
+  registers' outputs, the multiplexers, the 4x clock buffer that runs at the VCO's frequency) is
+  the next step, with the divider bench on the extraction at every corner as its check.
 - Left: the wiring in the schematic (`dsn(cw,div_fb)`), so that the schematic divider bench sees
   what the layout gives; a `fb_follows` that judges the counted ratio, not edges; the extracted
   divider bench back in CI (left out while the failing divider's ratios moved with the
