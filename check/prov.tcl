@@ -135,14 +135,18 @@ proc prov_hash_text {kit corner bench view mode} {
     set kf [file join $::prov_top kits $kit.tcl]
     if {[file exists $kf]} {
         set fh [open $kf]; set kt [read $fh]; close $fh
-        if {[regexp {set kit\(spiceinit\)\s+\{([^\}]*)\}} $kt -> si] && [info exists ::env(PDK_ROOT)]} {
+        # (without PDK_ROOT the set-up cannot be found, and a hash without it would pass for one
+        # with it: refused; a set-up file not there is hashed as 'missing')
+        if {[regexp {set kit\(spiceinit\)\s+\{([^\}]*)\}} $kt -> si]} {
+            if {![info exists ::env(PDK_ROOT)]} { error "prov: PDK_ROOT is not set: the kit's simulator set-up $si cannot be hashed" }
             set si [string map [list {$PDK_ROOT} $::env(PDK_ROOT)] $si]
-            if {[file exists $si]} { lappend lines "spiceinit [prov_file_hash $si]" }
+            lappend lines "spiceinit [expr {[file exists $si] ? [prov_file_hash $si] : {missing}}]"
         }
         # the extracted view: the kit's Magic set-up the extraction ran with (its magicrc and, in
         # the magicrc's folder, the technology files with the extraction rules and the device
         # generators the layouts are drawn with), which the Magic version alone does not pin
-        if {$view eq "extracted" && [regexp {set kit\(magicrc\)\s+\{([^\}]*)\}} $kt -> mrc] && [info exists ::env(PDK_ROOT)]} {
+        if {$view eq "extracted" && [regexp {set kit\(magicrc\)\s+\{([^\}]*)\}} $kt -> mrc]} {
+            if {![info exists ::env(PDK_ROOT)]} { error "prov: PDK_ROOT is not set: the kit's Magic set-up $mrc cannot be hashed" }
             set mrc [string map [list {$PDK_ROOT} $::env(PDK_ROOT)] $mrc]
             lappend lines "magicrc [expr {[file exists $mrc] ? [prov_file_hash $mrc] : {missing}}]"
             foreach f [lsort [glob -nocomplain -directory [file dirname $mrc] *.tech *.tcl]] {
