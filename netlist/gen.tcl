@@ -4,10 +4,7 @@
 #                        R<n> a b sub res w=<v> l=<v> [m=<n>]
 #                        C<n> a b cap w=<v> l=<v> [m=<n>]
 # <v> is a number in um, or an expression over @size names from the kit table (sz array).
-# X instances, .subckt/.ends and comments pass through. An element no kit builds is refused: a
-# behavioural or controlled source (B, E, F, G, H), an independent source (V, I), a switch (S,
-# W), an inductor or coupling (L, K), a line (T, O, U), an XSPICE model (A), and an R or C
-# without the kit's res/cap model (ideal elements belong in benches, which do not pass here).
+# Everything else (X instances, .subckt/.ends, comments, ideal R/C of benches) passes through.
 # MOS lines carry diffusion areas where the kit's models need them (kit(fmt,mos)).
 # A device M1/R1/C1 becomes the kit subcircuit instance XM1/XR1/XC1 (names stay unique).
 # Usage: tclsh netlist/gen.tcl <kit> <out.spice> [cell.sp ...]   (default: all cells)
@@ -42,9 +39,6 @@ proc translate_line {line} {
         }
         return [join $out]
     }
-    if {$kind in {B E F G H V I S W L K T O U A}} {
-        error "'$name': an ideal element ($kind) cannot stand in a cell (a bench's, not the design's): $line"
-    }
     if {$kind ni {M R C}} { return $line }
     array set p {nf 1 m 1}
     set pins {}
@@ -58,8 +52,8 @@ proc translate_line {line} {
             lappend pins $tok
         }
     }
-    # No generic model name: an ideal R or C (a MOS line without nmos/pmos), refused.
-    if {$model eq ""} { error "'$name': no kit model (nmos, pmos, res, cap): an ideal element cannot stand in a cell: $line" }
+    # No generic model name: an ordinary SPICE element (ideal R/C in a bench), passed through.
+    if {$model eq ""} { return $line }
     set w [size_value $p(w)]
     set l [size_value $p(l)]
     set nf [expr {int([size_value $p(nf)])}]

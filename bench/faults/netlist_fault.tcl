@@ -1,10 +1,9 @@
 #!/usr/bin/env tclsh
 # DELIBERATE TEST BUG: makes a copy of a generated kit netlist with one planted fault (never a
 # hand-edited copy; the netlist it reads is left as it was). Usage: tclsh bench/faults/netlist_fault.tcl <fault> <in.spice> <out.spice>
-#   dn_half : one CP slice (cp instance XU3) gets a copy of cp_unit whose DN-path devices are
-#             half as wide: the base source MSP, the NMOS mirror MN1/MN2, its cascodes MN1C and
-#             MN2C (output) and the standby cascode MN2S
-#   dn_half_unit: the cp_unit cell itself (all four slices) with the same devices half as wide
+#   dn_half : one CP slice (cp instance XU3) gets a copy of cp_unit whose DN-path devices
+#             (base source and NMOS mirror) are half as wide
+#   dn_half_unit: the cp_unit cell itself (all four slices) with half-width DN-path devices
 #   r1_open : the loop filter's R1 is left unconnected at its vctl end
 #   dly_short: the outp outputs of two adjacent VCO delay stages (Xd1 -> a2, Xd2 -> a3) are
 #             shorted: node a3 of subckt vco is renamed a2
