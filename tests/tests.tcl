@@ -93,6 +93,8 @@ test corner-cases           "tclsh tests/corner_cases.tcl"
 test unmet-cases            "tclsh tests/unmet_cases.tcl"
 # The drawing rules fail when batch Magic stops on a Tcl error or writes no GDS (scratch copies).
 test draw-step-cases        "tclsh tests/draw_step_cases.tcl"
+# A result's input hash refuses to be made without PDK_ROOT (the kit's set-up in it).
+test prov-cases             "tclsh tests/prov_cases.tcl"
 test spec-request           "tclsh tests/request_cases.tcl"
 # the datasheets and the generated blocks of README.md and docs/porting.md as the committed
 # results give them (a figure edited in a copy, or a result changed, must be caught); every
