@@ -4,9 +4,10 @@
 # reader signoff/gds.tcl) removed or garbled in a copy, made by script from the good inputs,
 # must FAIL with a message that names the damage; the same copy with nothing damaged (the
 # control) must pass. Nothing good is edited:
-#   kit tables: copies of kits/<kit>.tcl and kits/<kit>_drc.tcl in a folder outside the
-#     repository (mktemp -d), loaded by the sign-off scripts through SO_KITS (signoff/lib.tcl
-#     so_load_kit), one entry damaged by a line appended to the copy;
+#   kit tables: per case a scratch copy of the project outside the repository (mktemp -d):
+#     kits/ and signoff/ copied (the copy's kits/<kit>_drc.tcl with one entry damaged by a line
+#     appended), every other top-level folder (build/ with the layouts among them) linked; the
+#     case runs the copy's sign-off scripts from the copy, which read the copy's tables;
 #   the kit's deck folder (kit(drc,deck_dir)): a copy in the same temporary folder, the copied
 #     kit tables pointing to it; a file removed or cut to half, then put back;
 #   layout cells: copies under new names dgc_* in build/<kit>/layout (the .mag copied, the GDS
@@ -81,15 +82,23 @@ foreach l $kit(drc,deck_links) {
     file mkdir [file dirname $at]
     file link -symbolic $at $to
 }
-# kit tables: the deck folder's path, as written in them, replaced by the copy's
+# A scratch copy of the project for one case: kits/ and signoff/ copied, the rest linked; in the
+# copy's kit tables the deck folder's path, as written in them, replaced by the deck copy's, and
+# the lines of append added to its DRC table (the damage). Returns the copy's root.
 proc tables {dir {append {}}} {
     file mkdir $dir
+    foreach item [glob -nocomplain -tails -directory $::top *] {
+        if {$item in {kits signoff}} continue
+        file link -symbolic [file join $dir $item] [file join $::top $item]
+    }
+    file copy [file join $::top signoff] [file join $dir signoff]
+    file copy [file join $::top kits] [file join $dir kits]
     foreach f [list $::kitname.tcl ${::kitname}_drc.tcl] {
         set fh [open [file join $::top kits $f]]; set t [read $fh]; close $fh
         set n [regsub -all -- [regsub -all {[][{}()*+?.\\^$|]} $::kit(drc,deck_dir) {\\&}] $t [string map {\\ \\\\ & \\&} $::dcopy] t]
         if {$f eq "$::kitname.tcl" && !$n} { error "the deck folder $::kit(drc,deck_dir) is not written in kits/$f" }
         if {$f eq "${::kitname}_drc.tcl"} { append t "\n# ---- damaged by tests/drc_gate_cases.tcl\n$append\n" }
-        set fh [open [file join $dir $f] w]; puts -nonewline $fh $t; close $fh
+        set fh [open [file join $dir kits $f] w]; puts -nonewline $fh $t; close $fh
     }
     return $dir
 }
@@ -122,16 +131,17 @@ proc cutfile {f frac} {
     set fh [open $f wb]; puts -nonewline $fh [string range $d 0 [expr {int([string length $d] * $frac) - 1}]]; close $fh
 }
 
-# ---- one case: the command (with SO_KITS=tables) must fail and print want, or pass (want:
-# a line it must print)
+# ---- one case: the command, run in the project copy 'tables' (its scripts, its tables), must
+# fail and print want, or pass (want: a line it must print)
 proc run {name tables cmd fail want} {
-    set ::env(SO_KITS) $tables
     set t0 [clock milliseconds]
+    cd $tables
     set rc [catch {exec {*}$cmd 2>@1} out]
-    unset ::env(SO_KITS)
+    cd $::top
     set out [regsub {\s*child process exited abnormally\s*$} $out {}]
     set dt [format %.1f [expr {([clock milliseconds] - $t0) / 1000.0}]]
-    set lines [lsearch -all -inline -not -regexp [split [string trim $out] \n] {kit tables read from SO_KITS}]
+    # (newlines trimmed only: a first line's leading spaces are part of what it must match)
+    set lines [split [string trim $out \n] \n]
     set hit [lsearch -inline -regexp $lines $want]
     if {$fail} {
         ok $name [expr {$rc && $hit ne "" && ![regexp -line {^DRC \S+ \S+ .* PASS } $out]}] \
