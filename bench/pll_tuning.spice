@@ -146,11 +146,14 @@ Xpll ref c0 c1 c2 c3 t0 t1 t2 m0 m1 m2 m3 s s s clkout clk fb vctl vdd 0 pll
 * sets; the schematic one at ff too, with them), ngspice takes the state at the end of a
 * transient ('optran'). Its default, 10 us in 100 ns steps, gave no point in 50 minutes (commit
 * 423ac3d); here 1 us (at the extracted SKY130 ff bottom point 100 ns gave the power 1.9 % lower
-* than 1 us, the bias still settling) in 1 ns steps: with 10 ns steps the extracted SKY130 tt PLL
-* of commit da2b03c (the shift-register feedback divider) ended the transient operating point
-* with the CP output at 3.04 V on a 1.8 V supply, and the first point's transient stopped without
-* convergence at 10.6 ps; with 1 ns steps the same netlist gave 0.31 V (scratch decks of this
-* bench's first operating point, issue 35). Every point starts from scratch (reset,
+* than 1 us, the bias still settling) in 10 ns steps, and where that gives a state no circuit can
+* be in (below: the CP output outside the rails), the point again in 1 ns steps. Issue 35, on the
+* extracted PLLs of commit da2b03c (the shift-register feedback divider): in 10 ns steps the
+* SKY130 tt PLL ended its transient operating point with the CP output at 3.04 V on a 1.8 V
+* supply (its first transient then stopped without convergence at 10.6 ps), in 1 ns steps at
+* 0.31 V (scratch decks of this bench's first operating point); in 1 ns steps the SG13G2 tt PLL
+* in the line order of seed 1 gave 'Transient op failed, timestep too small', which 10 ns steps
+* had passed on every line order of the layout before. Every point starts from scratch (reset,
 * below), so every point takes the first point's setting. The first three flags keep Newton,
 * gmin and source stepping first, as by default, so at the kit-corners where those converge
 * nothing changes.
@@ -290,9 +293,13 @@ while k < npts
   if v > vlo
     let tset = tr0 + tramp + tsettle
   end
+  * the transient operating point's step: 10 ns, 1 ns on a point run again for a state out of
+  * the rails (retry = 1 marks that run, which does not count as a pass)
+  let opstep = 10e-9
   let again = 1
   while again = 1
     let again = 0
+    let retry = 0
     * Every transient starts from scratch: 'reset' reads the circuit anew, so the operating point
     * is found from the node sets by the same path at every point, whatever ran before. Without
     * it ngspice starts a point's operating point from the last solution (the previous point's
@@ -315,8 +322,18 @@ while k < npts
     if tset > 0
       stop when time > $&tset
     end
-    optran 1 1 1 1n 1u 0
+    optran 1 1 1 $&opstep 1u 0
     tran 10p $&tcap 0 $&tmx
+    * A transient whose operating point failed leaves a plot whose vectors are empty (length()
+    * of them fails: nstart stays -1): the run fails (before, the deck watched vectors that did
+    * not exist and resumed nothing for ever; the log's error line fails the run in any case,
+    * bench/run.tcl).
+    let nstart = -1
+    let nstart = length(time)
+    if nstart < 1
+      echo "pll_tuning: no operating point at point $nm (transient operating point in steps of $&opstep s): the run fails"
+      quit 1
+    end
     * watch clk and the VCO output edge by edge: sc/so = 1 while waiting for the signal to go
     * below vh, 2 while waiting for it to rise through it; rc/ro count their rising edges; ro2
     * and roz: the VCO's rising edges seen at clk's second and at its latest rising edge
@@ -337,6 +354,8 @@ while k < npts
     let tprev = -1
     while done = 0
       * the last point so far (a stop at t = 0 leaves vectors of one point: no index then)
+      * (a time vector that cannot be read leaves tn at -1: the run fails below, never loops)
+      let tn = -1
       let nt = length(time)
       if nt > 1
         let tn = time[nt - 1]
@@ -366,13 +385,23 @@ while k < npts
       * point from the last solution, and in one line order the SKY130 tt top converged to vcp at
       * -8.3 V, the loop filter's C1 node at -5.4 V and the extracted vss wiring at -2.6 V: the
       * 9.9 mW of the repeatability note (docs/porting.md).
+      let offrail = 0
       if vpn < -0.3
-        echo "pll_tuning: the CP output at $&vpn V at $&tn s (point $nm): no physical state; the run fails"
-        quit 1
+        let offrail = 1
       end
       if vpn > p_vdd + 0.3
-        echo "pll_tuning: the CP output at $&vpn V at $&tn s (point $nm): no physical state; the run fails"
-        quit 1
+        let offrail = 1
+      end
+      if offrail = 1
+        if opstep < 5e-9
+          echo "pll_tuning: the CP output at $&vpn V at $&tn s (point $nm): no physical state; the run fails"
+          quit 1
+        end
+        echo "pll_tuning: the CP output at $&vpn V at $&tn s (point $nm, transient operating point in 10 ns steps): no physical state; the point again in 1 ns steps"
+        let opstep = 1e-9
+        let retry = 1
+        let again = 1
+        break
       end
       let cnt = 0
       if tlast >= tset
@@ -499,7 +528,9 @@ while k < npts
       end
     end
     delete all
-    let pass = pass + 1
+    if retry = 0
+      let pass = pass + 1
+    end
   end
   * the cost of the point in the log: Newton iterations and analysis time, the operating point
   * included (ngspice counts them from the start of the run)
