@@ -107,8 +107,16 @@
 * the schematic operating point of bench/pll_op.spice (same kit, corner, output folder) as node
 * sets: missing (pll_op not run first) fails the run
 .include ../pll_op.run/pll_op.nodeset
-* 1 Tohm node shunts (the dividers' TSPC nodes float at DC)
-.option rshunt=1e12
+* 1 Gohm node shunts (the dividers' TSPC nodes float at DC). 1 Tohm left the DC operating point
+* of the extracted PLLs of commit da2b03c (the shift-register feedback divider) without a
+* solution: every DC method failed, and the transient operating point gave a state out of the
+* rails (SKY130 tt, canonical line order) or none (SG13G2 tt, seed 1's order); with 1 Gohm the DC
+* methods converge in every order tried (SKY130 canonical and seed 1, SG13G2 canonical, seeds 1
+* and 2: the CP output at 0.350 V and 0.290 V; scratch decks of this bench's operating point,
+* issue 35). The shunts' own current, at most 2 nA a node, adds to the supply current the run
+* reports (an extracted PLL has some ten thousand nodes: of the order of 1 % of its power; no
+* row reads this bench's power).
+.option rshunt=1e9
 * KLU: the extracted PLL's matrix (10 to 20 thousand nodes) factors about 3x faster than with the
 * default sparse solver, the figures the same to 1e-5 (SKY130 tt extracted, top and bottom point:
 * f 225.795 MHz both, duty 49.5903 % both; bottom 3.86032 MHz both, duty 45.8662 / 45.8667 %;
