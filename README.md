@@ -277,7 +277,9 @@ netlist's check and canonical-form cases (`tests/pex_cases.tcl`, `tests/pex_cano
 points of each kit (`make pvt-ci`, `tests/pvt_cases.tcl -ends`) and its gates' own cases, the
 toolchain confirmation, the hand analysis, the 30-run CP Monte Carlo and its bit-for-bit repeat,
 the checker's, gates', one-item, runner, reduction, corners', request's, citation, doc and
-unmet list's own cases, and ends with the unmet list. The divider bench on the R+C extraction of the tiled
+unmet list's own cases, the drawing rules' cases (a Magic script that stops on a Tcl error or
+writes no GDS fails its step, `tests/draw_step_cases.tcl`) and the result hash's (refused
+without PDK_ROOT, `tests/prov_cases.tcl`), and ends with the unmet list. The divider bench on the R+C extraction of the tiled
 feedback divider (`make pex-divider`, issue 35) is not in it: it was left out while the divider
 failed at speed and its measured ratios moved with the extraction's last digits from build to
 build (the comment in `tests/tests.tcl` gives the figures); the shift-register divider that
