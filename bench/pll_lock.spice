@@ -39,9 +39,13 @@
 *@ may-fail e4 e12 tf t21 fba fbz
 *@ repeatability 1e-3
 .include corner.inc
-* gear integration (corner.inc; trapezoidal made the PFD latch miss edges) and 1 Tohm node
-* shunts (the dividers' TSPC nodes float at DC)
-.option rshunt=1e12
+* gear integration (corner.inc; trapezoidal made the PFD latch miss edges) and 1 Gohm node
+* shunts (the dividers' TSPC nodes float at DC): with 1 Tohm the SG13G2 tt PLL with the
+* shift-register feedback divider (commit da2b03c) found no operating point (every DC method
+* failed, then 'Transient op failed, timestep too small'), as the extracted PLLs in the tuning
+* bench did (bench/pll_tuning.spice; issue 35). The shunts' own current (at most 2 nA a node, a
+* thousand nodes) adds at most about 2 uA to the supply current the power row reads.
+.option rshunt=1e9
 Vdd vdd 0 {vdd}
 Vref ref 0 pulse(0 {vdd} 5n 50p 50p {10n-50p} 20n)
 Vc0 c0 0 {vdd}
