@@ -699,6 +699,16 @@ Fewer than two corners with a fresh committed result (corners with one): supply 
   extracted SG13G2 ss timing alone; sizing them down where the extracted timing leaves room (the
   registers' outputs, the multiplexers, the 4x clock buffer that runs at the VCO's frequency) is
   the next step, with the divider bench on the extraction at every corner as its check.
+- Its operating point: with the new divider the whole PLL's DC operating point found no solution
+  with the 1 Tohm node shunts the benches had (every DC method failed): the extracted SKY130 tt
+  PLL then ended the transient operating point (10 ns steps) with the CP output at 3.04 V on a
+  1.8 V supply, the extracted SG13G2 tt PLL in seed 1's line order and the schematic SG13G2 tt
+  closed loop found none ('Transient op failed, timestep too small'; 1 ns steps fixed the first
+  and not the second). With 1 Gohm shunts the DC methods converge in every extracted line order
+  tried, both kits (scratch decks of the tuning bench's first operating point, issue 35): the
+  tuning and lock benches now use 1 Gohm (`bench/pll_tuning.spice`, `bench/pll_lock.spice`; their
+  comments give the figures). The shunts' current adds to the supply current those benches
+  report: at most 2 nA a node.
 - Left: the wiring in the schematic (`dsn(cw,div_fb)`), so that the schematic divider bench sees
   what the layout gives; a `fb_follows` that judges the counted ratio, not edges; the extracted
   divider bench back in CI (left out while the failing divider's ratios moved with the
