@@ -45,28 +45,32 @@ expect * * extracted divider -why "output divider (duty bench) has no extracted 
 # mechanism the extracted ss showed before issue 35's keeper change). No attempt on these yet.
 expect sky130 tt schematic clk_duty -best 50.471%,52.049%
 expect sky130 ss schematic clk_duty -best 50.456%,56.94%
-# The extracted SKY130 PLL at tt gives no feedback edge in 40 clock periods from 904 MHz up (the
-# points p4..p7, the rail and the 1 GHz point): the laid-out feedback divider does not count
-# above about 0.5 GHz (make pex-divider; docs/porting.md, 'The clock over the whole control
-# range'). SG13G2's extracted divider miscounts too but still gives edges, which this row (at
-# least one edge) passes: the row sees edges, not the ratio. No attempt on the divider yet.
-expect sky130 tt extracted fb_follows -best 0
-# The same at SKY130 ss from 652 MHz up (p4..p7 and the rail; an edge at the 1 GHz point), where
-# the extracted clock itself now follows the VCO to the rail (1.23 GHz, duty 48.65..50.46 %).
-expect sky130 ss extracted fb_follows -best 0
-# SG13G2 ss: an edge at every point but the rail (1.16 GHz); the row sees edges only, and the
-# SG13G2 extracted divider miscounts at 1.2 GHz (make pex-divider at ss: ratios 29.6..80.8).
-expect sg13g2 ss extracted fb_follows -best 0
-# SG13G2 ff: no feedback edge at p4, p5, p7 and the rail (1.5..2.6 GHz of VCO), and the clock's
-# duty 52.22 % at 1.69 GHz (51.10..51.84 % over 100 MHz..1 GHz, 51.95 % at 1.13 GHz). No attempt yet.
-expect sg13g2 ff extracted fb_follows -best 0
-expect sg13g2 ff extracted clk_duty -best 50.838%,52.224%
+# The extracted feedback divider of that design did not count at speed (the SKY130 tt PLL gave no
+# feedback edge from 904 MHz up, SKY130 ss from 652 MHz up, SG13G2 ss none at the rail, SG13G2 ff
+# none at 1.5..2.6 GHz of VCO; SG13G2 ff's clock duty 52.22 % at 1.69 GHz): the shift-register
+# divider of commit da2b03c replaced it; those results are stale and listed below until re-run.
 
-# ---- stale: the extracted tuning rows at the corners whose full form was not re-run on this
-# layout (each takes 1..1.5 hours of one core on the extraction; the committed figures are of an
-# earlier layout and bench)
-foreach r {vco_range duty clk_duty clk_follows fb_follows} {
-    expect sky130 ff extracted $r -why "the extracted full-form tuning bench not re-run at this corner on this layout"
+# ---- measured and failing since the shift-register feedback divider (issue 35, commit da2b03c;
+# results/sky130/ff/schematic/duty.meas): its larger cells raised the VCO path's power at SKY130 ff
+# from 3.882 to 4.093 mW (docs/porting.md, 'Feedback divider': sizing it down is the next step),
+# and the corrector's duty at the bench's lowest point (60.9 MHz, 58.2 MHz before) moved from
+# 50.59 to 52.93 %: not analysed yet. No attempt on either yet.
+expect sky130 ff schematic vco_power -best 4.0928mW
+expect sky130 ff schematic duty -best 49.357%,52.928%
+
+# ---- stale: results of the benches that instantiate the PLL or the feedback divider made before
+# the shift-register divider (issue 35, commit da2b03c), and of the tuning and lock benches made
+# before their 1 Gohm node shunts (commits b9cf584, cce81b1), not re-made in that session: its
+# machine time went to the extracted tt tuning and its line-order spread, the corners' divider
+# and duty benches and the closed loop. Each stays listed until its bench is re-run (make pvt;
+# make MODE=full pex-tuning at ss and ff).
+foreach r {duty divider vco_power} {
+    expect * *_*_* schematic $r -why "a PVT point not re-run since the feedback divider changed (issue 35)"
+}
+foreach c {ss ff} {
+    foreach r {vco_range duty clk_duty clk_follows fb_follows} {
+        expect * $c extracted $r -why "the extracted full-form tuning bench not re-run at this corner since the feedback divider changed (issue 35)"
+    }
 }
 
 # ---- not measured: the pull-in row needs the closed loop's full form (from vctl = 0 V); the
