@@ -72,6 +72,14 @@ foreach c {ss ff} {
         expect * $c extracted $r -why "the extracted full-form tuning bench not re-run at this corner since the feedback divider changed (issue 35)"
     }
 }
+foreach c {tt ss ff} {
+    foreach r {clk_duty clk_follows fb_follows} {
+        expect * $c schematic $r -why "the schematic full-form tuning bench not re-run at this corner since the feedback divider and the bench's node shunts changed (issue 35)"
+    }
+    foreach r {supply reference power lock spo lock_duty} {
+        expect * $c schematic $r -why "the closed loop not re-run at this corner since the feedback divider and the lock bench's node shunts changed (issue 35)"
+    }
+}
 
 # ---- not measured: the pull-in row needs the closed loop's full form (from vctl = 0 V); the
 # lock-from-a-discharged-filter bench of issue 16 replaces it
