@@ -17,8 +17,12 @@
 *@ reduce duty_max max duty_q_* duty_div*
 *@ repeatability 1e-3
 .include corner.inc
-* The dividers' dynamic (TSPC) nodes float at DC: 1 Tohm node shunts.
-.option rshunt=1e12
+* The dividers' dynamic (TSPC) nodes float at DC: 1 Gohm node shunts. With 1 Tohm the SG13G2 ff
+* bench with the shift-register feedback divider (commit da2b03c) found no operating point
+* ('Transient op failed, timestep too small'), as the tuning and lock benches did (issue 35). The
+* shunts' own current (at most 2 nA a node, a few hundred nodes) adds under 1 uA to the supply
+* current the VCO path's power is read from.
+.option rshunt=1e9
 Vdd vdd 0 {vdd}
 Vbias vb 0 {vdd}
 Iib vb ib 10u
