@@ -675,8 +675,9 @@ Fewer than two corners with a fresh committed result (corners with one): supply 
   next-state logic over them, the static decode and its ports (m3..m0 on the right edge) at the
   right end, out of the channel over the counting loop; c2, tc and tcb on spaced tracks (the
   tiler's new `spaced {nets}`: an empty track row beside each). Wiring from the extraction's
-  capacitors per net (`build/<kit>/pex/div_fb.spice`, SG13G2, summed by a script in the
-  session's run folder): with the decode in the middle and the code ports on the left edge, the
+  capacitors per net (`build/<kit>/pex/div_fb.spice` of `make KIT=sg13g2
+  build/sg13g2/signoff/div_fb.res`, the final placement at commit da2b03c, the two before it
+  uncommitted; summed by a script in the session's run folder): with the decode in the middle and the code ports on the left edge, the
   first placement of this design gave c2 117 fF, tcb 100 fF, tc 92 fF (tc's largest couplings: 33
   fF to the seed net sb3 beside it, 19 fF to bb2), and at SG13G2 ss the ratios M >= 3 failed
   (clock-to-q of the terminal-count register 0.8 ns, q to qb another 0.55 ns, against a
@@ -705,10 +706,10 @@ Fewer than two corners with a fresh committed result (corners with one): supply 
   1.8 V supply, the extracted SG13G2 tt PLL in seed 1's line order and the schematic SG13G2 tt
   closed loop found none ('Transient op failed, timestep too small'; 1 ns steps fixed the first
   and not the second). With 1 Gohm shunts the DC methods converge in every extracted line order
-  tried, both kits (scratch decks of the tuning bench's first operating point, issue 35): the
-  tuning and lock benches now use 1 Gohm (`bench/pll_tuning.spice`, `bench/pll_lock.spice`; their
-  comments give the figures). The shunts' current adds to the supply current those benches
-  report: at most 2 nA a node.
+  tried, both kits (scratch decks of the tuning bench's first operating point on the
+  extractions of commit da2b03c's layout, issue 35): the tuning, lock and duty benches now use
+  1 Gohm (commits b9cf584, cce81b1, f3cb5aa; their comments give the figures). The shunts'
+  current adds to the supply current those benches report: at most 2 nA a node.
 - Left: the wiring in the schematic (`dsn(cw,div_fb)`), so that the schematic divider bench sees
   what the layout gives; a `fb_follows` that judges the counted ratio, not edges; the extracted
   divider bench back in CI (left out while the failing divider's ratios moved with the
