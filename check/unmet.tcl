@@ -412,6 +412,14 @@ foreach it $items {
     if {[dict get $it state] eq "failing" && [dict exists $it vals]} {
         foreach e $cov {
             if {[dict get $e pattern]} continue
+            # a failing item whose bench gave no figure for the row (a closed loop that did not
+            # lock writes no lock time): its entry's best reads 'none', and nothing is compared
+            if {![llength [dict get $it vals]]} {
+                if {[dict get $e best] ne "none"} {
+                    lappend problems "WORSE-UNCHECKED $line: the row gave no figure: its entry's best must read 'none', not '[dict get $e best]'"
+                }
+                continue
+            }
             # the largest repeatability of the row's benches (check/reduce.tcl)
             set reps {}
             foreach b [dict get $it benches] {

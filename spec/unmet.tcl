@@ -52,11 +52,9 @@ expect sky130 ss schematic clk_duty -best 50.456%,56.94%
 
 # ---- measured and failing since the shift-register feedback divider (issue 35, commit da2b03c;
 # results/sky130/ff/schematic/duty.meas): its larger cells raised the VCO path's power at SKY130 ff
-# from 3.882 to 4.093 mW (docs/porting.md, 'Feedback divider': sizing it down is the next step),
-# and the corrector's duty at the bench's lowest point (60.9 MHz, 58.2 MHz before) moved from
-# 50.59 to 52.93 %: not analysed yet. No attempt on either yet.
-expect sky130 ff schematic vco_power -best 4.0928mW
-expect sky130 ff schematic duty -best 49.357%,52.928%
+# from 3.882 to 4.100 mW (docs/porting.md, 'Feedback divider': sizing it down is the next step).
+# No attempt yet.
+expect sky130 ff schematic vco_power -best 4.1004mW
 
 # ---- stale: results of the benches that instantiate the PLL or the feedback divider made before
 # the shift-register divider (issue 35, commit da2b03c), and of the tuning and lock benches made
@@ -76,9 +74,20 @@ foreach c {tt ss ff} {
     foreach r {clk_duty clk_follows fb_follows} {
         expect * $c schematic $r -why "the schematic full-form tuning bench not re-run at this corner since the feedback divider and the bench's node shunts changed (issue 35)"
     }
+}
+# the closed loop: SKY130 tt and SG13G2 tt and ff re-run in that session but not ended when its
+# results were committed (each about 40 minutes of one core beside the other runs)
+foreach {k c} {sky130 tt sg13g2 tt sg13g2 ff} {
     foreach r {supply reference power lock spo lock_duty} {
-        expect * $c schematic $r -why "the closed loop not re-run at this corner since the feedback divider and the lock bench's node shunts changed (issue 35)"
+        expect $k $c schematic $r -why "the closed loop not re-run to its end at this corner since the feedback divider and the lock bench's node shunts changed (issue 35)"
     }
+}
+# ---- measured and failing since the shift-register divider: the SG13G2 ss closed loop at N = 20
+# did not lock in the short form's window (results/sg13g2/ss/schematic/pll_lock.meas, commit
+# 3b6c68e: locked_n20 0, no cycle slip, the feedback's mean 50.31 MHz, the pre-bias 1.015 GHz
+# as before; it locked at 480 ns before the divider changed). Not analysed yet; no attempt.
+foreach r {reference power lock spo lock_duty} {
+    expect sg13g2 ss schematic $r -best none
 }
 
 # ---- not measured: the pull-in row needs the closed loop's full form (from vctl = 0 V); the

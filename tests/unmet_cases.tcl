@@ -24,6 +24,8 @@
 #                 at 999.5 MHz (better) and at 998.5 MHz (0.05 %: within the repeatability)
 #                 passes
 #   best_garbled  the entry's best names one figure of a two-value row: must FAIL
+#   no_figure     a failing item whose bench wrote no figure for the row, listed with best 'none':
+#                 agrees; listed with a figure: must FAIL
 #   no_committed  a fresh result of this run with no committed result: must FAIL
 #   no_expect     the expectation file missing: must fail, not read as no expectations
 #   expect_garbled the expectation file not valid Tcl (an unclosed brace): must fail
@@ -158,6 +160,17 @@ wr $cf [regsub {sha256=[0-9a-f]+} $t sha256=0000]
 result uncommitted build sky130 tt schematic vco_tuning $vco_pass
 lassign [unmet uncommitted -expect [file join $work unlisted.tcl] -check 1] rc out
 ok uncommitted [expr {$rc == 1 && [regexp -line {^UNCOMMITTED .*vco_tuning.meas: fresh, but the committed .* is stale} $out]}] "rc $rc: [lrange [split $out \n] end-3 end]"
+
+# no_figure: a failing item whose bench wrote no figure for the row (vco_tuning without fmin and
+# fmax): listed with best 'none' it agrees; listed with a figure it must FAIL (WORSE-UNCHECKED)
+foreach {case best want} {none none 0 figure 999MHz 1} {
+    result no_figure_$case results sky130 tt schematic vco_tuning "oscillates 1\nmonotonic 1"
+    wr [file join $work no_figure_$case.tcl] "expect sky130 tt schematic vco_range -best $best\n$cover_rest"
+    lassign [unmet no_figure_$case -expect [file join $work no_figure_$case.tcl] -check 1] rc out
+    set state [regexp -line {^UNMET sky130 tt schematic vco_range best=none .* failing$} $out]
+    set hit [regexp -line {^WORSE-UNCHECKED UNMET sky130 tt schematic vco_range .*the row gave no figure} $out]
+    ok no_figure_$case [expr {$state && $rc == $want && $hit == $want}] "best $best: rc $rc, failing without figure $state, WORSE-UNCHECKED $hit (want $want)\n[lrange [split $out \n] end-3 end]"
+}
 
 # unknown: an entry naming no item
 wr [file join $work unknown.tcl] "$cover_all\nexpect nokit tt schematic spo -best 30ps\n"
