@@ -82,6 +82,7 @@ foreach {k c} {sky130 tt sg13g2 tt sg13g2 ff} {
         expect $k $c schematic $r -why "the closed loop not re-run to its end at this corner since the feedback divider and the lock bench's node shunts changed (issue 35)"
     }
 }
+expect sg13g2 - bench short_lock -why "the closed loop at tt and ff not re-run to its end since the feedback divider changed (issue 35); ss ran and did not lock (below)"
 # ---- measured and failing since the shift-register divider: the SG13G2 ss closed loop at N = 20
 # did not lock in the short form's window (results/sg13g2/ss/schematic/pll_lock.meas, commit
 # 3b6c68e: locked_n20 0, no cycle slip, the feedback's mean 50.31 MHz, the pre-bias 1.015 GHz
