@@ -14,14 +14,14 @@ not met, with its best figure, is listed by `make unmet`.
 
 | row | requested | limit | tt schematic | tt extracted | ss schematic | ss extracted | ff schematic | ff extracted |
 |---|---|---|---|---|---|---|---|---|
-| supply | =1.2V | 1.08..1.32V | 1.2V (+100 %, PASS) | not measured | 1.08V (+0 %, PASS) | not measured | 1.32V (+0 %, PASS) | not measured |
-| vco_range | covers:100M..1GHz | covers:100M..1GHz | 29.483MHz, 1.8349GHz (+71 %, PASS) | 50.344MHz, 1.7013GHz (+50 %, PASS); spread not measured | 44.498MHz, 1.15GHz (+15 %, PASS) | 67.518MHz, 1.0717GHz (+7 %, PASS); spread not measured | 29.253MHz, 2.8023GHz (+71 %, PASS) | 49.033MHz, 2.5758GHz (+51 %, PASS); spread not measured |
-| reference | =50MHz | =50MHz | 50MHz (+0 %, PASS) | not measured | 50MHz (+0 %, PASS) | not measured | 50MHz (+0 %, PASS) | not measured |
-| power | <=4mW | <=4mW | 2.4181mW (+40 %, PASS) | not measured | 2.0534mW (+49 %, PASS) | not measured | 2.8627mW (+28 %, PASS) | not measured |
-| lock | <=5us | <=5us | 420ns (+92 %, PASS) | not measured | 480ns (+90 %, PASS) | not measured | 440ns (+91 %, PASS) | not measured |
-| spo | <=20ps | <=20ps | 20.36ps (-2 %, FAIL) | not measured | 4.65ps (+77 %, PASS) | not measured | 24.01ps (-20 %, FAIL) | not measured |
+| supply | =1.2V | 1.08..1.32V | 1.2V (+100 %, PASS) **stale** | not measured | 1.08V (+0 %, PASS) | not measured | 1.32V (+0 %, PASS) **stale** | not measured |
+| vco_range | covers:100M..1GHz | covers:100M..1GHz | 29.483MHz, 1.8349GHz (+71 %, PASS) | 61.432MHz, 1.6911GHz (+39 %, PASS); spread 0 over 4 line orders | 44.498MHz, 1.15GHz (+15 %, PASS) | 67.518MHz, 1.0717GHz (+7 %, PASS) **stale**; spread not measured | 29.253MHz, 2.8023GHz (+71 %, PASS) | 49.033MHz, 2.5758GHz (+51 %, PASS) **stale**; spread not measured |
+| reference | =50MHz | =50MHz | 50MHz (+0 %, PASS) **stale** | not measured | no figure (FAIL) | not measured | 50MHz (+0 %, PASS) **stale** | not measured |
+| power | <=4mW | <=4mW | 2.4181mW (+40 %, PASS) **stale** | not measured | no figure (FAIL) | not measured | 2.8627mW (+28 %, PASS) **stale** | not measured |
+| lock | <=5us | <=5us | 420ns (+92 %, PASS) **stale** | not measured | no figure (FAIL) | not measured | 440ns (+91 %, PASS) **stale** | not measured |
+| spo | <=20ps | <=20ps | 20.36ps (-2 %, FAIL) **stale** | not measured | no figure (FAIL) | not measured | 24.01ps (-20 %, FAIL) **stale** | not measured |
 | mismatch | <=2% | <=2% | 681.63m% (+66 %, PASS) | not measured | 715.37m% (+64 %, PASS) | not measured | 762.12m% (+62 %, PASS) | not measured |
-| duty | 48..52% | 48..52% | 48.949%, 50.618% (+47 %, PASS) | 50.981%, 51.672% (+16 %, PASS); spread not measured | 48.821%, 50.85% (+41 %, PASS) | 50.151%, 51.675% (+16 %, PASS); spread not measured | 49.305%, 50.905% (+55 %, PASS) | 51.098%, 51.838% (+8 %, PASS); spread not measured |
+| duty | 48..52% | 48..52% | 49.287%, 50.548% (+64 %, PASS) | not measured (short form) | 49.629%, 50.777% (+61 %, PASS) | 50.151%, 51.675% (+16 %, PASS) **stale**; spread not measured | 49.83%, 50.958% (+52 %, PASS) | 51.098%, 51.838% (+8 %, PASS) **stale**; spread not measured |
 | trim_cover | >=1 | >=1 | 1.1805 (+18 %, PASS) | not measured | 2.1541 (+115 %, PASS) | not measured | 1.1717 (+17 %, PASS) | not measured |
 
 ## Design rows (no requested figure: the limit's source is given in spec/spec.tcl)
@@ -29,14 +29,14 @@ not met, with its best figure, is listed by `make unmet`.
 | row | requested | limit | tt schematic | tt extracted | ss schematic | ss extracted | ff schematic | ff extracted |
 |---|---|---|---|---|---|---|---|---|
 | bias_startup | - | >=1 | 1 (+0 %, PASS) | not measured | 1 (+0 %, PASS) | not measured | 1 (+0 %, PASS) | not measured |
-| clk_duty | - | 48..52% | 48.965%, 50.678% (+48 %, PASS) | 50.069%, 51.682% (+16 %, PASS); spread not measured | 49.384%, 50.923% (+54 %, PASS) | 50.044%, 51.675% (+16 %, PASS); spread not measured | 50.1%, 51.094% (+45 %, PASS) | 50.838%, 52.224% (-11 %, FAIL); spread not measured |
-| clk_follows | - | 999m..1.001 | 1, 1 (+100 %, PASS) | 1, 1 (+100 %, PASS); spread not measured | 1, 1 (+100 %, PASS) | 1, 1 (+100 %, PASS); spread not measured | 1, 1 (+100 %, PASS) | 1, 1 (+100 %, PASS); spread not measured |
+| clk_duty | - | 48..52% | 48.965%, 50.678% (+48 %, PASS) **stale** | not measured (short form) | 49.384%, 50.923% (+54 %, PASS) **stale** | 50.044%, 51.675% (+16 %, PASS) **stale**; spread not measured | 50.1%, 51.094% (+45 %, PASS) **stale** | 50.838%, 52.224% (-11 %, FAIL) **stale**; spread not measured |
+| clk_follows | - | 999m..1.001 | 1, 1 (+100 %, PASS) **stale** | not measured (short form) | 1, 1 (+100 %, PASS) **stale** | 1, 1 (+100 %, PASS) **stale**; spread not measured | 1, 1 (+100 %, PASS) **stale** | 1, 1 (+100 %, PASS) **stale**; spread not measured |
 | cp_code_current | - | 600m..1.4 | 785.9m, 742.05m, 718.18m, 702.51m, 691.2m, 682.52m, 675.58m, 669.87m, 665.06m, 660.93m, 657.33m, 654.16m, 651.32m, 648.75m, 646.41m, 763.65m, 720.37m, 697.75m, 683.13m, 672.71m, 664.85m, 658.65m, 653.62m, 649.44m, 645.9m, 642.85m, 640.19m, 637.84m, 635.74m, 633.85m (+8 %, PASS) | not measured | 912.63m, 857.88m, 830.88m, 814.04m, 802.25m, 793.35m, 786.3m, 780.52m, 775.66m, 771.49m, 767.83m, 764.59m, 761.66m, 758.98m, 756.5m, 919.43m, 852.22m, 823.32m, 806.27m, 794.65m, 786.03m, 779.22m, 773.53m, 768.38m, 763.62m, 759.09m, 754.8m, 750.74m, 746.87m, 743.12m (+36 %, PASS) | not measured | 777.53m, 735.95m, 711.64m, 695.03m, 682.7m, 673.05m, 665.23m, 658.72m, 653.18m, 648.39m, 644.2m, 640.49m, 637.17m, 634.18m, 631.48m, 762.45m, 719.19m, 695.37m, 679.15m, 667.09m, 657.66m, 650.03m, 643.71m, 638.37m, 633.8m, 629.84m, 626.37m, 623.31m, 620.59m, 618.15m (+5 %, PASS) | not measured |
 | cp_current | - | 9.6u..22.4uA | 10.718uA, 10.458uA (+13 %, PASS) | not measured | 12.488uA, 12.377uA (+43 %, PASS) | not measured | 10.539uA, 10.299uA (+11 %, PASS) | not measured |
 | cp_dac_monotonic | - | >=1 | 1 (+0 %, PASS) | not measured | 1 (+0 %, PASS) | not measured | 1 (+0 %, PASS) | not measured |
 | divider | - | >=1 | 1, 1 (+0 %, PASS) | not measured | 1, 1 (+0 %, PASS) | not measured | 1, 1 (+0 %, PASS) | not measured |
-| fb_follows | - | >=1 | 1 (+0 %, PASS) | 1 (+0 %, PASS); spread not measured | 2 (+100 %, PASS) | 0 (-100 %, FAIL); spread not measured | 2 (+100 %, PASS) | 0 (-100 %, FAIL); spread not measured |
-| lock_duty | - | 48..52% | 50.528% (+74 %, PASS) | not measured | 50.543% (+73 %, PASS) | not measured | 50.817% (+59 %, PASS) | not measured |
+| fb_follows | - | >=1 | 1 (+0 %, PASS) **stale** | not measured (short form) | 2 (+100 %, PASS) **stale** | 0 (-100 %, FAIL) **stale**; spread not measured | 2 (+100 %, PASS) **stale** | 0 (-100 %, FAIL) **stale**; spread not measured |
+| lock_duty | - | 48..52% | 50.528% (+74 %, PASS) **stale** | not measured | no figure (FAIL) | not measured | 50.817% (+59 %, PASS) **stale** | not measured |
 | pfd_dead_zone | - | >=500m | 923.7m (+85 %, PASS) | not measured | 698.11m (+40 %, PASS) | not measured | 1.3565 (+171 %, PASS) | not measured |
 | pfd_transfer | - | <=20m | 484u (+98 %, PASS) | not measured | 2.3348m (+88 %, PASS) | not measured | 428.8u (+98 %, PASS) | not measured |
 | pull_in | - | >=1 | not measured (short form) | not measured | not measured (short form) | not measured | not measured (short form) | not measured |
@@ -45,7 +45,7 @@ not met, with its best figure, is listed by `make unmet`.
 | spo_mc | - | <=20ps | 32.929ps (-65 %, FAIL) | not measured | n/a | n/a | n/a | n/a |
 | vco_monotonic | - | >=1 | 1, 1 (+0 %, PASS) | not measured | 1, 1 (+0 %, PASS) | not measured | 1, 1 (+0 %, PASS) | not measured |
 | vco_oscillates | - | >=1 | 1 (+0 %, PASS) | not measured | 1 (+0 %, PASS) | not measured | 1 (+0 %, PASS) | not measured |
-| vco_power | - | <=4mW | 2.1917mW (+45 %, PASS) | not measured | 1.8714mW (+53 %, PASS) | not measured | 2.6121mW (+35 %, PASS) | not measured |
+| vco_power | - | <=4mW | 2.2883mW (+43 %, PASS) | not measured | 1.9493mW (+51 %, PASS) | not measured | 2.7363mW (+32 %, PASS) | not measured |
 | vco_startup | - | >=1 | 1 (+0 %, PASS) | not measured | 1 (+0 %, PASS) | not measured | 1 (+0 %, PASS) | not measured |
 | vic_linearity | - | 600m..1.6 | 460.78m, 1.3647 (-28 %, FAIL) | not measured | 443.69m, 1.4619 (-31 %, FAIL) | not measured | 450.25m, 1.2839 (-30 %, FAIL) | not measured |
 
@@ -62,18 +62,18 @@ unmet list (`make unmet`).
 |---|---|---|---|---|---|---|---|---|---|
 | vco_range | covers:100M..1GHz | 29.483MHz, 1.8349GHz (PASS) | 44.498MHz, 1.15GHz (PASS) | 29.253MHz, 2.8023GHz (PASS) | 395.47MHz, 2.3079GHz (FAIL) | ff_125_hi | -295 % | 51/51 | 12 |
 | mismatch | <=2% | 681.63m% (PASS) | 715.37m% (PASS) | 762.12m% (PASS) | 3.7547% (FAIL) | ss_m40_lo | -88 % | 51/51 | 4 |
-| duty | 48..52% | least margin 48.949% (PASS) | least margin 48.821% (PASS) | least margin 50.905% (PASS) | least margin 53.133% (FAIL) | sf_125_lo | -57 % | 47/51 | 8 |
+| duty | 48..52% | least margin 49.287% (PASS) | least margin 50.777% (PASS) | least margin 50.958% (PASS) | not measured | - | - | 0/51 | 0 |
 | trim_cover | >=1 | 1.1805 (PASS) | 2.1541 (PASS) | 1.1717 (PASS) | 460.09m (FAIL) | ss_m40_lo | -54 % | 51/51 | 18 |
 | bias_startup | >=1 | 1 (PASS) | 1 (PASS) | 1 (PASS) | 1 (PASS) | tt_m40_lo | +0 % | 51/51 | 0 |
 | cp_code_current | 600m..1.4 | least margin 633.85m (PASS) | least margin 743.12m (PASS) | least margin 618.15m (PASS) | least margin 1.6873 (FAIL) | ff_125_hi | -72 % | 51/51 | 25 |
 | cp_current | 9.6u..22.4uA | least margin 10.458uA (PASS) | least margin 12.377uA (PASS) | least margin 10.299uA (PASS) | least margin 5.9983uA (FAIL) | ss_m40_lo | -56 % | 51/51 | 19 |
 | cp_dac_monotonic | >=1 | 1 (PASS) | 1 (PASS) | 1 (PASS) | 1 (PASS) | tt_m40_lo | +0 % | 51/51 | 0 |
-| divider | >=1 | least margin 1 (PASS) | least margin 1 (PASS) | least margin 1 (PASS) | least margin 0 (FAIL) | sf_27_lo | -100 % | 47/51 | 1 |
+| divider | >=1 | least margin 1 (PASS) | least margin 1 (PASS) | least margin 1 (PASS) | not measured | - | - | 0/51 | 0 |
 | pfd_dead_zone | >=500m | 923.7m (PASS) | 698.11m (PASS) | 1.3565 (PASS) | 221.68m (FAIL) | sf_m40_nom | -56 % | 46/51 | 5 |
 | pfd_transfer | <=20m | 484u (PASS) | 2.3348m (PASS) | 428.8u (PASS) | 999.95m (FAIL) | fs_27_nom | -4900 % | 46/51 | 1 |
 | vco_monotonic | >=1 | least margin 1 (PASS) | least margin 1 (PASS) | least margin 1 (PASS) | least margin 1 (PASS) | tt_m40_lo | +0 % | 48/51 | 0 |
 | vco_oscillates | >=1 | 1 (PASS) | 1 (PASS) | 1 (PASS) | 0 (FAIL) | tt_m40_lo | -100 % | 51/51 | 16 |
-| vco_power | <=4mW | 2.1917mW (PASS) | 1.8714mW (PASS) | 2.6121mW (PASS) | 2.772mW (PASS) | ssrl_125_hi | +31 % | 47/51 | 0 |
+| vco_power | <=4mW | 2.2883mW (PASS) | 1.9493mW (PASS) | 2.7363mW (PASS) | not measured | - | - | 0/51 | 0 |
 | vco_startup | >=1 | 1 (PASS) | 1 (PASS) | 1 (PASS) | 0 (FAIL) | ss_m40_lo | -100 % | 51/51 | 3 |
 | vic_linearity | 600m..1.6 | least margin 460.78m (FAIL) | least margin 443.69m (FAIL) | least margin 450.25m (FAIL) | least margin 3.0584 (FAIL) | tt_125_lo | -292 % | 48/51 | 35 |
 
@@ -88,56 +88,56 @@ Provenance of the matrix's committed results, per bench:
 | pfd | 46 | 0 | 5 | 2026-12-18T04:51:32Z .. 2026-12-18T04:55:03Z | d9ff9961cbfa+dirty | 1359 |
 | cp_deadzone | 46 | 0 | 5 | 2026-12-18T04:58:51Z .. 2026-12-18T05:02:20Z | d9ff9961cbfa+dirty | 1457 |
 | vco_startup | 51 | 0 | 0 | 2026-12-18T05:26:34Z .. 2026-12-18T05:31:34Z | eae580d9cad0 | 2039 |
-| divider | 51 | 0 | 0 | 2026-12-18T05:42:28Z .. 2026-12-18T05:54:59Z | eae580d9cad0 | 5391 |
+| divider | 0 | 51 | 0 | 2026-12-18T05:42:28Z .. 2026-12-18T05:54:59Z | eae580d9cad0 | 5391 |
 | cp_mc | 51 | 0 | 0 | 2026-12-18T05:12:35Z .. 2026-12-18T05:24:14Z | 1a901c170c05, cf6b4403423d+dirty, eae580d9cad0, efa066dbc797, efa066dbc797+dirty | 4937 |
-| duty | 47 | 0 | 4 | 2026-12-18T09:16:27Z .. 2026-12-18T11:42:31Z | 103b9c5c3b59+dirty, 7fa52b54ed19, 7fa52b54ed19+dirty, a7ec3051169a, a7ec3051169a+dirty, cb1236ef03c4 | 18198 |
+| duty | 0 | 47 | 4 | 2026-12-18T09:16:27Z .. 2026-12-18T11:42:31Z | 103b9c5c3b59+dirty, 7fa52b54ed19, 7fa52b54ed19+dirty, a7ec3051169a, a7ec3051169a+dirty, cb1236ef03c4 | 18198 |
 
 ## Provenance of the results
 
 | result | form | made (UTC) | commit | simulator | run time | state |
 |---|---|---|---|---|---|---|
-| `sg13g2/ff/extracted/divider.meas` | short | 2026-12-20T07:28:46Z | 04f4238f4165+dirty | ngspice-45 | 103 s | fresh |
-| `sg13g2/ff/extracted/pll_tuning.meas` | full | 2026-12-20T10:07:19Z | e5e772596be4 | ngspice-45 | 5545 s | fresh |
+| `sg13g2/ff/extracted/divider.meas` | short | 2026-12-20T14:31:27Z | da2b03cf3290+dirty | ngspice-45 | 233 s | fresh |
+| `sg13g2/ff/extracted/pll_tuning.meas` | full | 2026-12-20T10:07:19Z | e5e772596be4 | ngspice-45 | 5545 s | stale |
 | `sg13g2/ff/schematic/bias.meas` | short | 2026-12-18T03:11:13Z | d64705c98d75+dirty | ngspice-45 | 1 s | fresh |
 | `sg13g2/ff/schematic/cp_deadzone.meas` | short | 2026-12-18T03:11:40Z | d64705c98d75+dirty | ngspice-45 | 31 s | fresh |
 | `sg13g2/ff/schematic/cp_iv.meas` | short | 2026-12-18T03:09:57Z | d64705c98d75+dirty | ngspice-45 | 10 s | fresh |
 | `sg13g2/ff/schematic/cp_mc.meas` | short | 2026-12-18T03:11:21Z | d64705c98d75+dirty | ngspice-45 | 84 s | fresh |
 | `sg13g2/ff/schematic/device_char.meas` | short | 2026-12-20T07:35:29Z | 04f4238f4165+dirty | ngspice-45 | 0 s | fresh |
-| `sg13g2/ff/schematic/divider.meas` | short | 2026-12-18T03:13:32Z | d64705c98d75+dirty | ngspice-45 | 112 s | fresh |
-| `sg13g2/ff/schematic/duty.meas` | short | 2026-12-18T04:47:26Z | d9ff9961cbfa+dirty | ngspice-45 | 592 s | fresh |
+| `sg13g2/ff/schematic/divider.meas` | short | 2026-12-20T14:50:45Z | 78ecc73c0373+dirty | ngspice-45 | 152 s | fresh |
+| `sg13g2/ff/schematic/duty.meas` | short | 2026-12-20T16:31:39Z | 3b6c68e82995 | ngspice-45 | 511 s | fresh |
 | `sg13g2/ff/schematic/inv_delay.meas` | short | 2026-12-20T07:35:30Z | 04f4238f4165+dirty | ngspice-45 | 1 s | fresh |
 | `sg13g2/ff/schematic/pfd.meas` | short | 2026-12-18T03:11:09Z | d64705c98d75+dirty | ngspice-45 | 29 s | fresh |
-| `sg13g2/ff/schematic/pll_lock.meas` | short | 2026-12-18T04:42:16Z | d9ff9961cbfa+dirty | ngspice-45 | 1757 s | fresh |
-| `sg13g2/ff/schematic/pll_op.meas` | full | 2026-12-20T08:07:47Z | 04f4238f4165+dirty | ngspice-45 | 47 s | fresh |
-| `sg13g2/ff/schematic/pll_tuning.meas` | full | 2026-12-20T08:49:26Z | 15fd1a471a0f+dirty | ngspice-45 | 2498 s | fresh |
+| `sg13g2/ff/schematic/pll_lock.meas` | short | 2026-12-18T04:42:16Z | d9ff9961cbfa+dirty | ngspice-45 | 1757 s | stale |
+| `sg13g2/ff/schematic/pll_op.meas` | full | 2026-12-20T08:07:47Z | 04f4238f4165+dirty | ngspice-45 | 47 s | stale |
+| `sg13g2/ff/schematic/pll_tuning.meas` | full | 2026-12-20T08:49:26Z | 15fd1a471a0f+dirty | ngspice-45 | 2498 s | stale |
 | `sg13g2/ff/schematic/spo_cb.meas` | short | 2026-12-18T04:37:44Z | d9ff9961cbfa+dirty | ngspice-45 | 56 s | fresh |
 | `sg13g2/ff/schematic/vco_startup.meas` | short | 2026-12-18T03:11:58Z | d64705c98d75+dirty | ngspice-45 | 43 s | fresh |
-| `sg13g2/ff/schematic/vco_tuning.meas` | short | 2026-12-18T03:52:14Z | 2d2b90589632+dirty | ngspice-45 | 67 s | fresh |
+| `sg13g2/ff/schematic/vco_tuning.meas` | short | 2026-12-20T14:49:57Z | 78ecc73c0373 | ngspice-45 | 48 s | fresh |
 | `sg13g2/ff/schematic/vic_iv.meas` | short | 2026-12-18T04:36:48Z | d9ff9961cbfa+dirty | ngspice-45 | 1 s | fresh |
-| `sg13g2/ss/extracted/divider.meas` | short | 2026-12-20T07:27:02Z | 04f4238f4165+dirty | ngspice-45 | 64 s | fresh |
-| `sg13g2/ss/extracted/pll_tuning.meas` | full | 2026-12-20T09:27:06Z | 3cb2662e282c | ngspice-45 | 4383 s | fresh |
+| `sg13g2/ss/extracted/divider.meas` | short | 2026-12-20T14:27:34Z | da2b03cf3290+dirty | ngspice-45 | 129 s | fresh |
+| `sg13g2/ss/extracted/pll_tuning.meas` | full | 2026-12-20T09:27:06Z | 3cb2662e282c | ngspice-45 | 4383 s | stale |
 | `sg13g2/ss/schematic/bias.meas` | short | 2026-12-18T03:07:47Z | d64705c98d75+dirty | ngspice-45 | 1 s | fresh |
 | `sg13g2/ss/schematic/cp_deadzone.meas` | short | 2026-12-18T03:07:46Z | d64705c98d75+dirty | ngspice-45 | 32 s | fresh |
 | `sg13g2/ss/schematic/cp_iv.meas` | short | 2026-12-18T03:06:50Z | d64705c98d75+dirty | ngspice-45 | 9 s | fresh |
 | `sg13g2/ss/schematic/cp_mc.meas` | short | 2026-12-18T03:08:06Z | d64705c98d75+dirty | ngspice-45 | 76 s | fresh |
 | `sg13g2/ss/schematic/device_char.meas` | short | 2026-12-20T07:35:28Z | 04f4238f4165+dirty | ngspice-45 | 0 s | fresh |
-| `sg13g2/ss/schematic/divider.meas` | short | 2026-12-18T03:09:46Z | d64705c98d75+dirty | ngspice-45 | 77 s | fresh |
-| `sg13g2/ss/schematic/duty.meas` | short | 2026-12-18T04:43:23Z | d9ff9961cbfa+dirty | ngspice-45 | 429 s | fresh |
+| `sg13g2/ss/schematic/divider.meas` | short | 2026-12-20T14:48:09Z | da2b03cf3290+dirty | ngspice-45 | 91 s | fresh |
+| `sg13g2/ss/schematic/duty.meas` | short | 2026-12-20T16:28:37Z | 3b6c68e82995 | ngspice-45 | 330 s | fresh |
 | `sg13g2/ss/schematic/inv_delay.meas` | short | 2026-12-20T07:35:29Z | 04f4238f4165+dirty | ngspice-45 | 1 s | fresh |
 | `sg13g2/ss/schematic/pfd.meas` | short | 2026-12-18T03:07:14Z | d64705c98d75+dirty | ngspice-45 | 21 s | fresh |
-| `sg13g2/ss/schematic/pll_lock.meas` | short | 2026-12-18T04:12:59Z | 4188d1ca3494+dirty | ngspice-45 | 1206 s | fresh |
-| `sg13g2/ss/schematic/pll_op.meas` | full | 2026-12-20T07:54:50Z | 04f4238f4165+dirty | ngspice-45 | 29 s | fresh |
-| `sg13g2/ss/schematic/pll_tuning.meas` | full | 2026-12-20T08:38:02Z | 15fd1a471a0f | ngspice-45 | 2592 s | fresh |
+| `sg13g2/ss/schematic/pll_lock.meas` | short | 2026-12-20T16:33:41Z | 3b6c68e82995 | ngspice-45 | 2519 s | fresh |
+| `sg13g2/ss/schematic/pll_op.meas` | full | 2026-12-20T07:54:50Z | 04f4238f4165+dirty | ngspice-45 | 29 s | stale |
+| `sg13g2/ss/schematic/pll_tuning.meas` | full | 2026-12-20T08:38:02Z | 15fd1a471a0f | ngspice-45 | 2592 s | stale |
 | `sg13g2/ss/schematic/spo_cb.meas` | short | 2026-12-18T04:37:34Z | d9ff9961cbfa+dirty | ngspice-45 | 93 s | fresh |
 | `sg13g2/ss/schematic/vco_startup.meas` | short | 2026-12-18T03:08:29Z | d64705c98d75+dirty | ngspice-45 | 40 s | fresh |
-| `sg13g2/ss/schematic/vco_tuning.meas` | short | 2026-12-18T03:51:38Z | 2d2b90589632+dirty | ngspice-45 | 45 s | fresh |
+| `sg13g2/ss/schematic/vco_tuning.meas` | short | 2026-12-20T14:48:18Z | da2b03cf3290+dirty | ngspice-45 | 30 s | fresh |
 | `sg13g2/ss/schematic/vic_iv.meas` | short | 2026-12-18T04:36:00Z | d9ff9961cbfa+dirty | ngspice-45 | 2 s | fresh |
-| `sg13g2/tt/extracted/cell_cp_unit.meas` | short | 2026-12-20T07:35:26Z | 04f4238f4165+dirty | ngspice-45 | 6 s | fresh |
-| `sg13g2/tt/extracted/cell_delay_stage.meas` | short | 2026-12-20T07:35:13Z | 04f4238f4165+dirty | ngspice-45 | 30 s | fresh |
-| `sg13g2/tt/extracted/cell_dff.meas` | short | 2026-12-20T07:35:16Z | 04f4238f4165+dirty | ngspice-45 | 2 s | fresh |
-| `sg13g2/tt/extracted/divider.meas` | short | 2026-12-20T07:25:58Z | 04f4238f4165+dirty | ngspice-45 | 97 s | fresh |
-| `sg13g2/tt/extracted/inv_delay.meas` | short | 2026-12-20T07:42:56Z | 04f4238f4165+dirty | ngspice-45 | 1 s | fresh |
-| `sg13g2/tt/extracted/pll_tuning.meas` | full | 2026-12-20T08:48:48Z | 15fd1a471a0f | ngspice-45 | 5081 s | fresh |
+| `sg13g2/tt/extracted/cell_cp_unit.meas` | short | 2026-12-20T16:15:19Z | 285d87a0bad6+dirty | ngspice-45 | 6 s | fresh |
+| `sg13g2/tt/extracted/cell_delay_stage.meas` | short | 2026-12-20T16:15:01Z | 285d87a0bad6+dirty | ngspice-45 | 26 s | fresh |
+| `sg13g2/tt/extracted/cell_dff.meas` | short | 2026-12-20T16:15:07Z | 285d87a0bad6+dirty | ngspice-45 | 3 s | fresh |
+| `sg13g2/tt/extracted/divider.meas` | short | 2026-12-20T14:25:24Z | da2b03cf3290 | ngspice-45 | 182 s | fresh |
+| `sg13g2/tt/extracted/inv_delay.meas` | short | 2026-12-20T16:18:51Z | 285d87a0bad6+dirty | ngspice-45 | 1 s | fresh |
+| `sg13g2/tt/extracted/pll_tuning.meas` | short | 2026-12-20T16:11:40Z | cce81b128c29 | ngspice-45 | 1524 s | fresh |
 | `sg13g2/tt/schematic/bias.meas` | short | 2026-12-18T03:05:02Z | d64705c98d75+dirty | ngspice-45 | 1 s | fresh |
 | `sg13g2/tt/schematic/cell_cp_unit.meas` | short | 2026-12-20T07:35:20Z | 04f4238f4165+dirty | ngspice-45 | 3 s | fresh |
 | `sg13g2/tt/schematic/cell_delay_stage.meas` | short | 2026-12-20T07:34:42Z | 04f4238f4165+dirty | ngspice-45 | 21 s | fresh |
@@ -146,23 +146,23 @@ Provenance of the matrix's committed results, per bench:
 | `sg13g2/tt/schematic/cp_iv.meas` | short | 2026-12-18T03:04:20Z | d64705c98d75+dirty | ngspice-45 | 9 s | fresh |
 | `sg13g2/tt/schematic/cp_mc.meas` | short | 2026-12-18T03:05:24Z | d64705c98d75+dirty | ngspice-45 | 64 s | fresh |
 | `sg13g2/tt/schematic/device_char.meas` | short | 2026-12-20T07:35:27Z | 04f4238f4165+dirty | ngspice-45 | 0 s | fresh |
-| `sg13g2/tt/schematic/divider.meas` | short | 2026-12-18T03:06:52Z | d64705c98d75+dirty | ngspice-45 | 88 s | fresh |
-| `sg13g2/tt/schematic/duty.meas` | short | 2026-12-18T04:45:15Z | d9ff9961cbfa+dirty | ngspice-45 | 599 s | fresh |
+| `sg13g2/tt/schematic/divider.meas` | short | 2026-12-20T14:41:45Z | da2b03cf3290+dirty | ngspice-45 | 163 s | fresh |
+| `sg13g2/tt/schematic/duty.meas` | short | 2026-12-20T16:30:56Z | 3b6c68e82995 | ngspice-45 | 469 s | fresh |
 | `sg13g2/tt/schematic/inv_delay.meas` | short | 2026-12-20T07:42:55Z | 04f4238f4165+dirty | ngspice-45 | 1 s | fresh |
 | `sg13g2/tt/schematic/pfd.meas` | short | 2026-12-18T03:05:01Z | d64705c98d75+dirty | ngspice-45 | 28 s | fresh |
-| `sg13g2/tt/schematic/pll_lock.meas` | short | 2026-12-18T04:21:47Z | 4188d1ca3494+dirty | ngspice-45 | 1734 s | fresh |
+| `sg13g2/tt/schematic/pll_lock.meas` | short | 2026-12-18T04:21:47Z | 4188d1ca3494+dirty | ngspice-45 | 1734 s | stale |
 | `sg13g2/tt/schematic/pll_mc.meas` | short | 2026-12-18T04:26:47Z | 4188d1ca3494+dirty | ngspice-45 | 1232 s | fresh |
-| `sg13g2/tt/schematic/pll_op.meas` | full | 2026-12-20T07:45:58Z | 04f4238f4165+dirty | ngspice-45 | 27 s | fresh |
-| `sg13g2/tt/schematic/pll_tuning.meas` | full | 2026-12-20T08:34:28Z | 15fd1a471a0f | ngspice-45 | 2909 s | fresh |
+| `sg13g2/tt/schematic/pll_op.meas` | full | 2026-12-20T15:20:38Z | 76148ae42ac1 | ngspice-45 | 20 s | fresh |
+| `sg13g2/tt/schematic/pll_tuning.meas` | full | 2026-12-20T08:34:28Z | 15fd1a471a0f | ngspice-45 | 2909 s | stale |
 | `sg13g2/tt/schematic/spo_cb.meas` | short | 2026-12-18T04:36:46Z | d9ff9961cbfa+dirty | ngspice-45 | 147 s | fresh |
 | `sg13g2/tt/schematic/vco_startup.meas` | short | 2026-12-18T03:05:34Z | d64705c98d75+dirty | ngspice-45 | 31 s | fresh |
-| `sg13g2/tt/schematic/vco_tuning.meas` | short | 2026-12-18T03:51:31Z | 2d2b90589632+dirty | ngspice-45 | 57 s | fresh |
+| `sg13g2/tt/schematic/vco_tuning.meas` | short | 2026-12-20T14:41:25Z | da2b03cf3290+dirty | ngspice-45 | 43 s | fresh |
 | `sg13g2/tt/schematic/vic_iv.meas` | short | 2026-12-18T04:34:19Z | 4188d1ca3494+dirty | ngspice-45 | 2 s | fresh |
 | `sg13g2/faults/dly_short.fault` (caught) | short | 2026-12-18T04:29:10Z | 4188d1ca3494+dirty | ngspice-45 | - | fresh |
 | `sg13g2/faults/dn_half.fault` (caught) | short | 2026-12-18T04:28:37Z | 4188d1ca3494+dirty | ngspice-45 | - | fresh |
 | `sg13g2/faults/dn_half_cb.fault` (caught) | short | 2026-12-18T04:54:55Z | d9ff9961cbfa+dirty | ngspice-45 | - | fresh |
-| `sg13g2/faults/dn_half_loop.fault` (MISSED) | short | 2026-12-18T04:45:49Z | d9ff9961cbfa+dirty | ngspice-45 | - | fresh |
-| `sg13g2/faults/r1_open.fault` (caught) | short | 2026-12-18T04:45:04Z | d9ff9961cbfa+dirty | ngspice-45 | - | fresh |
+| `sg13g2/faults/dn_half_loop.fault` (MISSED) | short | 2026-12-18T04:45:49Z | d9ff9961cbfa+dirty | ngspice-45 | - | stale |
+| `sg13g2/faults/r1_open.fault` (caught) | short | 2026-12-18T04:45:04Z | d9ff9961cbfa+dirty | ngspice-45 | - | stale |
 
 ## Every measured figure (schematic view)
 
@@ -520,43 +520,43 @@ Provenance of the matrix's committed results, per bench:
 |---|---|---|---|
 | div_fb_ok | 1 | 1 | 1 |
 | div_fin | 1.2G | 1.2G | 1.2G |
-| r_fb_1 | 2 | 2 | 2 |
-| r_fb_10 | 20 | 20 | 19.991 |
-| r_fb_2 | 4 | 4 | 3.9938 |
-| r_fb_3 | 6 | 5.9994 | 6.0004 |
-| r_fb_4 | 8.0001 | 8.0014 | 8.0025 |
-| r_fb_5 | 10 | 10 | 9.9915 |
-| r_fb_6 | 12 | 12 | 12.004 |
-| r_fb_7 | 14 | 14.001 | 14 |
-| r_fb_8 | 16 | 16 | 16.007 |
-| r_fb_9 | 18 | 18 | 18.004 |
+| r_fb_1 | 2.0007 | 1.9963 | 2.0002 |
+| r_fb_10 | 20 | 20 | 20 |
+| r_fb_2 | 4.002 | 4 | 4 |
+| r_fb_3 | 6 | 6 | 6 |
+| r_fb_4 | 8 | 8 | 8 |
+| r_fb_5 | 10 | 10 | 10 |
+| r_fb_6 | 12 | 12 | 12 |
+| r_fb_7 | 13.999 | 14.001 | 14 |
+| r_fb_8 | 16 | 16 | 16 |
+| r_fb_9 | 18 | 18 | 18 |
 
 ### duty
 
 | figure | tt | ss | ff |
 |---|---|---|---|
 | div_out_ok | 1 | 1 | 1 |
-| duty_div1 | 50.394 | 48.821 | 50.385 |
-| duty_div16 | 49.906 | 49.889 | 49.941 |
-| duty_div2 | 48.949 | 49.063 | 49.305 |
-| duty_div32 | 49.931 | 49.925 | 49.949 |
-| duty_div4 | 49.747 | 50.114 | 50.002 |
-| duty_div8 | 49.798 | 49.665 | 49.892 |
-| duty_max | 50.618 | 50.85 | 50.905 |
-| duty_min | 48.949 | 48.821 | 49.305 |
-| duty_q_100m | 50.423 | 50.468 | 50.474 |
-| duty_q_1g | 50.618 | 50.356 | 50.905 |
-| duty_q_500m | 50.416 | 50.85 | 50.76 |
-| f_q_100m | 87.577M | 103.16M | 87.825M |
-| f_q_1g | 991.8M | 1.0174G | 989.54M |
-| f_q_500m | 538.45M | 537.34M | 501.46M |
-| p_vco_path | 2.1917m | 1.8714m | 2.6121m |
-| r_out_1 | 1.0075 | 998.42m | 1.0044 |
-| r_out_16 | 15.991 | 16.005 | 15.982 |
-| r_out_2 | 1.9932 | 2.0035 | 1.9926 |
-| r_out_32 | 31.955 | 32.018 | 32.018 |
-| r_out_4 | 3.987 | 4.0122 | 3.9998 |
-| r_out_8 | 8.0158 | 7.9904 | 8.008 |
+| duty_div1 | 50.381 | 49.772 | 50.82 |
+| duty_div16 | 49.833 | 49.906 | 49.965 |
+| duty_div2 | 49.287 | 49.632 | 49.861 |
+| duty_div32 | 49.938 | 49.887 | 49.959 |
+| duty_div4 | 49.904 | 49.629 | 49.83 |
+| duty_div8 | 49.843 | 49.921 | 49.839 |
+| duty_max | 50.548 | 50.777 | 50.958 |
+| duty_min | 49.287 | 49.629 | 49.83 |
+| duty_q_100m | 50.438 | 50.468 | 50.483 |
+| duty_q_1g | 50.47 | 50.392 | 50.958 |
+| duty_q_500m | 50.548 | 50.777 | 50.702 |
+| f_q_100m | 88.01M | 103.52M | 88.354M |
+| f_q_1g | 992.52M | 1.0181G | 990.69M |
+| f_q_500m | 537.19M | 538.58M | 501.87M |
+| p_vco_path | 2.2883m | 1.9493m | 2.7363m |
+| r_out_1 | 1.0028 | 1.0031 | 1.0012 |
+| r_out_16 | 15.987 | 16.003 | 16.021 |
+| r_out_2 | 1.9929 | 2.0065 | 1.9998 |
+| r_out_32 | 32.013 | 31.995 | 32.077 |
+| r_out_4 | 4.0087 | 3.9865 | 3.9936 |
+| r_out_8 | 8.0364 | 8.0153 | 7.9923 |
 
 ### inv_delay
 
@@ -595,34 +595,34 @@ Provenance of the matrix's committed results, per bench:
 
 | figure | tt | ss | ff |
 |---|---|---|---|
-| duty_clk | 50.528 | 50.543 | 50.817 |
+| duty_clk | 50.528 | - | 50.817 |
 | f_pre1_n20 | 1.2737G | 1.0853G | 1.3479G |
-| f_pre2_n20 | 1.0528G | 1.0429G | 1.0955G |
-| f_pre3_n20 | 1.0117G | 1.0151G | 1.0303G |
-| fb_mean | 49.986M | 49.976M | 49.966M |
-| fref_lock | 50M | 50M | 50M |
-| fref_n20 | 49.99M | 49.978M | 49.988M |
-| locked_n20 | 1 | 1 | 1 |
-| mm_after | -456.76m | -568.47m | 738.49m |
-| mm_code0 | 6.9915 | 5.4649 | 7.1551 |
-| mm_code1 | 5.4566 | 3.9216 | 5.5119 |
-| mm_code2 | 3.9448 | 2.4021 | 3.895 |
-| mm_code3 | 2.4555 | 905.44m | 2.3042 |
-| mm_code4 | 988.75m | -568.47m | 738.49m |
-| mm_code5 | -456.76m | -2.0206 | -802.46m |
-| mm_code6 | -1.8807 | -3.4511 | -2.3195 |
-| mm_code7 | -3.2843 | -4.8605 | -3.8129 |
-| p_total | 2.4181m | 2.0534m | 2.8627m |
+| f_pre2_n20 | 1.0528G | 1.0427G | 1.0955G |
+| f_pre3_n20 | 1.0117G | 1.0148G | 1.0303G |
+| fb_mean | 49.986M | 50.308M | 49.966M |
+| fref_lock | 50M | - | 50M |
+| fref_n20 | 49.99M | - | 49.988M |
+| locked_n20 | 1 | 0 | 1 |
+| mm_after | -456.76m | -626.41m | 738.49m |
+| mm_code0 | 6.9915 | 5.4011 | 7.1551 |
+| mm_code1 | 5.4566 | 3.861 | 5.5119 |
+| mm_code2 | 3.9448 | 2.3424 | 3.895 |
+| mm_code3 | 2.4555 | 848.87m | 2.3042 |
+| mm_code4 | 988.75m | -626.41m | 738.49m |
+| mm_code5 | -456.76m | -2.0755 | -802.46m |
+| mm_code6 | -1.8807 | -3.5051 | -2.3195 |
+| mm_code7 | -3.2843 | -4.9117 | -3.8129 |
+| p_total | 2.4181m | - | 2.8627m |
 | slips_n20 | 0 | 0 | 0 |
-| spo_abs_trim | 20.36p | 4.65p | 24.01p |
-| spo_drift_n20 | 23.12p | 46.58p | 19.4p |
-| spo_n20 | -20.36p | 4.65p | -24.01p |
-| t_lock_max | 420n | 480n | 440n |
-| t_lock_n20 | 420n | 480n | 440n |
+| spo_abs_trim | 20.36p | - | 24.01p |
+| spo_drift_n20 | 23.12p | - | 19.4p |
+| spo_n20 | -20.36p | - | -24.01p |
+| t_lock_max | 420n | - | 440n |
+| t_lock_n20 | 420n | - | 440n |
 | trim_code | 5 | 4 | 4 |
-| vctl_n20 | 612.53m | 659.65m | 552.21m |
+| vctl_n20 | 612.53m | - | 552.21m |
 | vdd | 1.2 | 1.08 | 1.32 |
-| vpre_n20 | 613.1m | 661.35m | 554.04m |
+| vpre_n20 | 613.1m | 661.51m | 554.04m |
 
 ### pll_mc
 
@@ -700,7 +700,7 @@ Provenance of the matrix's committed results, per bench:
 
 | figure | tt | ss | ff |
 |---|---|---|---|
-| idd_op | 202.25u | 176.55u | 368.49u |
+| idd_op | 573.45u | 176.55u | 368.49u |
 | v_ivco | 439.1m | 500.18m | 396.49m |
 | v_vbn | 4.8701m | 3.4366m | 19.913m |
 | v_vbnc | 161.55m | 225.28m | 131.74m |

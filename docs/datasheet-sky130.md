@@ -14,14 +14,14 @@ not met, with its best figure, is listed by `make unmet`.
 
 | row | requested | limit | tt schematic | tt extracted | ss schematic | ss extracted | ff schematic | ff extracted |
 |---|---|---|---|---|---|---|---|---|
-| supply | =1.8V | 1.62..1.98V | 1.8V (+100 %, PASS) | not measured | not measured | not measured | not measured | not measured |
-| vco_range | covers:100M..1GHz | covers:100M..1GHz | 40.893MHz, 1.8342GHz (+59 %, PASS) | 26.049MHz, 1.4867GHz (+49 %, PASS); spread not measured | 37.567MHz, 1.4109GHz (+41 %, PASS) | 25.759MHz, 1.1663GHz (+17 %, PASS); spread not measured | 47.743MHz, 2.4842GHz (+52 %, PASS) | 30.92MHz, 1.892GHz (+69 %, PASS) **stale**; spread not measured |
-| reference | =50MHz | =50MHz | 50MHz (+0 %, PASS) | not measured | not measured | not measured | not measured | not measured |
-| power | <=4mW | <=4mW | 3.7559mW (+6 %, PASS) | not measured | not measured | not measured | not measured | not measured |
-| lock | <=5us | <=5us | 60ns (+99 %, PASS) | not measured | not measured | not measured | not measured | not measured |
-| spo | <=20ps | <=20ps | 21.45ps (-7 %, FAIL) | not measured | not measured | not measured | not measured | not measured |
+| supply | =1.8V | 1.62..1.98V | 1.8V (+100 %, PASS) **stale** | not measured | not measured | not measured | not measured | not measured |
+| vco_range | covers:100M..1GHz | covers:100M..1GHz | 40.893MHz, 1.8342GHz (+59 %, PASS) | 27.703MHz, 1.4866GHz (+49 %, PASS); spread 13.5u over 4 line orders | 37.567MHz, 1.4109GHz (+41 %, PASS) | 25.759MHz, 1.1663GHz (+17 %, PASS) **stale**; spread not measured | 47.743MHz, 2.4842GHz (+52 %, PASS) | 30.92MHz, 1.892GHz (+69 %, PASS) **stale**; spread not measured |
+| reference | =50MHz | =50MHz | 50MHz (+0 %, PASS) **stale** | not measured | not measured | not measured | not measured | not measured |
+| power | <=4mW | <=4mW | 3.7559mW (+6 %, PASS) **stale** | not measured | not measured | not measured | not measured | not measured |
+| lock | <=5us | <=5us | 60ns (+99 %, PASS) **stale** | not measured | not measured | not measured | not measured | not measured |
+| spo | <=20ps | <=20ps | 21.45ps (-7 %, FAIL) **stale** | not measured | not measured | not measured | not measured | not measured |
 | mismatch | <=2% | <=2% | 669.46m% (+67 %, PASS) | not measured | 637.76m% (+68 %, PASS) | not measured | 762.42m% (+62 %, PASS) | not measured |
-| duty | 48..52% | 48..52% | 49.855%, 50.949% (+53 %, PASS) | 48.613%, 49.085% (+31 %, PASS); spread not measured | 49.641%, 51.419% (+29 %, PASS) | 48.798%, 49.175% (+40 %, PASS); spread not measured | 49.215%, 50.907% (+55 %, PASS) | 48.233%, 48.609% (+12 %, PASS) **stale**; spread not measured |
+| duty | 48..52% | 48..52% | 49.73%, 50.769% (+62 %, PASS) | not measured (short form) | 49.706%, 51.599% (+20 %, PASS) | 48.798%, 49.175% (+40 %, PASS) **stale**; spread not measured | 49.102%, 51.264% (+37 %, PASS) | 48.233%, 48.609% (+12 %, PASS) **stale**; spread not measured |
 | trim_cover | >=1 | >=1 | 1.1761 (+18 %, PASS) | not measured | 1.2188 (+22 %, PASS) | not measured | 1.2016 (+20 %, PASS) | not measured |
 
 ## Design rows (no requested figure: the limit's source is given in spec/spec.tcl)
@@ -29,14 +29,14 @@ not met, with its best figure, is listed by `make unmet`.
 | row | requested | limit | tt schematic | tt extracted | ss schematic | ss extracted | ff schematic | ff extracted |
 |---|---|---|---|---|---|---|---|---|
 | bias_startup | - | >=1 | 1 (+0 %, PASS) | not measured | 1 (+0 %, PASS) | not measured | 1 (+0 %, PASS) | not measured |
-| clk_duty | - | 48..52% | 50.471%, 52.049% (-2 %, FAIL) | 48.16%, 49.085% (+8 %, PASS); spread not measured | 50.456%, 56.94% (-247 %, FAIL) | 48.649%, 50.456% (+32 %, PASS); spread not measured | 50.576%, 51.825% (+9 %, PASS) | no figure (FAIL) **stale**; spread not measured |
-| clk_follows | - | 999m..1.001 | 1, 1 (+100 %, PASS) | 1, 1 (+100 %, PASS); spread not measured | 1, 1 (+100 %, PASS) | 1, 1 (+100 %, PASS); spread not measured | 1, 1 (+100 %, PASS) | no figure (FAIL) **stale**; spread not measured |
+| clk_duty | - | 48..52% | 50.471%, 52.049% (-2 %, FAIL) **stale** | not measured (short form) | 50.456%, 56.94% (-247 %, FAIL) **stale** | 48.649%, 50.456% (+32 %, PASS) **stale**; spread not measured | 50.576%, 51.825% (+9 %, PASS) **stale** | no figure (FAIL) **stale**; spread not measured |
+| clk_follows | - | 999m..1.001 | 1, 1 (+100 %, PASS) **stale** | not measured (short form) | 1, 1 (+100 %, PASS) **stale** | 1, 1 (+100 %, PASS) **stale**; spread not measured | 1, 1 (+100 %, PASS) **stale** | no figure (FAIL) **stale**; spread not measured |
 | cp_code_current | - | 600m..1.4 | 986.57m, 980.45m, 977.62m, 975.88m, 974.65m, 973.72m, 972.97m, 972.34m, 971.79m, 971.3m, 970.85m, 970.42m, 970.02m, 969.63m, 969.24m, 965.06m, 954.86m, 950.69m, 948.42m, 947.01m, 946.05m, 945.34m, 944.8m, 944.35m, 943.97m, 943.62m, 943.28m, 942.95m, 942.61m, 942.24m (+86 %, PASS) | not measured | 1.0218, 1.0062, 1.0006, 997.72m, 995.88m, 994.54m, 993.48m, 992.57m, 991.72m, 990.91m, 990.07m, 989.18m, 988.19m, 987.06m, 985.74m, 1.0051, 984.43m, 976.78m, 972.73m, 970.17m, 968.36m, 966.94m, 965.71m, 964.56m, 963.38m, 962.06m, 960.5m, 958.54m, 955.98m, 952.57m (+88 %, PASS) | not measured | 1.065, 1.0566, 1.0522, 1.0493, 1.0473, 1.0457, 1.0444, 1.0433, 1.0424, 1.0416, 1.041, 1.0403, 1.0398, 1.0393, 1.0388, 1.0408, 1.0281, 1.0225, 1.0193, 1.0172, 1.0157, 1.0146, 1.0138, 1.0131, 1.0125, 1.012, 1.0116, 1.0112, 1.0109, 1.0106 (+84 %, PASS) | not measured |
 | cp_current | - | 9.6u..22.4uA | 15.557uA, 15.117uA (+86 %, PASS) | not measured | 15.881uA, 15.451uA (+91 %, PASS) | not measured | 16.694uA, 16.221uA (+89 %, PASS) | not measured |
 | cp_dac_monotonic | - | >=1 | 1 (+0 %, PASS) | not measured | 1 (+0 %, PASS) | not measured | 1 (+0 %, PASS) | not measured |
 | divider | - | >=1 | 1, 1 (+0 %, PASS) | not measured | 1, 1 (+0 %, PASS) | not measured | 1, 1 (+0 %, PASS) | not measured |
-| fb_follows | - | >=1 | 1 (+0 %, PASS) | 0 (-100 %, FAIL); spread not measured | 2 (+100 %, PASS) | 0 (-100 %, FAIL); spread not measured | 2 (+100 %, PASS) | no figure (FAIL) **stale**; spread not measured |
-| lock_duty | - | 48..52% | 50.906% (+55 %, PASS) | not measured | not measured | not measured | not measured | not measured |
+| fb_follows | - | >=1 | 1 (+0 %, PASS) **stale** | not measured (short form) | 2 (+100 %, PASS) **stale** | 0 (-100 %, FAIL) **stale**; spread not measured | 2 (+100 %, PASS) **stale** | no figure (FAIL) **stale**; spread not measured |
+| lock_duty | - | 48..52% | 50.906% (+55 %, PASS) **stale** | not measured | not measured | not measured | not measured | not measured |
 | pfd_dead_zone | - | >=500m | 1.0419 (+108 %, PASS) | not measured | 749.5m (+50 %, PASS) | not measured | 1.044 (+109 %, PASS) | not measured |
 | pfd_transfer | - | <=20m | 875.5u (+96 %, PASS) | not measured | 1.3803m (+93 %, PASS) | not measured | 700.1u (+96 %, PASS) | not measured |
 | pull_in | - | >=1 | not measured (short form) | not measured | not measured | not measured | not measured | not measured |
@@ -45,7 +45,7 @@ not met, with its best figure, is listed by `make unmet`.
 | spo_mc | - | <=20ps | 55.01ps (-175 %, FAIL) | not measured | n/a | n/a | n/a | n/a |
 | vco_monotonic | - | >=1 | 1, 1 (+0 %, PASS) | not measured | 1, 1 (+0 %, PASS) | not measured | 1, 1 (+0 %, PASS) | not measured |
 | vco_oscillates | - | >=1 | 1 (+0 %, PASS) | not measured | 1 (+0 %, PASS) | not measured | 1 (+0 %, PASS) | not measured |
-| vco_power | - | <=4mW | 3.2223mW (+19 %, PASS) | not measured | 2.6318mW (+34 %, PASS) | not measured | 3.8818mW (+3 %, PASS) | not measured |
+| vco_power | - | <=4mW | 3.408mW (+15 %, PASS) | not measured | 2.786mW (+30 %, PASS) | not measured | 4.1004mW (-3 %, FAIL) | not measured |
 | vco_startup | - | >=1 | 1 (+0 %, PASS) | not measured | 1 (+0 %, PASS) | not measured | 1 (+0 %, PASS) | not measured |
 | vic_linearity | - | 600m..1.6 | 334.65m, 1.3827 (-53 %, FAIL) | not measured | 414.01m, 1.2976 (-37 %, FAIL) | not measured | 145.98m, 1.6106 (-91 %, FAIL) | not measured |
 
@@ -62,18 +62,18 @@ unmet list (`make unmet`).
 |---|---|---|---|---|---|---|---|---|---|
 | vco_range | covers:100M..1GHz | 40.893MHz, 1.8342GHz (PASS) | 37.567MHz, 1.4109GHz (PASS) | 47.743MHz, 2.4842GHz (PASS) | 57.914MHz, 1.0908GHz (PASS) | fs_m40_lo | +9 % | 51/51 | 0 |
 | mismatch | <=2% | 669.46m% (PASS) | 637.76m% (PASS) | 762.42m% (PASS) | 183.5% (FAIL) | fs_m40_lo | -9075 % | 51/51 | 6 |
-| duty | 48..52% | least margin 50.949% (PASS) | least margin 51.419% (PASS) | least margin 50.907% (PASS) | least margin 47.167% (FAIL) | fs_m40_lo | -42 % | 51/51 | 3 |
+| duty | 48..52% | least margin 50.769% (PASS) | least margin 51.599% (PASS) | least margin 51.264% (PASS) | not measured | - | - | 0/51 | 0 |
 | trim_cover | >=1 | 1.1761 (PASS) | 1.2188 (PASS) | 1.2016 (PASS) | 4.3754m (FAIL) | tt_m40_lo | -100 % | 51/51 | 13 |
 | bias_startup | >=1 | 1 (PASS) | 1 (PASS) | 1 (PASS) | 0 (FAIL) | tt_m40_lo | -100 % | 51/51 | 4 |
 | cp_code_current | 600m..1.4 | least margin 942.24m (PASS) | least margin 952.57m (PASS) | least margin 1.065 (PASS) | least margin 2.0674 (FAIL) | ff_125_hi | -167 % | 51/51 | 15 |
 | cp_current | 9.6u..22.4uA | least margin 15.117uA (PASS) | least margin 15.451uA (PASS) | least margin 16.694uA (PASS) | least margin 647.73nA (FAIL) | tt_m40_lo | -140 % | 51/51 | 8 |
 | cp_dac_monotonic | >=1 | 1 (PASS) | 1 (PASS) | 1 (PASS) | 0 (FAIL) | tt_m40_lo | -100 % | 51/51 | 5 |
-| divider | >=1 | least margin 1 (PASS) | least margin 1 (PASS) | least margin 1 (PASS) | least margin 1 (PASS) | tt_m40_lo | +0 % | 51/51 | 0 |
+| divider | >=1 | least margin 1 (PASS) | least margin 1 (PASS) | least margin 1 (PASS) | not measured | - | - | 0/51 | 0 |
 | pfd_dead_zone | >=500m | 1.0419 (PASS) | 749.5m (PASS) | 1.044 (PASS) | -8.7258m (FAIL) | fs_125_hi | -102 % | 51/51 | 3 |
 | pfd_transfer | <=20m | 875.5u (PASS) | 1.3803m (PASS) | 700.1u (PASS) | 950.3m (FAIL) | ff_125_hi | -4651 % | 51/51 | 2 |
 | vco_monotonic | >=1 | least margin 1 (PASS) | least margin 1 (PASS) | least margin 1 (PASS) | least margin 1 (PASS) | tt_m40_lo | +0 % | 51/51 | 0 |
 | vco_oscillates | >=1 | 1 (PASS) | 1 (PASS) | 1 (PASS) | 0 (FAIL) | tt_m40_lo | -100 % | 51/51 | 4 |
-| vco_power | <=4mW | 3.2223mW (PASS) | 2.6318mW (PASS) | 3.8818mW (PASS) | 4.074mW (FAIL) | ff_125_hi | -2 % | 51/51 | 4 |
+| vco_power | <=4mW | 3.408mW (PASS) | 2.786mW (PASS) | 4.1004mW (FAIL) | not measured | - | - | 0/51 | 0 |
 | vco_startup | >=1 | 1 (PASS) | 1 (PASS) | 1 (PASS) | 1 (PASS) | tt_m40_lo | +0 % | 51/51 | 0 |
 | vic_linearity | 600m..1.6 | least margin 334.65m (FAIL) | least margin 414.01m (FAIL) | least margin 145.98m (FAIL) | least margin 96.616m (FAIL) | fs_m40_hi | -101 % | 51/51 | 50 |
 
@@ -88,79 +88,79 @@ Provenance of the matrix's committed results, per bench:
 | pfd | 51 | 0 | 0 | 2026-12-18T22:28:40Z .. 2026-12-18T22:30:32Z | 2f4a396f6ce7+dirty | 467 |
 | cp_deadzone | 51 | 0 | 0 | 2026-12-18T22:30:34Z .. 2026-12-18T22:33:03Z | 12f52e2674cd, 12f52e2674cd+dirty, 2f4a396f6ce7+dirty | 731 |
 | vco_startup | 51 | 0 | 0 | 2026-12-18T22:33:01Z .. 2026-12-18T22:35:48Z | 12f52e2674cd+dirty | 803 |
-| divider | 51 | 0 | 0 | 2026-12-18T22:36:12Z .. 2026-12-18T22:43:18Z | 12f52e2674cd+dirty, 808dfce94f91, 9b401dfaa2a6 | 2220 |
+| divider | 13 | 38 | 0 | 2026-12-18T22:36:12Z .. 2026-12-20T16:19:21Z | 12f52e2674cd+dirty, 285d87a0bad6, 808dfce94f91, 98ff1f14fee7, 9b401dfaa2a6, cce81b128c29, e5bbfd0c3ff7 | 6399 |
 | cp_mc | 51 | 0 | 0 | 2026-12-18T22:43:41Z .. 2026-12-18T22:51:01Z | 9b401dfaa2a6 | 2284 |
-| duty | 51 | 0 | 0 | 2026-12-18T22:52:10Z .. 2026-12-18T23:22:07Z | 9b401dfaa2a6, 9b401dfaa2a6+dirty, c389801733dc | 8473 |
+| duty | 0 | 51 | 0 | 2026-12-18T22:52:10Z .. 2026-12-18T23:22:07Z | 9b401dfaa2a6, 9b401dfaa2a6+dirty, c389801733dc | 8473 |
 
 ## Provenance of the results
 
 | result | form | made (UTC) | commit | simulator | run time | state |
 |---|---|---|---|---|---|---|
-| `sky130/ff/extracted/divider.meas` | short | 2026-12-20T07:32:35Z | 04f4238f4165+dirty | ngspice-45 | 220 s | fresh |
+| `sky130/ff/extracted/divider.meas` | short | 2026-12-20T14:45:46Z | da2b03cf3290+dirty | ngspice-45 | 664 s | fresh |
 | `sky130/ff/extracted/pll_tuning.meas` | full | 2026-12-18T11:43:04Z | a7ec3051169a+dirty | ngspice-45 | 3685 s | stale |
 | `sky130/ff/schematic/bias.meas` | short | 2026-12-18T22:05:20Z | 2f4a396f6ce7+dirty | ngspice-45 | 1 s | fresh |
 | `sky130/ff/schematic/cp_deadzone.meas` | short | 2026-12-18T22:05:25Z | 2f4a396f6ce7+dirty | ngspice-45 | 12 s | fresh |
 | `sky130/ff/schematic/cp_iv.meas` | short | 2026-12-18T22:06:19Z | 2f4a396f6ce7+dirty | ngspice-45 | 83 s | fresh |
 | `sky130/ff/schematic/cp_mc.meas` | short | 2026-12-18T22:05:43Z | 2f4a396f6ce7+dirty | ngspice-45 | 46 s | fresh |
-| `sky130/ff/schematic/device_char.meas` | short | 2026-12-18T22:04:55Z | 2f4a396f6ce7+dirty | ngspice-45 | 0 s | fresh |
-| `sky130/ff/schematic/divider.meas` | short | 2026-12-18T22:06:11Z | 2f4a396f6ce7+dirty | ngspice-45 | 35 s | fresh |
-| `sky130/ff/schematic/duty.meas` | short | 2026-12-18T22:22:10Z | 2f4a396f6ce7+dirty | ngspice-45 | 950 s | fresh |
-| `sky130/ff/schematic/inv_delay.meas` | short | 2026-12-18T22:04:56Z | 2f4a396f6ce7+dirty | ngspice-45 | 1 s | fresh |
+| `sky130/ff/schematic/device_char.meas` | short | 2026-12-20T16:17:24Z | 285d87a0bad6+dirty | ngspice-45 | 1 s | fresh |
+| `sky130/ff/schematic/divider.meas` | short | 2026-12-20T14:33:09Z | da2b03cf3290+dirty | ngspice-45 | 89 s | fresh |
+| `sky130/ff/schematic/duty.meas` | short | 2026-12-20T16:30:02Z | 3b6c68e82995 | ngspice-45 | 414 s | fresh |
+| `sky130/ff/schematic/inv_delay.meas` | short | 2026-12-20T16:17:25Z | 285d87a0bad6+dirty | ngspice-45 | 1 s | fresh |
 | `sky130/ff/schematic/pfd.meas` | short | 2026-12-18T22:05:13Z | 2f4a396f6ce7+dirty | ngspice-45 | 14 s | fresh |
-| `sky130/ff/schematic/pll_op.meas` | full | 2026-12-20T08:11:59Z | 04f4238f4165+dirty | ngspice-45 | 503 s | fresh |
-| `sky130/ff/schematic/pll_tuning.meas` | full | 2026-12-20T09:24:44Z | bb5311ce43bf+dirty | ngspice-45 | 4364 s | fresh |
+| `sky130/ff/schematic/pll_op.meas` | full | 2026-12-20T15:19:40Z | 76148ae42ac1 | ngspice-45 | 17 s | fresh |
+| `sky130/ff/schematic/pll_tuning.meas` | full | 2026-12-20T09:24:44Z | bb5311ce43bf+dirty | ngspice-45 | 4364 s | stale |
 | `sky130/ff/schematic/spo_cb.meas` | short | 2026-12-18T22:05:56Z | 2f4a396f6ce7+dirty | ngspice-45 | 14 s | fresh |
 | `sky130/ff/schematic/vco_startup.meas` | short | 2026-12-18T22:05:42Z | 2f4a396f6ce7+dirty | ngspice-45 | 17 s | fresh |
-| `sky130/ff/schematic/vco_tuning.meas` | short | 2026-12-18T22:05:37Z | 2f4a396f6ce7+dirty | ngspice-45 | 17 s | fresh |
+| `sky130/ff/schematic/vco_tuning.meas` | short | 2026-12-20T14:37:59Z | da2b03cf3290+dirty | ngspice-45 | 23 s | fresh |
 | `sky130/ff/schematic/vic_iv.meas` | short | 2026-12-18T22:06:20Z | 2f4a396f6ce7+dirty | ngspice-45 | 1 s | fresh |
-| `sky130/ss/extracted/divider.meas` | short | 2026-12-20T07:28:55Z | 04f4238f4165+dirty | ngspice-45 | 137 s | fresh |
-| `sky130/ss/extracted/pll_tuning.meas` | full | 2026-12-20T09:10:39Z | bb5311ce43bf | ngspice-45 | 3421 s | fresh |
+| `sky130/ss/extracted/divider.meas` | short | 2026-12-20T14:34:41Z | da2b03cf3290+dirty | ngspice-45 | 358 s | fresh |
+| `sky130/ss/extracted/pll_tuning.meas` | full | 2026-12-20T09:10:39Z | bb5311ce43bf | ngspice-45 | 3421 s | stale |
 | `sky130/ss/schematic/bias.meas` | short | 2026-12-18T22:04:44Z | 2f4a396f6ce7+dirty | ngspice-45 | 1 s | fresh |
 | `sky130/ss/schematic/cp_deadzone.meas` | short | 2026-12-18T22:04:57Z | 2f4a396f6ce7+dirty | ngspice-45 | 13 s | fresh |
 | `sky130/ss/schematic/cp_iv.meas` | short | 2026-12-18T22:04:45Z | 2f4a396f6ce7+dirty | ngspice-45 | 20 s | fresh |
 | `sky130/ss/schematic/cp_mc.meas` | short | 2026-12-18T22:04:59Z | 2f4a396f6ce7+dirty | ngspice-45 | 28 s | fresh |
-| `sky130/ss/schematic/device_char.meas` | short | 2026-12-18T22:04:24Z | 2f4a396f6ce7+dirty | ngspice-45 | 0 s | fresh |
-| `sky130/ss/schematic/divider.meas` | short | 2026-12-18T22:05:19Z | 2f4a396f6ce7+dirty | ngspice-45 | 25 s | fresh |
-| `sky130/ss/schematic/duty.meas` | short | 2026-12-18T22:07:27Z | 2f4a396f6ce7+dirty | ngspice-45 | 74 s | fresh |
-| `sky130/ss/schematic/inv_delay.meas` | short | 2026-12-18T22:04:25Z | 2f4a396f6ce7+dirty | ngspice-45 | 0 s | fresh |
+| `sky130/ss/schematic/device_char.meas` | short | 2026-12-20T16:17:22Z | 285d87a0bad6+dirty | ngspice-45 | 0 s | fresh |
+| `sky130/ss/schematic/divider.meas` | short | 2026-12-20T14:31:06Z | da2b03cf3290+dirty | ngspice-45 | 60 s | fresh |
+| `sky130/ss/schematic/duty.meas` | short | 2026-12-20T16:27:53Z | 3b6c68e82995 | ngspice-45 | 286 s | fresh |
+| `sky130/ss/schematic/inv_delay.meas` | short | 2026-12-20T16:17:23Z | 285d87a0bad6+dirty | ngspice-45 | 1 s | fresh |
 | `sky130/ss/schematic/pfd.meas` | short | 2026-12-18T22:04:44Z | 2f4a396f6ce7+dirty | ngspice-45 | 12 s | fresh |
-| `sky130/ss/schematic/pll_op.meas` | full | 2026-12-20T07:49:47Z | 04f4238f4165+dirty | ngspice-45 | 10 s | fresh |
-| `sky130/ss/schematic/pll_tuning.meas` | full | 2026-12-20T08:13:37Z | 04f4238f4165+dirty | ngspice-45 | 1430 s | fresh |
+| `sky130/ss/schematic/pll_op.meas` | full | 2026-12-20T14:55:22Z | 76148ae42ac1 | ngspice-45 | 27 s | fresh |
+| `sky130/ss/schematic/pll_tuning.meas` | full | 2026-12-20T08:13:37Z | 04f4238f4165+dirty | ngspice-45 | 1430 s | stale |
 | `sky130/ss/schematic/spo_cb.meas` | short | 2026-12-18T22:06:22Z | 2f4a396f6ce7+dirty | ngspice-45 | 9 s | fresh |
 | `sky130/ss/schematic/vco_startup.meas` | short | 2026-12-18T22:04:54Z | 2f4a396f6ce7+dirty | ngspice-45 | 9 s | fresh |
-| `sky130/ss/schematic/vco_tuning.meas` | short | 2026-12-18T22:04:55Z | 2f4a396f6ce7+dirty | ngspice-45 | 10 s | fresh |
+| `sky130/ss/schematic/vco_tuning.meas` | short | 2026-12-20T14:31:26Z | da2b03cf3290+dirty | ngspice-45 | 11 s | fresh |
 | `sky130/ss/schematic/vic_iv.meas` | short | 2026-12-18T22:06:13Z | 2f4a396f6ce7+dirty | ngspice-45 | 1 s | fresh |
-| `sky130/tt/extracted/cell_cp_unit.meas` | short | 2026-12-18T23:23:38Z | c389801733dc | ngspice-45 | 4 s | fresh |
-| `sky130/tt/extracted/cell_delay_stage.meas` | short | 2026-12-18T23:23:51Z | c389801733dc | ngspice-45 | 11 s | fresh |
-| `sky130/tt/extracted/cell_dff.meas` | short | 2026-12-18T23:23:35Z | c389801733dc | ngspice-45 | 1 s | fresh |
-| `sky130/tt/extracted/divider.meas` | short | 2026-12-20T07:26:37Z | 04f4238f4165+dirty | ngspice-45 | 158 s | fresh |
-| `sky130/tt/extracted/inv_delay.meas` | short | 2026-12-18T23:23:01Z | c389801733dc | ngspice-45 | 1 s | fresh |
-| `sky130/tt/extracted/pll_tuning.meas` | full | 2026-12-20T08:30:32Z | 04f4238f4165+dirty | ngspice-45 | 3994 s | fresh |
+| `sky130/tt/extracted/cell_cp_unit.meas` | short | 2026-12-20T15:50:03Z | 285d87a0bad6 | ngspice-45 | 233 s | fresh |
+| `sky130/tt/extracted/cell_delay_stage.meas` | short | 2026-12-20T15:45:52Z | 285d87a0bad6 | ngspice-45 | 32 s | fresh |
+| `sky130/tt/extracted/cell_dff.meas` | short | 2026-12-20T15:46:01Z | 285d87a0bad6 | ngspice-45 | 5 s | fresh |
+| `sky130/tt/extracted/divider.meas` | short | 2026-12-20T14:28:42Z | da2b03cf3290+dirty | ngspice-45 | 381 s | fresh |
+| `sky130/tt/extracted/inv_delay.meas` | short | 2026-12-20T16:18:35Z | 285d87a0bad6+dirty | ngspice-45 | 1 s | fresh |
+| `sky130/tt/extracted/pll_tuning.meas` | short | 2026-12-20T16:06:29Z | cce81b128c29 | ngspice-45 | 1212 s | fresh |
 | `sky130/tt/schematic/bias.meas` | short | 2026-12-18T22:03:58Z | 2f4a396f6ce7+dirty | ngspice-45 | 0 s | fresh |
-| `sky130/tt/schematic/cell_cp_unit.meas` | short | 2026-12-18T23:23:34Z | c389801733dc | ngspice-45 | 1 s | fresh |
-| `sky130/tt/schematic/cell_delay_stage.meas` | short | 2026-12-18T23:23:39Z | c389801733dc | ngspice-45 | 8 s | fresh |
-| `sky130/tt/schematic/cell_dff.meas` | short | 2026-12-18T23:23:33Z | c389801733dc | ngspice-45 | 1 s | fresh |
+| `sky130/tt/schematic/cell_cp_unit.meas` | short | 2026-12-20T15:46:08Z | 285d87a0bad6 | ngspice-45 | 6 s | fresh |
+| `sky130/tt/schematic/cell_delay_stage.meas` | short | 2026-12-20T15:45:18Z | 285d87a0bad6 | ngspice-45 | 39 s | fresh |
+| `sky130/tt/schematic/cell_dff.meas` | short | 2026-12-20T15:45:55Z | 285d87a0bad6 | ngspice-45 | 3 s | fresh |
 | `sky130/tt/schematic/cp_deadzone.meas` | short | 2026-12-18T22:04:13Z | 2f4a396f6ce7+dirty | ngspice-45 | 16 s | fresh |
 | `sky130/tt/schematic/cp_iv.meas` | short | 2026-12-18T22:04:31Z | 2f4a396f6ce7+dirty | ngspice-45 | 34 s | fresh |
 | `sky130/tt/schematic/cp_mc.meas` | short | 2026-12-18T22:04:20Z | 2f4a396f6ce7+dirty | ngspice-45 | 23 s | fresh |
-| `sky130/tt/schematic/device_char.meas` | short | 2026-12-18T22:03:57Z | 2f4a396f6ce7+dirty | ngspice-45 | 0 s | fresh |
-| `sky130/tt/schematic/divider.meas` | short | 2026-12-18T22:04:44Z | 2f4a396f6ce7+dirty | ngspice-45 | 30 s | fresh |
-| `sky130/tt/schematic/duty.meas` | short | 2026-12-18T22:06:13Z | 2f4a396f6ce7+dirty | ngspice-45 | 120 s | fresh |
-| `sky130/tt/schematic/inv_delay.meas` | short | 2026-12-18T23:23:00Z | c389801733dc | ngspice-45 | 0 s | fresh |
+| `sky130/tt/schematic/device_char.meas` | short | 2026-12-20T16:17:20Z | 285d87a0bad6+dirty | ngspice-45 | 1 s | fresh |
+| `sky130/tt/schematic/divider.meas` | short | 2026-12-20T14:29:58Z | da2b03cf3290+dirty | ngspice-45 | 88 s | fresh |
+| `sky130/tt/schematic/duty.meas` | short | 2026-12-20T16:28:39Z | 3b6c68e82995 | ngspice-45 | 331 s | fresh |
+| `sky130/tt/schematic/inv_delay.meas` | short | 2026-12-20T16:18:33Z | 285d87a0bad6+dirty | ngspice-45 | 1 s | fresh |
 | `sky130/tt/schematic/pfd.meas` | short | 2026-12-18T22:04:13Z | 2f4a396f6ce7+dirty | ngspice-45 | 16 s | fresh |
-| `sky130/tt/schematic/pll_lock.meas` | short | 2026-12-18T22:13:11Z | 2f4a396f6ce7+dirty | ngspice-45 | 447 s | fresh |
-| `sky130/tt/schematic/pll_mc.meas` | short | 2026-12-18T22:10:32Z | 2f4a396f6ce7+dirty | ngspice-45 | 276 s | fresh |
-| `sky130/tt/schematic/pll_op.meas` | full | 2026-12-20T07:41:07Z | 04f4238f4165+dirty | ngspice-45 | 20 s | fresh |
-| `sky130/tt/schematic/pll_tuning.meas` | full | 2026-12-20T08:03:35Z | 04f4238f4165+dirty | ngspice-45 | 1348 s | fresh |
+| `sky130/tt/schematic/pll_lock.meas` | short | 2026-12-18T22:13:11Z | 2f4a396f6ce7+dirty | ngspice-45 | 447 s | stale |
+| `sky130/tt/schematic/pll_mc.meas` | short | 2026-12-20T15:58:21Z | cce81b128c29 | ngspice-45 | 1168 s | fresh |
+| `sky130/tt/schematic/pll_op.meas` | full | 2026-12-20T14:52:21Z | 76148ae42ac1 | ngspice-45 | 38 s | fresh |
+| `sky130/tt/schematic/pll_tuning.meas` | full | 2026-12-20T08:03:35Z | 04f4238f4165+dirty | ngspice-45 | 1348 s | stale |
 | `sky130/tt/schematic/spo_cb.meas` | short | 2026-12-18T22:04:32Z | 2f4a396f6ce7+dirty | ngspice-45 | 11 s | fresh |
 | `sky130/tt/schematic/vco_startup.meas` | short | 2026-12-18T22:04:24Z | 2f4a396f6ce7+dirty | ngspice-45 | 13 s | fresh |
-| `sky130/tt/schematic/vco_tuning.meas` | short | 2026-12-18T22:04:11Z | 2f4a396f6ce7+dirty | ngspice-45 | 12 s | fresh |
+| `sky130/tt/schematic/vco_tuning.meas` | short | 2026-12-20T14:29:13Z | da2b03cf3290+dirty | ngspice-45 | 18 s | fresh |
 | `sky130/tt/schematic/vic_iv.meas` | short | 2026-12-18T22:06:12Z | 2f4a396f6ce7+dirty | ngspice-45 | 1 s | fresh |
 | `sky130/faults/dly_short.fault` (caught) | short | 2026-12-18T23:24:21Z | c389801733dc+dirty | ngspice-45 | - | fresh |
 | `sky130/faults/dn_half.fault` (caught) | short | 2026-12-18T23:24:13Z | c389801733dc+dirty | ngspice-45 | - | fresh |
 | `sky130/faults/dn_half_cb.fault` (caught) | short | 2026-12-18T23:48:25Z | bb6956b96456+dirty | ngspice-45 | - | fresh |
-| `sky130/faults/dn_half_loop.fault` (MISSED) | short | 2026-12-18T23:41:29Z | c389801733dc+dirty | ngspice-45 | - | fresh |
-| `sky130/faults/r1_open.fault` (caught) | short | 2026-12-18T23:33:11Z | c389801733dc+dirty | ngspice-45 | - | fresh |
+| `sky130/faults/dn_half_loop.fault` (MISSED) | short | 2026-12-18T23:41:29Z | c389801733dc+dirty | ngspice-45 | - | stale |
+| `sky130/faults/r1_open.fault` (caught) | short | 2026-12-18T23:33:11Z | c389801733dc+dirty | ngspice-45 | - | stale |
 
 ## Every measured figure (schematic view)
 
@@ -518,43 +518,43 @@ Provenance of the matrix's committed results, per bench:
 |---|---|---|---|
 | div_fb_ok | 1 | 1 | 1 |
 | div_fin | 1.2G | 1.2G | 1.2G |
-| r_fb_1 | 1.9982 | 2.0886 | 2.0048 |
-| r_fb_10 | 20 | 20 | 20.002 |
-| r_fb_2 | 3.9993 | 4 | 4.0102 |
-| r_fb_3 | 6.0029 | 6 | 5.9936 |
-| r_fb_4 | 8.0002 | 8 | 8.0072 |
-| r_fb_5 | 10.001 | 10 | 9.998 |
-| r_fb_6 | 12 | 12 | 12.008 |
-| r_fb_7 | 14 | 14 | 14 |
-| r_fb_8 | 16 | 16 | 15.982 |
-| r_fb_9 | 18 | 18 | 17.996 |
+| r_fb_1 | 1.9992 | 2.0038 | 2.0001 |
+| r_fb_10 | 20 | 20 | 20.001 |
+| r_fb_2 | 3.9998 | 3.9991 | 4 |
+| r_fb_3 | 6 | 6.0004 | 6.0038 |
+| r_fb_4 | 8 | 8 | 8 |
+| r_fb_5 | 10 | 9.9999 | 9.997 |
+| r_fb_6 | 12 | 12 | 11.996 |
+| r_fb_7 | 14 | 14.001 | 13.997 |
+| r_fb_8 | 16 | 15.999 | 15.999 |
+| r_fb_9 | 18 | 18.001 | 17.998 |
 
 ### duty
 
 | figure | tt | ss | ff |
 |---|---|---|---|
 | div_out_ok | 1 | 1 | 1 |
-| duty_div1 | 50.283 | 49.641 | 50.907 |
-| duty_div16 | 49.937 | 50.072 | 49.879 |
-| duty_div2 | 50.002 | 51.338 | 49.215 |
-| duty_div32 | 49.932 | 49.943 | 49.958 |
-| duty_div4 | 49.855 | 50.422 | 49.779 |
-| duty_div8 | 49.913 | 50.26 | 49.824 |
-| duty_max | 50.949 | 51.419 | 50.907 |
-| duty_min | 49.855 | 49.641 | 49.215 |
-| duty_q_100m | 50.492 | 50.479 | 50.592 |
-| duty_q_1g | 50.949 | 51.419 | 50.867 |
-| duty_q_500m | 50.577 | 50.713 | 50.441 |
-| f_q_100m | 74.688M | 87.542M | 58.237M |
-| f_q_1g | 1.0038G | 1.0127G | 1.0017G |
-| f_q_500m | 496.86M | 491.28M | 468.55M |
-| p_vco_path | 3.2223m | 2.6318m | 3.8818m |
-| r_out_1 | 992.73m | 1.0005 | 1.0034 |
-| r_out_16 | 15.963 | 16.012 | 16.003 |
-| r_out_2 | 2.0068 | 2.0099 | 1.9964 |
-| r_out_32 | 32.006 | 31.993 | 31.937 |
-| r_out_4 | 4.0094 | 3.9936 | 3.9996 |
-| r_out_8 | 8.0049 | 8.0215 | 8.0039 |
+| duty_div1 | 49.89 | 49.706 | 51.264 |
+| duty_div16 | 49.9 | 50.096 | 49.922 |
+| duty_div2 | 49.78 | 51.361 | 49.102 |
+| duty_div32 | 49.918 | 49.924 | 49.935 |
+| duty_div4 | 49.73 | 50.314 | 49.59 |
+| duty_div8 | 49.912 | 50.337 | 49.847 |
+| duty_max | 50.769 | 51.599 | 51.264 |
+| duty_min | 49.73 | 49.706 | 49.102 |
+| duty_q_100m | 50.49 | 50.48 | 50.589 |
+| duty_q_1g | 50.769 | 51.599 | 51.011 |
+| duty_q_500m | 50.584 | 50.718 | 50.479 |
+| f_q_100m | 74.862M | 87.719M | 58.439M |
+| f_q_1g | 1.0025G | 1.0131G | 1.0026G |
+| f_q_500m | 497.47M | 491.36M | 468.92M |
+| p_vco_path | 3.408m | 2.786m | 4.1004m |
+| r_out_1 | 1.0053 | 1.0005 | 1.0017 |
+| r_out_16 | 15.982 | 15.989 | 16.011 |
+| r_out_2 | 2.0054 | 2.0003 | 1.9966 |
+| r_out_32 | 32.03 | 32.021 | 32.022 |
+| r_out_4 | 3.9919 | 3.9888 | 4.0019 |
+| r_out_8 | 8.0132 | 8.0068 | 8.0105 |
 
 ### inv_delay
 
@@ -698,12 +698,12 @@ Provenance of the matrix's committed results, per bench:
 
 | figure | tt | ss | ff |
 |---|---|---|---|
-| idd_op | 226.34u | 166.25u | 58.834u |
-| v_ivco | 834.88m | 855.27m | 826.89m |
-| v_vbn | 292.01m | 319.23m | 318.89m |
-| v_vbnc | 422.64m | 500.88m | 414.79m |
-| v_vbp | 1.0725 | 922.8m | 1.1821 |
-| v_vbpc | 1.1565 | 988.52m | 1.2756 |
+| idd_op | 393.36u | 122.75u | 1.8646m |
+| v_ivco | 834.89m | 855.27m | 826.89m |
+| v_vbn | 292.01m | 319.23m | 319.08m |
+| v_vbnc | 422.64m | 500.88m | 414.88m |
+| v_vbp | 1.0725 | 922.8m | 1.1818 |
+| v_vbpc | 1.1565 | 988.52m | 1.2758 |
 | vctl | 350m | 350m | 350m |
 
 ### pll_tuning
