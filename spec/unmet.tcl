@@ -70,19 +70,18 @@ foreach c {ss ff} {
         expect * $c extracted $r -why "the extracted full-form tuning bench not re-run at this corner since the feedback divider changed (issue 35)"
     }
 }
-foreach c {tt ss ff} {
+foreach {k c} {sky130 ss sky130 ff sg13g2 tt sg13g2 ss sg13g2 ff} {
     foreach r {clk_duty clk_follows fb_follows} {
-        expect * $c schematic $r -why "the schematic full-form tuning bench not re-run at this corner since the feedback divider and the bench's node shunts changed (issue 35)"
+        expect $k $c schematic $r -why "the schematic full-form tuning bench not re-run at this corner since the feedback divider and the bench's node shunts changed (issue 35)"
     }
 }
-# the closed loop: SKY130 tt and SG13G2 tt and ff re-run in that session but not ended when its
-# results were committed (each about 40 minutes of one core beside the other runs)
-foreach {k c} {sky130 tt sg13g2 tt sg13g2 ff} {
+# the closed loop: SG13G2 ff re-run in that session but not ended when its results were committed
+foreach {k c} {sg13g2 ff} {
     foreach r {supply reference power lock spo lock_duty} {
         expect $k $c schematic $r -why "the closed loop not re-run to its end at this corner since the feedback divider and the lock bench's node shunts changed (issue 35)"
     }
 }
-expect sg13g2 - bench short_lock -why "the closed loop at tt and ff not re-run to its end since the feedback divider changed (issue 35); ss ran and did not lock (below)"
+expect sg13g2 - bench short_lock -why "the closed loop at ff not re-run to its end since the feedback divider changed (issue 35); ss ran and did not lock (below)"
 # ---- measured and failing since the shift-register divider: the SG13G2 ss closed loop at N = 20
 # did not lock in the short form's window (results/sg13g2/ss/schematic/pll_lock.meas, commit
 # 3b6c68e: locked_n20 0, no cycle slip, the feedback's mean 50.31 MHz, the pre-bias 1.015 GHz
@@ -102,17 +101,20 @@ expect * * schematic pull_in -why "closed-loop full form not run (issue 16: lock
 expect sg13g2 ff schematic spo -best 24.01ps \
     -attempt {62aadad "the loop before issue 14" +18.18ps} \
     -attempt {423ac3d "the same bench after issue 14's VCO and corrector changes" +24.01ps}
-# SKY130 tt passed at 19.64 ps (results at d359bc1); after issue 35's duty corrector (a lighter
-# keeper, wider output and window inverters: a different load on the ring and on clkb, which
-# clocks the feedback divider) the same bench gives 21.45 ps, still drifting 5.8 ps over its last
-# cycles (spo_drift_n20): the loop has not settled to better than the row's margin (issue 16's
-# closed-loop numerics, issue 17's SPO). No attempt on it yet: neither design change aimed at it.
-expect sky130 tt schematic spo -best 21.45ps
-expect sg13g2 tt schematic spo -best 20.36ps \
+# SKY130 tt passed at 19.64 ps (results at d359bc1), failed at 21.45 ps after issue 35's duty
+# corrector, and passes again in the run with the shift-register divider and the lock bench's
+# 1 Gohm shunts (13.76 ps, drift 1.12 ps; results/sky130/tt/schematic/pll_lock.meas): its entry
+# left this file; issue 17 still has to show the SPO at every corner and over Monte Carlo.
+# SG13G2 tt: the same run gives 30.77 ps (the loop locked from its pre-bias, drift 14 ps over its
+# last cycles): worse than every recorded attempt; the new divider (its delay and load on clkb)
+# and the shunts changed together, and the run did not separate them. Recorded as the best of
+# this design, the earlier figures kept as attempts.
+expect sg13g2 tt schematic spo -best 30.77ps \
     -attempt {423ac3d "the same bench after issue 14's VCO and corrector changes (re-run)" +20.36ps} \
     -attempt {ab2c225 "short form 0.2 % pre-bias, 0.7 us (still settling)" +17.9ps} \
     -attempt {5d95a03 "three Kvco correction passes: the settled loop" +25.5ps} \
-    -attempt {62aadad "the same bench re-run for the committed results" +25.48ps}
+    -attempt {62aadad "the same bench re-run for the committed results" +25.48ps} \
+    -attempt {5bb673c "the same bench with the shift-register divider and 1 Gohm node shunts" -30.77ps}
 expect sky130 ss schematic spo_cb -best 78.12ps \
     -attempt {4ff8c95 "charge balance at vco_tuning's v_1g, trimmed DN code; UP path late at 1.62 V, 125 C (nominal R/C)" +84ps} \
     -attempt {4ff8c95 "UP gate switches 3x wider (docs/porting.md, not kept)" "no gain"} \
