@@ -90,6 +90,13 @@ foreach r {reference power lock spo lock_duty} {
     expect sg13g2 ss schematic $r -best none
 }
 
+# SG13G2 tt extracted: the full form (make KIT=sg13g2 MODE=full pex-tuning, CORNERS=tt) was still
+# running when that session's results were committed; its short form and line-order spread are
+# committed (results/sg13g2/tt/extracted/), and the rows that read the full form only wait for it.
+foreach r {duty clk_duty clk_follows fb_follows} {
+    expect sg13g2 tt extracted $r -why "the extracted full-form tuning at tt not ended when the results were committed (issue 35); the short form is committed"
+}
+
 # ---- not measured: the pull-in row needs the closed loop's full form (from vctl = 0 V); the
 # lock-from-a-discharged-filter bench of issue 16 replaces it
 expect * * schematic pull_in -why "closed-loop full form not run (issue 16: lock from the rail)"
