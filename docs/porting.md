@@ -701,6 +701,14 @@ Fewer than two corners with a fresh committed result (corners with one): supply 
   extractions of commit da2b03c's layout, issue 35): the tuning, lock and duty benches now use
   1 Gohm (commits b9cf584, cce81b1, f3cb5aa; their comments give the figures). The shunts'
   current adds to the supply current those benches report: at most 2 nA a node.
+- The figures' spread over the netlist's line order, after the 1 Gohm shunts: the extracted tt
+  tuning's short form on the canonical order and three seeded ones (`make KIT=<kit> CORNERS=tt
+  pex-spread` at commit cce81b1; `results/<kit>/tt/extracted/pll_tuning.short.spread`): 37
+  figures on each kit, SKY130's largest relative spreads 1.6e-3 (the bottom point's power) and
+  1e-2 (the top point's time step), the frequencies within 2e-5 and the duties within 1e-5;
+  SG13G2's zero but for the bottom point's duty (2e-6). Before, one network gave top duties of
+  47.97..48.43 % and top powers of 6.35..9.91 mW over six orders: the operating point, not the
+  transient, moved with the order.
 - Left: the wiring in the schematic (`dsn(cw,div_fb)`), so that the schematic divider bench sees
   what the layout gives; a `fb_follows` that judges the counted ratio, not edges; the extracted
   divider bench back in CI (left out while the failing divider's ratios moved with the
