@@ -75,13 +75,6 @@ foreach {k c} {sky130 ss sky130 ff sg13g2 tt sg13g2 ss sg13g2 ff} {
         expect $k $c schematic $r -why "the schematic full-form tuning bench not re-run at this corner since the feedback divider and the bench's node shunts changed (issue 35)"
     }
 }
-# the closed loop: SG13G2 ff re-run in that session but not ended when its results were committed
-foreach {k c} {sg13g2 ff} {
-    foreach r {supply reference power lock spo lock_duty} {
-        expect $k $c schematic $r -why "the closed loop not re-run to its end at this corner since the feedback divider and the lock bench's node shunts changed (issue 35)"
-    }
-}
-expect sg13g2 - bench short_lock -why "the closed loop at ff not re-run to its end since the feedback divider changed (issue 35); ss ran and did not lock (below)"
 # ---- measured and failing since the shift-register divider: the SG13G2 ss closed loop at N = 20
 # did not lock in the short form's window (results/sg13g2/ss/schematic/pll_lock.meas, commit
 # 3b6c68e: locked_n20 0, no cycle slip, the feedback's mean 50.31 MHz, the pre-bias 1.015 GHz
@@ -104,10 +97,8 @@ expect * * schematic pull_in -why "closed-loop full form not run (issue 16: lock
 # ---- measured and failing: the static phase offset (issue 17 takes these on). Figures from the
 # committed results (results/<kit>/<corner>/schematic/); attempts from the commits named.
 # SG13G2 ff passed (18.18 ps) before issue 14's VCO and corrector changes moved the loop's lock
-# point and load; issue 17 takes the SPO on at every corner.
-expect sg13g2 ff schematic spo -best 24.01ps \
-    -attempt {62aadad "the loop before issue 14" +18.18ps} \
-    -attempt {423ac3d "the same bench after issue 14's VCO and corrector changes" +24.01ps}
+# point and load, failed at 24.01 ps after them, and passes in the run with the shift-register
+# divider and 1 Gohm shunts (2.8 ps; results/sg13g2/ff/schematic/pll_lock.meas): its entry left.
 # SKY130 tt passed at 19.64 ps (results at d359bc1), failed at 21.45 ps after issue 35's duty
 # corrector, and passes again in the run with the shift-register divider and the lock bench's
 # 1 Gohm shunts (13.76 ps, drift 1.12 ps; results/sky130/tt/schematic/pll_lock.meas): its entry
