@@ -14,12 +14,12 @@ not met, with its best figure, is listed by `make unmet`.
 
 | row | requested | limit | tt schematic | tt extracted | ss schematic | ss extracted | ff schematic | ff extracted |
 |---|---|---|---|---|---|---|---|---|
-| supply | =1.2V | 1.08..1.32V | 1.2V (+100 %, PASS) **stale** | not measured | 1.08V (+0 %, PASS) | not measured | 1.32V (+0 %, PASS) **stale** | not measured |
+| supply | =1.2V | 1.08..1.32V | 1.2V (+100 %, PASS) | not measured | 1.08V (+0 %, PASS) | not measured | 1.32V (+0 %, PASS) | not measured |
 | vco_range | covers:100M..1GHz | covers:100M..1GHz | 29.483MHz, 1.8349GHz (+71 %, PASS) | 61.432MHz, 1.6911GHz (+39 %, PASS); spread 0 over 4 line orders | 44.498MHz, 1.15GHz (+15 %, PASS) | 67.518MHz, 1.0717GHz (+7 %, PASS) **stale**; spread not measured | 29.253MHz, 2.8023GHz (+71 %, PASS) | 49.033MHz, 2.5758GHz (+51 %, PASS) **stale**; spread not measured |
-| reference | =50MHz | =50MHz | 50MHz (+0 %, PASS) **stale** | not measured | no figure (FAIL) | not measured | 50MHz (+0 %, PASS) **stale** | not measured |
-| power | <=4mW | <=4mW | 2.4181mW (+40 %, PASS) **stale** | not measured | no figure (FAIL) | not measured | 2.8627mW (+28 %, PASS) **stale** | not measured |
-| lock | <=5us | <=5us | 420ns (+92 %, PASS) **stale** | not measured | no figure (FAIL) | not measured | 440ns (+91 %, PASS) **stale** | not measured |
-| spo | <=20ps | <=20ps | 20.36ps (-2 %, FAIL) **stale** | not measured | no figure (FAIL) | not measured | 24.01ps (-20 %, FAIL) **stale** | not measured |
+| reference | =50MHz | =50MHz | 50MHz (+0 %, PASS) | not measured | no figure (FAIL) | not measured | 50MHz (+0 %, PASS) | not measured |
+| power | <=4mW | <=4mW | 2.5173mW (+37 %, PASS) | not measured | no figure (FAIL) | not measured | 2.9881mW (+25 %, PASS) | not measured |
+| lock | <=5us | <=5us | 0s (+100 %, PASS) | not measured | no figure (FAIL) | not measured | 460ns (+91 %, PASS) | not measured |
+| spo | <=20ps | <=20ps | 30.77ps (-54 %, FAIL) | not measured | no figure (FAIL) | not measured | 2.8ps (+86 %, PASS) | not measured |
 | mismatch | <=2% | <=2% | 681.63m% (+66 %, PASS) | not measured | 715.37m% (+64 %, PASS) | not measured | 762.12m% (+62 %, PASS) | not measured |
 | duty | 48..52% | 48..52% | 49.287%, 50.548% (+64 %, PASS) | not measured (short form) | 49.629%, 50.777% (+61 %, PASS) | 50.151%, 51.675% (+16 %, PASS) **stale**; spread not measured | 49.83%, 50.958% (+52 %, PASS) | 51.098%, 51.838% (+8 %, PASS) **stale**; spread not measured |
 | trim_cover | >=1 | >=1 | 1.1805 (+18 %, PASS) | not measured | 2.1541 (+115 %, PASS) | not measured | 1.1717 (+17 %, PASS) | not measured |
@@ -36,7 +36,7 @@ not met, with its best figure, is listed by `make unmet`.
 | cp_dac_monotonic | - | >=1 | 1 (+0 %, PASS) | not measured | 1 (+0 %, PASS) | not measured | 1 (+0 %, PASS) | not measured |
 | divider | - | >=1 | 1, 1 (+0 %, PASS) | not measured | 1, 1 (+0 %, PASS) | not measured | 1, 1 (+0 %, PASS) | not measured |
 | fb_follows | - | >=1 | 1 (+0 %, PASS) **stale** | not measured (short form) | 2 (+100 %, PASS) **stale** | 0 (-100 %, FAIL) **stale**; spread not measured | 2 (+100 %, PASS) **stale** | 0 (-100 %, FAIL) **stale**; spread not measured |
-| lock_duty | - | 48..52% | 50.528% (+74 %, PASS) **stale** | not measured | no figure (FAIL) | not measured | 50.817% (+59 %, PASS) **stale** | not measured |
+| lock_duty | - | 48..52% | 50.548% (+73 %, PASS) | not measured | no figure (FAIL) | not measured | 50.835% (+58 %, PASS) | not measured |
 | pfd_dead_zone | - | >=500m | 923.7m (+85 %, PASS) | not measured | 698.11m (+40 %, PASS) | not measured | 1.3565 (+171 %, PASS) | not measured |
 | pfd_transfer | - | <=20m | 484u (+98 %, PASS) | not measured | 2.3348m (+88 %, PASS) | not measured | 428.8u (+98 %, PASS) | not measured |
 | pull_in | - | >=1 | not measured (short form) | not measured | not measured (short form) | not measured | not measured (short form) | not measured |
@@ -102,17 +102,17 @@ Provenance of the matrix's committed results, per bench:
 | `sg13g2/ff/schematic/cp_deadzone.meas` | short | 2026-12-18T03:11:40Z | d64705c98d75+dirty | ngspice-45 | 31 s | fresh |
 | `sg13g2/ff/schematic/cp_iv.meas` | short | 2026-12-18T03:09:57Z | d64705c98d75+dirty | ngspice-45 | 10 s | fresh |
 | `sg13g2/ff/schematic/cp_mc.meas` | short | 2026-12-18T03:11:21Z | d64705c98d75+dirty | ngspice-45 | 84 s | fresh |
-| `sg13g2/ff/schematic/device_char.meas` | short | 2026-12-20T07:35:29Z | 04f4238f4165+dirty | ngspice-45 | 0 s | fresh |
+| `sg13g2/ff/schematic/device_char.meas` | short | 2026-12-20T16:17:24Z | 285d87a0bad6+dirty | ngspice-45 | 0 s | fresh |
 | `sg13g2/ff/schematic/divider.meas` | short | 2026-12-20T14:50:45Z | 78ecc73c0373+dirty | ngspice-45 | 152 s | fresh |
 | `sg13g2/ff/schematic/duty.meas` | short | 2026-12-20T16:31:39Z | 3b6c68e82995 | ngspice-45 | 511 s | fresh |
-| `sg13g2/ff/schematic/inv_delay.meas` | short | 2026-12-20T07:35:30Z | 04f4238f4165+dirty | ngspice-45 | 1 s | fresh |
+| `sg13g2/ff/schematic/inv_delay.meas` | short | 2026-12-20T16:17:25Z | 285d87a0bad6+dirty | ngspice-45 | 1 s | fresh |
 | `sg13g2/ff/schematic/pfd.meas` | short | 2026-12-18T03:11:09Z | d64705c98d75+dirty | ngspice-45 | 29 s | fresh |
-| `sg13g2/ff/schematic/pll_lock.meas` | short | 2026-12-18T04:42:16Z | d9ff9961cbfa+dirty | ngspice-45 | 1757 s | stale |
+| `sg13g2/ff/schematic/pll_lock.meas` | short | 2026-12-20T17:13:10Z | f04803567243 | ngspice-45 | 2084 s | fresh |
 | `sg13g2/ff/schematic/pll_op.meas` | full | 2026-12-20T08:07:47Z | 04f4238f4165+dirty | ngspice-45 | 47 s | stale |
 | `sg13g2/ff/schematic/pll_tuning.meas` | full | 2026-12-20T08:49:26Z | 15fd1a471a0f+dirty | ngspice-45 | 2498 s | stale |
 | `sg13g2/ff/schematic/spo_cb.meas` | short | 2026-12-18T04:37:44Z | d9ff9961cbfa+dirty | ngspice-45 | 56 s | fresh |
 | `sg13g2/ff/schematic/vco_startup.meas` | short | 2026-12-18T03:11:58Z | d64705c98d75+dirty | ngspice-45 | 43 s | fresh |
-| `sg13g2/ff/schematic/vco_tuning.meas` | short | 2026-12-20T14:49:57Z | 78ecc73c0373 | ngspice-45 | 48 s | fresh |
+| `sg13g2/ff/schematic/vco_tuning.meas` | short | 2026-12-20T16:38:25Z | d68c6f8f4bba | ngspice-45 | 63 s | fresh |
 | `sg13g2/ff/schematic/vic_iv.meas` | short | 2026-12-18T04:36:48Z | d9ff9961cbfa+dirty | ngspice-45 | 1 s | fresh |
 | `sg13g2/ss/extracted/divider.meas` | short | 2026-12-20T14:27:34Z | da2b03cf3290+dirty | ngspice-45 | 129 s | fresh |
 | `sg13g2/ss/extracted/pll_tuning.meas` | full | 2026-12-20T09:27:06Z | 3cb2662e282c | ngspice-45 | 4383 s | stale |
@@ -120,10 +120,10 @@ Provenance of the matrix's committed results, per bench:
 | `sg13g2/ss/schematic/cp_deadzone.meas` | short | 2026-12-18T03:07:46Z | d64705c98d75+dirty | ngspice-45 | 32 s | fresh |
 | `sg13g2/ss/schematic/cp_iv.meas` | short | 2026-12-18T03:06:50Z | d64705c98d75+dirty | ngspice-45 | 9 s | fresh |
 | `sg13g2/ss/schematic/cp_mc.meas` | short | 2026-12-18T03:08:06Z | d64705c98d75+dirty | ngspice-45 | 76 s | fresh |
-| `sg13g2/ss/schematic/device_char.meas` | short | 2026-12-20T07:35:28Z | 04f4238f4165+dirty | ngspice-45 | 0 s | fresh |
+| `sg13g2/ss/schematic/device_char.meas` | short | 2026-12-20T16:17:22Z | 285d87a0bad6+dirty | ngspice-45 | 0 s | fresh |
 | `sg13g2/ss/schematic/divider.meas` | short | 2026-12-20T14:48:09Z | da2b03cf3290+dirty | ngspice-45 | 91 s | fresh |
 | `sg13g2/ss/schematic/duty.meas` | short | 2026-12-20T16:28:37Z | 3b6c68e82995 | ngspice-45 | 330 s | fresh |
-| `sg13g2/ss/schematic/inv_delay.meas` | short | 2026-12-20T07:35:29Z | 04f4238f4165+dirty | ngspice-45 | 1 s | fresh |
+| `sg13g2/ss/schematic/inv_delay.meas` | short | 2026-12-20T16:17:23Z | 285d87a0bad6+dirty | ngspice-45 | 1 s | fresh |
 | `sg13g2/ss/schematic/pfd.meas` | short | 2026-12-18T03:07:14Z | d64705c98d75+dirty | ngspice-45 | 21 s | fresh |
 | `sg13g2/ss/schematic/pll_lock.meas` | short | 2026-12-20T16:33:41Z | 3b6c68e82995 | ngspice-45 | 2519 s | fresh |
 | `sg13g2/ss/schematic/pll_op.meas` | full | 2026-12-20T07:54:50Z | 04f4238f4165+dirty | ngspice-45 | 29 s | stale |
@@ -139,24 +139,24 @@ Provenance of the matrix's committed results, per bench:
 | `sg13g2/tt/extracted/inv_delay.meas` | short | 2026-12-20T16:18:51Z | 285d87a0bad6+dirty | ngspice-45 | 1 s | fresh |
 | `sg13g2/tt/extracted/pll_tuning.meas` | short | 2026-12-20T16:11:40Z | cce81b128c29 | ngspice-45 | 1524 s | fresh |
 | `sg13g2/tt/schematic/bias.meas` | short | 2026-12-18T03:05:02Z | d64705c98d75+dirty | ngspice-45 | 1 s | fresh |
-| `sg13g2/tt/schematic/cell_cp_unit.meas` | short | 2026-12-20T07:35:20Z | 04f4238f4165+dirty | ngspice-45 | 3 s | fresh |
-| `sg13g2/tt/schematic/cell_delay_stage.meas` | short | 2026-12-20T07:34:42Z | 04f4238f4165+dirty | ngspice-45 | 21 s | fresh |
-| `sg13g2/tt/schematic/cell_dff.meas` | short | 2026-12-20T07:35:14Z | 04f4238f4165+dirty | ngspice-45 | 2 s | fresh |
+| `sg13g2/tt/schematic/cell_cp_unit.meas` | short | 2026-12-20T16:15:13Z | 285d87a0bad6+dirty | ngspice-45 | 6 s | fresh |
+| `sg13g2/tt/schematic/cell_delay_stage.meas` | short | 2026-12-20T16:14:35Z | 285d87a0bad6+dirty | ngspice-45 | 20 s | fresh |
+| `sg13g2/tt/schematic/cell_dff.meas` | short | 2026-12-20T16:15:03Z | 285d87a0bad6+dirty | ngspice-45 | 2 s | fresh |
 | `sg13g2/tt/schematic/cp_deadzone.meas` | short | 2026-12-18T03:05:22Z | d64705c98d75+dirty | ngspice-45 | 35 s | fresh |
 | `sg13g2/tt/schematic/cp_iv.meas` | short | 2026-12-18T03:04:20Z | d64705c98d75+dirty | ngspice-45 | 9 s | fresh |
 | `sg13g2/tt/schematic/cp_mc.meas` | short | 2026-12-18T03:05:24Z | d64705c98d75+dirty | ngspice-45 | 64 s | fresh |
-| `sg13g2/tt/schematic/device_char.meas` | short | 2026-12-20T07:35:27Z | 04f4238f4165+dirty | ngspice-45 | 0 s | fresh |
+| `sg13g2/tt/schematic/device_char.meas` | short | 2026-12-20T16:17:20Z | 285d87a0bad6+dirty | ngspice-45 | 0 s | fresh |
 | `sg13g2/tt/schematic/divider.meas` | short | 2026-12-20T14:41:45Z | da2b03cf3290+dirty | ngspice-45 | 163 s | fresh |
 | `sg13g2/tt/schematic/duty.meas` | short | 2026-12-20T16:30:56Z | 3b6c68e82995 | ngspice-45 | 469 s | fresh |
-| `sg13g2/tt/schematic/inv_delay.meas` | short | 2026-12-20T07:42:55Z | 04f4238f4165+dirty | ngspice-45 | 1 s | fresh |
+| `sg13g2/tt/schematic/inv_delay.meas` | short | 2026-12-20T16:18:49Z | 285d87a0bad6+dirty | ngspice-45 | 1 s | fresh |
 | `sg13g2/tt/schematic/pfd.meas` | short | 2026-12-18T03:05:01Z | d64705c98d75+dirty | ngspice-45 | 28 s | fresh |
-| `sg13g2/tt/schematic/pll_lock.meas` | short | 2026-12-18T04:21:47Z | 4188d1ca3494+dirty | ngspice-45 | 1734 s | stale |
+| `sg13g2/tt/schematic/pll_lock.meas` | short | 2026-12-20T17:05:15Z | d68c6f8f4bba | ngspice-45 | 1627 s | fresh |
 | `sg13g2/tt/schematic/pll_mc.meas` | short | 2026-12-18T04:26:47Z | 4188d1ca3494+dirty | ngspice-45 | 1232 s | fresh |
 | `sg13g2/tt/schematic/pll_op.meas` | full | 2026-12-20T15:20:38Z | 76148ae42ac1 | ngspice-45 | 20 s | fresh |
 | `sg13g2/tt/schematic/pll_tuning.meas` | full | 2026-12-20T08:34:28Z | 15fd1a471a0f | ngspice-45 | 2909 s | stale |
 | `sg13g2/tt/schematic/spo_cb.meas` | short | 2026-12-18T04:36:46Z | d9ff9961cbfa+dirty | ngspice-45 | 147 s | fresh |
 | `sg13g2/tt/schematic/vco_startup.meas` | short | 2026-12-18T03:05:34Z | d64705c98d75+dirty | ngspice-45 | 31 s | fresh |
-| `sg13g2/tt/schematic/vco_tuning.meas` | short | 2026-12-20T14:41:25Z | da2b03cf3290+dirty | ngspice-45 | 43 s | fresh |
+| `sg13g2/tt/schematic/vco_tuning.meas` | short | 2026-12-20T16:38:08Z | d68c6f8f4bba | ngspice-45 | 46 s | fresh |
 | `sg13g2/tt/schematic/vic_iv.meas` | short | 2026-12-18T04:34:19Z | 4188d1ca3494+dirty | ngspice-45 | 2 s | fresh |
 | `sg13g2/faults/dly_short.fault` (caught) | short | 2026-12-18T04:29:10Z | 4188d1ca3494+dirty | ngspice-45 | - | fresh |
 | `sg13g2/faults/dn_half.fault` (caught) | short | 2026-12-18T04:28:37Z | 4188d1ca3494+dirty | ngspice-45 | - | fresh |
@@ -595,34 +595,34 @@ Provenance of the matrix's committed results, per bench:
 
 | figure | tt | ss | ff |
 |---|---|---|---|
-| duty_clk | 50.528 | - | 50.817 |
-| f_pre1_n20 | 1.2737G | 1.0853G | 1.3479G |
-| f_pre2_n20 | 1.0528G | 1.0427G | 1.0955G |
-| f_pre3_n20 | 1.0117G | 1.0148G | 1.0303G |
-| fb_mean | 49.986M | 50.308M | 49.966M |
+| duty_clk | 50.548 | - | 50.835 |
+| f_pre1_n20 | 1.2743G | 1.0853G | 1.3469G |
+| f_pre2_n20 | 1.0513G | 1.0427G | 1.0952G |
+| f_pre3_n20 | 1.012G | 1.0148G | 1.0292G |
+| fb_mean | 49.998M | 50.308M | 49.96M |
 | fref_lock | 50M | - | 50M |
-| fref_n20 | 49.99M | - | 49.988M |
+| fref_n20 | 49.993M | - | 49.989M |
 | locked_n20 | 1 | 0 | 1 |
-| mm_after | -456.76m | -626.41m | 738.49m |
-| mm_code0 | 6.9915 | 5.4011 | 7.1551 |
-| mm_code1 | 5.4566 | 3.861 | 5.5119 |
-| mm_code2 | 3.9448 | 2.3424 | 3.895 |
-| mm_code3 | 2.4555 | 848.87m | 2.3042 |
-| mm_code4 | 988.75m | -626.41m | 738.49m |
-| mm_code5 | -456.76m | -2.0755 | -802.46m |
-| mm_code6 | -1.8807 | -3.5051 | -2.3195 |
-| mm_code7 | -3.2843 | -4.9117 | -3.8129 |
-| p_total | 2.4181m | - | 2.8627m |
+| mm_after | -536.64m | -626.41m | 642.52m |
+| mm_code0 | 6.9023 | 5.4011 | 7.0524 |
+| mm_code1 | 5.3704 | 3.861 | 5.4123 |
+| mm_code2 | 3.8598 | 2.3424 | 3.7967 |
+| mm_code3 | 2.3737 | 848.87m | 2.2087 |
+| mm_code4 | 905.81m | -626.41m | 642.52m |
+| mm_code5 | -536.64m | -2.0755 | -895.61m |
+| mm_code6 | -1.9598 | -3.5051 | -2.4115 |
+| mm_code7 | -3.3605 | -4.9117 | -3.9022 |
+| p_total | 2.5173m | - | 2.9881m |
 | slips_n20 | 0 | 0 | 0 |
-| spo_abs_trim | 20.36p | - | 24.01p |
-| spo_drift_n20 | 23.12p | - | 19.4p |
-| spo_n20 | -20.36p | - | -24.01p |
-| t_lock_max | 420n | - | 440n |
-| t_lock_n20 | 420n | - | 440n |
+| spo_abs_trim | 30.77p | - | 2.8p |
+| spo_drift_n20 | 13.98p | - | 14.56p |
+| spo_n20 | -30.77p | - | -2.8p |
+| t_lock_max | 0 | - | 460n |
+| t_lock_n20 | 0 | - | 460n |
 | trim_code | 5 | 4 | 4 |
-| vctl_n20 | 612.53m | - | 552.21m |
+| vctl_n20 | 612.99m | - | 552.51m |
 | vdd | 1.2 | 1.08 | 1.32 |
-| vpre_n20 | 613.1m | 661.51m | 554.04m |
+| vpre_n20 | 613.22m | 661.51m | 554.43m |
 
 ### pll_mc
 

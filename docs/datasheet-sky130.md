@@ -14,14 +14,14 @@ not met, with its best figure, is listed by `make unmet`.
 
 | row | requested | limit | tt schematic | tt extracted | ss schematic | ss extracted | ff schematic | ff extracted |
 |---|---|---|---|---|---|---|---|---|
-| supply | =1.8V | 1.62..1.98V | 1.8V (+100 %, PASS) **stale** | not measured | not measured | not measured | not measured | not measured |
-| vco_range | covers:100M..1GHz | covers:100M..1GHz | 40.893MHz, 1.8342GHz (+59 %, PASS) | 27.703MHz, 1.4866GHz (+49 %, PASS); spread 13.5u over 4 line orders | 37.567MHz, 1.4109GHz (+41 %, PASS) | 25.759MHz, 1.1663GHz (+17 %, PASS) **stale**; spread not measured | 47.743MHz, 2.4842GHz (+52 %, PASS) | 30.92MHz, 1.892GHz (+69 %, PASS) **stale**; spread not measured |
-| reference | =50MHz | =50MHz | 50MHz (+0 %, PASS) **stale** | not measured | not measured | not measured | not measured | not measured |
-| power | <=4mW | <=4mW | 3.7559mW (+6 %, PASS) **stale** | not measured | not measured | not measured | not measured | not measured |
-| lock | <=5us | <=5us | 60ns (+99 %, PASS) **stale** | not measured | not measured | not measured | not measured | not measured |
-| spo | <=20ps | <=20ps | 21.45ps (-7 %, FAIL) **stale** | not measured | not measured | not measured | not measured | not measured |
+| supply | =1.8V | 1.62..1.98V | 1.8V (+100 %, PASS) | not measured | not measured | not measured | not measured | not measured |
+| vco_range | covers:100M..1GHz | covers:100M..1GHz | 40.893MHz, 1.8342GHz (+59 %, PASS) | 27.703MHz, 1.4866GHz (+49 %, PASS); spread not measured | 37.567MHz, 1.4109GHz (+41 %, PASS) | 25.759MHz, 1.1663GHz (+17 %, PASS) **stale**; spread not measured | 47.743MHz, 2.4842GHz (+52 %, PASS) | 30.92MHz, 1.892GHz (+69 %, PASS) **stale**; spread not measured |
+| reference | =50MHz | =50MHz | 50MHz (+0 %, PASS) | not measured | not measured | not measured | not measured | not measured |
+| power | <=4mW | <=4mW | 3.9403mW (+1 %, PASS) | not measured | not measured | not measured | not measured | not measured |
+| lock | <=5us | <=5us | 120ns (+98 %, PASS) | not measured | not measured | not measured | not measured | not measured |
+| spo | <=20ps | <=20ps | 13.76ps (+31 %, PASS) | not measured | not measured | not measured | not measured | not measured |
 | mismatch | <=2% | <=2% | 669.46m% (+67 %, PASS) | not measured | 637.76m% (+68 %, PASS) | not measured | 762.42m% (+62 %, PASS) | not measured |
-| duty | 48..52% | 48..52% | 49.73%, 50.769% (+62 %, PASS) | not measured (short form) | 49.706%, 51.599% (+20 %, PASS) | 48.798%, 49.175% (+40 %, PASS) **stale**; spread not measured | 49.102%, 51.264% (+37 %, PASS) | 48.233%, 48.609% (+12 %, PASS) **stale**; spread not measured |
+| duty | 48..52% | 48..52% | 49.73%, 50.769% (+62 %, PASS) | 48.619%, 49.086% (+31 %, PASS); spread not measured | 49.706%, 51.599% (+20 %, PASS) | 48.798%, 49.175% (+40 %, PASS) **stale**; spread not measured | 49.102%, 51.264% (+37 %, PASS) | 48.233%, 48.609% (+12 %, PASS) **stale**; spread not measured |
 | trim_cover | >=1 | >=1 | 1.1761 (+18 %, PASS) | not measured | 1.2188 (+22 %, PASS) | not measured | 1.2016 (+20 %, PASS) | not measured |
 
 ## Design rows (no requested figure: the limit's source is given in spec/spec.tcl)
@@ -29,14 +29,14 @@ not met, with its best figure, is listed by `make unmet`.
 | row | requested | limit | tt schematic | tt extracted | ss schematic | ss extracted | ff schematic | ff extracted |
 |---|---|---|---|---|---|---|---|---|
 | bias_startup | - | >=1 | 1 (+0 %, PASS) | not measured | 1 (+0 %, PASS) | not measured | 1 (+0 %, PASS) | not measured |
-| clk_duty | - | 48..52% | 50.471%, 52.049% (-2 %, FAIL) **stale** | not measured (short form) | 50.456%, 56.94% (-247 %, FAIL) **stale** | 48.649%, 50.456% (+32 %, PASS) **stale**; spread not measured | 50.576%, 51.825% (+9 %, PASS) **stale** | no figure (FAIL) **stale**; spread not measured |
-| clk_follows | - | 999m..1.001 | 1, 1 (+100 %, PASS) **stale** | not measured (short form) | 1, 1 (+100 %, PASS) **stale** | 1, 1 (+100 %, PASS) **stale**; spread not measured | 1, 1 (+100 %, PASS) **stale** | no figure (FAIL) **stale**; spread not measured |
+| clk_duty | - | 48..52% | 50.469%, 52.052% (-3 %, FAIL) | 48.173%, 49.086% (+9 %, PASS); spread not measured | 50.456%, 56.94% (-247 %, FAIL) **stale** | 48.649%, 50.456% (+32 %, PASS) **stale**; spread not measured | 50.576%, 51.825% (+9 %, PASS) **stale** | no figure (FAIL) **stale**; spread not measured |
+| clk_follows | - | 999m..1.001 | 1, 1 (+100 %, PASS) | 1, 1 (+100 %, PASS); spread not measured | 1, 1 (+100 %, PASS) **stale** | 1, 1 (+100 %, PASS) **stale**; spread not measured | 1, 1 (+100 %, PASS) **stale** | no figure (FAIL) **stale**; spread not measured |
 | cp_code_current | - | 600m..1.4 | 986.57m, 980.45m, 977.62m, 975.88m, 974.65m, 973.72m, 972.97m, 972.34m, 971.79m, 971.3m, 970.85m, 970.42m, 970.02m, 969.63m, 969.24m, 965.06m, 954.86m, 950.69m, 948.42m, 947.01m, 946.05m, 945.34m, 944.8m, 944.35m, 943.97m, 943.62m, 943.28m, 942.95m, 942.61m, 942.24m (+86 %, PASS) | not measured | 1.0218, 1.0062, 1.0006, 997.72m, 995.88m, 994.54m, 993.48m, 992.57m, 991.72m, 990.91m, 990.07m, 989.18m, 988.19m, 987.06m, 985.74m, 1.0051, 984.43m, 976.78m, 972.73m, 970.17m, 968.36m, 966.94m, 965.71m, 964.56m, 963.38m, 962.06m, 960.5m, 958.54m, 955.98m, 952.57m (+88 %, PASS) | not measured | 1.065, 1.0566, 1.0522, 1.0493, 1.0473, 1.0457, 1.0444, 1.0433, 1.0424, 1.0416, 1.041, 1.0403, 1.0398, 1.0393, 1.0388, 1.0408, 1.0281, 1.0225, 1.0193, 1.0172, 1.0157, 1.0146, 1.0138, 1.0131, 1.0125, 1.012, 1.0116, 1.0112, 1.0109, 1.0106 (+84 %, PASS) | not measured |
 | cp_current | - | 9.6u..22.4uA | 15.557uA, 15.117uA (+86 %, PASS) | not measured | 15.881uA, 15.451uA (+91 %, PASS) | not measured | 16.694uA, 16.221uA (+89 %, PASS) | not measured |
 | cp_dac_monotonic | - | >=1 | 1 (+0 %, PASS) | not measured | 1 (+0 %, PASS) | not measured | 1 (+0 %, PASS) | not measured |
 | divider | - | >=1 | 1, 1 (+0 %, PASS) | not measured | 1, 1 (+0 %, PASS) | not measured | 1, 1 (+0 %, PASS) | not measured |
-| fb_follows | - | >=1 | 1 (+0 %, PASS) **stale** | not measured (short form) | 2 (+100 %, PASS) **stale** | 0 (-100 %, FAIL) **stale**; spread not measured | 2 (+100 %, PASS) **stale** | no figure (FAIL) **stale**; spread not measured |
-| lock_duty | - | 48..52% | 50.906% (+55 %, PASS) **stale** | not measured | not measured | not measured | not measured | not measured |
+| fb_follows | - | >=1 | 2 (+100 %, PASS) | 2 (+100 %, PASS); spread not measured | 2 (+100 %, PASS) **stale** | 0 (-100 %, FAIL) **stale**; spread not measured | 2 (+100 %, PASS) **stale** | no figure (FAIL) **stale**; spread not measured |
+| lock_duty | - | 48..52% | 50.905% (+55 %, PASS) | not measured | not measured | not measured | not measured | not measured |
 | pfd_dead_zone | - | >=500m | 1.0419 (+108 %, PASS) | not measured | 749.5m (+50 %, PASS) | not measured | 1.044 (+109 %, PASS) | not measured |
 | pfd_transfer | - | <=20m | 875.5u (+96 %, PASS) | not measured | 1.3803m (+93 %, PASS) | not measured | 700.1u (+96 %, PASS) | not measured |
 | pull_in | - | >=1 | not measured (short form) | not measured | not measured | not measured | not measured | not measured |
@@ -135,7 +135,7 @@ Provenance of the matrix's committed results, per bench:
 | `sky130/tt/extracted/cell_dff.meas` | short | 2026-12-20T15:46:01Z | 285d87a0bad6 | ngspice-45 | 5 s | fresh |
 | `sky130/tt/extracted/divider.meas` | short | 2026-12-20T14:28:42Z | da2b03cf3290+dirty | ngspice-45 | 381 s | fresh |
 | `sky130/tt/extracted/inv_delay.meas` | short | 2026-12-20T16:18:35Z | 285d87a0bad6+dirty | ngspice-45 | 1 s | fresh |
-| `sky130/tt/extracted/pll_tuning.meas` | short | 2026-12-20T16:06:29Z | cce81b128c29 | ngspice-45 | 1212 s | fresh |
+| `sky130/tt/extracted/pll_tuning.meas` | full | 2026-12-20T17:39:45Z | f04803567243 | ngspice-45 | 3742 s | fresh |
 | `sky130/tt/schematic/bias.meas` | short | 2026-12-18T22:03:58Z | 2f4a396f6ce7+dirty | ngspice-45 | 0 s | fresh |
 | `sky130/tt/schematic/cell_cp_unit.meas` | short | 2026-12-20T15:46:08Z | 285d87a0bad6 | ngspice-45 | 6 s | fresh |
 | `sky130/tt/schematic/cell_delay_stage.meas` | short | 2026-12-20T15:45:18Z | 285d87a0bad6 | ngspice-45 | 39 s | fresh |
@@ -148,13 +148,13 @@ Provenance of the matrix's committed results, per bench:
 | `sky130/tt/schematic/duty.meas` | short | 2026-12-20T16:28:39Z | 3b6c68e82995 | ngspice-45 | 331 s | fresh |
 | `sky130/tt/schematic/inv_delay.meas` | short | 2026-12-20T16:18:33Z | 285d87a0bad6+dirty | ngspice-45 | 1 s | fresh |
 | `sky130/tt/schematic/pfd.meas` | short | 2026-12-18T22:04:13Z | 2f4a396f6ce7+dirty | ngspice-45 | 16 s | fresh |
-| `sky130/tt/schematic/pll_lock.meas` | short | 2026-12-18T22:13:11Z | 2f4a396f6ce7+dirty | ngspice-45 | 447 s | stale |
+| `sky130/tt/schematic/pll_lock.meas` | short | 2026-12-20T17:07:21Z | d68c6f8f4bba | ngspice-45 | 1776 s | fresh |
 | `sky130/tt/schematic/pll_mc.meas` | short | 2026-12-20T15:58:21Z | cce81b128c29 | ngspice-45 | 1168 s | fresh |
-| `sky130/tt/schematic/pll_op.meas` | full | 2026-12-20T14:52:21Z | 76148ae42ac1 | ngspice-45 | 38 s | fresh |
-| `sky130/tt/schematic/pll_tuning.meas` | full | 2026-12-20T08:03:35Z | 04f4238f4165+dirty | ngspice-45 | 1348 s | stale |
+| `sky130/tt/schematic/pll_op.meas` | full | 2026-12-20T16:37:57Z | d68c6f8f4bba | ngspice-45 | 35 s | fresh |
+| `sky130/tt/schematic/pll_tuning.meas` | full | 2026-12-20T17:08:12Z | d68c6f8f4bba | ngspice-45 | 1815 s | fresh |
 | `sky130/tt/schematic/spo_cb.meas` | short | 2026-12-18T22:04:32Z | 2f4a396f6ce7+dirty | ngspice-45 | 11 s | fresh |
 | `sky130/tt/schematic/vco_startup.meas` | short | 2026-12-18T22:04:24Z | 2f4a396f6ce7+dirty | ngspice-45 | 13 s | fresh |
-| `sky130/tt/schematic/vco_tuning.meas` | short | 2026-12-20T14:29:13Z | da2b03cf3290+dirty | ngspice-45 | 18 s | fresh |
+| `sky130/tt/schematic/vco_tuning.meas` | short | 2026-12-20T16:37:45Z | d68c6f8f4bba | ngspice-45 | 22 s | fresh |
 | `sky130/tt/schematic/vic_iv.meas` | short | 2026-12-18T22:06:12Z | 2f4a396f6ce7+dirty | ngspice-45 | 1 s | fresh |
 | `sky130/faults/dly_short.fault` (caught) | short | 2026-12-18T23:24:21Z | c389801733dc+dirty | ngspice-45 | - | fresh |
 | `sky130/faults/dn_half.fault` (caught) | short | 2026-12-18T23:24:13Z | c389801733dc+dirty | ngspice-45 | - | fresh |
@@ -593,34 +593,34 @@ Provenance of the matrix's committed results, per bench:
 
 | figure | tt | ss | ff |
 |---|---|---|---|
-| duty_clk | 50.906 | - | - |
-| f_pre1_n20 | 1.0516G | - | - |
-| f_pre2_n20 | 998.5M | - | - |
+| duty_clk | 50.905 | - | - |
+| f_pre1_n20 | 1.0522G | - | - |
+| f_pre2_n20 | 997.99M | - | - |
 | f_pre3_n20 | 1.0001G | - | - |
-| fb_mean | 50.001M | - | - |
+| fb_mean | 50.003M | - | - |
 | fref_lock | 50M | - | - |
-| fref_n20 | 50M | - | - |
+| fref_n20 | 49.999M | - | - |
 | locked_n20 | 1 | - | - |
-| mm_after | -77.205m | - | - |
-| mm_code0 | 7.4663 | - | - |
-| mm_code1 | 5.912 | - | - |
-| mm_code2 | 4.3809 | - | - |
-| mm_code3 | 2.8727 | - | - |
-| mm_code4 | 1.3868 | - | - |
-| mm_code5 | -77.205m | - | - |
-| mm_code6 | -1.5199 | - | - |
-| mm_code7 | -2.9417 | - | - |
-| p_total | 3.7559m | - | - |
+| mm_after | -247.37m | - | - |
+| mm_code0 | 7.2765 | - | - |
+| mm_code1 | 5.7289 | - | - |
+| mm_code2 | 4.2002 | - | - |
+| mm_code3 | 2.6985 | - | - |
+| mm_code4 | 1.2105 | - | - |
+| mm_code5 | -247.37m | - | - |
+| mm_code6 | -1.6879 | - | - |
+| mm_code7 | -3.1038 | - | - |
+| p_total | 3.9403m | - | - |
 | slips_n20 | 0 | - | - |
-| spo_abs_trim | 21.45p | - | - |
-| spo_drift_n20 | -5.78p | - | - |
-| spo_n20 | -21.45p | - | - |
-| t_lock_max | 60n | - | - |
-| t_lock_n20 | 60n | - | - |
+| spo_abs_trim | 13.76p | - | - |
+| spo_drift_n20 | 1.12p | - | - |
+| spo_n20 | -13.76p | - | - |
+| t_lock_max | 120n | - | - |
+| t_lock_n20 | 120n | - | - |
 | trim_code | 5 | - | - |
-| vctl_n20 | 950.93m | - | - |
+| vctl_n20 | 950.97m | - | - |
 | vdd | 1.8 | - | - |
-| vpre_n20 | 950.49m | - | - |
+| vpre_n20 | 950.47m | - | - |
 
 ### pll_mc
 
@@ -710,8 +710,8 @@ Provenance of the matrix's committed results, per bench:
 
 | figure | tt | ss | ff |
 |---|---|---|---|
-| cduty_max | 52.049 | 56.94 | 51.825 |
-| cduty_min | 50.471 | 50.456 | 50.576 |
+| cduty_max | 52.052 | 56.94 | 51.825 |
+| cduty_min | 50.469 | 50.456 | 50.576 |
 | clk_ok_p0 | 1 | 1 | 1 |
 | clk_ok_p1 | 1 | 1 | 1 |
 | clk_ok_p2 | 1 | 1 | 1 |
@@ -728,43 +728,43 @@ Provenance of the matrix's committed results, per bench:
 | duty_b3 | 50.696 | 50.631 | 50.796 |
 | duty_b4 | - | 51.113 | - |
 | duty_max | 51.079 | 51.522 | 50.909 |
-| duty_min | 50.471 | 50.456 | 50.576 |
-| duty_p0 | 50.558 | 50.52 | 50.585 |
-| duty_p1 | 50.553 | 50.509 | 50.586 |
+| duty_min | 50.469 | 50.456 | 50.576 |
+| duty_p0 | 50.56 | 50.52 | 50.585 |
+| duty_p1 | 50.555 | 50.509 | 50.586 |
 | duty_p2 | 50.486 | 50.475 | 50.576 |
 | duty_p3 | 50.696 | 50.631 | 50.796 |
-| duty_p4 | 51.164 | 51.113 | 51.229 |
+| duty_p4 | 51.165 | 51.113 | 51.229 |
 | duty_p5 | 51.758 | 51.807 | 51.746 |
-| duty_p6 | 51.904 | 52.213 | 51.785 |
-| duty_p7 | 51.937 | 52.872 | 51.784 |
-| duty_rail | 52.049 | 56.94 | 51.825 |
-| duty_t100m | 50.471 | 50.456 | 50.598 |
+| duty_p6 | 51.905 | 52.213 | 51.785 |
+| duty_p7 | 51.94 | 52.872 | 51.784 |
+| duty_rail | 52.052 | 56.94 | 51.825 |
+| duty_t100m | 50.469 | 50.456 | 50.598 |
 | duty_t1g | 51.079 | 51.522 | 50.909 |
-| duty_t500m | 50.635 | 50.76 | 50.652 |
-| f_p0 | 30.904M | 30.993M | 36.328M |
-| f_p1 | 35.468M | 41.823M | 38.683M |
-| f_p2 | 145.16M | 124.79M | 217.42M |
-| f_p3 | 552.22M | 389.27M | 834.88M |
+| duty_t500m | 50.638 | 50.76 | 50.652 |
+| f_p0 | 31.094M | 30.993M | 36.328M |
+| f_p1 | 35.655M | 41.823M | 38.683M |
+| f_p2 | 145.31M | 124.79M | 217.42M |
+| f_p3 | 552.3M | 389.27M | 834.88M |
 | f_p4 | 1.099G | 799.08M | 1.5478G |
-| f_p5 | 1.5803G | 1.1781G | 2.1598G |
+| f_p5 | 1.5804G | 1.1781G | 2.1598G |
 | f_p6 | 1.787G | 1.3643G | 2.4227G |
 | f_p7 | 1.8724G | 1.447G | 2.5285G |
-| f_rail | 1.9706G | 1.5376G | 2.6511G |
-| f_t100m | 88.179M | 95.564M | 75.114M |
+| f_rail | 1.9705G | 1.5376G | 2.6511G |
+| f_t100m | 88.091M | 95.564M | 75.114M |
 | f_t1g | 1.0217G | 1.0349G | 1.0401G |
-| f_t500m | 514.97M | 522.5M | 577.43M |
-| fbc_min | 1 | 2 | 2 |
+| f_t500m | 514.98M | 522.5M | 577.43M |
+| fbc_min | 2 | 2 | 2 |
 | fbc_p2 | - | - | 2 |
-| fbc_p3 | 1 | 2 | 2 |
+| fbc_p3 | 2 | 2 | 2 |
 | fbc_p4 | 2 | 2 | 2 |
 | fbc_p5 | 2 | 2 | 2 |
 | fbc_p6 | 2 | 2 | 2 |
 | fbc_p7 | 2 | 2 | 2 |
 | fbc_rail | 2 | 2 | 2 |
 | fbc_t1g | 2 | 2 | 2 |
-| fbc_t500m | 1 | 2 | 2 |
+| fbc_t500m | 2 | 2 | 2 |
 | fmax | 1.8724G | 1.447G | 2.5285G |
-| fmin | 30.904M | 30.993M | 36.328M |
+| fmin | 31.094M | 30.993M | 36.328M |
 | follow_max | 1 | 1 | 1 |
 | follow_min | 1 | 1 | 1 |
 | follow_p0 | 1 | 1 | 1 |
@@ -779,18 +779,18 @@ Provenance of the matrix's committed results, per bench:
 | follow_t100m | 1 | 1 | 1 |
 | follow_t1g | 1 | 1 | 1 |
 | follow_t500m | 1 | 1 | 1 |
-| fv_p0 | 30.905M | 30.992M | 36.328M |
-| fv_p1 | 35.469M | 41.824M | 38.683M |
-| fv_p2 | 145.14M | 124.77M | 217.42M |
-| fv_p3 | 552.22M | 389.24M | 834.88M |
+| fv_p0 | 31.094M | 30.992M | 36.328M |
+| fv_p1 | 35.656M | 41.824M | 38.683M |
+| fv_p2 | 145.29M | 124.77M | 217.42M |
+| fv_p3 | 552.3M | 389.24M | 834.88M |
 | fv_p4 | 1.099G | 799.08M | 1.5478G |
-| fv_p5 | 1.5803G | 1.1781G | 2.1598G |
+| fv_p5 | 1.5804G | 1.1781G | 2.1598G |
 | fv_p6 | 1.787G | 1.3643G | 2.4227G |
 | fv_p7 | 1.8724G | 1.447G | 2.5285G |
-| fv_rail | 1.9706G | 1.5376G | 2.6511G |
-| fv_t100m | 88.176M | 95.558M | 75.115M |
+| fv_rail | 1.9705G | 1.5376G | 2.6511G |
+| fv_t100m | 88.088M | 95.558M | 75.115M |
 | fv_t1g | 1.0217G | 1.0349G | 1.0401G |
-| fv_t500m | 514.97M | 522.48M | 577.43M |
+| fv_t500m | 514.98M | 522.48M | 577.43M |
 | n_p0 | 7 | 7 | 9 |
 | n_p1 | 8 | 10 | 9 |
 | n_p2 | 36 | 31 | 40 |
@@ -803,31 +803,31 @@ Provenance of the matrix's committed results, per bench:
 | n_t100m | 22 | 23 | 18 |
 | n_t1g | 40 | 40 | 40 |
 | n_t500m | 40 | 40 | 40 |
-| p_p0 | 165.92u | 148.14u | 211.86u |
-| p_p1 | 178.99u | 174.86u | 219.8u |
-| p_p2 | 510.91u | 385.06u | 865.91u |
-| p_p3 | 1.7979m | 1.068m | 3.2141m |
-| p_p4 | 3.5129m | 2.0933m | 5.9417m |
-| p_p5 | 5.0091m | 3.043m | 8.2695m |
-| p_p6 | 5.6934m | 3.5298m | 9.3409m |
-| p_p7 | 6.0183m | 3.7634m | 9.8529m |
-| p_rail | 6.4869m | 4.0434m | 10.672m |
-| p_t100m | 335.4u | 310.32u | 350.08u |
-| p_t1g | 3.2742m | 2.6825m | 4.0045m |
-| p_t500m | 1.6808m | 1.4049m | 2.2249m |
-| p_top | 6.0183m | 3.7634m | 9.8529m |
+| p_p0 | 169.91u | 148.14u | 211.86u |
+| p_p1 | 183.59u | 174.86u | 219.8u |
+| p_p2 | 541.41u | 385.06u | 865.91u |
+| p_p3 | 1.9068m | 1.068m | 3.2141m |
+| p_p4 | 3.7181m | 2.0933m | 5.9417m |
+| p_p5 | 5.2989m | 3.043m | 8.2695m |
+| p_p6 | 6.0211m | 3.5298m | 9.3409m |
+| p_p7 | 6.3617m | 3.7634m | 9.8529m |
+| p_rail | 6.8469m | 4.0434m | 10.672m |
+| p_t100m | 354.2u | 310.32u | 350.08u |
+| p_t1g | 3.4652m | 2.6825m | 4.0045m |
+| p_t500m | 1.783m | 1.4049m | 2.2249m |
+| p_top | 6.3617m | 3.7634m | 9.8529m |
 | tmax_p0 | 50p | 50p | 50p |
-| tmax_p1 | 45.934p | 50p | 30.663p |
-| tmax_p2 | 12.073p | 17.128p | 7.9852p |
-| tmax_p3 | 6.0663p | 8.3429p | 4.3071p |
-| tmax_p4 | 4.2185p | 5.6587p | 3.0867p |
+| tmax_p1 | 45.886p | 50p | 30.663p |
+| tmax_p2 | 12.071p | 17.128p | 7.9852p |
+| tmax_p3 | 6.066p | 8.3429p | 4.3071p |
+| tmax_p4 | 4.2184p | 5.6587p | 3.0867p |
 | tmax_p5 | 3.7306p | 4.8864p | 2.7518p |
 | tmax_p6 | 3.5605p | 4.6072p | 2.6366p |
-| tmax_p7 | 3.6194p | 4.6858p | 2.6722p |
-| tmax_rail | 3.3923p | 4.4405p | 2.5737p |
-| tmax_t100m | 45.934p | 50p | 30.663p |
-| tmax_t1g | 6.0663p | 5.6587p | 4.3071p |
-| tmax_t500m | 12.073p | 8.3429p | 7.9852p |
+| tmax_p7 | 3.609p | 4.6858p | 2.6722p |
+| tmax_rail | 3.4341p | 4.4405p | 2.5737p |
+| tmax_t100m | 45.886p | 50p | 30.663p |
+| tmax_t1g | 6.066p | 5.6587p | 4.3071p |
+| tmax_t500m | 12.071p | 8.3429p | 7.9852p |
 | vctl_p0 | 350m | 350m | 350m |
 | vctl_p1 | 507.14m | 481.43m | 532.86m |
 | vctl_p2 | 664.29m | 612.86m | 715.71m |
@@ -837,9 +837,9 @@ Provenance of the matrix's committed results, per bench:
 | vctl_p6 | 1.2929 | 1.1386 | 1.4471 |
 | vctl_p7 | 1.45 | 1.27 | 1.63 |
 | vctl_rail | 1.8 | 1.62 | 1.98 |
-| vctl_t100m | 622.74m | 586.25m | 633.45m |
-| vctl_t1g | 957.02m | 951.65m | 952.03m |
-| vctl_t500m | 809.75m | 790.04m | 828.89m |
+| vctl_t100m | 622.5m | 586.25m | 633.45m |
+| vctl_t1g | 957.01m | 951.65m | 952.03m |
+| vctl_t500m | 809.72m | 790.04m | 828.89m |
 
 ### spo_cb
 
