@@ -83,12 +83,11 @@ foreach r {reference power lock spo lock_duty} {
     expect sg13g2 ss schematic $r -best none
 }
 
-# SG13G2 tt extracted: the full form (make KIT=sg13g2 MODE=full pex-tuning, CORNERS=tt) was still
-# running when that session's results were committed; its short form and line-order spread are
-# committed (results/sg13g2/tt/extracted/), and the rows that read the full form only wait for it.
-foreach r {duty clk_duty clk_follows fb_follows} {
-    expect sg13g2 tt extracted $r -why "the extracted full-form tuning at tt not ended when the results were committed (issue 35); the short form is committed"
-}
+# ---- measured and failing (issue 35): the extracted SG13G2 tt PLL with the shift-register divider
+# gives feedback edges at every point up to 1.69 GHz and none at the supply rail (1.78 GHz of VCO;
+# results/sg13g2/tt/extracted/pll_tuning.meas, full form at commit 381ff5e's inputs): the divider
+# counts to 1.2 GHz (make pex-divider) and is not shown to 1.78 GHz. No attempt yet.
+expect sg13g2 tt extracted fb_follows -best 0
 
 # ---- not measured: the pull-in row needs the closed loop's full form (from vctl = 0 V); the
 # lock-from-a-discharged-filter bench of issue 16 replaces it
