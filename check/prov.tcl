@@ -119,6 +119,13 @@ proc prov_file_hash {f} {
 
 # The hash that stamps a result: every input file's own hash, the kit's simulator set-up file,
 # the mode, and the tools' versions.
+# A kit table's path with $PDK_ROOT expanded, for the hash. Without PDK_ROOT the set-up cannot
+# be found, and a hash without it would pass for one with it: refused, naming what it was for.
+proc prov_kit_path {path what} {
+    if {![info exists ::env(PDK_ROOT)]} { error "prov: PDK_ROOT is not set: the kit's $what $path cannot be hashed" }
+    string map [list {$PDK_ROOT} $::env(PDK_ROOT)] $path
+}
+
 proc prov_hash {kit corner bench view mode} {
     prov_sha [prov_hash_text $kit $corner $bench $view $mode]
 }
@@ -135,19 +142,16 @@ proc prov_hash_text {kit corner bench view mode} {
     set kf [file join $::prov_top kits $kit.tcl]
     if {[file exists $kf]} {
         set fh [open $kf]; set kt [read $fh]; close $fh
-        # (without PDK_ROOT the set-up cannot be found, and a hash without it would pass for one
-        # with it: refused; a set-up file not there is hashed as 'missing')
+        # (a set-up file not there is hashed as 'missing'; no PDK_ROOT: prov_kit_path refuses)
         if {[regexp {set kit\(spiceinit\)\s+\{([^\}]*)\}} $kt -> si]} {
-            if {![info exists ::env(PDK_ROOT)]} { error "prov: PDK_ROOT is not set: the kit's simulator set-up $si cannot be hashed" }
-            set si [string map [list {$PDK_ROOT} $::env(PDK_ROOT)] $si]
+            set si [prov_kit_path $si "simulator set-up"]
             lappend lines "spiceinit [expr {[file exists $si] ? [prov_file_hash $si] : {missing}}]"
         }
         # the extracted view: the kit's Magic set-up the extraction ran with (its magicrc and, in
         # the magicrc's folder, the technology files with the extraction rules and the device
         # generators the layouts are drawn with), which the Magic version alone does not pin
         if {$view eq "extracted" && [regexp {set kit\(magicrc\)\s+\{([^\}]*)\}} $kt -> mrc]} {
-            if {![info exists ::env(PDK_ROOT)]} { error "prov: PDK_ROOT is not set: the kit's Magic set-up $mrc cannot be hashed" }
-            set mrc [string map [list {$PDK_ROOT} $::env(PDK_ROOT)] $mrc]
+            set mrc [prov_kit_path $mrc "Magic set-up"]
             lappend lines "magicrc [expr {[file exists $mrc] ? [prov_file_hash $mrc] : {missing}}]"
             foreach f [lsort [glob -nocomplain -directory [file dirname $mrc] *.tech *.tcl]] {
                 lappend lines "magic [file tail $f] [prov_file_hash $f]"
