@@ -162,17 +162,14 @@ expect sg13g2 ss schematic vic_linearity -best 443.69m,1.4619
 expect sg13g2 ff schematic vic_linearity -best 450.25m,1.2839
 
 # ---- the planted fault 'half of one CP DN cell (SPO past its limit)': since issue 25 a fault
-# counts as caught only while its control, the intact design, passes the same row. The halved
-# DN unit moves the closed loop's SPO to 112 ps (SKY130 tt), but the intact loop already fails
-# the spo row (28.5 ps SKY130, 25.5 ps SG13G2: the entries above), so the loop case proves
-# nothing yet; the charge-balance and Monte Carlo cases are caught with passing controls.
-# SKY130: after issue 14's re-run the intact loop passed the spo row at tt (19.64 ps); after
-# issue 35's corrector it fails it again (21.45 ps, the entry above), so neither kit's loop case
-# has a passing control.
-foreach k {sg13g2 sky130} {
-    expect $k - fault cp_dn_half -best 2/3-caught(dn_half_loop:failing) \
-        -why "the intact loop fails the spo row at tt (issue 17), so the halved DN unit's loop case has no passing control"
-}
+# counts as caught only while its control, the intact design, passes the same row. The
+# charge-balance and Monte Carlo cases are caught with passing controls on both kits. The loop
+# case (results/<kit>/faults/dn_half_loop.fault, bench/faults/run.tcl <kit> dn_half_loop at
+# c53e571): SKY130 caught (its intact loop passes the spo row at tt, 13.76 ps); SG13G2 not,
+# because its intact loop fails the spo row at tt (30.77 ps, the entry above), so that case has
+# no passing control.
+expect sg13g2 - fault cp_dn_half -best 2/3-caught(dn_half_loop:failing) \
+    -why "the intact loop fails the spo row at tt (issue 17), so the halved DN unit's loop case has no passing control"
 
 
 # ---- not measured: the closed loop at SKY130 ss and ff. Its first operating point (the first
