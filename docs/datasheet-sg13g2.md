@@ -161,8 +161,8 @@ Provenance of the matrix's committed results, per bench:
 | `sg13g2/faults/dly_short.fault` (caught) | short | 2026-12-18T04:29:10Z | 4188d1ca3494+dirty | ngspice-45 | - | fresh |
 | `sg13g2/faults/dn_half.fault` (caught) | short | 2026-12-18T04:28:37Z | 4188d1ca3494+dirty | ngspice-45 | - | fresh |
 | `sg13g2/faults/dn_half_cb.fault` (caught) | short | 2026-12-18T04:54:55Z | d9ff9961cbfa+dirty | ngspice-45 | - | fresh |
-| `sg13g2/faults/dn_half_loop.fault` (MISSED) | short | 2026-12-18T04:45:49Z | d9ff9961cbfa+dirty | ngspice-45 | - | stale |
-| `sg13g2/faults/r1_open.fault` (caught) | short | 2026-12-18T04:45:04Z | d9ff9961cbfa+dirty | ngspice-45 | - | stale |
+| `sg13g2/faults/dn_half_loop.fault` (MISSED) | short | 2026-12-20T19:29:03Z | c53e57145344 | ngspice-45 | - | fresh |
+| `sg13g2/faults/r1_open.fault` (caught) | short | 2026-12-20T19:29:31Z | c53e57145344 | ngspice-45 | - | fresh |
 
 ## Every measured figure (schematic view)
 

@@ -159,8 +159,8 @@ Provenance of the matrix's committed results, per bench:
 | `sky130/faults/dly_short.fault` (caught) | short | 2026-12-18T23:24:21Z | c389801733dc+dirty | ngspice-45 | - | fresh |
 | `sky130/faults/dn_half.fault` (caught) | short | 2026-12-18T23:24:13Z | c389801733dc+dirty | ngspice-45 | - | fresh |
 | `sky130/faults/dn_half_cb.fault` (caught) | short | 2026-12-18T23:48:25Z | bb6956b96456+dirty | ngspice-45 | - | fresh |
-| `sky130/faults/dn_half_loop.fault` (MISSED) | short | 2026-12-18T23:41:29Z | c389801733dc+dirty | ngspice-45 | - | stale |
-| `sky130/faults/r1_open.fault` (caught) | short | 2026-12-18T23:33:11Z | c389801733dc+dirty | ngspice-45 | - | stale |
+| `sky130/faults/dn_half_loop.fault` (caught) | short | 2026-12-20T19:27:34Z | c53e57145344 | ngspice-45 | - | fresh |
+| `sky130/faults/r1_open.fault` (caught) | short | 2026-12-20T19:23:53Z | c53e57145344 | ngspice-45 | - | fresh |
 
 ## Every measured figure (schematic view)
 
