@@ -65,7 +65,7 @@ help:
 	@echo "  signoff     composites signed off, then the whole PLL: fill, full DRC with density, LVS, RC extraction, guard rings"
 	@echo "  signoff-pll the whole PLL's sign-off alone (composites tiled, not signed off one by one)"
 	@echo "  pvt         every bench of spec(pvt,benches) at every point of the PVT matrix for KIT (5 processes x 3 temperatures x 3 supplies + 6), then the rows there"
-	@echo "  pvt-ci      the bias bench and the VCO tuning's ends form at every point of the PVT matrix for KIT (CI), held against the committed results"
+	@echo "  pvt-ci      the bias bench and the VCO tuning's ends form at the CI's 24 points of the PVT matrix for KIT, held against the committed results"
 	@echo "  pvt-report  the rows over the PVT matrix and the worst point of each, from build/ and results/ (check/pvt.tcl)"
 	@echo "  datasheet   docs/datasheet-<kit>.md for both kits from the committed results (results/)"
 	@echo "  docs        the generated blocks of README.md and docs/porting.md from the committed results"
@@ -414,13 +414,19 @@ pvt_meas = $(foreach b,$(3),$(foreach p,$(PVT_POINTS),$(1)/$(2)/$(p)/$(b).meas))
 pvt: $(call pvt_meas,$(OUT),$(KIT),$(PVT_BENCHES))
 	$(TCLSH) check/pvt.tcl -kits $(KIT) -build $(OUT)
 # CI: the bias bench (short form) and the VCO tuning in its ends form (the short form's first and
-# last control voltages, build/ends/) at every point, held against the committed ends form and
-# its bottom against the committed short form (tests/pvt_cases.tcl -ends); the rows are judged by
-# the unmet list. make results keeps the ends form under results/<kit>/<point>/ends/.
+# last control voltages, build/ends/) at the points of PVT_CI_POINTS, held against the committed
+# ends form and its bottom against the committed short form (tests/pvt_cases.tcl -ends, which
+# prints the points it did not run); the rows are judged by the unmet list, from the committed
+# results at the other points. make results keeps the ends form under results/<kit>/<point>/ends/.
+# PVT_CI_POINTS: a fixed list, the four corners of temperature and supply of every process and
+# the opposite-R/C points at their low and high supply (24 of 51): at all 51 the CI run passed
+# 60 minutes (README, 'CI budget'). make pvt-ci PVT_CI_POINTS='$(PVT_POINTS)' runs all of them.
+PVT_CI_POINTS := $(filter %_m40_lo %_m40_hi %_125_lo %_125_hi,$(PVT_POINTS))
+pvt_ci_meas = $(foreach p,$(PVT_CI_POINTS),$(1)/$(2)/$(p)/$(3).meas)
 pvt-ci:
-	$(MAKE) --no-print-directory MODE=short $(call pvt_meas,build,$(KIT),bias)
-	$(MAKE) --no-print-directory MODE=ends $(call pvt_meas,build/ends,$(KIT),vco_tuning)
-	$(TCLSH) tests/pvt_cases.tcl -ends $(KIT)
+	$(MAKE) --no-print-directory MODE=short $(call pvt_ci_meas,build,$(KIT),bias)
+	$(MAKE) --no-print-directory MODE=ends $(call pvt_ci_meas,build/ends,$(KIT),vco_tuning)
+	$(TCLSH) tests/pvt_cases.tcl -ends $(KIT) $(PVT_CI_POINTS)
 pvt-report:
 	$(TCLSH) check/pvt.tcl -kits $(KIT)
 

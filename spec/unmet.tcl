@@ -65,10 +65,12 @@ expect sky130 ff schematic vco_power -best 4.1004mW
 foreach r {duty divider vco_power} {
     expect * *_*_* schematic $r -why "a PVT point not re-run since the feedback divider changed (issue 35)"
 }
-foreach c {ss ff} {
-    foreach r {vco_range duty clk_duty clk_follows fb_follows} {
-        expect * $c extracted $r -why "the extracted full-form tuning bench not re-run at this corner since the feedback divider changed (issue 35)"
-    }
+# SG13G2 ff: its re-run (make KIT=sg13g2 MODE=full CORNERS=ff pex-tuning at c53e571) stopped in
+# bench/pll_op.spice, whose operating point of the schematic PLL at 1 Tohm node shunts failed
+# every DC method and the transient one (the other benches have 1 Gohm since commit b9cf584; at
+# 1 Gohm a scratch copy converged directly): the committed result is of the old divider.
+foreach r {vco_range duty clk_duty clk_follows fb_follows} {
+    expect sg13g2 ff extracted $r -why "the extracted full-form tuning not re-run at SG13G2 ff since the feedback divider changed: pll_op found no operating point with 1 Tohm shunts (issue 35)"
 }
 foreach {k c} {sky130 ss sky130 ff sg13g2 tt sg13g2 ss sg13g2 ff} {
     foreach r {clk_duty clk_follows fb_follows} {
@@ -83,11 +85,23 @@ foreach r {reference power lock spo lock_duty} {
     expect sg13g2 ss schematic $r -best none
 }
 
-# ---- measured and failing (issue 35): the extracted SG13G2 tt PLL with the shift-register divider
-# gives feedback edges at every point up to 1.69 GHz and none at the supply rail (1.78 GHz of VCO;
-# results/sg13g2/tt/extracted/pll_tuning.meas, full form at commit 381ff5e's inputs): the divider
-# counts to 1.2 GHz (make pex-divider) and is not shown to 1.78 GHz. No attempt yet.
+# ---- measured and failing (issue 35): the extracted SG13G2 PLL's feedback divider stops below
+# the VCO's top (full form, results/sg13g2/<corner>/extracted/pll_tuning.meas): at tt feedback
+# edges up to 1.69 GHz and none at the rail (1.78 GHz of VCO, commit 381ff5e's inputs); at ss
+# one edge in 40 clock periods at 1.016 GHz and none from 1.067 GHz up (c53e571's inputs). The
+# same extracted div_fb alone counts every ratio at 2.0 GHz (tt) and 2.2 GHz (ff) with the
+# bench's full-swing input (scratch runs of bench/divider.spice at c53e571). Scratch runs at the
+# tt rail (transient of the extracted PLL, divider nodes saved): clkb from the duty corrector
+# swings 0..1.095 V with 125 ps edges (20..80 %), the divider's unit inverter into its 4x one
+# turns that into a 102 ps high pulse (of 565 ps) at the T flip-flop's clock, which toggles
+# once and stops; the divider alone fed such a clock (1.78 GHz, 0..1.095 V, 210 ps edges) stops
+# the same way. The fix is the divider's clock input (and the clock's drive): no attempt yet.
 expect sg13g2 tt extracted fb_follows -best 0
+expect sg13g2 ss extracted fb_follows -best 0
+# ---- measured and failing (issue 35): the extracted SKY130 ff clock's duty at the top of the
+# range: 47.72 % at 1.98 GHz (vc_hi) and 47.69 % at the rail (2.07 GHz); 48.32..49.11 % over
+# 100 MHz..1 GHz (full form at c53e571's inputs). No attempt yet.
+expect sky130 ff extracted clk_duty -best 47.692%,49.106%
 
 # ---- not measured: the pull-in row needs the closed loop's full form (from vctl = 0 V); the
 # lock-from-a-discharged-filter bench of issue 16 replaces it

@@ -1,9 +1,10 @@
 #!/usr/bin/env tclsh
 # The PVT matrix's gates (issue 26).
 #
-# tclsh tests/pvt_cases.tcl -ends <kit>   (CI, after make pvt-ci): the VCO tuning's ends form of
-#   this run (build/ends/<kit>/<point>/vco_tuning.meas: the bottom and the top of the control
-#   range) at every point of spec(pvt), held against
+# tclsh tests/pvt_cases.tcl -ends <kit> [point ...]   (CI, after make pvt-ci): the VCO tuning's
+#   ends form of this run (build/ends/<kit>/<point>/vco_tuning.meas: the bottom and the top of
+#   the control range) at every point given (every point of spec(pvt) when none is; a point
+#   not in spec(pvt) fails), held against
 #     - the committed ends form (results/<kit>/<point>/ends/vco_tuning.meas): both points within
 #       $tol (relative; the bench's stated repeatability): CI re-measures the form bit for bit;
 #     - the committed short form (results/<kit>/<point>/schematic/vco_tuning.meas, what the rows
@@ -14,7 +15,8 @@
 #   not settled (SG13G2 ss_m40_lo: 496 MHz at 10..15 ns after the jump, 662 MHz at 25 ns,
 #   670 MHz from 50 ns; the short form's staircase gives 664 MHz: docs/porting.md, 'The PVT
 #   matrix'). Each result must be fresh (check/prov.tcl) and of its form; a missing, stale,
-#   unreadable or other-form result fails.
+#   unreadable or other-form result fails. Every point of spec(pvt) not given is printed as not
+#   run here ('NOT RUN'), with the count: its committed results stand for it in the unmet list.
 #
 # tclsh tests/pvt_cases.tcl   (the gates' own cases, on synthetic results in build/tests/pvt/):
 #   - the ends comparison: every point agrees (pass); one point's top or bottom frequency just
@@ -59,10 +61,13 @@ proc compare_point {ends cends cshort} {
     }
     list 1 [format "f %s..%s" [fmt [dict get $e f_p0]] [fmt [dict get $e f_p1]]]
 }
-# Every point of a kit: {npass nfail lines}. endsdir, resdir: the roots (build/ends, results).
-proc compare_kit {kit endsdir resdir} {
+# The given points of a kit (every point of spec(pvt) when none): {npass nfail lines}.
+# endsdir, resdir: the roots (build/ends, results).
+proc compare_kit {kit endsdir resdir {points {}}} {
+    if {![llength $points]} { set points $::spec(pvt) }
     set np 0; set nf 0; set lines {}
-    foreach p $::spec(pvt) {
+    foreach p $points {
+        if {$p ni $::spec(pvt)} { incr nf; lappend lines "FAIL ends $kit $p: not a point of spec(pvt)"; continue }
         lassign [compare_point [file join $endsdir $kit $p vco_tuning.meas] [file join $resdir $kit $p ends vco_tuning.meas] \
                      [file join $resdir $kit $p schematic vco_tuning.meas]] ok msg
         if {$ok} { incr np; lappend lines "PASS ends $kit $p: $msg" } else { incr nf; lappend lines "FAIL ends $kit $p: $msg" }
@@ -73,8 +78,13 @@ proc compare_kit {kit endsdir resdir} {
 if {[lindex $argv 0] eq "-ends"} {
     set kit [lindex $argv 1]
     if {$kit ni {sky130 sg13g2}} { puts stderr "pvt_cases.tcl -ends sky130|sg13g2"; exit 2 }
-    lassign [compare_kit $kit [file join $top build ends] [file join $top results]] np nf lines
+    set points [lrange $argv 2 end]
+    lassign [compare_kit $kit [file join $top build ends] [file join $top results] $points] np nf lines
     puts [join $lines \n]
+    set notrun {}
+    if {[llength $points]} { foreach p $spec(pvt) { if {$p ni $points} { lappend notrun $p } } }
+    foreach p $notrun { puts "NOT RUN ends $kit $p: not in this run's list (its committed results stand for it)" }
+    puts "[llength $notrun] of [llength $spec(pvt)] points not run here"
     puts "$np passed, $nf failed"
     exit [expr {$nf ? 1 : 0}]
 }
@@ -157,6 +167,24 @@ set t [make_tree committed_short_removed]; file delete [file join [lindex $t 1] 
 expect_kit committed_short_removed $t fail $p2
 set t [make_tree committed_ends_removed]; file delete [file join [lindex $t 1] $kit $p1 ends vco_tuning.meas]
 expect_kit committed_ends_removed $t fail $p1
+# CI's subset (make pvt-ci runs the points of PVT_CI_POINTS only): the listed points compared,
+# the others not read (their ends results removed here: a pass); a listed point's result
+# removed fails; a listed name that is no point of spec(pvt) fails.
+# (a tree per case: prov_state keeps a file's state once read)
+set sub [list $p1 $p2]
+proc subset_tree {name sub} {
+    set t [make_tree $name]
+    foreach p $::pts { if {$p ni $sub} { file delete [file join [lindex $t 0] $::kit $p vco_tuning.meas] } }
+    return $t
+}
+lassign [compare_kit $kit {*}[subset_tree subset $sub] $sub] np nf lines
+ok "case subset_agree" [expr {$np == 2 && $nf == 0}] "$np passed, $nf failed: [join $lines {; }]"
+set t [subset_tree subset_removed $sub]
+file delete [file join [lindex $t 0] $kit $p2 vco_tuning.meas]
+lassign [compare_kit $kit {*}$t $sub] np nf lines
+ok "case subset_removed" [expr {$np == 1 && $nf == 1 && [string match "FAIL ends $kit $p2:*" [lindex $lines 1]]}] "$np passed, $nf failed: [join $lines {; }]"
+lassign [compare_kit $kit {*}[make_tree subset_unknown] [list $p1 nokit_27_nom]] np nf lines
+ok "case subset_unknown_point" [expr {$np == 1 && $nf == 1 && [string match "FAIL ends $kit nokit_27_nom: not a point*" [lindex $lines 1]]}] "$np passed, $nf failed: [join $lines {; }]"
 
 # check/pvt.tcl: the worst point of the vco_range row (spans 100 MHz..1 GHz: the margin of fmax is
 # (fmax - 1 GHz)/1 GHz), two points below the others, in both orders

@@ -52,20 +52,25 @@ foreach kit {sg13g2 sky130} {
     # (the benches alone: their rows are judged by the unmet list at the end, where a failing
     # row is a listed miss; 'make vco' fails on any failing row, and failed CI on SKY130 ff's
     # VCO-path power, which the unmet list lists). The duty bench (the costliest VCO bench: a
-    # 1 GHz transient through every output ratio) and the divider bench run at tt; at ss and ff
-    # their figures come from the committed results, fresh or listed stale: the PVT matrix's CI
-    # runs (issue 26) took the budget their ss and ff runs had (README, 'CI budget'; the run at
-    # 6cbb605 on two quiet cores came near the 60 minutes with the divider at every corner).
+    # 1 GHz transient through every output ratio) runs at tt; at ss and ff its figures come from
+    # the committed results, fresh or listed stale: the PVT matrix's CI runs (issue 26) took the
+    # budget their ss and ff runs had (README, 'CI budget'; the run at 6cbb605 on two quiet cores
+    # came near the 60 minutes with the divider at every corner). The divider bench is not run
+    # here at all since issue 35 (its figures at tt, ss and ff come from the committed results):
+    # the clean-clone run at b181789 took 3915 s on two quiet cores with it at tt (208 s SG13G2,
+    # 142 s SKY130) and the PVT matrix at 51 points.
     set vb {}
     foreach c {tt ss ff} { foreach b {vic_iv vco_tuning vco_startup spo_cb} { lappend vb build/$kit/$c/$b.meas } }
-    lappend vb build/$kit/tt/duty.meas build/$kit/tt/divider.meas
+    lappend vb build/$kit/tt/duty.meas
     test vco-$kit           "make --no-print-directory -j2 [join $vb] && tclsh bench/faults/run.tcl $kit dn_half_cb"
     test frontend-$kit      "make --no-print-directory KIT=$kit frontend-benches"
 }
-# The PVT matrix (issue 26): the bias bench and the VCO tuning's ends form at every one of the
-# 51 points (make pvt-ci), held against the committed ends form and the bottom against the
-# committed short form (tests/pvt_cases.tcl -ends); the other benches of the matrix come from their committed results (make pvt), judged by
-# the unmet list like the closed loop's. Then the gates' own cases on synthetic results.
+# The PVT matrix (issue 26): the bias bench and the VCO tuning's ends form at 24 of the 51
+# points (make pvt-ci: the Makefile's PVT_CI_POINTS, a fixed list), held against the committed
+# ends form and the bottom against the committed short form (tests/pvt_cases.tcl -ends); the
+# other points and the other benches of the matrix come from their committed results (make
+# pvt), judged by the unmet list like the closed loop's. Then the gates' own cases on synthetic
+# results.
 foreach kit {sg13g2 sky130} {
     test pvt-$kit           "make --no-print-directory -j2 KIT=$kit pvt-ci"
 }

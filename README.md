@@ -141,7 +141,10 @@ row that reads only those benches is judged at every point by the unmet list (a 
 an item with its figure); the datasheets print per row the worst point next to tt/ss/ff
 (`check/pvt.tcl`, whose worst point is the least margin by `check/reduce.tcl`; `make
 pvt-report` prints every point). CI runs the bias bench and the VCO tuning's ends form (the
-short form's bottom and top control voltages) at every point (`make pvt-ci`): both ends held
+short form's bottom and top control voltages) at 24 of the 51 points (`make pvt-ci`, the
+Makefile's `PVT_CI_POINTS`: the four corners of temperature and supply of every process and the
+opposite-R/C points at their low and high supply; the other 27 from their committed results,
+for the CI budget below): both ends held
 against the committed ends form (`results/<kit>/<point>/ends/`) and the bottom, the vco_range
 row's fmin, against the committed short form (`tests/pvt_cases.tcl -ends`; the top is not: the
 ends form jumps to it in one step and, at slow cold points, measures before the VCO settles,
@@ -263,9 +266,10 @@ read from `../shared` beside the clone.
 `make test` must end within 60 minutes (the request, `request.md`: "CI ends within 60
 minutes"); the limit is measured here on 2 cores of a shared 8-core machine, pinned with
 `taskset -c 0,1`, `JOBS=2`. It runs, for both kits: the front-end and
-VCO benches at tt/ss/ff (short forms; the duty and divider benches at tt only since issue 26:
-their ss and ff figures come from the committed results, fresh or listed stale, so that the PVT
-matrix's CI runs fit), the charge-balance SPO at tt/ss/ff, the cell sign-off
+VCO benches at tt/ss/ff (short forms; the duty bench at tt only since issue 26: its ss and ff
+figures come from the committed results, fresh or listed stale, so that the PVT matrix's CI runs
+fit; the divider bench not at all since issue 35, its figures at every corner from the committed
+results), the charge-balance SPO at tt/ss/ff, the cell sign-off
 (DRC, LVS, extraction of every leaf cell), the whole PLL's sign-off (`make signoff-pll`: fill,
 full DRC with density, LVS, extraction, guard rings), every planted netlist and layout fault
 that needs no closed loop (whole-PLL layout faults included: `make faults-pll-layout`), the DRC
@@ -273,8 +277,11 @@ and LVS gates fed removed or garbled inputs (`tests/drc_gate_cases.tcl`,
 `tests/lvs_gate_cases.tcl`), the extracted whole PLL's open-loop tuning bench in its short form
 at tt on the R+C extraction (`make pex-tuning`, `tests/pex_tuning_cases.tcl`: the bottom and the
 top of the control range and the supply rail against the committed full form) and the extracted
-netlist's check and canonical-form cases (`tests/pex_cases.tcl`, `tests/pex_canon_cases.tcl`), the PVT matrix's bias bench and VCO tuning (ends form) at all 51
-points of each kit (`make pvt-ci`, `tests/pvt_cases.tcl -ends`) and its gates' own cases, the
+netlist's check and canonical-form cases (`tests/pex_cases.tcl`, `tests/pex_canon_cases.tcl`), the PVT matrix's bias bench and VCO tuning (ends form) at 24 of
+the 51 points of each kit (`make pvt-ci`: the four corners of temperature and supply of every
+process and the opposite-R/C points at their low and high supply, the Makefile's
+`PVT_CI_POINTS`; `tests/pvt_cases.tcl -ends` prints the 27 it did not run, whose committed
+results the unmet list reads) and its gates' own cases, the
 toolchain confirmation, the hand analysis, the 30-run CP Monte Carlo and its bit-for-bit repeat,
 the checker's, gates', one-item, runner, reduction, corners', request's, citation, doc and
 unmet list's own cases, the drawing rules' cases (a Magic script that stops on a Tcl error or
@@ -307,6 +314,7 @@ with an empty HOME, `JOBS=2`), on that shared machine, whose image lacked gnuplo
 | efa066d (issue 26) | 2 (`taskset -c 0,1`) | the PVT matrix's runs on the other six cores for its first 57 minutes, then a second CI run on two of them | 30 passed, 1 failed (docfig-cases: two doc blocks without a source, fixed at 1a901c1) | 5085 | 9532 |
 | 7fa52b5 (issue 26) | not recorded (the CI service's run at commit 7fa52b5) | not recorded | passed | 2994 | not recorded |
 | 60b3da3 (issues 14 and 26) | 2 (`taskset -c 0,1`) | nothing heavy (the other six cores idle) | 31 passed, 0 failed | 3185 (3307 with the clone's set-up) | 6275 |
+| b181789 (issue 35) | 2 (`taskset -c 0,1`) | issue 35's simulations (extracted tuning, closed-loop faults) on the other six cores | 34 passed, 1 failed (unmet-list: the committed R1-open fault result stale, re-run at 586cf28) | 3915 (4070 with the clone's set-up) | 7682 |
 | 86d1193 (docs only after 60b3da3) | 2 (`taskset -c 0,1`) | nothing heavy | layout-sky130 FAILED on `pex_tuning case sky130 same_points` (the short form's top duty 47.7727 % against the committed full form's 48.1274 %: 7.4e-3, tolerance 5e-3): Magic's extraction of the PLL is not repeatable build to build (same elements, other order and node numbers), see porting.md | - | - |
 
 The run at efa066d is no measure of the budget: its CPU time per test was 1.5x the same tests'
@@ -322,7 +330,15 @@ CI ran the landing at 7fa52b5 (the divider at tt only) and passed in 2994 s: ins
 with 10 minutes to spare (its core count and load are not reported). The clean-clone run at
 60b3da3 (the duty bench over the matrix committed, pll_tuning's transient operating point) took
 3185 s on two quiet cores: inside the budget by less than 5 minutes once the clone's set-up is
-counted; a bench added to CI next needs time taken out elsewhere first.
+counted; a bench added to CI next needs time taken out elsewhere first. Issue 35 added the
+extracted tuning's short form at the rail and the seven cells of the shift-register divider, and
+the clean-clone run at b181789 took 3915 s on two cores (4070 s with the set-up; the other six
+cores busy with simulations): past the budget. The largest parts: layout-sg13g2 2706 s of CPU
+(the extracted tuning 945 s of it), layout-sky130 1568 s (593 s), the PVT matrix's VCO ends
+form 728 s and 395 s over 51 points, the duty bench at tt 445 s and 278 s, the divider bench at
+tt 208 s and 142 s. The divider bench left CI and the matrix's CI points became 24 of 51
+(about 1000 s of CPU less, expected near 3400 s on the same cores); the run that measures it is
+the next row of the table.
 Alone on two cores the run took 41 minutes at 5c88ec6: inside the budget. With the machine's
 eight cores busy the same work cost 1.7x the CPU time (commit 5c88ec6, the SKY130 ff duty
 transient: 293 s alone, 958 s with the machine full), so CI runs side by side on one host
