@@ -15,13 +15,13 @@ not met, with its best figure, is listed by `make unmet`.
 | row | requested | limit | tt schematic | tt extracted | ss schematic | ss extracted | ff schematic | ff extracted |
 |---|---|---|---|---|---|---|---|---|
 | supply | =1.2V | 1.08..1.32V | 1.2V (+100 %, PASS) | not measured | 1.08V (+0 %, PASS) | not measured | 1.32V (+0 %, PASS) | not measured |
-| vco_range | covers:100M..1GHz | covers:100M..1GHz | 29.483MHz, 1.8349GHz (+71 %, PASS) | 61.432MHz, 1.6911GHz (+39 %, PASS); spread not measured | 44.498MHz, 1.15GHz (+15 %, PASS) | 67.518MHz, 1.0717GHz (+7 %, PASS) **stale**; spread not measured | 29.253MHz, 2.8023GHz (+71 %, PASS) | 49.033MHz, 2.5758GHz (+51 %, PASS) **stale**; spread not measured |
+| vco_range | covers:100M..1GHz | covers:100M..1GHz | 29.483MHz, 1.8349GHz (+71 %, PASS) | 61.432MHz, 1.6911GHz (+39 %, PASS); spread not measured | 44.498MHz, 1.15GHz (+15 %, PASS) | 75.365MHz, 1.0674GHz (+7 %, PASS); spread not measured | 29.253MHz, 2.8023GHz (+71 %, PASS) | 49.033MHz, 2.5758GHz (+51 %, PASS) **stale**; spread not measured |
 | reference | =50MHz | =50MHz | 50MHz (+0 %, PASS) | not measured | no figure (FAIL) | not measured | 50MHz (+0 %, PASS) | not measured |
 | power | <=4mW | <=4mW | 2.5173mW (+37 %, PASS) | not measured | no figure (FAIL) | not measured | 2.9881mW (+25 %, PASS) | not measured |
 | lock | <=5us | <=5us | 0s (+100 %, PASS) | not measured | no figure (FAIL) | not measured | 460ns (+91 %, PASS) | not measured |
 | spo | <=20ps | <=20ps | 30.77ps (-54 %, FAIL) | not measured | no figure (FAIL) | not measured | 2.8ps (+86 %, PASS) | not measured |
 | mismatch | <=2% | <=2% | 681.63m% (+66 %, PASS) | not measured | 715.37m% (+64 %, PASS) | not measured | 762.12m% (+62 %, PASS) | not measured |
-| duty | 48..52% | 48..52% | 49.287%, 50.548% (+64 %, PASS) | 50.748%, 51.78% (+11 %, PASS); spread not measured | 49.629%, 50.777% (+61 %, PASS) | 50.151%, 51.675% (+16 %, PASS) **stale**; spread not measured | 49.83%, 50.958% (+52 %, PASS) | 51.098%, 51.838% (+8 %, PASS) **stale**; spread not measured |
+| duty | 48..52% | 48..52% | 49.287%, 50.548% (+64 %, PASS) | 50.748%, 51.78% (+11 %, PASS); spread not measured | 49.629%, 50.777% (+61 %, PASS) | 49.968%, 51.784% (+11 %, PASS); spread not measured | 49.83%, 50.958% (+52 %, PASS) | 51.098%, 51.838% (+8 %, PASS) **stale**; spread not measured |
 | trim_cover | >=1 | >=1 | 1.1805 (+18 %, PASS) | not measured | 2.1541 (+115 %, PASS) | not measured | 1.1717 (+17 %, PASS) | not measured |
 
 ## Design rows (no requested figure: the limit's source is given in spec/spec.tcl)
@@ -29,13 +29,13 @@ not met, with its best figure, is listed by `make unmet`.
 | row | requested | limit | tt schematic | tt extracted | ss schematic | ss extracted | ff schematic | ff extracted |
 |---|---|---|---|---|---|---|---|---|
 | bias_startup | - | >=1 | 1 (+0 %, PASS) | not measured | 1 (+0 %, PASS) | not measured | 1 (+0 %, PASS) | not measured |
-| clk_duty | - | 48..52% | 48.965%, 50.678% (+48 %, PASS) **stale** | 49.824%, 51.78% (+11 %, PASS); spread not measured | 49.384%, 50.923% (+54 %, PASS) **stale** | 50.044%, 51.675% (+16 %, PASS) **stale**; spread not measured | 50.1%, 51.094% (+45 %, PASS) **stale** | 50.838%, 52.224% (-11 %, FAIL) **stale**; spread not measured |
-| clk_follows | - | 999m..1.001 | 1, 1 (+100 %, PASS) **stale** | 1, 1 (+100 %, PASS); spread not measured | 1, 1 (+100 %, PASS) **stale** | 1, 1 (+100 %, PASS) **stale**; spread not measured | 1, 1 (+100 %, PASS) **stale** | 1, 1 (+100 %, PASS) **stale**; spread not measured |
+| clk_duty | - | 48..52% | 48.965%, 50.678% (+48 %, PASS) **stale** | 49.824%, 51.78% (+11 %, PASS); spread not measured | 49.384%, 50.923% (+54 %, PASS) **stale** | 49.62%, 51.784% (+11 %, PASS); spread not measured | 50.1%, 51.094% (+45 %, PASS) **stale** | 50.838%, 52.224% (-11 %, FAIL) **stale**; spread not measured |
+| clk_follows | - | 999m..1.001 | 1, 1 (+100 %, PASS) **stale** | 1, 1 (+100 %, PASS); spread not measured | 1, 1 (+100 %, PASS) **stale** | 1, 1 (+100 %, PASS); spread not measured | 1, 1 (+100 %, PASS) **stale** | 1, 1 (+100 %, PASS) **stale**; spread not measured |
 | cp_code_current | - | 600m..1.4 | 785.9m, 742.05m, 718.18m, 702.51m, 691.2m, 682.52m, 675.58m, 669.87m, 665.06m, 660.93m, 657.33m, 654.16m, 651.32m, 648.75m, 646.41m, 763.65m, 720.37m, 697.75m, 683.13m, 672.71m, 664.85m, 658.65m, 653.62m, 649.44m, 645.9m, 642.85m, 640.19m, 637.84m, 635.74m, 633.85m (+8 %, PASS) | not measured | 912.63m, 857.88m, 830.88m, 814.04m, 802.25m, 793.35m, 786.3m, 780.52m, 775.66m, 771.49m, 767.83m, 764.59m, 761.66m, 758.98m, 756.5m, 919.43m, 852.22m, 823.32m, 806.27m, 794.65m, 786.03m, 779.22m, 773.53m, 768.38m, 763.62m, 759.09m, 754.8m, 750.74m, 746.87m, 743.12m (+36 %, PASS) | not measured | 777.53m, 735.95m, 711.64m, 695.03m, 682.7m, 673.05m, 665.23m, 658.72m, 653.18m, 648.39m, 644.2m, 640.49m, 637.17m, 634.18m, 631.48m, 762.45m, 719.19m, 695.37m, 679.15m, 667.09m, 657.66m, 650.03m, 643.71m, 638.37m, 633.8m, 629.84m, 626.37m, 623.31m, 620.59m, 618.15m (+5 %, PASS) | not measured |
 | cp_current | - | 9.6u..22.4uA | 10.718uA, 10.458uA (+13 %, PASS) | not measured | 12.488uA, 12.377uA (+43 %, PASS) | not measured | 10.539uA, 10.299uA (+11 %, PASS) | not measured |
 | cp_dac_monotonic | - | >=1 | 1 (+0 %, PASS) | not measured | 1 (+0 %, PASS) | not measured | 1 (+0 %, PASS) | not measured |
 | divider | - | >=1 | 1, 1 (+0 %, PASS) | not measured | 1, 1 (+0 %, PASS) | not measured | 1, 1 (+0 %, PASS) | not measured |
-| fb_follows | - | >=1 | 1 (+0 %, PASS) **stale** | 0 (-100 %, FAIL); spread not measured | 2 (+100 %, PASS) **stale** | 0 (-100 %, FAIL) **stale**; spread not measured | 2 (+100 %, PASS) **stale** | 0 (-100 %, FAIL) **stale**; spread not measured |
+| fb_follows | - | >=1 | 1 (+0 %, PASS) **stale** | 0 (-100 %, FAIL); spread not measured | 2 (+100 %, PASS) **stale** | 0 (-100 %, FAIL); spread not measured | 2 (+100 %, PASS) **stale** | 0 (-100 %, FAIL) **stale**; spread not measured |
 | lock_duty | - | 48..52% | 50.548% (+73 %, PASS) | not measured | no figure (FAIL) | not measured | 50.835% (+58 %, PASS) | not measured |
 | pfd_dead_zone | - | >=500m | 923.7m (+85 %, PASS) | not measured | 698.11m (+40 %, PASS) | not measured | 1.3565 (+171 %, PASS) | not measured |
 | pfd_transfer | - | <=20m | 484u (+98 %, PASS) | not measured | 2.3348m (+88 %, PASS) | not measured | 428.8u (+98 %, PASS) | not measured |
@@ -115,7 +115,7 @@ Provenance of the matrix's committed results, per bench:
 | `sg13g2/ff/schematic/vco_tuning.meas` | short | 2026-12-20T16:38:25Z | d68c6f8f4bba | ngspice-45 | 63 s | fresh |
 | `sg13g2/ff/schematic/vic_iv.meas` | short | 2026-12-18T04:36:48Z | d9ff9961cbfa+dirty | ngspice-45 | 1 s | fresh |
 | `sg13g2/ss/extracted/divider.meas` | short | 2026-12-20T14:27:34Z | da2b03cf3290+dirty | ngspice-45 | 129 s | fresh |
-| `sg13g2/ss/extracted/pll_tuning.meas` | full | 2026-12-20T09:27:06Z | 3cb2662e282c | ngspice-45 | 4383 s | stale |
+| `sg13g2/ss/extracted/pll_tuning.meas` | full | 2026-12-20T20:09:10Z | bbb5f0cbc835 | ngspice-45 | 4127 s | fresh |
 | `sg13g2/ss/schematic/bias.meas` | short | 2026-12-18T03:07:47Z | d64705c98d75+dirty | ngspice-45 | 1 s | fresh |
 | `sg13g2/ss/schematic/cp_deadzone.meas` | short | 2026-12-18T03:07:46Z | d64705c98d75+dirty | ngspice-45 | 32 s | fresh |
 | `sg13g2/ss/schematic/cp_iv.meas` | short | 2026-12-18T03:06:50Z | d64705c98d75+dirty | ngspice-45 | 9 s | fresh |

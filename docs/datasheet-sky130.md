@@ -15,13 +15,13 @@ not met, with its best figure, is listed by `make unmet`.
 | row | requested | limit | tt schematic | tt extracted | ss schematic | ss extracted | ff schematic | ff extracted |
 |---|---|---|---|---|---|---|---|---|
 | supply | =1.8V | 1.62..1.98V | 1.8V (+100 %, PASS) | not measured | not measured | not measured | not measured | not measured |
-| vco_range | covers:100M..1GHz | covers:100M..1GHz | 40.893MHz, 1.8342GHz (+59 %, PASS) | 27.703MHz, 1.4866GHz (+49 %, PASS); spread not measured | 37.567MHz, 1.4109GHz (+41 %, PASS) | 25.759MHz, 1.1663GHz (+17 %, PASS) **stale**; spread not measured | 47.743MHz, 2.4842GHz (+52 %, PASS) | 30.92MHz, 1.892GHz (+69 %, PASS) **stale**; spread not measured |
+| vco_range | covers:100M..1GHz | covers:100M..1GHz | 40.893MHz, 1.8342GHz (+59 %, PASS) | 27.703MHz, 1.4866GHz (+49 %, PASS); spread not measured | 37.567MHz, 1.4109GHz (+41 %, PASS) | 27.388MHz, 1.1663GHz (+17 %, PASS); spread not measured | 47.743MHz, 2.4842GHz (+52 %, PASS) | 32.804MHz, 1.9849GHz (+67 %, PASS); spread not measured |
 | reference | =50MHz | =50MHz | 50MHz (+0 %, PASS) | not measured | not measured | not measured | not measured | not measured |
 | power | <=4mW | <=4mW | 3.9403mW (+1 %, PASS) | not measured | not measured | not measured | not measured | not measured |
 | lock | <=5us | <=5us | 120ns (+98 %, PASS) | not measured | not measured | not measured | not measured | not measured |
 | spo | <=20ps | <=20ps | 13.76ps (+31 %, PASS) | not measured | not measured | not measured | not measured | not measured |
 | mismatch | <=2% | <=2% | 669.46m% (+67 %, PASS) | not measured | 637.76m% (+68 %, PASS) | not measured | 762.42m% (+62 %, PASS) | not measured |
-| duty | 48..52% | 48..52% | 49.73%, 50.769% (+62 %, PASS) | 48.619%, 49.086% (+31 %, PASS); spread not measured | 49.706%, 51.599% (+20 %, PASS) | 48.798%, 49.175% (+40 %, PASS) **stale**; spread not measured | 49.102%, 51.264% (+37 %, PASS) | 48.233%, 48.609% (+12 %, PASS) **stale**; spread not measured |
+| duty | 48..52% | 48..52% | 49.73%, 50.769% (+62 %, PASS) | 48.619%, 49.086% (+31 %, PASS); spread not measured | 49.706%, 51.599% (+20 %, PASS) | 48.803%, 49.176% (+40 %, PASS); spread not measured | 49.102%, 51.264% (+37 %, PASS) | 48.324%, 49.106% (+16 %, PASS); spread not measured |
 | trim_cover | >=1 | >=1 | 1.1761 (+18 %, PASS) | not measured | 1.2188 (+22 %, PASS) | not measured | 1.2016 (+20 %, PASS) | not measured |
 
 ## Design rows (no requested figure: the limit's source is given in spec/spec.tcl)
@@ -29,13 +29,13 @@ not met, with its best figure, is listed by `make unmet`.
 | row | requested | limit | tt schematic | tt extracted | ss schematic | ss extracted | ff schematic | ff extracted |
 |---|---|---|---|---|---|---|---|---|
 | bias_startup | - | >=1 | 1 (+0 %, PASS) | not measured | 1 (+0 %, PASS) | not measured | 1 (+0 %, PASS) | not measured |
-| clk_duty | - | 48..52% | 50.469%, 52.052% (-3 %, FAIL) | 48.173%, 49.086% (+9 %, PASS); spread not measured | 50.456%, 56.94% (-247 %, FAIL) **stale** | 48.649%, 50.456% (+32 %, PASS) **stale**; spread not measured | 50.576%, 51.825% (+9 %, PASS) **stale** | no figure (FAIL) **stale**; spread not measured |
-| clk_follows | - | 999m..1.001 | 1, 1 (+100 %, PASS) | 1, 1 (+100 %, PASS); spread not measured | 1, 1 (+100 %, PASS) **stale** | 1, 1 (+100 %, PASS) **stale**; spread not measured | 1, 1 (+100 %, PASS) **stale** | no figure (FAIL) **stale**; spread not measured |
+| clk_duty | - | 48..52% | 50.469%, 52.052% (-3 %, FAIL) | 48.173%, 49.086% (+9 %, PASS); spread not measured | 50.456%, 56.94% (-247 %, FAIL) **stale** | 48.655%, 50.445% (+33 %, PASS); spread not measured | 50.576%, 51.825% (+9 %, PASS) **stale** | 47.692%, 49.106% (-15 %, FAIL); spread not measured |
+| clk_follows | - | 999m..1.001 | 1, 1 (+100 %, PASS) | 1, 1 (+100 %, PASS); spread not measured | 1, 1 (+100 %, PASS) **stale** | 1, 1 (+100 %, PASS); spread not measured | 1, 1 (+100 %, PASS) **stale** | 1, 1 (+100 %, PASS); spread not measured |
 | cp_code_current | - | 600m..1.4 | 986.57m, 980.45m, 977.62m, 975.88m, 974.65m, 973.72m, 972.97m, 972.34m, 971.79m, 971.3m, 970.85m, 970.42m, 970.02m, 969.63m, 969.24m, 965.06m, 954.86m, 950.69m, 948.42m, 947.01m, 946.05m, 945.34m, 944.8m, 944.35m, 943.97m, 943.62m, 943.28m, 942.95m, 942.61m, 942.24m (+86 %, PASS) | not measured | 1.0218, 1.0062, 1.0006, 997.72m, 995.88m, 994.54m, 993.48m, 992.57m, 991.72m, 990.91m, 990.07m, 989.18m, 988.19m, 987.06m, 985.74m, 1.0051, 984.43m, 976.78m, 972.73m, 970.17m, 968.36m, 966.94m, 965.71m, 964.56m, 963.38m, 962.06m, 960.5m, 958.54m, 955.98m, 952.57m (+88 %, PASS) | not measured | 1.065, 1.0566, 1.0522, 1.0493, 1.0473, 1.0457, 1.0444, 1.0433, 1.0424, 1.0416, 1.041, 1.0403, 1.0398, 1.0393, 1.0388, 1.0408, 1.0281, 1.0225, 1.0193, 1.0172, 1.0157, 1.0146, 1.0138, 1.0131, 1.0125, 1.012, 1.0116, 1.0112, 1.0109, 1.0106 (+84 %, PASS) | not measured |
 | cp_current | - | 9.6u..22.4uA | 15.557uA, 15.117uA (+86 %, PASS) | not measured | 15.881uA, 15.451uA (+91 %, PASS) | not measured | 16.694uA, 16.221uA (+89 %, PASS) | not measured |
 | cp_dac_monotonic | - | >=1 | 1 (+0 %, PASS) | not measured | 1 (+0 %, PASS) | not measured | 1 (+0 %, PASS) | not measured |
 | divider | - | >=1 | 1, 1 (+0 %, PASS) | not measured | 1, 1 (+0 %, PASS) | not measured | 1, 1 (+0 %, PASS) | not measured |
-| fb_follows | - | >=1 | 2 (+100 %, PASS) | 2 (+100 %, PASS); spread not measured | 2 (+100 %, PASS) **stale** | 0 (-100 %, FAIL) **stale**; spread not measured | 2 (+100 %, PASS) **stale** | no figure (FAIL) **stale**; spread not measured |
+| fb_follows | - | >=1 | 2 (+100 %, PASS) | 2 (+100 %, PASS); spread not measured | 2 (+100 %, PASS) **stale** | 2 (+100 %, PASS); spread not measured | 2 (+100 %, PASS) **stale** | 2 (+100 %, PASS); spread not measured |
 | lock_duty | - | 48..52% | 50.905% (+55 %, PASS) | not measured | not measured | not measured | not measured | not measured |
 | pfd_dead_zone | - | >=500m | 1.0419 (+108 %, PASS) | not measured | 749.5m (+50 %, PASS) | not measured | 1.044 (+109 %, PASS) | not measured |
 | pfd_transfer | - | <=20m | 875.5u (+96 %, PASS) | not measured | 1.3803m (+93 %, PASS) | not measured | 700.1u (+96 %, PASS) | not measured |
@@ -97,7 +97,7 @@ Provenance of the matrix's committed results, per bench:
 | result | form | made (UTC) | commit | simulator | run time | state |
 |---|---|---|---|---|---|---|
 | `sky130/ff/extracted/divider.meas` | short | 2026-12-20T14:45:46Z | da2b03cf3290+dirty | ngspice-45 | 664 s | fresh |
-| `sky130/ff/extracted/pll_tuning.meas` | full | 2026-12-18T11:43:04Z | a7ec3051169a+dirty | ngspice-45 | 3685 s | stale |
+| `sky130/ff/extracted/pll_tuning.meas` | full | 2026-12-20T20:05:26Z | bbb5f0cbc835 | ngspice-45 | 3922 s | fresh |
 | `sky130/ff/schematic/bias.meas` | short | 2026-12-18T22:05:20Z | 2f4a396f6ce7+dirty | ngspice-45 | 1 s | fresh |
 | `sky130/ff/schematic/cp_deadzone.meas` | short | 2026-12-18T22:05:25Z | 2f4a396f6ce7+dirty | ngspice-45 | 12 s | fresh |
 | `sky130/ff/schematic/cp_iv.meas` | short | 2026-12-18T22:06:19Z | 2f4a396f6ce7+dirty | ngspice-45 | 83 s | fresh |
@@ -114,7 +114,7 @@ Provenance of the matrix's committed results, per bench:
 | `sky130/ff/schematic/vco_tuning.meas` | short | 2026-12-20T14:37:59Z | da2b03cf3290+dirty | ngspice-45 | 23 s | fresh |
 | `sky130/ff/schematic/vic_iv.meas` | short | 2026-12-18T22:06:20Z | 2f4a396f6ce7+dirty | ngspice-45 | 1 s | fresh |
 | `sky130/ss/extracted/divider.meas` | short | 2026-12-20T14:34:41Z | da2b03cf3290+dirty | ngspice-45 | 358 s | fresh |
-| `sky130/ss/extracted/pll_tuning.meas` | full | 2026-12-20T09:10:39Z | bb5311ce43bf | ngspice-45 | 3421 s | stale |
+| `sky130/ss/extracted/pll_tuning.meas` | full | 2026-12-20T19:54:43Z | 6b2b3654c414 | ngspice-45 | 3283 s | fresh |
 | `sky130/ss/schematic/bias.meas` | short | 2026-12-18T22:04:44Z | 2f4a396f6ce7+dirty | ngspice-45 | 1 s | fresh |
 | `sky130/ss/schematic/cp_deadzone.meas` | short | 2026-12-18T22:04:57Z | 2f4a396f6ce7+dirty | ngspice-45 | 13 s | fresh |
 | `sky130/ss/schematic/cp_iv.meas` | short | 2026-12-18T22:04:45Z | 2f4a396f6ce7+dirty | ngspice-45 | 20 s | fresh |
