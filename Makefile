@@ -211,12 +211,13 @@ build/$(KIT)/layout/%.gds: layout/$(KIT)/%.tcl layout/common.tcl kits/$(KIT).tcl
 	magic -dnull -noconsole -rcfile $$($(TCLSH) kits/path.tcl $(KIT) magicrc) $< > build/$(KIT)/layout/$*.magic.log 2>&1 \
 	  && $(call magic_ok,build/$(KIT)/layout/$*) || (tail -20 build/$(KIT)/layout/$*.magic.log; rm -f $@; exit 1)
 
-# ---- sign-off of the toolchain-confirmation cell
-toolchain: build/$(KIT)/netlist/cells.spice build/$(KIT)/layout/inv.gds
+# ---- sign-off of the toolchain-confirmation cell (the schematic inverter delay is the bench
+# result make builds, build/<kit>/tt/inv_delay.meas, the milestone benches' own: one run folder
+# per run, where this step had run the bench again into the same folder)
+toolchain: build/$(KIT)/netlist/cells.spice build/$(KIT)/layout/inv.gds build/$(KIT)/tt/inv_delay.meas
 	$(TCLSH) signoff/drc.tcl $(KIT) inv
 	$(TCLSH) signoff/lvs.tcl $(KIT) inv
 	$(TCLSH) signoff/pex.tcl $(KIT) inv
-	$(TCLSH) bench/run.tcl $(KIT) tt inv_delay -out build
 	$(TCLSH) bench/run.tcl $(KIT) tt inv_delay -netlist build/$(KIT)/pex/inv.spice -view extracted -out build/pex
 	$(TCLSH) signoff/compare.tcl $(KIT) inv_delay build/$(KIT)/tt/inv_delay.meas build/pex/$(KIT)/tt/inv_delay.meas
 

@@ -119,7 +119,9 @@ ok benches [expr {![llength $probs]}] [join $probs "; "]
 set flipped [string map {{*@ reduce duty_min min} {*@ reduce duty_min max}} [rd [file join $top bench duty.spice]]]
 ok flipped_caught [expr {[string first "duty_min max" $flipped] >= 0 && [llength [decl_problems duty $flipped]] > 0}] "a bench declaring duty_min as max passed"
 
-# ---- ngspice's vector routines, both orders
+# ---- ngspice's vector routines, both orders (one thread, as every run: its own .spiceinit in
+# the run folder, which ngspice reads from the folder it starts in)
+set fh [open [file join $work .spiceinit] w]; puts $fh "set num_threads=1"; close $fh
 set deck [file join $work vec.spice]
 set fh [open $deck w]
 puts $fh {* minimum() and maximum() on unequal vectors in both orders, and a masked maximum of

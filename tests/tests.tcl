@@ -9,7 +9,7 @@
 # order: side by side they read half-written cells (the tiler re-saves the leaf cells it
 # tiles; a fault copies a cell while the sign-off extracts it): seen as 'no instance MN0_0 in
 # cp_trim' and 'the gallery did not run' with the PLL's sign-off beside the layout faults.
-#   milestone benches (inv_delay shares its run folder with the toolchain's), the toolchain
+#   milestone benches (the toolchain step reads their inv_delay result), the toolchain
 #   inverter and its faults (each caught by its expected verdict, beside a control copy); the LVS
 #   gate's own cases on the inverter (tests/lvs_gate_cases.tcl: missing or garbled netlist,
 #   cell not drawn, stand-in tools that fail, the fault runner never counting a crash); the cell
