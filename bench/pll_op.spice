@@ -23,8 +23,11 @@
 * '>' on a shell line as its own redirection).
 *@ repeatability 1e-3
 .include corner.inc
-* 1 Tohm node shunts (the dividers' TSPC nodes float at DC), as in the loop benches
-.option rshunt=1e12
+* 1 Gohm node shunts (the dividers' TSPC nodes float at DC), as in pll_tuning and the loop
+* benches: with 1 Tohm the SG13G2 ff operating point of the PLL with the shift-register divider
+* failed every DC method and the transient one (make KIT=sg13g2 MODE=full CORNERS=ff pex-tuning
+* at c53e571); a copy at 1 Gohm converged directly (issue 35).
+.option rshunt=1e9
 Vdd vdd 0 {vdd}
 Vref ref 0 0
 Vc0 c0 0 0

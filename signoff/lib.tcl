@@ -27,22 +27,12 @@ proc so_die {msg} {
 }
 
 # The kit tables of the sign-off scripts: kits/<kit>.tcl (load_kit: an unknown kit is refused),
-# then the kit's DRC table kits/<kit>_drc.tcl (what each KLayout deck must give). SO_KITS, when
-# set, names a folder whose <kit>.tcl and <kit>_drc.tcl are read instead of those of kits/: the
-# way tests/drc_gate_cases.tcl loads a copy with one entry damaged; every script that reads
-# them says so on stderr. (Magic scripts, so_magic, still read kits/<kit>.tcl.)
+# then the kit's DRC table kits/<kit>_drc.tcl (what each KLayout deck must give). A test that
+# needs damaged tables runs the scripts of a scratch copy of the project whose tables it damaged
+# (tests/drc_gate_cases.tcl); the product reads its own kits/ only.
 proc so_load_kit {kitname} {
-    global kit env
     load_kit $kitname
     set dir [file join $::so_top kits]
-    if {[info exists env(SO_KITS)] && $env(SO_KITS) ne ""} {
-        set dir [file normalize $env(SO_KITS)]
-        puts stderr "[file tail $::argv0]: kit tables read from SO_KITS=$dir, not kits/"
-        set f [file join $dir $kitname.tcl]
-        if {![file exists $f]} { so_die "no kit table $f (SO_KITS)" }
-        array unset kit; array unset ::sz; array unset ::dsn
-        uplevel #0 [list source $f]
-    }
     set f [file join $dir ${kitname}_drc.tcl]
     if {![file exists $f]} { so_die "no DRC table $f of kit $kitname" }
     uplevel #0 [list source $f]

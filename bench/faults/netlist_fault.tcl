@@ -2,7 +2,8 @@
 # DELIBERATE TEST BUG: makes a copy of a generated kit netlist with one planted fault (never a
 # hand-edited copy; the netlist it reads is left as it was). Usage: tclsh bench/faults/netlist_fault.tcl <fault> <in.spice> <out.spice>
 #   dn_half : one CP slice (cp instance XU3) gets a copy of cp_unit whose DN-path devices
-#             (base source and NMOS mirror) are half as wide
+#             are half as wide: the PMOS base source MSP, the NMOS mirror MN1/MN2, their
+#             cascodes MN1C/MN2C and the standby cascode MN2S
 #   dn_half_unit: the cp_unit cell itself (all four slices) with half-width DN-path devices
 #   r1_open : the loop filter's R1 is left unconnected at its vctl end
 #   dly_short: the outp outputs of two adjacent VCO delay stages (Xd1 -> a2, Xd2 -> a3) are

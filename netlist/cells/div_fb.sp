@@ -16,9 +16,14 @@
 * the state 0000 (at M = 2 it would reload 0000 with tc held) ends after one clock. From any of
 * the 32 register states the count reaches its cycle of M clocks.
 .subckt div_fb clk m3 m2 m1 m0 out vdd vss
-* clock input: a unit inverter (the duty corrector's clkb carries the same load as the output
-* divider's input on clk), a 4x inverter for the tff's clock; the tff's 6x output is c2
-Xb1 clk ckb vdd vss lg_inv
+* clock input: a 2x inverter (the output divider's clock input is the same, so the duty
+* corrector's clk and clkb carry equal loads), a 4x inverter for the tff's clock; the tff's 6x
+* output is c2. With a unit inverter first (issue 35), the extracted SG13G2 divider fed the
+* corrector's clock at the top of the range (1.78 GHz, 0..1.095 V, 210 ps edges) left ckb
+* between 0.40 and 1.20 V and a 161 ps high pulse at the tff, which stopped; with the 2x one
+* ckb swings 0.03..1.22 V, the pulse is 257 ps and every ratio counts (scratch runs of
+* bench/divider.spice on the extracted div_fb).
+Xb1 clk ckb vdd vss lg_inv2
 Xb2 ckb ck vdd vss lg_inv4
 Xt ck c2 c2b vdd vss tff_fb
 * state registers and the terminal-count register (q = not tc)

@@ -7,8 +7,11 @@
 * input of the second level is d32b.
 * Select code sel2 sel1 sel0: 000 /1, 001 /2, 010 /4, 011 /8, 100 /16, 101 (and 11x) /32.
 .subckt div_out clk sel2 sel1 sel0 out vdd vss
-Xb1 clk ckb vdd vss lg_inv
-* second input inverter twice as wide: it drives the first tff's clock and the /1 mux input
+* input inverter 2x, as the feedback divider's (equal loads on the duty corrector's clk and
+* clkb; issue 35: that divider's unit input inverter could not follow the corrector's clock at
+* the top of the range after extraction); the second one 2x as well: it drives the first tff's
+* clock and the /1 mux input
+Xb1 clk ckb vdd vss lg_inv2
 Xb2 ckb ck vdd vss lg_inv2
 Xt1 ck d2 d2b vdd vss tff
 Xt2 d2 d4 d4b vdd vss tff
