@@ -65,43 +65,41 @@ expect sky130 ff schematic vco_power -best 4.1004mW
 foreach r {duty divider vco_power} {
     expect * *_*_* schematic $r -why "a PVT point not re-run since the feedback divider changed (issue 35)"
 }
-# SG13G2 ff: its re-run (make KIT=sg13g2 MODE=full CORNERS=ff pex-tuning at c53e571) stopped in
-# bench/pll_op.spice, whose operating point of the schematic PLL at 1 Tohm node shunts failed
-# every DC method and the transient one (the other benches have 1 Gohm since commit b9cf584; at
-# 1 Gohm a scratch copy converged directly): the committed result is of the old divider.
-foreach r {vco_range duty clk_duty clk_follows fb_follows} {
-    expect sg13g2 ff extracted $r -why "the extracted full-form tuning not re-run at SG13G2 ff since the feedback divider changed: pll_op found no operating point with 1 Tohm shunts (issue 35)"
-}
-foreach {k c} {sky130 ss sky130 ff sg13g2 tt sg13g2 ss sg13g2 ff} {
-    foreach r {clk_duty clk_follows fb_follows} {
-        expect $k $c schematic $r -why "the schematic full-form tuning bench not re-run at this corner since the feedback divider and the bench's node shunts changed (issue 35)"
+# The extracted full-form tuning at ss and ff, both kits: its inputs changed with the dividers'
+# 2x clock inputs and pll_op's 1 Gohm shunts (commit cf822d7); the re-runs at those four
+# kit-corners had not ended when this list was written. Last measured (c53e571's inputs):
+# SKY130 ss every row met; SKY130 ff clock duty 47.69 % at the rail (2.07 GHz), 47.72 % at vc_hi;
+# SG13G2 ss no feedback edge from 1.067 GHz up (the divider's clock input, fixed by cf822d7: its
+# short form there then gave edges at vc_hi and the rail); SG13G2 ff not run (pll_op).
+foreach c {ss ff} {
+    foreach r {vco_range duty clk_duty clk_follows fb_follows} {
+        expect * $c extracted $r -why "the extracted full-form tuning not re-run at this corner since the dividers' clock inputs changed (issue 35, commit cf822d7)"
     }
 }
-# ---- measured and failing since the shift-register divider: the SG13G2 ss closed loop at N = 20
-# did not lock in the short form's window (results/sg13g2/ss/schematic/pll_lock.meas, commit
-# 3b6c68e: locked_n20 0, no cycle slip, the feedback's mean 50.31 MHz, the pre-bias 1.015 GHz
-# as before; it locked at 480 ns before the divider changed). Not analysed yet; no attempt.
-foreach r {reference power lock spo lock_duty} {
-    expect sg13g2 ss schematic $r -best none
+foreach {k c} {sky130 tt sky130 ss sky130 ff sg13g2 tt sg13g2 ss sg13g2 ff} {
+    foreach r {clk_duty clk_follows fb_follows} {
+        expect $k $c schematic $r -why "the schematic full-form tuning bench not re-run at this corner since the feedback divider, the bench's node shunts and the dividers' clock inputs changed (issue 35)"
+    }
 }
+# ---- stale: the SG13G2 ss and ff closed loops (results/sg13g2/<corner>/schematic/pll_lock.meas),
+# made before the dividers' 2x clock inputs (commit cf822d7); their re-runs had not ended when
+# this list was written. Last measured: ss did not lock at N = 20 in the short form's window
+# (commit 3b6c68e: locked_n20 0, no cycle slip, the feedback's mean 50.31 MHz; not analysed);
+# ff locked in 460 ns, SPO 2.8 ps, 2.988 mW.
+foreach c {ss ff} {
+    foreach r {supply reference power lock spo lock_duty} {
+        expect sg13g2 $c schematic $r -why "the closed loop not re-run at this corner since the dividers' clock inputs changed (issue 35, commit cf822d7)"
+    }
+}
+expect sg13g2 - bench short_lock -why "the SG13G2 ss/ff closed loops not re-run since commit cf822d7 (issue 35)"
 
-# ---- measured and failing (issue 35): the extracted SG13G2 PLL's feedback divider stops below
-# the VCO's top (full form, results/sg13g2/<corner>/extracted/pll_tuning.meas): at tt feedback
-# edges up to 1.69 GHz and none at the rail (1.78 GHz of VCO, commit 381ff5e's inputs); at ss
-# one edge in 40 clock periods at 1.016 GHz and none from 1.067 GHz up (c53e571's inputs). The
-# same extracted div_fb alone counts every ratio at 2.0 GHz (tt) and 2.2 GHz (ff) with the
-# bench's full-swing input (scratch runs of bench/divider.spice at c53e571). Scratch runs at the
-# tt rail (transient of the extracted PLL, divider nodes saved): clkb from the duty corrector
-# swings 0..1.095 V with 125 ps edges (20..80 %), the divider's unit inverter into its 4x one
-# turns that into a 102 ps high pulse (of 565 ps) at the T flip-flop's clock, which toggles
-# once and stops; the divider alone fed such a clock (1.78 GHz, 0..1.095 V, 210 ps edges) stops
-# the same way. The fix is the divider's clock input (and the clock's drive): no attempt yet.
-expect sg13g2 tt extracted fb_follows -best 0
-expect sg13g2 ss extracted fb_follows -best 0
-# ---- measured and failing (issue 35): the extracted SKY130 ff clock's duty at the top of the
-# range: 47.72 % at 1.98 GHz (vc_hi) and 47.69 % at the rail (2.07 GHz); 48.32..49.11 % over
-# 100 MHz..1 GHz (full form at c53e571's inputs). No attempt yet.
-expect sky130 ff extracted clk_duty -best 47.692%,49.106%
+# ---- the extracted SG13G2 PLL's feedback divider stopped below the VCO's top (tt: no edge at the
+# rail, 1.78 GHz; ss: none from 1.067 GHz up), because the corrector's clock at the top of the range
+# (0..1.095 V, 125 ps edges) left the divider's unit input inverter short of a full swing and the
+# T flip-flop's clock pulse at 102..161 ps (docs/porting.md, 'Feedback divider'). The dividers'
+# input inverters became 2x (commit cf822d7): the extracted SG13G2 tt full form gives feedback
+# edges at every point, the rail included (results/sg13g2/tt/extracted/pll_tuning.meas); its entry
+# left this file, and the ss/ff ones are stale above.
 
 # ---- not measured: the pull-in row needs the closed loop's full form (from vctl = 0 V); the
 # lock-from-a-discharged-filter bench of issue 16 replaces it
@@ -116,16 +114,10 @@ expect * * schematic pull_in -why "closed-loop full form not run (issue 16: lock
 # corrector, and passes again in the run with the shift-register divider and the lock bench's
 # 1 Gohm shunts (13.76 ps, drift 1.12 ps; results/sky130/tt/schematic/pll_lock.meas): its entry
 # left this file; issue 17 still has to show the SPO at every corner and over Monte Carlo.
-# SG13G2 tt: the same run gives 30.77 ps (the loop locked from its pre-bias, drift 14 ps over its
-# last cycles): worse than every recorded attempt; the new divider (its delay and load on clkb)
-# and the shunts changed together, and the run did not separate them. Recorded as the best of
-# this design, the earlier figures kept as attempts.
-expect sg13g2 tt schematic spo -best 30.77ps \
-    -attempt {423ac3d "the same bench after issue 14's VCO and corrector changes (re-run)" +20.36ps} \
-    -attempt {ab2c225 "short form 0.2 % pre-bias, 0.7 us (still settling)" +17.9ps} \
-    -attempt {5d95a03 "three Kvco correction passes: the settled loop" +25.5ps} \
-    -attempt {62aadad "the same bench re-run for the committed results" +25.48ps} \
-    -attempt {5bb673c "the same bench with the shift-register divider and 1 Gohm node shunts" -30.77ps}
+# SG13G2 tt: 30.77 ps with the shift-register divider and the 1 Gohm shunts (commit 5bb673c);
+# with the divider's 2x clock inputs (commit cf822d7, results/sg13g2/tt/schematic/pll_lock.meas)
+# -16.53 ps: met, its entry left this file. How much of that is the change and how much the
+# closed loop's numerics (issue 16: -13..-33 ps from the first time step alone) was not measured.
 expect sky130 ss schematic spo_cb -best 78.12ps \
     -attempt {4ff8c95 "charge balance at vco_tuning's v_1g, trimmed DN code; UP path late at 1.62 V, 125 C (nominal R/C)" +84ps} \
     -attempt {4ff8c95 "UP gate switches 3x wider (docs/porting.md, not kept)" "no gain"} \
@@ -184,6 +176,14 @@ expect sg13g2 ff schematic vic_linearity -best 450.25m,1.2839
 # no passing control.
 expect sg13g2 - fault cp_dn_half -best 2/3-caught(dn_half_loop:failing) \
     -why "the intact loop fails the spo row at tt (issue 17), so the halved DN unit's loop case has no passing control"
+# SKY130 after the dividers' 2x clock inputs (commit cf822d7, results/sky130/faults/
+# dn_half_loop.fault): the intact loop passes (SPO 4.37 ps), but the loop with the halved DN unit
+# (mismatch 44.9 % after trim) did not lock in the short form's 0.7 us window, so the bench wrote
+# no SPO and the case's expectation, an SPO past the limit, did not match: not caught. Before the
+# change the same case locked with -77.8 ps (caught). A loop that does not settle fails the spo
+# row as well; whether the case should count that as caught, or run a longer window, is open.
+expect sky130 - fault cp_dn_half -best 2/3-caught(dn_half_loop:failing) \
+    -why "the halved DN unit's loop did not lock in the short form's window: no SPO figure for the case to match (issue 35's re-run)"
 
 
 # ---- not measured: the closed loop at SKY130 ss and ff. Its first operating point (the first

@@ -14,14 +14,14 @@ not met, with its best figure, is listed by `make unmet`.
 
 | row | requested | limit | tt schematic | tt extracted | ss schematic | ss extracted | ff schematic | ff extracted |
 |---|---|---|---|---|---|---|---|---|
-| supply | =1.2V | 1.08..1.32V | 1.2V (+100 %, PASS) | not measured | 1.08V (+0 %, PASS) | not measured | 1.32V (+0 %, PASS) | not measured |
-| vco_range | covers:100M..1GHz | covers:100M..1GHz | 29.483MHz, 1.8349GHz (+71 %, PASS) | 61.432MHz, 1.6911GHz (+39 %, PASS); spread not measured | 44.498MHz, 1.15GHz (+15 %, PASS) | 75.365MHz, 1.0674GHz (+7 %, PASS); spread not measured | 29.253MHz, 2.8023GHz (+71 %, PASS) | 49.033MHz, 2.5758GHz (+51 %, PASS) **stale**; spread not measured |
-| reference | =50MHz | =50MHz | 50MHz (+0 %, PASS) | not measured | no figure (FAIL) | not measured | 50MHz (+0 %, PASS) | not measured |
-| power | <=4mW | <=4mW | 2.5173mW (+37 %, PASS) | not measured | no figure (FAIL) | not measured | 2.9881mW (+25 %, PASS) | not measured |
-| lock | <=5us | <=5us | 0s (+100 %, PASS) | not measured | no figure (FAIL) | not measured | 460ns (+91 %, PASS) | not measured |
-| spo | <=20ps | <=20ps | 30.77ps (-54 %, FAIL) | not measured | no figure (FAIL) | not measured | 2.8ps (+86 %, PASS) | not measured |
+| supply | =1.2V | 1.08..1.32V | 1.2V (+100 %, PASS) | not measured | 1.08V (+0 %, PASS) **stale** | not measured | 1.32V (+0 %, PASS) **stale** | not measured |
+| vco_range | covers:100M..1GHz | covers:100M..1GHz | 29.483MHz, 1.8349GHz (+71 %, PASS) | 61.432MHz, 1.6941GHz (+39 %, PASS); spread not measured | 44.498MHz, 1.15GHz (+15 %, PASS) | 75.365MHz, 1.0674GHz (+7 %, PASS) **stale**; spread not measured | 29.253MHz, 2.8023GHz (+71 %, PASS) | 49.033MHz, 2.5758GHz (+51 %, PASS) **stale**; spread not measured |
+| reference | =50MHz | =50MHz | 50MHz (+0 %, PASS) | not measured | no figure (FAIL) **stale** | not measured | 50MHz (+0 %, PASS) **stale** | not measured |
+| power | <=4mW | <=4mW | 2.5371mW (+37 %, PASS) | not measured | no figure (FAIL) **stale** | not measured | 2.9881mW (+25 %, PASS) **stale** | not measured |
+| lock | <=5us | <=5us | 420ns (+92 %, PASS) | not measured | no figure (FAIL) **stale** | not measured | 460ns (+91 %, PASS) **stale** | not measured |
+| spo | <=20ps | <=20ps | 16.53ps (+17 %, PASS) | not measured | no figure (FAIL) **stale** | not measured | 2.8ps (+86 %, PASS) **stale** | not measured |
 | mismatch | <=2% | <=2% | 681.63m% (+66 %, PASS) | not measured | 715.37m% (+64 %, PASS) | not measured | 762.12m% (+62 %, PASS) | not measured |
-| duty | 48..52% | 48..52% | 49.287%, 50.548% (+64 %, PASS) | 50.748%, 51.78% (+11 %, PASS); spread not measured | 49.629%, 50.777% (+61 %, PASS) | 49.968%, 51.784% (+11 %, PASS); spread not measured | 49.83%, 50.958% (+52 %, PASS) | 51.098%, 51.838% (+8 %, PASS) **stale**; spread not measured |
+| duty | 48..52% | 48..52% | 49.365%, 50.561% (+68 %, PASS) | 50.747%, 51.7% (+15 %, PASS); spread not measured | 49.37%, 50.872% (+56 %, PASS) | 49.968%, 51.784% (+11 %, PASS) **stale**; spread not measured | 49.562%, 51.174% (+41 %, PASS) | 51.098%, 51.838% (+8 %, PASS) **stale**; spread not measured |
 | trim_cover | >=1 | >=1 | 1.1805 (+18 %, PASS) | not measured | 2.1541 (+115 %, PASS) | not measured | 1.1717 (+17 %, PASS) | not measured |
 
 ## Design rows (no requested figure: the limit's source is given in spec/spec.tcl)
@@ -29,14 +29,14 @@ not met, with its best figure, is listed by `make unmet`.
 | row | requested | limit | tt schematic | tt extracted | ss schematic | ss extracted | ff schematic | ff extracted |
 |---|---|---|---|---|---|---|---|---|
 | bias_startup | - | >=1 | 1 (+0 %, PASS) | not measured | 1 (+0 %, PASS) | not measured | 1 (+0 %, PASS) | not measured |
-| clk_duty | - | 48..52% | 48.965%, 50.678% (+48 %, PASS) **stale** | 49.824%, 51.78% (+11 %, PASS); spread not measured | 49.384%, 50.923% (+54 %, PASS) **stale** | 49.62%, 51.784% (+11 %, PASS); spread not measured | 50.1%, 51.094% (+45 %, PASS) **stale** | 50.838%, 52.224% (-11 %, FAIL) **stale**; spread not measured |
-| clk_follows | - | 999m..1.001 | 1, 1 (+100 %, PASS) **stale** | 1, 1 (+100 %, PASS); spread not measured | 1, 1 (+100 %, PASS) **stale** | 1, 1 (+100 %, PASS); spread not measured | 1, 1 (+100 %, PASS) **stale** | 1, 1 (+100 %, PASS) **stale**; spread not measured |
+| clk_duty | - | 48..52% | 48.965%, 50.678% (+48 %, PASS) **stale** | 50.355%, 51.7% (+15 %, PASS); spread not measured | 49.384%, 50.923% (+54 %, PASS) **stale** | 49.62%, 51.784% (+11 %, PASS) **stale**; spread not measured | 50.1%, 51.094% (+45 %, PASS) **stale** | 50.838%, 52.224% (-11 %, FAIL) **stale**; spread not measured |
+| clk_follows | - | 999m..1.001 | 1, 1 (+100 %, PASS) **stale** | 1, 1 (+100 %, PASS); spread not measured | 1, 1 (+100 %, PASS) **stale** | 1, 1 (+100 %, PASS) **stale**; spread not measured | 1, 1 (+100 %, PASS) **stale** | 1, 1 (+100 %, PASS) **stale**; spread not measured |
 | cp_code_current | - | 600m..1.4 | 785.9m, 742.05m, 718.18m, 702.51m, 691.2m, 682.52m, 675.58m, 669.87m, 665.06m, 660.93m, 657.33m, 654.16m, 651.32m, 648.75m, 646.41m, 763.65m, 720.37m, 697.75m, 683.13m, 672.71m, 664.85m, 658.65m, 653.62m, 649.44m, 645.9m, 642.85m, 640.19m, 637.84m, 635.74m, 633.85m (+8 %, PASS) | not measured | 912.63m, 857.88m, 830.88m, 814.04m, 802.25m, 793.35m, 786.3m, 780.52m, 775.66m, 771.49m, 767.83m, 764.59m, 761.66m, 758.98m, 756.5m, 919.43m, 852.22m, 823.32m, 806.27m, 794.65m, 786.03m, 779.22m, 773.53m, 768.38m, 763.62m, 759.09m, 754.8m, 750.74m, 746.87m, 743.12m (+36 %, PASS) | not measured | 777.53m, 735.95m, 711.64m, 695.03m, 682.7m, 673.05m, 665.23m, 658.72m, 653.18m, 648.39m, 644.2m, 640.49m, 637.17m, 634.18m, 631.48m, 762.45m, 719.19m, 695.37m, 679.15m, 667.09m, 657.66m, 650.03m, 643.71m, 638.37m, 633.8m, 629.84m, 626.37m, 623.31m, 620.59m, 618.15m (+5 %, PASS) | not measured |
 | cp_current | - | 9.6u..22.4uA | 10.718uA, 10.458uA (+13 %, PASS) | not measured | 12.488uA, 12.377uA (+43 %, PASS) | not measured | 10.539uA, 10.299uA (+11 %, PASS) | not measured |
 | cp_dac_monotonic | - | >=1 | 1 (+0 %, PASS) | not measured | 1 (+0 %, PASS) | not measured | 1 (+0 %, PASS) | not measured |
 | divider | - | >=1 | 1, 1 (+0 %, PASS) | not measured | 1, 1 (+0 %, PASS) | not measured | 1, 1 (+0 %, PASS) | not measured |
-| fb_follows | - | >=1 | 1 (+0 %, PASS) **stale** | 0 (-100 %, FAIL); spread not measured | 2 (+100 %, PASS) **stale** | 0 (-100 %, FAIL); spread not measured | 2 (+100 %, PASS) **stale** | 0 (-100 %, FAIL) **stale**; spread not measured |
-| lock_duty | - | 48..52% | 50.548% (+73 %, PASS) | not measured | no figure (FAIL) | not measured | 50.835% (+58 %, PASS) | not measured |
+| fb_follows | - | >=1 | 1 (+0 %, PASS) **stale** | 2 (+100 %, PASS); spread not measured | 2 (+100 %, PASS) **stale** | 0 (-100 %, FAIL) **stale**; spread not measured | 2 (+100 %, PASS) **stale** | 0 (-100 %, FAIL) **stale**; spread not measured |
+| lock_duty | - | 48..52% | 50.487% (+76 %, PASS) | not measured | no figure (FAIL) **stale** | not measured | 50.835% (+58 %, PASS) **stale** | not measured |
 | pfd_dead_zone | - | >=500m | 923.7m (+85 %, PASS) | not measured | 698.11m (+40 %, PASS) | not measured | 1.3565 (+171 %, PASS) | not measured |
 | pfd_transfer | - | <=20m | 484u (+98 %, PASS) | not measured | 2.3348m (+88 %, PASS) | not measured | 428.8u (+98 %, PASS) | not measured |
 | pull_in | - | >=1 | not measured (short form) | not measured | not measured (short form) | not measured | not measured (short form) | not measured |
@@ -45,7 +45,7 @@ not met, with its best figure, is listed by `make unmet`.
 | spo_mc | - | <=20ps | 32.929ps (-65 %, FAIL) | not measured | n/a | n/a | n/a | n/a |
 | vco_monotonic | - | >=1 | 1, 1 (+0 %, PASS) | not measured | 1, 1 (+0 %, PASS) | not measured | 1, 1 (+0 %, PASS) | not measured |
 | vco_oscillates | - | >=1 | 1 (+0 %, PASS) | not measured | 1 (+0 %, PASS) | not measured | 1 (+0 %, PASS) | not measured |
-| vco_power | - | <=4mW | 2.2883mW (+43 %, PASS) | not measured | 1.9493mW (+51 %, PASS) | not measured | 2.7363mW (+32 %, PASS) | not measured |
+| vco_power | - | <=4mW | 2.3102mW (+42 %, PASS) | not measured | 1.9657mW (+51 %, PASS) | not measured | 2.7594mW (+31 %, PASS) | not measured |
 | vco_startup | - | >=1 | 1 (+0 %, PASS) | not measured | 1 (+0 %, PASS) | not measured | 1 (+0 %, PASS) | not measured |
 | vic_linearity | - | 600m..1.6 | 460.78m, 1.3647 (-28 %, FAIL) | not measured | 443.69m, 1.4619 (-31 %, FAIL) | not measured | 450.25m, 1.2839 (-30 %, FAIL) | not measured |
 
@@ -62,7 +62,7 @@ unmet list (`make unmet`).
 |---|---|---|---|---|---|---|---|---|---|
 | vco_range | covers:100M..1GHz | 29.483MHz, 1.8349GHz (PASS) | 44.498MHz, 1.15GHz (PASS) | 29.253MHz, 2.8023GHz (PASS) | 395.47MHz, 2.3079GHz (FAIL) | ff_125_hi | -295 % | 51/51 | 12 |
 | mismatch | <=2% | 681.63m% (PASS) | 715.37m% (PASS) | 762.12m% (PASS) | 3.7547% (FAIL) | ss_m40_lo | -88 % | 51/51 | 4 |
-| duty | 48..52% | least margin 49.287% (PASS) | least margin 50.777% (PASS) | least margin 50.958% (PASS) | not measured | - | - | 0/51 | 0 |
+| duty | 48..52% | least margin 49.365% (PASS) | least margin 50.872% (PASS) | least margin 51.174% (PASS) | not measured | - | - | 0/51 | 0 |
 | trim_cover | >=1 | 1.1805 (PASS) | 2.1541 (PASS) | 1.1717 (PASS) | 460.09m (FAIL) | ss_m40_lo | -54 % | 51/51 | 18 |
 | bias_startup | >=1 | 1 (PASS) | 1 (PASS) | 1 (PASS) | 1 (PASS) | tt_m40_lo | +0 % | 51/51 | 0 |
 | cp_code_current | 600m..1.4 | least margin 633.85m (PASS) | least margin 743.12m (PASS) | least margin 618.15m (PASS) | least margin 1.6873 (FAIL) | ff_125_hi | -72 % | 51/51 | 25 |
@@ -73,7 +73,7 @@ unmet list (`make unmet`).
 | pfd_transfer | <=20m | 484u (PASS) | 2.3348m (PASS) | 428.8u (PASS) | 999.95m (FAIL) | fs_27_nom | -4900 % | 46/51 | 1 |
 | vco_monotonic | >=1 | least margin 1 (PASS) | least margin 1 (PASS) | least margin 1 (PASS) | least margin 1 (PASS) | tt_m40_lo | +0 % | 48/51 | 0 |
 | vco_oscillates | >=1 | 1 (PASS) | 1 (PASS) | 1 (PASS) | 0 (FAIL) | tt_m40_lo | -100 % | 51/51 | 16 |
-| vco_power | <=4mW | 2.2883mW (PASS) | 1.9493mW (PASS) | 2.7363mW (PASS) | not measured | - | - | 0/51 | 0 |
+| vco_power | <=4mW | 2.3102mW (PASS) | 1.9657mW (PASS) | 2.7594mW (PASS) | not measured | - | - | 0/51 | 0 |
 | vco_startup | >=1 | 1 (PASS) | 1 (PASS) | 1 (PASS) | 0 (FAIL) | ss_m40_lo | -100 % | 51/51 | 3 |
 | vic_linearity | 600m..1.6 | least margin 460.78m (FAIL) | least margin 443.69m (FAIL) | least margin 450.25m (FAIL) | least margin 3.0584 (FAIL) | tt_125_lo | -292 % | 48/51 | 35 |
 
@@ -96,73 +96,73 @@ Provenance of the matrix's committed results, per bench:
 
 | result | form | made (UTC) | commit | simulator | run time | state |
 |---|---|---|---|---|---|---|
-| `sg13g2/ff/extracted/divider.meas` | short | 2026-12-20T14:31:27Z | da2b03cf3290+dirty | ngspice-45 | 233 s | fresh |
+| `sg13g2/ff/extracted/divider.meas` | short | 2026-12-20T22:07:16Z | bcf5e9632ff6 | ngspice-45 | 214 s | fresh |
 | `sg13g2/ff/extracted/pll_tuning.meas` | full | 2026-12-20T10:07:19Z | e5e772596be4 | ngspice-45 | 5545 s | stale |
 | `sg13g2/ff/schematic/bias.meas` | short | 2026-12-18T03:11:13Z | d64705c98d75+dirty | ngspice-45 | 1 s | fresh |
 | `sg13g2/ff/schematic/cp_deadzone.meas` | short | 2026-12-18T03:11:40Z | d64705c98d75+dirty | ngspice-45 | 31 s | fresh |
 | `sg13g2/ff/schematic/cp_iv.meas` | short | 2026-12-18T03:09:57Z | d64705c98d75+dirty | ngspice-45 | 10 s | fresh |
 | `sg13g2/ff/schematic/cp_mc.meas` | short | 2026-12-18T03:11:21Z | d64705c98d75+dirty | ngspice-45 | 84 s | fresh |
 | `sg13g2/ff/schematic/device_char.meas` | short | 2026-12-20T16:17:24Z | 285d87a0bad6+dirty | ngspice-45 | 0 s | fresh |
-| `sg13g2/ff/schematic/divider.meas` | short | 2026-12-20T14:50:45Z | 78ecc73c0373+dirty | ngspice-45 | 152 s | fresh |
-| `sg13g2/ff/schematic/duty.meas` | short | 2026-12-20T16:31:39Z | 3b6c68e82995 | ngspice-45 | 511 s | fresh |
+| `sg13g2/ff/schematic/divider.meas` | short | 2026-12-20T21:52:59Z | 10618210c4db | ngspice-45 | 206 s | fresh |
+| `sg13g2/ff/schematic/duty.meas` | short | 2026-12-20T22:00:33Z | 8c57137b52e2 | ngspice-45 | 392 s | fresh |
 | `sg13g2/ff/schematic/inv_delay.meas` | short | 2026-12-20T16:17:25Z | 285d87a0bad6+dirty | ngspice-45 | 1 s | fresh |
 | `sg13g2/ff/schematic/pfd.meas` | short | 2026-12-18T03:11:09Z | d64705c98d75+dirty | ngspice-45 | 29 s | fresh |
-| `sg13g2/ff/schematic/pll_lock.meas` | short | 2026-12-20T17:13:10Z | f04803567243 | ngspice-45 | 2084 s | fresh |
+| `sg13g2/ff/schematic/pll_lock.meas` | short | 2026-12-20T17:13:10Z | f04803567243 | ngspice-45 | 2084 s | stale |
 | `sg13g2/ff/schematic/pll_op.meas` | full | 2026-12-20T08:07:47Z | 04f4238f4165+dirty | ngspice-45 | 47 s | stale |
 | `sg13g2/ff/schematic/pll_tuning.meas` | full | 2026-12-20T08:49:26Z | 15fd1a471a0f+dirty | ngspice-45 | 2498 s | stale |
 | `sg13g2/ff/schematic/spo_cb.meas` | short | 2026-12-18T04:37:44Z | d9ff9961cbfa+dirty | ngspice-45 | 56 s | fresh |
 | `sg13g2/ff/schematic/vco_startup.meas` | short | 2026-12-18T03:11:58Z | d64705c98d75+dirty | ngspice-45 | 43 s | fresh |
-| `sg13g2/ff/schematic/vco_tuning.meas` | short | 2026-12-20T16:38:25Z | d68c6f8f4bba | ngspice-45 | 63 s | fresh |
+| `sg13g2/ff/schematic/vco_tuning.meas` | short | 2026-12-20T21:00:25Z | cf822d7efd8f | ngspice-45 | 57 s | fresh |
 | `sg13g2/ff/schematic/vic_iv.meas` | short | 2026-12-18T04:36:48Z | d9ff9961cbfa+dirty | ngspice-45 | 1 s | fresh |
-| `sg13g2/ss/extracted/divider.meas` | short | 2026-12-20T14:27:34Z | da2b03cf3290+dirty | ngspice-45 | 129 s | fresh |
-| `sg13g2/ss/extracted/pll_tuning.meas` | full | 2026-12-20T20:09:10Z | bbb5f0cbc835 | ngspice-45 | 4127 s | fresh |
+| `sg13g2/ss/extracted/divider.meas` | short | 2026-12-20T22:03:41Z | 8c57137b52e2 | ngspice-45 | 133 s | fresh |
+| `sg13g2/ss/extracted/pll_tuning.meas` | full | 2026-12-20T20:09:10Z | bbb5f0cbc835 | ngspice-45 | 4127 s | stale |
 | `sg13g2/ss/schematic/bias.meas` | short | 2026-12-18T03:07:47Z | d64705c98d75+dirty | ngspice-45 | 1 s | fresh |
 | `sg13g2/ss/schematic/cp_deadzone.meas` | short | 2026-12-18T03:07:46Z | d64705c98d75+dirty | ngspice-45 | 32 s | fresh |
 | `sg13g2/ss/schematic/cp_iv.meas` | short | 2026-12-18T03:06:50Z | d64705c98d75+dirty | ngspice-45 | 9 s | fresh |
 | `sg13g2/ss/schematic/cp_mc.meas` | short | 2026-12-18T03:08:06Z | d64705c98d75+dirty | ngspice-45 | 76 s | fresh |
 | `sg13g2/ss/schematic/device_char.meas` | short | 2026-12-20T16:17:22Z | 285d87a0bad6+dirty | ngspice-45 | 0 s | fresh |
-| `sg13g2/ss/schematic/divider.meas` | short | 2026-12-20T14:48:09Z | da2b03cf3290+dirty | ngspice-45 | 91 s | fresh |
-| `sg13g2/ss/schematic/duty.meas` | short | 2026-12-20T16:28:37Z | 3b6c68e82995 | ngspice-45 | 330 s | fresh |
+| `sg13g2/ss/schematic/divider.meas` | short | 2026-12-20T21:49:33Z | 10618210c4db | ngspice-45 | 143 s | fresh |
+| `sg13g2/ss/schematic/duty.meas` | short | 2026-12-20T21:57:03Z | 8c57137b52e2 | ngspice-45 | 244 s | fresh |
 | `sg13g2/ss/schematic/inv_delay.meas` | short | 2026-12-20T16:17:23Z | 285d87a0bad6+dirty | ngspice-45 | 1 s | fresh |
 | `sg13g2/ss/schematic/pfd.meas` | short | 2026-12-18T03:07:14Z | d64705c98d75+dirty | ngspice-45 | 21 s | fresh |
-| `sg13g2/ss/schematic/pll_lock.meas` | short | 2026-12-20T16:33:41Z | 3b6c68e82995 | ngspice-45 | 2519 s | fresh |
+| `sg13g2/ss/schematic/pll_lock.meas` | short | 2026-12-20T16:33:41Z | 3b6c68e82995 | ngspice-45 | 2519 s | stale |
 | `sg13g2/ss/schematic/pll_op.meas` | full | 2026-12-20T07:54:50Z | 04f4238f4165+dirty | ngspice-45 | 29 s | stale |
 | `sg13g2/ss/schematic/pll_tuning.meas` | full | 2026-12-20T08:38:02Z | 15fd1a471a0f | ngspice-45 | 2592 s | stale |
 | `sg13g2/ss/schematic/spo_cb.meas` | short | 2026-12-18T04:37:34Z | d9ff9961cbfa+dirty | ngspice-45 | 93 s | fresh |
 | `sg13g2/ss/schematic/vco_startup.meas` | short | 2026-12-18T03:08:29Z | d64705c98d75+dirty | ngspice-45 | 40 s | fresh |
-| `sg13g2/ss/schematic/vco_tuning.meas` | short | 2026-12-20T14:48:18Z | da2b03cf3290+dirty | ngspice-45 | 30 s | fresh |
+| `sg13g2/ss/schematic/vco_tuning.meas` | short | 2026-12-20T20:59:57Z | cf822d7efd8f | ngspice-45 | 29 s | fresh |
 | `sg13g2/ss/schematic/vic_iv.meas` | short | 2026-12-18T04:36:00Z | d9ff9961cbfa+dirty | ngspice-45 | 2 s | fresh |
-| `sg13g2/tt/extracted/cell_cp_unit.meas` | short | 2026-12-20T16:15:19Z | 285d87a0bad6+dirty | ngspice-45 | 6 s | fresh |
-| `sg13g2/tt/extracted/cell_delay_stage.meas` | short | 2026-12-20T16:15:01Z | 285d87a0bad6+dirty | ngspice-45 | 26 s | fresh |
-| `sg13g2/tt/extracted/cell_dff.meas` | short | 2026-12-20T16:15:07Z | 285d87a0bad6+dirty | ngspice-45 | 3 s | fresh |
-| `sg13g2/tt/extracted/divider.meas` | short | 2026-12-20T14:25:24Z | da2b03cf3290 | ngspice-45 | 182 s | fresh |
-| `sg13g2/tt/extracted/inv_delay.meas` | short | 2026-12-20T16:18:51Z | 285d87a0bad6+dirty | ngspice-45 | 1 s | fresh |
-| `sg13g2/tt/extracted/pll_tuning.meas` | full | 2026-12-20T17:56:21Z | 381ff5e3e8bc | ngspice-45 | 4737 s | fresh |
+| `sg13g2/tt/extracted/cell_cp_unit.meas` | short | 2026-12-20T21:44:46Z | 069f66365163 | ngspice-45 | 10 s | fresh |
+| `sg13g2/tt/extracted/cell_delay_stage.meas` | short | 2026-12-20T21:44:21Z | 069f66365163 | ngspice-45 | 37 s | fresh |
+| `sg13g2/tt/extracted/cell_dff.meas` | short | 2026-12-20T21:44:28Z | 069f66365163 | ngspice-45 | 4 s | fresh |
+| `sg13g2/tt/extracted/divider.meas` | short | 2026-12-20T22:01:28Z | 8c57137b52e2 | ngspice-45 | 180 s | fresh |
+| `sg13g2/tt/extracted/inv_delay.meas` | short | 2026-12-20T21:45:30Z | 10618210c4db | ngspice-45 | 2 s | fresh |
+| `sg13g2/tt/extracted/pll_tuning.meas` | full | 2026-12-20T22:16:16Z | bcf5e9632ff6 | ngspice-45 | 4467 s | fresh |
 | `sg13g2/tt/schematic/bias.meas` | short | 2026-12-18T03:05:02Z | d64705c98d75+dirty | ngspice-45 | 1 s | fresh |
-| `sg13g2/tt/schematic/cell_cp_unit.meas` | short | 2026-12-20T16:15:13Z | 285d87a0bad6+dirty | ngspice-45 | 6 s | fresh |
-| `sg13g2/tt/schematic/cell_delay_stage.meas` | short | 2026-12-20T16:14:35Z | 285d87a0bad6+dirty | ngspice-45 | 20 s | fresh |
-| `sg13g2/tt/schematic/cell_dff.meas` | short | 2026-12-20T16:15:03Z | 285d87a0bad6+dirty | ngspice-45 | 2 s | fresh |
+| `sg13g2/tt/schematic/cell_cp_unit.meas` | short | 2026-12-20T21:44:35Z | 069f66365163 | ngspice-45 | 6 s | fresh |
+| `sg13g2/tt/schematic/cell_delay_stage.meas` | short | 2026-12-20T21:43:44Z | 069f66365163 | ngspice-45 | 22 s | fresh |
+| `sg13g2/tt/schematic/cell_dff.meas` | short | 2026-12-20T21:44:24Z | 069f66365163 | ngspice-45 | 2 s | fresh |
 | `sg13g2/tt/schematic/cp_deadzone.meas` | short | 2026-12-18T03:05:22Z | d64705c98d75+dirty | ngspice-45 | 35 s | fresh |
 | `sg13g2/tt/schematic/cp_iv.meas` | short | 2026-12-18T03:04:20Z | d64705c98d75+dirty | ngspice-45 | 9 s | fresh |
-| `sg13g2/tt/schematic/cp_mc.meas` | short | 2026-12-18T03:05:24Z | d64705c98d75+dirty | ngspice-45 | 64 s | fresh |
+| `sg13g2/tt/schematic/cp_mc.meas` | short | 2026-12-20T21:00:48Z | cf822d7efd8f | ngspice-45 | 51 s | fresh |
 | `sg13g2/tt/schematic/device_char.meas` | short | 2026-12-20T16:17:20Z | 285d87a0bad6+dirty | ngspice-45 | 0 s | fresh |
-| `sg13g2/tt/schematic/divider.meas` | short | 2026-12-20T14:41:45Z | da2b03cf3290+dirty | ngspice-45 | 163 s | fresh |
-| `sg13g2/tt/schematic/duty.meas` | short | 2026-12-20T16:30:56Z | 3b6c68e82995 | ngspice-45 | 469 s | fresh |
-| `sg13g2/tt/schematic/inv_delay.meas` | short | 2026-12-20T16:18:49Z | 285d87a0bad6+dirty | ngspice-45 | 1 s | fresh |
+| `sg13g2/tt/schematic/divider.meas` | short | 2026-12-20T21:47:09Z | 10618210c4db | ngspice-45 | 193 s | fresh |
+| `sg13g2/tt/schematic/duty.meas` | short | 2026-12-20T21:54:01Z | 10618210c4db | ngspice-45 | 510 s | fresh |
+| `sg13g2/tt/schematic/inv_delay.meas` | short | 2026-12-20T21:44:47Z | 069f66365163+dirty | ngspice-45 | 2 s | fresh |
 | `sg13g2/tt/schematic/pfd.meas` | short | 2026-12-18T03:05:01Z | d64705c98d75+dirty | ngspice-45 | 28 s | fresh |
-| `sg13g2/tt/schematic/pll_lock.meas` | short | 2026-12-20T17:05:15Z | d68c6f8f4bba | ngspice-45 | 1627 s | fresh |
+| `sg13g2/tt/schematic/pll_lock.meas` | short | 2026-12-20T22:00:44Z | 8c57137b52e2 | ngspice-45 | 1470 s | fresh |
 | `sg13g2/tt/schematic/pll_mc.meas` | short | 2026-12-18T04:26:47Z | 4188d1ca3494+dirty | ngspice-45 | 1232 s | fresh |
-| `sg13g2/tt/schematic/pll_op.meas` | full | 2026-12-20T15:20:38Z | 76148ae42ac1 | ngspice-45 | 20 s | fresh |
+| `sg13g2/tt/schematic/pll_op.meas` | full | 2026-12-20T15:20:38Z | 76148ae42ac1 | ngspice-45 | 20 s | stale |
 | `sg13g2/tt/schematic/pll_tuning.meas` | full | 2026-12-20T08:34:28Z | 15fd1a471a0f | ngspice-45 | 2909 s | stale |
-| `sg13g2/tt/schematic/spo_cb.meas` | short | 2026-12-18T04:36:46Z | d9ff9961cbfa+dirty | ngspice-45 | 147 s | fresh |
+| `sg13g2/tt/schematic/spo_cb.meas` | short | 2026-12-20T21:00:50Z | cf822d7efd8f | ngspice-45 | 42 s | fresh |
 | `sg13g2/tt/schematic/vco_startup.meas` | short | 2026-12-18T03:05:34Z | d64705c98d75+dirty | ngspice-45 | 31 s | fresh |
-| `sg13g2/tt/schematic/vco_tuning.meas` | short | 2026-12-20T16:38:08Z | d68c6f8f4bba | ngspice-45 | 46 s | fresh |
+| `sg13g2/tt/schematic/vco_tuning.meas` | short | 2026-12-20T21:00:08Z | cf822d7efd8f | ngspice-45 | 40 s | fresh |
 | `sg13g2/tt/schematic/vic_iv.meas` | short | 2026-12-18T04:34:19Z | 4188d1ca3494+dirty | ngspice-45 | 2 s | fresh |
-| `sg13g2/faults/dly_short.fault` (caught) | short | 2026-12-18T04:29:10Z | 4188d1ca3494+dirty | ngspice-45 | - | fresh |
-| `sg13g2/faults/dn_half.fault` (caught) | short | 2026-12-18T04:28:37Z | 4188d1ca3494+dirty | ngspice-45 | - | fresh |
-| `sg13g2/faults/dn_half_cb.fault` (caught) | short | 2026-12-18T04:54:55Z | d9ff9961cbfa+dirty | ngspice-45 | - | fresh |
-| `sg13g2/faults/dn_half_loop.fault` (MISSED) | short | 2026-12-20T19:29:03Z | c53e57145344 | ngspice-45 | - | fresh |
-| `sg13g2/faults/r1_open.fault` (caught) | short | 2026-12-20T19:29:31Z | c53e57145344 | ngspice-45 | - | fresh |
+| `sg13g2/faults/dly_short.fault` (caught) | short | 2026-12-20T21:58:28Z | 8c57137b52e2 | ngspice-45 | - | fresh |
+| `sg13g2/faults/dn_half.fault` (caught) | short | 2026-12-20T21:58:28Z | 8c57137b52e2 | ngspice-45 | - | fresh |
+| `sg13g2/faults/dn_half_cb.fault` (caught) | short | 2026-12-20T21:58:17Z | 8c57137b52e2 | ngspice-45 | - | fresh |
+| `sg13g2/faults/dn_half_loop.fault` (MISSED) | short | 2026-12-20T19:29:03Z | c53e57145344 | ngspice-45 | - | stale |
+| `sg13g2/faults/r1_open.fault` (caught) | short | 2026-12-20T22:21:14Z | bcf5e9632ff6 | ngspice-45 | - | fresh |
 
 ## Every measured figure (schematic view)
 
@@ -520,14 +520,14 @@ Provenance of the matrix's committed results, per bench:
 |---|---|---|---|
 | div_fb_ok | 1 | 1 | 1 |
 | div_fin | 1.2G | 1.2G | 1.2G |
-| r_fb_1 | 2.0007 | 1.9963 | 2.0002 |
+| r_fb_1 | 1.999 | 2.0034 | 1.996 |
 | r_fb_10 | 20 | 20 | 20 |
-| r_fb_2 | 4.002 | 4 | 4 |
-| r_fb_3 | 6 | 6 | 6 |
-| r_fb_4 | 8 | 8 | 8 |
+| r_fb_2 | 4 | 4 | 4 |
+| r_fb_3 | 6 | 6 | 6.0035 |
+| r_fb_4 | 8 | 7.9998 | 8 |
 | r_fb_5 | 10 | 10 | 10 |
 | r_fb_6 | 12 | 12 | 12 |
-| r_fb_7 | 13.999 | 14.001 | 14 |
+| r_fb_7 | 14 | 14 | 14 |
 | r_fb_8 | 16 | 16 | 16 |
 | r_fb_9 | 18 | 18 | 18 |
 
@@ -536,27 +536,27 @@ Provenance of the matrix's committed results, per bench:
 | figure | tt | ss | ff |
 |---|---|---|---|
 | div_out_ok | 1 | 1 | 1 |
-| duty_div1 | 50.381 | 49.772 | 50.82 |
-| duty_div16 | 49.833 | 49.906 | 49.965 |
-| duty_div2 | 49.287 | 49.632 | 49.861 |
-| duty_div32 | 49.938 | 49.887 | 49.959 |
-| duty_div4 | 49.904 | 49.629 | 49.83 |
-| duty_div8 | 49.843 | 49.921 | 49.839 |
-| duty_max | 50.548 | 50.777 | 50.958 |
-| duty_min | 49.287 | 49.629 | 49.83 |
-| duty_q_100m | 50.438 | 50.468 | 50.483 |
-| duty_q_1g | 50.47 | 50.392 | 50.958 |
-| duty_q_500m | 50.548 | 50.777 | 50.702 |
-| f_q_100m | 88.01M | 103.52M | 88.354M |
-| f_q_1g | 992.52M | 1.0181G | 990.69M |
-| f_q_500m | 537.19M | 538.58M | 501.87M |
-| p_vco_path | 2.2883m | 1.9493m | 2.7363m |
-| r_out_1 | 1.0028 | 1.0031 | 1.0012 |
-| r_out_16 | 15.987 | 16.003 | 16.021 |
-| r_out_2 | 1.9929 | 2.0065 | 1.9998 |
-| r_out_32 | 32.013 | 31.995 | 32.077 |
-| r_out_4 | 4.0087 | 3.9865 | 3.9936 |
-| r_out_8 | 8.0364 | 8.0153 | 7.9923 |
+| duty_div1 | 50.254 | 50.872 | 51.174 |
+| duty_div16 | 49.868 | 49.887 | 49.994 |
+| duty_div2 | 49.365 | 49.37 | 49.562 |
+| duty_div32 | 49.942 | 49.888 | 49.957 |
+| duty_div4 | 49.735 | 49.673 | 49.955 |
+| duty_div8 | 49.945 | 49.934 | 49.914 |
+| duty_max | 50.561 | 50.872 | 51.174 |
+| duty_min | 49.365 | 49.37 | 49.562 |
+| duty_q_100m | 50.429 | 50.475 | 50.492 |
+| duty_q_1g | 50.535 | 50.492 | 50.814 |
+| duty_q_500m | 50.561 | 50.772 | 50.679 |
+| f_q_100m | 88.004M | 103.52M | 88.352M |
+| f_q_1g | 994.79M | 1.0172G | 992.52M |
+| f_q_500m | 537.69M | 539.11M | 501.18M |
+| p_vco_path | 2.3102m | 1.9657m | 2.7594m |
+| r_out_1 | 999.6m | 1.0031 | 1.004 |
+| r_out_16 | 15.986 | 16.002 | 16.003 |
+| r_out_2 | 2.002 | 2.009 | 1.9926 |
+| r_out_32 | 31.989 | 32.009 | 31.988 |
+| r_out_4 | 3.9943 | 3.9942 | 4.0061 |
+| r_out_8 | 7.9906 | 8.0186 | 8.015 |
 
 ### inv_delay
 
@@ -595,13 +595,13 @@ Provenance of the matrix's committed results, per bench:
 
 | figure | tt | ss | ff |
 |---|---|---|---|
-| duty_clk | 50.548 | - | 50.835 |
-| f_pre1_n20 | 1.2743G | 1.0853G | 1.3469G |
-| f_pre2_n20 | 1.0513G | 1.0427G | 1.0952G |
+| duty_clk | 50.487 | - | 50.835 |
+| f_pre1_n20 | 1.2712G | 1.0853G | 1.3469G |
+| f_pre2_n20 | 1.0528G | 1.0427G | 1.0952G |
 | f_pre3_n20 | 1.012G | 1.0148G | 1.0292G |
-| fb_mean | 49.998M | 50.308M | 49.96M |
+| fb_mean | 49.985M | 50.308M | 49.96M |
 | fref_lock | 50M | - | 50M |
-| fref_n20 | 49.993M | - | 49.989M |
+| fref_n20 | 49.995M | - | 49.989M |
 | locked_n20 | 1 | 0 | 1 |
 | mm_after | -536.64m | -626.41m | 642.52m |
 | mm_code0 | 6.9023 | 5.4011 | 7.0524 |
@@ -612,17 +612,17 @@ Provenance of the matrix's committed results, per bench:
 | mm_code5 | -536.64m | -2.0755 | -895.61m |
 | mm_code6 | -1.9598 | -3.5051 | -2.4115 |
 | mm_code7 | -3.3605 | -4.9117 | -3.9022 |
-| p_total | 2.5173m | - | 2.9881m |
+| p_total | 2.5371m | - | 2.9881m |
 | slips_n20 | 0 | 0 | 0 |
-| spo_abs_trim | 30.77p | - | 2.8p |
-| spo_drift_n20 | 13.98p | - | 14.56p |
-| spo_n20 | -30.77p | - | -2.8p |
-| t_lock_max | 0 | - | 460n |
-| t_lock_n20 | 0 | - | 460n |
+| spo_abs_trim | 16.53p | - | 2.8p |
+| spo_drift_n20 | 3.7p | - | 14.56p |
+| spo_n20 | -16.53p | - | -2.8p |
+| t_lock_max | 420n | - | 460n |
+| t_lock_n20 | 420n | - | 460n |
 | trim_code | 5 | 4 | 4 |
-| vctl_n20 | 612.99m | - | 552.51m |
+| vctl_n20 | 612.79m | - | 552.51m |
 | vdd | 1.2 | 1.08 | 1.32 |
-| vpre_n20 | 613.22m | 661.51m | 554.43m |
+| vpre_n20 | 613.54m | 661.51m | 554.43m |
 
 ### pll_mc
 

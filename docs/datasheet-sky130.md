@@ -15,13 +15,13 @@ not met, with its best figure, is listed by `make unmet`.
 | row | requested | limit | tt schematic | tt extracted | ss schematic | ss extracted | ff schematic | ff extracted |
 |---|---|---|---|---|---|---|---|---|
 | supply | =1.8V | 1.62..1.98V | 1.8V (+100 %, PASS) | not measured | not measured | not measured | not measured | not measured |
-| vco_range | covers:100M..1GHz | covers:100M..1GHz | 40.893MHz, 1.8342GHz (+59 %, PASS) | 27.703MHz, 1.4866GHz (+49 %, PASS); spread not measured | 37.567MHz, 1.4109GHz (+41 %, PASS) | 27.388MHz, 1.1663GHz (+17 %, PASS); spread not measured | 47.743MHz, 2.4842GHz (+52 %, PASS) | 32.804MHz, 1.9849GHz (+67 %, PASS); spread not measured |
+| vco_range | covers:100M..1GHz | covers:100M..1GHz | 40.893MHz, 1.8342GHz (+59 %, PASS) | 27.703MHz, 1.4867GHz (+49 %, PASS); spread not measured | 37.567MHz, 1.4109GHz (+41 %, PASS) | 27.388MHz, 1.1663GHz (+17 %, PASS) **stale**; spread not measured | 47.743MHz, 2.4842GHz (+52 %, PASS) | 32.804MHz, 1.9849GHz (+67 %, PASS) **stale**; spread not measured |
 | reference | =50MHz | =50MHz | 50MHz (+0 %, PASS) | not measured | not measured | not measured | not measured | not measured |
-| power | <=4mW | <=4mW | 3.9403mW (+1 %, PASS) | not measured | not measured | not measured | not measured | not measured |
-| lock | <=5us | <=5us | 120ns (+98 %, PASS) | not measured | not measured | not measured | not measured | not measured |
-| spo | <=20ps | <=20ps | 13.76ps (+31 %, PASS) | not measured | not measured | not measured | not measured | not measured |
+| power | <=4mW | <=4mW | 3.9628mW (+1 %, PASS) | not measured | not measured | not measured | not measured | not measured |
+| lock | <=5us | <=5us | 100ns (+98 %, PASS) | not measured | not measured | not measured | not measured | not measured |
+| spo | <=20ps | <=20ps | 4.37ps (+78 %, PASS) | not measured | not measured | not measured | not measured | not measured |
 | mismatch | <=2% | <=2% | 669.46m% (+67 %, PASS) | not measured | 637.76m% (+68 %, PASS) | not measured | 762.42m% (+62 %, PASS) | not measured |
-| duty | 48..52% | 48..52% | 49.73%, 50.769% (+62 %, PASS) | 48.619%, 49.086% (+31 %, PASS); spread not measured | 49.706%, 51.599% (+20 %, PASS) | 48.803%, 49.176% (+40 %, PASS); spread not measured | 49.102%, 51.264% (+37 %, PASS) | 48.324%, 49.106% (+16 %, PASS); spread not measured |
+| duty | 48..52% | 48..52% | 49.07%, 50.931% (+53 %, PASS) | 48.553%, 49.059% (+28 %, PASS); spread not measured | 49.908%, 51.515% (+24 %, PASS) | 48.803%, 49.176% (+40 %, PASS) **stale**; spread not measured | 49.279%, 51.171% (+41 %, PASS) | 48.324%, 49.106% (+16 %, PASS) **stale**; spread not measured |
 | trim_cover | >=1 | >=1 | 1.1761 (+18 %, PASS) | not measured | 1.2188 (+22 %, PASS) | not measured | 1.2016 (+20 %, PASS) | not measured |
 
 ## Design rows (no requested figure: the limit's source is given in spec/spec.tcl)
@@ -29,14 +29,14 @@ not met, with its best figure, is listed by `make unmet`.
 | row | requested | limit | tt schematic | tt extracted | ss schematic | ss extracted | ff schematic | ff extracted |
 |---|---|---|---|---|---|---|---|---|
 | bias_startup | - | >=1 | 1 (+0 %, PASS) | not measured | 1 (+0 %, PASS) | not measured | 1 (+0 %, PASS) | not measured |
-| clk_duty | - | 48..52% | 50.469%, 52.052% (-3 %, FAIL) | 48.173%, 49.086% (+9 %, PASS); spread not measured | 50.456%, 56.94% (-247 %, FAIL) **stale** | 48.655%, 50.445% (+33 %, PASS); spread not measured | 50.576%, 51.825% (+9 %, PASS) **stale** | 47.692%, 49.106% (-15 %, FAIL); spread not measured |
-| clk_follows | - | 999m..1.001 | 1, 1 (+100 %, PASS) | 1, 1 (+100 %, PASS); spread not measured | 1, 1 (+100 %, PASS) **stale** | 1, 1 (+100 %, PASS); spread not measured | 1, 1 (+100 %, PASS) **stale** | 1, 1 (+100 %, PASS); spread not measured |
+| clk_duty | - | 48..52% | 50.469%, 52.052% (-3 %, FAIL) **stale** | 48.108%, 49.059% (+5 %, PASS); spread not measured | 50.456%, 56.94% (-247 %, FAIL) **stale** | 48.655%, 50.445% (+33 %, PASS) **stale**; spread not measured | 50.576%, 51.825% (+9 %, PASS) **stale** | 47.692%, 49.106% (-15 %, FAIL) **stale**; spread not measured |
+| clk_follows | - | 999m..1.001 | 1, 1 (+100 %, PASS) **stale** | 1, 1 (+100 %, PASS); spread not measured | 1, 1 (+100 %, PASS) **stale** | 1, 1 (+100 %, PASS) **stale**; spread not measured | 1, 1 (+100 %, PASS) **stale** | 1, 1 (+100 %, PASS) **stale**; spread not measured |
 | cp_code_current | - | 600m..1.4 | 986.57m, 980.45m, 977.62m, 975.88m, 974.65m, 973.72m, 972.97m, 972.34m, 971.79m, 971.3m, 970.85m, 970.42m, 970.02m, 969.63m, 969.24m, 965.06m, 954.86m, 950.69m, 948.42m, 947.01m, 946.05m, 945.34m, 944.8m, 944.35m, 943.97m, 943.62m, 943.28m, 942.95m, 942.61m, 942.24m (+86 %, PASS) | not measured | 1.0218, 1.0062, 1.0006, 997.72m, 995.88m, 994.54m, 993.48m, 992.57m, 991.72m, 990.91m, 990.07m, 989.18m, 988.19m, 987.06m, 985.74m, 1.0051, 984.43m, 976.78m, 972.73m, 970.17m, 968.36m, 966.94m, 965.71m, 964.56m, 963.38m, 962.06m, 960.5m, 958.54m, 955.98m, 952.57m (+88 %, PASS) | not measured | 1.065, 1.0566, 1.0522, 1.0493, 1.0473, 1.0457, 1.0444, 1.0433, 1.0424, 1.0416, 1.041, 1.0403, 1.0398, 1.0393, 1.0388, 1.0408, 1.0281, 1.0225, 1.0193, 1.0172, 1.0157, 1.0146, 1.0138, 1.0131, 1.0125, 1.012, 1.0116, 1.0112, 1.0109, 1.0106 (+84 %, PASS) | not measured |
 | cp_current | - | 9.6u..22.4uA | 15.557uA, 15.117uA (+86 %, PASS) | not measured | 15.881uA, 15.451uA (+91 %, PASS) | not measured | 16.694uA, 16.221uA (+89 %, PASS) | not measured |
 | cp_dac_monotonic | - | >=1 | 1 (+0 %, PASS) | not measured | 1 (+0 %, PASS) | not measured | 1 (+0 %, PASS) | not measured |
 | divider | - | >=1 | 1, 1 (+0 %, PASS) | not measured | 1, 1 (+0 %, PASS) | not measured | 1, 1 (+0 %, PASS) | not measured |
-| fb_follows | - | >=1 | 2 (+100 %, PASS) | 2 (+100 %, PASS); spread not measured | 2 (+100 %, PASS) **stale** | 2 (+100 %, PASS); spread not measured | 2 (+100 %, PASS) **stale** | 2 (+100 %, PASS); spread not measured |
-| lock_duty | - | 48..52% | 50.905% (+55 %, PASS) | not measured | not measured | not measured | not measured | not measured |
+| fb_follows | - | >=1 | 2 (+100 %, PASS) **stale** | 2 (+100 %, PASS); spread not measured | 2 (+100 %, PASS) **stale** | 2 (+100 %, PASS) **stale**; spread not measured | 2 (+100 %, PASS) **stale** | 2 (+100 %, PASS) **stale**; spread not measured |
+| lock_duty | - | 48..52% | 50.78% (+61 %, PASS) | not measured | not measured | not measured | not measured | not measured |
 | pfd_dead_zone | - | >=500m | 1.0419 (+108 %, PASS) | not measured | 749.5m (+50 %, PASS) | not measured | 1.044 (+109 %, PASS) | not measured |
 | pfd_transfer | - | <=20m | 875.5u (+96 %, PASS) | not measured | 1.3803m (+93 %, PASS) | not measured | 700.1u (+96 %, PASS) | not measured |
 | pull_in | - | >=1 | not measured (short form) | not measured | not measured | not measured | not measured | not measured |
@@ -45,7 +45,7 @@ not met, with its best figure, is listed by `make unmet`.
 | spo_mc | - | <=20ps | 55.01ps (-175 %, FAIL) | not measured | n/a | n/a | n/a | n/a |
 | vco_monotonic | - | >=1 | 1, 1 (+0 %, PASS) | not measured | 1, 1 (+0 %, PASS) | not measured | 1, 1 (+0 %, PASS) | not measured |
 | vco_oscillates | - | >=1 | 1 (+0 %, PASS) | not measured | 1 (+0 %, PASS) | not measured | 1 (+0 %, PASS) | not measured |
-| vco_power | - | <=4mW | 3.408mW (+15 %, PASS) | not measured | 2.786mW (+30 %, PASS) | not measured | 4.1004mW (-3 %, FAIL) | not measured |
+| vco_power | - | <=4mW | 3.4388mW (+14 %, PASS) | not measured | 2.8105mW (+30 %, PASS) | not measured | 4.1287mW (-3 %, FAIL) | not measured |
 | vco_startup | - | >=1 | 1 (+0 %, PASS) | not measured | 1 (+0 %, PASS) | not measured | 1 (+0 %, PASS) | not measured |
 | vic_linearity | - | 600m..1.6 | 334.65m, 1.3827 (-53 %, FAIL) | not measured | 414.01m, 1.2976 (-37 %, FAIL) | not measured | 145.98m, 1.6106 (-91 %, FAIL) | not measured |
 
@@ -62,7 +62,7 @@ unmet list (`make unmet`).
 |---|---|---|---|---|---|---|---|---|---|
 | vco_range | covers:100M..1GHz | 40.893MHz, 1.8342GHz (PASS) | 37.567MHz, 1.4109GHz (PASS) | 47.743MHz, 2.4842GHz (PASS) | 57.914MHz, 1.0908GHz (PASS) | fs_m40_lo | +9 % | 51/51 | 0 |
 | mismatch | <=2% | 669.46m% (PASS) | 637.76m% (PASS) | 762.42m% (PASS) | 183.5% (FAIL) | fs_m40_lo | -9075 % | 51/51 | 6 |
-| duty | 48..52% | least margin 50.769% (PASS) | least margin 51.599% (PASS) | least margin 51.264% (PASS) | not measured | - | - | 0/51 | 0 |
+| duty | 48..52% | least margin 50.931% (PASS) | least margin 51.515% (PASS) | least margin 51.171% (PASS) | not measured | - | - | 0/51 | 0 |
 | trim_cover | >=1 | 1.1761 (PASS) | 1.2188 (PASS) | 1.2016 (PASS) | 4.3754m (FAIL) | tt_m40_lo | -100 % | 51/51 | 13 |
 | bias_startup | >=1 | 1 (PASS) | 1 (PASS) | 1 (PASS) | 0 (FAIL) | tt_m40_lo | -100 % | 51/51 | 4 |
 | cp_code_current | 600m..1.4 | least margin 942.24m (PASS) | least margin 952.57m (PASS) | least margin 1.065 (PASS) | least margin 2.0674 (FAIL) | ff_125_hi | -167 % | 51/51 | 15 |
@@ -73,7 +73,7 @@ unmet list (`make unmet`).
 | pfd_transfer | <=20m | 875.5u (PASS) | 1.3803m (PASS) | 700.1u (PASS) | 950.3m (FAIL) | ff_125_hi | -4651 % | 51/51 | 2 |
 | vco_monotonic | >=1 | least margin 1 (PASS) | least margin 1 (PASS) | least margin 1 (PASS) | least margin 1 (PASS) | tt_m40_lo | +0 % | 51/51 | 0 |
 | vco_oscillates | >=1 | 1 (PASS) | 1 (PASS) | 1 (PASS) | 0 (FAIL) | tt_m40_lo | -100 % | 51/51 | 4 |
-| vco_power | <=4mW | 3.408mW (PASS) | 2.786mW (PASS) | 4.1004mW (FAIL) | not measured | - | - | 0/51 | 0 |
+| vco_power | <=4mW | 3.4388mW (PASS) | 2.8105mW (PASS) | 4.1287mW (FAIL) | not measured | - | - | 0/51 | 0 |
 | vco_startup | >=1 | 1 (PASS) | 1 (PASS) | 1 (PASS) | 1 (PASS) | tt_m40_lo | +0 % | 51/51 | 0 |
 | vic_linearity | 600m..1.6 | least margin 334.65m (FAIL) | least margin 414.01m (FAIL) | least margin 145.98m (FAIL) | least margin 96.616m (FAIL) | fs_m40_hi | -101 % | 51/51 | 50 |
 
@@ -88,7 +88,7 @@ Provenance of the matrix's committed results, per bench:
 | pfd | 51 | 0 | 0 | 2026-12-18T22:28:40Z .. 2026-12-18T22:30:32Z | 2f4a396f6ce7+dirty | 467 |
 | cp_deadzone | 51 | 0 | 0 | 2026-12-18T22:30:34Z .. 2026-12-18T22:33:03Z | 12f52e2674cd, 12f52e2674cd+dirty, 2f4a396f6ce7+dirty | 731 |
 | vco_startup | 51 | 0 | 0 | 2026-12-18T22:33:01Z .. 2026-12-18T22:35:48Z | 12f52e2674cd+dirty | 803 |
-| divider | 13 | 38 | 0 | 2026-12-18T22:36:12Z .. 2026-12-20T16:19:21Z | 12f52e2674cd+dirty, 285d87a0bad6, 808dfce94f91, 98ff1f14fee7, 9b401dfaa2a6, cce81b128c29, e5bbfd0c3ff7 | 6399 |
+| divider | 0 | 51 | 0 | 2026-12-18T22:36:12Z .. 2026-12-20T16:19:21Z | 12f52e2674cd+dirty, 285d87a0bad6, 808dfce94f91, 98ff1f14fee7, 9b401dfaa2a6, cce81b128c29, e5bbfd0c3ff7 | 6399 |
 | cp_mc | 51 | 0 | 0 | 2026-12-18T22:43:41Z .. 2026-12-18T22:51:01Z | 9b401dfaa2a6 | 2284 |
 | duty | 0 | 51 | 0 | 2026-12-18T22:52:10Z .. 2026-12-18T23:22:07Z | 9b401dfaa2a6, 9b401dfaa2a6+dirty, c389801733dc | 8473 |
 
@@ -96,71 +96,71 @@ Provenance of the matrix's committed results, per bench:
 
 | result | form | made (UTC) | commit | simulator | run time | state |
 |---|---|---|---|---|---|---|
-| `sky130/ff/extracted/divider.meas` | short | 2026-12-20T14:45:46Z | da2b03cf3290+dirty | ngspice-45 | 664 s | fresh |
-| `sky130/ff/extracted/pll_tuning.meas` | full | 2026-12-20T20:05:26Z | bbb5f0cbc835 | ngspice-45 | 3922 s | fresh |
+| `sky130/ff/extracted/divider.meas` | short | 2026-12-20T22:15:54Z | bcf5e9632ff6 | ngspice-45 | 401 s | fresh |
+| `sky130/ff/extracted/pll_tuning.meas` | full | 2026-12-20T20:05:26Z | bbb5f0cbc835 | ngspice-45 | 3922 s | stale |
 | `sky130/ff/schematic/bias.meas` | short | 2026-12-18T22:05:20Z | 2f4a396f6ce7+dirty | ngspice-45 | 1 s | fresh |
 | `sky130/ff/schematic/cp_deadzone.meas` | short | 2026-12-18T22:05:25Z | 2f4a396f6ce7+dirty | ngspice-45 | 12 s | fresh |
 | `sky130/ff/schematic/cp_iv.meas` | short | 2026-12-18T22:06:19Z | 2f4a396f6ce7+dirty | ngspice-45 | 83 s | fresh |
 | `sky130/ff/schematic/cp_mc.meas` | short | 2026-12-18T22:05:43Z | 2f4a396f6ce7+dirty | ngspice-45 | 46 s | fresh |
 | `sky130/ff/schematic/device_char.meas` | short | 2026-12-20T16:17:24Z | 285d87a0bad6+dirty | ngspice-45 | 1 s | fresh |
-| `sky130/ff/schematic/divider.meas` | short | 2026-12-20T14:33:09Z | da2b03cf3290+dirty | ngspice-45 | 89 s | fresh |
-| `sky130/ff/schematic/duty.meas` | short | 2026-12-20T16:30:02Z | 3b6c68e82995 | ngspice-45 | 414 s | fresh |
+| `sky130/ff/schematic/divider.meas` | short | 2026-12-20T21:44:00Z | 069f66365163 | ngspice-45 | 116 s | fresh |
+| `sky130/ff/schematic/duty.meas` | short | 2026-12-20T21:57:44Z | 8c57137b52e2 | ngspice-45 | 268 s | fresh |
 | `sky130/ff/schematic/inv_delay.meas` | short | 2026-12-20T16:17:25Z | 285d87a0bad6+dirty | ngspice-45 | 1 s | fresh |
 | `sky130/ff/schematic/pfd.meas` | short | 2026-12-18T22:05:13Z | 2f4a396f6ce7+dirty | ngspice-45 | 14 s | fresh |
-| `sky130/ff/schematic/pll_op.meas` | full | 2026-12-20T15:19:40Z | 76148ae42ac1 | ngspice-45 | 17 s | fresh |
+| `sky130/ff/schematic/pll_op.meas` | full | 2026-12-20T15:19:40Z | 76148ae42ac1 | ngspice-45 | 17 s | stale |
 | `sky130/ff/schematic/pll_tuning.meas` | full | 2026-12-20T09:24:44Z | bb5311ce43bf+dirty | ngspice-45 | 4364 s | stale |
 | `sky130/ff/schematic/spo_cb.meas` | short | 2026-12-18T22:05:56Z | 2f4a396f6ce7+dirty | ngspice-45 | 14 s | fresh |
 | `sky130/ff/schematic/vco_startup.meas` | short | 2026-12-18T22:05:42Z | 2f4a396f6ce7+dirty | ngspice-45 | 17 s | fresh |
-| `sky130/ff/schematic/vco_tuning.meas` | short | 2026-12-20T14:37:59Z | da2b03cf3290+dirty | ngspice-45 | 23 s | fresh |
+| `sky130/ff/schematic/vco_tuning.meas` | short | 2026-12-20T20:59:56Z | cf822d7efd8f | ngspice-45 | 28 s | fresh |
 | `sky130/ff/schematic/vic_iv.meas` | short | 2026-12-18T22:06:20Z | 2f4a396f6ce7+dirty | ngspice-45 | 1 s | fresh |
-| `sky130/ss/extracted/divider.meas` | short | 2026-12-20T14:34:41Z | da2b03cf3290+dirty | ngspice-45 | 358 s | fresh |
-| `sky130/ss/extracted/pll_tuning.meas` | full | 2026-12-20T19:54:43Z | 6b2b3654c414 | ngspice-45 | 3283 s | fresh |
+| `sky130/ss/extracted/divider.meas` | short | 2026-12-20T22:09:13Z | bcf5e9632ff6 | ngspice-45 | 247 s | fresh |
+| `sky130/ss/extracted/pll_tuning.meas` | full | 2026-12-20T19:54:43Z | 6b2b3654c414 | ngspice-45 | 3283 s | stale |
 | `sky130/ss/schematic/bias.meas` | short | 2026-12-18T22:04:44Z | 2f4a396f6ce7+dirty | ngspice-45 | 1 s | fresh |
 | `sky130/ss/schematic/cp_deadzone.meas` | short | 2026-12-18T22:04:57Z | 2f4a396f6ce7+dirty | ngspice-45 | 13 s | fresh |
 | `sky130/ss/schematic/cp_iv.meas` | short | 2026-12-18T22:04:45Z | 2f4a396f6ce7+dirty | ngspice-45 | 20 s | fresh |
 | `sky130/ss/schematic/cp_mc.meas` | short | 2026-12-18T22:04:59Z | 2f4a396f6ce7+dirty | ngspice-45 | 28 s | fresh |
 | `sky130/ss/schematic/device_char.meas` | short | 2026-12-20T16:17:22Z | 285d87a0bad6+dirty | ngspice-45 | 0 s | fresh |
-| `sky130/ss/schematic/divider.meas` | short | 2026-12-20T14:31:06Z | da2b03cf3290+dirty | ngspice-45 | 60 s | fresh |
-| `sky130/ss/schematic/duty.meas` | short | 2026-12-20T16:27:53Z | 3b6c68e82995 | ngspice-45 | 286 s | fresh |
+| `sky130/ss/schematic/divider.meas` | short | 2026-12-20T21:42:04Z | 069f66365163 | ngspice-45 | 69 s | fresh |
+| `sky130/ss/schematic/duty.meas` | short | 2026-12-20T21:53:16Z | 10618210c4db | ngspice-45 | 229 s | fresh |
 | `sky130/ss/schematic/inv_delay.meas` | short | 2026-12-20T16:17:23Z | 285d87a0bad6+dirty | ngspice-45 | 1 s | fresh |
 | `sky130/ss/schematic/pfd.meas` | short | 2026-12-18T22:04:44Z | 2f4a396f6ce7+dirty | ngspice-45 | 12 s | fresh |
-| `sky130/ss/schematic/pll_op.meas` | full | 2026-12-20T14:55:22Z | 76148ae42ac1 | ngspice-45 | 27 s | fresh |
+| `sky130/ss/schematic/pll_op.meas` | full | 2026-12-20T14:55:22Z | 76148ae42ac1 | ngspice-45 | 27 s | stale |
 | `sky130/ss/schematic/pll_tuning.meas` | full | 2026-12-20T08:13:37Z | 04f4238f4165+dirty | ngspice-45 | 1430 s | stale |
 | `sky130/ss/schematic/spo_cb.meas` | short | 2026-12-18T22:06:22Z | 2f4a396f6ce7+dirty | ngspice-45 | 9 s | fresh |
 | `sky130/ss/schematic/vco_startup.meas` | short | 2026-12-18T22:04:54Z | 2f4a396f6ce7+dirty | ngspice-45 | 9 s | fresh |
-| `sky130/ss/schematic/vco_tuning.meas` | short | 2026-12-20T14:31:26Z | da2b03cf3290+dirty | ngspice-45 | 11 s | fresh |
+| `sky130/ss/schematic/vco_tuning.meas` | short | 2026-12-20T20:59:41Z | cf822d7efd8f | ngspice-45 | 13 s | fresh |
 | `sky130/ss/schematic/vic_iv.meas` | short | 2026-12-18T22:06:13Z | 2f4a396f6ce7+dirty | ngspice-45 | 1 s | fresh |
-| `sky130/tt/extracted/cell_cp_unit.meas` | short | 2026-12-20T15:50:03Z | 285d87a0bad6 | ngspice-45 | 233 s | fresh |
-| `sky130/tt/extracted/cell_delay_stage.meas` | short | 2026-12-20T15:45:52Z | 285d87a0bad6 | ngspice-45 | 32 s | fresh |
-| `sky130/tt/extracted/cell_dff.meas` | short | 2026-12-20T15:46:01Z | 285d87a0bad6 | ngspice-45 | 5 s | fresh |
-| `sky130/tt/extracted/divider.meas` | short | 2026-12-20T14:28:42Z | da2b03cf3290+dirty | ngspice-45 | 381 s | fresh |
-| `sky130/tt/extracted/inv_delay.meas` | short | 2026-12-20T16:18:35Z | 285d87a0bad6+dirty | ngspice-45 | 1 s | fresh |
-| `sky130/tt/extracted/pll_tuning.meas` | full | 2026-12-20T17:39:45Z | f04803567243 | ngspice-45 | 3742 s | fresh |
+| `sky130/tt/extracted/cell_cp_unit.meas` | short | 2026-12-20T21:39:26Z | cf822d7efd8f | ngspice-45 | 5 s | fresh |
+| `sky130/tt/extracted/cell_delay_stage.meas` | short | 2026-12-20T21:39:14Z | cf822d7efd8f | ngspice-45 | 18 s | fresh |
+| `sky130/tt/extracted/cell_dff.meas` | short | 2026-12-20T21:39:18Z | cf822d7efd8f | ngspice-45 | 2 s | fresh |
+| `sky130/tt/extracted/divider.meas` | short | 2026-12-20T22:05:06Z | 8c57137b52e2 | ngspice-45 | 409 s | fresh |
+| `sky130/tt/extracted/inv_delay.meas` | short | 2026-12-20T21:39:39Z | cf822d7efd8f+dirty | ngspice-45 | 1 s | fresh |
+| `sky130/tt/extracted/pll_tuning.meas` | full | 2026-12-20T21:57:41Z | 8c57137b52e2 | ngspice-45 | 3371 s | fresh |
 | `sky130/tt/schematic/bias.meas` | short | 2026-12-18T22:03:58Z | 2f4a396f6ce7+dirty | ngspice-45 | 0 s | fresh |
-| `sky130/tt/schematic/cell_cp_unit.meas` | short | 2026-12-20T15:46:08Z | 285d87a0bad6 | ngspice-45 | 6 s | fresh |
-| `sky130/tt/schematic/cell_delay_stage.meas` | short | 2026-12-20T15:45:18Z | 285d87a0bad6 | ngspice-45 | 39 s | fresh |
-| `sky130/tt/schematic/cell_dff.meas` | short | 2026-12-20T15:45:55Z | 285d87a0bad6 | ngspice-45 | 3 s | fresh |
+| `sky130/tt/schematic/cell_cp_unit.meas` | short | 2026-12-20T21:39:20Z | cf822d7efd8f | ngspice-45 | 3 s | fresh |
+| `sky130/tt/schematic/cell_delay_stage.meas` | short | 2026-12-20T21:38:56Z | cf822d7efd8f | ngspice-45 | 11 s | fresh |
+| `sky130/tt/schematic/cell_dff.meas` | short | 2026-12-20T21:39:15Z | cf822d7efd8f | ngspice-45 | 1 s | fresh |
 | `sky130/tt/schematic/cp_deadzone.meas` | short | 2026-12-18T22:04:13Z | 2f4a396f6ce7+dirty | ngspice-45 | 16 s | fresh |
 | `sky130/tt/schematic/cp_iv.meas` | short | 2026-12-18T22:04:31Z | 2f4a396f6ce7+dirty | ngspice-45 | 34 s | fresh |
-| `sky130/tt/schematic/cp_mc.meas` | short | 2026-12-18T22:04:20Z | 2f4a396f6ce7+dirty | ngspice-45 | 23 s | fresh |
+| `sky130/tt/schematic/cp_mc.meas` | short | 2026-12-20T21:00:10Z | cf822d7efd8f | ngspice-45 | 29 s | fresh |
 | `sky130/tt/schematic/device_char.meas` | short | 2026-12-20T16:17:20Z | 285d87a0bad6+dirty | ngspice-45 | 1 s | fresh |
-| `sky130/tt/schematic/divider.meas` | short | 2026-12-20T14:29:58Z | da2b03cf3290+dirty | ngspice-45 | 88 s | fresh |
-| `sky130/tt/schematic/duty.meas` | short | 2026-12-20T16:28:39Z | 3b6c68e82995 | ngspice-45 | 331 s | fresh |
-| `sky130/tt/schematic/inv_delay.meas` | short | 2026-12-20T16:18:33Z | 285d87a0bad6+dirty | ngspice-45 | 1 s | fresh |
+| `sky130/tt/schematic/divider.meas` | short | 2026-12-20T21:40:54Z | 069f66365163 | ngspice-45 | 75 s | fresh |
+| `sky130/tt/schematic/duty.meas` | short | 2026-12-20T21:49:26Z | 10618210c4db | ngspice-45 | 326 s | fresh |
+| `sky130/tt/schematic/inv_delay.meas` | short | 2026-12-20T21:39:27Z | cf822d7efd8f+dirty | ngspice-45 | 1 s | fresh |
 | `sky130/tt/schematic/pfd.meas` | short | 2026-12-18T22:04:13Z | 2f4a396f6ce7+dirty | ngspice-45 | 16 s | fresh |
-| `sky130/tt/schematic/pll_lock.meas` | short | 2026-12-20T17:07:21Z | d68c6f8f4bba | ngspice-45 | 1776 s | fresh |
+| `sky130/tt/schematic/pll_lock.meas` | short | 2026-12-20T21:43:56Z | 069f66365163 | ngspice-45 | 977 s | fresh |
 | `sky130/tt/schematic/pll_mc.meas` | short | 2026-12-20T15:58:21Z | cce81b128c29 | ngspice-45 | 1168 s | fresh |
-| `sky130/tt/schematic/pll_op.meas` | full | 2026-12-20T16:37:57Z | d68c6f8f4bba | ngspice-45 | 35 s | fresh |
-| `sky130/tt/schematic/pll_tuning.meas` | full | 2026-12-20T17:08:12Z | d68c6f8f4bba | ngspice-45 | 1815 s | fresh |
-| `sky130/tt/schematic/spo_cb.meas` | short | 2026-12-18T22:04:32Z | 2f4a396f6ce7+dirty | ngspice-45 | 11 s | fresh |
+| `sky130/tt/schematic/pll_op.meas` | full | 2026-12-20T16:37:57Z | d68c6f8f4bba | ngspice-45 | 35 s | stale |
+| `sky130/tt/schematic/pll_tuning.meas` | full | 2026-12-20T17:08:12Z | d68c6f8f4bba | ngspice-45 | 1815 s | stale |
+| `sky130/tt/schematic/spo_cb.meas` | short | 2026-12-20T21:00:03Z | cf822d7efd8f | ngspice-45 | 18 s | fresh |
 | `sky130/tt/schematic/vco_startup.meas` | short | 2026-12-18T22:04:24Z | 2f4a396f6ce7+dirty | ngspice-45 | 13 s | fresh |
-| `sky130/tt/schematic/vco_tuning.meas` | short | 2026-12-20T16:37:45Z | d68c6f8f4bba | ngspice-45 | 22 s | fresh |
+| `sky130/tt/schematic/vco_tuning.meas` | short | 2026-12-20T20:59:44Z | cf822d7efd8f | ngspice-45 | 17 s | fresh |
 | `sky130/tt/schematic/vic_iv.meas` | short | 2026-12-18T22:06:12Z | 2f4a396f6ce7+dirty | ngspice-45 | 1 s | fresh |
-| `sky130/faults/dly_short.fault` (caught) | short | 2026-12-18T23:24:21Z | c389801733dc+dirty | ngspice-45 | - | fresh |
-| `sky130/faults/dn_half.fault` (caught) | short | 2026-12-18T23:24:13Z | c389801733dc+dirty | ngspice-45 | - | fresh |
-| `sky130/faults/dn_half_cb.fault` (caught) | short | 2026-12-18T23:48:25Z | bb6956b96456+dirty | ngspice-45 | - | fresh |
-| `sky130/faults/dn_half_loop.fault` (caught) | short | 2026-12-20T19:27:34Z | c53e57145344 | ngspice-45 | - | fresh |
-| `sky130/faults/r1_open.fault` (caught) | short | 2026-12-20T19:23:53Z | c53e57145344 | ngspice-45 | - | fresh |
+| `sky130/faults/dly_short.fault` (caught) | short | 2026-12-20T21:58:07Z | 8c57137b52e2 | ngspice-45 | - | fresh |
+| `sky130/faults/dn_half.fault` (caught) | short | 2026-12-20T21:57:35Z | 8c57137b52e2 | ngspice-45 | - | fresh |
+| `sky130/faults/dn_half_cb.fault` (caught) | short | 2026-12-20T21:57:55Z | 8c57137b52e2 | ngspice-45 | - | fresh |
+| `sky130/faults/dn_half_loop.fault` (MISSED) | short | 2026-12-20T22:17:14Z | bcf5e9632ff6 | ngspice-45 | - | fresh |
+| `sky130/faults/r1_open.fault` (caught) | short | 2026-12-20T22:13:03Z | bcf5e9632ff6 | ngspice-45 | - | fresh |
 
 ## Every measured figure (schematic view)
 
@@ -518,43 +518,43 @@ Provenance of the matrix's committed results, per bench:
 |---|---|---|---|
 | div_fb_ok | 1 | 1 | 1 |
 | div_fin | 1.2G | 1.2G | 1.2G |
-| r_fb_1 | 1.9992 | 2.0038 | 2.0001 |
-| r_fb_10 | 20 | 20 | 20.001 |
-| r_fb_2 | 3.9998 | 3.9991 | 4 |
-| r_fb_3 | 6 | 6.0004 | 6.0038 |
+| r_fb_1 | 2.002 | 1.9996 | 2.0005 |
+| r_fb_10 | 20 | 20 | 20 |
+| r_fb_2 | 4.0001 | 4 | 4.0004 |
+| r_fb_3 | 6 | 6.0031 | 6 |
 | r_fb_4 | 8 | 8 | 8 |
-| r_fb_5 | 10 | 9.9999 | 9.997 |
-| r_fb_6 | 12 | 12 | 11.996 |
-| r_fb_7 | 14 | 14.001 | 13.997 |
-| r_fb_8 | 16 | 15.999 | 15.999 |
-| r_fb_9 | 18 | 18.001 | 17.998 |
+| r_fb_5 | 10 | 10 | 10 |
+| r_fb_6 | 11.999 | 12 | 12 |
+| r_fb_7 | 14 | 14 | 14 |
+| r_fb_8 | 16 | 16 | 16 |
+| r_fb_9 | 18 | 18 | 17.996 |
 
 ### duty
 
 | figure | tt | ss | ff |
 |---|---|---|---|
 | div_out_ok | 1 | 1 | 1 |
-| duty_div1 | 49.89 | 49.706 | 51.264 |
-| duty_div16 | 49.9 | 50.096 | 49.922 |
-| duty_div2 | 49.78 | 51.361 | 49.102 |
-| duty_div32 | 49.918 | 49.924 | 49.935 |
-| duty_div4 | 49.73 | 50.314 | 49.59 |
-| duty_div8 | 49.912 | 50.337 | 49.847 |
-| duty_max | 50.769 | 51.599 | 51.264 |
-| duty_min | 49.73 | 49.706 | 49.102 |
-| duty_q_100m | 50.49 | 50.48 | 50.589 |
-| duty_q_1g | 50.769 | 51.599 | 51.011 |
-| duty_q_500m | 50.584 | 50.718 | 50.479 |
-| f_q_100m | 74.862M | 87.719M | 58.439M |
-| f_q_1g | 1.0025G | 1.0131G | 1.0026G |
-| f_q_500m | 497.47M | 491.36M | 468.92M |
-| p_vco_path | 3.408m | 2.786m | 4.1004m |
-| r_out_1 | 1.0053 | 1.0005 | 1.0017 |
-| r_out_16 | 15.982 | 15.989 | 16.011 |
-| r_out_2 | 2.0054 | 2.0003 | 1.9966 |
-| r_out_32 | 32.03 | 32.021 | 32.022 |
-| r_out_4 | 3.9919 | 3.9888 | 4.0019 |
-| r_out_8 | 8.0132 | 8.0068 | 8.0105 |
+| duty_div1 | 50.931 | 50.99 | 51.171 |
+| duty_div16 | 49.884 | 50.079 | 49.867 |
+| duty_div2 | 49.07 | 50.87 | 49.279 |
+| duty_div32 | 49.936 | 49.908 | 49.923 |
+| duty_div4 | 50.044 | 50.833 | 49.675 |
+| duty_div8 | 50.011 | 50.007 | 49.896 |
+| duty_max | 50.931 | 51.515 | 51.171 |
+| duty_min | 49.07 | 49.908 | 49.279 |
+| duty_q_100m | 50.487 | 50.472 | 50.587 |
+| duty_q_1g | 50.872 | 51.515 | 50.864 |
+| duty_q_500m | 50.546 | 50.76 | 50.426 |
+| f_q_100m | 74.862M | 87.716M | 58.439M |
+| f_q_1g | 1.0038G | 1.0146G | 1.0026G |
+| f_q_500m | 497.39M | 489.72M | 467.73M |
+| p_vco_path | 3.4388m | 2.8105m | 4.1287m |
+| r_out_1 | 997.14m | 997.57m | 1.001 |
+| r_out_16 | 16.01 | 16 | 16.015 |
+| r_out_2 | 1.9947 | 2.0028 | 2.0037 |
+| r_out_32 | 31.983 | 32.006 | 31.95 |
+| r_out_4 | 4.0097 | 4.0129 | 4.0066 |
+| r_out_8 | 8.0011 | 7.9887 | 7.9982 |
 
 ### inv_delay
 
@@ -593,13 +593,13 @@ Provenance of the matrix's committed results, per bench:
 
 | figure | tt | ss | ff |
 |---|---|---|---|
-| duty_clk | 50.905 | - | - |
-| f_pre1_n20 | 1.0522G | - | - |
-| f_pre2_n20 | 997.99M | - | - |
-| f_pre3_n20 | 1.0001G | - | - |
-| fb_mean | 50.003M | - | - |
+| duty_clk | 50.78 | - | - |
+| f_pre1_n20 | 1.0514G | - | - |
+| f_pre2_n20 | 1.0003G | - | - |
+| f_pre3_n20 | 999.99M | - | - |
+| fb_mean | 50.002M | - | - |
 | fref_lock | 50M | - | - |
-| fref_n20 | 49.999M | - | - |
+| fref_n20 | 50M | - | - |
 | locked_n20 | 1 | - | - |
 | mm_after | -247.37m | - | - |
 | mm_code0 | 7.2765 | - | - |
@@ -610,17 +610,17 @@ Provenance of the matrix's committed results, per bench:
 | mm_code5 | -247.37m | - | - |
 | mm_code6 | -1.6879 | - | - |
 | mm_code7 | -3.1038 | - | - |
-| p_total | 3.9403m | - | - |
+| p_total | 3.9628m | - | - |
 | slips_n20 | 0 | - | - |
-| spo_abs_trim | 13.76p | - | - |
-| spo_drift_n20 | 1.12p | - | - |
-| spo_n20 | -13.76p | - | - |
-| t_lock_max | 120n | - | - |
-| t_lock_n20 | 120n | - | - |
+| spo_abs_trim | 4.37p | - | - |
+| spo_drift_n20 | -500f | - | - |
+| spo_n20 | -4.37p | - | - |
+| t_lock_max | 100n | - | - |
+| t_lock_n20 | 100n | - | - |
 | trim_code | 5 | - | - |
-| vctl_n20 | 950.97m | - | - |
+| vctl_n20 | 950.69m | - | - |
 | vdd | 1.8 | - | - |
-| vpre_n20 | 950.47m | - | - |
+| vpre_n20 | 950.05m | - | - |
 
 ### pll_mc
 
