@@ -315,6 +315,7 @@ with an empty HOME, `JOBS=2`), on that shared machine, whose image lacked gnuplo
 | 7fa52b5 (issue 26) | not recorded (the CI service's run at commit 7fa52b5) | not recorded | passed | 2994 | not recorded |
 | 60b3da3 (issues 14 and 26) | 2 (`taskset -c 0,1`) | nothing heavy (the other six cores idle) | 31 passed, 0 failed | 3185 (3307 with the clone's set-up) | 6275 |
 | b181789 (issue 35) | 2 (`taskset -c 0,1`) | issue 35's simulations (extracted tuning, closed-loop faults) on the other six cores | 34 passed, 1 failed (unmet-list: the committed R1-open fault result stale, re-run at 586cf28) | 3915 (4070 with the clone's set-up) | 7682 |
+| 2f8a9e5 (issue 35: divider out of CI, 24 PVT points) | 2 (`taskset -c 0,1`) | the re-runs of the divider's clock-input change (eight ngspice threads, `make pex-tuning`, `pex-spread`) on the other six cores | 35 passed, 0 failed | 3989 (4132 with the clone's set-up) | 7791 |
 | 86d1193 (docs only after 60b3da3) | 2 (`taskset -c 0,1`) | nothing heavy | layout-sky130 FAILED on `pex_tuning case sky130 same_points` (the short form's top duty 47.7727 % against the committed full form's 48.1274 %: 7.4e-3, tolerance 5e-3): Magic's extraction of the PLL is not repeatable build to build (same elements, other order and node numbers), see porting.md | - | - |
 
 The run at efa066d is no measure of the budget: its CPU time per test was 1.5x the same tests'
@@ -337,8 +338,12 @@ cores busy with simulations): past the budget. The largest parts: layout-sg13g2 
 (the extracted tuning 945 s of it), layout-sky130 1568 s (593 s), the PVT matrix's VCO ends
 form 728 s and 395 s over 51 points, the duty bench at tt 445 s and 278 s, the divider bench at
 tt 208 s and 142 s. The divider bench left CI and the matrix's CI points became 24 of 51
-(about 1000 s of CPU less, expected near 3400 s on the same cores); the run that measures it is
-the next row of the table.
+(about 1000 s of CPU less, expected near 3400 s on the same cores). The run at 2f8a9e5 that
+was to measure it had eight simulation threads on the other six cores all along and took more
+CPU per test than the run at b181789 (layout-sg13g2 2912 s against 2706 s, frontend-sky130 447 s
+against 373 s), 3989 s in all: no measure of the budget. The project's CI ran b181789 in 3502 s
+(its core count and load are not reported); less about 1000 s of CPU on two cores, that run
+would end near 3000 s. Not measured on quiet cores.
 Alone on two cores the run took 41 minutes at 5c88ec6: inside the budget. With the machine's
 eight cores busy the same work cost 1.7x the CPU time (commit 5c88ec6, the SKY130 ff duty
 transient: 293 s alone, 958 s with the machine full), so CI runs side by side on one host
