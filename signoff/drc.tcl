@@ -5,7 +5,10 @@
 # Usage: tclsh signoff/drc.tcl <kit> <cell> [-deck full|density [-tile <top>]] [-klayout deck|<gallery>] [-magic 0]
 #   -deck full: the finished tile: every deck of kit(drc,full) (density included) on
 #   build/<kit>/layout/<top>.gds, <top> = <cell>_filled (signoff/fill.tcl) unless -tile gives
-#   another; Magic's count is of <cell> (the fill cell is a read-only GDS cell).
+#   another; Magic's count is of <cell> (the fill cell is a read-only GDS cell). The default
+#   tile must have been made from the delivered <cell>.gds as it is now: its record
+#   <cell>_filled.src (signoff/fill.tcl) missing or naming another GDS fails (a tile given by
+#   -tile, a planted copy, is checked as given).
 #   -deck density: the density deck alone (kit(drc,density)), same tile.
 #   -klayout <gallery>: the KLayout count is not run here but taken from the one deck run on
 #   a gallery of cells (signoff/gallery.tcl, build/<kit>/signoff/<gallery>.res): the items
@@ -34,6 +37,15 @@ file delete -force $run
 file mkdir $run
 if {$full} {
     set top $opt(-tile)
+    if {$top eq "${cell}_filled"} {
+        set srcrec [file join $::so_laydir ${cell}_filled.src]
+        set cellgds [file join $::so_laydir $cell.gds]
+        if {![file exists $srcrec]} { so_die "no record $srcrec of the GDS the tile ${cell}_filled was made from: run signoff/fill.tcl $::so_kit $cell" }
+        set fh [open $srcrec]; set rec [string trim [read $fh]]; close $fh
+        if {![regexp {^gds ([0-9a-f]{64})$} $rec -> made]} { so_die "record $srcrec unreadable: '$rec'" }
+        if {[catch {exec sha256sum $cellgds} h]} { so_die "sha256 of $cellgds: $h" }
+        if {[lindex $h 0] ne $made} { so_die "the tile ${cell}_filled was made from another $cell.gds (its record $srcrec: sha256 [string range $made 0 11]..., the GDS now [string range [lindex $h 0] 0 11]...): run signoff/fill.tcl $::so_kit $cell" }
+    }
     set cmds [so_kitval drc,$opt(-deck)]
     set decks [so_kitval drc,decks,$opt(-deck)]
 } else {

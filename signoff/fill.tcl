@@ -16,7 +16,8 @@
 # refuses or whose top cell is empty (so_gds_probe), one that does not place the cell (and,
 # with a style, the fill cell) or whose fill cell is empty.
 # Usage: tclsh signoff/fill.tcl <kit> <cell>
-# Output: build/<kit>/layout/<cell>_filled.gds (and <cell>_fill.gds), the line
+# Output: build/<kit>/layout/<cell>_filled.gds (and <cell>_fill.gds; <cell>_filled.src, the
+# sha256 of the delivered GDS it was made from, which signoff/drc.tcl checks), the line
 #   FILL <kit> <cell> <style|none> -> build/<kit>/layout/<cell>_filled.gds
 source [file join [file dirname [file normalize [info script]]] lib.tcl]
 source [file join [file dirname [file normalize [info script]]] gds.tcl]
@@ -31,7 +32,9 @@ file mkdir $run
 set cellgds [file join $::so_laydir $cell.gds]
 set fillgds [file join $::so_laydir ${cell}_fill.gds]
 set outgds [file join $::so_laydir ${cell}_filled.gds]
-foreach f [list $fillgds $outgds] { file delete $f }
+# the tile's record of the delivered GDS it was made from (written last, below)
+set srcrec [file join $::so_laydir ${cell}_filled.src]
+foreach f [list $fillgds $outgds $srcrec] { file delete $f }
 # the delivered GDS, as KLayout reads it (refused, top cell missing or empty: fails) and whole
 set dprobe [so_gds_probe $cellgds $cell $run]
 if {[catch {gds::read $cellgds} lib]} { so_die "delivered GDS refused: $lib" }
@@ -102,5 +105,9 @@ foreach c $want {
     if {![dict exists $kids $c]} { so_die "$outgds: ${cell}_filled does not place $c (it places: [expr {[dict size $kids] ? [dict keys $kids] : {nothing}}])" }
     if {[dict get $kids $c] eq "empty"} { so_die "$outgds: $c in ${cell}_filled is empty[expr {$c eq "${cell}_fill" ? " (style $style drew no fill)" : {}}]" }
 }
+# the record: the delivered GDS's sha256, so that signoff/drc.tcl -deck full|density refuses a
+# tile made from another (an old tile left beside a new or emptied GDS was checked as found)
+if {[catch {exec sha256sum $cellgds} h]} { so_die "sha256 of $cellgds: $h" }
+set fh [open $srcrec w]; puts $fh "gds [lindex $h 0]"; close $fh
 set dt [expr {([clock milliseconds] - $t0) / 1000.0}]
 puts "FILL $kitname $cell [expr {$style eq {} ? {none} : $style}] -> $outgds (delivered $cell.gds[expr {$style eq {} ? {} : { + fill}}]: [dict get $probe cells] cells, [dict get $probe shapes] shapes; ${dt}s)"

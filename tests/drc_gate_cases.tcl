@@ -35,6 +35,10 @@
 #   cut_fill, cut_drc, cut_gallery
 #                  6: the delivered GDS cut to 99 %: the fill of the whole-PLL sign-off (the step
 #                     that reads the delivered pll.gds with KLayout), a cell's DRC, the gallery
+#   tile_norecord, tile_record_garbled, tile_stale_full, tile_stale_density
+#                  7: the filled tile's record of its delivered GDS (signoff/fill.tcl) removed or
+#                     garbled, and the delivered GDS changed after the fill: -deck full|density
+#                     refuse the tile left from before
 # Controls (must pass): ctl_main (main deck, every copy, on the good cell copy), ctl_full and
 # ctl_density (both decks on the filled copy of the whole PLL), ctl_fill (fill of that copy),
 # ctl_gallery (gallery of good copies and the cell's count from it), ctl_mim (the same MIM
@@ -299,5 +303,19 @@ run no_top $good [concat $drc dgc_notop] 1 {top cell dgc_notop not found in \S+}
 run cut_fill $good [list tclsh signoff/fill.tcl $kitname dgc_pllcut] 1 {KLayout refuses \S+dgc_pllcut\.gds: .*[Ee]nd-of-file}
 run cut_drc $good [concat $drc dgc_invcut] 1 {KLayout refuses \S+dgc_invcut\.gds: }
 run cut_gallery $good [list tclsh signoff/gallery.tcl $kitname -name dgc_gal inv dgc_invcut] 1 {cannot read \S+dgc_invcut\.gds: .*cut short}
+
+# ---- 7: the filled tile as found (issue 37): its record of the delivered GDS removed or garbled,
+# or the delivered GDS changed since the fill (emptied, the old tile left): the full and the
+# density decks refuse the tile (last: dgc_pll is emptied here)
+set srcf [file join $lay dgc_pll_filled.src]
+file copy -force $srcf $srcf.keep
+file delete $srcf
+run tile_norecord $good [concat $drc dgc_pll -deck full -magic 0] 1 {no record \S+dgc_pll_filled\.src }
+set fh [open $srcf w]; puts $fh "gds zz"; close $fh
+run tile_record_garbled $good [concat $drc dgc_pll -deck density -magic 0] 1 {record \S+dgc_pll_filled\.src unreadable}
+file copy -force $srcf.keep $srcf
+copycell pll dgc_pll gds
+run tile_stale_full $good [concat $drc dgc_pll -deck full -magic 0] 1 {tile dgc_pll_filled was made from another dgc_pll\.gds}
+run tile_stale_density $good [concat $drc dgc_pll -deck density -magic 0] 1 {tile dgc_pll_filled was made from another dgc_pll\.gds}
 
 finish
