@@ -81,17 +81,20 @@ foreach {k c} {sky130 tt sky130 ss sky130 ff sg13g2 tt sg13g2 ss sg13g2 ff} {
         expect $k $c schematic $r -why "the schematic full-form tuning bench not re-run at this corner since the feedback divider, the bench's node shunts and the dividers' clock inputs changed (issue 35)"
     }
 }
-# ---- stale: the SG13G2 ss and ff closed loops (results/sg13g2/<corner>/schematic/pll_lock.meas),
-# made before the dividers' 2x clock inputs (commit cf822d7); their re-runs had not ended when
-# this list was written. Last measured: ss did not lock at N = 20 in the short form's window
-# (commit 3b6c68e: locked_n20 0, no cycle slip, the feedback's mean 50.31 MHz; not analysed);
-# ff locked in 460 ns, SPO 2.8 ps, 2.988 mW.
-foreach c {ss ff} {
-    foreach r {supply reference power lock spo lock_duty} {
-        expect sg13g2 $c schematic $r -why "the closed loop not re-run at this corner since the dividers' clock inputs changed (issue 35, commit cf822d7)"
-    }
+# ---- measured and failing: the SG13G2 ss closed loop at N = 20 does not lock in the short form's
+# window, before and after the dividers' 2x clock inputs (results/sg13g2/ss/schematic/pll_lock.meas:
+# commit 3b6c68e locked_n20 0, the feedback's mean 50.31 MHz; after cf822d7 locked_n20 0, 50.15
+# MHz; no cycle slip; the pre-bias passes end at 1.016 GHz). Not analysed yet; no attempt.
+foreach r {reference power lock spo lock_duty} {
+    expect sg13g2 ss schematic $r -best none
 }
-expect sg13g2 - bench short_lock -why "the SG13G2 ss/ff closed loops not re-run since commit cf822d7 (issue 35)"
+# ---- stale: the SG13G2 ff closed loop (results/sg13g2/ff/schematic/pll_lock.meas), made before
+# the dividers' 2x clock inputs (commit cf822d7); its re-run had not ended when this list was
+# written. Last measured: locked in 460 ns, SPO 2.8 ps, 2.988 mW.
+foreach r {supply reference power lock spo lock_duty} {
+    expect sg13g2 ff schematic $r -why "the closed loop not re-run at this corner since the dividers' clock inputs changed (issue 35, commit cf822d7)"
+}
+expect sg13g2 - bench short_lock -why "the SG13G2 ss closed loop does not lock in the window, the ff one not re-run since commit cf822d7 (issue 35)"
 
 # ---- the extracted SG13G2 PLL's feedback divider stopped below the VCO's top (tt: no edge at the
 # rail, 1.78 GHz; ss: none from 1.067 GHz up), because the corrector's clock at the top of the range
@@ -172,10 +175,12 @@ expect sg13g2 ff schematic vic_linearity -best 450.25m,1.2839
 # charge-balance and Monte Carlo cases are caught with passing controls on both kits. The loop
 # case (results/<kit>/faults/dn_half_loop.fault, bench/faults/run.tcl <kit> dn_half_loop at
 # c53e571): SKY130 caught (its intact loop passes the spo row at tt, 13.76 ps); SG13G2 not,
-# because its intact loop fails the spo row at tt (30.77 ps, the entry above), so that case has
-# no passing control.
+# because its intact loop then failed the spo row at tt (30.77 ps), so that case had no passing
+# control.
+# SG13G2 after the dividers' 2x clock inputs (commit cf822d7): the intact loop passes (16.53 ps),
+# and the loop with the halved DN unit did not lock in the window, as on SKY130 below.
 expect sg13g2 - fault cp_dn_half -best 2/3-caught(dn_half_loop:failing) \
-    -why "the intact loop fails the spo row at tt (issue 17), so the halved DN unit's loop case has no passing control"
+    -why "the halved DN unit's loop did not lock in the short form's window: no SPO figure for the case to match (issue 35's re-run)"
 # SKY130 after the dividers' 2x clock inputs (commit cf822d7, results/sky130/faults/
 # dn_half_loop.fault): the intact loop passes (SPO 4.37 ps), but the loop with the halved DN unit
 # (mismatch 44.9 % after trim) did not lock in the short form's 0.7 us window, so the bench wrote

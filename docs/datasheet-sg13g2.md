@@ -14,12 +14,12 @@ not met, with its best figure, is listed by `make unmet`.
 
 | row | requested | limit | tt schematic | tt extracted | ss schematic | ss extracted | ff schematic | ff extracted |
 |---|---|---|---|---|---|---|---|---|
-| supply | =1.2V | 1.08..1.32V | 1.2V (+100 %, PASS) | not measured | 1.08V (+0 %, PASS) **stale** | not measured | 1.32V (+0 %, PASS) **stale** | not measured |
+| supply | =1.2V | 1.08..1.32V | 1.2V (+100 %, PASS) | not measured | 1.08V (+0 %, PASS) | not measured | 1.32V (+0 %, PASS) **stale** | not measured |
 | vco_range | covers:100M..1GHz | covers:100M..1GHz | 29.483MHz, 1.8349GHz (+71 %, PASS) | 61.432MHz, 1.6941GHz (+39 %, PASS); spread not measured | 44.498MHz, 1.15GHz (+15 %, PASS) | 75.365MHz, 1.0674GHz (+7 %, PASS) **stale**; spread not measured | 29.253MHz, 2.8023GHz (+71 %, PASS) | 49.033MHz, 2.5758GHz (+51 %, PASS) **stale**; spread not measured |
-| reference | =50MHz | =50MHz | 50MHz (+0 %, PASS) | not measured | no figure (FAIL) **stale** | not measured | 50MHz (+0 %, PASS) **stale** | not measured |
-| power | <=4mW | <=4mW | 2.5371mW (+37 %, PASS) | not measured | no figure (FAIL) **stale** | not measured | 2.9881mW (+25 %, PASS) **stale** | not measured |
-| lock | <=5us | <=5us | 420ns (+92 %, PASS) | not measured | no figure (FAIL) **stale** | not measured | 460ns (+91 %, PASS) **stale** | not measured |
-| spo | <=20ps | <=20ps | 16.53ps (+17 %, PASS) | not measured | no figure (FAIL) **stale** | not measured | 2.8ps (+86 %, PASS) **stale** | not measured |
+| reference | =50MHz | =50MHz | 50MHz (+0 %, PASS) | not measured | no figure (FAIL) | not measured | 50MHz (+0 %, PASS) **stale** | not measured |
+| power | <=4mW | <=4mW | 2.5371mW (+37 %, PASS) | not measured | no figure (FAIL) | not measured | 2.9881mW (+25 %, PASS) **stale** | not measured |
+| lock | <=5us | <=5us | 420ns (+92 %, PASS) | not measured | no figure (FAIL) | not measured | 460ns (+91 %, PASS) **stale** | not measured |
+| spo | <=20ps | <=20ps | 16.53ps (+17 %, PASS) | not measured | no figure (FAIL) | not measured | 2.8ps (+86 %, PASS) **stale** | not measured |
 | mismatch | <=2% | <=2% | 681.63m% (+66 %, PASS) | not measured | 715.37m% (+64 %, PASS) | not measured | 762.12m% (+62 %, PASS) | not measured |
 | duty | 48..52% | 48..52% | 49.365%, 50.561% (+68 %, PASS) | 50.747%, 51.7% (+15 %, PASS); spread not measured | 49.37%, 50.872% (+56 %, PASS) | 49.968%, 51.784% (+11 %, PASS) **stale**; spread not measured | 49.562%, 51.174% (+41 %, PASS) | 51.098%, 51.838% (+8 %, PASS) **stale**; spread not measured |
 | trim_cover | >=1 | >=1 | 1.1805 (+18 %, PASS) | not measured | 2.1541 (+115 %, PASS) | not measured | 1.1717 (+17 %, PASS) | not measured |
@@ -36,7 +36,7 @@ not met, with its best figure, is listed by `make unmet`.
 | cp_dac_monotonic | - | >=1 | 1 (+0 %, PASS) | not measured | 1 (+0 %, PASS) | not measured | 1 (+0 %, PASS) | not measured |
 | divider | - | >=1 | 1, 1 (+0 %, PASS) | not measured | 1, 1 (+0 %, PASS) | not measured | 1, 1 (+0 %, PASS) | not measured |
 | fb_follows | - | >=1 | 1 (+0 %, PASS) **stale** | 2 (+100 %, PASS); spread not measured | 2 (+100 %, PASS) **stale** | 0 (-100 %, FAIL) **stale**; spread not measured | 2 (+100 %, PASS) **stale** | 0 (-100 %, FAIL) **stale**; spread not measured |
-| lock_duty | - | 48..52% | 50.487% (+76 %, PASS) | not measured | no figure (FAIL) **stale** | not measured | 50.835% (+58 %, PASS) **stale** | not measured |
+| lock_duty | - | 48..52% | 50.487% (+76 %, PASS) | not measured | no figure (FAIL) | not measured | 50.835% (+58 %, PASS) **stale** | not measured |
 | pfd_dead_zone | - | >=500m | 923.7m (+85 %, PASS) | not measured | 698.11m (+40 %, PASS) | not measured | 1.3565 (+171 %, PASS) | not measured |
 | pfd_transfer | - | <=20m | 484u (+98 %, PASS) | not measured | 2.3348m (+88 %, PASS) | not measured | 428.8u (+98 %, PASS) | not measured |
 | pull_in | - | >=1 | not measured (short form) | not measured | not measured (short form) | not measured | not measured (short form) | not measured |
@@ -125,7 +125,7 @@ Provenance of the matrix's committed results, per bench:
 | `sg13g2/ss/schematic/duty.meas` | short | 2026-12-20T21:57:03Z | 8c57137b52e2 | ngspice-45 | 244 s | fresh |
 | `sg13g2/ss/schematic/inv_delay.meas` | short | 2026-12-20T16:17:23Z | 285d87a0bad6+dirty | ngspice-45 | 1 s | fresh |
 | `sg13g2/ss/schematic/pfd.meas` | short | 2026-12-18T03:07:14Z | d64705c98d75+dirty | ngspice-45 | 21 s | fresh |
-| `sg13g2/ss/schematic/pll_lock.meas` | short | 2026-12-20T16:33:41Z | 3b6c68e82995 | ngspice-45 | 2519 s | stale |
+| `sg13g2/ss/schematic/pll_lock.meas` | short | 2026-12-20T22:26:44Z | e038b44bbc3a | ngspice-45 | 820 s | fresh |
 | `sg13g2/ss/schematic/pll_op.meas` | full | 2026-12-20T07:54:50Z | 04f4238f4165+dirty | ngspice-45 | 29 s | stale |
 | `sg13g2/ss/schematic/pll_tuning.meas` | full | 2026-12-20T08:38:02Z | 15fd1a471a0f | ngspice-45 | 2592 s | stale |
 | `sg13g2/ss/schematic/spo_cb.meas` | short | 2026-12-18T04:37:34Z | d9ff9961cbfa+dirty | ngspice-45 | 93 s | fresh |
@@ -161,7 +161,7 @@ Provenance of the matrix's committed results, per bench:
 | `sg13g2/faults/dly_short.fault` (caught) | short | 2026-12-20T21:58:28Z | 8c57137b52e2 | ngspice-45 | - | fresh |
 | `sg13g2/faults/dn_half.fault` (caught) | short | 2026-12-20T21:58:28Z | 8c57137b52e2 | ngspice-45 | - | fresh |
 | `sg13g2/faults/dn_half_cb.fault` (caught) | short | 2026-12-20T21:58:17Z | 8c57137b52e2 | ngspice-45 | - | fresh |
-| `sg13g2/faults/dn_half_loop.fault` (MISSED) | short | 2026-12-20T19:29:03Z | c53e57145344 | ngspice-45 | - | stale |
+| `sg13g2/faults/dn_half_loop.fault` (MISSED) | short | 2026-12-20T22:27:31Z | e038b44bbc3a | ngspice-45 | - | fresh |
 | `sg13g2/faults/r1_open.fault` (caught) | short | 2026-12-20T22:21:14Z | bcf5e9632ff6 | ngspice-45 | - | fresh |
 
 ## Every measured figure (schematic view)
@@ -596,18 +596,18 @@ Provenance of the matrix's committed results, per bench:
 | figure | tt | ss | ff |
 |---|---|---|---|
 | duty_clk | 50.487 | - | 50.835 |
-| f_pre1_n20 | 1.2712G | 1.0853G | 1.3469G |
-| f_pre2_n20 | 1.0528G | 1.0427G | 1.0952G |
-| f_pre3_n20 | 1.012G | 1.0148G | 1.0292G |
-| fb_mean | 49.985M | 50.308M | 49.96M |
+| f_pre1_n20 | 1.2712G | 1.084G | 1.3469G |
+| f_pre2_n20 | 1.0528G | 1.0425G | 1.0952G |
+| f_pre3_n20 | 1.012G | 1.0163G | 1.0292G |
+| fb_mean | 49.985M | 50.148M | 49.96M |
 | fref_lock | 50M | - | 50M |
 | fref_n20 | 49.995M | - | 49.989M |
 | locked_n20 | 1 | 0 | 1 |
 | mm_after | -536.64m | -626.41m | 642.52m |
 | mm_code0 | 6.9023 | 5.4011 | 7.0524 |
 | mm_code1 | 5.3704 | 3.861 | 5.4123 |
-| mm_code2 | 3.8598 | 2.3424 | 3.7967 |
-| mm_code3 | 2.3737 | 848.87m | 2.2087 |
+| mm_code2 | 3.8598 | 2.3421 | 3.7967 |
+| mm_code3 | 2.3737 | 848.76m | 2.2087 |
 | mm_code4 | 905.81m | -626.41m | 642.52m |
 | mm_code5 | -536.64m | -2.0755 | -895.61m |
 | mm_code6 | -1.9598 | -3.5051 | -2.4115 |

@@ -150,7 +150,7 @@ Provenance of the matrix's committed results, per bench:
 | `sky130/tt/schematic/pfd.meas` | short | 2026-12-18T22:04:13Z | 2f4a396f6ce7+dirty | ngspice-45 | 16 s | fresh |
 | `sky130/tt/schematic/pll_lock.meas` | short | 2026-12-20T21:43:56Z | 069f66365163 | ngspice-45 | 977 s | fresh |
 | `sky130/tt/schematic/pll_mc.meas` | short | 2026-12-20T15:58:21Z | cce81b128c29 | ngspice-45 | 1168 s | fresh |
-| `sky130/tt/schematic/pll_op.meas` | full | 2026-12-20T16:37:57Z | d68c6f8f4bba | ngspice-45 | 35 s | stale |
+| `sky130/tt/schematic/pll_op.meas` | full | 2026-12-20T22:27:35Z | e038b44bbc3a | ngspice-45 | 4 s | fresh |
 | `sky130/tt/schematic/pll_tuning.meas` | full | 2026-12-20T17:08:12Z | d68c6f8f4bba | ngspice-45 | 1815 s | stale |
 | `sky130/tt/schematic/spo_cb.meas` | short | 2026-12-20T21:00:03Z | cf822d7efd8f | ngspice-45 | 18 s | fresh |
 | `sky130/tt/schematic/vco_startup.meas` | short | 2026-12-18T22:04:24Z | 2f4a396f6ce7+dirty | ngspice-45 | 13 s | fresh |
@@ -698,12 +698,12 @@ Provenance of the matrix's committed results, per bench:
 
 | figure | tt | ss | ff |
 |---|---|---|---|
-| idd_op | 393.36u | 122.75u | 1.8646m |
-| v_ivco | 834.89m | 855.27m | 826.89m |
-| v_vbn | 292.01m | 319.23m | 319.08m |
-| v_vbnc | 422.64m | 500.88m | 414.88m |
-| v_vbp | 1.0725 | 922.8m | 1.1818 |
-| v_vbpc | 1.1565 | 988.52m | 1.2758 |
+| idd_op | 293.88u | 122.75u | 1.8646m |
+| v_ivco | 834.87m | 855.27m | 826.89m |
+| v_vbn | 261.16m | 319.23m | 319.08m |
+| v_vbnc | 136.17m | 500.88m | 414.88m |
+| v_vbp | 1.0513 | 922.8m | 1.1818 |
+| v_vbpc | 1.0017 | 988.52m | 1.2758 |
 | vctl | 350m | 350m | 350m |
 
 ### pll_tuning
