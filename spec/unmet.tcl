@@ -43,7 +43,8 @@ expect * * extracted divider -why "output divider (duty bench) has no extracted 
 # 1 GHz and leaves 48..52 % above it: 52.05 % at tt at the supply rail (1.97 GHz), 56.94 % at ss
 # at the rail (vctl 1.62 V, 1.54 GHz; the corrector's latch at the schematic's ss, the same
 # mechanism the extracted ss showed before issue 35's keeper change). No attempt on these yet.
-expect sky130 tt schematic clk_duty -best 50.471%,52.049%
+# SKY130 tt after the dividers' 2x clock inputs (commit cf822d7, results/sky130/tt/schematic/
+# pll_tuning.meas, full form): 50.46..51.99 %, met; its entry left this file.
 expect sky130 ss schematic clk_duty -best 50.456%,56.94%
 # The extracted feedback divider of that design did not count at speed (the SKY130 tt PLL gave no
 # feedback edge from 904 MHz up, SKY130 ss from 652 MHz up, SG13G2 ss none at the rail, SG13G2 ff
@@ -76,7 +77,7 @@ foreach c {ss ff} {
         expect * $c extracted $r -why "the extracted full-form tuning not re-run at this corner since the dividers' clock inputs changed (issue 35, commit cf822d7)"
     }
 }
-foreach {k c} {sky130 tt sky130 ss sky130 ff sg13g2 tt sg13g2 ss sg13g2 ff} {
+foreach {k c} {sky130 ss sky130 ff sg13g2 tt sg13g2 ss sg13g2 ff} {
     foreach r {clk_duty clk_follows fb_follows} {
         expect $k $c schematic $r -why "the schematic full-form tuning bench not re-run at this corner since the feedback divider, the bench's node shunts and the dividers' clock inputs changed (issue 35)"
     }
@@ -88,13 +89,7 @@ foreach {k c} {sky130 tt sky130 ss sky130 ff sg13g2 tt sg13g2 ss sg13g2 ff} {
 foreach r {reference power lock spo lock_duty} {
     expect sg13g2 ss schematic $r -best none
 }
-# ---- stale: the SG13G2 ff closed loop (results/sg13g2/ff/schematic/pll_lock.meas), made before
-# the dividers' 2x clock inputs (commit cf822d7); its re-run had not ended when this list was
-# written. Last measured: locked in 460 ns, SPO 2.8 ps, 2.988 mW.
-foreach r {supply reference power lock spo lock_duty} {
-    expect sg13g2 ff schematic $r -why "the closed loop not re-run at this corner since the dividers' clock inputs changed (issue 35, commit cf822d7)"
-}
-expect sg13g2 - bench short_lock -why "the SG13G2 ss closed loop does not lock in the window, the ff one not re-run since commit cf822d7 (issue 35)"
+# The SG13G2 ff closed loop after cf822d7: locks in 460 ns, SPO -6.85 ps, 3.013 mW (met).
 
 # ---- the extracted SG13G2 PLL's feedback divider stopped below the VCO's top (tt: no edge at the
 # rail, 1.78 GHz; ss: none from 1.067 GHz up), because the corrector's clock at the top of the range

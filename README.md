@@ -83,7 +83,7 @@ give). A fresh clone lists every cell and layout fault until its `make test` bui
 | what is built | items listed | rows x kit x corner x view | cells x check | benches | faults | later releases |
 |---|---|---|---|---|---|---|
 | nothing (no results, no build) | 2068 | 1964 | 66 | 14 | 18 | 6 |
-| the committed results alone (a fresh clone) | 875 | 783 | 66 | 2 | 18 | 6 |
+| the committed results alone (a fresh clone) | 865 | 774 | 66 | 1 | 18 | 6 |
 <!-- end of generated block -->
 
 `make` runs every bench of KIT at tt/ss/ff, the closed loop included, and ends with the
@@ -101,7 +101,7 @@ alone, and the 'made' time shows which ran together):
 | pll_lock | sky130 | ff | not run (no committed result) | - | - | `results/sky130/ff/schematic/pll_lock.meas` |
 | pll_lock | sg13g2 | tt | 1470 s | 2026-12-20T22:00:44Z | 8c57137b52e2 | `results/sg13g2/tt/schematic/pll_lock.meas` |
 | pll_lock | sg13g2 | ss | 820 s | 2026-12-20T22:26:44Z | e038b44bbc3a | `results/sg13g2/ss/schematic/pll_lock.meas` |
-| pll_lock | sg13g2 | ff | 2084 s (stale) | 2026-12-20T17:13:10Z | f04803567243 | `results/sg13g2/ff/schematic/pll_lock.meas` |
+| pll_lock | sg13g2 | ff | 1889 s | 2026-12-20T22:47:23Z | 007ba532a1ff | `results/sg13g2/ff/schematic/pll_lock.meas` |
 | pll_mc | sky130 | tt | 1168 s | 2026-12-20T15:58:21Z | cce81b128c29 | `results/sky130/tt/schematic/pll_mc.meas` |
 | pll_mc | sky130 | ss | not run (no committed result) | - | - | `results/sky130/ss/schematic/pll_mc.meas` |
 | pll_mc | sky130 | ff | not run (no committed result) | - | - | `results/sky130/ff/schematic/pll_mc.meas` |

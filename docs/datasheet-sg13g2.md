@@ -14,12 +14,12 @@ not met, with its best figure, is listed by `make unmet`.
 
 | row | requested | limit | tt schematic | tt extracted | ss schematic | ss extracted | ff schematic | ff extracted |
 |---|---|---|---|---|---|---|---|---|
-| supply | =1.2V | 1.08..1.32V | 1.2V (+100 %, PASS) | not measured | 1.08V (+0 %, PASS) | not measured | 1.32V (+0 %, PASS) **stale** | not measured |
+| supply | =1.2V | 1.08..1.32V | 1.2V (+100 %, PASS) | not measured | 1.08V (+0 %, PASS) | not measured | 1.32V (+0 %, PASS) | not measured |
 | vco_range | covers:100M..1GHz | covers:100M..1GHz | 29.483MHz, 1.8349GHz (+71 %, PASS) | 61.432MHz, 1.6941GHz (+39 %, PASS); spread not measured | 44.498MHz, 1.15GHz (+15 %, PASS) | 75.365MHz, 1.0674GHz (+7 %, PASS) **stale**; spread not measured | 29.253MHz, 2.8023GHz (+71 %, PASS) | 49.033MHz, 2.5758GHz (+51 %, PASS) **stale**; spread not measured |
-| reference | =50MHz | =50MHz | 50MHz (+0 %, PASS) | not measured | no figure (FAIL) | not measured | 50MHz (+0 %, PASS) **stale** | not measured |
-| power | <=4mW | <=4mW | 2.5371mW (+37 %, PASS) | not measured | no figure (FAIL) | not measured | 2.9881mW (+25 %, PASS) **stale** | not measured |
-| lock | <=5us | <=5us | 420ns (+92 %, PASS) | not measured | no figure (FAIL) | not measured | 460ns (+91 %, PASS) **stale** | not measured |
-| spo | <=20ps | <=20ps | 16.53ps (+17 %, PASS) | not measured | no figure (FAIL) | not measured | 2.8ps (+86 %, PASS) **stale** | not measured |
+| reference | =50MHz | =50MHz | 50MHz (+0 %, PASS) | not measured | no figure (FAIL) | not measured | 50MHz (+0 %, PASS) | not measured |
+| power | <=4mW | <=4mW | 2.5371mW (+37 %, PASS) | not measured | no figure (FAIL) | not measured | 3.0127mW (+25 %, PASS) | not measured |
+| lock | <=5us | <=5us | 420ns (+92 %, PASS) | not measured | no figure (FAIL) | not measured | 460ns (+91 %, PASS) | not measured |
+| spo | <=20ps | <=20ps | 16.53ps (+17 %, PASS) | not measured | no figure (FAIL) | not measured | 6.85ps (+66 %, PASS) | not measured |
 | mismatch | <=2% | <=2% | 681.63m% (+66 %, PASS) | not measured | 715.37m% (+64 %, PASS) | not measured | 762.12m% (+62 %, PASS) | not measured |
 | duty | 48..52% | 48..52% | 49.365%, 50.561% (+68 %, PASS) | 50.747%, 51.7% (+15 %, PASS); spread not measured | 49.37%, 50.872% (+56 %, PASS) | 49.968%, 51.784% (+11 %, PASS) **stale**; spread not measured | 49.562%, 51.174% (+41 %, PASS) | 51.098%, 51.838% (+8 %, PASS) **stale**; spread not measured |
 | trim_cover | >=1 | >=1 | 1.1805 (+18 %, PASS) | not measured | 2.1541 (+115 %, PASS) | not measured | 1.1717 (+17 %, PASS) | not measured |
@@ -36,7 +36,7 @@ not met, with its best figure, is listed by `make unmet`.
 | cp_dac_monotonic | - | >=1 | 1 (+0 %, PASS) | not measured | 1 (+0 %, PASS) | not measured | 1 (+0 %, PASS) | not measured |
 | divider | - | >=1 | 1, 1 (+0 %, PASS) | not measured | 1, 1 (+0 %, PASS) | not measured | 1, 1 (+0 %, PASS) | not measured |
 | fb_follows | - | >=1 | 1 (+0 %, PASS) **stale** | 2 (+100 %, PASS); spread not measured | 2 (+100 %, PASS) **stale** | 0 (-100 %, FAIL) **stale**; spread not measured | 2 (+100 %, PASS) **stale** | 0 (-100 %, FAIL) **stale**; spread not measured |
-| lock_duty | - | 48..52% | 50.487% (+76 %, PASS) | not measured | no figure (FAIL) | not measured | 50.835% (+58 %, PASS) **stale** | not measured |
+| lock_duty | - | 48..52% | 50.487% (+76 %, PASS) | not measured | no figure (FAIL) | not measured | 50.831% (+58 %, PASS) | not measured |
 | pfd_dead_zone | - | >=500m | 923.7m (+85 %, PASS) | not measured | 698.11m (+40 %, PASS) | not measured | 1.3565 (+171 %, PASS) | not measured |
 | pfd_transfer | - | <=20m | 484u (+98 %, PASS) | not measured | 2.3348m (+88 %, PASS) | not measured | 428.8u (+98 %, PASS) | not measured |
 | pull_in | - | >=1 | not measured (short form) | not measured | not measured (short form) | not measured | not measured (short form) | not measured |
@@ -107,7 +107,7 @@ Provenance of the matrix's committed results, per bench:
 | `sg13g2/ff/schematic/duty.meas` | short | 2026-12-20T22:00:33Z | 8c57137b52e2 | ngspice-45 | 392 s | fresh |
 | `sg13g2/ff/schematic/inv_delay.meas` | short | 2026-12-20T16:17:25Z | 285d87a0bad6+dirty | ngspice-45 | 1 s | fresh |
 | `sg13g2/ff/schematic/pfd.meas` | short | 2026-12-18T03:11:09Z | d64705c98d75+dirty | ngspice-45 | 29 s | fresh |
-| `sg13g2/ff/schematic/pll_lock.meas` | short | 2026-12-20T17:13:10Z | f04803567243 | ngspice-45 | 2084 s | stale |
+| `sg13g2/ff/schematic/pll_lock.meas` | short | 2026-12-20T22:47:23Z | 007ba532a1ff | ngspice-45 | 1889 s | fresh |
 | `sg13g2/ff/schematic/pll_op.meas` | full | 2026-12-20T08:07:47Z | 04f4238f4165+dirty | ngspice-45 | 47 s | stale |
 | `sg13g2/ff/schematic/pll_tuning.meas` | full | 2026-12-20T08:49:26Z | 15fd1a471a0f+dirty | ngspice-45 | 2498 s | stale |
 | `sg13g2/ff/schematic/spo_cb.meas` | short | 2026-12-18T04:37:44Z | d9ff9961cbfa+dirty | ngspice-45 | 56 s | fresh |
@@ -152,7 +152,7 @@ Provenance of the matrix's committed results, per bench:
 | `sg13g2/tt/schematic/pfd.meas` | short | 2026-12-18T03:05:01Z | d64705c98d75+dirty | ngspice-45 | 28 s | fresh |
 | `sg13g2/tt/schematic/pll_lock.meas` | short | 2026-12-20T22:00:44Z | 8c57137b52e2 | ngspice-45 | 1470 s | fresh |
 | `sg13g2/tt/schematic/pll_mc.meas` | short | 2026-12-18T04:26:47Z | 4188d1ca3494+dirty | ngspice-45 | 1232 s | fresh |
-| `sg13g2/tt/schematic/pll_op.meas` | full | 2026-12-20T15:20:38Z | 76148ae42ac1 | ngspice-45 | 20 s | stale |
+| `sg13g2/tt/schematic/pll_op.meas` | full | 2026-12-20T22:47:45Z | 007ba532a1ff | ngspice-45 | 22 s | fresh |
 | `sg13g2/tt/schematic/pll_tuning.meas` | full | 2026-12-20T08:34:28Z | 15fd1a471a0f | ngspice-45 | 2909 s | stale |
 | `sg13g2/tt/schematic/spo_cb.meas` | short | 2026-12-20T21:00:50Z | cf822d7efd8f | ngspice-45 | 42 s | fresh |
 | `sg13g2/tt/schematic/vco_startup.meas` | short | 2026-12-18T03:05:34Z | d64705c98d75+dirty | ngspice-45 | 31 s | fresh |
@@ -595,13 +595,13 @@ Provenance of the matrix's committed results, per bench:
 
 | figure | tt | ss | ff |
 |---|---|---|---|
-| duty_clk | 50.487 | - | 50.835 |
-| f_pre1_n20 | 1.2712G | 1.084G | 1.3469G |
-| f_pre2_n20 | 1.0528G | 1.0425G | 1.0952G |
-| f_pre3_n20 | 1.012G | 1.0163G | 1.0292G |
-| fb_mean | 49.985M | 50.148M | 49.96M |
+| duty_clk | 50.487 | - | 50.831 |
+| f_pre1_n20 | 1.2712G | 1.084G | 1.3497G |
+| f_pre2_n20 | 1.0528G | 1.0425G | 1.0942G |
+| f_pre3_n20 | 1.012G | 1.0163G | 1.0267G |
+| fb_mean | 49.985M | 50.148M | 49.959M |
 | fref_lock | 50M | - | 50M |
-| fref_n20 | 49.995M | - | 49.989M |
+| fref_n20 | 49.995M | - | 49.987M |
 | locked_n20 | 1 | 0 | 1 |
 | mm_after | -536.64m | -626.41m | 642.52m |
 | mm_code0 | 6.9023 | 5.4011 | 7.0524 |
@@ -612,17 +612,17 @@ Provenance of the matrix's committed results, per bench:
 | mm_code5 | -536.64m | -2.0755 | -895.61m |
 | mm_code6 | -1.9598 | -3.5051 | -2.4115 |
 | mm_code7 | -3.3605 | -4.9117 | -3.9022 |
-| p_total | 2.5371m | - | 2.9881m |
+| p_total | 2.5371m | - | 3.0127m |
 | slips_n20 | 0 | 0 | 0 |
-| spo_abs_trim | 16.53p | - | 2.8p |
-| spo_drift_n20 | 3.7p | - | 14.56p |
-| spo_n20 | -16.53p | - | -2.8p |
+| spo_abs_trim | 16.53p | - | 6.85p |
+| spo_drift_n20 | 3.7p | - | 25.58p |
+| spo_n20 | -16.53p | - | -6.85p |
 | t_lock_max | 420n | - | 460n |
 | t_lock_n20 | 420n | - | 460n |
 | trim_code | 5 | 4 | 4 |
-| vctl_n20 | 612.79m | - | 552.51m |
+| vctl_n20 | 612.79m | - | 552.49m |
 | vdd | 1.2 | 1.08 | 1.32 |
-| vpre_n20 | 613.54m | 661.51m | 554.43m |
+| vpre_n20 | 613.54m | 661.51m | 554.55m |
 
 ### pll_mc
 
@@ -700,12 +700,12 @@ Provenance of the matrix's committed results, per bench:
 
 | figure | tt | ss | ff |
 |---|---|---|---|
-| idd_op | 573.45u | 176.55u | 368.49u |
-| v_ivco | 439.1m | 500.18m | 396.49m |
-| v_vbn | 4.8701m | 3.4366m | 19.913m |
-| v_vbnc | 161.55m | 225.28m | 131.74m |
-| v_vbp | 1.0103 | 865.83m | 1.1419 |
-| v_vbpc | 940.03m | 761.79m | 1.096 |
+| idd_op | 252.19u | 176.55u | 368.49u |
+| v_ivco | 439.24m | 500.18m | 396.49m |
+| v_vbn | 4.4911m | 3.4366m | 19.913m |
+| v_vbnc | 181.07m | 225.28m | 131.74m |
+| v_vbp | 982.12m | 865.83m | 1.1419 |
+| v_vbpc | 892.55m | 761.79m | 1.096 |
 | vctl | 290m | 290m | 290m |
 
 ### pll_tuning

@@ -29,13 +29,13 @@ not met, with its best figure, is listed by `make unmet`.
 | row | requested | limit | tt schematic | tt extracted | ss schematic | ss extracted | ff schematic | ff extracted |
 |---|---|---|---|---|---|---|---|---|
 | bias_startup | - | >=1 | 1 (+0 %, PASS) | not measured | 1 (+0 %, PASS) | not measured | 1 (+0 %, PASS) | not measured |
-| clk_duty | - | 48..52% | 50.469%, 52.052% (-3 %, FAIL) **stale** | 48.108%, 49.059% (+5 %, PASS); spread not measured | 50.456%, 56.94% (-247 %, FAIL) **stale** | 48.655%, 50.445% (+33 %, PASS) **stale**; spread not measured | 50.576%, 51.825% (+9 %, PASS) **stale** | 47.692%, 49.106% (-15 %, FAIL) **stale**; spread not measured |
-| clk_follows | - | 999m..1.001 | 1, 1 (+100 %, PASS) **stale** | 1, 1 (+100 %, PASS); spread not measured | 1, 1 (+100 %, PASS) **stale** | 1, 1 (+100 %, PASS) **stale**; spread not measured | 1, 1 (+100 %, PASS) **stale** | 1, 1 (+100 %, PASS) **stale**; spread not measured |
+| clk_duty | - | 48..52% | 50.461%, 51.992% (+0 %, PASS) | 48.108%, 49.059% (+5 %, PASS); spread not measured | 50.456%, 56.94% (-247 %, FAIL) **stale** | 48.655%, 50.445% (+33 %, PASS) **stale**; spread not measured | 50.576%, 51.825% (+9 %, PASS) **stale** | 47.692%, 49.106% (-15 %, FAIL) **stale**; spread not measured |
+| clk_follows | - | 999m..1.001 | 1, 1 (+100 %, PASS) | 1, 1 (+100 %, PASS); spread not measured | 1, 1 (+100 %, PASS) **stale** | 1, 1 (+100 %, PASS) **stale**; spread not measured | 1, 1 (+100 %, PASS) **stale** | 1, 1 (+100 %, PASS) **stale**; spread not measured |
 | cp_code_current | - | 600m..1.4 | 986.57m, 980.45m, 977.62m, 975.88m, 974.65m, 973.72m, 972.97m, 972.34m, 971.79m, 971.3m, 970.85m, 970.42m, 970.02m, 969.63m, 969.24m, 965.06m, 954.86m, 950.69m, 948.42m, 947.01m, 946.05m, 945.34m, 944.8m, 944.35m, 943.97m, 943.62m, 943.28m, 942.95m, 942.61m, 942.24m (+86 %, PASS) | not measured | 1.0218, 1.0062, 1.0006, 997.72m, 995.88m, 994.54m, 993.48m, 992.57m, 991.72m, 990.91m, 990.07m, 989.18m, 988.19m, 987.06m, 985.74m, 1.0051, 984.43m, 976.78m, 972.73m, 970.17m, 968.36m, 966.94m, 965.71m, 964.56m, 963.38m, 962.06m, 960.5m, 958.54m, 955.98m, 952.57m (+88 %, PASS) | not measured | 1.065, 1.0566, 1.0522, 1.0493, 1.0473, 1.0457, 1.0444, 1.0433, 1.0424, 1.0416, 1.041, 1.0403, 1.0398, 1.0393, 1.0388, 1.0408, 1.0281, 1.0225, 1.0193, 1.0172, 1.0157, 1.0146, 1.0138, 1.0131, 1.0125, 1.012, 1.0116, 1.0112, 1.0109, 1.0106 (+84 %, PASS) | not measured |
 | cp_current | - | 9.6u..22.4uA | 15.557uA, 15.117uA (+86 %, PASS) | not measured | 15.881uA, 15.451uA (+91 %, PASS) | not measured | 16.694uA, 16.221uA (+89 %, PASS) | not measured |
 | cp_dac_monotonic | - | >=1 | 1 (+0 %, PASS) | not measured | 1 (+0 %, PASS) | not measured | 1 (+0 %, PASS) | not measured |
 | divider | - | >=1 | 1, 1 (+0 %, PASS) | not measured | 1, 1 (+0 %, PASS) | not measured | 1, 1 (+0 %, PASS) | not measured |
-| fb_follows | - | >=1 | 2 (+100 %, PASS) **stale** | 2 (+100 %, PASS); spread not measured | 2 (+100 %, PASS) **stale** | 2 (+100 %, PASS) **stale**; spread not measured | 2 (+100 %, PASS) **stale** | 2 (+100 %, PASS) **stale**; spread not measured |
+| fb_follows | - | >=1 | 2 (+100 %, PASS) | 2 (+100 %, PASS); spread not measured | 2 (+100 %, PASS) **stale** | 2 (+100 %, PASS) **stale**; spread not measured | 2 (+100 %, PASS) **stale** | 2 (+100 %, PASS) **stale**; spread not measured |
 | lock_duty | - | 48..52% | 50.78% (+61 %, PASS) | not measured | not measured | not measured | not measured | not measured |
 | pfd_dead_zone | - | >=500m | 1.0419 (+108 %, PASS) | not measured | 749.5m (+50 %, PASS) | not measured | 1.044 (+109 %, PASS) | not measured |
 | pfd_transfer | - | <=20m | 875.5u (+96 %, PASS) | not measured | 1.3803m (+93 %, PASS) | not measured | 700.1u (+96 %, PASS) | not measured |
@@ -124,7 +124,7 @@ Provenance of the matrix's committed results, per bench:
 | `sky130/ss/schematic/duty.meas` | short | 2026-12-20T21:53:16Z | 10618210c4db | ngspice-45 | 229 s | fresh |
 | `sky130/ss/schematic/inv_delay.meas` | short | 2026-12-20T16:17:23Z | 285d87a0bad6+dirty | ngspice-45 | 1 s | fresh |
 | `sky130/ss/schematic/pfd.meas` | short | 2026-12-18T22:04:44Z | 2f4a396f6ce7+dirty | ngspice-45 | 12 s | fresh |
-| `sky130/ss/schematic/pll_op.meas` | full | 2026-12-20T14:55:22Z | 76148ae42ac1 | ngspice-45 | 27 s | stale |
+| `sky130/ss/schematic/pll_op.meas` | full | 2026-12-20T22:52:49Z | 007ba532a1ff | ngspice-45 | 9 s | fresh |
 | `sky130/ss/schematic/pll_tuning.meas` | full | 2026-12-20T08:13:37Z | 04f4238f4165+dirty | ngspice-45 | 1430 s | stale |
 | `sky130/ss/schematic/spo_cb.meas` | short | 2026-12-18T22:06:22Z | 2f4a396f6ce7+dirty | ngspice-45 | 9 s | fresh |
 | `sky130/ss/schematic/vco_startup.meas` | short | 2026-12-18T22:04:54Z | 2f4a396f6ce7+dirty | ngspice-45 | 9 s | fresh |
@@ -151,7 +151,7 @@ Provenance of the matrix's committed results, per bench:
 | `sky130/tt/schematic/pll_lock.meas` | short | 2026-12-20T21:43:56Z | 069f66365163 | ngspice-45 | 977 s | fresh |
 | `sky130/tt/schematic/pll_mc.meas` | short | 2026-12-20T15:58:21Z | cce81b128c29 | ngspice-45 | 1168 s | fresh |
 | `sky130/tt/schematic/pll_op.meas` | full | 2026-12-20T22:27:35Z | e038b44bbc3a | ngspice-45 | 4 s | fresh |
-| `sky130/tt/schematic/pll_tuning.meas` | full | 2026-12-20T17:08:12Z | d68c6f8f4bba | ngspice-45 | 1815 s | stale |
+| `sky130/tt/schematic/pll_tuning.meas` | full | 2026-12-20T22:52:40Z | 007ba532a1ff | ngspice-45 | 1504 s | fresh |
 | `sky130/tt/schematic/spo_cb.meas` | short | 2026-12-20T21:00:03Z | cf822d7efd8f | ngspice-45 | 18 s | fresh |
 | `sky130/tt/schematic/vco_startup.meas` | short | 2026-12-18T22:04:24Z | 2f4a396f6ce7+dirty | ngspice-45 | 13 s | fresh |
 | `sky130/tt/schematic/vco_tuning.meas` | short | 2026-12-20T20:59:44Z | cf822d7efd8f | ngspice-45 | 17 s | fresh |
@@ -698,20 +698,20 @@ Provenance of the matrix's committed results, per bench:
 
 | figure | tt | ss | ff |
 |---|---|---|---|
-| idd_op | 293.88u | 122.75u | 1.8646m |
-| v_ivco | 834.87m | 855.27m | 826.89m |
-| v_vbn | 261.16m | 319.23m | 319.08m |
-| v_vbnc | 136.17m | 500.88m | 414.88m |
-| v_vbp | 1.0513 | 922.8m | 1.1818 |
-| v_vbpc | 1.0017 | 988.52m | 1.2758 |
+| idd_op | 293.88u | 195.57u | 1.8646m |
+| v_ivco | 834.87m | 855.24m | 826.89m |
+| v_vbn | 261.16m | 317.35m | 319.08m |
+| v_vbnc | 136.17m | 482.23m | 414.88m |
+| v_vbp | 1.0513 | 921.93m | 1.1818 |
+| v_vbpc | 1.0017 | 949.52m | 1.2758 |
 | vctl | 350m | 350m | 350m |
 
 ### pll_tuning
 
 | figure | tt | ss | ff |
 |---|---|---|---|
-| cduty_max | 52.052 | 56.94 | 51.825 |
-| cduty_min | 50.469 | 50.456 | 50.576 |
+| cduty_max | 51.992 | 56.94 | 51.825 |
+| cduty_min | 50.461 | 50.456 | 50.576 |
 | clk_ok_p0 | 1 | 1 | 1 |
 | clk_ok_p1 | 1 | 1 | 1 |
 | clk_ok_p2 | 1 | 1 | 1 |
@@ -724,23 +724,23 @@ Provenance of the matrix's committed results, per bench:
 | clk_ok_t100m | 1 | 1 | 1 |
 | clk_ok_t1g | 1 | 1 | 1 |
 | clk_ok_t500m | 1 | 1 | 1 |
-| duty_b2 | 50.486 | 50.475 | 50.576 |
-| duty_b3 | 50.696 | 50.631 | 50.796 |
+| duty_b2 | 50.481 | 50.475 | 50.576 |
+| duty_b3 | 50.676 | 50.631 | 50.796 |
 | duty_b4 | - | 51.113 | - |
-| duty_max | 51.079 | 51.522 | 50.909 |
-| duty_min | 50.469 | 50.456 | 50.576 |
-| duty_p0 | 50.56 | 50.52 | 50.585 |
-| duty_p1 | 50.555 | 50.509 | 50.586 |
-| duty_p2 | 50.486 | 50.475 | 50.576 |
-| duty_p3 | 50.696 | 50.631 | 50.796 |
-| duty_p4 | 51.165 | 51.113 | 51.229 |
-| duty_p5 | 51.758 | 51.807 | 51.746 |
-| duty_p6 | 51.905 | 52.213 | 51.785 |
-| duty_p7 | 51.94 | 52.872 | 51.784 |
-| duty_rail | 52.052 | 56.94 | 51.825 |
-| duty_t100m | 50.469 | 50.456 | 50.598 |
-| duty_t1g | 51.079 | 51.522 | 50.909 |
-| duty_t500m | 50.638 | 50.76 | 50.652 |
+| duty_max | 51.042 | 51.522 | 50.909 |
+| duty_min | 50.461 | 50.456 | 50.576 |
+| duty_p0 | 50.561 | 50.52 | 50.585 |
+| duty_p1 | 50.552 | 50.509 | 50.586 |
+| duty_p2 | 50.481 | 50.475 | 50.576 |
+| duty_p3 | 50.676 | 50.631 | 50.796 |
+| duty_p4 | 51.126 | 51.113 | 51.229 |
+| duty_p5 | 51.705 | 51.807 | 51.746 |
+| duty_p6 | 51.845 | 52.213 | 51.785 |
+| duty_p7 | 51.878 | 52.872 | 51.784 |
+| duty_rail | 51.992 | 56.94 | 51.825 |
+| duty_t100m | 50.461 | 50.456 | 50.598 |
+| duty_t1g | 51.042 | 51.522 | 50.909 |
+| duty_t500m | 50.611 | 50.76 | 50.652 |
 | f_p0 | 31.094M | 30.993M | 36.328M |
 | f_p1 | 35.655M | 41.823M | 38.683M |
 | f_p2 | 145.31M | 124.79M | 217.42M |
@@ -749,8 +749,8 @@ Provenance of the matrix's committed results, per bench:
 | f_p5 | 1.5804G | 1.1781G | 2.1598G |
 | f_p6 | 1.787G | 1.3643G | 2.4227G |
 | f_p7 | 1.8724G | 1.447G | 2.5285G |
-| f_rail | 1.9705G | 1.5376G | 2.6511G |
-| f_t100m | 88.091M | 95.564M | 75.114M |
+| f_rail | 1.9706G | 1.5376G | 2.6511G |
+| f_t100m | 88.088M | 95.564M | 75.114M |
 | f_t1g | 1.0217G | 1.0349G | 1.0401G |
 | f_t500m | 514.98M | 522.5M | 577.43M |
 | fbc_min | 2 | 2 | 2 |
@@ -787,10 +787,10 @@ Provenance of the matrix's committed results, per bench:
 | fv_p5 | 1.5804G | 1.1781G | 2.1598G |
 | fv_p6 | 1.787G | 1.3643G | 2.4227G |
 | fv_p7 | 1.8724G | 1.447G | 2.5285G |
-| fv_rail | 1.9705G | 1.5376G | 2.6511G |
-| fv_t100m | 88.088M | 95.558M | 75.115M |
+| fv_rail | 1.9706G | 1.5376G | 2.6511G |
+| fv_t100m | 88.087M | 95.558M | 75.115M |
 | fv_t1g | 1.0217G | 1.0349G | 1.0401G |
-| fv_t500m | 514.98M | 522.48M | 577.43M |
+| fv_t500m | 514.99M | 522.48M | 577.43M |
 | n_p0 | 7 | 7 | 9 |
 | n_p1 | 8 | 10 | 9 |
 | n_p2 | 36 | 31 | 40 |
@@ -803,28 +803,28 @@ Provenance of the matrix's committed results, per bench:
 | n_t100m | 22 | 23 | 18 |
 | n_t1g | 40 | 40 | 40 |
 | n_t500m | 40 | 40 | 40 |
-| p_p0 | 169.91u | 148.14u | 211.86u |
-| p_p1 | 183.59u | 174.86u | 219.8u |
-| p_p2 | 541.41u | 385.06u | 865.91u |
-| p_p3 | 1.9068m | 1.068m | 3.2141m |
-| p_p4 | 3.7181m | 2.0933m | 5.9417m |
-| p_p5 | 5.2989m | 3.043m | 8.2695m |
-| p_p6 | 6.0211m | 3.5298m | 9.3409m |
-| p_p7 | 6.3617m | 3.7634m | 9.8529m |
-| p_rail | 6.8469m | 4.0434m | 10.672m |
-| p_t100m | 354.2u | 310.32u | 350.08u |
-| p_t1g | 3.4652m | 2.6825m | 4.0045m |
-| p_t500m | 1.783m | 1.4049m | 2.2249m |
-| p_top | 6.3617m | 3.7634m | 9.8529m |
+| p_p0 | 170.68u | 148.14u | 211.86u |
+| p_p1 | 184.58u | 174.86u | 219.8u |
+| p_p2 | 549.72u | 385.06u | 865.91u |
+| p_p3 | 1.9415m | 1.068m | 3.2141m |
+| p_p4 | 3.7624m | 2.0933m | 5.9417m |
+| p_p5 | 5.3412m | 3.043m | 8.2695m |
+| p_p6 | 6.0689m | 3.5298m | 9.3409m |
+| p_p7 | 6.4119m | 3.7634m | 9.8529m |
+| p_rail | 6.8998m | 4.0434m | 10.672m |
+| p_t100m | 356.55u | 310.32u | 350.08u |
+| p_t1g | 3.5067m | 2.6825m | 4.0045m |
+| p_t500m | 1.8195m | 1.4049m | 2.2249m |
+| p_top | 6.4119m | 3.7634m | 9.8529m |
 | tmax_p0 | 50p | 50p | 50p |
 | tmax_p1 | 45.886p | 50p | 30.663p |
 | tmax_p2 | 12.071p | 17.128p | 7.9852p |
 | tmax_p3 | 6.066p | 8.3429p | 4.3071p |
 | tmax_p4 | 4.2184p | 5.6587p | 3.0867p |
 | tmax_p5 | 3.7306p | 4.8864p | 2.7518p |
-| tmax_p6 | 3.5605p | 4.6072p | 2.6366p |
-| tmax_p7 | 3.609p | 4.6858p | 2.6722p |
-| tmax_rail | 3.4341p | 4.4405p | 2.5737p |
+| tmax_p6 | 3.5604p | 4.6072p | 2.6366p |
+| tmax_p7 | 3.5939p | 4.6858p | 2.6722p |
+| tmax_rail | 3.4037p | 4.4405p | 2.5737p |
 | tmax_t100m | 45.886p | 50p | 30.663p |
 | tmax_t1g | 6.066p | 5.6587p | 4.3071p |
 | tmax_t500m | 12.071p | 8.3429p | 7.9852p |
