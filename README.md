@@ -316,6 +316,7 @@ with an empty HOME, `JOBS=2`), on that shared machine, whose image lacked gnuplo
 | 60b3da3 (issues 14 and 26) | 2 (`taskset -c 0,1`) | nothing heavy (the other six cores idle) | 31 passed, 0 failed | 3185 (3307 with the clone's set-up) | 6275 |
 | b181789 (issue 35) | 2 (`taskset -c 0,1`) | issue 35's simulations (extracted tuning, closed-loop faults) on the other six cores | 34 passed, 1 failed (unmet-list: the committed R1-open fault result stale, re-run at 586cf28) | 3915 (4070 with the clone's set-up) | 7682 |
 | 2f8a9e5 (issue 35: divider out of CI, 24 PVT points) | 2 (`taskset -c 0,1`) | the re-runs of the divider's clock-input change (eight ngspice threads, `make pex-tuning`, `pex-spread`) on the other six cores | 35 passed, 0 failed | 3989 (4132 with the clone's set-up) | 7791 |
+| 6ffa749 (issue 35; the filled tile's record) | 2 (`taskset -c 0,1`) | the re-runs of the divider's clock-input change (six ngspice threads) and, from its 32nd minute, a second CI run (of the branch with that change) on the other six cores | 35 passed, 0 failed | 4161 | 7546 |
 | 86d1193 (docs only after 60b3da3) | 2 (`taskset -c 0,1`) | nothing heavy | layout-sky130 FAILED on `pex_tuning case sky130 same_points` (the short form's top duty 47.7727 % against the committed full form's 48.1274 %: 7.4e-3, tolerance 5e-3): Magic's extraction of the PLL is not repeatable build to build (same elements, other order and node numbers), see porting.md | - | - |
 
 The run at efa066d is no measure of the budget: its CPU time per test was 1.5x the same tests'
