@@ -43,8 +43,8 @@ if {$full} {
         if {![file exists $srcrec]} { so_die "no record $srcrec of the GDS the tile ${cell}_filled was made from: run signoff/fill.tcl $::so_kit $cell" }
         set fh [open $srcrec]; set rec [string trim [read $fh]]; close $fh
         if {![regexp {^gds ([0-9a-f]{64})$} $rec -> made]} { so_die "record $srcrec unreadable: '$rec'" }
-        if {[catch {exec sha256sum $cellgds} h]} { so_die "sha256 of $cellgds: $h" }
-        if {[lindex $h 0] ne $made} { so_die "the tile ${cell}_filled was made from another $cell.gds (its record $srcrec: sha256 [string range $made 0 11]..., the GDS now [string range [lindex $h 0] 0 11]...): run signoff/fill.tcl $::so_kit $cell" }
+        set now [so_sha256 $cellgds]
+        if {$now ne $made} { so_die "the tile ${cell}_filled was made from another $cell.gds (its record $srcrec: sha256 [string range $made 0 11]..., the GDS now [string range $now 0 11]...): run signoff/fill.tcl $::so_kit $cell" }
     }
     set cmds [so_kitval drc,$opt(-deck)]
     set decks [so_kitval drc,decks,$opt(-deck)]

@@ -107,7 +107,6 @@ foreach c $want {
 }
 # the record: the delivered GDS's sha256, so that signoff/drc.tcl -deck full|density refuses a
 # tile made from another (an old tile left beside a new or emptied GDS was checked as found)
-if {[catch {exec sha256sum $cellgds} h]} { so_die "sha256 of $cellgds: $h" }
-set fh [open $srcrec w]; puts $fh "gds [lindex $h 0]"; close $fh
+set fh [open $srcrec w]; puts $fh "gds [so_sha256 $cellgds]"; close $fh
 set dt [expr {([clock milliseconds] - $t0) / 1000.0}]
 puts "FILL $kitname $cell [expr {$style eq {} ? {none} : $style}] -> $outgds (delivered $cell.gds[expr {$style eq {} ? {} : { + fill}}]: [dict get $probe cells] cells, [dict get $probe shapes] shapes; ${dt}s)"

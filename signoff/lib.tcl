@@ -26,6 +26,15 @@ proc so_die {msg} {
     exit 2
 }
 
+# The sha256 of a file (the delivered GDS that signoff/fill.tcl records and signoff/drc.tcl
+# checks the filled tile against): the digest of coreutils' sha256sum; a failing or malformed
+# answer ends the step (so_die), never an empty digest that two missing files would share.
+proc so_sha256 {f} {
+    if {[catch {exec sha256sum -- $f} out]} { so_die "sha256 of $f: $out" }
+    if {![regexp {^([0-9a-f]{64})\s} $out -> h]} { so_die "sha256 of $f: sha256sum gave '$out'" }
+    return $h
+}
+
 # The kit tables of the sign-off scripts: kits/<kit>.tcl (load_kit: an unknown kit is refused),
 # then the kit's DRC table kits/<kit>_drc.tcl (what each KLayout deck must give). A test that
 # needs damaged tables runs the scripts of a scratch copy of the project whose tables it damaged

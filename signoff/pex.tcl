@@ -262,7 +262,8 @@ proc pex_nodes {line} {
 #    name that is itself the root of suffixed nodes (the loop filter's net XF.n1 carries
 #    XF.n1.t56), or a name the caller keeps (pex.tcl: every name of the schematic, pex_resolve).
 #  - the element lines sorted by kind (devices, R, C), then their renamed nodes (a resistor's or
-#    capacitor's two ends in sorted order), then value or model and parameters; instances
+#    capacitor's two ends in sorted order), then, among lines of the same nodes only, value or
+#    model and parameters; instances
 #    renumbered per kind (X0.., R0.., C0..: Magic's letter and a number, as before).
 #  - values in one format: R '%.6g' ohm, Magic's own six digits (the resistor values are the same
 #    multiset in every build); C '%.4g' fF with the suffix f. Why four digits: in two builds of
@@ -544,11 +545,18 @@ proc pex_canon_lines {} {
         if {$sym} { set nn [lsort -dictionary [lsort $nn]] }
         if {[dict exists $cf $k]} { lset rest 0 [dict get $cf $k]f }
         set rk [expr {[dict exists $krank $kind] ? [dict get $krank $kind] : 9}]
-        lappend rows [list "$rk $kind [join $nn] [join $rest]" $kind [join $nn] [join $rest]]
+        lappend rows [list "$rk $kind [join $nn]" $kind [join $nn] [join $rest]]
         incr k
     }
-    # dictionary order (vdd.t2 before vdd.t10), ties of that order by plain string order
-    set rows [lsort -dictionary -index 0 [lsort -index 0 $rows]]
+    # Sorted by the nodes alone (kind, then the renamed nodes), in dictionary order (vdd.t2
+    # before vdd.t10); the value or model and parameters order only the lines of the same
+    # nodes: a sort on the whole line let the values decide between nodes that dictionary order
+    # holds equal but for leading zeros (XD.Xs0.MNB.S and XD.Xs00.MNB.S), so a capacitor value
+    # that rounds the other way in another build moved lines of other nodes and renumbered the
+    # capacitors after them (tests/pex_canon_cases.tcl, noisy copy of the SG13G2 PLL). Tcl's
+    # lsort is stable: the value order of the first sort stays within each node key.
+    set rows [lsort -dictionary -index 3 [lsort -index 3 $rows]]
+    set rows [lsort -dictionary -index 0 $rows]
     set lines [lsort $pre]
     set num [dict create]
     foreach row $rows {
