@@ -410,9 +410,10 @@ pex-spread: $(foreach c,$(CORNERS),$(OUT)/pex/$(KIT)/$(c)/pll_tuning.meas $(fore
 spec_list  = $(shell echo 'source spec/spec.tcl; puts $$spec($(1))' | $(TCLSH))
 PVT_POINTS  := $(call spec_list,pvt)
 PVT_BENCHES := $(call spec_list,pvt$(comma)benches)
-pvt_meas = $(foreach b,$(3),$(foreach p,$(PVT_POINTS),$(1)/$(2)/$(p)/$(b).meas))
+# $(call pvt_meas,<dir>,<kit>,<benches>,<points>): one result per bench and point
+pvt_meas = $(foreach b,$(3),$(foreach p,$(4),$(1)/$(2)/$(p)/$(b).meas))
 .PHONY: pvt pvt-ci pvt-report
-pvt: $(call pvt_meas,$(OUT),$(KIT),$(PVT_BENCHES))
+pvt: $(call pvt_meas,$(OUT),$(KIT),$(PVT_BENCHES),$(PVT_POINTS))
 	$(TCLSH) check/pvt.tcl -kits $(KIT) -build $(OUT)
 # CI: the bias bench (short form) and the VCO tuning in its ends form (the short form's first and
 # last control voltages, build/ends/) at the points of PVT_CI_POINTS, held against the committed
@@ -423,10 +424,9 @@ pvt: $(call pvt_meas,$(OUT),$(KIT),$(PVT_BENCHES))
 # the opposite-R/C points at their low and high supply (24 of 51): at all 51 the CI run passed
 # 60 minutes (README, 'CI budget'). make pvt-ci PVT_CI_POINTS='$(PVT_POINTS)' runs all of them.
 PVT_CI_POINTS := $(filter %_m40_lo %_m40_hi %_125_lo %_125_hi,$(PVT_POINTS))
-pvt_ci_meas = $(foreach p,$(PVT_CI_POINTS),$(1)/$(2)/$(p)/$(3).meas)
 pvt-ci:
-	$(MAKE) --no-print-directory MODE=short $(call pvt_ci_meas,build,$(KIT),bias)
-	$(MAKE) --no-print-directory MODE=ends $(call pvt_ci_meas,build/ends,$(KIT),vco_tuning)
+	$(MAKE) --no-print-directory MODE=short $(call pvt_meas,build,$(KIT),bias,$(PVT_CI_POINTS))
+	$(MAKE) --no-print-directory MODE=ends $(call pvt_meas,build/ends,$(KIT),vco_tuning,$(PVT_CI_POINTS))
 	$(TCLSH) tests/pvt_cases.tcl -ends $(KIT) $(PVT_CI_POINTS)
 pvt-report:
 	$(TCLSH) check/pvt.tcl -kits $(KIT)

@@ -44,8 +44,11 @@ expect * * extracted divider -why "output divider (duty bench) has no extracted 
 # at the rail (vctl 1.62 V, 1.54 GHz; the corrector's latch at the schematic's ss, the same
 # mechanism the extracted ss showed before issue 35's keeper change). No attempt on these yet.
 # SKY130 tt after the dividers' 2x clock inputs (commit cf822d7, results/sky130/tt/schematic/
-# pll_tuning.meas, full form): 50.46..51.99 %, met; its entry left this file.
-expect sky130 ss schematic clk_duty -best 50.456%,56.94%
+# pll_tuning.meas, full form): 50.46..51.99 %, met; its entry left this file. SKY130 ss after
+# cf822d7 (results/sky130/ss/schematic/pll_tuning.meas, full form): 50.45..57.03 %, the top
+# again at the rail (56.94 % before cf822d7: the 2x divider inputs load the corrector's clock a
+# little more); SKY130 ff after cf822d7: 50.57..51.75 %, met, its entry left this file.
+expect sky130 ss schematic clk_duty -best 50.445%,57.03%
 # The extracted feedback divider of that design did not count at speed (the SKY130 tt PLL gave no
 # feedback edge from 904 MHz up, SKY130 ss from 652 MHz up, SG13G2 ss none at the rail, SG13G2 ff
 # none at 1.5..2.6 GHz of VCO; SG13G2 ff's clock duty 52.22 % at 1.69 GHz): the shift-register
@@ -53,9 +56,10 @@ expect sky130 ss schematic clk_duty -best 50.456%,56.94%
 
 # ---- measured and failing since the shift-register feedback divider (issue 35, commit da2b03c;
 # results/sky130/ff/schematic/duty.meas): its larger cells raised the VCO path's power at SKY130 ff
-# from 3.882 to 4.100 mW (docs/porting.md, 'Feedback divider': sizing it down is the next step).
-# No attempt yet.
-expect sky130 ff schematic vco_power -best 4.1004mW
+# from 3.882 to 4.100 mW (docs/porting.md, 'Feedback divider': sizing it down is the next step),
+# and the dividers' 2x clock inputs (commit cf822d7) to 4.129 mW (results/sky130/ff/schematic/
+# duty.meas after cf822d7). No attempt yet.
+expect sky130 ff schematic vco_power -best 4.1287mW
 
 # ---- stale: results of the benches that instantiate the PLL or the feedback divider made before
 # the shift-register divider (issue 35, commit da2b03c), and of the tuning and lock benches made
@@ -77,7 +81,9 @@ foreach c {ss ff} {
         expect * $c extracted $r -why "the extracted full-form tuning not re-run at this corner since the dividers' clock inputs changed (issue 35, commit cf822d7)"
     }
 }
-foreach {k c} {sky130 ss sky130 ff sg13g2 tt sg13g2 ss sg13g2 ff} {
+# (re-run after cf822d7: SKY130 tt, ss and ff and SG13G2 tt, their clock rows met but SKY130 ss's
+# duty, listed above; SG13G2 ss and ff not yet)
+foreach {k c} {sg13g2 ss sg13g2 ff} {
     foreach r {clk_duty clk_follows fb_follows} {
         expect $k $c schematic $r -why "the schematic full-form tuning bench not re-run at this corner since the feedback divider, the bench's node shunts and the dividers' clock inputs changed (issue 35)"
     }
