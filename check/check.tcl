@@ -10,8 +10,13 @@
 # measurement is a FAIL that names the file.
 # Sourced by check/datasheet.tcl for check_row and fmt (the main part runs only as a script).
 set check_dir [file dirname [file normalize [info script]]]
-array set opt [list -build [file join $check_dir .. build] -kits {sky130 sg13g2} \
-                   -corners {tt ss ff} -rows {} -spec [file join $check_dir .. spec spec.tcl]]
+# defaults for the options a sourcing script has not set (check/unmet.tcl sets -spec first: an
+# 'array set' of every default here overwrote it, and unmet.tcl -spec read the tree's spec
+# whatever it was given; tests/unmet_cases.tcl, spec_missing)
+foreach {k v} [list -build [file join $check_dir .. build] -kits {sky130 sg13g2} \
+                   -corners {tt ss ff} -rows {} -spec [file join $check_dir .. spec spec.tcl]] {
+    if {![info exists opt($k)]} { set opt($k) $v }
+}
 set check_main [expr {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]}]
 if {$check_main} {
     foreach {k v} $argv {

@@ -225,7 +225,7 @@ foreach kit $kits {
 
 # benches: built when every row spec(benches) names exists; met when each of those rows is
 # measured (a fresh figure, whatever its verdict: the row's own item judges it) at every corner
-# of the schematic view it is measured at
+# of the schematic view it is measured at, and there is at least one such item
 set rowstate [dict create]
 foreach it $items { dict set rowstate [dict get $it kit],[dict get $it corner],[dict get $it view],[dict get $it item] [dict get $it state] }
 foreach kit $kits {
@@ -247,7 +247,10 @@ foreach kit $kits {
         }
         set best "$nm/$n-measured"
         if {[llength $miss]} { append best "([join $miss ,])" }
-        item $kit - bench $id [expr {$nm == $n ? "met" : "not-measured"}] $best measured-every-corner
+        # a bench none of whose rows has a schematic item anywhere is not measured (0/0 is no
+        # measurement: tests/unmet_cases.tcl, case bench_no_item)
+        if {$n == 0} { append best "(no-schematic-item)" }
+        item $kit - bench $id [expr {$n > 0 && $nm == $n ? "met" : "not-measured"}] $best measured-every-corner
     }
 }
 

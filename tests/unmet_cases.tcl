@@ -30,6 +30,7 @@
 #   no_expect     the expectation file missing: must fail, not read as no expectations
 #   expect_garbled the expectation file not valid Tcl (an unclosed brace): must fail
 #   spec_missing, spec_garbled  the row table (spec/spec.tcl) missing, or not valid Tcl: must fail
+#                 (spec_control: the tree's own spec with the same expectation agrees)
 #   scratch       a scratch bench's result (bench/zz*) in build/ and results/: make results does
 #                 not keep it, the datasheet does not print it
 #   ext_view      (issue 14) the extracted view's vco_range and duty read bench/pll_tuning
@@ -41,6 +42,12 @@
 #                 reads the short form (fmax 230 MHz), the duty row (full form only) the committed
 #                 full form, not 'not measured'
 #   ext_short_only the short form alone: vco_range measured, duty not measured
+#   bench_no_item a requested bench whose rows exist but have no schematic item (a row outside
+#                 the spec's row list): not measured (0 of 0), never met
+#   cell_newest_<order> a cell's sign-off result made between the times of two layout sources,
+#                 the newer one first, then the older one first (file names in either order):
+#                 the cell's items read stale both times (the newest source time is a greatest
+#                 value: min in its place would read them met)
 set top [file normalize [file join [file dirname [info script]] ..]]
 set work [file join $top build tests unmet]
 file delete -force $work
@@ -208,12 +215,20 @@ ok no_expect [expr {$rc != 0 && [regexp {no expectation file} $out]}] "rc $rc: $
 wr [file join $work garbled_expect.tcl] "expect * - later * -why \"a later release\"\nexpect sky130 tt schematic vco_range -best \{46MHz\n"
 lassign [unmet expect_garbled -expect [file join $work garbled_expect.tcl] -check 1] rc out
 ok expect_garbled [expr {$rc != 0 && ![regexp {agrees with} $out]}] "rc $rc: $out"
-# spec_missing, spec_garbled: the row table (spec/spec.tcl) removed or not valid Tcl is an error
-lassign [unmet spec_missing -expect $none -spec [file join $work no_such_spec.tcl] -check 1] rc out
-ok spec_missing [expr {$rc != 0 && ![regexp {agrees with} $out]}] "rc $rc: $out"
+# spec_missing, spec_garbled: the row table (spec/spec.tcl) removed or not valid Tcl is an error.
+# Their expectation covers every item (nothing is built here), so that the list would agree with
+# it (rc 0) if the -spec given were not read at all (spec_control: the same with the tree's own
+# spec agrees); before, check/check.tcl's defaults overwrote unmet.tcl's -spec and these cases
+# passed on the other problems of an empty expectation file.
+set all [file join $work cover_all.tcl]
+wr $all $cover_all
+lassign [unmet spec_control -expect $all -spec [file join $tree spec spec.tcl] -check 1] rc out
+ok spec_control [expr {$rc == 0 && [regexp {agrees with} $out]}] "rc $rc: [lrange [split $out \n] end-3 end]"
+lassign [unmet spec_missing -expect $all -spec [file join $work no_such_spec.tcl] -check 1] rc out
+ok spec_missing [expr {$rc != 0 && ![regexp {agrees with} $out] && [regexp {no_such_spec} $out]}] "rc $rc: $out"
 set sf [file join $work garbled_spec.tcl]
 wr $sf "[exec cat [file join $tree spec spec.tcl]]\nset spec(broken) \{ kind max\n"
-lassign [unmet spec_garbled -expect $none -spec $sf -check 1] rc out
+lassign [unmet spec_garbled -expect $all -spec $sf -check 1] rc out
 ok spec_garbled [expr {$rc != 0 && ![regexp {agrees with} $out]}] "rc $rc: $out"
 
 # mc_runs: a Monte Carlo of too few runs is no figure
@@ -265,6 +280,35 @@ lassign [unmet ext_short_only -expect $none] rc out
 ok ext_short_only [expr {[regexp -line {^UNMET sky130 tt extracted vco_range best=4.2MHz,230MHz .* failing$} $out]
                          && [regexp -line {^UNMET sky130 tt extracted duty best=none .* not-measured$} $out]}] \
     [join [regexp -all -inline -line {^UNMET sky130 tt extracted (vco_range|duty) .*$} $out] \n]
+
+# bench_no_item: the duty bench mapped to a row that exists but is in no row list
+set sf [file join $work noitem_spec.tcl]
+wr $sf "[exec cat [file join $tree spec spec.tcl]]\nset spec(zz_no_item) {kind max meas {duty.duty_max} unit % corners {} limit,sky130 52 limit,sg13g2 52 reason {}}\ndict set spec(benches) duty zz_no_item\n"
+lassign [unmet bench_no_item -expect $none -spec $sf] rc out
+ok bench_no_item [expr {[regexp -line {^UNMET sky130 - bench duty best=0/0-measured\(no-schematic-item\) \S+ attempts=0 not-measured$} $out]}] \
+    [join [regexp -all -inline -line {^UNMET \S+ - bench duty .*$} $out] \n]
+
+# cell_newest_<order>: a cell's .res between two layout sources' times, in both name orders
+foreach {order older newer} {newer_first zz_b.tcl zz_a.tcl older_first zz_a.tcl zz_b.tcl} {
+    set c cell_newest_$order
+    set b [file join $work $c build]
+    set res [file join $b sky130 signoff tff.res]
+    wr $res "drc {DRC sky130 tff klayout=0 magic=0 PASS} 0 {}\nlvs {LVS sky130 tff PASS netgen: circuits match uniquely} 0 {}\npex {PEX sky130 tff devices=13} 0 {}\n"
+    set lay [file join $tree layout]
+    file mkdir $lay
+    foreach f [glob -nocomplain -directory $lay zz_*.tcl] { file delete $f }
+    wr [file join $lay $older] "# scratch source of tests/unmet_cases.tcl\n"
+    wr [file join $lay $newer] "# scratch source of tests/unmet_cases.tcl\n"
+    set now [clock seconds]
+    file mtime [file join $lay $older] [expr {$now - 2000}]
+    file mtime $res [expr {$now - 1000}]
+    file mtime [file join $lay $newer] [expr {$now - 10}]
+    lassign [unmet $c -expect $none -kits sky130] rc out
+    foreach f [glob -nocomplain -directory $lay zz_*.tcl] { file delete $f }
+    # (the requested cell tff is the cell tff, spec(cells))
+    set stale [regexp -all -line {^UNMET sky130 - (drc|lvs|pex) tff best=\S+ limit=\S+ attempts=0 stale$} $out]
+    ok $c [expr {$stale == 3}] "$stale of the 3 tff items stale (newer source [file tail $newer], older [file tail $older]):\n[join [regexp -all -inline -line {^UNMET sky130 - (drc|lvs|pex) .*(tff|stale).*$} $out] \n]"
+}
 
 puts "$npass passed, $nfail failed"
 exit [expr {$nfail ? 1 : 0}]

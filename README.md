@@ -151,9 +151,11 @@ ends form jumps to it in one step and, at slow cold points, measures before the 
 `docs/porting.md`); the other benches of the matrix come from
 their committed results, fresh or listed stale, like the closed loop's.
 
-Every gate has a case just past its limit on each side, beside a control just inside that
-must pass, and a case that removes or garbles its input, which must fail with a message that
-names it; a fault counts as caught only by the verdict line it must trip (the row, the rule, the
+Every gate listed below has a case just past its limit on each side, beside a control just
+inside that must pass, and a case that removes or garbles its input, which must fail with a
+message that names it, except these, which have no removed- or garbled-input case yet (issue 37,
+not done): `signoff/report.tcl`, `signoff/abut.tcl`, the
+Makefile's grep of the composites (`signoff-composites`) and `tests/mc_repeat.tcl`; a fault counts as caught only by the verdict line it must trip (the row, the rule, the
 LVS message), never by a crash:
 - the checker: `tests/gate_cases.tcl` generates from the spec, for every row, kit, measured
   value and side, a case 1e-3 past the limit (must fail), at it and 1e-3 inside (must pass),
@@ -164,10 +166,14 @@ LVS message), never by a crash:
   past its limit with every other figure of both kits at every corner inside: the checker and
   the unmet list must name that item alone;
 - the benches: `bench/run.tcl` keeps no result from a simulator that exits with an error or is
-  stopped, a log with an error line, or measurements that do not read; every least, greatest
-  or worst figure of a bench is a declared reduction computed by the one procedure
-  `check/reduce.tcl`, which `tests/reduce_cases.tcl` runs on unequal inputs in both orders (a
-  copy with min and max swapped, and a bench declaring a minimum as a maximum, must fail it);
+  stopped, a log with an error line, or measurements that do not read; the figures the benches
+  declare as reductions are computed by the one procedure `check/reduce.tcl`, which
+  `tests/reduce_cases.tcl` runs on unequal inputs in both orders (a copy with min and max
+  swapped, and a bench declaring a minimum as a maximum, must fail it); NOT yet so: the
+  hand-written least-value loops that choose the trim code (`bench/cp_mc.spice`,
+  `pll_lock.spice`, `pll_mc.spice`, `spo_cb.spice`), the nearest grid point
+  (`pll_tuning.spice`) and the swing's extremes (`vco_startup.spice`), and the selections in
+  `analysis/pll.tcl` (issue 37; no test yet holds them in both orders);
   `tests/runner_cases.tcl` holds the runner's refusals and that a crashed fault bench is no
   catch;
 - the extracted netlist (`signoff/pex.tcl`, issue 14): the subcircuit it writes must carry exactly
@@ -328,8 +334,8 @@ longest tests after 39 minutes (layout-sky130 987 s, vco-sg13g2 542 s, layout-sg
 frontend-sg13g2 358 s: 3739 s of CPU) and had not ended when issue 26's note was written; the
 rest took about 2000 s of CPU in the run at efa066d with the machine full, so the whole was
 expected near 57 minutes. At 3b298e7 the divider bench moved to tt only as well; the project's
-CI ran the landing at 7fa52b5 (the divider at tt only) and passed in 2994 s: inside the budget,
-with 10 minutes to spare (its core count and load are not reported). The clean-clone run at
+CI ran commit 7fa52b5 (the divider at tt only) and passed in 2994 s: inside the budget,
+with 10 minutes to spare (its core count and load: not recorded). The clean-clone run at
 60b3da3 (the duty bench over the matrix committed, pll_tuning's transient operating point) took
 3185 s on two quiet cores: inside the budget by less than 5 minutes once the clone's set-up is
 counted; a bench added to CI next needs time taken out elsewhere first. Issue 35 added the
@@ -343,7 +349,7 @@ tt 208 s and 142 s. The divider bench left CI and the matrix's CI points became 
 was to measure it had eight simulation threads on the other six cores all along and took more
 CPU per test than the run at b181789 (layout-sg13g2 2912 s against 2706 s, frontend-sky130 447 s
 against 373 s), 3989 s in all: no measure of the budget. The project's CI ran b181789 in 3502 s
-(its core count and load are not reported); less about 1000 s of CPU on two cores, that run
+(its core count and load: not recorded); less about 1000 s of CPU on two cores, that run
 would end near 3000 s. Not measured on quiet cores.
 Alone on two cores the run took 41 minutes at 5c88ec6: inside the budget. With the machine's
 eight cores busy the same work cost 1.7x the CPU time (commit 5c88ec6, the SKY130 ff duty

@@ -205,7 +205,7 @@ Fewer than two corners with a fresh committed result (corners with one): supply 
 - What the benches could not do over the matrix, met on the way:
   - The VCO tuning took a step's frequency over two periods in its second half only: a running
     VCO slower than the step's length assumed read 0 and failed the oscillation row (SKY130
-    sf_27_nom, 27.9 MHz at its second step). Since commit 2d2b905 one period where two do not fit;
+    sf_27_nom at its second step; the run's result was not kept). Since commit 2d2b905 one period where two do not fit;
     the spec corners' curves are unchanged.
   - The ends form (CI) jumps from the bottom to the top of the control range in one 1 ns ramp
     and measures in the second half of a 30 ns step: at slow cold points the VCO has not settled
@@ -421,7 +421,8 @@ Fewer than two corners with a fresh committed result (corners with one): supply 
 - Bench numerics: `delete all` in ngspice removes the save list together with the stops, so the
   first full runs kept every node of the extracted PLL (1.2 GB more per point, 8.6 GB for a
   SKY130 run; the kernel stopped one SG13G2 run); pll_tuning names its three vectors again after
-  every `delete all` (SG13G2 tt short form: the same figures, 0.11 GB, 222 s). The extracted
+  every `delete all` (SG13G2 tt short form: the same figures with far less memory; the run's
+  memory and time were not kept). The extracted
   operating point, even with the schematic's node sets, falls back to source stepping (SG13G2
   tt, SKY130 ff) or true gmin stepping (SKY130 tt C-only): 30..60 s of a point's 100..300 s
   (ngspice rusage in the run log). The schematic operating point itself (`bench/pll_op.spice`,
@@ -450,8 +451,8 @@ Fewer than two corners with a fresh committed result (corners with one): supply 
   wider amplifier or switch did not restore it: SG13G2 keeps l = 0.3 (commit 423ac3d; its
   start-up at ff passes again, short form), with the shorter VCR.
 - Third attempt, the duty corrector (branch i14-duty, merged at commit 4ebe53b): the clock's duty
-  rose with frequency (SG13G2 ss 50.7 / 51.6 / 52.4 % at 100 MHz / 500 MHz / 1 GHz, schematic
-  with the wiring loads) and the extracted corrector stopped following the VCO above about
+  rose with frequency (SG13G2 ss, schematic with the wiring loads, duty bench before commit
+  4ebe53b; its results were replaced and the figures are not kept here) and the extracted corrector stopped following the VCO above about
   1.1 GHz. Two causes were found with a scratch deck (VCO, corrector and both dividers with the
   duty bench's loads; not kept): the VCO's own phase split (outn rising 51.8 % of a period after
   outp at SG13G2 ss 1 GHz: outn carries 6..8 fF more wiring, part of it the r input's run across
@@ -532,7 +533,7 @@ Fewer than two corners with a fresh committed result (corners with one): supply 
 
 ## The clock over the whole control range (issue 35)
 - What was found (commit d359bc1's design; scratch decks of the extracted SKY130 PLL open loop at
-  a fixed control voltage, one ngspice thread each, `/work/runs` not kept): at the ss top
+  a fixed control voltage, one ngspice thread each; the decks were not kept): at the ss top
   (vctl 1.27 V, VCO 1.165 GHz) the corrector's latch x/xb toggled rail to rail, but clk swung
   only 0..0.97 V and clkb 0.60..1.62 V: the keeper pair on q/qb, then twice as strong as the
   output inverters, held q against them. The detector window (sb2 rising to sd3 falling: three
@@ -619,7 +620,7 @@ Fewer than two corners with a fresh committed result (corners with one): supply 
   `make KIT=<kit> pex-divider` runs the divider bench (every ratio N = 2..20 at the 1.2 GHz top
   input) on the R+C extraction of the tiled div_fb (its composite sign-off: DRC, LVS, extraction;
   LVS matches on both kits). Where the schematic div_fb gives every ratio at 1.2 and 1.5 GHz,
-  the extracted one gave (previous sessions' runs of that target at commit eb9faa7's design;
+  the extracted one gave (runs of that target at commit eb9faa7's design;
   the figures of this commit's run are in `results/<kit>/<corner>/extracted/divider.meas`): SKY130
   tt only M = 1 right (ratio 2.02, no edges at the others), SKY130 ss ratios of 15.5..44 at
   every setting, SG13G2 tt 1.98, 12.0, 12.0, 20.0, 32.0, 148, 51.9 for N = 2, 4, 6, 8, 10, 12,
@@ -659,7 +660,7 @@ Fewer than two corners with a fresh committed result (corners with one): supply 
   uses), which leaves the XNOR register's lock-up state 1111, and the decode is gated by not tc,
   which ends a start with tc high over 0000 (at M = 2 it would reload 0000 for ever); a model of
   the logic (every one of the 32 register states, M = 2..10) reaches the cycle of M clocks from
-  each (a Python check in the run folder of this session, not kept). M = 1 passes c2 as before.
+  each (a Python check in a scratch folder, not kept). M = 1 passes c2 as before.
   Sizes: the clock buffer 4x after the unit input inverter (the corrector's clkb keeps the load
   of the output divider's input), the T-FF's output 6x, the registers' third stage 2x and
   outputs 3x, the feedback XNOR and multiplexers 3x, the next-state inverters 3x, the output
@@ -673,7 +674,7 @@ Fewer than two corners with a fresh committed result (corners with one): supply 
   tiler's new `spaced {nets}`: an empty track row beside each). Wiring from the extraction's
   capacitors per net (`build/<kit>/pex/div_fb.spice` of `make KIT=sg13g2
   build/sg13g2/signoff/div_fb.res`, the final placement at commit da2b03c, the two before it
-  uncommitted; summed by a script in the session's run folder): with the decode in the middle and the code ports on the left edge, the
+  uncommitted; summed by a script in a scratch folder, not kept): with the decode in the middle and the code ports on the left edge, the
   first placement of this design gave c2 117 fF, tcb 100 fF, tc 92 fF (tc's largest couplings: 33
   fF to the seed net sb3 beside it, 19 fF to bb2), and at SG13G2 ss the ratios M >= 3 failed
   (clock-to-q of the terminal-count register 0.8 ns, q to qb another 0.55 ns, against a
@@ -685,8 +686,8 @@ Fewer than two corners with a fresh committed result (corners with one): supply 
   input (`make KIT=<kit> CORNERS='tt ss ff' pex-divider`, short form; the figures are in
   `results/<kit>/<corner>/extracted/divider.meas`): div_fb_ok 1 at tt, ss and ff on both kits.
   The full form's second pass at 1.25 x (1.5 GHz, div_margin_ok, no row reads it) fails at ss on
-  both kits and passes at tt and ff (full-form runs of the same bench on the same layout in the
-  session's run folder, not kept). Both kits' div_fb are DRC- and LVS-clean
+  both kits and passes at tt and ff (full-form runs of the same bench on the same layout in a
+  scratch folder, not kept). Both kits' div_fb are DRC- and LVS-clean
   (`build/<kit>/signoff/div_fb.res`).
 - Its cost: the VCO path's power (the duty bench's p_vco_path: VCO, corrector and both dividers
   at 1 GHz, schematic) rose by 4..6 % (`make KIT=<kit> build/<kit>/<corner>/duty.meas` at commit
