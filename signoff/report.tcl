@@ -26,14 +26,28 @@ proc clean {s} {
 }
 proc md {s} { return [string map {| \\|} [clean $s]] }
 proc rd {f} { set fh [open $f]; set t [read $fh]; close $fh; return $t }
+# A cell's result file (signoff/cell.tcl): lines 'drc|lvs|pex {<verdict line>} <seconds> ...', as a
+# dict check -> {line seconds ...}; an error naming what does not read (a line that is no Tcl
+# list, a check missing, a time that is no number), never a bare Tcl error or a silent gap.
+proc read_res {f} {
+    set r {}
+    foreach l [split [string trim [rd $f]] \n] {
+        if {[catch {llength $l}]} { error "a line is no list: '[string range $l 0 79]'" }
+        dict set r [lindex $l 0] [lrange $l 1 end]
+    }
+    foreach k {drc lvs pex} {
+        if {![dict exists $r $k]} { error "no $k line" }
+        if {![string is double -strict [lindex [dict get $r $k] 1]]} { error "the $k line's time '[lindex [dict get $r $k] 1]' is no number" }
+    }
+    return $r
+}
 
 set rows {}; set bad {}
 set tdrc 0.0; set tlvs 0.0; set tpex 0.0
 foreach c $opt(-cells) {
     set f [file join $b signoff $c.res]
     if {![file exists $f]} { lappend bad "$c: no result (build/$kitname/signoff/$c.res)"; lappend rows [list $c - - - - - -]; continue }
-    set r {}
-    foreach l [split [string trim [rd $f]] \n] { dict set r [lindex $l 0] [lrange $l 1 end] }
+    if {[catch {read_res $f} r]} { lappend bad "$c: result unreadable (build/$kitname/signoff/$c.res: $r)"; lappend rows [list $c - - - - - -]; continue }
     lassign [dict get $r drc] dline dt drules
     lassign [dict get $r lvs] lline lt
     lassign [dict get $r pex] pline pt
@@ -68,14 +82,23 @@ if {$opt(-gallery) ne ""} {
         lappend bad "KLayout DRC gallery: no result ($gf)"
     } else {
         set gal [dict create]; set gcells {}
-        foreach l [split [string trim [rd $gf]] \n] {
-            if {[lindex $l 0] eq "cell"} { lappend gcells [lindex $l 1] } else { dict set gal [lindex $l 0] [lrange $l 1 end] }
+        if {[catch {
+            foreach l [split [string trim [rd $gf]] \n] {
+                if {[lindex $l 0] eq "cell"} { lappend gcells [lindex $l 1] } else { dict set gal [lindex $l 0] [lrange $l 1 end] }
+            }
+        } err]} { set gal [dict create] }
+        set gmiss [lmap k {gds gap time margin stray} {expr {[dict exists $gal $k] ? [continue] : $k}}]
+        if {[llength $gmiss] || ![string is double -strict [lindex [dict get $gal time] 0]] || ![string is integer -strict [lindex [dict get $gal stray] 0]]} {
+            # unreadable: named, and the report goes on as for a run without a gallery
+            lappend bad "KLayout DRC gallery: result unreadable ([clean $gf]: [expr {[llength $gmiss] ? "no [join $gmiss {, }]" : {time or stray count no number}}])"
+            set gal [dict create]
+        } else {
+            dict set gal cells $gcells
+            set tdrc [expr {$tdrc + [lindex [dict get $gal time] 0]}]
+            set ns [lindex [dict get $gal stray] 0]
+            if {$ns} { lappend bad "KLayout DRC gallery: $ns item(s) outside every cell box: [lrange [lindex [dict get $gal stray] 1] 0 9]" }
+            foreach c $opt(-cells) { if {$c ni $gcells} { lappend bad "$c: not in the KLayout DRC gallery" } }
         }
-        dict set gal cells $gcells
-        set tdrc [expr {$tdrc + [lindex [dict get $gal time] 0]}]
-        set ns [lindex [dict get $gal stray] 0]
-        if {$ns} { lappend bad "KLayout DRC gallery: $ns item(s) outside every cell box: [lrange [lindex [dict get $gal stray] 1] 0 9]" }
-        foreach c $opt(-cells) { if {$c ni $gcells} { lappend bad "$c: not in the KLayout DRC gallery" } }
     }
 }
 
@@ -142,7 +165,10 @@ lappend out "Every row cell of a row group placed side by side at its width on o
 set abs [lsort [glob -nocomplain -directory [file join $b signoff] abut_*.res]]
 if {![llength $abs]} { lappend bad "abutment: no result (build/$kitname/signoff/abut_*.res)" }
 foreach f $abs {
-    lassign [string trim [rd $f]] g cl line
+    if {[catch {lassign [string trim [rd $f]] g cl line}] || $line eq ""} {
+        lappend bad "abutment: [clean $f] unreadable (a row group, its cells and the DRC line expected)"
+        continue
+    }
     set ok [regexp { PASS } $line]
     if {!$ok} { lappend bad "abutment of the $g row: [clean $line]" }
     lappend out "- $g row ([join $cl {, }]): [expr {$ok ? {} : {**FAIL** }}][md $line]"
@@ -161,8 +187,11 @@ if {![llength $have]} {
     if {[llength $missing]} { lappend out "Not run yet for this build: [join $missing {, }] (no build/$kitname/signoff/<cell>.res)." "" }
     lappend out "| cell | KLayout DRC errors | Magic DRC errors | LVS | extracted netlist | run time DRC / LVS / PEX (s) |" "|---|---|---|---|---|---|"
     foreach c $have {
-        set r {}
-        foreach l [split [string trim [rd [file join $b signoff $c.res]]] \n] { dict set r [lindex $l 0] [lrange $l 1 end] }
+        if {[catch {read_res [file join $b signoff $c.res]} r]} {
+            lappend bad "$c: result unreadable (build/$kitname/signoff/$c.res: $r)"
+            lappend out "| $c | - | - | **unreadable** | - | - |"
+            continue
+        }
         lassign [dict get $r drc] dline dt
         lassign [dict get $r lvs] lline lt
         lassign [dict get $r pex] pline pt
@@ -184,7 +213,10 @@ if {![llength $have]} {
         lappend out "Whole PLL (\`signoff/top.tcl\`, build/$kitname/signoff/pll_top.res of [clock format [file mtime $tf] -format {%Y-%m-%d %H:%M} -gmt 1] UTC):" ""
         lappend out "| step | result | time (s) | output |" "|---|---|---|---|"
         foreach l [split [string trim [rd $tf]] \n] {
-            lassign $l st ok dt line
+            if {[catch {lassign $l st ok dt line}] || ![string is double -strict $dt]} {
+                lappend bad "pll: unreadable line in build/$kitname/signoff/pll_top.res: [string range $l 0 120]"
+                continue
+            }
             if {$ok ni {PASS caught}} { lappend bad "pll: $st [clean $line]" }
             lappend out "| $st | [expr {$ok in {PASS caught} ? $ok : "**$ok**"}] | [format %.0f $dt] | [md [string range $line 0 300]] |"
         }

@@ -113,6 +113,8 @@ test reduce-cases           "tclsh tests/reduce_cases.tcl"
 test spread-cases           "tclsh tests/spread_cases.tcl"
 # signoff/compare.tcl fed its inputs intact, removed and garbled (tests/compare_cases.tcl)
 test compare-cases          "tclsh tests/compare_cases.tcl"
+# signoff/report.tcl fed its result files intact, removed, garbled and failing (tests/report_cases.tcl)
+test report-cases           "tclsh tests/report_cases.tcl"
 # Gallery DRC of signoff-cells: report items attributed to the right cell, strays never dropped.
 test gallery-attribution    "tclsh tests/gallery_cases.tcl"
 test netlist-rejects        "tclsh tests/netlist_cases.tcl"
