@@ -121,5 +121,7 @@ test netlist-rejects        "tclsh tests/netlist_cases.tcl"
 # the fixed-seed Monte Carlo repeats bit for bit, on both kits
 test mc-repeat-sky130       "tclsh tests/mc_repeat.tcl sky130"
 test mc-repeat-sg13g2       "tclsh tests/mc_repeat.tcl sg13g2"
+# its comparison fed planted pairs: equal, differing, empty, garbled, removed (no simulation)
+test mc-repeat-cases        "tclsh tests/mc_repeat_cases.tcl"
 # documents cited by title and section, never by file name or number
 test cite-cases             "tclsh tests/cite_cases.tcl"
