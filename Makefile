@@ -321,8 +321,7 @@ build/$(KIT)/layout/pll.gds: $(TILE_SRC) netlist/cells/pll.sp $(COMP_GDS) $(LAYO
 .PHONY: composites signoff-composites signoff
 composites: $(COMP_GDS) build/$(KIT)/layout/pll.gds
 signoff-composites: $(foreach c,$(COMPOSITES),build/$(KIT)/signoff/$(c).res)
-	@st=0; for c in $(COMPOSITES); do grep -q "^drc {DRC $(KIT) $$c [^{]* PASS" build/$(KIT)/signoff/$$c.res && \
-	  grep -q "^lvs {LVS $(KIT) $$c PASS" build/$(KIT)/signoff/$$c.res || { echo "composite $$c: not clean"; cat build/$(KIT)/signoff/$$c.res; st=1; }; done; exit $$st
+	$(TCLSH) signoff/composites.tcl $(KIT) $(COMPOSITES)
 signoff: signoff-composites build/$(KIT)/layout/pll.gds build/$(KIT)/netlist/cells.spice
 	$(TCLSH) signoff/top.tcl $(KIT) pll
 # The whole PLL alone, its composites tiled but not signed off one by one (the CI's form: the

@@ -27,8 +27,15 @@ foreach c $cells {
         set st 1
         continue
     }
+    # the row-cell engine's record: a dict with the cell's row group and width (um); one that does
+    # not read fails by name (tests/abut_cases.tcl), never as a Tcl error
     set fh [open $f]; set a [string trim [read $fh]]; close $fh
-    dict lappend groups [dict get $a group] [list $c [dict get $a width]]
+    if {[catch {dict get $a group} g] || [catch {dict get $a width} w] || ![string is double -strict $w] || $w <= 0} {
+        puts "ABUT $kitname $c: FAIL ($f unreadable: a group and a width in um expected, read '[string range $a 0 79]')"
+        set st 1
+        continue
+    }
+    dict lappend groups $g [list $c $w]
 }
 if {![llength $cells]} { puts "ABUT $kitname: FAIL (no cells given)"; set st 1 }
 file mkdir [file join $top build $kitname signoff]

@@ -115,6 +115,10 @@ test spread-cases           "tclsh tests/spread_cases.tcl"
 test compare-cases          "tclsh tests/compare_cases.tcl"
 # signoff/report.tcl fed its result files intact, removed, garbled and failing (tests/report_cases.tcl)
 test report-cases           "tclsh tests/report_cases.tcl"
+# signoff/abut.tcl fed removed and garbled row-cell records; signoff/composites.tcl (make
+# signoff-composites' verdict) fed passing, failing, removed and garbled composite results
+test abut-cases             "tclsh tests/abut_cases.tcl"
+test composites-cases       "tclsh tests/composites_cases.tcl"
 # Gallery DRC of signoff-cells: report items attributed to the right cell, strays never dropped.
 test gallery-attribution    "tclsh tests/gallery_cases.tcl"
 test netlist-rejects        "tclsh tests/netlist_cases.tcl"

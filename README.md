@@ -153,9 +153,8 @@ their committed results, fresh or listed stale, like the closed loop's.
 
 Every gate listed below has a case just past its limit on each side, beside a control just
 inside that must pass, and a case that removes or garbles its input, which must fail with a
-message that names it, except these, which have no removed- or garbled-input case yet (issue 37,
-not done): `signoff/abut.tcl` and the Makefile's grep of the composites (`signoff-composites`);
-a fault counts as caught only by the verdict line it must trip (the row, the rule, the LVS
+message that names it (the abutment check, `tests/abut_cases.tcl`, has its removed and garbled
+cases only: its passing control is CI's own run on the drawn cells); a fault counts as caught only by the verdict line it must trip (the row, the rule, the LVS
 message), never by a crash:
 - the checker: `tests/gate_cases.tcl` generates from the spec, for every row, kit, measured
   value and side, a case 1e-3 past the limit (must fail), at it and 1e-3 inside (must pass),
