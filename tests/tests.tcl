@@ -80,6 +80,8 @@ foreach kit {sky130 sg13g2} {
     test faults-vco-$kit    "make --no-print-directory KIT=$kit faults-vco"
     test analysis-$kit      "tclsh analysis/pll.tcl $kit"
 }
+# the hand analysis's least and greatest values against independent selections (both kits)
+test analysis-cases         "tclsh tests/analysis_cases.tcl"
 test checker-cases          "tclsh tests/check_cases.tcl"
 # Every spec row x kit x value x side: a case past its limit fails, at and inside pass (cases
 # generated from the spec, committed as tests/cases/gates.txt); mutants of the judge caught.

@@ -171,8 +171,10 @@ message), never by a crash:
   swapped, and a bench declaring a minimum as a maximum, must fail it); NOT yet so: the
   hand-written least-value loops that choose the trim code (`bench/cp_mc.spice`,
   `pll_lock.spice`, `pll_mc.spice`, `spo_cb.spice`), the nearest grid point
-  (`pll_tuning.spice`) and the swing's extremes (`vco_startup.spice`), and the selections in
-  `analysis/pll.tcl` (issue 37; no test yet holds them in both orders);
+  (`pll_tuning.spice`) and the swing's extremes (`vco_startup.spice`) (issue 37; no test yet
+  holds them in both orders); the hand analysis's extremes (`analysis/pll.tcl`: rmin/rmax,
+  pm_worst, fc_max, the trim's cover) are held against independent selections over unequal
+  inputs by `tests/analysis_cases.tcl`, all but the loop-filter search's inner least margin;
   `tests/runner_cases.tcl` holds the runner's refusals and that a crashed fault bench is no
   catch;
 - the extracted netlist (`signoff/pex.tcl`, issue 14): the subcircuit it writes must carry exactly
