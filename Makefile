@@ -58,6 +58,7 @@ help:
 	@echo "  faults-layout  planted layout faults (signoff/faults/table.tcl) must be caught for KIT"
 	@echo "  faults-pll-layout  planted layout faults on the whole PLL (signoff/faults/table_pll.tcl) must be caught for KIT"
 	@echo "  pex-tuning  the whole PLL's open-loop tuning bench on its R+C extraction at tt/ss/ff for KIT (build/pex/; CORNERS=tt for one)"
+	@echo "  pex-duty-split  where the extracted clock's duty error comes from, at CORNERS for KIT (build/pex/; a diagnosis bench, no row)"
 	@echo "  pex-divider  the divider bench on the R+C extraction of the tiled feedback divider div_fb at tt/ss/ff for KIT (build/pex/)"
 	@echo "  pex-spread  pex-tuning on three seeded line orders of the same R+C netlist beside the canonical one, each figure's spread (check/spread.tcl)"
 	@echo "  pex-tuning-c  the same on the C-only extraction (build/KIT/pex/pll_c.spice; results stamped view=other in build/pexc/)"
@@ -368,6 +369,16 @@ pex-tuning: $(foreach c,$(CORNERS),$(OUT)/pex/$(KIT)/$(c)/pll_tuning.meas)
 	@for c in $(CORNERS); do echo "pll_tuning $(KIT) $$c extracted:" `grep -E '^(fmin|fmax|duty_min|duty_max|p_top) ' $(OUT)/pex/$(KIT)/$$c/pll_tuning.meas`; done
 pex-tuning-c: $(foreach c,$(CORNERS),$(OUT)/pexc/$(KIT)/$(c)/pll_tuning.meas)
 	@for c in $(CORNERS); do echo "pll_tuning $(KIT) $$c C-only:" `grep -E '^(fmin|fmax|duty_min|duty_max|p_top) ' $(OUT)/pexc/$(KIT)/$$c/pll_tuning.meas`; done
+
+# Where the extracted clock's duty error comes from (issue 35): bench/duty_split.spice (the ring
+# taps' split, the two output buffers' delays, the corrector's set and reset delays) on the R+C
+# extraction at CORNERS; the schematic view: make build/<kit>/<corner>/duty_split.meas. No row
+# reads it (a diagnosis bench).
+$(OUT)/pex/%/duty_split.meas: bench/duty_split.spice bench/run.tcl build/$$(word 1,$$(subst /, ,$$*))/pex/pll.spice $(OUT)/pex/%/pll_op.meas
+	$(TCLSH) bench/run.tcl $(call kc,$*) duty_split -mode $(MODE) -netlist build/$(word 1,$(subst /, ,$*))/pex/pll.spice -view extracted -out $(OUT)/pex
+.PHONY: pex-duty-split
+pex-duty-split: $(foreach c,$(CORNERS),$(OUT)/pex/$(KIT)/$(c)/duty_split.meas)
+	@for c in $(CORNERS); do echo "duty_split $(KIT) $$c extracted:" `grep -E '^(ring_split|out_split|duty)_' $(OUT)/pex/$(KIT)/$$c/duty_split.meas`; done
 
 # The feedback divider after extraction (issue 35): bench/divider.spice (every ratio at the top
 # input frequency) on the extraction of the tiled div_fb, made by its composite sign-off (DRC,
