@@ -23,6 +23,9 @@
 #                 its benches' repeatability (fmax 900 MHz): must FAIL with WORSE; the same item
 #                 at 999.5 MHz (better) and at 998.5 MHz (0.05 %: within the repeatability)
 #                 passes
+#   worse_rep_<order> the WORSE check's tolerance is the largest repeatability of the row's
+#                 benches (two benches stating 1e-2 and 1e-3, in both orders): a figure 0.4 %
+#                 worse than the best is within it both times
 #   best_garbled  the entry's best names one figure of a two-value row: must FAIL
 #   no_figure     a failing item whose bench wrote no figure for the row, listed with best 'none':
 #                 agrees; listed with a figure: must FAIL
@@ -194,6 +197,30 @@ foreach {case fmax want} {worse 9.0e8 1 better 9.995e8 0 within 9.985e8 0} {
     lassign [unmet worse_$case -expect [file join $work control.tcl] -check 1] rc out
     set hit [regexp -line {^WORSE UNMET sky130 tt schematic vco_range .*worse than the recorded best 46MHz,999MHz} $out]
     ok worse_$case [expr {$rc == $want && $hit == $want}] "fmax $fmax against best 999MHz: rc $rc, WORSE line $hit (want $want)\n[lrange [split $out \n] end-3 end]"
+}
+
+# worse_rep_<order>: the tolerance of the WORSE check is the largest repeatability of the row's
+# benches. A spec copy makes vco_range read two benches (vco_tuning's fmin, device_char's fmax:
+# device_char has no row of its own), the scratch tree's decks state 1e-2 and 1e-3, then 1e-3
+# and 1e-2; fmax 995 MHz against the recorded best 999 MHz (0.4 % worse) is within the larger
+# both times: no WORSE line (the smaller in its place would give one)
+set sf [file join $work rep_spec.tcl]
+wr $sf "[exec cat [file join $tree spec spec.tcl]]\ndict set spec(vco_range) meas {vco_tuning.fmin device_char.fmax}\n"
+foreach {order rep_t rep_d} {tuning_larger 1e-2 1e-3 char_larger 1e-3 1e-2} {
+    set saved {}
+    foreach {b r} [list vco_tuning $rep_t device_char $rep_d] {
+        set f [file join $tree bench $b.spice]
+        set fh [open $f]; set t [read $fh]; close $fh
+        lappend saved $f $t
+        wr $f [regsub -line {^\*@ repeatability .*$} $t "*@ repeatability $r"]
+    }
+    result worse_rep_$order results sky130 tt schematic vco_tuning "fmin 4.6e7\nfmax 9.95e8\noscillates 1\nmonotonic 1"
+    result worse_rep_$order results sky130 tt schematic device_char "fmax 9.95e8"
+    lassign [unmet worse_rep_$order -expect [file join $work control.tcl] -spec $sf -check 1] rc out
+    foreach {f t} $saved { wr $f $t }
+    set hit [regexp -line {^WORSE UNMET sky130 tt schematic vco_range } $out]
+    set listed [regexp -line {^UNMET sky130 tt schematic vco_range best=46MHz,995MHz .* failing$} $out]
+    ok worse_rep_$order [expr {!$hit && $listed}] "repeatabilities vco_tuning $rep_t, device_char $rep_d: WORSE line $hit, item listed with 995MHz $listed\n[lrange [split $out \n] end-3 end]"
 }
 
 # best_garbled: an entry whose recorded best does not read as the row's figures
