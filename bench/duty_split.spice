@@ -100,6 +100,8 @@ while ipt < 3
     let tmx = 2e-12
   end
   let tend = tset + 46*tper
+  * (a vector lives in the plot it was made in: the step kept as a variable for the result)
+  set tmxs = "$&tmx"
   * pass 2: at T/150 (tend and tmx are read as the command is read, in pass 1's plot)
   reset
   alter @vctl[pwl] = pw
@@ -154,7 +156,7 @@ while ipt < 3
   echo "dreset_$nm $&dr" >> out.meas
   echo "duty_$nm $&du" >> out.meas
   echo "n_$nm $&k" >> out.meas
-  echo "tmax_$nm $&tmx" >> out.meas
+  echo "tmax_$nm $tmxs" >> out.meas
   let ipt = ipt + 1
 end
 quit
