@@ -1,0 +1,79 @@
+#!/usr/bin/env tclsh
+# The hand-written least-value selections of the benches that choose the trim code (the code
+# whose UP/DN mismatch is least in magnitude, behind the mismatch, trim_cover and SPO rows), run
+# as the benches hold them: each bench's selection block (from its 'if ... < $best' line to the
+# matching 'end', with cp_mc's 'let am = abs(mm)' before it) is read from the deck and run by
+# ngspice (one thread) in a small control script over eight given mismatch figures, in one order
+# and in the reverse; the code it picks must be the one of least magnitude both times, and its
+# figure that code's (min and max changing places, or the first or last code taken, fails).
+# Benches: cp_mc, pll_lock, pll_mc, spo_cb. Not here: bench/pll_tuning.spice's nearest point
+# and bench/vco_startup.spice's swing (ngspice's own meas max/min).
+# Usage: tclsh tests/bench_select_cases.tcl
+set top [file normalize [file join [file dirname [info script]] ..]]
+set work [file join $top build tests bench_select]
+file delete -force $work
+file mkdir $work
+set npass 0; set nfail 0
+proc ok {name cond msg} {
+    if {$cond} { incr ::npass; puts "PASS bench select case $name" } else { incr ::nfail; puts "FAIL bench select case $name: $msg" }
+}
+# the selection block of a deck: {lines} or an error
+proc block {deck} {
+    set fh [open $deck]; set lines [split [read $fh] \n]; close $fh
+    set i [lsearch -regexp $lines {^\s*if\s+(abs\(mm\)|am)\s*[<>]=?\s*\$best\s*$}]
+    if {$i < 0} { error "no 'if abs(mm) < \$best' line in $deck" }
+    set out {}
+    if {[regexp {^\s*if\s+am\s} [lindex $lines $i]]} {
+        if {![regexp {^\s*let\s+am\s*=\s*abs\(mm\)\s*$} [lindex $lines $i-1]]} { error "no 'let am = abs(mm)' before the selection in $deck" }
+        lappend out [string trim [lindex $lines $i-1]]
+    }
+    set depth 0
+    for {set k $i} {$k < [llength $lines]} {incr k} {
+        set l [string trim [lindex $lines $k]]
+        lappend out $l
+        if {[regexp {^(if|while|foreach|repeat|dowhile)\M} $l]} { incr depth }
+        if {$l eq "end"} { incr depth -1; if {$depth == 0} { return $out } }
+    }
+    error "the selection block of $deck does not end"
+}
+set vals {5.1 -3.2 2.4 -0.7 1.9 -4.4 3.3 0.9}
+foreach b {cp_mc pll_lock pll_mc spo_cb} {
+    if {[catch {block [file join $top bench $b.spice]} blk]} { ok $b 0 $blk; continue }
+    foreach {order vs} [list fwd $vals rev [lreverse $vals]] {
+        # the expected code: least magnitude
+        set want -1; set wv {}
+        set t 0
+        foreach v $vs { if {$want < 0 || abs($v) < abs($wv)} { set want $t; set wv $v }; incr t }
+        set deck [file join $work $b.$order.spice]
+        set fh [open $deck w]
+        puts $fh "* the selection block of bench/$b.spice over given figures (tests/bench_select_cases.tcl)"
+        puts $fh ".control"
+        puts $fh "set num_threads=1"
+        puts $fh "let vals = vector(8)"
+        set t 0
+        foreach v $vs { puts $fh "let vals\[$t\] = $v"; incr t }
+        puts $fh "set best = 1e9"
+        puts $fh "set bestc = -1"
+        puts $fh "set mma = none"
+        puts $fh "set after = none"
+        puts $fh "foreach t 0 1 2 3 4 5 6 7"
+        puts $fh "let t = \$t"
+        puts $fh "let mm = vals\[\$t\]"
+        foreach l $blk { puts $fh $l }
+        puts $fh "end"
+        puts $fh "echo \"CHOSEN \$bestc \$mma \$after\""
+        puts $fh "quit"
+        puts $fh ".endc"
+        puts $fh ".end"
+        close $fh
+        set rc [catch {exec ngspice -b $deck 2>@1} out]
+        set got [expr {[regexp -line {^CHOSEN (\S+) (\S+) (\S+)} $out -> c m a] ? $c : "none"}]
+        set fig [expr {[info exists m] ? ($m ne "none" ? $m : $a) : "none"}]
+        ok ${b}_$order [expr {$got ne "none" && $got == $want && abs($fig - $wv) < 1e-9}] \
+            "picked code $got (figure $fig), least magnitude is code $want ($wv): [string range $out 0 300]"
+        unset -nocomplain c m a
+    }
+}
+file delete -force $work
+puts "$npass passed, $nfail failed"
+exit [expr {$nfail ? 1 : 0}]

@@ -168,11 +168,11 @@ message), never by a crash:
   stopped, a log with an error line, or measurements that do not read; the figures the benches
   declare as reductions are computed by the one procedure `check/reduce.tcl`, which
   `tests/reduce_cases.tcl` runs on unequal inputs in both orders (a copy with min and max
-  swapped, and a bench declaring a minimum as a maximum, must fail it); NOT yet so: the
-  hand-written least-value loops that choose the trim code (`bench/cp_mc.spice`,
-  `pll_lock.spice`, `pll_mc.spice`, `spo_cb.spice`), the nearest grid point
-  (`pll_tuning.spice`) and the swing's extremes (`vco_startup.spice`) (issue 37; no test yet
-  holds them in both orders); the hand analysis's extremes (`analysis/pll.tcl`: rmin/rmax,
+  swapped, and a bench declaring a minimum as a maximum, must fail it); the hand-written
+  selections of the trim code (`bench/cp_mc.spice`, `pll_lock.spice`, `pll_mc.spice`,
+  `spo_cb.spice`) are run as the decks hold them over given figures in both orders
+  (`tests/bench_select_cases.tcl`); NOT yet tested in both orders: the nearest grid point of
+  `pll_tuning.spice` and the swing's extremes of `vco_startup.spice` (issue 37); the hand analysis's extremes (`analysis/pll.tcl`: rmin/rmax,
   pm_worst, fc_max, the trim's cover) are held against independent selections over unequal
   inputs by `tests/analysis_cases.tcl`, all but the loop-filter search's inner least margin;
   `tests/runner_cases.tcl` holds the runner's refusals and that a crashed fault bench is no
