@@ -6,8 +6,9 @@
 # ngspice (one thread) in a small control script over eight given mismatch figures, in one order
 # and in the reverse; the code it picks must be the one of least magnitude both times, and its
 # figure that code's (min and max changing places, or the first or last code taken, fails).
-# Benches: cp_mc, pll_lock, pll_mc, spo_cb. Not here: bench/pll_tuning.spice's nearest point
-# and bench/vco_startup.spice's swing (ngspice's own meas max/min).
+# Benches: cp_mc, pll_lock, pll_mc, spo_cb; and bench/pll_tuning.spice's nearest point already
+# run at or above the control voltage (the least such voltage among points with a frequency).
+# Not here: bench/vco_startup.spice's swing (ngspice's own meas max/min).
 # Usage: tclsh tests/bench_select_cases.tcl
 set top [file normalize [file join [file dirname [info script]] ..]]
 set work [file join $top build tests bench_select]
@@ -74,6 +75,54 @@ foreach b {cp_mc pll_lock pll_mc spo_cb} {
         unset -nocomplain c m a
     }
 }
+# bench/pll_tuning.spice: the nearest point already run at this or a higher control voltage
+# (its VCO frequency sets the step): the block from 'let vup = 1e9' to the end of its
+# 'while j < k' loop, over given points in one order and the reverse
+proc tuning_block {deck} {
+    set fh [open $deck]; set lines [split [read $fh] \n]; close $fh
+    set i [lsearch -regexp $lines {^\s*let\s+vup\s*=\s*1e9\s*$}]
+    if {$i < 0} { error "no 'let vup = 1e9' line in $deck" }
+    set out {}; set depth 0; set seen 0
+    for {set k $i} {$k < [llength $lines]} {incr k} {
+        set l [string trim [lindex $lines $k]]
+        lappend out $l
+        if {[regexp {^(if|while|foreach|repeat|dowhile)\M} $l]} { incr depth; set seen 1 }
+        if {$l eq "end"} { incr depth -1; if {$seen && $depth == 0} { return $out } }
+    }
+    error "the nearest-point block of $deck does not end"
+}
+set pts {1.6 2.0e9 0.3 3.0e7 1.2 1.5e9 0.9 8.0e8 1.8 2.1e9 1.1 0}
+if {[catch {tuning_block [file join $top bench pll_tuning.spice]} blk]} {
+    ok pll_tuning 0 $blk
+} else {
+    foreach {order ps} [list fwd $pts rev [concat {*}[lreverse [lmap {a b} $pts {list $a $b}]]]] {
+        set deck [file join $work pll_tuning.$order.spice]
+        set fh [open $deck w]
+        puts $fh "* the nearest-point block of bench/pll_tuning.spice over given points (tests/bench_select_cases.tcl)"
+        puts $fh ".control"
+        puts $fh "set num_threads=1"
+        set n [expr {[llength $ps] / 2}]
+        puts $fh "let vv = vector($n)"
+        puts $fh "let fvk = vector($n)"
+        set j 0
+        foreach {v f} $ps { puts $fh "let vv\[$j\] = $v"; puts $fh "let fvk\[$j\] = $f"; incr j }
+        puts $fh "let k = $n"
+        puts $fh "let v = 1.0"
+        foreach l $blk { puts $fh $l }
+        puts $fh "echo \"NEAREST \$&vup \$&fup\""
+        puts $fh "quit"
+        puts $fh ".endc"
+        puts $fh ".end"
+        close $fh
+        set rc [catch {exec ngspice -b $deck 2>@1} out]
+        set ok [regexp -line {^NEAREST (\S+) (\S+)} $out -> vup fup]
+        # the least control voltage at or above 1.0 V among the points that ran (1.1 V gave no
+        # frequency): 1.2 V, 1.5 GHz
+        ok pll_tuning_$order [expr {$ok && abs($vup - 1.2) < 1e-9 && abs($fup - 1.5e9) < 1}] \
+            "nearest point [expr {$ok ? "$vup V, $fup Hz" : "none"}], want 1.2 V, 1.5 GHz: [string range $out 0 300]"
+    }
+}
+
 file delete -force $work
 puts "$npass passed, $nfail failed"
 exit [expr {$nfail ? 1 : 0}]

@@ -171,8 +171,8 @@ message), never by a crash:
   swapped, and a bench declaring a minimum as a maximum, must fail it); the hand-written
   selections of the trim code (`bench/cp_mc.spice`, `pll_lock.spice`, `pll_mc.spice`,
   `spo_cb.spice`) are run as the decks hold them over given figures in both orders
-  (`tests/bench_select_cases.tcl`); NOT yet tested in both orders: the nearest grid point of
-  `pll_tuning.spice` and the swing's extremes of `vco_startup.spice` (issue 37); the hand analysis's extremes (`analysis/pll.tcl`: rmin/rmax,
+  (`tests/bench_select_cases.tcl`, with the nearest point already run of `pll_tuning.spice`);
+  NOT yet tested in both orders: the swing's extremes of `vco_startup.spice` (issue 37); the hand analysis's extremes (`analysis/pll.tcl`: rmin/rmax,
   pm_worst, fc_max, the trim's cover) are held against independent selections over unequal
   inputs by `tests/analysis_cases.tcl`, all but the loop-filter search's inner least margin;
   `tests/runner_cases.tcl` holds the runner's refusals and that a crashed fault bench is no
