@@ -108,6 +108,7 @@ if {[catch {tuning_block [file join $top bench pll_tuning.spice]} blk]} {
         foreach {v f} $ps { puts $fh "let vv\[$j\] = $v"; puts $fh "let fvk\[$j\] = $f"; incr j }
         puts $fh "let k = $n"
         puts $fh "let v = 1.0"
+        puts $fh "let fup = 0"
         foreach l $blk { puts $fh $l }
         puts $fh "echo \"NEAREST \$&vup \$&fup\""
         puts $fh "quit"
