@@ -231,7 +231,8 @@ faults-vco: build/$(KIT)/netlist/cells.spice
 	$(TCLSH) bench/faults/run.tcl $(KIT) dly_short
 
 # Planted netlist faults of the loop: R1 open at its vctl end must fail the lock rows; the
-# halved CP DN unit must move the static phase offset past its limit.
+# halved CP DN unit must fail the static phase offset row (an offset past its limit, or none
+# where its loop does not settle in the window: bench/faults/run.tcl).
 faults-pll: build/$(KIT)/netlist/cells.spice build/$(KIT)/tt/vco_tuning.meas
 	$(TCLSH) bench/faults/run.tcl $(KIT) r1_open
 	$(TCLSH) bench/faults/run.tcl $(KIT) dn_half_loop

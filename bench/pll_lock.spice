@@ -33,12 +33,20 @@
 * cases (n2, n10, n20: the rail case n0 is the pull-in row's), are declared reductions
 * (bench/run.tcl), written only when every pre-biased case locked. Edge errors per cycle:
 * lock_err.txt, control voltage of N = 20: lock_vctl.txt (plots).
-*@ uses vco_tuning
+*@ uses vco_tuning pll_op
 *@ reduce t_lock_max max t_lock_n[1-9]* -all locked_n[1-9]*
 *@ reduce spo_abs_trim maxabs spo_n[1-9]* -all locked_n[1-9]*
 *@ may-fail e4 e12 tf t21 fba fbz
 *@ repeatability 1e-3
 .include corner.inc
+* The schematic operating point of bench/pll_op.spice (same kit, corner and output folder) as node
+* sets, and ngspice's transient operating point as the last resort (optran below), as the tuning
+* bench has them (issue 35). Without them the SKY130 loop never ran at ss or ff: the first
+* pre-bias pass's operating point failed gmin and source stepping and the default transient-op
+* fallback made no progress in 17..19 CPU minutes (issue 12, commits 19b83c9, 62aadad, 8e6bd59);
+* with the node sets dynamic gmin stepping converges there (SKY130 ss, a copy of this deck
+* stopped after the first pass, issue 31).
+.include ../pll_op.run/pll_op.nodeset
 * gear integration (corner.inc; trapezoidal made the PFD latch miss edges) and 1 Gohm node
 * shunts (the dividers' TSPC nodes float at DC): with 1 Tohm the SG13G2 tt PLL with the
 * shift-register feedback divider (commit da2b03c) found no operating point (every DC method
@@ -207,6 +215,9 @@ foreach cs $cases
     set txs = "$&tx"
     foreach ps 1 2 3 4
       alter vpb dc = $vps
+      * the transient operating point where every DC method fails: 1 us in 10 ns steps (its
+      * default, 10 us in 100 ns steps, gave no point in 50 minutes in the tuning bench)
+      optran 1 1 1 10n 1u 0
       tran 10p $txs 0 50p
       let e4 = -1
       let e12 = -1

@@ -22,16 +22,22 @@ array set table {
                   expect {{^CHECK \S+ tt mismatch measured=[-0-9.]\S* .* FAIL$} {^CHECK \S+ tt trim_cover measured=[-0-9.]\S* .* FAIL$}}}
     dly_short    {variant dly_short benches {vco_tuning} rows {vco_range vco_oscillates}
                   expect {{^CHECK \S+ tt vco_oscillates measured=0 .* FAIL$}}}
-    r1_open      {variant r1_open reuse vco_tuning benches {pll_lock} rows {lock reference}
+    r1_open      {variant r1_open reuse vco_tuning benches {pll_op pll_lock} rows {lock reference}
                   expect {{^CHECK \S+ tt lock measured=none .* FAIL$} {^CHECK \S+ tt reference measured=none .* FAIL$}}
                   result {pll_lock {^locked_n20 0$}}}
-    dn_half_loop {variant dn_half_unit reuse vco_tuning benches {pll_lock} rows {spo}
-                  expect {{^CHECK \S+ tt spo measured=[-0-9.]\S* .* FAIL$}}}
+    dn_half_loop {variant dn_half_unit reuse vco_tuning benches {pll_op pll_lock} rows {spo}
+                  expect {{^CHECK \S+ tt spo measured=(?:[-0-9.]\S*|none) .* FAIL$}}}
     dn_half_cb   {variant dn_half_unit reuse vco_tuning benches {spo_cb} rows {spo_cb}
                   expect {{^CHECK \S+ tt spo_cb measured=[-0-9.]\S* .* FAIL$}}}
 }
 # 'reuse': results of the intact netlist a fault cannot change (the VCO for a loop-filter or CP
-# fault), copied from build/<kit>/tt/ rather than simulated again (make them first).
+# fault), copied from build/<kit>/tt/ rather than simulated again (make them first). The closed
+# loop starts from pll_op's operating point (node sets), run on the variant itself.
+# dn_half_loop: the halved DN unit must fail the spo row, by an SPO past its limit or, where the
+# loop with it does not settle in the short form's window (no SPO figure: measured=none from a
+# bench that ran to its result, 'ran' below; the intact loop, the control, locks and passes in
+# the same window), by the want of one (after the dividers' 2x clock inputs, commit cf822d7, it
+# did not settle on either kit).
 if {![info exists table($fault)]} { puts stderr "unknown fault $fault"; exit 2 }
 set t $table($fault)
 set out [file join $top build faults $fault]
