@@ -235,8 +235,17 @@ message), never by a crash:
   matrix per kit with every other point of both kits inside, and the unmet list must name that item alone;
 - the unmet list: `tests/unmet_cases.tcl` holds an item 1e-3 past and 1e-3 inside its limit, a
   stale result, a Monte Carlo of too few runs, the later releases, a figure worse than its
-  entry's recorded best (and one better, and one within the repeatability), a fresh result
-  with no committed copy and a missing expectation file.
+  entry's recorded best (and one better, and one within the repeatability; the repeatability the
+  largest of a row's two benches, in both orders), a fresh result with no committed copy, a
+  missing or garbled expectation file or row table (against an expectation that would agree
+  with any list), a bench whose rows have no item, and a cell result between two sources' times
+  (in both name orders);
+- the reports and small gates: `tests/report_cases.tcl` (the cell sign-off report fed removed,
+  garbled and failing results), `tests/abut_cases.tcl` (the abutment check's removed and garbled
+  records), `tests/composites_cases.tcl` (make signoff-composites' verdict), `tests/compare_cases.tcl`
+  and `tests/mc_repeat_cases.tcl` (the Monte Carlo repeat check's comparison on planted pairs);
+  `tests/analysis_cases.tcl` and `tests/bench_select_cases.tcl` hold the hand analysis's and the
+  benches' hand-written least and greatest selections against independent ones, in both orders.
 
 ## Fresh machine
 
