@@ -745,6 +745,35 @@ Fewer than two corners with a fresh committed result (corners with one): supply 
   the bench's repeatability, 1e-3, over extractions of different builds was not measured). The
   extracted divider row stays on the unmet list: its output-divider half has no extracted run.
 
+- Where the clock's duty error comes from (issue 35, `bench/duty_split.spice`, results
+  `results/<kit>/<corner>/<view>/duty_split.meas` of `make KIT=<kit> CORNERS=<corner>
+  pex-duty-split` and `make build/<kit>/<corner>/duty_split.meas` at commit 87b4c11's bench on
+  the layout and netlist of commit cf822d7 with the canonical form of commit 2e01462): at three
+  control voltages (lo = p2, hi = vc_hi, rail) the mean over 20 periods of the ring taps' split
+  (b1 to a1), the output buffers' delays (b1 to outp, a1 to outn) and the corrector's set and
+  reset delays; the duty it gives agrees with `pll_tuning`'s at the same control voltages
+  (SKY130 ff extracted 47.63 % at vc_hi in both). The ring's taps split 49.0..49.9 % of a period
+  on the extracted SKY130 PLL (50.0..50.4 % in the schematic and on the extracted SG13G2 PLL);
+  the rest is the output buffers: on the extracted SKY130 PLL the path to outp is 9..22 ps slower
+  than the one to outn at every corner and point (15.4 ps at ff vc_hi, 1.98 GHz: 3.1 % of the
+  period, hence 47.6 %), while the schematic with its wiring loads (`dsn(cw,pll)`: outn 3.8 fF
+  more than outp) has it 5..27 ps faster, and the extracted SG13G2 PLL 7..16 ps faster (its duty
+  50.3..51.5 %, and above 52 % at ff above 1.6 GHz in `pll_tuning`). The SKY130 wiring estimate is
+  the wrong way round for this layout (`signoff/netload.tcl sky130 pll outp outn -mode rc` on the
+  same extraction: outp 22.3 fF, outn 20.2 fF), and the corrector's dummy gate load on s (outp),
+  sized for that estimate, adds to it. The corrector's own set/reset difference is within
+  -12..+14 ps but at the SKY130 ss schematic rail (38.8 ps: its 57.03 %).
+- A trial (not a design change): the two dummy gates moved from outp to outn on a copy of the
+  extracted SKY130 netlist (`sed -e 's/^X398 vdd.t889 outp.t5 /X398 vdd.t889 outn.t4 /' -e
+  's/^X436 vss.t892 outp.t4 /X436 vss.t892 outn.t3 /' build/sky130/pex/pll.spice >
+  build/trial/pll_dummy_r.spice`, then `tclsh bench/run.tcl sky130 <corner> duty_split -netlist
+  build/trial/pll_dummy_r.spice -view extracted -out build/trial` at commit 87b4c11; results
+  not committed: build/trial is no result folder): at ff the buffers' difference falls from
+  15.4 to 5.0 ps and the duty becomes 48.81 / 49.09 / 49.21 % at lo / hi / rail. The design
+  change this points to, not made yet: a dummy gate load on each corrector input sized per kit
+  (`kits/<kit>.tcl`), SKY130's on r, SG13G2's on s grown, with the schematic's wiring estimates
+  taken again from this layout, then every bench that holds the corrector run again.
+
 ## Duty corrector and dividers
 - RS flip-flop after the wide-band clock generator paper, section 2.4 and figure 14: each rising
   input edge fires an edge detector that pulls one side of a latch low; q and qb come from the
