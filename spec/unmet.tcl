@@ -70,24 +70,27 @@ expect sky130 ff schematic vco_power -best 4.1287mW
 foreach r {duty divider vco_power} {
     expect * *_*_* schematic $r -why "a PVT point not re-run since the feedback divider changed (issue 35)"
 }
-# The extracted full-form tuning at ss and ff, both kits: its inputs changed with the dividers'
-# 2x clock inputs and pll_op's 1 Gohm shunts (commit cf822d7); the re-runs at those four
-# kit-corners had not ended when this list was written. Last measured (c53e571's inputs):
-# SKY130 ss every row met; SKY130 ff clock duty 47.69 % at the rail (2.07 GHz), 47.72 % at vc_hi;
-# SG13G2 ss no feedback edge from 1.067 GHz up (the divider's clock input, fixed by cf822d7: its
-# short form there then gave edges at vc_hi and the rail); SG13G2 ff not run (pll_op).
+# The extracted full-form tuning, re-run after the canonical form's sort fix (commit 2e01462;
+# results/<kit>/<corner>/extracted/pll_tuning.meas): SKY130 tt, ss and ff every row met but
+# SKY130 ff's clock duty (below). The SG13G2 ss and ff full forms of that re-run had not ended
+# when this list was written: stale until they are committed.
 foreach c {ss ff} {
     foreach r {vco_range duty clk_duty clk_follows fb_follows} {
-        expect * $c extracted $r -why "the extracted full-form tuning not re-run at this corner since the dividers' clock inputs changed (issue 35, commit cf822d7)"
+        expect sg13g2 $c extracted $r -why "the extracted full-form tuning at this corner not re-run to its end since signoff/pex.tcl changed (commit 2e01462)"
     }
 }
-# (re-run after cf822d7: SKY130 tt, ss and ff and SG13G2 tt, their clock rows met but SKY130 ss's
-# duty, listed above; SG13G2 ss and ff not yet)
-foreach {k c} {sg13g2 ss sg13g2 ff} {
-    foreach r {clk_duty clk_follows fb_follows} {
-        expect $k $c schematic $r -why "the schematic full-form tuning bench not re-run at this corner since the feedback divider, the bench's node shunts and the dividers' clock inputs changed (issue 35)"
-    }
-}
+# ---- measured and failing: the extracted SKY130 ff clock's duty over the whole control range
+# (results/sky130/ff/extracted/pll_tuning.meas, full form at commit 2e01462's inputs): 47.6 % from
+# vc_hi (1.98 GHz) to the rail (2.07 GHz), 47.97 % at 1.76 GHz; inside the band 100 MHz..1 GHz
+# 48.32..49.08 % (the duty row, met). Where it comes from (bench/duty_split.spice, results/sky130/
+# ff/extracted/duty_split.meas; docs/porting.md, 'Where the clock's duty error comes from'): the
+# VCO output buffer to outp is 15.4 ps slower than the one to outn at vc_hi (the ring's taps split
+# 49.86 %); the corrector's dummy gate load on outp adds to it. The attempt below is a trial on a
+# copy of the extracted netlist, not a design change.
+expect sky130 ff extracted clk_duty -best 47.605%,49.077% \
+    -attempt {87b4c11 {trial: the corrector's dummy gates moved from outp to outn on a copy of the extracted netlist (docs/porting.md)} {48.81%,49.21%}}
+# (the schematic full-form tuning re-run after cf822d7 at every kit-corner: the clock rows met but
+# SKY130 ss's duty, listed above)
 # ---- measured and failing: the SG13G2 ss closed loop at N = 20 does not lock in the short form's
 # window, before and after the dividers' 2x clock inputs (results/sg13g2/ss/schematic/pll_lock.meas:
 # commit 3b6c68e locked_n20 0, the feedback's mean 50.31 MHz; after cf822d7 locked_n20 0, 50.15
@@ -192,19 +195,31 @@ expect sky130 - fault cp_dn_half -best 2/3-caught(dn_half_loop:failing) \
     -why "the halved DN unit's loop did not lock in the short form's window: no SPO figure for the case to match (issue 35's re-run)"
 
 
-# ---- not measured: the closed loop at SKY130 ss and ff. Its first operating point (the first
-# pre-bias pass) fails gmin and source stepping and falls into ngspice's transient-op fallback,
-# where it made no progress in 17 CPU minutes (twice, commits 19b83c9 and 62aadad; a third
-# time at the spec's R/C corners, commit 8e6bd59: 19 CPU minutes each); issue 16 gives the
-# closed loop node sets or a saved operating point.
-foreach c {ss ff} {
+# ---- the closed loop at SKY130 ss and ff: its first operating point (the first pre-bias pass)
+# failed gmin and source stepping and fell into ngspice's transient-op fallback, where it made no
+# progress in 17..19 CPU minutes (commits 19b83c9, 62aadad, 8e6bd59). With pll_op's operating
+# point as node sets (commit a8a38ea) it runs: SKY130 ss (results/sky130/ss/schematic/
+# pll_lock.meas) trims to code 5 (-0.16 %) and does not lock in the short form's 0.7 us window
+# (locked_n20 0, no cycle slip, the feedback's mean 50.116 MHz: 0.23 % above the reference, as
+# the SG13G2 ss loop below); its supply row met. SKY130 ff had not ended when this list was
+# written: not measured.
+foreach r {reference power lock spo lock_duty} {
+    expect sky130 ss schematic $r -best none
+}
+foreach r {supply reference power lock spo lock_duty} {
+    expect sky130 ff schematic $r -why "the SKY130 ff closed loop's run (with the node sets of commit a8a38ea) had not ended"
+}
+# the request's bench 'a short lock from a pre-biased control voltage': its lock row has no figure
+# at SKY130 ss (no lock in the window) and none yet at ff
+expect sky130 - bench short_lock -why "the SKY130 ss closed loop does not lock in the window; the ff run had not ended"
+# The SG13G2 closed loop at tt, ss and ff: stale since pll_lock took pll_op's node sets (commit
+# a8a38ea); the re-runs had not ended when this list was written.
+foreach c {tt ss ff} {
     foreach r {supply reference power lock spo lock_duty} {
-        expect sky130 $c schematic $r -why "closed loop's operating point stuck in the transient-op fallback (issue 16)"
+        expect sg13g2 $c schematic $r -why "the SG13G2 closed loop not re-run since pll_lock's node sets (commit a8a38ea)"
     }
 }
-# the request's bench 'a short lock from a pre-biased control voltage' is measured at SKY130 tt
-# only, for the same reason
-expect sky130 - bench short_lock -why "SKY130 ss/ff closed loop not measured (issue 16)"
+expect sg13g2 - bench short_lock -why "the SG13G2 closed loop not re-run since pll_lock's node sets (commit a8a38ea)"
 
 # ==== begin: the PVT matrix (issue 26)
 # ---- the PVT matrix (issue 26): items measured and failing at points of the matrix (short
