@@ -769,7 +769,9 @@ Fewer than two corners with a fresh committed result (corners with one): supply 
   build/trial/pll_dummy_r.spice`, then `tclsh bench/run.tcl sky130 <corner> duty_split -netlist
   build/trial/pll_dummy_r.spice -view extracted -out build/trial` at commit 87b4c11; results
   not committed: build/trial is no result folder): at ff the buffers' difference falls from
-  15.4 to 5.0 ps and the duty becomes 48.81 / 49.09 / 49.21 % at lo / hi / rail. The design
+  15.4 to 5.0 ps and the duty becomes 48.81 / 49.09 / 49.21 % at lo / hi / rail; at tt 48.85 /
+  49.38 / 49.51 %; at ss 49.05 / 50.35 / 51.70 % (the rail 0.3 % inside the row's 52 %: there
+  the corrector's own reset delay adds 18 ps). The design
   change this points to, not made yet: a dummy gate load on each corrector input sized per kit
   (`kits/<kit>.tcl`), SKY130's on r, SG13G2's on s grown, with the schematic's wiring estimates
   taken again from this layout, then every bench that holds the corrector run again.
