@@ -71,13 +71,12 @@ foreach r {duty divider vco_power} {
     expect * *_*_* schematic $r -why "a PVT point not re-run since the feedback divider changed (issue 35)"
 }
 # The extracted full-form tuning, re-run after the canonical form's sort fix (commit 2e01462;
-# results/<kit>/<corner>/extracted/pll_tuning.meas): SKY130 tt, ss and ff every row met but
-# SKY130 ff's clock duty (below). The SG13G2 ss and ff full forms of that re-run had not ended
-# when this list was written: stale until they are committed.
-foreach c {ss ff} {
-    foreach r {vco_range duty clk_duty clk_follows fb_follows} {
-        expect sg13g2 $c extracted $r -why "the extracted full-form tuning at this corner not re-run to its end since signoff/pex.tcl changed (commit 2e01462)"
-    }
+# results/<kit>/<corner>/extracted/pll_tuning.meas): SKY130 tt, ss and ff and SG13G2 tt and ss
+# every row met but SKY130 ff's clock duty (below). The SG13G2 ff full form of that re-run had
+# not ended when this list was written: stale until it is committed (its points run so far read
+# 52.1..53.8 % from 1.64 GHz up; docs/porting.md).
+foreach r {vco_range duty clk_duty clk_follows fb_follows} {
+    expect sg13g2 ff extracted $r -why "the extracted full-form tuning at this corner not re-run to its end since signoff/pex.tcl changed (commit 2e01462)"
 }
 # ---- measured and failing: the extracted SKY130 ff clock's duty over the whole control range
 # (results/sky130/ff/extracted/pll_tuning.meas, full form at commit 2e01462's inputs): 47.6 % from
@@ -94,7 +93,8 @@ expect sky130 ff extracted clk_duty -best 47.605%,49.077% \
 # ---- measured and failing: the SG13G2 ss closed loop at N = 20 does not lock in the short form's
 # window, before and after the dividers' 2x clock inputs (results/sg13g2/ss/schematic/pll_lock.meas:
 # commit 3b6c68e locked_n20 0, the feedback's mean 50.31 MHz; after cf822d7 locked_n20 0, 50.15
-# MHz; no cycle slip; the pre-bias passes end at 1.016 GHz). Not analysed yet; no attempt.
+# MHz; no cycle slip; the pre-bias passes end at 1.016 GHz), and with pll_op's node sets (commit
+# a8a38ea: locked_n20 0, 50.148 MHz). SKY130 ss now shows the same (below). Not analysed yet.
 foreach r {reference power lock spo lock_duty} {
     expect sg13g2 ss schematic $r -best none
 }
@@ -212,9 +212,10 @@ foreach r {supply reference power lock spo lock_duty} {
 # the request's bench 'a short lock from a pre-biased control voltage': its lock row has no figure
 # at SKY130 ss (no lock in the window) and none yet at ff
 expect sky130 - bench short_lock -why "the SKY130 ss closed loop does not lock in the window; the ff run had not ended"
-# The SG13G2 closed loop at tt, ss and ff: stale since pll_lock took pll_op's node sets (commit
-# a8a38ea); the re-runs had not ended when this list was written.
-foreach c {tt ss ff} {
+# The SG13G2 closed loop at tt and ff: stale since pll_lock took pll_op's node sets (commit
+# a8a38ea); the re-runs had not ended when this list was written. (At ss, re-run: no lock in
+# the window as before, above.)
+foreach c {tt ff} {
     foreach r {supply reference power lock spo lock_duty} {
         expect sg13g2 $c schematic $r -why "the SG13G2 closed loop not re-run since pll_lock's node sets (commit a8a38ea)"
     }
