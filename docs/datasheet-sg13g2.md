@@ -14,14 +14,14 @@ not met, with its best figure, is listed by `make unmet`.
 
 | row | requested | limit | tt schematic | tt extracted | ss schematic | ss extracted | ff schematic | ff extracted |
 |---|---|---|---|---|---|---|---|---|
-| supply | =1.2V | 1.08..1.32V | 1.2V (+100 %, PASS) | not measured | 1.08V (+0 %, PASS) | not measured | 1.32V (+0 %, PASS) | not measured |
-| vco_range | covers:100M..1GHz | covers:100M..1GHz | 29.483MHz, 1.8349GHz (+71 %, PASS) | 61.432MHz, 1.6941GHz (+39 %, PASS); spread not measured | 44.498MHz, 1.15GHz (+15 %, PASS) | 75.365MHz, 1.0674GHz (+7 %, PASS) **stale**; spread not measured | 29.253MHz, 2.8023GHz (+71 %, PASS) | 49.033MHz, 2.5758GHz (+51 %, PASS) **stale**; spread not measured |
-| reference | =50MHz | =50MHz | 50MHz (+0 %, PASS) | not measured | no figure (FAIL) | not measured | 50MHz (+0 %, PASS) | not measured |
-| power | <=4mW | <=4mW | 2.5371mW (+37 %, PASS) | not measured | no figure (FAIL) | not measured | 3.0127mW (+25 %, PASS) | not measured |
-| lock | <=5us | <=5us | 420ns (+92 %, PASS) | not measured | no figure (FAIL) | not measured | 460ns (+91 %, PASS) | not measured |
-| spo | <=20ps | <=20ps | 16.53ps (+17 %, PASS) | not measured | no figure (FAIL) | not measured | 6.85ps (+66 %, PASS) | not measured |
+| supply | =1.2V | 1.08..1.32V | 1.2V (+100 %, PASS) **stale** | not measured | 1.08V (+0 %, PASS) | not measured | 1.32V (+0 %, PASS) **stale** | not measured |
+| vco_range | covers:100M..1GHz | covers:100M..1GHz | 29.483MHz, 1.8349GHz (+71 %, PASS) | 61.432MHz, 1.6941GHz (+39 %, PASS); spread not measured | 44.498MHz, 1.15GHz (+15 %, PASS) | 75.366MHz, 1.0646GHz (+6 %, PASS); spread not measured | 29.253MHz, 2.8023GHz (+71 %, PASS) | 49.033MHz, 2.5758GHz (+51 %, PASS) **stale**; spread not measured |
+| reference | =50MHz | =50MHz | 50MHz (+0 %, PASS) **stale** | not measured | no figure (FAIL) | not measured | 50MHz (+0 %, PASS) **stale** | not measured |
+| power | <=4mW | <=4mW | 2.5371mW (+37 %, PASS) **stale** | not measured | no figure (FAIL) | not measured | 3.0127mW (+25 %, PASS) **stale** | not measured |
+| lock | <=5us | <=5us | 420ns (+92 %, PASS) **stale** | not measured | no figure (FAIL) | not measured | 460ns (+91 %, PASS) **stale** | not measured |
+| spo | <=20ps | <=20ps | 16.53ps (+17 %, PASS) **stale** | not measured | no figure (FAIL) | not measured | 6.85ps (+66 %, PASS) **stale** | not measured |
 | mismatch | <=2% | <=2% | 681.63m% (+66 %, PASS) | not measured | 715.37m% (+64 %, PASS) | not measured | 762.12m% (+62 %, PASS) | not measured |
-| duty | 48..52% | 48..52% | 49.365%, 50.561% (+68 %, PASS) | 50.747%, 51.7% (+15 %, PASS); spread not measured | 49.37%, 50.872% (+56 %, PASS) | 49.968%, 51.784% (+11 %, PASS) **stale**; spread not measured | 49.562%, 51.174% (+41 %, PASS) | 51.098%, 51.838% (+8 %, PASS) **stale**; spread not measured |
+| duty | 48..52% | 48..52% | 49.365%, 50.561% (+68 %, PASS) | 50.747%, 51.7% (+15 %, PASS); spread not measured | 49.37%, 50.872% (+56 %, PASS) | 50.437%, 51.717% (+14 %, PASS); spread not measured | 49.562%, 51.174% (+41 %, PASS) | 51.098%, 51.838% (+8 %, PASS) **stale**; spread not measured |
 | trim_cover | >=1 | >=1 | 1.1805 (+18 %, PASS) | not measured | 2.1541 (+115 %, PASS) | not measured | 1.1717 (+17 %, PASS) | not measured |
 
 ## Design rows (no requested figure: the limit's source is given in spec/spec.tcl)
@@ -29,14 +29,14 @@ not met, with its best figure, is listed by `make unmet`.
 | row | requested | limit | tt schematic | tt extracted | ss schematic | ss extracted | ff schematic | ff extracted |
 |---|---|---|---|---|---|---|---|---|
 | bias_startup | - | >=1 | 1 (+0 %, PASS) | not measured | 1 (+0 %, PASS) | not measured | 1 (+0 %, PASS) | not measured |
-| clk_duty | - | 48..52% | 48.965%, 50.678% (+48 %, PASS) **stale** | 50.355%, 51.7% (+15 %, PASS); spread not measured | 49.384%, 50.923% (+54 %, PASS) **stale** | 49.62%, 51.784% (+11 %, PASS) **stale**; spread not measured | 50.1%, 51.094% (+45 %, PASS) **stale** | 50.838%, 52.224% (-11 %, FAIL) **stale**; spread not measured |
-| clk_follows | - | 999m..1.001 | 1, 1 (+100 %, PASS) **stale** | 1, 1 (+100 %, PASS); spread not measured | 1, 1 (+100 %, PASS) **stale** | 1, 1 (+100 %, PASS) **stale**; spread not measured | 1, 1 (+100 %, PASS) **stale** | 1, 1 (+100 %, PASS) **stale**; spread not measured |
+| clk_duty | - | 48..52% | 48.975%, 50.688% (+49 %, PASS) | 50.355%, 51.7% (+15 %, PASS); spread not measured | 49.524%, 50.888% (+56 %, PASS) | 50.326%, 51.717% (+14 %, PASS); spread not measured | 50.193%, 51.085% (+46 %, PASS) | 50.838%, 52.224% (-11 %, FAIL) **stale**; spread not measured |
+| clk_follows | - | 999m..1.001 | 1, 1 (+100 %, PASS) | 1, 1 (+100 %, PASS); spread not measured | 1, 1 (+100 %, PASS) | 1, 1 (+100 %, PASS); spread not measured | 1, 1 (+100 %, PASS) | 1, 1 (+100 %, PASS) **stale**; spread not measured |
 | cp_code_current | - | 600m..1.4 | 785.9m, 742.05m, 718.18m, 702.51m, 691.2m, 682.52m, 675.58m, 669.87m, 665.06m, 660.93m, 657.33m, 654.16m, 651.32m, 648.75m, 646.41m, 763.65m, 720.37m, 697.75m, 683.13m, 672.71m, 664.85m, 658.65m, 653.62m, 649.44m, 645.9m, 642.85m, 640.19m, 637.84m, 635.74m, 633.85m (+8 %, PASS) | not measured | 912.63m, 857.88m, 830.88m, 814.04m, 802.25m, 793.35m, 786.3m, 780.52m, 775.66m, 771.49m, 767.83m, 764.59m, 761.66m, 758.98m, 756.5m, 919.43m, 852.22m, 823.32m, 806.27m, 794.65m, 786.03m, 779.22m, 773.53m, 768.38m, 763.62m, 759.09m, 754.8m, 750.74m, 746.87m, 743.12m (+36 %, PASS) | not measured | 777.53m, 735.95m, 711.64m, 695.03m, 682.7m, 673.05m, 665.23m, 658.72m, 653.18m, 648.39m, 644.2m, 640.49m, 637.17m, 634.18m, 631.48m, 762.45m, 719.19m, 695.37m, 679.15m, 667.09m, 657.66m, 650.03m, 643.71m, 638.37m, 633.8m, 629.84m, 626.37m, 623.31m, 620.59m, 618.15m (+5 %, PASS) | not measured |
 | cp_current | - | 9.6u..22.4uA | 10.718uA, 10.458uA (+13 %, PASS) | not measured | 12.488uA, 12.377uA (+43 %, PASS) | not measured | 10.539uA, 10.299uA (+11 %, PASS) | not measured |
 | cp_dac_monotonic | - | >=1 | 1 (+0 %, PASS) | not measured | 1 (+0 %, PASS) | not measured | 1 (+0 %, PASS) | not measured |
 | divider | - | >=1 | 1, 1 (+0 %, PASS) | not measured | 1, 1 (+0 %, PASS) | not measured | 1, 1 (+0 %, PASS) | not measured |
-| fb_follows | - | >=1 | 1 (+0 %, PASS) **stale** | 2 (+100 %, PASS); spread not measured | 2 (+100 %, PASS) **stale** | 0 (-100 %, FAIL) **stale**; spread not measured | 2 (+100 %, PASS) **stale** | 0 (-100 %, FAIL) **stale**; spread not measured |
-| lock_duty | - | 48..52% | 50.487% (+76 %, PASS) | not measured | no figure (FAIL) | not measured | 50.831% (+58 %, PASS) | not measured |
+| fb_follows | - | >=1 | 2 (+100 %, PASS) | 2 (+100 %, PASS); spread not measured | 2 (+100 %, PASS) | 2 (+100 %, PASS); spread not measured | 2 (+100 %, PASS) | 0 (-100 %, FAIL) **stale**; spread not measured |
+| lock_duty | - | 48..52% | 50.487% (+76 %, PASS) **stale** | not measured | no figure (FAIL) | not measured | 50.831% (+58 %, PASS) **stale** | not measured |
 | pfd_dead_zone | - | >=500m | 923.7m (+85 %, PASS) | not measured | 698.11m (+40 %, PASS) | not measured | 1.3565 (+171 %, PASS) | not measured |
 | pfd_transfer | - | <=20m | 484u (+98 %, PASS) | not measured | 2.3348m (+88 %, PASS) | not measured | 428.8u (+98 %, PASS) | not measured |
 | pull_in | - | >=1 | not measured (short form) | not measured | not measured (short form) | not measured | not measured (short form) | not measured |
@@ -96,7 +96,8 @@ Provenance of the matrix's committed results, per bench:
 
 | result | form | made (UTC) | commit | simulator | run time | state |
 |---|---|---|---|---|---|---|
-| `sg13g2/ff/extracted/divider.meas` | short | 2026-12-20T22:07:16Z | bcf5e9632ff6 | ngspice-45 | 214 s | fresh |
+| `sg13g2/ff/extracted/divider.meas` | short | 2026-12-21T03:13:52Z | 9dfae10821e9 | ngspice-45 | 612 s | fresh |
+| `sg13g2/ff/extracted/duty_split.meas` | short | 2026-12-21T02:48:03Z | a8a38ea1f10b | ngspice-45 | 1600 s | fresh |
 | `sg13g2/ff/extracted/pll_tuning.meas` | full | 2026-12-20T10:07:19Z | e5e772596be4 | ngspice-45 | 5545 s | stale |
 | `sg13g2/ff/schematic/bias.meas` | short | 2026-12-18T03:11:13Z | d64705c98d75+dirty | ngspice-45 | 1 s | fresh |
 | `sg13g2/ff/schematic/cp_deadzone.meas` | short | 2026-12-18T03:11:40Z | d64705c98d75+dirty | ngspice-45 | 31 s | fresh |
@@ -105,17 +106,19 @@ Provenance of the matrix's committed results, per bench:
 | `sg13g2/ff/schematic/device_char.meas` | short | 2026-12-20T16:17:24Z | 285d87a0bad6+dirty | ngspice-45 | 0 s | fresh |
 | `sg13g2/ff/schematic/divider.meas` | short | 2026-12-20T21:52:59Z | 10618210c4db | ngspice-45 | 206 s | fresh |
 | `sg13g2/ff/schematic/duty.meas` | short | 2026-12-20T22:00:33Z | 8c57137b52e2 | ngspice-45 | 392 s | fresh |
+| `sg13g2/ff/schematic/duty_split.meas` | short | 2026-12-21T03:03:19Z | 0c4a0fa616e2 | ngspice-45 | 940 s | fresh |
 | `sg13g2/ff/schematic/inv_delay.meas` | short | 2026-12-20T16:17:25Z | 285d87a0bad6+dirty | ngspice-45 | 1 s | fresh |
 | `sg13g2/ff/schematic/pfd.meas` | short | 2026-12-18T03:11:09Z | d64705c98d75+dirty | ngspice-45 | 29 s | fresh |
-| `sg13g2/ff/schematic/pll_lock.meas` | short | 2026-12-20T22:47:23Z | 007ba532a1ff | ngspice-45 | 1889 s | fresh |
-| `sg13g2/ff/schematic/pll_op.meas` | full | 2026-12-20T08:07:47Z | 04f4238f4165+dirty | ngspice-45 | 47 s | stale |
-| `sg13g2/ff/schematic/pll_tuning.meas` | full | 2026-12-20T08:49:26Z | 15fd1a471a0f+dirty | ngspice-45 | 2498 s | stale |
+| `sg13g2/ff/schematic/pll_lock.meas` | short | 2026-12-20T22:47:23Z | 007ba532a1ff | ngspice-45 | 1889 s | stale |
+| `sg13g2/ff/schematic/pll_op.meas` | full | 2026-12-20T23:34:16Z | e1c0dcc4b789 | ngspice-45 | 5 s | fresh |
+| `sg13g2/ff/schematic/pll_tuning.meas` | full | 2026-12-21T02:11:03Z | a8a38ea1f10b | ngspice-45 | 2482 s | fresh |
 | `sg13g2/ff/schematic/spo_cb.meas` | short | 2026-12-18T04:37:44Z | d9ff9961cbfa+dirty | ngspice-45 | 56 s | fresh |
 | `sg13g2/ff/schematic/vco_startup.meas` | short | 2026-12-18T03:11:58Z | d64705c98d75+dirty | ngspice-45 | 43 s | fresh |
 | `sg13g2/ff/schematic/vco_tuning.meas` | short | 2026-12-20T21:00:25Z | cf822d7efd8f | ngspice-45 | 57 s | fresh |
 | `sg13g2/ff/schematic/vic_iv.meas` | short | 2026-12-18T04:36:48Z | d9ff9961cbfa+dirty | ngspice-45 | 1 s | fresh |
-| `sg13g2/ss/extracted/divider.meas` | short | 2026-12-20T22:03:41Z | 8c57137b52e2 | ngspice-45 | 133 s | fresh |
-| `sg13g2/ss/extracted/pll_tuning.meas` | full | 2026-12-20T20:09:10Z | bbb5f0cbc835 | ngspice-45 | 4127 s | stale |
+| `sg13g2/ss/extracted/divider.meas` | short | 2026-12-21T03:03:39Z | 0c4a0fa616e2 | ngspice-45 | 468 s | fresh |
+| `sg13g2/ss/extracted/duty_split.meas` | short | 2026-12-21T02:27:42Z | a8a38ea1f10b | ngspice-45 | 1692 s | fresh |
+| `sg13g2/ss/extracted/pll_tuning.meas` | full | 2026-12-21T03:19:37Z | add201fdb4a7 | ngspice-45 | 8679 s | fresh |
 | `sg13g2/ss/schematic/bias.meas` | short | 2026-12-18T03:07:47Z | d64705c98d75+dirty | ngspice-45 | 1 s | fresh |
 | `sg13g2/ss/schematic/cp_deadzone.meas` | short | 2026-12-18T03:07:46Z | d64705c98d75+dirty | ngspice-45 | 32 s | fresh |
 | `sg13g2/ss/schematic/cp_iv.meas` | short | 2026-12-18T03:06:50Z | d64705c98d75+dirty | ngspice-45 | 9 s | fresh |
@@ -123,46 +126,49 @@ Provenance of the matrix's committed results, per bench:
 | `sg13g2/ss/schematic/device_char.meas` | short | 2026-12-20T16:17:22Z | 285d87a0bad6+dirty | ngspice-45 | 0 s | fresh |
 | `sg13g2/ss/schematic/divider.meas` | short | 2026-12-20T21:49:33Z | 10618210c4db | ngspice-45 | 143 s | fresh |
 | `sg13g2/ss/schematic/duty.meas` | short | 2026-12-20T21:57:03Z | 8c57137b52e2 | ngspice-45 | 244 s | fresh |
+| `sg13g2/ss/schematic/duty_split.meas` | short | 2026-12-21T02:31:29Z | a8a38ea1f10b | ngspice-45 | 1790 s | fresh |
 | `sg13g2/ss/schematic/inv_delay.meas` | short | 2026-12-20T16:17:23Z | 285d87a0bad6+dirty | ngspice-45 | 1 s | fresh |
 | `sg13g2/ss/schematic/pfd.meas` | short | 2026-12-18T03:07:14Z | d64705c98d75+dirty | ngspice-45 | 21 s | fresh |
-| `sg13g2/ss/schematic/pll_lock.meas` | short | 2026-12-20T22:26:44Z | e038b44bbc3a | ngspice-45 | 820 s | fresh |
-| `sg13g2/ss/schematic/pll_op.meas` | full | 2026-12-20T07:54:50Z | 04f4238f4165+dirty | ngspice-45 | 29 s | stale |
-| `sg13g2/ss/schematic/pll_tuning.meas` | full | 2026-12-20T08:38:02Z | 15fd1a471a0f | ngspice-45 | 2592 s | stale |
+| `sg13g2/ss/schematic/pll_lock.meas` | short | 2026-12-21T03:23:13Z | add201fdb4a7 | ngspice-45 | 3104 s | fresh |
+| `sg13g2/ss/schematic/pll_op.meas` | full | 2026-12-20T23:15:07Z | 2979ee5b7fe4 | ngspice-45 | 12 s | fresh |
+| `sg13g2/ss/schematic/pll_tuning.meas` | full | 2026-12-21T01:29:40Z | 2e01462db883 | ngspice-45 | 2046 s | fresh |
 | `sg13g2/ss/schematic/spo_cb.meas` | short | 2026-12-18T04:37:34Z | d9ff9961cbfa+dirty | ngspice-45 | 93 s | fresh |
 | `sg13g2/ss/schematic/vco_startup.meas` | short | 2026-12-18T03:08:29Z | d64705c98d75+dirty | ngspice-45 | 40 s | fresh |
 | `sg13g2/ss/schematic/vco_tuning.meas` | short | 2026-12-20T20:59:57Z | cf822d7efd8f | ngspice-45 | 29 s | fresh |
 | `sg13g2/ss/schematic/vic_iv.meas` | short | 2026-12-18T04:36:00Z | d9ff9961cbfa+dirty | ngspice-45 | 2 s | fresh |
-| `sg13g2/tt/extracted/cell_cp_unit.meas` | short | 2026-12-20T21:44:46Z | 069f66365163 | ngspice-45 | 10 s | fresh |
-| `sg13g2/tt/extracted/cell_delay_stage.meas` | short | 2026-12-20T21:44:21Z | 069f66365163 | ngspice-45 | 37 s | fresh |
-| `sg13g2/tt/extracted/cell_dff.meas` | short | 2026-12-20T21:44:28Z | 069f66365163 | ngspice-45 | 4 s | fresh |
-| `sg13g2/tt/extracted/divider.meas` | short | 2026-12-20T22:01:28Z | 8c57137b52e2 | ngspice-45 | 180 s | fresh |
-| `sg13g2/tt/extracted/inv_delay.meas` | short | 2026-12-20T21:45:30Z | 10618210c4db | ngspice-45 | 2 s | fresh |
-| `sg13g2/tt/extracted/pll_tuning.meas` | full | 2026-12-20T22:16:16Z | bcf5e9632ff6 | ngspice-45 | 4467 s | fresh |
+| `sg13g2/tt/extracted/cell_cp_unit.meas` | short | 2026-12-21T03:08:12Z | 0c4a0fa616e2 | ngspice-45 | 15 s | fresh |
+| `sg13g2/tt/extracted/cell_delay_stage.meas` | short | 2026-12-21T03:07:32Z | 0c4a0fa616e2 | ngspice-45 | 80 s | fresh |
+| `sg13g2/tt/extracted/cell_dff.meas` | short | 2026-12-21T03:07:44Z | 0c4a0fa616e2 | ngspice-45 | 5 s | fresh |
+| `sg13g2/tt/extracted/divider.meas` | short | 2026-12-21T03:19:05Z | add201fdb4a7 | ngspice-45 | 255 s | fresh |
+| `sg13g2/tt/extracted/duty_split.meas` | short | 2026-12-21T02:28:06Z | a8a38ea1f10b | ngspice-45 | 1730 s | fresh |
+| `sg13g2/tt/extracted/inv_delay.meas` | short | 2026-12-21T03:09:41Z | 9dfae10821e9 | ngspice-45 | 3 s | fresh |
+| `sg13g2/tt/extracted/pll_tuning.meas` | full | 2026-12-21T03:08:16Z | 0c4a0fa616e2+dirty | ngspice-45 | 7998 s | fresh |
 | `sg13g2/tt/schematic/bias.meas` | short | 2026-12-18T03:05:02Z | d64705c98d75+dirty | ngspice-45 | 1 s | fresh |
-| `sg13g2/tt/schematic/cell_cp_unit.meas` | short | 2026-12-20T21:44:35Z | 069f66365163 | ngspice-45 | 6 s | fresh |
-| `sg13g2/tt/schematic/cell_delay_stage.meas` | short | 2026-12-20T21:43:44Z | 069f66365163 | ngspice-45 | 22 s | fresh |
-| `sg13g2/tt/schematic/cell_dff.meas` | short | 2026-12-20T21:44:24Z | 069f66365163 | ngspice-45 | 2 s | fresh |
+| `sg13g2/tt/schematic/cell_cp_unit.meas` | short | 2026-12-21T03:07:56Z | 0c4a0fa616e2 | ngspice-45 | 12 s | fresh |
+| `sg13g2/tt/schematic/cell_delay_stage.meas` | short | 2026-12-21T03:06:11Z | 0c4a0fa616e2 | ngspice-45 | 55 s | fresh |
+| `sg13g2/tt/schematic/cell_dff.meas` | short | 2026-12-21T03:07:37Z | 0c4a0fa616e2 | ngspice-45 | 4 s | fresh |
 | `sg13g2/tt/schematic/cp_deadzone.meas` | short | 2026-12-18T03:05:22Z | d64705c98d75+dirty | ngspice-45 | 35 s | fresh |
 | `sg13g2/tt/schematic/cp_iv.meas` | short | 2026-12-18T03:04:20Z | d64705c98d75+dirty | ngspice-45 | 9 s | fresh |
 | `sg13g2/tt/schematic/cp_mc.meas` | short | 2026-12-20T21:00:48Z | cf822d7efd8f | ngspice-45 | 51 s | fresh |
 | `sg13g2/tt/schematic/device_char.meas` | short | 2026-12-20T16:17:20Z | 285d87a0bad6+dirty | ngspice-45 | 0 s | fresh |
 | `sg13g2/tt/schematic/divider.meas` | short | 2026-12-20T21:47:09Z | 10618210c4db | ngspice-45 | 193 s | fresh |
 | `sg13g2/tt/schematic/duty.meas` | short | 2026-12-20T21:54:01Z | 10618210c4db | ngspice-45 | 510 s | fresh |
+| `sg13g2/tt/schematic/duty_split.meas` | short | 2026-12-21T02:37:43Z | a8a38ea1f10b | ngspice-45 | 2212 s | fresh |
 | `sg13g2/tt/schematic/inv_delay.meas` | short | 2026-12-20T21:44:47Z | 069f66365163+dirty | ngspice-45 | 2 s | fresh |
 | `sg13g2/tt/schematic/pfd.meas` | short | 2026-12-18T03:05:01Z | d64705c98d75+dirty | ngspice-45 | 28 s | fresh |
-| `sg13g2/tt/schematic/pll_lock.meas` | short | 2026-12-20T22:00:44Z | 8c57137b52e2 | ngspice-45 | 1470 s | fresh |
+| `sg13g2/tt/schematic/pll_lock.meas` | short | 2026-12-20T22:00:44Z | 8c57137b52e2 | ngspice-45 | 1470 s | stale |
 | `sg13g2/tt/schematic/pll_mc.meas` | short | 2026-12-18T04:26:47Z | 4188d1ca3494+dirty | ngspice-45 | 1232 s | fresh |
 | `sg13g2/tt/schematic/pll_op.meas` | full | 2026-12-20T22:47:45Z | 007ba532a1ff | ngspice-45 | 22 s | fresh |
-| `sg13g2/tt/schematic/pll_tuning.meas` | full | 2026-12-20T08:34:28Z | 15fd1a471a0f | ngspice-45 | 2909 s | stale |
+| `sg13g2/tt/schematic/pll_tuning.meas` | full | 2026-12-20T23:35:48Z | bd0b3511f62f | ngspice-45 | 2882 s | fresh |
 | `sg13g2/tt/schematic/spo_cb.meas` | short | 2026-12-20T21:00:50Z | cf822d7efd8f | ngspice-45 | 42 s | fresh |
 | `sg13g2/tt/schematic/vco_startup.meas` | short | 2026-12-18T03:05:34Z | d64705c98d75+dirty | ngspice-45 | 31 s | fresh |
 | `sg13g2/tt/schematic/vco_tuning.meas` | short | 2026-12-20T21:00:08Z | cf822d7efd8f | ngspice-45 | 40 s | fresh |
 | `sg13g2/tt/schematic/vic_iv.meas` | short | 2026-12-18T04:34:19Z | 4188d1ca3494+dirty | ngspice-45 | 2 s | fresh |
-| `sg13g2/faults/dly_short.fault` (caught) | short | 2026-12-20T21:58:28Z | 8c57137b52e2 | ngspice-45 | - | fresh |
-| `sg13g2/faults/dn_half.fault` (caught) | short | 2026-12-20T21:58:28Z | 8c57137b52e2 | ngspice-45 | - | fresh |
-| `sg13g2/faults/dn_half_cb.fault` (caught) | short | 2026-12-20T21:58:17Z | 8c57137b52e2 | ngspice-45 | - | fresh |
-| `sg13g2/faults/dn_half_loop.fault` (MISSED) | short | 2026-12-20T22:27:31Z | e038b44bbc3a | ngspice-45 | - | fresh |
-| `sg13g2/faults/r1_open.fault` (caught) | short | 2026-12-20T22:21:14Z | bcf5e9632ff6 | ngspice-45 | - | fresh |
+| `sg13g2/faults/dly_short.fault` (caught) | short | 2026-12-20T21:58:28Z | 8c57137b52e2 | ngspice-45 | - | stale |
+| `sg13g2/faults/dn_half.fault` (caught) | short | 2026-12-20T21:58:28Z | 8c57137b52e2 | ngspice-45 | - | stale |
+| `sg13g2/faults/dn_half_cb.fault` (caught) | short | 2026-12-20T21:58:17Z | 8c57137b52e2 | ngspice-45 | - | stale |
+| `sg13g2/faults/dn_half_loop.fault` (MISSED) | short | 2026-12-20T22:27:31Z | e038b44bbc3a | ngspice-45 | - | stale |
+| `sg13g2/faults/r1_open.fault` (caught) | short | 2026-12-20T22:21:14Z | bcf5e9632ff6 | ngspice-45 | - | stale |
 
 ## Every measured figure (schematic view)
 
@@ -558,6 +564,44 @@ Provenance of the matrix's committed results, per bench:
 | r_out_4 | 3.9943 | 3.9942 | 4.0061 |
 | r_out_8 | 7.9906 | 8.0186 | 8.015 |
 
+### duty_split
+
+| figure | tt | ss | ff |
+|---|---|---|---|
+| buf_n_hi | 148.66p | 237.4p | 96.02p |
+| buf_n_lo | 229.59p | 362.61p | 142.12p |
+| buf_n_rail | 146.21p | 228.77p | 95.358p |
+| buf_p_hi | 147.65p | 234.71p | 96.053p |
+| buf_p_lo | 226.26p | 355.89p | 141.03p |
+| buf_p_rail | 145.39p | 226.9p | 95.416p |
+| dreset_hi | 359.24p | 570.78p | 245.46p |
+| dreset_lo | 366.5p | 578.82p | 249.32p |
+| dreset_rail | 359.49p | 582.92p | 245.72p |
+| dset_hi | 364.46p | 575.29p | 244.57p |
+| dset_lo | 364.87p | 572.39p | 243.33p |
+| dset_rail | 365.47p | 588.52p | 245.07p |
+| duty_hi | 49.199 | 49.788 | 50.26 |
+| duty_lo | 50.429 | 50.632 | 50.74 |
+| duty_rail | 48.975 | 49.526 | 50.192 |
+| fv_hi | 1.9097G | 1.2071G | 2.8938G |
+| fv_lo | 474.2M | 322.68M | 762.68M |
+| fv_rail | 2.0031G | 1.3121G | 2.9502G |
+| n_hi | 20 | 20 | 20 |
+| n_lo | 20 | 20 | 20 |
+| n_rail | 20 | 20 | 20 |
+| out_split_hi | 50.196 | 50.332 | 50.005 |
+| out_split_lo | 50.352 | 50.425 | 50.283 |
+| out_split_rail | 50.174 | 50.26 | 50.001 |
+| ring_split_hi | 50.004 | 50.007 | 50.014 |
+| ring_split_lo | 50.192 | 50.204 | 50.199 |
+| ring_split_rail | 50.01 | 50.015 | 50.018 |
+| tmax_hi | 3.5567p | 5.6277p | 2.3611p |
+| tmax_lo | 19.933p | 32.688p | 12.15p |
+| tmax_rail | 3.3942p | 5.1354p | 2.3199p |
+| vctl_hi | 910m | 790m | 1.03 |
+| vctl_lo | 467.14m | 432.86m | 501.43m |
+| vctl_rail | 1.2 | 1.08 | 1.32 |
+
 ### inv_delay
 
 | figure | tt | ss | ff |
@@ -596,8 +640,8 @@ Provenance of the matrix's committed results, per bench:
 | figure | tt | ss | ff |
 |---|---|---|---|
 | duty_clk | 50.487 | - | 50.831 |
-| f_pre1_n20 | 1.2712G | 1.084G | 1.3497G |
-| f_pre2_n20 | 1.0528G | 1.0425G | 1.0942G |
+| f_pre1_n20 | 1.2712G | 1.0845G | 1.3497G |
+| f_pre2_n20 | 1.0528G | 1.042G | 1.0942G |
 | f_pre3_n20 | 1.012G | 1.0163G | 1.0267G |
 | fb_mean | 49.985M | 50.148M | 49.959M |
 | fref_lock | 50M | - | 50M |
@@ -606,8 +650,8 @@ Provenance of the matrix's committed results, per bench:
 | mm_after | -536.64m | -626.41m | 642.52m |
 | mm_code0 | 6.9023 | 5.4011 | 7.0524 |
 | mm_code1 | 5.3704 | 3.861 | 5.4123 |
-| mm_code2 | 3.8598 | 2.3421 | 3.7967 |
-| mm_code3 | 2.3737 | 848.76m | 2.2087 |
+| mm_code2 | 3.8598 | 2.3424 | 3.7967 |
+| mm_code3 | 2.3737 | 848.87m | 2.2087 |
 | mm_code4 | 905.81m | -626.41m | 642.52m |
 | mm_code5 | -536.64m | -2.0755 | -895.61m |
 | mm_code6 | -1.9598 | -3.5051 | -2.4115 |
@@ -622,7 +666,7 @@ Provenance of the matrix's committed results, per bench:
 | trim_code | 5 | 4 | 4 |
 | vctl_n20 | 612.79m | - | 552.49m |
 | vdd | 1.2 | 1.08 | 1.32 |
-| vpre_n20 | 613.54m | 661.51m | 554.55m |
+| vpre_n20 | 613.54m | 661.5m | 554.55m |
 
 ### pll_mc
 
@@ -700,20 +744,20 @@ Provenance of the matrix's committed results, per bench:
 
 | figure | tt | ss | ff |
 |---|---|---|---|
-| idd_op | 252.19u | 176.55u | 368.49u |
-| v_ivco | 439.24m | 500.18m | 396.49m |
-| v_vbn | 4.4911m | 3.4366m | 19.913m |
-| v_vbnc | 181.07m | 225.28m | 131.74m |
-| v_vbp | 982.12m | 865.83m | 1.1419 |
-| v_vbpc | 892.55m | 761.79m | 1.096 |
+| idd_op | 252.19u | 136.84u | 439.44u |
+| v_ivco | 439.24m | 500.28m | 396.66m |
+| v_vbn | 4.4911m | 3.4091m | 14.085m |
+| v_vbnc | 181.07m | 227.18m | 170.66m |
+| v_vbp | 982.12m | 861.35m | 1.0917 |
+| v_vbpc | 892.55m | 751.88m | 1.0216 |
 | vctl | 290m | 290m | 290m |
 
 ### pll_tuning
 
 | figure | tt | ss | ff |
 |---|---|---|---|
-| cduty_max | 50.678 | 50.923 | 51.094 |
-| cduty_min | 48.965 | 49.384 | 50.1 |
+| cduty_max | 50.688 | 50.888 | 51.085 |
+| cduty_min | 48.975 | 49.524 | 50.193 |
 | clk_ok_p0 | 1 | 1 | 1 |
 | clk_ok_p1 | 1 | 1 | 1 |
 | clk_ok_p2 | 1 | 1 | 1 |
@@ -726,38 +770,38 @@ Provenance of the matrix's committed results, per bench:
 | clk_ok_t100m | 1 | 1 | 1 |
 | clk_ok_t1g | 1 | 1 | 1 |
 | clk_ok_t500m | 1 | 1 | 1 |
-| duty_b1 | 50.639 | 50.605 | 50.625 |
-| duty_b2 | 50.484 | 50.716 | 50.788 |
-| duty_b3 | 50.5 | 50.833 | - |
-| duty_b4 | - | 50.923 | - |
-| duty_b5 | - | 50.599 | - |
-| duty_max | 50.678 | 50.923 | 50.861 |
-| duty_min | 50.454 | 50.466 | 50.597 |
-| duty_p0 | 50.413 | 50.425 | 50.518 |
-| duty_p1 | 50.639 | 50.605 | 50.625 |
-| duty_p2 | 50.484 | 50.716 | 50.788 |
-| duty_p3 | 50.5 | 50.833 | 50.919 |
-| duty_p4 | 50.45 | 50.923 | 51.094 |
-| duty_p5 | 49.894 | 50.599 | 50.527 |
-| duty_p6 | 49.453 | 50.162 | 50.331 |
-| duty_p7 | 49.246 | 49.85 | 50.213 |
-| duty_rail | 48.965 | 49.384 | 50.1 |
-| duty_t100m | 50.678 | 50.563 | 50.597 |
-| duty_t1g | 50.454 | 50.466 | 50.861 |
-| duty_t500m | 50.486 | 50.831 | 50.707 |
-| f_p0 | 52.151M | 70.95M | 52.805M |
-| f_p1 | 190.02M | 162.59M | 302.11M |
-| f_p2 | 473.31M | 321.41M | 761.66M |
-| f_p3 | 781.65M | 515.36M | 1.225G |
-| f_p4 | 1.1136G | 727.49M | 1.8791G |
-| f_p5 | 1.5592G | 964.47M | 2.643G |
-| f_p6 | 1.8139G | 1.1256G | 2.8239G |
-| f_p7 | 1.9097G | 1.2066G | 2.8937G |
-| f_rail | 2.0031G | 1.312G | 2.9502G |
-| f_t100m | 99.507M | 100.06M | 98.671M |
-| f_t1g | 1.0165G | 1.0263G | 1.0346G |
-| f_t500m | 518.32M | 513.71M | 558.53M |
-| fbc_min | 1 | 2 | 2 |
+| duty_b1 | 50.632 | 50.597 | 50.628 |
+| duty_b2 | 50.471 | 50.704 | 50.793 |
+| duty_b3 | 50.478 | 50.808 | - |
+| duty_b4 | - | 50.888 | - |
+| duty_b5 | - | 50.575 | - |
+| duty_max | 50.688 | 50.888 | 50.87 |
+| duty_min | 50.428 | 50.367 | 50.603 |
+| duty_p0 | 50.411 | 50.42 | 50.515 |
+| duty_p1 | 50.632 | 50.597 | 50.628 |
+| duty_p2 | 50.471 | 50.704 | 50.793 |
+| duty_p3 | 50.478 | 50.808 | 50.929 |
+| duty_p4 | 50.419 | 50.888 | 51.085 |
+| duty_p5 | 49.792 | 50.575 | 50.502 |
+| duty_p6 | 49.382 | 50.075 | 50.343 |
+| duty_p7 | 49.199 | 49.792 | 50.259 |
+| duty_rail | 48.975 | 49.524 | 50.193 |
+| duty_t100m | 50.688 | 50.556 | 50.603 |
+| duty_t1g | 50.428 | 50.367 | 50.87 |
+| duty_t500m | 50.471 | 50.806 | 50.709 |
+| f_p0 | 52.515M | 71.223M | 53.279M |
+| f_p1 | 189.79M | 162.6M | 301.43M |
+| f_p2 | 472.8M | 321.26M | 760.75M |
+| f_p3 | 781.09M | 515.13M | 1.2241G |
+| f_p4 | 1.113G | 727.21M | 1.878G |
+| f_p5 | 1.5587G | 955.8M | 2.6427G |
+| f_p6 | 1.8138G | 1.1255G | 2.8238G |
+| f_p7 | 1.9097G | 1.2066G | 2.8938G |
+| f_rail | 2.003G | 1.312G | 2.9503G |
+| f_t100m | 99.282M | 99.995M | 98.185M |
+| f_t1g | 1.0165G | 1.0264G | 1.0345G |
+| f_t500m | 518.46M | 513.68M | 558.52M |
+| fbc_min | 2 | 2 | 2 |
 | fbc_p1 | 2 | 2 | 2 |
 | fbc_p2 | 2 | 2 | 2 |
 | fbc_p3 | 2 | 2 | 2 |
@@ -766,10 +810,10 @@ Provenance of the matrix's committed results, per bench:
 | fbc_p6 | 2 | 2 | 2 |
 | fbc_p7 | 2 | 2 | 2 |
 | fbc_rail | 2 | 2 | 2 |
-| fbc_t1g | 1 | 2 | 2 |
+| fbc_t1g | 2 | 2 | 2 |
 | fbc_t500m | 2 | 2 | 2 |
-| fmax | 1.9097G | 1.2066G | 2.8937G |
-| fmin | 52.151M | 70.95M | 52.805M |
+| fmax | 1.9097G | 1.2066G | 2.8938G |
+| fmin | 52.515M | 71.223M | 53.279M |
 | follow_max | 1 | 1 | 1 |
 | follow_min | 1 | 1 | 1 |
 | follow_p0 | 1 | 1 | 1 |
@@ -784,18 +828,18 @@ Provenance of the matrix's committed results, per bench:
 | follow_t100m | 1 | 1 | 1 |
 | follow_t1g | 1 | 1 | 1 |
 | follow_t500m | 1 | 1 | 1 |
-| fv_p0 | 52.151M | 70.949M | 52.805M |
-| fv_p1 | 184.52M | 159M | 297.55M |
-| fv_p2 | 464.76M | 313.28M | 748.1M |
-| fv_p3 | 766.01M | 501.58M | 1.2209G |
-| fv_p4 | 1.1077G | 707.22M | 1.8775G |
-| fv_p5 | 1.5563G | 948.68M | 2.643G |
-| fv_p6 | 1.8138G | 1.1203G | 2.8239G |
-| fv_p7 | 1.9097G | 1.2055G | 2.8937G |
-| fv_rail | 2.0031G | 1.312G | 2.9502G |
-| fv_t100m | 98.756M | 99.515M | 98.325M |
+| fv_p0 | 52.515M | 71.223M | 53.279M |
+| fv_p1 | 184.29M | 159.01M | 296.86M |
+| fv_p2 | 464.24M | 313.12M | 747.18M |
+| fv_p3 | 765.43M | 501.33M | 1.22G |
+| fv_p4 | 1.1071G | 706.92M | 1.8764G |
+| fv_p5 | 1.5558G | 948.43M | 2.6427G |
+| fv_p6 | 1.8136G | 1.1202G | 2.8238G |
+| fv_p7 | 1.9097G | 1.2055G | 2.8938G |
+| fv_rail | 2.003G | 1.312G | 2.9503G |
+| fv_t100m | 98.533M | 99.451M | 97.842M |
 | fv_t1g | 1.0022G | 1.0126G | 1.0302G |
-| fv_t500m | 508.8M | 500M | 549.22M |
+| fv_t500m | 508.91M | 499.96M | 549.18M |
 | n_p0 | 13 | 17 | 13 |
 | n_p1 | 40 | 40 | 40 |
 | n_p2 | 40 | 40 | 40 |
@@ -808,31 +852,31 @@ Provenance of the matrix's committed results, per bench:
 | n_t100m | 24 | 25 | 24 |
 | n_t1g | 40 | 40 | 40 |
 | n_t500m | 40 | 40 | 40 |
-| p_p0 | 184.83u | 197.16u | 218.53u |
-| p_p1 | 444.1u | 338.78u | 791.89u |
-| p_p2 | 1.0159m | 597.63u | 1.949m |
-| p_p3 | 1.674m | 928.32u | 3.181m |
-| p_p4 | 2.4124m | 1.305m | 5.0193m |
-| p_p5 | 3.438m | 1.7341m | 7.3185m |
-| p_p6 | 4.1045m | 2.0446m | 8.2387m |
-| p_p7 | 4.5192m | 2.2437m | 9.0818m |
-| p_rail | 5.806m | 2.8806m | 11.204m |
-| p_t100m | 271.87u | 241.65u | 316.22u |
-| p_t1g | 2.1928m | 1.8494m | 2.667m |
-| p_t500m | 1.11m | 925.64u | 1.4275m |
-| p_top | 4.5192m | 2.2437m | 9.0818m |
+| p_p0 | 191.55u | 204.7u | 240.48u |
+| p_p1 | 465.83u | 356.82u | 855.24u |
+| p_p2 | 1.071m | 631.86u | 2.0805m |
+| p_p3 | 1.7648m | 980.66u | 3.3783m |
+| p_p4 | 2.5439m | 1.3761m | 5.307m |
+| p_p5 | 3.6187m | 1.8141m | 7.7017m |
+| p_p6 | 4.3151m | 2.1538m | 8.6488m |
+| p_p7 | 4.7396m | 2.3596m | 9.5031m |
+| p_rail | 6.0371m | 3.0042m | 11.632m |
+| p_t100m | 282.92u | 252.46u | 341.55u |
+| p_t1g | 2.3142m | 1.9505m | 2.8416m |
+| p_t500m | 1.1718m | 978.24u | 1.5308m |
+| p_top | 4.7396m | 2.3596m | 9.5031m |
 | tmax_p0 | 50p | 50p | 50p |
-| tmax_p1 | 14.344p | 21.28p | 8.9114p |
-| tmax_p2 | 8.7031p | 13.291p | 5.4606p |
-| tmax_p3 | 6.0186p | 9.4267p | 3.5509p |
-| tmax_p4 | 4.2837p | 7.0273p | 2.5224p |
-| tmax_p5 | 3.6756p | 5.9508p | 2.3608p |
-| tmax_p6 | 3.491p | 5.5301p | 2.3038p |
-| tmax_p7 | 3.5899p | 5.7912p | 2.3991p |
-| tmax_rail | 3.4538p | 5.2613p | 2.3268p |
-| tmax_t100m | 36.129p | 41.929p | 22.405p |
-| tmax_t1g | 6.0186p | 5.9508p | 5.4606p |
-| tmax_t500m | 8.7031p | 13.291p | 8.9114p |
+| tmax_p1 | 14.361p | 21.291p | 8.9225p |
+| tmax_p2 | 8.7097p | 13.298p | 5.4645p |
+| tmax_p3 | 6.0217p | 9.4306p | 3.5529p |
+| tmax_p4 | 4.2851p | 7.0291p | 2.5227p |
+| tmax_p5 | 3.6759p | 5.9514p | 2.3609p |
+| tmax_p6 | 3.491p | 5.5302p | 2.3038p |
+| tmax_p7 | 3.5636p | 5.7237p | 2.3428p |
+| tmax_rail | 3.4774p | 5.2681p | 2.2857p |
+| tmax_t100m | 36.175p | 41.926p | 22.457p |
+| tmax_t1g | 6.0217p | 5.9514p | 5.4645p |
+| tmax_t500m | 8.7097p | 13.298p | 8.9225p |
 | vctl_p0 | 290m | 290m | 290m |
 | vctl_p1 | 378.57m | 361.43m | 395.71m |
 | vctl_p2 | 467.14m | 432.86m | 501.43m |
@@ -842,9 +886,9 @@ Provenance of the matrix's committed results, per bench:
 | vctl_p6 | 821.43m | 718.57m | 924.29m |
 | vctl_p7 | 910m | 790m | 1.03 |
 | vctl_rail | 1.2 | 1.08 | 1.32 |
-| vctl_t100m | 335.63m | 320.38m | 329.04m |
-| vctl_t1g | 619.73m | 669.77m | 564.07m |
-| vctl_t500m | 480.1m | 503.81m | 455.23m |
+| vctl_t100m | 335.44m | 320.18m | 328.75m |
+| vctl_t1g | 619.87m | 669.87m | 564.27m |
+| vctl_t500m | 480.29m | 503.88m | 455.42m |
 
 ### spo_cb
 

@@ -14,14 +14,14 @@ not met, with its best figure, is listed by `make unmet`.
 
 | row | requested | limit | tt schematic | tt extracted | ss schematic | ss extracted | ff schematic | ff extracted |
 |---|---|---|---|---|---|---|---|---|
-| supply | =1.8V | 1.62..1.98V | 1.8V (+100 %, PASS) | not measured | not measured | not measured | not measured | not measured |
-| vco_range | covers:100M..1GHz | covers:100M..1GHz | 40.893MHz, 1.8342GHz (+59 %, PASS) | 27.703MHz, 1.4867GHz (+49 %, PASS); spread not measured | 37.567MHz, 1.4109GHz (+41 %, PASS) | 27.388MHz, 1.1663GHz (+17 %, PASS) **stale**; spread not measured | 47.743MHz, 2.4842GHz (+52 %, PASS) | 32.804MHz, 1.9849GHz (+67 %, PASS) **stale**; spread not measured |
-| reference | =50MHz | =50MHz | 50MHz (+0 %, PASS) | not measured | not measured | not measured | not measured | not measured |
-| power | <=4mW | <=4mW | 3.9628mW (+1 %, PASS) | not measured | not measured | not measured | not measured | not measured |
-| lock | <=5us | <=5us | 100ns (+98 %, PASS) | not measured | not measured | not measured | not measured | not measured |
-| spo | <=20ps | <=20ps | 4.37ps (+78 %, PASS) | not measured | not measured | not measured | not measured | not measured |
+| supply | =1.8V | 1.62..1.98V | 1.8V (+100 %, PASS) | not measured | 1.62V (+0 %, PASS) | not measured | not measured | not measured |
+| vco_range | covers:100M..1GHz | covers:100M..1GHz | 40.893MHz, 1.8342GHz (+59 %, PASS) | 27.703MHz, 1.4867GHz (+49 %, PASS); spread not measured | 37.567MHz, 1.4109GHz (+41 %, PASS) | 27.388MHz, 1.1663GHz (+17 %, PASS); spread not measured | 47.743MHz, 2.4842GHz (+52 %, PASS) | 32.803MHz, 1.9849GHz (+67 %, PASS); spread not measured |
+| reference | =50MHz | =50MHz | 50MHz (+0 %, PASS) | not measured | no figure (FAIL) | not measured | not measured | not measured |
+| power | <=4mW | <=4mW | 3.9629mW (+1 %, PASS) | not measured | no figure (FAIL) | not measured | not measured | not measured |
+| lock | <=5us | <=5us | 80ns (+98 %, PASS) | not measured | no figure (FAIL) | not measured | not measured | not measured |
+| spo | <=20ps | <=20ps | 5.25ps (+74 %, PASS) | not measured | no figure (FAIL) | not measured | not measured | not measured |
 | mismatch | <=2% | <=2% | 669.46m% (+67 %, PASS) | not measured | 637.76m% (+68 %, PASS) | not measured | 762.42m% (+62 %, PASS) | not measured |
-| duty | 48..52% | 48..52% | 49.07%, 50.931% (+53 %, PASS) | 48.553%, 49.059% (+28 %, PASS); spread not measured | 49.908%, 51.515% (+24 %, PASS) | 48.803%, 49.176% (+40 %, PASS) **stale**; spread not measured | 49.279%, 51.171% (+41 %, PASS) | 48.324%, 49.106% (+16 %, PASS) **stale**; spread not measured |
+| duty | 48..52% | 48..52% | 49.07%, 50.931% (+53 %, PASS) | 48.553%, 49.059% (+28 %, PASS); spread not measured | 49.908%, 51.515% (+24 %, PASS) | 48.777%, 49.159% (+39 %, PASS); spread not measured | 49.279%, 51.171% (+41 %, PASS) | 48.322%, 49.077% (+16 %, PASS); spread not measured |
 | trim_cover | >=1 | >=1 | 1.1761 (+18 %, PASS) | not measured | 1.2188 (+22 %, PASS) | not measured | 1.2016 (+20 %, PASS) | not measured |
 
 ## Design rows (no requested figure: the limit's source is given in spec/spec.tcl)
@@ -29,17 +29,17 @@ not met, with its best figure, is listed by `make unmet`.
 | row | requested | limit | tt schematic | tt extracted | ss schematic | ss extracted | ff schematic | ff extracted |
 |---|---|---|---|---|---|---|---|---|
 | bias_startup | - | >=1 | 1 (+0 %, PASS) | not measured | 1 (+0 %, PASS) | not measured | 1 (+0 %, PASS) | not measured |
-| clk_duty | - | 48..52% | 50.461%, 51.992% (+0 %, PASS) | 48.108%, 49.059% (+5 %, PASS); spread not measured | 50.456%, 56.94% (-247 %, FAIL) **stale** | 48.655%, 50.445% (+33 %, PASS) **stale**; spread not measured | 50.576%, 51.825% (+9 %, PASS) **stale** | 47.692%, 49.106% (-15 %, FAIL) **stale**; spread not measured |
-| clk_follows | - | 999m..1.001 | 1, 1 (+100 %, PASS) | 1, 1 (+100 %, PASS); spread not measured | 1, 1 (+100 %, PASS) **stale** | 1, 1 (+100 %, PASS) **stale**; spread not measured | 1, 1 (+100 %, PASS) **stale** | 1, 1 (+100 %, PASS) **stale**; spread not measured |
+| clk_duty | - | 48..52% | 50.461%, 51.992% (+0 %, PASS) | 48.108%, 49.059% (+5 %, PASS); spread not measured | 50.445%, 57.03% (-252 %, FAIL) | 48.653%, 50.491% (+33 %, PASS); spread not measured | 50.572%, 51.749% (+13 %, PASS) | 47.605%, 49.077% (-20 %, FAIL); spread not measured |
+| clk_follows | - | 999m..1.001 | 1, 1 (+100 %, PASS) | 1, 1 (+100 %, PASS); spread not measured | 1, 1 (+100 %, PASS) | 1, 1 (+100 %, PASS); spread not measured | 1, 1 (+100 %, PASS) | 1, 1 (+100 %, PASS); spread not measured |
 | cp_code_current | - | 600m..1.4 | 986.57m, 980.45m, 977.62m, 975.88m, 974.65m, 973.72m, 972.97m, 972.34m, 971.79m, 971.3m, 970.85m, 970.42m, 970.02m, 969.63m, 969.24m, 965.06m, 954.86m, 950.69m, 948.42m, 947.01m, 946.05m, 945.34m, 944.8m, 944.35m, 943.97m, 943.62m, 943.28m, 942.95m, 942.61m, 942.24m (+86 %, PASS) | not measured | 1.0218, 1.0062, 1.0006, 997.72m, 995.88m, 994.54m, 993.48m, 992.57m, 991.72m, 990.91m, 990.07m, 989.18m, 988.19m, 987.06m, 985.74m, 1.0051, 984.43m, 976.78m, 972.73m, 970.17m, 968.36m, 966.94m, 965.71m, 964.56m, 963.38m, 962.06m, 960.5m, 958.54m, 955.98m, 952.57m (+88 %, PASS) | not measured | 1.065, 1.0566, 1.0522, 1.0493, 1.0473, 1.0457, 1.0444, 1.0433, 1.0424, 1.0416, 1.041, 1.0403, 1.0398, 1.0393, 1.0388, 1.0408, 1.0281, 1.0225, 1.0193, 1.0172, 1.0157, 1.0146, 1.0138, 1.0131, 1.0125, 1.012, 1.0116, 1.0112, 1.0109, 1.0106 (+84 %, PASS) | not measured |
 | cp_current | - | 9.6u..22.4uA | 15.557uA, 15.117uA (+86 %, PASS) | not measured | 15.881uA, 15.451uA (+91 %, PASS) | not measured | 16.694uA, 16.221uA (+89 %, PASS) | not measured |
 | cp_dac_monotonic | - | >=1 | 1 (+0 %, PASS) | not measured | 1 (+0 %, PASS) | not measured | 1 (+0 %, PASS) | not measured |
 | divider | - | >=1 | 1, 1 (+0 %, PASS) | not measured | 1, 1 (+0 %, PASS) | not measured | 1, 1 (+0 %, PASS) | not measured |
-| fb_follows | - | >=1 | 2 (+100 %, PASS) | 2 (+100 %, PASS); spread not measured | 2 (+100 %, PASS) **stale** | 2 (+100 %, PASS) **stale**; spread not measured | 2 (+100 %, PASS) **stale** | 2 (+100 %, PASS) **stale**; spread not measured |
-| lock_duty | - | 48..52% | 50.78% (+61 %, PASS) | not measured | not measured | not measured | not measured | not measured |
+| fb_follows | - | >=1 | 2 (+100 %, PASS) | 2 (+100 %, PASS); spread not measured | 2 (+100 %, PASS) | 2 (+100 %, PASS); spread not measured | 2 (+100 %, PASS) | 2 (+100 %, PASS); spread not measured |
+| lock_duty | - | 48..52% | 50.766% (+62 %, PASS) | not measured | no figure (FAIL) | not measured | not measured | not measured |
 | pfd_dead_zone | - | >=500m | 1.0419 (+108 %, PASS) | not measured | 749.5m (+50 %, PASS) | not measured | 1.044 (+109 %, PASS) | not measured |
 | pfd_transfer | - | <=20m | 875.5u (+96 %, PASS) | not measured | 1.3803m (+93 %, PASS) | not measured | 700.1u (+96 %, PASS) | not measured |
-| pull_in | - | >=1 | not measured (short form) | not measured | not measured | not measured | not measured | not measured |
+| pull_in | - | >=1 | not measured (short form) | not measured | not measured (short form) | not measured | not measured | not measured |
 | ring_stage_pex | - | 700m..1.3 | 1 (+100 %, PASS) | 896.94m (+66 %, PASS); spread not measured | n/a | n/a | n/a | n/a |
 | spo_cb | - | <=20ps | 10.467ps (+48 %, PASS) | not measured | 46.515ps (-133 %, FAIL) | not measured | 35.749ps (-79 %, FAIL) | not measured |
 | spo_mc | - | <=20ps | 55.01ps (-175 %, FAIL) | not measured | n/a | n/a | n/a | n/a |
@@ -96,8 +96,9 @@ Provenance of the matrix's committed results, per bench:
 
 | result | form | made (UTC) | commit | simulator | run time | state |
 |---|---|---|---|---|---|---|
-| `sky130/ff/extracted/divider.meas` | short | 2026-12-20T22:15:54Z | bcf5e9632ff6 | ngspice-45 | 401 s | fresh |
-| `sky130/ff/extracted/pll_tuning.meas` | full | 2026-12-20T20:05:26Z | bbb5f0cbc835 | ngspice-45 | 3922 s | stale |
+| `sky130/ff/extracted/divider.meas` | short | 2026-12-20T22:15:54Z | bcf5e9632ff6 | ngspice-45 | 401 s | stale |
+| `sky130/ff/extracted/duty_split.meas` | short | 2026-12-21T02:26:40Z | a8a38ea1f10b | ngspice-45 | 1549 s | fresh |
+| `sky130/ff/extracted/pll_tuning.meas` | full | 2026-12-21T03:14:46Z | 9dfae10821e9 | ngspice-45 | 8388 s | fresh |
 | `sky130/ff/schematic/bias.meas` | short | 2026-12-18T22:05:20Z | 2f4a396f6ce7+dirty | ngspice-45 | 1 s | fresh |
 | `sky130/ff/schematic/cp_deadzone.meas` | short | 2026-12-18T22:05:25Z | 2f4a396f6ce7+dirty | ngspice-45 | 12 s | fresh |
 | `sky130/ff/schematic/cp_iv.meas` | short | 2026-12-18T22:06:19Z | 2f4a396f6ce7+dirty | ngspice-45 | 83 s | fresh |
@@ -105,16 +106,18 @@ Provenance of the matrix's committed results, per bench:
 | `sky130/ff/schematic/device_char.meas` | short | 2026-12-20T16:17:24Z | 285d87a0bad6+dirty | ngspice-45 | 1 s | fresh |
 | `sky130/ff/schematic/divider.meas` | short | 2026-12-20T21:44:00Z | 069f66365163 | ngspice-45 | 116 s | fresh |
 | `sky130/ff/schematic/duty.meas` | short | 2026-12-20T21:57:44Z | 8c57137b52e2 | ngspice-45 | 268 s | fresh |
+| `sky130/ff/schematic/duty_split.meas` | short | 2026-12-21T02:28:25Z | a8a38ea1f10b | ngspice-45 | 1635 s | fresh |
 | `sky130/ff/schematic/inv_delay.meas` | short | 2026-12-20T16:17:25Z | 285d87a0bad6+dirty | ngspice-45 | 1 s | fresh |
 | `sky130/ff/schematic/pfd.meas` | short | 2026-12-18T22:05:13Z | 2f4a396f6ce7+dirty | ngspice-45 | 14 s | fresh |
-| `sky130/ff/schematic/pll_op.meas` | full | 2026-12-20T15:19:40Z | 76148ae42ac1 | ngspice-45 | 17 s | stale |
-| `sky130/ff/schematic/pll_tuning.meas` | full | 2026-12-20T09:24:44Z | bb5311ce43bf+dirty | ngspice-45 | 4364 s | stale |
+| `sky130/ff/schematic/pll_op.meas` | full | 2026-12-20T23:18:50Z | 2979ee5b7fe4 | ngspice-45 | 4 s | fresh |
+| `sky130/ff/schematic/pll_tuning.meas` | full | 2026-12-20T23:41:02Z | bd0b3511f62f | ngspice-45 | 1332 s | fresh |
 | `sky130/ff/schematic/spo_cb.meas` | short | 2026-12-18T22:05:56Z | 2f4a396f6ce7+dirty | ngspice-45 | 14 s | fresh |
 | `sky130/ff/schematic/vco_startup.meas` | short | 2026-12-18T22:05:42Z | 2f4a396f6ce7+dirty | ngspice-45 | 17 s | fresh |
 | `sky130/ff/schematic/vco_tuning.meas` | short | 2026-12-20T20:59:56Z | cf822d7efd8f | ngspice-45 | 28 s | fresh |
 | `sky130/ff/schematic/vic_iv.meas` | short | 2026-12-18T22:06:20Z | 2f4a396f6ce7+dirty | ngspice-45 | 1 s | fresh |
-| `sky130/ss/extracted/divider.meas` | short | 2026-12-20T22:09:13Z | bcf5e9632ff6 | ngspice-45 | 247 s | fresh |
-| `sky130/ss/extracted/pll_tuning.meas` | full | 2026-12-20T19:54:43Z | 6b2b3654c414 | ngspice-45 | 3283 s | stale |
+| `sky130/ss/extracted/divider.meas` | short | 2026-12-21T03:23:47Z | add201fdb4a7 | ngspice-45 | 931 s | fresh |
+| `sky130/ss/extracted/duty_split.meas` | short | 2026-12-21T02:21:22Z | a8a38ea1f10b | ngspice-45 | 1231 s | fresh |
+| `sky130/ss/extracted/pll_tuning.meas` | full | 2026-12-21T02:36:21Z | a8a38ea1f10b | ngspice-45 | 6083 s | fresh |
 | `sky130/ss/schematic/bias.meas` | short | 2026-12-18T22:04:44Z | 2f4a396f6ce7+dirty | ngspice-45 | 1 s | fresh |
 | `sky130/ss/schematic/cp_deadzone.meas` | short | 2026-12-18T22:04:57Z | 2f4a396f6ce7+dirty | ngspice-45 | 13 s | fresh |
 | `sky130/ss/schematic/cp_iv.meas` | short | 2026-12-18T22:04:45Z | 2f4a396f6ce7+dirty | ngspice-45 | 20 s | fresh |
@@ -122,33 +125,36 @@ Provenance of the matrix's committed results, per bench:
 | `sky130/ss/schematic/device_char.meas` | short | 2026-12-20T16:17:22Z | 285d87a0bad6+dirty | ngspice-45 | 0 s | fresh |
 | `sky130/ss/schematic/divider.meas` | short | 2026-12-20T21:42:04Z | 069f66365163 | ngspice-45 | 69 s | fresh |
 | `sky130/ss/schematic/duty.meas` | short | 2026-12-20T21:53:16Z | 10618210c4db | ngspice-45 | 229 s | fresh |
+| `sky130/ss/schematic/duty_split.meas` | short | 2026-12-21T02:20:48Z | a8a38ea1f10b | ngspice-45 | 1197 s | fresh |
 | `sky130/ss/schematic/inv_delay.meas` | short | 2026-12-20T16:17:23Z | 285d87a0bad6+dirty | ngspice-45 | 1 s | fresh |
 | `sky130/ss/schematic/pfd.meas` | short | 2026-12-18T22:04:44Z | 2f4a396f6ce7+dirty | ngspice-45 | 12 s | fresh |
+| `sky130/ss/schematic/pll_lock.meas` | short | 2026-12-21T02:47:33Z | a8a38ea1f10b | ngspice-45 | 1605 s | fresh |
 | `sky130/ss/schematic/pll_op.meas` | full | 2026-12-20T22:52:49Z | 007ba532a1ff | ngspice-45 | 9 s | fresh |
-| `sky130/ss/schematic/pll_tuning.meas` | full | 2026-12-20T08:13:37Z | 04f4238f4165+dirty | ngspice-45 | 1430 s | stale |
+| `sky130/ss/schematic/pll_tuning.meas` | full | 2026-12-20T23:14:54Z | 2979ee5b7fe4 | ngspice-45 | 1325 s | fresh |
 | `sky130/ss/schematic/spo_cb.meas` | short | 2026-12-18T22:06:22Z | 2f4a396f6ce7+dirty | ngspice-45 | 9 s | fresh |
 | `sky130/ss/schematic/vco_startup.meas` | short | 2026-12-18T22:04:54Z | 2f4a396f6ce7+dirty | ngspice-45 | 9 s | fresh |
 | `sky130/ss/schematic/vco_tuning.meas` | short | 2026-12-20T20:59:41Z | cf822d7efd8f | ngspice-45 | 13 s | fresh |
 | `sky130/ss/schematic/vic_iv.meas` | short | 2026-12-18T22:06:13Z | 2f4a396f6ce7+dirty | ngspice-45 | 1 s | fresh |
-| `sky130/tt/extracted/cell_cp_unit.meas` | short | 2026-12-20T21:39:26Z | cf822d7efd8f | ngspice-45 | 5 s | fresh |
-| `sky130/tt/extracted/cell_delay_stage.meas` | short | 2026-12-20T21:39:14Z | cf822d7efd8f | ngspice-45 | 18 s | fresh |
-| `sky130/tt/extracted/cell_dff.meas` | short | 2026-12-20T21:39:18Z | cf822d7efd8f | ngspice-45 | 2 s | fresh |
-| `sky130/tt/extracted/divider.meas` | short | 2026-12-20T22:05:06Z | 8c57137b52e2 | ngspice-45 | 409 s | fresh |
-| `sky130/tt/extracted/inv_delay.meas` | short | 2026-12-20T21:39:39Z | cf822d7efd8f+dirty | ngspice-45 | 1 s | fresh |
-| `sky130/tt/extracted/pll_tuning.meas` | full | 2026-12-20T21:57:41Z | 8c57137b52e2 | ngspice-45 | 3371 s | fresh |
+| `sky130/tt/extracted/cell_cp_unit.meas` | short | 2026-12-21T02:55:34Z | a8a38ea1f10b | ngspice-45 | 15 s | fresh |
+| `sky130/tt/extracted/cell_delay_stage.meas` | short | 2026-12-21T02:55:02Z | a8a38ea1f10b | ngspice-45 | 59 s | fresh |
+| `sky130/tt/extracted/cell_dff.meas` | short | 2026-12-21T02:55:12Z | a8a38ea1f10b | ngspice-45 | 5 s | fresh |
+| `sky130/tt/extracted/divider.meas` | short | 2026-12-21T03:23:24Z | add201fdb4a7 | ngspice-45 | 515 s | fresh |
+| `sky130/tt/extracted/inv_delay.meas` | short | 2026-12-21T03:14:50Z | 9dfae10821e9 | ngspice-45 | 1 s | fresh |
+| `sky130/tt/extracted/pll_tuning.meas` | full | 2026-12-21T02:47:42Z | a8a38ea1f10b | ngspice-45 | 6764 s | fresh |
 | `sky130/tt/schematic/bias.meas` | short | 2026-12-18T22:03:58Z | 2f4a396f6ce7+dirty | ngspice-45 | 0 s | fresh |
-| `sky130/tt/schematic/cell_cp_unit.meas` | short | 2026-12-20T21:39:20Z | cf822d7efd8f | ngspice-45 | 3 s | fresh |
-| `sky130/tt/schematic/cell_delay_stage.meas` | short | 2026-12-20T21:38:56Z | cf822d7efd8f | ngspice-45 | 11 s | fresh |
-| `sky130/tt/schematic/cell_dff.meas` | short | 2026-12-20T21:39:15Z | cf822d7efd8f | ngspice-45 | 1 s | fresh |
+| `sky130/tt/schematic/cell_cp_unit.meas` | short | 2026-12-21T02:55:18Z | a8a38ea1f10b | ngspice-45 | 5 s | fresh |
+| `sky130/tt/schematic/cell_delay_stage.meas` | short | 2026-12-21T02:54:00Z | a8a38ea1f10b | ngspice-45 | 47 s | fresh |
+| `sky130/tt/schematic/cell_dff.meas` | short | 2026-12-21T02:55:05Z | a8a38ea1f10b | ngspice-45 | 3 s | fresh |
 | `sky130/tt/schematic/cp_deadzone.meas` | short | 2026-12-18T22:04:13Z | 2f4a396f6ce7+dirty | ngspice-45 | 16 s | fresh |
 | `sky130/tt/schematic/cp_iv.meas` | short | 2026-12-18T22:04:31Z | 2f4a396f6ce7+dirty | ngspice-45 | 34 s | fresh |
 | `sky130/tt/schematic/cp_mc.meas` | short | 2026-12-20T21:00:10Z | cf822d7efd8f | ngspice-45 | 29 s | fresh |
 | `sky130/tt/schematic/device_char.meas` | short | 2026-12-20T16:17:20Z | 285d87a0bad6+dirty | ngspice-45 | 1 s | fresh |
 | `sky130/tt/schematic/divider.meas` | short | 2026-12-20T21:40:54Z | 069f66365163 | ngspice-45 | 75 s | fresh |
 | `sky130/tt/schematic/duty.meas` | short | 2026-12-20T21:49:26Z | 10618210c4db | ngspice-45 | 326 s | fresh |
+| `sky130/tt/schematic/duty_split.meas` | short | 2026-12-21T01:57:56Z | 68eafab1f90e | ngspice-45 | 338 s | fresh |
 | `sky130/tt/schematic/inv_delay.meas` | short | 2026-12-20T21:39:27Z | cf822d7efd8f+dirty | ngspice-45 | 1 s | fresh |
 | `sky130/tt/schematic/pfd.meas` | short | 2026-12-18T22:04:13Z | 2f4a396f6ce7+dirty | ngspice-45 | 16 s | fresh |
-| `sky130/tt/schematic/pll_lock.meas` | short | 2026-12-20T21:43:56Z | 069f66365163 | ngspice-45 | 977 s | fresh |
+| `sky130/tt/schematic/pll_lock.meas` | short | 2026-12-21T02:48:47Z | a8a38ea1f10b | ngspice-45 | 2877 s | fresh |
 | `sky130/tt/schematic/pll_mc.meas` | short | 2026-12-20T15:58:21Z | cce81b128c29 | ngspice-45 | 1168 s | fresh |
 | `sky130/tt/schematic/pll_op.meas` | full | 2026-12-20T22:27:35Z | e038b44bbc3a | ngspice-45 | 4 s | fresh |
 | `sky130/tt/schematic/pll_tuning.meas` | full | 2026-12-20T22:52:40Z | 007ba532a1ff | ngspice-45 | 1504 s | fresh |
@@ -156,11 +162,11 @@ Provenance of the matrix's committed results, per bench:
 | `sky130/tt/schematic/vco_startup.meas` | short | 2026-12-18T22:04:24Z | 2f4a396f6ce7+dirty | ngspice-45 | 13 s | fresh |
 | `sky130/tt/schematic/vco_tuning.meas` | short | 2026-12-20T20:59:44Z | cf822d7efd8f | ngspice-45 | 17 s | fresh |
 | `sky130/tt/schematic/vic_iv.meas` | short | 2026-12-18T22:06:12Z | 2f4a396f6ce7+dirty | ngspice-45 | 1 s | fresh |
-| `sky130/faults/dly_short.fault` (caught) | short | 2026-12-20T21:58:07Z | 8c57137b52e2 | ngspice-45 | - | fresh |
-| `sky130/faults/dn_half.fault` (caught) | short | 2026-12-20T21:57:35Z | 8c57137b52e2 | ngspice-45 | - | fresh |
-| `sky130/faults/dn_half_cb.fault` (caught) | short | 2026-12-20T21:57:55Z | 8c57137b52e2 | ngspice-45 | - | fresh |
-| `sky130/faults/dn_half_loop.fault` (MISSED) | short | 2026-12-20T22:17:14Z | bcf5e9632ff6 | ngspice-45 | - | fresh |
-| `sky130/faults/r1_open.fault` (caught) | short | 2026-12-20T22:13:03Z | bcf5e9632ff6 | ngspice-45 | - | fresh |
+| `sky130/faults/dly_short.fault` (caught) | short | 2026-12-20T21:58:07Z | 8c57137b52e2 | ngspice-45 | - | stale |
+| `sky130/faults/dn_half.fault` (caught) | short | 2026-12-20T21:57:35Z | 8c57137b52e2 | ngspice-45 | - | stale |
+| `sky130/faults/dn_half_cb.fault` (caught) | short | 2026-12-20T21:57:55Z | 8c57137b52e2 | ngspice-45 | - | stale |
+| `sky130/faults/dn_half_loop.fault` (MISSED) | short | 2026-12-20T22:17:14Z | bcf5e9632ff6 | ngspice-45 | - | stale |
+| `sky130/faults/r1_open.fault` (caught) | short | 2026-12-21T03:07:55Z | 0c4a0fa616e2 | ngspice-45 | - | fresh |
 
 ## Every measured figure (schematic view)
 
@@ -556,6 +562,44 @@ Provenance of the matrix's committed results, per bench:
 | r_out_4 | 4.0097 | 4.0129 | 4.0066 |
 | r_out_8 | 8.0011 | 7.9887 | 7.9982 |
 
+### duty_split
+
+| figure | tt | ss | ff |
+|---|---|---|---|
+| buf_n_hi | 161.4p | 230.71p | 117.43p |
+| buf_n_lo | 349.22p | 593.31p | 174.52p |
+| buf_n_rail | 159.12p | 222.93p | 116.24p |
+| buf_p_hi | 154.03p | 222.37p | 111.58p |
+| buf_p_lo | 335.25p | 566.13p | 169.1p |
+| buf_p_rail | 152.11p | 216.29p | 110.6p |
+| dreset_hi | 303.25p | 435.4p | 220.85p |
+| dreset_lo | 302.06p | 428.43p | 220.29p |
+| dreset_rail | 303.3p | 465.42p | 220.44p |
+| dset_hi | 300.74p | 424.28p | 220.16p |
+| dset_lo | 305.39p | 432.11p | 221.93p |
+| dset_rail | 300.46p | 426.59p | 219.79p |
+| duty_hi | 51.88 | 52.859 | 51.707 |
+| duty_lo | 50.42 | 50.422 | 50.516 |
+| duty_rail | 51.993 | 57.033 | 51.753 |
+| fv_hi | 1.8725G | 1.4471G | 2.5287G |
+| fv_lo | 145.03M | 124.93M | 217.16M |
+| fv_rail | 1.9706G | 1.5376G | 2.6513G |
+| n_hi | 20 | 20 | 20 |
+| n_lo | 20 | 20 | 20 |
+| n_rail | 20 | 20 | 20 |
+| out_split_hi | 51.41 | 51.25 | 51.532 |
+| out_split_lo | 50.469 | 50.468 | 50.552 |
+| out_split_rail | 51.434 | 51.062 | 51.581 |
+| ring_split_hi | 50.031 | 50.043 | 50.054 |
+| ring_split_lo | 50.266 | 50.129 | 50.434 |
+| ring_split_rail | 50.054 | 50.042 | 50.085 |
+| tmax_hi | 3.611p | 4.6563p | 2.6754p |
+| tmax_lo | 48.056p | 50p | 30.734p |
+| tmax_rail | 3.4364p | 4.3879p | 2.5548p |
+| vctl_hi | 1.45 | 1.27 | 1.63 |
+| vctl_lo | 664.29m | 612.86m | 715.71m |
+| vctl_rail | 1.8 | 1.62 | 1.98 |
+
 ### inv_delay
 
 | figure | tt | ss | ff |
@@ -593,34 +637,34 @@ Provenance of the matrix's committed results, per bench:
 
 | figure | tt | ss | ff |
 |---|---|---|---|
-| duty_clk | 50.78 | - | - |
-| f_pre1_n20 | 1.0514G | - | - |
-| f_pre2_n20 | 1.0003G | - | - |
-| f_pre3_n20 | 999.99M | - | - |
-| fb_mean | 50.002M | - | - |
+| duty_clk | 50.766 | - | - |
+| f_pre1_n20 | 1.0513G | 1.0412G | - |
+| f_pre2_n20 | 1.0007G | 1.0036G | - |
+| f_pre3_n20 | 999.36M | 1.0002G | - |
+| fb_mean | 50.001M | 50.116M | - |
 | fref_lock | 50M | - | - |
-| fref_n20 | 50M | - | - |
-| locked_n20 | 1 | - | - |
-| mm_after | -247.37m | - | - |
-| mm_code0 | 7.2765 | - | - |
-| mm_code1 | 5.7289 | - | - |
-| mm_code2 | 4.2002 | - | - |
-| mm_code3 | 2.6985 | - | - |
-| mm_code4 | 1.2105 | - | - |
-| mm_code5 | -247.37m | - | - |
-| mm_code6 | -1.6879 | - | - |
-| mm_code7 | -3.1038 | - | - |
-| p_total | 3.9628m | - | - |
-| slips_n20 | 0 | - | - |
-| spo_abs_trim | 4.37p | - | - |
-| spo_drift_n20 | -500f | - | - |
-| spo_n20 | -4.37p | - | - |
-| t_lock_max | 100n | - | - |
-| t_lock_n20 | 100n | - | - |
-| trim_code | 5 | - | - |
-| vctl_n20 | 950.69m | - | - |
-| vdd | 1.8 | - | - |
-| vpre_n20 | 950.05m | - | - |
+| fref_n20 | 50.001M | - | - |
+| locked_n20 | 1 | 0 | - |
+| mm_after | -247.37m | -156.76m | - |
+| mm_code0 | 7.2765 | 6.8378 | - |
+| mm_code1 | 5.7289 | 5.4028 | - |
+| mm_code2 | 4.2002 | 3.9828 | - |
+| mm_code3 | 2.6985 | 2.5873 | - |
+| mm_code4 | 1.2105 | 1.2009 | - |
+| mm_code5 | -247.37m | -156.76m | - |
+| mm_code6 | -1.6879 | -1.5007 | - |
+| mm_code7 | -3.1038 | -2.822 | - |
+| p_total | 3.9629m | - | - |
+| slips_n20 | 0 | 0 | - |
+| spo_abs_trim | 5.25p | - | - |
+| spo_drift_n20 | -1.18p | - | - |
+| spo_n20 | -5.25p | - | - |
+| t_lock_max | 80n | - | - |
+| t_lock_n20 | 80n | - | - |
+| trim_code | 5 | 5 | - |
+| vctl_n20 | 950.7m | - | - |
+| vdd | 1.8 | 1.62 | - |
+| vpre_n20 | 950.16m | 941.53m | - |
 
 ### pll_mc
 
@@ -698,20 +742,20 @@ Provenance of the matrix's committed results, per bench:
 
 | figure | tt | ss | ff |
 |---|---|---|---|
-| idd_op | 293.88u | 195.57u | 1.8646m |
+| idd_op | 293.88u | 195.57u | 518.5u |
 | v_ivco | 834.87m | 855.24m | 826.89m |
-| v_vbn | 261.16m | 317.35m | 319.08m |
-| v_vbnc | 136.17m | 482.23m | 414.88m |
-| v_vbp | 1.0513 | 921.93m | 1.1818 |
-| v_vbpc | 1.0017 | 949.52m | 1.2758 |
+| v_vbn | 261.16m | 317.35m | 114.04m |
+| v_vbnc | 136.17m | 482.23m | 106.77m |
+| v_vbp | 1.0513 | 921.93m | 1.0945 |
+| v_vbpc | 1.0017 | 949.52m | 1.0601 |
 | vctl | 350m | 350m | 350m |
 
 ### pll_tuning
 
 | figure | tt | ss | ff |
 |---|---|---|---|
-| cduty_max | 51.992 | 56.94 | 51.825 |
-| cduty_min | 50.461 | 50.456 | 50.576 |
+| cduty_max | 51.992 | 57.03 | 51.749 |
+| cduty_min | 50.461 | 50.445 | 50.572 |
 | clk_ok_p0 | 1 | 1 | 1 |
 | clk_ok_p1 | 1 | 1 | 1 |
 | clk_ok_p2 | 1 | 1 | 1 |
@@ -724,35 +768,35 @@ Provenance of the matrix's committed results, per bench:
 | clk_ok_t100m | 1 | 1 | 1 |
 | clk_ok_t1g | 1 | 1 | 1 |
 | clk_ok_t500m | 1 | 1 | 1 |
-| duty_b2 | 50.481 | 50.475 | 50.576 |
-| duty_b3 | 50.676 | 50.631 | 50.796 |
-| duty_b4 | - | 51.113 | - |
-| duty_max | 51.042 | 51.522 | 50.909 |
-| duty_min | 50.461 | 50.456 | 50.576 |
-| duty_p0 | 50.561 | 50.52 | 50.585 |
-| duty_p1 | 50.552 | 50.509 | 50.586 |
-| duty_p2 | 50.481 | 50.475 | 50.576 |
-| duty_p3 | 50.676 | 50.631 | 50.796 |
-| duty_p4 | 51.126 | 51.113 | 51.229 |
-| duty_p5 | 51.705 | 51.807 | 51.746 |
-| duty_p6 | 51.845 | 52.213 | 51.785 |
-| duty_p7 | 51.878 | 52.872 | 51.784 |
-| duty_rail | 51.992 | 56.94 | 51.825 |
-| duty_t100m | 50.461 | 50.456 | 50.598 |
-| duty_t1g | 51.042 | 51.522 | 50.909 |
-| duty_t500m | 50.611 | 50.76 | 50.652 |
-| f_p0 | 31.094M | 30.993M | 36.328M |
-| f_p1 | 35.655M | 41.823M | 38.683M |
-| f_p2 | 145.31M | 124.79M | 217.42M |
-| f_p3 | 552.3M | 389.27M | 834.88M |
-| f_p4 | 1.099G | 799.08M | 1.5478G |
-| f_p5 | 1.5804G | 1.1781G | 2.1598G |
+| duty_b2 | 50.481 | 50.471 | 50.572 |
+| duty_b3 | 50.676 | 50.619 | 50.771 |
+| duty_b4 | - | 51.091 | - |
+| duty_max | 51.042 | 51.496 | 50.878 |
+| duty_min | 50.461 | 50.445 | 50.572 |
+| duty_p0 | 50.561 | 50.518 | 50.588 |
+| duty_p1 | 50.552 | 50.505 | 50.586 |
+| duty_p2 | 50.481 | 50.471 | 50.572 |
+| duty_p3 | 50.676 | 50.619 | 50.771 |
+| duty_p4 | 51.126 | 51.091 | 51.182 |
+| duty_p5 | 51.705 | 51.778 | 51.679 |
+| duty_p6 | 51.845 | 52.187 | 51.711 |
+| duty_p7 | 51.878 | 52.858 | 51.705 |
+| duty_rail | 51.992 | 57.03 | 51.749 |
+| duty_t100m | 50.461 | 50.445 | 50.597 |
+| duty_t1g | 51.042 | 51.496 | 50.878 |
+| duty_t500m | 50.611 | 50.744 | 50.632 |
+| f_p0 | 31.094M | 31.183M | 36.546M |
+| f_p1 | 35.655M | 42.008M | 38.898M |
+| f_p2 | 145.31M | 124.95M | 217.56M |
+| f_p3 | 552.3M | 389.39M | 834.95M |
+| f_p4 | 1.099G | 799.17M | 1.5479G |
+| f_p5 | 1.5804G | 1.1782G | 2.1598G |
 | f_p6 | 1.787G | 1.3643G | 2.4227G |
 | f_p7 | 1.8724G | 1.447G | 2.5285G |
 | f_rail | 1.9706G | 1.5376G | 2.6511G |
-| f_t100m | 88.088M | 95.564M | 75.114M |
+| f_t100m | 88.088M | 95.502M | 75.031M |
 | f_t1g | 1.0217G | 1.0349G | 1.0401G |
-| f_t500m | 514.98M | 522.5M | 577.43M |
+| f_t500m | 514.98M | 522.47M | 577.37M |
 | fbc_min | 2 | 2 | 2 |
 | fbc_p2 | - | - | 2 |
 | fbc_p3 | 2 | 2 | 2 |
@@ -764,7 +808,7 @@ Provenance of the matrix's committed results, per bench:
 | fbc_t1g | 2 | 2 | 2 |
 | fbc_t500m | 2 | 2 | 2 |
 | fmax | 1.8724G | 1.447G | 2.5285G |
-| fmin | 31.094M | 30.993M | 36.328M |
+| fmin | 31.094M | 31.183M | 36.546M |
 | follow_max | 1 | 1 | 1 |
 | follow_min | 1 | 1 | 1 |
 | follow_p0 | 1 | 1 | 1 |
@@ -779,18 +823,18 @@ Provenance of the matrix's committed results, per bench:
 | follow_t100m | 1 | 1 | 1 |
 | follow_t1g | 1 | 1 | 1 |
 | follow_t500m | 1 | 1 | 1 |
-| fv_p0 | 31.094M | 30.992M | 36.328M |
-| fv_p1 | 35.656M | 41.824M | 38.683M |
-| fv_p2 | 145.29M | 124.77M | 217.42M |
-| fv_p3 | 552.3M | 389.24M | 834.88M |
-| fv_p4 | 1.099G | 799.08M | 1.5478G |
-| fv_p5 | 1.5804G | 1.1781G | 2.1598G |
+| fv_p0 | 31.094M | 31.183M | 36.546M |
+| fv_p1 | 35.656M | 42.008M | 38.898M |
+| fv_p2 | 145.29M | 124.93M | 217.56M |
+| fv_p3 | 552.3M | 389.36M | 834.95M |
+| fv_p4 | 1.099G | 799.17M | 1.5479G |
+| fv_p5 | 1.5804G | 1.1782G | 2.1598G |
 | fv_p6 | 1.787G | 1.3643G | 2.4227G |
 | fv_p7 | 1.8724G | 1.447G | 2.5285G |
 | fv_rail | 1.9706G | 1.5376G | 2.6511G |
-| fv_t100m | 88.087M | 95.558M | 75.115M |
+| fv_t100m | 88.087M | 95.497M | 75.032M |
 | fv_t1g | 1.0217G | 1.0349G | 1.0401G |
-| fv_t500m | 514.99M | 522.48M | 577.43M |
+| fv_t500m | 514.99M | 522.46M | 577.37M |
 | n_p0 | 7 | 7 | 9 |
 | n_p1 | 8 | 10 | 9 |
 | n_p2 | 36 | 31 | 40 |
@@ -803,31 +847,31 @@ Provenance of the matrix's committed results, per bench:
 | n_t100m | 22 | 23 | 18 |
 | n_t1g | 40 | 40 | 40 |
 | n_t500m | 40 | 40 | 40 |
-| p_p0 | 170.68u | 148.14u | 211.86u |
-| p_p1 | 184.58u | 174.86u | 219.8u |
-| p_p2 | 549.72u | 385.06u | 865.91u |
-| p_p3 | 1.9415m | 1.068m | 3.2141m |
-| p_p4 | 3.7624m | 2.0933m | 5.9417m |
-| p_p5 | 5.3412m | 3.043m | 8.2695m |
-| p_p6 | 6.0689m | 3.5298m | 9.3409m |
-| p_p7 | 6.4119m | 3.7634m | 9.8529m |
-| p_rail | 6.8998m | 4.0434m | 10.672m |
-| p_t100m | 356.55u | 310.32u | 350.08u |
-| p_t1g | 3.5067m | 2.6825m | 4.0045m |
-| p_t500m | 1.8195m | 1.4049m | 2.2249m |
-| p_top | 6.4119m | 3.7634m | 9.8529m |
+| p_p0 | 170.68u | 159.56u | 228.85u |
+| p_p1 | 184.58u | 186.04u | 237.77u |
+| p_p2 | 549.72u | 411.84u | 926.78u |
+| p_p3 | 1.9415m | 1.1391m | 3.426m |
+| p_p4 | 3.7624m | 2.2343m | 6.3263m |
+| p_p5 | 5.3412m | 3.2486m | 8.8029m |
+| p_p6 | 6.0689m | 3.7695m | 9.9446m |
+| p_p7 | 6.4119m | 4.0194m | 10.484m |
+| p_rail | 6.8998m | 4.3158m | 11.337m |
+| p_t100m | 356.55u | 331.14u | 373.17u |
+| p_t1g | 3.5067m | 2.8633m | 4.2677m |
+| p_t500m | 1.8195m | 1.4978m | 2.3731m |
+| p_top | 6.4119m | 4.0194m | 10.484m |
 | tmax_p0 | 50p | 50p | 50p |
-| tmax_p1 | 45.886p | 50p | 30.663p |
-| tmax_p2 | 12.071p | 17.128p | 7.9852p |
-| tmax_p3 | 6.066p | 8.3429p | 4.3071p |
-| tmax_p4 | 4.2184p | 5.6587p | 3.0867p |
-| tmax_p5 | 3.7306p | 4.8864p | 2.7518p |
+| tmax_p1 | 45.886p | 50p | 30.642p |
+| tmax_p2 | 12.071p | 17.122p | 7.9846p |
+| tmax_p3 | 6.066p | 8.342p | 4.307p |
+| tmax_p4 | 4.2184p | 5.6585p | 3.0867p |
+| tmax_p5 | 3.7306p | 4.8863p | 2.7518p |
 | tmax_p6 | 3.5604p | 4.6072p | 2.6366p |
-| tmax_p7 | 3.5939p | 4.6858p | 2.6722p |
-| tmax_rail | 3.4037p | 4.4405p | 2.5737p |
-| tmax_t100m | 45.886p | 50p | 30.663p |
-| tmax_t1g | 6.066p | 5.6587p | 4.3071p |
-| tmax_t500m | 12.071p | 8.3429p | 7.9852p |
+| tmax_p7 | 3.5939p | 4.7542p | 2.6772p |
+| tmax_rail | 3.4037p | 4.4656p | 2.5814p |
+| tmax_t100m | 45.886p | 50p | 30.642p |
+| tmax_t1g | 6.066p | 5.6585p | 4.307p |
+| tmax_t500m | 12.071p | 8.342p | 7.9846p |
 | vctl_p0 | 350m | 350m | 350m |
 | vctl_p1 | 507.14m | 481.43m | 532.86m |
 | vctl_p2 | 664.29m | 612.86m | 715.71m |
@@ -837,9 +881,9 @@ Provenance of the matrix's committed results, per bench:
 | vctl_p6 | 1.2929 | 1.1386 | 1.4471 |
 | vctl_p7 | 1.45 | 1.27 | 1.63 |
 | vctl_rail | 1.8 | 1.62 | 1.98 |
-| vctl_t100m | 622.5m | 586.25m | 633.45m |
-| vctl_t1g | 957.01m | 951.65m | 952.03m |
-| vctl_t500m | 809.72m | 790.04m | 828.89m |
+| vctl_t100m | 622.5m | 586.02m | 633.15m |
+| vctl_t1g | 957.01m | 951.62m | 952.01m |
+| vctl_t500m | 809.72m | 790m | 828.85m |
 
 ### spo_cb
 
