@@ -71,13 +71,15 @@ foreach r {duty divider vco_power} {
     expect * *_*_* schematic $r -why "a PVT point not re-run since the feedback divider changed (issue 35)"
 }
 # The extracted full-form tuning, re-run after the canonical form's sort fix (commit 2e01462;
-# results/<kit>/<corner>/extracted/pll_tuning.meas): SKY130 tt, ss and ff and SG13G2 tt and ss
-# every row met but SKY130 ff's clock duty (below). The SG13G2 ff full form of that re-run had
-# not ended when this list was written: stale until it is committed (its points run so far read
-# 52.1..53.8 % from 1.64 GHz up; docs/porting.md).
-foreach r {vco_range duty clk_duty clk_follows fb_follows} {
-    expect sg13g2 ff extracted $r -why "the extracted full-form tuning at this corner not re-run to its end since signoff/pex.tcl changed (commit 2e01462)"
-}
+# results/<kit>/<corner>/extracted/pll_tuning.meas): every row met at every kit-corner but the
+# ff clock's duty on both kits (below).
+# ---- measured and failing: the extracted SG13G2 ff clock's duty above the band
+# (results/sg13g2/ff/extracted/pll_tuning.meas, full form at commit 2e01462's inputs): 50.80..51.81 %
+# over 100 MHz..1 GHz (the duty row, met), 52.1..53.8 % from 1.64 GHz up to the rail (2.63 GHz).
+# The other way from SKY130's: on the extracted SG13G2 PLL the VCO output buffer to outn is 7..16
+# ps slower than the one to outp (results/sg13g2/<corner>/extracted/duty_split.meas; docs/porting.md,
+# 'Where the clock's duty error comes from'). No attempt yet.
+expect sg13g2 ff extracted clk_duty -best 50.802%,53.824%
 # ---- measured and failing: the extracted SKY130 ff clock's duty over the whole control range
 # (results/sky130/ff/extracted/pll_tuning.meas, full form at commit 2e01462's inputs): 47.6 % from
 # vc_hi (1.98 GHz) to the rail (2.07 GHz), 47.97 % at 1.76 GHz; inside the band 100 MHz..1 GHz
@@ -198,29 +200,18 @@ expect sky130 - fault cp_dn_half -best 2/3-caught(dn_half_loop:failing) \
 # ---- the closed loop at SKY130 ss and ff: its first operating point (the first pre-bias pass)
 # failed gmin and source stepping and fell into ngspice's transient-op fallback, where it made no
 # progress in 17..19 CPU minutes (commits 19b83c9, 62aadad, 8e6bd59). With pll_op's operating
-# point as node sets (commit a8a38ea) it runs: SKY130 ss (results/sky130/ss/schematic/
-# pll_lock.meas) trims to code 5 (-0.16 %) and does not lock in the short form's 0.7 us window
+# point as node sets (commit a8a38ea) both run (results/sky130/{ss,ff}/schematic/pll_lock.meas):
+# SKY130 ss trims to code 5 (-0.16 %) and does not lock in the short form's 0.7 us window
 # (locked_n20 0, no cycle slip, the feedback's mean 50.116 MHz: 0.23 % above the reference, as
-# the SG13G2 ss loop below); its supply row met. SKY130 ff had not ended when this list was
-# written: not measured.
+# the SG13G2 ss loop above); its supply row met. SKY130 ff locks in 100 ns with an SPO of -22.8 ps
+# and draws 4.765 mW (the VCO path's power at ff is listed failing above as well). No attempt yet.
 foreach r {reference power lock spo lock_duty} {
     expect sky130 ss schematic $r -best none
 }
-foreach r {supply reference power lock spo lock_duty} {
-    expect sky130 ff schematic $r -why "the SKY130 ff closed loop's run (with the node sets of commit a8a38ea) had not ended"
-}
-# the request's bench 'a short lock from a pre-biased control voltage': its lock row has no figure
-# at SKY130 ss (no lock in the window) and none yet at ff
-expect sky130 - bench short_lock -why "the SKY130 ss closed loop does not lock in the window; the ff run had not ended"
-# The SG13G2 closed loop at tt and ff: stale since pll_lock took pll_op's node sets (commit
-# a8a38ea); the re-runs had not ended when this list was written. (At ss, re-run: no lock in
-# the window as before, above.)
-foreach c {tt ff} {
-    foreach r {supply reference power lock spo lock_duty} {
-        expect sg13g2 $c schematic $r -why "the SG13G2 closed loop not re-run since pll_lock's node sets (commit a8a38ea)"
-    }
-}
-expect sg13g2 - bench short_lock -why "the SG13G2 closed loop not re-run since pll_lock's node sets (commit a8a38ea)"
+expect sky130 ff schematic power -best 4.7648mW
+expect sky130 ff schematic spo -best 22.76ps
+# The SG13G2 closed loop re-run with the node sets (commit a8a38ea): tt SPO -15.7 ps, 2.537 mW,
+# lock 400 ns; ff SPO -16.7 ps, 3.013 mW, lock 460 ns (met); ss no lock (above).
 
 # ==== begin: the PVT matrix (issue 26)
 # ---- the PVT matrix (issue 26): items measured and failing at points of the matrix (short
