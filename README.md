@@ -83,7 +83,7 @@ give). A fresh clone lists every cell and layout fault until its `make test` bui
 | what is built | items listed | rows x kit x corner x view | cells x check | benches | faults | later releases |
 |---|---|---|---|---|---|---|
 | nothing (no results, no build) | 2068 | 1964 | 66 | 14 | 18 | 6 |
-| the committed results alone (a fresh clone) | 849 | 757 | 66 | 2 | 18 | 6 |
+| the committed results alone (a fresh clone) | 827 | 737 | 66 | 0 | 18 | 6 |
 <!-- end of generated block -->
 
 `make` runs every bench of KIT at tt/ss/ff, the closed loop included, and ends with the
@@ -98,10 +98,10 @@ alone, and the 'made' time shows which ran together):
 |---|---|---|---|---|---|---|
 | pll_lock | sky130 | tt | 2877 s | 2026-12-21T02:48:47Z | a8a38ea1f10b | `results/sky130/tt/schematic/pll_lock.meas` |
 | pll_lock | sky130 | ss | 1605 s | 2026-12-21T02:47:33Z | a8a38ea1f10b | `results/sky130/ss/schematic/pll_lock.meas` |
-| pll_lock | sky130 | ff | not run (no committed result) | - | - | `results/sky130/ff/schematic/pll_lock.meas` |
-| pll_lock | sg13g2 | tt | 1470 s (stale) | 2026-12-20T22:00:44Z | 8c57137b52e2 | `results/sg13g2/tt/schematic/pll_lock.meas` |
+| pll_lock | sky130 | ff | 3932 s | 2026-12-21T03:33:57Z | 3d3954bc7907 | `results/sky130/ff/schematic/pll_lock.meas` |
+| pll_lock | sg13g2 | tt | 3521 s | 2026-12-21T03:36:24Z | 3d3954bc7907 | `results/sg13g2/tt/schematic/pll_lock.meas` |
 | pll_lock | sg13g2 | ss | 3104 s | 2026-12-21T03:23:13Z | add201fdb4a7 | `results/sg13g2/ss/schematic/pll_lock.meas` |
-| pll_lock | sg13g2 | ff | 1889 s (stale) | 2026-12-20T22:47:23Z | 007ba532a1ff | `results/sg13g2/ff/schematic/pll_lock.meas` |
+| pll_lock | sg13g2 | ff | 1891 s | 2026-12-21T03:34:50Z | 3d3954bc7907 | `results/sg13g2/ff/schematic/pll_lock.meas` |
 | pll_mc | sky130 | tt | 1168 s | 2026-12-20T15:58:21Z | cce81b128c29 | `results/sky130/tt/schematic/pll_mc.meas` |
 | pll_mc | sky130 | ss | not run (no committed result) | - | - | `results/sky130/ss/schematic/pll_mc.meas` |
 | pll_mc | sky130 | ff | not run (no committed result) | - | - | `results/sky130/ff/schematic/pll_mc.meas` |

@@ -14,14 +14,14 @@ not met, with its best figure, is listed by `make unmet`.
 
 | row | requested | limit | tt schematic | tt extracted | ss schematic | ss extracted | ff schematic | ff extracted |
 |---|---|---|---|---|---|---|---|---|
-| supply | =1.2V | 1.08..1.32V | 1.2V (+100 %, PASS) **stale** | not measured | 1.08V (+0 %, PASS) | not measured | 1.32V (+0 %, PASS) **stale** | not measured |
-| vco_range | covers:100M..1GHz | covers:100M..1GHz | 29.483MHz, 1.8349GHz (+71 %, PASS) | 61.432MHz, 1.6941GHz (+39 %, PASS); spread not measured | 44.498MHz, 1.15GHz (+15 %, PASS) | 75.366MHz, 1.0646GHz (+6 %, PASS); spread not measured | 29.253MHz, 2.8023GHz (+71 %, PASS) | 49.033MHz, 2.5758GHz (+51 %, PASS) **stale**; spread not measured |
-| reference | =50MHz | =50MHz | 50MHz (+0 %, PASS) **stale** | not measured | no figure (FAIL) | not measured | 50MHz (+0 %, PASS) **stale** | not measured |
-| power | <=4mW | <=4mW | 2.5371mW (+37 %, PASS) **stale** | not measured | no figure (FAIL) | not measured | 3.0127mW (+25 %, PASS) **stale** | not measured |
-| lock | <=5us | <=5us | 420ns (+92 %, PASS) **stale** | not measured | no figure (FAIL) | not measured | 460ns (+91 %, PASS) **stale** | not measured |
-| spo | <=20ps | <=20ps | 16.53ps (+17 %, PASS) **stale** | not measured | no figure (FAIL) | not measured | 6.85ps (+66 %, PASS) **stale** | not measured |
+| supply | =1.2V | 1.08..1.32V | 1.2V (+100 %, PASS) | not measured | 1.08V (+0 %, PASS) | not measured | 1.32V (+0 %, PASS) | not measured |
+| vco_range | covers:100M..1GHz | covers:100M..1GHz | 29.483MHz, 1.8349GHz (+71 %, PASS) | 61.432MHz, 1.6941GHz (+39 %, PASS); spread not measured | 44.498MHz, 1.15GHz (+15 %, PASS) | 75.366MHz, 1.0646GHz (+6 %, PASS); spread not measured | 29.253MHz, 2.8023GHz (+71 %, PASS) | 66.884MHz, 2.5757GHz (+33 %, PASS); spread not measured |
+| reference | =50MHz | =50MHz | 50MHz (+0 %, PASS) | not measured | no figure (FAIL) | not measured | 50MHz (+0 %, PASS) | not measured |
+| power | <=4mW | <=4mW | 2.5372mW (+37 %, PASS) | not measured | no figure (FAIL) | not measured | 3.0128mW (+25 %, PASS) | not measured |
+| lock | <=5us | <=5us | 400ns (+92 %, PASS) | not measured | no figure (FAIL) | not measured | 460ns (+91 %, PASS) | not measured |
+| spo | <=20ps | <=20ps | 15.71ps (+21 %, PASS) | not measured | no figure (FAIL) | not measured | 16.66ps (+17 %, PASS) | not measured |
 | mismatch | <=2% | <=2% | 681.63m% (+66 %, PASS) | not measured | 715.37m% (+64 %, PASS) | not measured | 762.12m% (+62 %, PASS) | not measured |
-| duty | 48..52% | 48..52% | 49.365%, 50.561% (+68 %, PASS) | 50.747%, 51.7% (+15 %, PASS); spread not measured | 49.37%, 50.872% (+56 %, PASS) | 50.437%, 51.717% (+14 %, PASS); spread not measured | 49.562%, 51.174% (+41 %, PASS) | 51.098%, 51.838% (+8 %, PASS) **stale**; spread not measured |
+| duty | 48..52% | 48..52% | 49.365%, 50.561% (+68 %, PASS) | 50.747%, 51.7% (+15 %, PASS); spread not measured | 49.37%, 50.872% (+56 %, PASS) | 50.437%, 51.717% (+14 %, PASS); spread not measured | 49.562%, 51.174% (+41 %, PASS) | 50.834%, 51.81% (+9 %, PASS); spread not measured |
 | trim_cover | >=1 | >=1 | 1.1805 (+18 %, PASS) | not measured | 2.1541 (+115 %, PASS) | not measured | 1.1717 (+17 %, PASS) | not measured |
 
 ## Design rows (no requested figure: the limit's source is given in spec/spec.tcl)
@@ -29,14 +29,14 @@ not met, with its best figure, is listed by `make unmet`.
 | row | requested | limit | tt schematic | tt extracted | ss schematic | ss extracted | ff schematic | ff extracted |
 |---|---|---|---|---|---|---|---|---|
 | bias_startup | - | >=1 | 1 (+0 %, PASS) | not measured | 1 (+0 %, PASS) | not measured | 1 (+0 %, PASS) | not measured |
-| clk_duty | - | 48..52% | 48.975%, 50.688% (+49 %, PASS) | 50.355%, 51.7% (+15 %, PASS); spread not measured | 49.524%, 50.888% (+56 %, PASS) | 50.326%, 51.717% (+14 %, PASS); spread not measured | 50.193%, 51.085% (+46 %, PASS) | 50.838%, 52.224% (-11 %, FAIL) **stale**; spread not measured |
-| clk_follows | - | 999m..1.001 | 1, 1 (+100 %, PASS) | 1, 1 (+100 %, PASS); spread not measured | 1, 1 (+100 %, PASS) | 1, 1 (+100 %, PASS); spread not measured | 1, 1 (+100 %, PASS) | 1, 1 (+100 %, PASS) **stale**; spread not measured |
+| clk_duty | - | 48..52% | 48.975%, 50.688% (+49 %, PASS) | 50.355%, 51.7% (+15 %, PASS); spread not measured | 49.524%, 50.888% (+56 %, PASS) | 50.326%, 51.717% (+14 %, PASS); spread not measured | 50.193%, 51.085% (+46 %, PASS) | 50.802%, 53.824% (-91 %, FAIL); spread not measured |
+| clk_follows | - | 999m..1.001 | 1, 1 (+100 %, PASS) | 1, 1 (+100 %, PASS); spread not measured | 1, 1 (+100 %, PASS) | 1, 1 (+100 %, PASS); spread not measured | 1, 1 (+100 %, PASS) | 1, 1 (+100 %, PASS); spread not measured |
 | cp_code_current | - | 600m..1.4 | 785.9m, 742.05m, 718.18m, 702.51m, 691.2m, 682.52m, 675.58m, 669.87m, 665.06m, 660.93m, 657.33m, 654.16m, 651.32m, 648.75m, 646.41m, 763.65m, 720.37m, 697.75m, 683.13m, 672.71m, 664.85m, 658.65m, 653.62m, 649.44m, 645.9m, 642.85m, 640.19m, 637.84m, 635.74m, 633.85m (+8 %, PASS) | not measured | 912.63m, 857.88m, 830.88m, 814.04m, 802.25m, 793.35m, 786.3m, 780.52m, 775.66m, 771.49m, 767.83m, 764.59m, 761.66m, 758.98m, 756.5m, 919.43m, 852.22m, 823.32m, 806.27m, 794.65m, 786.03m, 779.22m, 773.53m, 768.38m, 763.62m, 759.09m, 754.8m, 750.74m, 746.87m, 743.12m (+36 %, PASS) | not measured | 777.53m, 735.95m, 711.64m, 695.03m, 682.7m, 673.05m, 665.23m, 658.72m, 653.18m, 648.39m, 644.2m, 640.49m, 637.17m, 634.18m, 631.48m, 762.45m, 719.19m, 695.37m, 679.15m, 667.09m, 657.66m, 650.03m, 643.71m, 638.37m, 633.8m, 629.84m, 626.37m, 623.31m, 620.59m, 618.15m (+5 %, PASS) | not measured |
 | cp_current | - | 9.6u..22.4uA | 10.718uA, 10.458uA (+13 %, PASS) | not measured | 12.488uA, 12.377uA (+43 %, PASS) | not measured | 10.539uA, 10.299uA (+11 %, PASS) | not measured |
 | cp_dac_monotonic | - | >=1 | 1 (+0 %, PASS) | not measured | 1 (+0 %, PASS) | not measured | 1 (+0 %, PASS) | not measured |
 | divider | - | >=1 | 1, 1 (+0 %, PASS) | not measured | 1, 1 (+0 %, PASS) | not measured | 1, 1 (+0 %, PASS) | not measured |
-| fb_follows | - | >=1 | 2 (+100 %, PASS) | 2 (+100 %, PASS); spread not measured | 2 (+100 %, PASS) | 2 (+100 %, PASS); spread not measured | 2 (+100 %, PASS) | 0 (-100 %, FAIL) **stale**; spread not measured |
-| lock_duty | - | 48..52% | 50.487% (+76 %, PASS) **stale** | not measured | no figure (FAIL) | not measured | 50.831% (+58 %, PASS) **stale** | not measured |
+| fb_follows | - | >=1 | 2 (+100 %, PASS) | 2 (+100 %, PASS); spread not measured | 2 (+100 %, PASS) | 2 (+100 %, PASS); spread not measured | 2 (+100 %, PASS) | 2 (+100 %, PASS); spread not measured |
+| lock_duty | - | 48..52% | 50.578% (+71 %, PASS) | not measured | no figure (FAIL) | not measured | 50.864% (+57 %, PASS) | not measured |
 | pfd_dead_zone | - | >=500m | 923.7m (+85 %, PASS) | not measured | 698.11m (+40 %, PASS) | not measured | 1.3565 (+171 %, PASS) | not measured |
 | pfd_transfer | - | <=20m | 484u (+98 %, PASS) | not measured | 2.3348m (+88 %, PASS) | not measured | 428.8u (+98 %, PASS) | not measured |
 | pull_in | - | >=1 | not measured (short form) | not measured | not measured (short form) | not measured | not measured (short form) | not measured |
@@ -98,7 +98,7 @@ Provenance of the matrix's committed results, per bench:
 |---|---|---|---|---|---|---|
 | `sg13g2/ff/extracted/divider.meas` | short | 2026-12-21T03:13:52Z | 9dfae10821e9 | ngspice-45 | 612 s | fresh |
 | `sg13g2/ff/extracted/duty_split.meas` | short | 2026-12-21T02:48:03Z | a8a38ea1f10b | ngspice-45 | 1600 s | fresh |
-| `sg13g2/ff/extracted/pll_tuning.meas` | full | 2026-12-20T10:07:19Z | e5e772596be4 | ngspice-45 | 5545 s | stale |
+| `sg13g2/ff/extracted/pll_tuning.meas` | full | 2026-12-21T03:36:25Z | 3d3954bc7907 | ngspice-45 | 9687 s | fresh |
 | `sg13g2/ff/schematic/bias.meas` | short | 2026-12-18T03:11:13Z | d64705c98d75+dirty | ngspice-45 | 1 s | fresh |
 | `sg13g2/ff/schematic/cp_deadzone.meas` | short | 2026-12-18T03:11:40Z | d64705c98d75+dirty | ngspice-45 | 31 s | fresh |
 | `sg13g2/ff/schematic/cp_iv.meas` | short | 2026-12-18T03:09:57Z | d64705c98d75+dirty | ngspice-45 | 10 s | fresh |
@@ -109,7 +109,7 @@ Provenance of the matrix's committed results, per bench:
 | `sg13g2/ff/schematic/duty_split.meas` | short | 2026-12-21T03:03:19Z | 0c4a0fa616e2 | ngspice-45 | 940 s | fresh |
 | `sg13g2/ff/schematic/inv_delay.meas` | short | 2026-12-20T16:17:25Z | 285d87a0bad6+dirty | ngspice-45 | 1 s | fresh |
 | `sg13g2/ff/schematic/pfd.meas` | short | 2026-12-18T03:11:09Z | d64705c98d75+dirty | ngspice-45 | 29 s | fresh |
-| `sg13g2/ff/schematic/pll_lock.meas` | short | 2026-12-20T22:47:23Z | 007ba532a1ff | ngspice-45 | 1889 s | stale |
+| `sg13g2/ff/schematic/pll_lock.meas` | short | 2026-12-21T03:34:50Z | 3d3954bc7907 | ngspice-45 | 1891 s | fresh |
 | `sg13g2/ff/schematic/pll_op.meas` | full | 2026-12-20T23:34:16Z | e1c0dcc4b789 | ngspice-45 | 5 s | fresh |
 | `sg13g2/ff/schematic/pll_tuning.meas` | full | 2026-12-21T02:11:03Z | a8a38ea1f10b | ngspice-45 | 2482 s | fresh |
 | `sg13g2/ff/schematic/spo_cb.meas` | short | 2026-12-18T04:37:44Z | d9ff9961cbfa+dirty | ngspice-45 | 56 s | fresh |
@@ -156,7 +156,7 @@ Provenance of the matrix's committed results, per bench:
 | `sg13g2/tt/schematic/duty_split.meas` | short | 2026-12-21T02:37:43Z | a8a38ea1f10b | ngspice-45 | 2212 s | fresh |
 | `sg13g2/tt/schematic/inv_delay.meas` | short | 2026-12-20T21:44:47Z | 069f66365163+dirty | ngspice-45 | 2 s | fresh |
 | `sg13g2/tt/schematic/pfd.meas` | short | 2026-12-18T03:05:01Z | d64705c98d75+dirty | ngspice-45 | 28 s | fresh |
-| `sg13g2/tt/schematic/pll_lock.meas` | short | 2026-12-20T22:00:44Z | 8c57137b52e2 | ngspice-45 | 1470 s | stale |
+| `sg13g2/tt/schematic/pll_lock.meas` | short | 2026-12-21T03:36:24Z | 3d3954bc7907 | ngspice-45 | 3521 s | fresh |
 | `sg13g2/tt/schematic/pll_mc.meas` | short | 2026-12-18T04:26:47Z | 4188d1ca3494+dirty | ngspice-45 | 1232 s | fresh |
 | `sg13g2/tt/schematic/pll_op.meas` | full | 2026-12-20T22:47:45Z | 007ba532a1ff | ngspice-45 | 22 s | fresh |
 | `sg13g2/tt/schematic/pll_tuning.meas` | full | 2026-12-20T23:35:48Z | bd0b3511f62f | ngspice-45 | 2882 s | fresh |
@@ -639,13 +639,13 @@ Provenance of the matrix's committed results, per bench:
 
 | figure | tt | ss | ff |
 |---|---|---|---|
-| duty_clk | 50.487 | - | 50.831 |
-| f_pre1_n20 | 1.2712G | 1.0845G | 1.3497G |
-| f_pre2_n20 | 1.0528G | 1.042G | 1.0942G |
-| f_pre3_n20 | 1.012G | 1.0163G | 1.0267G |
-| fb_mean | 49.985M | 50.148M | 49.959M |
+| duty_clk | 50.578 | - | 50.864 |
+| f_pre1_n20 | 1.2707G | 1.0845G | 1.3495G |
+| f_pre2_n20 | 1.053G | 1.042G | 1.0939G |
+| f_pre3_n20 | 1.0127G | 1.0163G | 1.0279G |
+| fb_mean | 49.986M | 50.148M | 49.963M |
 | fref_lock | 50M | - | 50M |
-| fref_n20 | 49.995M | - | 49.987M |
+| fref_n20 | 50.003M | - | 49.989M |
 | locked_n20 | 1 | 0 | 1 |
 | mm_after | -536.64m | -626.41m | 642.52m |
 | mm_code0 | 6.9023 | 5.4011 | 7.0524 |
@@ -656,17 +656,17 @@ Provenance of the matrix's committed results, per bench:
 | mm_code5 | -536.64m | -2.0755 | -895.61m |
 | mm_code6 | -1.9598 | -3.5051 | -2.4115 |
 | mm_code7 | -3.3605 | -4.9117 | -3.9022 |
-| p_total | 2.5371m | - | 3.0127m |
+| p_total | 2.5372m | - | 3.0128m |
 | slips_n20 | 0 | 0 | 0 |
-| spo_abs_trim | 16.53p | - | 6.85p |
-| spo_drift_n20 | 3.7p | - | 25.58p |
-| spo_n20 | -16.53p | - | -6.85p |
-| t_lock_max | 420n | - | 460n |
-| t_lock_n20 | 420n | - | 460n |
+| spo_abs_trim | 15.71p | - | 16.66p |
+| spo_drift_n20 | 2.34p | - | 19.16p |
+| spo_n20 | -15.71p | - | -16.66p |
+| t_lock_max | 400n | - | 460n |
+| t_lock_n20 | 400n | - | 460n |
 | trim_code | 5 | 4 | 4 |
-| vctl_n20 | 612.79m | - | 552.49m |
+| vctl_n20 | 612.79m | - | 552.44m |
 | vdd | 1.2 | 1.08 | 1.32 |
-| vpre_n20 | 613.54m | 661.5m | 554.55m |
+| vpre_n20 | 613.45m | 661.5m | 554.43m |
 
 ### pll_mc
 

@@ -14,12 +14,12 @@ not met, with its best figure, is listed by `make unmet`.
 
 | row | requested | limit | tt schematic | tt extracted | ss schematic | ss extracted | ff schematic | ff extracted |
 |---|---|---|---|---|---|---|---|---|
-| supply | =1.8V | 1.62..1.98V | 1.8V (+100 %, PASS) | not measured | 1.62V (+0 %, PASS) | not measured | not measured | not measured |
+| supply | =1.8V | 1.62..1.98V | 1.8V (+100 %, PASS) | not measured | 1.62V (+0 %, PASS) | not measured | 1.98V (+0 %, PASS) | not measured |
 | vco_range | covers:100M..1GHz | covers:100M..1GHz | 40.893MHz, 1.8342GHz (+59 %, PASS) | 27.703MHz, 1.4867GHz (+49 %, PASS); spread not measured | 37.567MHz, 1.4109GHz (+41 %, PASS) | 27.388MHz, 1.1663GHz (+17 %, PASS); spread not measured | 47.743MHz, 2.4842GHz (+52 %, PASS) | 32.803MHz, 1.9849GHz (+67 %, PASS); spread not measured |
-| reference | =50MHz | =50MHz | 50MHz (+0 %, PASS) | not measured | no figure (FAIL) | not measured | not measured | not measured |
-| power | <=4mW | <=4mW | 3.9629mW (+1 %, PASS) | not measured | no figure (FAIL) | not measured | not measured | not measured |
-| lock | <=5us | <=5us | 80ns (+98 %, PASS) | not measured | no figure (FAIL) | not measured | not measured | not measured |
-| spo | <=20ps | <=20ps | 5.25ps (+74 %, PASS) | not measured | no figure (FAIL) | not measured | not measured | not measured |
+| reference | =50MHz | =50MHz | 50MHz (+0 %, PASS) | not measured | no figure (FAIL) | not measured | 50MHz (+0 %, PASS) | not measured |
+| power | <=4mW | <=4mW | 3.9629mW (+1 %, PASS) | not measured | no figure (FAIL) | not measured | 4.7648mW (-19 %, FAIL) | not measured |
+| lock | <=5us | <=5us | 80ns (+98 %, PASS) | not measured | no figure (FAIL) | not measured | 100ns (+98 %, PASS) | not measured |
+| spo | <=20ps | <=20ps | 5.25ps (+74 %, PASS) | not measured | no figure (FAIL) | not measured | 22.76ps (-14 %, FAIL) | not measured |
 | mismatch | <=2% | <=2% | 669.46m% (+67 %, PASS) | not measured | 637.76m% (+68 %, PASS) | not measured | 762.42m% (+62 %, PASS) | not measured |
 | duty | 48..52% | 48..52% | 49.07%, 50.931% (+53 %, PASS) | 48.553%, 49.059% (+28 %, PASS); spread not measured | 49.908%, 51.515% (+24 %, PASS) | 48.777%, 49.159% (+39 %, PASS); spread not measured | 49.279%, 51.171% (+41 %, PASS) | 48.322%, 49.077% (+16 %, PASS); spread not measured |
 | trim_cover | >=1 | >=1 | 1.1761 (+18 %, PASS) | not measured | 1.2188 (+22 %, PASS) | not measured | 1.2016 (+20 %, PASS) | not measured |
@@ -36,10 +36,10 @@ not met, with its best figure, is listed by `make unmet`.
 | cp_dac_monotonic | - | >=1 | 1 (+0 %, PASS) | not measured | 1 (+0 %, PASS) | not measured | 1 (+0 %, PASS) | not measured |
 | divider | - | >=1 | 1, 1 (+0 %, PASS) | not measured | 1, 1 (+0 %, PASS) | not measured | 1, 1 (+0 %, PASS) | not measured |
 | fb_follows | - | >=1 | 2 (+100 %, PASS) | 2 (+100 %, PASS); spread not measured | 2 (+100 %, PASS) | 2 (+100 %, PASS); spread not measured | 2 (+100 %, PASS) | 2 (+100 %, PASS); spread not measured |
-| lock_duty | - | 48..52% | 50.766% (+62 %, PASS) | not measured | no figure (FAIL) | not measured | not measured | not measured |
+| lock_duty | - | 48..52% | 50.766% (+62 %, PASS) | not measured | no figure (FAIL) | not measured | 50.861% (+57 %, PASS) | not measured |
 | pfd_dead_zone | - | >=500m | 1.0419 (+108 %, PASS) | not measured | 749.5m (+50 %, PASS) | not measured | 1.044 (+109 %, PASS) | not measured |
 | pfd_transfer | - | <=20m | 875.5u (+96 %, PASS) | not measured | 1.3803m (+93 %, PASS) | not measured | 700.1u (+96 %, PASS) | not measured |
-| pull_in | - | >=1 | not measured (short form) | not measured | not measured (short form) | not measured | not measured | not measured |
+| pull_in | - | >=1 | not measured (short form) | not measured | not measured (short form) | not measured | not measured (short form) | not measured |
 | ring_stage_pex | - | 700m..1.3 | 1 (+100 %, PASS) | 896.94m (+66 %, PASS); spread not measured | n/a | n/a | n/a | n/a |
 | spo_cb | - | <=20ps | 10.467ps (+48 %, PASS) | not measured | 46.515ps (-133 %, FAIL) | not measured | 35.749ps (-79 %, FAIL) | not measured |
 | spo_mc | - | <=20ps | 55.01ps (-175 %, FAIL) | not measured | n/a | n/a | n/a | n/a |
@@ -96,7 +96,7 @@ Provenance of the matrix's committed results, per bench:
 
 | result | form | made (UTC) | commit | simulator | run time | state |
 |---|---|---|---|---|---|---|
-| `sky130/ff/extracted/divider.meas` | short | 2026-12-20T22:15:54Z | bcf5e9632ff6 | ngspice-45 | 401 s | stale |
+| `sky130/ff/extracted/divider.meas` | short | 2026-12-21T03:32:35Z | cc81b99cf55f | ngspice-45 | 527 s | fresh |
 | `sky130/ff/extracted/duty_split.meas` | short | 2026-12-21T02:26:40Z | a8a38ea1f10b | ngspice-45 | 1549 s | fresh |
 | `sky130/ff/extracted/pll_tuning.meas` | full | 2026-12-21T03:14:46Z | 9dfae10821e9 | ngspice-45 | 8388 s | fresh |
 | `sky130/ff/schematic/bias.meas` | short | 2026-12-18T22:05:20Z | 2f4a396f6ce7+dirty | ngspice-45 | 1 s | fresh |
@@ -109,6 +109,7 @@ Provenance of the matrix's committed results, per bench:
 | `sky130/ff/schematic/duty_split.meas` | short | 2026-12-21T02:28:25Z | a8a38ea1f10b | ngspice-45 | 1635 s | fresh |
 | `sky130/ff/schematic/inv_delay.meas` | short | 2026-12-20T16:17:25Z | 285d87a0bad6+dirty | ngspice-45 | 1 s | fresh |
 | `sky130/ff/schematic/pfd.meas` | short | 2026-12-18T22:05:13Z | 2f4a396f6ce7+dirty | ngspice-45 | 14 s | fresh |
+| `sky130/ff/schematic/pll_lock.meas` | short | 2026-12-21T03:33:57Z | 3d3954bc7907 | ngspice-45 | 3932 s | fresh |
 | `sky130/ff/schematic/pll_op.meas` | full | 2026-12-20T23:18:50Z | 2979ee5b7fe4 | ngspice-45 | 4 s | fresh |
 | `sky130/ff/schematic/pll_tuning.meas` | full | 2026-12-20T23:41:02Z | bd0b3511f62f | ngspice-45 | 1332 s | fresh |
 | `sky130/ff/schematic/spo_cb.meas` | short | 2026-12-18T22:05:56Z | 2f4a396f6ce7+dirty | ngspice-45 | 14 s | fresh |
@@ -139,6 +140,7 @@ Provenance of the matrix's committed results, per bench:
 | `sky130/tt/extracted/cell_delay_stage.meas` | short | 2026-12-21T02:55:02Z | a8a38ea1f10b | ngspice-45 | 59 s | fresh |
 | `sky130/tt/extracted/cell_dff.meas` | short | 2026-12-21T02:55:12Z | a8a38ea1f10b | ngspice-45 | 5 s | fresh |
 | `sky130/tt/extracted/divider.meas` | short | 2026-12-21T03:23:24Z | add201fdb4a7 | ngspice-45 | 515 s | fresh |
+| `sky130/tt/extracted/duty_split.meas` | short | 2026-12-21T03:37:20Z | 3d3954bc7907 | ngspice-45 | 1173 s | fresh |
 | `sky130/tt/extracted/inv_delay.meas` | short | 2026-12-21T03:14:50Z | 9dfae10821e9 | ngspice-45 | 1 s | fresh |
 | `sky130/tt/extracted/pll_tuning.meas` | full | 2026-12-21T02:47:42Z | a8a38ea1f10b | ngspice-45 | 6764 s | fresh |
 | `sky130/tt/schematic/bias.meas` | short | 2026-12-18T22:03:58Z | 2f4a396f6ce7+dirty | ngspice-45 | 0 s | fresh |
@@ -637,34 +639,34 @@ Provenance of the matrix's committed results, per bench:
 
 | figure | tt | ss | ff |
 |---|---|---|---|
-| duty_clk | 50.766 | - | - |
-| f_pre1_n20 | 1.0513G | 1.0412G | - |
-| f_pre2_n20 | 1.0007G | 1.0036G | - |
-| f_pre3_n20 | 999.36M | 1.0002G | - |
-| fb_mean | 50.001M | 50.116M | - |
-| fref_lock | 50M | - | - |
-| fref_n20 | 50.001M | - | - |
-| locked_n20 | 1 | 0 | - |
-| mm_after | -247.37m | -156.76m | - |
-| mm_code0 | 7.2765 | 6.8378 | - |
-| mm_code1 | 5.7289 | 5.4028 | - |
-| mm_code2 | 4.2002 | 3.9828 | - |
-| mm_code3 | 2.6985 | 2.5873 | - |
-| mm_code4 | 1.2105 | 1.2009 | - |
-| mm_code5 | -247.37m | -156.76m | - |
-| mm_code6 | -1.6879 | -1.5007 | - |
-| mm_code7 | -3.1038 | -2.822 | - |
-| p_total | 3.9629m | - | - |
-| slips_n20 | 0 | 0 | - |
-| spo_abs_trim | 5.25p | - | - |
-| spo_drift_n20 | -1.18p | - | - |
-| spo_n20 | -5.25p | - | - |
-| t_lock_max | 80n | - | - |
-| t_lock_n20 | 80n | - | - |
-| trim_code | 5 | 5 | - |
-| vctl_n20 | 950.7m | - | - |
-| vdd | 1.8 | 1.62 | - |
-| vpre_n20 | 950.16m | 941.53m | - |
+| duty_clk | 50.766 | - | 50.861 |
+| f_pre1_n20 | 1.0513G | 1.0412G | 1.0503G |
+| f_pre2_n20 | 1.0007G | 1.0036G | 998.15M |
+| f_pre3_n20 | 999.36M | 1.0002G | 1.0004G |
+| fb_mean | 50.001M | 50.116M | 50.001M |
+| fref_lock | 50M | - | 50M |
+| fref_n20 | 50.001M | - | 50.002M |
+| locked_n20 | 1 | 0 | 1 |
+| mm_after | -247.37m | -156.76m | -491.91m |
+| mm_code0 | 7.2765 | 6.8378 | 7.6678 |
+| mm_code1 | 5.7289 | 5.4028 | 5.9841 |
+| mm_code2 | 4.2002 | 3.9828 | 4.3246 |
+| mm_code3 | 2.6985 | 2.5873 | 2.6953 |
+| mm_code4 | 1.2105 | 1.2009 | 1.0856 |
+| mm_code5 | -247.37m | -156.76m | -491.91m |
+| mm_code6 | -1.6879 | -1.5007 | -2.0476 |
+| mm_code7 | -3.1038 | -2.822 | -3.5757 |
+| p_total | 3.9629m | - | 4.7648m |
+| slips_n20 | 0 | 0 | 0 |
+| spo_abs_trim | 5.25p | - | 22.76p |
+| spo_drift_n20 | -1.18p | - | -4.12p |
+| spo_n20 | -5.25p | - | -22.76p |
+| t_lock_max | 80n | - | 100n |
+| t_lock_n20 | 80n | - | 100n |
+| trim_code | 5 | 5 | 5 |
+| vctl_n20 | 950.7m | - | 942.12m |
+| vdd | 1.8 | 1.62 | 1.98 |
+| vpre_n20 | 950.16m | 941.53m | 941.62m |
 
 ### pll_mc
 
