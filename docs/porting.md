@@ -865,6 +865,21 @@ Fewer than two corners with a fresh committed result (corners with one): pull_in
   legs from that current, so the correction changes the netlist and belongs with the SPO work
   (issue 17).
 
+- The loop at every corner (issue 31, commit a8a38ea: `bench/pll_lock.spice` starts from
+  pll_op's operating point as node sets, with the transient operating point as the last
+  resort). Before, SKY130's first pre-bias pass at ss and ff had no operating point (gmin and
+  source stepping failed; the default transient-op fallback made no progress in 17..19 CPU
+  minutes). With the node sets dynamic gmin stepping converges, and the short form runs at all
+  six kit-corners (`make KIT=<kit> build/<kit>/<corner>/pll_lock.meas` at commit a8a38ea's inputs;
+  `results/<kit>/<corner>/schematic/pll_lock.meas`): SKY130 tt locks in 80 ns, SPO -5.25 ps,
+  3.963 mW; SKY130 ff locks in 100 ns, SPO -22.8 ps, 4.765 mW (both past their limits, listed);
+  SG13G2 tt 400 ns, -15.7 ps, 2.537 mW; SG13G2 ff 460 ns, -16.7 ps, 3.013 mW. At ss neither
+  kit locks in the short form's 0.7 us window: no cycle slip, the feedback's mean 0.23 % (SKY130,
+  50.116 MHz) and 0.30 % (SG13G2, 50.148 MHz) above the reference at the window's end, the
+  pre-bias set 0.2 % low; not analysed yet (issue 16's lock from a discharged filter runs longer
+  windows). The SKY130 tt run took 2877 s of simulator time with eight other simulations on the
+  machine (977 s alone before the change): the cost of the node sets alone was not measured.
+
 ## Sign-off of the whole PLL and its planted faults
 - Planted layout faults on the whole PLL (`make KIT=<kit> faults-pll-layout`,
   `signoff/faults/table_pll.tcl`), each made by `signoff/faults/pll.tcl` from the tiled PLL by
