@@ -176,25 +176,11 @@ expect sg13g2 tt schematic vic_linearity -best 460.78m,1.3647
 expect sg13g2 ss schematic vic_linearity -best 443.69m,1.4619
 expect sg13g2 ff schematic vic_linearity -best 450.25m,1.2839
 
-# ---- the planted fault 'half of one CP DN cell (SPO past its limit)': since issue 25 a fault
-# counts as caught only while its control, the intact design, passes the same row. The
-# charge-balance and Monte Carlo cases are caught with passing controls on both kits. The loop
-# case (results/<kit>/faults/dn_half_loop.fault, bench/faults/run.tcl <kit> dn_half_loop at
-# c53e571): SKY130 caught (its intact loop passes the spo row at tt, 13.76 ps); SG13G2 not,
-# because its intact loop then failed the spo row at tt (30.77 ps), so that case had no passing
-# control.
-# SG13G2 after the dividers' 2x clock inputs (commit cf822d7): the intact loop passes (16.53 ps),
-# and the loop with the halved DN unit did not lock in the window, as on SKY130 below.
-expect sg13g2 - fault cp_dn_half -best 2/3-caught(dn_half_loop:failing) \
-    -why "the halved DN unit's loop did not lock in the short form's window: no SPO figure for the case to match (issue 35's re-run)"
-# SKY130 after the dividers' 2x clock inputs (commit cf822d7, results/sky130/faults/
-# dn_half_loop.fault): the intact loop passes (SPO 4.37 ps), but the loop with the halved DN unit
-# (mismatch 44.9 % after trim) did not lock in the short form's 0.7 us window, so the bench wrote
-# no SPO and the case's expectation, an SPO past the limit, did not match: not caught. Before the
-# change the same case locked with -77.8 ps (caught). A loop that does not settle fails the spo
-# row as well; whether the case should count that as caught, or run a longer window, is open.
-expect sky130 - fault cp_dn_half -best 2/3-caught(dn_half_loop:failing) \
-    -why "the halved DN unit's loop did not lock in the short form's window: no SPO figure for the case to match (issue 35's re-run)"
+# ---- the planted fault 'half of one CP DN cell (SPO past its limit)': caught on both kits in all
+# three cases since pll_lock starts from pll_op's node sets (commit a8a38ea; results/<kit>/faults/):
+# the loop with the halved DN unit locks with an SPO of -56.8 ps (SKY130) and -197.5 ps (SG13G2),
+# its intact control passing (5.25 ps, 15.71 ps); its entries left this file. (The case also
+# counts a loop that runs and gives no SPO as failing the spo row: bench/faults/run.tcl.)
 
 
 # ---- the closed loop at SKY130 ss and ff: its first operating point (the first pre-bias pass)
