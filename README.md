@@ -83,7 +83,7 @@ give). A fresh clone lists every cell and layout fault until its `make test` bui
 | what is built | items listed | rows x kit x corner x view | cells x check | benches | faults | later releases |
 |---|---|---|---|---|---|---|
 | nothing (no results, no build) | 2068 | 1964 | 66 | 14 | 18 | 6 |
-| the committed results alone (a fresh clone) | 827 | 737 | 66 | 0 | 18 | 6 |
+| the committed results alone (a fresh clone) | 825 | 737 | 66 | 0 | 16 | 6 |
 <!-- end of generated block -->
 
 `make` runs every bench of KIT at tt/ss/ff, the closed loop included, and ends with the

@@ -164,11 +164,11 @@ Provenance of the matrix's committed results, per bench:
 | `sg13g2/tt/schematic/vco_startup.meas` | short | 2026-12-18T03:05:34Z | d64705c98d75+dirty | ngspice-45 | 31 s | fresh |
 | `sg13g2/tt/schematic/vco_tuning.meas` | short | 2026-12-20T21:00:08Z | cf822d7efd8f | ngspice-45 | 40 s | fresh |
 | `sg13g2/tt/schematic/vic_iv.meas` | short | 2026-12-18T04:34:19Z | 4188d1ca3494+dirty | ngspice-45 | 2 s | fresh |
-| `sg13g2/faults/dly_short.fault` (caught) | short | 2026-12-20T21:58:28Z | 8c57137b52e2 | ngspice-45 | - | stale |
-| `sg13g2/faults/dn_half.fault` (caught) | short | 2026-12-20T21:58:28Z | 8c57137b52e2 | ngspice-45 | - | stale |
-| `sg13g2/faults/dn_half_cb.fault` (caught) | short | 2026-12-20T21:58:17Z | 8c57137b52e2 | ngspice-45 | - | stale |
-| `sg13g2/faults/dn_half_loop.fault` (MISSED) | short | 2026-12-20T22:27:31Z | e038b44bbc3a | ngspice-45 | - | stale |
-| `sg13g2/faults/r1_open.fault` (caught) | short | 2026-12-20T22:21:14Z | bcf5e9632ff6 | ngspice-45 | - | stale |
+| `sg13g2/faults/dly_short.fault` (caught) | short | 2026-12-21T04:05:09Z | 7d6fbfdad6e6 | ngspice-45 | - | fresh |
+| `sg13g2/faults/dn_half.fault` (caught) | short | 2026-12-21T04:05:35Z | 7d6fbfdad6e6 | ngspice-45 | - | fresh |
+| `sg13g2/faults/dn_half_cb.fault` (caught) | short | 2026-12-21T04:05:23Z | 7d6fbfdad6e6 | ngspice-45 | - | fresh |
+| `sg13g2/faults/dn_half_loop.fault` (caught) | short | 2026-12-21T03:59:56Z | 92174ddc2dcb | ngspice-45 | - | fresh |
+| `sg13g2/faults/r1_open.fault` (caught) | short | 2026-12-21T03:59:21Z | 92174ddc2dcb | ngspice-45 | - | fresh |
 
 ## Every measured figure (schematic view)
 

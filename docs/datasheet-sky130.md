@@ -164,10 +164,10 @@ Provenance of the matrix's committed results, per bench:
 | `sky130/tt/schematic/vco_startup.meas` | short | 2026-12-18T22:04:24Z | 2f4a396f6ce7+dirty | ngspice-45 | 13 s | fresh |
 | `sky130/tt/schematic/vco_tuning.meas` | short | 2026-12-20T20:59:44Z | cf822d7efd8f | ngspice-45 | 17 s | fresh |
 | `sky130/tt/schematic/vic_iv.meas` | short | 2026-12-18T22:06:12Z | 2f4a396f6ce7+dirty | ngspice-45 | 1 s | fresh |
-| `sky130/faults/dly_short.fault` (caught) | short | 2026-12-20T21:58:07Z | 8c57137b52e2 | ngspice-45 | - | stale |
-| `sky130/faults/dn_half.fault` (caught) | short | 2026-12-20T21:57:35Z | 8c57137b52e2 | ngspice-45 | - | stale |
-| `sky130/faults/dn_half_cb.fault` (caught) | short | 2026-12-20T21:57:55Z | 8c57137b52e2 | ngspice-45 | - | stale |
-| `sky130/faults/dn_half_loop.fault` (MISSED) | short | 2026-12-20T22:17:14Z | bcf5e9632ff6 | ngspice-45 | - | stale |
+| `sky130/faults/dly_short.fault` (caught) | short | 2026-12-21T04:05:00Z | 7d6fbfdad6e6 | ngspice-45 | - | fresh |
+| `sky130/faults/dn_half.fault` (caught) | short | 2026-12-21T04:05:14Z | 7d6fbfdad6e6 | ngspice-45 | - | fresh |
+| `sky130/faults/dn_half_cb.fault` (caught) | short | 2026-12-21T04:05:00Z | 7d6fbfdad6e6 | ngspice-45 | - | fresh |
+| `sky130/faults/dn_half_loop.fault` (caught) | short | 2026-12-21T03:42:35Z | 2b958b1c1db4 | ngspice-45 | - | fresh |
 | `sky130/faults/r1_open.fault` (caught) | short | 2026-12-21T03:07:55Z | 0c4a0fa616e2 | ngspice-45 | - | fresh |
 
 ## Every measured figure (schematic view)
