@@ -752,6 +752,18 @@ Fewer than two corners with a fresh committed result (corners with one): pull_in
   the bench's repeatability, 1e-3, over extractions of different builds was not measured). The
   extracted divider row stays on the unmet list: its output-divider half has no extracted run.
 
+- The extracted results re-run after the canonical form's sort fix (commit 2e01462: lines sorted
+  by their nodes, the value only among lines of the same nodes; Tcl's dictionary order held
+  `XD.Xs0.MNB.S` and `XD.Xs00.MNB.S` equal and let a capacitor value decide, so a value rounding
+  the other way renumbered the capacitors after it; `tests/pex_canon_cases.tcl` noisy_names):
+  `make KIT=<kit> MODE=full CORNERS=<corner> pex-tuning` at all six kit-corners, the tt short
+  form on four line orders (`pex-spread`), `pex-divider`, `signoff-cells toolchain`. Every
+  extracted row is met at every kit-corner but the ff clock's duty above the band (SKY130 47.6 %
+  from 1.98 GHz to the rail, SG13G2 52.1..53.8 % from 1.64 GHz; results/sky130/ff/extracted/ and
+  results/sg13g2/ff/extracted/pll_tuning.meas). One of them, results/sg13g2/tt/extracted/
+  pll_tuning.meas, is stamped `+dirty` (commit 0c4a0fa): when it ended, the only uncommitted
+  file of the tree it ran in was `docs/signoff-sg13g2.md`, which `make signoff-cells` had just
+  rewritten beside it (no input of the result; its header holds its inputs' hash).
 - Where the clock's duty error comes from (issue 35, `bench/duty_split.spice`, results
   `results/<kit>/<corner>/<view>/duty_split.meas` of `make KIT=<kit> CORNERS=<corner>
   pex-duty-split` and `make build/<kit>/<corner>/duty_split.meas` at commit 87b4c11's bench on
