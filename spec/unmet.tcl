@@ -78,8 +78,10 @@ foreach r {duty divider vco_power} {
 # over 100 MHz..1 GHz (the duty row, met), 52.1..53.8 % from 1.64 GHz up to the rail (2.63 GHz).
 # The other way from SKY130's: on the extracted SG13G2 PLL the VCO output buffer to outn is 7..16
 # ps slower than the one to outp (results/sg13g2/<corner>/extracted/duty_split.meas; docs/porting.md,
-# 'Where the clock's duty error comes from'). No attempt yet.
-expect sg13g2 ff extracted clk_duty -best 50.802%,53.824%
+# 'Where the clock's duty error comes from'); at the ff rail the corrector's own reset path adds
+# 11 ps more than its set path. The attempt below is a trial on a copy of the extraction.
+expect sg13g2 ff extracted clk_duty -best 50.802%,53.824% \
+    -attempt {83c13d6 {trial: the corrector's dummy gate load on outp doubled on a copy of the extracted netlist (docs/porting.md): the buffers even, the corrector's set path slower} {44.45%,50.24%}}
 # ---- measured and failing: the extracted SKY130 ff clock's duty over the whole control range
 # (results/sky130/ff/extracted/pll_tuning.meas, full form at commit 2e01462's inputs): 47.6 % from
 # vc_hi (1.98 GHz) to the rail (2.07 GHz), 47.97 % at 1.76 GHz; inside the band 100 MHz..1 GHz

@@ -790,7 +790,15 @@ Fewer than two corners with a fresh committed result (corners with one): pull_in
   not committed: build/trial is no result folder): at ff the buffers' difference falls from
   15.4 to 5.0 ps and the duty becomes 48.81 / 49.09 / 49.21 % at lo / hi / rail; at tt 48.85 /
   49.38 / 49.51 %; at ss 49.05 / 50.35 / 51.70 % (the rail 0.3 % inside the row's 52 %: there
-  the corrector's own reset delay adds 18 ps). The design
+  the corrector's own reset delay adds 18 ps). The same kind of trial on SG13G2 the other way,
+  the dummy on s doubled (two more lines, `X106d` and `X148d`, copies of the dummy's `X106` and
+  `X148` on `outp.t7` and `outp.t9` of build/sg13g2/pex/pll.spice, into
+  build/trial/pll_sg_dummy2.spice; the same duty_split command for sg13g2 at commit 83c13d6):
+  the buffers' difference goes from -3.3 to +4.5 ps at ff, but the corrector's own set/reset
+  difference turns from +11.1 to -16.8 ps at the ff rail (-72 ps at the ss rail) and the duty
+  falls to 44.5 % (ff rail), 43.6 % (tt rail), 41.3 % (ss rail): on SG13G2 the corrector's set
+  path follows the slower outp edge, so a heavier input load is no remedy there; its own
+  set/reset balance at the top of the range is the next thing to look at. The design
   change this points to, not made yet: a dummy gate load on each corrector input sized per kit
   (`kits/<kit>.tcl`), SKY130's on r, SG13G2's on s grown, with the schematic's wiring estimates
   taken again from this layout, then every bench that holds the corrector run again.
