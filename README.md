@@ -333,6 +333,7 @@ with an empty HOME, `JOBS=2`), on that shared machine, whose image lacked gnuplo
 | b181789 (issue 35) | 2 (`taskset -c 0,1`) | issue 35's simulations (extracted tuning, closed-loop faults) on the other six cores | 34 passed, 1 failed (unmet-list: the committed R1-open fault result stale, re-run at 586cf28) | 3915 (4070 with the clone's set-up) | 7682 |
 | 2f8a9e5 (issue 35: divider out of CI, 24 PVT points) | 2 (`taskset -c 0,1`) | the re-runs of the divider's clock-input change (eight ngspice threads, `make pex-tuning`, `pex-spread`) on the other six cores | 35 passed, 0 failed | 3989 (4132 with the clone's set-up) | 7791 |
 | 6ffa749 (issue 35; the filled tile's record) | 2 (`taskset -c 0,1`) | the re-runs of the divider's clock-input change (six ngspice threads) and, from its 32nd minute, a second CI run (of the branch with that change) on the other six cores | 35 passed, 0 failed | 4161 | 7546 |
+| 83c13d6 (issue 35 landed: the dividers' 2x clock inputs, the canonical form's sort fix and its re-runs; issue 37's cases) | 2 (`taskset -c 0,1`) | three extracted SG13G2 duty_split trials (ngspice, `taskset -c 2-7`) for its first 26 minutes, then nothing | 41 passed, 0 failed | 4361 with the clone's set-up: past the 60-minute budget (layout-sg13g2 3197 s of it) | 8289 |
 | 86d1193 (docs only after 60b3da3) | 2 (`taskset -c 0,1`) | nothing heavy | layout-sky130 FAILED on `pex_tuning case sky130 same_points` (the short form's top duty 47.7727 % against the committed full form's 48.1274 %: 7.4e-3, tolerance 5e-3): Magic's extraction of the PLL is not repeatable build to build (same elements, other order and node numbers), see porting.md | - | - |
 
 The run at efa066d is no measure of the budget: its CPU time per test was 1.5x the same tests'
