@@ -18,9 +18,39 @@ set npass 0; set nfail 0
 proc ok {name cond msg} {
     if {$cond} { incr ::npass; puts "PASS bench select case $name" } else { incr ::nfail; puts "FAIL bench select case $name: $msg" }
 }
+# A deck's lines.
+proc lines_of {deck} { set fh [open $deck]; set l [split [read $fh] \n]; close $fh; return $l }
+# The lines from index i to the 'end' that closes the first block opened at or after i
+# (ngspice's if, while, foreach, repeat, dowhile), trimmed; an error naming <what> if none does.
+proc block_from {lines i what} {
+    set out {}; set depth 0; set seen 0
+    for {set k $i} {$k < [llength $lines]} {incr k} {
+        set l [string trim [lindex $lines $k]]
+        lappend out $l
+        if {[regexp {^(if|while|foreach|repeat|dowhile)\M} $l]} { incr depth; set seen 1 }
+        if {$l eq "end"} { incr depth -1; if {$seen && $depth == 0} { return $out } }
+    }
+    error "$what does not end"
+}
+# Writes a control script <name>.spice (the body lines between '.control' with one thread and
+# 'quit') and runs ngspice on it: its output.
+proc run_control {name title body} {
+    set deck [file join $::work $name.spice]
+    set fh [open $deck w]
+    puts $fh "* $title (tests/bench_select_cases.tcl)"
+    puts $fh ".control"
+    puts $fh "set num_threads=1"
+    foreach l $body { puts $fh $l }
+    puts $fh "quit"
+    puts $fh ".endc"
+    puts $fh ".end"
+    close $fh
+    catch {exec ngspice -b $deck 2>@1} out
+    return $out
+}
 # the selection block of a deck: {lines} or an error
 proc block {deck} {
-    set fh [open $deck]; set lines [split [read $fh] \n]; close $fh
+    set lines [lines_of $deck]
     set i [lsearch -regexp $lines {^\s*if\s+(abs\(mm\)|am)\s*[<>]=?\s*\$best\s*$}]
     if {$i < 0} { error "no 'if abs(mm) < \$best' line in $deck" }
     set out {}
@@ -28,14 +58,7 @@ proc block {deck} {
         if {![regexp {^\s*let\s+am\s*=\s*abs\(mm\)\s*$} [lindex $lines $i-1]]} { error "no 'let am = abs(mm)' before the selection in $deck" }
         lappend out [string trim [lindex $lines $i-1]]
     }
-    set depth 0
-    for {set k $i} {$k < [llength $lines]} {incr k} {
-        set l [string trim [lindex $lines $k]]
-        lappend out $l
-        if {[regexp {^(if|while|foreach|repeat|dowhile)\M} $l]} { incr depth }
-        if {$l eq "end"} { incr depth -1; if {$depth == 0} { return $out } }
-    }
-    error "the selection block of $deck does not end"
+    concat $out [block_from $lines $i "the selection block of $deck"]
 }
 set vals {5.1 -3.2 2.4 -0.7 1.9 -4.4 3.3 0.9}
 foreach b {cp_mc pll_lock pll_mc spo_cb} {
@@ -45,29 +68,13 @@ foreach b {cp_mc pll_lock pll_mc spo_cb} {
         set want -1; set wv {}
         set t 0
         foreach v $vs { if {$want < 0 || abs($v) < abs($wv)} { set want $t; set wv $v }; incr t }
-        set deck [file join $work $b.$order.spice]
-        set fh [open $deck w]
-        puts $fh "* the selection block of bench/$b.spice over given figures (tests/bench_select_cases.tcl)"
-        puts $fh ".control"
-        puts $fh "set num_threads=1"
-        puts $fh "let vals = vector(8)"
+        set body [list "let vals = vector(8)"]
         set t 0
-        foreach v $vs { puts $fh "let vals\[$t\] = $v"; incr t }
-        puts $fh "set best = 1e9"
-        puts $fh "set bestc = -1"
-        puts $fh "set mma = none"
-        puts $fh "set after = none"
-        puts $fh "foreach t 0 1 2 3 4 5 6 7"
-        puts $fh "let t = \$t"
-        puts $fh "let mm = vals\[\$t\]"
-        foreach l $blk { puts $fh $l }
-        puts $fh "end"
-        puts $fh "echo \"CHOSEN \$bestc \$mma \$after\""
-        puts $fh "quit"
-        puts $fh ".endc"
-        puts $fh ".end"
-        close $fh
-        set rc [catch {exec ngspice -b $deck 2>@1} out]
+        foreach v $vs { lappend body "let vals\[$t\] = $v"; incr t }
+        lappend body "set best = 1e9" "set bestc = -1" "set mma = none" "set after = none" \
+            "foreach t 0 1 2 3 4 5 6 7" "let t = \$t" "let mm = vals\[\$t\]" {*}$blk "end" \
+            "echo \"CHOSEN \$bestc \$mma \$after\""
+        set out [run_control $b.$order "the selection block of bench/$b.spice over given figures" $body]
         set got [expr {[regexp -line {^CHOSEN (\S+) (\S+) (\S+)} $out -> c m a] ? $c : "none"}]
         set fig [expr {[info exists m] ? ($m ne "none" ? $m : $a) : "none"}]
         ok ${b}_$order [expr {$got ne "none" && $got == $want && abs($fig - $wv) < 1e-9}] \
@@ -79,43 +86,22 @@ foreach b {cp_mc pll_lock pll_mc spo_cb} {
 # (its VCO frequency sets the step): the block from 'let vup = 1e9' to the end of its
 # 'while j < k' loop, over given points in one order and the reverse
 proc tuning_block {deck} {
-    set fh [open $deck]; set lines [split [read $fh] \n]; close $fh
+    set lines [lines_of $deck]
     set i [lsearch -regexp $lines {^\s*let\s+vup\s*=\s*1e9\s*$}]
     if {$i < 0} { error "no 'let vup = 1e9' line in $deck" }
-    set out {}; set depth 0; set seen 0
-    for {set k $i} {$k < [llength $lines]} {incr k} {
-        set l [string trim [lindex $lines $k]]
-        lappend out $l
-        if {[regexp {^(if|while|foreach|repeat|dowhile)\M} $l]} { incr depth; set seen 1 }
-        if {$l eq "end"} { incr depth -1; if {$seen && $depth == 0} { return $out } }
-    }
-    error "the nearest-point block of $deck does not end"
+    block_from $lines $i "the nearest-point block of $deck"
 }
 set pts {1.6 2.0e9 0.3 3.0e7 1.2 1.5e9 0.9 8.0e8 1.8 2.1e9 1.1 0}
 if {[catch {tuning_block [file join $top bench pll_tuning.spice]} blk]} {
     ok pll_tuning 0 $blk
 } else {
     foreach {order ps} [list fwd $pts rev [concat {*}[lreverse [lmap {a b} $pts {list $a $b}]]]] {
-        set deck [file join $work pll_tuning.$order.spice]
-        set fh [open $deck w]
-        puts $fh "* the nearest-point block of bench/pll_tuning.spice over given points (tests/bench_select_cases.tcl)"
-        puts $fh ".control"
-        puts $fh "set num_threads=1"
         set n [expr {[llength $ps] / 2}]
-        puts $fh "let vv = vector($n)"
-        puts $fh "let fvk = vector($n)"
+        set body [list "let vv = vector($n)" "let fvk = vector($n)"]
         set j 0
-        foreach {v f} $ps { puts $fh "let vv\[$j\] = $v"; puts $fh "let fvk\[$j\] = $f"; incr j }
-        puts $fh "let k = $n"
-        puts $fh "let v = 1.0"
-        puts $fh "let fup = 0"
-        foreach l $blk { puts $fh $l }
-        puts $fh "echo \"NEAREST \$&vup \$&fup\""
-        puts $fh "quit"
-        puts $fh ".endc"
-        puts $fh ".end"
-        close $fh
-        set rc [catch {exec ngspice -b $deck 2>@1} out]
+        foreach {v f} $ps { lappend body "let vv\[$j\] = $v" "let fvk\[$j\] = $f"; incr j }
+        lappend body "let k = $n" "let v = 1.0" "let fup = 0" {*}$blk "echo \"NEAREST \$&vup \$&fup\""
+        set out [run_control pll_tuning.$order "the nearest-point block of bench/pll_tuning.spice over given points" $body]
         set ok [regexp -line {^NEAREST (\S+) (\S+)} $out -> vup fup]
         # the least control voltage at or above 1.0 V among the points that ran (1.1 V gave no
         # frequency): 1.2 V, 1.5 GHz

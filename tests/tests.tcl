@@ -82,8 +82,8 @@ foreach kit {sky130 sg13g2} {
 }
 # the hand analysis's least and greatest values against independent selections (both kits)
 test analysis-cases         "tclsh tests/analysis_cases.tcl"
-# the benches' trim-code selections (cp_mc, pll_lock, pll_mc, spo_cb) run over given figures in
-# both orders (ngspice, one thread each, seconds)
+# the benches' trim-code selections (cp_mc, pll_lock, pll_mc, spo_cb) and pll_tuning's nearest
+# point run over given figures in both orders (ngspice, one thread each, seconds)
 test bench-select-cases     "tclsh tests/bench_select_cases.tcl"
 test checker-cases          "tclsh tests/check_cases.tcl"
 # Every spec row x kit x value x side: a case past its limit fails, at and inside pass (cases
